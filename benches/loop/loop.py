@@ -1,0 +1,367 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from lahfwd import measure, spice  # noqa: E402
+
+REFERENCE = 50e6
+RATIO = 24
+PROGRAM, SWALLOW = 6, 0
+RUN = 2.6e-6
+PHASE_STEP = 2e-9
+LAST_CYCLES = 20
+CROSSOVER = 1.5e6
+R1 = 9e3
+UNIT_CURRENT = 5e-6
+BAND_POINTS = (0.40, 0.45, 0.50, 0.55, 0.60)
+SOURCE_OHMS = 1e3
+REFERENCE_OHMS = 50
+OUTPUT_LOAD = "100f"
+STEP = 16e-12
+RING_RUN = 30e-9
+RING_START = 5e-9
+
+
+class Corner:
+    def __init__(self, standins=()):
+        self.header = Path(_need("SIGNOFF_HEADER"))
+        self.netlist = Path(_need("SIGNOFF_NETLIST"))
+        self.folder = Path(_need("SIGNOFF_DIR"))
+        self.vdd = float(_need("SIGNOFF_VDD"))
+        self.name = os.environ.get("SIGNOFF_CORNER", "unnamed")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise spice.SimulationError(f"{path} does not exist")
+        self.netlist_text = _without(self.netlist.read_text(), standins)
+        if standins:
+            self.netlist_text += "\n" + (ROOT / "benches/loop/standins.spice").read_text()
+        (self.folder / "netlist.spice").write_text(self.netlist_text)
+
+    def preamble(self, title):
+        return "\n".join([
+            f"lahfwd loop bench, {title}, {self.name}",
+            ".param wire_scale=1",
+            f'.include "{self.header}"',
+            f'.include "{self.folder / "netlist.spice"}"',
+            f'.include "{ROOT / "cells/lahfwd.spice"}"',
+            ".option method=trap",
+        ])
+
+
+def _need(name):
+    value = os.environ.get(name)
+    if not value:
+        raise spice.SimulationError(f"${name} is not set; run this bench through signoff")
+    return value
+
+
+def _without(text, names):
+    """The netlist less the named subcircuits, which stand-ins then replace."""
+    kept, skipping = [], False
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1].lower() in names:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if skipping and words and words[0].lower() == ".ends":
+            skipping = False
+    return "\n".join(kept)
+
+
+def _source(node, volts):
+    return [f"v{node} {node}_drive 0 {volts}", f"r{node} {node}_drive {node} {SOURCE_OHMS:g}"]
+
+
+def _bits(prefix, value, width):
+    return {f"{prefix}{bit}": (value >> bit) & 1 for bit in range(width)}
+
+
+# RING TUNING
+
+def ring_deck(corner, runs):
+    """One ngspice session: the ring with its real loads, one transient for each (band, vctrl share of VDD)."""
+    lines = [corner.preamble("ring tuning")]
+    lines += [
+        "vdd vdd 0 {vdd}",
+        "xvco vdd 0 vctrl band3 band2 band1 band0 ring vco",
+        "xbuf vdd 0 ring ck ckout vcobuf",
+        "xpresc vdd 0 ck mc prescaled presc",
+        "xretime vdd 0 d ck bypass fb retime",
+        "xgate vdd 0 ckout gate_en rst_n clk_out ckgate",
+        f"cload clk_out 0 {OUTPUT_LOAD}",
+        "cprescaled prescaled 0 5f",
+        "cfb fb 0 5f",
+        "vvctrl vctrl_drive 0 0.9",
+        f"rvctrl vctrl_drive vctrl {SOURCE_OHMS:g}",
+    ]
+    for node, level in {**_bits("band", 0, 4), "mc": 0, "d": 0, "bypass": 0, "gate_en": 1, "rst_n": 1}.items():
+        lines += _source(node, f"{{{level}*vdd}}")
+    lines += [".control", "save v(ck)", "set wr_singlescale", "set wr_vecnames"]
+    for index, (band, share) in enumerate(runs):
+        for bit, level in _bits("band", band, 4).items():
+            lines.append(f"alter v{bit} dc = {level * corner.vdd:.4f}")
+        lines += [
+            f"alter vvctrl dc = {share * corner.vdd:.4f}",
+            f"tran 10p {RING_RUN:g} 0 {STEP:g}",
+            f"wrdata ring{index}.txt v(ck)",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def ring_frequencies(corner, runs, name):
+    """Mean frequency of ck after the ring has started; 0 where it gives fewer than three edges."""
+    spice.run(ring_deck(corner, runs), corner.folder, name, timeout=1800)
+    found = []
+    for index in range(len(runs)):
+        table = spice.read_table(corner.folder / f"ring{index}.txt", ["v(ck)"])
+        started = table["time"] >= RING_START
+        edges = measure.crossings(table["time"][started], table["v(ck)"][started], corner.vdd / 2, "rise")
+        found.append(1 / np.mean(measure.periods(edges)) if edges.size >= 3 else 0.0)
+    return np.array(found)
+
+
+def tune(corner):
+    """Band nearest the target at mid-rail, then the vctrl that gives it exactly."""
+    target = RATIO * REFERENCE
+    middle = ring_frequencies(corner, [(band, 0.50) for band in range(16)], "bands")
+    band = int(np.argmin(np.abs(middle - target)))
+    curve = ring_frequencies(corner, [(band, share) for share in BAND_POINTS], "tuning")
+    volts = np.array(BAND_POINTS) * corner.vdd
+    np.savetxt(corner.folder / "bands.txt", np.column_stack([np.arange(16), middle]), header="band f_at_half_vdd_hz")
+    np.savetxt(corner.folder / "tuning.txt", np.column_stack([volts, curve]), header=f"band {band}: vctrl_v f_hz")
+    if np.any(np.diff(curve) <= 0):
+        raise spice.SimulationError(f"band {band} does not tune upwards with vctrl: {curve}")
+    gain = (curve[-1] - curve[0]) / (volts[-1] - volts[0])
+    if curve[0] <= target <= curve[-1]:
+        preset = float(np.interp(target, curve, volts))
+    else:
+        preset = float(np.clip(volts[2] + (target - curve[2]) / gain, 0.2 * corner.vdd, 0.8 * corner.vdd))
+        print(f"band {band} does not reach {target / 1e9:.3f} GHz between 0.40 and 0.60 VDD; vctrl preset extrapolated to {preset:.3f} V",
+              file=sys.stderr)
+    return {"band": band, "middle": middle, "curve": curve, "gain": gain, "preset": preset}
+
+
+def pump_code(gain, vdd):
+    """The trim's choice: the code whose current puts the crossover nearest 1.5 MHz."""
+    unit = UNIT_CURRENT * vdd / 1.8
+    wanted = 2 * np.pi * CROSSOVER * RATIO / (R1 * gain)
+    return int(np.clip(round(wanted / unit - 4), 0, 7))
+
+
+# RETIMING FLOP WINDOW
+
+SHIFTS = np.arange(-300e-12, 301e-12, 10e-12)
+
+
+def window_deck(corner, period):
+    """The retiming flop alone, clocked through vcobuf, with one data edge near each clock edge.
+
+    The data edge walks across the clock edge twice: once to find the latest
+    edge that is still taken (setup), once the earliest that is still missed (hold).
+    """
+    toggles = []
+    first = 4 * period
+    for test in ("setup", "hold"):
+        for shift in SHIFTS:
+            edge = first + len(toggles) * period
+            toggles.append((test, edge, edge + shift))
+    points, level = ["0 0"], 0
+    for _, _, moment in toggles:
+        points += [f"{moment - 30e-12:.5e} {level * corner.vdd:.4f}", f"{moment + 30e-12:.5e} {(1 - level) * corner.vdd:.4f}"]
+        level = 1 - level
+    stop = first + (len(toggles) + 2) * period
+    lines = [corner.preamble("retiming window")]
+    lines += [
+        "vdd vdd 0 {vdd}",
+        f"vclock clock_drive 0 pulse(0 {{vdd}} {period - 20e-12:.5e} 40p 40p {period / 2 - 40e-12:.5e} {period:.5e})",
+        f"rclock clock_drive clock_in {REFERENCE_OHMS}",
+        "xbuf vdd 0 clock_in ck ckout vcobuf",
+        "xpresc vdd 0 ck 0 prescaled presc",
+        "cprescaled prescaled 0 5f",
+        "cckout ckout 0 5f",
+        f"vdata data_drive 0 pwl({' '.join(points)})",
+        f"rdata data_drive d {SOURCE_OHMS:g}",
+        "xretime vdd 0 d ck 0 fb retime",
+        "cfb fb 0 5f",
+        ".control",
+        "save v(ck) v(fb) v(d)",
+        f"tran 5p {stop:.5e} 0 5p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata window.txt v(ck) v(fb) v(d)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines), toggles
+
+
+def retime_window(corner):
+    """(setup, hold) of the retiming flop, offsets taken between the measured data and clock crossings."""
+    period = 1 / (RATIO * REFERENCE)
+    deck, toggles = window_deck(corner, period)
+    spice.run(deck, corner.folder, "window", timeout=1200)
+    table = spice.read_table(corner.folder / "window.txt", ["v(ck)", "v(fb)", "v(d)"])
+    time, half = table["time"], corner.vdd / 2
+    clock = measure.crossings(time, table["v(ck)"], half, "rise")
+    data = np.sort(np.concatenate([measure.crossings(time, table["v(d)"], half, direction) for direction in ("rise", "fall")]))
+    if data.size != len(toggles):
+        raise measure.MeasureError(f"the data source gave {data.size} crossings, not {len(toggles)}")
+    offsets = {"setup": ([], []), "hold": ([], [])}
+    level = 0
+    for (test, nominal, _), crossing in zip(toggles, data):
+        edge = clock[np.searchsorted(clock, nominal - period / 2)]
+        taken = float(np.interp(edge + period / 2, time, table["v(fb)"])) > half
+        if test == "setup":
+            offsets[test][0].append(edge - crossing)
+            offsets[test][1].append(taken == bool(1 - level))
+        else:
+            offsets[test][0].append(crossing - edge)
+            offsets[test][1].append(taken == bool(level))
+        level = 1 - level
+    return measure.aperture(*offsets["setup"]), measure.aperture(*offsets["hold"])
+
+
+# CLOSED LOOP
+
+def loop_deck(corner, tuning, code, reference_edge, stop, title, standins):
+    levels = {
+        **_bits("band", tuning["band"], 4), **_bits("icp", code, 3), **_bits("p", PROGRAM, 3), **_bits("s", SWALLOW, 2),
+        "bypass": 0, "frz": 0, "pre": 0, "vsel1": 0, "vsel0": 1, "bias_en": 1, "pfd_rst": 0, "gate_en": 1, "rst_n": 1,
+    }
+    ports = "vdd 0 ref_in clk_out fb band3 band2 band1 band0 icp2 icp1 icp0 p2 p1 p0 s1 s0 bypass frz pre vsel1 vsel0 bias_en pfd_rst gate_en rst_n"
+    period = 1 / REFERENCE
+    if reference_edge is None:
+        reference = "vref ref_drive 0 0"
+    else:
+        reference = f"vref ref_drive 0 pulse(0 {{vdd}} {reference_edge - 50e-12:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})"
+    lines = [corner.preamble(title)]
+    lines += ["vdd vdd 0 {vdd}", f"xip {ports} lahfwd", f"cload clk_out 0 {OUTPUT_LOAD}", "cfb_probe fb 0 2f", reference,
+              f"rref ref_drive ref_in {REFERENCE_OHMS}"]
+    for node, level in levels.items():
+        lines += _source(node, f"{{{level}*vdd}}")
+    preset = tuning["preset"]
+    kick = "" if "vco" in standins else " v(xip.xvco.ring1)=0"
+    lines += [f".ic v(xip.vctrl)={preset:.4f} v(xip.xlpf.zero)={preset:.4f}{kick}"]
+    lines += [
+        ".control",
+        "save v(ref_in) v(fb) v(xip.d) v(xip.ck) v(clk_out) v(xip.vctrl) i(vdd)",
+        f"tran {STEP:g} {stop:.6e} 0 {STEP:g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {title}.txt v(ref_in) v(fb) v(xip.d) v(xip.ck) v(clk_out) v(xip.vctrl) i(vdd)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+COLUMNS = ["v(ref_in)", "v(fb)", "v(xip.d)", "v(xip.ck)", "v(clk_out)", "v(xip.vctrl)", "i(vdd)"]
+
+
+def first_feedback_edge(corner, tuning, code, standins):
+    """The pump sees nothing until the first feedback edge, so a short run with no reference finds it."""
+    spice.run(loop_deck(corner, tuning, code, None, 60e-9, "start", standins), corner.folder, "start", timeout=1800)
+    table = spice.read_table(corner.folder / "start.txt", COLUMNS)
+    edges = measure.crossings(table["time"], table["v(fb)"], corner.vdd / 2, "rise")
+    if edges.size == 0:
+        raise spice.SimulationError("the divider gave no feedback edge in the first 60 ns")
+    return float(edges[0])
+
+
+def figures(corner, table, window):
+    """Each figure on its own, so that one that can't be measured hides no other."""
+    half = corner.vdd / 2
+    time = table["time"]
+    out = {}
+
+    def lock():
+        reference = measure.crossings(time, table["v(ref_in)"], half, "rise")
+        feedback = measure.crossings(time, table["v(fb)"], half, "rise")
+        errors = measure.phase_errors(reference, feedback)
+        np.savetxt(corner.folder / "phase_errors.txt", np.column_stack([reference, errors]), header="reference_edge_s phase_error_s")
+        worst, mean = measure.lock_figures(errors, LAST_CYCLES)
+        out["lock_error_ps"] = worst * 1e12
+        out["phase_error_ps"] = mean * 1e12
+
+    def margin():
+        if window is None:
+            raise measure.MeasureError("the retiming flop's window was not measured")
+        settled = time >= 0.5e-6
+        data = np.sort(np.concatenate([measure.crossings(time[settled], table["v(xip.d)"][settled], half, direction)
+                                       for direction in ("rise", "fall")]))
+        clock = measure.crossings(time[settled], table["v(xip.ck)"][settled], half, "rise")
+        out["retime_margin_ps"] = measure.window_margin(data, clock, *window) * 1e12
+
+    def power():
+        start, stop = time[-1] - 1e-6, time[-1]
+        edges = measure.crossings(time, table["v(clk_out)"], half, "rise")
+        counted, running = measure.toggles(edges, start, stop, RATIO * REFERENCE, 0.02)
+        drawn = measure.average_power(time, table["i(vdd)"], corner.vdd, start, stop) * 1e3
+        if not running:
+            raise measure.MeasureError(f"clk_out gave {counted} rising edges in the power window, not "
+                                       f"{RATIO * REFERENCE * (stop - start):.0f}, so power_mw ({drawn:.2f} mW) is withheld")
+        out["power_mw"] = drawn
+
+    for step in (lock, margin, power):
+        try:
+            step()
+        except measure.MeasureError as error:
+            print(f"{step.__name__}: {error}", file=sys.stderr)
+    return out
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Closed transistor loop at one corner, N = 24, retimed.")
+    parser.add_argument("--stop", type=float, default=RUN, help="length of the loop run in seconds")
+    arguments = parser.parse_args()
+    # Stand-ins are a design aid for closing the loop block by block; the figures then say how many cells were behavioural.
+    standins = tuple(name for name in os.environ.get("LAHFWD_STAND_IN", "").lower().split(",") if name)
+    corner = Corner(standins)
+
+    tuning = tune(corner)
+    code = pump_code(tuning["gain"], corner.vdd)
+    try:
+        window = retime_window(corner)
+    except measure.MeasureError as error:
+        print(f"retiming window: {error}", file=sys.stderr)
+        window = None
+    edge = first_feedback_edge(corner, tuning, code, standins)
+
+    deck = loop_deck(corner, tuning, code, edge + PHASE_STEP, arguments.stop, "loop", standins)
+    _, cpu, wall = spice.run(deck, corner.folder, "loop", timeout=3000)
+    table = spice.read_table(corner.folder / "loop.txt", COLUMNS)
+
+    if standins:
+        print(f"behavioural_cells = {len(standins)}")
+        print(f"behavioural stand-ins in this run: {', '.join(standins)}", file=sys.stderr)
+    print(f"loop_band = {tuning['band']}")
+    print(f"loop_icp_code = {code}")
+    print(f"vctrl_preset_v = {tuning['preset']:.4f}")
+    print(f"kvco_mhz_per_v = {tuning['gain'] / 1e6:.1f}")
+    if window:
+        print(f"retime_setup_ps = {window[0] * 1e12:.1f}")
+        print(f"retime_hold_ps = {window[1] * 1e12:.1f}")
+    print(f"loop_cpu_s = {cpu:.1f}")
+    print(f"loop_cpu_s_per_us = {cpu / (arguments.stop * 1e6):.1f}")
+    print(f"loop_wall_s = {wall:.1f}")
+    for name, value in figures(corner, table, window).items():
+        print(f"{name} = {value:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"loop bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the requirements and the plan. Each finding below is a failing case they could show, with the fix taken into the plan and the test or run that covers it. A second reading of the plan and specification added S1 to S3, which were worked by hand and not simulated when found.
+
+Where the covering bench is not built yet, the row says so and the item stands on the pending list (``signoff/pending``). Nothing in this table eases a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and its state
+   * - R1
+     - Band search judges each band at vctrl = 0.50 VDD, but band targets set at the pump's compliance edges leave no band bracketing 1.2 GHz at ss_125C_1v71 (N = 24), or 0.8 to 0.95 GHz at ff_n40C_1v89.
+     - high
+     - Bands are measured over 0.40 to 0.60 VDD. End bands are targeted at 0.50 VDD with half a band step to spare. FAIL means the target lies outside every band's 0.40 to 0.60 VDD range.
+     - band_low, band_high, band_overlap (ring bench) and the model's cold start at N = 16 and 24. Not built yet, pending. The loop bench already picks its band at 0.50 VDD and presets vctrl from its own tuning run.
+   * - R2
+     - The gain count at 0.60 VDD runs the ring at up to 1.55 GHz for N = 24, beyond a divider rated to 1.32 GHz, so dcount reads low and CLOSE drives the pump to the rail.
+     - high
+     - Prescaler and counters count to 1.6 GHz at every corner. The preset returns to 0.50 VDD for 128 cycles before CLOSE. The model's divider drops edges above its measured top frequency.
+     - divider_ratios at 0.8 and 1.6 GHz (divider bench) and the model's cold start. Not built yet, pending. The prescaler and counters were sized for 1.6 GHz.
+   * - R3
+     - After loss of reference the detector holds dn and the ring slows, so four quiet fb edges behind a two-flop synchroniser flag the loss after 8.0 to 9.2 reference periods.
+     - high
+     - The reference toggle is sampled on fb's falling edge, two quiet fb periods raise the flag, and the flag freezes the pump and gates the output directly.
+     - lor_detect at trimmed bandwidths of 1.0 and 2.1 MHz (logic bench). Not built yet, pending.
+   * - R4
+     - HOLD lived in the ref_in sequencer, which stops with ref_in, so the output stayed enabled for the whole outage.
+     - high
+     - The fb-domain flag clears the gate enable and freezes the pump without the sequencer. The ref_in domain enters HOLD when the reference returns.
+     - lor_runt, and a logic-bench case that stops ref_in. Not built yet, pending.
+   * - R5
+     - No way out of a calibration cut by a reference gap, of a CLOSE that never locks, or of N rewritten while locked.
+     - high
+     - A loss before CLOSE restarts from BIAS. CLOSE times out after 2048 cycles, recalibrates once, then enters FAIL. Loss of lock gates the output. Writes to registers 0 to 2 while the sequencer runs are refused and set err.
+     - logic_bench cases. Not built yet, pending (see also S3).
+   * - R6
+     - With no reset, the clock gate's synchroniser or latch can power up at 1 and pass the first ring edges.
+     - medium
+     - rst_n clears the synchroniser and the latch in ``ckgate``.
+     - Built in ``cells/ckgate.spice``. The gate bench with its power-up case (gate_runt) is not built yet, pending. The block's own design runs are listed in ``doc/notes/gate.md``.
+   * - R7
+     - In lock every fb edge sits on a reference edge, so the Gray count read on ref_in's rising edge gives 31, 32 or 33 at random and four exact windows take about 19 us against the 15 us relock row.
+     - high
+     - Crossings are sampled on the other clock's falling edge.
+     - relock (model) and logic_bench with seeded jitter and a 50 ps offset of both signs. Not built yet, pending.
+   * - R8
+     - R1 x C1 is 35% high at ss_125C_1v71. With C1/C2 = 15 the phase margin falls to 49.9 degrees at 2.1 MHz.
+     - high
+     - C1/C2 = 20 (C2 = 2.35 pF with the vctrl node's own capacitance counted in it). The code table uses the exact crossover. The model uses R and C at the corner.
+     - Built in ``cells/lpf.spice`` (R1 = 9 kOhm, C1 = 47 pF, drawn C2 = 2.15 pF) and run in the transistor loop at every corner. phase_margin (model) is not built yet, pending.
+   * - R9
+     - The transistor loop opened the output gate only after four lock windows, near the end of the run, so power could miss the output branch and its 100 fF load.
+     - medium
+     - The loop starts with the output gate enabled, and power_mw fails unless clk_out toggles at the locked rate in its window. The run is 2.6 us.
+     - power, loop bench at tt_027C_1v80. The bench withholds power_mw, so the row fails, when clk_out gives fewer or more than 1200 rising edges within 2% in the last microsecond.
+   * - R10
+     - An extracted ring runs at 0.45 to 0.8 of its schematic, so a top band 21% above 1.2 GHz on the schematic can end near 1.0 GHz once drawn.
+     - high
+     - Every cell carries estimated wire loads scaled by ``wire_scale``, and band targets are set with them doubled until the ring is drawn and extracted.
+     - Wire loads are in every cell. band_*_wires2 (ring bench, printed) and the extracted ring are not built yet, pending.
+   * - R11
+     - The ring's jitter line assumed a brick-wall high-pass. A zero at a quarter of the crossover suppresses the ring only at first order, up to 25 ps at the trim's low edge.
+     - high
+     - The ring is budgeted through the loop's high-pass at 1.0 MHz and the worst corner, and must reach -95 dBc/Hz at 1 MHz from 1.2 GHz. Ring power may go to 4 mW.
+     - jitter (model estimate). Not built yet, pending.
+   * - R12
+     - A swap of two pump weights, or a loss-of-reference detector one stage slower, need not fail any row, so such planted faults would catch nothing.
+     - high
+     - The faults are one repeated leg of the pump's unit current left out (every code halves, bandwidth_min fails) and the gate enable not cleared by the loss-of-reference flag (logic bench).
+     - The pump's unit branch is built as two repeated legs. The faults wait for the model and logic benches, pending.
+   * - S1
+     - HOLD keeps the codes but nothing drives vctrl. With 1 nA of leakage on 49 pF, a 100 ms outage at 125 C takes vctrl to a rail. At the low rail the ring and fb stop, the fb-clocked flag can't clear, and the pump stays frozen.
+     - high
+     - The loss-of-reference flag will also assert the vctrl preset at 0.50 VDD, released on entering CLOSE. The relock case runs with pump leakage and an outage long enough for vctrl to reach a rail.
+     - Not built yet (logic and model), pending as logic_hold_preset.
+   * - S2
+     - Pump-down after a lost reference can take vctrl below an NMOS threshold within 60 ns, so a ring with no floor current stalls and fb, which clocks the detector, stops before the flag.
+     - high
+     - The ring has an always-on starving leg in every stage and in its bias branch, so it keeps running at vctrl = 0. The model's oscillator must be fitted down to 0 V.
+     - Built in ``cells/vco.spice``. The ring's design runs at vctrl = 0 are in ``doc/notes/ring.md``. The model fit to 0 V is not built yet, pending as model_ring_to_zero.
+   * - S3
+     - Writes after lock have two readings. If LOCKED and FAIL count as running, neither a new N nor the restart that FAIL waits for is possible without rst_n. If not, N changes with the output on.
+     - high
+     - An IDLE state. Clearing start is always accepted, gates the output and enters IDLE. Other writes to registers 0 to 2 are accepted only in IDLE or FAIL, and setting start there begins at BIAS.
+     - Not built yet (logic), pending as logic_idle_state.

@@ -1,0 +1,177 @@
+import numpy as np
+import pytest
+
+from lahfwd import measure
+from lahfwd.measure import MeasureError
+
+
+def square(frequency, stop, delay=0.0, points=200_000, vdd=1.8):
+    time = np.linspace(0, stop, points)
+    phase = (time - delay) * frequency
+    return time, vdd * (np.mod(phase, 1.0) < 0.5) * (time >= delay)
+
+
+# EDGES
+
+def test_rising_and_falling_crossings_of_a_sine():
+    time = np.linspace(0, 10e-9, 100_001)
+    value = np.sin(2 * np.pi * 1e9 * (time - 0.25e-9))
+    rising = measure.crossings(time, value, 0.0, "rise")
+    falling = measure.crossings(time, value, 0.0, "fall")
+    assert rising == pytest.approx(np.arange(0, 10) * 1e-9 + 0.25e-9, abs=1e-13)
+    assert falling == pytest.approx(np.arange(0, 10) * 1e-9 + 0.75e-9, abs=1e-13)
+
+
+def test_crossing_is_interpolated_between_samples():
+    edges = measure.crossings([0, 1e-9, 2e-9], [0, 0.6, 1.8], 0.9, "rise")
+    assert edges == pytest.approx([1.25e-9])
+
+
+def test_period_of_a_square_wave():
+    time, value = square(1.2e9, 20e-9)
+    edges = measure.crossings(time, value, 0.9, "rise")
+    assert np.mean(measure.periods(edges)) == pytest.approx(1 / 1.2e9, rel=1e-3)
+
+
+@pytest.mark.parametrize("time, value", [
+    ([0, 1, 2], [0, 1]),
+    ([0, 1, 2], [0, np.nan, 1]),
+    ([0, 2, 1], [0, 1, 0]),
+    ([0], [0]),
+])
+def test_garbled_waveforms_fail(time, value):
+    with pytest.raises(MeasureError):
+        measure.crossings(time, value, 0.5, "rise")
+
+
+def test_unknown_direction_fails():
+    with pytest.raises(MeasureError):
+        measure.crossings([0, 1], [0, 1], 0.5, "up")
+
+
+def test_period_needs_two_edges():
+    with pytest.raises(MeasureError):
+        measure.periods([1e-9])
+
+
+# PHASE ERROR
+
+def test_late_feedback_is_positive_and_early_is_negative():
+    reference = np.arange(10) * 20e-9 + 5e-9
+    late = measure.phase_errors(reference, reference + 150e-12)
+    early = measure.phase_errors(reference, reference - 80e-12)
+    assert late == pytest.approx(np.full(10, 150e-12))
+    assert early == pytest.approx(np.full(10, -80e-12))
+
+
+def test_nearest_feedback_edge_is_taken():
+    reference = np.array([20e-9, 40e-9])
+    feedback = np.array([19.9e-9, 30e-9, 40.3e-9])
+    assert measure.phase_errors(reference, feedback) == pytest.approx([-0.1e-9, 0.3e-9])
+
+
+def test_loop_out_of_lock_shows_large_errors():
+    reference = np.arange(5) * 20e-9
+    feedback = reference + 9e-9
+    assert np.all(measure.phase_errors(reference, feedback) == pytest.approx(9e-9))
+
+
+@pytest.mark.parametrize("reference, feedback", [([], [1e-9]), ([1e-9], []), ([2e-9, 1e-9], [1e-9]), ([1e-9], [np.inf])])
+def test_phase_error_needs_sorted_edges(reference, feedback):
+    with pytest.raises(MeasureError):
+        measure.phase_errors(reference, feedback)
+
+
+@pytest.mark.parametrize("errors, worst, mean", [
+    ([500e-12] + [30e-12, -80e-12, 10e-12], 80e-12, 40e-12 / 3),
+    ([500e-12] + [-80e-12, 30e-12, 10e-12], 80e-12, 40e-12 / 3),
+    ([0.0] + [120e-12, -40e-12, 10e-12], 120e-12, 90e-12 / 3),
+    ([0.0] + [-40e-12, 10e-12, 120e-12], 120e-12, 90e-12 / 3),
+])
+def test_lock_figures_take_the_last_cycles_in_either_order(errors, worst, mean):
+    assert measure.lock_figures(errors, 3) == pytest.approx((worst, mean))
+
+
+def test_negative_static_error_reads_as_a_magnitude():
+    assert measure.lock_figures([-60e-12, -40e-12], 2) == pytest.approx((60e-12, 50e-12))
+
+
+def test_lock_figures_need_enough_cycles():
+    with pytest.raises(MeasureError):
+        measure.lock_figures([1e-12] * 19, 20)
+
+
+# RETIMING WINDOW
+
+def test_aperture_is_the_first_passing_offset_in_either_order():
+    offsets = np.arange(-50, 160, 10) * 1e-12
+    correct = offsets >= 40e-12
+    assert measure.aperture(offsets, correct) == pytest.approx(40e-12)
+    assert measure.aperture(offsets[::-1], correct[::-1]) == pytest.approx(40e-12)
+
+
+def test_aperture_ignores_a_lucky_pass_below_a_failure():
+    offsets = np.array([-20, -10, 0, 10, 20, 30]) * 1e-12
+    correct = np.array([False, True, False, True, True, True])
+    assert measure.aperture(offsets, correct) == pytest.approx(10e-12)
+
+
+@pytest.mark.parametrize("correct", [[True] * 4, [False] * 4, [True, True, True, False]])
+def test_aperture_fails_when_the_sweep_misses_the_edge(correct):
+    with pytest.raises(MeasureError):
+        measure.aperture([0, 1e-12, 2e-12, 3e-12], correct)
+
+
+def test_window_margin_sides():
+    clock = np.arange(0, 10) * 1e-9
+    middle = clock[1:-1] + 0.35e-9
+    assert measure.window_margin(middle, clock, 50e-12, 30e-12) == pytest.approx(0.32e-9)
+    late = clock[1:-1] + 0.9e-9
+    assert measure.window_margin(late, clock, 50e-12, 30e-12) == pytest.approx(0.05e-9)
+    assert measure.window_margin(late, clock, 30e-12, 50e-12) == pytest.approx(0.07e-9)
+
+
+def test_window_margin_takes_the_worst_transition_in_either_order():
+    clock = np.arange(0, 10) * 1e-9
+    first = np.array([1.35e-9, 2.9e-9])
+    second = np.array([1.9e-9, 2.35e-9])
+    assert measure.window_margin(first, clock, 50e-12, 30e-12) == pytest.approx(0.05e-9)
+    assert measure.window_margin(second, clock, 50e-12, 30e-12) == pytest.approx(0.05e-9)
+
+
+def test_transition_inside_the_window_is_negative():
+    clock = np.arange(0, 5) * 1e-9
+    assert measure.window_margin([2.01e-9], clock, 50e-12, 30e-12) == pytest.approx(-0.02e-9)
+
+
+@pytest.mark.parametrize("data, setup, hold", [([], 50e-12, 30e-12), ([9e-9], 50e-12, 30e-12), ([1.5e-9], 30e-12, -40e-12),
+                                               ([1.5e-9], np.nan, 30e-12)])
+def test_window_margin_fails_on_bad_input(data, setup, hold):
+    with pytest.raises(MeasureError):
+        measure.window_margin(data, np.arange(0, 5) * 1e-9, setup, hold)
+
+
+# POWER
+
+def test_power_of_a_constant_current():
+    time = np.linspace(0, 1e-6, 11)
+    current = np.full(11, -2e-3)
+    assert measure.average_power(time, current, 1.8, 0.2e-6, 0.8e-6) == pytest.approx(3.6e-3)
+
+
+def test_power_of_a_pulsed_current():
+    time, value = square(100e6, 1e-6, points=100_001)
+    current = -value / 1.8 * 4e-3
+    assert measure.average_power(time, current, 1.8, 0, 1e-6) == pytest.approx(3.6e-3, rel=1e-3)
+
+
+def test_power_window_must_lie_in_the_run():
+    with pytest.raises(MeasureError):
+        measure.average_power([0, 1e-6], [-1e-3, -1e-3], 1.8, 0.5e-6, 2e-6)
+
+
+def test_toggles_count_the_output():
+    edges = np.arange(0, 1200) / 1.2e9 + 1e-6
+    assert measure.toggles(edges, 1e-6, 2e-6, 1.2e9, 0.02) == (1200, True)
+    assert measure.toggles(edges[::2], 1e-6, 2e-6, 1.2e9, 0.02)[1] is False
+    assert measure.toggles([], 1e-6, 2e-6, 1.2e9, 0.02) == (0, False)

@@ -1,0 +1,47 @@
+# lahfwd
+
+lahfwd is the clock generator for the forwarded clock of a die-to-die link PHY. It is an integer-N charge-pump PLL on SKY130 at 1.8 V that makes 0.8 to 1.2 GHz (N = 16 to 24) from a 50 MHz reference. A three-stage current-starved ring with a 4-bit band bank runs at N times the reference, and the feedback divider's output is retimed by a TSPC flip-flop clocked by the ring, so the edge that reaches the detector carries the ring's timing and not the counters' delay. Every analog block is a hand-written ngspice subcircuit in `cells/`, one block a file.
+
+```
+ref_in ──► pfd ──up/dn──► cp ──vctrl──┬──► vco ──► vcobuf ──┬──► ckgate ──► clk_out (100 fF)
+            ▲                         lpf                     ├──► presc ÷4/5 ──► counter P,S ──d──┐
+            │                                                 └──► retime (TSPC flop + mux) ◄─────┘
+            └──────────────────────────────── fb ◄────────────────────┘
+bias ──► pump unit current, vpre                    codes and controls ──► band, icp, P, S, frz, pre, bypass, gate
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+Two commands do the whole set-up on a fresh machine with the tools of this project's machine image (ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3 and `signoff`). The first runs the transistor loop at the typical corner, and the second runs the tests.
+
+```
+make loop
+make test
+```
+
+`make loop CORNER=ss_125C_1v71` runs another corner, and `make signoff` runs the whole sign-off as CI does. `.ci/run` installs what it needs, runs `make test`, prints the open items and runs `signoff run signoff/lahfwd.toml`.
+
+## Sign-off
+
+The project needs the `signoff` command of its machine image. `signoff run signoff/lahfwd.toml` runs every bench at the three corners of `signoff/lahfwd.limits.toml` (an exact copy of the locked limits) and holds each figure to its row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`, which also lists every row, cell, layout and planted fault that is not built yet.
+
+| corner | process | supply | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| tt_027C_1v80 | tt | 1.80 V | 27 °C | typical |
+| ss_125C_1v71 | ss | 1.71 V | 125 °C | high |
+| ff_n40C_1v89 | ff | 1.89 V | -40 °C | low |
+
+## Layout of the project
+
+| path | contents |
+|---|---|
+| `cells/` | one subcircuit a block, and `lahfwd.spice`, which wires them into the IP |
+| `benches/loop/` | the loop bench: ring tuning, retiming window and the closed transistor loop |
+| `lahfwd/` | the bench's measurements (edges, phase error, window margin, power) and ngspice runner |
+| `tests/` | tests of the measurements, with their inputs in `tests/cases/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the design review table and design notes |
