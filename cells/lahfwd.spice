@@ -4,7 +4,7 @@
 * BIAS AND PUMP
 xbias vdd vss bias_en vsel1 vsel0 iref ibop vpre bias
 xpfd vdd vss ref_in fb pfd_rst up upb dn dnb pfd
-xcp vdd vss up upb dn dnb icp2 icp1 icp0 frz pre vpre iref vctrl cp
+xcp vdd vss up upb dn dnb icp2 icp1 icp0 frz pre vpre iref ibop vctrl cp
 xlpf vctrl vss lpf
 
 * OSCILLATOR

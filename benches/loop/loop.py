@@ -25,6 +25,7 @@ REFERENCE_OHMS = 50
 OUTPUT_LOAD = "100f"
 STEP = 16e-12
 RING_RUN = 30e-9
+DETECTOR_RELEASE = 2e-9
 RING_START = 5e-9
 
 
@@ -89,6 +90,7 @@ def ring_deck(corner, runs):
     """One ngspice session: the ring with its real loads, one transient for each (band, vctrl share of VDD)."""
     lines = [corner.preamble("ring tuning")]
     lines += [
+        ".param ring_vctrl=0.5 ring_band0=0 ring_band1=0 ring_band2=0 ring_band3=0",
         "vdd vdd 0 {vdd}",
         "xvco vdd 0 vctrl band3 band2 band1 band0 ring vco",
         "xbuf vdd 0 ring ck ckout vcobuf",
@@ -98,17 +100,20 @@ def ring_deck(corner, runs):
         f"cload clk_out 0 {OUTPUT_LOAD}",
         "cprescaled prescaled 0 5f",
         "cfb fb 0 5f",
-        "vvctrl vctrl_drive 0 0.9",
-        f"rvctrl vctrl_drive vctrl {SOURCE_OHMS:g}",
     ]
-    for node, level in {**_bits("band", 0, 4), "mc": 0, "d": 0, "bypass": 0, "gate_en": 1, "rst_n": 1}.items():
+    for node, level in {"vctrl": "ring_vctrl", **{f"band{bit}": f"ring_band{bit}" for bit in range(4)}}.items():
         lines += _source(node, f"{{{level}*vdd}}")
-    lines += [".control", "save v(ck)", "set wr_singlescale", "set wr_vecnames"]
+    for node, level in {"mc": 0, "d": 0, "bypass": 0, "gate_en": 1, "rst_n": 1}.items():
+        lines += _source(node, f"{{{level}*vdd}}")
+    # alterparam with reset, because an XSPICE stand-in keeps its state across runs otherwise
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     for index, (band, share) in enumerate(runs):
         for bit, level in _bits("band", band, 4).items():
-            lines.append(f"alter v{bit} dc = {level * corner.vdd:.4f}")
+            lines.append(f"alterparam ring_{bit} = {level}")
         lines += [
-            f"alter vvctrl dc = {share * corner.vdd:.4f}",
+            f"alterparam ring_vctrl = {share}",
+            "reset",
+            "save v(ck)",
             f"tran 10p {RING_RUN:g} 0 {STEP:g}",
             f"wrdata ring{index}.txt v(ck)",
             "destroy all",
@@ -159,19 +164,20 @@ def pump_code(gain, vdd):
 
 # RETIMING FLOP WINDOW
 
-SHIFTS = np.arange(-300e-12, 301e-12, 10e-12)
+WINDOW_STEP = 10e-12
 
 
 def window_deck(corner, period):
     """The retiming flop alone, clocked through vcobuf, with one data edge near each clock edge.
 
-    The data edge walks across the clock edge twice: once to find the latest
-    edge that is still taken (setup), once the earliest that is still missed (hold).
+    The data edge walks across a whole clock period twice: once to find the
+    latest edge that is still taken (setup), once the earliest that is still
+    missed (hold). The buffer's delay then needs no guess.
     """
     toggles = []
     first = 4 * period
     for test in ("setup", "hold"):
-        for shift in SHIFTS:
+        for shift in np.arange(-period / 2, period / 2, WINDOW_STEP):
             edge = first + len(toggles) * period
             toggles.append((test, edge, edge + shift))
     points, level = ["0 0"], 0
@@ -218,9 +224,9 @@ def retime_window(corner):
         raise measure.MeasureError(f"the data source gave {data.size} crossings, not {len(toggles)}")
     offsets = {"setup": ([], []), "hold": ([], [])}
     level = 0
-    for (test, nominal, _), crossing in zip(toggles, data):
-        edge = clock[np.searchsorted(clock, nominal - period / 2)]
-        taken = float(np.interp(edge + period / 2, time, table["v(fb)"])) > half
+    for (test, _, _), crossing in zip(toggles, data):
+        edge = clock[np.argmin(np.abs(clock - crossing))]
+        taken = float(np.interp(edge + 0.75 * period, time, table["v(fb)"])) > half
         if test == "setup":
             offsets[test][0].append(edge - crossing)
             offsets[test][1].append(taken == bool(1 - level))
@@ -236,7 +242,7 @@ def retime_window(corner):
 def loop_deck(corner, tuning, code, reference_edge, stop, title, standins):
     levels = {
         **_bits("band", tuning["band"], 4), **_bits("icp", code, 3), **_bits("p", PROGRAM, 3), **_bits("s", SWALLOW, 2),
-        "bypass": 0, "frz": 0, "pre": 0, "vsel1": 0, "vsel0": 1, "bias_en": 1, "pfd_rst": 0, "gate_en": 1, "rst_n": 1,
+        "bypass": 0, "frz": 0, "pre": 0, "vsel1": 0, "vsel0": 1, "bias_en": 1, "gate_en": 1, "rst_n": 1,
     }
     ports = "vdd 0 ref_in clk_out fb band3 band2 band1 band0 icp2 icp1 icp0 p2 p1 p0 s1 s0 bypass frz pre vsel1 vsel0 bias_en pfd_rst gate_en rst_n"
     period = 1 / REFERENCE
@@ -249,6 +255,8 @@ def loop_deck(corner, tuning, code, reference_edge, stop, title, standins):
               f"rref ref_drive ref_in {REFERENCE_OHMS}"]
     for node, level in levels.items():
         lines += _source(node, f"{{{level}*vdd}}")
+    # The detector's operating point is no logic state, so it starts in reset.
+    lines += _source("pfd_rst", f"pwl(0 {{vdd}} {DETECTOR_RELEASE:g} {{vdd}} {DETECTOR_RELEASE + 100e-12:g} 0)")
     preset = tuning["preset"]
     kick = "" if "vco" in standins else " v(xip.xvco.ring1)=0"
     lines += [f".ic v(xip.vctrl)={preset:.4f} v(xip.xlpf.zero)={preset:.4f}{kick}"]
@@ -274,6 +282,7 @@ def first_feedback_edge(corner, tuning, code, standins):
     spice.run(loop_deck(corner, tuning, code, None, 60e-9, "start", standins), corner.folder, "start", timeout=1800)
     table = spice.read_table(corner.folder / "start.txt", COLUMNS)
     edges = measure.crossings(table["time"], table["v(fb)"], corner.vdd / 2, "rise")
+    edges = edges[edges > DETECTOR_RELEASE + 0.5e-9]
     if edges.size == 0:
         raise spice.SimulationError("the divider gave no feedback edge in the first 60 ns")
     return float(edges[0])

@@ -45,10 +45,11 @@ aout [sampled] [fb] toanalog
 rbypass bypass vss 1meg
 .ends retime
 
-.subckt cp vdd vss up upb dn dnb icp2 icp1 icp0 frz pre vpre iref vctrl
+.subckt cp vdd vss up upb dn dnb icp2 icp1 icp0 frz pre vpre iref ibop vctrl
 * Icp = (4 + code) x 5 uA, steered by the detector's outputs and stopped by frz
 bpump vss vctrl I = 5u*(4 + 4*v(icp2)/v(vdd) + 2*v(icp1)/v(vdd) + v(icp0)/v(vdd))*(v(up)-v(dn))/v(vdd)*(1-v(frz)/v(vdd))
 bpreset vctrl vss I = (v(vctrl)-v(vpre))/2k*v(pre)/v(vdd)
 * iref sinks the bias current as the pump's diode would
 riref iref vss 100k
+ribop ibop vss 300k
 .ends cp

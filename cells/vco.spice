@@ -1,0 +1,72 @@
+.subckt vco_stage vdd vss in out vctrl pbias band3 band2 band1 band0
+
+* STARVED INVERTER
+* Only the starving devices are long, because band 0 needs the switching pair at minimum length.
+xmps up pbias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ long for low flicker
+xmp out in up vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ band 0 speed
+xmn out in down vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ band 0 speed
+xmnc down vctrl vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.5 nf=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ gain, long for flicker
+* The always-on leg keeps the ring running when the pump holds vctrl at ground.
+xmna down vdd vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=0.5 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ floor current
+
+* BAND CAPACITORS
+xc3_0 out sw3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
+xc3_1 out sw3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
+xc3_2 out sw3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
+xc3_3 out sw3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
+xc3_4 out sw3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
+xc3_5 out sw3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
+xc3_6 out sw3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
+xc3_7 out sw3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
+xms3_0 sw3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
+xms3_1 sw3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
+xms3_2 sw3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
+xms3_3 sw3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
+xms3_4 sw3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
+xms3_5 sw3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
+xms3_6 sw3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
+xms3_7 sw3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
+xc2_0 out sw2 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
+xc2_1 out sw2 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
+xc2_2 out sw2 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
+xc2_3 out sw2 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
+xms2_0 sw2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
+xms2_1 sw2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
+xms2_2 sw2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
+xms2_3 sw2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
+xc1_0 out sw1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
+xc1_1 out sw1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
+xms1_0 sw1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
+xms1_1 sw1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
+xc0_0 out sw0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
+xms0_0 sw0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
+
+* WIRE LOADS
+cw_out out vss {wire_scale*5f} $ ring node across the bank
+cw_up up vss {wire_scale*1f} $ local
+cw_down down vss {wire_scale*1f} $ local
+cw_sw3 sw3 vss {wire_scale*3f} $ switch row
+cw_sw2 sw2 vss {wire_scale*2f} $ switch row
+cw_sw1 sw1 vss {wire_scale*1f} $ switch row
+cw_sw0 sw0 vss {wire_scale*1f} $ switch row
+
+.ends vco_stage
+
+.subckt vco vdd vss vctrl band3 band2 band1 band0 out
+
+* BIAS
+xmbp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 1/4 of a stage
+xmbc pbias vctrl vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=0.5 nf=1 ad=1.2325 as=1.2325 pd=9.08 ps=9.08 $ 1/4 of a stage
+xmba pbias vdd vss vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.5 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ 1/4 of a stage
+xcbias vdd pbias sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds pbias against kickback
+
+* RING
+* The third ring node is the output, so vcobuf must keep its input small.
+xs1 vdd vss out ring1 vctrl pbias band3 band2 band1 band0 vco_stage
+xs2 vdd vss ring1 ring2 vctrl pbias band3 band2 band1 band0 vco_stage
+xs3 vdd vss ring2 out vctrl pbias band3 band2 band1 band0 vco_stage
+
+* WIRE LOADS
+cw_pbias pbias vss {wire_scale*5f} $ across three stages
+
+.ends vco
