@@ -39,6 +39,7 @@ def test_a_failed_simulation_raises(tmp_path):
 
 
 def test_a_good_simulation_returns_its_log(tmp_path):
-    text, cpu, wall = spice.run("divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.op\n.control\nrun\nprint v(b)\n.endc\n.end\n",
-                                tmp_path, "good", timeout=60)
-    assert "7.500000e-01" in text
+    deck = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.op\n.control\nrun\nlet middle = v(b)\necho middle = $&middle\n.endc\n.end\n"
+    text, cpu, wall = spice.run(deck, tmp_path, "good", timeout=60)
+    assert spice.values(text, ["middle"])["middle"] == pytest.approx(0.75)
+    assert cpu >= 0 and wall > 0

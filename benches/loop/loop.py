@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from lahfwd import measure, spice  # noqa: E402
+from lahfwd import bench, measure, spice  # noqa: E402
 
 REFERENCE = 50e6
 RATIO = 24
@@ -29,37 +29,16 @@ DETECTOR_RELEASE = 2e-9
 RING_START = 5e-9
 
 
-class Corner:
+class Corner(bench.Corner):
     def __init__(self, standins=()):
-        self.header = Path(_need("SIGNOFF_HEADER"))
-        self.netlist = Path(_need("SIGNOFF_NETLIST"))
-        self.folder = Path(_need("SIGNOFF_DIR"))
-        self.vdd = float(_need("SIGNOFF_VDD"))
-        self.name = os.environ.get("SIGNOFF_CORNER", "unnamed")
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise spice.SimulationError(f"{path} does not exist")
-        self.netlist_text = _without(self.netlist.read_text(), standins)
+        super().__init__("loop")
+        text = _without(self.netlist.read_text(), standins)
         if standins:
-            self.netlist_text += "\n" + (ROOT / "benches/loop/standins.spice").read_text()
-        (self.folder / "netlist.spice").write_text(self.netlist_text)
+            text += "\n" + (ROOT / "benches/loop/standins.spice").read_text()
+        (self.folder / "netlist.spice").write_text(text)
 
     def preamble(self, title):
-        return "\n".join([
-            f"lahfwd loop bench, {title}, {self.name}",
-            ".param wire_scale=1",
-            f'.include "{self.header}"',
-            f'.include "{self.folder / "netlist.spice"}"',
-            f'.include "{ROOT / "cells/lahfwd.spice"}"',
-            ".option method=trap",
-        ])
-
-
-def _need(name):
-    value = os.environ.get(name)
-    if not value:
-        raise spice.SimulationError(f"${name} is not set; run this bench through signoff")
-    return value
+        return super().preamble(title, [self.folder / "netlist.spice", ROOT / "cells/lahfwd.spice"])
 
 
 def _without(text, names):

@@ -1,0 +1,175 @@
+import sys
+from pathlib import Path
+from time import monotonic
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from lahfwd import gate, measure, spice  # noqa: E402
+from lahfwd.bench import Corner  # noqa: E402
+
+FREQUENCIES = (1.2e9, 0.8e9)
+STEPS = 20                     # enable edge positions across one ck period
+ENABLE_HALF = 5                # ck periods of en high, and of en low
+RESET_RELEASE = 2              # ck periods into the sweep
+SAMPLES = 40                   # time steps a ck period
+RAMP = 1e-6
+RELEASE = 100e-9
+POWER_UP_TAIL = 24             # ck periods after rst_n is released
+CLOCK_OHMS = 50
+SOURCE_OHMS = 1e3
+OUTPUT_LOAD = "100f"
+DIVIDER_LOAD = "18f"           # prescaler and retiming flop on vcobuf's other branch
+TIMEOUT = 900
+
+
+def _tag(frequency):
+    return f"{frequency / 1e6:.0f}mhz"
+
+
+# ENABLE SWEEP
+
+def enable_period(period):
+    return 2 * ENABLE_HALF * period + period / STEPS
+
+
+def sweep_stop(period):
+    return (RESET_RELEASE + ENABLE_HALF) * period + STEPS * enable_period(period)
+
+
+def sweep_deck(corner):
+    """Both frequencies in one session. Each en edge lands T/20 later in the ck cycle than the one before it."""
+    first = 1 / FREQUENCIES[0]
+    lines = [corner.preamble("enable sweep", [corner.netlist])]
+    lines += [
+        f".param period={first:.6e}",
+        "vdd vdd 0 {vdd}",
+        "vclock clock_drive 0 pulse(0 {vdd} {period/4} 50p 50p {period/2-50p} {period})",
+        f"rclock clock_drive clock_in {CLOCK_OHMS}",
+        "xbuf vdd 0 clock_in divider_ck ck vcobuf",
+        f"cdivider divider_ck 0 {DIVIDER_LOAD}",
+        f"ven en_drive 0 pulse(0 {{vdd}} {{{RESET_RELEASE + ENABLE_HALF}*period}} 100p 100p "
+        f"{{{ENABLE_HALF}*period-100p}} {{{2 * ENABLE_HALF}*period+period/{STEPS}}})",
+        f"ren en_drive en {SOURCE_OHMS:g}",
+        f"vrst rst_drive 0 pulse(0 {{vdd}} {{{RESET_RELEASE}*period}} 100p 100p 1 2)",
+        f"rrst rst_drive rst_n {SOURCE_OHMS:g}",
+        "xgate vdd 0 ck en rst_n out ckgate",
+        f"cload out 0 {OUTPUT_LOAD}",
+        ".control",
+        "save v(ck) v(en) v(out)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    for index, frequency in enumerate(FREQUENCIES):
+        period = 1 / frequency
+        if index:
+            lines += [f"alterparam period={period:.6e}", "reset"]
+        step = period / SAMPLES
+        lines += [
+            f"tran {step:.4e} {sweep_stop(period):.6e} 0 {step:.4e}",
+            f"wrdata sweep_{_tag(frequency)}.txt v(ck) v(en) v(out)",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def sweep_runts(corner, table, frequency):
+    period = 1 / frequency
+    time, out, half = table["time"], table["v(out)"], corner.vdd / 2
+    rises = measure.crossings(time, table["v(en)"], half, "rise")
+    falls = measure.crossings(time, table["v(en)"], half, "fall")
+    if rises.size != STEPS or falls.size != STEPS:
+        raise spice.SimulationError(f"en gave {rises.size} rising and {falls.size} falling edges at {frequency / 1e9:.1f} GHz, "
+                                    f"not {STEPS} of each")
+    clock = measure.crossings(time, table["v(ck)"], half, "rise")
+    if abs(np.mean(measure.periods(clock)) - period) > 0.01 * period:
+        raise measure.MeasureError(f"ck does not run at {frequency / 1e9:.1f} GHz")
+
+    idle = gate.idle_windows(time, out, corner.vdd, np.column_stack([rises, falls + 3 * period]))
+    if idle:
+        raise measure.MeasureError(f"out gave no pulse in {idle} of {STEPS} enable windows at {frequency / 1e9:.1f} GHz")
+    count = gate.runt_pulses(time, out, corner.vdd, period)
+    high, low = gate.shortest(time, out, corner.vdd)
+    print(f"enable sweep at {frequency / 1e9:.1f} GHz: {count} runt pulses, shortest high {high / period:.3f} T, "
+          f"shortest low {low / period:.3f} T", file=sys.stderr)
+    return count
+
+
+# POWER-UP
+
+def power_up_deck(corner):
+    """en high from the start and rst_n low through the ramp and 100 ns past it, then released."""
+    period = 1 / FREQUENCIES[0]
+    release = RAMP + RELEASE
+    step = period / SAMPLES
+    return "\n".join([
+        corner.preamble("power-up", [corner.netlist]),
+        f"vdd vdd 0 pwl(0 0 {RAMP:.4e} {{vdd}})",
+        f"vphase phase 0 pulse(0 1 {period / 4:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
+        # The clock follows the supply so that vcobuf's input never rises above its own rail.
+        "bclock clock_drive 0 v=v(vdd)*v(phase)",
+        f"rclock clock_drive clock_in {CLOCK_OHMS}",
+        "xbuf vdd 0 clock_in divider_ck ck vcobuf",
+        f"cdivider divider_ck 0 {DIVIDER_LOAD}",
+        f"ven en_drive 0 pwl(0 0 {RAMP:.4e} {{vdd}})",
+        f"ren en_drive en {SOURCE_OHMS:g}",
+        f"vrst rst_drive 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})",
+        f"rrst rst_drive rst_n {SOURCE_OHMS:g}",
+        "xgate vdd 0 ck en rst_n out ckgate",
+        f"cload out 0 {OUTPUT_LOAD}",
+        ".control",
+        "save v(vdd) v(out)",
+        f"tran {step:.4e} {release + POWER_UP_TAIL * period:.6e} 0 {step:.4e}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata power_up.txt v(vdd) v(out)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def power_up_runts(corner, table):
+    """Every rise of out above 10% of vdd while rst_n is low counts, and every runt pulse after the release."""
+    period = 1 / FREQUENCIES[0]
+    time, out = table["time"], table["v(out)"]
+    release = RAMP + RELEASE
+    held, running = time < release, time >= release
+    if gate.idle_windows(time, out, corner.vdd, [(release, time[-1])]):
+        raise measure.MeasureError("out did not start after rst_n was released")
+    stray = gate.pulses_above(time[held], out[held], gate.GLITCH_SHARE * corner.vdd)
+    runts = gate.runt_pulses(time[running], out[running], corner.vdd, period)
+    print(f"power-up: {stray} pulses while rst_n was low (out at most {np.max(out[held]) * 1e3:.0f} mV), "
+          f"{runts} runt pulses after the release", file=sys.stderr)
+    return stray + runts
+
+
+def main():
+    corner = Corner("gate")
+
+    started = monotonic()
+    spice.run(sweep_deck(corner), corner.folder, "sweep", timeout=TIMEOUT)
+    tables = {frequency: spice.read_table(corner.folder / f"sweep_{_tag(frequency)}.txt", ["v(ck)", "v(en)", "v(out)"])
+              for frequency in FREQUENCIES}
+    spice.run(power_up_deck(corner), corner.folder, "power_up", timeout=TIMEOUT)
+    power_up = spice.read_table(corner.folder / "power_up.txt", ["v(vdd)", "v(out)"])
+    print(f"gate bench took {monotonic() - started:.0f} s", file=sys.stderr)
+
+    try:
+        count = sum(sweep_runts(corner, tables[frequency], frequency) for frequency in FREQUENCIES)
+        count += power_up_runts(corner, power_up)
+    except measure.MeasureError as error:
+        print(f"gate bench: runt_pulses withheld: {error}", file=sys.stderr)
+        return
+    print(f"runt_pulses = {count}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spice.SimulationError as error:
+        print(f"gate bench: {error}", file=sys.stderr)
+        sys.exit(1)

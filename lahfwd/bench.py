@@ -1,0 +1,36 @@
+import os
+from pathlib import Path
+
+from lahfwd import spice
+
+
+def need(name):
+    value = os.environ.get(name)
+    if not value:
+        raise spice.SimulationError(f"${name} is not set; run this bench through signoff")
+    return value
+
+
+class Corner:
+    """What signoff hands a command bench: the corner's header, the cells, the run folder and the supply."""
+
+    def __init__(self, bench):
+        self.bench = bench
+        self.header = Path(need("SIGNOFF_HEADER"))
+        self.netlist = Path(need("SIGNOFF_NETLIST"))
+        self.folder = Path(need("SIGNOFF_DIR"))
+        self.vdd = float(need("SIGNOFF_VDD"))
+        self.name = os.environ.get("SIGNOFF_CORNER", "unnamed")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise spice.SimulationError(f"{path} does not exist")
+
+    def preamble(self, title, includes=()):
+        # wire_scale comes before the header, whose own value wins where a row sets one
+        return "\n".join([
+            f"lahfwd {self.bench} bench, {title}, {self.name}",
+            ".param wire_scale=1",
+            f'.include "{self.header}"',
+            *(f'.include "{path}"' for path in includes),
+            ".option method=trap",
+        ])

@@ -1,0 +1,192 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lahfwd import gate
+from lahfwd.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("gate_bench", ROOT / "benches/gate/gate.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+VDD = 1.8
+PERIOD = 1e-9
+EDGE = 20e-12
+
+
+def clock(widths, high_first=True, vdd=VDD, lead=PERIOD):
+    """Trapezoid clock whose phases last widths (in periods) at vdd/2, after a lead at the starting level."""
+    level = 0.0 if high_first else vdd
+    times, values = [0.0, lead - EDGE / 2], [level, level]
+    moment = lead
+    for width in widths:
+        level = vdd - level
+        times += [moment + EDGE / 2]
+        values += [level]
+        moment += width * PERIOD
+        times += [moment - EDGE / 2]
+        values += [level]
+    times += [moment + EDGE / 2, moment + lead]
+    values += [vdd - level, vdd - level]
+    return np.array(times), np.array(values)
+
+
+def bump(peak, start=1e-9, width=0.3e-9, vdd=VDD, base=0.0, stop=3e-9):
+    """A trapezoid from base to peak and back."""
+    times = np.array([0, start, start + EDGE, start + width, start + width + EDGE, stop])
+    values = np.array([base, base, peak, peak, base, base]) * vdd
+    return times, values
+
+
+# PHASES AND RUNTS
+
+def test_phase_widths_and_levels():
+    time, value = clock([0.5, 0.3, 0.45])
+    starts, widths, high = gate.phases(time, value, VDD)
+    assert widths == pytest.approx([0.5e-9, 0.3e-9, 0.45e-9], abs=1e-14)
+    assert list(high) == [True, False, True]
+    assert starts == pytest.approx([1e-9, 1.5e-9, 1.8e-9], abs=1e-14)
+
+
+def test_only_phases_under_four_tenths_count():
+    time, value = clock([0.5, 0.5, 0.35, 0.45, 0.5, 0.38, 0.42, 0.5, 0.25, 0.5])
+    assert gate.runt_pulses(time, value, VDD, PERIOD) == 3
+    assert gate.runt_pulses(time, value, VDD, PERIOD / 2) == 0
+    assert gate.runt_pulses(time, value, VDD, 2 * PERIOD) == 10
+
+
+def test_open_ends_are_not_phases():
+    time, value = clock([0.5, 0.5], lead=0.1e-9)
+    assert gate.runt_pulses(time, value, VDD, PERIOD) == 0
+
+
+@pytest.mark.parametrize("widths, worst", [
+    ([0.5, 0.5, 0.35, 0.45, 0.45, 0.5], (0.35, 0.45)),
+    ([0.45, 0.5, 0.45, 0.42, 0.35, 0.5], (0.35, 0.42)),
+    ([0.5, 0.3, 0.5, 0.45, 0.5, 0.5], (0.5, 0.3)),
+    ([0.5, 0.45, 0.5, 0.3, 0.5, 0.5], (0.5, 0.3)),
+])
+def test_shortest_high_and_low(widths, worst):
+    time, value = clock(widths)
+    assert np.array(gate.shortest(time, value, VDD)) / PERIOD == pytest.approx(worst, abs=1e-4)
+    inverted = np.array(gate.shortest(time, VDD - value, VDD)) / PERIOD
+    assert inverted == pytest.approx(worst[::-1], abs=1e-4)
+
+
+def test_shortest_is_nan_without_a_phase_of_that_level():
+    time, value = clock([0.5])
+    high, low = gate.shortest(time, value, VDD)
+    assert high == pytest.approx(0.5e-9, abs=1e-14) and math.isnan(low)
+
+
+# PARTIAL GLITCHES
+
+def test_low_glitch_counts_from_its_tenth_crossing():
+    time, value = bump(0.3)
+    found = gate.partial_glitches(time, value, VDD)
+    assert found == pytest.approx([1e-9 + EDGE / 3], abs=1e-14)
+    assert gate.runt_pulses(time, value, VDD, PERIOD) == 1
+
+
+def test_high_glitch_counts():
+    time, value = bump(0.7, base=1.0)
+    found = gate.partial_glitches(time, value, VDD)
+    assert found == pytest.approx([1e-9 + EDGE / 3], abs=1e-14)
+
+
+@pytest.mark.parametrize("peak, base, count", [(0.08, 0.0, 0), (0.12, 0.0, 1), (0.48, 0.0, 1), (0.6, 0.0, 0),
+                                               (0.92, 1.0, 0), (0.88, 1.0, 1), (0.4, 1.0, 0)])
+def test_glitch_needs_a_tenth_and_stays_short_of_half(peak, base, count):
+    time, value = bump(peak, base=base)
+    assert gate.partial_glitches(time, value, VDD).size == count
+
+
+def test_glitch_still_away_at_the_end_is_not_counted():
+    time = np.array([0, 1e-9, 1.1e-9, 2e-9])
+    value = np.array([0, 0, 0.3, 0.3]) * VDD
+    assert gate.partial_glitches(time, value, VDD).size == 0
+
+
+def test_runt_and_glitch_add_up():
+    time, value = clock([0.5, 0.5, 0.3])
+    late = time[-1] + np.array([0.5e-9, 0.5e-9 + EDGE, 0.8e-9, 0.8e-9 + EDGE, 1.5e-9])
+    time = np.concatenate([time, late])
+    value = np.concatenate([value, np.array([0, 0.3, 0.3, 0, 0]) * VDD])
+    assert gate.runt_pulses(time, value, VDD, PERIOD) == 2
+
+
+# HELD LOW AND IDLE
+
+@pytest.mark.parametrize("values, count", [
+    ([0, 0, 0.05, 0], 0),
+    ([0, 0.2, 0, 0], 1),
+    ([0, 0.2, 0, 0.9], 2),
+    ([0.2, 0, 0, 0], 1),
+    ([0, 0, 0, 0.3], 1),
+])
+def test_pulses_above_a_level(values, count):
+    time = np.arange(4) * 1e-9
+    assert gate.pulses_above(time, np.array(values) * VDD, 0.1 * VDD) == count
+
+
+def test_idle_windows():
+    time, value = clock([0.5, 0.5, 0.5, 0.5])
+    assert gate.idle_windows(time, value, VDD, [(0.5e-9, 1.2e-9), (1.7e-9, 2.3e-9)]) == 0
+    assert gate.idle_windows(time, value, VDD, [(1.2e-9, 1.8e-9), (1.9e-9, 2.1e-9)]) == 1
+    assert gate.idle_windows(time, VDD - value, VDD, [(0.9e-9, 1.1e-9)]) == 1
+
+
+# BAD INPUT
+
+@pytest.mark.parametrize("time, value", [
+    ([], []),
+    ([0.0], [0.0]),
+    ([0, 1e-9, 2e-9], [0, 1.8]),
+    ([0, 1e-9, 2e-9], [0, np.nan, 0]),
+    ([0, 2e-9, 1e-9], [0, 1.8, 0]),
+    (None, [0, 1.8]),
+])
+def test_garbled_waveforms_fail(time, value):
+    with pytest.raises(MeasureError):
+        gate.runt_pulses(time, value, VDD, PERIOD)
+
+
+@pytest.mark.parametrize("vdd, period", [(0, PERIOD), (VDD, -PERIOD), (math.nan, PERIOD), (VDD, None), ("1.8V", PERIOD)])
+def test_bad_scales_fail(vdd, period):
+    time, value = clock([0.5, 0.5])
+    with pytest.raises(MeasureError):
+        gate.runt_pulses(time, value, vdd, period)
+
+
+def test_level_must_be_finite():
+    with pytest.raises(MeasureError):
+        gate.pulses_above([0, 1e-9], [0, 1.8], math.nan)
+
+
+@pytest.mark.parametrize("windows", [[], [1e-9, 2e-9], [(1e-9, math.nan)]])
+def test_bad_windows_fail(windows):
+    time, value = clock([0.5, 0.5])
+    with pytest.raises(MeasureError):
+        gate.idle_windows(time, value, VDD, windows)
+
+
+# BENCH TIMING
+
+@pytest.mark.parametrize("frequency", bench.FREQUENCIES)
+def test_enable_edges_cover_the_clock_period(frequency):
+    period = 1 / frequency
+    offsets = np.sort(np.mod(np.arange(bench.STEPS) * bench.enable_period(period), period))
+    gaps = np.diff(np.concatenate([offsets, [offsets[0] + period]]))
+    assert np.max(gaps) <= period / 20 * 1.0001
+    assert np.ptp(gaps) < 1e-6 * period
+
+
+def test_sweep_stops_between_the_last_window_and_the_next_enable():
+    period = 1 / bench.FREQUENCIES[0]
+    first = (bench.RESET_RELEASE + bench.ENABLE_HALF) * period
+    last_fall = first + (bench.STEPS - 1) * bench.enable_period(period) + bench.ENABLE_HALF * period
+    assert last_fall + 3 * period < bench.sweep_stop(period) <= first + bench.STEPS * bench.enable_period(period)
