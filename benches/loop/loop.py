@@ -26,12 +26,15 @@ OUTPUT_LOAD = "100f"
 STEP = 16e-12
 RING_RUN = 30e-9
 DETECTOR_RELEASE = 2e-9
+# A ring's operating point is metastable and Newton can miss it; holding one node low during the op avoids that.
+RING_NODE = "ring1"
 RING_START = 5e-9
 
 
 class Corner(bench.Corner):
     def __init__(self, standins=()):
         super().__init__("loop")
+        self.standins = standins
         text = _without(self.netlist.read_text(), standins)
         if standins:
             text += "\n" + (ROOT / "benches/loop/standins.spice").read_text()
@@ -84,6 +87,8 @@ def ring_deck(corner, runs):
         lines += _source(node, f"{{{level}*vdd}}")
     for node, level in {"mc": 0, "d": 0, "bypass": 0, "gate_en": 1, "rst_n": 1}.items():
         lines += _source(node, f"{{{level}*vdd}}")
+    if "vco" not in corner.standins:
+        lines.append(f".ic v(xvco.{RING_NODE})=0")
     # alterparam with reset, because an XSPICE stand-in keeps its state across runs otherwise
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     for index, (band, share) in enumerate(runs):
@@ -237,7 +242,7 @@ def loop_deck(corner, tuning, code, reference_edge, stop, title, standins):
     # The detector's operating point is no logic state, so it starts in reset.
     lines += _source("pfd_rst", f"pwl(0 {{vdd}} {DETECTOR_RELEASE:g} {{vdd}} {DETECTOR_RELEASE + 100e-12:g} 0)")
     preset = tuning["preset"]
-    kick = "" if "vco" in standins else " v(xip.xvco.ring1)=0"
+    kick = "" if "vco" in standins else f" v(xip.xvco.{RING_NODE})=0"
     lines += [f".ic v(xip.vctrl)={preset:.4f} v(xip.xlpf.zero)={preset:.4f}{kick}"]
     lines += [
         ".control",
