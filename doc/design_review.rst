@@ -43,7 +43,7 @@ Where the covering bench is not built yet, the row says so and the item stands o
      - With no reset, the clock gate's synchroniser or latch can power up at 1 and pass the first ring edges.
      - medium
      - rst_n clears the synchroniser and the latch in ``ckgate``.
-     - Built in ``cells/ckgate.spice``. The gate bench with its power-up case (gate_runt) is not built yet, pending. The block's own design runs are listed in ``doc/notes/gate.md``.
+     - gate_runt (gate bench), whose power-up run ramps the supply with rst_n held low and counts every pulse of clk_out above 10% of the supply before the release. The fault ``tests/faults/gate_latch_phase.patch`` checks that the bench sees a latch on the wrong phase.
    * - R7
      - In lock every fb edge sits on a reference edge, so the Gray count read on ref_in's rising edge gives 31, 32 or 33 at random and four exact windows take about 19 us against the 15 us relock row.
      - high

@@ -25,7 +25,8 @@ REFERENCE_OHMS = 50
 OUTPUT_LOAD = "100f"
 STEP = 16e-12
 RING_RUN = 30e-9
-DETECTOR_RELEASE = 2e-9
+RAMP = 10e-9
+RELEASE = 250e-9
 # A ring's operating point is metastable and Newton can miss it; holding one node low during the op avoids that.
 RING_NODE = "ring1"
 RING_START = 5e-9
@@ -223,10 +224,15 @@ def retime_window(corner):
 
 # CLOSED LOOP
 
-def loop_deck(corner, tuning, code, reference_edge, stop, title, standins):
+def loop_deck(corner, tuning, code, reference_edge, stop, title):
+    """The IP from power-up: bias settles with the pump frozen and the detector in reset, then the loop closes.
+
+    The operating point is skipped (uic) because Newton finds none for the
+    whole IP at ff_n40C_1v89, so vctrl starts from its preset on the filter.
+    """
     levels = {
         **_bits("band", tuning["band"], 4), **_bits("icp", code, 3), **_bits("p", PROGRAM, 3), **_bits("s", SWALLOW, 2),
-        "bypass": 0, "frz": 0, "pre": 0, "vsel1": 0, "vsel0": 1, "bias_en": 1, "gate_en": 1, "rst_n": 1,
+        "bypass": 0, "pre": 0, "vsel1": 0, "vsel0": 1, "bias_en": 1, "gate_en": 1, "rst_n": 1,
     }
     ports = "vdd 0 ref_in clk_out fb band3 band2 band1 band0 icp2 icp1 icp0 p2 p1 p0 s1 s0 bypass frz pre vsel1 vsel0 bias_en pfd_rst gate_en rst_n"
     period = 1 / REFERENCE
@@ -235,19 +241,19 @@ def loop_deck(corner, tuning, code, reference_edge, stop, title, standins):
     else:
         reference = f"vref ref_drive 0 pulse(0 {{vdd}} {reference_edge - 50e-12:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})"
     lines = [corner.preamble(title)]
-    lines += ["vdd vdd 0 {vdd}", f"xip {ports} lahfwd", f"cload clk_out 0 {OUTPUT_LOAD}", "cfb_probe fb 0 2f", reference,
-              f"rref ref_drive ref_in {REFERENCE_OHMS}"]
+    lines += [f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})", f"xip {ports} lahfwd", f"cload clk_out 0 {OUTPUT_LOAD}", "cfb_probe fb 0 2f",
+              reference, f"rref ref_drive ref_in {REFERENCE_OHMS}"]
     for node, level in levels.items():
-        lines += _source(node, f"{{{level}*vdd}}")
-    # The detector's operating point is no logic state, so it starts in reset.
-    lines += _source("pfd_rst", f"pwl(0 {{vdd}} {DETECTOR_RELEASE:g} {{vdd}} {DETECTOR_RELEASE + 100e-12:g} 0)")
+        lines += _source(node, f"pwl(0 0 {RAMP:g} {{{level}*vdd}})")
+    # BIAS state: pump frozen and detector in reset until the bias has started
+    for node in ("frz", "pfd_rst"):
+        lines += _source(node, f"pwl(0 0 {RAMP:g} {{vdd}} {RELEASE:g} {{vdd}} {RELEASE + 100e-12:g} 0)")
     preset = tuning["preset"]
-    kick = "" if "vco" in standins else f" v(xip.xvco.{RING_NODE})=0"
-    lines += [f".ic v(xip.vctrl)={preset:.4f} v(xip.xlpf.zero)={preset:.4f}{kick}"]
+    lines += [f".ic v(xip.vctrl)={preset:.4f} v(xip.xlpf.zero)={preset:.4f}"]
     lines += [
         ".control",
         "save v(ref_in) v(fb) v(xip.d) v(xip.ck) v(clk_out) v(xip.vctrl) i(vdd)",
-        f"tran {STEP:g} {stop:.6e} 0 {STEP:g}",
+        f"tran {STEP:g} {stop:.6e} 0 {STEP:g} uic",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {title}.txt v(ref_in) v(fb) v(xip.d) v(xip.ck) v(clk_out) v(xip.vctrl) i(vdd)",
@@ -261,14 +267,14 @@ def loop_deck(corner, tuning, code, reference_edge, stop, title, standins):
 COLUMNS = ["v(ref_in)", "v(fb)", "v(xip.d)", "v(xip.ck)", "v(clk_out)", "v(xip.vctrl)", "i(vdd)"]
 
 
-def first_feedback_edge(corner, tuning, code, standins):
-    """The pump sees nothing until the first feedback edge, so a short run with no reference finds it."""
-    spice.run(loop_deck(corner, tuning, code, None, 60e-9, "start", standins), corner.folder, "start", timeout=1800)
+def first_feedback_edge(corner, tuning, code):
+    """The pump sees nothing until the first feedback edge after the release, so a short run with no reference finds it."""
+    spice.run(loop_deck(corner, tuning, code, None, RELEASE + 45e-9, "start"), corner.folder, "start", timeout=2400)
     table = spice.read_table(corner.folder / "start.txt", COLUMNS)
     edges = measure.crossings(table["time"], table["v(fb)"], corner.vdd / 2, "rise")
-    edges = edges[edges > DETECTOR_RELEASE + 0.5e-9]
+    edges = edges[edges > RELEASE + 0.5e-9]
     if edges.size == 0:
-        raise spice.SimulationError("the divider gave no feedback edge in the first 60 ns")
+        raise spice.SimulationError("the divider gave no feedback edge in the 45 ns after the release")
     return float(edges[0])
 
 
@@ -290,7 +296,7 @@ def figures(corner, table, window):
     def margin():
         if window is None:
             raise measure.MeasureError("the retiming flop's window was not measured")
-        settled = time >= 0.5e-6
+        settled = time >= RELEASE + 0.5e-6
         data = np.sort(np.concatenate([measure.crossings(time[settled], table["v(xip.d)"][settled], half, direction)
                                        for direction in ("rise", "fall")]))
         clock = measure.crossings(time[settled], table["v(xip.ck)"][settled], half, "rise")
@@ -316,7 +322,7 @@ def figures(corner, table, window):
 
 def main():
     parser = argparse.ArgumentParser(description="Closed transistor loop at one corner, N = 24, retimed.")
-    parser.add_argument("--stop", type=float, default=RUN, help="length of the loop run in seconds")
+    parser.add_argument("--stop", type=float, default=RUN, help="length of the closed loop in seconds, after the bias start")
     arguments = parser.parse_args()
     # Stand-ins are a design aid for closing the loop block by block; the figures then say how many cells were behavioural.
     standins = tuple(name for name in os.environ.get("LAHFWD_STAND_IN", "").lower().split(",") if name)
@@ -329,9 +335,9 @@ def main():
     except measure.MeasureError as error:
         print(f"retiming window: {error}", file=sys.stderr)
         window = None
-    edge = first_feedback_edge(corner, tuning, code, standins)
+    edge = first_feedback_edge(corner, tuning, code)
 
-    deck = loop_deck(corner, tuning, code, edge + PHASE_STEP, arguments.stop, "loop", standins)
+    deck = loop_deck(corner, tuning, code, edge + PHASE_STEP, RELEASE + arguments.stop, "loop")
     _, cpu, wall = spice.run(deck, corner.folder, "loop", timeout=3000)
     table = spice.read_table(corner.folder / "loop.txt", COLUMNS)
 
@@ -346,7 +352,7 @@ def main():
         print(f"retime_setup_ps = {window[0] * 1e12:.1f}")
         print(f"retime_hold_ps = {window[1] * 1e12:.1f}")
     print(f"loop_cpu_s = {cpu:.1f}")
-    print(f"loop_cpu_s_per_us = {cpu / (arguments.stop * 1e6):.1f}")
+    print(f"loop_cpu_s_per_us = {cpu / ((RELEASE + arguments.stop) * 1e6):.1f}")
     print(f"loop_wall_s = {wall:.1f}")
     for name, value in figures(corner, table, window).items():
         print(f"{name} = {value:.2f}")
