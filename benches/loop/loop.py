@@ -124,7 +124,8 @@ def tune(corner):
     target = RATIO * REFERENCE
     middle = ring_frequencies(corner, [(band, 0.50) for band in range(16)], "bands")
     band = int(np.argmin(np.abs(middle - target)))
-    curve = ring_frequencies(corner, [(band, share) for share in BAND_POINTS], "tuning")
+    *curve, floor = ring_frequencies(corner, [(band, share) for share in (*BAND_POINTS, 0.0)], "tuning")
+    curve = np.array(curve)
     volts = np.array(BAND_POINTS) * corner.vdd
     np.savetxt(corner.folder / "bands.txt", np.column_stack([np.arange(16), middle]), header="band f_at_half_vdd_hz")
     np.savetxt(corner.folder / "tuning.txt", np.column_stack([volts, curve]), header=f"band {band}: vctrl_v f_hz")
@@ -137,7 +138,7 @@ def tune(corner):
         preset = float(np.clip(volts[2] + (target - curve[2]) / gain, 0.2 * corner.vdd, 0.8 * corner.vdd))
         print(f"band {band} does not reach {target / 1e9:.3f} GHz between 0.40 and 0.60 VDD; vctrl preset extrapolated to {preset:.3f} V",
               file=sys.stderr)
-    return {"band": band, "middle": middle, "curve": curve, "gain": gain, "preset": preset}
+    return {"band": band, "middle": middle, "curve": curve, "gain": gain, "preset": preset, "floor": floor / curve[2]}
 
 
 def pump_code(gain, vdd):
@@ -348,6 +349,7 @@ def main():
     print(f"loop_icp_code = {code}")
     print(f"vctrl_preset_v = {tuning['preset']:.4f}")
     print(f"kvco_mhz_per_v = {tuning['gain'] / 1e6:.1f}")
+    print(f"ring_floor_ratio = {tuning['floor']:.3f}")
     if window:
         print(f"retime_setup_ps = {window[0] * 1e12:.1f}")
         print(f"retime_hold_ps = {window[1] * 1e12:.1f}")
