@@ -83,7 +83,7 @@ Where the covering bench is not built yet, the row says so and the item stands o
      - Pump-down after a lost reference can take vctrl below an NMOS threshold within 60 ns, so a ring with no floor current stalls and fb, which clocks the detector, stops before the flag.
      - high
      - The ring has an always-on starving leg in every stage and in its bias branch, so it keeps running at vctrl = 0. The model's oscillator must be fitted down to 0 V.
-     - Built in ``cells/vco.spice``. The ring's design runs at vctrl = 0 are in ``doc/notes/ring.md``. The model fit to 0 V is not built yet, pending as model_ring_to_zero.
+     - Built in ``cells/vco.spice``. The project row ring_floor (loop bench) holds f(vctrl = 0) at 0.6 of f(0.50 VDD) or more in the lock band at every corner. The model fit to 0 V is not built yet, pending as model_ring_to_zero.
    * - S3
      - Writes after lock have two readings. If LOCKED and FAIL count as running, neither a new N nor the restart that FAIL waits for is possible without rst_n. If not, N changes with the output on.
      - high
