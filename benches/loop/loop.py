@@ -339,7 +339,7 @@ def main():
     edge = first_feedback_edge(corner, tuning, code)
 
     deck = loop_deck(corner, tuning, code, edge + PHASE_STEP, RELEASE + arguments.stop, "loop")
-    _, cpu, wall = spice.run(deck, corner.folder, "loop", timeout=3000)
+    _, cpu, wall = spice.run(deck, corner.folder, "loop", timeout=6000)
     table = spice.read_table(corner.folder / "loop.txt", COLUMNS)
 
     if standins:

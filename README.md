@@ -12,7 +12,13 @@ bias ──► pump unit current, vpre                    codes and controls ─
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematics with junction areas and estimated wire loads (wire_scale = 1), as `signoff run signoff/lahfwd.toml` ran them in CI_RUN. Rows on the pending list are printed there with their reasons. Nothing here is from an extracted layout yet.
+
+| row | limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | bench |
+|---|---|---|---|---|---|
+ROWS
+
+Rows not listed (bands, pump, divider, bypass, model, jitter, logic and flow) have no bench yet and stand on the pending list.
 
 ## Set-up
 

@@ -30,4 +30,15 @@ RUNTIME_TEXT
 
 ## Closing the loop block by block
 
-SWAP_TEXT
+Behavioural stand-ins of the oscillator (XSPICE d_osc), the pump (a B-source) and the divider and retiming flop (XSPICE d_fdiv and d_dff) are in `benches/loop/standins.spice`, with the cells' own ports. `LAHFWD_STAND_IN=vco,cp` swaps the named cells in, and the bench then prints `behavioural_cells` with their number. CI never sets it.
+
+The stand-ins tuned correctly (the oscillator stand-in gave 1.200 GHz at its centre in the ring tuning run), but every loop run with them was stopped before it finished. Each XSPICE event is a breakpoint for the analog solver, so 40 ns of the all-stand-in loop took 4951 accepted and 1331 rejected time steps, against 1276 and 34 for 20 ns of the loop on transistors. The stand-in runs were therefore slower than the transistor loop, and the loop was first closed with every block on transistors. No swap was finished, so none is recorded as having broken lock.
+
+## Problems met while closing the loop
+
+- The detector's operating point is no logic state. It is held in reset until the bias has started.
+- The ring tuning run hung at ff_n40C_1v89 in ngspice's transient operating point, which never settles for a running ring. One ring node is now held low while the operating point is found.
+- Newton found no operating point for the whole IP at ff_n40C_1v89 even so. The loop runs now start from power-up with `uic`, as described above.
+- The first retiming window sweep placed the data edges around the source's clock edge. vcobuf inverts, so the flop's clock edge lay 550 ps later and the sweep never crossed it. The data edge now walks a whole period, and the offsets are taken between the measured crossings at the flop.
+- In the first ring tuning runs the ngspice measures failed on the slow bands, which give fewer edges in 30 ns. The frequency is now taken from the edges that the run wrote, and a band with fewer than three edges reads 0 Hz.
+- The XSPICE oscillator kept its state from one transient to the next in one session. Each tuning point is now set by alterparam and reset.
