@@ -26,7 +26,32 @@ Newton finds no operating point for the whole IP at ff_n40C_1v89, and ngspice th
 
 ## Run time
 
-RUNTIME_TEXT
+The plan budgets 15 minutes a corner for the transistor loop, and the specification allows 30 before two shorter runs must serve in its place. The loop is well over both.
+
+| run | corner | simulated time | CPU | CPU per simulated us |
+|---|---|---|---|---|
+| loop bench with a 1.0 us loop (`--stop 1.0e-6`), six ngspice runs on eight cores | tt_027C_1v80 | 1.25 us | 1694 s | 1355 s |
+| the same | ss_125C_1v71 | 1.25 us | 1634 s | 1307 s |
+| CI run of `signoff run`, three loop corners and the gate bench on eight cores | tt_027C_1v80 | 2.85 us | over 3000 s (stopped by the bench's own limit, since raised) | |
+
+At that rate the 2.85 us loop run (0.25 us of bias start and 2.6 us of loop) takes about 65 minutes a corner, and the tuning, window and start runs add about 15 more. The reasons are these:
+
+- The IP holds 616 transistors against the plan's 400 or so: cp 152, counter 136, ckgate 70, vco 63, pfd 61, bias 56, presc 44, retime 26 and vcobuf 8.
+- The time step is held at 16 ps, 50 a cycle, so the loop takes about 180,000 steps. A profile of 20 ns (`.option acct`) took 1276 accepted steps with 4.2 Newton iterations each, and 77% of the time was device evaluation. Wider tolerances (vntol, abstol, reltol of 2e-3) saved under 7% of the iterations, and KLU only helps the 15% spent in factoring.
+- The start run repeats the first 0.3 us of the loop run to find the feedback edge.
+
+The two runs that the specification allows over 30 minutes (a settling run with behavioural oscillator and dividers fitted at the corner, and ten reference cycles on transistors alone) are not built yet, and stand on the pending list.
+
+## Settling
+
+The 1.0 us runs above show the loop pulling in from the 2 ns step. The phase error (fb less ref_in at the detector) was:
+
+| reference cycle after the release | 0 | 10 | 20 | 30 | 40 | 49 |
+|---|---|---|---|---|---|---|
+| tt_027C_1v80 (ps) | -2000 | 546 | 826 | 538 | 282 | 143 |
+| ss_125C_1v71 (ps) | -2000 | -91 | 496 | 437 | 296 | 193 |
+
+Both runs overshoot and then decay with a time constant of about 0.36 us at tt_027C_1v80 and 0.56 us at ss_125C_1v71, the slow tail of the type II loop's zero (R1 x C1 is 0.42 us and 0.57 us there). Extrapolated along that tail, the error is under 25 ps at 2.6 us at both corners. The 2.6 us runs of CI give the measured figures.
 
 ## Closing the loop block by block
 
