@@ -10,6 +10,28 @@ ref_in ──► pfd ──up/dn──► cp ──vctrl──┬──► vco �
 bias ──► pump unit current, vpre                    codes and controls ──► band, icp, P, S, frz, pre, bypass, gate
 ```
 
+## Ports
+
+`cells/lahfwd.spice` wires the ten blocks into the subcircuit `lahfwd`. The codes and controls are static levels from the control logic, which is not built yet, so the benches drive them from sources through 1 kOhm.
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.8 V, 5% either way |
+| ref_in | in | 50 MHz reference |
+| clk_out | out | forwarded clock, 0.8 to 1.2 GHz, low while gated, drives 100 fF |
+| fb | out | retimed divider output, for the logic's counters and loss-of-reference detector |
+| band3 to band0 | in | oscillator band, a higher code adds load capacitance and lowers the frequency |
+| icp2 to icp0 | in | pump current, (4 + code) x 5 uA |
+| p2 to p0, s1 s0 | in | program (4 to 6) and swallow (0 to 3) counts, N = 4P + S |
+| bypass | in | high feeds the counter output to the detector without the retiming flop |
+| frz | in | high freezes the pump |
+| pre | in | high connects vctrl to the preset level |
+| vsel1 vsel0 | in | preset level 0.40, 0.50 or 0.60 VDD for 00, 01 and 10 |
+| bias_en | in | high starts the bias |
+| pfd_rst | in | high resets the detector |
+| gate_en | in | high lets clk_out run, synchronised to the ring inside the gate |
+| rst_n | in | low clears the output gate |
+
 ## Results
 
 Every figure below is from the schematics with junction areas and estimated wire loads (wire_scale = 1), as `signoff run signoff/lahfwd.toml` ran them in CI_RUN. Rows on the pending list are printed there with their reasons. Nothing here is from an extracted layout yet.
