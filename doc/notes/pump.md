@@ -6,6 +6,8 @@ The detector is built from two dynamic stages with static keepers. Its reset loo
 
 ## Failures met during sizing
 
+The figures below come from the block's own sizing runs on the schematic, with junction areas and estimated wire loads (wire_scale = 1 unless said). Those decks were not kept as benches. The ring bench and the pump bench that will hold these figures are on the pending list.
+
 - The preset buffer read 0.578 VDD for the 0.6 VDD setting. Its regular PMOS mirror load needs about 1.35 V of gate drive at L = 1 um, which left the input pair in triode. We changed the load to pfet_01v8_lvt.
 - iref was 20% low once the Rref amplifier had an lvt PMOS pair over a regular NMOS load, because the pair had no drain headroom with its gates at 0.1 VDD. A regular PMOS pair at L = 0.5 um over an lvt NMOS load fixed it. The remaining error of vr is about 1% low at every corner.
 - Icp came out 30% low when each code group was one wide device. Wide devices carry less current per micron than the 2 um unit, and the NMOS legs showed the same effect against the iref diode. Every group is now built of repeated unit devices, and the iref diode is two leg devices.

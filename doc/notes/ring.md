@@ -4,6 +4,8 @@ The ring is three current-starved inverters. Each stage has a switching pair at 
 
 ## Problems met while sizing
 
+The figures below come from the block's own sizing runs on the schematic, with junction areas and estimated wire loads (wire_scale = 1 unless said). Those decks were not kept as benches. The ring bench and the pump bench that will hold these figures are on the pending list.
+
 - The first cut ran at 0.3 to 1.1 GHz. The starving nfet at vctrl = 0.50 VDD sits close to threshold and gives only about 17 uA per um at 0.5 um length. We widened the starving legs and moved the switching pair to minimum length.
 - The frequency spread from ss_125C_1v71 to ff_n40C_1v89 is about 2.5 at a fixed band. About 1.45 of it comes from the MIM units alone, because the kit's edge bias of the capacitor is large against a 2.5 um side. The bank therefore needs a total ratio above 4, which sets the unit against the fixed node capacitance.
 - With the always-on leg too strong, Kvco/f fell to 0.3 per volt and the bands did not overlap. With it too weak, Kvco/f rose above 1.0 per volt in the middle bands at ss_125C_1v71. The always-on leg is now about a fifth of the control leg's width.
