@@ -34,11 +34,16 @@ bias ──► pump unit current, vpre                    codes and controls ─
 
 ## Results
 
-Every figure below is from the schematics with junction areas and estimated wire loads (wire_scale = 1), as `signoff run signoff/lahfwd.toml` ran them in CI_RUN. Rows on the pending list are printed there with their reasons. Nothing here is from an extracted layout yet.
+Every figure below is from the schematics with junction areas and estimated wire loads (wire_scale = 1). Nothing here is from an extracted layout yet. The loop figures come from runs of the loop bench with a 1.0 us loop instead of 2.6 us (`--stop 1.0e-6`, see `doc/notes/loop.md`), so their lock figures are those of an unfinished pull-in and are not the rows' figures. The gate figures come from `signoff run signoff/lahfwd.toml` on a clean clone. `signoff run` prints the full 2.6 us figures of every row.
 
-| row | limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | bench |
+| row | limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | run |
 |---|---|---|---|---|---|
-ROWS
+| lock_typical, lock_corners | at most 200 ps | 538 ps after 1.0 us, falling | 437 ps after 1.0 us, falling | not run | loop bench, 1.0 us loop |
+| phase_error_loop | at most 100 ps | 310 ps after 1.0 us, falling | 307 ps after 1.0 us, falling | not run | loop bench, 1.0 us loop |
+| retime_margin | at least 100 ps | 324 ps | 174 ps | not run | loop bench, 1.0 us loop |
+| power | at most 14 mW | 3.42 mW | | | loop bench, 1.0 us loop |
+| ring_floor (project row) | at least 0.6 | 0.787 | 0.765 | not run | loop bench, ring tuning |
+| gate_runt | at most 0 | 0 | 0 | 0 | gate bench, signoff run |
 
 Rows not listed (bands, pump, divider, bypass, model, jitter, logic and flow) have no bench yet and stand on the pending list.
 
