@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from lahfwd import bench, measure, spice  # noqa: E402
+from lahfwd import bench, measure, ring, spice  # noqa: E402
 
 REFERENCE = 50e6
 RATIO = 24
@@ -20,16 +20,12 @@ CROSSOVER = 1.5e6
 R1 = 9e3
 UNIT_CURRENT = 5e-6
 BAND_POINTS = (0.40, 0.45, 0.50, 0.55, 0.60)
-SOURCE_OHMS = 1e3
+SOURCE_OHMS = ring.SOURCE_OHMS
+STEP = ring.STEP
 REFERENCE_OHMS = 50
 OUTPUT_LOAD = "100f"
-STEP = 16e-12
-RING_RUN = 30e-9
 RAMP = 10e-9
 RELEASE = 250e-9
-# A ring's operating point is metastable and Newton can miss it; holding one node low during the op avoids that.
-RING_NODE = "ring1"
-RING_START = 5e-9
 
 
 class Corner(bench.Corner):
@@ -59,64 +55,14 @@ def _without(text, names):
     return "\n".join(kept)
 
 
-def _source(node, volts):
-    return [f"v{node} {node}_drive 0 {volts}", f"r{node} {node}_drive {node} {SOURCE_OHMS:g}"]
-
-
-def _bits(prefix, value, width):
-    return {f"{prefix}{bit}": (value >> bit) & 1 for bit in range(width)}
+_source = ring.source
+_bits = ring.bits
 
 
 # RING TUNING
 
-def ring_deck(corner, runs):
-    """One ngspice session: the ring with its real loads, one transient for each (band, vctrl share of VDD)."""
-    lines = [corner.preamble("ring tuning")]
-    lines += [
-        ".param ring_vctrl=0.5 ring_band0=0 ring_band1=0 ring_band2=0 ring_band3=0",
-        "vdd vdd 0 {vdd}",
-        "xvco vdd 0 vctrl band3 band2 band1 band0 ring vco",
-        "xbuf vdd 0 ring ck ckout vcobuf",
-        "xpresc vdd 0 ck mc prescaled presc",
-        "xretime vdd 0 d ck bypass fb retime",
-        "xgate vdd 0 ckout gate_en rst_n clk_out ckgate",
-        f"cload clk_out 0 {OUTPUT_LOAD}",
-        "cprescaled prescaled 0 5f",
-        "cfb fb 0 5f",
-    ]
-    for node, level in {"vctrl": "ring_vctrl", **{f"band{bit}": f"ring_band{bit}" for bit in range(4)}}.items():
-        lines += _source(node, f"{{{level}*vdd}}")
-    for node, level in {"mc": 0, "d": 0, "bypass": 0, "gate_en": 1, "rst_n": 1}.items():
-        lines += _source(node, f"{{{level}*vdd}}")
-    if "vco" not in corner.standins:
-        lines.append(f".ic v(xvco.{RING_NODE})=0")
-    # alterparam with reset, because an XSPICE stand-in keeps its state across runs otherwise
-    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
-    for index, (band, share) in enumerate(runs):
-        for bit, level in _bits("band", band, 4).items():
-            lines.append(f"alterparam ring_{bit} = {level}")
-        lines += [
-            f"alterparam ring_vctrl = {share}",
-            "reset",
-            "save v(ck)",
-            f"tran 10p {RING_RUN:g} 0 {STEP:g}",
-            f"wrdata ring{index}.txt v(ck)",
-            "destroy all",
-        ]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
 def ring_frequencies(corner, runs, name):
-    """Mean frequency of ck after the ring has started; 0 where it gives fewer than three edges."""
-    spice.run(ring_deck(corner, runs), corner.folder, name, timeout=1800)
-    found = []
-    for index in range(len(runs)):
-        table = spice.read_table(corner.folder / f"ring{index}.txt", ["v(ck)"])
-        started = table["time"] >= RING_START
-        edges = measure.crossings(table["time"][started], table["v(ck)"][started], corner.vdd / 2, "rise")
-        found.append(1 / np.mean(measure.periods(edges)) if edges.size >= 3 else 0.0)
-    return np.array(found)
+    return ring.frequencies(corner, runs, name, hold_node="vco" not in corner.standins)
 
 
 def tune(corner):
