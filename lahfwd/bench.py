@@ -25,7 +25,9 @@ class Corner:
             if not path.is_file():
                 raise spice.SimulationError(f"{path} does not exist")
 
-    def preamble(self, title, includes=()):
+    def preamble(self, title, includes=None):
+        if includes is None:
+            includes = [self.netlist]
         # wire_scale comes before the header, whose own value wins where a row sets one
         return "\n".join([
             f"lahfwd {self.bench} bench, {title}, {self.name}",

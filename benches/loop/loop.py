@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from lahfwd import bench, measure, ring, spice  # noqa: E402
+from lahfwd import bench, measure, retime, ring, spice  # noqa: E402
 
 REFERENCE = 50e6
 RATIO = 24
@@ -96,77 +96,8 @@ def pump_code(gain, vdd):
 
 # RETIMING FLOP WINDOW
 
-WINDOW_STEP = 10e-12
-
-
-def window_deck(corner, period):
-    """The retiming flop alone, clocked through vcobuf, with one data edge near each clock edge.
-
-    The data edge walks across a whole clock period twice: once to find the
-    latest edge that is still taken (setup), once the earliest that is still
-    missed (hold). The buffer's delay then needs no guess.
-    """
-    toggles = []
-    first = 4 * period
-    for test in ("setup", "hold"):
-        for shift in np.arange(-period / 2, period / 2, WINDOW_STEP):
-            edge = first + len(toggles) * period
-            toggles.append((test, edge, edge + shift))
-    points, level = ["0 0"], 0
-    for _, _, moment in toggles:
-        points += [f"{moment - 30e-12:.5e} {level * corner.vdd:.4f}", f"{moment + 30e-12:.5e} {(1 - level) * corner.vdd:.4f}"]
-        level = 1 - level
-    stop = first + (len(toggles) + 2) * period
-    lines = [corner.preamble("retiming window")]
-    lines += [
-        "vdd vdd 0 {vdd}",
-        f"vclock clock_drive 0 pulse(0 {{vdd}} {period - 20e-12:.5e} 40p 40p {period / 2 - 40e-12:.5e} {period:.5e})",
-        f"rclock clock_drive clock_in {REFERENCE_OHMS}",
-        "xbuf vdd 0 clock_in ck ckout vcobuf",
-        "xpresc vdd 0 ck 0 prescaled presc",
-        "cprescaled prescaled 0 5f",
-        "cckout ckout 0 5f",
-        f"vdata data_drive 0 pwl({' '.join(points)})",
-        f"rdata data_drive d {SOURCE_OHMS:g}",
-        "xretime vdd 0 d ck 0 fb retime",
-        "cfb fb 0 5f",
-        ".control",
-        "save v(ck) v(fb) v(d)",
-        f"tran 5p {stop:.5e} 0 5p",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata window.txt v(ck) v(fb) v(d)",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines), toggles
-
-
 def retime_window(corner):
-    """(setup, hold) of the retiming flop, offsets taken between the measured data and clock crossings."""
-    period = 1 / (RATIO * REFERENCE)
-    deck, toggles = window_deck(corner, period)
-    spice.run(deck, corner.folder, "window", timeout=1200)
-    table = spice.read_table(corner.folder / "window.txt", ["v(ck)", "v(fb)", "v(d)"])
-    time, half = table["time"], corner.vdd / 2
-    clock = measure.crossings(time, table["v(ck)"], half, "rise")
-    data = np.sort(np.concatenate([measure.crossings(time, table["v(d)"], half, direction) for direction in ("rise", "fall")]))
-    if data.size != len(toggles):
-        raise measure.MeasureError(f"the data source gave {data.size} crossings, not {len(toggles)}")
-    offsets = {"setup": ([], []), "hold": ([], [])}
-    level = 0
-    for (test, _, _), crossing in zip(toggles, data):
-        edge = clock[np.argmin(np.abs(clock - crossing))]
-        taken = float(np.interp(edge + 0.75 * period, time, table["v(fb)"])) > half
-        if test == "setup":
-            offsets[test][0].append(edge - crossing)
-            offsets[test][1].append(taken == bool(1 - level))
-        else:
-            offsets[test][0].append(crossing - edge)
-            offsets[test][1].append(taken == bool(level))
-        level = 1 - level
-    return measure.aperture(*offsets["setup"]), measure.aperture(*offsets["hold"])
+    return retime.window(corner, 1 / (RATIO * REFERENCE))
 
 
 # CLOSED LOOP
