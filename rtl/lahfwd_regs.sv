@@ -1,0 +1,124 @@
+// Register block on the reference clock.
+module lahfwd_regs
+  import lahfwd_pkg::*;
+(
+  input  logic       clk_i,
+  input  logic       rst_ni,
+
+  // Register port
+  input  logic       reg_we_i,
+  input  logic [2:0] reg_addr_i,
+  input  logic [7:0] reg_wdata_i,
+  output logic [7:0] reg_rdata_o,
+
+  // Status
+  input  state_e     state_i,
+  input  logic       lock_i,
+  input  logic       lor_i,
+  input  logic [3:0] band_i,
+  input  logic [2:0] icp_i,
+  input  logic [7:0] dcount_i,
+
+  // Control
+  output logic       start_o,          // a cycle after an accepted write that sets start
+  output logic       stop_o,           // a cycle after an accepted write that clears start
+  output logic       bypass_o,
+  output logic       manual_o,
+  output logic       force_o,
+  output logic [7:0] ratio_o,
+  output logic [3:0] band_override_o,
+  output logic [2:0] icp_override_o
+);
+
+  logic       start_q, bypass_q, manual_q, force_q, err_q;
+  logic       start_pulse_q, stop_pulse_q;
+  logic [7:0] ratio_q;
+  logic [3:0] band_q;
+  logic [2:0] icp_q;
+  logic       stopped, clearing, ratio_legal, accept, refuse;
+
+  // WRITE ACCEPTANCE
+  // Clearing start is taken in every state. Other writes to registers 0 to 2
+  // wait for IDLE or FAIL, and every write to a read-only address is refused.
+  assign stopped     = (state_i == StateIdle) || (state_i == StateFail);
+  assign clearing    = (reg_addr_i == AddressControl) && !reg_wdata_i[0];
+  assign ratio_legal = (reg_wdata_i >= RatioMin) && (reg_wdata_i <= RatioMax);
+
+  always_comb begin
+    accept = 1'b0;
+    if (reg_we_i) begin
+      unique case (reg_addr_i)
+        AddressControl:   accept = stopped || clearing;
+        AddressRatio:     accept = stopped && ratio_legal;
+        AddressOverrides: accept = stopped;
+        default:          accept = 1'b0;
+      endcase
+    end
+  end
+
+  assign refuse = reg_we_i && !accept;
+
+  // REGISTERS
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      start_pulse_q <= 1'b0;
+      stop_pulse_q  <= 1'b0;
+      start_q  <= 1'b0;
+      bypass_q <= 1'b0;
+      manual_q <= 1'b0;
+      force_q  <= 1'b0;
+      ratio_q  <= RatioReset;
+      band_q   <= '0;
+      icp_q    <= '0;
+      err_q    <= 1'b0;
+    end else begin
+      start_pulse_q <= accept && (reg_addr_i == AddressControl) && reg_wdata_i[0];
+      stop_pulse_q  <= accept && clearing;
+      if (accept) begin
+        err_q <= 1'b0;
+        unique case (reg_addr_i)
+          AddressControl: begin
+            start_q  <= reg_wdata_i[0];
+            bypass_q <= reg_wdata_i[1];
+            manual_q <= reg_wdata_i[2];
+            force_q  <= reg_wdata_i[3];
+          end
+          AddressRatio: ratio_q <= reg_wdata_i;
+          AddressOverrides: begin
+            band_q <= reg_wdata_i[3:0];
+            icp_q  <= reg_wdata_i[6:4];
+          end
+          default: ;
+        endcase
+      end else if (refuse) begin
+        err_q <= 1'b1;
+      end
+    end
+  end
+
+  // The sequencer acts a cycle after the write, so that it sees the new
+  // manual, force and override values.
+  assign start_o = start_pulse_q;
+  assign stop_o  = stop_pulse_q;
+
+  assign bypass_o        = bypass_q;
+  assign manual_o        = manual_q;
+  assign force_o         = manual_q && force_q;
+  assign ratio_o         = ratio_q;
+  assign band_override_o = band_q;
+  assign icp_override_o  = icp_q;
+
+  // READ
+  always_comb begin
+    unique case (reg_addr_i)
+      AddressControl:   reg_rdata_o = {4'b0, force_q, manual_q, bypass_q, start_q};
+      AddressRatio:     reg_rdata_o = ratio_q;
+      AddressOverrides: reg_rdata_o = {1'b0, icp_q, band_q};
+      AddressStatus:    reg_rdata_o = {state_i, err_q, (state_i == StateFail), lor_i, lock_i};
+      AddressCodes:     reg_rdata_o = {1'b0, icp_i, band_i};
+      AddressDcount:    reg_rdata_o = dcount_i;
+      default:          reg_rdata_o = '0;
+    endcase
+  end
+
+endmodule
