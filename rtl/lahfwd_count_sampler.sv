@@ -30,9 +30,8 @@ module lahfwd_count_sampler #(
 
   // Gray to binary
   always_comb begin
-    binary[Width-1] = gray_q[Width-1];
-    for (int i = Width - 2; i >= 0; i--) begin
-      binary[i] = binary[i+1] ^ gray_q[i];
+    for (int i = 0; i < Width; i++) begin
+      binary[i] = ^(gray_q >> i);
     end
   end
 

@@ -50,7 +50,7 @@ module lahfwd_sequencer
   logic [CountWidth-1:0] base_q, base_d, low_count_q, low_count_d, measured, span;
   logic                  high_q, high_d, moved_q, moved_d, retried_q, retried_d;
   logic                  prelude_q, prelude_d;
-  logic [7:0]            dcount_q, dcount_d;
+  logic [7:0]            dcount_q, dcount_d, span_low;
   logic [3:0]            trial, nearest;
   logic [2:0]            table_code;
   logic                  table_valid, counted;
@@ -66,6 +66,7 @@ module lahfwd_sequencer
   assign measured = count_i - base_q;
   assign counted  = (timer_q == CountLast);
   assign span     = measured - low_count_q;
+  assign span_low = span[7:0];
 
   // BAND SEARCH
   // Band 0 is the fastest. A bit is kept while the ring is at or above the
@@ -207,7 +208,7 @@ module lahfwd_sequencer
             end
           end else begin
             state_d  = StateTrim;
-            dcount_d = (span > 10'd255) ? 8'd255 : span[7:0];
+            dcount_d = (span > 10'd255) ? 8'd255 : span_low;
           end
         end
       end
