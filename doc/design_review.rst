@@ -89,3 +89,53 @@ Where the covering bench is not built yet, the row says so and the item stands o
      - high
      - An IDLE state. Clearing start is always accepted, gates the output and enters IDLE. Other writes to registers 0 to 2 are accepted only in IDLE or FAIL, and setting start there begins at BIAS.
      - Not built yet (logic), pending as logic_idle_state.
+
+Review of the first loop
+------------------------
+
+The landed first loop was read block by block and its clean-clone CI run repeated. The numbers below come from short single-block runs on the schematics at wire_scale = 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and its state
+   * - D1
+     - The whole transistor loop takes 1300 to 1360 CPU s per simulated us, about 65 minutes a corner, and CI about 100 of its 120 minutes, so the logic, the block benches and the model cannot be added to it.
+     - high
+     - Two runs serve in CI: a settling run with the oscillator and dividers as one reference-rate phase integrator fitted at the corner, and ten reference cycles of the whole IP on transistors started in lock. The whole loop stays as ``make loop-full``.
+     - Loop bench time a corner and CI wall time, recorded in ``doc/notes/loop.md``; ten_cycle_count, ten_cycle_correction.
+   * - D2
+     - Bands 0 and 1 overlap by only +1.1% (tt_027C_1v80), -0.7% (ss_125C_1v71) and +2.75% (ff_n40C_1v89) over 0.40 to 0.60 VDD, because equal capacitance steps on a 7.5 to 1 bank make the top step larger than a band's tuning range.
+     - high
+     - A fixed MIM load on every stage shrinks the top step.
+     - band_overlap (ring bench) at every corner.
+   * - D3
+     - The loop run ramped the supply with uic and vctrl set by .ic. The preset and pump switch pfets pulled vctrl into the unpowered well, so the loop started about 1.1% slow as well as 2 ns late.
+     - high
+     - The supply is at its value from t = 0 in every loop run, and the bench checks that vctrl is within 1 mV of its preset at the first phase step.
+     - vctrl_start_error_mv (loop bench, ten-cycle run); model_agreement.
+   * - D4
+     - The always-on legs, gates at vdd, carried 79% of the ring's current, so the supply pushed the ring (1.17 GHz/V) harder than vctrl tuned it (1.03 GHz/V).
+     - high
+     - The always-on legs take their bias from the beta multiplier.
+     - kvdd_mhz_per_v and supply_ratio (ring bench), held under a third by the project row ring_supply.
+   * - D5
+     - The detector's offset followed the reference edge: 33, 115 and 133 ps of static phase error with 0.1, 1 and 2 ns reference edges at tt_027C_1v80, code 0. The benches' 100 ps edges hid it.
+     - high
+     - Identical input buffers for ref and fb inside the detector, and ref_in driven with 1 ns edges through its source impedance in every bench.
+     - phase_error_pump (pump bench, 8 mismatch samples a corner) and phase_error_loop (loop bench).
+   * - D6
+     - The bias start-up did not release at ff_n40C_1v89. The kick node stayed at 1.66 V and ibop was 1.20 uA against 2.04 uA at tt_027C_1v80.
+     - medium
+     - A stronger sense device on the kick node.
+     - The bias figures of the pump bench at every corner, held by a project row.
+   * - D7
+     - Band search for N = 24 visits 1.56 GHz at tt_027C_1v80 and 1.78 GHz at ff_n40C_1v89, above the divider's 1.6 GHz rating at ff.
+     - medium
+     - The divider bench measures the highest input frequency counted correctly at each corner, and the model's divider drops edges above it.
+     - f_max_ghz (divider bench); search_fmax_ghz and the cold start at every N (model bench).
