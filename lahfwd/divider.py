@@ -1,0 +1,360 @@
+import math
+
+import numpy as np
+
+from lahfwd import measure, spice
+
+CLOCK_OHMS = 50
+SOURCE_OHMS = 1e3
+EDGE_SHARE = 1 / 6             # ring edges are a large part of its period
+SAMPLES = 10                   # largest time step of a counting run, per input period
+FINE_SAMPLES = 40              # the same for runs that time edges
+SETTLE_FRAMES = 0.5            # skips the edge that the start from zero gives
+COUNTED_FRAMES = 2
+TOLERANCE = 0.25               # of an input period, on each output period
+TIMEOUT = 1200
+
+RATIOS = tuple((program, swallow) for program in (4, 5, 6) for swallow in (0, 1, 2, 3))
+LOCKED_RATIO = (6, 0)
+LOCKED_FREQUENCY = 1.2e9
+
+SEARCH_RATIOS = ((4, 0), (4, 3))
+SEARCH_LOW = 1.6e9
+SEARCH_HIGH = 4.0e9
+SEARCH_STEPS = 6               # 37.5 MHz
+
+# Top-level route capacitors of the divider nets, as in the lahfwd wiring
+ROUTES = {"ck": "10f", "prescaled": "5f", "mc": "5f", "d": "5f", "fb": "10f", "ckout": "5f"}
+OUTPUT_GATE_INPUT = "15f"
+
+RIPPLE = 20e-3
+RIPPLE_FREQUENCY = 1e6
+RIPPLE_STOP = 0.5 / RIPPLE_FREQUENCY + 30e-9   # crest to trough
+QUIET_START = 30e-9
+QUIET_STOP = 100e-9
+
+
+def ratio(program, swallow):
+    return 4 * program + swallow
+
+
+# NETLIST
+
+def source(node, level):
+    """A static input at level times vdd through its source impedance."""
+    return [f"v{node} {node}_drive 0 {{{level}*vdd}}", f"r{node} {node}_drive {node} {SOURCE_OHMS:g}"]
+
+
+def clock(tag, period_param, delay="0"):
+    """A ring-like clock through 50 Ohm into its own vcobuf, which runs from the quiet supply."""
+    edge = f"{{{EDGE_SHARE:.6f}*{period_param}}}"
+    width = f"{{(0.5-{EDGE_SHARE:.6f})*{period_param}}}"
+    return [
+        f"vclock{tag} clock_drive{tag} 0 pulse(0 {{vdd}} {delay} {edge} {edge} {width} {{{period_param}}})",
+        f"rclock{tag} clock_drive{tag} clock_in{tag} {CLOCK_OHMS}",
+        f"xbuf{tag} vdd 0 clock_in{tag} ck{tag} ckout{tag} vcobuf",
+        f"cgate{tag} ckout{tag} 0 {OUTPUT_GATE_INPUT}",
+    ]
+
+
+def chain(tag, supply, bypass):
+    """Prescaler, counters and retiming flop on supply, with the detector as the load of fb.
+
+    The detector is held in reset so that only its fb input loads the chain.
+    """
+    lines = clock(tag, "period")
+    lines += [
+        f"xpresc{tag} {supply} 0 ck{tag} mc{tag} prescaled{tag} presc",
+        f"xcounter{tag} {supply} 0 prescaled{tag} p2 p1 p0 s1 s0 mc{tag} d{tag} counter",
+        f"xretime{tag} {supply} 0 d{tag} ck{tag} {bypass} fb{tag} retime",
+        f"xpfd{tag} vdd 0 reference_idle fb{tag} pfd_rst up{tag} upb{tag} dn{tag} dnb{tag} pfd",
+    ]
+    lines += [f"cw_{net}{tag} {net}{tag} 0 {{wire_scale*{value}}}" for net, value in ROUTES.items()]
+    return lines
+
+
+def static_inputs(program, swallow):
+    lines = []
+    for bit in range(3):
+        lines += source(f"p{bit}", f"divider_p{bit}")
+    for bit in range(2):
+        lines += source(f"s{bit}", f"divider_s{bit}")
+    lines += source("reference_idle", 0) + source("pfd_rst", 1)
+    lines += source("retimed", 0) + source("bypassed", 1)
+    params = " ".join(f"divider_{name}={level}" for name, level in _levels(program, swallow).items())
+    return [f".param {params}", *lines]
+
+
+def _levels(program, swallow):
+    levels = {f"p{bit}": (program >> bit) & 1 for bit in range(3)}
+    levels.update({f"s{bit}": (swallow >> bit) & 1 for bit in range(2)})
+    return levels
+
+
+# RATIO RUNS
+
+def ratio_stop(frequency, program, swallow):
+    """Long enough for COUNTED_FRAMES periods after the first whole frame, with fb two periods behind d."""
+    return ((1 + COUNTED_FRAMES) * ratio(program, swallow) + 3) / frequency
+
+
+def ratio_deck(corner, frequency, ratios, name):
+    """One ngspice session: the retimed chain at one input frequency, one transient for each (P, S)."""
+    period = 1 / frequency
+    lines = [corner.preamble(f"ratios at {frequency / 1e9:.3f} GHz")]
+    lines += [f".param period={period:.6e}", "vdd vdd 0 {vdd}"]
+    lines += static_inputs(*ratios[0]) + chain("", "vdd", "retimed")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    step = period / SAMPLES
+    for index, (program, swallow) in enumerate(ratios):
+        lines += [f"alterparam divider_{bit} = {level}" for bit, level in _levels(program, swallow).items()]
+        lines += [
+            "reset",
+            "save v(ck) v(d) v(fb)",
+            f"tran {step:.4e} {ratio_stop(frequency, program, swallow):.6e} 0 {step:.4e} uic",
+            f"wrdata {name}_{index}.txt v(ck) v(d) v(fb)",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def wrong_periods(edges, period, count, settle):
+    """Output periods after settle that are not count input periods, out of the number expected.
+
+    A missing output edge counts as a wrong period, so a stalled divider
+    gives the whole expected number.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError("the output edges are not a rising list of finite times")
+    if not (period > 0 and count > 0 and settle >= 0):
+        raise measure.MeasureError("period, count and settle must be positive")
+    expected = COUNTED_FRAMES
+    kept = edges[edges >= settle]
+    if kept.size < 2:
+        return expected
+    lengths = measure.periods(kept) / period
+    wrong = int(np.count_nonzero(np.abs(lengths - count) > TOLERANCE))
+    return wrong + max(0, expected - lengths.size)
+
+
+def ratio_results(corner, frequency, ratios, name):
+    """{(P, S): wrong periods of d or fb} at one input frequency."""
+    spice.run(ratio_deck(corner, frequency, ratios, name), corner.folder, name, timeout=TIMEOUT)
+    period, half = 1 / frequency, corner.vdd / 2
+    results = {}
+    for index, (program, swallow) in enumerate(ratios):
+        table = spice.read_table(corner.folder / f"{name}_{index}.txt", ["v(ck)", "v(d)", "v(fb)"])
+        time = table["time"]
+        clock_edges = measure.crossings(time, table["v(ck)"], half, "rise")
+        if abs(np.median(measure.periods(clock_edges)) - period) > 0.01 * period:
+            raise measure.MeasureError(f"ck does not run at {frequency / 1e9:.3f} GHz")
+        count = ratio(program, swallow)
+        settle = SETTLE_FRAMES * count * period
+        results[(program, swallow)] = max(
+            wrong_periods(measure.crossings(time, table[signal], half, "rise"), period, count, settle)
+            for signal in ("v(d)", "v(fb)"))
+    return results
+
+
+def wrong_ratios(corner, frequency, name="ratios"):
+    """The ratios of RATIOS that give a wrong output period at frequency, and the run's results."""
+    results = ratio_results(corner, frequency, RATIOS, name)
+    return sorted(ratio(*key) for key, wrong in results.items() if wrong), results
+
+
+# HIGHEST FREQUENCY
+
+def bisect(passes, low, high, steps):
+    """Highest frequency between low and high at which passes() holds, to (high - low) / 2**steps.
+
+    Returns (frequency, limited): limited is False when high itself passes.
+    The search assumes that passing frequencies form one range from low up.
+    """
+    if not (0 < low < high and steps >= 1):
+        raise measure.MeasureError("the search needs 0 < low < high and at least one step")
+    if not passes(low):
+        raise measure.MeasureError(f"the divider fails already at {low / 1e9:.3f} GHz, the bottom of the search")
+    if passes(high):
+        return high, False
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if passes(middle):
+            low = middle
+        else:
+            high = middle
+    return low, True
+
+
+def highest_frequency(corner, low=SEARCH_LOW, high=SEARCH_HIGH, steps=SEARCH_STEPS, low_passes=False, report=None):
+    """Highest input frequency in Hz at which the divider still counts correctly.
+
+    A bisection of `steps` runs between low and high on the ratios of
+    SEARCH_RATIOS, with d and the retimed fb both judged. N = 16 holds the
+    prescaler in divide-by-4 and N = 19 switches mc in every frame with
+    three divide-by-5 cycles, so the two cover every prescaler transition.
+    The result is the last passing frequency, low by at most
+    (high - low) / 2**steps. A divider that still counts at high returns
+    high, and one that fails at low raises measure.MeasureError; low_passes
+    skips the run at low where a sweep there has passed. report, a list,
+    receives each frequency tried with the ratios that failed there.
+    """
+    tried = report if report is not None else []
+
+    def passes(frequency):
+        if low_passes and frequency == low:
+            return True
+        results = ratio_results(corner, frequency, SEARCH_RATIOS, f"search{len(tried)}")
+        failed = sorted(ratio(*key) for key, wrong in results.items() if wrong)
+        tried.append((frequency, failed))
+        return not failed
+
+    found, _ = bisect(passes, low, high, steps)
+    return found
+
+
+# LOCKED RATE
+
+def locked_deck(corner, stop, ripple):
+    """The chain at 1.2 GHz, N = 24, with d into two retiming cells, one retimed and one bypassed.
+
+    The prescaler, counters and both retiming cells run from vdd_divider,
+    which starts at the crest of its ripple. The clock buffer and the
+    detectors stay on the quiet supply, so the clock edges do not move.
+    """
+    period = 1 / LOCKED_FREQUENCY
+    lines = [corner.preamble("locked rate, retimed and bypassed")]
+    lines += [
+        f".param period={period:.6e}",
+        "vdd vdd 0 {vdd}",
+        f"vdd_divider vdd_divider 0 sin({{vdd}} {ripple:g} {RIPPLE_FREQUENCY:g} 0 0 90)",
+    ]
+    lines += static_inputs(*LOCKED_RATIO) + clock("", "period")
+    lines += [
+        "xpresc vdd_divider 0 ck mc prescaled presc",
+        "xcounter vdd_divider 0 prescaled p2 p1 p0 s1 s0 mc d counter",
+    ]
+    for mode in ("retimed", "bypassed"):
+        lines += [
+            f"xretime_{mode} vdd_divider 0 d ck {mode} fb_{mode} retime",
+            f"xpfd_{mode} vdd 0 reference_idle fb_{mode} pfd_rst up_{mode} upb_{mode} dn_{mode} dnb_{mode} pfd",
+            f"cw_fb_{mode} fb_{mode} 0 {{wire_scale*{ROUTES['fb']}}}",
+        ]
+    lines += [f"cw_{net} {net} 0 {{wire_scale*{value}}}" for net, value in ROUTES.items() if net != "fb"]
+    step = period / FINE_SAMPLES
+    lines += [
+        ".control",
+        "save " + " ".join(f"v({net})" for net in LOCKED_NETS),
+        f"tran {step:.4e} {stop:.6e} 0 {step:.4e} uic",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata locked.txt " + " ".join(f"v({net})" for net in LOCKED_NETS),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+LOCKED_NETS = ("ck", "prescaled", "d", "fb_retimed", "fb_bypassed")
+
+
+def locked_edges(corner, stop, ripple):
+    """{(net, "rise" or "fall"): crossing times at half supply} of a locked-rate run."""
+    spice.run(locked_deck(corner, stop, ripple), corner.folder, "locked", timeout=TIMEOUT)
+    table = spice.read_table(corner.folder / "locked.txt", [f"v({net})" for net in LOCKED_NETS])
+    half = corner.vdd / 2
+    return {(net, direction): measure.crossings(table["time"], table[f"v({net})"], half, direction)
+            for net in LOCKED_NETS for direction in ("rise", "fall")}
+
+
+def preceding(edges, moments):
+    """For each moment, the latest edge before it."""
+    edges = np.asarray(edges, dtype=float)
+    place = np.searchsorted(edges, moments) - 1
+    if np.any(place < 0):
+        raise measure.MeasureError("a moment comes before the first edge")
+    return edges[place]
+
+
+def launching_edges(clock, prescaled, data):
+    """The ck rise that launched each data transition: the one before the prescaler rise before it."""
+    return preceding(clock, preceding(prescaled, data))
+
+
+def locked_delays(edges, start):
+    """Mean delays after start: retimed fb after the ck rise that samples d, bypassed fb after the ck rise
+    that launches d, and the latest and earliest d transition after its launching edge."""
+    clock, prescaled = edges["ck", "rise"], edges["prescaled", "rise"]
+    retimed = edges["fb_retimed", "rise"]
+    retimed = retimed[retimed >= start]
+    bypassed = edges["fb_bypassed", "rise"]
+    bypassed = bypassed[bypassed >= start]
+    if retimed.size < 2 or bypassed.size < 2:
+        raise measure.MeasureError("fb gave fewer than two rising edges after the start")
+    data = np.sort(np.concatenate([edges["d", direction] for direction in ("rise", "fall")]))
+    data = data[data >= start]
+    arrival = data - launching_edges(clock, prescaled, data)
+    launched = launching_edges(clock, prescaled, preceding(edges["d", "rise"], bypassed))
+    return {
+        "retimed": float(np.mean(retimed - preceding(clock, retimed))),
+        "bypassed": float(np.mean(bypassed - launched)),
+        "arrival_latest": float(np.max(arrival)),
+        "arrival_earliest": float(np.min(arrival)),
+    }
+
+
+def delay(corner):
+    """{"retimed": s, "bypassed": s}: the rise of fb at 1.2 GHz, N = 24, at a steady supply.
+
+    Retimed, from the ck edge that samples d. Bypassed, from the ck edge that
+    launches d, found through the prescaler's rise before it. Edges at half
+    supply, ck at the divider's clock pin.
+    """
+    edges = locked_edges(corner, QUIET_STOP, 0.0)
+    found = locked_delays(edges, QUIET_START)
+    return {"retimed": found["retimed"], "bypassed": found["bypassed"]}
+
+
+# SUPPLY RIPPLE
+
+def ripple_supply(moments, amplitude=RIPPLE):
+    """The supply's departure from vdd at each moment in the locked run, which starts at the ripple's crest."""
+    return amplitude * np.cos(2 * math.pi * RIPPLE_FREQUENCY * np.asarray(moments, dtype=float))
+
+
+def supply_sensitivity(edges, supply, count_period):
+    """Slope in s/V of the edges' departure from a steady count_period grid against the supply at each edge.
+
+    A least-squares line, so a steady delay drops out. Edges must follow
+    each other by one count_period.
+    """
+    edges = np.asarray(edges, dtype=float)
+    supply = np.asarray(supply, dtype=float)
+    if edges.shape != supply.shape or edges.ndim != 1:
+        raise measure.MeasureError("edges and supply differ in shape")
+    if edges.size < 4:
+        raise measure.MeasureError(f"{edges.size} edges are too few for a supply fit")
+    if not (count_period > 0 and np.all(np.isfinite(edges)) and np.all(np.isfinite(supply))):
+        raise measure.MeasureError("the output period must be positive and the edges and supply finite")
+    index = np.round((edges - edges[0]) / count_period)
+    if np.any(np.diff(index) != 1):
+        raise measure.MeasureError("the output skipped or added an edge")
+    if np.ptp(supply) <= 0:
+        raise measure.MeasureError("the supply does not move over the edges")
+    departure = edges - edges[0] - index * count_period
+    slope, _ = np.polyfit(supply, departure, 1)
+    return float(slope)
+
+
+def ripple_shifts(edges, start):
+    """Peak-to-peak shift in s of the retimed and bypassed fb rises under the ripple, after start."""
+    count_period = ratio(*LOCKED_RATIO) / LOCKED_FREQUENCY
+    shifts = {}
+    for mode in ("retimed", "bypassed"):
+        rises = edges[f"fb_{mode}", "rise"]
+        rises = rises[rises >= start]
+        slope = supply_sensitivity(rises, ripple_supply(rises), count_period)
+        shifts[mode] = abs(slope) * 2 * RIPPLE
+    return shifts
