@@ -37,6 +37,7 @@ module lahfwd_sequencer
   localparam int unsigned CloseCycles   = 2048;
   localparam int unsigned PreludeCycles = 4;
 
+  localparam logic [3:0]            SearchStart = 4'b1000;
   localparam logic [CountWidth-1:0] Target    = CountWidth'(CountCycles);
   localparam logic [10:0]           CountLast = 11'(SettleCycles + CountCycles - 1);
 
@@ -138,7 +139,10 @@ module lahfwd_sequencer
         end
       end
 
+      // The search starts from the middle band, which keeps the ring near the
+      // divider's range while the bias settles.
       StateBias: begin
+        band_d = SearchStart;
         if (lor_i) begin
           timer_d = '0;
         end else if (timer_q == 11'(BiasCycles - 1)) begin
@@ -292,7 +296,7 @@ module lahfwd_sequencer
       timer_q          <= '0;
       bit_q            <= '0;
       decided_q        <= '0;
-      band_q           <= '0;
+      band_q           <= SearchStart;
       icp_q            <= '0;
       kept_q           <= 1'b0;
       rejected_q       <= 1'b0;

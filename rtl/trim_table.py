@@ -24,14 +24,18 @@ def crossover(code, dcount):
     Kvco / N is dcount f_ref / (W 0.2 VDD) and Icp is (4 + code) 5 uA VDD / 1.8,
     so VDD and N cancel.
     """
-    gain = (4 + code) * UNIT * dcount * REFERENCE / (WINDOW * SPAN)
-    series = C1 * C2 / (C1 + C2)
+    return loop_crossover((4 + code) * UNIT * dcount * REFERENCE / (WINDOW * SPAN))
+
+
+def loop_crossover(gain, r1=R1, c1=C1, c2=C2):
+    """Unity-gain frequency, Hz, of Icp Kvco Z(s) / (N s) with gain = Icp Kvco / N in A Hz / V."""
+    series = c1 * c2 / (c1 + c2)
 
     def magnitude(frequency):
         omega = 2 * math.pi * frequency
-        zero = complex(1, omega * R1 * C1)
-        pole = complex(1, omega * R1 * series)
-        return abs(gain * zero / (-(omega ** 2) * (C1 + C2) * pole))
+        zero = complex(1, omega * r1 * c1)
+        pole = complex(1, omega * r1 * series)
+        return abs(gain * zero / (-(omega ** 2) * (c1 + c2) * pole))
 
     low, high = 1e3, 1e9
     for _ in range(200):
@@ -52,7 +56,8 @@ def choose(dcount):
     return code
 
 
-def main():
+def render():
+    """The SystemVerilog table."""
     table = [choose(dcount) for dcount in COUNTS]
     valid = [dcount for dcount, code in enumerate(table) if code is not None]
     low, high = valid[0], valid[-1]
@@ -80,10 +85,15 @@ def main():
         lines.append(f"    {keyword} (dcount_i <= 8'd{top}) begin")
         lines.append(f"      code_o = 3'd{code};")
     lines += ["    end else begin", f"      code_o = 3'd{codes[-1]};", "    end", "  end", "", "endmodule", ""]
-    Path(__file__).with_name("lahfwd_trim_table.sv").write_text("\n".join(lines))
-    for dcount in (low, high):
-        code = table[dcount]
-        print(f"dcount {dcount}: code {code}, crossover {crossover(code, dcount) / 1e6:.3f} MHz")
+    return "\n".join(lines)
+
+
+def main():
+    Path(__file__).with_name("lahfwd_trim_table.sv").write_text(render())
+    for dcount in range(256):
+        code = choose(dcount)
+        if code is not None:
+            print(f"dcount {dcount}: code {code}, crossover {crossover(code, dcount) / 1e6:.3f} MHz")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,88 @@
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
+
+spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches/logic/logic.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+sys.path.insert(0, str(ROOT / "rtl"))
+import trim_table  # noqa: E402
+
+
+# RUN FIGURES
+
+def test_figures_of_a_run():
+    found = bench.figures((CASES / "logic_run_good.txt").read_text())
+    assert found == {"failures": 2, "runt_pulses": 1, "lor_periods": pytest.approx(4.278)}
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(bench.BenchError, match="not a number"):
+        bench.figures((CASES / "logic_run_garbled.txt").read_text())
+
+
+def test_run_cut_short_fails():
+    with pytest.raises(bench.BenchError, match="no failures"):
+        bench.figures((CASES / "logic_run_truncated.txt").read_text())
+
+
+def test_figure_printed_twice_fails():
+    with pytest.raises(bench.BenchError, match="twice"):
+        bench.figures("failures = 0\nrunt_pulses = 0\nfailures = 1\n")
+
+
+# COMBINING RUNS
+
+def test_failures_and_runts_add_up():
+    total = bench.combine([{"failures": 2, "runt_pulses": 0}, {"failures": 1, "runt_pulses": 3}])
+    assert total == {"failures": 3, "runt_pulses": 3}
+
+
+@pytest.mark.parametrize("order", [(4.2, 6.9), (6.9, 4.2)])
+def test_worst_latency_in_either_order(order):
+    runs = [{"failures": 0, "runt_pulses": 0, "lor_periods": value} for value in order]
+    assert bench.combine(runs)["lor_periods"] == 6.9
+
+
+def test_no_runs_fails():
+    with pytest.raises(bench.BenchError):
+        bench.combine([])
+
+
+def test_missing_plant_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="does not exist"):
+        bench.run(tmp_path / "logic_tb", tmp_path, "missing", "cold")
+
+
+# PUMP TRIM TABLE
+
+def test_crossover_of_a_known_loop():
+    # Zero at 159 Hz and pole at 159 MHz leave |L| = gain R1 C1 / (omega (C1 + C2)) at 1 MHz.
+    r1, c1, c2 = 1e6, 1e-9, 1e-15
+    gain = 2 * math.pi * 1e6 * (c1 + c2) / (r1 * c1)
+    assert trim_table.loop_crossover(gain, r1, c1, c2) == pytest.approx(1e6, rel=1e-3)
+    assert trim_table.loop_crossover(2 * gain, r1, c1, c2) == pytest.approx(2e6, rel=1e-3)
+
+
+def test_more_gain_never_asks_for_more_current():
+    codes = [trim_table.choose(dcount) for dcount in range(256)]
+    used = [code for code in codes if code is not None]
+    assert used == sorted(used, reverse=True)
+    assert used[0] == 7 and used[-1] == 0
+
+
+def test_refused_counts_miss_the_target():
+    assert trim_table.choose(0) is None
+    assert trim_table.choose(14) is None and trim_table.choose(62) is None
+    assert trim_table.choose(15) == 7 and trim_table.choose(61) == 0
+
+
+def test_committed_table_is_the_generated_one():
+    assert (ROOT / "rtl/lahfwd_trim_table.sv").read_text() == trim_table.render()
