@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -86,3 +87,15 @@ def test_refused_counts_miss_the_target():
 
 def test_committed_table_is_the_generated_one():
     assert (ROOT / "rtl/lahfwd_trim_table.sv").read_text() == trim_table.render()
+
+
+# RUNT MONITOR
+
+def test_runt_monitor_counts_short_high_pulses(tmp_path):
+    binary = tmp_path / "monitor.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "runt_monitor_tb",
+                    str(ROOT / "benches/logic/runt_monitor.sv"), str(CASES / "runt_monitor_tb.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
+    assert "runts = 2" in result.stdout.splitlines()
+    assert result.stdout.count("runt pulse of") == 2
+    assert "runt pulse of 350.0 ps" in result.stdout

@@ -6,7 +6,7 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-BENCH = ROOT / "benches/logic/logic_tb.sv"
+BENCH = [ROOT / "benches/logic/runt_monitor.sv", ROOT / "benches/logic/logic_tb.sv"]
 CASES = ROOT / "tests/cases"
 
 # Each run is one plant file and one scenario of the bench.
@@ -17,6 +17,7 @@ RUNS = [
     ("unreachable", "fail"),
     ("typical", "registers"),
     ("typical", "timeout"),
+    ("typical", "early"),
     ("slow_loop", "outage"),
     ("fast_loop", "outage"),
     ("offset_late", "hold"),
@@ -70,7 +71,7 @@ def sources():
         raise BenchError("model/ holds no SystemVerilog")
     package = [path for path in model if path.name == "lahfwd_model_pkg.sv"]
     return [*(str(ROOT / path) for path in listed), *map(str, package),
-            *(str(path) for path in model if path not in package), str(BENCH)]
+            *(str(path) for path in model if path not in package), *map(str, BENCH)]
 
 
 def build(folder):

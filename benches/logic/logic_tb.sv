@@ -25,9 +25,9 @@ module lahfwd_logic_tb;
 
   // BENCH STATE
   string      scenario;
-  int         failures = 0, runts = 0, seed = 1;
+  int         failures = 0, runts, seed = 1;
   real        period, jitter = 0.0, last_reference = 0.0, lor_worst = -1.0;
-  real        last_clk_rise = 0.0, clk_rise = 0.0, search_max = 0.0, lor_rise = -1.0;
+  real        last_clk_rise = 0.0, search_max = 0.0, lor_rise = -1.0;
   bit         reference_on = 1'b1;
   logic [7:0] expected_dcount;
   logic [2:0] expected_code;
@@ -104,21 +104,16 @@ module lahfwd_logic_tb;
     end
   end
 
-  // OUTPUT MONITOR
-  // Every high pulse of clk_out shorter than 40% of the ring period is a runt.
+  // OUTPUT MONITORS
+  lahfwd_runt_monitor #(.Share(RuntShare)) u_runt_monitor (
+    .clock_i     (clk_out),
+    .frequency_i (frequency),
+    .runts_o     (runts)
+  );
+
   always @(posedge lor) lor_rise = now();
 
-  always @(posedge clk_out) begin
-    clk_rise = now();
-    last_clk_rise = clk_rise;
-  end
-
-  always @(negedge clk_out) begin
-    if (frequency > 0.0 && now() - clk_rise < RuntShare / frequency) begin
-      runts++;
-      $display("runt pulse of %.1f ps at %.3f us", (now() - clk_rise) * 1.0e12, now() * 1.0e6);
-    end
-  end
+  always @(posedge clk_out) last_clk_rise = now();
 
   always @(negedge ref_clock) begin
     if (u_ctrl.u_sequencer.state_q inside {StateBand, StateKvco} && frequency > search_max) begin
@@ -327,6 +322,36 @@ module lahfwd_logic_tb;
     stop("outage");
   endtask
 
+  // A loss of reference during band search restarts from BIAS.
+  task automatic scenario_early();
+    bit     reached, restarted;
+    state_e seen;
+    write_register(AddressRatio, 8'd24);
+    write_register(AddressControl, 8'h01);
+    wait_state(StateBand, 64, reached);
+    cycles(300);
+    @(posedge ref_clock);
+    #1;
+    reference_on = 1'b0;
+    lor_rise = -1.0;
+    #(2.0e-6 * 1.0e9);
+    check(lor_rise > 0.0, "early: no loss-of-reference flag during band search");
+    check(freeze && preset && !gate_enable, "early: flag does not freeze and preset");
+    reference_on = 1'b1;
+    restarted = 1'b0;
+    reached = 1'b0;
+    for (int cycle = 0; cycle < 16 && !restarted; cycle++) begin
+      @(posedge ref_clock);
+      seen = state();
+      restarted = seen == StateBias;
+      check(seen inside {StateBand, StateBias}, $sformatf("early: state %0d after the return", seen));
+    end
+    check(restarted, "early: the sequencer does not restart from BIAS");
+    wait_state(StateLocked, CalibrateMax, reached);
+    check(reached && band == 4'd5, $sformatf("early: state %0d and band %0d after the restart", state(), band));
+    stop("early");
+  endtask
+
   // An outage long enough for the pump's leakage to take an unheld vctrl to a rail
   task automatic scenario_hold();
     real length;
@@ -533,6 +558,7 @@ module lahfwd_logic_tb;
       "registers": scenario_registers();
       "timeout":   scenario_timeout();
       "hold":      scenario_hold();
+      "early":     scenario_early();
       default:     $fatal(1, "unknown case %s", scenario);
     endcase
 
