@@ -50,6 +50,8 @@ The register port is synchronous to ref_in. reg_rdata follows reg_addr combinati
 
 A write to register 0 that clears start is taken in every state and sends the sequencer to IDLE. Any other write to registers 0 to 2 is taken only in IDLE or FAIL. Writes of N outside 16 to 24 and every write to addresses 3 to 7 are refused. A refused write sets err, and the next accepted write clears it. The sequencer acts on start one cycle after the write, so that it sees the manual, force and override bits of the same write. Force is honoured only with manual. It enters LOCKED at once with the output on, and LOCKED is then held whatever the lock detector says, for the transistor loop bench.
 
+The d_cosim wrapper, rtl/lahfwd_cosim.v, is built with `ngspice vlnggen rtl/lahfwd_cosim.v` followed by the files of rtl/sources.f in their order.
+
 ## Benches
 
 The reset test (bench reset) runs the logic alone in Icarus with rst_n asserted and fb still, then through a calibration and a second reset, and counts the output bits that are ever x or z. It printed unknown_outputs = 0.
@@ -62,19 +64,20 @@ The logic bench (bench logic) closes the loop around the real-number model in Ve
 | unreachable | fail | FAIL with cal_fail; start in FAIL begins at BIAS; N = 16 written in FAIL then locks |
 | typical | registers | every refusal, err, IDLE outputs, force without manual, manual with and without force |
 | typical | timeout | a manual band that cannot lock: CLOSE times out, one recalibration, FAIL |
+| typical | early | a 2 us outage during band search: flag, then a restart from BIAS and lock |
 | slow_loop, fast_loop | outage | two 2 us outages at trimmed bandwidths of 1.0 and 2.1 MHz: flag latency, gate, freeze and preset from the flag, clk_out still from 8 periods on, HOLD, relock within 15 us |
 | offset_late | hold | a 1 ms outage with 75 nA of pump leakage, enough to take an unheld vctrl to a rail; vctrl held within 10 mV of 0.50 VDD |
 | offset_late, offset_early | jitter | lock with 20 ps rms of seeded reference jitter and a static offset of +50 and -50 ps, held for 16 windows |
 
-lor_periods is the worst time from the last rising reference edge to the flag. runt_pulses counts clk_out high pulses shorter than 40% of the ring period over every run.
+lor_periods is the worst time from the last rising reference edge to the flag. runt_pulses counts clk_out high pulses shorter than 40% of the ring period over every run (benches/logic/runt_monitor.sv, tested on known pulses in tests/test_logic.py).
 
 ## Results
 
 These figures come from the model with the bench's own plant cases, not from transistors.
 
-- Ten of the eleven runs pass with no failure and no runt pulse. The worst flag latency is 4.71 reference periods (fast_loop), against 4.28 at 1.0 MHz, and relock takes 2.8 to 3.4 us.
+- Eleven of the twelve runs pass with no failure and no runt pulse. The worst flag latency is 4.71 reference periods (fast_loop), against 4.28 at 1.0 MHz, and relock takes 2.8 to 3.4 us.
 - The timeout run stops in the model, so the bench exits with an error and logic_bench, lor_detect and lor_runt all fail. See below.
-- The model's clock gate is a latch on the ring's low phase, so it cannot make a runt pulse, and runt_pulses = 0 here says only that the logic never asks it to. The transistor gate is held by gate_runt. The bench's runt monitor has not been shown a real runt.
+- The model's clock gate is a latch on the ring's low phase, so it cannot make a runt pulse, and runt_pulses = 0 here says only that the logic never asks it to. The transistor gate is held by gate_runt.
 - With tests/faults/lor_gate_enable.patch applied, the outage and hold runs give 15 failures (the flag no longer gates, and clk_out keeps running through the outage), while runt_pulses stays 0. The fault is therefore aimed at logic_bench. This was checked on a copy of rtl/ with the patch applied, running those three runs only, because the timeout run stops the whole bench.
 - `yosys -p "read_slang rtl/*.sv; synth -top lahfwd_ctrl"` (package first) reports 191 flip-flops and 1022 generic cells, with no warning other than ABC's note that one network is combinational. The OpenROAD flow has not been run.
 
