@@ -20,8 +20,8 @@ module lahfwd_regs
   input  logic [7:0] dcount_i,
 
   // Control
-  output logic       start_o,          // a cycle after an accepted write that sets start
-  output logic       stop_o,           // a cycle after an accepted write that clears start
+  output logic       start_o,          // accepted write that sets start
+  output logic       stop_o,           // accepted write that clears start
   output logic       bypass_o,
   output logic       manual_o,
   output logic       force_o,
@@ -31,7 +31,7 @@ module lahfwd_regs
 );
 
   logic       start_q, bypass_q, manual_q, force_q, err_q;
-  logic       start_pulse_q, stop_pulse_q;
+  logic       control_write;
   logic [7:0] ratio_q;
   logic [3:0] band_q;
   logic [2:0] icp_q;
@@ -61,8 +61,6 @@ module lahfwd_regs
   // REGISTERS
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      start_pulse_q <= 1'b0;
-      stop_pulse_q  <= 1'b0;
       start_q  <= 1'b0;
       bypass_q <= 1'b0;
       manual_q <= 1'b0;
@@ -72,8 +70,6 @@ module lahfwd_regs
       icp_q    <= '0;
       err_q    <= 1'b0;
     end else begin
-      start_pulse_q <= accept && (reg_addr_i == AddressControl) && reg_wdata_i[0];
-      stop_pulse_q  <= accept && clearing;
       if (accept) begin
         err_q <= 1'b0;
         unique case (reg_addr_i)
@@ -96,14 +92,15 @@ module lahfwd_regs
     end
   end
 
-  // The sequencer acts a cycle after the write, so that it sees the new
-  // manual, force and override values.
-  assign start_o = start_pulse_q;
-  assign stop_o  = stop_pulse_q;
+  // The sequencer acts on the write itself, so it takes manual and force
+  // from the data being written.
+  assign control_write = accept && (reg_addr_i == AddressControl);
+  assign start_o       = control_write && reg_wdata_i[0];
+  assign stop_o        = control_write && !reg_wdata_i[0];
 
   assign bypass_o        = bypass_q;
-  assign manual_o        = manual_q;
-  assign force_o         = manual_q && force_q;
+  assign manual_o        = control_write ? reg_wdata_i[2] : manual_q;
+  assign force_o         = control_write ? (reg_wdata_i[2] && reg_wdata_i[3]) : (manual_q && force_q);
   assign ratio_o         = ratio_q;
   assign band_override_o = band_q;
   assign icp_override_o  = icp_q;

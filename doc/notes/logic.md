@@ -48,7 +48,7 @@ The register port is synchronous to ref_in. reg_rdata follows reg_addr combinati
 | 4 | chosen codes | r | 3:0 band, 6:4 icp |
 | 5 | dcount | r | 7:0 |
 
-A write to register 0 that clears start is taken in every state and sends the sequencer to IDLE. Any other write to registers 0 to 2 is taken only in IDLE or FAIL. Writes of N outside 16 to 24 and every write to addresses 3 to 7 are refused. A refused write sets err, and the next accepted write clears it. The sequencer acts on start one cycle after the write, so that it sees the manual, force and override bits of the same write. Force is honoured only with manual. It enters LOCKED at once with the output on, and LOCKED is then held whatever the lock detector says, for the transistor loop bench.
+A write to register 0 that clears start is taken in every state and sends the sequencer to IDLE. Any other write to registers 0 to 2 is taken only in IDLE or FAIL. Writes of N outside 16 to 24 and every write to addresses 3 to 7 are refused. A refused write sets err, and the next accepted write clears it. The sequencer acts on the clock edge that takes the write, with the manual and force bits of that write. Force is honoured only with manual. It enters LOCKED at once with the output on, and LOCKED is then held whatever the lock detector says, for the transistor loop bench. After rst_n rises, the reference domain leaves reset on the second ref_in edge, so with N at its reset value the earliest forced LOCKED comes with the fourth edge (overrides, then control).
 
 The d_cosim wrapper, rtl/lahfwd_cosim.v, is built with `ngspice vlnggen rtl/lahfwd_cosim.v` followed by the files of rtl/sources.f in their order.
 
