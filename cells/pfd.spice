@@ -3,6 +3,22 @@ xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.365
 xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ balanced edges
 .ends pfd_inv
 
+* Input buffer, the same on ref and fb, so both stages see the same edge whatever drives the pin.
+* The first threshold sits below VDD/2 on purpose: a 1 ns edge then starts the buffer early by about as much
+* as the buffer's own delay grows with a slow input edge.
+.subckt pfd_buffer vdd vss in out
+xmfirst_p first in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold, see above
+xmfirst_n first in vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ low threshold, see above
+xmsecond_p second first vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the first stage
+xmsecond_n second first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the first stage
+xmthird_p third second vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ taper
+xmthird_n third second vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ taper
+xfourth vdd vss third out pfd_inv
+cw_first first vss {wire_scale*1f} $ local
+cw_second second vss {wire_scale*1f} $ local
+cw_third third vss {wire_scale*1f} $ local
+.ends pfd_buffer
+
 * Dynamic edge-triggered stage with static keepers. The armed node charges while the clock is low and the stage fires on the rising edge.
 .subckt pfd_half vdd vss clock reset q fire_b
 
@@ -48,9 +64,13 @@ cw_out_b out_b vss {wire_scale*3f} $ to the pump
 
 .subckt pfd vdd vss ref fb rst up upb dn dnb
 
+* INPUT BUFFERS
+xbuffer_ref vdd vss ref ref_sharp pfd_buffer
+xbuffer_fb vdd vss fb fb_sharp pfd_buffer
+
 * STATE
-xhalf_up vdd vss ref reset q_up fire_b_up pfd_half
-xhalf_dn vdd vss fb reset q_dn fire_b_dn pfd_half
+xhalf_up vdd vss ref_sharp reset q_up fire_b_up pfd_half
+xhalf_dn vdd vss fb_sharp reset q_dn fire_b_dn pfd_half
 
 * RESET PATH
 xrst_inv vdd vss rst rst_b pfd_inv
@@ -69,6 +89,8 @@ xdrive_up vdd vss q_up up upb pfd_driver
 xdrive_dn vdd vss q_dn dn dnb pfd_driver
 
 * WIRE LOADS
+cw_ref_sharp ref_sharp vss {wire_scale*1f} $ local
+cw_fb_sharp fb_sharp vss {wire_scale*1f} $ local
 cw_rst_b rst_b vss {wire_scale*1f} $ local
 cw_res_mid res_mid vss {wire_scale*0.5f} $ local
 cw_res_nmid res_nmid vss {wire_scale*0.5f} $ local

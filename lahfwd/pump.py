@@ -1,0 +1,98 @@
+import math
+
+import numpy as np
+
+from lahfwd.measure import MeasureError, _trace
+
+
+# CHARGE PER CYCLE
+
+def window_charges(time, current, bounds):
+    """Integral of current over each window between successive bounds, by the trapezoid rule."""
+    time, current = _trace(time, current)
+    bounds = np.asarray(bounds, dtype=float)
+    if bounds.ndim != 1 or bounds.size < 2 or not np.all(np.isfinite(bounds)):
+        raise MeasureError("charge windows need at least two finite bounds")
+    if np.any(np.diff(bounds) <= 0):
+        raise MeasureError("charge window bounds are not in rising order")
+    if bounds[0] < time[0] or bounds[-1] > time[-1]:
+        raise MeasureError(f"the windows {bounds[0]:g} to {bounds[-1]:g} s reach outside the run")
+    charges = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        inside = (time > start) & (time < stop)
+        grid = np.concatenate(([start], time[inside], [stop]))
+        flow = np.interp(grid, time, current)
+        charges.append(float(np.sum(0.5 * (flow[1:] + flow[:-1]) * np.diff(grid))))
+    return np.array(charges)
+
+
+def static_phase_error(skews, charges):
+    """Static phase error and the up and down currents from three cycles.
+
+    skews are the feedback edge less the reference edge of an aligned cycle,
+    a late one and an early one; charges are the pump's net charge into vctrl
+    in those cycles. The charge grows by the up current for each second that
+    fb is late, so the aligned cycle's charge over that slope moves its skew
+    to where the charge would be zero. A positive error means that the loop
+    settles with fb late.
+    """
+    skews = np.asarray(skews, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if skews.shape != (3,) or charges.shape != (3,):
+        raise MeasureError("static phase error needs an aligned, a late and an early cycle")
+    if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(charges))):
+        raise MeasureError("a skew or a charge is not finite")
+    aligned, late, early = skews
+    if not early < aligned < late:
+        raise MeasureError(f"the cycles are not early, aligned and late: skews {skews * 1e12} ps")
+    up = (charges[1] - charges[0]) / (late - aligned)
+    down = (charges[0] - charges[2]) / (aligned - early)
+    if up <= 0 or down <= 0:
+        raise MeasureError(f"the pump does not answer the skew: up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA")
+    mean = 0.5 * (up + down)
+    return float(aligned - charges[0] / mean), float(up), float(down)
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 1 or not np.all(np.isfinite(values)):
+        raise MeasureError("worst needs a list of finite values")
+    return float(values[np.argmax(np.abs(values))])
+
+
+# REFERENCE SPUR
+
+def fundamental(time, value, frequency, start, cycles):
+    """Peak amplitude of the component at frequency over whole cycles from start, less a straight-line drift."""
+    time, value = _trace(time, value)
+    if not (frequency > 0 and cycles >= 1):
+        raise MeasureError("the fundamental needs a positive frequency and at least one cycle")
+    stop = start + cycles / frequency
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"the span {start:g} to {stop:g} s is not inside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, value)
+    # The drift is the line through the span's end values, so a steady slope leaves no trace.
+    samples = samples - (samples[0] + (samples[-1] - samples[0]) * (grid - start) / (stop - start))
+    product = samples * np.exp(-2j * math.pi * frequency * (grid - start))
+    integral = np.sum(0.5 * (product[1:] + product[:-1]) * np.diff(grid))
+    return float(2 * abs(integral) / (stop - start))
+
+
+def spur_dbc(gain, ripple, reference):
+    """Reference sideband of narrow-band FM: ring gain (Hz/V) times ripple amplitude (V) over twice the reference."""
+    if not (gain > 0 and reference > 0):
+        raise MeasureError("the spur needs a positive ring gain and reference frequency")
+    if not ripple > 0:
+        raise MeasureError("the ripple amplitude is zero or negative, so the spur is undefined")
+    return 20 * math.log10(gain * ripple / (2 * reference))
+
+
+# BIAS
+
+def error_pct(measured, design):
+    if not (math.isfinite(measured) and math.isfinite(design)) or design == 0:
+        raise MeasureError("a current error needs finite figures and a nonzero design value")
+    return 100 * abs(measured - design) / abs(design)

@@ -1,0 +1,4 @@
+.subckt bias vdd vss en vsel1 vsel0 iref ibop vpre
++ iring
+xmtail iring en vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends bias

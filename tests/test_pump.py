@@ -1,0 +1,216 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lahfwd import pump
+from lahfwd.measure import MeasureError
+from lahfwd.spice import SimulationError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
+spec = importlib.util.spec_from_file_location("pump_bench", ROOT / "benches/pump/pump.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+UP, DOWN = 20e-6, 20e-6
+PROBE = 1e-9
+
+
+def pump_charge(skew, offset, up=UP, down=DOWN):
+    """Net charge of an ideal pump whose charge is zero when fb is offset late."""
+    return up * (skew - offset) if skew > offset else down * (skew - offset)
+
+
+def three_cycles(aligned, offset, up=UP, down=DOWN):
+    skews = np.array([aligned, aligned + PROBE, aligned - PROBE])
+    return skews, np.array([pump_charge(skew, offset, up, down) for skew in skews])
+
+
+# CHARGE PER CYCLE
+
+def test_window_charges_of_a_steady_current_on_an_uneven_grid():
+    time = np.sort(np.concatenate([np.linspace(0, 40e-9, 37), [3.3e-9, 17.1e-9]]))
+    charges = pump.window_charges(time, np.full(time.size, 2e-6), [0, 10e-9, 30e-9])
+    assert charges == pytest.approx([20e-15, 40e-15], rel=1e-9)
+
+
+def test_window_charges_split_a_pulse_at_a_bound():
+    time = np.array([0, 9e-9, 9e-9 + 1e-15, 11e-9, 11e-9 + 1e-15, 20e-9])
+    current = np.array([0, 0, 1e-6, 1e-6, 0, 0])
+    charges = pump.window_charges(time, current, [0, 10e-9, 20e-9])
+    assert charges == pytest.approx([1e-15, 1e-15], rel=1e-3)
+
+
+def test_window_charges_keep_the_sign():
+    time = np.linspace(0, 10e-9, 11)
+    assert pump.window_charges(time, np.full(11, -3e-6), [0, 10e-9])[0] == pytest.approx(-30e-15)
+
+
+@pytest.mark.parametrize("bounds", [[0, 50e-9], [-1e-9, 5e-9], [5e-9, 2e-9], [1e-9], [0, math.nan]])
+def test_window_charges_refuse_bad_windows(bounds):
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasureError):
+        pump.window_charges(time, np.zeros(11), bounds)
+
+
+def test_window_charges_refuse_a_garbled_trace():
+    time = np.linspace(0, 10e-9, 11)
+    current = np.zeros(11)
+    current[4] = math.nan
+    with pytest.raises(MeasureError):
+        pump.window_charges(time, current, [0, 10e-9])
+    with pytest.raises(MeasureError):
+        pump.window_charges(time, np.zeros(10), [0, 10e-9])
+
+
+# STATIC PHASE ERROR
+
+@pytest.mark.parametrize("offset", [50e-12, -35e-12])
+def test_static_phase_error_finds_the_zero_charge_skew(offset):
+    skews, charges = three_cycles(20e-12, offset)
+    error, up, down = pump.static_phase_error(skews, charges)
+    assert error == pytest.approx(offset, abs=0.5e-12)
+    assert (up, down) == pytest.approx((UP, DOWN), rel=1e-6)
+
+
+@pytest.mark.parametrize("up, down", [(22e-6, 18e-6), (18e-6, 22e-6)])
+def test_static_phase_error_keeps_up_and_down_apart(up, down):
+    skews, charges = three_cycles(0.0, 0.0, up, down)
+    error, found_up, found_down = pump.static_phase_error(skews, charges)
+    assert (found_up, found_down) == pytest.approx((up, down), rel=1e-6)
+    assert error == pytest.approx(0.0, abs=1e-15)
+
+
+def test_static_phase_error_with_a_charge_offset():
+    # -1 fC at aligned edges over 20 uA is fb settling 50 ps late
+    skews = np.array([0.0, PROBE, -PROBE])
+    charges = np.array([-1e-15, UP * PROBE - 1e-15, -DOWN * PROBE - 1e-15])
+    assert pump.static_phase_error(skews, charges)[0] == pytest.approx(50e-12, rel=1e-6)
+
+
+def test_static_phase_error_refuses_cycles_out_of_order():
+    skews, charges = three_cycles(0.0, 10e-12)
+    with pytest.raises(MeasureError):
+        pump.static_phase_error(skews[[0, 2, 1]], charges[[0, 2, 1]])
+
+
+def test_static_phase_error_refuses_a_dead_pump():
+    with pytest.raises(MeasureError):
+        pump.static_phase_error([0.0, PROBE, -PROBE], [0.0, 0.0, 0.0])
+
+
+@pytest.mark.parametrize("skews, charges", [([0.0, PROBE], [0.0, 1e-15]), ([0.0, PROBE, math.nan], [0.0, 1e-15, -1e-15])])
+def test_static_phase_error_refuses_garbled_input(skews, charges):
+    with pytest.raises(MeasureError):
+        pump.static_phase_error(skews, charges)
+
+
+def test_worst_keeps_the_sign_in_both_orders():
+    assert pump.worst([10e-12, -30e-12, 20e-12]) == pytest.approx(-30e-12)
+    assert pump.worst([-10e-12, 30e-12, -20e-12]) == pytest.approx(30e-12)
+    assert pump.worst([30e-12, -10e-12]) == pump.worst([-10e-12, 30e-12])
+
+
+@pytest.mark.parametrize("values", [[], [1.0, math.nan]])
+def test_worst_refuses_garbled_input(values):
+    with pytest.raises(MeasureError):
+        pump.worst(values)
+
+
+# REFERENCE SPUR
+
+def test_fundamental_of_a_drifting_ripple():
+    time = np.sort(np.concatenate([np.linspace(0, 60e-9, 900), np.linspace(21e-9, 22e-9, 200)]))
+    ripple = 0.9 + 3e-3 * time / 60e-9 + 2e-3 * np.sin(2 * np.pi * 50e6 * time + 0.4) + 1e-3 * np.cos(2 * np.pi * 100e6 * time)
+    assert pump.fundamental(time, ripple, 50e6, 10e-9, 2) == pytest.approx(2e-3, rel=0.01)
+    assert pump.fundamental(time, ripple, 100e6, 10e-9, 4) == pytest.approx(1e-3, rel=0.01)
+
+
+def test_fundamental_of_a_narrow_pulse():
+    # a 0.4 ns pulse of 1 mV in a 20 ns period has a fundamental of 2 x 1 mV x 0.4 / 20
+    time = np.array([0, 5e-9, 5e-9 + 1e-15, 5.4e-9, 5.4e-9 + 1e-15, 25e-9, 25e-9 + 1e-15, 25.4e-9, 25.4e-9 + 1e-15, 45e-9])
+    value = np.array([0, 0, 1, 1, 0, 0, 1, 1, 0, 0]) * 1e-3
+    assert pump.fundamental(time, value, 50e6, 0.0, 2) == pytest.approx(40e-6, rel=0.02)
+
+
+def test_fundamental_refuses_a_span_outside_the_run():
+    time = np.linspace(0, 30e-9, 100)
+    with pytest.raises(MeasureError):
+        pump.fundamental(time, np.zeros(100), 50e6, 0.0, 2)
+    with pytest.raises(MeasureError):
+        pump.fundamental(time, np.zeros(100), 0.0, 0.0, 1)
+
+
+def test_spur_of_narrow_band_fm():
+    assert pump.spur_dbc(1e9, 1e-3, 50e6) == pytest.approx(-40.0)
+    assert pump.spur_dbc(2e9, 1e-3, 50e6) == pytest.approx(-40.0 + 20 * math.log10(2))
+
+
+@pytest.mark.parametrize("gain, ripple", [(1e9, 0.0), (-1e9, 1e-3), (1e9, math.nan)])
+def test_spur_refuses_a_missing_figure(gain, ripple):
+    with pytest.raises(MeasureError):
+        pump.spur_dbc(gain, ripple, 50e6)
+
+
+# BIAS
+
+def test_current_error_both_ways():
+    assert pump.error_pct(2.2e-6, 2e-6) == pytest.approx(10.0)
+    assert pump.error_pct(1.8e-6, 2e-6) == pytest.approx(10.0)
+    assert pump.error_pct(1.2e-6, 2.04e-6) == pytest.approx(41.18, abs=0.01)
+
+
+@pytest.mark.parametrize("measured, design", [(1e-6, 0.0), (math.nan, 2e-6)])
+def test_current_error_refuses_garbled_input(measured, design):
+    with pytest.raises(MeasureError):
+        pump.error_pct(measured, design)
+
+
+# BENCH HELPERS
+
+class Netlist:
+    vdd = 1.8
+
+    def __init__(self, name):
+        self.netlist = CASES / name
+
+
+def test_feedback_edges_land_on_their_offsets():
+    text = bench.feedback_pwl([0.0, 1e-9, -1e-9]).split()
+    moments = np.array([float(word) for word in text[0::2]])
+    rises = (moments[1::4] + moments[2::4]) / 2
+    expected = bench.edges(3) + np.array([0.0, 1e-9, -1e-9]) - bench.FEEDBACK_LEAD
+    assert rises == pytest.approx(expected, abs=1e-15)
+    assert np.all(np.diff(moments) > 0)
+
+
+def test_cycle_skews_of_both_signs():
+    edges = bench.edges(3)
+    skews = np.array([25e-12, 1e-9, -1e-9])
+    time = np.sort(np.concatenate([np.linspace(0, edges[-1] + 5e-9, 4000), edges - 1e-12, edges + skews - 1e-12]))
+
+    def square(starts):
+        return np.where(np.any([(time >= start) & (time < start + 5e-9) for start in starts], axis=0), 1.8, 0.0)
+
+    table = {"time": time, "v(ref_in)": square(edges), "v(fb)": square(edges + skews)}
+    assert bench.cycle_skews(Netlist("pump_bias_ports.spice"), table, 3) == pytest.approx(skews, abs=2e-12)
+
+    table["v(fb)"] = square(edges[:2] + skews[:2])
+    with pytest.raises(MeasureError):
+        bench.cycle_skews(Netlist("pump_bias_ports.spice"), table, 3)
+
+
+def test_bias_ports_with_the_ring_floor_output():
+    extra, load = bench.bias_lines(Netlist("pump_bias_ports.spice"))
+    assert extra == "iring"
+    assert load.startswith("xmiring_load iring iring 0 0")
+
+
+def test_bias_ports_that_the_bench_does_not_know():
+    with pytest.raises(SimulationError):
+        bench.bias_lines(Netlist("pump_bias_unknown_port.spice"))
+    with pytest.raises(SimulationError):
+        bench.bias_lines(Netlist("deck_unknown_subckt.sp"))
