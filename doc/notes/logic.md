@@ -79,7 +79,7 @@ These figures come from the model with the bench's own plant cases, not from tra
 - The timeout run stops in the model, so the bench exits with an error and logic_bench, lor_detect and lor_runt all fail. See below.
 - The model's clock gate is a latch on the ring's low phase, so it cannot make a runt pulse, and runt_pulses = 0 here says only that the logic never asks it to. The transistor gate is held by gate_runt.
 - With tests/faults/lor_gate_enable.patch applied, the outage and hold runs give 15 failures (the flag no longer gates, and clk_out keeps running through the outage), while runt_pulses stays 0. The fault is therefore aimed at logic_bench. This was checked on a copy of rtl/ with the patch applied, running those three runs only, because the timeout run stops the whole bench.
-- `yosys -p "read_slang rtl/*.sv; synth -top lahfwd_ctrl"` (package first) reports 191 flip-flops and 1022 generic cells, with no warning other than ABC's note that one network is combinational. The OpenROAD flow has not been run.
+- `yosys -p "read_slang rtl/*.sv; synth -top lahfwd_ctrl"` reports 189 flip-flops and 1053 generic cells, with no warning other than ABC's note that one network is combinational. The OpenROAD flow has not been run.
 
 ## Problems met
 
