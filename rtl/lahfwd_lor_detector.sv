@@ -54,7 +54,7 @@ module lahfwd_lor_detector #(
       if (quiet_q != 4'hf) begin
         quiet_d = quiet_q + 1'b1;
       end
-      if (quiet_q + 1'b1 >= limit) begin
+      if (quiet_q >= limit - 4'd1) begin
         lor_d = 1'b1;
       end
     end
