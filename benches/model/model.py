@@ -1,0 +1,109 @@
+import math
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from lahfwd import bench, fit, loopgain, measure, model, spice  # noqa: E402
+
+RATIOS = range(16, 25)
+# An outage long enough for leakage to take an unheld vctrl from mid-rail to a rail, within a bound on run time.
+OUTAGE_MARGIN = 1.2
+OUTAGE_MIN = 2e-6
+OUTAGE_MAX = 10e-3
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def outage(parameters):
+    """Outage in s: the time for the leakage to move an unheld vctrl from 0.50 VDD to a rail, with margin."""
+    leak = abs(parameters["pump_leak"])
+    total = parameters["c1"] + parameters["c2"]
+    drift = OUTAGE_MARGIN * total * 0.5 * parameters["vdd"] / leak if leak > 0 else math.inf
+    if drift > OUTAGE_MAX:
+        log(f"leakage of {leak:.3e} A would take {drift * 1e3:.1f} ms to reach a rail; the outage is held to "
+            f"{OUTAGE_MAX * 1e3:.0f} ms")
+    return min(max(drift, OUTAGE_MIN), OUTAGE_MAX)
+
+
+def loop_figures(parameters, ratio, band, code):
+    """Crossover (Hz) and phase margin (degrees) at the codes that the logic chose for N = ratio."""
+    target = ratio * parameters["fref"]
+    _, kvco = loopgain.lock_point(parameters["ring"][band], target)
+    return loopgain.crossover(parameters["icp"][code], kvco, ratio, parameters["r1"], parameters["c1"],
+                              parameters["c2"], parameters["fref"])
+
+
+def main():
+    started = time.monotonic()
+    corner = bench.Corner("model")
+    try:
+        parameters = fit.fit(corner, log=log)
+    except (spice.SimulationError, measure.MeasureError) as error:
+        log(f"the block fit failed: {error}")
+        return 1
+    parameters_path = corner.folder / "model.params"
+    model.write_parameters(parameters_path, parameters)
+    log(f"fit took {time.monotonic() - started:.0f} s")
+
+    try:
+        executable = model.build("model_cold", corner.folder, with_logic=True)
+    except model.ModelError as error:
+        log(str(error))
+        return 1
+    outage_s = outage(parameters)
+    outage_cycles = max(1, round(outage_s * parameters["fref"]))
+
+    failures, crossovers, margins, relocks, search = 0, [], [], [], []
+    complete = True
+    for ratio in RATIOS:
+        try:
+            found = model.cold_start(parameters_path, ratio, corner.folder, executable, outage_cycles)
+        except model.ModelError as error:
+            log(str(error))
+            return 1
+        search.append(found["search_max_hz"])
+        if not found["cold_lock"]:
+            failures += 1
+            complete = False
+            log(f"N = {ratio}: no lock in {found['cold_cycles']:.0f} reference cycles "
+                f"(status {int(found['cold_status']) if 'cold_status' in found else 'unknown'})")
+            continue
+        band, code = int(found["band"]), int(found["icp"])
+        try:
+            crossover, margin = loop_figures(parameters, ratio, band, code)
+        except measure.MeasureError as error:
+            log(f"N = {ratio}, band {band}, code {code}: {error}")
+            complete = False
+            continue
+        crossovers.append(crossover)
+        margins.append(margin)
+        relocked = found.get("relock", 0)
+        if relocked:
+            relocks.append(found["relock_s"])
+        else:
+            complete = False
+        log(f"N = {ratio}: locked after {found['cold_cycles']:.0f} cycles, band {band}, code {code}, "
+            f"dcount {found['dcount']:.0f}, crossover {crossover / 1e6:.3f} MHz, margin {margin:.1f} deg, "
+            + (f"relock {found['relock_s'] * 1e6:.2f} us" if relocked else "no relock")
+            + f" after {outage_s * 1e6:.1f} us outage, vctrl {found.get('outage_vctrl_v', float('nan')):.3f} V")
+
+    print(f"cold_start_failures = {failures}")
+    print(f"search_fmax_ghz = {max(search) / 1e9:.4f}")
+    if complete:
+        print(f"bw_min_mhz = {min(crossovers) / 1e6:.4f}")
+        print(f"bw_max_mhz = {max(crossovers) / 1e6:.4f}")
+        print(f"pm_min_deg = {min(margins):.2f}")
+        print(f"relock_us = {max(relocks) * 1e6:.3f}")
+    else:
+        log("bw_min_mhz, bw_max_mhz, pm_min_deg and relock_us are withheld: not every N locked and relocked")
+    log(f"model bench took {time.monotonic() - started:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

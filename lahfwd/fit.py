@@ -1,0 +1,377 @@
+import math
+import re
+
+import numpy as np
+
+from lahfwd import divider, measure, ring, spice
+
+REFERENCE = 50e6
+RATIOS = range(16, 25)
+BANDS = range(16)
+MIDDLE = 0.50
+GAIN_SHARES = (0.40, 0.60)
+RAIL_SHARES = (0.0, 1.0)
+RING_STOP = 13e-9
+SOURCE_OHMS = 1e3
+PUMP_SHARE = 0.50
+PUMP_EDGE = 50e-12
+PUMP_UP = 5e-9
+PUMP_DOWN = 12e-9
+PUMP_WIDTH = 3e-9
+PUMP_STOP = 16e-9
+PUMP_STEP = 20e-12
+BIAS_OHMS = 1e9
+LOW_FREQUENCY = 1e6
+HIGH_FREQUENCY = 10e9
+DETECTOR_PERIOD = 1 / REFERENCE
+DETECTOR_EDGE = 1e-9
+DETECTOR_OHMS = 50
+DETECTOR_CYCLES = 2
+DETECTOR_STEP = 10e-12
+DIVIDER_STEPS = 3
+TIMEOUT = 900
+
+
+class FitError(spice.SimulationError):
+    """A block measurement gave no usable parameter."""
+
+
+def _sources(levels):
+    lines = []
+    for node, level in levels.items():
+        lines += [f"v{node} {node}_drive 0 {{{level}*vdd}}", f"r{node} {node}_drive {node} {SOURCE_OHMS:g}"]
+    return lines
+
+
+def ports(corner, cell):
+    """The port list of a cell in the netlist that signoff hands this run."""
+    text = corner.netlist.read_text().replace("\n+", " ")
+    found = re.search(rf"^\s*\.subckt\s+{cell}\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)
+    if not found:
+        raise FitError(f"{corner.netlist} holds no subcircuit {cell}")
+    return [word.lower() for word in found.group(1).split() if "=" not in word]
+
+
+# OSCILLATOR
+
+def lock_bands(middle, ratios=RATIOS, reference=REFERENCE):
+    """Bands whose 0.50 VDD frequency is nearest N f_ref for some N."""
+    middle = np.asarray(middle, dtype=float)
+    return sorted({int(np.argmin(np.abs(middle - ratio * reference))) for ratio in ratios})
+
+
+def ring_table(middle, gain, rails, vdd):
+    """{band: [(vctrl, hertz), ...]} over 0 to VDD.
+
+    middle holds every band's frequency at 0.50 VDD. gain maps a band to its
+    frequencies at 0.40 and 0.60 VDD, and rails a band to those at 0 and VDD.
+    A band without measured points takes the shape of the nearest band that
+    has them, scaled by the ratio of their 0.50 VDD frequencies.
+    """
+    middle = np.asarray(middle, dtype=float)
+    if middle.size != len(BANDS) or not np.all(middle > 0):
+        raise FitError(f"every band needs a frequency at 0.50 VDD, not {middle}")
+    if not gain or not rails:
+        raise FitError("the ring table needs at least one band with gain points and one with rail points")
+    table = {}
+    for band in BANDS:
+        points = {MIDDLE: middle[band]}
+        for shares, measured in ((GAIN_SHARES, gain), (RAIL_SHARES, rails)):
+            source = min(measured, key=lambda other: (abs(other - band), other))
+            scale = middle[band] / middle[source]
+            for share, hertz in zip(shares, measured[source]):
+                points[share] = hertz * scale
+        shares = sorted(points)
+        hertz = np.array([points[share] for share in shares])
+        if np.any(hertz <= 0) or np.any(np.diff(hertz) <= 0):
+            raise FitError(f"band {band} does not rise with vctrl: {dict(zip(shares, hertz))}")
+        table[band] = [(share * vdd, float(points[share])) for share in shares]
+    return table
+
+
+def measure_ring(corner):
+    middle = ring.frequencies(corner, [(band, MIDDLE) for band in BANDS], "fit_bands", stop=RING_STOP)
+    if np.any(middle <= 0):
+        raise FitError(f"bands {np.flatnonzero(middle <= 0).tolist()} gave no frequency at 0.50 VDD")
+    candidates = lock_bands(middle)
+    rail_bands = lock_bands(middle, ratios=(RATIOS[0], RATIOS[-1]))
+    runs = [(band, share) for band in candidates for share in GAIN_SHARES]
+    runs += [(band, share) for band in rail_bands for share in RAIL_SHARES]
+    found = ring.frequencies(corner, runs, "fit_tuning", stop=RING_STOP)
+    if np.any(found <= 0):
+        raise FitError(f"the ring gave no frequency at {[run for run, hertz in zip(runs, found) if hertz <= 0]}")
+    values = dict(zip(runs, found))
+    gain = {band: [values[band, share] for share in GAIN_SHARES] for band in candidates}
+    rails = {band: [values[band, share] for share in RAIL_SHARES] for band in rail_bands}
+    return ring_table(middle, gain, rails, corner.vdd), middle
+
+
+# PUMP
+
+def bias_lines(corner):
+    """The bias instance, with a diode like the ring's input on iring where the bias has that port."""
+    bias_ports = ports(corner, "bias")
+    known = ["vdd", "vss", "en", "vsel1", "vsel0", "iref", "ibop", "vpre"]
+    if bias_ports[:len(known)] != known or not set(bias_ports[len(known):]) <= {"iring"}:
+        raise FitError(f"the bias ports are {bias_ports}, which this fit does not know")
+    if "iring" not in bias_ports:
+        return ["xbias vdd 0 en vsel1 vsel0 iref ibop vpre bias"]
+    return ["xbias vdd 0 en vsel1 vsel0 iref ibop vpre iring bias",
+            "xmiring_load iring iring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
+
+
+def _pulse(node, start, width, inverted=False):
+    low, high = ("{vdd}", "0") if inverted else ("0", "{vdd}")
+    edge = PUMP_EDGE
+    return [f"v{node} {node}_drive 0 pwl(0 {low} {start:g} {low} {start + edge:g} {high} {start + width:g} {high} "
+            f"{start + width + edge:g} {low})",
+            f"r{node} {node}_drive {node} {SOURCE_OHMS:g}"]
+
+
+def pump_deck(corner):
+    """The pump with its bias, vctrl held at 0.50 VDD: for each code an up pulse and then a down pulse.
+
+    The pulses are short, as in lock, because the replica amplifier retrims
+    the down current during a held up state and a DC run would read that
+    as mismatch. A frozen run gives the leakage and the preset levels.
+    """
+    lines = [corner.preamble("pump currents")]
+    lines += [".param code0=0 code1=0 code2=0 frozen=0 select1=0 select0=1", "vdd vdd 0 {vdd}"]
+    lines += bias_lines(corner)
+    lines += [
+        "xcp vdd 0 up upb dn dnb icp2 icp1 icp0 frz pre vpre iref ibop vctrl cp",
+        f"vprobe vctrl 0 {{{PUMP_SHARE}*vdd}}",
+    ]
+    lines += _pulse("up", PUMP_UP, PUMP_WIDTH) + _pulse("upb", PUMP_UP, PUMP_WIDTH, inverted=True)
+    lines += _pulse("dn", PUMP_DOWN, PUMP_WIDTH) + _pulse("dnb", PUMP_DOWN, PUMP_WIDTH, inverted=True)
+    lines += _sources({"icp0": "code0", "icp1": "code1", "icp2": "code2", "frz": "frozen", "pre": 0,
+                       "en": 1, "vsel1": "select1", "vsel0": "select0"})
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    for code in range(8):
+        lines += [f"alterparam code{bit} = {(code >> bit) & 1}" for bit in range(3)]
+        lines += ["reset", "save i(vprobe)", f"tran {PUMP_STEP:g} {PUMP_STOP:g} 0 {PUMP_STEP:g}",
+                  f"wrdata pump{code}.txt i(vprobe)", "destroy all"]
+    lines += ["alterparam frozen = 1"]
+    for select in range(3):
+        lines += [f"alterparam select1 = {select >> 1}",
+                  f"alterparam select0 = {select & 1}", "reset", "op",
+                  f"print i(vprobe) v(vpre) > frozen{select}.txt", "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def window_mean(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise FitError(f"no samples between {start:g} and {stop:g} s")
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def pulse_currents(time, current):
+    """Current sourced during the up pulse and sunk during the down pulse, each against the idle current before it.
+
+    current is the probe's current, positive into vctrl from the pump.
+    """
+    settle = PUMP_WIDTH / 4
+    idle_up = window_mean(time, current, PUMP_UP - 2 * settle, PUMP_UP)
+    up = window_mean(time, current, PUMP_UP + settle, PUMP_UP + PUMP_WIDTH - settle)
+    idle_down = window_mean(time, current, PUMP_DOWN - 2 * settle, PUMP_DOWN)
+    down = window_mean(time, current, PUMP_DOWN + settle, PUMP_DOWN + PUMP_WIDTH - settle)
+    return up - idle_up, idle_down - down
+
+
+def pump_figures(pulses):
+    """Icp by code and the mismatch of largest magnitude, from (sourced, sunk) for codes 0 to 7."""
+    if len(pulses) != 8:
+        raise FitError(f"the pump fit needs eight codes, not {len(pulses)}")
+    icp, mismatches = [], []
+    for code, (sourced, sunk) in enumerate(pulses):
+        if not (math.isfinite(sourced) and math.isfinite(sunk)) or sourced <= 0 or sunk <= 0:
+            raise FitError(f"code {code} sources {sourced:.3e} A and sinks {sunk:.3e} A")
+        nominal = 0.5 * (sourced + sunk)
+        icp.append(nominal)
+        mismatches.append((sourced - sunk) / nominal)
+    return icp, max(mismatches, key=abs)
+
+
+def read_value(path, name):
+    """A value that ngspice's print wrote to path as 'name = number'."""
+    if not path.is_file():
+        raise FitError(f"{path} was not written")
+    found = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", path.read_text(), re.IGNORECASE | re.MULTILINE)
+    if not found:
+        raise FitError(f"{path} holds no {name}")
+    try:
+        value = float(found.group(1).rstrip(","))
+    except ValueError:
+        raise FitError(f"{path} gives {name} as {found.group(1)!r}") from None
+    if not math.isfinite(value):
+        raise FitError(f"{path} gives {name} as a value that is not finite")
+    return value
+
+
+def measure_pump(corner):
+    """Pump currents by code, mismatch, leakage while frozen (positive pulls vctrl down) and the preset levels."""
+    spice.run(pump_deck(corner), corner.folder, "fit_pump", timeout=TIMEOUT)
+    pulses = []
+    for code in range(8):
+        table = spice.read_table(corner.folder / f"pump{code}.txt", ["i(vprobe)"])
+        # the probe's branch current flows from vctrl into the source, which is the pump's output current
+        pulses.append(pulse_currents(table["time"], table["i(vprobe)"]))
+    icp, mismatch = pump_figures(pulses)
+    leak = -read_value(corner.folder / "frozen0.txt", "i(vprobe)")
+    presets = [read_value(corner.folder / f"frozen{select}.txt", "v(vpre)") for select in range(3)]
+    return icp, mismatch, leak, presets
+
+
+# FILTER
+
+def filter_deck(corner):
+    """Small-signal impedance of the vctrl node: the filter with the frozen pump and its bias."""
+    lines = [corner.preamble("filter impedance")]
+    lines += [
+        "vdd vdd 0 {vdd}",
+        *bias_lines(corner),
+        "xcp vdd 0 up upb dn dnb icp2 icp1 icp0 frz pre vpre iref ibop vctrl cp",
+        "xlpf vctrl 0 lpf",
+        f"vhold hold 0 {{{PUMP_SHARE}*vdd}}",
+        f"rhold hold vctrl {BIAS_OHMS:g}",
+        "iprobe 0 vctrl dc 0 ac 1",
+    ]
+    lines += _sources({"up": 0, "upb": 1, "dn": 0, "dnb": 1, "icp2": 0, "icp1": 0, "icp0": 0, "frz": 1, "pre": 0,
+                       "en": 1, "vsel1": 0, "vsel0": 1})
+    lines += [".control"]
+    for index, frequency in enumerate((LOW_FREQUENCY, HIGH_FREQUENCY)):
+        lines += [f"ac lin 1 {frequency:g} {frequency:g}",
+                  f"print real(v(vctrl)) imag(v(vctrl)) > impedance{index}.txt"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_impedance(path):
+    return complex(read_value(path, "real(v(vctrl))"), read_value(path, "imag(v(vctrl))"))
+
+
+def filter_values(low, high, low_frequency=LOW_FREQUENCY, high_frequency=HIGH_FREQUENCY):
+    """R1, C1 and C2 from the node impedance at a frequency near the loop's and one far above it.
+
+    Far above, C2 shorts the node. Near the loop, R1 and C1 are the series
+    branch left once C2's admittance is taken away.
+    """
+    if low == 0 or high == 0:
+        raise FitError("an impedance of zero")
+    c2 = (1 / high).imag / (2 * math.pi * high_frequency)
+    branch = 1 / (1 / low - 2j * math.pi * low_frequency * c2)
+    r1 = branch.real
+    c1 = -1 / (2 * math.pi * low_frequency * branch.imag) if branch.imag < 0 else float("nan")
+    if not all(math.isfinite(value) and value > 0 for value in (r1, c1, c2)):
+        raise FitError(f"the impedances {low} and {high} give R1 {r1}, C1 {c1}, C2 {c2}")
+    return r1, c1, c2
+
+
+def measure_filter(corner):
+    spice.run(filter_deck(corner), corner.folder, "fit_filter", timeout=TIMEOUT)
+    return filter_values(read_impedance(corner.folder / "impedance0.txt"),
+                         read_impedance(corner.folder / "impedance1.txt"))
+
+
+# DETECTOR
+
+def detector_deck(corner):
+    """ref and fb rise together with real edges, and the detector drives the pump."""
+    period, edge = DETECTOR_PERIOD, DETECTOR_EDGE
+    stop = DETECTOR_CYCLES * period
+    lines = [corner.preamble("detector reset")]
+    lines += [
+        "vdd vdd 0 {vdd}",
+        *bias_lines(corner),
+        "xpfd vdd 0 ref fb rst up upb dn dnb pfd",
+        "xcp vdd 0 up upb dn dnb icp2 icp1 icp0 frz pre vpre iref ibop vctrl cp",
+        "xlpf vctrl 0 lpf",
+    ]
+    for node in ("ref", "fb"):
+        lines += [
+            f"v{node} {node}_drive 0 pulse(0 {{vdd}} {0.5 * period:g} {edge:g} {edge:g} {0.5 * period - edge:g} "
+            f"{period:g})",
+            f"r{node} {node}_drive {node} {DETECTOR_OHMS}",
+        ]
+    # the detector's operating point is no logic state, so it is held in reset for the first edge
+    lines += ["vrst rst_drive 0 pwl(0 {vdd} 5n {vdd} 6n 0)", f"rrst rst_drive rst {SOURCE_OHMS:g}"]
+    lines += _sources({"icp2": 0, "icp1": 0, "icp0": 0, "frz": 0, "pre": 1, "en": 1, "vsel1": 0,
+                       "vsel0": 1})
+    lines += [
+        ".control",
+        "save v(up) v(dn)",
+        f"tran {DETECTOR_STEP:g} {stop:g} 0 {DETECTOR_STEP:g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata detector.txt v(up) v(dn)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def pulse_widths(time, value, level):
+    """Widths of the high pulses that both start and end inside the trace."""
+    rises = measure.crossings(time, value, level, "rise")
+    falls = measure.crossings(time, value, level, "fall")
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    return np.array(widths)
+
+
+def measure_detector(corner):
+    """Mean width of the up and down pulses when ref and fb rise together, leaving out each first pulse."""
+    spice.run(detector_deck(corner), corner.folder, "fit_detector", timeout=TIMEOUT)
+    table = spice.read_table(corner.folder / "detector.txt", ["v(up)", "v(dn)"])
+    widths = [pulse_widths(table["time"], table[name], corner.vdd / 2)[1:] for name in ("v(up)", "v(dn)")]
+    if any(found.size < DETECTOR_CYCLES - 1 for found in widths):
+        raise FitError(f"the detector gave {[found.size + 1 for found in widths]} up and down pulses "
+                       f"in {DETECTOR_CYCLES} cycles")
+    return float(np.mean(np.concatenate(widths)))
+
+
+# DIVIDER
+
+def measure_divider(corner):
+    fmax = divider.highest_frequency(corner, steps=DIVIDER_STEPS)
+    delay = divider.delay(corner)["retimed"]
+    return fmax, delay
+
+
+# ALL BLOCKS
+
+def fit(corner, log=print):
+    """Measure every block at the corner and return the model's parameters as a dict for model.write_parameters."""
+    table, middle = measure_ring(corner)
+    log(f"ring: {', '.join(f'{hertz / 1e9:.3f}' for hertz in middle)} GHz at 0.50 VDD, bands 0 to 15")
+    icp, mismatch, leak, presets = measure_pump(corner)
+    log(f"pump: {', '.join(f'{current * 1e6:.2f}' for current in icp)} uA, mismatch {mismatch * 100:.2f}%, "
+        f"leakage {leak * 1e12:.2f} pA, presets {', '.join(f'{volts:.3f}' for volts in presets)} V")
+    r1, c1, c2 = measure_filter(corner)
+    log(f"filter: R1 {r1 / 1e3:.3f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
+    reset = measure_detector(corner)
+    log(f"detector: minimum pulse {reset * 1e12:.0f} ps")
+    fmax, delay = measure_divider(corner)
+    log(f"divider: counts up to {fmax / 1e9:.3f} GHz, retimed fb {delay * 1e12:.0f} ps after ck")
+    return {
+        "vdd": corner.vdd,
+        "fref": REFERENCE,
+        "ring": table,
+        "kvdd": None,
+        "icp": icp,
+        "pump_mismatch": mismatch,
+        "pump_leak": leak,
+        "r1": r1,
+        "c1": c1,
+        "c2": c2,
+        "pfd_reset": reset,
+        "divider_fmax": fmax,
+        "divider_delay": delay,
+        "vpre": presets,
+    }

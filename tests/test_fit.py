@@ -1,0 +1,126 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lahfwd import fit
+from lahfwd.fit import FitError
+
+CASES = Path(__file__).parent / "cases"
+
+
+# OSCILLATOR TABLE
+
+def test_lock_bands_are_the_nearest_bands():
+    middle = np.array([2.435, 1.931, 1.555, 1.309, 1.116, 0.980, 0.866, 0.781, 0.702, 0.645, 0.594, 0.552, 0.514,
+                       0.483, 0.453, 0.429]) * 1e9
+    assert fit.lock_bands(middle, ratios=[16], reference=50e6) == [7]
+    assert fit.lock_bands(middle, ratios=[24], reference=50e6) == [4]
+    assert fit.lock_bands(middle, ratios=range(16, 25), reference=50e6) == [4, 5, 6, 7]
+
+
+def test_ring_table_scales_the_nearest_measured_shape():
+    middle = np.linspace(2.0e9, 0.5e9, 16)
+    gain = {4: [0.9 * middle[4], 1.1 * middle[4]], 10: [0.8 * middle[10], 1.2 * middle[10]]}
+    rails = {4: [0.6 * middle[4], 1.5 * middle[4]]}
+    table = fit.ring_table(middle, gain, rails, 1.8)
+    assert [volts for volts, _ in table[5]] == pytest.approx([0.0, 0.72, 0.9, 1.08, 1.8])
+    assert [hertz for _, hertz in table[5]] == pytest.approx(middle[5] * np.array([0.6, 0.9, 1.0, 1.1, 1.5]))
+    assert [hertz for _, hertz in table[9]][1] == pytest.approx(0.8 * middle[9])
+    assert table[4][1][1] == pytest.approx(0.9 * middle[4])
+
+
+def test_ring_table_takes_the_lower_band_on_a_tie_in_either_order():
+    middle = np.linspace(2.0e9, 0.5e9, 16)
+    rails = {4: [0.6 * middle[4], 1.5 * middle[4]]}
+    for gain in ({6: [0.8 * middle[6], 1.2 * middle[6]], 8: [0.9 * middle[8], 1.1 * middle[8]]},
+                 {8: [0.9 * middle[8], 1.1 * middle[8]], 6: [0.8 * middle[6], 1.2 * middle[6]]}):
+        table = fit.ring_table(middle, gain, rails, 1.8)
+        assert table[7][1][1] == pytest.approx(0.8 * middle[7])
+
+
+def test_ring_table_refuses_a_band_that_falls_with_vctrl():
+    middle = np.linspace(2.0e9, 0.5e9, 16)
+    with pytest.raises(FitError):
+        fit.ring_table(middle, {4: [1.1 * middle[4], 0.9 * middle[4]]}, {4: [0.6 * middle[4], 1.5 * middle[4]]}, 1.8)
+    with pytest.raises(FitError):
+        fit.ring_table(middle[:15], {4: [0.9 * middle[4], 1.1 * middle[4]]}, {4: [0.6 * middle[4], 1.5 * middle[4]]},
+                       1.8)
+
+
+# PUMP
+
+def pump_trace(sourced, sunk, idle=1e-9):
+    time = np.arange(0, fit.PUMP_STOP, 1e-12)
+    current = np.full(time.shape, idle)
+    current[(time > fit.PUMP_UP) & (time < fit.PUMP_UP + fit.PUMP_WIDTH)] += sourced
+    current[(time > fit.PUMP_DOWN) & (time < fit.PUMP_DOWN + fit.PUMP_WIDTH)] -= sunk
+    return time, current
+
+
+def test_pulse_currents_are_taken_against_the_idle_current():
+    sourced, sunk = fit.pulse_currents(*pump_trace(40e-6, 30e-6))
+    assert sourced == pytest.approx(40e-6, rel=1e-3)
+    assert sunk == pytest.approx(30e-6, rel=1e-3)
+
+
+def test_pump_figures_give_the_mean_current_and_the_worst_mismatch_in_either_order():
+    pulses = [(21e-6, 19e-6)] + [(25e-6 + 5e-6 * code, 25e-6 + 5e-6 * code) for code in range(1, 7)] + [(52e-6, 58e-6)]
+    for order in (pulses, pulses[::-1]):
+        icp, mismatch = fit.pump_figures(order)
+        assert mismatch == pytest.approx(-6 / 55)
+    icp, _ = fit.pump_figures(pulses)
+    assert icp[0] == pytest.approx(20e-6)
+    assert icp[7] == pytest.approx(55e-6)
+
+
+@pytest.mark.parametrize("pulses", [
+    [(20e-6, 20e-6)] * 7,
+    [(20e-6, 20e-6)] * 7 + [(-1e-6, 20e-6)],
+    [(20e-6, 20e-6)] * 7 + [(math.nan, 20e-6)],
+])
+def test_pump_figures_refuse_missing_or_wrong_codes(pulses):
+    with pytest.raises(FitError):
+        fit.pump_figures(pulses)
+
+
+def test_printed_values_are_read_and_garbled_ones_fail():
+    assert fit.read_value(CASES / "fit_print_good.txt", "i(vprobe)") == pytest.approx(-1.929013e-15)
+    assert fit.read_value(CASES / "fit_print_good.txt", "v(vpre)") == pytest.approx(0.9005355)
+    for name in ("i(vprobe)", "v(vpre)"):
+        with pytest.raises(FitError):
+            fit.read_value(CASES / "fit_print_garbled.txt", name)
+    with pytest.raises(FitError):
+        fit.read_value(CASES / "absent.txt", "i(vprobe)")
+
+
+# FILTER
+
+def impedance(frequency, r1, c1, c2):
+    s = 2j * math.pi * frequency
+    return 1 / (s * c2 + 1 / (r1 + 1 / (s * c1)))
+
+
+def test_filter_values_recover_the_network():
+    r1, c1, c2 = 9e3, 47e-12, 2.35e-12
+    found = fit.filter_values(impedance(fit.LOW_FREQUENCY, r1, c1, c2), impedance(fit.HIGH_FREQUENCY, r1, c1, c2))
+    assert found == pytest.approx((r1, c1, c2), rel=1e-3)
+
+
+def test_filter_values_refuse_a_node_with_no_series_branch():
+    with pytest.raises(FitError):
+        fit.filter_values(0j, impedance(fit.HIGH_FREQUENCY, 9e3, 47e-12, 2.35e-12))
+    with pytest.raises(FitError):
+        fit.filter_values(impedance(fit.LOW_FREQUENCY, 9e3, 47e-12, 2.35e-12) * -1,
+                          impedance(fit.HIGH_FREQUENCY, 9e3, 47e-12, 2.35e-12))
+
+
+# DETECTOR
+
+def test_pulse_widths_of_up_pulses():
+    time = np.arange(0, 60e-9, 1e-12)
+    value = np.zeros(time.shape)
+    for start, width in ((10e-9, 0.3e-9), (30e-9, 0.5e-9), (50e-9, 20e-9)):
+        value[(time >= start) & (time < start + width)] = 1.8
+    assert fit.pulse_widths(time, value, 0.9) == pytest.approx([0.3e-9, 0.5e-9], abs=2e-12)
