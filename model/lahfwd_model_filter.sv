@@ -17,6 +17,8 @@ module lahfwd_model_filter (
   import lahfwd_model_pkg::*;
 
   localparam real Refresh = 5.0e-9;
+  localparam real RailTolerance = 1.0e-9;   // V
+  localparam real Resolution = 1.0e-15;     // s, the time precision
 
   real start, vctrl, vc1, current;
   bit  held;
@@ -26,8 +28,11 @@ module lahfwd_model_filter (
   // STATE AT THE PRESENT TIME
   function automatic void advance();
     real t = now() - start;
-    real next_vctrl = segment_vctrl(vctrl, vc1, current, held, t);
-    real next_vc1 = segment_vc1(vctrl, vc1, current, held, t);
+    real next_vctrl;
+    real next_vc1;
+    if (t <= 0.0) return;
+    next_vctrl = segment_vctrl(vctrl, vc1, current, held, t);
+    next_vc1 = segment_vc1(vctrl, vc1, current, held, t);
     vctrl = next_vctrl;
     vc1 = next_vc1;
     start = now();
@@ -83,10 +88,10 @@ module lahfwd_model_filter (
       vctrl = vpre[preset_select_i > 2'd2 ? 2 : preset_select_i];
       vc1 = vctrl;
       held = 1;
-    end else if (vctrl <= 0.0 && current + (vc1 - vctrl) / r1 <= 0.0) begin
+    end else if (vctrl <= RailTolerance && current + (vc1 - vctrl) / r1 <= 0.0) begin
       vctrl = 0.0;
       held = 1;
-    end else if (vctrl >= vdd && current + (vc1 - vctrl) / r1 >= 0.0) begin
+    end else if (vctrl >= vdd - RailTolerance && current + (vc1 - vctrl) / r1 >= 0.0) begin
       vctrl = vdd;
       held = 1;
     end
@@ -99,14 +104,15 @@ module lahfwd_model_filter (
     segment_count_o <= count;
     vctrl_o <= vctrl;
 
-    // The pump saturates at either rail, so a segment that would cross one ends there.
+    // The pump saturates at either rail, so a segment that would cross one ends there. A crossing within the
+    // time precision is rounding at the rail just left, and is ignored to avoid a zero-delay loop.
     rail_generation++;
     if (!held) begin
       real low = crossing(0.0);
       real high = crossing(vdd);
-      edge_time = low;
-      if (high > 0.0 && (edge_time < 0.0 || high < edge_time)) edge_time = high;
-      if (edge_time > 0.0) begin
+      edge_time = low > Resolution ? low : -1.0;
+      if (high > Resolution && (edge_time < 0.0 || high < edge_time)) edge_time = high;
+      if (edge_time > Resolution) begin
         mine = rail_generation;
         fork
           begin
