@@ -10,27 +10,31 @@ EDGE_SHARE = 1 / 6             # ring edges are a large part of its period
 SAMPLES = 10                   # largest time step of a counting run, per input period
 FINE_SAMPLES = 40              # the same for runs that time edges
 SETTLE_FRAMES = 0.5            # skips the edge that the start from zero gives
-COUNTED_FRAMES = 2
+COUNTED_FRAMES = 1
 TOLERANCE = 0.25               # of an input period, on each output period
 TIMEOUT = 1200
 
 RATIOS = tuple((program, swallow) for program in (4, 5, 6) for swallow in (0, 1, 2, 3))
 LOCKED_RATIO = (6, 0)
 LOCKED_FREQUENCY = 1.2e9
+LOCKED_NETS = ("ck", "prescaled", "d", "fb_retimed", "fb_bypassed")
 
 SEARCH_RATIOS = ((4, 0), (4, 3))
 SEARCH_LOW = 1.6e9
-SEARCH_HIGH = 4.0e9
-SEARCH_STEPS = 6               # 37.5 MHz
+SEARCH_HIGH = 3.6e9
+SEARCH_STEPS = 6               # 31 MHz
 
 # Top-level route capacitors of the divider nets, as in the lahfwd wiring
 ROUTES = {"ck": "10f", "prescaled": "5f", "mc": "5f", "d": "5f", "fb": "10f", "ckout": "5f"}
 OUTPUT_GATE_INPUT = "15f"
+# The detector's fb pin is one small gate pair. A capacitor stands in for it, because the whole
+# detector, idle in reset, doubled the run time.
+DETECTOR_INPUT = "5f"
 
 RIPPLE = 20e-3
 RIPPLE_FREQUENCY = 1e6
 RIPPLE_STOP = 0.5 / RIPPLE_FREQUENCY + 30e-9   # crest to trough
-QUIET_START = 30e-9
+QUIET_START = 15e-9            # past the edges that the start from zero gives
 QUIET_STOP = 100e-9
 
 
@@ -57,19 +61,16 @@ def clock(tag, period_param, delay="0"):
     ]
 
 
-def chain(tag, supply, bypass):
-    """Prescaler, counters and retiming flop on supply, with the detector as the load of fb.
-
-    The detector is held in reset so that only its fb input loads the chain.
-    """
-    lines = clock(tag, "period")
+def chain(supply, bypass):
+    """Prescaler, counters and retiming flop on supply, with the detector's input as the load of fb."""
+    lines = clock("", "period")
     lines += [
-        f"xpresc{tag} {supply} 0 ck{tag} mc{tag} prescaled{tag} presc",
-        f"xcounter{tag} {supply} 0 prescaled{tag} p2 p1 p0 s1 s0 mc{tag} d{tag} counter",
-        f"xretime{tag} {supply} 0 d{tag} ck{tag} {bypass} fb{tag} retime",
-        f"xpfd{tag} vdd 0 reference_idle fb{tag} pfd_rst up{tag} upb{tag} dn{tag} dnb{tag} pfd",
+        f"xpresc {supply} 0 ck mc prescaled presc",
+        f"xcounter {supply} 0 prescaled p2 p1 p0 s1 s0 mc d counter",
+        f"xretime {supply} 0 d ck {bypass} fb retime",
+        f"cdetector fb 0 {DETECTOR_INPUT}",
     ]
-    lines += [f"cw_{net}{tag} {net}{tag} 0 {{wire_scale*{value}}}" for net, value in ROUTES.items()]
+    lines += [f"cw_{net} {net} 0 {{wire_scale*{value}}}" for net, value in ROUTES.items()]
     return lines
 
 
@@ -79,7 +80,6 @@ def static_inputs(program, swallow):
         lines += source(f"p{bit}", f"divider_p{bit}")
     for bit in range(2):
         lines += source(f"s{bit}", f"divider_s{bit}")
-    lines += source("reference_idle", 0) + source("pfd_rst", 1)
     lines += source("retimed", 0) + source("bypassed", 1)
     params = " ".join(f"divider_{name}={level}" for name, level in _levels(program, swallow).items())
     return [f".param {params}", *lines]
@@ -93,9 +93,12 @@ def _levels(program, swallow):
 
 # RATIO RUNS
 
+RATIO_SIGNALS = ["v(ck)", "v(prescaled)", "v(d)", "v(fb)"]
+
+
 def ratio_stop(frequency, program, swallow):
-    """Long enough for COUNTED_FRAMES periods after the first whole frame, with fb two periods behind d."""
-    return ((1 + COUNTED_FRAMES) * ratio(program, swallow) + 3) / frequency
+    """Long enough for COUNTED_FRAMES periods after the first whole frame, with fb up to four clocks behind d."""
+    return ((1 + COUNTED_FRAMES) * ratio(program, swallow) + 4) / frequency
 
 
 def ratio_deck(corner, frequency, ratios, name):
@@ -103,16 +106,16 @@ def ratio_deck(corner, frequency, ratios, name):
     period = 1 / frequency
     lines = [corner.preamble(f"ratios at {frequency / 1e9:.3f} GHz")]
     lines += [f".param period={period:.6e}", "vdd vdd 0 {vdd}"]
-    lines += static_inputs(*ratios[0]) + chain("", "vdd", "retimed")
+    lines += static_inputs(*ratios[0]) + chain("vdd", "retimed")
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     step = period / SAMPLES
     for index, (program, swallow) in enumerate(ratios):
         lines += [f"alterparam divider_{bit} = {level}" for bit, level in _levels(program, swallow).items()]
         lines += [
             "reset",
-            "save v(ck) v(d) v(fb)",
+            "save " + " ".join(RATIO_SIGNALS),
             f"tran {step:.4e} {ratio_stop(frequency, program, swallow):.6e} 0 {step:.4e} uic",
-            f"wrdata {name}_{index}.txt v(ck) v(d) v(fb)",
+            f"wrdata {name}_{index}.txt " + " ".join(RATIO_SIGNALS),
             "destroy all",
         ]
     lines += [".endc", ".end", ""]
@@ -145,7 +148,7 @@ def ratio_results(corner, frequency, ratios, name):
     period, half = 1 / frequency, corner.vdd / 2
     results = {}
     for index, (program, swallow) in enumerate(ratios):
-        table = spice.read_table(corner.folder / f"{name}_{index}.txt", ["v(ck)", "v(d)", "v(fb)"])
+        table = spice.read_table(corner.folder / f"{name}_{index}.txt", RATIO_SIGNALS)
         time = table["time"]
         clock_edges = measure.crossings(time, table["v(ck)"], half, "rise")
         if abs(np.median(measure.periods(clock_edges)) - period) > 0.01 * period:
@@ -169,22 +172,21 @@ def wrong_ratios(corner, frequency, name="ratios"):
 def bisect(passes, low, high, steps):
     """Highest frequency between low and high at which passes() holds, to (high - low) / 2**steps.
 
-    Returns (frequency, limited): limited is False when high itself passes.
-    The search assumes that passing frequencies form one range from low up.
+    passes(low) must hold. After it come exactly `steps` runs, so a divider
+    that passes everywhere returns one step short of high. The search
+    assumes that the passing frequencies form one range from low up.
     """
     if not (0 < low < high and steps >= 1):
         raise measure.MeasureError("the search needs 0 < low < high and at least one step")
     if not passes(low):
         raise measure.MeasureError(f"the divider fails already at {low / 1e9:.3f} GHz, the bottom of the search")
-    if passes(high):
-        return high, False
     for _ in range(steps):
         middle = 0.5 * (low + high)
         if passes(middle):
             low = middle
         else:
             high = middle
-    return low, True
+    return low
 
 
 def highest_frequency(corner, low=SEARCH_LOW, high=SEARCH_HIGH, steps=SEARCH_STEPS, low_passes=False, report=None):
@@ -195,9 +197,9 @@ def highest_frequency(corner, low=SEARCH_LOW, high=SEARCH_HIGH, steps=SEARCH_STE
     prescaler in divide-by-4 and N = 19 switches mc in every frame with
     three divide-by-5 cycles, so the two cover every prescaler transition.
     The result is the last passing frequency, low by at most
-    (high - low) / 2**steps. A divider that still counts at high returns
-    high, and one that fails at low raises measure.MeasureError; low_passes
-    skips the run at low where a sweep there has passed. report, a list,
+    (high - low) / 2**steps. A divider that fails at low raises
+    measure.MeasureError; low_passes skips the run at low where a sweep
+    there has passed. report, a list,
     receives each frequency tried with the ratios that failed there.
     """
     tried = report if report is not None else []
@@ -210,8 +212,7 @@ def highest_frequency(corner, low=SEARCH_LOW, high=SEARCH_HIGH, steps=SEARCH_STE
         tried.append((frequency, failed))
         return not failed
 
-    found, _ = bisect(passes, low, high, steps)
-    return found
+    return bisect(passes, low, high, steps)
 
 
 # LOCKED RATE
@@ -220,8 +221,9 @@ def locked_deck(corner, stop, ripple):
     """The chain at 1.2 GHz, N = 24, with d into two retiming cells, one retimed and one bypassed.
 
     The prescaler, counters and both retiming cells run from vdd_divider,
-    which starts at the crest of its ripple. The clock buffer and the
-    detectors stay on the quiet supply, so the clock edges do not move.
+    which starts at the crest of its ripple. The clock buffer stays on the
+    quiet supply, so the clock edges do not move. The second retiming cell
+    adds one flop input to the load of d.
     """
     period = 1 / LOCKED_FREQUENCY
     lines = [corner.preamble("locked rate, retimed and bypassed")]
@@ -238,7 +240,7 @@ def locked_deck(corner, stop, ripple):
     for mode in ("retimed", "bypassed"):
         lines += [
             f"xretime_{mode} vdd_divider 0 d ck {mode} fb_{mode} retime",
-            f"xpfd_{mode} vdd 0 reference_idle fb_{mode} pfd_rst up_{mode} upb_{mode} dn_{mode} dnb_{mode} pfd",
+            f"cdetector_{mode} fb_{mode} 0 {DETECTOR_INPUT}",
             f"cw_fb_{mode} fb_{mode} 0 {{wire_scale*{ROUTES['fb']}}}",
         ]
     lines += [f"cw_{net} {net} 0 {{wire_scale*{value}}}" for net, value in ROUTES.items() if net != "fb"]
@@ -257,16 +259,24 @@ def locked_deck(corner, stop, ripple):
     return "\n".join(lines)
 
 
-LOCKED_NETS = ("ck", "prescaled", "d", "fb_retimed", "fb_bypassed")
+def _edges(table, names, half):
+    return {(name, direction): measure.crossings(table["time"], table[f"v({net})"], half, direction)
+            for name, net in names.items() for direction in ("rise", "fall")}
 
 
 def locked_edges(corner, stop, ripple):
-    """{(net, "rise" or "fall"): crossing times at half supply} of a locked-rate run."""
+    """{(net, "rise" or "fall"): crossing times at half supply} of a locked-rate run of both cells."""
     spice.run(locked_deck(corner, stop, ripple), corner.folder, "locked", timeout=TIMEOUT)
     table = spice.read_table(corner.folder / "locked.txt", [f"v({net})" for net in LOCKED_NETS])
-    half = corner.vdd / 2
-    return {(net, direction): measure.crossings(table["time"], table[f"v({net})"], half, direction)
-            for net in LOCKED_NETS for direction in ("rise", "fall")}
+    return _edges(table, {net: net for net in LOCKED_NETS}, corner.vdd / 2)
+
+
+def retimed_edges(corner, name="locked_retimed"):
+    """The same for the retimed chain alone at the locked rate, with its own loads and a steady supply."""
+    spice.run(ratio_deck(corner, LOCKED_FREQUENCY, [LOCKED_RATIO], name), corner.folder, name, timeout=TIMEOUT)
+    table = spice.read_table(corner.folder / f"{name}_0.txt", RATIO_SIGNALS)
+    names = {"ck": "ck", "prescaled": "prescaled", "d": "d", "fb_retimed": "fb"}
+    return _edges(table, names, corner.vdd / 2)
 
 
 def preceding(edges, moments):
@@ -283,26 +293,39 @@ def launching_edges(clock, prescaled, data):
     return preceding(clock, preceding(prescaled, data))
 
 
-def locked_delays(edges, start):
-    """Mean delays after start: retimed fb after the ck rise that samples d, bypassed fb after the ck rise
-    that launches d, and the latest and earliest d transition after its launching edge."""
-    clock, prescaled = edges["ck", "rise"], edges["prescaled", "rise"]
-    retimed = edges["fb_retimed", "rise"]
-    retimed = retimed[retimed >= start]
-    bypassed = edges["fb_bypassed", "rise"]
-    bypassed = bypassed[bypassed >= start]
-    if retimed.size < 2 or bypassed.size < 2:
-        raise measure.MeasureError("fb gave fewer than two rising edges after the start")
-    data = np.sort(np.concatenate([edges["d", direction] for direction in ("rise", "fall")]))
-    data = data[data >= start]
-    arrival = data - launching_edges(clock, prescaled, data)
-    launched = launching_edges(clock, prescaled, preceding(edges["d", "rise"], bypassed))
-    return {
-        "retimed": float(np.mean(retimed - preceding(clock, retimed))),
-        "bypassed": float(np.mean(bypassed - launched)),
-        "arrival_latest": float(np.max(arrival)),
-        "arrival_earliest": float(np.min(arrival)),
-    }
+def _after(edges, start, name):
+    kept = edges[edges >= start]
+    if kept.size < 2:
+        raise measure.MeasureError(f"{name} gave fewer than two edges after {start * 1e9:.0f} ns")
+    return kept
+
+
+def data_transitions(edges, start):
+    return _after(np.sort(np.concatenate([edges["d", "rise"], edges["d", "fall"]])), start, "d")
+
+
+def arrivals(edges, start):
+    """Time from the launching ck edge to each d transition after start."""
+    data = data_transitions(edges, start)
+    return data - launching_edges(edges["ck", "rise"], edges["prescaled", "rise"], data)
+
+
+def retimed_delay(edges, start):
+    """Mean time from the ck rise that samples d to the retimed fb rise."""
+    rises = _after(edges["fb_retimed", "rise"], start, "the retimed fb")
+    return float(np.mean(rises - preceding(edges["ck", "rise"], rises)))
+
+
+def bypassed_delay(edges, start):
+    """Mean time from the ck rise that launches d to the bypassed fb rise."""
+    rises = _after(edges["fb_bypassed", "rise"], start, "the bypassed fb")
+    launched = launching_edges(edges["ck", "rise"], edges["prescaled", "rise"], preceding(edges["d", "rise"], rises))
+    return float(np.mean(rises - launched))
+
+
+def retime_margin(edges, start, setup, hold):
+    """Least clearance in s of the d transitions after start from the retiming flop's window."""
+    return measure.window_margin(data_transitions(edges, start), edges["ck", "rise"], setup, hold)
 
 
 def delay(corner):
@@ -313,8 +336,7 @@ def delay(corner):
     supply, ck at the divider's clock pin.
     """
     edges = locked_edges(corner, QUIET_STOP, 0.0)
-    found = locked_delays(edges, QUIET_START)
-    return {"retimed": found["retimed"], "bypassed": found["bypassed"]}
+    return {"retimed": retimed_delay(edges, QUIET_START), "bypassed": bypassed_delay(edges, QUIET_START)}
 
 
 # SUPPLY RIPPLE

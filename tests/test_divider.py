@@ -86,7 +86,7 @@ def test_deck_sets_each_ratio_bit_by_bit(tmp_path):
 
 def test_clock_runs_through_fifty_ohms_and_inputs_through_a_kilohm(tmp_path):
     deck = divider.ratio_deck(FakeCorner(tmp_path), 0.8e9, [(4, 0)], "ratios")
-    assert "rclock clock_drive clock_in 50\n" in deck
+    assert "rclock clock_drive clock_in 50\n" in deck and "xpresc vdd 0 ck mc prescaled presc" in deck
     assert "rp2 p2_drive p2 1000\n" in deck and "rs0 s0_drive s0 1000\n" in deck
     assert ".param period=1.250000e-09" in deck
 
@@ -102,6 +102,12 @@ def _square(time, period, delay=0.0, vdd=1.8):
     return vdd * (np.mod((time - delay) / period, 1.0) < 0.5)
 
 
+def _columns(time, period, d, fb, clock_period=None):
+    clock_period = clock_period or period
+    return (time, [("v(ck)", _square(time, clock_period)), ("v(prescaled)", _square(time, 4 * clock_period, 0.2 * period)),
+                   ("v(d)", d), ("v(fb)", fb)])
+
+
 def _fake_run(tables):
     def run(deck_text, folder, name, timeout):
         for index, columns in enumerate(tables):
@@ -114,10 +120,8 @@ def _fake_run(tables):
 def test_ratio_results_reads_each_run(tmp_path, monkeypatch):
     period = 1 / 1.6e9
     time = np.arange(0, 90 * period, period / 20)
-    clock = _square(time, period)
     by19, by20 = _square(time, 19 * period, 0.3 * period), _square(time, 20 * period, 0.3 * period)
-    tables = [(time, [("v(ck)", clock), ("v(d)", by19), ("v(fb)", by19)]),
-              (time, [("v(ck)", clock), ("v(d)", by20), ("v(fb)", by20)])]
+    tables = [_columns(time, period, by19, by19), _columns(time, period, by20, by20)]
     monkeypatch.setattr(spice, "run", _fake_run(tables))
     assert divider.ratio_results(FakeCorner(tmp_path), 1.6e9, [(4, 3), (5, 0)], "ratios") == {(4, 3): 0, (5, 0): 0}
     results = divider.ratio_results(FakeCorner(tmp_path), 1.6e9, [(5, 0), (4, 3)], "ratios")
@@ -129,8 +133,7 @@ def test_fb_alone_wrong_makes_the_ratio_wrong(tmp_path, monkeypatch):
     time = np.arange(0, 90 * period, period / 20)
     by19, by20 = _square(time, 19 * period, 0.3 * period), _square(time, 20 * period, 0.3 * period)
     for d, fb in ((by19, by20), (by20, by19)):
-        monkeypatch.setattr(spice, "run", _fake_run([(time, [("v(ck)", _square(time, period)), ("v(d)", d),
-                                                              ("v(fb)", fb)])]))
+        monkeypatch.setattr(spice, "run", _fake_run([_columns(time, period, d, fb)]))
         assert divider.ratio_results(FakeCorner(tmp_path), 1.6e9, [(4, 3)], "ratios")[(4, 3)] == 3
 
 
@@ -138,8 +141,7 @@ def test_clock_at_the_wrong_rate_fails(tmp_path, monkeypatch):
     period = 1 / 1.6e9
     time = np.arange(0, 90 * period, period / 20)
     fb = _square(time, 16 * period)
-    monkeypatch.setattr(spice, "run", _fake_run([(time, [("v(ck)", _square(time, 2 * period)), ("v(d)", fb),
-                                                          ("v(fb)", fb)])]))
+    monkeypatch.setattr(spice, "run", _fake_run([_columns(time, period, fb, fb, clock_period=2 * period)]))
     with pytest.raises(MeasureError):
         divider.ratio_results(FakeCorner(tmp_path), 1.6e9, [(4, 0)], "ratios")
 
@@ -148,7 +150,7 @@ def test_missing_or_garbled_run_output_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", _fake_run([None]))
     with pytest.raises(spice.SimulationError):
         divider.ratio_results(FakeCorner(tmp_path), 1.6e9, [(4, 0)], "ratios")
-    (tmp_path / "garbled_0.txt").write_text("time v(ck) v(d) v(fb)\n0 0 0\n")
+    (tmp_path / "garbled_0.txt").write_text("time v(ck) v(prescaled) v(d) v(fb)\n0 0 0 0\n")
     monkeypatch.setattr(spice, "run", lambda *args, **kwargs: ("", 0.0, 0.0))
     with pytest.raises(spice.SimulationError):
         divider.ratio_results(FakeCorner(tmp_path), 1.6e9, [(4, 0)], "garbled")
@@ -163,19 +165,18 @@ def test_bisection_finds_the_edge_from_below():
         calls.append(frequency)
         return frequency <= 2.345e9
 
-    found, limited = divider.bisect(passes, 1.6e9, 4.0e9, 6)
-    assert limited
-    assert 2.345e9 - 2.4e9 / 64 < found <= 2.345e9
-    assert len(calls) == 8
+    found = divider.bisect(passes, 1.6e9, 3.6e9, 6)
+    assert 2.345e9 - 2.0e9 / 64 < found <= 2.345e9
+    assert calls[0] == 1.6e9 and len(calls) == 7
 
 
-def test_bisection_reports_a_top_that_passes():
-    assert divider.bisect(lambda frequency: True, 1.6e9, 4.0e9, 6) == (4.0e9, False)
+def test_bisection_passing_everywhere_ends_one_step_short():
+    assert divider.bisect(lambda frequency: True, 1.6e9, 3.6e9, 6) == pytest.approx(3.6e9 - 2.0e9 / 64)
 
 
 def test_bisection_fails_when_the_bottom_fails():
     with pytest.raises(MeasureError):
-        divider.bisect(lambda frequency: frequency < 1e9, 1.6e9, 4.0e9, 6)
+        divider.bisect(lambda frequency: frequency < 1e9, 1.6e9, 3.6e9, 6)
 
 
 def test_highest_frequency_skips_a_known_bottom(tmp_path, monkeypatch):
@@ -188,9 +189,9 @@ def test_highest_frequency_skips_a_known_bottom(tmp_path, monkeypatch):
     monkeypatch.setattr(divider, "ratio_results", results)
     report = []
     found = divider.highest_frequency(FakeCorner(tmp_path), low_passes=True, report=report)
-    assert 2.5e9 - 2.4e9 / 64 < found <= 2.5e9
-    assert 1.6e9 not in asked and len(asked) == 1 + divider.SEARCH_STEPS
-    assert report[0] == (4.0e9, [16, 19])
+    assert 2.5e9 - 2.0e9 / 64 < found <= 2.5e9
+    assert 1.6e9 not in asked and len(asked) == divider.SEARCH_STEPS
+    assert report[0] == (2.6e9, [16, 19])
 
 
 # LOCKED RATE
@@ -213,11 +214,22 @@ def _locked_edges(retimed_delay, bypassed_delay, arrival, frames=5, period=1 / 1
 
 @pytest.mark.parametrize("retimed, bypassed, arrival", [(235e-12, 150e-12, 385e-12), (300e-12, 120e-12, 520e-12)])
 def test_locked_delays_from_their_own_edges(retimed, bypassed, arrival):
-    found = divider.locked_delays(_locked_edges(retimed, bypassed, arrival), 10e-9)
-    assert found["retimed"] == pytest.approx(retimed, abs=1e-15)
-    assert found["bypassed"] == pytest.approx(arrival + bypassed, abs=1e-15)
-    assert found["arrival_latest"] == pytest.approx(arrival, abs=1e-15)
-    assert found["arrival_earliest"] == pytest.approx(arrival - 40e-12, abs=1e-15)
+    edges = _locked_edges(retimed, bypassed, arrival)
+    assert divider.retimed_delay(edges, 10e-9) == pytest.approx(retimed, abs=1e-15)
+    assert divider.bypassed_delay(edges, 10e-9) == pytest.approx(arrival + bypassed, abs=1e-15)
+    found = divider.arrivals(edges, 10e-9)
+    assert max(found) == pytest.approx(arrival, abs=1e-15)
+    assert min(found) == pytest.approx(arrival - 40e-12, abs=1e-15)
+
+
+def test_margin_counts_both_data_edges():
+    period = 1 / 1.2e9
+    edges = _locked_edges(235e-12, 150e-12, 385e-12)
+    # window from 140 ps before each ck edge to 60 ps before it
+    margin = divider.retime_margin(edges, 10e-9, 140e-12, -60e-12)
+    assert margin == pytest.approx(min(385e-12 - 40e-12 + 60e-12, period - 140e-12 - 385e-12), abs=1e-15)
+    late = _locked_edges(235e-12, 150e-12, 700e-12)
+    assert divider.retime_margin(late, 10e-9, 140e-12, -60e-12) < 0
 
 
 def test_launching_edge_goes_through_the_prescaler():
@@ -229,10 +241,12 @@ def test_launching_edge_goes_through_the_prescaler():
 def test_locked_delays_need_edges():
     edges = _locked_edges(235e-12, 150e-12, 385e-12)
     with pytest.raises(MeasureError):
-        divider.locked_delays(edges, 1e-6)
-    edges["fb_retimed", "rise"] = edges["fb_retimed", "rise"][:1]
+        divider.retimed_delay(edges, 1e-6)
     with pytest.raises(MeasureError):
-        divider.locked_delays(edges, 0)
+        divider.arrivals(edges, 1e-6)
+    edges["fb_bypassed", "rise"] = edges["fb_bypassed", "rise"][:1]
+    with pytest.raises(MeasureError):
+        divider.bypassed_delay(edges, 0)
 
 
 # SUPPLY RIPPLE
