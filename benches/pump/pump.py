@@ -29,7 +29,6 @@ HOLD_POINTS = 4
 STEP = 20e-12
 RIPPLE_CYCLES = 1
 RING_RUN = 12e-9
-UNIT_CURRENT = 5e-6
 # The typical schematic figure of this bench (tt_027C_1v80, 2.04 uA): half a beta unit. Benches share no results, so it is typed in here.
 IBOP_DESIGN = 2.04e-6
 START_RAMP = 1e-6
@@ -134,6 +133,26 @@ def render(name, values):
 
 # RING GAIN AT THE LOCK BAND
 
+def ring_frequencies(corner, runs, name):
+    """The ring tuning deck of lahfwd/ring.py, started from zero (uic).
+
+    Newton finds no operating point for that deck at ff_n40C_1v89 (gmin and
+    source stepping fail and the transient op ran for over 5 minutes), so the
+    ring starts from rest and is measured after ring.START, as there.
+    """
+    text = re.sub(r"^(tran .*)$", r"\1 uic", ring.deck(corner, runs, RING_RUN), flags=re.MULTILINE)
+    spice.run(text, corner.folder, name, timeout=TIMEOUT)
+    found = []
+    for index in range(len(runs)):
+        table = spice.read_table(corner.folder / f"ring{index}.txt", ["v(ck)"])
+        started = table["time"] >= ring.START
+        edges = measure.crossings(table["time"][started], table["v(ck)"][started], corner.vdd / 2, "rise")
+        if edges.size < 3:
+            raise spice.SimulationError(f"the ring gave {edges.size} rising edges in band {runs[index][0]} at {runs[index][1]} VDD")
+        found.append(1 / np.mean(measure.periods(edges)))
+    return np.array(found)
+
+
 def lock_band(corner):
     """Binary search, as the sequencer does it, for the band nearest N f_ref at 0.50 VDD (frequency falls as the band rises)."""
     target = RATIO * REFERENCE
@@ -141,7 +160,7 @@ def lock_band(corner):
 
     def middle(band):
         if band not in seen:
-            seen[band] = float(ring.frequencies(corner, [(band, 0.50)], f"band{band}", stop=RING_RUN)[0])
+            seen[band] = float(ring_frequencies(corner, [(band, 0.50)], f"band{band}")[0])
         return seen[band]
 
     band = 0
@@ -156,7 +175,7 @@ def lock_band(corner):
 
 def ring_gain(corner):
     band, centre = lock_band(corner)
-    low, high = ring.frequencies(corner, [(band, 0.40), (band, 0.60)], "gain", stop=RING_RUN)
+    low, high = ring_frequencies(corner, [(band, 0.40), (band, 0.60)], "gain")
     if not 0 < low < centre < high:
         raise spice.SimulationError(f"band {band} does not tune upwards: {low:.4g}, {centre:.4g}, {high:.4g} Hz")
     volts = np.array([0.40, 0.50, 0.60]) * corner.vdd
@@ -254,15 +273,16 @@ def startup(corner, name):
         supply, enable = "{vdd}", f"pwl(0 0 {START_RAMP:g} 0 {START_RAMP + 1e-9:g} {{vdd}})"
     values = {"corner": corner.name, "header": corner.header, "netlist": corner.netlist, "bias_extra": extra, "bias_load": load,
               "supply": supply, "enable": enable, "logic_sources": logic(levels, follow_supply=True),
-              "step": f"{START_STEP:g}", "stop": f"{START_STOP:g}", "name": name}
+              "step": f"{START_STEP:g}", "stop": f"{START_STOP:g}", "name": name, "segment_volts": f"{corner.vdd / 40:.4f}"}
     spice.run(render("startup", values), corner.folder, name, timeout=TIMEOUT)
-    table = spice.read_table(corner.folder / f"{name}.txt", ["v(xbias.kick)", "i(vibop)", "v(vpre)", "v(vdd)"])
+    table = spice.read_table(corner.folder / f"{name}.txt", ["v(xbias.kick)", "i(vibop)", "v(vpre)", "v(vdd)", "i(vsegment)"])
     settled = table["time"] >= START_STOP - SETTLED
     if np.count_nonzero(settled) < 10:
         raise spice.SimulationError(f"the {name} start-up left too few points after {START_STOP - SETTLED:g} s")
     # ibop flows from the bias into the pump's diode, which is the positive direction of vibop
     return {"kick": float(np.max(table["v(xbias.kick)"][settled])), "ibop": float(np.mean(table["i(vibop)"][settled])),
-            "vpre": float(np.mean(table["v(vpre)"][settled]))}
+            "vpre": float(np.mean(table["v(vpre)"][settled])),
+            "segment": corner.vdd / 40 / abs(float(np.mean(table["i(vsegment)"][settled])))}
 
 
 # FIGURES
@@ -294,7 +314,9 @@ def main():
         print(f"pump bench: phase_error_ps and ref_spur_dbc withheld: {error}", file=sys.stderr)
         found = None
     if found:
-        design = (4 + code) * UNIT_CURRENT * corner.vdd / 1.8
+        # Rref is four segments with 0.1 VDD across them, so the design current follows the resistor corner
+        design = (4 + code) * 0.1 * corner.vdd / (4 * starts["ramp"]["segment"])
+        print(f"Rref segment {starts['ramp']['segment'] / 1e3:.3f} kOhm, design Icp {design * 1e6:.2f} uA", file=sys.stderr)
         for hold, figures in zip(holds, found):
             print(f"vctrl {hold:.3f} V: skew {figures['skew'] * 1e12:.1f} ps, charge {figures['charge'] * 1e15:.3f} fC, "
                   f"up {figures['up'] * 1e6:.2f} uA, down {figures['down'] * 1e6:.2f} uA, "

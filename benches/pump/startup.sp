@@ -19,14 +19,18 @@ cw_iref iref 0 {wire_scale*10f}
 cw_ibop ibop 0 {wire_scale*10f}
 cw_vpre vpre 0 {wire_scale*10f}
 
+* ONE RREF SEGMENT AT ITS OWN VOLTAGE, FOR THE PUMP CURRENT'S DESIGN VALUE
+xrsegment segment 0 0 sky130_fd_pr__res_high_po w=1.41 l=37.8
+vsegment segment 0 ${segment_volts}
+
 * LOGIC INPUTS THROUGH 1 KOHM
 ${logic_sources}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xbias.kick) i(vibop) v(vpre) v(vdd)
+save v(xbias.kick) i(vibop) v(vpre) v(vdd) i(vsegment)
 tran ${step} ${stop} 0 ${step} uic
-wrdata ${name}.txt v(xbias.kick) i(vibop) v(vpre) v(vdd)
+wrdata ${name}.txt v(xbias.kick) i(vibop) v(vpre) v(vdd) i(vsegment)
 .endc
 .end
