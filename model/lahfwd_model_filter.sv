@@ -16,7 +16,7 @@ module lahfwd_model_filter (
   timeprecision 1fs;
   import lahfwd_model_pkg::*;
 
-  localparam real Refresh = 5.0e-9;
+  localparam real Refresh = 10.0e-9;
   localparam real RailTolerance = 1.0e-9;   // V
   localparam real Resolution = 1.0e-15;     // s, the time precision
 
@@ -149,7 +149,7 @@ module lahfwd_model_filter (
   // OBSERVATION
   always begin
     #(Refresh * 1.0e9);
-    if (loaded) vctrl_o <= segment_vctrl(vctrl, vc1, current, held, now() - start);
+    if (loaded && !held) vctrl_o <= segment_vctrl(vctrl, vc1, current, held, now() - start);
   end
 
 endmodule

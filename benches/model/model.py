@@ -12,7 +12,7 @@ RATIOS = range(16, 25)
 # An outage long enough for leakage to take an unheld vctrl from mid-rail to a rail, within a bound on run time.
 OUTAGE_MARGIN = 1.2
 OUTAGE_MIN = 2e-6
-OUTAGE_MAX = 10e-3
+OUTAGE_MAX = 2e-3
 
 
 def log(text):
