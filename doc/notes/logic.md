@@ -75,15 +75,15 @@ lor_periods is the worst time from the last rising reference edge to the flag. r
 
 These figures come from the model with the bench's own plant cases, not from transistors.
 
-- Eleven of the twelve runs pass with no failure and no runt pulse on the committed model. The worst flag latency is 4.71 reference periods (fast_loop), against 4.28 at 1.0 MHz, and relock takes 2.8 to 3.4 us.
-- The timeout run stops in the model, so the bench exits with an error and logic_bench, lor_detect and lor_runt all fail. See below.
+- `signoff sim signoff/lahfwd.toml logic` (model at commit cedf31d) printed failures = 0, runt_pulses = 0 and lor_periods = 4.707, so logic_bench, lor_detect and lor_runt are met. The bench takes about 67 s, of which 46 s is the Verilator build.
+- The worst flag latency is 4.71 reference periods (fast_loop, 2.1 MHz), against 4.28 at 1.0 MHz. Relock after a 2 us outage takes 2.8 to 3.4 us. Every cold start locks 36.6 to 37.3 us after start.
 - The model's clock gate is a latch on the ring's low phase, so it cannot make a runt pulse, and runt_pulses = 0 here says only that the logic never asks it to. The transistor gate is held by gate_runt.
-- With tests/faults/lor_gate_enable.patch applied, the outage and hold runs give 15 failures (the flag no longer gates, and clk_out keeps running through the outage), while runt_pulses stays 0. The fault is therefore aimed at logic_bench. This was checked on a copy of rtl/ with the patch applied, running those three runs only, because the timeout run stops the whole bench.
+- With tests/faults/lor_gate_enable.patch applied to a clean copy, the bench gives failures = 15 (the flag no longer gates, and clk_out keeps running through the outage), while runt_pulses stays 0. The fault is therefore aimed at logic_bench.
 - `yosys -p "read_slang rtl/*.sv; synth -top lahfwd_ctrl"` reports 189 flip-flops and 1053 generic cells, with no warning other than ABC's note that one network is combinational. The OpenROAD flow has not been run.
 
 ## Problems met
 
 - `ngspice vlnggen -- --timing ...` fails to link for this logic, because Verilator builds no timing library for a design without delays while vlnggen still links it. The logic has no delays, so the wrapper is built without --timing.
 - The band code reset to 0 ran the plant's ring at 2.4 GHz through BIAS and the first BAND cycle, far above the divider's top frequency. The band now resets to 8 and BIAS drives 8, the first search step.
-- A CLOSE that cannot lock drives vctrl to a rail, and there the model's filter restarts a rail segment forever. begin_segment recomputes vctrl at t = 0 a few 1e-17 V beyond the rail, crossing() then finds the rail again after about 1e-24 s, which is a zero delay at the model's 1 fs precision, and Verilator stops with "Inactive region did not converge". It happens at both rails. On a copy of the project, ignoring crossings shorter than the time precision (`edge_time > 1.0e-15` in place of `edge_time > 0.0` in begin_segment) ended it, and the whole bench then gave failures = 0, runt_pulses = 0 and lor_periods = 4.707, and 15 failures with the planted fault. The timeout case is kept as it is, so logic_bench fails until the model is mended.
+- A CLOSE that cannot lock drives vctrl to a rail, and there the first model restarted a rail segment forever at zero delay (Verilator stopped with "Inactive region did not converge"), at both rails. The model's filter now ignores rail crossings inside the time precision, and the timeout case runs.
 - The first form of the check that clk_out stops within 8 periods looked at the last clk_out edge exactly 8 periods after the last reference edge, where it always passes. It now looks two periods later, and the planted fault showed the difference.
