@@ -214,3 +214,9 @@ def test_bias_ports_that_the_bench_does_not_know():
         bench.bias_lines(Netlist("pump_bias_unknown_port.spice"))
     with pytest.raises(SimulationError):
         bench.bias_lines(Netlist("deck_unknown_subckt.sp"))
+
+
+def test_ring_floor_current_goes_to_the_ring_when_there_is_one():
+    netlist = Netlist("pump_bias_ports.spice")
+    assert bench.bias_lines(netlist, with_ring=True) == ("iring", "")
+    assert " ring iring vco" in bench.ring_lines(netlist)

@@ -49,21 +49,25 @@ def ports(corner, cell):
     return [word.lower() for word in found.group(1).split() if "=" not in word]
 
 
-def bias_lines(corner):
-    """Extra bias ports: the ring floor current goes to a diode like the ring's own input, so the mirror sees its load."""
+def bias_lines(corner, with_ring=False):
+    """Extra bias ports. The ring floor current goes to the ring where there is one, else to a diode like the ring's own input."""
     known = ["vdd", "vss", "en", "vsel1", "vsel0", "iref", "ibop", "vpre"]
     found = ports(corner, "bias")
     if found[:len(known)] != known or not set(found[len(known):]) <= {"iring"}:
         raise spice.SimulationError(f"the bias ports are {found}, which this bench does not know")
     if "iring" not in found:
         return "", ""
+    if with_ring:
+        return "iring", ""
     load = ("xmiring_load iring iring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
             "cw_iring iring 0 {wire_scale*10f}")
     return "iring", load
 
 
 def ring_lines(corner):
-    floor = "ifloor" if "ifloor" in ports(corner, "vco") else ""
+    floor = "iring" if "ifloor" in ports(corner, "vco") else ""
+    if floor and "iring" not in ports(corner, "bias"):
+        raise spice.SimulationError("the ring takes a floor current that the bias does not give")
     return "\n".join([
         f"xvco vdd 0 vctrl band3 band2 band1 band0 ring {floor} vco",
         "xbuf vdd 0 ring ck_ring ckout vcobuf",
@@ -117,8 +121,8 @@ def feedback_pwl(offsets):
     return " ".join(f"{moment:.6e} {level}" for moment, level in points)
 
 
-def drive(corner, offsets, reference_edge):
-    extra, load = bias_lines(corner)
+def drive(corner, offsets, reference_edge, with_ring=False):
+    extra, load = bias_lines(corner, with_ring)
     return {
         "corner": corner.name, "header": corner.header, "netlist": corner.netlist, "bias_extra": extra, "bias_load": load,
         "reference_delay": f"{FIRST_EDGE - reference_edge / 2:.6e}", "reference_edge": f"{reference_edge:.4e}",
@@ -250,7 +254,7 @@ def held_charges(corner, code, holds, reference_edge=REFERENCE_EDGE, name="charg
 
 def ripple(corner, code, tuning, offset):
     cycles = 1 + RIPPLE_CYCLES
-    values = drive(corner, [offset] * cycles, REFERENCE_EDGE)
+    values = drive(corner, [offset] * cycles, REFERENCE_EDGE, with_ring=True)
     levels = {**drive_levels(code), **band_levels(tuning["band"])}
     start = edges(cycles)[0] + PERIOD / 2
     stop = start + RIPPLE_CYCLES * PERIOD + 1e-9
