@@ -1,7 +1,10 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
+
+from lahfwd import cosim, measure, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("loop", ROOT / "benches/loop/loop.py")
@@ -18,12 +21,103 @@ def test_pump_code_scales_with_supply():
     assert loop.pump_code(560e6, 1.8) != loop.pump_code(560e6, 1.8 * 2)
 
 
-def test_stand_ins_replace_only_the_named_cells():
-    text = ".subckt vco a b\nm1 a b\n.ends\n.subckt presc c d\nm2 c d\n.ends\n"
-    kept = loop._without(text, ("vco",))
-    assert ".subckt presc" in kept and "m2" in kept
-    assert ".subckt vco" not in kept and "m1" not in kept
+# NETLIST PORTS
+
+def test_ports_follow_continuation_lines():
+    text = ".subckt bias vdd vss en vsel1\n+ vsel0 iref ibop vpre iring\nm1 a b\n.ends\n.subckt vco a b c\n.ends\n"
+    assert loop._ports(text, "bias") == 9
+    assert loop._ports(text, "vco") == 3
 
 
-def test_bits_are_least_significant_first():
-    assert loop._bits("band", 6, 4) == {"band0": 0, "band1": 1, "band2": 1, "band3": 0}
+def test_ports_fail_on_a_missing_subcircuit():
+    with pytest.raises(spice.SimulationError):
+        loop._ports(".subckt cp a b\n.ends\n", "bias")
+
+
+# START SEQUENCE
+
+@pytest.mark.parametrize("latency", [0, 1])
+def test_program_writes_codes_then_force_and_waits_for_locked(latency):
+    sequence = loop.program({"band": 4}, 2, False, latency)
+    assert sequence[:2] == [None, None]
+    assert sequence[2] == (cosim.OVERRIDES, 4 | 2 << 4)
+    assert sequence[3] == (cosim.RATIO, 24)
+    assert sequence[4] == (cosim.CONTROL, cosim.START | cosim.MANUAL | cosim.FORCE)
+    assert sequence[5:] == [None] * latency
+    assert loop.program({"band": 4}, 2, True, latency)[4][1] & cosim.BYPASS
+
+
+def test_burst_edges_are_one_burst_period_apart():
+    edges = loop.burst([None] * 6)
+    assert np.diff(edges) == pytest.approx(loop.BURST_PERIOD)
+    assert edges[0] == pytest.approx(loop.RESET_RELEASE + loop.BURST_PERIOD / 2)
+
+
+def test_release_must_follow_the_burst():
+    time = np.array([0, 10e-9, 10.1e-9, 40e-9])
+    table = {"time": time, "v(pfd_rst)": np.array([1.8, 1.8, 0.0, 0.0])}
+    assert loop.released(table, 1.8, 9e-9) == pytest.approx(10.05e-9)
+    with pytest.raises(spice.SimulationError, match="before the last burst edge"):
+        loop.released(table, 1.8, 12e-9)
+    with pytest.raises(spice.SimulationError, match="never released"):
+        loop.released({"time": time, "v(pfd_rst)": np.full(4, 1.8)}, 1.8, 9e-9)
+
+
+# DIVIDER DELAY AND LOCKED PERIOD
+
+def test_divider_delay_is_taken_from_the_last_clock_edge():
+    clock = np.arange(0, 100) * 0.8e-9
+    feedback = clock[[30, 54]] + 0.25e-9
+    assert loop.divider_delay(feedback, clock) == pytest.approx(0.25e-9)
+
+
+def test_divider_delay_fails_before_the_clock():
+    with pytest.raises(measure.MeasureError):
+        loop.divider_delay(np.array([0.1e-9, 20e-9]), np.array([1e-9, 2e-9]))
+
+
+def test_ring_period_is_read_at_the_preset():
+    vctrl = np.array([0.896, 0.897, 0.898, 0.899, 0.900, 0.901])
+    periods = 900e-12 - 0.76e-12 * (vctrl - 0.900) * 1e3
+    clock = np.concatenate([[0.0], np.cumsum(periods)])
+    assert loop.ring_period(clock, vctrl, 0.900) == pytest.approx(900e-12, abs=0.01e-12)
+    assert loop.ring_period(clock, vctrl, 0.905) == pytest.approx(900e-12 - 3.8e-12, abs=0.01e-12)
+    assert loop.ring_period(clock[::-1] * -1, vctrl[::-1], 0.900) == pytest.approx(900e-12, abs=0.01e-12)
+
+
+def test_ring_period_needs_five_periods_with_their_vctrl():
+    with pytest.raises(measure.MeasureError):
+        loop.ring_period(np.arange(5) * 1e-9, np.full(4, 0.9), 0.9)
+    with pytest.raises(measure.MeasureError):
+        loop.ring_period(np.arange(8) * 1e-9, np.full(6, 0.9), 0.9)
+
+
+def test_reference_train_steps_late_then_back():
+    train, offsets = loop.reference_train(100e-9, 20e-9)
+    assert train.size == loop.TEN_CYCLES
+    start, back = loop.STEP_CYCLES
+    assert train[start - 1] == pytest.approx(100e-9 + (start - 1) * 20e-9)
+    assert train[start] == pytest.approx(100e-9 + start * 20e-9 + loop.CYCLE_STEP)
+    assert train[back] == pytest.approx(100e-9 + back * 20e-9)
+    steps = np.diff(offsets, prepend=0.0)
+    assert list(np.sign(steps[steps != 0])) == [1, -1]
+
+
+# BAND CHOICE
+
+BANDS = 2.4e9 / (1 + 0.3 * np.arange(16))
+
+
+@pytest.mark.parametrize("target, band", [(1.2e9, 3), (1.05e9, 4), (1.11e9, 4), (1.12e9, 4), (3e9, 0), (0.2e9, 15)])
+def test_nearest_band_bisects_like_the_search(target, band):
+    chosen, measured = loop.nearest_band(lambda trial: BANDS[trial], target)
+    assert chosen == band
+    assert chosen == int(np.argmin(np.abs(BANDS - target)))
+    assert len(measured) <= 6
+
+
+def test_nearest_band_picks_the_nearer_of_two_in_both_orders():
+    assert loop.nearest_band(lambda trial: [1.30e9, 1.19e9, 1.0e9][trial], 1.2e9, bands=3)[0] == 1
+    assert loop.nearest_band(lambda trial: [1.30e9, 1.21e9, 1.0e9][trial], 1.2e9, bands=3)[0] == 1
+    assert loop.nearest_band(lambda trial: [1.21e9, 1.10e9, 1.0e9][trial], 1.2e9, bands=3)[0] == 0
+    assert loop.nearest_band(lambda trial: [1.30e9, 1.0e9, 0.9e9][trial], 1.2e9, bands=3)[0] == 0

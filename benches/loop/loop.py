@@ -1,6 +1,9 @@
 import argparse
 import os
+import resource
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -8,83 +11,124 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from lahfwd import bench, measure, retime, ring, spice  # noqa: E402
+from lahfwd import bench, cosim, measure, retime, ring, settle, spice  # noqa: E402
 
+HERE = Path(__file__).resolve().parent
 REFERENCE = 50e6
 RATIO = 24
 PROGRAM, SWALLOW = 6, 0
-RUN = 2.6e-6
-PHASE_STEP = 2e-9
-LAST_CYCLES = 20
 CROSSOVER = 1.5e6
 R1 = 9e3
+C1, C2 = 47e-12, 2.35e-12
 UNIT_CURRENT = 5e-6
+PRESET_SHARE = 0.50            # vsel = 01 in every state the runs visit
 BAND_POINTS = (0.40, 0.45, 0.50, 0.55, 0.60)
+TUNING_POINTS = (0.0, 0.3, *BAND_POINTS, 0.7, 1.0)
+TUNING_RUN = 15e-9
+STEPS_A_CYCLE = 50             # of the ring, at most, in the transistor runs
 SOURCE_OHMS = ring.SOURCE_OHMS
-STEP = ring.STEP
 REFERENCE_OHMS = 50
+FEEDBACK_OHMS = 1e3            # the retiming mux's output stage
 OUTPUT_LOAD = "100f"
-RAMP = 10e-9
-RELEASE = 250e-9
+CORES = 2
+
+# START SEQUENCE
+# Register writes land on ref_in edges, so a burst of edges 3 ns apart programs the logic.
+BURST_PERIOD = 3e-9
+RESET_RELEASE = 1e-9
+
+# SETTLING RUN
+SETTLE_RUN = 2.6e-6
+PHASE_STEP = 2e-9
+LAST_CYCLES = 20
+SHARPNESS = 100                # fb edges of about 60 ps
+AMPLITUDE_RATE = 1e7           # 1/s, holds the pair on its circle over 100 ns
+MAX_STEP = 200e-12
+
+# TEN CYCLES
+TEN_CYCLES = 10
+CYCLE_STEP = 200e-12
+STEP_CYCLES = (5, 8)           # +step, then back, once the bias has started
+SWITCH_SETTLE = 4e-9          # the ring after its band switch
+
+# REGISTER PROGRAM
+RESET_EDGES = 2                # reset synchroniser
+LATENCY_PROBE = 4              # edges tried after the force write
+
+
+def _ports(netlist_text, name):
+    """Number of ports of a subcircuit in the netlist, continuation lines included."""
+    lines = netlist_text.split("\n")
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            ports = words[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return len([port for port in ports if "=" not in port])
+    raise spice.SimulationError(f"the netlist has no subcircuit {name}")
 
 
 class Corner(bench.Corner):
-    def __init__(self, standins=()):
-        super().__init__("loop")
-        self.standins = standins
-        text = _without(self.netlist.read_text(), standins)
-        if standins:
-            text += "\n" + (ROOT / "benches/loop/standins.spice").read_text()
-        (self.folder / "netlist.spice").write_text(text)
+    def __init__(self, name="loop"):
+        super().__init__(name)
+        text = self.netlist.read_text()
+        # Ports added while the ring takes its floor current from the bias
+        self.bias_extra = "iring " if _ports(text, "bias") == 9 else ""
+        self.vco_extra = "ifloor " if _ports(text, "vco") == 9 else ""
 
-    def preamble(self, title):
-        return super().preamble(title, [self.folder / "netlist.spice", ROOT / "cells/lahfwd.spice"])
-
-
-def _without(text, names):
-    """The netlist less the named subcircuits, which stand-ins then replace."""
-    kept, skipping = [], False
-    for line in text.split("\n"):
-        words = line.split()
-        if words and words[0].lower() == ".subckt" and words[1].lower() in names:
-            skipping = True
-        if not skipping:
-            kept.append(line)
-        if skipping and words and words[0].lower() == ".ends":
-            skipping = False
-    return "\n".join(kept)
-
-
-_source = ring.source
-_bits = ring.bits
+    def preamble(self, title, includes=None):
+        return super().preamble(title, includes if includes is not None else [self.netlist])
 
 
 # RING TUNING
 
-def ring_frequencies(corner, runs, name):
-    return ring.frequencies(corner, runs, name, hold_node="vco" not in corner.standins)
+def nearest_band(frequency, target, bands=16):
+    """Bisection for the band nearest the target, band 0 being the fastest, as the band search does.
+
+    frequency(band) runs the ring; the bands measured come back with the choice.
+    """
+    measured = {}
+
+    def probe(band):
+        if band not in measured:
+            measured[band] = frequency(band)
+        return measured[band]
+
+    low, high = 0, bands
+    for _ in range(bands.bit_length()):
+        if high - low <= 1:
+            break
+        middle = (low + high) // 2
+        if probe(middle) >= target:
+            low = middle
+        else:
+            high = middle
+    candidates = [band for band in (low, low + 1) if band < bands]
+    return min(candidates, key=lambda band: abs(probe(band) - target)), measured
 
 
 def tune(corner):
-    """Band nearest the target at mid-rail, then the vctrl that gives it exactly."""
+    """Band nearest the target at the preset, the curve of that band over vctrl, and the trim's gain."""
     target = RATIO * REFERENCE
-    middle = ring_frequencies(corner, [(band, 0.50) for band in range(16)], "bands")
-    band = int(np.argmin(np.abs(middle - target)))
-    *curve, floor = ring_frequencies(corner, [(band, share) for share in (*BAND_POINTS, 0.0)], "tuning")
-    curve = np.array(curve)
-    volts = np.array(BAND_POINTS) * corner.vdd
-    np.savetxt(corner.folder / "bands.txt", np.column_stack([np.arange(16), middle]), header="band f_at_half_vdd_hz")
+    band, middle = nearest_band(
+        lambda trial: float(ring.frequencies(corner, [(trial, PRESET_SHARE)], "band", stop=TUNING_RUN)[0]), target)
+    curve = ring.frequencies(corner, [(band, share) for share in TUNING_POINTS], "tuning", stop=TUNING_RUN)
+    volts = np.array(TUNING_POINTS) * corner.vdd
+    np.savetxt(corner.folder / "bands.txt", sorted(middle.items()), header="band f_at_preset_hz")
     np.savetxt(corner.folder / "tuning.txt", np.column_stack([volts, curve]), header=f"band {band}: vctrl_v f_hz")
-    if np.any(np.diff(curve) <= 0):
-        raise spice.SimulationError(f"band {band} does not tune upwards with vctrl: {curve}")
-    gain = (curve[-1] - curve[0]) / (volts[-1] - volts[0])
-    if curve[0] <= target <= curve[-1]:
-        preset = float(np.interp(target, curve, volts))
-    else:
-        preset = float(np.clip(volts[2] + (target - curve[2]) / gain, 0.2 * corner.vdd, 0.8 * corner.vdd))
-        print(f"band {band} does not reach {target / 1e9:.3f} GHz between 0.40 and 0.60 VDD; vctrl preset extrapolated to {preset:.3f} V",
-              file=sys.stderr)
-    return {"band": band, "middle": middle, "curve": curve, "gain": gain, "preset": preset, "floor": floor / curve[2]}
+    inside = [TUNING_POINTS.index(share) for share in BAND_POINTS]
+    if np.any(np.diff(curve[inside]) <= 0):
+        raise spice.SimulationError(f"band {band} does not tune upwards from 0.40 to 0.60 VDD: {curve[inside]}")
+    gain = (curve[inside[-1]] - curve[inside[0]]) / (volts[inside[-1]] - volts[inside[0]])
+    preset = PRESET_SHARE * corner.vdd
+    return {
+        "band": band, "middle": middle, "volts": volts, "curve": curve, "gain": gain, "preset": preset,
+        "frequency": float(np.interp(preset, volts, curve)),
+        "floor": float(curve[TUNING_POINTS.index(0.0)] / np.interp(preset, volts, curve)),
+    }
 
 
 def pump_code(gain, vdd):
@@ -94,147 +138,382 @@ def pump_code(gain, vdd):
     return int(np.clip(round(wanted / unit - 4), 0, 7))
 
 
-# RETIMING FLOP WINDOW
+# START SEQUENCE
 
-def retime_window(corner):
-    return retime.window(corner, 1 / (RATIO * REFERENCE))
+def program(tuning, code, bypass, latency):
+    """Register writes, one a burst edge: codes, N, then start with manual codes and force, and idle edges until LOCKED."""
+    control = cosim.START | cosim.MANUAL | cosim.FORCE | (cosim.BYPASS if bypass else 0)
+    return [None] * RESET_EDGES + [
+        (cosim.OVERRIDES, tuning["band"] | (code << 4)),
+        (cosim.RATIO, RATIO),
+        (cosim.CONTROL, control),
+    ] + [None] * latency
 
 
-# CLOSED LOOP
+def burst(sequence):
+    """Edge times of the burst, the last being the one on which the sequencer enters LOCKED."""
+    return [RESET_RELEASE + BURST_PERIOD * (index + 0.5) for index in range(len(sequence))]
 
-def loop_deck(corner, tuning, code, reference_edge, stop, title):
-    """The IP from power-up: bias settles with the pump frozen and the detector in reset, then the loop closes.
 
-    The operating point is skipped (uic) because Newton finds none for the
-    whole IP at ff_n40C_1v89, so vctrl starts from its preset on the filter.
-    """
-    levels = {
-        **_bits("band", tuning["band"], 4), **_bits("icp", code, 3), **_bits("p", PROGRAM, 3), **_bits("s", SWALLOW, 2),
-        "bypass": 0, "pre": 0, "vsel1": 0, "vsel0": 1, "bias_en": 1, "gate_en": 1, "rst_n": 1,
-    }
-    ports = "vdd 0 ref_in clk_out fb band3 band2 band1 band0 icp2 icp1 icp0 p2 p1 p0 s1 s0 bypass frz pre vsel1 vsel0 bias_en pfd_rst gate_en rst_n"
-    period = 1 / REFERENCE
-    if reference_edge is None:
-        reference = "vref ref_drive 0 0"
-    else:
-        reference = f"vref ref_drive 0 pulse(0 {{vdd}} {reference_edge - 50e-12:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})"
-    lines = [corner.preamble(title)]
-    lines += [f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})", f"xip {ports} lahfwd", f"cload clk_out 0 {OUTPUT_LOAD}", "cfb_probe fb 0 2f",
-              reference, f"rref ref_drive ref_in {REFERENCE_OHMS}"]
-    for node, level in levels.items():
-        lines += _source(node, f"pwl(0 0 {RAMP:g} {{{level}*vdd}})")
-    # BIAS state: pump frozen and detector in reset until the bias has started
-    for node in ("frz", "pfd_rst"):
-        lines += _source(node, f"pwl(0 0 {RAMP:g} {{vdd}} {RELEASE:g} {{vdd}} {RELEASE + 100e-12:g} 0)")
-    preset = tuning["preset"]
-    lines += [f".ic v(xip.vctrl)={preset:.4f} v(xip.xlpf.zero)={preset:.4f}"]
-    lines += [
+def force_latency(corner, library, tuning, code, bypass):
+    """Burst edges from the control write to the release of the detector, from the logic alone."""
+    sequence = program(tuning, code, bypass, LATENCY_PROBE)
+    edges = burst(sequence)
+    lines = [
+        "lahfwd loop bench, logic latency",
+        f".param vdd={corner.vdd}",
+        "vdd vdd 0 {vdd}",
+        f"vref ref_in 0 pwl({settle.reference_points(edges, corner.vdd)})",
+        "vfb fb 0 0",
+        *logic_lines(corner, library, sequence, edges, ["pfd_rst"]),
+        "cpfd_rst pfd_rst 0 10f",
         ".control",
-        "save v(ref_in) v(fb) v(xip.d) v(xip.ck) v(clk_out) v(xip.vctrl) i(vdd)",
-        f"tran {STEP:g} {stop:.6e} 0 {STEP:g} uic",
+        "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {title}.txt v(ref_in) v(fb) v(xip.d) v(xip.ck) v(clk_out) v(xip.vctrl) i(vdd)",
+        "save v(pfd_rst)",
+        f"tran 10p {edges[-1] + BURST_PERIOD:.6e}",
+        "wrdata latency.txt v(pfd_rst)",
         ".endc",
         ".end",
         "",
     ]
-    return "\n".join(lines)
+    spice.run("\n".join(lines), corner.folder, "latency", timeout=300)
+    table = spice.read_table(corner.folder / "latency.txt", ["v(pfd_rst)"])
+    falls = measure.crossings(table["time"], table["v(pfd_rst)"], corner.vdd / 2, "fall")
+    write = len(sequence) - LATENCY_PROBE - 1
+    falls = falls[falls > edges[write] - BURST_PERIOD / 2]
+    if falls.size == 0:
+        raise spice.SimulationError(f"the logic did not release the detector within {LATENCY_PROBE} edges of the force write")
+    return int(np.searchsorted(edges, falls[0])) - 1 - write
 
 
-COLUMNS = ["v(ref_in)", "v(fb)", "v(xip.d)", "v(xip.ck)", "v(clk_out)", "v(xip.vctrl)", "i(vdd)"]
+def logic_lines(corner, library, sequence, edges, analog_outputs):
+    changes = [edge - BURST_PERIOD / 2 for edge in edges]
+    return cosim.register_sources(cosim.writes(sequence), changes, corner.vdd) + \
+        cosim.instance(library, corner.vdd, analog_outputs, RESET_RELEASE)
 
 
-def first_feedback_edge(corner, tuning, code):
-    """The pump sees nothing until the first feedback edge after the release, so a short run with no reference finds it."""
-    spice.run(loop_deck(corner, tuning, code, None, RELEASE + 45e-9, "start"), corner.folder, "start", timeout=2400)
-    table = spice.read_table(corner.folder / "start.txt", COLUMNS)
-    edges = measure.crossings(table["time"], table["v(fb)"], corner.vdd / 2, "rise")
-    edges = edges[edges > RELEASE + 0.5e-9]
-    if edges.size == 0:
-        raise spice.SimulationError("the divider gave no feedback edge in the 45 ns after the release")
-    return float(edges[0])
+def released(table, vdd, last_burst_edge):
+    """When the logic let the loop go (pfd_rst falling), checked to come after the last burst edge."""
+    falls = measure.crossings(table["time"], table["v(pfd_rst)"], vdd / 2, "fall")
+    if falls.size == 0:
+        raise spice.SimulationError("the logic never released the detector, so the loop never closed")
+    if falls[-1] < last_burst_edge:
+        raise spice.SimulationError(f"the detector was released at {falls[-1] * 1e9:.2f} ns, before the last burst edge "
+                                    f"at {last_burst_edge * 1e9:.2f} ns, so the burst reached the loop")
+    return float(falls[-1])
 
 
-def figures(corner, table, window):
-    """Each figure on its own, so that one that can't be measured hides no other."""
+# DIVIDER DELAY AND LOCKED PERIOD
+
+def divider_delay(feedback, clock):
+    """fb rising edge less the ck rising edge that launched it (the last one before it)."""
+    place = np.searchsorted(clock, feedback) - 1
+    if np.any(place < 0):
+        raise measure.MeasureError("an fb edge comes before any ck edge")
+    return float(np.mean(feedback - clock[place]))
+
+
+def ring_period(clock, vctrl, preset):
+    """The ring's period at the preset, from ck periods and the mean vctrl over each, by a straight-line fit."""
+    clock = np.asarray(clock, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    if clock.size < 6 or vctrl.shape != (clock.size - 1,):
+        raise measure.MeasureError(f"the ring period needs five ck periods with their vctrl, and there are {clock.size - 1}")
+    periods = np.diff(clock)
+    if np.ptp(vctrl) < 1e-4:
+        return float(np.mean(periods))
+    slope, offset = np.polyfit(vctrl, periods, 1)
+    return float(offset + slope * preset)
+
+
+# SETTLING RUN
+
+SETTLE_COLUMNS = ["v(ref_in)", "v(fb)", "v(vctrl)", "v(xlpf.zero)", "v(pfd_rst)", "v(bias_en)", "v(iref)"]
+
+
+def settle_deck(corner, tuning, code, library, delay, bypass, latency):
+    """Transistor detector, pump, filter and bias with the logic; the ring and divider as a phase integrator."""
+    period = RATIO / tuning["frequency"]
+    sequence = program(tuning, code, bypass, latency)
+    edges = burst(sequence)
+    first = edges[-1] + period
+    stop = first + SETTLE_RUN
+    train = first + period * np.arange(int(SETTLE_RUN / period) + 2)
+    x0, y0 = settle.start_angle(first - PHASE_STEP, tuning["frequency"], RATIO, delay)
+    outputs = ["icp2", "icp1", "icp0", "frz", "pre", "vsel1", "vsel0", "bias_en", "pfd_rst"]
+    ring_load = [f"xmring_load{index} vdd vctrl 0 0 sky130_fd_pr__nfet_01v8 w={width} l=0.5 nf=1" for index, width in
+                 enumerate(RING_CONTROL_WIDTHS)]
+    deck = settle.fill((HERE / "settle.sp").read_text(), {
+        "preamble": corner.preamble("settling run"),
+        "reference": settle.reference_points([*edges, *train], corner.vdd), "reference_ohms": REFERENCE_OHMS,
+        "bias_extra": corner.bias_extra, "ring_load": "\n".join(ring_load),
+        "ratio": RATIO, "divider_delay": f"{delay:.5e}", "sharpness": SHARPNESS, "amplitude_rate": f"{AMPLITUDE_RATE:g}",
+        "tuning": settle.tuning_table(tuning["volts"], tuning["curve"]), "fb_ohms": f"{FEEDBACK_OHMS:g}",
+        "logic": "\n".join(logic_lines(corner, library, sequence, edges, outputs)),
+        "x0": f"{x0:.8f}", "y0": f"{y0:.8f}", "vctrl": f"{tuning['preset']:.5f}",
+        "saved": " ".join(SETTLE_COLUMNS), "step": "20p", "stop": f"{stop:.6e}", "max_step": f"{MAX_STEP:g}"})
+    return deck, edges[-1]
+
+
+# The ring's control devices, as the pump sees them (cells/vco.spice: three stages and the bias branch)
+RING_CONTROL_WIDTHS = (17, 17, 17, 4.25)
+
+
+def settle_figures(corner, table, last_burst_edge):
+    half = corner.vdd / 2
+    release = released(table, corner.vdd, last_burst_edge)
+    reference = measure.crossings(table["time"], table["v(ref_in)"], half, "rise")
+    reference = reference[reference > release]
+    feedback = measure.crossings(table["time"], table["v(fb)"], half, "rise")
+    errors = measure.phase_errors(reference, feedback)
+    np.savetxt(corner.folder / "settle_errors.txt", np.column_stack([reference, errors]), header="reference_edge_s phase_error_s")
+    worst, mean = measure.lock_figures(errors, LAST_CYCLES)
+    return {"lock_error_ps": worst * 1e12, "phase_error_ps": mean * 1e12, "settle_first_error_ps": errors[0] * 1e12}
+
+
+def settling_run(corner, tuning, code, library, delay, bypass, latency):
+    deck, last_burst_edge = settle_deck(corner, tuning, code, library, delay, bypass, latency)
+    _, _, wall = spice.run(deck, corner.folder, "settle", timeout=3600)
+    table = spice.read_table(corner.folder / "settle.txt", SETTLE_COLUMNS)
+    out = {"settle_wall_s": wall}
+    try:
+        out.update(settle_figures(corner, table, last_burst_edge))
+    except measure.MeasureError as error:
+        print(f"settling run: {error}", file=sys.stderr)
+    return out
+
+
+# TEN CYCLES ON TRANSISTORS
+
+CYCLE_COLUMNS = ["v(ref_in)", "v(fb)", "v(xip.ck)", "v(xip.d)", "v(clk_out)", "v(xip.vctrl)", "v(xip.xlpf.zero)",
+                 "v(pfd_rst)", "i(vdd)"]
+CYCLE_OUTPUTS = [name for name in cosim.OUTPUTS if name not in cosim.STATUS]
+
+
+def cycles_deck(corner, tuning, code, library, bypass, latency, train, stop, name):
+    sequence = program(tuning, code, bypass, latency)
+    edges = burst(sequence)
+    deck = settle.fill((HERE / "cycles.sp").read_text(), {
+        "preamble": corner.preamble(name.replace("_", " "), [corner.netlist, ROOT / "cells/lahfwd.spice"]),
+        "reference": settle.reference_points([*edges, *train], corner.vdd), "reference_ohms": REFERENCE_OHMS,
+        "output_load": OUTPUT_LOAD, "logic": "\n".join(logic_lines(corner, library, sequence, edges, CYCLE_OUTPUTS)),
+        "vctrl": f"{tuning['preset']:.5f}", "ring_node": ring.RING_NODE,
+        "saved": " ".join(CYCLE_COLUMNS), "step": f"{1 / (STEPS_A_CYCLE * tuning['frequency']):.4g}", "stop": f"{stop:.6e}",
+        "name": name})
+    return deck, edges[-1]
+
+
+def locked_start(corner, tuning, code, library, bypass, latency):
+    """The same start with no reference after the burst: the first fb edge after the release, the ring's period at
+    the preset and the divider's delay.
+
+    The detector pumps down from that fb edge on, so the ring's period is fitted
+    against vctrl. It is read where vctrl settles, the charge-weighted mean of
+    vctrl and the zero node at that edge, since an aligned reference moves
+    neither.
+    """
+    edges = burst(program(tuning, code, bypass, latency))
+    period = RATIO / tuning["frequency"]
+    stop = edges[-1] + 1.2 * period
+    deck, last = cycles_deck(corner, tuning, code, library, bypass, latency, [], stop, "cycles_start")
+    spice.run(deck, corner.folder, "cycles_start", timeout=3600)
+    table = spice.read_table(corner.folder / "cycles_start.txt", CYCLE_COLUMNS)
+    release = released(table, corner.vdd, last)
+    half = corner.vdd / 2
+    feedback = measure.crossings(table["time"], table["v(fb)"], half, "rise")
+    feedback = feedback[feedback > release]
+    if feedback.size == 0:
+        raise spice.SimulationError(f"the divider gave no fb edge in the {stop - release:.3g} s after the release")
+    clock = measure.crossings(table["time"], table["v(xip.ck)"], half, "rise")
+    delay = divider_delay(feedback[:1], clock)
+    clock = clock[clock > release + SWITCH_SETTLE]
+    middles = (clock[1:] + clock[:-1]) / 2
+    at_edge = [float(np.interp(feedback[0], table["time"], table[name])) for name in ("v(xip.vctrl)", "v(xip.xlpf.zero)")]
+    settled = (C2 * at_edge[0] + C1 * at_edge[1]) / (C1 + C2)
+    ring_time = ring_period(clock, np.interp(middles, table["time"], table["v(xip.vctrl)"]), settled)
+    return float(feedback[0]), RATIO * ring_time, delay
+
+
+def reference_train(first, period):
+    """Ten reference edges aligned to fb, stepped by +CYCLE_STEP and back again."""
+    offsets = np.zeros(TEN_CYCLES)
+    start, back = STEP_CYCLES
+    offsets[start:back] = CYCLE_STEP
+    return first + period * np.arange(TEN_CYCLES) + offsets, offsets
+
+
+def cycle_figures(corner, table, train, offsets, period, window, preset):
     half = corner.vdd / 2
     time = table["time"]
+    begin, end = train[0] - period / 2, train[-1] + period / 2
+    # Power is taken once the bias, which the logic starts on leaving IDLE, has settled
+    settled = train[STEP_CYCLES[0]] - period / 2
     out = {}
 
-    def lock():
-        reference = measure.crossings(time, table["v(ref_in)"], half, "rise")
+    def counts():
         feedback = measure.crossings(time, table["v(fb)"], half, "rise")
-        errors = measure.phase_errors(reference, feedback)
-        np.savetxt(corner.folder / "phase_errors.txt", np.column_stack([reference, errors]), header="reference_edge_s phase_error_s")
-        worst, mean = measure.lock_figures(errors, LAST_CYCLES)
-        out["lock_error_ps"] = worst * 1e12
-        out["phase_error_ps"] = mean * 1e12
+        feedback = feedback[(feedback > begin) & (feedback < end)]
+        clock = measure.crossings(time, table["v(xip.ck)"], half, "rise")
+        wrong, found = settle.wrong_counts(feedback, clock, RATIO)
+        if found.size < TEN_CYCLES - 1:
+            raise measure.MeasureError(f"the ten cycles hold {found.size} fb periods, not {TEN_CYCLES - 1}")
+        out["wrong_counts"] = wrong
+
+    def corrections():
+        steps = np.diff(offsets, prepend=0.0)
+        stepped = np.flatnonzero(steps)
+        windows = [(train[index] - period / 2, train[index] + period / 2) for index in stepped]
+        charges = settle.cycle_charges(time, table["v(xip.vctrl)"], table["v(xip.xlpf.zero)"], windows, C1, C2)
+        out["wrong_corrections"] = settle.wrong_corrections(steps[stepped], charges)
+        for sign, charge in zip(np.sign(steps[stepped]), charges):
+            print(f"ten cycles: step {'+' if sign > 0 else '-'}{CYCLE_STEP * 1e12:.0f} ps, next cycle's net charge "
+                  f"{charge * 1e15:.2f} fC", file=sys.stderr)
+        first_step = train[stepped[0]] - period / 2
+        out["vctrl_start_error_mv"] = abs(float(np.interp(first_step, time, table["v(xip.vctrl)"])) - preset) * 1e3
 
     def margin():
         if window is None:
             raise measure.MeasureError("the retiming flop's window was not measured")
-        settled = time >= RELEASE + 0.5e-6
-        data = np.sort(np.concatenate([measure.crossings(time[settled], table["v(xip.d)"][settled], half, direction)
+        inside = (time > begin) & (time < end)
+        data = np.sort(np.concatenate([measure.crossings(time[inside], table["v(xip.d)"][inside], half, direction)
                                        for direction in ("rise", "fall")]))
-        clock = measure.crossings(time[settled], table["v(xip.ck)"][settled], half, "rise")
+        clock = measure.crossings(time[inside], table["v(xip.ck)"][inside], half, "rise")
         out["retime_margin_ps"] = measure.window_margin(data, clock, *window) * 1e12
 
     def power():
-        start, stop = time[-1] - 1e-6, time[-1]
         edges = measure.crossings(time, table["v(clk_out)"], half, "rise")
-        counted, running = measure.toggles(edges, start, stop, RATIO * REFERENCE, 0.02)
-        drawn = measure.average_power(time, table["i(vdd)"], corner.vdd, start, stop) * 1e3
+        rate = RATIO / period
+        counted, running = measure.toggles(edges, settled, end, rate, 0.02)
+        drawn = measure.average_power(time, table["i(vdd)"], corner.vdd, settled, end) * 1e3
         if not running:
-            raise measure.MeasureError(f"clk_out gave {counted} rising edges in the power window, not "
-                                       f"{RATIO * REFERENCE * (stop - start):.0f}, so power_mw ({drawn:.2f} mW) is withheld")
+            raise measure.MeasureError(f"clk_out gave {counted} rising edges in the last cycles, not "
+                                       f"{rate * (end - settled):.0f}, so power_mw ({drawn:.2f} mW) is withheld")
         out["power_mw"] = drawn
 
-    for step in (lock, margin, power):
+    for step in (counts, corrections, margin, power):
         try:
             step()
         except measure.MeasureError as error:
-            print(f"{step.__name__}: {error}", file=sys.stderr)
+            print(f"ten cycles, {step.__name__}: {error}", file=sys.stderr)
     return out
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Closed transistor loop at one corner, N = 24, retimed.")
-    parser.add_argument("--stop", type=float, default=RUN, help="length of the closed loop in seconds, after the bias start")
-    arguments = parser.parse_args()
-    # Stand-ins are a design aid for closing the loop block by block; the figures then say how many cells were behavioural.
-    standins = tuple(name for name in os.environ.get("LAHFWD_STAND_IN", "").lower().split(",") if name)
-    corner = Corner(standins)
 
-    tuning = tune(corner)
-    code = pump_code(tuning["gain"], corner.vdd)
+def ten_cycles(corner, tuning, code, library, bypass, latency, start, window):
+    first, period, _ = start
+    train, offsets = reference_train(first, period)
+    deck, last = cycles_deck(corner, tuning, code, library, bypass, latency, train, train[-1] + period / 2, "cycles")
+    _, _, wall = spice.run(deck, corner.folder, "cycles", timeout=3600)
+    table = spice.read_table(corner.folder / "cycles.txt", CYCLE_COLUMNS)
+    release = released(table, corner.vdd, last)
+    out = {"cycles_wall_s": wall}
+    out.update(cycle_figures(corner, table, train, offsets, period, window, tuning["preset"]))
+    half = corner.vdd / 2
+    reference = measure.crossings(table["time"], table["v(ref_in)"], half, "rise")
+    reference = reference[reference > release][:train.size]
+    errors = measure.phase_errors(reference, measure.crossings(table["time"], table["v(fb)"], half, "rise"))
+    np.savetxt(corner.folder / "cycles_errors.txt", np.column_stack([reference, errors]), header="reference_edge_s phase_error_s")
+    return out, errors
+
+
+# MODEL AGREEMENT
+
+def model_parameters(corner):
+    """This corner's model parameters, fitted from block runs (lahfwd/fit.py)."""
+    from lahfwd import fit
+    return fit.fit(corner, log=lambda text: print(f"model fit: {text}", file=sys.stderr))
+
+
+def model_error(corner, parameters, tuning, code, period, offsets, transistor):
+    """Largest difference of the detector phase error, model less transistors, over the ten cycles, in % of the step.
+
+    The model starts in lock on its own curve, at the vctrl where its ring runs
+    at 24 times this run's reference, so that a small error of its fit is no
+    frequency step.
+    """
+    from lahfwd import model
+    points = sorted(parameters["ring"][tuning["band"]])
+    volts, hertz = np.array(points).T
+    vctrl = float(np.interp(RATIO / period, hertz, volts))
+    steps = {index: float(step) for index, step in enumerate(np.diff(offsets, prepend=0.0)) if step}
+    errors = model.locked_response(dict(parameters, fref=1 / period), tuning["band"], code, PROGRAM, SWALLOW, vctrl,
+                                   steps, offsets.size, corner.folder / "model")
+    if transistor.size < offsets.size:
+        raise measure.MeasureError(f"the transistor run gave {transistor.size} detector errors, not {offsets.size}")
+    np.savetxt(corner.folder / "model_errors.txt", np.column_stack([transistor[:offsets.size], errors]),
+               header="transistor_s model_s")
+    return float(np.max(np.abs(errors - transistor[:offsets.size])) / CYCLE_STEP * 100)
+
+
+def settle_then_fit(corner, tuning, code, library, delay, bypass, latency):
+    figures = settling_run(corner, tuning, code, library, delay, bypass, latency)
     try:
-        window = retime_window(corner)
-    except measure.MeasureError as error:
-        print(f"retiming window: {error}", file=sys.stderr)
-        window = None
-    edge = first_feedback_edge(corner, tuning, code)
+        parameters = model_parameters(corner)
+    except Exception as error:  # noqa: BLE001 - the fit is another bench's code; any failure withholds one figure
+        print(f"model_error_pct: the model fit failed ({type(error).__name__}: {error}), so the comparison is withheld",
+              file=sys.stderr)
+        parameters = None
+    return figures, parameters
 
-    deck = loop_deck(corner, tuning, code, edge + PHASE_STEP, RELEASE + arguments.stop, "loop")
-    _, cpu, wall = spice.run(deck, corner.folder, "loop", timeout=6000)
-    table = spice.read_table(corner.folder / "loop.txt", COLUMNS)
 
-    if standins:
-        print(f"behavioural_cells = {len(standins)}")
-        print(f"behavioural stand-ins in this run: {', '.join(standins)}", file=sys.stderr)
+# WHOLE RUN
+
+def main():
+    parser = argparse.ArgumentParser(description="The loop at one corner, N = 24: a settling run and ten cycles on transistors.")
+    parser.add_argument("--bypass", action="store_true", help="the same runs with the retiming flop bypassed")
+    arguments = parser.parse_args()
+    if os.environ.get("LAHFWD_LOOP", "").lower() == "full":
+        import full
+        return full.main()
+    started = time.monotonic()
+    corner = Corner("bypass" if arguments.bypass else "loop")
+
+    with ThreadPoolExecutor(max_workers=CORES) as pool:
+        built = pool.submit(cosim.build, corner.folder / "logic")
+        tuning = tune(corner)
+        code = pump_code(tuning["gain"], corner.vdd)
+        library = built.result()
+
+        window_job = pool.submit(retime.window, corner, 1 / tuning["frequency"])
+        latency = force_latency(corner, library, tuning, code, arguments.bypass)
+        start = locked_start(corner, tuning, code, library, arguments.bypass, latency)
+        first, period, delay = start
+        settling = pool.submit(settle_then_fit, corner, tuning, code, library, delay, arguments.bypass, latency)
+        try:
+            window = window_job.result()
+        except measure.MeasureError as error:
+            print(f"retiming window: {error}", file=sys.stderr)
+            window = None
+        figures, transistor = ten_cycles(corner, tuning, code, library, arguments.bypass, latency, start, window)
+        settled, parameters = settling.result()
+        figures.update(settled)
+
+    if parameters is not None:
+        try:
+            _, offsets = reference_train(first, period)
+            figures["model_error_pct"] = model_error(corner, parameters, tuning, code, period, offsets, transistor)
+        except Exception as error:  # noqa: BLE001 - the model is another bench's code; any failure withholds one figure
+            print(f"model_error_pct: the model run failed ({type(error).__name__}: {error}), so the comparison is withheld",
+                  file=sys.stderr)
+
     print(f"loop_band = {tuning['band']}")
     print(f"loop_icp_code = {code}")
     print(f"vctrl_preset_v = {tuning['preset']:.4f}")
     print(f"kvco_mhz_per_v = {tuning['gain'] / 1e6:.1f}")
     print(f"ring_floor_ratio = {tuning['floor']:.3f}")
+    print(f"locked_ghz = {RATIO / period / 1e9:.4f}")
+    print(f"reference_mhz = {1e-6 / period:.3f}")
+    print(f"divider_delay_ps = {delay * 1e12:.1f}")
     if window:
         print(f"retime_setup_ps = {window[0] * 1e12:.1f}")
         print(f"retime_hold_ps = {window[1] * 1e12:.1f}")
-    print(f"loop_cpu_s = {cpu:.1f}")
-    print(f"loop_cpu_s_per_us = {cpu / ((RELEASE + arguments.stop) * 1e6):.1f}")
-    print(f"loop_wall_s = {wall:.1f}")
-    for name, value in figures(corner, table, window).items():
-        print(f"{name} = {value:.2f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"loop_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"loop_wall_s = {time.monotonic() - started:.1f}")
 
 
 if __name__ == "__main__":

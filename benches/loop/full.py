@@ -1,0 +1,246 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from lahfwd import bench, measure, retime, ring, spice  # noqa: E402
+
+REFERENCE = 50e6
+RATIO = 24
+PROGRAM, SWALLOW = 6, 0
+RUN = 2.6e-6
+PHASE_STEP = 2e-9
+LAST_CYCLES = 20
+CROSSOVER = 1.5e6
+R1 = 9e3
+UNIT_CURRENT = 5e-6
+BAND_POINTS = (0.40, 0.45, 0.50, 0.55, 0.60)
+SOURCE_OHMS = ring.SOURCE_OHMS
+STEP = ring.STEP
+REFERENCE_OHMS = 50
+OUTPUT_LOAD = "100f"
+RELEASE = 250e-9
+
+
+class Corner(bench.Corner):
+    def __init__(self, standins=()):
+        super().__init__("loop")
+        self.standins = standins
+        text = _without(self.netlist.read_text(), standins)
+        if standins:
+            text += "\n" + (ROOT / "benches/loop/standins.spice").read_text()
+        (self.folder / "netlist.spice").write_text(text)
+
+    def preamble(self, title):
+        return super().preamble(title, [self.folder / "netlist.spice", ROOT / "cells/lahfwd.spice"])
+
+
+def _without(text, names):
+    """The netlist less the named subcircuits, which stand-ins then replace."""
+    kept, skipping = [], False
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1].lower() in names:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if skipping and words and words[0].lower() == ".ends":
+            skipping = False
+    return "\n".join(kept)
+
+
+_source = ring.source
+_bits = ring.bits
+
+
+# RING TUNING
+
+def ring_frequencies(corner, runs, name):
+    return ring.frequencies(corner, runs, name, hold_node="vco" not in corner.standins)
+
+
+def tune(corner):
+    """Band nearest the target at mid-rail, then the vctrl that gives it exactly."""
+    target = RATIO * REFERENCE
+    middle = ring_frequencies(corner, [(band, 0.50) for band in range(16)], "bands")
+    band = int(np.argmin(np.abs(middle - target)))
+    *curve, floor = ring_frequencies(corner, [(band, share) for share in (*BAND_POINTS, 0.0)], "tuning")
+    curve = np.array(curve)
+    volts = np.array(BAND_POINTS) * corner.vdd
+    np.savetxt(corner.folder / "bands.txt", np.column_stack([np.arange(16), middle]), header="band f_at_half_vdd_hz")
+    np.savetxt(corner.folder / "tuning.txt", np.column_stack([volts, curve]), header=f"band {band}: vctrl_v f_hz")
+    if np.any(np.diff(curve) <= 0):
+        raise spice.SimulationError(f"band {band} does not tune upwards with vctrl: {curve}")
+    gain = (curve[-1] - curve[0]) / (volts[-1] - volts[0])
+    if curve[0] <= target <= curve[-1]:
+        preset = float(np.interp(target, curve, volts))
+    else:
+        preset = float(np.clip(volts[2] + (target - curve[2]) / gain, 0.2 * corner.vdd, 0.8 * corner.vdd))
+        print(f"band {band} does not reach {target / 1e9:.3f} GHz between 0.40 and 0.60 VDD; vctrl preset extrapolated to {preset:.3f} V",
+              file=sys.stderr)
+    return {"band": band, "middle": middle, "curve": curve, "gain": gain, "preset": preset, "floor": floor / curve[2]}
+
+
+def pump_code(gain, vdd):
+    """The trim's choice: the code whose current puts the crossover nearest 1.5 MHz."""
+    unit = UNIT_CURRENT * vdd / 1.8
+    wanted = 2 * np.pi * CROSSOVER * RATIO / (R1 * gain)
+    return int(np.clip(round(wanted / unit - 4), 0, 7))
+
+
+# RETIMING FLOP WINDOW
+
+def retime_window(corner):
+    return retime.window(corner, 1 / (RATIO * REFERENCE))
+
+
+# CLOSED LOOP
+
+def loop_deck(corner, tuning, code, reference_edge, stop, title):
+    """The IP with its supply up from t = 0: bias settles with the pump frozen and the detector in reset, then the loop closes.
+
+    The operating point is skipped (uic) because Newton finds none for the
+    whole IP at ff_n40C_1v89, so vctrl starts from its preset on the filter.
+    The supply is not ramped, because a ramp lets the preset and pump switches
+    pull vctrl into the unpowered well.
+    """
+    levels = {
+        **_bits("band", tuning["band"], 4), **_bits("icp", code, 3), **_bits("p", PROGRAM, 3), **_bits("s", SWALLOW, 2),
+        "bypass": 0, "pre": 0, "vsel1": 0, "vsel0": 1, "bias_en": 1, "gate_en": 1, "rst_n": 1,
+    }
+    ports = "vdd 0 ref_in clk_out fb band3 band2 band1 band0 icp2 icp1 icp0 p2 p1 p0 s1 s0 bypass frz pre vsel1 vsel0 bias_en pfd_rst gate_en rst_n"
+    period = 1 / REFERENCE
+    if reference_edge is None:
+        reference = "vref ref_drive 0 0"
+    else:
+        reference = f"vref ref_drive 0 pulse(0 {{vdd}} {reference_edge - 50e-12:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})"
+    lines = [corner.preamble(title)]
+    lines += ["vdd vdd 0 {vdd}", f"xip {ports} lahfwd", f"cload clk_out 0 {OUTPUT_LOAD}", "cfb_probe fb 0 2f",
+              reference, f"rref ref_drive ref_in {REFERENCE_OHMS}"]
+    for node, level in levels.items():
+        lines += _source(node, f"{{{level}*vdd}}")
+    # BIAS state: pump frozen and detector in reset until the bias has started
+    for node in ("frz", "pfd_rst"):
+        lines += _source(node, f"pwl(0 {{vdd}} {RELEASE:g} {{vdd}} {RELEASE + 100e-12:g} 0)")
+    preset = tuning["preset"]
+    lines += [f".ic v(xip.vctrl)={preset:.4f} v(xip.xlpf.zero)={preset:.4f}"]
+    lines += [
+        ".control",
+        "save v(ref_in) v(fb) v(xip.d) v(xip.ck) v(clk_out) v(xip.vctrl) i(vdd)",
+        f"tran {STEP:g} {stop:.6e} 0 {STEP:g} uic",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {title}.txt v(ref_in) v(fb) v(xip.d) v(xip.ck) v(clk_out) v(xip.vctrl) i(vdd)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+COLUMNS = ["v(ref_in)", "v(fb)", "v(xip.d)", "v(xip.ck)", "v(clk_out)", "v(xip.vctrl)", "i(vdd)"]
+
+
+def first_feedback_edge(corner, tuning, code):
+    """The pump sees nothing until the first feedback edge after the release, so a short run with no reference finds it."""
+    spice.run(loop_deck(corner, tuning, code, None, RELEASE + 45e-9, "start"), corner.folder, "start", timeout=2400)
+    table = spice.read_table(corner.folder / "start.txt", COLUMNS)
+    edges = measure.crossings(table["time"], table["v(fb)"], corner.vdd / 2, "rise")
+    edges = edges[edges > RELEASE + 0.5e-9]
+    if edges.size == 0:
+        raise spice.SimulationError("the divider gave no feedback edge in the 45 ns after the release")
+    return float(edges[0])
+
+
+def figures(corner, table, window):
+    """Each figure on its own, so that one that can't be measured hides no other."""
+    half = corner.vdd / 2
+    time = table["time"]
+    out = {}
+
+    def lock():
+        reference = measure.crossings(time, table["v(ref_in)"], half, "rise")
+        feedback = measure.crossings(time, table["v(fb)"], half, "rise")
+        errors = measure.phase_errors(reference, feedback)
+        np.savetxt(corner.folder / "phase_errors.txt", np.column_stack([reference, errors]), header="reference_edge_s phase_error_s")
+        worst, mean = measure.lock_figures(errors, LAST_CYCLES)
+        out["lock_error_ps"] = worst * 1e12
+        out["phase_error_ps"] = mean * 1e12
+
+    def margin():
+        if window is None:
+            raise measure.MeasureError("the retiming flop's window was not measured")
+        settled = time >= RELEASE + 0.5e-6
+        data = np.sort(np.concatenate([measure.crossings(time[settled], table["v(xip.d)"][settled], half, direction)
+                                       for direction in ("rise", "fall")]))
+        clock = measure.crossings(time[settled], table["v(xip.ck)"][settled], half, "rise")
+        out["retime_margin_ps"] = measure.window_margin(data, clock, *window) * 1e12
+
+    def power():
+        start, stop = time[-1] - 1e-6, time[-1]
+        edges = measure.crossings(time, table["v(clk_out)"], half, "rise")
+        counted, running = measure.toggles(edges, start, stop, RATIO * REFERENCE, 0.02)
+        drawn = measure.average_power(time, table["i(vdd)"], corner.vdd, start, stop) * 1e3
+        if not running:
+            raise measure.MeasureError(f"clk_out gave {counted} rising edges in the power window, not "
+                                       f"{RATIO * REFERENCE * (stop - start):.0f}, so power_mw ({drawn:.2f} mW) is withheld")
+        out["power_mw"] = drawn
+
+    for step in (lock, margin, power):
+        try:
+            step()
+        except measure.MeasureError as error:
+            print(f"{step.__name__}: {error}", file=sys.stderr)
+    return out
+
+
+def main():
+    parser = argparse.ArgumentParser(description="The whole closed transistor loop at one corner, N = 24, retimed.")
+    parser.add_argument("--stop", type=float, default=RUN, help="length of the closed loop in seconds, after the bias start")
+    arguments, _ = parser.parse_known_args()
+    # Stand-ins are a design aid for closing the loop block by block; the figures then say how many cells were behavioural.
+    standins = tuple(name for name in os.environ.get("LAHFWD_STAND_IN", "").lower().split(",") if name)
+    corner = Corner(standins)
+
+    tuning = tune(corner)
+    code = pump_code(tuning["gain"], corner.vdd)
+    try:
+        window = retime_window(corner)
+    except measure.MeasureError as error:
+        print(f"retiming window: {error}", file=sys.stderr)
+        window = None
+    edge = first_feedback_edge(corner, tuning, code)
+
+    deck = loop_deck(corner, tuning, code, edge + PHASE_STEP, RELEASE + arguments.stop, "loop")
+    _, cpu, wall = spice.run(deck, corner.folder, "loop", timeout=6000)
+    table = spice.read_table(corner.folder / "loop.txt", COLUMNS)
+
+    if standins:
+        print(f"behavioural_cells = {len(standins)}")
+        print(f"behavioural stand-ins in this run: {', '.join(standins)}", file=sys.stderr)
+    print(f"loop_band = {tuning['band']}")
+    print(f"loop_icp_code = {code}")
+    print(f"vctrl_preset_v = {tuning['preset']:.4f}")
+    print(f"kvco_mhz_per_v = {tuning['gain'] / 1e6:.1f}")
+    print(f"ring_floor_ratio = {tuning['floor']:.3f}")
+    if window:
+        print(f"retime_setup_ps = {window[0] * 1e12:.1f}")
+        print(f"retime_hold_ps = {window[1] * 1e12:.1f}")
+    print(f"loop_cpu_s = {cpu:.1f}")
+    print(f"loop_cpu_s_per_us = {cpu / ((RELEASE + arguments.stop) * 1e6):.1f}")
+    print(f"loop_wall_s = {wall:.1f}")
+    for name, value in figures(corner, table, window).items():
+        print(f"{name} = {value:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"loop bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,104 @@
+import math
+import re
+from string import Template
+
+import numpy as np
+
+from lahfwd import measure
+
+REFERENCE_EDGE = 1e-9          # 0 to 100 %, as a reference from a pad
+
+
+# DECK TEMPLATES
+
+def fill(template_text, values):
+    """The deck with every ${name} replaced; a name left over is an error, not a blank."""
+    text = Template(template_text).safe_substitute({key: str(value) for key, value in values.items()})
+    if left := sorted(set(re.findall(r"\$\{(\w+)\}", text))):
+        raise KeyError(f"the deck template needs {', '.join(left)}")
+    return text
+
+
+# REFERENCE
+
+def reference_points(edges, vdd, edge=REFERENCE_EDGE):
+    """PWL points of a clock whose rising edges are centred on the given times, each high for half its own gap."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2 or np.any(np.diff(edges) <= 2.5 * edge):
+        raise ValueError("reference edges must be in order and at least 2.5 edge times apart")
+    points = [(0.0, 0.0)]
+    for index, centre in enumerate(edges):
+        gap = (edges[index + 1] if index + 1 < edges.size else centre + (centre - edges[index - 1])) - centre
+        fall = centre + gap / 2
+        points += [(centre - edge / 2, 0.0), (centre + edge / 2, vdd), (fall - edge / 2, vdd), (fall + edge / 2, 0.0)]
+    if points[1][0] <= 0:
+        raise ValueError("the first reference edge starts before time zero")
+    return " ".join(f"{moment:.6e} {level:.4f}" for moment, level in points)
+
+
+# PHASE INTEGRATOR
+
+def tuning_table(volts, frequencies):
+    """The ring's curve as pwl pairs for a B-source, checked to rise with vctrl."""
+    volts = np.asarray(volts, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if volts.shape != frequencies.shape or volts.size < 2:
+        raise measure.MeasureError("the tuning curve needs matching volts and frequencies, two at least")
+    if np.any(np.diff(volts) <= 0):
+        raise measure.MeasureError("the tuning curve's volts are not in rising order")
+    if np.any(frequencies <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise measure.MeasureError(f"the ring does not tune upwards with vctrl: {frequencies}")
+    return ", ".join(f"{volt:.5f}, {frequency:.6e}" for volt, frequency in zip(volts, frequencies))
+
+
+def start_angle(first_edge, frequency, ratio, delay):
+    """(x, y) of the pair at t = 0 such that fb rises at first_edge, the divider's delay included."""
+    omega = 2 * math.pi * frequency / ratio
+    angle = omega * delay - omega * first_edge
+    return math.cos(angle), math.sin(angle)
+
+
+# TEN CYCLES
+
+def wrong_counts(feedback, clock, ratio):
+    """fb periods that do not span exactly ratio rising ck edges.
+
+    Each fb rising edge is placed after the ck edge that retimed it, so the
+    count between two fb edges is the number of ck edges in that interval.
+    """
+    feedback = measure._edges(feedback, "feedback edges")
+    clock = measure._edges(clock, "clock edges")
+    if feedback.size < 2:
+        raise measure.MeasureError("counting needs two feedback edges")
+    if clock.size < 1 or clock[0] > feedback[0] or clock[-1] < feedback[-1]:
+        raise measure.MeasureError("the clock edges do not cover the feedback edges")
+    counts = np.diff(np.searchsorted(clock, feedback))
+    return int(np.count_nonzero(counts != ratio)), counts
+
+
+def cycle_charges(time, vctrl, zero, windows, c1, c2):
+    """Net charge put into the filter over each (start, stop) window, from C2 at vctrl and C1 at the zero node."""
+    time, vctrl = measure._trace(time, vctrl)
+    _, zero = measure._trace(time, zero)
+    charges = []
+    for start, stop in windows:
+        if not (start < stop and time[0] <= start and stop <= time[-1]):
+            raise measure.MeasureError(f"the window {start:g} to {stop:g} s is not inside the run")
+        ends = np.array([start, stop])
+        charges.append(float(np.diff(c2 * np.interp(ends, time, vctrl) + c1 * np.interp(ends, time, zero))[0]))
+    return np.asarray(charges)
+
+
+def wrong_corrections(steps, charges):
+    """Steps after which the next cycle's net charge does not oppose the step.
+
+    A positive step delays the reference, so fb is early and the pump must
+    take charge out of vctrl (negative); a negative step the opposite.
+    """
+    steps = np.asarray(steps, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if steps.shape != charges.shape or steps.size < 1:
+        raise measure.MeasureError("each step needs the charge of its next cycle")
+    if np.any(steps == 0):
+        raise measure.MeasureError("a step of zero has no right sign")
+    return int(np.count_nonzero(np.sign(charges) != -np.sign(steps)))

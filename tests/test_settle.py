@@ -1,0 +1,126 @@
+import math
+
+import numpy as np
+import pytest
+
+from lahfwd import measure, settle
+
+
+# DECK TEMPLATES
+
+def test_fill_replaces_every_name_and_keeps_spice_braces():
+    text = settle.fill("v1 a 0 {vdd}\nr1 a b ${ohms} $ wire\n", {"ohms": 50})
+    assert text == "v1 a 0 {vdd}\nr1 a b 50 $ wire\n"
+
+
+def test_fill_fails_on_a_name_left_over():
+    with pytest.raises(KeyError, match="stop"):
+        settle.fill("tran 1p ${stop}", {"step": 1})
+
+
+# REFERENCE
+
+def test_reference_edges_are_centred_and_one_nanosecond_long():
+    points = np.array(settle.reference_points([10e-9, 30e-9], 1.8).split(), dtype=float).reshape(-1, 2)
+    rising = points[(points[:, 1] == 1.8)][0, 0]
+    assert rising == pytest.approx(10.5e-9)
+    assert points[1, 0] == pytest.approx(9.5e-9)
+    crossing = measure.crossings(points[:, 0], points[:, 1], 0.9, "rise")
+    assert crossing == pytest.approx([10e-9, 30e-9])
+    falling = measure.crossings(points[:, 0], points[:, 1], 0.9, "fall")
+    assert falling == pytest.approx([20e-9, 40e-9])
+
+
+@pytest.mark.parametrize("edges", [[10e-9, 5e-9], [10e-9, 11e-9], [0.2e-9, 20e-9], [10e-9]])
+def test_reference_refuses_edges_out_of_order_too_close_or_before_zero(edges):
+    with pytest.raises(ValueError):
+        settle.reference_points(edges, 1.8)
+
+
+# PHASE INTEGRATOR
+
+def test_tuning_table_pairs_volts_with_frequencies():
+    assert settle.tuning_table([0.8, 1.0], [1.1e9, 1.3e9]) == "0.80000, 1.100000e+09, 1.00000, 1.300000e+09"
+
+
+@pytest.mark.parametrize("volts, frequencies", [
+    ([1.0, 0.8], [1.1e9, 1.3e9]),
+    ([0.8, 1.0], [1.3e9, 1.1e9]),
+    ([0.8, 1.0], [0.0, 1.1e9]),
+    ([0.8], [1.1e9]),
+    ([0.8, 1.0], [1.1e9]),
+])
+def test_tuning_table_refuses_a_curve_that_does_not_rise(volts, frequencies):
+    with pytest.raises(measure.MeasureError):
+        settle.tuning_table(volts, frequencies)
+
+
+def test_start_angle_puts_the_delayed_edge_at_the_asked_time():
+    frequency, ratio, delay, edge = 1.2e9, 24, 300e-12, 37e-9
+    x, y = settle.start_angle(edge, frequency, ratio, delay)
+    omega = 2 * math.pi * frequency / ratio
+    rising = np.arange(0, 60e-9, 1e-12)
+    angle = math.atan2(y, x) + omega * rising - omega * delay
+    fb = np.sin(angle)
+    edges = measure.crossings(rising, fb, 0.0, "rise")
+    assert edges[np.argmin(np.abs(edges - edge))] == pytest.approx(edge, abs=2e-12)
+    assert np.diff(edges) == pytest.approx(ratio / frequency, abs=2e-12)
+
+
+def test_start_angle_moves_later_with_more_delay():
+    early = settle.start_angle(30e-9, 1.2e9, 24, 0.0)
+    late = settle.start_angle(30e-9, 1.2e9, 24, 100e-12)
+    omega = 2 * math.pi * 1.2e9 / 24
+    turned = math.atan2(late[1], late[0]) - math.atan2(early[1], early[0])
+    assert turned == pytest.approx(omega * 100e-12)
+
+
+# TEN CYCLES
+
+def test_counts_find_a_short_period():
+    clock = np.arange(1, 200) * 1e-9
+    feedback = clock[[10, 34, 58, 81, 105]] + 0.3e-9
+    wrong, counts = settle.wrong_counts(feedback, clock, 24)
+    assert wrong == 1
+    assert list(counts) == [24, 24, 23, 24]
+
+
+def test_counts_all_right():
+    clock = np.arange(1, 200) * 1e-9
+    wrong, _ = settle.wrong_counts(clock[[10, 34, 58, 82]] + 0.3e-9, clock, 24)
+    assert wrong == 0
+
+
+def test_counts_fail_without_clock_cover():
+    with pytest.raises(measure.MeasureError):
+        settle.wrong_counts([5e-9, 30e-9], [10e-9, 20e-9], 24)
+
+
+def test_charges_weigh_both_capacitors():
+    time = np.array([0.0, 1e-9, 2e-9])
+    vctrl = np.array([0.9, 0.95, 0.91])
+    zero = np.array([0.9, 0.9, 0.901])
+    charge = settle.cycle_charges(time, vctrl, zero, [(0.0, 2e-9)], 47e-12, 2.35e-12)
+    assert charge == pytest.approx([2.35e-12 * 0.01 + 47e-12 * 0.001])
+
+
+def test_charges_fail_outside_the_run():
+    with pytest.raises(measure.MeasureError):
+        settle.cycle_charges([0.0, 1e-9], [0.9, 0.9], [0.9, 0.9], [(0.5e-9, 2e-9)], 47e-12, 2.35e-12)
+
+
+@pytest.mark.parametrize("steps, charges, wrong", [
+    ([200e-12, -200e-12], [-3e-15, 3e-15], 0),
+    ([200e-12, -200e-12], [3e-15, -3e-15], 2),
+    ([-200e-12, 200e-12], [3e-15, 3e-15], 1),
+    ([200e-12, -200e-12], [-3e-15, -3e-15], 1),
+])
+def test_corrections_must_oppose_the_step(steps, charges, wrong):
+    assert settle.wrong_corrections(steps, charges) == wrong
+
+
+def test_corrections_refuse_a_step_of_zero_or_a_missing_charge():
+    with pytest.raises(measure.MeasureError):
+        settle.wrong_corrections([0.0], [1e-15])
+    with pytest.raises(measure.MeasureError):
+        settle.wrong_corrections([200e-12, -200e-12], [1e-15])
