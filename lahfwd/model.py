@@ -174,7 +174,7 @@ def locked_response(parameters, band, icp, program, swallow, vctrl, steps, cycle
 
 # COLD START AND RELOCK
 
-COLD_FIGURES = ("cold_lock", "cold_cycles", "band", "icp", "dcount", "search_max_hz", "vctrl_v")
+COLD_FIGURES = ("cold_lock", "cold_cycles", "cold_status", "band", "icp", "dcount", "search_max_hz", "vctrl_v")
 RELOCK_FIGURES = ("outage_lor", "outage_vctrl_v", "relock", "relock_s")
 
 

@@ -125,3 +125,14 @@ def test_lock_point_on_a_piecewise_table():
     assert slope == pytest.approx(0.4e9 / 0.9)
     with pytest.raises(MeasureError):
         loopgain.lock_point(points, 1.7e9)
+
+
+# RESULT LINES
+
+def test_result_lines_are_read_and_missing_or_garbled_ones_fail():
+    text = "state 5 at 1.0 us\ncold_lock 1\nband 4\n- done\n"
+    assert model.results(text, ("cold_lock", "band")) == {"cold_lock": 1.0, "band": 4.0}
+    with pytest.raises(ModelError):
+        model.results(text, ("cold_lock", "icp"))
+    with pytest.raises(ModelError):
+        model.results("cold_lock yes\n", ("cold_lock",))

@@ -71,7 +71,7 @@ def main():
             failures += 1
             complete = False
             log(f"N = {ratio}: no lock in {found['cold_cycles']:.0f} reference cycles "
-                f"(status {int(found['cold_status']) if 'cold_status' in found else 'unknown'})")
+                f"(status register {int(found['cold_status']):#04x})")
             continue
         band, code = int(found["band"]), int(found["icp"])
         try:
