@@ -12,6 +12,7 @@ MIDDLE = 0.50
 GAIN_SHARES = (0.40, 0.60)
 RAIL_SHARES = (0.0, 1.0)
 RING_STOP = 13e-9
+RING_LONG_STOP = 30e-9
 SOURCE_OHMS = 1e3
 PUMP_SHARE = 0.50
 PUMP_EDGE = 50e-12
@@ -89,15 +90,24 @@ def ring_table(middle, gain, rails, vdd):
     return table
 
 
+def ring_points(corner, runs, name):
+    """Ring frequencies of (band, share) runs; runs too slow for RING_STOP are made again with RING_LONG_STOP."""
+    found = ring.frequencies(corner, runs, name, stop=RING_STOP)
+    slow = [index for index, hertz in enumerate(found) if hertz <= 0]
+    if slow:
+        found[slow] = ring.frequencies(corner, [runs[index] for index in slow], f"{name}_long", stop=RING_LONG_STOP)
+    return found
+
+
 def measure_ring(corner):
-    middle = ring.frequencies(corner, [(band, MIDDLE) for band in BANDS], "fit_bands", stop=RING_STOP)
+    middle = ring_points(corner, [(band, MIDDLE) for band in BANDS], "fit_bands")
     if np.any(middle <= 0):
         raise FitError(f"bands {np.flatnonzero(middle <= 0).tolist()} gave no frequency at 0.50 VDD")
     candidates = lock_bands(middle)
     rail_bands = lock_bands(middle, ratios=(RATIOS[0], RATIOS[-1]))
     runs = [(band, share) for band in candidates for share in GAIN_SHARES]
     runs += [(band, share) for band in rail_bands for share in RAIL_SHARES]
-    found = ring.frequencies(corner, runs, "fit_tuning", stop=RING_STOP)
+    found = ring_points(corner, runs, "fit_tuning")
     if np.any(found <= 0):
         raise FitError(f"the ring gave no frequency at {[run for run, hertz in zip(runs, found) if hertz <= 0]}")
     values = dict(zip(runs, found))

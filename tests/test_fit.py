@@ -124,3 +124,16 @@ def test_pulse_widths_of_up_pulses():
     for start, width in ((10e-9, 0.3e-9), (30e-9, 0.5e-9), (50e-9, 20e-9)):
         value[(time >= start) & (time < start + width)] = 1.8
     assert fit.pulse_widths(time, value, 0.9) == pytest.approx([0.3e-9, 0.5e-9], abs=2e-12)
+
+
+def test_slow_ring_runs_are_made_again_with_a_longer_stop(monkeypatch):
+    calls = []
+
+    def frequencies(corner, runs, name, stop):
+        calls.append((list(runs), stop))
+        return np.array([0.0 if band > 13 and stop < 20e-9 else 1e9 / (1 + band) for band, _ in runs])
+
+    monkeypatch.setattr(fit.ring, "frequencies", frequencies)
+    found = fit.ring_points(None, [(band, 0.5) for band in range(16)], "bands")
+    assert found == pytest.approx([1e9 / (1 + band) for band in range(16)])
+    assert calls[1] == ([(14, 0.5), (15, 0.5)], fit.RING_LONG_STOP)
