@@ -1,3 +1,4 @@
+import os
 import subprocess
 from pathlib import Path
 
@@ -11,7 +12,6 @@ INPUTS = ["rst_n", "reg_we", "reg_addr2", "reg_addr1", "reg_addr0",
           *(f"reg_wdata{bit}" for bit in range(7, -1, -1)), "fb", "ref_in"]
 OUTPUTS = ["band3", "band2", "band1", "band0", "icp2", "icp1", "icp0", "p2", "p1", "p0", "s1", "s0",
            "bypass", "frz", "pre", "vsel1", "vsel0", "bias_en", "pfd_rst", "gate_en", "lock", "lor", "cal_fail"]
-ANALOG_INPUTS = ("fb", "ref_in")
 STATUS = ("lock", "lor", "cal_fail")
 
 # REGISTERS
@@ -37,22 +37,18 @@ def build(folder, wrapper=WRAPPER, timeout=600):
     sources = [str(wrapper), *(str(ROOT / line.strip()) for line in listed.read_text().split("\n")
                                if line.strip() and not line.lstrip().startswith("//"))]
     command = ["ngspice", "vlnggen", *sources]
+    library = folder / f"{wrapper.stem}.so"
+    library.unlink(missing_ok=True)
     log = folder / "vlnggen.log"
     try:
         with open(log, "w") as out:
             subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                           timeout=timeout, env={**_environment(), "MAKEFLAGS": "-j1"})
+                           timeout=timeout, env={**os.environ, "MAKEFLAGS": "-j1"})
     except subprocess.TimeoutExpired:
         raise spice.SimulationError(f"building the logic ran past its {timeout} s limit") from None
-    library = folder / f"{wrapper.stem}.so"
     if not library.is_file():
         raise spice.SimulationError(f"vlnggen made no {library.name}; see {log}")
     return library
-
-
-def _environment():
-    import os
-    return {key: value for key, value in os.environ.items() if key != "MAKEFLAGS"}
 
 
 def writes(sequence):

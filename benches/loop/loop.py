@@ -48,7 +48,7 @@ MAX_STEP = 200e-12
 # TEN CYCLES
 TEN_CYCLES = 10
 CYCLE_STEP = 200e-12
-STEP_CYCLES = (5, 8)           # +step, then back, once the bias has started
+STEP_CYCLES = (6, 9)           # +step, then back, once the bias has started
 SWITCH_SETTLE = 4e-9          # the ring after its band switch
 
 # REGISTER PROGRAM
@@ -347,7 +347,7 @@ def reference_train(first, period):
 def cycle_figures(corner, table, train, offsets, period, window, preset):
     half = corner.vdd / 2
     time = table["time"]
-    begin, end = train[0] - period / 2, train[-1] + period / 2
+    begin, end = train[0] - period / 2, min(train[-1] + period / 2, time[-1])
     # Power is taken once the bias, which the logic starts on leaving IDLE, has settled
     settled = train[STEP_CYCLES[0]] - period / 2
     out = {}
@@ -364,7 +364,7 @@ def cycle_figures(corner, table, train, offsets, period, window, preset):
     def corrections():
         steps = np.diff(offsets, prepend=0.0)
         stepped = np.flatnonzero(steps)
-        windows = [(train[index] - period / 2, train[index] + period / 2) for index in stepped]
+        windows = [(train[index] - period / 2, min(train[index] + period / 2, time[-1])) for index in stepped]
         charges = settle.cycle_charges(time, table["v(xip.vctrl)"], table["v(xip.xlpf.zero)"], windows, C1, C2)
         out["wrong_corrections"] = settle.wrong_corrections(steps[stepped], charges)
         for sign, charge in zip(np.sign(steps[stepped]), charges):

@@ -6,11 +6,11 @@
 
 Before the two runs the bench measures what they need on transistors at the corner:
 
-- Ring tuning. The ring with its real loads (lahfwd/ring.py). A bisection over the bands at vctrl = 0.50 VDD finds the band nearest 1.2 GHz, as the band search does, and nine more points from 0 to VDD give that band's curve. The secant gain from 0.40 to 0.60 VDD picks the pump code as the trim does.
-- Locked period. Ring, divider, retiming flop and output gate with vctrl held at the preset. It gives the fb period in lock and the divider's delay from the ck edge that launches fb (and, for bypass, from a second run with the flop bypassed).
-- Retiming window. The flop alone at the locked ring period (lahfwd/retime.py).
+- Ring tuning. The ring with its real loads (lahfwd/ring.py). A bisection over the bands at vctrl = 0.50 VDD finds the band nearest 1.2 GHz, as the band search does, and eight more points from 0 to VDD give that band's curve. The secant gain from 0.40 to 0.60 VDD picks the pump code as the trim does.
+- Retiming window. The flop alone at the ring's period at the preset (lahfwd/retime.py).
+- Logic latency. The logic alone, to find the burst edge on which it releases the detector after the force write.
 
-The logic is verilated into the run folder (`ngspice vlnggen`) and programmed through its register port by PWL sources: the band and pump code as overrides, N = 24, then start with manual codes and force. The writes ride on a burst of reference edges 5 ns apart, and the edge after the control write takes the sequencer from IDLE to LOCKED. The bench checks that the detector was released after the last burst edge.
+The logic is verilated into the run folder (`ngspice vlnggen`) and programmed through its register port by PWL sources: the band and pump code as overrides, N = 24, then start with manual codes and force. The writes ride on a burst of reference edges 3 ns apart that ends on the edge where the sequencer enters LOCKED, so no burst edge reaches the detector. The bench checks that the detector was released after the last burst edge.
 
 | run | blocks on transistors | what it prints |
 |---|---|---|
@@ -28,7 +28,7 @@ The ring and its dividers are one phase integrator running at the reference rate
 
 ### Ten cycles on transistors
 
-The whole IP (cells/lahfwd.spice) starts in lock. A short run from the same start without reference edges after the burst finds the first fb edge after the release. The reference then starts on that edge at the locked fb period, waits six cycles for the bias, which starts only when the logic leaves IDLE, and then runs ten cycles. The reference steps 200 ps late at the second of the ten and back at the sixth. 200 ps is ten times the alignment error, well inside the detector's linear range, and a quarter of a ring period, so it never moves fb to another ring edge.
+The whole IP (cells/lahfwd.spice) starts in lock. A short run from the same start without reference edges after the burst gives the first fb edge after the release, the divider's delay after ck (which the settling run then uses) and the ring's period. The detector pumps down after that fb edge, so the period is fitted against vctrl over about 25 ring cycles and read where vctrl will settle. The real run repeats the start and then places ten reference edges on fb at 24 times that period. The bias only starts when the logic leaves IDLE and takes about 120 ns, so the reference steps 200 ps late at the sixth edge and back at the ninth. 200 ps is ten times the alignment error, well inside the detector's linear range, and a quarter of a ring period, so it never moves fb to another ring edge.
 
 | figure | definition |
 |---|---|
@@ -36,7 +36,7 @@ The whole IP (cells/lahfwd.spice) starts in lock. A short run from the same star
 | wrong_corrections | steps after which the net charge into the filter (C2 times the change of vctrl plus C1 times that of the zero node) over the stepped reference cycle does not oppose the step |
 | vctrl_start_error_mv | vctrl at the first step less its preset |
 | retime_margin_ps | least clearance of a counter output (d) transition in the ten cycles from the flop's window |
-| power_mw | mean supply power over the ten cycles, withheld unless clk_out gives 24 rising edges a reference cycle within 2% |
+| power_mw | mean supply power from the first step to the end, withheld unless clk_out gives 24 rising edges a reference cycle within 2% there |
 | model_error_pct | largest difference of the detector phase error between the real-number model and the transistors over the same cycles, over the step |
 
 ## Starting in lock
@@ -58,5 +58,7 @@ Both runs start from an operating point with the supply up and vctrl, the zero n
 - The first retiming window sweep placed the data edges around the source's clock edge. vcobuf inverts, so the flop's clock edge lay 550 ps later and the sweep never crossed it. The data edge now walks a whole period, and the offsets are taken between the measured data and clock crossings.
 - In the first ring tuning runs the ngspice measures failed on the slow bands, which give fewer edges in 30 ns. The frequency is now taken from the edges that the run wrote, and a band with fewer than three edges reads 0 Hz.
 - XSPICE stand-ins at the ring's rate (d_osc, d_fdiv) ran slower than the transistor loop, because each event is a breakpoint for the analog solver. The phase integrator replaced them.
-- With force written from IDLE the sequencer enters LOCKED with the bias off, since IDLE disables it. The bias then takes about 150 ns to start with the loop already closed, so the ten-cycle run spends six reference cycles on it before the first step.
+- With force written from IDLE the sequencer enters LOCKED with the bias off, since IDLE disables it. The bias then takes about 120 ns to start with the loop already closed, so the first step comes at the sixth reference cycle.
+- The ring in the whole IP ran 0.5% slower than the tuning run gives at the same vctrl (900.4 against 895.8 ps at tt_027C_1v80), 0.16% of it because the tuning run feeds vctrl through 1 kOhm without the filter's C2. A reference at the tuned rate drifted about 100 ps a cycle, so the period now comes from the whole IP itself.
+- The force latency changed with the logic (start now acts on the write that sets it) and the burst then reached the released detector. The latency is now measured on the logic alone before each run.
 - vlnggen must be called without Verilator options, because ngspice reads them as its own (`-Wno-fatal` became a log file).
