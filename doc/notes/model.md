@@ -50,7 +50,7 @@ Each corner was run once with `signoff sim signoff/lahfwd.toml model --corner CO
 
 | corner | bw_min_mhz | bw_max_mhz | pm_min_deg | relock_us | search_fmax_ghz | cold_start_failures | run time |
 |---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | 1.163 | 1.760 | 59.83 | 3.44 | 1.558 | 0 | 5 min 41 s |
+| tt_027C_1v80 | 1.163 | 1.760 | 59.83 | 3.44 | 1.558 | 0 | 5 min 57 s |
 | ss_125C_1v71 | 1.213 | 1.605 | 60.00 | 3.44 | 1.392 | 0 | 5 min 40 s |
 | ff_n40C_1v89 | 1.261 | 1.812 | 57.18 | 3.44 | 1.786 | 0 | 5 min 40 s |
 
@@ -66,7 +66,7 @@ A negative leakage pushes vctrl up. Only at ss_125C_1v71 is it large enough for 
 
 The pump mismatch that the fit reads (the worst code, 11 to 17%) is well above the pump design target of 5%, and gives the model about 50 ps of static phase error. It is the currents of 3 ns pulses with vctrl held at 0.50 VDD, and it was not compared with the pump bench.
 
-With `tests/faults/pump_unit_leg.patch` applied to a copy of the project, the same command at tt_027C_1v80 gave Icp of 9.53 to 25.14 uA, bw_min_mhz = 0.647, bw_max_mhz = 0.944 and pm_min_deg = 53.1, so bandwidth_min fails. The fault was not run at the other two corners.
+With `tests/faults/pump_unit_leg.patch` applied to a copy of the project, the same command at tt_027C_1v80 gave Icp of 9.53 to 25.14 uA, bw_min_mhz = 0.647, bw_max_mhz = 0.944 and pm_min_deg = 53.1, so bandwidth_min fails. That run used the bench before its slow-ring retry, which gives no retry at this corner. The fault was not run at the other two corners.
 
 ## Problems met
 
