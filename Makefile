@@ -2,8 +2,11 @@ PYTHON ?= python3
 CONFIG := signoff/lahfwd.toml
 CORNER ?= tt_027C_1v80
 CORNERS := tt_027C_1v80 ss_125C_1v71 ff_n40C_1v89
+CROSSINGS := ss_n40C_1v71 ff_125C_1v71 ss_125C_1v71_rc_low ff_n40C_1v89_rc_high
+BLOCK_BENCHES := ring pump divider gate
 
-.PHONY: all setup test loop loop-corners signoff pending clean
+.PHONY: all setup test loop loop-corners loop-full bypass benches ring pump divider gate model logic reset \
+	crossings signoff pending trim-table plants clean
 
 all: test
 
@@ -13,17 +16,45 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-loop: setup
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+# BENCHES AT ONE CORNER
+loop bypass ring pump divider gate model: setup
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+logic reset: setup
+	signoff sim $(CONFIG) $@
+
+benches: setup
+	signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner $(CORNER)
 
 loop-corners: setup
 	for corner in $(CORNERS); do signoff sim $(CONFIG) loop --corner $$corner || exit 1; done
 
+# The whole transistor loop from a 2 ns step, about an hour, never in CI
+loop-full: setup
+	LAHFWD_LOOP=full signoff sim $(CONFIG) loop --corner tt_027C_1v80 --out build/loop-full
+
+# Each block's benches at the crossings of the specification's ranges; logs in build/crossings
+crossings: setup
+	mkdir -p build/crossings
+	status=0; for corner in $(CROSSINGS); do \
+		signoff sim benches/crossings/corners.toml $(BLOCK_BENCHES) --corner $$corner --samples 0 \
+			--out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || status=1; \
+		grep -E '^(row|[a-z_]+ [a-z0-9_]+:)' build/crossings/$$corner.log; \
+	done; exit $$status
+
 signoff:
 	signoff run $(CONFIG)
+	signoff run signoff/vco.toml
 
 pending:
 	@cat signoff/pending
+
+# GENERATED SOURCES
+trim-table:
+	$(PYTHON) rtl/trim_table.py
+
+plants:
+	$(PYTHON) benches/logic/plants.py
 
 clean:
 	rm -rf build
