@@ -92,15 +92,15 @@ def test_ring_period_needs_five_periods_with_their_vctrl():
         loop.ring_period(np.arange(8) * 1e-9, np.full(6, 0.9), 0.9)
 
 
-def test_reference_train_steps_late_then_back():
+def test_reference_train_steps_late_then_early():
     train, offsets = loop.reference_train(100e-9, 20e-9)
     assert train.size == loop.TEN_CYCLES
-    start, back = loop.STEP_CYCLES
-    assert train[start - 1] == pytest.approx(100e-9 + (start - 1) * 20e-9)
-    assert train[start] == pytest.approx(100e-9 + start * 20e-9 + loop.CYCLE_STEP)
-    assert train[back] == pytest.approx(100e-9 + back * 20e-9)
+    late, early = loop.STEP_CYCLES
+    assert train[late - 1] == pytest.approx(100e-9 + (late - 1) * 20e-9)
+    assert train[late] == pytest.approx(100e-9 + late * 20e-9 + loop.CYCLE_STEP)
+    assert train[early] == pytest.approx(100e-9 + early * 20e-9 - loop.CYCLE_STEP)
     steps = np.diff(offsets, prepend=0.0)
-    assert list(np.sign(steps[steps != 0])) == [1, -1]
+    assert list(steps[steps != 0] / loop.CYCLE_STEP) == pytest.approx([1, -2])
 
 
 # BAND CHOICE

@@ -104,10 +104,11 @@ def retime_window(corner):
 def loop_deck(corner, tuning, code, reference_edge, stop, title):
     """The IP with its supply up from t = 0: bias settles with the pump frozen and the detector in reset, then the loop closes.
 
-    The operating point is skipped (uic) because Newton finds none for the
-    whole IP at ff_n40C_1v89, so vctrl starts from its preset on the filter.
-    The supply is not ramped, because a ramp lets the preset and pump switches
-    pull vctrl into the unpowered well.
+    The run starts from an operating point in which vctrl and the zero node are
+    held at the preset and one ring node is held low, as the two-run bench
+    does. With uic and the supply at its value, the first time step charged
+    every node at once and moved vctrl by 27 mV; with a ramp, the preset and
+    pump switches pulled vctrl into the unpowered well.
     """
     levels = {
         **_bits("band", tuning["band"], 4), **_bits("icp", code, 3), **_bits("p", PROGRAM, 3), **_bits("s", SWALLOW, 2),
@@ -128,11 +129,11 @@ def loop_deck(corner, tuning, code, reference_edge, stop, title):
     for node in ("frz", "pfd_rst"):
         lines += _source(node, f"pwl(0 {{vdd}} {RELEASE:g} {{vdd}} {RELEASE + 100e-12:g} 0)")
     preset = tuning["preset"]
-    lines += [f".ic v(xip.vctrl)={preset:.4f} v(xip.xlpf.zero)={preset:.4f}"]
+    lines += [f".ic v(xip.vctrl)={preset:.4f} v(xip.xlpf.zero)={preset:.4f} v(xip.xvco.{ring.RING_NODE})=0"]
     lines += [
         ".control",
         "save v(ref_in) v(fb) v(xip.d) v(xip.ck) v(clk_out) v(xip.vctrl) i(vdd)",
-        f"tran {STEP:g} {stop:.6e} 0 {STEP:g} uic",
+        f"tran {STEP:g} {stop:.6e} 0 {STEP:g}",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {title}.txt v(ref_in) v(fb) v(xip.d) v(xip.ck) v(clk_out) v(xip.vctrl) i(vdd)",

@@ -47,8 +47,9 @@ MAX_STEP = 200e-12
 
 # TEN CYCLES
 TEN_CYCLES = 10
-CYCLE_STEP = 200e-12
-STEP_CYCLES = (6, 9)           # +step, then back, once the bias has started
+CYCLE_STEP = 400e-12
+STEP_CYCLES = (8, 9)           # late, then early, once the pump has settled
+POWER_CYCLES = 5
 SWITCH_SETTLE = 4e-9          # the ring after its band switch
 
 # REGISTER PROGRAM
@@ -337,10 +338,11 @@ def locked_start(corner, tuning, code, library, bypass, latency):
 
 
 def reference_train(first, period):
-    """Ten reference edges aligned to fb, stepped by +CYCLE_STEP and back again."""
+    """Ten reference edges aligned to fb, then CYCLE_STEP late, then CYCLE_STEP early."""
     offsets = np.zeros(TEN_CYCLES)
-    start, back = STEP_CYCLES
-    offsets[start:back] = CYCLE_STEP
+    late, early = STEP_CYCLES
+    offsets[late:early] = CYCLE_STEP
+    offsets[early:] = -CYCLE_STEP
     return first + period * np.arange(TEN_CYCLES) + offsets, offsets
 
 
@@ -349,7 +351,7 @@ def cycle_figures(corner, table, train, offsets, period, window, preset):
     time = table["time"]
     begin, end = train[0] - period / 2, min(train[-1] + period / 2, time[-1])
     # Power is taken once the bias, which the logic starts on leaving IDLE, has settled
-    settled = train[STEP_CYCLES[0]] - period / 2
+    settled = train[-POWER_CYCLES] - period / 2
     out = {}
 
     def counts():
