@@ -138,21 +138,28 @@ def render(name, values):
 # RING GAIN AT THE LOCK BAND
 
 def ring_frequencies(corner, runs, name):
-    """The ring tuning deck of lahfwd/ring.py, started from zero (uic).
+    """Frequency of the ring's buffered output for each (band, vctrl share of VDD).
 
-    Newton finds no operating point for that deck at ff_n40C_1v89 (gmin and
-    source stepping fail and the transient op ran for over 5 minutes), so the
-    ring starts from rest and is measured after ring.START, as there.
+    The ring, its buffer and loads are those of the ripple run. The shared
+    tuning deck of lahfwd/ring.py found no operating point at ff_n40C_1v89.
     """
-    text = re.sub(r"^(tran .*)$", r"\1 uic", ring.deck(corner, runs, RING_RUN), flags=re.MULTILINE)
-    spice.run(text, corner.folder, name, timeout=TIMEOUT)
+    extra, load = bias_lines(corner, with_ring=True)
+    control = []
+    for index, (band, share) in enumerate(runs):
+        control += [f"alterparam {name}_level={level}" for name, level in ring.bits("band", band, 4).items()]
+        control += [f"alterparam share={share}", "reset", "save v(ck_ring)",
+                    f"tran 10p {RING_RUN:g} 0 {ring.STEP:g}", f"wrdata ring{index}.txt v(ck_ring)", "destroy all"]
+    values = {"corner": corner.name, "header": corner.header, "netlist": corner.netlist, "bias_extra": extra,
+              "bias_load": load, "ring_load": ring_lines(corner),
+              "logic_sources": logic({"bias_en": "{vdd}", "vsel1": 0, "vsel0": "{vdd}"}), "runs": "\n".join(control)}
+    spice.run(render("ring", values), corner.folder, name, timeout=TIMEOUT)
     found = []
-    for index in range(len(runs)):
-        table = spice.read_table(corner.folder / f"ring{index}.txt", ["v(ck)"])
+    for index, (band, share) in enumerate(runs):
+        table = spice.read_table(corner.folder / f"ring{index}.txt", ["v(ck_ring)"])
         started = table["time"] >= ring.START
-        edges = measure.crossings(table["time"][started], table["v(ck)"][started], corner.vdd / 2, "rise")
+        edges = measure.crossings(table["time"][started], table["v(ck_ring)"][started], corner.vdd / 2, "rise")
         if edges.size < 3:
-            raise spice.SimulationError(f"the ring gave {edges.size} rising edges in band {runs[index][0]} at {runs[index][1]} VDD")
+            raise spice.SimulationError(f"the ring gave {edges.size} rising edges in band {band} at {share} VDD")
         found.append(1 / np.mean(measure.periods(edges)))
     return np.array(found)
 
