@@ -369,9 +369,8 @@ def cycle_figures(corner, table, train, offsets, period, window, preset):
         windows = [(train[index] - period / 2, min(train[index] + period / 2, time[-1])) for index in stepped]
         charges = settle.cycle_charges(time, table["v(xip.vctrl)"], table["v(xip.xlpf.zero)"], windows, C1, C2)
         out["wrong_corrections"] = settle.wrong_corrections(steps[stepped], charges)
-        for sign, charge in zip(np.sign(steps[stepped]), charges):
-            print(f"ten cycles: step {'+' if sign > 0 else '-'}{CYCLE_STEP * 1e12:.0f} ps, next cycle's net charge "
-                  f"{charge * 1e15:.2f} fC", file=sys.stderr)
+        for step, charge in zip(steps[stepped], charges):
+            print(f"ten cycles: step {step * 1e12:+.0f} ps, next cycle's net charge {charge * 1e15:.2f} fC", file=sys.stderr)
         first_step = train[stepped[0]] - period / 2
         out["vctrl_start_error_mv"] = abs(float(np.interp(first_step, time, table["v(xip.vctrl)"])) - preset) * 1e3
 
@@ -444,9 +443,13 @@ def model_error(corner, parameters, tuning, code, period, offsets, transistor):
                                    steps, offsets.size, corner.folder / "model")
     if transistor.size < offsets.size:
         raise measure.MeasureError(f"the transistor run gave {transistor.size} detector errors, not {offsets.size}")
-    np.savetxt(corner.folder / "model_errors.txt", np.column_stack([transistor[:offsets.size], errors]),
-               header="transistor_s model_s")
-    return float(np.max(np.abs(errors - transistor[:offsets.size])) / CYCLE_STEP * 100)
+    transistor = transistor[:offsets.size]
+    np.savetxt(corner.folder / "model_errors.txt", np.column_stack([transistor, errors]), header="transistor_s model_s")
+    # The same from the cycle before the first step, which leaves out the drift of the bias start-up
+    before = STEP_CYCLES[0] - 1
+    stepped = np.abs((errors[before:] - errors[before]) - (transistor[before:] - transistor[before]))
+    return (float(np.max(np.abs(errors - transistor)) / CYCLE_STEP * 100),
+            float(np.max(stepped) / CYCLE_STEP * 100))
 
 
 def settle_then_fit(corner, tuning, code, library, delay, bypass, latency):
@@ -495,7 +498,8 @@ def main():
     if parameters is not None:
         try:
             _, offsets = reference_train(first, period)
-            figures["model_error_pct"] = model_error(corner, parameters, tuning, code, period, offsets, transistor)
+            figures["model_error_pct"], figures["model_step_error_pct"] = model_error(
+                corner, parameters, tuning, code, period, offsets, transistor)
         except Exception as error:  # noqa: BLE001 - the model is another bench's code; any failure withholds one figure
             print(f"model_error_pct: the model run failed ({type(error).__name__}: {error}), so the comparison is withheld",
                   file=sys.stderr)

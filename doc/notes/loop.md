@@ -6,7 +6,7 @@
 
 Before the two runs the bench measures what they need on transistors at the corner:
 
-- Ring tuning. The ring with its real loads (lahfwd/ring.py). A bisection over the bands at vctrl = 0.50 VDD finds the band nearest 1.2 GHz, as the band search does, and eight more points from 0 to VDD give that band's curve. The secant gain from 0.40 to 0.60 VDD picks the pump code as the trim does.
+- Ring tuning. The ring with its real loads (lahfwd/ring.py). A bisection over the bands at vctrl = 0.50 VDD finds the band nearest 1.2 GHz, as the band search does, and nine points from 0 to VDD give that band's curve. The secant gain from 0.40 to 0.60 VDD picks the pump code as the trim does.
 - Retiming window. The flop alone at the ring's period at the preset (lahfwd/retime.py).
 - Logic latency. The logic alone, to find the burst edge on which it releases the detector after the force write.
 
@@ -28,7 +28,9 @@ The ring and its dividers are one phase integrator running at the reference rate
 
 ### Ten cycles on transistors
 
-The whole IP (cells/lahfwd.spice) starts in lock. A short run from the same start without reference edges after the burst gives the first fb edge after the release, the divider's delay after ck (which the settling run then uses) and the ring's period. The detector pumps down after that fb edge, so the period is fitted against vctrl over about 25 ring cycles and read where vctrl will settle. The real run repeats the start and then places ten reference edges on fb at 24 times that period. The bias only starts when the logic leaves IDLE and takes about 120 ns, so the reference steps 200 ps late at the sixth edge and back at the ninth. 200 ps is ten times the alignment error, well inside the detector's linear range, and a quarter of a ring period, so it never moves fb to another ring edge.
+The whole IP (cells/lahfwd.spice) starts in lock. A short run from the same start without reference edges after the burst gives the first fb edge after the release, the divider's delay after ck (which the settling run then uses) and the ring's period. The detector pumps down after that fb edge, so the period is fitted against vctrl over about 25 ring cycles and read where vctrl will settle. The real run repeats the start and then places ten reference edges on fb at 24 times that period.
+
+The bias only starts when the logic leaves IDLE, and the pump's net charge for a given up and dn pulse pair changes until about 150 ns after that (a replay of the detector, pump and bias at ss_125C_1v71 gave -6.7 fC a cycle for the same pulses before and -2.5 fC after). The reference therefore steps 400 ps late at the ninth edge and 400 ps early at the tenth (a step of -800 ps). 400 ps is about twice the phase error that the bias start-up leaves by then, well inside the detector's linear range and under half a ring period.
 
 | figure | definition |
 |---|---|
@@ -36,7 +38,7 @@ The whole IP (cells/lahfwd.spice) starts in lock. A short run from the same star
 | wrong_corrections | steps after which the net charge into the filter (C2 times the change of vctrl plus C1 times that of the zero node) over the stepped reference cycle does not oppose the step |
 | vctrl_start_error_mv | vctrl at the first step less its preset |
 | retime_margin_ps | least clearance of a counter output (d) transition in the ten cycles from the flop's window |
-| power_mw | mean supply power from the first step to the end, withheld unless clk_out gives 24 rising edges a reference cycle within 2% there |
+| power_mw | mean supply power over the last five cycles, withheld unless clk_out gives 24 rising edges a reference cycle within 2% there |
 | model_error_pct | largest difference of the detector phase error between the real-number model and the transistors over the same cycles, over the step |
 
 ## Starting in lock
@@ -47,7 +49,7 @@ Both runs start from an operating point with the supply up and vctrl, the zero n
 
 ## Whole transistor loop
 
-`LAHFWD_LOOP=full signoff sim signoff/lahfwd.toml loop --corner tt_027C_1v80` runs benches/loop/full.py: the whole IP for 2.85 us from the 2 ns step with codes held by sources, as the loop bench did before the two runs. It takes about an hour and is never run in CI. Its supply is now at its value from t = 0, since a ramp pulled vctrl 17.6 mV low. It has not been rerun since that change.
+`LAHFWD_LOOP=full signoff sim signoff/lahfwd.toml loop --corner tt_027C_1v80` runs benches/loop/full.py: the whole IP for 2.85 us from the 2 ns step with codes held by sources, as the loop bench did before the two runs. It takes about an hour and is never run in CI. It now starts from an operating point with the supply at its value, as the two runs do, since a ramp pulled vctrl 17.6 mV low. It has not been rerun since that change.
 
 ## Run time
 
