@@ -28,8 +28,8 @@ xthird vdd vss ck q2 q3 presc_flop
 * LOOP INVERTER AND OUTPUT DRIVER
 xm17 q2 q2b vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ critical loop, 1.6 GHz at ss
 xm18 q2 q2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ critical loop, 1.6 GHz at ss
-xm19 out q2b vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ counter clock tree
-xm20 out q2b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ counter clock tree
+xm19 out q2b vdd vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 nf=1 ad=1.0962 as=1.0962 pd=8.14 ps=8.14 $ counter clock tree, d early enough with doubled wires
+xm20 out q2b vss vss sky130_fd_pr__nfet_01v8 w=1.89 l=0.15 nf=1 ad=0.5481 as=0.5481 pd=4.36 ps=4.36 $ counter clock tree, d early enough with doubled wires
 
 * WIRE LOADS
 cw_up1 up1 vss {wire_scale*0.5f}

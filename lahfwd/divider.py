@@ -21,8 +21,8 @@ LOCKED_NETS = ("ck", "prescaled", "d", "fb_retimed", "fb_bypassed")
 
 SEARCH_RATIOS = ((4, 0), (4, 3))
 SEARCH_LOW = 1.6e9
-SEARCH_HIGH = 3.6e9
-SEARCH_STEPS = 6               # 31 MHz
+SEARCH_HIGH = 4.0e9
+SEARCH_STEPS = 6               # 37.5 MHz
 
 # Top-level route capacitors of the divider nets, as in the lahfwd wiring
 ROUTES = {"ck": "10f", "prescaled": "5f", "mc": "5f", "d": "5f", "fb": "10f", "ckout": "5f"}
@@ -49,21 +49,21 @@ def source(node, level):
     return [f"v{node} {node}_drive 0 {{{level}*vdd}}", f"r{node} {node}_drive {node} {SOURCE_OHMS:g}"]
 
 
-def clock(tag, period_param, delay="0"):
-    """A ring-like clock through 50 Ohm into its own vcobuf, which runs from the quiet supply."""
-    edge = f"{{{EDGE_SHARE:.6f}*{period_param}}}"
-    width = f"{{(0.5-{EDGE_SHARE:.6f})*{period_param}}}"
+def clock():
+    """A ring-like clock of the period parameter through 50 Ohm into vcobuf, which runs from the quiet supply."""
+    edge = f"{{{EDGE_SHARE:.6f}*period}}"
+    width = f"{{(0.5-{EDGE_SHARE:.6f})*period}}"
     return [
-        f"vclock{tag} clock_drive{tag} 0 pulse(0 {{vdd}} {delay} {edge} {edge} {width} {{{period_param}}})",
-        f"rclock{tag} clock_drive{tag} clock_in{tag} {CLOCK_OHMS}",
-        f"xbuf{tag} vdd 0 clock_in{tag} ck{tag} ckout{tag} vcobuf",
-        f"cgate{tag} ckout{tag} 0 {OUTPUT_GATE_INPUT}",
+        f"vclock clock_drive 0 pulse(0 {{vdd}} 0 {edge} {edge} {width} {{period}})",
+        f"rclock clock_drive clock_in {CLOCK_OHMS}",
+        "xbuf vdd 0 clock_in ck ckout vcobuf",
+        f"cgate ckout 0 {OUTPUT_GATE_INPUT}",
     ]
 
 
 def chain(supply, bypass):
     """Prescaler, counters and retiming flop on supply, with the detector's input as the load of fb."""
-    lines = clock("", "period")
+    lines = clock()
     lines += [
         f"xpresc {supply} 0 ck mc prescaled presc",
         f"xcounter {supply} 0 prescaled p2 p1 p0 s1 s0 mc d counter",
@@ -232,7 +232,7 @@ def locked_deck(corner, stop, ripple):
         "vdd vdd 0 {vdd}",
         f"vdd_divider vdd_divider 0 sin({{vdd}} {ripple:g} {RIPPLE_FREQUENCY:g} 0 0 90)",
     ]
-    lines += static_inputs(*LOCKED_RATIO) + clock("", "period")
+    lines += static_inputs(*LOCKED_RATIO) + clock()
     lines += [
         "xpresc vdd_divider 0 ck mc prescaled presc",
         "xcounter vdd_divider 0 prescaled p2 p1 p0 s1 s0 mc d counter",

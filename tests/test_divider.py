@@ -165,18 +165,18 @@ def test_bisection_finds_the_edge_from_below():
         calls.append(frequency)
         return frequency <= 2.345e9
 
-    found = divider.bisect(passes, 1.6e9, 3.6e9, 6)
-    assert 2.345e9 - 2.0e9 / 64 < found <= 2.345e9
+    found = divider.bisect(passes, 1.6e9, 4.0e9, 6)
+    assert 2.345e9 - 2.4e9 / 64 < found <= 2.345e9
     assert calls[0] == 1.6e9 and len(calls) == 7
 
 
 def test_bisection_passing_everywhere_ends_one_step_short():
-    assert divider.bisect(lambda frequency: True, 1.6e9, 3.6e9, 6) == pytest.approx(3.6e9 - 2.0e9 / 64)
+    assert divider.bisect(lambda frequency: True, 1.6e9, 4.0e9, 6) == pytest.approx(4.0e9 - 2.4e9 / 64)
 
 
 def test_bisection_fails_when_the_bottom_fails():
     with pytest.raises(MeasureError):
-        divider.bisect(lambda frequency: frequency < 1e9, 1.6e9, 3.6e9, 6)
+        divider.bisect(lambda frequency: frequency < 1e9, 1.6e9, 4.0e9, 6)
 
 
 def test_highest_frequency_skips_a_known_bottom(tmp_path, monkeypatch):
@@ -189,9 +189,9 @@ def test_highest_frequency_skips_a_known_bottom(tmp_path, monkeypatch):
     monkeypatch.setattr(divider, "ratio_results", results)
     report = []
     found = divider.highest_frequency(FakeCorner(tmp_path), low_passes=True, report=report)
-    assert 2.5e9 - 2.0e9 / 64 < found <= 2.5e9
+    assert 2.5e9 - 2.4e9 / 64 < found <= 2.5e9
     assert 1.6e9 not in asked and len(asked) == divider.SEARCH_STEPS
-    assert report[0] == (2.6e9, [16, 19])
+    assert report[0] == (2.8e9, [16, 19])
 
 
 # LOCKED RATE
