@@ -65,17 +65,6 @@ def test_release_must_follow_the_burst():
 
 # DIVIDER DELAY AND LOCKED PERIOD
 
-def test_divider_delay_is_taken_from_the_last_clock_edge():
-    clock = np.arange(0, 100) * 0.8e-9
-    feedback = clock[[30, 54]] + 0.25e-9
-    assert loop.divider_delay(feedback, clock) == pytest.approx(0.25e-9)
-
-
-def test_divider_delay_fails_before_the_clock():
-    with pytest.raises(measure.MeasureError):
-        loop.divider_delay(np.array([0.1e-9, 20e-9]), np.array([1e-9, 2e-9]))
-
-
 def test_ring_period_is_read_at_the_preset():
     vctrl = np.array([0.896, 0.897, 0.898, 0.899, 0.900, 0.901])
     periods = 900e-12 - 0.76e-12 * (vctrl - 0.900) * 1e3

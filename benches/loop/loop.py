@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from lahfwd import bench, cosim, measure, retime, ring, settle, spice  # noqa: E402
+from lahfwd import bench, cosim, divider, measure, retime, ring, settle, spice  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 REFERENCE = 50e6
@@ -208,14 +208,6 @@ def released(table, vdd, last_burst_edge):
 
 # DIVIDER DELAY AND LOCKED PERIOD
 
-def divider_delay(feedback, clock):
-    """fb rising edge less the ck rising edge that launched it (the last one before it)."""
-    place = np.searchsorted(clock, feedback) - 1
-    if np.any(place < 0):
-        raise measure.MeasureError("an fb edge comes before any ck edge")
-    return float(np.mean(feedback - clock[place]))
-
-
 def ring_period(clock, vctrl, preset):
     """The ring's period at the preset, from ck periods and the mean vctrl over each, by a straight-line fit."""
     clock = np.asarray(clock, dtype=float)
@@ -227,6 +219,16 @@ def ring_period(clock, vctrl, preset):
         return float(np.mean(periods))
     slope, offset = np.polyfit(vctrl, periods, 1)
     return float(offset + slope * preset)
+
+
+def window_and_delay(corner, tuning, bypass):
+    """The retiming flop's window at the ring's period, and the divider's delay from its own chain run (lahfwd/divider.py)."""
+    try:
+        window = retime.window(corner, 1 / tuning["frequency"])
+    except measure.MeasureError as error:
+        print(f"retiming window: {error}", file=sys.stderr)
+        window = None
+    return window, divider.delay(corner)["bypassed" if bypass else "retimed"]
 
 
 # SETTLING RUN
@@ -307,8 +309,7 @@ def cycles_deck(corner, tuning, code, library, bypass, latency, train, stop, nam
 
 
 def locked_start(corner, tuning, code, library, bypass, latency):
-    """The same start with no reference after the burst: the first fb edge after the release, the ring's period at
-    the preset and the divider's delay.
+    """The same start with no reference after the burst: the first fb edge after the release and the ring's period.
 
     The detector pumps down from that fb edge on, so the ring's period is fitted
     against vctrl. It is read where vctrl settles, the charge-weighted mean of
@@ -326,15 +327,14 @@ def locked_start(corner, tuning, code, library, bypass, latency):
     feedback = measure.crossings(table["time"], table["v(fb)"], half, "rise")
     feedback = feedback[feedback > release]
     if feedback.size == 0:
-        raise spice.SimulationError(f"the divider gave no fb edge in the {stop - release:.3g} s after the release")
+        raise measure.MeasureError(f"the divider gave no fb edge in the {stop - release:.3g} s after the release")
     clock = measure.crossings(table["time"], table["v(xip.ck)"], half, "rise")
-    delay = divider_delay(feedback[:1], clock)
     clock = clock[clock > release + SWITCH_SETTLE]
     middles = (clock[1:] + clock[:-1]) / 2
     at_edge = [float(np.interp(feedback[0], table["time"], table[name])) for name in ("v(xip.vctrl)", "v(xip.xlpf.zero)")]
     settled = (C2 * at_edge[0] + C1 * at_edge[1]) / (C1 + C2)
     ring_time = ring_period(clock, np.interp(middles, table["time"], table["v(xip.vctrl)"]), settled)
-    return float(feedback[0]), RATIO * ring_time, delay
+    return float(feedback[0]), RATIO * ring_time
 
 
 def reference_train(first, period):
@@ -403,7 +403,7 @@ def cycle_figures(corner, table, train, offsets, period, window, preset):
 
 
 def ten_cycles(corner, tuning, code, library, bypass, latency, start, window):
-    first, period, _ = start
+    first, period = start
     train, offsets = reference_train(first, period)
     deck, last = cycles_deck(corner, tuning, code, library, bypass, latency, train, train[-1] + period / 2, "cycles")
     _, _, wall = spice.run(deck, corner.folder, "cycles", timeout=3600)
@@ -452,8 +452,10 @@ def model_error(corner, parameters, tuning, code, period, offsets, transistor):
             float(np.max(stepped) / CYCLE_STEP * 100))
 
 
-def settle_then_fit(corner, tuning, code, library, delay, bypass, latency):
+def settle_then_fit(corner, tuning, code, library, delay, bypass, latency, compare):
     figures = settling_run(corner, tuning, code, library, delay, bypass, latency)
+    if not compare:
+        return figures, None
     try:
         parameters = model_parameters(corner)
     except Exception as error:  # noqa: BLE001 - the fit is another bench's code; any failure withholds one figure
@@ -481,22 +483,25 @@ def main():
         code = pump_code(tuning["gain"], corner.vdd)
         library = built.result()
 
-        window_job = pool.submit(retime.window, corner, 1 / tuning["frequency"])
+        side = pool.submit(window_and_delay, corner, tuning, arguments.bypass)
         latency = force_latency(corner, library, tuning, code, arguments.bypass)
-        start = locked_start(corner, tuning, code, library, arguments.bypass, latency)
-        first, period, delay = start
-        settling = pool.submit(settle_then_fit, corner, tuning, code, library, delay, arguments.bypass, latency)
         try:
-            window = window_job.result()
+            start = locked_start(corner, tuning, code, library, arguments.bypass, latency)
         except measure.MeasureError as error:
-            print(f"retiming window: {error}", file=sys.stderr)
-            window = None
-        figures, transistor = ten_cycles(corner, tuning, code, library, arguments.bypass, latency, start, window)
+            print(f"ten cycles: {error}, so their figures are withheld", file=sys.stderr)
+            start = None
+        window, delay = side.result()
+        settling = pool.submit(settle_then_fit, corner, tuning, code, library, delay, arguments.bypass, latency,
+                               start is not None)
+        figures, transistor = {}, None
+        if start is not None:
+            figures, transistor = ten_cycles(corner, tuning, code, library, arguments.bypass, latency, start, window)
         settled, parameters = settling.result()
         figures.update(settled)
 
-    if parameters is not None:
+    if parameters is not None and start is not None:
         try:
+            first, period = start
             _, offsets = reference_train(first, period)
             figures["model_error_pct"], figures["model_step_error_pct"] = model_error(
                 corner, parameters, tuning, code, period, offsets, transistor)
@@ -509,8 +514,9 @@ def main():
     print(f"vctrl_preset_v = {tuning['preset']:.4f}")
     print(f"kvco_mhz_per_v = {tuning['gain'] / 1e6:.1f}")
     print(f"ring_floor_ratio = {tuning['floor']:.3f}")
-    print(f"locked_ghz = {RATIO / period / 1e9:.4f}")
-    print(f"reference_mhz = {1e-6 / period:.3f}")
+    if start is not None:
+        print(f"locked_ghz = {RATIO / start[1] / 1e9:.4f}")
+        print(f"reference_mhz = {1e-6 / start[1]:.3f}")
     print(f"divider_delay_ps = {delay * 1e12:.1f}")
     if window:
         print(f"retime_setup_ps = {window[0] * 1e12:.1f}")
