@@ -43,15 +43,48 @@ The bias only starts when the logic leaves IDLE, and the pump's net charge for a
 
 ## Starting in lock
 
-IDLE asserts the preset, so vctrl is pulled to vpre (0.50 VDD) whenever the logic is reset. A run started at the vctrl that gives exactly 1.2 GHz is pulled away from it before the loop closes, and after the release vctrl relaxes back through R1 with a time constant of about 20 ns. At tt_027C_1v80 the preset lies 93 mV below the 1.2 GHz point in band 4, which moves fb by about 1.4 ns. We therefore start both runs at the preset itself and run the reference at the ring's rate there divided by 24, which lies within half a band step of 50 MHz. Every node then starts where the logic holds it, and the loop starts in lock. The bench prints the rate as locked_ghz and reference_mhz.
+IDLE asserts the preset, so vctrl is pulled to vpre (0.50 VDD) whenever the logic is reset. A run started at the vctrl that gives exactly 1.2 GHz is pulled away from it before the loop closes, and after the release vctrl relaxes back through R1 with a time constant of about 20 ns. At tt_027C_1v80 the preset lay 93 mV below the 1.2 GHz point in band 4, which moves fb by about 1.4 ns. We therefore start both runs at the preset itself and run the reference at the ring's rate there divided by 24, which lies within half a band step of 50 MHz. The bench prints the rate as locked_ghz and reference_mhz.
 
 Both runs start from an operating point with the supply up and vctrl, the zero node and vpre held at the preset by .ic (one ring node is held low during it). A first version started from zero with uic. The supply's first step then charged every node at once and lifted vctrl by 27 mV and the zero node by 1.7 mV, which shifted the ring by 0.13% and the settling run's first error from 2.0 to 2.8 ns.
+
+The ten cycles still do not start fully in lock, because force takes the sequencer from IDLE, where the bias is off, straight to LOCKED. While the bias starts the pump delivers a net charge of its own (about -7 fC a cycle at tt_027C_1v80), so vctrl falls 2 to 4 mV and fb drifts late by 30 to 60 ps a cycle before the first step. With the ring's floor current taken from the bias, the ring also runs slowly in IDLE, and in the first run at tt_027C_1v80 with that ring the divider gave no fb edge within 1.2 reference periods of the release. The ten cycles can only start in lock if the bias is running before the loop closes, for example if IDLE keeps the bias on while manual and force are set.
+
+## Results
+
+All runs are on the schematics with junction areas and estimated wire loads (wire_scale = 1), with the cells and logic of the commit named.
+
+| figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| lock_error_ps (settling run) | 25.8 | 59.0 | 34.7 |
+| phase_error_ps (settling run) | 24.9 | 56.9 | 34.5 |
+| wrong_counts | 0 | 0 | 0 |
+| wrong_corrections | 1 (200 ps steps at the sixth and ninth edge) | 2 (200 ps steps at the seventh and tenth edge) | 0 (400 ps steps at the ninth and tenth edge) |
+| vctrl_start_error_mv | 4.2 | 1.8 | 2.0 |
+| retime_margin_ps | 386 | 257 | 300 |
+| power_mw (ring at locked_ghz) | withheld (window past the run's end) | 2.53 (1.079 GHz) | 4.16 (1.155 GHz) |
+| model_error_pct | 105 | 121 | 72 |
+| bench wall time | 14.3 min | 11.6 min | 14.6 min |
+| bench CPU time | 23.3 min | 20.6 min | 24.2 min |
+| run | working tree after a40bbd8, bench started by hand with a copy of signoff's corner header | `signoff sim signoff/lahfwd.toml loop --corner ss_125C_1v71` at 0baefa7 | the same at ff_n40C_1v89, at 944ebe6 |
+
+The ring then was the one before the floor current came from the bias (before fae9108). With that ring (commit 23dceba of the bench, which holds fae9108), `signoff sim signoff/lahfwd.toml loop --corner tt_027C_1v80` gave the settling run below and withheld every ten-cycle figure, because the ring crawled with ck periods of 3 to 5 ns until the bias had started and the divider gave no fb edge within 1.2 reference periods of the release.
+
+| figure | tt_027C_1v80 |
+|---|---|
+| loop_band, loop_icp_code | 1, 0 |
+| kvco_mhz_per_v | 1783 |
+| ring_floor_ratio | 0.708 |
+| lock_error_ps, phase_error_ps (settling run) | 16.1, 15.7 |
+| bench wall time, CPU time | 9.2 min, 10.7 min |
+ At ss_125C_1v71 the wrong corrections were the pump's own start-up charge: a replay of the detector, pump and bias with the same ref and fb edges gave the same net charge a cycle for pulses of -90 ps and of -340 ps until about 150 ns after the bias started. The steps were then moved past it and made 400 ps. model_error_pct is dominated by the start-up drift, which the model does not have. Measured from the cycle before the first step (model_step_error_pct, printed beside it), the model and the transistors differ by 12% after the late step and 20% after the early step at ff_n40C_1v89.
 
 ## Whole transistor loop
 
 `LAHFWD_LOOP=full signoff sim signoff/lahfwd.toml loop --corner tt_027C_1v80` runs benches/loop/full.py: the whole IP for 2.85 us from the 2 ns step with codes held by sources, as the loop bench did before the two runs. It takes about an hour and is never run in CI. It now starts from an operating point with the supply at its value, as the two runs do, since a ramp pulled vctrl 17.6 mV low. It has not been rerun since that change.
 
 ## Run time
+
+A corner takes the ring tuning (about 1.5 minutes), the logic build (20 s, beside it), the retiming window and the divider's delay, the short start run (1.5 to 2 minutes) and then the ten cycles (8.5 to 11 minutes) beside the settling run (3.5 minutes) and the model fit. The ten cycles cost about 2600 CPU seconds per simulated microsecond with the logic, on a machine shared by seven other workers. The bench prints loop_cpu_s (all its child processes), loop_wall_s, settle_wall_s and cycles_wall_s.
 
 ## Problems met while closing the loop
 
@@ -60,7 +93,7 @@ Both runs start from an operating point with the supply up and vctrl, the zero n
 - The first retiming window sweep placed the data edges around the source's clock edge. vcobuf inverts, so the flop's clock edge lay 550 ps later and the sweep never crossed it. The data edge now walks a whole period, and the offsets are taken between the measured data and clock crossings.
 - In the first ring tuning runs the ngspice measures failed on the slow bands, which give fewer edges in 30 ns. The frequency is now taken from the edges that the run wrote, and a band with fewer than three edges reads 0 Hz.
 - XSPICE stand-ins at the ring's rate (d_osc, d_fdiv) ran slower than the transistor loop, because each event is a breakpoint for the analog solver. The phase integrator replaced them.
-- With force written from IDLE the sequencer enters LOCKED with the bias off, since IDLE disables it. The bias then takes about 120 ns to start with the loop already closed, so the first step comes at the sixth reference cycle.
+- With force written from IDLE the sequencer enters LOCKED with the bias off, since IDLE disables it. The bias then takes about 150 ns to start with the loop already closed (see Starting in lock).
 - The ring in the whole IP ran 0.5% slower than the tuning run gives at the same vctrl (900.4 against 895.8 ps at tt_027C_1v80), 0.16% of it because the tuning run feeds vctrl through 1 kOhm without the filter's C2. A reference at the tuned rate drifted about 100 ps a cycle, so the period now comes from the whole IP itself.
 - The force latency changed with the logic (start now acts on the write that sets it) and the burst then reached the released detector. The latency is now measured on the logic alone before each run.
 - vlnggen must be called without Verilator options, because ngspice reads them as its own (`-Wno-fatal` became a log file).
