@@ -8,6 +8,7 @@ Before the two runs the bench measures what they need on transistors at the corn
 
 - Ring tuning. The ring with its real loads (lahfwd/ring.py). A bisection over the bands at vctrl = 0.50 VDD finds the band nearest 1.2 GHz, as the band search does, and nine points from 0 to VDD give that band's curve. The secant gain from 0.40 to 0.60 VDD picks the pump code as the trim does.
 - Retiming window. The flop alone at the ring's period at the preset (lahfwd/retime.py).
+- Divider delay. The divider chain alone at 1.2 GHz (lahfwd/divider.py): fb after the ck edge that samples d, or in bypass after the edge that launches it.
 - Logic latency. The logic alone, to find the burst edge on which it releases the detector after the force write.
 
 The logic is verilated into the run folder (`ngspice vlnggen`) and programmed through its register port by PWL sources: the band and pump code as overrides, N = 24, then start with manual codes and force. The writes ride on a burst of reference edges 3 ns apart that ends on the edge where the sequencer enters LOCKED, so no burst edge reaches the detector. The bench checks that the detector was released after the last burst edge.
@@ -19,7 +20,7 @@ The logic is verilated into the run folder (`ngspice vlnggen`) and programmed th
 
 ### Settling run
 
-The ring and its dividers are one phase integrator running at the reference rate. Two 1 F capacitors fed by B-sources turn a quadrature pair at 2 pi f(vctrl) / 24, with f(vctrl) the measured curve of the chosen band, and fb is the sine of the pair's angle less omega times the divider's delay, through a steep tanh and 1 kOhm. Kit nfets sized as the ring's control devices load vctrl. The run lasts 2.6 us after the burst, and the reference edges come 2 ns after the integrator's fb edges.
+The ring and its dividers are one phase integrator running at the reference rate. Two 1 F capacitors fed by B-sources turn a quadrature pair at 2 pi f(vctrl) / 24, with f(vctrl) the measured curve of the chosen band, and fb is the sine of the pair's angle less omega times the divider's delay, through a steep tanh and 1 kOhm. Kit nfets sized as the ring's control devices load vctrl, and the bias's floor current output (iring) is left open since the ring is not there. The run lasts 2.6 us after the burst, and the reference edges come 2 ns after the integrator's fb edges.
 
 | figure | definition |
 |---|---|
@@ -28,7 +29,7 @@ The ring and its dividers are one phase integrator running at the reference rate
 
 ### Ten cycles on transistors
 
-The whole IP (cells/lahfwd.spice) starts in lock. A short run from the same start without reference edges after the burst gives the first fb edge after the release, the divider's delay after ck (which the settling run then uses) and the ring's period. The detector pumps down after that fb edge, so the period is fitted against vctrl over about 25 ring cycles and read where vctrl will settle. The real run repeats the start and then places ten reference edges on fb at 24 times that period.
+The whole IP (cells/lahfwd.spice) is meant to start in lock (see Starting in lock for how far it does). A short run from the same start without reference edges after the burst gives the first fb edge after the release and the ring's period. The detector pumps down after that fb edge, so the period is fitted against vctrl over about 25 ring cycles and read where vctrl will settle. The real run repeats the start and then places ten reference edges on fb at 24 times that period.
 
 The bias only starts when the logic leaves IDLE, and the pump's net charge for a given up and dn pulse pair changes until about 150 ns after that (a replay of the detector, pump and bias at ss_125C_1v71 gave -6.7 fC a cycle for the same pulses before and -2.5 fC after). The reference therefore steps 400 ps late at the ninth edge and 400 ps early at the tenth (a step of -800 ps). 400 ps is about twice the phase error that the bias start-up leaves by then, well inside the detector's linear range and under half a ring period.
 
@@ -39,7 +40,8 @@ The bias only starts when the logic leaves IDLE, and the pump's net charge for a
 | vctrl_start_error_mv | vctrl at the first step less its preset |
 | retime_margin_ps | least clearance of a counter output (d) transition in the ten cycles from the flop's window |
 | power_mw | mean supply power over the last five cycles, withheld unless clk_out gives 24 rising edges a reference cycle within 2% there |
-| model_error_pct | largest difference of the detector phase error between the real-number model and the transistors over the same cycles, over the step |
+| model_error_pct | largest difference of the detector phase error between the real-number model (lahfwd/model.py, fitted by lahfwd/fit.py in the same run) and the transistors over the ten cycles, over the step of 400 ps |
+| model_step_error_pct | the same with both errors taken from the cycle before the first step |
 
 ## Starting in lock
 
