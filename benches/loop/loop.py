@@ -26,7 +26,6 @@ BAND_POINTS = (0.40, 0.45, 0.50, 0.55, 0.60)
 TUNING_POINTS = (0.0, 0.3, *BAND_POINTS, 0.7, 1.0)
 TUNING_RUN = 15e-9
 STEPS_A_CYCLE = 50             # of the ring, at most, in the transistor runs
-SOURCE_OHMS = ring.SOURCE_OHMS
 REFERENCE_OHMS = 50
 FEEDBACK_OHMS = 1e3            # the retiming mux's output stage
 OUTPUT_LOAD = "100f"
