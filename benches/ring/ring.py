@@ -1,0 +1,104 @@
+import sys
+from pathlib import Path
+from time import monotonic
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from lahfwd import measure, ring, spice  # noqa: E402
+from lahfwd.bench import Corner  # noqa: E402
+
+BANDS = 16
+LOW, HIGH = ring.WINDOW
+SHARES = (LOW, 0.50, HIGH, 0.0)
+GAIN_SHARES = (0.45, 0.55)
+SUPPLY_STEP = 0.05
+CYCLES = 5                     # periods measured in each run
+START = 1.5e-9
+SLOWER = {LOW: 1.5, 0.45: 1.3, 0.50: 1.2, 0.55: 1.2, HIGH: 1.2, 0.0: 2.5}
+STEPS_PER_CYCLE = 50
+RETRY_STRETCH = 3
+TIMEOUT = 1500
+
+
+def plan(band, share, period):
+    """The run with its length and time step from the expected period at the band's middle."""
+    expected = SLOWER[share] * period
+    return ring.Run(band, share, START + (CYCLES + 2) * expected, min(ring.STEP, expected / STEPS_PER_CYCLE))
+
+
+def sweep(corner, runs, name):
+    """Frequencies and ring currents for the runs, with one longer retry of any that gave too few edges."""
+    frequency, current = ring.measure_runs(corner, runs, name, start=START, timeout=TIMEOUT)
+    short = [index for index, f in enumerate(frequency) if f * (runs[index].stop - START) < CYCLES]
+    if short:
+        longer = [run._replace(stop=START + RETRY_STRETCH * (run.stop - START)) for run in (runs[index] for index in short)]
+        again, drawn = ring.measure_runs(corner, longer, f"{name}_retry", start=START, timeout=TIMEOUT)
+        frequency[short], current[short] = again, drawn
+    return frequency, current
+
+
+def main():
+    corner = Corner("ring")
+    began = monotonic()
+
+    # BAND ENDS AT MID-RAIL
+    probe = [ring.Run(band, 0.50, ring.RUN) for band in (0, BANDS - 1)]
+    ends, _ = sweep(corner, probe, "probe")
+    if np.any(ends <= 0):
+        raise spice.SimulationError(f"the ring did not oscillate in band 0 or {BANDS - 1} at 0.50 VDD: {ends}")
+    periods = np.interp(np.arange(BANDS), [0, BANDS - 1], 1 / ends)
+
+    # EVERY BAND
+    runs = [plan(band, share, periods[band]) for band in range(BANDS) for share in SHARES]
+    found, drawn = sweep(corner, runs, "bands")
+    table = found.reshape(BANDS, len(SHARES))
+    low, middle, high, floor = table.T
+    np.savetxt(corner.folder / "bands.txt", np.column_stack([np.arange(BANDS), table / 1e9]),
+               header="band f_0.40vdd_ghz f_0.50vdd_ghz f_0.60vdd_ghz f_0v_ghz", fmt=["%d"] + ["%.4f"] * len(SHARES))
+    for band in range(BANDS):
+        print(f"band {band}: " + " ".join(f"{share:.2f} VDD {f / 1e9:.3f} GHz" for share, f in zip(SHARES, table[band])))
+    if np.any(middle <= 0) or np.any(high <= low):
+        raise spice.SimulationError("a band does not oscillate or does not tune upwards over the vctrl window; see bands.txt")
+
+    # GAIN AND SUPPLY PUSHING IN THE LOCK BAND
+    lock = ring.lock_band(low, high, middle)
+    gains, _ = sweep(corner, [plan(lock, share, periods[lock]) for share in GAIN_SHARES], "gain")
+    if np.any(gains <= 0):
+        raise spice.SimulationError(f"the ring stopped in band {lock} during the gain runs: {gains}")
+    kvco = (gains[1] - gains[0]) / ((GAIN_SHARES[1] - GAIN_SHARES[0]) * corner.vdd)
+    expected = SLOWER[0.50] * periods[lock]
+    stop = 3 * (ring.SUPPLY_SETTLE + (CYCLES + 2) * expected)
+    below, above = ring.supply_frequencies(corner, lock, 0.50, stop, min(ring.STEP, expected / STEPS_PER_CYCLE), SUPPLY_STEP, "supply")
+    kvdd = (above - below) / (2 * SUPPLY_STEP)
+    power = drawn[lock * len(SHARES) + SHARES.index(0.50)] * corner.vdd
+
+    try:
+        f_low, f_high = ring.coverage(low, high)
+        overlap = float(np.min(ring.overlaps(low, high)))
+        ratio = ring.floor_ratio(floor, middle)
+        pushing = ring.supply_ratio(kvdd, kvco)
+    except measure.MeasureError as error:
+        raise spice.SimulationError(str(error)) from None
+
+    print(f"f_low_ghz = {f_low / 1e9:.4f}")
+    print(f"f_high_ghz = {f_high / 1e9:.4f}")
+    print(f"overlap_min_pct = {overlap:.2f}")
+    print(f"floor_ratio = {ratio:.3f}")
+    print(f"lock_band = {lock}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"kvco_per_v = {kvco / middle[lock]:.3f}")
+    print(f"kvdd_mhz_per_v = {kvdd / 1e6:.1f}")
+    print(f"supply_ratio = {pushing:.3f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"ring bench took {monotonic() - began:.0f} s", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spice.SimulationError as error:
+        print(f"ring bench: {error}", file=sys.stderr)
+        sys.exit(1)
