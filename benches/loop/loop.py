@@ -49,7 +49,7 @@ TEN_CYCLES = 10
 CYCLE_STEP = 400e-12
 STEP_CYCLES = (8, 9)           # late, then early, once the pump has settled
 POWER_CYCLES = 5
-SWITCH_SETTLE = 4e-9          # the ring after its band switch
+START_PERIODS = 2.5            # the start run, in reference periods after the release
 
 # REGISTER PROGRAM
 RESET_EDGES = 2                # reset synchroniser
@@ -317,7 +317,7 @@ def locked_start(corner, tuning, code, library, bypass, latency):
     """
     edges = burst(program(tuning, code, bypass, latency))
     period = RATIO / tuning["frequency"]
-    stop = edges[-1] + 1.2 * period
+    stop = edges[-1] + START_PERIODS * period
     deck, last = cycles_deck(corner, tuning, code, library, bypass, latency, [], stop, "cycles_start")
     spice.run(deck, corner.folder, "cycles_start", timeout=3600)
     table = spice.read_table(corner.folder / "cycles_start.txt", CYCLE_COLUMNS)
@@ -328,7 +328,8 @@ def locked_start(corner, tuning, code, library, bypass, latency):
     if feedback.size == 0:
         raise measure.MeasureError(f"the divider gave no fb edge in the {stop - release:.3g} s after the release")
     clock = measure.crossings(table["time"], table["v(xip.ck)"], half, "rise")
-    clock = clock[clock > release + SWITCH_SETTLE]
+    # The ring crawls until the bias gives it its floor current, so only the cycles around that fb edge count
+    clock = clock[clock > feedback[0] - 0.8 * period]
     middles = (clock[1:] + clock[:-1]) / 2
     at_edge = [float(np.interp(feedback[0], table["time"], table[name])) for name in ("v(xip.vctrl)", "v(xip.xlpf.zero)")]
     settled = (C2 * at_edge[0] + C1 * at_edge[1]) / (C1 + C2)
