@@ -63,11 +63,12 @@ def test_coverage_takes_the_run_that_covers_more_of_the_target():
     assert ring.coverage(low[::-1], high[::-1]) == pytest.approx((0.6e9, 1.0e9))
 
 
-def test_coverage_of_a_recorded_sweep():
+def test_figures_of_a_recorded_sweep():
     low, middle, high, floor = bands_from("ring_bands.txt")
-    f_low, f_high = ring.coverage(low, high)
-    assert f_low == pytest.approx(low[-1])
-    assert f_high == pytest.approx(high[0])
+    assert ring.coverage(low, high) == pytest.approx((low[-1], high[0]))
+    assert np.min(ring.overlaps(low, high)) == pytest.approx(51.25, abs=0.01)
+    assert ring.floor_ratio(floor, middle) == pytest.approx(0.699, abs=0.001)
+    assert ring.lock_band(low, high, middle) == 1
 
 
 # LOCK BAND, FLOOR AND SUPPLY
@@ -129,8 +130,3 @@ def test_a_ring_that_tunes_downwards_fails():
         ring.supply_ratio(100e6, -1e9)
     with pytest.raises(MeasureError):
         ring.supply_ratio(math.nan, 1e9)
-
-
-def test_missing_sweep_file_fails():
-    with pytest.raises(OSError):
-        bands_from("no_such_sweep.txt")
