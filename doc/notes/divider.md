@@ -25,32 +25,56 @@ The divider is a pulse-swallow counter behind a TSPC 4/5 prescaler, and its outp
 
 The loads are small-signal values at tt_027C_1v80 with the input at 0 and at the supply, and include the cells' own wire estimates. No block draws bias current, and none needs an initial condition.
 
+## Bench
+
+The divider bench (benches/divider/divider.py, with its measurements in lahfwd/divider.py) runs vcobuf, presc, counter and retime on the schematics. A pulse source drives vcobuf through 50 Ohm with edges a sixth of the period long, as the ring would. Every net between the cells carries its route capacitor from the top-level wiring, fb carries 5 fF for the detector input and vcobuf's output branch 15 fF for the output gate. We replaced the detector itself by its input capacitance because the detector, held in reset, doubled the run time. p and s come from sources through 1 kOhm. Each transient starts from zero (uic).
+
+- Ratios. Each ratio from 16 to 27 runs on its own at 0.8 GHz and at 1.6 GHz. The first whole frame is skipped, and the next period of d and of the retimed fb must each be N input periods to within a quarter period. wrong_ratios counts the ratios that fail at either frequency.
+- Highest frequency. f_max_ghz comes from a bisection of six steps between 1.6 GHz (already shown by the ratio runs) and 4.0 GHz, on N = 16 and N = 19. It is the last frequency at which both counted correctly, so it lies up to 37.5 MHz below the true limit. `lahfwd.divider.highest_frequency(corner)` gives the same figure to the model's fit.
+- Retiming margin. The retiming flop's setup and hold come from lahfwd/retime.py at 1.2 GHz. The retimed chain then runs at 1.2 GHz with N = 24, and retime_margin_ps is the least clearance of any d transition from that window.
+- Supply ripple. One chain at 1.2 GHz, N = 24, drives two retiming cells, one retimed and one bypassed. The prescaler, the counters and both retiming cells run from a supply with 20 mV amplitude of 1 MHz ripple, while vcobuf and the clock source stay on the quiet supply. We fit the departure of every fb rise from the 20 ns grid against the supply over half a ripple period, crest to trough. The shift is the slope times 40 mV, and ripple_ratio is the retimed shift over the bypassed one. `lahfwd.divider.delay(corner)` runs the same deck without ripple and gives the fb delay of both paths to the model.
+
+The search uses N = 16 and N = 19 only, because the prescaler sets the limit. In every run above the limit all twelve ratios failed together (tt_027C_1v80 at 3.2 and 3.6 GHz, ss_125C_1v71 at 2.4 GHz, before the resizing of the d path below), with the prescaler stuck in divide-by-5 or worse whatever mc was. N = 16 holds the prescaler in divide-by-4, and N = 19 switches mc in every frame with three divide-by-5 cycles, so the two cover every transition of the prescaler.
+
 ## Results
 
-Schematic with junction areas and estimated wire loads (wire_scale = 1). ck came from a copy of vcobuf driven by a pulse through 1 kOhm, and the top level's route capacitors and 5 fF of detector input were added. The ratio was read from the fb periods after the first edge. The ss_125C_1v71 ratio sweep ran before the last resizing of the d driver and the retiming flop, which leaves the count unchanged.
+Schematic with junction areas and estimated wire loads, from `signoff sim -j 1 signoff/lahfwd.toml divider --corner C`, which runs each corner at wire_scale = 1 and 2.
+
+| figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | tt, wires x2 | ss, wires x2 | ff, wires x2 |
+|---|---|---|---|---|---|---|
+| wrong ratios at 0.8 and 1.6 GHz | 0 | 0 | 0 | 0 | 0 | 0 |
+| highest counting frequency (GHz) | 2.913 | 2.238 | 3.625 | 2.463 | 1.900 | 3.063 |
+| d arrival after the launching edge, 1.2 GHz (ps) | 319 to 334 | 433 to 444 | 242 to 257 | 387 to 414 | 523 to 542 | 288 to 316 |
+| retiming flop setup and hold (ps) | 139, -66 | 168, -95 | 118, -64 | 150, -77 | 181, -108 | 127, -73 |
+| margin of d from the window (ps) | 360 | 221 | 306 | 270 | 110 | 361 |
+| ck to fb, retimed (ps) | 231 | 299 | 184 | 292 | 381 | 242 |
+| fb shift under the ripple, retimed and bypassed (ps) | 7.7, 16.0 | 10.1, 20.9 | 5.4, 9.2 | 11.0, 20.2 | 14.1, 27.9 | 8.1, 14.0 |
+| ripple ratio | 0.484 | 0.485 | 0.589 | 0.544 | 0.505 | 0.575 |
+| bench run time (s) | 513 | 420 | 542 | 482 | 424 | 553 |
+
+The bench runs for 7 to 9 minutes a corner on one core, against an aim of 8. The two ratio sweeps take about 40% of it and the ripple run about 30%.
+
+Setup and hold are the window of lahfwd/retime.py over both d edges: setup is the shortest time from d to the ck edge that still captures the new value, and hold the earliest time after the edge at which d can change while the old value is kept. Hold is negative and setup long because the p latch closes before ck reaches half supply, so the window sits 66 to 181 ps ahead of the edge.
+
+The ring visits up to 1.56 GHz at tt_027C_1v80 and 1.78 GHz at ff_n40C_1v89 during band search, so the divider counts every edge there with at least 1.35 GHz to spare, and 0.9 GHz with doubled wires.
+
+`lahfwd.divider.delay(corner)` gives the fb delay at 1.2 GHz, N = 24, at wire_scale = 1, with d driving both retiming cells. Run on its own (not by the bench), it gave 226, 295 and 181 ps retimed and 502, 658 and 392 ps bypassed at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89.
+
+Earlier single runs, made before the bench and before the resizing of the d path below, with a copy of vcobuf driven through 1 kOhm, give figures that the bench does not print:
 
 | figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| ratios 16 to 27 correct at 0.8 and 1.6 GHz | 24 of 24 | 24 of 24 | 24 of 24 |
-| prescaler alone, highest correct input (GHz) | not rerun | 2.2 | not rerun |
+| prescaler alone, highest correct input (GHz) | not run | 2.2 | not run |
 | mc settled (10 to 90%) after the prescaler edge, 1.6 GHz (ps) | 726 | 966 | 562 |
-| d arrival after the launching edge, 1.2 GHz, rise and fall (ps) | 385, 336 | 510, 449 | 295, 259 |
-| retiming flop setup, d rise and fall (ps) | 121, 165 | 156, 215 | 97, 137 |
-| retiming flop hold, d rise and fall (ps) | -90, -65 | -125, -85 | -66, -57 |
-| smallest clearance of d from the setup and hold window (ps) | 327 | 167 | 316 |
-| ck to fb, retimed (ps) | 235 | 309 | 186 |
-| launching edge to fb, bypass (ps) | 541 | 710 | 420 |
 | power of the three cells at 1.2 GHz, N = 24 (uW) | 109 | 107 | 113 |
-
-Setup is the shortest time from d to the ck edge (both at half supply) that still captures the new value with no more than 10 ps of extra clock-to-output delay. Hold is the earliest time after the edge at which d can change while the old value is kept with less than 10% of the supply disturbance. Hold is negative and setup long because the p latch closes before ck reaches half supply, so the window sits 57 to 215 ps ahead of the edge.
 
 Start-up was checked at tt_027C_1v80 and 1.6 GHz from four forced states of the prescaler and counter (including counter states 0, 7 and above P). Every fb period after the first edge was correct.
 
-With wire_scale = 2 at ss_125C_1v71 the ratios 16, 24 and 27 stay correct at 1.2 and 1.6 GHz, but d arrives 641 ps (rise) and 564 ps (fall) after the launching edge. That leaves only about 36 ps against the setup window measured at wire_scale = 1. The hold side has more than 300 ps to spare at every corner, so the output driver pair in counter can be removed to move d earlier if the doubled-wire margin has to hold.
-
-Not run: the ff_n40C_1v89 and tt_027C_1v80 corners with doubled wires, mismatch, and the corner crossings outside CI (fast and hot at low supply, where TSPC storage nodes leak most).
+Not run: mismatch, and the corner crossings outside CI (fast and hot at low supply, where TSPC storage nodes leak most).
 
 ## Design notes
 
 - With the clocked pfet on the rail side of the first flop's three-high stack, q3 falling while ck was high shared charge from the precharged stack onto x1 and lifted it to 0.9 V. The prescaler then divided by 4 with mc high at 0.8 GHz, although it worked at 1.6 GHz where the high phase is shorter. Every clocked device now sits next to its stage output.
 - The retiming flop first needed d 210 ps ahead of the edge at tt_027C_1v80, because a slow d edge fought the pfet stack of the first stage. The counter's output driver was doubled and the flop's first two stages widened, which brought the setup down to 165 ps.
+- With wire loads doubled at ss_125C_1v71, d arrived up to 614 ps after its launching edge, past the 560 ps target, and cleared the setup window by only 38 ps against 100 ps in retime_margin_wires2. d then landed close enough to the setup time to push out the flop's clock-to-output delay, so the retimed fb moved almost as much as the bypassed one under the ripple (ratio 0.93). The rising d was the late one, about 80 ps behind the falling one. The frame flop's output pull-up went from 0.84 to 1.26 um (in every counter flop), the inverter before the d driver to 1.68 and 1.26 um, and the prescaler's output inverter, which drives the counter clock tree, from 2.52 and 1.26 um to 3.78 and 1.89 um. The latest d at ss_125C_1v71 with doubled wires moved from 614 ps to 588 ps with the inverter alone, 567 ps with the flop as well and 542 ps with all three, which gives 110 ps of margin. The prescaler's heavier output costs about 3% of its highest counting frequency.
+- The same resizing made the bypassed fb less sensitive to the supply, while the retimed fb moves as much as before. Under the ripple the bypassed shift fell from 14.6 to 9.2 ps at ff_n40C_1v89 and from 23.7 to 20.9 ps at ss_125C_1v71, and the retimed shift stayed at 5.4 and 10.2 ps. The ripple ratio at ff_n40C_1v89 therefore rose from 0.37 to 0.59, above the 0.5 of ripple_rejection. Bringing it down needs a retimed path (flop output stage and multiplexer) that is faster or less sensitive to its supply, which has not been tried.
