@@ -52,7 +52,7 @@ Schematic with junction areas and estimated wire loads, from `signoff sim -j 1 s
 | ripple ratio | 0.484 | 0.485 | 0.589 | 0.544 | 0.505 | 0.575 |
 | bench run time (s) | 513 | 420 | 542 | 482 | 424 | 553 |
 
-The bench runs for 7 to 9 minutes a corner on one core, against an aim of 8. The two ratio sweeps take about 40% of it and the ripple run about 30%.
+The bench runs for 7 to 9 minutes a corner on one core, against an aim of 8. The two ratio sweeps take about a third of it, and so does the ripple run.
 
 Setup and hold are the window of lahfwd/retime.py over both d edges: setup is the shortest time from d to the ck edge that still captures the new value, and hold the earliest time after the edge at which d can change while the old value is kept. Hold is negative and setup long because the p latch closes before ck reaches half supply, so the window sits 66 to 181 ps ahead of the edge.
 
