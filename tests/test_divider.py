@@ -104,8 +104,8 @@ def _square(time, period, delay=0.0, vdd=1.8):
 
 def _columns(time, period, d, fb, clock_period=None):
     clock_period = clock_period or period
-    return (time, [("v(ck)", _square(time, clock_period)), ("v(prescaled)", _square(time, 4 * clock_period, 0.2 * period)),
-                   ("v(d)", d), ("v(fb)", fb)])
+    prescaled = _square(time, 4 * clock_period, 0.2 * period)
+    return (time, [("v(ck)", _square(time, clock_period)), ("v(prescaled)", prescaled), ("v(d)", d), ("v(fb)", fb)])
 
 
 def _fake_run(tables):
