@@ -2,11 +2,48 @@
 
 The bias forces 0.1 VDD from its resistor ladder across Rref, four ladder segments of res_high_po, and sources that current as iref. The pump mirrors iref through two parallel legs into its up diode, so Icp is (4 + code) times iref and Icp x R1 follows VDD alone. The down sinks take their gate from a diode that a transconductance amplifier trims until the replica node sits at vctrl. Off currents are steered into the replica node rather than switched off, so the sources stay in saturation between pulses.
 
-The detector is built from two dynamic stages with static keepers. Its reset loop is three gates and a res_high_po delay, which sets the minimum pulse.
+The beta multiplier starts through a kick device that pulls pb towards vss while nb is low. A sense device on nb pulls the kick gate down once the multiplier runs, so the kick is off in operation.
+
+The detector is built from two dynamic stages with static keepers. Its reset loop is three gates and a res_high_po delay, which sets the minimum pulse. Both inputs pass through the same four-inverter buffer before the dynamic stages.
+
+## Pump bench
+
+The bench (benches/pump/pump.py) runs at each corner with the cells on the schematic, with junction areas and estimated wire loads. It chains these runs:
+
+- Two bias start-ups with the pump frozen and preset, as in the BIAS state: vdd ramping over 1 us with bias_en high, and bias_en rising at 1 us with vdd up. Both start from rest (uic). The kick gate and ibop are read over the last 0.5 us of 4 us.
+- The ring and its buffer, with vctrl and the band bits driven through 1 kOhm, give the lock band for N = 24 by binary search at 0.50 VDD and Kvco from 0.40 and 0.60 VDD. The pump code is the trim's choice from that Kvco (the loop bench's rule). The bench has its own ring deck, the same ring and loads as its ripple run, because the shared tuning deck of lahfwd/ring.py found no operating point at ff_n40C_1v89.
+- The detector and pump with vctrl held by a voltage source at four points from 0.45 V to VDD - 0.45 V. ref_in comes through 50 Ohm with 1 ns edges and fb from the retiming mux in bypass, driven through its own output stage. Three reference cycles are run: aligned, fb 1 ns late and fb 1 ns early. The late and early cycles give the up and down currents, and the aligned cycle's net charge over their mean is the static phase error, corrected for the few ps that the aligned edges miss by.
+- The detector, pump, filter and running ring with vctrl free, started at the lock vctrl with fb placed at that static phase error. The 50 MHz component of vctrl over one reference cycle, with a straight-line drift removed, gives the spur as 20 log10(Kvco x Vripple / (2 fref)).
+
+Holding vctrl with a source is fair because the filter's 49 pF moves by well under 0.1 mV a cycle in lock, and the held node then makes the pump's own charge readable as the source's current. The ripple that the hold removes is measured in the last run.
+
+The design value of ibop (2.04 uA) is the typical figure of this bench, half a beta unit. It is typed into the bench, because benches share no results. The design value of Icp is (4 + code) x 0.1 VDD / Rref with Rref taken from one segment measured at the corner, because Icp is meant to follow the resistor, not to hold 5 uA.
+
+## Results
+
+The figures below come from `signoff sim signoff/lahfwd.toml pump --corner C --samples 8 -j 2` on the schematic (wire_scale = 1), with the ring that takes its floor current from the bias. Each run takes about 2.5 minutes on one core. The first rows are the run without mismatch, and the pump code is the trim's choice at that corner.
+
+| figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| lock band, pump code | 1, 0 | 0, 1 | 3, 0 |
+| Kvco at the lock band (MHz/V) | 1782 | 998 | 2740 |
+| static phase error over vctrl (ps) | -20.9 to 8.4 | 8.4 to 31.5 | -58.0 to -26.8 |
+| Icp (uA) and its error against (4 + code) x 0.1 VDD / Rref | 19.7, 3.9% | 19.6, 3.6% | 24.8, 3.9% |
+| up against down current, worst over vctrl | 0.5% | 0.8% | 0.8% |
+| reference spur (dBc) | -61.1 | -62.7 | -56.0 |
+| kick gate after start-up (mV) | 6.7 | 5.7 | 8.3 |
+| ibop (uA) and its error against 2.04 uA | 2.04, 0.2% | 2.08, 2.1% | 2.15, 5.3% |
+| eight samples: static phase error, worst magnitude (ps) | 25 to 60 | 20 to 72 | 15 to 86 |
+| eight samples: up against down current (%) | 1.2 to 3.0 | 0.5 to 2.8 | 0.3 to 3.7 |
+| eight samples: reference spur (dBc) | -72 to -49 | -83 to -53 | -64 to -46 |
+
+A positive static phase error means that the loop settles with fb late. The error rises by about 30 ps from vctrl = 0.45 V to mid-rail at every corner, and the corners sit apart because the buffer's delay grows with the reference edge more at ss_125C_1v71 than at ff_n40C_1v89.
+
+The reference edge still moves the offset. At vctrl = VDD/2 and the trimmed code, with 0.1, 1 and 2 ns reference edges, the static phase error is 30, 10 and -37 ps at tt_027C_1v80, 17, 35 and 17 ps at ss_125C_1v71, and 31, -29 and -113 ps at ff_n40C_1v89. These come from the bench's charge run alone, with the corner's header and cells from the runs above, outside signoff.
 
 ## Failures met during sizing
 
-The figures below come from the block's own sizing runs on the schematic, with junction areas and estimated wire loads (wire_scale = 1 unless said). Those decks were not kept as benches. The ring bench and the pump bench that will hold these figures are on the pending list.
+The figures below come from the block's own sizing runs on the schematic, with junction areas and estimated wire loads (wire_scale = 1 unless said).
 
 - The preset buffer read 0.578 VDD for the 0.6 VDD setting. Its regular PMOS mirror load needs about 1.35 V of gate drive at L = 1 um, which left the input pair in triode. We changed the load to pfet_01v8_lvt.
 - iref was 20% low once the Rref amplifier had an lvt PMOS pair over a regular NMOS load, because the pair had no drain headroom with its gates at 0.1 VDD. A regular PMOS pair at L = 0.5 um over an lvt NMOS load fixed it. The remaining error of vr is about 1% low at every corner.
@@ -14,8 +51,13 @@ The figures below come from the block's own sizing runs on the schematic, with j
 - The up diode saw 0.4 V more source-drain voltage than the sources, which sit behind the steering switch. It now drains through a copy of the switch at the same current density.
 - A static NAND-flop detector had a 400 ps reset loop at tt_027C_1v80 with no delay added, and its spread from ff_n40C_1v89 to ss_125C_1v71 was 1.66 to 1. No delay element could then hold 250 to 400 ps. The dynamic stages cut the loop to 234 ps, but the logic and the res_high_po delay both spread by about 1.7 to 1, so the width is 244 ps at ff_n40C_1v89 and 419 ps at ss_125C_1v71.
 - The pump's iref port was first left apart from its diode node, so every current read zero in the first run.
+- The bias start-up did not release at ff_n40C_1v89. The kick gate stayed at 1.65 V and ibop was 1.21 uA against 2.04 uA at tt_027C_1v80, because the sense device (w = 2 um) could not beat the pull-up at nb = 0.65 V. A sense device of w = 8 um fixed that corner, but the kick then hung at ss and -40 C (1.71 V): it bridged pb to nb, and the two diodes in series carry almost nothing when the two thresholds add up to VDD, so ibop sat at 0.15 uA. The kick now pulls pb towards vss, with the w = 8 um sense device. It starts and releases at all three corners and at ss -40 C and ff 125 C (1.71 V), both from a supply ramp and from bias_en rising, with the kick gate at 5.5 to 8.3 mV.
+- The detector's offset followed the reference edge. At tt_027C_1v80 the up pulse started 71 ps later after a 1 ns reference edge than after a 100 ps one, because a dynamic stage clocked by a slow edge fights its own precharge device. Identical two-inverter buffers moved the effect into the buffer (79 ps), because an inverter's delay grows with its input edge by roughly its output time constant times its gain. The buffer now drives a stage a third of its size, so its output pole is fast, and its threshold sits below VDD/2, so a slow edge crosses it early by about as much as the delay grows. With identical inputs the up and dn pulses agreed within 7 ps (tt_027C_1v80, code 2, 100 ps edges, the buffer at a third of its present width). The remaining net charge of -0.26 fC comes from the pump's steering switches.
+- With that buffer at a third of its present width, one of eight mismatch samples at ss_125C_1v71 gave 108 ps of static phase error. Its ref buffer alone was 23 ps slower than the fb buffer, from the threshold mismatch of the first stage under a 1 ns edge. The buffer is now three times wider, and the worst of eight samples at that corner is now 72 ps.
 
 ## Open points
 
-- The pump gives about -0.7 fC a cycle in lock at vctrl of 0.9 V and above, which is 36 ps of static phase error at code 0. It comes from the different turn-on thresholds of the PMOS and NMOS steering switches. Half-size dummy switches on vctrl did not change it and were removed.
+- The static phase error still follows vctrl by about 30 ps from 0.45 V to VDD - 0.45 V at every corner, from the pump's steering switches. Half-size dummy switches on vctrl did not change it and were removed.
+- The detector's offset is not independent of the reference edge from 0.1 to 2 ns, which the plan asks. The buffer cancels the edge's effect near 1 ns only, and at ff_n40C_1v89 a 2 ns edge gives -113 ps. A threshold that tracks VDD/2 at every corner, or a faster first stage, would be needed.
+- One mismatch sample at tt_027C_1v80 with the earlier buffer and ring gave 5.2% between the up and down currents, over the 5% target. The pump_mismatch row holds the run without mismatch only.
 - The detector's DC operating point is not a logic state. rst must be asserted at start, or the first reference edge must be ignored.
