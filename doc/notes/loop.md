@@ -71,14 +71,17 @@ All runs are on the schematics with junction areas and estimated wire loads (wir
 
 The ring then was the one before the floor current came from the bias (before fae9108). With that ring (commit 23dceba of the bench, which holds fae9108), `signoff sim signoff/lahfwd.toml loop --corner tt_027C_1v80` gave the settling run below and withheld every ten-cycle figure, because the ring crawled with ck periods of 3 to 5 ns until the bias had started and the divider gave no fb edge within 1.2 reference periods of the release.
 
-| figure | tt_027C_1v80 |
-|---|---|
-| loop_band, loop_icp_code | 1, 0 |
-| kvco_mhz_per_v | 1783 |
-| ring_floor_ratio | 0.708 |
-| lock_error_ps, phase_error_ps (settling run) | 16.1, 15.7 |
-| bench wall time, CPU time | 9.2 min, 10.7 min |
- At ss_125C_1v71 the wrong corrections were the pump's own start-up charge: a replay of the detector, pump and bias with the same ref and fb edges gave the same net charge a cycle for pulses of -90 ps and of -340 ps until about 150 ns after the bias started. The steps were then moved past it and made 400 ps. model_error_pct is dominated by the start-up drift, which the model does not have. Measured from the cycle before the first step (model_step_error_pct, printed beside it), the model and the transistors differ by 12% after the late step and 20% after the early step at ff_n40C_1v89.
+| figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| loop_band, loop_icp_code | 1, 0 | 0, 1 | 3, 0 |
+| kvco_mhz_per_v | 1783 | 1000 | 2740 |
+| ring_floor_ratio | 0.708 | 0.816 | 0.557 |
+| lock_error_ps, phase_error_ps (settling run) | 16.1, 15.7 | 53.2, 50.5 | 28.9, 27.9 |
+| ten cycles | withheld, no fb edge in 1.2 periods | withheld, the same | wrong_counts 0, wrong_corrections 1, vctrl_start_error_mv 115, retime_margin_ps 31, power withheld, model_error_pct 2900 |
+| bench wall time, CPU time | 9.2 min, 10.7 min | 5.9 min, 7.4 min | 17.9 min, 28.6 min |
+| run | 23dceba | 3844c80 | 3844c80 |
+
+At ff_n40C_1v89 the ring gave its first fb edge within 1.2 periods, but the ten cycles started before the bias had given the ring its floor current, so vctrl moved 115 mV and the loop left lock before the first step. Those ten-cycle figures are of a loop out of lock and say nothing about the count or the correction in lock. The start run was lengthened to 2.5 periods after that run (e63a9f7), which has not been run yet.
 
 ## Whole transistor loop
 
