@@ -79,7 +79,7 @@ The ring then was the one before the floor current came from the bias (before fa
 | lock_error_ps, phase_error_ps (settling run) | 16.1, 15.7 | 53.2, 50.5 | 28.9, 27.9 |
 | ten cycles | withheld, no fb edge in 1.2 periods | withheld, the same | wrong_counts 0, wrong_corrections 1, vctrl_start_error_mv 115, retime_margin_ps 31, power withheld, model_error_pct 2900 |
 | bench wall time, CPU time | 9.2 min, 10.7 min | 5.9 min, 7.4 min | 17.9 min, 28.6 min |
-| run | 23dceba | 3844c80 | 3844c80 |
+| run | 23dceba | d5b007c | d5b007c |
 
 At ff_n40C_1v89 the ring gave its first fb edge within 1.2 periods, but the ten cycles started before the bias had given the ring its floor current, so vctrl moved 115 mV and the loop left lock before the first step. Those ten-cycle figures are of a loop out of lock and say nothing about the count or the correction in lock. The start run was lengthened to 2.5 periods after that run (e63a9f7), which has not been run yet.
 
