@@ -89,7 +89,7 @@ At ff_n40C_1v89 the ring gave its first fb edge within 1.2 periods, but the ten 
 
 ## Run time
 
-A corner takes the ring tuning (about 1.5 minutes), the logic build (20 s, beside it), the retiming window and the divider's delay, the short start run (1.5 to 2 minutes) and then the ten cycles (8.5 to 11 minutes) beside the settling run (3.5 minutes) and the model fit. The ten cycles cost about 2600 CPU seconds per simulated microsecond with the logic, on a machine shared by seven other workers. The bench prints loop_cpu_s (all its child processes), loop_wall_s, settle_wall_s and cycles_wall_s.
+A corner takes the ring tuning (about 1.5 minutes), the logic build (20 s, beside it), the retiming window and the divider's delay, the short start run (1.5 to 2 minutes) and then the ten cycles (8.5 to 14 minutes) beside the settling run (3.5 minutes) and the model fit. The ten cycles cost about 2600 CPU seconds per simulated microsecond with the logic, on a machine shared by seven other workers. The bench prints loop_cpu_s (all its child processes), loop_wall_s, settle_wall_s and cycles_wall_s.
 
 ## Problems met while closing the loop
 
