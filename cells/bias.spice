@@ -18,7 +18,7 @@ xmn out sel in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 xmp out selb in vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mid-rail pass
 .ends bias_switch
 
-.subckt bias vdd vss en vsel1 vsel0 iref ibop vpre iring
+.subckt bias vdd vss en vsel1 vsel0 iref ibop vpre
 
 * ENABLE
 xenable vdd vss en enb bias_inv
@@ -107,20 +107,6 @@ xmbuf_load_d buf_load buf_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 
 xmbuf_load_m vpre buf_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold for 0.6 VDD
 xcbuf vpre vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ stable with preset open
 
-* RING FLOOR
-* Eleven beta units set the ring's floor current, which then follows neither vctrl nor vdd. It stops with en low.
-xmring0 iring pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one beta unit
-xmring1 iring pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one beta unit
-xmring2 iring pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one beta unit
-xmring3 iring pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one beta unit
-xmring4 iring pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one beta unit
-xmring5 iring pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one beta unit
-xmring6 iring pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one beta unit
-xmring7 iring pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one beta unit
-xmring8 iring pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one beta unit
-xmring9 iring pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one beta unit
-xmring10 iring pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one beta unit
-
 * WIRE LOADS
 cw_nb nb vss {wire_scale*3f} $ across the block
 cw_pb pb vss {wire_scale*3f} $ across the block
@@ -152,6 +138,5 @@ cw_vmux vmux vss {wire_scale*2f} $ local
 cw_buf_tail buf_tail vss {wire_scale*1f} $ local
 cw_buf_load buf_load vss {wire_scale*1f} $ local
 cw_vpre vpre vss {wire_scale*10f} $ to the pump
-cw_iring iring vss {wire_scale*10f} $ to the ring
 
 .ends bias

@@ -2,13 +2,13 @@
 + bypass frz pre vsel1 vsel0 bias_en pfd_rst gate_en rst_n
 
 * BIAS AND PUMP
-xbias vdd vss bias_en vsel1 vsel0 iref ibop vpre iring bias
+xbias vdd vss bias_en vsel1 vsel0 iref ibop vpre bias
 xpfd vdd vss ref_in fb pfd_rst up upb dn dnb pfd
 xcp vdd vss up upb dn dnb icp2 icp1 icp0 frz pre vpre iref ibop vctrl cp
 xlpf vctrl vss lpf
 
 * OSCILLATOR
-xvco vdd vss vctrl band3 band2 band1 band0 ring iring vco
+xvco vdd vss vctrl band3 band2 band1 band0 ring vco
 xbuf vdd vss ring ck ckout vcobuf
 
 * FEEDBACK DIVIDER
@@ -23,7 +23,6 @@ xgate vdd vss ckout gate_en rst_n clk_out ckgate
 cw_iref iref vss {wire_scale*10f} $ bias to pump
 cw_ibop ibop vss {wire_scale*10f} $ bias to pump
 cw_vpre vpre vss {wire_scale*10f} $ bias to pump
-cw_iring iring vss {wire_scale*10f} $ bias to ring
 cw_up up vss {wire_scale*3f} $ detector to pump
 cw_upb upb vss {wire_scale*3f} $ detector to pump
 cw_dn dn vss {wire_scale*3f} $ detector to pump

@@ -1,17 +1,17 @@
-.subckt vco_stage vdd vss in out vctrl pbias floor band3 band2 band1 band0
+.subckt vco_stage vdd vss in out vctrl pbias band3 band2 band1 band0
 
 * STARVED INVERTER
-* Only the starving devices are long. The switching pair is wide and low-threshold so that the stage stays starved
-* at ss_125C_1v71, because a pair that limits the edge makes the frequency follow vdd.
+* Only the starving devices are long, because band 0 needs the switching pair at minimum length.
 xmps up pbias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ long for low flicker
-xmp out in up vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ shortest lvt pfet, keeps ss starved
-xmn out in down vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ keeps ss starved
-xmnc down vctrl vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.5 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ gain, long for flicker
-* The floor leg mirrors the bias block's ring current, so the ring keeps running with vctrl at ground and its
-* frequency does not follow vdd through this leg.
-xmna down floor vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ floor, 14.3 diodes
+xmp out in up vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ band 0 speed
+xmn out in down vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ band 0 speed
+xmnc down vctrl vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.5 nf=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ gain, long for flicker
+* The always-on leg keeps the ring running when the pump holds vctrl at ground.
+xmna down vdd vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=0.5 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ floor current
 
 * BAND CAPACITORS
+* The fixed unit shrinks the step from band 0 to band 1, which is otherwise wider than a band's tuning range.
+xcfixed out vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=1.9 $ about 0.75 unit, always on
 xc3_0 out sw3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
 xc3_1 out sw3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
 xc3_2 out sw3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
@@ -54,25 +54,21 @@ cw_sw0 sw0 vss {wire_scale*1f} $ switch row
 
 .ends vco_stage
 
-.subckt vco vdd vss vctrl band3 band2 band1 band0 out ifloor
-
-* FLOOR MIRROR
-xmd ifloor ifloor vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ takes iring from the bias
+.subckt vco vdd vss vctrl band3 band2 band1 band0 out
 
 * BIAS
 xmbp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 1/4 of a stage
-xmbc pbias vctrl vss vss sky130_fd_pr__nfet_01v8 w=3.25 l=0.5 nf=1 ad=0.9425 as=0.9425 pd=7.08 ps=7.08 $ 1/4 of a stage
-xmba pbias ifloor vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1/4 of a stage
+xmbc pbias vctrl vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=0.5 nf=1 ad=1.2325 as=1.2325 pd=9.08 ps=9.08 $ 1/4 of a stage
+xmba pbias vdd vss vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.5 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ 1/4 of a stage
 xcbias vdd pbias sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds pbias against kickback
 
 * RING
 * The third ring node is the output, so vcobuf must keep its input small.
-xs1 vdd vss out ring1 vctrl pbias ifloor band3 band2 band1 band0 vco_stage
-xs2 vdd vss ring1 ring2 vctrl pbias ifloor band3 band2 band1 band0 vco_stage
-xs3 vdd vss ring2 out vctrl pbias ifloor band3 band2 band1 band0 vco_stage
+xs1 vdd vss out ring1 vctrl pbias band3 band2 band1 band0 vco_stage
+xs2 vdd vss ring1 ring2 vctrl pbias band3 band2 band1 band0 vco_stage
+xs3 vdd vss ring2 out vctrl pbias band3 band2 band1 band0 vco_stage
 
 * WIRE LOADS
 cw_pbias pbias vss {wire_scale*5f} $ across three stages
-cw_ifloor ifloor vss {wire_scale*5f} $ across three stages
 
 .ends vco

@@ -44,7 +44,7 @@ def bits(prefix, value, width):
 # TUNING RUNS
 
 def deck(corner, runs, stop=RUN, hold_node=True):
-    """One ngspice session: the ring with its floor bias and buffer, one transient for each run.
+    """One ngspice session: the ring and its buffer, one transient for each run.
 
     A run is (band, vctrl share of VDD) or a Run. vctrl stays a share of the
     corner's VDD in a supply step run, so the step leaves it put.
@@ -52,8 +52,6 @@ def deck(corner, runs, stop=RUN, hold_node=True):
     sources = source("vctrl", "{ring_vctrl*vdd}")
     for bit in range(4):
         sources += source(f"band{bit}", f"{{ring_band{bit}*ring_supply}}")
-    for node, level in {"bias_en": 1, "vsel1": 0, "vsel0": 1}.items():
-        sources += source(node, f"{{{level}*ring_supply}}")
 
     # alterparam with reset, because an XSPICE stand-in keeps its state across runs otherwise
     control = []
@@ -107,7 +105,7 @@ def supply_frequencies(corner, band, share, stop, step, supply_step, name, timeo
     """(frequency at VDD less supply_step, at VDD plus supply_step) of ck in one transient.
 
     The supply steps within the run so that no operating point is needed away
-    from VDD; Newton finds none for the bias at some supplies near ff_n40C_1v89.
+    from VDD, where it is found more reliably for a running ring.
     """
     run = Run(band, share, stop, step, supply_step)
     spice.run(deck(corner, [run]), corner.folder, name, timeout=timeout)

@@ -7,12 +7,8 @@ ${preamble}
 vdd vdd 0 pwl(0 {ring_supply} {ring_at} {ring_supply} {ring_at+2e-10} {ring_supply-ring_step} {2*ring_at} {ring_supply-ring_step} {2*ring_at+2e-10} {ring_supply+ring_step})
 vring vdd_ring 0 pwl(0 {ring_supply} {ring_at} {ring_supply} {ring_at+2e-10} {ring_supply-ring_step} {2*ring_at} {ring_supply-ring_step} {2*ring_at+2e-10} {ring_supply+ring_step})
 
-* RING, FLOOR BIAS AND THEIR LOADS
-xvco vdd_ring 0 vctrl band3 band2 band1 band0 ring ifloor vco
-xbias vdd 0 bias_en vsel1 vsel0 iref ibop vpre ifloor bias
-xiref0 iref iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xiref1 iref iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xibop ibop ibop 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* RING AND ITS LOADS
+xvco vdd_ring 0 vctrl band3 band2 band1 band0 ring vco
 xbuf vdd 0 ring ck ckout vcobuf
 * The buffer's own loads are capacitors, as in the gate bench, because the prescaler, retiming flop and output gate
 * cost a third of each time step and do not move the ring.

@@ -12,7 +12,6 @@ from lahfwd.bench import Corner  # noqa: E402
 
 TEMPLATE = Path(__file__).with_name("ring_cell.sp")
 BANDS = 16
-FLOOR_LENGTH = 77               # res_high_po, w = 1.41 um: about 18 kOhm
 STOP = 20e-9
 START = 3e-9
 TIMEOUT = 1500
@@ -34,7 +33,7 @@ def deck(corner, runs):
             "destroy all",
         ]
     return Template(TEMPLATE.read_text()).substitute(
-        preamble=corner.preamble("ring alone"), floor_length=FLOOR_LENGTH, sources="\n".join(sources), runs="\n".join(control))
+        preamble=corner.preamble("ring alone"), sources="\n".join(sources), runs="\n".join(control))
 
 
 def main():

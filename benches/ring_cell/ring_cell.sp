@@ -3,18 +3,13 @@ ${preamble}
 
 * RING ALONE
 vdd vdd 0 {vdd}
-xvco vdd 0 vctrl band3 band2 band1 band0 ring ifloor vco
+xvco vdd 0 vctrl band3 band2 band1 band0 ring vco
 
 * BUFFER INPUT
 * The input pair of vcobuf, at its own size, stands for the buffer, which is not part of this configuration.
 xload_n load ring 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xload_p load ring vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
 cw_load load 0 {wire_scale*1f}
-
-* FLOOR CURRENT
-* A kit resistor from the supply gives about the 38 uA that the bias block's ring mirror delivers at tt_027C_1v80.
-vfloor floor_drive 0 {vdd}
-xrfloor floor_drive ifloor 0 sky130_fd_pr__res_high_po w=1.41 l=${floor_length}
 
 * CONTROLS
 ${sources}
