@@ -38,7 +38,7 @@ The search uses N = 16 and N = 19 only, because the prescaler sets the limit. In
 
 ## Results
 
-Schematic with junction areas and estimated wire loads, from `signoff sim -j 1 signoff/lahfwd.toml divider --corner C`, which runs each corner at wire_scale = 1 and 2. These runs came before the last widening of the retiming cell's output path (see Design notes), which changes the ck to fb and ripple rows and leaves the others as they are.
+Schematic with junction areas and estimated wire loads, from `signoff sim -j 1 signoff/lahfwd.toml divider --corner C`, which runs each corner at wire_scale = 1 and 2. These runs came before the last widening of the retiming cell's output path (see Design notes), which changes the ck to fb and ripple rows. Of the other rows, only the flop's window at ss_125C_1v71 with doubled wires was checked again.
 
 | figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | tt, wires x2 | ss, wires x2 | ff, wires x2 |
 |---|---|---|---|---|---|---|
