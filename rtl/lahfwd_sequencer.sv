@@ -330,17 +330,28 @@ module lahfwd_sequencer
     end
   end
 
-  // OUTPUTS
-  logic running, loop_on;
+  // BIAS ENABLE
+  // The bias stays on in IDLE and FAIL too, because the preset buffer that holds vctrl there runs from it.
+  logic bias_q;
 
-  assign running = (state_q != StateIdle) && (state_q != StateFail);
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      bias_q <= 1'b0;
+    end else begin
+      bias_q <= 1'b1;
+    end
+  end
+
+  // OUTPUTS
+  logic loop_on;
+
   assign loop_on = ((state_q == StateClose) && !prelude_q) || (state_q == StateLocked);
 
   assign state_o         = state_q;
   assign band_o          = band_q;
   assign icp_o           = icp_q;
   assign dcount_o        = dcount_q;
-  assign bias_enable_o   = running;
+  assign bias_enable_o   = bias_q;
   assign freeze_o        = !loop_on;
   assign preset_o        = !loop_on;
   assign preset_select_o = (state_q != StateKvco) ? PresetMiddle :

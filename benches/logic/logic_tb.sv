@@ -133,9 +133,9 @@ module lahfwd_logic_tb;
     return state_e'(u_ctrl.u_sequencer.state_q);
   endfunction
 
-  // IDLE and FAIL: bias off, pump frozen, vctrl preset to 0.50 VDD, detector in reset, output gated
+  // IDLE and FAIL: bias on for the preset buffer, pump frozen, vctrl preset to 0.50 VDD, detector in reset, output gated
   function automatic void check_stopped(string where);
-    check(!bias_enable && freeze && preset && preset_select == PresetMiddle && pfd_reset && !gate_enable,
+    check(bias_enable && freeze && preset && preset_select == PresetMiddle && pfd_reset && !gate_enable,
           $sformatf("%s: outputs are not those of a stopped loop", where));
   endfunction
 
@@ -545,7 +545,7 @@ module lahfwd_logic_tb;
     if (!$value$plusargs("case=%s", scenario)) $fatal(1, "give +case=");
     load();
     repeat (8) @(posedge ref_clock);
-    check_stopped("in reset");
+    check(!bias_enable && freeze && preset && pfd_reset && !gate_enable, "in reset: bias not off or loop not stopped");
     rst_n = 1'b1;
     repeat (4) @(posedge ref_clock);
     check_stopped("after reset");

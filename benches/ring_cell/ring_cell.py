@@ -12,7 +12,7 @@ from lahfwd.bench import Corner  # noqa: E402
 
 TEMPLATE = Path(__file__).with_name("ring_cell.sp")
 BANDS = 16
-STOP = 20e-9
+STOP = 40e-9
 START = 3e-9
 TIMEOUT = 1500
 

@@ -13,7 +13,7 @@ The sequencer steps through the states below. Every band and gain step settles f
 
 | state | code | bias_en | frz, pre, pfd_rst | vsel | gate_en | leaves |
 |---|---|---|---|---|---|---|
-| IDLE | 0 | 0 | 1 | 0.50 VDD | 0 | to BIAS on start, or to LOCKED on start with manual and force |
+| IDLE | 0 | 1 | 1 | 0.50 VDD | 0 | to BIAS on start, or to LOCKED on start with manual and force |
 | BIAS | 1 | 1 | 1 | 0.50 VDD | 0 | after 32 cycles, to BAND, or to CLOSE with manual codes |
 | BAND | 2 | 1 | 1 | 0.50 VDD | 0 | after four search steps |
 | KVCO | 3 | 1 | 1 | 0.40, then 0.60 VDD | 0 | to TRIM, or to FAIL |
@@ -21,7 +21,9 @@ The sequencer steps through the states below. Every band and gain step settles f
 | CLOSE | 5 | 1 | 1 for 4 cycles, then 0 | 0.50 VDD | 0 | to LOCKED on lock; after 2048 cycles to BIAS once, then to FAIL |
 | LOCKED | 6 | 1 | 0 | 0.50 VDD | 1 | to CLOSE on loss of lock, unless force is set |
 | HOLD | 7 | 1 | 1 | 0.50 VDD | 0 | to CLOSE once the loss-of-reference flag has cleared |
-| FAIL | 8 | 0 | 1 | 0.50 VDD | 0 | to BIAS on start, to IDLE when start is cleared |
+| FAIL | 8 | 1 | 1 | 0.50 VDD | 0 | to BIAS on start, to IDLE when start is cleared |
+
+bias_en is low only while rst_n is asserted and rises on the first ref_in edge after the reference domain leaves reset. It stays high in IDLE and FAIL, because the preset buffer that holds vctrl at 0.50 VDD there runs from the bias.
 
 Band 0 is the fastest. The search keeps a bit while the ring counts at or above 128, so it ends on a band b with band b + 1 below the target. Both were counted on the way (b only if it is not 0), and the nearer one is taken. KVCO then counts that band at 0.40 and 0.60 VDD. If the target lies outside the two counts, the neighbouring band on that side is tried once, and FAIL follows if it also misses. dcount is the difference of the two counts, saturated at 255.
 
