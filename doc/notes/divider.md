@@ -77,4 +77,4 @@ Not run: mismatch, and the corner crossings outside CI (fast and hot at low supp
 - With the clocked pfet on the rail side of the first flop's three-high stack, q3 falling while ck was high shared charge from the precharged stack onto x1 and lifted it to 0.9 V. The prescaler then divided by 4 with mc high at 0.8 GHz, although it worked at 1.6 GHz where the high phase is shorter. Every clocked device now sits next to its stage output.
 - The retiming flop first needed d 210 ps ahead of the edge at tt_027C_1v80, because a slow d edge fought the pfet stack of the first stage. The counter's output driver was doubled and the flop's first two stages widened, which brought the setup down to 165 ps.
 - With wire loads doubled at ss_125C_1v71, d arrived up to 614 ps after its launching edge, past the 560 ps target, and cleared the setup window by only 38 ps against 100 ps in retime_margin_wires2. d then landed close enough to the setup time to push out the flop's clock-to-output delay, so the retimed fb moved almost as much as the bypassed one under the ripple (ratio 0.93). The rising d was the late one, about 80 ps behind the falling one. The frame flop's output pull-up went from 0.84 to 1.26 um (in every counter flop), the inverter before the d driver to 1.68 and 1.26 um, and the prescaler's output inverter, which drives the counter clock tree, from 2.52 and 1.26 um to 3.78 and 1.89 um. The latest d at ss_125C_1v71 with doubled wires moved from 614 ps to 588 ps with the inverter alone, 567 ps with the flop as well and 542 ps with all three, which gives 110 ps of margin. The prescaler's heavier output costs about 3% of its highest counting frequency.
-- The same resizing made the bypassed fb less sensitive to the supply, while the retimed fb moves as much as before. Under the ripple the bypassed shift fell from 14.6 to 9.2 ps at ff_n40C_1v89 and from 23.7 to 20.9 ps at ss_125C_1v71, and the retimed shift stayed at 5.4 and 10.2 ps. The ripple ratio at ff_n40C_1v89 therefore rose from 0.37 to 0.59, above the 0.5 of ripple_rejection. The retiming flop's output stage and both multiplexer NANDs were then widened by half (the flop's output pull-up from 1.26 to 2 um). Single ripple runs at wire_scale = 1, made outside the bench, then gave retimed shifts of 6.5, 8.3 and 4.0 ps and ripple ratios of 0.43, 0.40 and 0.44 at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89, with ck to fb retimed in 205, 272 and 161 ps. The flop's window at ss_125C_1v71 with doubled wires moved by under 1 ps. The bench at ff_n40C_1v89 (wire_scale = 1) then gave no wrong ratio, 3.625 GHz, 306 ps of margin, 162 ps from ck to fb retimed, shifts of 4.0 and 9.1 ps and a ripple ratio of 0.439.
+- The same resizing made the bypassed fb less sensitive to the supply, while the retimed fb moves as much as before. Under the ripple the bypassed shift fell from 14.6 to 9.2 ps at ff_n40C_1v89 and from 23.7 to 20.9 ps at ss_125C_1v71, and the retimed shift stayed at 5.4 and 10.2 ps. The ripple ratio at ff_n40C_1v89 therefore rose from 0.37 to 0.59, above the 0.5 of ripple_rejection. The retiming flop's output stage and both multiplexer NANDs were then widened by half (the flop's output pull-up from 1.26 to 2 um). Single ripple runs at wire_scale = 1, made outside the bench, then gave retimed shifts of 6.5, 8.3 and 4.0 ps and ripple ratios of 0.43, 0.40 and 0.44 at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89, with ck to fb retimed in 205, 272 and 161 ps. The flop's window at ss_125C_1v71 with doubled wires moved by under 1 ps. The bench at ff_n40C_1v89 (wire_scale = 1) then gave no wrong ratio, 3.625 GHz, 306 ps of margin, 162 ps from ck to fb retimed, shifts of 4.0 and 9.1 ps and a ripple ratio of 0.439. With doubled wires it gave 3.063 GHz, 362 ps, 209 ps and a ripple ratio of 0.440.
