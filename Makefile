@@ -42,7 +42,7 @@ crossings: setup
 		grep -E '^(row|[a-z_]+ [a-z0-9_]+:)' build/crossings/$$corner.log; \
 	done; exit $$status
 
-signoff:
+signoff: setup
 	signoff run $(CONFIG)
 	signoff run signoff/vco.toml
 

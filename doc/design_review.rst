@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by readers who had only the requirements and the plan. Each finding below is a failing case they could show, with the fix taken into the plan and the test or run that covers it. A second reading of the plan and specification added S1 to S3, which were worked by hand and not simulated when found.
 
-Where the covering bench is not built yet, the row says so and the item stands on the pending list (``signoff/pending``). Nothing in this table eases a limit.
+Where the covering bench is not built or the row is not met, the row says so and the item stands on the pending list (``signoff/pending``). Nothing in this table eases a limit.
 
 .. list-table::
    :header-rows: 1
@@ -18,27 +18,27 @@ Where the covering bench is not built yet, the row says so and the item stands o
      - Band search judges each band at vctrl = 0.50 VDD, but band targets set at the pump's compliance edges leave no band bracketing 1.2 GHz at ss_125C_1v71 (N = 24), or 0.8 to 0.95 GHz at ff_n40C_1v89.
      - high
      - Bands are measured over 0.40 to 0.60 VDD. End bands are targeted at 0.50 VDD with half a band step to spare. FAIL means the target lies outside every band's 0.40 to 0.60 VDD range.
-     - band_low, band_high, band_overlap (ring bench) and the model's cold start at N = 16 and 24. Not built yet, pending. The loop bench already picks its band at 0.50 VDD and presets vctrl from its own tuning run.
+     - band_low, band_high, band_overlap (ring bench, every band over 0.40 to 0.60 VDD at each corner) and the model's cold start at every N from 16 to 24 at every corner (model bench). Both met on the schematic.
    * - R2
      - The gain count at 0.60 VDD runs the ring at up to 1.55 GHz for N = 24, beyond a divider rated to 1.32 GHz, so dcount reads low and CLOSE drives the pump to the rail.
      - high
      - Prescaler and counters count to 1.6 GHz at every corner. The preset returns to 0.50 VDD for 128 cycles before CLOSE. The model's divider drops edges above its measured top frequency.
-     - divider_ratios at 0.8 and 1.6 GHz (divider bench) and the model's cold start. Not built yet, pending. The prescaler and counters were sized for 1.6 GHz.
+     - divider_ratios at 0.8 and 1.6 GHz (divider bench) and the model's cold start, whose divider drops edges above the top frequency that the fit measures. Met.
    * - R3
      - After loss of reference the detector holds dn and the ring slows, so four quiet fb edges behind a two-flop synchroniser flag the loss after 8.0 to 9.2 reference periods.
      - high
      - The reference toggle is sampled on fb's falling edge, two quiet fb periods raise the flag, and the flag freezes the pump and gates the output directly.
-     - lor_detect at trimmed bandwidths of 1.0 and 2.1 MHz (logic bench). Not built yet, pending.
+     - lor_detect at trimmed bandwidths of 1.0 and 2.1 MHz (logic bench): 4.28 and 4.71 reference periods.
    * - R4
      - HOLD lived in the ref_in sequencer, which stops with ref_in, so the output stayed enabled for the whole outage.
      - high
      - The fb-domain flag clears the gate enable and freezes the pump without the sequencer. The ref_in domain enters HOLD when the reference returns.
-     - lor_runt, and a logic-bench case that stops ref_in. Not built yet, pending.
+     - lor_runt, and the logic bench's outage and hold cases, which stop ref_in and check the gate, the freeze and the preset. The planted fault ``tests/faults/lor_gate_enable.patch`` fails logic_bench.
    * - R5
      - No way out of a calibration cut by a reference gap, of a CLOSE that never locks, or of N rewritten while locked.
      - high
      - A loss before CLOSE restarts from BIAS. CLOSE times out after 2048 cycles, recalibrates once, then enters FAIL. Loss of lock gates the output. Writes to registers 0 to 2 while the sequencer runs are refused and set err.
-     - logic_bench cases. Not built yet, pending (see also S3).
+     - logic_bench cases: timeout, an outage during band search, and every register refusal.
    * - R6
      - With no reset, the clock gate's synchroniser or latch can power up at 1 and pass the first ring edges.
      - medium
@@ -48,12 +48,12 @@ Where the covering bench is not built yet, the row says so and the item stands o
      - In lock every fb edge sits on a reference edge, so the Gray count read on ref_in's rising edge gives 31, 32 or 33 at random and four exact windows take about 19 us against the 15 us relock row.
      - high
      - Crossings are sampled on the other clock's falling edge.
-     - relock (model) and logic_bench with seeded jitter and a 50 ps offset of both signs. Not built yet, pending.
+     - relock (model bench, every N at every corner) and logic_bench with 20 ps rms of seeded jitter and a 50 ps offset of both signs.
    * - R8
      - R1 x C1 is 35% high at ss_125C_1v71. With C1/C2 = 15 the phase margin falls to 49.9 degrees at 2.1 MHz.
      - high
      - C1/C2 = 20 (C2 = 2.35 pF with the vctrl node's own capacitance counted in it). The code table uses the exact crossover. The model uses R and C at the corner.
-     - Built in ``cells/lpf.spice`` (R1 = 9 kOhm, C1 = 47 pF, drawn C2 = 2.15 pF) and run in the transistor loop at every corner. phase_margin (model) is not built yet, pending.
+     - Built in ``cells/lpf.spice`` (R1 = 9 kOhm, C1 = 47 pF, drawn C2 = 2.15 pF). phase_margin (model bench, every corner and N, with R and C fitted at the corner).
    * - R9
      - The transistor loop opened the output gate only after four lock windows, near the end of the run, so power could miss the output branch and its 100 fF load.
      - medium
@@ -63,7 +63,7 @@ Where the covering bench is not built yet, the row says so and the item stands o
      - An extracted ring runs at 0.45 to 0.8 of its schematic, so a top band 21% above 1.2 GHz on the schematic can end near 1.0 GHz once drawn.
      - high
      - Every cell carries estimated wire loads scaled by ``wire_scale``, and band targets are set with them doubled until the ring is drawn and extracted.
-     - Wire loads are in every cell. band_*_wires2 (ring bench, printed) and the extracted ring are not built yet, pending.
+     - Wire loads are in every cell. band_*_wires2 (ring bench) are met at every corner. The extracted ring is not built yet, pending as layout_vco.
    * - R11
      - The ring's jitter line assumed a brick-wall high-pass. A zero at a quarter of the crossover suppresses the ring only at first order, up to 25 ps at the trim's low edge.
      - high
@@ -73,22 +73,22 @@ Where the covering bench is not built yet, the row says so and the item stands o
      - A swap of two pump weights, or a loss-of-reference detector one stage slower, need not fail any row, so such planted faults would catch nothing.
      - high
      - The faults are one repeated leg of the pump's unit current left out (every code halves, bandwidth_min fails) and the gate enable not cleared by the loss-of-reference flag (logic bench).
-     - The pump's unit branch is built as two repeated legs. The faults wait for the model and logic benches, pending.
+     - ``tests/faults/pump_unit_leg.patch`` (bandwidth_min, model bench) and ``tests/faults/lor_gate_enable.patch`` (logic_bench), run by signoff's faults check.
    * - S1
      - HOLD keeps the codes but nothing drives vctrl. With 1 nA of leakage on 49 pF, a 100 ms outage at 125 C takes vctrl to a rail. At the low rail the ring and fb stop, the fb-clocked flag can't clear, and the pump stays frozen.
      - high
      - The loss-of-reference flag will also assert the vctrl preset at 0.50 VDD, released on entering CLOSE. The relock case runs with pump leakage and an outage long enough for vctrl to reach a rail.
-     - Not built yet (logic and model), pending as logic_hold_preset.
+     - The loss-of-reference flag asserts the preset. The logic bench's hold case runs a 1 ms outage with 75 nA of pump leakage and holds vctrl within 10 mV of 0.50 VDD.
    * - S2
      - Pump-down after a lost reference can take vctrl below an NMOS threshold within 60 ns, so a ring with no floor current stalls and fb, which clocks the detector, stops before the flag.
      - high
      - The ring has an always-on starving leg in every stage and in its bias branch, so it keeps running at vctrl = 0. The model's oscillator must be fitted down to 0 V.
-     - Built in ``cells/vco.spice``. The project row ring_floor (loop bench) holds f(vctrl = 0) at 0.6 of f(0.50 VDD) or more in the lock band at every corner. The model fit to 0 V is not built yet, pending as model_ring_to_zero.
+     - Built in ``cells/vco.spice``. The project row ring_floor (ring bench) holds f(vctrl = 0) at 0.6 of f(0.50 VDD) or more in every band at every corner, and the model's ring table runs from 0 V to VDD.
    * - S3
      - Writes after lock have two readings. If LOCKED and FAIL count as running, neither a new N nor the restart that FAIL waits for is possible without rst_n. If not, N changes with the output on.
      - high
      - An IDLE state. Clearing start is always accepted, gates the output and enters IDLE. Other writes to registers 0 to 2 are accepted only in IDLE or FAIL, and setting start there begins at BIAS.
-     - Not built yet (logic), pending as logic_idle_state.
+     - The logic bench's registers case.
 
 Review of the first loop
 ------------------------
@@ -112,8 +112,8 @@ The landed first loop was read block by block and its clean-clone CI run repeate
    * - D2
      - Bands 0 and 1 overlap by only +1.1% (tt_027C_1v80), -0.7% (ss_125C_1v71) and +2.75% (ff_n40C_1v89) over 0.40 to 0.60 VDD, because equal capacitance steps on a 7.5 to 1 bank make the top step larger than a band's tuning range.
      - high
-     - A fixed MIM load on every stage shrinks the top step.
-     - band_overlap (ring bench) at every corner.
+     - A fixed MIM of about 0.75 unit on every stage shrinks the top step.
+     - band_overlap (ring bench): 5.97 to 6.98% at the three corners, 11.6 to 12.0% with doubled wire loads. Met.
    * - D3
      - The loop run ramped the supply with uic and vctrl set by .ic. The preset and pump switch pfets pulled vctrl into the unpowered well, so the loop started about 1.1% slow as well as 2 ns late.
      - high
@@ -122,20 +122,20 @@ The landed first loop was read block by block and its clean-clone CI run repeate
    * - D4
      - The always-on legs, gates at vdd, carried 79% of the ring's current, so the supply pushed the ring (1.17 GHz/V) harder than vctrl tuned it (1.03 GHz/V).
      - high
-     - The always-on legs take their bias from the beta multiplier.
-     - kvdd_mhz_per_v and supply_ratio (ring bench), held under a third by the project row ring_supply.
+     - Feeding the always-on legs from the beta multiplier was built and withdrawn: the floor current then follows no process corner, Kvco/f spread from 1.0 to 2.6 per volt, and the trim could not hold it (doc/notes/ring.md). A local regulator for the ring is the next step.
+     - kvdd_mhz_per_v and supply_ratio (ring bench) and the project row ring_supply, missed at 1.18 to 1.20 and pending.
    * - D5
      - The detector's offset followed the reference edge: 33, 115 and 133 ps of static phase error with 0.1, 1 and 2 ns reference edges at tt_027C_1v80, code 0. The benches' 100 ps edges hid it.
      - high
      - Identical input buffers for ref and fb inside the detector, and ref_in driven with 1 ns edges through its source impedance in every bench.
-     - phase_error_pump (pump bench, 8 mismatch samples a corner) and phase_error_loop (loop bench).
+     - phase_error_pump (pump bench, 8 mismatch samples a corner) and phase_error_loop (loop bench), met. The offset still moves with the reference edge between 0.1 and 2 ns, pending as pfd_edge_offset.
    * - D6
      - The bias start-up did not release at ff_n40C_1v89. The kick node stayed at 1.66 V and ibop was 1.20 uA against 2.04 uA at tt_027C_1v80.
      - medium
-     - A stronger sense device on the kick node.
-     - The bias figures of the pump bench at every corner, held by a project row.
+     - The kick pulls pb towards vss instead of bridging it to nb, with a sense device of w = 8 um.
+     - The project rows bias_kick and bias_current (pump bench) at every corner. Met.
    * - D7
      - Band search for N = 24 visits 1.56 GHz at tt_027C_1v80 and 1.78 GHz at ff_n40C_1v89, above the divider's 1.6 GHz rating at ff.
      - medium
      - The divider bench measures the highest input frequency counted correctly at each corner, and the model's divider drops edges above it.
-     - f_max_ghz (divider bench); search_fmax_ghz and the cold start at every N (model bench).
+     - f_max_ghz (divider bench, 2.24 to 3.63 GHz over the corners) against search_fmax_ghz (model bench, 1.32 to 1.60 GHz), with the cold start at every N at every corner.

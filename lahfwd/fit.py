@@ -44,15 +44,6 @@ def _sources(levels):
     return lines
 
 
-def ports(corner, cell):
-    """The port list of a cell in the netlist that signoff hands this run."""
-    text = corner.netlist.read_text().replace("\n+", " ")
-    found = re.search(rf"^\s*\.subckt\s+{cell}\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)
-    if not found:
-        raise FitError(f"{corner.netlist} holds no subcircuit {cell}")
-    return [word.lower() for word in found.group(1).split() if "=" not in word]
-
-
 # OSCILLATOR
 
 def lock_bands(middle, ratios=RATIOS, reference=REFERENCE):
@@ -119,15 +110,7 @@ def measure_ring(corner):
 # PUMP
 
 def bias_lines(corner):
-    """The bias instance, with a diode like the ring's input on iring where the bias has that port."""
-    bias_ports = ports(corner, "bias")
-    known = ["vdd", "vss", "en", "vsel1", "vsel0", "iref", "ibop", "vpre"]
-    if bias_ports[:len(known)] != known or not set(bias_ports[len(known):]) <= {"iring"}:
-        raise FitError(f"the bias ports are {bias_ports}, which this fit does not know")
-    if "iring" not in bias_ports:
-        return ["xbias vdd 0 en vsel1 vsel0 iref ibop vpre bias"]
-    return ["xbias vdd 0 en vsel1 vsel0 iref ibop vpre iring bias",
-            "xmiring_load iring iring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
+    return ["xbias vdd 0 en vsel1 vsel0 iref ibop vpre bias"]
 
 
 def _pulse(node, start, width, inverted=False):

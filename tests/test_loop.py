@@ -21,30 +21,18 @@ def test_pump_code_scales_with_supply():
     assert loop.pump_code(560e6, 1.8) != loop.pump_code(560e6, 1.8 * 2)
 
 
-# NETLIST PORTS
-
-def test_ports_follow_continuation_lines():
-    text = ".subckt bias vdd vss en vsel1\n+ vsel0 iref ibop vpre iring\nm1 a b\n.ends\n.subckt vco a b c\n.ends\n"
-    assert loop._ports(text, "bias") == 9
-    assert loop._ports(text, "vco") == 3
-
-
-def test_ports_fail_on_a_missing_subcircuit():
-    with pytest.raises(spice.SimulationError):
-        loop._ports(".subckt cp a b\n.ends\n", "bias")
-
-
 # START SEQUENCE
 
 @pytest.mark.parametrize("latency", [0, 1])
 def test_program_writes_codes_then_force_and_waits_for_locked(latency):
     sequence = loop.program({"band": 4}, 2, False, latency)
-    assert sequence[:2] == [None, None]
-    assert sequence[2] == (cosim.OVERRIDES, 4 | 2 << 4)
-    assert sequence[3] == (cosim.RATIO, 24)
-    assert sequence[4] == (cosim.CONTROL, cosim.START | cosim.MANUAL | cosim.FORCE)
-    assert sequence[5:] == [None] * latency
-    assert loop.program({"band": 4}, 2, True, latency)[4][1] & cosim.BYPASS
+    idle = loop.RESET_EDGES + loop.BIAS_EDGES
+    assert sequence[:idle] == [None] * idle
+    assert sequence[idle] == (cosim.OVERRIDES, 4 | 2 << 4)
+    assert sequence[idle + 1] == (cosim.RATIO, 24)
+    assert sequence[idle + 2] == (cosim.CONTROL, cosim.START | cosim.MANUAL | cosim.FORCE)
+    assert sequence[idle + 3:] == [None] * latency
+    assert loop.program({"band": 4}, 2, True, latency)[idle + 2][1] & cosim.BYPASS
 
 
 def test_burst_edges_are_one_burst_period_apart():

@@ -7,10 +7,8 @@ import pytest
 
 from lahfwd import pump
 from lahfwd.measure import MeasureError
-from lahfwd.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests/cases"
 spec = importlib.util.spec_from_file_location("pump_bench", ROOT / "benches/pump/pump.py")
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
@@ -174,9 +172,6 @@ def test_current_error_refuses_garbled_input(measured, design):
 class Netlist:
     vdd = 1.8
 
-    def __init__(self, name):
-        self.netlist = CASES / name
-
 
 def test_feedback_edges_land_on_their_offsets():
     text = bench.feedback_pwl([0.0, 1e-9, -1e-9]).split()
@@ -196,27 +191,8 @@ def test_cycle_skews_of_both_signs():
         return np.where(np.any([(time >= start) & (time < start + 5e-9) for start in starts], axis=0), 1.8, 0.0)
 
     table = {"time": time, "v(ref_in)": square(edges), "v(fb)": square(edges + skews)}
-    assert bench.cycle_skews(Netlist("pump_bias_ports.spice"), table, 3) == pytest.approx(skews, abs=2e-12)
+    assert bench.cycle_skews(Netlist(), table, 3) == pytest.approx(skews, abs=2e-12)
 
     table["v(fb)"] = square(edges[:2] + skews[:2])
     with pytest.raises(MeasureError):
-        bench.cycle_skews(Netlist("pump_bias_ports.spice"), table, 3)
-
-
-def test_bias_ports_with_the_ring_floor_output():
-    extra, load = bench.bias_lines(Netlist("pump_bias_ports.spice"))
-    assert extra == "iring"
-    assert load.startswith("xmiring_load iring iring 0 0")
-
-
-def test_bias_ports_that_the_bench_does_not_know():
-    with pytest.raises(SimulationError):
-        bench.bias_lines(Netlist("pump_bias_unknown_port.spice"))
-    with pytest.raises(SimulationError):
-        bench.bias_lines(Netlist("deck_unknown_subckt.sp"))
-
-
-def test_ring_floor_current_goes_to_the_ring_when_there_is_one():
-    netlist = Netlist("pump_bias_ports.spice")
-    assert bench.bias_lines(netlist, with_ring=True) == ("iring", "")
-    assert " ring iring vco" in bench.ring_lines(netlist)
+        bench.cycle_skews(Netlist(), table, 3)

@@ -50,34 +50,18 @@ CYCLE_STEP = 400e-12
 STEP_CYCLES = (8, 9)           # late, then early, once the pump has settled
 POWER_CYCLES = 5
 START_PERIODS = 2.5            # the start run, in reference periods after the release
+HELD_WINDOW = 30e-9            # ck edges before the release that give the ring's period at the preset
 
 # REGISTER PROGRAM
 RESET_EDGES = 2                # reset synchroniser
+# IDLE holds vctrl at the preset while the bias, which starts as the logic leaves reset, settles (about 100 ns)
+BIAS_EDGES = 50
 LATENCY_PROBE = 4              # edges tried after the force write
-
-
-def _ports(netlist_text, name):
-    """Number of ports of a subcircuit in the netlist, continuation lines included."""
-    lines = netlist_text.split("\n")
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
-            ports = words[2:]
-            for more in lines[index + 1:]:
-                if not more.startswith("+"):
-                    break
-                ports += more[1:].split()
-            return len([port for port in ports if "=" not in port])
-    raise spice.SimulationError(f"the netlist has no subcircuit {name}")
 
 
 class Corner(bench.Corner):
     def __init__(self, name="loop"):
         super().__init__(name)
-        text = self.netlist.read_text()
-        # Ports added while the ring takes its floor current from the bias
-        self.bias_extra = "iring " if _ports(text, "bias") == 9 else ""
-        self.vco_extra = "ifloor " if _ports(text, "vco") == 9 else ""
 
     def preamble(self, title, includes=None):
         return super().preamble(title, includes if includes is not None else [self.netlist])
@@ -143,7 +127,7 @@ def pump_code(gain, vdd):
 def program(tuning, code, bypass, latency):
     """Register writes, one a burst edge: codes, N, then start with manual codes and force, and idle edges until LOCKED."""
     control = cosim.START | cosim.MANUAL | cosim.FORCE | (cosim.BYPASS if bypass else 0)
-    return [None] * RESET_EDGES + [
+    return [None] * (RESET_EDGES + BIAS_EDGES) + [
         (cosim.OVERRIDES, tuning["band"] | (code << 4)),
         (cosim.RATIO, RATIO),
         (cosim.CONTROL, control),
@@ -250,7 +234,7 @@ def settle_deck(corner, tuning, code, library, delay, bypass, latency):
     deck = settle.fill((HERE / "settle.sp").read_text(), {
         "preamble": corner.preamble("settling run"),
         "reference": settle.reference_points([*edges, *train], corner.vdd), "reference_ohms": REFERENCE_OHMS,
-        "bias_extra": corner.bias_extra, "ring_load": "\n".join(ring_load),
+        "ring_load": "\n".join(ring_load),
         "ratio": RATIO, "divider_delay": f"{delay:.5e}", "sharpness": SHARPNESS, "amplitude_rate": f"{AMPLITUDE_RATE:g}",
         "tuning": settle.tuning_table(tuning["volts"], tuning["curve"]), "fb_ohms": f"{FEEDBACK_OHMS:g}",
         "logic": "\n".join(logic_lines(corner, library, sequence, edges, outputs)),
@@ -310,10 +294,10 @@ def cycles_deck(corner, tuning, code, library, bypass, latency, train, stop, nam
 def locked_start(corner, tuning, code, library, bypass, latency):
     """The same start with no reference after the burst: the first fb edge after the release and the ring's period.
 
-    The detector pumps down from that fb edge on, so the ring's period is fitted
-    against vctrl. It is read where vctrl settles, the charge-weighted mean of
-    vctrl and the zero node at that edge, since an aligned reference moves
-    neither.
+    The period is read from the ck edges of the last HELD_WINDOW before the
+    release, while IDLE still holds vctrl at the preset where the loop starts.
+    After the release the detector pumps down from the first fb edge on, which
+    moves no edge before that one.
     """
     edges = burst(program(tuning, code, bypass, latency))
     period = RATIO / tuning["frequency"]
@@ -328,12 +312,10 @@ def locked_start(corner, tuning, code, library, bypass, latency):
     if feedback.size == 0:
         raise measure.MeasureError(f"the divider gave no fb edge in the {stop - release:.3g} s after the release")
     clock = measure.crossings(table["time"], table["v(xip.ck)"], half, "rise")
-    # The ring crawls until the bias gives it its floor current, so only the cycles around that fb edge count
-    clock = clock[clock > feedback[0] - 0.8 * period]
+    clock = clock[(clock > release - HELD_WINDOW) & (clock < release)]
     middles = (clock[1:] + clock[:-1]) / 2
-    at_edge = [float(np.interp(feedback[0], table["time"], table[name])) for name in ("v(xip.vctrl)", "v(xip.xlpf.zero)")]
-    settled = (C2 * at_edge[0] + C1 * at_edge[1]) / (C1 + C2)
-    ring_time = ring_period(clock, np.interp(middles, table["time"], table["v(xip.vctrl)"]), settled)
+    held = float(np.interp(release, table["time"], table["v(xip.vctrl)"]))
+    ring_time = ring_period(clock, np.interp(middles, table["time"], table["v(xip.vctrl)"]), held)
     return float(feedback[0]), RATIO * ring_time
 
 
@@ -410,7 +392,8 @@ def ten_cycles(corner, tuning, code, library, bypass, latency, start, window):
     table = spice.read_table(corner.folder / "cycles.txt", CYCLE_COLUMNS)
     release = released(table, corner.vdd, last)
     out = {"cycles_wall_s": wall}
-    out.update(cycle_figures(corner, table, train, offsets, period, window, tuning["preset"]))
+    held = float(np.interp(release, table["time"], table["v(xip.vctrl)"]))
+    out.update(cycle_figures(corner, table, train, offsets, period, window, held))
     half = corner.vdd / 2
     reference = measure.crossings(table["time"], table["v(ref_in)"], half, "rise")
     reference = reference[reference > release][:train.size]

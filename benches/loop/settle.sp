@@ -6,7 +6,7 @@ vref ref_drive 0 pwl(${reference})
 rref ref_drive ref_in ${reference_ohms}
 
 * TRANSISTOR BLOCKS
-xbias vdd 0 bias_en vsel1 vsel0 iref ibop vpre ${bias_extra}bias
+xbias vdd 0 bias_en vsel1 vsel0 iref ibop vpre bias
 xpfd vdd 0 ref_in fb pfd_rst up upb dn dnb pfd
 xcp vdd 0 up upb dn dnb icp2 icp1 icp0 frz pre vpre iref ibop vctrl cp
 xlpf vctrl 0 lpf

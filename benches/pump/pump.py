@@ -1,6 +1,5 @@
 import argparse
 import importlib.util
-import re
 import sys
 from pathlib import Path
 from string import Template
@@ -38,38 +37,9 @@ SETTLED = 0.5e-6
 TIMEOUT = 1200
 
 
-# NETLIST PORTS
-
-def ports(corner, cell):
-    """The port list of a cell in the netlist that signoff hands this run."""
-    text = corner.netlist.read_text().replace("\n+", " ")
-    found = re.search(rf"^\s*\.subckt\s+{cell}\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)
-    if not found:
-        raise spice.SimulationError(f"{corner.netlist} holds no subcircuit {cell}")
-    return [word.lower() for word in found.group(1).split() if "=" not in word]
-
-
-def bias_lines(corner, with_ring=False):
-    """Extra bias ports. The ring floor current goes to the ring where there is one, else to a diode like the ring's own input."""
-    known = ["vdd", "vss", "en", "vsel1", "vsel0", "iref", "ibop", "vpre"]
-    found = ports(corner, "bias")
-    if found[:len(known)] != known or not set(found[len(known):]) <= {"iring"}:
-        raise spice.SimulationError(f"the bias ports are {found}, which this bench does not know")
-    if "iring" not in found:
-        return "", ""
-    if with_ring:
-        return "iring", ""
-    load = ("xmiring_load iring iring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
-            "cw_iring iring 0 {wire_scale*10f}")
-    return "iring", load
-
-
 def ring_lines(corner):
-    floor = "iring" if "ifloor" in ports(corner, "vco") else ""
-    if floor and "iring" not in ports(corner, "bias"):
-        raise spice.SimulationError("the ring takes a floor current that the bias does not give")
     return "\n".join([
-        f"xvco vdd 0 vctrl band3 band2 band1 band0 ring {floor} vco",
+        "xvco vdd 0 vctrl band3 band2 band1 band0 ring vco",
         "xbuf vdd 0 ring ck_ring ckout vcobuf",
         "cck_ring ck_ring 0 18f",
         "cckout ckout 0 5f",
@@ -121,10 +91,9 @@ def feedback_pwl(offsets):
     return " ".join(f"{moment:.6e} {level}" for moment, level in points)
 
 
-def drive(corner, offsets, reference_edge, with_ring=False):
-    extra, load = bias_lines(corner, with_ring)
+def drive(corner, offsets, reference_edge):
     return {
-        "corner": corner.name, "header": corner.header, "netlist": corner.netlist, "bias_extra": extra, "bias_load": load,
+        "corner": corner.name, "header": corner.header, "netlist": corner.netlist,
         "reference_delay": f"{FIRST_EDGE - reference_edge / 2:.6e}", "reference_edge": f"{reference_edge:.4e}",
         "reference_high": f"{PERIOD / 2 - reference_edge:.6e}", "reference_period": f"{PERIOD:.6e}",
         "feedback_pwl": feedback_pwl(offsets),
@@ -143,14 +112,12 @@ def ring_frequencies(corner, runs, name):
     The ring, its buffer and loads are those of the ripple run. The shared
     tuning deck of lahfwd/ring.py found no operating point at ff_n40C_1v89.
     """
-    extra, load = bias_lines(corner, with_ring=True)
     control = []
     for index, (band, share) in enumerate(runs):
         control += [f"alterparam {name}_level={level}" for name, level in ring.bits("band", band, 4).items()]
         control += [f"alterparam share={share}", "reset", "save v(ck_ring)",
                     f"tran 10p {RING_RUN:g} 0 {ring.STEP:g}", f"wrdata ring{index}.txt v(ck_ring)", "destroy all"]
-    values = {"corner": corner.name, "header": corner.header, "netlist": corner.netlist, "bias_extra": extra,
-              "bias_load": load, "ring_load": ring_lines(corner),
+    values = {"corner": corner.name, "header": corner.header, "netlist": corner.netlist, "ring_load": ring_lines(corner),
               "logic_sources": logic({"bias_en": "{vdd}", "vsel1": 0, "vsel0": "{vdd}"}), "runs": "\n".join(control)}
     spice.run(render("ring", values), corner.folder, name, timeout=TIMEOUT)
     found = []
@@ -261,7 +228,7 @@ def held_charges(corner, code, holds, reference_edge=REFERENCE_EDGE, name="charg
 
 def ripple(corner, code, tuning, offset):
     cycles = 1 + RIPPLE_CYCLES
-    values = drive(corner, [offset] * cycles, REFERENCE_EDGE, with_ring=True)
+    values = drive(corner, [offset] * cycles, REFERENCE_EDGE)
     levels = {**drive_levels(code), **band_levels(tuning["band"])}
     start = edges(cycles)[0] + PERIOD / 2
     stop = start + RIPPLE_CYCLES * PERIOD + 1e-9
@@ -276,13 +243,12 @@ def ripple(corner, code, tuning, offset):
 
 def startup(corner, name):
     """ramp: vdd rises with bias_en high. enable: vdd is up and bias_en rises."""
-    extra, load = bias_lines(corner)
     levels = {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "icp2": 0, "icp1": 0, "icp0": 0, "frz": 1, "pre": 1, "vsel1": 0, "vsel0": 1}
     if name == "ramp":
         supply, enable = f"pwl(0 0 {START_RAMP:g} {{vdd}})", f"pwl(0 0 {START_RAMP:g} {{vdd}})"
     else:
         supply, enable = "{vdd}", f"pwl(0 0 {START_RAMP:g} 0 {START_RAMP + 1e-9:g} {{vdd}})"
-    values = {"corner": corner.name, "header": corner.header, "netlist": corner.netlist, "bias_extra": extra, "bias_load": load,
+    values = {"corner": corner.name, "header": corner.header, "netlist": corner.netlist,
               "supply": supply, "enable": enable, "logic_sources": logic(levels, follow_supply=True),
               "step": f"{START_STEP:g}", "stop": f"{START_STOP:g}", "name": name, "segment_volts": f"{corner.vdd / 40:.4f}"}
     spice.run(render("startup", values), corner.folder, name, timeout=TIMEOUT)

@@ -7,8 +7,7 @@ lahfwd pump bench, ring gain, ${corner}
 
 * SUPPLY AND BIAS, WITH THE PUMP'S INPUT DIODES AS ITS LOADS
 vdd vdd 0 {vdd}
-xbias vdd 0 bias_en vsel1 vsel0 iref ibop vpre ${bias_extra} bias
-${bias_load}
+xbias vdd 0 bias_en vsel1 vsel0 iref ibop vpre bias
 xmiref0 iref iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmiref1 iref iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmibop ibop ibop 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

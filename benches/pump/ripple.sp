@@ -6,8 +6,7 @@ lahfwd pump bench, locked ripple on vctrl, ${corner}
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
-xbias vdd 0 bias_en vsel1 vsel0 iref ibop vpre ${bias_extra} bias
-${bias_load}
+xbias vdd 0 bias_en vsel1 vsel0 iref ibop vpre bias
 
 * REFERENCE THROUGH 50 OHM
 vref ref_drive 0 pulse(0 {vdd} ${reference_delay} ${reference_edge} ${reference_edge} ${reference_high} ${reference_period})

@@ -10,8 +10,7 @@ ven bias_en_drive 0 ${enable}
 ren bias_en_drive bias_en 1k
 
 * BIAS WITH THE PUMP FROZEN AND PRESET, AS IN THE BIAS STATE
-xbias vdd 0 bias_en vsel1 vsel0 iref ibop_bias vpre ${bias_extra} bias
-${bias_load}
+xbias vdd 0 bias_en vsel1 vsel0 iref ibop_bias vpre bias
 vibop ibop_bias ibop 0
 xcp vdd 0 up upb dn dnb icp2 icp1 icp0 frz pre vpre iref ibop vctrl cp
 xlpf vctrl 0 lpf

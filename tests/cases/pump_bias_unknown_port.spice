@@ -1,3 +1,0 @@
-.subckt bias vdd vss en vsel1 vsel0 iref ibop vpre itrim
-xmtail itrim en vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
-.ends bias

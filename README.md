@@ -12,7 +12,7 @@ bias ──► pump unit current, vpre                    codes and controls ─
 
 ## Ports
 
-`cells/lahfwd.spice` wires the ten blocks into the subcircuit `lahfwd`. The codes and controls are static levels from the control logic, which is not built yet, so the benches drive them from sources through 1 kOhm.
+`cells/lahfwd.spice` wires the ten analog blocks into the subcircuit `lahfwd`. The codes and controls come from the control logic (`rtl/`, top `lahfwd_ctrl`), which runs on ref_in and fb. The block benches drive them from sources through 1 kOhm, and the loop bench from the logic itself through ngspice d_cosim with Verilator.
 
 | port | direction | function |
 |---|---|---|
@@ -32,35 +32,39 @@ bias ──► pump unit current, vpre                    codes and controls ─
 | gate_en | in | high lets clk_out run, synchronised to the ring inside the gate |
 | rst_n | in | low clears the output gate |
 
+## Control logic
+
+The logic is synthesisable SystemVerilog in `rtl/`, one module a file. A sequencer on ref_in steps through IDLE, BIAS, BAND (binary band search by counting fb edges against the reference), KVCO (counts at 0.40 and 0.60 VDD), TRIM (pump code from the count difference), CLOSE and LOCKED, with HOLD after a loss of reference and FAIL when calibration cannot succeed. A loss-of-reference detector on fb freezes the pump, asserts the preset and gates the output without waiting for the reference domain. `doc/notes/logic.md` has the state table and the timing.
+
+| address | register | access | bits |
+|---|---|---|---|
+| 0 | control | rw | 0 start, 1 bypass, 2 manual codes, 3 force (bench aid, with manual only) |
+| 1 | N | rw | 16 to 24, reset value 24; other values are refused and set err |
+| 2 | overrides | rw | 3:0 band, 6:4 icp |
+| 3 | status | r | 0 lock, 1 lor, 2 cal_fail, 3 err, 7:4 state |
+| 4 | chosen codes | r | 3:0 band, 6:4 icp |
+| 5 | dcount | r | 7:0, the gain count difference |
+
+Clearing start is always taken and gates the output. Other writes to registers 0 to 2 are taken only in IDLE or FAIL. The register port (reg_we, reg_addr, reg_wdata, reg_rdata) is synchronous to ref_in.
+
 ## Results
 
-Every figure below is from the schematics with junction areas and estimated wire loads (wire_scale = 1). Nothing here is from an extracted layout yet. The loop figures come from runs of the loop bench with a 1.0 us loop instead of 2.6 us (`--stop 1.0e-6`, see `doc/notes/loop.md`), so their lock figures are those of an unfinished pull-in and are not the rows' figures. The gate figures come from `signoff run signoff/lahfwd.toml` on a clean clone. `signoff run` prints the full 2.6 us figures of every row.
-
-| row | limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | run |
-|---|---|---|---|---|---|
-| lock_typical, lock_corners | at most 200 ps | 538 ps after 1.0 us, falling | 437 ps after 1.0 us, falling | not run | loop bench, 1.0 us loop |
-| phase_error_loop | at most 100 ps | 310 ps after 1.0 us, falling | 307 ps after 1.0 us, falling | not run | loop bench, 1.0 us loop |
-| retime_margin | at least 100 ps | 324 ps | 174 ps | not run | loop bench, 1.0 us loop |
-| power | at most 14 mW | 3.42 mW | | | loop bench, 1.0 us loop |
-| ring_floor (project row) | at least 0.6 | 0.787 | 0.765 | not run | loop bench, ring tuning |
-| gate_runt | at most 0 | 0 | 0 | 0 | gate bench, signoff run |
-
-Rows not listed (bands, pump, divider, bypass, model, jitter, logic and flow) have no bench yet and stand on the pending list.
+RESULTS_TABLE
 
 ## Set-up
 
-Two commands do the whole set-up on a fresh machine with the tools of this project's machine image (ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3 and `signoff`). The first runs the transistor loop at the typical corner, and the second runs the tests.
+The project needs ngspice, Verilator, Icarus Verilog, Python 3 with numpy and pytest, the SKY130 PDK under `$PDK_ROOT`, and the `signoff` command of its machine image. Two commands do the whole set-up on a fresh machine: the first runs the main job, the sign-off of both configurations, and the second runs the tests.
 
 ```
-make loop
+make signoff
 make test
 ```
 
-`make loop CORNER=ss_125C_1v71` runs another corner, and `make signoff` runs the whole sign-off as CI does. `.ci/run` installs what it needs, runs `make test`, prints the open items and runs `signoff run signoff/lahfwd.toml`.
+`make BENCH CORNER=NAME` runs one bench at one corner (ring, pump, divider, gate, model, loop, bypass), and `make logic` and `make reset` run the logic's benches. `make loop-full` runs the whole transistor loop from a 2 ns step at tt_027C_1v80 (about an hour), and `make crossings` runs the block benches at the crossings of the specification's ranges. `.ci/run` installs what it needs, runs `make test`, prints the open items and runs `signoff run` on `signoff/vco.toml` and `signoff/lahfwd.toml`.
 
 ## Sign-off
 
-The project needs the `signoff` command of its machine image. `signoff run signoff/lahfwd.toml` runs every bench at the three corners of `signoff/lahfwd.limits.toml` (an exact copy of the locked limits) and holds each figure to its row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`, which also lists every row, cell, layout and planted fault that is not built yet.
+The project needs the `signoff` command of its machine image. `signoff run signoff/lahfwd.toml` runs every bench at the three corners of `signoff/lahfwd.limits.toml` (an exact copy of the locked limits) and holds each figure to its row, and `signoff run signoff/vco.toml` does the same for the ring alone. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`, which also lists every row, cell, layout and planted fault that is not built or not met yet.
 
 | corner | process | supply | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -68,13 +72,17 @@ The project needs the `signoff` command of its machine image. `signoff run signo
 | ss_125C_1v71 | ss | 1.71 V | 125 °C | high |
 | ff_n40C_1v89 | ff | 1.89 V | -40 °C | low |
 
+Three planted faults are patches that signoff applies to a copy: the clock gate's latch on the wrong phase (`tests/faults/gate_latch_phase.patch`, gate_runt), one repeated leg of the pump's unit current left out (`tests/faults/pump_unit_leg.patch`, bandwidth_min) and the gate enable not cleared by the loss-of-reference flag (`tests/faults/lor_gate_enable.patch`, logic_bench).
+
 ## Layout of the project
 
 | path | contents |
 |---|---|
 | `cells/` | one subcircuit a block, and `lahfwd.spice`, which wires them into the IP |
-| `benches/loop/` | the loop bench: ring tuning, retiming window and the closed transistor loop |
-| `lahfwd/` | the bench's measurements (edges, phase error, window margin, power) and ngspice runner |
-| `tests/` | tests of the measurements, with their inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `rtl/` | the control logic, its d_cosim wrapper and the generator of the pump trim table |
+| `model/` | the real-number model of the loop in SystemVerilog |
+| `benches/` | one folder a bench: ring, ring_cell, pump, divider, gate, model, loop (settling run, ten cycles, whole loop), logic and reset; the crossing corners |
+| `lahfwd/` | the benches' measurements, fits and ngspice and Verilator runners |
+| `tests/` | tests of the measurements and planted faults, with their inputs in `tests/cases/` |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | the design review table and design notes |

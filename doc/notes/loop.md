@@ -20,7 +20,7 @@ The logic is verilated into the run folder (`ngspice vlnggen`) and programmed th
 
 ### Settling run
 
-The ring and its dividers are one phase integrator running at the reference rate. Two 1 F capacitors fed by B-sources turn a quadrature pair at 2 pi f(vctrl) / 24, with f(vctrl) the measured curve of the chosen band, and fb is the sine of the pair's angle less omega times the divider's delay, through a steep tanh and 1 kOhm. Kit nfets sized as the ring's control devices load vctrl, and the bias's floor current output (iring) is left open since the ring is not there. The run lasts 2.6 us after the burst, and the reference edges come 2 ns after the integrator's fb edges.
+The ring and its dividers are one phase integrator running at the reference rate. Two 1 F capacitors fed by B-sources turn a quadrature pair at 2 pi f(vctrl) / 24, with f(vctrl) the measured curve of the chosen band, and fb is the sine of the pair's angle less omega times the divider's delay, through a steep tanh and 1 kOhm. Kit nfets sized as the ring's control devices load vctrl. The run lasts 2.6 us after the burst, and the reference edges come 2 ns after the integrator's fb edges.
 
 | figure | definition |
 |---|---|
@@ -49,7 +49,9 @@ IDLE asserts the preset, so vctrl is pulled to vpre (0.50 VDD) whenever the logi
 
 Both runs start from an operating point with the supply up and vctrl, the zero node and vpre held at the preset by .ic (one ring node is held low during it). A first version started from zero with uic. The supply's first step then charged every node at once and lifted vctrl by 27 mV and the zero node by 1.7 mV, which shifted the ring by 0.13% and the settling run's first error from 2.0 to 2.8 ns.
 
-The ten cycles still do not start fully in lock, because force takes the sequencer from IDLE, where the bias is off, straight to LOCKED. While the bias starts the pump delivers a net charge of its own (about -7 fC a cycle at tt_027C_1v80), so vctrl falls 2 to 4 mV and fb drifts late by 30 to 60 ps a cycle before the first step. With the ring's floor current taken from the bias, the ring also runs slowly in IDLE, and in the first run at tt_027C_1v80 with that ring the divider gave no fb edge within 1.2 reference periods of the release. The ten cycles can only start in lock if the bias is running before the loop closes, for example if IDLE keeps the bias on while manual and force are set.
+The logic keeps the bias on from the first edge after reset, in IDLE too, because the preset buffer that holds vctrl there runs from it. The burst therefore holds 50 idle edges (150 ns) after the reset before the writes, so that the bias and the preset buffer have settled and vctrl sits at the preset when the loop closes. The ring's period for the reference train is read from the ck edges of the last 30 ns before the release, while the preset still holds vctrl, and vctrl_start_error_mv is taken against vctrl at the release.
+
+Earlier versions of the run did not start in lock. With the bias off in IDLE, force took the sequencer straight to LOCKED and the pump delivered a net charge of its own while the bias started (about -7 fC a cycle at tt_027C_1v80), so fb drifted by 30 to 60 ps a cycle before the first step. With the bias on but only 3 ns of burst after it started, the preset buffer's own start-up moved vctrl by 5 to 20 mV and fb drifted by up to 320 ps a cycle. With the period fitted against vctrl after the release, where the detector pumps down with no reference, the fit read 0.87 GHz for a ring held at 1.09 GHz at ss_125C_1v71.
 
 ## Results
 

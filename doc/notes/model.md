@@ -54,6 +54,14 @@ Each corner was run once with `signoff sim signoff/lahfwd.toml model --corner CO
 | ss_125C_1v71 | 1.213 | 1.605 | 60.00 | 3.44 | 1.392 | 0 | 5 min 40 s |
 | ff_n40C_1v89 | 1.261 | 1.812 | 57.18 | 3.44 | 1.786 | 0 | 5 min 40 s |
 
+That table was made with the ring whose floor legs took their current from the bias (commit fae9108). That ring's Kvco/f of 1.5 per volt at tt_027C_1v80 gave gain counts of about 75, outside the trim table, and every cold start ended in FAIL, which is why the ring was restored (doc/notes/ring.md). With the restored ring, `signoff sim signoff/lahfwd.toml model --corner C` at commit fd2663c gave:
+
+| corner | bw_min_mhz | bw_max_mhz | pm_min_deg | relock_us | search_fmax_ghz | cold_start_failures |
+|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 1.167 | 1.775 | 59.78 | 3.46 | 1.320 | 0 |
+| ss_125C_1v71 | 1.216 | 1.681 | 59.51 | 4.08 | 1.528 | 0 |
+| ff_n40C_1v89 | 1.280 | 1.811 | 57.31 | 3.44 | 1.598 | 0 |
+
 The fit takes about 290 s of that, most of it in the ring (about 200 s) and the divider search (about 130 s at tt_027C_1v80). The fitted blocks were:
 
 | corner | Icp code 0 to 7 (uA) | mismatch | leakage | R1, C1, C2 | minimum pulse | divider top, delay |

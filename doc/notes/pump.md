@@ -41,6 +41,8 @@ A positive static phase error means that the loop settles with fb late. The erro
 
 The reference edge still moves the offset. At vctrl = VDD/2 and the trimmed code, with 0.1, 1 and 2 ns reference edges, the static phase error is 30, 10 and -37 ps at tt_027C_1v80, 17, 35 and 17 ps at ss_125C_1v71, and 31, -29 and -113 ps at ff_n40C_1v89. These come from the bench's charge run alone, with the corner's header and cells from the runs above, outside signoff.
 
+The table above was made with the ring whose floor legs took their current from the bias (commit fae9108), which was withdrawn (doc/notes/ring.md). With the restored ring, `signoff sim signoff/lahfwd.toml pump --corner tt_027C_1v80 --samples 0` at commit fd2663c gave phase_error_ps = 19.3, ref_spur_dbc = -62.5, kick_mv = 6.7, ibop_error_pct = 0.4 and icp_mismatch_pct = 0.66, with Kvco of 898 MHz/V at code 2. The other corners and the mismatch samples on the restored ring come from the CI run (README).
+
 ## Failures met during sizing
 
 The figures below come from the block's own sizing runs on the schematic, with junction areas and estimated wire loads (wire_scale = 1 unless said).
