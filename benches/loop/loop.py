@@ -191,19 +191,6 @@ def released(table, vdd, last_burst_edge):
 
 # DIVIDER DELAY AND LOCKED PERIOD
 
-def ring_period(clock, vctrl, preset):
-    """The ring's period at the preset, from ck periods and the mean vctrl over each, by a straight-line fit."""
-    clock = np.asarray(clock, dtype=float)
-    vctrl = np.asarray(vctrl, dtype=float)
-    if clock.size < 6 or vctrl.shape != (clock.size - 1,):
-        raise measure.MeasureError(f"the ring period needs five ck periods with their vctrl, and there are {clock.size - 1}")
-    periods = np.diff(clock)
-    if np.ptp(vctrl) < 1e-4:
-        return float(np.mean(periods))
-    slope, offset = np.polyfit(vctrl, periods, 1)
-    return float(offset + slope * preset)
-
-
 def window_and_delay(corner, tuning, bypass):
     """The retiming flop's window at the ring's period, and the divider's delay from its own chain run (lahfwd/divider.py)."""
     try:
@@ -313,9 +300,8 @@ def locked_start(corner, tuning, code, library, bypass, latency):
         raise measure.MeasureError(f"the divider gave no fb edge in the {stop - release:.3g} s after the release")
     clock = measure.crossings(table["time"], table["v(xip.ck)"], half, "rise")
     clock = clock[(clock > release - HELD_WINDOW) & (clock < release)]
-    middles = (clock[1:] + clock[:-1]) / 2
-    held = float(np.interp(release, table["time"], table["v(xip.vctrl)"]))
-    ring_time = ring_period(clock, np.interp(middles, table["time"], table["v(xip.vctrl)"]), held)
+    # vctrl is held here, so the mean period serves; a fit against its sub-millivolt wander is ill-conditioned
+    ring_time = float(np.mean(measure.periods(clock)))
     return float(feedback[0]), RATIO * ring_time
 
 
