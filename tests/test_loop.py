@@ -26,13 +26,12 @@ def test_pump_code_scales_with_supply():
 @pytest.mark.parametrize("latency", [0, 1])
 def test_program_writes_codes_then_force_and_waits_for_locked(latency):
     sequence = loop.program({"band": 4}, 2, False, latency)
-    idle = loop.RESET_EDGES + loop.BIAS_EDGES
-    assert sequence[:idle] == [None] * idle
-    assert sequence[idle] == (cosim.OVERRIDES, 4 | 2 << 4)
-    assert sequence[idle + 1] == (cosim.RATIO, 24)
-    assert sequence[idle + 2] == (cosim.CONTROL, cosim.START | cosim.MANUAL | cosim.FORCE)
-    assert sequence[idle + 3:] == [None] * latency
-    assert loop.program({"band": 4}, 2, True, latency)[idle + 2][1] & cosim.BYPASS
+    assert sequence[:2] == [None, None]
+    assert sequence[2] == (cosim.OVERRIDES, 4 | 2 << 4)
+    assert sequence[3] == (cosim.RATIO, 24)
+    assert sequence[4] == (cosim.CONTROL, cosim.START | cosim.MANUAL | cosim.FORCE)
+    assert sequence[5:] == [None] * latency
+    assert loop.program({"band": 4}, 2, True, latency)[4][1] & cosim.BYPASS
 
 
 def test_burst_edges_are_one_burst_period_apart():
@@ -52,6 +51,22 @@ def test_release_must_follow_the_burst():
 
 
 # DIVIDER DELAY AND LOCKED PERIOD
+
+def test_ring_period_is_read_at_the_preset():
+    vctrl = np.array([0.896, 0.897, 0.898, 0.899, 0.900, 0.901])
+    periods = 900e-12 - 0.76e-12 * (vctrl - 0.900) * 1e3
+    clock = np.concatenate([[0.0], np.cumsum(periods)])
+    assert loop.ring_period(clock, vctrl, 0.900) == pytest.approx(900e-12, abs=0.01e-12)
+    assert loop.ring_period(clock, vctrl, 0.905) == pytest.approx(900e-12 - 3.8e-12, abs=0.01e-12)
+    assert loop.ring_period(clock[::-1] * -1, vctrl[::-1], 0.900) == pytest.approx(900e-12, abs=0.01e-12)
+
+
+def test_ring_period_needs_five_periods_with_their_vctrl():
+    with pytest.raises(measure.MeasureError):
+        loop.ring_period(np.arange(5) * 1e-9, np.full(4, 0.9), 0.9)
+    with pytest.raises(measure.MeasureError):
+        loop.ring_period(np.arange(8) * 1e-9, np.full(6, 0.9), 0.9)
+
 
 def test_reference_train_steps_late_then_early():
     train, offsets = loop.reference_train(100e-9, 20e-9)

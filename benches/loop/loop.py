@@ -50,12 +50,9 @@ CYCLE_STEP = 400e-12
 STEP_CYCLES = (8, 9)           # late, then early, once the pump has settled
 POWER_CYCLES = 5
 START_PERIODS = 2.5            # the start run, in reference periods after the release
-HELD_WINDOW = 30e-9            # ck edges before the release that give the ring's period at the preset
 
 # REGISTER PROGRAM
 RESET_EDGES = 2                # reset synchroniser
-# IDLE holds vctrl at the preset while the bias, which starts as the logic leaves reset, settles (about 100 ns)
-BIAS_EDGES = 50
 LATENCY_PROBE = 4              # edges tried after the force write
 
 
@@ -127,7 +124,7 @@ def pump_code(gain, vdd):
 def program(tuning, code, bypass, latency):
     """Register writes, one a burst edge: codes, N, then start with manual codes and force, and idle edges until LOCKED."""
     control = cosim.START | cosim.MANUAL | cosim.FORCE | (cosim.BYPASS if bypass else 0)
-    return [None] * (RESET_EDGES + BIAS_EDGES) + [
+    return [None] * RESET_EDGES + [
         (cosim.OVERRIDES, tuning["band"] | (code << 4)),
         (cosim.RATIO, RATIO),
         (cosim.CONTROL, control),
@@ -190,6 +187,19 @@ def released(table, vdd, last_burst_edge):
 
 
 # DIVIDER DELAY AND LOCKED PERIOD
+
+def ring_period(clock, vctrl, preset):
+    """The ring's period at the preset, from ck periods and the mean vctrl over each, by a straight-line fit."""
+    clock = np.asarray(clock, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    if clock.size < 6 or vctrl.shape != (clock.size - 1,):
+        raise measure.MeasureError(f"the ring period needs five ck periods with their vctrl, and there are {clock.size - 1}")
+    periods = np.diff(clock)
+    if np.ptp(vctrl) < 1e-4:
+        return float(np.mean(periods))
+    slope, offset = np.polyfit(vctrl, periods, 1)
+    return float(offset + slope * preset)
+
 
 def window_and_delay(corner, tuning, bypass):
     """The retiming flop's window at the ring's period, and the divider's delay from its own chain run (lahfwd/divider.py)."""
@@ -281,10 +291,10 @@ def cycles_deck(corner, tuning, code, library, bypass, latency, train, stop, nam
 def locked_start(corner, tuning, code, library, bypass, latency):
     """The same start with no reference after the burst: the first fb edge after the release and the ring's period.
 
-    The period is read from the ck edges of the last HELD_WINDOW before the
-    release, while IDLE still holds vctrl at the preset where the loop starts.
-    After the release the detector pumps down from the first fb edge on, which
-    moves no edge before that one.
+    The detector pumps down from that fb edge on, so the ring's period is fitted
+    against vctrl. It is read where vctrl settles, the charge-weighted mean of
+    vctrl and the zero node at that edge, since an aligned reference moves
+    neither.
     """
     edges = burst(program(tuning, code, bypass, latency))
     period = RATIO / tuning["frequency"]
@@ -299,9 +309,12 @@ def locked_start(corner, tuning, code, library, bypass, latency):
     if feedback.size == 0:
         raise measure.MeasureError(f"the divider gave no fb edge in the {stop - release:.3g} s after the release")
     clock = measure.crossings(table["time"], table["v(xip.ck)"], half, "rise")
-    clock = clock[(clock > release - HELD_WINDOW) & (clock < release)]
-    # vctrl is held here, so the mean period serves; a fit against its sub-millivolt wander is ill-conditioned
-    ring_time = float(np.mean(measure.periods(clock)))
+    # The detector pumps down from the first fb edge, so only the cycles around it count
+    clock = clock[clock > feedback[0] - 0.8 * period]
+    middles = (clock[1:] + clock[:-1]) / 2
+    at_edge = [float(np.interp(feedback[0], table["time"], table[name])) for name in ("v(xip.vctrl)", "v(xip.xlpf.zero)")]
+    settled = (C2 * at_edge[0] + C1 * at_edge[1]) / (C1 + C2)
+    ring_time = ring_period(clock, np.interp(middles, table["time"], table["v(xip.vctrl)"]), settled)
     return float(feedback[0]), RATIO * ring_time
 
 
@@ -378,8 +391,7 @@ def ten_cycles(corner, tuning, code, library, bypass, latency, start, window):
     table = spice.read_table(corner.folder / "cycles.txt", CYCLE_COLUMNS)
     release = released(table, corner.vdd, last)
     out = {"cycles_wall_s": wall}
-    held = float(np.interp(release, table["time"], table["v(xip.vctrl)"]))
-    out.update(cycle_figures(corner, table, train, offsets, period, window, held))
+    out.update(cycle_figures(corner, table, train, offsets, period, window, tuning["preset"]))
     half = corner.vdd / 2
     reference = measure.crossings(table["time"], table["v(ref_in)"], half, "rise")
     reference = reference[reference > release][:train.size]

@@ -49,7 +49,44 @@ Clearing start is always taken and gates the output. Other writes to registers 0
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematics with junction areas and estimated wire loads (wire_scale = 1 unless said), or from the real-number model fitted to them, and none from an extracted layout. The block, model and logic figures come from one run of `.ci/run` on a clean clone with an empty HOME at commit fd7de1d (the ring and divider benches run each corner at wire_scale 1 and 2, the pump bench adds 8 mismatch samples a corner). The loop figures come from `signoff sim signoff/lahfwd.toml loop --corner C` on the cells and logic of commit 8b28d40 with the bench that landed (doc/notes/loop.md), and lock_bypass from the CI run at fd7de1d, whose settling run held 150 ns more of IDLE than the landed one (the ten-cycle start that the CI run tried was withdrawn; the landed bypass bench was not run).
+
+| row | limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | run |
+|---|---|---|---|---|---|
+| band_low | at most 0.8 GHz | 0.339 | 0.212 | 0.575 | ring bench, schematic |
+| band_high | at least 1.2 GHz | 2.126 | 1.514 | 3.178 | ring bench, schematic |
+| band_overlap | at least 3% | 6.51 | 5.97 | 6.98 | ring bench, schematic |
+| band_high_wires2 (stretch) | at least 1.2 GHz | 1.770 | 1.270 | 2.627 | ring bench, wire_scale = 2 |
+| band_overlap_wires2 (stretch) | at least 3% | 11.72 | 11.56 | 11.96 | ring bench, wire_scale = 2 |
+| ring_floor (project) | at least 0.6 | 0.783 | 0.757 | 0.793 | ring bench, schematic |
+| ring_supply (project) | at most 0.333 | 1.203 | 1.204 | 1.175 | ring bench, schematic, missed and pending |
+| ring_cell_overlap (vco configuration) | at least 3% | 6.69 | 6.41 | 7.05 | ring_cell bench, schematic; the row waits for the drawn ring |
+| phase_error_pump | at most 100 ps, 8 samples | 17.8 (9.6 to 51.4) | 31.0 (29.3 to 80.9) | 58.2 (34.4 to 87.0) | pump bench, schematic, nominal (range over the samples) |
+| ref_spur | at most -35 dBc | -60.2 | -58.5 | -48.8 | pump bench, schematic |
+| bias_kick, bias_current (project) | at most 100 mV, 20% | 6.7 mV, 0.4% | 5.7 mV, 2.1% | 8.3 mV, 5.1% | pump bench, schematic |
+| pump_mismatch (project) | at most 5% | 1.17 | 1.05 | 1.32 | pump bench, schematic, nominal |
+| divider_ratios | 0 wrong | 0 | 0 | 0 | divider bench, schematic |
+| f_max_ghz (no row) | | 2.91 | 2.24 | 3.63 | divider bench, schematic |
+| retime_margin_wires2 (stretch) | at least 100 ps | 269 | 106 | 362 | divider bench, wire_scale = 2 |
+| ripple_rejection (stretch) | at most 0.5 | 0.433 | 0.402 | 0.439 | divider bench, schematic |
+| gate_runt | 0 | 0 | 0 | 0 | gate bench, schematic |
+| bandwidth_min, bandwidth_max | 1 to 4 MHz | 1.17 to 1.77 | 1.22 to 1.68 | 1.28 to 1.81 | model bench, every N, fitted at the corner |
+| phase_margin | at least 50° | 59.8 | 59.5 | 57.3 | model bench |
+| relock | at most 15 us | 3.46 | 4.08 | 3.44 | model bench |
+| search_fmax_ghz (no row) | | 1.32 | 1.53 | 1.60 | model bench, highest ring frequency in band search |
+| logic_bench, lor_detect, lor_runt | 0, at most 8, 0 | 0, 4.71, 0 | | | logic bench, model plant cases, no corners |
+| reset_unknowns | 0 | 0 | | | reset test, Icarus |
+| lock_typical, lock_corners | at most 200 ps | 10.5 | 48.7 | 34.8 | loop bench, settling run |
+| phase_error_loop | at most 100 ps | 8.9 | 47.4 | 34.1 | loop bench, settling run |
+| ten_cycle_count | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors |
+| ten_cycle_correction | 0 | 1 | 1 | 1 | loop bench, ten cycles on transistors |
+| retime_margin | at least 100 ps | 390 | 307 | 289 | loop bench, ten cycles on transistors |
+| power | at most 14 mW | 3.16 | | | loop bench, ten cycles, whole IP at locked_ghz |
+| model_agreement | at most 20% | 466 | 164 | 126 | loop bench, model against the ten cycles |
+| lock_bypass | at most 200 ps | 10.3 | | | bypass bench, settling run |
+
+The loop runs at the ring's own rate at the preset (0.50 VDD) divided by 24, which lies within half a band step of 1.2 GHz (locked_ghz 1.111 GHz, 1.093 GHz and 1.169 GHz), because IDLE presets vctrl before the loop closes (doc/notes/loop.md). Rows not listed (jitter and the logic's flow) have no bench yet and stand on the pending list with everything that is missed.
+
 
 ## Set-up
 

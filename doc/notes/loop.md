@@ -49,49 +49,44 @@ IDLE asserts the preset, so vctrl is pulled to vpre (0.50 VDD) whenever the logi
 
 Both runs start from an operating point with the supply up and vctrl, the zero node and vpre held at the preset by .ic (one ring node is held low during it). A first version started from zero with uic. The supply's first step then charged every node at once and lifted vctrl by 27 mV and the zero node by 1.7 mV, which shifted the ring by 0.13% and the settling run's first error from 2.0 to 2.8 ns.
 
-The logic keeps the bias on from the first edge after reset, in IDLE too, because the preset buffer that holds vctrl there runs from it. The burst therefore holds 50 idle edges (150 ns) after the reset before the writes, so that the bias and the preset buffer have settled and vctrl sits at the preset when the loop closes. The ring's period for the reference train is read from the ck edges of the last 30 ns before the release, while the preset still holds vctrl, and vctrl_start_error_mv is taken against vctrl at the release.
+The logic keeps the bias on from the first edge after reset, in IDLE too, because the preset buffer that holds vctrl there runs from it. The burst still ends about 10 ns after the bias starts, so the bias and the preset buffer are still settling when the loop closes, and the ten cycles start with vctrl 4.8 to 19.6 mV from its preset, about 1% off frequency.
 
-Earlier versions of the run did not start in lock. With the bias off in IDLE, force took the sequencer straight to LOCKED and the pump delivered a net charge of its own while the bias started (about -7 fC a cycle at tt_027C_1v80), so fb drifted by 30 to 60 ps a cycle before the first step. With the bias on but only 3 ns of burst after it started, the preset buffer's own start-up moved vctrl by 5 to 20 mV and fb drifted by up to 320 ps a cycle. With the period fitted against vctrl after the release, where the detector pumps down with no reference, the fit read 0.87 GHz for a ring held at 1.09 GHz at ss_125C_1v71.
+We tried holding 50 idle burst edges (150 ns) in IDLE before the writes, so that the bias settles first, and reading the ring's period from the ck edges of the last 30 ns before the release. That failed because IDLE runs the band that the sequencer resets to, not the manual band, which is written with force: the period read 0.42 to 0.65 GHz (clean-clone CI run at fd7de1d, and `signoff sim` at 0acfa3b). With the period fitted against vctrl after the release instead, where the bias is now fully on and the detector pumps vctrl down fast, the fit read 0.87 GHz for a ring near 1.09 GHz at ss_125C_1v71. Both were withdrawn. The next step is to write the band and pump code before the idle edges and have IDLE run the manual band, so that the period can be read while the preset holds vctrl.
+
+Before the logic kept the bias on, force took the sequencer straight to LOCKED with the bias off and the pump delivered a net charge of its own while the bias started (about -7 fC a cycle at tt_027C_1v80), so fb drifted by 30 to 60 ps a cycle before the first step.
 
 ## Results
 
-All runs are on the schematics with junction areas and estimated wire loads (wire_scale = 1), with the cells and logic of the commit named.
+All runs are on the schematics with junction areas and estimated wire loads (wire_scale = 1). The figures of the bench as it stands come from `signoff sim signoff/lahfwd.toml loop --corner C`, the three corners side by side on eight cores with the whole loop beside them, at commit 8b28d40 for the cells and logic and 4da9675 for the bench (the landed bench differs from it only by the removal of port adapters for the withdrawn ring). The steps are 400 ps late at the ninth edge and 400 ps early at the tenth.
 
 | figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| lock_error_ps (settling run) | 25.8 | 59.0 | 34.7 |
-| phase_error_ps (settling run) | 24.9 | 56.9 | 34.5 |
+| loop_band, loop_icp_code | 3, 2 | 1, 2 | 7, 2 |
+| locked_ghz (reference_mhz) | 1.111 (46.29) | 1.093 (45.53) | 1.169 (48.71) |
+| lock_error_ps, phase_error_ps (settling run) | 10.49, 8.91 | 48.66, 47.38 | 34.76, 34.06 |
 | wrong_counts | 0 | 0 | 0 |
-| wrong_corrections | 1 (200 ps steps at the sixth and ninth edge) | 2 (200 ps steps at the seventh and tenth edge) | 0 (400 ps steps at the ninth and tenth edge) |
-| vctrl_start_error_mv | 4.2 | 1.8 | 2.0 |
-| retime_margin_ps | 386 | 257 | 300 |
-| power_mw (ring at locked_ghz) | withheld (window past the run's end) | 2.53 (1.079 GHz) | 4.16 (1.155 GHz) |
-| model_error_pct | 105 | 121 | 72 |
-| bench wall time | 14.3 min | 11.6 min | 14.6 min |
-| bench CPU time | 23.3 min | 20.6 min | 24.2 min |
-| run | working tree after a40bbd8, bench started by hand with a copy of signoff's corner header | `signoff sim signoff/lahfwd.toml loop --corner ss_125C_1v71` at 0baefa7 | the same at ff_n40C_1v89, at 944ebe6 |
+| wrong_corrections | 1 | 1 | 1 |
+| vctrl_start_error_mv | 19.64 | 4.78 | 8.24 |
+| retime_margin_ps | 390 | 307 | 289 |
+| power_mw | 3.16 | 2.55 | 4.17 |
+| model_error_pct (from the cycle before the first step) | 466 (29.3) | 164 (28.6) | 126 (3.7) |
+| bench wall time, CPU time | 13.0 min, 19.8 min | 10.4 min, 17.1 min | 13.9 min, 22.1 min |
 
-The ring then was the one before the floor current came from the bias (before fae9108). With that ring (commit 23dceba of the bench, which holds fae9108), `signoff sim signoff/lahfwd.toml loop --corner tt_027C_1v80` gave the settling run below and withheld every ten-cycle figure, because the ring crawled with ck periods of 3 to 5 ns until the bias had started and the divider gave no fb edge within 1.2 reference periods of the release.
+The clean-clone CI run at commit fd7de1d read the ring's period with a straight-line fit against vctrl over the held window, where vctrl wanders by under a millivolt. The fit read 0.65, 0.42 and 1.08 GHz for a ring held near 1.1 GHz, so the reference train ran at the wrong rate and its ten-cycle figures are of a loop out of lock (wrong_corrections 1 at every corner, vctrl_start_error_mv 245, 3.8 and 87, model_error_pct 1517 to 10574, power withheld at tt_027C_1v80). Its settling run was not affected: lock_error_ps 9.8, 47.9 and 34.4 and phase_error_ps 8.8, 46.9 and 34.0, and bypass 10.3 ps at tt_027C_1v80.
 
-| figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
-|---|---|---|---|
-| loop_band, loop_icp_code | 1, 0 | 0, 1 | 3, 0 |
-| kvco_mhz_per_v | 1783 | 1000 | 2740 |
-| ring_floor_ratio | 0.708 | 0.816 | 0.557 |
-| lock_error_ps, phase_error_ps (settling run) | 16.1, 15.7 | 53.2, 50.5 | 28.9, 27.9 |
-| ten cycles | withheld, no fb edge in 1.2 periods | withheld, the same | wrong_counts 0, wrong_corrections 1, vctrl_start_error_mv 115, retime_margin_ps 31, power withheld, model_error_pct 2900 |
-| bench wall time, CPU time | 9.2 min, 10.7 min | 5.9 min, 7.4 min | 17.9 min, 28.6 min |
-| run | 23dceba | d5b007c | d5b007c |
-
-At ff_n40C_1v89 the ring gave its first fb edge within 1.2 periods, but the ten cycles started before the bias had given the ring its floor current, so vctrl moved 115 mV and the loop left lock before the first step. Those ten-cycle figures are of a loop out of lock and say nothing about the count or the correction in lock. The start run was lengthened to 2.5 periods after that run (e63a9f7), which has not been run yet.
+Earlier states of the bench, before the bias stayed on in IDLE, are in the section on starting in lock. With the ring whose floor current came from the bias (since withdrawn), the ring crawled until the bias had started and the ten cycles gave no figures at tt_027C_1v80 and ss_125C_1v71.
 
 ## Whole transistor loop
 
-`LAHFWD_LOOP=full signoff sim signoff/lahfwd.toml loop --corner tt_027C_1v80` runs benches/loop/full.py: the whole IP for 2.85 us from the 2 ns step with codes held by sources, as the loop bench did before the two runs. It takes about an hour and is never run in CI. It now starts from an operating point with the supply at its value, as the two runs do, since a ramp pulled vctrl 17.6 mV low. It has not been rerun since that change.
+`make loop-full` (`LAHFWD_LOOP=full signoff sim signoff/lahfwd.toml loop --corner tt_027C_1v80`) runs benches/loop/full.py: the whole IP for 2.85 us from the 2 ns step with codes held by sources, starting from an operating point with the supply at its value. It is never run in CI.
+
+It was run once at commit fd7de1d, on the schematics with wire_scale = 1, beside the clean-clone CI run and the loop bench runs. It locked in band 3 at code 2, with lock_error_ps = 14.69, phase_error_ps = 13.97, retime_margin_ps = 363.3 and power_mw = 3.41 at 1.2 GHz. It took 4826 CPU s (1693 CPU s per simulated us) and 85 minutes of wall time. signoff sim then exits 1, because the rows of the ten cycles and the model comparison get no figure from this run.
 
 ## Run time
 
-A corner takes the ring tuning (about 1.5 minutes), the logic build (20 s, beside it), the retiming window and the divider's delay, the short start run (1.5 to 2 minutes) and then the ten cycles (8.5 to 14 minutes) beside the settling run (3.5 minutes) and the model fit. The ten cycles cost about 2600 CPU seconds per simulated microsecond with the logic, on a machine shared by seven other workers. The bench prints loop_cpu_s (all its child processes), loop_wall_s, settle_wall_s and cycles_wall_s.
+A corner takes the ring tuning (about 1.5 minutes), the logic build (20 s, beside it), the retiming window and the divider's delay, the short start run and then the ten cycles beside the settling run and the model fit. The bench prints loop_cpu_s (all its child processes), loop_wall_s, settle_wall_s and cycles_wall_s.
+
+In the clean-clone CI run at fd7de1d (`.ci/run` with an empty HOME, both configurations, eight cores) the loop bench, then with 150 ns more of IDLE in each transistor run, took 1614 to 1739 s of wall time a corner (27 to 29 minutes, against the 20 aimed at), and the whole of CI took 3374 s (56 minutes, against 45). The bench as landed took 10.4 to 13.9 minutes a corner in its own runs (table above), and CI's time with it was not measured. The ten cycles and the model fit that the loop bench repeats from the model bench are the parts to cut next: the ten cycles could start closer to the release, and the fit could measure only the lock band.
 
 ## Problems met while closing the loop
 
@@ -100,7 +95,7 @@ A corner takes the ring tuning (about 1.5 minutes), the logic build (20 s, besid
 - The first retiming window sweep placed the data edges around the source's clock edge. vcobuf inverts, so the flop's clock edge lay 550 ps later and the sweep never crossed it. The data edge now walks a whole period, and the offsets are taken between the measured data and clock crossings.
 - In the first ring tuning runs the ngspice measures failed on the slow bands, which give fewer edges in 30 ns. The frequency is now taken from the edges that the run wrote, and a band with fewer than three edges reads 0 Hz.
 - XSPICE stand-ins at the ring's rate (d_osc, d_fdiv) ran slower than the transistor loop, because each event is a breakpoint for the analog solver. The phase integrator replaced them.
-- With force written from IDLE the sequencer enters LOCKED with the bias off, since IDLE disables it. The bias then takes about 150 ns to start with the loop already closed (see Starting in lock).
+- With force written from IDLE the sequencer entered LOCKED with the bias off, since IDLE disabled it, and the bias took about 150 ns to start with the loop already closed. The logic now keeps the bias on after reset (see Starting in lock).
 - The ring in the whole IP ran 0.5% slower than the tuning run gives at the same vctrl (900.4 against 895.8 ps at tt_027C_1v80), 0.16% of it because the tuning run feeds vctrl through 1 kOhm without the filter's C2. A reference at the tuned rate drifted about 100 ps a cycle, so the period now comes from the whole IP itself.
 - The force latency changed with the logic (start now acts on the write that sets it) and the burst then reached the released detector. The latency is now measured on the logic alone before each run.
 - vlnggen must be called without Verilator options, because ngspice reads them as its own (`-Wno-fatal` became a log file).
