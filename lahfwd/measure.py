@@ -137,20 +137,24 @@ def window_margin(data, clock, setup, hold):
 
 # POWER
 
+def mean(time, value, start, stop):
+    """Time average of a waveform over [start, stop], the ends interpolated."""
+    time, value = _trace(time, value)
+    if not (start < stop and time[0] <= start and stop <= time[-1]):
+        raise MeasureError(f"the window {start:g} to {stop:g} s is not inside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    level = np.interp(grid, time, value)
+    return float(np.sum(0.5 * (level[1:] + level[:-1]) * np.diff(grid))) / (stop - start)
+
+
 def average_power(time, current, vdd, start, stop):
     """Mean of vdd times the current drawn from the supply over [start, stop].
 
     current is the supply source's branch current as SPICE prints it, which is
     negative while the source delivers power.
     """
-    time, current = _trace(time, current)
-    if not (start < stop and time[0] <= start and stop <= time[-1]):
-        raise MeasureError(f"the window {start:g} to {stop:g} s is not inside the run")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    drawn = -np.interp(grid, time, current)
-    area = float(np.sum(0.5 * (drawn[1:] + drawn[:-1]) * np.diff(grid)))
-    return vdd * area / (stop - start)
+    return -vdd * mean(time, current, start, stop)
 
 
 def toggles(edges, start, stop, frequency, tolerance):

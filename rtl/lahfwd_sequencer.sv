@@ -125,8 +125,14 @@ module lahfwd_sequencer
     end
 
     unique case (state_q)
+      // With manual codes IDLE runs the override band and pump code, so the
+      // ring and dividers are at their frequency before the loop closes.
       StateIdle, StateFail: begin
         timer_d = '0;
+        if (state_q == StateIdle && manual_i) begin
+          band_d = band_override_i;
+          icp_d  = icp_override_i;
+        end
         if (start_i) begin
           retried_d = 1'b0;
           if (force_i) begin

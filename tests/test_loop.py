@@ -24,14 +24,18 @@ def test_pump_code_scales_with_supply():
 # START SEQUENCE
 
 @pytest.mark.parametrize("latency", [0, 1])
-def test_program_writes_codes_then_force_and_waits_for_locked(latency):
+def test_program_idles_on_manual_codes_then_forces(latency):
     sequence = loop.program({"band": 4}, 2, False, latency)
     assert sequence[:2] == [None, None]
     assert sequence[2] == (cosim.OVERRIDES, 4 | 2 << 4)
     assert sequence[3] == (cosim.RATIO, 24)
-    assert sequence[4] == (cosim.CONTROL, cosim.START | cosim.MANUAL | cosim.FORCE)
-    assert sequence[5:] == [None] * latency
-    assert loop.program({"band": 4}, 2, True, latency)[4][1] & cosim.BYPASS
+    assert sequence[4] == (cosim.CONTROL, cosim.MANUAL)
+    idle = slice(5, 5 + loop.IDLE_EDGES)
+    assert sequence[idle] == [None] * loop.IDLE_EDGES
+    assert sequence[5 + loop.IDLE_EDGES] == (cosim.CONTROL, cosim.START | cosim.MANUAL | cosim.FORCE)
+    assert sequence[6 + loop.IDLE_EDGES:] == [None] * latency
+    bypassed = loop.program({"band": 4}, 2, True, latency)
+    assert bypassed[4][1] & cosim.BYPASS and bypassed[5 + loop.IDLE_EDGES][1] & cosim.BYPASS
 
 
 def test_burst_edges_are_one_burst_period_apart():
@@ -52,20 +56,20 @@ def test_release_must_follow_the_burst():
 
 # DIVIDER DELAY AND LOCKED PERIOD
 
-def test_ring_period_is_read_at_the_preset():
-    vctrl = np.array([0.896, 0.897, 0.898, 0.899, 0.900, 0.901])
-    periods = 900e-12 - 0.76e-12 * (vctrl - 0.900) * 1e3
-    clock = np.concatenate([[0.0], np.cumsum(periods)])
-    assert loop.ring_period(clock, vctrl, 0.900) == pytest.approx(900e-12, abs=0.01e-12)
-    assert loop.ring_period(clock, vctrl, 0.905) == pytest.approx(900e-12 - 3.8e-12, abs=0.01e-12)
-    assert loop.ring_period(clock[::-1] * -1, vctrl[::-1], 0.900) == pytest.approx(900e-12, abs=0.01e-12)
+def test_ring_period_is_the_mean_ck_period():
+    periods = np.array([899.0, 901.0, 899.5, 900.5, 900.0, 900.0]) * 1e-12
+    clock = 5e-9 + np.concatenate([[0.0], np.cumsum(periods)])
+    assert loop.ring_period(clock) == pytest.approx(900e-12, abs=0.01e-12)
+    assert loop.ring_period(clock[:4].tolist() + (clock[4:] + 9e-12).tolist()) == pytest.approx(901.5e-12, abs=0.01e-12)
 
 
-def test_ring_period_needs_five_periods_with_their_vctrl():
-    with pytest.raises(measure.MeasureError):
-        loop.ring_period(np.arange(5) * 1e-9, np.full(4, 0.9), 0.9)
-    with pytest.raises(measure.MeasureError):
-        loop.ring_period(np.arange(8) * 1e-9, np.full(6, 0.9), 0.9)
+def test_ring_period_needs_five_periods_in_time_order():
+    with pytest.raises(measure.MeasureError, match="five ck periods"):
+        loop.ring_period(np.arange(5) * 1e-9)
+    with pytest.raises(measure.MeasureError, match="five ck periods"):
+        loop.ring_period([])
+    with pytest.raises(measure.MeasureError, match="time order"):
+        loop.ring_period(np.arange(8)[::-1] * 1e-9)
 
 
 def test_reference_train_steps_late_then_early():
@@ -97,3 +101,52 @@ def test_nearest_band_picks_the_nearer_of_two_in_both_orders():
     assert loop.nearest_band(lambda trial: [1.30e9, 1.21e9, 1.0e9][trial], 1.2e9, bands=3)[0] == 1
     assert loop.nearest_band(lambda trial: [1.21e9, 1.10e9, 1.0e9][trial], 1.2e9, bands=3)[0] == 0
     assert loop.nearest_band(lambda trial: [1.30e9, 1.0e9, 0.9e9][trial], 1.2e9, bands=3)[0] == 0
+
+
+def held_table(release=150e-9, ring_time=900e-12, fb_phase=7.3e-9, trailing=2e-3, vdd=1.8):
+    """A held IDLE: ck and fb as sines rising through half supply at k periods, vctrl flat at 0.902 V, the zero node trailing it."""
+    time = np.arange(0, release + 3e-9, 5e-12)
+    ck = vdd / 2 * (1 + np.sin(2 * np.pi * time / ring_time))
+    fb_period = loop.RATIO * ring_time
+    fb = vdd / 2 * (1 + np.sin(2 * np.pi * (time - fb_phase) / fb_period))
+    return {"time": time, "v(xip.ck)": ck, "v(fb)": fb, "v(xip.vctrl)": np.full(time.size, 0.902),
+            "v(xip.xlpf.zero)": np.full(time.size, 0.902 - trailing)}
+
+
+def test_held_start_reads_the_period_and_continues_fb():
+    start = loop.held_start(held_table(), 1.8, 150e-9)
+    period = loop.RATIO * 900e-12
+    assert start["period"] == pytest.approx(period, rel=1e-4)
+    # fb rises at 7.3 ns + k x 21.6 ns; the last before 150 ns is at 137.9 ns, the next at 159.5 ns
+    assert start["first"] == pytest.approx(7.3e-9 + 7 * period, abs=2e-12)
+    assert start["held"] == pytest.approx(0.902)
+    assert start["trailing"] == pytest.approx(2e-3)
+
+
+def test_held_vctrl_is_the_mean_over_the_window_before_the_release():
+    table = held_table()
+    time = table["time"]
+    # a millivolt of ripple, and a kick after the guard that must not count
+    table["v(xip.vctrl)"] = 0.902 + 1e-3 * np.sin(2 * np.pi * time / 1.9e-9)  # ten periods in the window
+    table["v(xip.vctrl)"][time > 150e-9 - loop.HELD_GUARD] = 0.5
+    held, trailing = loop.held_vctrl(table, 150e-9, "v(xip.vctrl)", "v(xip.xlpf.zero)")
+    assert held == pytest.approx(0.902, abs=20e-6)
+    assert trailing == pytest.approx(2e-3, abs=20e-6)
+    with pytest.raises(measure.MeasureError, match="not inside the run"):
+        loop.held_vctrl({name: value[:5] for name, value in table.items()}, 150e-9, "v(xip.vctrl)", "v(xip.xlpf.zero)")
+
+
+@pytest.mark.parametrize("trailing", [2e-3, -1e-3])
+def test_zero_start_meets_the_held_vctrl_after_its_decay(trailing):
+    zero = loop.zero_start(0.900, trailing, 150e-9, 420e-9)
+    assert (zero - 0.900) * np.exp(-150e-9 / 420e-9) == pytest.approx(trailing, rel=1e-9)
+    assert (zero - 0.900) / trailing == pytest.approx(1.429, abs=1e-3)
+
+
+def test_held_start_needs_an_fb_edge_and_ck_periods_before_the_release():
+    table = held_table()
+    table["v(fb)"] = np.zeros(table["time"].size)
+    with pytest.raises(measure.MeasureError, match="no fb edge"):
+        loop.held_start(table, 1.8, 150e-9)
+    with pytest.raises(measure.MeasureError, match="five ck periods"):
+        loop.held_start(held_table(ring_time=8e-9), 1.8, 150e-9)

@@ -165,6 +165,25 @@ def test_power_of_a_pulsed_current():
     assert measure.average_power(time, current, 1.8, 0, 1e-6) == pytest.approx(3.6e-3, rel=1e-3)
 
 
+def test_mean_of_a_ramp_and_a_step_inside_the_window():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
+    ramp = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    # ends interpolated: the ramp from 0.5 to 2.5 ns has a mean of 1.5
+    assert measure.mean(time, ramp, 0.5e-9, 2.5e-9) == pytest.approx(1.5)
+    step = np.array([0.0, 0.0, 1.0, 1.0, 1.0])
+    assert measure.mean(time, step, 2e-9, 4e-9) == pytest.approx(1.0)
+    assert measure.mean(time, step, 0, 4e-9) == pytest.approx(0.625)
+
+
+def test_mean_window_must_lie_in_the_run_and_the_trace_be_whole():
+    with pytest.raises(MeasureError, match="not inside"):
+        measure.mean([0, 1e-9], [1.0, 1.0], 0.5e-9, 2e-9)
+    with pytest.raises(MeasureError, match="not inside"):
+        measure.mean([0, 1e-9], [1.0, 1.0], 0.8e-9, 0.2e-9)
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.mean([0, 1e-9, 2e-9], [1.0, float("nan"), 1.0], 0, 2e-9)
+
+
 def test_power_window_must_lie_in_the_run():
     with pytest.raises(MeasureError):
         measure.average_power([0, 1e-6], [-1e-3, -1e-3], 1.8, 0.5e-6, 2e-6)

@@ -520,6 +520,15 @@ module lahfwd_logic_tb;
     write_register(AddressControl, 8'h02);
     check(bypass, "registers: bypass not taken in IDLE");
     write_register(AddressControl, 8'h00);
+
+    // Manual codes in IDLE: the override band and pump code, loop still stopped
+    write_register(AddressOverrides, 8'h26);
+    write_register(AddressControl, 8'h04);
+    cycles(2);
+    check(state() == StateIdle && band == 4'd6 && icp == 3'd2, $sformatf(
+          "registers: IDLE with manual codes runs band %0d and code %0d, not 6 and 2", band, icp));
+    check_stopped("IDLE with manual codes");
+    write_register(AddressControl, 8'h00);
   endtask
 
   // A CLOSE that never locks: one recalibration, then FAIL

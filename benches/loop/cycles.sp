@@ -13,7 +13,7 @@ ${logic}
 
 * The operating point holds these, so the supply is up and nothing jumps at t = 0. One ring node is held low during it,
 * because a ring's operating point is metastable.
-.ic v(xip.vctrl)=${vctrl} v(xip.xlpf.zero)=${vctrl} v(xip.vpre)=${vctrl} v(xip.xvco.${ring_node})=0
+.ic v(xip.vctrl)=${vctrl} v(xip.xlpf.zero)=${zero} v(xip.vpre)=${vctrl} v(xip.xvco.${ring_node})=0
 
 .control
 set num_threads=1

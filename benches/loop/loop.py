@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from lahfwd import bench, cosim, divider, measure, retime, ring, settle, spice  # noqa: E402
+from lahfwd import bench, cosim, divider, fit, measure, retime, ring, settle, spice  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 REFERENCE = 50e6
@@ -35,6 +35,7 @@ CORES = 2
 # Register writes land on ref_in edges, so a burst of edges 3 ns apart programs the logic.
 BURST_PERIOD = 3e-9
 RESET_RELEASE = 1e-9
+IDLE_EDGES = 30                # in IDLE with the lock band, while the bias and the preset buffer settle
 
 # SETTLING RUN
 SETTLE_RUN = 2.6e-6
@@ -49,7 +50,9 @@ TEN_CYCLES = 10
 CYCLE_STEP = 400e-12
 STEP_CYCLES = (8, 9)           # late, then early, once the pump has settled
 POWER_CYCLES = 5
-START_PERIODS = 2.5            # the start run, in reference periods after the release
+HELD_WINDOW = 20e-9            # ck periods and vctrl read before the release
+HELD_GUARD = 1e-9              # left out before the release
+RELEASE_CLEARANCE = 2e-9      # the first reference edge after the release, at least
 
 # REGISTER PROGRAM
 RESET_EDGES = 2                # reset synchroniser
@@ -122,13 +125,17 @@ def pump_code(gain, vdd):
 # START SEQUENCE
 
 def program(tuning, code, bypass, latency):
-    """Register writes, one a burst edge: codes, N, then start with manual codes and force, and idle edges until LOCKED."""
-    control = cosim.START | cosim.MANUAL | cosim.FORCE | (cosim.BYPASS if bypass else 0)
+    """Register writes, one a burst edge: codes, N and manual codes, idle edges, then start with force, and idle edges until LOCKED.
+
+    IDLE with manual codes runs the lock band while the preset holds vctrl, so
+    the bias, the preset buffer and the ring have settled when force closes the loop.
+    """
+    manual = cosim.MANUAL | (cosim.BYPASS if bypass else 0)
     return [None] * RESET_EDGES + [
         (cosim.OVERRIDES, tuning["band"] | (code << 4)),
         (cosim.RATIO, RATIO),
-        (cosim.CONTROL, control),
-    ] + [None] * latency
+        (cosim.CONTROL, manual),
+    ] + [None] * IDLE_EDGES + [(cosim.CONTROL, manual | cosim.START | cosim.FORCE)] + [None] * latency
 
 
 def burst(sequence):
@@ -188,17 +195,15 @@ def released(table, vdd, last_burst_edge):
 
 # DIVIDER DELAY AND LOCKED PERIOD
 
-def ring_period(clock, vctrl, preset):
-    """The ring's period at the preset, from ck periods and the mean vctrl over each, by a straight-line fit."""
+def ring_period(clock):
+    """The ring's period, the mean of the ck periods given (rising edges in time order)."""
     clock = np.asarray(clock, dtype=float)
-    vctrl = np.asarray(vctrl, dtype=float)
-    if clock.size < 6 or vctrl.shape != (clock.size - 1,):
-        raise measure.MeasureError(f"the ring period needs five ck periods with their vctrl, and there are {clock.size - 1}")
+    if clock.size < 6:
+        raise measure.MeasureError(f"the ring period needs five ck periods, and there are {max(clock.size - 1, 0)}")
     periods = np.diff(clock)
-    if np.ptp(vctrl) < 1e-4:
-        return float(np.mean(periods))
-    slope, offset = np.polyfit(vctrl, periods, 1)
-    return float(offset + slope * preset)
+    if np.any(periods <= 0):
+        raise measure.MeasureError("the ck edges are not in time order")
+    return float(np.mean(periods))
 
 
 def window_and_delay(corner, tuning, bypass):
@@ -216,13 +221,13 @@ def window_and_delay(corner, tuning, bypass):
 SETTLE_COLUMNS = ["v(ref_in)", "v(fb)", "v(vctrl)", "v(xlpf.zero)", "v(pfd_rst)", "v(bias_en)", "v(iref)"]
 
 
-def settle_deck(corner, tuning, code, library, delay, bypass, latency):
+def settle_deck(corner, tuning, code, library, delay, bypass, latency, name="settle", stop=None):
     """Transistor detector, pump, filter and bias with the logic; the ring and divider as a phase integrator."""
     period = RATIO / tuning["frequency"]
     sequence = program(tuning, code, bypass, latency)
     edges = burst(sequence)
     first = edges[-1] + period
-    stop = first + SETTLE_RUN
+    stop = first + SETTLE_RUN if stop is None else stop
     train = first + period * np.arange(int(SETTLE_RUN / period) + 2)
     x0, y0 = settle.start_angle(first - PHASE_STEP, tuning["frequency"], RATIO, delay)
     outputs = ["icp2", "icp1", "icp0", "frz", "pre", "vsel1", "vsel0", "bias_en", "pfd_rst"]
@@ -236,7 +241,8 @@ def settle_deck(corner, tuning, code, library, delay, bypass, latency):
         "tuning": settle.tuning_table(tuning["volts"], tuning["curve"]), "fb_ohms": f"{FEEDBACK_OHMS:g}",
         "logic": "\n".join(logic_lines(corner, library, sequence, edges, outputs)),
         "x0": f"{x0:.8f}", "y0": f"{y0:.8f}", "vctrl": f"{tuning['preset']:.5f}",
-        "saved": " ".join(SETTLE_COLUMNS), "step": "20p", "stop": f"{stop:.6e}", "max_step": f"{MAX_STEP:g}"})
+        "saved": " ".join(SETTLE_COLUMNS), "step": "20p", "stop": f"{stop:.6e}", "max_step": f"{MAX_STEP:g}",
+        "name": name})
     return deck, edges[-1]
 
 
@@ -271,51 +277,87 @@ def settling_run(corner, tuning, code, library, delay, bypass, latency):
 # TEN CYCLES ON TRANSISTORS
 
 CYCLE_COLUMNS = ["v(ref_in)", "v(fb)", "v(xip.ck)", "v(xip.d)", "v(clk_out)", "v(xip.vctrl)", "v(xip.xlpf.zero)",
-                 "v(pfd_rst)", "i(vdd)"]
+                 "v(xip.vpre)", "v(pfd_rst)", "i(vdd)"]
 CYCLE_OUTPUTS = [name for name in cosim.OUTPUTS if name not in cosim.STATUS]
 
 
-def cycles_deck(corner, tuning, code, library, bypass, latency, train, stop, name):
+def cycles_deck(corner, tuning, code, library, bypass, latency, train, stop, name, zero=None):
+    """The whole IP from the operating point; zero is the filter's zero node at t = 0 (default: the preset)."""
     sequence = program(tuning, code, bypass, latency)
     edges = burst(sequence)
     deck = settle.fill((HERE / "cycles.sp").read_text(), {
         "preamble": corner.preamble(name.replace("_", " "), [corner.netlist, ROOT / "cells/lahfwd.spice"]),
         "reference": settle.reference_points([*edges, *train], corner.vdd), "reference_ohms": REFERENCE_OHMS,
         "output_load": OUTPUT_LOAD, "logic": "\n".join(logic_lines(corner, library, sequence, edges, CYCLE_OUTPUTS)),
-        "vctrl": f"{tuning['preset']:.5f}", "ring_node": ring.RING_NODE,
-        "saved": " ".join(CYCLE_COLUMNS), "step": f"{1 / (STEPS_A_CYCLE * tuning['frequency']):.4g}", "stop": f"{stop:.6e}",
-        "name": name})
+        "vctrl": f"{tuning['preset']:.5f}", "zero": f"{tuning['preset'] if zero is None else zero:.6f}",
+        "ring_node": ring.RING_NODE, "saved": " ".join(CYCLE_COLUMNS),
+        "step": f"{1 / (STEPS_A_CYCLE * tuning['frequency']):.4g}", "stop": f"{stop:.6e}", "name": name})
     return deck, edges[-1]
 
 
-def locked_start(corner, tuning, code, library, bypass, latency):
-    """The same start with no reference after the burst: the first fb edge after the release and the ring's period.
+def held_vctrl(table, release, vctrl, zero):
+    """vctrl as the preset held it (its mean over the last HELD_WINDOW before the release) and the zero node's trail behind it.
 
-    The detector pumps down from that fb edge on, so the ring's period is fitted
-    against vctrl. It is read where vctrl settles, the charge-weighted mean of
-    vctrl and the zero node at that edge, since an aligned reference moves
-    neither.
+    vctrl ripples by a millivolt with the ring and the burst, and the preset
+    switch kicks it at the release, so neither is read at one instant.
     """
+    time = table["time"]
+    held = measure.mean(time, table[vctrl], release - HELD_WINDOW, release - HELD_GUARD)
+    return held, held - float(np.interp(release, time, table[zero]))
+
+
+def zero_start(start, trailing, release, trail_time):
+    """The zero node at t = 0 that meets the held vctrl at the release.
+
+    The zero node trails vctrl with the time constant R1 C1 (trail_time), so its
+    value at the release moves by exp(-release / R1 C1) per volt at t = 0.
+    """
+    return float(start + trailing * np.exp(release / trail_time))
+
+
+def preset_zero(corner, tuning, code, library, bypass, latency, trail_time):
+    """The zero node's start, from the settling deck (transistor bias, pump and filter) run up to the release.
+
+    With the zero node there, no current through R1 moves vctrl once the preset
+    lets go. The ring does not load the preset buffer, so its integrator stands in.
+    """
+    deck, last = settle_deck(corner, tuning, code, library, 0.0, bypass, latency, "preset",
+                             burst(program(tuning, code, bypass, latency))[-1] + RELEASE_CLEARANCE)
+    spice.run(deck, corner.folder, "preset", timeout=600)
+    table = spice.read_table(corner.folder / "preset.txt", SETTLE_COLUMNS)
+    release = released(table, corner.vdd, last)
+    _, trailing = held_vctrl(table, release, "v(vctrl)", "v(xlpf.zero)")
+    return zero_start(tuning["preset"], trailing, release, trail_time)
+
+
+def held_start(table, vdd, release):
+    """What the start run gives the ten cycles, from the held IDLE before the release.
+
+    The preset holds vctrl, so the ring's period is the mean over the last
+    HELD_WINDOW of ck periods, and fb goes on at N of them from its last edge before the release.
+    """
+    time = table["time"]
+    half = vdd / 2
+    clock = measure.crossings(time, table["v(xip.ck)"], half, "rise")
+    period = RATIO * ring_period(clock[(clock > release - HELD_WINDOW) & (clock <= release)])
+    feedback = measure.crossings(time, table["v(fb)"], half, "rise")
+    feedback = feedback[feedback <= release]
+    if feedback.size == 0:
+        raise measure.MeasureError("the divider gave no fb edge while the preset held vctrl")
+    first = feedback[-1] + period * np.ceil((release + RELEASE_CLEARANCE - feedback[-1]) / period)
+    held, trailing = held_vctrl(table, release, "v(xip.vctrl)", "v(xip.xlpf.zero)")
+    return {"first": float(first), "period": period, "held": held, "trailing": trailing}
+
+
+def locked_start(corner, tuning, code, library, bypass, latency, zero):
+    """The start of the ten cycles, up to the release, with no reference after the burst (held_start reads it)."""
     edges = burst(program(tuning, code, bypass, latency))
-    period = RATIO / tuning["frequency"]
-    stop = edges[-1] + START_PERIODS * period
-    deck, last = cycles_deck(corner, tuning, code, library, bypass, latency, [], stop, "cycles_start")
+    deck, last = cycles_deck(corner, tuning, code, library, bypass, latency, [], edges[-1] + RELEASE_CLEARANCE,
+                             "cycles_start", zero)
     spice.run(deck, corner.folder, "cycles_start", timeout=3600)
     table = spice.read_table(corner.folder / "cycles_start.txt", CYCLE_COLUMNS)
     release = released(table, corner.vdd, last)
-    half = corner.vdd / 2
-    feedback = measure.crossings(table["time"], table["v(fb)"], half, "rise")
-    feedback = feedback[feedback > release]
-    if feedback.size == 0:
-        raise measure.MeasureError(f"the divider gave no fb edge in the {stop - release:.3g} s after the release")
-    clock = measure.crossings(table["time"], table["v(xip.ck)"], half, "rise")
-    # The detector pumps down from the first fb edge, so only the cycles around it count
-    clock = clock[clock > feedback[0] - 0.8 * period]
-    middles = (clock[1:] + clock[:-1]) / 2
-    at_edge = [float(np.interp(feedback[0], table["time"], table[name])) for name in ("v(xip.vctrl)", "v(xip.xlpf.zero)")]
-    settled = (C2 * at_edge[0] + C1 * at_edge[1]) / (C1 + C2)
-    ring_time = ring_period(clock, np.interp(middles, table["time"], table["v(xip.vctrl)"]), settled)
-    return float(feedback[0]), RATIO * ring_time
+    return dict(held_start(table, corner.vdd, release), zero=zero)
 
 
 def reference_train(first, period):
@@ -327,11 +369,11 @@ def reference_train(first, period):
     return first + period * np.arange(TEN_CYCLES) + offsets, offsets
 
 
-def cycle_figures(corner, table, train, offsets, period, window, preset):
+def cycle_figures(corner, table, train, offsets, period, window, held):
     half = corner.vdd / 2
     time = table["time"]
     begin, end = train[0] - period / 2, min(train[-1] + period / 2, time[-1])
-    # Power is taken once the bias, which the logic starts on leaving IDLE, has settled
+    # Power over the last POWER_CYCLES cycles
     settled = train[-POWER_CYCLES] - period / 2
     out = {}
 
@@ -352,8 +394,10 @@ def cycle_figures(corner, table, train, offsets, period, window, preset):
         out["wrong_corrections"] = settle.wrong_corrections(steps[stepped], charges)
         for step, charge in zip(steps[stepped], charges):
             print(f"ten cycles: step {step * 1e12:+.0f} ps, next cycle's net charge {charge * 1e15:.2f} fC", file=sys.stderr)
+        # vctrl ripples by a millivolt with the ring, so the figure takes its mean over the cycle before the first step
         first_step = train[stepped[0]] - period / 2
-        out["vctrl_start_error_mv"] = abs(float(np.interp(first_step, time, table["v(xip.vctrl)"])) - preset) * 1e3
+        before = measure.mean(time, table["v(xip.vctrl)"], first_step - period, first_step)
+        out["vctrl_start_error_mv"] = abs(before - held) * 1e3
 
     def margin():
         if window is None:
@@ -384,14 +428,16 @@ def cycle_figures(corner, table, train, offsets, period, window, preset):
 
 
 def ten_cycles(corner, tuning, code, library, bypass, latency, start, window):
-    first, period = start
-    train, offsets = reference_train(first, period)
-    deck, last = cycles_deck(corner, tuning, code, library, bypass, latency, train, train[-1] + period / 2, "cycles")
+    period = start["period"]
+    train, offsets = reference_train(start["first"], period)
+    deck, last = cycles_deck(corner, tuning, code, library, bypass, latency, train, train[-1] + period / 2, "cycles",
+                             zero=start["zero"])
     _, _, wall = spice.run(deck, corner.folder, "cycles", timeout=3600)
     table = spice.read_table(corner.folder / "cycles.txt", CYCLE_COLUMNS)
     release = released(table, corner.vdd, last)
-    out = {"cycles_wall_s": wall}
-    out.update(cycle_figures(corner, table, train, offsets, period, window, tuning["preset"]))
+    held, _ = held_vctrl(table, release, "v(xip.vctrl)", "v(xip.xlpf.zero)")
+    out = {"cycles_wall_s": wall, "vctrl_held_mv": held * 1e3}
+    out.update(cycle_figures(corner, table, train, offsets, period, window, held))
     half = corner.vdd / 2
     reference = measure.crossings(table["time"], table["v(ref_in)"], half, "rise")
     reference = reference[reference > release][:train.size]
@@ -404,7 +450,6 @@ def ten_cycles(corner, tuning, code, library, bypass, latency, start, window):
 
 def model_parameters(corner):
     """This corner's model parameters, fitted from block runs (lahfwd/fit.py)."""
-    from lahfwd import fit
     return fit.fit(corner, log=lambda text: print(f"model fit: {text}", file=sys.stderr))
 
 
@@ -466,14 +511,17 @@ def main():
 
         side = pool.submit(window_and_delay, corner, tuning, arguments.bypass)
         latency = force_latency(corner, library, tuning, code, arguments.bypass)
+        # The filter's own R1 C1 at the corner (lahfwd/fit.py, a small-signal run), for the zero node's start
+        r1, c1, _ = fit.measure_filter(corner)
+        zero = preset_zero(corner, tuning, code, library, arguments.bypass, latency, r1 * c1)
+        starting = pool.submit(locked_start, corner, tuning, code, library, arguments.bypass, latency, zero)
+        window, delay = side.result()
+        settling = pool.submit(settle_then_fit, corner, tuning, code, library, delay, arguments.bypass, latency, True)
         try:
-            start = locked_start(corner, tuning, code, library, arguments.bypass, latency)
+            start = starting.result()
         except measure.MeasureError as error:
             print(f"ten cycles: {error}, so their figures are withheld", file=sys.stderr)
             start = None
-        window, delay = side.result()
-        settling = pool.submit(settle_then_fit, corner, tuning, code, library, delay, arguments.bypass, latency,
-                               start is not None)
         figures, transistor = {}, None
         if start is not None:
             figures, transistor = ten_cycles(corner, tuning, code, library, arguments.bypass, latency, start, window)
@@ -482,8 +530,8 @@ def main():
 
     if parameters is not None and start is not None:
         try:
-            first, period = start
-            _, offsets = reference_train(first, period)
+            period = start["period"]
+            _, offsets = reference_train(start["first"], period)
             figures["model_error_pct"], figures["model_step_error_pct"] = model_error(
                 corner, parameters, tuning, code, period, offsets, transistor)
         except Exception as error:  # noqa: BLE001 - the model is another bench's code; any failure withholds one figure
@@ -496,8 +544,10 @@ def main():
     print(f"kvco_mhz_per_v = {tuning['gain'] / 1e6:.1f}")
     print(f"ring_floor_ratio = {tuning['floor']:.3f}")
     if start is not None:
-        print(f"locked_ghz = {RATIO / start[1] / 1e9:.4f}")
-        print(f"reference_mhz = {1e-6 / start[1]:.3f}")
+        print(f"locked_ghz = {RATIO / start['period'] / 1e9:.4f}")
+        print(f"reference_mhz = {1e-6 / start['period']:.3f}")
+        print(f"start_zero_v = {start['zero']:.5f}")
+        print(f"start_zero_trailing_mv = {start['trailing'] * 1e3:.3f}")
     print(f"divider_delay_ps = {delay * 1e12:.1f}")
     if window:
         print(f"retime_setup_ps = {window[0] * 1e12:.1f}")

@@ -46,6 +46,6 @@ set wr_singlescale
 set wr_vecnames
 save ${saved}
 tran ${step} ${stop} 0 ${max_step}
-wrdata settle.txt ${saved}
+wrdata ${name}.txt ${saved}
 .endc
 .end

@@ -45,11 +45,11 @@ The logic is synthesisable SystemVerilog in `rtl/`, one module a file. A sequenc
 | 4 | chosen codes | r | 3:0 band, 6:4 icp |
 | 5 | dcount | r | 7:0, the gain count difference |
 
-Clearing start is always taken and gates the output. Other writes to registers 0 to 2 are taken only in IDLE or FAIL. The register port (reg_we, reg_addr, reg_wdata, reg_rdata) is synchronous to ref_in.
+Clearing start is always taken and gates the output. Other writes to registers 0 to 2 are taken only in IDLE or FAIL. In IDLE with manual codes the ring runs the override band and pump code while the preset holds vctrl. The register port (reg_we, reg_addr, reg_wdata, reg_rdata) is synchronous to ref_in.
 
 ## Results
 
-Every figure below is from the schematics with junction areas and estimated wire loads (wire_scale = 1 unless said), or from the real-number model fitted to them, and none from an extracted layout. The block, model and logic figures come from one run of `.ci/run` on a clean clone with an empty HOME at commit fd7de1d (the ring and divider benches run each corner at wire_scale 1 and 2, the pump bench adds 8 mismatch samples a corner). The loop figures come from `signoff sim signoff/lahfwd.toml loop --corner C` on the cells and logic of commit 8b28d40 with the bench that landed (doc/notes/loop.md), and lock_bypass from the CI run at fd7de1d, whose settling run held 150 ns more of IDLE than the landed one (the ten-cycle start that the CI run tried was withdrawn; the landed bypass bench was not run).
+Every figure below is from the schematics with junction areas and estimated wire loads (wire_scale = 1 unless said), or from the real-number model fitted to them, and none from an extracted layout. The block, model and logic figures come from one run of `.ci/run` on a clean clone with an empty HOME at commit fd7de1d (the ring and divider benches run each corner at wire_scale 1 and 2, the pump bench adds 8 mismatch samples a corner). The loop and bypass figures come from `signoff sim signoff/lahfwd.toml loop --corner C` (and `bypass --corner tt_027C_1v80`) on the cells of commit 46c02c8 with the logic and loop bench of the change after it (doc/notes/loop.md).
 
 | row | limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | run |
 |---|---|---|---|---|---|
@@ -76,16 +76,16 @@ Every figure below is from the schematics with junction areas and estimated wire
 | search_fmax_ghz (no row) | | 1.32 | 1.53 | 1.60 | model bench, highest ring frequency in band search |
 | logic_bench, lor_detect, lor_runt | 0, at most 8, 0 | 0, 4.71, 0 | | | logic bench, model plant cases, no corners |
 | reset_unknowns | 0 | 0 | | | reset test, Icarus |
-| lock_typical, lock_corners | at most 200 ps | 10.5 | 48.7 | 34.8 | loop bench, settling run |
-| phase_error_loop | at most 100 ps | 8.9 | 47.4 | 34.1 | loop bench, settling run |
+| lock_typical, lock_corners | at most 200 ps | 9.7 | 48.1 | 35.0 | loop bench, settling run |
+| phase_error_loop | at most 100 ps | 9.0 | 46.8 | 34.2 | loop bench, settling run |
 | ten_cycle_count | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors |
-| ten_cycle_correction | 0 | 1 | 1 | 1 | loop bench, ten cycles on transistors |
-| retime_margin | at least 100 ps | 390 | 307 | 289 | loop bench, ten cycles on transistors |
-| power | at most 14 mW | 3.16 | | | loop bench, ten cycles, whole IP at locked_ghz |
-| model_agreement | at most 20% | 466 | 164 | 126 | loop bench, model against the ten cycles |
-| lock_bypass | at most 200 ps | 10.3 | | | bypass bench, settling run |
+| ten_cycle_correction | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors |
+| retime_margin | at least 100 ps | 391 | 307 | 289 | loop bench, ten cycles on transistors |
+| power | at most 14 mW | 3.22 | 2.57 | 4.20 | loop bench, ten cycles, whole IP at locked_ghz |
+| model_agreement | at most 20% | 18.2 | 9.2 | 2.4 | loop bench, model against the ten cycles |
+| lock_bypass | at most 200 ps | 10.4 | | | bypass bench, settling run |
 
-The loop runs at the ring's own rate at the preset (0.50 VDD) divided by 24, which lies within half a band step of 1.2 GHz (locked_ghz 1.111 GHz, 1.093 GHz and 1.169 GHz), because IDLE presets vctrl before the loop closes (doc/notes/loop.md). Rows not listed (jitter and the logic's flow) have no bench yet and stand on the pending list with everything that is missed.
+The loop runs at the ring's own rate at the preset (0.50 VDD) divided by 24, which lies within half a band step of 1.2 GHz (locked_ghz 1.134 GHz, 1.092 GHz and 1.180 GHz), because IDLE presets vctrl before the loop closes (doc/notes/loop.md). Rows not listed (jitter and the logic's flow) have no bench yet and stand on the pending list with everything that is missed.
 
 
 ## Set-up
@@ -97,7 +97,7 @@ make signoff
 make test
 ```
 
-`make BENCH CORNER=NAME` runs one bench at one corner (ring, pump, divider, gate, model, loop, bypass), and `make logic` and `make reset` run the logic's benches. `make loop-full` runs the whole transistor loop from a 2 ns step at tt_027C_1v80 (about an hour), and `make crossings` runs the block benches at the crossings of the specification's ranges. `.ci/run` installs what it needs, runs `make test`, prints the open items and runs `signoff run` on `signoff/vco.toml` and `signoff/lahfwd.toml`.
+`make BENCH CORNER=NAME` runs one bench at one corner (ring, pump, divider, gate, model, loop, bypass), and `make logic` and `make reset` run the logic's benches. `make loop-full` runs the whole transistor loop from a 2 ns step at tt_027C_1v80 (about an hour), and `make crossings` runs the block benches at the crossings of the specification's ranges (run once, with its misses, in `doc/notes/crossings.md`). `.ci/run` installs what it needs, runs `make test`, prints the open items and runs `signoff run` on `signoff/vco.toml` and `signoff/lahfwd.toml`.
 
 ## Sign-off
 

@@ -10,8 +10,9 @@ Before the two runs the bench measures what they need on transistors at the corn
 - Retiming window. The flop alone at the ring's period at the preset (lahfwd/retime.py).
 - Divider delay. The divider chain alone at 1.2 GHz (lahfwd/divider.py): fb after the ck edge that samples d, or in bypass after the edge that launches it.
 - Logic latency. The logic alone, to find the burst edge on which it releases the detector after the force write.
+- Filter. R1 and C1 at the corner from the filter's small-signal run (lahfwd/fit.py), for the zero node's start.
 
-The logic is verilated into the run folder (`ngspice vlnggen`) and programmed through its register port by PWL sources: the band and pump code as overrides, N = 24, then start with manual codes and force. The writes ride on a burst of reference edges 3 ns apart that ends on the edge where the sequencer enters LOCKED, so no burst edge reaches the detector. The bench checks that the detector was released after the last burst edge.
+The logic is verilated into the run folder (`ngspice vlnggen`) and programmed through its register port by PWL sources: the band and pump code as overrides, N = 24 and manual codes, then 30 idle edges in IDLE, then start with manual codes and force. The writes ride on a burst of reference edges 3 ns apart that ends on the edge where the sequencer enters LOCKED, so no burst edge reaches the detector. The bench checks that the detector was released after the last burst edge. In IDLE with manual codes the ring already runs the lock band while the preset holds vctrl (doc/notes/logic.md).
 
 | run | blocks on transistors | what it prints |
 |---|---|---|
@@ -29,15 +30,13 @@ The ring and its dividers are one phase integrator running at the reference rate
 
 ### Ten cycles on transistors
 
-The whole IP (cells/lahfwd.spice) is meant to start in lock (see Starting in lock for how far it does). A short run from the same start without reference edges after the burst gives the first fb edge after the release and the ring's period. The detector pumps down after that fb edge, so the period is fitted against vctrl over about 25 ring cycles and read where vctrl will settle. The real run repeats the start and then places ten reference edges on fb at 24 times that period.
-
-The bias only starts when the logic leaves IDLE, and the pump's net charge for a given up and dn pulse pair changes until about 150 ns after that (a replay of the detector, pump and bias at ss_125C_1v71 gave -6.7 fC a cycle for the same pulses before and -2.5 fC after). The reference therefore steps 400 ps late at the ninth edge and 400 ps early at the tenth (a step of -800 ps). 400 ps is about twice the phase error that the bias start-up leaves by then, well inside the detector's linear range and under half a ring period.
+The whole IP (cells/lahfwd.spice) starts in lock (see Starting in lock). A start run, the same deck up to the release with no reference edges after the burst, gives the ring's period (the mean of the ck periods over the last 20 ns before the release, while the preset holds vctrl) and the last fb edge before the release. The real run repeats the start and places ten reference edges on fb's continuation at 24 of those periods. The reference steps 400 ps late at the ninth edge and 400 ps early at the tenth (a step of -800 ps).
 
 | figure | definition |
 |---|---|
 | wrong_counts | fb periods in the ten cycles that do not span exactly 24 rising ck edges |
 | wrong_corrections | steps after which the net charge into the filter (C2 times the change of vctrl plus C1 times that of the zero node) over the stepped reference cycle does not oppose the step |
-| vctrl_start_error_mv | vctrl at the first step less its preset |
+| vctrl_start_error_mv | the mean of vctrl over the reference cycle before the first step, less vctrl as the preset held it (its mean over the last 20 ns before the release); a mean, because vctrl ripples by about a millivolt with the ring |
 | retime_margin_ps | least clearance of a counter output (d) transition in the ten cycles from the flop's window |
 | power_mw | mean supply power over the last five cycles, withheld unless clk_out gives 24 rising edges a reference cycle within 2% there |
 | model_error_pct | largest difference of the detector phase error between the real-number model (lahfwd/model.py, fitted by lahfwd/fit.py in the same run) and the transistors over the ten cycles, over the step of 400 ps |
@@ -45,36 +44,43 @@ The bias only starts when the logic leaves IDLE, and the pump's net charge for a
 
 ## Starting in lock
 
-IDLE asserts the preset, so vctrl is pulled to vpre (0.50 VDD) whenever the logic is reset. A run started at the vctrl that gives exactly 1.2 GHz is pulled away from it before the loop closes, and after the release vctrl relaxes back through R1 with a time constant of about 20 ns. At tt_027C_1v80 the preset lay 93 mV below the 1.2 GHz point in band 4, which moves fb by about 1.4 ns. We therefore start both runs at the preset itself and run the reference at the ring's rate there divided by 24, which lies within half a band step of 50 MHz. The bench prints the rate as locked_ghz and reference_mhz.
+IDLE asserts the preset, so vctrl is pulled to vpre (0.50 VDD) whenever the logic is reset. Both runs therefore start at the preset itself, and the reference runs at the ring's rate there divided by 24, which lies within half a band step of 50 MHz. The bench prints the rate as locked_ghz and reference_mhz. Both runs start from an operating point with the supply up and vctrl, the zero node and vpre held by .ic (one ring node is held low during it).
 
-Both runs start from an operating point with the supply up and vctrl, the zero node and vpre held at the preset by .ic (one ring node is held low during it). A first version started from zero with uic. The supply's first step then charged every node at once and lifted vctrl by 27 mV and the zero node by 1.7 mV, which shifted the ring by 0.13% and the settling run's first error from 2.0 to 2.8 ns.
+What the start needs, from the start run at tt_027C_1v80 (bench as landed):
 
-The logic keeps the bias on from the first edge after reset, in IDLE too, because the preset buffer that holds vctrl there runs from it. The burst still ends about 10 ns after the bias starts, so the bias and the preset buffer are still settling when the loop closes, and the ten cycles start with vctrl 4.8 to 19.6 mV from its preset, about 1% off frequency.
+- The bias starts on the first reference edge after reset. While it starts (about 30 to 55 ns), the preset buffer lets vctrl dip by about 30 mV, and it holds vctrl again from about 60 ns (85 ns at ss_125C_1v71). The writes then idle for 30 edges, so the loop closes at about 115 ns.
+- The buffer holds vctrl 2 to 3 mV above 0.50 VDD, and the dip pulls the zero node down by about 0.9 mV. The zero node follows vctrl only through R1 C1 (0.31 to 0.57 us over the corners), so started at the preset it lags vctrl by 2.3 to 2.4 mV at the release. Once the preset lets go, vctrl relaxes to it within R1 C2 (about 20 ns): about 0.2% of frequency, or 40 ps of fb a cycle, enough to swamp a 400 ps step within eight cycles.
+- A preset run therefore comes first: the settling run's deck (transistor bias, pump and filter with the logic, the ring as its integrator) up to the release, about 30 s. Its zero node's lag at the release, times exp(t_release / R1 C1) with R1 C1 from the filter's run at the corner, moves the zero node's start, so that it meets the held vctrl at the release. Both transistor runs start from there, so the start run and the ten cycles have the same fb edges up to the release. The residual lag in the whole IP is 0.38 to 0.44 mV (start_zero_trailing_mv).
+- The release itself kicks vctrl down by about 3 mV for 10 to 20 ns (the preset switch and the pump's frozen groups letting go), which leaves fb about 50 ps late in the first cycles; the loop takes it back before the steps. The model has no such kick, and it is most of model_error_pct at tt_027C_1v80.
 
-We tried holding 50 idle burst edges (150 ns) in IDLE before the writes, so that the bias settles first, and reading the ring's period from the ck edges of the last 30 ns before the release. That failed because IDLE runs the band that the sequencer resets to, not the manual band, which is written with force: the period read 0.42 to 0.65 GHz (clean-clone CI run at fd7de1d, and `signoff sim` at 0acfa3b). With the period fitted against vctrl after the release instead, where the bias is now fully on and the detector pumps vctrl down fast, the fit read 0.87 GHz for a ring near 1.09 GHz at ss_125C_1v71. Both were withdrawn. The next step is to write the band and pump code before the idle edges and have IDLE run the manual band, so that the period can be read while the preset holds vctrl.
+Attempts on the way, each recorded with its runs:
 
-Before the logic kept the bias on, force took the sequencer straight to LOCKED with the bias off and the pump delivered a net charge of its own while the bias started (about -7 fC a cycle at tt_027C_1v80), so fb drifted by 30 to 60 ps a cycle before the first step.
+1. Steps of 200 ps at the sixth and ninth edge, then 400 ps late and 800 ps early at the ninth and tenth, from a start with the bias off in IDLE: the bias started with the loop closed and the pump's net charge changed for about 150 ns, so fb drifted by 30 to 60 ps a cycle and wrong_corrections was 1 at every corner.
+2. The bias kept on in IDLE (the logic), the period fitted against vctrl after the release: the fit read 0.87 GHz for a ring near 1.09 GHz at ss_125C_1v71, and 0.42 to 0.65 GHz in the clean-clone CI run at fd7de1d, where vctrl wandered by under a millivolt over the window.
+3. 150 ns of IDLE before the writes, the period read before the release: IDLE then ran the band that the sequencer resets to, not the manual one (withdrawn).
+4. IDLE with manual codes runs the override band (a logic change, doc/notes/logic.md), the period read in IDLE, and the zero node started where it meets the held vctrl. This is the bench as landed. Run in between: the same with the zero node started at the preset and the period taken between the release and the first fb edge gave wrong_corrections 0 and model_error_pct 19.8% at tt_027C_1v80, but at ss_125C_1v71 the first fb edge came three ck periods after the release and the period could not be read. A zero node corrected in the ten cycles but not in the start run moved fb by 113 ps before the release at ss_125C_1v71 (the buffer's output moves with the current it sends into R1), so both runs now share the start.
 
 ## Results
 
-All runs are on the schematics with junction areas and estimated wire loads (wire_scale = 1). The figures of the bench as it stands come from `signoff sim signoff/lahfwd.toml loop --corner C`, the three corners side by side on eight cores with the whole loop beside them, at commit 8b28d40 for the cells and logic and 4da9675 for the bench (the landed bench differs from it only by the removal of port adapters for the withdrawn ring). The steps are 400 ps late at the ninth edge and 400 ps early at the tenth.
+All runs are on the schematics with junction areas and estimated wire loads (wire_scale = 1). The figures of the bench as it stands come from `signoff sim signoff/lahfwd.toml loop --corner C` (and `bypass --corner tt_027C_1v80`), with the cells of 46c02c8 and the logic and bench of this change, run two to four corners side by side on eight cores. vctrl_start_error_mv was taken as one sample at the first step in those runs; the figure below is its mean over the cycle before the step, as the bench now defines it, evaluated by the landed code on the same runs' waveforms. The steps are 400 ps late at the ninth edge and 400 ps early at the tenth.
 
-| figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
-|---|---|---|---|
-| loop_band, loop_icp_code | 3, 2 | 1, 2 | 7, 2 |
-| locked_ghz (reference_mhz) | 1.111 (46.29) | 1.093 (45.53) | 1.169 (48.71) |
-| lock_error_ps, phase_error_ps (settling run) | 10.49, 8.91 | 48.66, 47.38 | 34.76, 34.06 |
-| wrong_counts | 0 | 0 | 0 |
-| wrong_corrections | 1 | 1 | 1 |
-| vctrl_start_error_mv | 19.64 | 4.78 | 8.24 |
-| retime_margin_ps | 390 | 307 | 289 |
-| power_mw | 3.16 | 2.55 | 4.17 |
-| model_error_pct (from the cycle before the first step) | 466 (29.3) | 164 (28.6) | 126 (3.7) |
-| bench wall time, CPU time | 13.0 min, 19.8 min | 10.4 min, 17.1 min | 13.9 min, 22.1 min |
+| figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | bypass, tt_027C_1v80 |
+|---|---|---|---|---|
+| loop_band, loop_icp_code | 3, 2 | 1, 2 | 7, 2 | 3, 2 |
+| locked_ghz (reference_mhz) | 1.134 (47.26) | 1.092 (45.50) | 1.180 (49.18) | 1.134 (47.26) |
+| lock_error_ps, phase_error_ps (settling run) | 9.71, 9.04 | 48.09, 46.83 | 34.98, 34.21 | 10.4, 9.0 |
+| wrong_counts | 0 | 0 | 0 | 0 |
+| wrong_corrections | 0 | 0 | 0 | 0 |
+| vctrl_start_error_mv (mean over the cycle) | 0.82 | 1.58 | 0.37 | 0.79 |
+| start_zero_trailing_mv | 0.415 | 0.442 | 0.375 | 0.414 |
+| retime_margin_ps | 390.8 | 307.5 | 288.6 | 391.7 |
+| power_mw | 3.22 | 2.57 | 4.20 | 3.22 |
+| model_error_pct (from the cycle before the first step) | 18.16 (1.40) | 9.17 (2.12) | 2.42 (0.95) | 19.16 (1.58) |
+| bench wall time, CPU time | 18.0 min, 26.9 min | 15.3 min, 23.7 min | 22.3 min, 31.0 min | 17.9 min, 26.5 min |
 
-The clean-clone CI run at commit fd7de1d read the ring's period with a straight-line fit against vctrl over the held window, where vctrl wanders by under a millivolt. The fit read 0.65, 0.42 and 1.08 GHz for a ring held near 1.1 GHz, so the reference train ran at the wrong rate and its ten-cycle figures are of a loop out of lock (wrong_corrections 1 at every corner, vctrl_start_error_mv 245, 3.8 and 87, model_error_pct 1517 to 10574, power withheld at tt_027C_1v80). Its settling run was not affected: lock_error_ps 9.8, 47.9 and 34.4 and phase_error_ps 8.8, 46.9 and 34.0, and bypass 10.3 ps at tt_027C_1v80.
+ten_cycle_correction and model_agreement are met at every corner. model_agreement has little margin at tt_027C_1v80 (18.2 and 19.2% against 20%): the release kick puts fb 48 and 57 ps late in the first two cycles, where the model, which has no kick, drifts 7 and 16 ps early with its fitted pump mismatch (11 to 17%, from 3 ns pulses, against the pump bench's 1%). From the cycle before the first step the two agree within 2.1%. vctrl_start_error_mv is over the 1 mV aimed at (D3) at ss_125C_1v71: the loop is then pulling fb from its aligned start towards the pump's static phase error (47 ps at that corner) and taking back the release kick, so vctrl has moved by 1.6 mV eight cycles later.
 
-Earlier states of the bench, before the bias stayed on in IDLE, are in the section on starting in lock. With the ring whose floor current came from the bias (since withdrawn), the ring crawled until the bias had started and the ten cycles gave no figures at tt_027C_1v80 and ss_125C_1v71.
+The clean-clone CI run at commit fd7de1d read the ring's period with a straight-line fit against vctrl over the held window, where vctrl wanders by under a millivolt. The fit read 0.65, 0.42 and 1.08 GHz for a ring held near 1.1 GHz, so the reference train ran at the wrong rate and its ten-cycle figures are of a loop out of lock (wrong_corrections 1 at every corner, vctrl_start_error_mv 245, 3.8 and 87, model_error_pct 1517 to 10574, power withheld at tt_027C_1v80). Its settling run was not affected: lock_error_ps 9.8, 47.9 and 34.4 and phase_error_ps 8.8, 46.9 and 34.0, and bypass 10.3 ps at tt_027C_1v80. The bench of 46c02c8 (attempt 2 without its fit, started with vctrl 4.8 to 19.6 mV from the preset) gave wrong_corrections 1 at every corner and model_error_pct 126 to 466%.
 
 ## Whole transistor loop
 
@@ -84,9 +90,11 @@ It was run once at commit fd7de1d, on the schematics with wire_scale = 1, beside
 
 ## Run time
 
-A corner takes the ring tuning (about 1.5 minutes), the logic build (20 s, beside it), the retiming window and the divider's delay, the short start run and then the ten cycles beside the settling run and the model fit. The bench prints loop_cpu_s (all its child processes), loop_wall_s, settle_wall_s and cycles_wall_s.
+A corner takes the ring tuning (0.3 to 1.5 minutes), the logic build (20 s, beside it), the logic's latency, the filter's and the preset run (together under a minute), the start run (about 4.5 minutes, beside the retiming window and the divider's delay) and then the ten cycles (10 to 16.5 minutes) beside the settling run and the model fit. The bench prints loop_cpu_s (all its child processes), loop_wall_s, settle_wall_s and cycles_wall_s. The ten cycles take 1800 to 3000 CPU s per simulated us (ff_n40C_1v89 the slowest), and each transistor run simulates the 115 ns up to the release before its own part.
 
-In the clean-clone CI run at fd7de1d (`.ci/run` with an empty HOME, both configurations, eight cores) the loop bench, then with 150 ns more of IDLE in each transistor run, took 1614 to 1739 s of wall time a corner (27 to 29 minutes, against the 20 aimed at), and the whole of CI took 3374 s (56 minutes, against 45). The bench as landed took 10.4 to 13.9 minutes a corner in its own runs (table above), and CI's time with it was not measured. The ten cycles and the model fit that the loop bench repeats from the model bench are the parts to cut next: the ten cycles could start closer to the release, and the fit could measure only the lock band.
+In the runs of the table the bench took 15.3 to 22.3 minutes a corner with other runs beside it, over the 20 minutes aimed at at ff_n40C_1v89. In the clean-clone CI run at fd7de1d (`.ci/run` with an empty HOME, both configurations, eight cores) the loop bench, then with 150 ns more of IDLE in each transistor run, took 1614 to 1739 s a corner, and the whole of CI took 3374 s. CI at commit 46c02c8 (the bench before this change, 10 to 14 minutes a corner) took 2574 s (43 minutes), as the project's CI reported it.
+
+In the CI run at fd7de1d signoff started the loop benches 14 to 19 minutes after the spec check began, behind the pump's mismatch samples and the dividers, so the loop was the tail of the run. The loop and bypass benches now stand first in signoff/lahfwd.toml.
 
 ## Problems met while closing the loop
 

@@ -1,0 +1,32 @@
+# Corner crossings
+
+`make crossings` runs the block benches (ring, pump, divider, gate) at the crossings of the specification's ranges that the three sign-off corners do not visit (benches/crossings/corners.toml): slow and cold, fast and hot at 1.71 V, and the passives against the transistors. The pump runs without mismatch samples (`--samples 0`). It is not part of CI.
+
+It was run once, on the cells of commit 46c02c8 (schematics, junction areas, estimated wire loads; the ring and divider benches at wire_scale 1 and 2). The logs were in build/crossings/, which is not committed. The make target exits 1, because rows miss.
+
+| row | limit | ss_n40C_1v71 | ff_125C_1v71 | ss_125C_1v71_rc_low | ff_n40C_1v89_rc_high |
+|---|---|---|---|---|---|
+| band_low (GHz) | at most 0.8 | 0.222 | 0.402 | 0.297 | 0.411 |
+| band_high (GHz) | at least 1.2 | 1.519 | 2.300 | 1.652 | 2.908 |
+| band_overlap (%) | at least 3 | 4.10 | 5.94 | 10.27 | **2.03** |
+| band_high_wires2 (GHz) | at least 1.2 | 1.275 | 1.895 | 1.376 | 2.423 |
+| band_overlap_wires2 (%) | at least 3 | 9.11 | 11.58 | 15.88 | 7.26 |
+| ring_floor | at least 0.6 | 0.864 | 0.750 | 0.758 | 0.792 |
+| ring_supply | at most 0.333 | **1.566** | **1.046** | **1.264** | **1.201** |
+| ref_spur (dBc) | at most -35 | -65.7 | -58.8 | -70.7 | -54.6 |
+| pump_mismatch (%) | at most 5 | 0.65 | 0.84 | 0.95 | 0.30 |
+| bias_kick (mV) | at most 100 | 5.9 | 5.6 | 4.2 | 12.0 |
+| bias_current (%) | at most 20 | **27.2** | **44.0** | **44.6** | **24.8** |
+| divider_ratios (wrong) | 0 | **8** | 0 | 0 | 0 |
+| f_max_ghz (no row) | | 2.16 | 3.10 | 2.24 | 3.63 |
+| retime_margin_wires2 (ps) | at least 100 | 127.7 | 296.4 | 106.4 | 361.6 |
+| ripple_rejection | at most 0.5 | 0.433 | 0.420 | 0.402 | 0.439 |
+| gate_runt | 0 | 0 | **1** | 0 | 0 |
+
+## What misses, and what is known of it
+
+- divider_ratios at ss_n40C_1v71: ratios 20 to 27 are counted wrong at 1.6 GHz, while 16 and 19 are counted right up to 2.16 GHz, so f_max_ghz (which tries 16 and 19 only) reads 2.16 GHz at a corner where N = 20 to 27 already fail at 1.6 GHz. With doubled wire loads every ratio fails at 0.8 GHz and N = 24 at 1.6 GHz, and the retiming margin run saw fewer than two fb edges. 1.6 GHz lies above the lock range but inside what band search visits (search_fmax_ghz up to 1.60 GHz at the sign-off corners). The cause has not been analysed yet; the failures at 0.8 GHz but not at 1.6 GHz point at the divider's start from its operating point or at the retiming rather than at speed. Open as crossing_divider.
+- bias_current: ibop is 24.8 to 44.6% from its typical value (2.04 uA) at every crossing, 2.94 to 2.95 uA with low resistors and 1.49 to 1.54 uA at -40 C. The beta multiplier's current goes as 1 / (R^2 mu Cox), so the poly resistor's corner and the temperature add; the three sign-off corners pair high resistors with hot and low with cold, which partly cancels (2.1 to 5.1% there). The pump code scales the loop gain, and the trim picks the code from the measured gain, so the loop can absorb this; the row is a project row that holds the bias to 20%. Open as crossing_bias_current.
+- band_overlap at ff_n40C_1v89_rc_high: 2.03% against 3%. High resistors and high capacitors with fast transistors stretch the top band step. Open as crossing_band_overlap.
+- gate_runt at ff_125C_1v71: clk_out rose to 181 mV while rst_n was low during the supply ramp, above the bench's 10% of VDD (171 mV) for a stray pulse; no runt followed the release. Open as crossing_gate_powerup.
+- ring_supply misses everywhere, as at the sign-off corners (pending, D4).
