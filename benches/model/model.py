@@ -1,6 +1,7 @@
 import math
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -41,20 +42,23 @@ def loop_figures(parameters, ratio, band, code):
 def main():
     started = time.monotonic()
     corner = bench.Corner("model")
-    try:
-        parameters = fit.fit(corner, log=log)
-    except (spice.SimulationError, measure.MeasureError) as error:
-        log(f"the block fit failed: {error}")
-        return 1
-    parameters_path = corner.folder / "model.params"
-    model.write_parameters(parameters_path, parameters)
-    log(f"fit took {time.monotonic() - started:.0f} s")
+    # The model and logic compile beside the block fit, which they do not depend on
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        building = pool.submit(model.build, "model_cold", corner.folder, with_logic=True)
+        try:
+            parameters = fit.fit(corner, log=log)
+        except (spice.SimulationError, measure.MeasureError) as error:
+            log(f"the block fit failed: {error}")
+            return 1
+        parameters_path = corner.folder / "model.params"
+        model.write_parameters(parameters_path, parameters)
+        log(f"fit took {time.monotonic() - started:.0f} s")
 
-    try:
-        executable = model.build("model_cold", corner.folder, with_logic=True)
-    except model.ModelError as error:
-        log(str(error))
-        return 1
+        try:
+            executable = building.result()
+        except model.ModelError as error:
+            log(str(error))
+            return 1
     outage_s = outage(parameters)
     outage_cycles = max(1, round(outage_s * parameters["fref"]))
 

@@ -51,7 +51,7 @@ What the start needs, from the start run at tt_027C_1v80 (bench as landed):
 - The bias starts on the first reference edge after reset. While it starts (about 30 to 55 ns), the preset buffer lets vctrl dip by about 30 mV, and it holds vctrl again from about 60 ns (85 ns at ss_125C_1v71). The writes then idle for 30 edges, so the loop closes at about 115 ns.
 - The buffer holds vctrl 2 to 3 mV above 0.50 VDD, and the dip pulls the zero node down by about 0.9 mV. The zero node follows vctrl only through R1 C1 (0.31 to 0.57 us over the corners), so started at the preset it lags vctrl by 2.3 to 2.4 mV at the release. Once the preset lets go, vctrl relaxes to it within R1 C2 (about 20 ns): about 0.2% of frequency, or 40 ps of fb a cycle, enough to swamp a 400 ps step within eight cycles.
 - A preset run therefore comes first: the settling run's deck (transistor bias, pump and filter with the logic, the ring as its integrator) up to the release, about 30 s. Its zero node's lag at the release, times exp(t_release / R1 C1) with R1 C1 from the filter's run at the corner, moves the zero node's start, so that it meets the held vctrl at the release. Both transistor runs start from there, so the start run and the ten cycles have the same fb edges up to the release. The residual lag in the whole IP is 0.38 to 0.44 mV (start_zero_trailing_mv).
-- The release itself kicks vctrl down by about 3 mV for 10 to 20 ns (the preset switch and the pump's frozen groups letting go), which leaves fb about 50 ps late in the first cycles; the loop takes it back before the steps. The model has no such kick, and it is most of model_error_pct at tt_027C_1v80.
+- The detector's first cycles after its reset is released depend on when ref falls after the release (see Release of the detector). In this bench the last burst pulse falls halfway to the first train edge, 4 to 6 ns after the release. At tt_027C_1v80 vctrl then falls by about 3 mV in the 10 to 20 ns after the release, which leaves fb 48 to 57 ps late in the first two cycles; the loop takes it back before the steps. The model has no such kick, and it is most of model_error_pct at tt_027C_1v80.
 
 Attempts on the way, each recorded with its runs:
 
@@ -62,25 +62,37 @@ Attempts on the way, each recorded with its runs:
 
 ## Results
 
-All runs are on the schematics with junction areas and estimated wire loads (wire_scale = 1). The figures of the bench as it stands come from `signoff sim signoff/lahfwd.toml loop --corner C` (and `bypass --corner tt_027C_1v80`), with the cells of 46c02c8 and the logic and bench of this change, run two to four corners side by side on eight cores. vctrl_start_error_mv was taken as one sample at the first step in those runs; the figure below is its mean over the cycle before the step, as the bench now defines it, evaluated by the landed code on the same runs' waveforms. The steps are 400 ps late at the ninth edge and 400 ps early at the tenth.
+All runs are on the schematics with junction areas and estimated wire loads (wire_scale = 1). The figures come from the clean-clone CI run at commit 31acb4c (`.ci/run` with an empty HOME, CI=true, eight cores), whose loop bench is the one described here. The steps are 400 ps late at the ninth edge and 400 ps early at the tenth.
 
 | figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | bypass, tt_027C_1v80 |
 |---|---|---|---|---|
 | loop_band, loop_icp_code | 3, 2 | 1, 2 | 7, 2 | 3, 2 |
-| locked_ghz (reference_mhz) | 1.134 (47.26) | 1.092 (45.50) | 1.180 (49.18) | 1.134 (47.26) |
-| lock_error_ps, phase_error_ps (settling run) | 9.71, 9.04 | 48.09, 46.83 | 34.98, 34.21 | 10.4, 9.0 |
+| locked_ghz | 1.134 | 1.092 | 1.180 | 1.134 |
+| lock_error_ps, phase_error_ps (settling run) | 9.71, 9.04 | 48.09, 46.83 | 34.98, 34.21 | 10.40, 9.0 |
 | wrong_counts | 0 | 0 | 0 | 0 |
 | wrong_corrections | 0 | 0 | 0 | 0 |
-| vctrl_start_error_mv (mean over the cycle) | 0.82 | 1.58 | 0.37 | 0.79 |
-| start_zero_trailing_mv | 0.415 | 0.442 | 0.375 | 0.414 |
+| vctrl_start_error_mv (mean over the cycle) | 0.82 | 1.58 | 0.37 | 0.78 |
+| start_zero_trailing_mv | 0.414 | 0.442 | 0.375 | 0.414 |
 | retime_margin_ps | 390.8 | 307.5 | 288.6 | 391.7 |
 | power_mw | 3.22 | 2.57 | 4.20 | 3.22 |
-| model_error_pct (from the cycle before the first step) | 18.16 (1.40) | 9.17 (2.12) | 2.42 (0.95) | 19.16 (1.58) |
-| bench wall time, CPU time | 18.0 min, 26.9 min | 15.3 min, 23.7 min | 22.3 min, 31.0 min | 17.9 min, 26.5 min |
+| model_error_pct (from the cycle before the first step) | 18.14 (1.43) | 9.17 (2.12) | 2.52 (0.89) | 19.23 (1.64) |
+| bench wall time (ten-cycle run) | 24.8 min (16.2) | 21.7 min (13.7) | 26.5 min (16.3) | 23.1 min |
 
-ten_cycle_correction and model_agreement are met at every corner. model_agreement has little margin at tt_027C_1v80 (18.2 and 19.2% against 20%): the release kick puts fb 48 and 57 ps late in the first two cycles, where the model, which has no kick, drifts 7 and 16 ps early with its fitted pump mismatch (11 to 17%, from 3 ns pulses, against the pump bench's 1%). From the cycle before the first step the two agree within 2.1%. vctrl_start_error_mv is over the 1 mV aimed at (D3) at ss_125C_1v71: the loop is then pulling fb from its aligned start towards the pump's static phase error (47 ps at that corner) and taking back the release kick, so vctrl has moved by 1.6 mV eight cycles later.
+ten_cycle_correction and model_agreement are met at every corner. model_agreement has little margin at tt_027C_1v80 (18.1 and 19.2% against 20%): the release kick puts fb 48 and 57 ps late in the first two cycles, where the model, which has no kick, drifts 7 and 16 ps early with its fitted pump mismatch (11 to 17%, from 3 ns pulses, against the pump bench's 1%). From the cycle before the first step the two agree within 2.2%. vctrl_start_error_mv is over the 1 mV aimed at (D3) at ss_125C_1v71: the loop is then pulling fb from its aligned start towards the pump's static phase error (47 ps at that corner) and taking back the release kick, so vctrl has moved by 1.6 mV eight cycles later.
 
 The clean-clone CI run at commit fd7de1d read the ring's period with a straight-line fit against vctrl over the held window, where vctrl wanders by under a millivolt. The fit read 0.65, 0.42 and 1.08 GHz for a ring held near 1.1 GHz, so the reference train ran at the wrong rate and its ten-cycle figures are of a loop out of lock (wrong_corrections 1 at every corner, vctrl_start_error_mv 245, 3.8 and 87, model_error_pct 1517 to 10574, power withheld at tt_027C_1v80). Its settling run was not affected: lock_error_ps 9.8, 47.9 and 34.4 and phase_error_ps 8.8, 46.9 and 34.0, and bypass 10.3 ps at tt_027C_1v80. The bench of 46c02c8 (attempt 2 without its fit, started with vctrl 4.8 to 19.6 mV from the preset) gave wrong_corrections 1 at every corner and model_error_pct 126 to 466%.
+
+## Release of the detector
+
+The ten cycles start with the detector's reset released while the loop is aligned, and its first cycles carry a net charge that depends on when ref falls after the release. We ran the bench with the train placed during the run instead (the run stopped before the release, measured the held period and fb, set two sources that placed a B-source train, and resumed; this saved the start run), which changed only when the last burst pulse fell. Runs with `signoff sim` at the cells and logic of 31acb4c:
+
+| last burst pulse falls after the release | first-cycle charge at ss_125C_1v71 | model_error_pct tt, ss, ff |
+|---|---|---|
+| 4 to 6 ns (halfway to the first train edge, the bench as landed) | about -4 fC | 18.1, 9.2, 2.5 |
+| 1 ns (the burst's own 3 ns rhythm) | about -8 fC | 6.0, 27.1, 2.6 |
+| 10 ns (half a reference period, as in operation), with 21 to 27 idle edges instead of 30 | not read | 3.1, 26.5, 180 |
+
+In the last case vctrl fell by 35 mV at the first train edge at ff_n40C_1v89, with fb 89 ps late there, and the loop was still taking it back at the steps. ten_cycle_correction held in all three. In operation the loop closes on a reference edge with ref high for half a period, so the detector can put a kick of that size into vctrl at CLOSE and on the return from HOLD. The loop pulls it in, as the settling run shows, but it is a fault of the detector and stands on the pending list (pfd_release_kick). Its mechanism has not been traced. The single-run bench was withdrawn with it, because its figures would have rested on a choice of that fall.
 
 ## Whole transistor loop
 
@@ -90,11 +102,15 @@ It was run once at commit fd7de1d, on the schematics with wire_scale = 1, beside
 
 ## Run time
 
-A corner takes the ring tuning (0.3 to 1.5 minutes), the logic build (20 s, beside it), the logic's latency, the filter's and the preset run (together under a minute), the start run (about 4.5 minutes, beside the retiming window and the divider's delay) and then the ten cycles (10 to 16.5 minutes) beside the settling run and the model fit. The bench prints loop_cpu_s (all its child processes), loop_wall_s, settle_wall_s and cycles_wall_s. The ten cycles take 1800 to 3000 CPU s per simulated us (ff_n40C_1v89 the slowest), and each transistor run simulates the 115 ns up to the release before its own part.
+A corner takes the ring tuning (0.3 to 1.5 minutes), the logic build (20 s, beside it), the logic's latency, the filter's and the preset run (together under a minute), the start run (about 4.5 minutes, beside the retiming window and the divider's delay) and then the ten cycles (10 to 16.5 minutes) beside the settling run and the model fit. The bench prints loop_cpu_s (all its child processes), loop_wall_s, settle_wall_s and cycles_wall_s. The ten cycles take 1800 to 3400 CPU s per simulated us (ff_n40C_1v89 the slowest, and the solver's step is set by its error control, not by the maximum step), and each transistor run simulates the 115 ns up to the release before its own part.
 
-In the runs of the table the bench took 15.3 to 22.3 minutes a corner with other runs beside it, over the 20 minutes aimed at at ff_n40C_1v89. In the clean-clone CI run at fd7de1d (`.ci/run` with an empty HOME, both configurations, eight cores) the loop bench, then with 150 ns more of IDLE in each transistor run, took 1614 to 1739 s a corner, and the whole of CI took 3374 s. CI at commit 46c02c8 (the bench before this change, 10 to 14 minutes a corner) took 2574 s (43 minutes), as the project's CI reported it.
+| clean-clone CI run | loop bench a corner | spec check | faults check | whole of CI |
+|---|---|---|---|---|
+| fd7de1d (150 ns more of IDLE, period fitted) | 27 to 29 min | 2820 s | 434 s | 3374 s |
+| 46c02c8 (no IDLE, as the project's CI reported it) | not recorded | not recorded | not recorded | 2574 s |
+| 31acb4c (the bench as landed) | 21.7 to 26.5 min | 2749 s | 485 s | 3358 s |
 
-In the CI run at fd7de1d signoff started the loop benches 14 to 19 minutes after the spec check began, behind the pump's mismatch samples and the dividers, so the loop was the tail of the run. The loop and bypass benches now stand first in signoff/lahfwd.toml.
+CI at 31acb4c took 56 minutes against the 45 aimed at, and the loop bench 21.7 to 26.5 minutes a corner against 20. signoff runs the benches in the order of the rows in the locked limits (ring, pump with its 24 mismatch samples, divider, gate, loop, bypass, model, logic, reset) on eight slots, so the loop benches started 14 to 19 minutes into the spec check and ended it. The model bench now compiles the model beside its block fit (195 s in a `signoff sim` run at tt_027C_1v80, against 350 s in the CI run at 31acb4c under full load), which also shortens the faults check; that change was not in the CI runs above. Both times stand on the pending list (ci_wall_time, loop_bench_time).
 
 ## Problems met while closing the loop
 
