@@ -108,7 +108,7 @@ The landed first loop was read block by block and its clean-clone CI run repeate
      - The whole transistor loop takes 1300 to 1360 CPU s per simulated us, about 65 minutes a corner, and CI about 100 of its 120 minutes, so the logic, the block benches and the model cannot be added to it.
      - high
      - Two runs serve in CI: a settling run with the oscillator and dividers as one reference-rate phase integrator fitted at the corner, and ten reference cycles of the whole IP on transistors started in lock. The whole loop stays as ``make loop-full``.
-     - Loop bench time a corner and CI wall time, recorded in ``doc/notes/loop.md``: 21.7 to 26.5 minutes a corner and 3358 s of CI in the clean-clone run at 31acb4c, over the 20 and 45 minutes aimed at (pending as loop_bench_time and ci_wall_time). ten_cycle_count and ten_cycle_correction met at every corner (loop bench).
+     - Loop bench time a corner and CI wall time, recorded in ``doc/notes/loop.md``: 17.0 to 21.6 minutes a corner and 2602 s of CI in the clean-clone run at e4f6985; the loop bench is over the 20 minutes aimed at at ff_n40C_1v89 (pending as loop_bench_time). ten_cycle_count and ten_cycle_correction met at every corner (loop bench).
    * - D2
      - Bands 0 and 1 overlap by only +1.1% (tt_027C_1v80), -0.7% (ss_125C_1v71) and +2.75% (ff_n40C_1v89) over 0.40 to 0.60 VDD, because equal capacitance steps on a 7.5 to 1 bank make the top step larger than a band's tuning range.
      - high
@@ -118,7 +118,7 @@ The landed first loop was read block by block and its clean-clone CI run repeate
      - The loop run ramped the supply with uic and vctrl set by .ic. The preset and pump switch pfets pulled vctrl into the unpowered well, so the loop started about 1.1% slow as well as 2 ns late.
      - high
      - The supply is at its value from t = 0 in every loop run, and the bench checks that vctrl is within 1 mV of its preset at the first phase step.
-     - Every loop run starts from an operating point with the supply at its value; IDLE runs the lock band while the bias settles, and the zero node starts where it meets the held vctrl at the release (``doc/notes/loop.md``). model_agreement met at every corner (2.5 to 18.1%, clean-clone CI run at 31acb4c). vctrl_start_error_mv 0.37 to 1.58 mV, over 1 mV at ss_125C_1v71, pending as ten_cycle_start.
+     - Every loop run starts from an operating point with the supply at its value; IDLE runs the lock band while the bias settles, and the zero node starts where it meets the held vctrl at the release (``doc/notes/loop.md``). model_agreement met at every corner (2.5 to 18.1%, clean-clone CI run at e4f6985). vctrl_start_error_mv 0.37 to 1.58 mV, over 1 mV at ss_125C_1v71, pending as ten_cycle_start.
    * - D4
      - The always-on legs, gates at vdd, carried 79% of the ring's current, so the supply pushed the ring (1.17 GHz/V) harder than vctrl tuned it (1.03 GHz/V).
      - high

@@ -51,7 +51,7 @@ What the start needs, from the start run at tt_027C_1v80 (bench as landed):
 - The bias starts on the first reference edge after reset. While it starts (about 30 to 55 ns), the preset buffer lets vctrl dip by about 30 mV, and it holds vctrl again from about 60 ns (85 ns at ss_125C_1v71). The writes then idle for 30 edges, so the loop closes at about 115 ns.
 - The buffer holds vctrl 2 to 3 mV above 0.50 VDD, and the dip pulls the zero node down by about 0.9 mV. The zero node follows vctrl only through R1 C1 (0.31 to 0.57 us over the corners), so started at the preset it lags vctrl by 2.3 to 2.4 mV at the release. Once the preset lets go, vctrl relaxes to it within R1 C2 (about 20 ns): about 0.2% of frequency, or 40 ps of fb a cycle, enough to swamp a 400 ps step within eight cycles.
 - A preset run therefore comes first: the settling run's deck (transistor bias, pump and filter with the logic, the ring as its integrator) up to the release, about 30 s. Its zero node's lag at the release, times exp(t_release / R1 C1) with R1 C1 from the filter's run at the corner, moves the zero node's start, so that it meets the held vctrl at the release. Both transistor runs start from there, so the start run and the ten cycles have the same fb edges up to the release. The residual lag in the whole IP is 0.38 to 0.44 mV (start_zero_trailing_mv).
-- The detector's first cycles after its reset is released depend on when ref falls after the release (see Release of the detector). In this bench the last burst pulse falls halfway to the first train edge, 4 to 6 ns after the release. At tt_027C_1v80 vctrl then falls by about 3 mV in the 10 to 20 ns after the release, which leaves fb 48 to 57 ps late in the first two cycles; the loop takes it back before the steps. The model has no such kick, and it is most of model_error_pct at tt_027C_1v80.
+- The detector's first cycles after its reset is released depend on when ref falls after the release (see Release of the detector). In this bench the last burst pulse falls halfway to the first train edge (3.5 and 5.5 ns after the release at tt_027C_1v80 and ss_125C_1v71). At tt_027C_1v80 vctrl then falls by about 3 mV in the 10 to 20 ns after the release, which leaves fb 48 to 57 ps late in the first two cycles; the loop takes it back before the steps. The model has no such kick, and it is most of model_error_pct at tt_027C_1v80.
 
 Attempts on the way, each recorded with its runs:
 
@@ -62,7 +62,7 @@ Attempts on the way, each recorded with its runs:
 
 ## Results
 
-All runs are on the schematics with junction areas and estimated wire loads (wire_scale = 1). The figures come from the clean-clone CI run at commit 31acb4c (`.ci/run` with an empty HOME, CI=true, eight cores), whose loop bench is the one described here. The steps are 400 ps late at the ninth edge and 400 ps early at the tenth.
+All runs are on the schematics with junction areas and estimated wire loads (wire_scale = 1). The figures come from the clean-clone CI run at commit e4f6985 (`.ci/run` with an empty HOME, CI=true, eight cores), whose loop bench is the one described here; the run at 31acb4c, with the same bench, gave the same figures. The steps are 400 ps late at the ninth edge and 400 ps early at the tenth.
 
 | figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | bypass, tt_027C_1v80 |
 |---|---|---|---|---|
@@ -76,7 +76,7 @@ All runs are on the schematics with junction areas and estimated wire loads (wir
 | retime_margin_ps | 390.8 | 307.5 | 288.6 | 391.7 |
 | power_mw | 3.22 | 2.57 | 4.20 | 3.22 |
 | model_error_pct (from the cycle before the first step) | 18.14 (1.43) | 9.17 (2.12) | 2.52 (0.89) | 19.23 (1.64) |
-| bench wall time (ten-cycle run) | 24.8 min (16.2) | 21.7 min (13.7) | 26.5 min (16.3) | 23.1 min |
+| bench wall time (ten-cycle run) | 19.5 min (13.3) | 17.0 min (11.8) | 21.6 min (14.4) | 18.6 min (12.2) |
 
 ten_cycle_correction and model_agreement are met at every corner. model_agreement has little margin at tt_027C_1v80 (18.1 and 19.2% against 20%): the release kick puts fb 48 and 57 ps late in the first two cycles, where the model, which has no kick, drifts 7 and 16 ps early with its fitted pump mismatch (11 to 17%, from 3 ns pulses, against the pump bench's 1%). From the cycle before the first step the two agree within 2.2%. vctrl_start_error_mv is over the 1 mV aimed at (D3) at ss_125C_1v71: the loop is then pulling fb from its aligned start towards the pump's static phase error (47 ps at that corner) and taking back the release kick, so vctrl has moved by 1.6 mV eight cycles later.
 
@@ -88,7 +88,7 @@ The ten cycles start with the detector's reset released while the loop is aligne
 
 | last burst pulse falls after the release | first-cycle charge at ss_125C_1v71 | model_error_pct tt, ss, ff |
 |---|---|---|
-| 4 to 6 ns (halfway to the first train edge, the bench as landed) | about -4 fC | 18.1, 9.2, 2.5 |
+| halfway to the first train edge (3.5 and 5.5 ns at tt and ss, the bench as landed) | about -4 fC | 18.1, 9.2, 2.5 |
 | 1 ns (the burst's own 3 ns rhythm) | about -8 fC | 6.0, 27.1, 2.6 |
 | 10 ns (half a reference period, as in operation), with 21 to 27 idle edges instead of 30 | not read | 3.1, 26.5, 180 |
 
@@ -108,9 +108,10 @@ A corner takes the ring tuning (0.3 to 1.5 minutes), the logic build (20 s, besi
 |---|---|---|---|---|
 | fd7de1d (150 ns more of IDLE, period fitted) | 27 to 29 min | 2820 s | 434 s | 3374 s |
 | 46c02c8 (no IDLE, as the project's CI reported it) | not recorded | not recorded | not recorded | 2574 s |
-| 31acb4c (the bench as landed) | 21.7 to 26.5 min | 2749 s | 485 s | 3358 s |
+| 31acb4c (this bench; a 2-minute ngspice run beside it at 40 minutes, and two loop bench runs for its last 7 minutes) | 21.7 to 26.5 min | 2749 s | 485 s | 3358 s |
+| e4f6985 (this bench, the model compiled beside its fit, the machine to itself) | 17.0 to 21.6 min | 2188 s | 312 s | 2602 s |
 
-CI at 31acb4c took 56 minutes against the 45 aimed at, and the loop bench 21.7 to 26.5 minutes a corner against 20. signoff runs the benches in the order of the rows in the locked limits (ring, pump with its 24 mismatch samples, divider, gate, loop, bypass, model, logic, reset) on eight slots, so the loop benches started 14 to 19 minutes into the spec check and ended it. The model bench now compiles the model beside its block fit (195 s in a `signoff sim` run at tt_027C_1v80, against 350 s in the CI run at 31acb4c under full load), which also shortens the faults check; that change was not in the CI runs above. Both times stand on the pending list (ci_wall_time, loop_bench_time).
+CI at e4f6985 took 43.4 minutes, within the 45 aimed at. The loop bench took 17.0 to 21.6 minutes a corner there, over the 20 aimed at at ff_n40C_1v89, where the ten cycles are slowest (pending as loop_bench_time). signoff runs the benches in the order of the rows in the locked limits (ring, pump with its 24 mismatch samples, divider, gate, loop, bypass, model, logic, reset) on eight slots, so the loop benches start 12 to 19 minutes into the spec check and end it.
 
 ## Problems met while closing the loop
 
