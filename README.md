@@ -49,7 +49,7 @@ Clearing start is always taken and gates the output. Other writes to registers 0
 
 ## Results
 
-Every figure below is from the schematics with junction areas and estimated wire loads (wire_scale = 1 unless said), or from the real-number model fitted to them, and none from an extracted layout. All come from one run of `.ci/run` on a clean clone with an empty HOME at commit e4f6985 (the ring and divider benches run each corner at wire_scale 1 and 2, the pump bench adds 8 mismatch samples a corner), which took 2602 s on eight cores (doc/notes/loop.md).
+Every figure below is from the schematics with junction areas and estimated wire loads (wire_scale = 1 unless said), or from the real-number model fitted to them, and none from an extracted layout. All come from one run of `.ci/run` on a clean clone with an empty HOME at commit e4f6985 (the ring and divider benches run each corner at wire_scale 1 and 2, the pump bench adds 8 mismatch samples a corner), which took 2602 s on eight cores; a second run of the same benches at 7d4aa90 took 3070 s and gave the same figures (doc/notes/loop.md).
 
 | row | limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | run |
 |---|---|---|---|---|---|

@@ -110,8 +110,9 @@ A corner takes the ring tuning (0.3 to 1.5 minutes), the logic build (20 s, besi
 | 46c02c8 (no IDLE, as the project's CI reported it) | not recorded | not recorded | not recorded | 2574 s |
 | 31acb4c (this bench; a 2-minute ngspice run beside it at 40 minutes, and two loop bench runs for its last 7 minutes) | 21.7 to 26.5 min | 2749 s | 485 s | 3358 s |
 | e4f6985 (this bench, the model compiled beside its fit, the machine to itself) | 17.0 to 21.6 min | 2188 s | 312 s | 2602 s |
+| 7d4aa90 (the same bench and cells, the machine to itself) | 20.8 to 24.9 min | 2576 s | 397 s | 3070 s |
 
-CI at e4f6985 took 43.4 minutes, within the 45 aimed at. The loop bench took 17.0 to 21.6 minutes a corner there, over the 20 aimed at at ff_n40C_1v89, where the ten cycles are slowest (pending as loop_bench_time). signoff runs the benches in the order of the rows in the locked limits (ring, pump with its 24 mismatch samples, divider, gate, loop, bypass, model, logic, reset) on eight slots, so the loop benches start 12 to 19 minutes into the spec check and end it.
+CI at e4f6985 took 43.4 minutes, within the 45 aimed at, and the same bench at 7d4aa90 took 51.2 minutes on the same machine, so the 45 minutes are not held with margin (pending as ci_wall_time). The loop bench took 17.0 to 24.9 minutes a corner over the two runs, over the 20 aimed at (pending as loop_bench_time). signoff runs the benches in the order of the rows in the locked limits (ring, pump with its 24 mismatch samples, divider, gate, loop, bypass, model, logic, reset) on eight slots, so the loop benches start 12 to 19 minutes into the spec check and end it.
 
 ## Problems met while closing the loop
 
