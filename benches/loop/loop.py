@@ -478,10 +478,8 @@ def model_error(corner, parameters, tuning, code, period, offsets, transistor):
             float(np.max(stepped) / CYCLE_STEP * 100))
 
 
-def settle_then_fit(corner, tuning, code, library, delay, bypass, latency, compare):
+def settle_then_fit(corner, tuning, code, library, delay, bypass, latency):
     figures = settling_run(corner, tuning, code, library, delay, bypass, latency)
-    if not compare:
-        return figures, None
     try:
         parameters = model_parameters(corner)
     except Exception as error:  # noqa: BLE001 - the fit is another bench's code; any failure withholds one figure
@@ -516,7 +514,7 @@ def main():
         zero = preset_zero(corner, tuning, code, library, arguments.bypass, latency, r1 * c1)
         starting = pool.submit(locked_start, corner, tuning, code, library, arguments.bypass, latency, zero)
         window, delay = side.result()
-        settling = pool.submit(settle_then_fit, corner, tuning, code, library, delay, arguments.bypass, latency, True)
+        settling = pool.submit(settle_then_fit, corner, tuning, code, library, delay, arguments.bypass, latency)
         try:
             start = starting.result()
         except measure.MeasureError as error:
