@@ -294,3 +294,29 @@ def test_skipped_edge_under_ripple_fails():
 def test_garbled_ripple_input_fails(edges, supply):
     with pytest.raises(MeasureError):
         divider.supply_sensitivity(edges, supply, 20e-9)
+
+
+# THE BENCH'S WIRE SCALE
+
+def _bench():
+    import importlib.util
+    path = Path(__file__).resolve().parents[1] / "benches/divider/divider.py"
+    spec = importlib.util.spec_from_file_location("divider_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_wire_scale_read_from_signoff(monkeypatch):
+    bench = _bench()
+    monkeypatch.setenv("SIGNOFF_WIRE_SCALE", "2")
+    assert bench.wire_scale() == 2
+    monkeypatch.delenv("SIGNOFF_WIRE_SCALE")
+    assert bench.wire_scale() == 1
+
+
+def test_garbled_wire_scale_fails(monkeypatch):
+    bench = _bench()
+    monkeypatch.setenv("SIGNOFF_WIRE_SCALE", "two")
+    with pytest.raises(spice.SimulationError):
+        bench.wire_scale()

@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 from time import monotonic
@@ -15,11 +16,33 @@ def withheld(name, error):
     print(f"divider bench: {name} withheld: {error}", file=sys.stderr)
 
 
+def wire_scale():
+    text = os.environ.get("SIGNOFF_WIRE_SCALE", "1")
+    try:
+        return float(text)
+    except ValueError:
+        raise spice.SimulationError(f"SIGNOFF_WIRE_SCALE is {text!r}, not a number") from None
+
+
 def main():
     corner = Corner("divider")
     started = monotonic()
     figures = {}
+    # With the wire loads doubled the specification judges the retiming margin alone (a stretch row);
+    # ratios, top frequency and ripple are judged at wire_scale = 1. The doubled-wire run skips their
+    # ten minutes, which signoff would otherwise spend before it starts the loop benches.
+    # LAHFWD_DIVIDER=all (make crossings) runs every figure at every wire scale.
+    if wire_scale() != 1 and os.environ.get("LAHFWD_DIVIDER") != "all":
+        print(f"divider bench: wire_scale = {wire_scale():g}, so only the retiming figures are run", file=sys.stderr)
+        retiming(corner, figures)
+    else:
+        counting_and_ripple(corner, figures)
+    print(f"divider bench took {monotonic() - started:.0f} s", file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
+
+def counting_and_ripple(corner, figures):
     # RATIOS AT 0.8 AND 1.6 GHZ
     passed_top = False
     try:
@@ -43,19 +66,7 @@ def main():
     for frequency, failed in tried:
         print(f"search at {frequency / 1e9:.4f} GHz: wrong {failed or 'none'}", file=sys.stderr)
 
-    # RETIMING WINDOW AT THE LOCKED RATE
-    try:
-        setup, hold = retime.window(corner, 1 / divider.LOCKED_FREQUENCY)
-        edges = divider.retimed_edges(corner)
-        arrivals = divider.arrivals(edges, divider.QUIET_START)
-        figures["retime_margin_ps"] = divider.retime_margin(edges, divider.QUIET_START, setup, hold) * 1e12
-        figures["retime_setup_ps"] = setup * 1e12
-        figures["retime_hold_ps"] = hold * 1e12
-        figures["d_arrival_max_ps"] = max(arrivals) * 1e12
-        figures["d_arrival_min_ps"] = min(arrivals) * 1e12
-        figures["delay_retimed_ps"] = divider.retimed_delay(edges, divider.QUIET_START) * 1e12
-    except measure.MeasureError as error:
-        withheld("retime_margin_ps", error)
+    retiming(corner, figures)
 
     # SUPPLY RIPPLE
     try:
@@ -69,9 +80,21 @@ def main():
     except measure.MeasureError as error:
         withheld("ripple_ratio", error)
 
-    print(f"divider bench took {monotonic() - started:.0f} s", file=sys.stderr)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+
+def retiming(corner, figures):
+    # RETIMING WINDOW AT THE LOCKED RATE
+    try:
+        setup, hold = retime.window(corner, 1 / divider.LOCKED_FREQUENCY)
+        edges = divider.retimed_edges(corner)
+        arrivals = divider.arrivals(edges, divider.QUIET_START)
+        figures["retime_margin_ps"] = divider.retime_margin(edges, divider.QUIET_START, setup, hold) * 1e12
+        figures["retime_setup_ps"] = setup * 1e12
+        figures["retime_hold_ps"] = hold * 1e12
+        figures["d_arrival_max_ps"] = max(arrivals) * 1e12
+        figures["d_arrival_min_ps"] = min(arrivals) * 1e12
+        figures["delay_retimed_ps"] = divider.retimed_delay(edges, divider.QUIET_START) * 1e12
+    except measure.MeasureError as error:
+        withheld("retime_margin_ps", error)
 
 
 if __name__ == "__main__":

@@ -34,6 +34,8 @@ The divider bench (benches/divider/divider.py, with its measurements in lahfwd/d
 - Retiming margin. The retiming flop's setup and hold come from lahfwd/retime.py at 1.2 GHz. The retimed chain then runs at 1.2 GHz with N = 24, and retime_margin_ps is the least clearance of any d transition from that window.
 - Supply ripple. One chain at 1.2 GHz, N = 24, drives two retiming cells, one retimed and one bypassed. The prescaler, the counters and both retiming cells run from a supply with 20 mV amplitude of 1 MHz ripple, while vcobuf and the clock source stay on the quiet supply. We fit the departure of every fb rise from the 20 ns grid against the supply over half a ripple period, crest to trough. The shift is the slope times 40 mV, and ripple_ratio is the retimed shift over the bypassed one. `lahfwd.divider.delay(corner)` runs the same deck without ripple and gives the fb delay of both paths to the model.
 
+With the wire loads doubled (wire_scale = 2) the bench runs the retiming margin alone, the one figure that a row judges there, and skips the ten minutes of ratios, search and ripple, which signoff would otherwise spend before it starts the loop benches. `make crossings` sets LAHFWD_DIVIDER=all and runs every figure at both wire scales.
+
 The search uses N = 16 and N = 19 only, because the prescaler sets the limit. In every run above the limit all twelve ratios failed together (tt_027C_1v80 at 3.2 and 3.6 GHz, ss_125C_1v71 at 2.4 GHz, before the resizing of the d path below), with the prescaler stuck in divide-by-5 or worse whatever mc was. N = 16 holds the prescaler in divide-by-4, and N = 19 switches mc in every frame with three divide-by-5 cycles, so the two cover every transition of the prescaler.
 
 ## Results
