@@ -22,6 +22,12 @@ LOGIC_DELAY = 300e-12          # clock to output of a library flop
 BRIDGE_EDGE = 100e-12
 OUTPUT_OHMS = 1e3              # a library cell's output stage
 REGISTER_EDGE = 100e-12
+# Outputs that are high from the first edge after reset in IDLE: bias on, preset at the middle tap and
+# connected, pump frozen. d_cosim gives 0 on every output at the operating point. pfd_rst is left to the
+# logic, which raises it at its first event: with the detector held in reset, the whole IP's operating point
+# did not converge at ff_n40C_1v89 under signoff's ngspice settings, and the frozen pump takes no charge from
+# the detector meanwhile.
+IDLE_HIGH = ("bias_en", "vsel0", "pre", "frz")
 
 
 def build(folder, wrapper=WRAPPER, timeout=600):
@@ -87,8 +93,14 @@ def register_sources(levels, changes, vdd):
     return lines
 
 
-def instance(library, vdd, analog_outputs, reset_release):
-    """The logic through d_cosim: bridges in, the wrapper, and bridges out through a cell's output resistance."""
+def instance(library, vdd, analog_outputs, reset_release, idle_until=None):
+    """The logic through d_cosim: bridges in, the wrapper, and bridges out through a cell's output resistance.
+
+    With idle_until, the outputs of IDLE_HIGH are held high over the operating
+    point and up to idle_until (s), by which time the logic drives them high
+    itself, so a run starts with the IP idle and its bias running, as after
+    the BIAS state, and not from the all-zero outputs of d_cosim's operating point.
+    """
     threshold_low, threshold_high = 0.4 * vdd, 0.6 * vdd
     lines = [
         f"vrst_n rst_n 0 pwl(0 0 {reset_release:.6e} 0 {reset_release + REGISTER_EDGE:.6e} {vdd:.4f})",
@@ -98,11 +110,19 @@ def instance(library, vdd, analog_outputs, reset_release):
         f'.model logic d_cosim(simulation="{library}" delay={LOGIC_DELAY:g})',
     ]
     driven = [name for name in OUTPUTS if name in analog_outputs]
+    if idle_until is not None and not idle_until > reset_release:
+        raise ValueError("the IDLE outputs must be held until after the logic's reset is released")
+    held = [name for name in driven if idle_until is not None and name in IDLE_HIGH]
     if driven:
+        bridged = [name + ("_logic" if name in held else "_cell") for name in driven]
         lines += [
-            f"alogic_out [{' '.join('d_' + name for name in driven)}] [{' '.join(name + '_cell' for name in driven)}] logic_out",
+            f"alogic_out [{' '.join('d_' + name for name in driven)}] [{' '.join(bridged)}] logic_out",
             f".model logic_out dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} "
             f"t_rise={BRIDGE_EDGE:g} t_fall={BRIDGE_EDGE:g})",
         ]
-        lines += [f"r{name}_cell {name}_cell {name} {OUTPUT_OHMS:g}" for name in driven]
+    if held:
+        lines.append(f"vidle_hold idle_hold 0 pwl(0 {vdd:.4f} {idle_until:.6e} {vdd:.4f} "
+                     f"{idle_until + BRIDGE_EDGE:.6e} 0)")
+        lines += [f"b{name}_idle {name}_cell 0 V = max(v({name}_logic), v(idle_hold))" for name in held]
+    lines += [f"r{name}_cell {name}_cell {name} {OUTPUT_OHMS:g}" for name in driven]
     return lines

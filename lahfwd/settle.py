@@ -36,6 +36,28 @@ def reference_points(edges, vdd, edge=REFERENCE_EDGE):
     return " ".join(f"{moment:.6e} {level:.4f}" for moment, level in points)
 
 
+def train_expression(offsets, vdd, edge=REFERENCE_EDGE, first="v(first_ns)", period="v(period_ns)"):
+    """A B-source expression for a clock of len(offsets) rising edges at first + k period + offsets[k].
+
+    first and period are node voltages in ns, so that a run can set them once it
+    has read the ring (alter); each pulse is high for half its own gap, with
+    linear edges of the given length centred on the edge times, as reference_points.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or offsets.size < 2 or not np.all(np.isfinite(offsets)):
+        raise ValueError("a train needs two finite offsets at least")
+    ns = offsets * 1e9
+    width = edge * 1e9
+    terms = []
+    for index, offset in enumerate(ns):
+        gap = f"({period} + {ns[index + 1] - offset:.6f})" if index + 1 < ns.size else \
+            f"({period} + {offset - ns[index - 1]:.6f})"
+        centre = f"({first} + {index}*{period} + {offset:.6f})"
+        terms.append(f"min(max((time*1e9 - {centre})/{width:g} + 0.5, 0), 1)")
+        terms.append(f"- min(max((time*1e9 - {centre} - {gap}/2)/{width:g} + 0.5, 0), 1)")
+    return f"{vdd:.4f}*(" + " ".join(term if term.startswith("-") else f"+ {term}" for term in terms).lstrip("+ ") + ")"
+
+
 # PHASE INTEGRATOR
 
 def tuning_table(volts, frequencies):

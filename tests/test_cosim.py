@@ -57,6 +57,27 @@ def test_instance_lists_the_vectors_most_significant_first():
     assert not any(line.startswith("rlock_cell") for line in lines)
 
 
+def test_instance_holds_the_idle_outputs_until_the_logic_drives_them():
+    lines = cosim.instance("/tmp/logic.so", 1.8, ["pre", "band0", "bias_en"], 1e-9, idle_until=20e-9)
+    bridge = next(line for line in lines if line.startswith("alogic_out "))
+    assert "pre_logic" in bridge and "bias_en_logic" in bridge and "band0_cell" in bridge
+    assert "bpre_idle pre_cell 0 V = max(v(pre_logic), v(idle_hold))" in lines
+    assert not any(line.startswith("bband0_idle") for line in lines)
+    hold = next(line for line in lines if line.startswith("vidle_hold "))
+    assert "2.000000e-08 1.8000" in hold and hold.endswith("2.010000e-08 0)")
+    assert any(line.startswith("rbias_en_cell bias_en_cell bias_en ") for line in lines)
+
+
+def test_instance_without_a_hold_bridges_straight_to_the_cells():
+    lines = cosim.instance("/tmp/logic.so", 1.8, ["pre"], 1e-9)
+    assert not any("idle" in line for line in lines)
+
+
+def test_idle_hold_must_end_after_the_reset_release():
+    with pytest.raises(ValueError):
+        cosim.instance("/tmp/logic.so", 1.8, ["pre"], 1e-9, idle_until=0.5e-9)
+
+
 def test_build_fails_without_the_wrapper(tmp_path):
     with pytest.raises(spice.SimulationError, match="does not exist"):
         cosim.build(tmp_path, tmp_path / "missing.v")

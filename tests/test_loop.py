@@ -136,13 +136,6 @@ def test_held_vctrl_is_the_mean_over_the_window_before_the_release():
         loop.held_vctrl({name: value[:5] for name, value in table.items()}, 150e-9, "v(xip.vctrl)", "v(xip.xlpf.zero)")
 
 
-@pytest.mark.parametrize("trailing", [2e-3, -1e-3])
-def test_zero_start_meets_the_held_vctrl_after_its_decay(trailing):
-    zero = loop.zero_start(0.900, trailing, 150e-9, 420e-9)
-    assert (zero - 0.900) * np.exp(-150e-9 / 420e-9) == pytest.approx(trailing, rel=1e-9)
-    assert (zero - 0.900) / trailing == pytest.approx(1.429, abs=1e-3)
-
-
 def test_held_start_needs_an_fb_edge_and_ck_periods_before_the_release():
     table = held_table()
     table["v(fb)"] = np.zeros(table["time"].size)
@@ -150,3 +143,27 @@ def test_held_start_needs_an_fb_edge_and_ck_periods_before_the_release():
         loop.held_start(table, 1.8, 150e-9)
     with pytest.raises(measure.MeasureError, match="five ck periods"):
         loop.held_start(held_table(ring_time=8e-9), 1.8, 150e-9)
+
+
+def test_a_burst_inside_the_idle_hold_fails():
+    with pytest.raises(spice.SimulationError, match="IDLE hold"):
+        loop.logic_lines(None, "/tmp/logic.so", [None, None], [2.5e-9, 5.5e-9], ["pre"])
+
+
+def test_placed_train_is_the_runs_own_when_it_agrees_with_the_held_ring():
+    text = "train_first_s = 1.523400e-07\ntrain_period_s = 2.190000e-08\n"
+    start = {"first": 152.3404e-9, "period": 21.9003e-9}
+    assert loop.placed_train(text, start) == pytest.approx((152.34e-9, 21.9e-9), abs=1e-18)
+
+
+@pytest.mark.parametrize("first, period", [(152.3400e-9 + 2e-12, 21.9e-9), (152.3400e-9 - 2e-12, 21.9e-9),
+                                           (152.34e-9, 21.9e-9 + 2e-12), (152.34e-9, 21.9e-9 - 2e-12)])
+def test_placed_train_fails_when_the_run_and_the_bench_disagree(first, period):
+    text = "train_first_s = 1.523400e-07\ntrain_period_s = 2.190000e-08\n"
+    with pytest.raises(spice.SimulationError, match="placed its train"):
+        loop.placed_train(text, {"first": first, "period": period})
+
+
+def test_placed_train_fails_without_the_runs_figures():
+    with pytest.raises(spice.SimulationError, match="lacks"):
+        loop.placed_train("train_first_s = 1.5e-07\n", {"first": 1.5e-7, "period": 2.19e-8})

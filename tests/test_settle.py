@@ -37,6 +37,34 @@ def test_reference_refuses_edges_out_of_order_too_close_or_before_zero(edges):
         settle.reference_points(edges, 1.8)
 
 
+def _train(expression, first, period, times):
+    """The expression as ngspice would evaluate it, at the given times."""
+    text = expression.replace("v(first_ns)", repr(first * 1e9)).replace("v(period_ns)", repr(period * 1e9))
+    return np.array([eval(text, {"min": min, "max": max, "time": moment}) for moment in times])
+
+
+def test_train_expression_matches_the_pwl_clock_of_the_same_edges():
+    offsets = np.array([0.0, 0.0, 400e-12, -400e-12])
+    first, period = 100e-9, 21e-9
+    edges = first + period * np.arange(4) + offsets
+    points = np.array(settle.reference_points(edges, 1.8).split(), dtype=float).reshape(-1, 2)
+    times = np.linspace(95e-9, 170e-9, 3001)
+    train = _train(settle.train_expression(offsets, 1.8), first, period, times)
+    assert train == pytest.approx(np.interp(times, points[:, 0], points[:, 1]), abs=1e-6)
+    assert measure.crossings(times, train, 0.9, "rise") == pytest.approx(edges, abs=1e-13)
+
+
+def test_train_expression_is_low_until_its_first_edge_is_set():
+    train = _train(settle.train_expression(np.zeros(3), 1.8), 1e-3, 21e-9, np.linspace(0, 1e-6, 101))
+    assert np.all(train == 0)
+
+
+@pytest.mark.parametrize("offsets", [[0.0], [[0.0, 1e-10]], [0.0, float("nan")]])
+def test_train_expression_refuses_a_short_or_garbled_train(offsets):
+    with pytest.raises(ValueError):
+        settle.train_expression(np.array(offsets), 1.8)
+
+
 # PHASE INTEGRATOR
 
 def test_tuning_table_pairs_volts_with_frequencies():

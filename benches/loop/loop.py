@@ -35,7 +35,8 @@ CORES = 2
 # Register writes land on ref_in edges, so a burst of edges 3 ns apart programs the logic.
 BURST_PERIOD = 3e-9
 RESET_RELEASE = 1e-9
-IDLE_EDGES = 30                # in IDLE with the lock band, while the bias and the preset buffer settle
+IDLE_EDGES = 30                # in IDLE with the lock band, while the ring settles after its start (doc/notes/loop.md)
+IDLE_HOLD = 20e-9              # the logic's IDLE outputs held from the operating point (lahfwd/cosim.py)
 
 # SETTLING RUN
 SETTLE_RUN = 2.6e-6
@@ -53,6 +54,8 @@ POWER_CYCLES = 5
 HELD_WINDOW = 20e-9            # ck periods and vctrl read before the release
 HELD_GUARD = 1e-9              # left out before the release
 RELEASE_CLEARANCE = 2e-9      # the first reference edge after the release, at least
+TRAIN_TAIL = 0.2e-9            # the run goes on this long past half a period after the last edge
+TRAIN_AGREEMENT = 1e-12        # the run's train against the bench's reading of the same held ring
 
 # REGISTER PROGRAM
 RESET_EDGES = 2                # reset synchroniser
@@ -128,7 +131,8 @@ def program(tuning, code, bypass, latency):
     """Register writes, one a burst edge: codes, N and manual codes, idle edges, then start with force, and idle edges until LOCKED.
 
     IDLE with manual codes runs the lock band while the preset holds vctrl, so
-    the bias, the preset buffer and the ring have settled when force closes the loop.
+    the ring has settled in its band when force closes the loop. The bias runs
+    from the operating point (IDLE_HOLD), as it does after the BIAS state.
     """
     manual = cosim.MANUAL | (cosim.BYPASS if bypass else 0)
     return [None] * RESET_EDGES + [
@@ -177,9 +181,12 @@ def force_latency(corner, library, tuning, code, bypass):
 
 
 def logic_lines(corner, library, sequence, edges, analog_outputs):
+    if edges[-1] <= IDLE_HOLD:
+        raise spice.SimulationError(f"the burst ends at {edges[-1] * 1e9:.1f} ns, inside the IDLE hold of "
+                                    f"{IDLE_HOLD * 1e9:.0f} ns, so the hold would mask the logic")
     changes = [edge - BURST_PERIOD / 2 for edge in edges]
     return cosim.register_sources(cosim.writes(sequence), changes, corner.vdd) + \
-        cosim.instance(library, corner.vdd, analog_outputs, RESET_RELEASE)
+        cosim.instance(library, corner.vdd, analog_outputs, RESET_RELEASE, idle_until=IDLE_HOLD)
 
 
 def released(table, vdd, last_burst_edge):
@@ -221,13 +228,13 @@ def window_and_delay(corner, tuning, bypass):
 SETTLE_COLUMNS = ["v(ref_in)", "v(fb)", "v(vctrl)", "v(xlpf.zero)", "v(pfd_rst)", "v(bias_en)", "v(iref)"]
 
 
-def settle_deck(corner, tuning, code, library, delay, bypass, latency, name="settle", stop=None):
+def settle_deck(corner, tuning, code, library, delay, bypass, latency, name="settle"):
     """Transistor detector, pump, filter and bias with the logic; the ring and divider as a phase integrator."""
     period = RATIO / tuning["frequency"]
     sequence = program(tuning, code, bypass, latency)
     edges = burst(sequence)
     first = edges[-1] + period
-    stop = first + SETTLE_RUN if stop is None else stop
+    stop = first + SETTLE_RUN
     train = first + period * np.arange(int(SETTLE_RUN / period) + 2)
     x0, y0 = settle.start_angle(first - PHASE_STEP, tuning["frequency"], RATIO, delay)
     outputs = ["icp2", "icp1", "icp0", "frz", "pre", "vsel1", "vsel0", "bias_en", "pfd_rst"]
@@ -281,17 +288,25 @@ CYCLE_COLUMNS = ["v(ref_in)", "v(fb)", "v(xip.ck)", "v(xip.d)", "v(clk_out)", "v
 CYCLE_OUTPUTS = [name for name in cosim.OUTPUTS if name not in cosim.STATUS]
 
 
-def cycles_deck(corner, tuning, code, library, bypass, latency, train, stop, name, zero=None):
-    """The whole IP from the operating point; zero is the filter's zero node at t = 0 (default: the preset)."""
+def cycles_deck(corner, tuning, code, library, bypass, latency, offsets, name):
+    """The whole IP from its operating point in IDLE, in one run that places its train at the release (cycles.sp)."""
     sequence = program(tuning, code, bypass, latency)
     edges = burst(sequence)
+    estimate = 1 / tuning["frequency"]
+    # The run stops itself at the end of the train; this bound only has to lie beyond it.
+    bound = edges[-1] + 2 * BURST_PERIOD + RELEASE_CLEARANCE + (TEN_CYCLES + 1.5) * RATIO * estimate
     deck = settle.fill((HERE / "cycles.sp").read_text(), {
         "preamble": corner.preamble(name.replace("_", " "), [corner.netlist, ROOT / "cells/lahfwd.spice"]),
-        "reference": settle.reference_points([*edges, *train], corner.vdd), "reference_ohms": REFERENCE_OHMS,
+        "reference": settle.reference_points(edges, corner.vdd), "reference_ohms": REFERENCE_OHMS,
+        "train": settle.train_expression(offsets, corner.vdd), "period_ns": f"{RATIO * estimate * 1e9:.4f}",
         "output_load": OUTPUT_LOAD, "logic": "\n".join(logic_lines(corner, library, sequence, edges, CYCLE_OUTPUTS)),
-        "vctrl": f"{tuning['preset']:.5f}", "zero": f"{tuning['preset'] if zero is None else zero:.6f}",
-        "ring_node": ring.RING_NODE, "saved": " ".join(CYCLE_COLUMNS),
-        "step": f"{1 / (STEPS_A_CYCLE * tuning['frequency']):.4g}", "stop": f"{stop:.6e}", "name": name})
+        "ring_node": ring.RING_NODE, "vctrl": f"{tuning['preset']:.5f}", "saved": " ".join(CYCLE_COLUMNS),
+        "half": f"{corner.vdd / 2:.4f}", "armed": f"{IDLE_HOLD:g}", "armed_ns": f"{IDLE_HOLD * 1e9:g}",
+        "held_window": f"{HELD_WINDOW:g}", "held_window_ns": f"{HELD_WINDOW * 1e9:g}", "ratio": RATIO,
+        "clearance": f"{RELEASE_CLEARANCE:g}", "clearance_ns": f"{RELEASE_CLEARANCE * 1e9:g}",
+        "ck_estimate": f"{estimate:.6e}", "finish_periods": f"{TEN_CYCLES - 0.5:g}",
+        "finish_offset": f"{offsets[-1] + TRAIN_TAIL:.6e}",
+        "step": f"{1 / (STEPS_A_CYCLE * tuning['frequency']):.4g}", "stop": f"{bound:.6e}", "name": name})
     return deck, edges[-1]
 
 
@@ -306,32 +321,8 @@ def held_vctrl(table, release, vctrl, zero):
     return held, held - float(np.interp(release, time, table[zero]))
 
 
-def zero_start(start, trailing, release, trail_time):
-    """The zero node at t = 0 that meets the held vctrl at the release.
-
-    The zero node trails vctrl with the time constant R1 C1 (trail_time), so its
-    value at the release moves by exp(-release / R1 C1) per volt at t = 0.
-    """
-    return float(start + trailing * np.exp(release / trail_time))
-
-
-def preset_zero(corner, tuning, code, library, bypass, latency, trail_time):
-    """The zero node's start, from the settling deck (transistor bias, pump and filter) run up to the release.
-
-    With the zero node there, no current through R1 moves vctrl once the preset
-    lets go. The ring does not load the preset buffer, so its integrator stands in.
-    """
-    deck, last = settle_deck(corner, tuning, code, library, 0.0, bypass, latency, "preset",
-                             burst(program(tuning, code, bypass, latency))[-1] + RELEASE_CLEARANCE)
-    spice.run(deck, corner.folder, "preset", timeout=600)
-    table = spice.read_table(corner.folder / "preset.txt", SETTLE_COLUMNS)
-    release = released(table, corner.vdd, last)
-    _, trailing = held_vctrl(table, release, "v(vctrl)", "v(xlpf.zero)")
-    return zero_start(tuning["preset"], trailing, release, trail_time)
-
-
 def held_start(table, vdd, release):
-    """What the start run gives the ten cycles, from the held IDLE before the release.
+    """What the held IDLE before the release gives the ten cycles.
 
     The preset holds vctrl, so the ring's period is the mean over the last
     HELD_WINDOW of ck periods, and fb goes on at N of them from its last edge before the release.
@@ -347,17 +338,6 @@ def held_start(table, vdd, release):
     first = feedback[-1] + period * np.ceil((release + RELEASE_CLEARANCE - feedback[-1]) / period)
     held, trailing = held_vctrl(table, release, "v(xip.vctrl)", "v(xip.xlpf.zero)")
     return {"first": float(first), "period": period, "held": held, "trailing": trailing}
-
-
-def locked_start(corner, tuning, code, library, bypass, latency, zero):
-    """The start of the ten cycles, up to the release, with no reference after the burst (held_start reads it)."""
-    edges = burst(program(tuning, code, bypass, latency))
-    deck, last = cycles_deck(corner, tuning, code, library, bypass, latency, [], edges[-1] + RELEASE_CLEARANCE,
-                             "cycles_start", zero)
-    spice.run(deck, corner.folder, "cycles_start", timeout=3600)
-    table = spice.read_table(corner.folder / "cycles_start.txt", CYCLE_COLUMNS)
-    release = released(table, corner.vdd, last)
-    return dict(held_start(table, corner.vdd, release), zero=zero)
 
 
 def reference_train(first, period):
@@ -427,15 +407,37 @@ def cycle_figures(corner, table, train, offsets, period, window, held):
 
 
 
-def ten_cycles(corner, tuning, code, library, bypass, latency, start, window):
-    period = start["period"]
-    train, offsets = reference_train(start["first"], period)
-    deck, last = cycles_deck(corner, tuning, code, library, bypass, latency, train, train[-1] + period / 2, "cycles",
-                             zero=start["zero"])
-    _, _, wall = spice.run(deck, corner.folder, "cycles", timeout=3600)
-    table = spice.read_table(corner.folder / "cycles.txt", CYCLE_COLUMNS)
+def placed_train(text, start):
+    """The train that the run placed (its log's train_first_s and train_period_s), checked against held_start.
+
+    Both read the same held ring, the run with ngspice's measures and the bench
+    from the written table, so they differ only by rounding.
+    """
+    placed = spice.values(text, ["train_first_s", "train_period_s"])
+    first, period = placed["train_first_s"], placed["train_period_s"]
+    if abs(first - start["first"]) > TRAIN_AGREEMENT or abs(period - start["period"]) > TRAIN_AGREEMENT:
+        raise spice.SimulationError(
+            f"the run placed its train at {first * 1e9:.4f} ns every {period * 1e9:.4f} ns, but the held ring gives "
+            f"{start['first'] * 1e9:.4f} ns every {start['period'] * 1e9:.4f} ns")
+    return first, period
+
+
+def ten_cycles(corner, tuning, code, library, bypass, latency):
+    """The whole IP started in lock, in one run: IDLE, the held ring read at the release, then the ten cycles."""
+    _, offsets = reference_train(0.0, 1.0)
+    deck, last = cycles_deck(corner, tuning, code, library, bypass, latency, offsets, "cycles")
+    text, _, wall = spice.run(deck, corner.folder, "cycles", timeout=3600)
+    return text, wall, spice.read_table(corner.folder / "cycles.txt", CYCLE_COLUMNS), last
+
+
+def ten_cycle_figures(corner, ran, window):
+    """Figures of the ten cycles, the detector errors and the held start, from the run's log and table."""
+    text, wall, table, last = ran
     release = released(table, corner.vdd, last)
-    held, _ = held_vctrl(table, release, "v(xip.vctrl)", "v(xip.xlpf.zero)")
+    start = held_start(table, corner.vdd, release)
+    first, period = placed_train(text, start)
+    train, offsets = reference_train(first, period)
+    held = start["held"]
     out = {"cycles_wall_s": wall, "vctrl_held_mv": held * 1e3}
     out.update(cycle_figures(corner, table, train, offsets, period, window, held))
     half = corner.vdd / 2
@@ -443,7 +445,7 @@ def ten_cycles(corner, tuning, code, library, bypass, latency, start, window):
     reference = reference[reference > release][:train.size]
     errors = measure.phase_errors(reference, measure.crossings(table["time"], table["v(fb)"], half, "rise"))
     np.savetxt(corner.folder / "cycles_errors.txt", np.column_stack([reference, errors]), header="reference_edge_s phase_error_s")
-    return out, errors
+    return out, errors, start
 
 
 # MODEL AGREEMENT
@@ -471,7 +473,7 @@ def model_error(corner, parameters, tuning, code, period, offsets, transistor):
         raise measure.MeasureError(f"the transistor run gave {transistor.size} detector errors, not {offsets.size}")
     transistor = transistor[:offsets.size]
     np.savetxt(corner.folder / "model_errors.txt", np.column_stack([transistor, errors]), header="transistor_s model_s")
-    # The same from the cycle before the first step, which leaves out the drift of the bias start-up
+    # The same from the cycle before the first step, which leaves out the loop's first cycles after the release
     before = STEP_CYCLES[0] - 1
     stepped = np.abs((errors[before:] - errors[before]) - (transistor[before:] - transistor[before]))
     return (float(np.max(np.abs(errors - transistor)) / CYCLE_STEP * 100),
@@ -509,20 +511,14 @@ def main():
 
         side = pool.submit(window_and_delay, corner, tuning, arguments.bypass)
         latency = force_latency(corner, library, tuning, code, arguments.bypass)
-        # The filter's own R1 C1 at the corner (lahfwd/fit.py, a small-signal run), for the zero node's start
-        r1, c1, _ = fit.measure_filter(corner)
-        zero = preset_zero(corner, tuning, code, library, arguments.bypass, latency, r1 * c1)
-        starting = pool.submit(locked_start, corner, tuning, code, library, arguments.bypass, latency, zero)
+        cycling = pool.submit(ten_cycles, corner, tuning, code, library, arguments.bypass, latency)
         window, delay = side.result()
         settling = pool.submit(settle_then_fit, corner, tuning, code, library, delay, arguments.bypass, latency)
+        figures, transistor, start = {}, None, None
         try:
-            start = starting.result()
+            figures, transistor, start = ten_cycle_figures(corner, cycling.result(), window)
         except measure.MeasureError as error:
             print(f"ten cycles: {error}, so their figures are withheld", file=sys.stderr)
-            start = None
-        figures, transistor = {}, None
-        if start is not None:
-            figures, transistor = ten_cycles(corner, tuning, code, library, arguments.bypass, latency, start, window)
         settled, parameters = settling.result()
         figures.update(settled)
 
@@ -544,7 +540,6 @@ def main():
     if start is not None:
         print(f"locked_ghz = {RATIO / start['period'] / 1e9:.4f}")
         print(f"reference_mhz = {1e-6 / start['period']:.3f}")
-        print(f"start_zero_v = {start['zero']:.5f}")
         print(f"start_zero_trailing_mv = {start['trailing'] * 1e3:.3f}")
     print(f"divider_delay_ps = {delay * 1e12:.1f}")
     if window:

@@ -37,8 +37,11 @@ rfb fb_drive fb ${fb_ohms}
 
 ${logic}
 
-* The operating point holds these, so the supply is up and nothing jumps at t = 0.
-.ic v(px)=${x0} v(py)=${y0} v(vctrl)=${vctrl} v(xlpf.zero)=${vctrl} v(vpre)=${vctrl}
+* The operating point has the supply up and the blocks in IDLE (the logic's IDLE outputs are held over it), so the
+* bias runs and the preset holds vctrl and the zero node at t = 0, the preset being their first guess. The pair starts
+* at its angle.
+.nodeset v(vctrl)=${vctrl} v(xlpf.zero)=${vctrl} v(vpre)=${vctrl}
+.ic v(px)=${x0} v(py)=${y0}
 
 .control
 set num_threads=1

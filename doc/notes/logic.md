@@ -25,7 +25,7 @@ The sequencer steps through the states below. Every band and gain step settles f
 
 bias_en is low only while rst_n is asserted and rises on the first ref_in edge after the reference domain leaves reset. It stays high in IDLE and FAIL, because the preset buffer that holds vctrl at 0.50 VDD there runs from the bias.
 
-In IDLE with manual codes (control bit 2 written without start), band and icp follow register 2, so the ring already runs the band that the loop will close on while the preset holds vctrl; without manual codes they keep their last value. The loop bench uses this to let the bias, the preset buffer and the ring settle in the lock band before force closes the loop (doc/notes/loop.md). FAIL keeps the codes it failed with.
+In IDLE with manual codes (control bit 2 written without start), band and icp follow register 2, so the ring already runs the band that the loop will close on while the preset holds vctrl; without manual codes they keep their last value. The loop bench uses this to let the ring settle in the lock band before force closes the loop; it also holds the IDLE outputs high over its operating point, because d_cosim gives 0 there (doc/notes/loop.md). FAIL keeps the codes it failed with.
 
 Band 0 is the fastest. The search keeps a bit while the ring counts at or above 128, so it ends on a band b with band b + 1 below the target. Both were counted on the way (b only if it is not 0), and the nearer one is taken. KVCO then counts that band at 0.40 and 0.60 VDD. If the target lies outside the two counts, the neighbouring band on that side is tried once, and FAIL follows if it also misses. dcount is the difference of the two counts, saturated at 255.
 

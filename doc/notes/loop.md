@@ -10,9 +10,10 @@ Before the two runs the bench measures what they need on transistors at the corn
 - Retiming window. The flop alone at the ring's period at the preset (lahfwd/retime.py).
 - Divider delay. The divider chain alone at 1.2 GHz (lahfwd/divider.py): fb after the ck edge that samples d, or in bypass after the edge that launches it.
 - Logic latency. The logic alone, to find the burst edge on which it releases the detector after the force write.
-- Filter. R1 and C1 at the corner from the filter's small-signal run (lahfwd/fit.py), for the zero node's start.
 
 The logic is verilated into the run folder (`ngspice vlnggen`) and programmed through its register port by PWL sources: the band and pump code as overrides, N = 24 and manual codes, then 30 idle edges in IDLE, then start with manual codes and force. The writes ride on a burst of reference edges 3 ns apart that ends on the edge where the sequencer enters LOCKED, so no burst edge reaches the detector. The bench checks that the detector was released after the last burst edge. In IDLE with manual codes the ring already runs the lock band while the preset holds vctrl (doc/notes/logic.md).
+
+d_cosim gives 0 on every output at the operating point, which would start both runs with the bias off. The bench therefore holds the logic's IDLE outputs bias_en, vsel0, pre and frz high over the operating point and the first 20 ns, by when the logic drives them high itself (lahfwd/cosim.py, `instance(..., idle_until)`). The runs start with the bias running, the preset holding vctrl and the zero node at the same voltage and the pump frozen, as after the BIAS state (32 reference cycles in operation). pfd_rst is left to the logic, which raises it at its first event: with the detector also held in reset, the operating point did not converge at ff_n40C_1v89 under signoff's ngspice settings (ngbehavior=hsa), while it did with the four outputs above.
 
 | run | blocks on transistors | what it prints |
 |---|---|---|
@@ -30,7 +31,7 @@ The ring and its dividers are one phase integrator running at the reference rate
 
 ### Ten cycles on transistors
 
-The whole IP (cells/lahfwd.spice) starts in lock (see Starting in lock). A start run, the same deck up to the release with no reference edges after the burst, gives the ring's period (the mean of the ck periods over the last 20 ns before the release, while the preset holds vctrl) and the last fb edge before the release. The real run repeats the start and places ten reference edges on fb's continuation at 24 of those periods. The reference steps 400 ps late at the ninth edge and 400 ps early at the tenth (a step of -800 ps).
+The whole IP (cells/lahfwd.spice) starts in lock (see Starting in lock), in one run (benches/loop/cycles.sp). The run pauses where the logic releases the detector (pfd_rst falling), reads the ring's period (the mean of the ck periods over the last 20 ns, while the preset holds vctrl) and the last fb edge with ngspice measures, sets two sources from which a B-source makes the reference train (lahfwd/settle.py, `train_expression`), and resumes until the train ends. The ten edges lie on fb's continuation at 24 of those periods, the first at least 2 ns after the release. The bench reads the same from the written table and fails if the two differ by more than 1 ps. The reference steps 400 ps late at the ninth edge and 400 ps early at the tenth (a step of -800 ps).
 
 | figure | definition |
 |---|---|
@@ -44,21 +45,21 @@ The whole IP (cells/lahfwd.spice) starts in lock (see Starting in lock). A start
 
 ## Starting in lock
 
-IDLE asserts the preset, so vctrl is pulled to vpre (0.50 VDD) whenever the logic is reset. Both runs therefore start at the preset itself, and the reference runs at the ring's rate there divided by 24, which lies within half a band step of 50 MHz. The bench prints the rate as locked_ghz and reference_mhz. Both runs start from an operating point with the supply up and vctrl, the zero node and vpre held by .ic (one ring node is held low during it).
+IDLE asserts the preset, so vctrl is pulled to vpre (0.50 VDD) whenever the logic is reset. Both runs therefore start at the preset itself, and the reference runs at the ring's rate there divided by 24, which lies within half a band step of 50 MHz. The bench prints the rate as locked_ghz and reference_mhz.
 
-What the start needs, from the start run at tt_027C_1v80 (bench as landed):
-
-- The bias starts on the first reference edge after reset. While it starts (about 30 to 55 ns), the preset buffer lets vctrl dip by about 30 mV, and it holds vctrl again from about 60 ns (85 ns at ss_125C_1v71). The writes then idle for 30 edges, so the loop closes at about 115 ns.
-- The buffer holds vctrl 2 to 3 mV above 0.50 VDD, and the dip pulls the zero node down by about 0.9 mV. The zero node follows vctrl only through R1 C1 (0.31 to 0.57 us over the corners), so started at the preset it lags vctrl by 2.3 to 2.4 mV at the release. Once the preset lets go, vctrl relaxes to it within R1 C2 (about 20 ns): about 0.2% of frequency, or 40 ps of fb a cycle, enough to swamp a 400 ps step within eight cycles.
-- A preset run therefore comes first: the settling run's deck (transistor bias, pump and filter with the logic, the ring as its integrator) up to the release, about 30 s. Its zero node's lag at the release, times exp(t_release / R1 C1) with R1 C1 from the filter's run at the corner, moves the zero node's start, so that it meets the held vctrl at the release. Both transistor runs start from there, so the start run and the ten cycles have the same fb edges up to the release. The residual lag in the whole IP is 0.38 to 0.44 mV (start_zero_trailing_mv).
-- The detector's first cycles after its reset is released depend on when ref falls after the release (see Release of the detector). In this bench the last burst pulse falls halfway to the first train edge (3.5 and 5.5 ns after the release at tt_027C_1v80 and ss_125C_1v71). At tt_027C_1v80 vctrl then falls by about 3 mV in the 10 to 20 ns after the release, which leaves fb 48 to 57 ps late in the first two cycles; the loop takes it back before the steps. The model has no such kick, and it is most of model_error_pct at tt_027C_1v80.
+- Both runs start from an operating point with the supply up and the IP in IDLE (the logic's IDLE outputs held over it, see The bench), so the bias runs at t = 0 and the preset buffer holds vctrl and the zero node at the same voltage: the zero node trails vctrl by -0.006 to -0.018 mV at the release (start_zero_trailing_mv, signoff sim runs of the bench as landed). The preset is only the operating point's first guess for vctrl, the zero node and vpre (.nodeset); one ring node is held low during it.
+- The ring starts at t = 0, and its period keeps settling long after: at ss_125C_1v71 in the whole IP, 917.8 ps over 20 to 30 ns, 916.9 ps over 40 to 50 ns and 916.0 ps from 90 ns, with vctrl held within 0.1 mV. The ring alone (the ring tuning deck, band 1, 0.50 VDD, 150 ns) drifts the same way, from 912.6 to 910.7 ps over 135 ns, while the mean of its off band-switch nodes moves by 2 to 3 mV, so we take it for the floating switch nodes settling under the ring's swing. The writes therefore idle 30 edges, the release comes at about 108 to 115 ns, and the period is read over the 20 ns before it. In operation the ring has run for microseconds before CLOSE.
+- The ring still drifts by about 0.05% over the ten cycles, which the loop takes out like a frequency error: at ss_125C_1v71 fb moves about 10 ps a cycle early from the aligned start, and the model, whose ring does not drift, does not. This is most of model_error_pct there and of vctrl_start_error_mv.
 
 Attempts on the way, each recorded with its runs:
 
 1. Steps of 200 ps at the sixth and ninth edge, then 400 ps late and 800 ps early at the ninth and tenth, from a start with the bias off in IDLE: the bias started with the loop closed and the pump's net charge changed for about 150 ns, so fb drifted by 30 to 60 ps a cycle and wrong_corrections was 1 at every corner.
 2. The bias kept on in IDLE (the logic), the period fitted against vctrl after the release: the fit read 0.87 GHz for a ring near 1.09 GHz at ss_125C_1v71, and 0.42 to 0.65 GHz in the clean-clone CI run at fd7de1d, where vctrl wandered by under a millivolt over the window.
 3. 150 ns of IDLE before the writes, the period read before the release: IDLE then ran the band that the sequencer resets to, not the manual one (withdrawn).
-4. IDLE with manual codes runs the override band (a logic change, doc/notes/logic.md), the period read in IDLE, and the zero node started where it meets the held vctrl. This is the bench as landed. Run in between: the same with the zero node started at the preset and the period taken between the release and the first fb edge gave wrong_corrections 0 and model_error_pct 19.8% at tt_027C_1v80, but at ss_125C_1v71 the first fb edge came three ck periods after the release and the period could not be read. A zero node corrected in the ten cycles but not in the start run moved fb by 113 ps before the release at ss_125C_1v71 (the buffer's output moves with the current it sends into R1), so both runs now share the start.
+4. IDLE with manual codes runs the override band (a logic change, doc/notes/logic.md), the period read in IDLE, and the zero node started where it meets the held vctrl: the bench from 31acb4c to 4861357. Run in between: the same with the zero node started at the preset and the period taken between the release and the first fb edge gave wrong_corrections 0 and model_error_pct 19.8% at tt_027C_1v80, but at ss_125C_1v71 the first fb edge came three ck periods after the release and the period could not be read. A zero node corrected in the ten cycles but not in the start run moved fb by 113 ps before the release at ss_125C_1v71 (the buffer's output moves with the current it sends into R1), so both runs now share the start. It needed a preset run before the transistor runs to start the zero node where it meets the held vctrl.
+5. The logic's IDLE outputs held over the operating point, so the bias runs from t = 0, no .ic on vctrl and the zero node, and 12 idle edges (release at 53 ns), `signoff sim` at each corner: the bench took 12.6 minutes at ss_125C_1v71, but the period read at 33 to 52 ns was 0.1% long against the ring's later period (see above), fb ran 22 ps a cycle early, and model_error_pct was 36.2% at ss_125C_1v71 (17.0% at tt_027C_1v80), vctrl_start_error_mv 2.41 and 1.66. At ff_n40C_1v89 the operating point did not converge (gmin and source stepping failed, and the transient operating point ran into the run's 3600 s limit). Run by hand, outside signoff, the same deck converged every time; under signoff's ngspice settings (ngbehavior=hsa) it failed every time, with or without the preset as a first guess for vctrl (.nodeset) and with every bias and pump node given its converged value, and it converged once pfd_rst was left out of the held outputs.
+6. The same with 30 idle edges and a separate start run: model_error_pct 5.07, 12.12% and bypass 5.04%, vctrl_start_error_mv 1.02, 1.40 and 1.00 at tt_027C_1v80, ss_125C_1v71 and bypass (the ff_n40C_1v89 run stopped in its operating point, as in attempt 5).
+7. The same in one run that places its own train at the release, pfd_rst no longer held (the bench as landed), `signoff sim` with the four benches at once: model_error_pct 5.16, 12.29, 3.06% and bypass 4.94%, vctrl_start_error_mv 1.02, 1.41, 0.27 and 0.99, the bench 14.6, 12.2, 16.5 and 14.2 minutes at tt_027C_1v80, ss_125C_1v71, ff_n40C_1v89 and bypass. At ss_125C_1v71 the one-run bench with pfd_rst still held gave the figures of attempt 6 to within 0.03% of the step, in 12.1 minutes against 16.7.
 
 ## Results
 
@@ -82,9 +83,9 @@ ten_cycle_correction and model_agreement are met at every corner. model_agreemen
 
 The clean-clone CI run at commit fd7de1d read the ring's period with a straight-line fit against vctrl over the held window, where vctrl wanders by under a millivolt. The fit read 0.65, 0.42 and 1.08 GHz for a ring held near 1.1 GHz, so the reference train ran at the wrong rate and its ten-cycle figures are of a loop out of lock (wrong_corrections 1 at every corner, vctrl_start_error_mv 245, 3.8 and 87, model_error_pct 1517 to 10574, power withheld at tt_027C_1v80). Its settling run was not affected: lock_error_ps 9.8, 47.9 and 34.4 and phase_error_ps 8.8, 46.9 and 34.0, and bypass 10.3 ps at tt_027C_1v80. The bench of 46c02c8 (attempt 2 without its fit, started with vctrl 4.8 to 19.6 mV from the preset) gave wrong_corrections 1 at every corner and model_error_pct 126 to 466%.
 
-## Release of the detector
+## Release of the loop
 
-The ten cycles start with the detector's reset released while the loop is aligned, and its first cycles carry a net charge that depends on when ref falls after the release. We ran the bench with the train placed during the run instead (the run stopped before the release, measured the held period and fb, set two sources that placed a B-source train, and resumed; this saved the start run), which changed only when the last burst pulse fell. Runs with `signoff sim` at the cells and logic of 31acb4c:
+Up to 4861357 the ten cycles started with a kick at the release, and its size changed with when the last burst pulse fell. With the run placing its own train (as now), runs with `signoff sim` at the cells and logic of 31acb4c gave:
 
 | last burst pulse falls after the release | first-cycle charge at ss_125C_1v71 | model_error_pct tt, ss, ff |
 |---|---|---|
@@ -92,7 +93,14 @@ The ten cycles start with the detector's reset released while the loop is aligne
 | 1 ns (the burst's own 3 ns rhythm) | about -8 fC | 6.0, 27.1, 2.6 |
 | 10 ns (half a reference period, as in operation), with 21 to 27 idle edges instead of 30 | not read | 3.1, 26.5, 180 |
 
-In the last case vctrl fell by 35 mV at the first train edge at ff_n40C_1v89, with fb 89 ps late there, and the loop was still taking it back at the steps. ten_cycle_correction held in all three. In operation the loop closes on a reference edge with ref high for half a period, so the detector can put a kick of that size into vctrl at CLOSE and on the return from HOLD. The loop pulls it in, as the settling run shows, but it is a fault of the detector and stands on the pending list (pfd_release_kick). Its mechanism has not been traced. The single-run bench was withdrawn with it, because its figures would have rested on a choice of that fall.
+In the last case vctrl fell by 35 mV at the first train edge at ff_n40C_1v89, with fb 89 ps late there, and the loop was still taking it back at the steps. ten_cycle_correction held in all three.
+
+Traced since, with the settling deck at ss_125C_1v71 and the ref, the detector's nodes and the pump's bias nodes saved (runs outside the bench, on the cells of 4861357):
+
+- The kick was the pump's reference current, still starting when the loop closed. The bias started on the first edge after reset, and in the landed bench's preset run iref was 0.10 V at 60 ns, 0.39 V at 100 ns and 0.55 V at the release (110 ns), against about 0.6 V settled. Before the release the pump's up mirror (pref) sat at 1.77 V and its down mirror (vbn) at 8 mV, both off, and they reached their settled 0.61 and 0.76 V 40 to 65 ns after the release. The first two cycles then carried about -18 and -13 fC beyond what their detector pulses give. In operation BIAS lasts 32 reference cycles (640 ns), so this was the bench's start, not the IP's.
+- The fall of the last burst pulse does not matter: with it at 1.5, 3 and 10 ns after the last burst edge the cycle charges were identical to 0.01 fC. The earlier dependence came with the number of idle edges that those runs also changed, which moved the release along the pump's start-up.
+- With the bias running from the operating point and 30 idle edges the cycle charges run +2.3, +2.1, +1.8 and +1.5 fC (the loop's own pull, smooth from the first cycle), and with the whole bench model_error_pct fell from 18.1 to 5.1% at tt_027C_1v80 and from 19.2 to 5.0% for bypass (attempt 6 above).
+- One smaller effect is the pump's own: freeze cuts the pump's main current groups by switching their gates to the rails, so at the release the main gates take their charge from pref and vbn. pref jumps from 0.612 to 0.84 V and vbn falls from 0.758 to 0.555 V, and both are back within about 30 ns. A reference edge in those 30 ns meets weak sources: with the first edge 21 ns after the release (a settling-deck run with 12 idle edges), the first cycle carried -3.5 fC against -4.9 to -5.0 fC in each of the next three, and with 30 idle edges +2.3 fC where the trend of the next three gives about +2.1 fC. In operation the first edge after CLOSE, or after HOLD, can come at any time in the first period. It stands on the pending list as pump_freeze_release; the fix keeps the main groups biased and freezes the pump by holding the detector in reset.
 
 ## Whole transistor loop
 
