@@ -108,7 +108,7 @@ The landed first loop was read block by block and its clean-clone CI run repeate
      - The whole transistor loop takes 1300 to 1360 CPU s per simulated us, about 65 minutes a corner, and CI about 100 of its 120 minutes, so the logic, the block benches and the model cannot be added to it.
      - high
      - Two runs serve in CI: a settling run with the oscillator and dividers as one reference-rate phase integrator fitted at the corner, and ten reference cycles of the whole IP on transistors started in lock. The whole loop stays as ``make loop-full``.
-     - Loop bench time a corner and CI wall time, recorded in ``doc/notes/loop.md``: 17.0 to 24.9 minutes a corner and 2602 to 3070 s of CI in the clean-clone runs at e4f6985 and 7d4aa90, over the 20 and, in the second run, the 45 minutes aimed at (pending as loop_bench_time and ci_wall_time). ten_cycle_count and ten_cycle_correction met at every corner (loop bench).
+     - Loop bench time a corner and CI wall time, recorded in ``doc/notes/loop.md``: the ten cycles are now one transistor run, and the loop bench took 17.5 to 22.6 minutes a corner and CI 2572 s in the clean-clone run at bbcd357 (17.0 to 24.9 minutes and 2602 to 3070 s at e4f6985 and 7d4aa90), still over the 20 minutes aimed at, and within the 45 by two minutes only (pending as loop_bench_time and ci_wall_time). ten_cycle_count and ten_cycle_correction met at every corner (loop bench).
    * - D2
      - Bands 0 and 1 overlap by only +1.1% (tt_027C_1v80), -0.7% (ss_125C_1v71) and +2.75% (ff_n40C_1v89) over 0.40 to 0.60 VDD, because equal capacitance steps on a 7.5 to 1 bank make the top step larger than a band's tuning range.
      - high
@@ -118,7 +118,7 @@ The landed first loop was read block by block and its clean-clone CI run repeate
      - The loop run ramped the supply with uic and vctrl set by .ic. The preset and pump switch pfets pulled vctrl into the unpowered well, so the loop started about 1.1% slow as well as 2 ns late.
      - high
      - The supply is at its value from t = 0 in every loop run, and the bench checks that vctrl is within 1 mV of its preset at the first phase step.
-     - Every loop run starts from an operating point with the supply at its value; IDLE runs the lock band while the bias settles, and the zero node starts where it meets the held vctrl at the release (``doc/notes/loop.md``). model_agreement met at every corner (2.5 to 18.1%, clean-clone CI run at e4f6985). vctrl_start_error_mv 0.37 to 1.58 mV, over 1 mV at ss_125C_1v71, pending as ten_cycle_start.
+     - Every loop run starts from an operating point with the supply at its value and the IP in IDLE: the logic's IDLE outputs are held over it, so the bias runs and the preset holds vctrl and the zero node from t = 0, and IDLE runs the lock band while the ring settles (``doc/notes/loop.md``). model_agreement met at every corner (3.1 to 12.3%, bypass 4.9%, clean-clone CI run at bbcd357). vctrl_start_error_mv 0.27 to 1.41 mV, over 1 mV at ss_125C_1v71 and tt_027C_1v80 (1.02), pending as ten_cycle_start.
    * - D4
      - The always-on legs, gates at vdd, carried 79% of the ring's current, so the supply pushed the ring (1.17 GHz/V) harder than vctrl tuned it (1.03 GHz/V).
      - high

@@ -49,7 +49,7 @@ Clearing start is always taken and gates the output. Other writes to registers 0
 
 ## Results
 
-Every figure below is from the schematics with junction areas and estimated wire loads (wire_scale = 1 unless said), or from the real-number model fitted to them, and none from an extracted layout. All come from one run of `.ci/run` on a clean clone with an empty HOME at commit e4f6985 (the ring and divider benches run each corner at wire_scale 1 and 2, the pump bench adds 8 mismatch samples a corner), which took 2602 s on eight cores; a second run of the same benches at 7d4aa90 took 3070 s and gave the same figures (doc/notes/loop.md).
+Every figure below is from the schematics with junction areas and estimated wire loads (wire_scale = 1 unless said), or from the real-number model fitted to them, and none from an extracted layout. All come from one run of `.ci/run` on a clean clone with an empty HOME at commit bbcd357 (the ring and divider benches run each corner at wire_scale 1 and 2, the pump bench adds 8 mismatch samples a corner), which took 2572 s on eight cores (doc/notes/loop.md).
 
 | row | limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | run |
 |---|---|---|---|---|---|
@@ -76,14 +76,14 @@ Every figure below is from the schematics with junction areas and estimated wire
 | search_fmax_ghz (no row) | | 1.32 | 1.53 | 1.60 | model bench, highest ring frequency in band search |
 | logic_bench, lor_detect, lor_runt | 0, at most 8, 0 | 0, 4.71, 0 | | | logic bench, model plant cases, no corners |
 | reset_unknowns | 0 | 0 | | | reset test, Icarus |
-| lock_typical, lock_corners | at most 200 ps | 9.71 | 48.09 | 34.98 | loop bench, settling run |
-| phase_error_loop | at most 100 ps | 9.04 | 46.83 | 34.21 | loop bench, settling run |
+| lock_typical, lock_corners | at most 200 ps | 10.39 | 47.28 | 34.65 | loop bench, settling run |
+| phase_error_loop | at most 100 ps | 9.36 | 46.22 | 34.32 | loop bench, settling run |
 | ten_cycle_count | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors |
 | ten_cycle_correction | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors |
 | retime_margin | at least 100 ps | 391 | 307 | 289 | loop bench, ten cycles on transistors |
 | power | at most 14 mW | 3.22 | 2.57 | 4.20 | loop bench, ten cycles, whole IP at locked_ghz |
-| model_agreement | at most 20% | 18.1 | 9.2 | 2.5 | loop bench, model against the ten cycles |
-| lock_bypass | at most 200 ps | 10.4 | | | bypass bench, settling run |
+| model_agreement | at most 20% | 5.2 | 12.3 | 3.1 | loop bench, model against the ten cycles |
+| lock_bypass | at most 200 ps | 9.75 | | | bypass bench, settling run |
 
 The loop runs at the ring's own rate at the preset (0.50 VDD) divided by 24, which lies within half a band step of 1.2 GHz (locked_ghz 1.134 GHz, 1.092 GHz and 1.180 GHz), because IDLE presets vctrl before the loop closes (doc/notes/loop.md). Rows not listed (jitter and the logic's flow) have no bench yet and stand on the pending list with everything that is missed.
 

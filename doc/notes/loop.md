@@ -63,23 +63,25 @@ Attempts on the way, each recorded with its runs:
 
 ## Results
 
-All runs are on the schematics with junction areas and estimated wire loads (wire_scale = 1). The figures come from the clean-clone CI run at commit e4f6985 (`.ci/run` with an empty HOME, CI=true, eight cores), whose loop bench is the one described here; the run at 31acb4c, with the same bench, gave the same figures. The steps are 400 ps late at the ninth edge and 400 ps early at the tenth.
+All runs are on the schematics with junction areas and estimated wire loads (wire_scale = 1). The figures come from the clean-clone CI run at commit bbcd357 (`.ci/run` with an empty HOME, CI=true, eight cores, nothing else on the machine), whose loop bench is the one described here. The steps are 400 ps late at the ninth edge and 400 ps early at the tenth.
 
 | figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | bypass, tt_027C_1v80 |
 |---|---|---|---|---|
 | loop_band, loop_icp_code | 3, 2 | 1, 2 | 7, 2 | 3, 2 |
 | locked_ghz | 1.134 | 1.092 | 1.180 | 1.134 |
-| lock_error_ps, phase_error_ps (settling run) | 9.71, 9.04 | 48.09, 46.83 | 34.98, 34.21 | 10.40, 9.0 |
+| lock_error_ps, phase_error_ps (settling run) | 10.39, 9.36 | 47.28, 46.22 | 34.65, 34.32 | 9.75, 8.83 |
 | wrong_counts | 0 | 0 | 0 | 0 |
 | wrong_corrections | 0 | 0 | 0 | 0 |
-| vctrl_start_error_mv (mean over the cycle) | 0.82 | 1.58 | 0.37 | 0.78 |
-| start_zero_trailing_mv | 0.414 | 0.442 | 0.375 | 0.414 |
-| retime_margin_ps | 390.8 | 307.5 | 288.6 | 391.7 |
-| power_mw | 3.22 | 2.57 | 4.20 | 3.22 |
-| model_error_pct (from the cycle before the first step) | 18.14 (1.43) | 9.17 (2.12) | 2.52 (0.89) | 19.23 (1.64) |
-| bench wall time (ten-cycle run) | 19.5 min (13.3) | 17.0 min (11.8) | 21.6 min (14.4) | 18.6 min (12.2) |
+| vctrl_start_error_mv (mean over the cycle) | 1.02 | 1.41 | 0.27 | 0.99 |
+| start_zero_trailing_mv | -0.015 | -0.010 | -0.010 | -0.014 |
+| retime_margin_ps | 390.8 | 307.7 | 288.7 | 391.7 |
+| power_mw | 3.22 | 2.57 | 4.20 | 3.21 |
+| model_error_pct (from the cycle before the first step) | 5.16 (0.41) | 12.29 (3.47) | 3.06 (1.42) | 4.94 (0.46) |
+| bench wall time (ten-cycle run) | 20.3 min (19.4) | 17.5 min (16.5) | 22.6 min (21.8) | 19.7 min (18.6) |
 
-ten_cycle_correction and model_agreement are met at every corner. model_agreement has little margin at tt_027C_1v80 (18.1 and 19.2% against 20%): the release kick puts fb 48 and 57 ps late in the first two cycles, where the model, which has no kick, drifts 7 and 16 ps early with its fitted pump mismatch (11 to 17%, from 3 ns pulses, against the pump bench's 1%). From the cycle before the first step the two agree within 2.2%. vctrl_start_error_mv is over the 1 mV aimed at (D3) at ss_125C_1v71: the loop is then pulling fb from its aligned start towards the pump's static phase error (47 ps at that corner) and taking back the release kick, so vctrl has moved by 1.6 mV eight cycles later.
+ten_cycle_count, ten_cycle_correction and model_agreement are met at every corner, model_agreement now with margin (3.1 to 12.3% against 20%, where the bench of 4861357 gave 18.1% at tt_027C_1v80 and 19.2% for bypass, most of it the release kick). What is left at ss_125C_1v71 is the ring's slow drift (see Starting in lock): fb moves about 10 ps a cycle early from the aligned start, where the model, whose ring does not drift, settles towards the pump's static phase error (47 ps at that corner). The same drift keeps vctrl_start_error_mv over the 1 mV aimed at (D3): 1.41 mV at ss_125C_1v71 and 1.02 mV at tt_027C_1v80 (pending as ten_cycle_start). The zero node now starts where the preset holds vctrl, and trails it by at most 0.015 mV at the release, against 0.38 to 0.44 mV with the preset run of 4861357.
+
+The clean-clone CI run at e4f6985, with the two-run bench of 4861357 (bias starting in the run, a preset run and a start run), gave lock_error_ps 9.71, 48.09 and 34.98, phase_error_ps 9.04, 46.83 and 34.21, vctrl_start_error_mv 0.82, 1.58 and 0.37 and model_error_pct 18.14, 9.17 and 2.52 (bypass 19.23) at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89; wrong_counts and wrong_corrections were 0 and retime_margin_ps and power_mw as above.
 
 The clean-clone CI run at commit fd7de1d read the ring's period with a straight-line fit against vctrl over the held window, where vctrl wanders by under a millivolt. The fit read 0.65, 0.42 and 1.08 GHz for a ring held near 1.1 GHz, so the reference train ran at the wrong rate and its ten-cycle figures are of a loop out of lock (wrong_corrections 1 at every corner, vctrl_start_error_mv 245, 3.8 and 87, model_error_pct 1517 to 10574, power withheld at tt_027C_1v80). Its settling run was not affected: lock_error_ps 9.8, 47.9 and 34.4 and phase_error_ps 8.8, 46.9 and 34.0, and bypass 10.3 ps at tt_027C_1v80. The bench of 46c02c8 (attempt 2 without its fit, started with vctrl 4.8 to 19.6 mV from the preset) gave wrong_corrections 1 at every corner and model_error_pct 126 to 466%.
 
@@ -97,8 +99,8 @@ In the last case vctrl fell by 35 mV at the first train edge at ff_n40C_1v89, wi
 
 Traced since, with the settling deck at ss_125C_1v71 and the ref, the detector's nodes and the pump's bias nodes saved (runs outside the bench, on the cells of 4861357):
 
-- The kick was the pump's reference current, still starting when the loop closed. The bias started on the first edge after reset, and in the landed bench's preset run iref was 0.10 V at 60 ns, 0.39 V at 100 ns and 0.55 V at the release (110 ns), against about 0.6 V settled. Before the release the pump's up mirror (pref) sat at 1.77 V and its down mirror (vbn) at 8 mV, both off, and they reached their settled 0.61 and 0.76 V 40 to 65 ns after the release. The first two cycles then carried about -18 and -13 fC beyond what their detector pulses give. In operation BIAS lasts 32 reference cycles (640 ns), so this was the bench's start, not the IP's.
-- The fall of the last burst pulse does not matter: with it at 1.5, 3 and 10 ns after the last burst edge the cycle charges were identical to 0.01 fC. The earlier dependence came with the number of idle edges that those runs also changed, which moved the release along the pump's start-up.
+- The kick was the pump's reference current, still starting when the loop closed. The bias started on the first edge after reset, and in the preset run of the clean-clone CI run at 7d4aa90 iref was 0.10 V at 60 ns, 0.39 V at 100 ns and 0.55 V at the release (110 ns), still rising. Before the release the pump's up mirror (pref) sat at 1.77 V and its down mirror (vbn) at 8 mV, both off, and they reached their settled 0.61 and 0.76 V 40 to 65 ns after the release. The first two cycles then carried about -18 and -13 fC beyond what their detector pulses give. In operation BIAS lasts 32 reference cycles (640 ns), so this was the bench's start, not the IP's.
+- The fall of the last burst pulse did not matter in these runs: with it at 1.5, 3 and 10 ns after the last burst edge the cycle charges were identical to 0.01 fC. The third row of the table also changed the number of idle edges, which moved the release along the pump's start-up; why the second row differed from the first was not traced further. Both now start with the pump's start-up behind them.
 - With the bias running from the operating point and 30 idle edges the cycle charges run +2.3, +2.1, +1.8 and +1.5 fC (the loop's own pull, smooth from the first cycle), and with the whole bench model_error_pct fell from 18.1 to 5.1% at tt_027C_1v80 and from 19.2 to 5.0% for bypass (attempt 6 above).
 - One smaller effect is the pump's own: freeze cuts the pump's main current groups by switching their gates to the rails, so at the release the main gates take their charge from pref and vbn. pref jumps from 0.612 to 0.84 V and vbn falls from 0.758 to 0.555 V, and both are back within about 30 ns. A reference edge in those 30 ns meets weak sources: with the first edge 21 ns after the release (a settling-deck run with 12 idle edges), the first cycle carried -3.5 fC against -4.9 to -5.0 fC in each of the next three, and with 30 idle edges +2.3 fC where the trend of the next three gives about +2.1 fC. In operation the first edge after CLOSE, or after HOLD, can come at any time in the first period. It stands on the pending list as pump_freeze_release; the fix keeps the main groups biased and freezes the pump by holding the detector in reset.
 
@@ -110,7 +112,7 @@ It was run once at commit fd7de1d, on the schematics with wire_scale = 1, beside
 
 ## Run time
 
-A corner takes the ring tuning (0.3 to 1.5 minutes), the logic build (20 s, beside it), the logic's latency, the filter's and the preset run (together under a minute), the start run (about 4.5 minutes, beside the retiming window and the divider's delay) and then the ten cycles (10 to 16.5 minutes) beside the settling run and the model fit. The bench prints loop_cpu_s (all its child processes), loop_wall_s, settle_wall_s and cycles_wall_s. The ten cycles take 1800 to 3400 CPU s per simulated us (ff_n40C_1v89 the slowest, and the solver's step is set by its error control, not by the maximum step), and each transistor run simulates the 115 ns up to the release before its own part.
+A corner takes the ring tuning (0.3 to 1.5 minutes), the logic build (20 s, beside it), the logic's latency and then the ten cycles in one run of the whole IP (about 110 ns of IDLE and the ten reference cycles), beside the retiming window, the divider's delay, the settling run and the model fit. The bench prints loop_cpu_s (all its child processes), loop_wall_s, settle_wall_s and cycles_wall_s. The ten cycles took 11.2 to 15.7 minutes with three other loop benches on the machine and 16.5 to 21.8 minutes in CI (1800 to 3400 CPU s per simulated us, ff_n40C_1v89 the slowest; the solver's step is set by its error control, not by the maximum step).
 
 | clean-clone CI run | loop bench a corner | spec check | faults check | whole of CI |
 |---|---|---|---|---|
@@ -119,8 +121,9 @@ A corner takes the ring tuning (0.3 to 1.5 minutes), the logic build (20 s, besi
 | 31acb4c (this bench; a 2-minute ngspice run beside it at 40 minutes, and two loop bench runs for its last 7 minutes) | 21.7 to 26.5 min | 2749 s | 485 s | 3358 s |
 | e4f6985 (this bench, the model compiled beside its fit, the machine to itself) | 17.0 to 21.6 min | 2188 s | 312 s | 2602 s |
 | 7d4aa90 (the same bench and cells, the machine to itself) | 20.8 to 24.9 min | 2576 s | 397 s | 3070 s |
+| bbcd357 (this bench: bias from the operating point, one transistor run; the divider's doubled-wire runs cut to the retiming margin; the machine to itself) | 17.5 to 22.6 min | 2061 s | 392 s | 2572 s |
 
-CI at e4f6985 took 43.4 minutes, within the 45 aimed at, and the same bench at 7d4aa90 took 51.2 minutes on the same machine, so the 45 minutes are not held with margin (pending as ci_wall_time). The loop bench took 17.0 to 24.9 minutes a corner over the two runs, over the 20 aimed at (pending as loop_bench_time). signoff runs the benches in the order of the rows in the locked limits (ring, pump with its 24 mismatch samples, divider, gate, loop, bypass, model, logic, reset) on eight slots, so the loop benches start 12 to 19 minutes into the spec check and end it.
+CI at bbcd357 took 42.9 minutes. signoff runs the benches in the order of the rows in the locked limits (ring, pump with its 24 mismatch samples, divider, gate, loop, bypass, model, logic, reset) on eight slots. The divider's doubled-wire runs now take under a minute (the retiming margin alone, doc/notes/divider.md), so the loop benches started 10.5 to 12.6 minutes into the spec check, against 11.5 to 18.8 minutes at 7d4aa90, and the single transistor run took the start run's 4.5 minutes off each loop bench. The loop bench still took 17.5 to 22.6 minutes a corner in CI, over the 20 aimed at, because it shares the machine with the other loop benches, the model benches and the divider; alone with three other loop benches it took 12.2 to 16.5 minutes. Both stay on the pending list: loop_bench_time, and ci_wall_time, since two CI runs of one bench have differed by eight minutes on this machine (e4f6985 and 7d4aa90) and this run held the 45 minutes by two.
 
 ## Problems met while closing the loop
 
@@ -133,3 +136,6 @@ CI at e4f6985 took 43.4 minutes, within the 45 aimed at, and the same bench at 7
 - The ring in the whole IP ran 0.5% slower than the tuning run gives at the same vctrl (900.4 against 895.8 ps at tt_027C_1v80), 0.16% of it because the tuning run feeds vctrl through 1 kOhm without the filter's C2. A reference at the tuned rate drifted about 100 ps a cycle, so the period now comes from the whole IP itself.
 - The force latency changed with the logic (start now acts on the write that sets it) and the burst then reached the released detector. The latency is now measured on the logic alone before each run.
 - vlnggen must be called without Verilator options, because ngspice reads them as its own (`-Wno-fatal` became a log file).
+- d_cosim gives 0 on every logic output at the operating point, so every run started with the bias off and its pump reference still starting when the loop closed (Release of the loop). The bench now holds the IDLE outputs over the operating point.
+- With pfd_rst among the held outputs, the whole IP's operating point did not converge at ff_n40C_1v89 under signoff's ngspice settings (ngbehavior=hsa), though it did by hand without them; pfd_rst is left to the logic.
+- The pause at the release first triggered at t = 0, where pfd_rst starts low before the logic's first event, and then could not be read because its trigger node was not saved. It is armed from 20 ns and saved.
