@@ -154,10 +154,11 @@ def pump_deck(corner):
 
 
 def window_mean(time, value, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise FitError(f"no samples between {start:g} and {stop:g} s")
-    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    """measure.mean over [start, stop], its failure a fit's failure."""
+    try:
+        return measure.mean(time, value, start, stop)
+    except measure.MeasureError as error:
+        raise FitError(str(error)) from None
 
 
 def pulse_currents(time, current):

@@ -137,3 +137,10 @@ def test_slow_ring_runs_are_made_again_with_a_longer_stop(monkeypatch):
     found = fit.ring_points(None, [(band, 0.5) for band in range(16)], "bands")
     assert found == pytest.approx([1e9 / (1 + band) for band in range(16)])
     assert calls[1] == ([(14, 0.5), (15, 0.5)], fit.RING_LONG_STOP)
+
+
+def test_a_pump_trace_too_short_for_its_windows_fails_as_a_fit():
+    time, current = pump_trace(40e-6, 30e-6)
+    short = time < fit.PUMP_DOWN
+    with pytest.raises(FitError):
+        fit.pulse_currents(time[short], current[short])
