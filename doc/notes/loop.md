@@ -48,7 +48,7 @@ The whole IP (cells/lahfwd.spice) starts in lock (see Starting in lock), in one 
 IDLE asserts the preset, so vctrl is pulled to vpre (0.50 VDD) whenever the logic is reset. Both runs therefore start at the preset itself, and the reference runs at the ring's rate there divided by 24, which lies within half a band step of 50 MHz. The bench prints the rate as locked_ghz and reference_mhz.
 
 - Both runs start from an operating point with the supply up and the IP in IDLE (the logic's IDLE outputs held over it, see The bench), so the bias runs at t = 0 and the preset buffer holds vctrl and the zero node at the same voltage: the zero node trails vctrl by -0.006 to -0.018 mV at the release (start_zero_trailing_mv, signoff sim runs of the bench as landed). The preset is only the operating point's first guess for vctrl, the zero node and vpre (.nodeset); one ring node is held low during it.
-- The ring starts at t = 0, and its period keeps settling long after: at ss_125C_1v71 in the whole IP, 917.8 ps over 20 to 30 ns, 916.9 ps over 40 to 50 ns and 916.0 ps from 90 ns, with vctrl held within 0.1 mV. The ring alone (the ring tuning deck, band 1, 0.50 VDD, 150 ns) drifts the same way, from 912.6 to 910.7 ps over 135 ns, while the mean of its off band-switch nodes moves by 2 to 3 mV, so we take it for the floating switch nodes settling under the ring's swing. The writes therefore idle 30 edges, the release comes at about 108 to 115 ns, and the period is read over the 20 ns before it. In operation the ring has run for microseconds before CLOSE.
+- The ring starts at t = 0, and its period keeps settling long after: at ss_125C_1v71 in the whole IP (the ten-cycle run of attempt 5 below, schematic), 917.8 ps over 20 to 30 ns, 916.9 ps over 40 to 50 ns and 916.0 ps from 90 ns, with vctrl held within 0.1 mV. The ring alone (the ring tuning deck run by hand on the cells of 4861357, band 1, 0.50 VDD, 150 ns, schematic) drifts the same way, from 912.6 to 910.7 ps over 135 ns, while the mean of its off band-switch nodes moves by 2 to 3 mV, so we take it for the floating switch nodes settling under the ring's swing. The writes therefore idle 30 edges, the release comes at about 108 to 115 ns, and the period is read over the 20 ns before it. In operation the ring has run for microseconds before CLOSE.
 - The ring still drifts by about 0.05% over the ten cycles, which the loop takes out like a frequency error: at ss_125C_1v71 fb moves about 10 ps a cycle early from the aligned start, and the model, whose ring does not drift, does not. This is most of model_error_pct there and of vctrl_start_error_mv.
 
 Attempts on the way, each recorded with its runs:
@@ -97,7 +97,7 @@ Up to 4861357 the ten cycles started with a kick at the release, and its size ch
 
 In the last case vctrl fell by 35 mV at the first train edge at ff_n40C_1v89, with fb 89 ps late there, and the loop was still taking it back at the steps. ten_cycle_correction held in all three.
 
-Traced since, with the settling deck at ss_125C_1v71 and the ref, the detector's nodes and the pump's bias nodes saved (runs outside the bench, on the cells of 4861357):
+Traced since, with the settling deck at ss_125C_1v71 and the ref, the detector's nodes and the pump's bias nodes saved (runs by hand outside the bench, on the schematics of 4861357):
 
 - The kick was the pump's reference current, still starting when the loop closed. The bias started on the first edge after reset, and in the preset run of the clean-clone CI run at 7d4aa90 iref was 0.10 V at 60 ns, 0.39 V at 100 ns and 0.55 V at the release (110 ns), still rising. Before the release the pump's up mirror (pref) sat at 1.77 V and its down mirror (vbn) at 8 mV, both off, and they reached their settled 0.61 and 0.76 V 40 to 65 ns after the release. The first two cycles then carried about -18 and -13 fC beyond what their detector pulses give. In operation BIAS lasts 32 reference cycles (640 ns), so this was the bench's start, not the IP's.
 - The fall of the last burst pulse did not matter in these runs: with it at 1.5, 3 and 10 ns after the last burst edge the cycle charges were identical to 0.01 fC. The third row of the table also changed the number of idle edges, which moved the release along the pump's start-up; why the second row differed from the first was not traced further. Both now start with the pump's start-up behind them.
