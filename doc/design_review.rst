@@ -108,7 +108,7 @@ The landed first loop was read block by block and its clean-clone CI run repeate
      - The whole transistor loop takes 1300 to 1360 CPU s per simulated us, about 65 minutes a corner, and CI about 100 of its 120 minutes, so the logic, the block benches and the model cannot be added to it.
      - high
      - Two runs serve in CI: a settling run with the oscillator and dividers as one reference-rate phase integrator fitted at the corner, and ten reference cycles of the whole IP on transistors started in lock. The whole loop stays as ``make loop-full``.
-     - Loop bench time a corner and CI wall time, recorded in ``doc/notes/loop.md``: the ten cycles are now one transistor run, and the loop bench took 17.5 to 22.6 minutes a corner and CI 2572 s in the clean-clone run at bbcd357 (17.0 to 24.9 minutes and 2602 to 3070 s at e4f6985 and 7d4aa90), still over the 20 minutes aimed at (pending as loop_bench_time), and within the 45 by two minutes. ten_cycle_count and ten_cycle_correction met at every corner (loop bench).
+     - Loop bench time a corner and CI wall time, recorded in ``doc/notes/loop.md``: the ten cycles are now one transistor run, and the loop bench took 17.5 to 22.6 and 16.7 to 20.2 minutes a corner and CI 2572 and 2413 s in the clean-clone runs at bbcd357 and 3cc8b56 (17.0 to 24.9 minutes and 2602 to 3070 s at e4f6985 and 7d4aa90), still over the 20 minutes aimed at (pending as loop_bench_time), and within the 45 by two minutes. ten_cycle_count and ten_cycle_correction met at every corner (loop bench).
    * - D2
      - Bands 0 and 1 overlap by only +1.1% (tt_027C_1v80), -0.7% (ss_125C_1v71) and +2.75% (ff_n40C_1v89) over 0.40 to 0.60 VDD, because equal capacitance steps on a 7.5 to 1 bank make the top step larger than a band's tuning range.
      - high

@@ -122,8 +122,9 @@ A corner takes the ring tuning (0.3 to 1.5 minutes), the logic build (20 s, besi
 | e4f6985 (this bench, the model compiled beside its fit, the machine to itself) | 17.0 to 21.6 min | 2188 s | 312 s | 2602 s |
 | 7d4aa90 (the same bench and cells, the machine to itself) | 20.8 to 24.9 min | 2576 s | 397 s | 3070 s |
 | bbcd357 (this bench: bias from the operating point, one transistor run; the divider's doubled-wire runs cut to the retiming margin; the machine to itself) | 17.5 to 22.6 min | 2061 s | 392 s | 2572 s |
+| 3cc8b56 (the same bench; the fit's window means by measure.mean; the machine to itself) | 16.7 to 20.2 min | 2039 s | 235 s | 2413 s |
 
-CI at bbcd357 took 42.9 minutes. signoff runs the benches in the order of the rows in the locked limits (ring, pump with its 24 mismatch samples, divider, gate, loop, bypass, model, logic, reset) on eight slots. The divider's doubled-wire runs now take under a minute (the retiming margin alone, doc/notes/divider.md), so the loop benches started 10.5 to 12.6 minutes into the spec check, against 11.5 to 18.8 minutes at 7d4aa90, and the single transistor run took the start run's 4.5 minutes off each loop bench. The loop bench still took 17.5 to 22.6 minutes a corner in CI, over the 20 aimed at, because it shares the machine with the other loop benches, the model benches and the divider; alone with three other loop benches it took 12.2 to 16.5 minutes. loop_bench_time stays on the pending list with its three attempts (the one-run bench withdrawn at 31acb4c, 12 idle edges in attempt 5 above, and this bench). CI held the 45 minutes by two, and two earlier CI runs of one bench differed by eight minutes on this machine (e4f6985 and 7d4aa90), so its margin is thin.
+CI at bbcd357 took 42.9 minutes and at 3cc8b56 40.2 minutes, with the loop figures of the Results table to within 0.01% of the step. signoff runs the benches in the order of the rows in the locked limits (ring, pump with its 24 mismatch samples, divider, gate, loop, bypass, model, logic, reset) on eight slots. The divider's doubled-wire runs now take under a minute (the retiming margin alone, doc/notes/divider.md), so the loop benches started 10.5 to 12.6 minutes into the spec check, against 11.5 to 18.8 minutes at 7d4aa90, and the single transistor run took the start run's 4.5 minutes off each loop bench. The loop bench still took 17.5 to 22.6 minutes a corner in CI at bbcd357 and 16.7 to 20.2 at 3cc8b56, over the 20 aimed at at ff_n40C_1v89, because it shares the machine with the other loop benches, the model benches and the divider; alone with three other loop benches it took 12.2 to 16.5 minutes. loop_bench_time stays on the pending list with its three attempts (the one-run bench withdrawn at 31acb4c, 12 idle edges in attempt 5 above, and this bench). CI held the 45 minutes by two and five minutes in these two runs, and two earlier CI runs of one bench differed by eight minutes on this machine (e4f6985 and 7d4aa90), so its margin is thin.
 
 ## Problems met while closing the loop
 
