@@ -11,6 +11,10 @@ xmna down vdd vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=0.5 nf=1 ad=1.102 as=1.102
 
 * BAND CAPACITORS
 * The fixed unit shrinks the step from band 0 to band 1, which is otherwise wider than a band's tuning range.
+* An off switch node is held to its stage output by a pfet on the band bit, so it follows out inside the rails and
+* settles within a few cycles. A hold to vdd clamps the node's upper swing on its own drain junction instead. The
+* hold sits across the units, where its resistance hardly changes the load, so it is minimum size for its gate and
+* junction load.
 xcfixed out vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=1.9 $ about 0.75 unit, always on
 xc3_0 out sw3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
 xc3_1 out sw3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
@@ -28,6 +32,7 @@ xms3_4 sw3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 xms3_5 sw3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
 xms3_6 sw3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
 xms3_7 sw3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
+xmh3 out band3 sw3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold, minimum for its gate load
 xc2_0 out sw2 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
 xc2_1 out sw2 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
 xc2_2 out sw2 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
@@ -36,12 +41,15 @@ xms2_0 sw2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 xms2_1 sw2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
 xms2_2 sw2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
 xms2_3 sw2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
+xmh2 out band2 sw2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold, minimum for its gate load
 xc1_0 out sw1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
 xc1_1 out sw1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
 xms1_0 sw1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
 xms1_1 sw1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
+xmh1 out band1 sw1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold, minimum for its gate load
 xc0_0 out sw0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
 xms0_0 sw0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
+xmh0 out band0 sw0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold, minimum for its gate load
 
 * WIRE LOADS
 cw_out out vss {wire_scale*5f} $ ring node across the bank

@@ -23,6 +23,9 @@ TARGET = (0.8e9, 1.2e9)
 
 # Each supply level of a step run is measured from this long after the step.
 SUPPLY_SETTLE = 3e-9
+# Period drift windows after the ring starts at t = 0
+DRIFT_EARLY = (20e-9, 40e-9)
+DRIFT_LATE = (110e-9, 130e-9)
 
 
 class Run(NamedTuple):
@@ -118,6 +121,30 @@ def supply_frequencies(corner, band, share, stop, step, supply_step, name, timeo
             raise spice.SimulationError(f"band {band} gave {inside.size} edges after a supply step; the run is too short")
         found.append(1 / np.mean(measure.periods(inside)))
     return tuple(found)
+
+
+def drift_edges(corner, band, share, step, name, timeout=1800):
+    """Rising edges of ck over one run from t = 0 to the end of the late drift window."""
+    run = Run(band, share, DRIFT_LATE[1] + 1e-9, step)
+    spice.run(deck(corner, [run]), corner.folder, name, timeout=timeout)
+    table = spice.read_table(corner.folder / "ring0.txt", ["v(ck)", "i(vring)"])
+    return measure.crossings(table["time"], table["v(ck)"], corner.vdd / 2, "rise")
+
+
+def period_drift(edges, early=DRIFT_EARLY, late=DRIFT_LATE):
+    """Mean period in the late window less that in the early one, in percent of the early one.
+
+    A window needs at least three edges.
+    """
+    edges = np.asarray(edges, dtype=float)
+    measure.periods(edges)     # rejects a garbled list
+    means = []
+    for begin, end in (early, late):
+        inside = edges[(edges >= begin) & (edges <= end)]
+        if inside.size < 3:
+            raise measure.MeasureError(f"{inside.size} edges between {begin:g} and {end:g} s, where a mean period needs three")
+        means.append(np.mean(measure.periods(inside)))
+    return 100 * (means[1] - means[0]) / means[0]
 
 
 def frequencies(corner, runs, name, stop=RUN, hold_node=True, timeout=1800):

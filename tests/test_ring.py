@@ -130,3 +130,47 @@ def test_a_ring_that_tunes_downwards_fails():
         ring.supply_ratio(100e6, -1e9)
     with pytest.raises(MeasureError):
         ring.supply_ratio(math.nan, 1e9)
+
+
+# PERIOD DRIFT
+
+def edges_with_periods(first, second, switch=70e-9, stop=135e-9):
+    """Rising edges from 1 ns, at period first up to switch and second after it."""
+    edges = [1e-9]
+    while edges[-1] < stop:
+        edges.append(edges[-1] + (first if edges[-1] < switch else second))
+    return np.array(edges)
+
+
+def test_drift_is_late_period_over_early_period():
+    # 1.000 ns early, 1.002 ns late: 0.2%
+    assert ring.period_drift(edges_with_periods(1.000e-9, 1.002e-9)) == pytest.approx(0.2, abs=1e-6)
+
+
+def test_a_ring_that_speeds_up_drifts_negative():
+    assert ring.period_drift(edges_with_periods(1.002e-9, 1.000e-9)) == pytest.approx(-100 * 0.002 / 1.002, abs=1e-6)
+
+
+def test_a_steady_ring_does_not_drift():
+    assert ring.period_drift(edges_with_periods(0.8333e-9, 0.8333e-9)) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_drift_of_a_recorded_run():
+    # the off switch nodes float in this run, and the ring speeds up as they settle
+    edges = np.loadtxt(CASES / "ring_drift_edges.txt")
+    assert ring.period_drift(edges) == pytest.approx(-0.0705, abs=5e-4)
+
+
+STEADY = edges_with_periods(1e-9, 1e-9)
+
+
+@pytest.mark.parametrize("edges", [
+    STEADY[STEADY < 111.5e-9],     # two edges in the late window
+    STEADY[STEADY > 38.5e-9],      # two edges in the early window
+    np.append(STEADY, np.nan),
+    STEADY[::-1],
+    np.array([]),
+])
+def test_garbled_drift_edges_fail(edges):
+    with pytest.raises(MeasureError):
+        ring.period_drift(edges)

@@ -19,6 +19,7 @@ CYCLES = 5                     # periods measured in each run
 START = 1.5e-9
 SLOWER = {LOW: 1.5, 0.45: 1.3, 0.50: 1.2, 0.55: 1.2, HIGH: 1.2, 0.0: 2.5}
 STEPS_PER_CYCLE = 50
+DRIFT_STEPS_PER_CYCLE = 100    # 0.02% of a period is a hundredth of a step at 50
 RETRY_STRETCH = 3
 TIMEOUT = 1500
 
@@ -75,11 +76,15 @@ def main():
     kvdd = (above - below) / (2 * SUPPLY_STEP)
     power = drawn[lock * len(SHARES) + SHARES.index(0.50)] * corner.vdd
 
+    # DRIFT AFTER START
+    edges = ring.drift_edges(corner, lock, 0.50, min(ring.STEP, expected / DRIFT_STEPS_PER_CYCLE), "drift")
+
     try:
         f_low, f_high = ring.coverage(low, high)
         overlap = float(np.min(ring.overlaps(low, high)))
         ratio = ring.floor_ratio(floor, middle)
         pushing = ring.supply_ratio(kvdd, kvco)
+        drift = ring.period_drift(edges)
     except measure.MeasureError as error:
         raise spice.SimulationError(str(error)) from None
 
@@ -93,6 +98,7 @@ def main():
     print(f"kvdd_mhz_per_v = {kvdd / 1e6:.1f}")
     print(f"supply_ratio = {pushing:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
+    print(f"period_drift_pct = {drift:.4f}")
     print(f"ring bench took {monotonic() - began:.0f} s", file=sys.stderr)
 
 

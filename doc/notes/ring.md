@@ -1,6 +1,6 @@
 # Ring oscillator design notes
 
-The ring is three current-starved inverters with a 4-bit binary bank of unit MIM capacitors (2.5 um square) on every stage, switched to vss by unit nfets, and one fixed MIM of about 0.75 unit on every stage. Each stage has a switching pair at minimum length, an nfet leg driven by vctrl, an always-on nfet leg with its gate at vdd, and a pfet that mirrors both legs through a quarter-size bias branch. The starving devices are 0.5 um long to keep flicker down.
+The ring is three current-starved inverters with a 4-bit binary bank of unit MIM capacitors (2.5 um square) on every stage, switched to vss by unit nfets, and one fixed MIM of about 0.75 unit on every stage. Each stage has a switching pair at minimum length, an nfet leg driven by vctrl, an always-on nfet leg with its gate at vdd, and a pfet that mirrors both legs through a quarter-size bias branch. The starving devices are 0.5 um long to keep flicker down. An off switch node is held to its stage output by a minimum pfet whose gate is the band bit (see Band switch hold).
 
 | port | use |
 |---|---|
@@ -12,18 +12,18 @@ The always-on legs keep the ring running with vctrl at ground, and because they 
 
 ## Results
 
-The figures below come from `signoff sim signoff/lahfwd.toml ring --corner C`, one run at each corner, each at wire_scale = 1 and 2, on the schematic with junction areas and estimated wire loads. Kvco and Kvdd are taken in the band that holds 1.2 GHz, at 0.50 VDD, and the power is that of the ring alone there.
+The figures below come from `signoff sim signoff/lahfwd.toml ring --corner C -j 2`, one run at each corner, each at wire_scale = 1 and 2, on the schematic with junction areas and estimated wire loads, with the band switch hold in place. Kvco, Kvdd and the period drift are taken in the band that holds 1.2 GHz, at 0.50 VDD, and the power is that of the ring alone there.
 
-| corner | wire_scale | f_low_ghz | f_high_ghz | overlap_min_pct | floor_ratio | lock band | Kvco (MHz/V) | Kvco/f (1/V) | Kvdd (MHz/V) | supply_ratio | ring power (mW) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | 1 | 0.339 | 2.126 | 6.51 | 0.783 | 3 | 1004 | 0.884 | 1208 | 1.203 | 1.367 |
-| tt_027C_1v80 | 2 | 0.332 | 1.770 | 11.72 | 0.783 | 2 | 1012 | 0.872 | 1218 | 1.203 | 1.365 |
-| ss_125C_1v71 | 1 | 0.212 | 1.514 | 5.97 | 0.757 | 1 | 1003 | 0.912 | 1208 | 1.204 | 0.939 |
-| ss_125C_1v71 | 2 | 0.208 | 1.270 | 11.56 | 0.757 | 0 | 996 | 0.878 | 1179 | 1.184 | 0.931 |
-| ff_n40C_1v89 | 1 | 0.575 | 3.178 | 6.98 | 0.793 | 7 | 971 | 0.822 | 1142 | 1.175 | 2.077 |
-| ff_n40C_1v89 | 2 | 0.561 | 2.627 | 11.96 | 0.794 | 6 | 980 | 0.817 | 1152 | 1.176 | 2.076 |
+| corner | wire_scale | f_low_ghz | f_high_ghz | overlap_min_pct | floor_ratio | lock band | Kvco (MHz/V) | Kvco/f (1/V) | Kvdd (MHz/V) | supply_ratio | ring power (mW) | period_drift_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 1 | 0.338 | 2.049 | 8.48 | 0.783 | 3 | 997 | 0.891 | 1181 | 1.184 | 1.368 | 0.0003 |
+| tt_027C_1v80 | 2 | 0.331 | 1.720 | 13.31 | 0.783 | 2 | 1003 | 0.881 | 1183 | 1.179 | 1.365 | -0.0006 |
+| ss_125C_1v71 | 1 | 0.211 | 1.452 | 8.48 | 0.757 | 0 | 1116 | 0.857 | 1360 | 1.218 | 0.939 | 0.0002 |
+| ss_125C_1v71 | 2 | 0.208 | 1.228 | 13.56 | 0.757 | 0 | 990 | 0.905 | 1124 | 1.135 | 0.933 | 0.0000 |
+| ff_n40C_1v89 | 1 | 0.572 | 3.067 | 8.76 | 0.793 | 7 | 965 | 0.823 | 1128 | 1.168 | 2.077 | -0.0001 |
+| ff_n40C_1v89 | 2 | 0.559 | 2.554 | 13.04 | 0.793 | 6 | 972 | 0.820 | 1135 | 1.167 | 2.076 | 0.0003 |
 
-Every band row and its wire_scale = 2 stretch row is met at every corner, and so is ring_floor. ring_supply (Kvdd over Kvco, at most 1/3) is missed at every corner, at 1.18 to 1.20.
+Every band row and its wire_scale = 2 stretch row is met at every corner, and so is ring_floor. The least overlap is between bands 0 and 1 everywhere except ff_n40C_1v89 at wire_scale = 2, where it is between bands 1 and 2. ring_supply (Kvdd over Kvco, at most 1/3) is missed at every corner, at 1.14 to 1.22 (1.18 to 1.20 before the hold). At ss_125C_1v71 the hold slows band 1 so that its middle (1.066 GHz) lies further from 1.2 GHz than band 0's (1.303 GHz), so the lock band there is now band 0, where the ratio is 1.218. The ring_cell bench of signoff/vco.toml (`signoff sim signoff/vco.toml ring_cell --corner C`) gives ring_cell_overlap 8.50, 8.53 and 8.73% at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 on the same cells (6.69, 6.41 and 7.05% before the hold).
 
 The band frequencies of the same runs follow, in GHz, at wire_scale = 1 and 2.
 
@@ -31,64 +31,94 @@ tt_027C_1v80:
 
 | band | 0.40 VDD | 0.50 VDD | 0.60 VDD | 0.40 VDD, wires x2 | 0.50 VDD, wires x2 | 0.60 VDD, wires x2 |
 |---|---|---|---|---|---|---|
-| 0 | 1.652 | 1.928 | 2.126 | 1.360 | 1.595 | 1.770 |
-| 1 | 1.345 | 1.584 | 1.760 | 1.152 | 1.362 | 1.520 |
-| 2 | 1.111 | 1.319 | 1.475 | 0.976 | 1.161 | 1.302 |
-| 3 | 0.954 | 1.137 | 1.276 | 0.859 | 1.025 | 1.153 |
-| 4 | 0.827 | 0.988 | 1.114 | 0.755 | 0.904 | 1.019 |
-| 5 | 0.735 | 0.880 | 0.994 | 0.682 | 0.818 | 0.924 |
-| 6 | 0.656 | 0.788 | 0.891 | 0.615 | 0.738 | 0.836 |
-| 7 | 0.597 | 0.717 | 0.813 | 0.565 | 0.679 | 0.770 |
-| 8 | 0.541 | 0.650 | 0.738 | 0.512 | 0.616 | 0.700 |
-| 9 | 0.499 | 0.601 | 0.683 | 0.477 | 0.575 | 0.653 |
-| 10 | 0.462 | 0.556 | 0.633 | 0.443 | 0.534 | 0.607 |
-| 11 | 0.431 | 0.520 | 0.592 | 0.417 | 0.502 | 0.571 |
-| 12 | 0.403 | 0.486 | 0.553 | 0.390 | 0.471 | 0.536 |
-| 13 | 0.380 | 0.458 | 0.522 | 0.370 | 0.446 | 0.508 |
-| 14 | 0.358 | 0.431 | 0.492 | 0.349 | 0.421 | 0.480 |
-| 15 | 0.339 | 0.409 | 0.467 | 0.332 | 0.401 | 0.457 |
+| 0 | 1.582 | 1.853 | 2.049 | 1.314 | 1.547 | 1.720 |
+| 1 | 1.305 | 1.542 | 1.716 | 1.124 | 1.332 | 1.488 |
+| 2 | 1.083 | 1.288 | 1.442 | 0.956 | 1.139 | 1.278 |
+| 3 | 0.938 | 1.119 | 1.258 | 0.847 | 1.012 | 1.139 |
+| 4 | 0.810 | 0.970 | 1.094 | 0.742 | 0.889 | 1.004 |
+| 5 | 0.724 | 0.869 | 0.982 | 0.674 | 0.808 | 0.914 |
+| 6 | 0.648 | 0.778 | 0.881 | 0.608 | 0.730 | 0.827 |
+| 7 | 0.592 | 0.711 | 0.807 | 0.561 | 0.674 | 0.765 |
+| 8 | 0.533 | 0.641 | 0.728 | 0.506 | 0.609 | 0.691 |
+| 9 | 0.494 | 0.595 | 0.676 | 0.473 | 0.569 | 0.647 |
+| 10 | 0.457 | 0.551 | 0.627 | 0.439 | 0.529 | 0.602 |
+| 11 | 0.428 | 0.516 | 0.588 | 0.414 | 0.499 | 0.568 |
+| 12 | 0.399 | 0.482 | 0.549 | 0.387 | 0.467 | 0.531 |
+| 13 | 0.377 | 0.455 | 0.518 | 0.367 | 0.443 | 0.505 |
+| 14 | 0.355 | 0.429 | 0.489 | 0.347 | 0.418 | 0.477 |
+| 15 | 0.338 | 0.407 | 0.465 | 0.331 | 0.399 | 0.455 |
 
 ss_125C_1v71:
 
 | band | 0.40 VDD | 0.50 VDD | 0.60 VDD | 0.40 VDD, wires x2 | 0.50 VDD, wires x2 | 0.60 VDD, wires x2 |
 |---|---|---|---|---|---|---|
-| 0 | 1.165 | 1.364 | 1.514 | 0.961 | 1.135 | 1.270 |
-| 1 | 0.926 | 1.100 | 1.235 | 0.796 | 0.950 | 1.072 |
-| 2 | 0.749 | 0.899 | 1.018 | 0.662 | 0.796 | 0.904 |
-| 3 | 0.632 | 0.764 | 0.869 | 0.573 | 0.693 | 0.791 |
-| 4 | 0.541 | 0.656 | 0.751 | 0.498 | 0.604 | 0.692 |
-| 5 | 0.476 | 0.579 | 0.664 | 0.445 | 0.542 | 0.622 |
-| 6 | 0.422 | 0.515 | 0.592 | 0.398 | 0.485 | 0.558 |
-| 7 | 0.382 | 0.465 | 0.536 | 0.364 | 0.443 | 0.511 |
-| 8 | 0.344 | 0.421 | 0.485 | 0.328 | 0.401 | 0.463 |
-| 9 | 0.317 | 0.387 | 0.447 | 0.305 | 0.372 | 0.430 |
-| 10 | 0.292 | 0.357 | 0.413 | 0.282 | 0.344 | 0.398 |
-| 11 | 0.272 | 0.333 | 0.385 | 0.264 | 0.323 | 0.373 |
-| 12 | 0.254 | 0.310 | 0.359 | 0.247 | 0.302 | 0.349 |
-| 13 | 0.238 | 0.292 | 0.338 | 0.233 | 0.285 | 0.330 |
-| 14 | 0.224 | 0.274 | 0.318 | 0.219 | 0.268 | 0.311 |
-| 15 | 0.212 | 0.260 | 0.301 | 0.208 | 0.255 | 0.296 |
+| 0 | 1.106 | 1.303 | 1.452 | 0.922 | 1.094 | 1.228 |
+| 1 | 0.892 | 1.065 | 1.200 | 0.773 | 0.926 | 1.047 |
+| 2 | 0.727 | 0.875 | 0.994 | 0.645 | 0.779 | 0.886 |
+| 3 | 0.620 | 0.750 | 0.856 | 0.564 | 0.683 | 0.780 |
+| 4 | 0.529 | 0.643 | 0.737 | 0.488 | 0.594 | 0.681 |
+| 5 | 0.469 | 0.571 | 0.656 | 0.439 | 0.535 | 0.615 |
+| 6 | 0.417 | 0.508 | 0.585 | 0.393 | 0.480 | 0.552 |
+| 7 | 0.378 | 0.462 | 0.532 | 0.361 | 0.440 | 0.507 |
+| 8 | 0.340 | 0.415 | 0.479 | 0.324 | 0.396 | 0.457 |
+| 9 | 0.314 | 0.383 | 0.443 | 0.302 | 0.368 | 0.426 |
+| 10 | 0.289 | 0.354 | 0.409 | 0.279 | 0.341 | 0.395 |
+| 11 | 0.270 | 0.331 | 0.383 | 0.262 | 0.321 | 0.371 |
+| 12 | 0.251 | 0.307 | 0.356 | 0.245 | 0.299 | 0.346 |
+| 13 | 0.237 | 0.290 | 0.336 | 0.232 | 0.283 | 0.328 |
+| 14 | 0.223 | 0.273 | 0.316 | 0.218 | 0.267 | 0.309 |
+| 15 | 0.211 | 0.259 | 0.300 | 0.208 | 0.254 | 0.295 |
 
 ff_n40C_1v89:
 
 | band | 0.40 VDD | 0.50 VDD | 0.60 VDD | 0.40 VDD, wires x2 | 0.50 VDD, wires x2 | 0.60 VDD, wires x2 |
 |---|---|---|---|---|---|---|
-| 0 | 2.514 | 2.915 | 3.178 | 2.054 | 2.396 | 2.627 |
-| 1 | 2.098 | 2.452 | 2.690 | 1.779 | 2.089 | 2.300 |
-| 2 | 1.766 | 2.078 | 2.290 | 1.535 | 1.811 | 2.001 |
-| 3 | 1.537 | 1.816 | 2.008 | 1.371 | 1.621 | 1.796 |
-| 4 | 1.347 | 1.596 | 1.769 | 1.218 | 1.444 | 1.603 |
-| 5 | 1.207 | 1.433 | 1.593 | 1.110 | 1.319 | 1.468 |
-| 6 | 1.084 | 1.291 | 1.437 | 1.006 | 1.198 | 1.335 |
-| 7 | 0.991 | 1.181 | 1.317 | 0.931 | 1.110 | 1.239 |
-| 8 | 0.901 | 1.075 | 1.200 | 0.847 | 1.011 | 1.129 |
-| 9 | 0.835 | 0.998 | 1.115 | 0.793 | 0.947 | 1.059 |
-| 10 | 0.775 | 0.926 | 1.036 | 0.738 | 0.882 | 0.988 |
-| 11 | 0.726 | 0.868 | 0.972 | 0.697 | 0.833 | 0.933 |
-| 12 | 0.679 | 0.813 | 0.911 | 0.654 | 0.783 | 0.877 |
-| 13 | 0.641 | 0.768 | 0.861 | 0.622 | 0.744 | 0.834 |
-| 14 | 0.605 | 0.724 | 0.813 | 0.588 | 0.703 | 0.789 |
-| 15 | 0.575 | 0.688 | 0.772 | 0.561 | 0.672 | 0.754 |
+| 0 | 2.412 | 2.807 | 3.067 | 1.988 | 2.327 | 2.554 |
+| 1 | 2.037 | 2.389 | 2.623 | 1.738 | 2.045 | 2.253 |
+| 2 | 1.722 | 2.031 | 2.240 | 1.504 | 1.777 | 1.965 |
+| 3 | 1.512 | 1.788 | 1.978 | 1.351 | 1.600 | 1.773 |
+| 4 | 1.319 | 1.565 | 1.736 | 1.196 | 1.421 | 1.579 |
+| 5 | 1.190 | 1.415 | 1.572 | 1.096 | 1.304 | 1.451 |
+| 6 | 1.070 | 1.275 | 1.420 | 0.995 | 1.185 | 1.322 |
+| 7 | 0.983 | 1.172 | 1.307 | 0.924 | 1.102 | 1.230 |
+| 8 | 0.887 | 1.060 | 1.184 | 0.836 | 0.998 | 1.115 |
+| 9 | 0.826 | 0.987 | 1.104 | 0.785 | 0.938 | 1.049 |
+| 10 | 0.767 | 0.916 | 1.026 | 0.731 | 0.875 | 0.979 |
+| 11 | 0.720 | 0.862 | 0.965 | 0.692 | 0.828 | 0.927 |
+| 12 | 0.673 | 0.805 | 0.902 | 0.648 | 0.776 | 0.870 |
+| 13 | 0.637 | 0.762 | 0.855 | 0.618 | 0.739 | 0.829 |
+| 14 | 0.601 | 0.720 | 0.807 | 0.584 | 0.699 | 0.784 |
+| 15 | 0.572 | 0.685 | 0.769 | 0.558 | 0.669 | 0.751 |
+
+
+## Band switch hold
+
+An off switch node has no DC path of its own. The unit capacitors are about ten times the node's own capacitance, so the node follows out with most of its swing, and a floating node settles with its lower peak a few hundred millivolts below vss, where the switch's drain junction clamps it. It then creeps for well over 100 ns as the junction discharges it, so the ring's period drifts after its start, and the junction injects into the substrate every cycle.
+
+Each off node is now held to its stage output by a pfet of 0.42/0.15 um (xmh0 to xmh3) whose gate is the band bit. With the bit low, the pfet conducts while out is high, so the node's upper peak meets out's and its whole swing stays inside the rails. With the bit high, the gate is at vdd, the pfet is off, and the nfets hold the node at vss. The pfet lies across the unit capacitors (1 to 10 kOhm at 1.2 GHz) and in series with the node's own capacitance (about 40 kOhm for 3 fF), so its on resistance barely moves the off branch. What it adds is its gate and junction capacitance on out, so it is kept at minimum size. Band 0 is 3.6% slower at tt_027C_1v80 than before and 4.1% slower at ss_125C_1v71 (0.60 VDD, wire_scale = 1), and the least overlap rose from 6.0 to 7.0% to 8.5 to 8.8%, because the added load is the same in every band, like the fixed unit.
+
+The period drift before and after follows, in the lock band at 0.50 VDD, as the mean period from 110 to 130 ns after the start against that from 20 to 40 ns. The figures before come from the bench's drift run alone (`ring.drift_edges`, the ring tuning deck for 131 ns at 8 ps steps) in a scratch command bench run through `signoff sim`, on the cells of 834a1fb and in the lock band of that commit. The figures after are the ring bench's period_drift_pct above. Both are schematic.
+
+| corner | band before | drift before (%) | band after | drift after (%) |
+|---|---|---|---|---|
+| tt_027C_1v80 | 3 | -0.0705 | 3 | 0.0003 |
+| ss_125C_1v71 | 1 | -0.1494 | 0 | 0.0002 |
+| ff_n40C_1v89 | 7 | -0.0241 | 7 | -0.0001 |
+
+In the drift run alone, band 1 at ss_125C_1v71 ran 911.1 ps over 10 to 20 ns and 909.2 ps over 120 to 130 ns before the hold. With the hold, band 3 at tt_027C_1v80 stays within 0.01 ps of 892.87 ps from the first 10 ns on.
+
+Tried on the way, each with the drift run alone at tt_027C_1v80 in band 3, schematic:
+
+- A 0.42/20 um pfet from the node to vdd slowed the band from 879 to 1141 ps and drifted by +0.61%. A node held at vdd while it follows out's swing forward-biases the pfet's drain junction to its well over the upper half of the swing, so the junction clamps it, and the pfet (about 1 MOhm) recharges it over about 130 ns. The hold therefore goes to out and not to vdd.
+- A pfet to out of 0.42/2 um drifted by -0.06% at 941 ps, since its resistance sets a settling time of tens of nanoseconds, and one of 0.42/0.5 um drifted by 0.0002% at 901 ps. Minimum length settles as well and loads out the least (893 ps).
+
+## Crossing ff_n40C_1v89_rc_high
+
+`signoff sim benches/crossings/corners.toml ring --corner ff_n40C_1v89_rc_high --samples 0 -j 2` gave a least overlap of 2.03% on the cells of 834a1fb, and the same figure again when rerun at wire_scale = 1. The pair is bands 0 and 1: band 1 reaches 2.336 GHz at 0.60 VDD and band 0 starts at 2.290 GHz at 0.40 VDD. The step from band 0 to band 1 is one unit capacitor, and with high capacitors against fast transistors a unit is a larger share of band 0's load, so that step outgrows a band's tuning range.
+
+1. The band switch hold, with no other change. Its load on out is the same in every band and shrinks the step from band 0 to band 1 as the fixed unit does. The same command gave 3.89% (band 1 up to 2.282 GHz, band 0 from 2.196 GHz), and 8.70% at wire_scale = 2, so the row is met. Its other figures are f_low_ghz 0.410, f_high_ghz 2.809, floor_ratio 0.792 and supply_ratio 1.185 (1.170 at wire_scale = 2).
+
+No further attempt was needed, and the cells were not changed for it.
 
 ## The floor current from the bias, tried and withdrawn
 
@@ -112,11 +142,11 @@ The figures in this section come from sizing decks in scratch space that were no
 - With the floor current from the bias, the floor share of the frequency is therefore highest at ss_125C_1v71 and lowest at ff_n40C_1v89, and the floor row and the supply row pull against each other at those two corners. More floor current lifts ff_n40C_1v89 but lowers Kvco at ss_125C_1v71, where the pushing then dominates.
 - With the floor current from the bias, we also tried a vctrl-to-current converter with a degenerated input device and mirrors to both rails, so that the control current would follow the beta multiplier too. It met the floor at ff_n40C_1v89 (0.63) but gave Kvco/f of only 0.4 per volt at ss_125C_1v71, a band 0 tuning range of 1.14, and a pushing ratio of 0.37 to 0.63. It was dropped.
 - Degeneration on each stage's control leg did not work, because the resistor's own capacitance bypasses it during each edge, and the fast bands then lost their floor.
-- A binary bank gives equal capacitance steps, so the step from band 0 to band 1 was the largest in frequency and bands 0 and 1 overlapped by only -0.7 to 2.75%. A fixed MIM of about 0.75 unit on every stage shrinks that step, and the least overlap is now 6.0 to 7.0%.
+- A binary bank gives equal capacitance steps, so the step from band 0 to band 1 was the largest in frequency and bands 0 and 1 overlapped by only -0.7 to 2.75%. A fixed MIM of about 0.75 unit on every stage shrinks that step, and the least overlap was then 6.0 to 7.0%, 8.5 to 8.8% with the band switch hold.
 - With the bias in the ring deck, Newton found no operating point at VDD less 50 mV at ff_n40C_1v89. The bench steps the supply inside one transient that starts at VDD.
 - The frequency spread from ss_125C_1v71 to ff_n40C_1v89 at 0.50 VDD is 2.14 in band 0 and 2.65 in band 15. The MIM units add to it in the slow bands, because the kit's edge bias of the capacitor is large against a 2.5 um side.
 - The first vcobuf gave 92 ps rising edges at ck at ss_125C_1v71. We made the pfets wider than twice the nfets and grew the shared driver, which gives 54 ps.
 
 ## Bench
 
-Each run measures five periods after 1.5 ns, with 50 time steps a period at most. A probe at bands 0 and 15 sets the run lengths, since the period grows close to linearly with the bank code, and a run that gives too few edges is repeated once three times as long. The buffer's own loads are capacitors (18 fF on ck, 15 fF on ckout), as in the gate bench, which halves the time per step. A corner takes about 3.5 minutes on one core at each wire scale.
+Each run measures five periods after 1.5 ns, with 50 time steps a period at most. A probe at bands 0 and 15 sets the run lengths, since the period grows close to linearly with the bank code, and a run that gives too few edges is repeated once three times as long. The buffer's own loads are capacitors (18 fF on ck, 15 fF on ckout), as in the gate bench, which halves the time per step. A last run of 131 ns in the lock band at 0.50 VDD, with 100 time steps a period at most, gives period_drift_pct, the mean period from 110 to 130 ns after the start against that from 20 to 40 ns, in percent. It has no row. A corner takes 1.3 to 2.9 minutes at each wire scale with the two scales side by side on two cores, of which the drift run takes about 20 s.
