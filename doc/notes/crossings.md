@@ -23,10 +23,27 @@ It was run once, on the cells of commit 46c02c8 (schematics, junction areas, est
 | ripple_rejection | at most 0.5 | 0.433 | 0.420 | 0.402 | 0.439 |
 | gate_runt | 0 | 0 | **1** | 0 | 0 |
 
+## Ring with the band-switch hold
+
+The ring bench was run again at the four crossings after the off band-switch nodes were tied to their stage outputs (cells of commit 8ef7642, schematic, wire_scale 1 and 2, `signoff sim benches/crossings/corners.toml ring --corner C --samples 0 -j 2`, one run a crossing). The other benches were not run again for this change.
+
+| row | limit | ss_n40C_1v71 | ff_125C_1v71 | ss_125C_1v71_rc_low | ff_n40C_1v89_rc_high |
+|---|---|---|---|---|---|
+| band_low (GHz) | at most 0.8 | 0.221 | 0.400 | 0.295 | 0.410 |
+| band_high (GHz) | at least 1.2 | 1.478 | 2.193 | 1.586 | 2.809 |
+| band_overlap (%) | at least 3 | 5.52 | 8.65 | 12.66 | 3.89 |
+| band_high_wires2 (GHz) | at least 1.2 | 1.248 | 1.825 | 1.333 | 2.356 |
+| band_overlap_wires2 (%) | at least 3 | 10.22 | 13.63 | 17.49 | 8.70 |
+| ring_floor | at least 0.6 | 0.863 | 0.750 | 0.758 | 0.792 |
+| ring_supply | at most 0.333 | **1.517** | **1.018** | **1.214** | **1.185** |
+| period_drift_pct (no row) | | 0.0009 | 0.0005 | 0.0006 | 0.0000 |
+
+The overlap at ff_n40C_1v89_rc_high is now met. Bands 0 and 1 were the short pair there: with high capacitors one unit is a larger share of band 0's load, so the step to band 1 outgrew a band's tuning range (before the hold band 1 ended at 2.336 GHz at 0.60 VDD, only 2% above band 0's start at 2.290 GHz at 0.40 VDD). The hold slows band 0 by about 4%, which closes that step. crossing_band_overlap is off the pending list.
+
 ## What misses, and what is known of it
 
 - divider_ratios at ss_n40C_1v71: ratios 20 to 27 are counted wrong at 1.6 GHz, while 16 and 19 are counted right up to 2.16 GHz, so f_max_ghz (which tries 16 and 19 only) reads 2.16 GHz at a corner where N = 20 to 27 already fail at 1.6 GHz. With doubled wire loads every ratio fails at 0.8 GHz and N = 24 at 1.6 GHz, and the retiming margin run saw fewer than two fb edges. 1.6 GHz lies above the lock range but inside what band search visits (search_fmax_ghz up to 1.60 GHz at the sign-off corners). The cause has not been analysed yet; the failures at 0.8 GHz but not at 1.6 GHz point at the divider's start from its operating point or at the retiming rather than at speed. Open as crossing_divider.
 - bias_current: ibop is 24.8 to 44.6% from its typical value (2.04 uA) at every crossing, 2.94 to 2.95 uA with low resistors and 1.49 to 1.54 uA at -40 C. The beta multiplier's current goes as 1 / (R^2 mu Cox), so the poly resistor's corner and the temperature add; the three sign-off corners pair high resistors with hot and low with cold, which partly cancels (2.1 to 5.1% there). The pump code scales the loop gain, and the trim picks the code from the measured gain, so the loop can absorb this; the row is a project row that holds the bias to 20%. Open as crossing_bias_current.
-- band_overlap at ff_n40C_1v89_rc_high: 2.03% against 3%. High resistors and high capacitors with fast transistors stretch the top band step. Open as crossing_band_overlap.
+- band_overlap at ff_n40C_1v89_rc_high: 2.03% against 3% on the cells of 46c02c8. High resistors and high capacitors with fast transistors stretch the top band step. Met (3.89%) since the band-switch hold (see above).
 - gate_runt at ff_125C_1v71: clk_out rose to 181 mV while rst_n was low during the supply ramp, above the bench's 10% of VDD (171 mV) for a stray pulse; no runt followed the release. Open as crossing_gate_powerup.
 - ring_supply misses everywhere, as at the sign-off corners (pending, D4).
