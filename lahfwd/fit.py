@@ -3,7 +3,7 @@ import re
 
 import numpy as np
 
-from lahfwd import divider, measure, ring, spice
+from lahfwd import divider, measure, pump, ring, spice
 
 REFERENCE = 50e6
 RATIOS = range(16, 25)
@@ -16,10 +16,10 @@ RING_LONG_STOP = 30e-9
 SOURCE_OHMS = 1e3
 PUMP_SHARE = 0.50
 PUMP_EDGE = 50e-12
-PUMP_UP = 5e-9
-PUMP_DOWN = 12e-9
-PUMP_WIDTH = 3e-9
-PUMP_STOP = 16e-9
+PUMP_FIRST = 5e-9
+PUMP_PERIOD = 1 / REFERENCE
+PUMP_OVERLAP = 300e-12         # both on for about the detector's reset delay
+PUMP_SKEWS = (250e-12, -250e-12, 1e-9, -1e-9)    # up ahead of dn when positive
 PUMP_STEP = 20e-12
 BIAS_OHMS = 1e9
 LOW_FREQUENCY = 1e6
@@ -113,36 +113,55 @@ def bias_lines(corner):
     return ["xbias vdd 0 en vsel1 vsel0 iref ibop vpre bias"]
 
 
-def _pulse(node, start, width, inverted=False):
+def pair_edges(skew, index):
+    """Rise of up, rise of dn and the common fall of the pulse pair in reference period index."""
+    start = PUMP_FIRST + index * PUMP_PERIOD
+    fall = start + abs(skew) + PUMP_OVERLAP
+    return (start, start + skew, fall) if skew >= 0 else (start - skew, start, fall)
+
+
+def pump_stop():
+    return PUMP_FIRST + len(PUMP_SKEWS) * PUMP_PERIOD
+
+
+def _pulses(node, spans, inverted=False):
     low, high = ("{vdd}", "0") if inverted else ("0", "{vdd}")
-    edge = PUMP_EDGE
-    return [f"v{node} {node}_drive 0 pwl(0 {low} {start:g} {low} {start + edge:g} {high} {start + width:g} {high} "
-            f"{start + width + edge:g} {low})",
-            f"r{node} {node}_drive {node} {SOURCE_OHMS:g}"]
+    points = [f"0 {low}"]
+    for rise, fall in spans:
+        points += [f"{rise:.6e} {low}", f"{rise + PUMP_EDGE:.6e} {high}", f"{fall:.6e} {high}",
+                   f"{fall + PUMP_EDGE:.6e} {low}"]
+    return [f"v{node} {node}_drive 0 pwl({' '.join(points)})", f"r{node} {node}_drive {node} {SOURCE_OHMS:g}"]
 
 
 def pump_deck(corner):
-    """The pump with its bias, vctrl held at 0.50 VDD: for each code an up pulse and then a down pulse.
+    """The pump with its bias, vctrl held at 0.50 VDD: for each code one overlapping up and dn pair a reference period.
 
-    The pulses are short, as in lock, because the replica amplifier retrims
-    the down current during a held up state and a DC run would read that
-    as mismatch. A frozen run gives the leakage and the preset levels.
+    Both pulses of a pair end PUMP_OVERLAP after the later one starts, as the
+    detector's reset ends them, and the earlier one leads by a skew of
+    PUMP_SKEWS. Lone pulses would leave the replica loop recovering from
+    each, which lock never does. A frozen run gives the leakage and the
+    preset levels.
     """
-    lines = [corner.preamble("pump currents")]
+    # Gear, because under trap the held node's current rang from step to step and one run stopped at a pulse edge
+    # with too small a time step.
+    lines = [corner.preamble("pump currents"), ".option method=gear"]
     lines += [".param code0=0 code1=0 code2=0 frozen=0 select1=0 select0=1", "vdd vdd 0 {vdd}"]
     lines += bias_lines(corner)
     lines += [
         "xcp vdd 0 up upb dn dnb icp2 icp1 icp0 frz pre vpre iref ibop vctrl cp",
         f"vprobe vctrl 0 {{{PUMP_SHARE}*vdd}}",
     ]
-    lines += _pulse("up", PUMP_UP, PUMP_WIDTH) + _pulse("upb", PUMP_UP, PUMP_WIDTH, inverted=True)
-    lines += _pulse("dn", PUMP_DOWN, PUMP_WIDTH) + _pulse("dnb", PUMP_DOWN, PUMP_WIDTH, inverted=True)
+    pairs = [pair_edges(skew, index) for index, skew in enumerate(PUMP_SKEWS)]
+    up = [(rise, fall) for rise, _, fall in pairs]
+    down = [(rise, fall) for _, rise, fall in pairs]
+    lines += _pulses("up", up) + _pulses("upb", up, inverted=True)
+    lines += _pulses("dn", down) + _pulses("dnb", down, inverted=True)
     lines += _sources({"icp0": "code0", "icp1": "code1", "icp2": "code2", "frz": "frozen", "pre": 0,
                        "en": 1, "vsel1": "select1", "vsel0": "select0"})
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     for code in range(8):
         lines += [f"alterparam code{bit} = {(code >> bit) & 1}" for bit in range(3)]
-        lines += ["reset", "save i(vprobe)", f"tran {PUMP_STEP:g} {PUMP_STOP:g} 0 {PUMP_STEP:g}",
+        lines += ["reset", "save i(vprobe)", f"tran {PUMP_STEP:g} {pump_stop():.6e} 0 {PUMP_STEP:g}",
                   f"wrdata pump{code}.txt i(vprobe)", "destroy all"]
     lines += ["alterparam frozen = 1"]
     for select in range(3):
@@ -153,25 +172,45 @@ def pump_deck(corner):
     return "\n".join(lines)
 
 
-def window_mean(time, value, start, stop):
-    """measure.mean over [start, stop], its failure a fit's failure."""
+def pair_charges(time, current):
+    """Net charge into vctrl over the reference period of each pulse pair, in the order of PUMP_SKEWS."""
+    bounds = PUMP_FIRST / 2 + PUMP_PERIOD * np.arange(len(PUMP_SKEWS) + 1)
     try:
-        return measure.mean(time, value, start, stop)
+        return pump.window_charges(time, current, bounds)
     except measure.MeasureError as error:
         raise FitError(str(error)) from None
 
 
-def pulse_currents(time, current):
-    """Current sourced during the up pulse and sunk during the down pulse, each against the idle current before it.
+def pair_currents(skews, charges):
+    """Up and down currents from the net charges of overlapping pairs, each skew given with both signs.
 
-    current is the probe's current, positive into vctrl from the pump.
+    A pair whose up pulse leads by s carries Iup (s + w) - Idn w + Q0, and
+    one whose dn pulse leads by s carries Iup w - Idn (s + w) + Q0, with w
+    the overlap and Q0 the charge that the switches inject. Their difference
+    is (Iup + Idn) s, and the slope of their sum over s is Iup - Idn, so
+    neither w nor Q0 enters the currents.
     """
-    settle = PUMP_WIDTH / 4
-    idle_up = window_mean(time, current, PUMP_UP - 2 * settle, PUMP_UP)
-    up = window_mean(time, current, PUMP_UP + settle, PUMP_UP + PUMP_WIDTH - settle)
-    idle_down = window_mean(time, current, PUMP_DOWN - 2 * settle, PUMP_DOWN)
-    down = window_mean(time, current, PUMP_DOWN + settle, PUMP_DOWN + PUMP_WIDTH - settle)
-    return up - idle_up, idle_down - down
+    skews = np.asarray(skews, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if skews.shape != charges.shape or skews.ndim != 1:
+        raise FitError(f"{charges.size} charges for {skews.size} skews")
+    if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(charges))):
+        raise FitError("a skew or a charge is not finite")
+    magnitudes = np.unique(np.abs(skews))
+    if magnitudes.size < 2 or magnitudes[0] <= 0:
+        raise FitError(f"the pump fit needs two nonzero skews, not {magnitudes * 1e12} ps")
+    ahead, behind = [], []
+    for magnitude in magnitudes:
+        leading = charges[skews == magnitude]
+        lagging = charges[skews == -magnitude]
+        if leading.size != 1 or lagging.size != 1:
+            raise FitError(f"the skew of {magnitude * 1e12:.0f} ps needs one pair of each sign")
+        ahead.append(leading[0])
+        behind.append(lagging[0])
+    ahead, behind = np.array(ahead), np.array(behind)
+    total = float(np.sum((ahead - behind) * magnitudes) / np.sum(magnitudes ** 2))
+    difference = float(np.polyfit(magnitudes, ahead + behind, 1)[0])
+    return 0.5 * (total + difference), 0.5 * (total - difference)
 
 
 def pump_figures(pulses):
@@ -211,7 +250,7 @@ def measure_pump(corner):
     for code in range(8):
         table = spice.read_table(corner.folder / f"pump{code}.txt", ["i(vprobe)"])
         # the probe's branch current flows from vctrl into the source, which is the pump's output current
-        pulses.append(pulse_currents(table["time"], table["i(vprobe)"]))
+        pulses.append(pair_currents(PUMP_SKEWS, pair_charges(table["time"], table["i(vprobe)"])))
     icp, mismatch = pump_figures(pulses)
     leak = -read_value(corner.folder / "frozen0.txt", "i(vprobe)")
     presets = [read_value(corner.folder / f"frozen{select}.txt", "v(vpre)") for select in range(3)]

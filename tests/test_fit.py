@@ -51,18 +51,84 @@ def test_ring_table_refuses_a_band_that_falls_with_vctrl():
 
 # PUMP
 
-def pump_trace(sourced, sunk, idle=1e-9):
-    time = np.arange(0, fit.PUMP_STOP, 1e-12)
+def pair_trace(up, down, injected=0.0, idle=1e-9, skews=fit.PUMP_SKEWS):
+    """Probe current of the pulse pairs: up and down currents while each pulse is on, a charge at each common fall."""
+    step = 1e-12
+    time = np.arange(0, fit.pump_stop(), step)
     current = np.full(time.shape, idle)
-    current[(time > fit.PUMP_UP) & (time < fit.PUMP_UP + fit.PUMP_WIDTH)] += sourced
-    current[(time > fit.PUMP_DOWN) & (time < fit.PUMP_DOWN + fit.PUMP_WIDTH)] -= sunk
+    for index, skew in enumerate(skews):
+        up_rise, down_rise, fall = fit.pair_edges(skew, index)
+        current[(time >= up_rise) & (time < fall)] += up
+        current[(time >= down_rise) & (time < fall)] -= down
+        current[(time >= fall) & (time < fall + 10 * step)] += injected / (10 * step)
     return time, current
 
 
-def test_pulse_currents_are_taken_against_the_idle_current():
-    sourced, sunk = fit.pulse_currents(*pump_trace(40e-6, 30e-6))
-    assert sourced == pytest.approx(40e-6, rel=1e-3)
-    assert sunk == pytest.approx(30e-6, rel=1e-3)
+def test_pair_currents_recover_up_and_down_apart_from_the_injected_charge():
+    charges = fit.pair_charges(*pair_trace(21e-6, 19e-6, injected=0.4e-15))
+    up, down = fit.pair_currents(fit.PUMP_SKEWS, charges)
+    assert up == pytest.approx(21e-6, rel=2e-3)
+    assert down == pytest.approx(19e-6, rel=2e-3)
+
+
+def test_pair_currents_do_not_depend_on_the_order_of_the_pairs():
+    skews = fit.PUMP_SKEWS[::-1]
+    charges = fit.pair_charges(*pair_trace(19e-6, 21e-6, skews=skews))
+    up, down = fit.pair_currents(skews, charges)
+    assert up == pytest.approx(19e-6, rel=2e-3)
+    assert down == pytest.approx(21e-6, rel=2e-3)
+
+
+def test_pair_charges_follow_the_leading_pulse():
+    charges = fit.pair_charges(*pair_trace(20e-6, 20e-6, idle=0.0))
+    expected = [20e-6 * skew for skew in fit.PUMP_SKEWS]
+    assert charges == pytest.approx(expected, rel=2e-3)
+
+
+class DeckCorner:
+    vdd = 1.8
+
+    def preamble(self, title):
+        return f"* {title}"
+
+
+def pwl_spans(deck, node, inverted=False):
+    """(rise, fall) of each pulse of the pwl source of node, high pulses or low ones if inverted."""
+    line = next(line for line in deck.split("\n") if line.startswith(f"v{node} "))
+    words = line.split("pwl(")[1].rstrip(")").split()
+    points = [(float(moment), float((level == "{vdd}") != inverted)) for moment, level in zip(words[::2], words[1::2])]
+    time = np.array([moment for moment, _ in points])
+    value = np.array([level for _, level in points])
+    rises = [time[i] + 0.5 * (time[i + 1] - time[i]) for i in range(len(time) - 1) if value[i] < value[i + 1]]
+    falls = [time[i] + 0.5 * (time[i + 1] - time[i]) for i in range(len(time) - 1) if value[i] > value[i + 1]]
+    return list(zip(rises, falls))
+
+
+def test_the_deck_leads_with_up_for_a_positive_skew_and_overlaps_inside_each_window():
+    deck = fit.pump_deck(DeckCorner())
+    up, down = pwl_spans(deck, "up"), pwl_spans(deck, "dn")
+    assert len(up) == len(down) == len(fit.PUMP_SKEWS)
+    for index, (skew, (up_rise, up_fall), (down_rise, down_fall)) in enumerate(zip(fit.PUMP_SKEWS, up, down)):
+        assert down_rise - up_rise == pytest.approx(skew, abs=1e-15)
+        assert up_fall == pytest.approx(down_fall, abs=1e-15)
+        assert up_fall - max(up_rise, down_rise) == pytest.approx(fit.PUMP_OVERLAP, abs=1e-15)
+        start = fit.PUMP_FIRST / 2 + index * fit.PUMP_PERIOD
+        assert start < min(up_rise, down_rise) and up_fall < start + fit.PUMP_PERIOD / 2
+    assert pwl_spans(deck, "upb", inverted=True) == up
+    assert pwl_spans(deck, "dnb", inverted=True) == down
+
+
+@pytest.mark.parametrize("skews, charges", [
+    ((250e-12, -250e-12), (5e-15, -5e-15)),
+    ((250e-12, 1e-9, -1e-9), (5e-15, 20e-15, -20e-15)),
+    ((250e-12, -250e-12, 1e-9, -1e-9), (5e-15, -5e-15, 20e-15)),
+    ((250e-12, -250e-12, 1e-9, -1e-9), (5e-15, -5e-15, math.nan, -20e-15)),
+    ((0.0, -0.0, 1e-9, -1e-9), (0.0, 0.0, 20e-15, -20e-15)),
+    ((250e-12, 250e-12, 1e-9, -1e-9), (5e-15, 5e-15, 20e-15, -20e-15)),
+])
+def test_pair_currents_refuse_missing_or_garbled_pairs(skews, charges):
+    with pytest.raises(FitError):
+        fit.pair_currents(skews, charges)
 
 
 def test_pump_figures_give_the_mean_current_and_the_worst_mismatch_in_either_order():
@@ -140,7 +206,7 @@ def test_slow_ring_runs_are_made_again_with_a_longer_stop(monkeypatch):
 
 
 def test_a_pump_trace_too_short_for_its_windows_fails_as_a_fit():
-    time, current = pump_trace(40e-6, 30e-6)
-    short = time < fit.PUMP_DOWN
+    time, current = pair_trace(21e-6, 19e-6)
+    short = time < fit.PUMP_FIRST + 2 * fit.PUMP_PERIOD
     with pytest.raises(FitError):
-        fit.pulse_currents(time[short], current[short])
+        fit.pair_charges(time[short], current[short])

@@ -98,6 +98,7 @@ def main():
 
     print(f"cold_start_failures = {failures}")
     print(f"search_fmax_ghz = {max(search) / 1e9:.4f}")
+    print(f"fit_mismatch_pct = {abs(parameters['pump_mismatch']) * 100:.4f}")
     if complete:
         print(f"bw_min_mhz = {min(crossovers) / 1e6:.4f}")
         print(f"bw_max_mhz = {max(crossovers) / 1e6:.4f}")

@@ -22,13 +22,21 @@ The oscillator and the divider integrate the ring's phase with Simpson's rule ov
 | parameter | run |
 |---|---|
 | ring | lahfwd/ring.py with its real loads: every band at 0.50 VDD, the lock band of each N from 16 to 24 at 0.40 and 0.60 VDD, and the lock bands of N = 16 and 24 at 0 and VDD. A band without a measured point takes the shape of the nearest band that has one, scaled by their 0.50 VDD frequencies |
-| icp, pump_mismatch | cp with its bias, vctrl held at 0.50 VDD, a 3 ns up pulse and a 3 ns down pulse for each code. Icp is the mean of the two currents and the mismatch is the largest over the codes |
+| icp, pump_mismatch | cp with its bias, vctrl held at 0.50 VDD, up, upb, dn and dnb driven through 1 kOhm with 50 ps edges. For each code four overlapping pulse pairs, one a reference period, with up leading dn by 250 ps, dn leading by 250 ps, and the same by 1 ns. Both pulses of a pair end 300 ps after the later one starts. Icp and the mismatch come from the pairs' net charges, and the mismatch is the largest over the codes |
 | pump_leak, vpre | operating points of the same deck with the pump frozen, one for each preset select |
 | r1, c1, c2 | ac impedance of vctrl with the filter, the frozen pump and its bias, at 1 MHz and 10 GHz |
 | pfd_reset | the detector driving the pump, ref and fb rising together through 50 Ohm with 1 ns edges; mean up and dn width |
 | divider_fmax, divider_delay | lahfwd/divider.py: highest_frequency in three bisection steps from 1.6 to 4.0 GHz, and the retimed fb delay after ck at 1.2 GHz |
 
 Note that the ring's own vctrl gate capacitance is not in C2, because the ring has no stable operating point for an ac run. The divider delay is taken from ck, one vcobuf later than the ring node that the model's phase stands for.
+
+### Pump currents
+
+In lock the detector turns up and dn on together, and its reset ends both a reset delay after the later edge. The fit drives the pump in the same way. A pair in which up leads by s carries a net charge of Iup (s + w) - Idn w + Q0, and a pair in which dn leads carries Iup w - Idn (s + w) + Q0, where w is the overlap and Q0 the charge that the switches inject. The difference of the two is (Iup + Idn) s, and their sum rises with s by Iup - Idn. Two skews (250 ps and 1 ns) therefore give both currents without w or Q0. Icp is their mean and the mismatch is (Iup - Idn) / Icp.
+
+Q0 is a fixed charge and not a current. The pump bench leaves it out of its mismatch in the same way, because it takes each current from the change of charge between two skews, so the two figures can be compared directly.
+
+The deck runs with Gear integration. Under trap the held node's current rang from one time step to the next, and a trial of the deck with ten skews stopped at a pulse edge with too small a time step (tt_027C_1v80, code 2). With Gear at tt_027C_1v80, a maximum step of 10 ps instead of 20 ps moved the mismatch from 1.14% to 1.12% and no Icp by more than 0.03%. At tt_027C_1v80 the pump part of the fit took 83 s, against 24 s for the lone pulses that it replaced.
 
 ## Bench
 
@@ -41,6 +49,7 @@ Note that the ring's own vctrl gate capacitance is not in C2, because the ring h
 | relock_us | from the first reference edge after the outage to LOCKED with the lock flag set, worst over N |
 | search_fmax_ghz | highest ring frequency while the sequencer was in BAND or KVCO, over every N |
 | cold_start_failures | values of N that did not reach lock within 8000 reference cycles |
+| fit_mismatch_pct | magnitude of the fitted pump_mismatch, to set beside the pump bench's icp_mismatch_pct; no row |
 
 The bench withholds bw_min_mhz, bw_max_mhz, pm_min_deg and relock_us unless every N locked and relocked. `benches/model/model_locked.sv` is a second top for runs started in lock, which `lahfwd.model.locked_response` drives for the loop bench's comparison.
 
@@ -62,7 +71,7 @@ That table was made with the ring whose floor legs took their current from the b
 | ss_125C_1v71 | 1.216 | 1.681 | 59.51 | 4.08 | 1.528 | 0 |
 | ff_n40C_1v89 | 1.280 | 1.811 | 57.31 | 3.44 | 1.598 | 0 |
 
-The fit takes about 290 s of that, most of it in the ring (about 200 s) and the divider search (about 130 s at tt_027C_1v80). The fitted blocks were:
+The fit took about 290 s of that, most of it in the ring (about 200 s) and the divider search (about 130 s at tt_027C_1v80). The fitted blocks were as below, with Icp and the mismatch from the lone-pulse fit that the overlapping pairs have since replaced:
 
 | corner | Icp code 0 to 7 (uA) | mismatch | leakage | R1, C1, C2 | minimum pulse | divider top, delay |
 |---|---|---|---|---|---|---|
@@ -72,15 +81,57 @@ The fit takes about 290 s of that, most of it in the ring (about 200 s) and the 
 
 A negative leakage pushes vctrl up. Only at ss_125C_1v71 is it large enough for a rail within the outage bound (1.09 ms from 0.50 VDD), and there the HOLD preset kept vctrl at 0.857 V through the whole 2 ms outage. At the other two corners the outage is the 2 ms bound. Every start locked in 1829 to 1893 reference cycles, and band search stayed well below the divider's top frequency at every corner (1.79 GHz against 3.35 GHz at ff_n40C_1v89).
 
-The pump mismatch that the fit reads (the worst code, 11 to 17%) is well above the pump design target of 5%, and gives the model about 50 ps of static phase error. It is the currents of 3 ns pulses with vctrl held at 0.50 VDD, and it was not compared with the pump bench.
+That lone-pulse mismatch (the worst code, 11 to 17%) gave the model about 50 ps of static phase error. It is explained under Problems met.
+
+### Overlapping-pair pump fit
+
+With the pump fitted from overlapping pairs, `signoff sim signoff/lahfwd.toml model --corner C -j 2` on commit 834a1fb with the new fit gave the figures below. Every block parameter is from the schematic at wire_scale = 1 and every figure from the model.
+
+| corner | bw_min_mhz | bw_max_mhz | pm_min_deg | relock_us | search_fmax_ghz | cold_start_failures | fit_mismatch_pct | run time |
+|---|---|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 1.203 | 1.843 | 59.52 | 3.46 | 1.320 | 0 | 1.14 | 3 min 2 s |
+| ss_125C_1v71 | 1.243 | 1.717 | 59.27 | 4.08 | 1.528 | 0 | 1.69 | 3 min 46 s |
+| ff_n40C_1v89 | 1.339 | 1.899 | 57.68 | 3.44 | 1.598 | 0 | 1.02 | 3 min 39 s |
+
+The fit took 160 to 198 s of each run. The fitted blocks were:
+
+| corner | Icp code 0 to 7 (uA) | mismatch (worst code) | leakage | R1, C1, C2 | minimum pulse | divider top, delay |
+|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 19.50 to 53.84 | +1.14% (code 1) | about -2 fA | 8.99 kOhm, 47.07 pF, 2.19 pF | 317 ps | 2.80 GHz, 205 ps |
+| ss_125C_1v71 | 15.55 to 42.54 | +1.69% (code 4) | -52 pA | 10.76 kOhm, 52.84 pF, 2.46 pF | 417 ps | 2.20 GHz, 271 ps |
+| ff_n40C_1v89 | 24.50 to 67.79 | -1.02% (code 7) | about 0 | 7.51 kOhm, 41.62 pF, 1.94 pF | 242 ps | 3.40 GHz, 161 ps |
+
+We set the fit's mismatch beside the pump bench's, from `signoff sim signoff/lahfwd.toml pump --corner C --samples 0 -j 2` with the cells of commit 834a1fb. The two do not measure the same condition. The fit takes the worst of the eight codes at 0.50 VDD, and the bench takes the trimmed code (2 at all three corners) at four levels of vctrl from 0.45 V to VDD - 0.45 V.
+
+| corner | fit, worst code (%) | fit, code 2 (%) | pump bench, icp_mismatch_pct | lone-pulse fit (%) |
+|---|---|---|---|---|
+| tt_027C_1v80 | 1.14 | 0.99 | 1.17 | 14.9 |
+| ss_125C_1v71 | 1.69 | 1.61 | 1.05 | 11.0 |
+| ff_n40C_1v89 | 1.02 | 0.33 | 1.32 | 16.9 |
+
+The fit's worst code now lies within 0.7 percentage points of the pump bench at every corner, where the lone pulses read 11.0 to 16.9% against 1.05 to 1.32%. The static phase error that the model takes from it is about 3.6 ps at tt_027C_1v80, 1.14% of the 317 ps minimum pulse.
+
+The pairs also give Icp closer to the pump bench. At code 2 the fit gives 29.23, 23.25 and 36.80 uA at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89, and the pump bench 29.30 to 29.45, 23.29 to 23.46 and 36.94 to 37.10 uA at its two vctrl levels either side of 0.50 VDD. The lone-pulse deck gave 28.06 uA at tt_027C_1v80 (rerun outside signoff with the corner's header from the pump run). The fit now takes Icp from the pairs too, and bw_min_mhz is 2 to 5% above the fd2663c table, in line with the higher Icp.
 
 With `tests/faults/pump_unit_leg.patch` applied to a copy of the project, the same command at tt_027C_1v80 gave Icp of 9.53 to 25.14 uA, bw_min_mhz = 0.647, bw_max_mhz = 0.944 and pm_min_deg = 53.1, so bandwidth_min fails. That run used the bench before its slow-ring retry, which gives no retry at this corner. The fault was not run at the other two corners.
+
+`tests/faults/model_pump_half.patch` halves the up and down currents of the model's pump (`lahfwd_model_pump`) at every code, and the sign-off expects model_agreement to fail under it. It has not been run through the loop bench. As a model-only estimate of what the loop bench's comparison will see, we ran `lahfwd.model.locked_response` from a script outside the project on the parameter file of each run in the table above, once as fitted and once with every Icp halved, which is what the patch does inside the model. Each run holds vctrl at the fitted 0.50 VDD preset level, starts a reference of exactly 50.000 MHz 2 ns after the model's next fb edge (as the loop bench does), pulls in over 200 reference edges, takes a 2 ns step and runs 100 edges more. Band and code are those that the logic chose at N = 24, and at ss_125C_1v71 also those of the pump bench, since the logic chose band 0 there and the pump bench band 1. With the patch applied to a copy of the project, the same run at tt_027C_1v80 gave exactly the errors of the run with Icp halved in the parameters.
+
+| corner | band, code | Icp | largest difference after the step | edge after the step |
+|---|---|---|---|---|
+| tt_027C_1v80 | 3, 2 | 29.23 uA | 32.5% | 8 |
+| ss_125C_1v71 | 0, 1 | 19.40 uA | 33.7% | 7 |
+| ss_125C_1v71 | 1, 2 | 23.25 uA | 32.4% | 9 |
+| ff_n40C_1v89 | 7, 2 | 36.80 uA | 32.9% | 8 |
+
+The difference is in % of the step, and it peaks 7 to 9 edges after the step, so the first 40 edges give the same figures. Both runs of each pair were within 15 ps of zero error over the 20 edges before the step. These compare two model runs. The loop bench compares the halved model with the transistor settling run, so what it reads also holds the fitted model's own error against the transistors.
 
 ## Problems met
 
 - Verilator 5.046 turns `$realtime` into an integer when it is multiplied (`$realtime * 1.0e-9`), which rounded every edge to a whole nanosecond. The time is now copied into a real first, in `lahfwd_model_pkg::now`.
 - A pump driven against a rail restarted its rail segment forever. The restart recomputed vctrl a few 1e-17 V past the rail, and the next crossing came 1e-24 s later, a zero delay at the 1 fs precision. vctrl now snaps to a rail within 1 nV, and crossings inside the time precision are ignored.
-- The first pump fit used operating points with up or dn held on. The replica amplifier then retrims the down current, which read as 34% mismatch. Short pulses now give the currents as the loop sees them.
+- The first pump fit used operating points with up or dn held on. The replica amplifier then retrims the down current, which read as 34% mismatch. Short pulses replaced them.
+- The next fit fired a lone 3 ns up pulse and a lone 3 ns down pulse 4 ns after it, and read 11.0 to 16.9% mismatch against 1.05 to 1.32% from the pump bench. The down pulse came while the replica loop was still settling from the up pulse. With the same deck at tt_027C_1v80 (outside signoff), moving the down pulse to 17 ns and 37 ns after the up pulse gave 3.0% and -0.58% instead of 14.9%. The fit now drives overlapping pairs one reference period apart, as the detector does in lock (Pump currents, above).
 - The locked bench released the detector at the same time step as an fb edge, so dn could start from that edge and pump for a whole period. The release now comes a quarter period after the edge.
 - The cold start bench waited for reference edges during the outage, when there are none, and ran on without end. The outage is now a delay.
 - The lock flag keeps its value through HOLD, because its detector runs on the reference. Relock is therefore timed to LOCKED after CLOSE.
