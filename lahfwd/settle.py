@@ -124,3 +124,65 @@ def wrong_corrections(steps, charges):
     if np.any(steps == 0):
         raise measure.MeasureError("a step of zero has no right sign")
     return int(np.count_nonzero(np.sign(charges) != -np.sign(steps)))
+
+
+# PULL-IN AND THE STEP
+
+def pull_in(edges, errors, step, band, settled):
+    """Time from the first reference edge to the edge from which |error| stays within band up to the step.
+
+    errors[k] belongs to edges[k], and the step moves edge `step` and every
+    later one. Pull-in counts as complete only if at least `settled` edges
+    before the step lie inside the band.
+    """
+    edges = measure._edges(edges, "reference edges")
+    errors = np.asarray(errors, dtype=float)
+    if errors.shape != edges.shape or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("pull-in needs one finite error for each reference edge")
+    if not (settled >= 1 and 0 < step <= edges.size and band > 0):
+        raise measure.MeasureError(f"a step at edge {step} of {edges.size} leaves no pull-in to read")
+    outside = np.flatnonzero(np.abs(errors[:step]) > band)
+    entered = int(outside[-1]) + 1 if outside.size else 0
+    if step - entered < settled:
+        raise measure.MeasureError(
+            f"pull-in is not complete before the step: {step - entered} edges inside {band * 1e12:.0f} ps before it, "
+            f"not {settled}")
+    return float(edges[entered] - edges[0])
+
+
+def step_difference(first, second, step, cycles, size):
+    """Largest |first - second| over `cycles` errors from edge `step` on, in % of the step's size."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.ndim != 1 or second.ndim != 1:
+        raise measure.MeasureError("the step comparison needs two lists of errors")
+    if size == 0 or cycles < 1 or step < 0:
+        raise measure.MeasureError("the step comparison needs a step and cycles after it")
+    if min(first.size, second.size) < step + cycles:
+        raise measure.MeasureError(f"the step comparison needs {step + cycles} errors in each run, and they hold "
+                                   f"{first.size} and {second.size}")
+    window = slice(step, step + cycles)
+    difference = np.abs(first[window] - second[window])
+    if not np.all(np.isfinite(difference)):
+        raise measure.MeasureError("a phase error in the step comparison is not finite")
+    return float(np.max(difference) / abs(size) * 100)
+
+
+# HELD RING
+
+def rate_error(measured, target, tolerance):
+    """Relative error of a measured rate against its target, which must lie within tolerance."""
+    if not (math.isfinite(measured) and measured > 0 and target > 0):
+        raise measure.MeasureError(f"a rate of {measured} Hz can't be checked")
+    error = measured / target - 1
+    if abs(error) > tolerance:
+        raise measure.MeasureError(f"the rate is {measured / 1e9:.5f} GHz, {error * 100:+.3f}% from "
+                                   f"{target / 1e9:.5f} GHz, outside {tolerance * 100:g}%")
+    return error
+
+
+def drift(early, late):
+    """Change of a period from the early window to the late one, in % of the early one."""
+    if not (math.isfinite(early) and math.isfinite(late) and early > 0 and late > 0):
+        raise measure.MeasureError(f"periods of {early} and {late} s give no drift")
+    return (late / early - 1) * 100

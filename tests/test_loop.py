@@ -73,7 +73,7 @@ def test_ring_period_needs_five_periods_in_time_order():
 
 
 def test_reference_train_steps_late_then_early():
-    train, offsets = loop.reference_train(100e-9, 20e-9)
+    train, offsets = loop.reference_train(100e-9)
     assert train.size == loop.TEN_CYCLES
     late, early = loop.STEP_CYCLES
     assert train[late - 1] == pytest.approx(100e-9 + (late - 1) * 20e-9)
@@ -151,15 +151,15 @@ def test_a_burst_inside_the_idle_hold_fails():
 
 
 def test_placed_train_is_the_runs_own_when_it_agrees_with_the_held_ring():
-    text = "train_first_s = 1.523400e-07\ntrain_period_s = 2.190000e-08\n"
+    text = "train_first_s = 1.523400e-07\nfb_period_s = 2.190000e-08\n"
     start = {"first": 152.3404e-9, "period": 21.9003e-9}
-    assert loop.placed_train(text, start) == pytest.approx((152.34e-9, 21.9e-9), abs=1e-18)
+    assert loop.placed_train(text, start) == pytest.approx(152.34e-9, abs=1e-18)
 
 
 @pytest.mark.parametrize("first, period", [(152.3400e-9 + 2e-12, 21.9e-9), (152.3400e-9 - 2e-12, 21.9e-9),
                                            (152.34e-9, 21.9e-9 + 2e-12), (152.34e-9, 21.9e-9 - 2e-12)])
 def test_placed_train_fails_when_the_run_and_the_bench_disagree(first, period):
-    text = "train_first_s = 1.523400e-07\ntrain_period_s = 2.190000e-08\n"
+    text = "train_first_s = 1.523400e-07\nfb_period_s = 2.190000e-08\n"
     with pytest.raises(spice.SimulationError, match="placed its train"):
         loop.placed_train(text, {"first": first, "period": period})
 
@@ -167,3 +167,211 @@ def test_placed_train_fails_when_the_run_and_the_bench_disagree(first, period):
 def test_placed_train_fails_without_the_runs_figures():
     with pytest.raises(spice.SimulationError, match="lacks"):
         loop.placed_train("train_first_s = 1.5e-07\n", {"first": 1.5e-7, "period": 2.19e-8})
+
+
+# SETTLING RUN
+
+def test_settle_train_runs_at_the_reference_and_steps_late_once():
+    train = loop.settle_train(200e-9)
+    assert train.size == loop.STEP_EDGE + loop.AFTER_STEP
+    gaps = np.diff(train)
+    assert gaps[:loop.STEP_EDGE - 1] == pytest.approx(20e-9, abs=1e-15)
+    assert gaps[loop.STEP_EDGE - 1] == pytest.approx(20e-9 + loop.PHASE_STEP, abs=1e-15)
+    assert gaps[loop.STEP_EDGE:] == pytest.approx(20e-9, abs=1e-15)
+    assert train[0] == 200e-9
+
+
+def _settled_errors(pulled_edges, tail_ps=30.0):
+    """Errors that fall from -2 ns to within 100 ps at edge pulled_edges, then a 2 ns step that decays to tail_ps."""
+    count = loop.STEP_EDGE + loop.AFTER_STEP
+    cycles = np.arange(count)
+    errors = np.full(count, 20e-12)
+    errors[:pulled_edges] = np.linspace(-2e-9, -150e-12, pulled_edges)
+    after = cycles[loop.STEP_EDGE:] - loop.STEP_EDGE
+    errors[loop.STEP_EDGE:] = tail_ps * 1e-12 + 2e-9 * np.exp(-after / 4.0)
+    return 150e-9 + 20e-9 * cycles, errors
+
+
+def test_settle_figures_read_pull_in_and_the_last_cycles():
+    reference, errors = _settled_errors(100)
+    figures = loop.settle_figures(reference, errors)
+    assert figures["pull_in_us"] == pytest.approx(2.0)
+    assert figures["phase_error_ps"] == pytest.approx(30.0, abs=0.01)
+    assert figures["lock_error_ps"] == pytest.approx(30.0 + 2000 * np.exp(-(loop.AFTER_STEP - 20) / 4.0), abs=1e-6)
+
+
+def test_settle_figures_are_withheld_when_the_step_comes_before_pull_in():
+    reference, errors = _settled_errors(loop.STEP_EDGE - 5)
+    with pytest.raises(measure.MeasureError, match="not complete"):
+        loop.settle_figures(reference, errors)
+
+
+def test_model_step_starts_the_model_on_the_runs_offset(monkeypatch, tmp_path):
+    from lahfwd import model
+    asked = {}
+    cycles = loop.STEP_EDGE + loop.AFTER_STEP
+    response = np.where(np.arange(cycles) >= loop.STEP_EDGE, 0.0, -2e-9)
+    response[30:loop.STEP_EDGE] = 10e-12
+
+    def locked_response(parameters, band, icp, program, swallow, vctrl, steps, count, folder, executable=None):
+        asked.update(fref=parameters["fref"], band=band, icp=icp, vctrl=vctrl, steps=steps, count=count)
+        return response.copy()
+
+    monkeypatch.setattr(model, "locked_response", locked_response)
+    # the model's ring runs at 1.1 GHz at 0.9 V, so its fb period there is 21.818 ns
+    parameters = {"ring": {3: [(0.8, 1.0e9), (1.0, 1.2e9)]}}
+    run = response.copy()
+    run[loop.STEP_EDGE + 4] += 300e-12
+    reference = 113.5e-9 + 20e-9 * np.arange(cycles)
+    difference, pulled = loop.model_step(parameters, {"band": 3}, 2, 0.9, reference, run, tmp_path / "settle", None)
+    assert asked["fref"] == 50e6 and asked["band"] == 3 and asked["icp"] == 2 and asked["vctrl"] == 0.9
+    assert asked["count"] == cycles
+    assert asked["steps"][loop.STEP_EDGE] == pytest.approx(2e-9)
+    assert asked["steps"][0] == pytest.approx(24 / 1.1e9 + 2e-9 - 20e-9)
+    assert difference == pytest.approx(15.0)
+    assert pulled == pytest.approx(30 * 20e-9)
+
+
+# TEN CYCLES AT 24 x 50 MHz
+
+def test_first_hold_interpolates_the_curve_for_24_times_50_mhz():
+    volts = np.array([0.0, 0.54, 0.72, 0.81, 0.9, 0.99, 1.08, 1.26, 1.8])
+    curve = 1.0e9 + (volts - 0.9) * np.where(volts < 0.9, 0.5e9, 1.0e9)
+    hold, gain = loop.first_hold({"band": 1, "volts": volts, "curve": curve})
+    assert hold == pytest.approx(1.1)
+    assert gain == pytest.approx(1.0e9)
+    hold, gain = loop.first_hold({"band": 1, "volts": volts, "curve": curve + 0.35e9})
+    assert hold == pytest.approx(0.6)
+    assert gain == pytest.approx(0.5e9)
+
+
+def test_first_hold_fails_when_the_band_cannot_reach_the_target():
+    volts = np.array([0.0, 0.9, 1.8])
+    with pytest.raises(spice.SimulationError, match="can't be held"):
+        loop.first_hold({"band": 1, "volts": volts, "curve": np.array([0.5e9, 0.8e9, 1.1e9])})
+    with pytest.raises(spice.SimulationError, match="can't be held"):
+        loop.first_hold({"band": 1, "volts": volts, "curve": np.array([1.3e9, 1.5e9, 1.7e9])})
+
+
+def _run_corrections(text, hold, ring):
+    """The control lines run as ngspice would, with ring(hold) giving the ck period read at each pause."""
+    names = {"hold_0": hold}
+    skipping = False
+    for line in text.split("\n"):
+        words = line.split()
+        if words[0] == "if":
+            skipping = not eval(line[3:], {"abs": abs}, names)
+        elif words[0] == "end":
+            skipping = False
+        elif words[0] == "let" and not skipping:
+            name = words[1]
+            if name.startswith("ring_"):
+                names[name] = ring(names[f"hold_{int(name[5:]) - 1}"])
+            else:
+                names[name] = eval(line.split("=", 1)[1], {"abs": abs}, names)
+    return names
+
+
+def test_hold_corrections_pause_in_order():
+    text = loop.hold_corrections((30e-9, 50e-9), "0.9000", 833e-12, 1.0e9, "1.667e-11", 300e-9)
+    lines = text.split("\n")
+    assert lines[:2] == ["stop when time > 3e-08", "tran 1.667e-11 3.000000e-07 0 1.667e-11"]
+    assert lines.count("resume") == 1 and "stop when time > 5e-08" in lines
+    assert "meas tran ck_last_2 when v(xip.ck)=0.9000 rise=last from=3.5e-08 to=5e-08" in lines
+    assert lines[-1] == "alter vhold = hold_2"
+
+
+@pytest.mark.parametrize("start", [0.95, 1.02])
+def test_hold_corrections_reach_the_target_with_the_whole_ips_own_gain(start):
+    # the whole IP: 1.2 GHz at 0.98 V with 0.74 GHz/V, against the tuning curve's 0.9 GHz/V
+    ring = lambda hold: 1 / (1.2e9 + 0.74e9 * (hold - 0.98))  # noqa: E731
+    text = loop.hold_corrections((40e-9, 65e-9), "0.9000", 833e-12, 0.9e9, "1.667e-11", 300e-9)
+    names = _run_corrections(text, start, ring)
+    assert names["gain_1"] == pytest.approx(0.9e9)
+    assert names["hold_1"] == pytest.approx(start + (0.98 - start) * 0.74 / 0.9)
+    assert names["gain_2"] == pytest.approx(0.74e9, rel=1e-6)
+    assert names["hold_2"] == pytest.approx(0.98, abs=1e-9)
+
+
+def test_hold_corrections_keep_the_tuning_gain_after_a_small_move():
+    ring = lambda hold: 1 / (1.2e9 + 0.74e9 * (hold - 0.98))  # noqa: E731
+    text = loop.hold_corrections((40e-9, 65e-9), "0.9000", 833e-12, 0.9e9, "1.667e-11", 300e-9)
+    names = _run_corrections(text, 0.9805, ring)
+    assert names["gain_2"] == pytest.approx(0.9e9)
+    assert abs(names["hold_2"] - 0.98) < abs(names["hold_1"] - 0.98) < 0.5e-3
+
+
+def test_reference_rate_is_read_before_the_first_step():
+    train, _ = loop.reference_train(100e-9)
+    assert loop.reference_rate(train) == pytest.approx(50e6, rel=1e-9)
+    assert loop.reference_rate(loop.reference_train(100e-9, 20.02e-9)[0]) == pytest.approx(50e6 / 1.001, rel=1e-9)
+    with pytest.raises(measure.MeasureError, match="fewer than"):
+        loop.reference_rate(train[:3])
+
+
+def test_ring_drift_compares_the_window_after_the_last_correction_with_the_last_one():
+    release = 112e-9
+    early = loop.CORRECTIONS[-1] + loop.DRIFT_GAP + loop.HELD_WINDOW
+    time = np.arange(0, release + 2e-9, 5e-12)
+    # 833 ps up to the end of the early window, then 833.5 ps
+    period = np.where(time < early, 833e-12, 833.5e-12)
+    phase = np.cumsum(np.diff(time, prepend=0.0) / period)
+    table = {"time": time, "v(xip.ck)": 0.9 * (1 + np.sin(2 * np.pi * phase))}
+    assert loop.ring_drift(table, 1.8, release) == pytest.approx(0.060024, abs=0.002)
+    table["v(xip.ck)"] = 0.9 * (1 + np.sin(2 * np.pi * time / 833e-12))
+    assert loop.ring_drift(table, 1.8, release) == pytest.approx(0.0, abs=0.001)
+
+
+@pytest.mark.parametrize("fb_phase, expected", [(3.2e-9, 103.7e-9), (13.2e-9, 93.7e-9), (12.0e-9, 92.5e-9),
+                                                (11.9e-9, 112.4e-9)])
+def test_last_burst_edge_follows_an_fb_edge_no_earlier_than_planned(fb_phase, expected):
+    feedback = fb_phase + 20e-9 * np.arange(6)
+    pause = feedback[3] + 1e-9
+    assert loop.last_burst_edge(feedback, pause, 92.5e-9) == pytest.approx(expected, abs=1e-15)
+
+
+def test_last_burst_edge_reads_fb_only_before_the_pause():
+    feedback = np.array([3.2e-9, 23.2e-9, 43.2e-9, 63.2e-9, 83.7e-9])
+    # the edge after the pause, half a nanosecond late, must not count
+    assert loop.last_burst_edge(feedback, 70e-9, 92.5e-9) == pytest.approx(103.7e-9, abs=1e-15)
+    with pytest.raises(measure.MeasureError, match="no fb edge"):
+        loop.last_burst_edge(feedback, 2e-9, 92.5e-9)
+
+
+def test_placed_last_edge_must_agree_with_fb():
+    time = np.arange(0, 120e-9, 5e-12)
+    fb = 0.9 * (1 + np.sin(2 * np.pi * (time - 3.2e-9) / 20e-9))
+    table = {"time": time, "v(fb)": fb}
+    assert loop.placed_last_edge("last_edge_s = 1.037e-07\n", table, 1.8, 92.5e-9) == pytest.approx(103.7e-9)
+    with pytest.raises(spice.SimulationError, match="last burst edge"):
+        loop.placed_last_edge("last_edge_s = 1.037030e-07\n", table, 1.8, 92.5e-9)
+    with pytest.raises(spice.SimulationError, match="lacks"):
+        loop.placed_last_edge("train_first_s = 1.037e-07\n", table, 1.8, 92.5e-9)
+
+
+def _held_run(ring_time):
+    """A ten-cycle run's log and table up to just after the release, with the ring held at ring_time."""
+    time = np.arange(0, 140e-9, 5e-12)
+    fb_phase = 7.3e-9
+    ck = 0.9 * (1 + np.sin(2 * np.pi * time / ring_time))
+    fb = 0.9 * (1 + np.sin(2 * np.pi * (time - fb_phase) / (loop.RATIO * ring_time)))
+    planned = 92.5e-9
+    last = loop.last_burst_edge(measure.crossings(time, fb, 0.9, "rise"), loop.CORRECTIONS[-1], planned)
+    release = last + 0.4e-9
+    table = {"time": time, "v(xip.ck)": ck, "v(fb)": fb, "v(pfd_rst)": np.where(time < release, 1.8, 0.0),
+             "v(xip.vctrl)": np.full(time.size, 0.99), "v(xip.xlpf.zero)": np.full(time.size, 0.99)}
+    text = f"last_edge_s = {last:.10e}\nhold_2 = 9.9200000000e-01\n"
+    return text, 600.0, table, planned, 0.990
+
+
+@pytest.mark.parametrize("ring_time", [1 / 1.1970e9, 1 / 1.2030e9, 1 / 1.134e9])
+def test_ten_cycles_are_withheld_off_24_times_50_mhz(ring_time):
+    with pytest.raises(loop.OffFrequency, match="outside 0.2%"):
+        loop.ten_cycle_figures(type("C", (), {"vdd": 1.8})(), _held_run(ring_time), None)
+
+
+@pytest.mark.parametrize("ring_time", [1 / 1.1990e9, 1 / 1.2010e9])
+def test_ten_cycles_go_on_inside_the_tolerance(ring_time):
+    # the frequency check passes, and the run's own train figures are the next thing the bench asks for
+    with pytest.raises(spice.SimulationError, match="lacks train_first_s"):
+        loop.ten_cycle_figures(type("C", (), {"vdd": 1.8})(), _held_run(ring_time), None)

@@ -1,9 +1,12 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from lahfwd import measure, settle
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 # DECK TEMPLATES
@@ -152,3 +155,104 @@ def test_corrections_refuse_a_step_of_zero_or_a_missing_charge():
         settle.wrong_corrections([0.0], [1e-15])
     with pytest.raises(measure.MeasureError):
         settle.wrong_corrections([200e-12, -200e-12], [1e-15])
+
+
+# PULL-IN AND THE STEP
+
+def _pull_in_case(errors_ps):
+    edges = 150e-9 + 20e-9 * np.arange(len(errors_ps))
+    return edges, np.asarray(errors_ps, dtype=float) * 1e-12
+
+
+def test_pull_in_ends_at_the_edge_after_the_last_one_outside_the_band():
+    edges, errors = _pull_in_case([-2000, -900, 400, -150, 101, 60, -40, 20, 10, 5, 3, 2000, 900])
+    # the last error over 100 ps before the step (edge 11) is edge 4, so pull-in ends at edge 5
+    assert settle.pull_in(edges, errors, 11, 100e-12, 3) == pytest.approx(100e-9)
+    assert settle.pull_in(edges, -errors, 11, 100e-12, 3) == pytest.approx(100e-9)
+
+
+def test_pull_in_is_zero_when_the_run_starts_inside_the_band():
+    edges, errors = _pull_in_case([50, 40, 30, 20, 10, 5, 2000])
+    assert settle.pull_in(edges, errors, 6, 100e-12, 3) == 0.0
+
+
+def test_pull_in_fails_when_too_few_edges_settle_before_the_step():
+    edges, errors = _pull_in_case([-2000, -900, 400, -150, 60, 40, 2000])
+    with pytest.raises(measure.MeasureError, match="not complete"):
+        settle.pull_in(edges, errors, 6, 100e-12, 3)
+    with pytest.raises(measure.MeasureError, match="not complete"):
+        settle.pull_in(edges, errors, 4, 100e-12, 1)
+
+
+def test_pull_in_from_a_case_file():
+    table = np.loadtxt(CASES / "settle_errors_pull_in.txt")
+    assert settle.pull_in(table[:, 0], table[:, 1], 60, 100e-12, 20) == pytest.approx(table[23, 0] - table[0, 0])
+
+
+@pytest.mark.parametrize("edges, errors, step", [
+    ([0.0, 20e-9, 40e-9], [0.0, 0.0], 2),
+    ([0.0, 40e-9, 20e-9], [0.0, 0.0, 0.0], 2),
+    ([0.0, 20e-9, 40e-9], [0.0, float("nan"), 0.0], 2),
+    ([0.0, 20e-9, 40e-9], [0.0, 0.0, 0.0], 0),
+    ([0.0, 20e-9, 40e-9], [0.0, 0.0, 0.0], 4),
+])
+def test_pull_in_refuses_garbled_input(edges, errors, step):
+    with pytest.raises(measure.MeasureError):
+        settle.pull_in(edges, errors, step, 100e-12, 1)
+
+
+def test_pull_in_refuses_a_garbled_case_file():
+    with pytest.raises(ValueError):
+        table = np.loadtxt(CASES / "settle_errors_garbled.txt")
+        settle.pull_in(table[:, 0], table[:, 1], 60, 100e-12, 20)
+
+
+def test_step_difference_is_the_largest_gap_after_the_step_in_either_order():
+    run = np.array([900.0, 50, 50, 2050, 1500, 800, 300, 100]) * 1e-12
+    model = np.array([0.0, 40, 60, 2040, 1700, 1100, 500, 120]) * 1e-12
+    # the 900 ps gap at edge 0 lies before the step and does not count; edge 5 gives 300 ps of a 2 ns step
+    assert settle.step_difference(model, run, 3, 5, 2e-9) == pytest.approx(15.0)
+    assert settle.step_difference(run, model, 3, 5, 2e-9) == pytest.approx(15.0)
+    assert settle.step_difference(model, run, 3, 5, -2e-9) == pytest.approx(15.0)
+    assert settle.step_difference(model, run, 3, 2, 2e-9) == pytest.approx(10.0)
+
+
+def test_step_difference_sees_a_response_of_half_the_speed():
+    cycles = np.arange(80)
+    run = 2e-9 * np.exp(-cycles / 10.0)
+    slow = 2e-9 * np.exp(-cycles / 20.0)
+    # exp(-k/20) - exp(-k/10) peaks at k = 20 ln 2, at a quarter of the step
+    assert settle.step_difference(slow, run, 0, 40, 2e-9) == pytest.approx(25.0, abs=0.1)
+
+
+def test_step_difference_needs_both_runs_to_cover_the_window():
+    with pytest.raises(measure.MeasureError, match="needs 45 errors"):
+        settle.step_difference(np.zeros(50), np.zeros(44), 5, 40, 2e-9)
+    with pytest.raises(measure.MeasureError, match="needs 45 errors"):
+        settle.step_difference(np.zeros(44), np.zeros(50), 5, 40, 2e-9)
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        settle.step_difference(np.full(50, np.nan), np.zeros(50), 5, 40, 2e-9)
+    with pytest.raises(measure.MeasureError):
+        settle.step_difference(np.zeros(50), np.zeros(50), 5, 40, 0.0)
+
+
+# HELD RING
+
+@pytest.mark.parametrize("measured, error", [(1.2012e9, 0.001), (1.1988e9, -0.001), (1.2e9, 0.0)])
+def test_rate_error_inside_the_tolerance(measured, error):
+    assert settle.rate_error(measured, 1.2e9, 0.002) == pytest.approx(error)
+
+
+@pytest.mark.parametrize("measured", [1.2030e9, 1.1970e9, 0.6e9, 2.4e9, 0.0, float("nan")])
+def test_rate_error_outside_the_tolerance_fails(measured):
+    with pytest.raises(measure.MeasureError):
+        settle.rate_error(measured, 1.2e9, 0.002)
+
+
+def test_drift_is_positive_when_the_period_grows():
+    assert settle.drift(833e-12, 833.5e-12) == pytest.approx(0.060024, rel=1e-4)
+    assert settle.drift(833.5e-12, 833e-12) == pytest.approx(-0.059988, rel=1e-4)
+    with pytest.raises(measure.MeasureError):
+        settle.drift(0.0, 833e-12)
+    with pytest.raises(measure.MeasureError):
+        settle.drift(833e-12, float("nan"))

@@ -15,7 +15,9 @@ from lahfwd import bench, cosim, divider, fit, measure, retime, ring, settle, sp
 
 HERE = Path(__file__).resolve().parent
 REFERENCE = 50e6
+REFERENCE_PERIOD = 1 / REFERENCE
 RATIO = 24
+TARGET = RATIO * REFERENCE
 PROGRAM, SWALLOW = 6, 0
 CROSSOVER = 1.5e6
 R1 = 9e3
@@ -35,12 +37,15 @@ CORES = 2
 # Register writes land on ref_in edges, so a burst of edges 3 ns apart programs the logic.
 BURST_PERIOD = 3e-9
 RESET_RELEASE = 1e-9
-IDLE_EDGES = 30                # in IDLE with the lock band, while the ring settles after its start (doc/notes/loop.md)
+IDLE_EDGES = 24                # in IDLE with the lock band, for the held vctrl's corrections (doc/notes/loop.md)
 IDLE_HOLD = 20e-9              # the logic's IDLE outputs held from the operating point (lahfwd/cosim.py)
 
 # SETTLING RUN
-SETTLE_RUN = 2.6e-6
-PHASE_STEP = 2e-9
+PHASE_STEP = 2e-9              # the start's offset, and the step once pulled in, both delaying the reference
+STEP_EDGE = 200                # reference edges from the release to the step, past the slowest corner's pull-in
+AFTER_STEP = 100               # reference edges from the step to the end of the run
+PULL_IN_BAND = 100e-12
+COMPARED_CYCLES = AFTER_STEP   # model against the run from the step
 LAST_CYCLES = 20
 SHARPNESS = 100                # fb edges of about 60 ps
 AMPLITUDE_RATE = 1e7           # 1/s, holds the pair on its circle over 100 ns
@@ -56,6 +61,14 @@ HELD_GUARD = 1e-9              # left out before the release
 RELEASE_CLEARANCE = 2e-9      # the first reference edge after the release, at least
 TRAIN_TAIL = 0.2e-9            # the run goes on this long past half a period after the last edge
 TRAIN_AGREEMENT = 1e-12        # the run's train against the bench's reading of the same held ring
+LOCK_TOLERANCE = 0.002         # of the held ring against 24 x 50 MHz
+HOLD_OHMS = 1
+CORRECTIONS = (50e-9, 67e-9)   # pauses that correct the held vctrl, each reading the CORRECTION_WINDOW before it
+CORRECTION_WINDOW = 15e-9
+SECANT_HOLD = 1e-3             # V, the least hold change from which a correction takes the whole IP's own gain
+DRIFT_GAP = 2e-9               # after the last correction, before the early drift window
+FB_LEAD = 0.5e-9               # of the fb edge before the last burst edge
+BAND_SETTLING = 20e-9          # from the manual-codes write to the first correction window, the ring's period settling
 
 # REGISTER PROGRAM
 RESET_EDGES = 2                # reset synchroniser
@@ -214,9 +227,9 @@ def ring_period(clock):
 
 
 def window_and_delay(corner, tuning, bypass):
-    """The retiming flop's window at the ring's period, and the divider's delay from its own chain run (lahfwd/divider.py)."""
+    """The retiming flop's window at 24 x 50 MHz, and the divider's delay from its own chain run (lahfwd/divider.py)."""
     try:
-        window = retime.window(corner, 1 / tuning["frequency"])
+        window = retime.window(corner, 1 / TARGET)
     except measure.MeasureError as error:
         print(f"retiming window: {error}", file=sys.stderr)
         window = None
@@ -228,14 +241,24 @@ def window_and_delay(corner, tuning, bypass):
 SETTLE_COLUMNS = ["v(ref_in)", "v(fb)", "v(vctrl)", "v(xlpf.zero)", "v(pfd_rst)", "v(bias_en)", "v(iref)"]
 
 
+def settle_train(first):
+    """The settling run's reference: every REFERENCE_PERIOD from first, PHASE_STEP later from edge STEP_EDGE on."""
+    offsets = np.where(np.arange(STEP_EDGE + AFTER_STEP) >= STEP_EDGE, PHASE_STEP, 0.0)
+    return first + REFERENCE_PERIOD * np.arange(offsets.size) + offsets
+
+
 def settle_deck(corner, tuning, code, library, delay, bypass, latency, name="settle"):
-    """Transistor detector, pump, filter and bias with the logic; the ring and divider as a phase integrator."""
-    period = RATIO / tuning["frequency"]
+    """Transistor detector, pump, filter and bias with the logic; the ring and divider as a phase integrator.
+
+    The integrator runs at the ring's rate at the preset, with an fb edge
+    PHASE_STEP before the first reference edge after the burst, and the
+    reference runs at exactly REFERENCE from there.
+    """
     sequence = program(tuning, code, bypass, latency)
     edges = burst(sequence)
-    first = edges[-1] + period
-    stop = first + SETTLE_RUN
-    train = first + period * np.arange(int(SETTLE_RUN / period) + 2)
+    first = edges[-1] + REFERENCE_PERIOD
+    train = settle_train(first)
+    stop = train[-1] + REFERENCE_PERIOD / 4
     x0, y0 = settle.start_angle(first - PHASE_STEP, tuning["frequency"], RATIO, delay)
     outputs = ["icp2", "icp1", "icp0", "frz", "pre", "vsel1", "vsel0", "bias_en", "pfd_rst"]
     ring_load = [f"xmring_load{index} vdd vctrl 0 0 sky130_fd_pr__nfet_01v8 w={width} l=0.5 nf=1" for index, width in
@@ -257,28 +280,43 @@ def settle_deck(corner, tuning, code, library, delay, bypass, latency, name="set
 RING_CONTROL_WIDTHS = (17, 17, 17, 4.25)
 
 
-def settle_figures(corner, table, last_burst_edge):
+def settle_errors(corner, table, last_burst_edge):
+    """Reference edges after the release and the detector error at each, checked to be the whole train."""
     half = corner.vdd / 2
     release = released(table, corner.vdd, last_burst_edge)
     reference = measure.crossings(table["time"], table["v(ref_in)"], half, "rise")
     reference = reference[reference > release]
+    if reference.size != STEP_EDGE + AFTER_STEP:
+        raise measure.MeasureError(f"the settling run gave {reference.size} reference edges after the release, "
+                                   f"not {STEP_EDGE + AFTER_STEP}")
     feedback = measure.crossings(table["time"], table["v(fb)"], half, "rise")
     errors = measure.phase_errors(reference, feedback)
-    np.savetxt(corner.folder / "settle_errors.txt", np.column_stack([reference, errors]), header="reference_edge_s phase_error_s")
+    np.savetxt(corner.folder / "settle_errors.txt", np.column_stack([reference, errors]),
+               header="reference_edge_s phase_error_s")
+    held, _ = held_vctrl(table, release, "v(vctrl)", "v(xlpf.zero)")
+    return reference, errors, held
+
+
+def settle_figures(reference, errors):
+    """Pull-in before the step, then the lock figures over the run's last cycles after it."""
+    pulled = settle.pull_in(reference, errors, STEP_EDGE, PULL_IN_BAND, LAST_CYCLES)
     worst, mean = measure.lock_figures(errors, LAST_CYCLES)
-    return {"lock_error_ps": worst * 1e12, "phase_error_ps": mean * 1e12, "settle_first_error_ps": errors[0] * 1e12}
+    return {"pull_in_us": pulled * 1e6, "lock_error_ps": worst * 1e12, "phase_error_ps": mean * 1e12}
 
 
 def settling_run(corner, tuning, code, library, delay, bypass, latency):
     deck, last_burst_edge = settle_deck(corner, tuning, code, library, delay, bypass, latency)
     _, _, wall = spice.run(deck, corner.folder, "settle", timeout=3600)
     table = spice.read_table(corner.folder / "settle.txt", SETTLE_COLUMNS)
-    out = {"settle_wall_s": wall}
+    out, run = {"settle_wall_s": wall}, None
     try:
-        out.update(settle_figures(corner, table, last_burst_edge))
+        run = settle_errors(corner, table, last_burst_edge)
+        out["settle_vctrl_start_v"] = run[2]
+        out.update(settle_figures(*run[:2]))
     except measure.MeasureError as error:
-        print(f"settling run: {error}", file=sys.stderr)
-    return out
+        print(f"settling run: {error}, so its figures are withheld", file=sys.stderr)
+        out["failed"] = True
+    return out, run
 
 
 # TEN CYCLES ON TRANSISTORS
@@ -288,30 +326,108 @@ CYCLE_COLUMNS = ["v(ref_in)", "v(fb)", "v(xip.ck)", "v(xip.d)", "v(clk_out)", "v
 CYCLE_OUTPUTS = [name for name in cosim.OUTPUTS if name not in cosim.STATUS]
 
 
+def first_hold(tuning):
+    """The tuning curve's vctrl for 24 x 50 MHz, and its local gain there (Hz/V)."""
+    volts, curve = tuning["volts"], tuning["curve"]
+    if not curve[0] < TARGET < curve[-1]:
+        raise spice.SimulationError(f"band {tuning['band']} runs from {curve[0] / 1e9:.3f} to {curve[-1] / 1e9:.3f} GHz "
+                                    f"and can't be held at {TARGET / 1e9:.3f} GHz")
+    hold = float(np.interp(TARGET, curve, volts))
+    upper = int(np.searchsorted(volts, hold))
+    gain = (curve[upper] - curve[upper - 1]) / (volts[upper] - volts[upper - 1])
+    return hold, float(gain)
+
+
+def hold_corrections(times, half, estimate, gain, step, bound):
+    """Control lines that pause at each time, read the ring's period over the window before it and move the hold.
+
+    The first pause starts the transient, the others resume it. The first
+    correction takes the tuning curve's gain. Later ones take the whole IP's
+    own gain from the two windows before, which differs from the tuning run's
+    by up to a fifth, unless the hold moved by under SECANT_HOLD between them.
+    """
+    lines = []
+    for index, moment in enumerate(times, 1):
+        if index == 1:
+            lines += [f"stop when time > {moment:g}", f"tran {step} {bound:.6e} 0 {step}"]
+        else:
+            lines += ["delete all", f"stop when time > {moment:g}", "resume"]
+        span = f"(ck_last_{index} - ck_first_{index})"
+        lines += [
+            f"meas tran ck_first_{index} when v(xip.ck)={half} rise=1 from={moment - CORRECTION_WINDOW:g}",
+            f"meas tran ck_last_{index} when v(xip.ck)={half} rise=last from={moment - CORRECTION_WINDOW:g} to={moment:g}",
+            f"let ring_{index} = {span} / floor({span} / {estimate:.6e} + 0.5)",
+            f"let gain_{index} = {gain:.6e}",
+        ]
+        if index > 1:
+            lines += [
+                f"if abs(hold_{index - 1} - hold_{index - 2}) > {SECANT_HOLD:g}",
+                f"let gain_{index} = (1 / ring_{index} - 1 / ring_{index - 1}) / (hold_{index - 1} - hold_{index - 2})",
+                "end",
+            ]
+        lines += [
+            f"let hold_{index} = hold_{index - 1} + ({TARGET:g} - 1 / ring_{index}) / gain_{index}",
+            f"print ring_{index} gain_{index} hold_{index}",
+            f"alter vhold = hold_{index}",
+        ]
+    return "\n".join(lines)
+
+
 def cycles_deck(corner, tuning, code, library, bypass, latency, offsets, name):
-    """The whole IP from its operating point in IDLE, in one run that places its train at the release (cycles.sp)."""
+    """The whole IP from its operating point in IDLE with vctrl held near 24 x 50 MHz, in one run (cycles.sp)."""
     sequence = program(tuning, code, bypass, latency)
     edges = burst(sequence)
-    estimate = 1 / tuning["frequency"]
+    # The ring runs the lock band only from the write of manual codes, the third write of the burst.
+    banded = edges[RESET_EDGES + 2] + BAND_SETTLING
+    if CORRECTIONS[0] - CORRECTION_WINDOW < banded or CORRECTIONS[-1] + DRIFT_GAP + HELD_WINDOW > edges[-1]:
+        raise spice.SimulationError(f"the hold corrections at {CORRECTIONS} s and the drift window do not fit between "
+                                    f"the lock band at {banded * 1e9:.1f} ns and the last burst edge at "
+                                    f"{edges[-1] * 1e9:.1f} ns")
+    hold, gain = first_hold(tuning)
+    estimate = 1 / TARGET
+    step = f"{1 / (STEPS_A_CYCLE * TARGET):.4g}"
     # The run stops itself at the end of the train; this bound only has to lie beyond it.
-    bound = edges[-1] + 2 * BURST_PERIOD + RELEASE_CLEARANCE + (TEN_CYCLES + 1.5) * RATIO * estimate
+    bound = edges[-1] + 2 * BURST_PERIOD + RELEASE_CLEARANCE + (TEN_CYCLES + 3) * REFERENCE_PERIOD
     deck = settle.fill((HERE / "cycles.sp").read_text(), {
         "preamble": corner.preamble(name.replace("_", " "), [corner.netlist, ROOT / "cells/lahfwd.spice"]),
-        "reference": settle.reference_points(edges, corner.vdd), "reference_ohms": REFERENCE_OHMS,
-        "train": settle.train_expression(offsets, corner.vdd), "period_ns": f"{RATIO * estimate * 1e9:.4f}",
+        "reference": settle.reference_points(edges[:-1], corner.vdd), "reference_ohms": REFERENCE_OHMS,
+        "last": last_pulse(corner.vdd), "last_edge_ns": f"{edges[-1] * 1e9:.6f}", "last_edge": f"{edges[-1]:.6e}",
+        "fb_lead": f"{FB_LEAD:g}", "fb_lead_ns": f"{FB_LEAD * 1e9:g}", "last_pause": f"{CORRECTIONS[-1]:g}",
+        "train": settle.train_expression(offsets, corner.vdd), "period_ns": f"{REFERENCE_PERIOD * 1e9:.6f}",
         "output_load": OUTPUT_LOAD, "logic": "\n".join(logic_lines(corner, library, sequence, edges, CYCLE_OUTPUTS)),
-        "ring_node": ring.RING_NODE, "vctrl": f"{tuning['preset']:.5f}", "saved": " ".join(CYCLE_COLUMNS),
+        "ring_node": ring.RING_NODE, "hold": f"{hold:.6f}", "preset": f"{tuning['preset']:.5f}",
+        "hold_ohms": f"{HOLD_OHMS:g}", "saved": " ".join(CYCLE_COLUMNS),
+        "corrections": hold_corrections(CORRECTIONS, f"{corner.vdd / 2:.4f}", estimate, gain, step, bound),
         "half": f"{corner.vdd / 2:.4f}", "armed": f"{IDLE_HOLD:g}", "armed_ns": f"{IDLE_HOLD * 1e9:g}",
         "held_window": f"{HELD_WINDOW:g}", "held_window_ns": f"{HELD_WINDOW * 1e9:g}", "ratio": RATIO,
+        "correction_window_ns": f"{CORRECTION_WINDOW * 1e9:g}",
         "clearance": f"{RELEASE_CLEARANCE:g}", "clearance_ns": f"{RELEASE_CLEARANCE * 1e9:g}",
         "ck_estimate": f"{estimate:.6e}", "finish_periods": f"{TEN_CYCLES - 0.5:g}",
-        "finish_offset": f"{offsets[-1] + TRAIN_TAIL:.6e}",
-        "step": f"{1 / (STEPS_A_CYCLE * tuning['frequency']):.4g}", "stop": f"{bound:.6e}", "name": name})
-    return deck, edges[-1]
+        "reference_period": f"{REFERENCE_PERIOD:g}", "finish_offset": f"{offsets[-1] + TRAIN_TAIL:.6e}",
+        "name": name})
+    return deck, edges[-1], hold
+
+
+def last_pulse(vdd, edge=settle.REFERENCE_EDGE):
+    """A B-source term for the burst's last pulse, rising at v(last_ns) and as long as the burst's others."""
+    width = edge * 1e9
+    high = BURST_PERIOD / 2 * 1e9
+    return (f"{vdd:.4f}*(min(max((time*1e9 - v(last_ns))/{width:g} + 0.5, 0), 1) "
+            f"- min(max((time*1e9 - v(last_ns) - {high:g})/{width:g} + 0.5, 0), 1))")
+
+
+def last_burst_edge(feedback, pause, planned):
+    """The last burst edge FB_LEAD after an fb edge, no earlier than planned, from fb's last edge before the pause."""
+    feedback = np.asarray(feedback, dtype=float)
+    feedback = feedback[feedback <= pause]
+    if feedback.size == 0:
+        raise measure.MeasureError("the divider gave no fb edge before the last correction")
+    return float(feedback[-1] + REFERENCE_PERIOD * np.ceil((planned - FB_LEAD - feedback[-1]) / REFERENCE_PERIOD)
+                 + FB_LEAD)
 
 
 def held_vctrl(table, release, vctrl, zero):
-    """vctrl as the preset held it (its mean over the last HELD_WINDOW before the release) and the zero node's trail behind it.
+    """vctrl as it was held (its mean over the last HELD_WINDOW before the release) and the zero node's trail behind it.
 
     vctrl ripples by a millivolt with the ring and the burst, and the preset
     switch kicks it at the release, so neither is read at one instant.
@@ -324,7 +440,7 @@ def held_vctrl(table, release, vctrl, zero):
 def held_start(table, vdd, release):
     """What the held IDLE before the release gives the ten cycles.
 
-    The preset holds vctrl, so the ring's period is the mean over the last
+    The bench holds vctrl, so the ring's period is the mean over the last
     HELD_WINDOW of ck periods, and fb goes on at N of them from its last edge before the release.
     """
     time = table["time"]
@@ -334,19 +450,35 @@ def held_start(table, vdd, release):
     feedback = measure.crossings(time, table["v(fb)"], half, "rise")
     feedback = feedback[feedback <= release]
     if feedback.size == 0:
-        raise measure.MeasureError("the divider gave no fb edge while the preset held vctrl")
+        raise measure.MeasureError("the divider gave no fb edge while vctrl was held")
     first = feedback[-1] + period * np.ceil((release + RELEASE_CLEARANCE - feedback[-1]) / period)
     held, trailing = held_vctrl(table, release, "v(xip.vctrl)", "v(xip.xlpf.zero)")
     return {"first": float(first), "period": period, "held": held, "trailing": trailing}
 
 
-def reference_train(first, period):
-    """Ten reference edges aligned to fb, then CYCLE_STEP late, then CYCLE_STEP early."""
+def ring_drift(table, vdd, release):
+    """The ring's period over the last HELD_WINDOW before the release against the window after the last correction, in %."""
+    clock = measure.crossings(table["time"], table["v(xip.ck)"], vdd / 2, "rise")
+    early = CORRECTIONS[-1] + DRIFT_GAP
+    return settle.drift(ring_period(clock[(clock > early) & (clock <= early + HELD_WINDOW)]),
+                        ring_period(clock[(clock > release - HELD_WINDOW) & (clock <= release)]))
+
+
+def reference_train(first, period=REFERENCE_PERIOD):
+    """Ten reference edges every period from first, then CYCLE_STEP late, then CYCLE_STEP early."""
     offsets = np.zeros(TEN_CYCLES)
     late, early = STEP_CYCLES
     offsets[late:early] = CYCLE_STEP
     offsets[early:] = -CYCLE_STEP
     return first + period * np.arange(TEN_CYCLES) + offsets, offsets
+
+
+def reference_rate(edges):
+    """The train's rate from its edges before the first step (Hz)."""
+    edges = measure._edges(edges, "reference edges")
+    if edges.size < STEP_CYCLES[0]:
+        raise measure.MeasureError(f"the train gave {edges.size} reference edges, fewer than {STEP_CYCLES[0]}")
+    return (STEP_CYCLES[0] - 1) / float(edges[STEP_CYCLES[0] - 1] - edges[0])
 
 
 def cycle_figures(corner, table, train, offsets, period, window, held):
@@ -407,42 +539,72 @@ def cycle_figures(corner, table, train, offsets, period, window, held):
 
 
 
+def placed_last_edge(text, table, vdd, planned):
+    """The last burst edge as the run placed it (its log's last_edge_s), checked against the bench's reading of fb."""
+    placed = spice.values(text, ["last_edge_s"])["last_edge_s"]
+    feedback = measure.crossings(table["time"], table["v(fb)"], vdd / 2, "rise")
+    expected = last_burst_edge(feedback, CORRECTIONS[-1], planned)
+    if abs(placed - expected) > TRAIN_AGREEMENT:
+        raise spice.SimulationError(f"the run placed the last burst edge at {placed * 1e9:.4f} ns, but fb gives "
+                                    f"{expected * 1e9:.4f} ns")
+    return placed
+
+
 def placed_train(text, start):
-    """The train that the run placed (its log's train_first_s and train_period_s), checked against held_start.
+    """The train's first edge as the run placed it (its log's train_first_s and fb_period_s), checked against held_start.
 
     Both read the same held ring, the run with ngspice's measures and the bench
     from the written table, so they differ only by rounding.
     """
-    placed = spice.values(text, ["train_first_s", "train_period_s"])
-    first, period = placed["train_first_s"], placed["train_period_s"]
+    placed = spice.values(text, ["train_first_s", "fb_period_s"])
+    first, period = placed["train_first_s"], placed["fb_period_s"]
     if abs(first - start["first"]) > TRAIN_AGREEMENT or abs(period - start["period"]) > TRAIN_AGREEMENT:
         raise spice.SimulationError(
-            f"the run placed its train at {first * 1e9:.4f} ns every {period * 1e9:.4f} ns, but the held ring gives "
-            f"{start['first'] * 1e9:.4f} ns every {start['period'] * 1e9:.4f} ns")
-    return first, period
+            f"the run placed its train at {first * 1e9:.4f} ns after an fb period of {period * 1e9:.4f} ns, but the held "
+            f"ring gives {start['first'] * 1e9:.4f} ns and {start['period'] * 1e9:.4f} ns")
+    return first
 
 
 def ten_cycles(corner, tuning, code, library, bypass, latency):
-    """The whole IP started in lock, in one run: IDLE, the held ring read at the release, then the ten cycles."""
-    _, offsets = reference_train(0.0, 1.0)
-    deck, last = cycles_deck(corner, tuning, code, library, bypass, latency, offsets, "cycles")
+    """The whole IP held near 24 x 50 MHz in IDLE, the held ring read at the release, then the ten cycles."""
+    _, offsets = reference_train(0.0)
+    deck, last, hold = cycles_deck(corner, tuning, code, library, bypass, latency, offsets, "cycles")
     text, _, wall = spice.run(deck, corner.folder, "cycles", timeout=3600)
-    return text, wall, spice.read_table(corner.folder / "cycles.txt", CYCLE_COLUMNS), last
+    return text, wall, spice.read_table(corner.folder / "cycles.txt", CYCLE_COLUMNS), last, hold
+
+
+class OffFrequency(measure.MeasureError):
+    """The held ring is not at 24 x 50 MHz, so the ten cycles measure another loop."""
 
 
 def ten_cycle_figures(corner, ran, window):
     """Figures of the ten cycles, the detector errors and the held start, from the run's log and table."""
-    text, wall, table, last = ran
+    text, wall, table, planned, hold = ran
+    last = placed_last_edge(text, table, corner.vdd, planned)
     release = released(table, corner.vdd, last)
     start = held_start(table, corner.vdd, release)
-    first, period = placed_train(text, start)
-    train, offsets = reference_train(first, period)
-    held = start["held"]
-    out = {"cycles_wall_s": wall, "vctrl_held_mv": held * 1e3}
-    out.update(cycle_figures(corner, table, train, offsets, period, window, held))
+    locked = RATIO / start["period"]
+    start["locked"] = locked
+    corrected = spice.values(text, [f"hold_{len(CORRECTIONS)}"])[f"hold_{len(CORRECTIONS)}"]
+    out = {"cycles_wall_s": wall, "vctrl_first_guess_mv": hold * 1e3, "vctrl_held_mv": start["held"] * 1e3,
+           "hold_correction_mv": (corrected - hold) * 1e3}
+    try:
+        out["ring_drift_pct"] = ring_drift(table, corner.vdd, release)
+    except measure.MeasureError as error:
+        print(f"ring drift: {error}", file=sys.stderr)
+    try:
+        settle.rate_error(locked, TARGET, LOCK_TOLERANCE)
+    except measure.MeasureError as error:
+        raise OffFrequency(f"the held ring: {error}") from None
+    first = placed_train(text, start)
+    train, offsets = reference_train(first)
     half = corner.vdd / 2
     reference = measure.crossings(table["time"], table["v(ref_in)"], half, "rise")
     reference = reference[reference > release][:train.size]
+    start["reference"] = reference_rate(reference)
+    if abs(start["reference"] / REFERENCE - 1) > 1e-4:
+        raise measure.MeasureError(f"the train runs at {start['reference'] / 1e6:.4f} MHz, not {REFERENCE / 1e6:g}")
+    out.update(cycle_figures(corner, table, train, offsets, REFERENCE_PERIOD, window, start["held"]))
     errors = measure.phase_errors(reference, measure.crossings(table["time"], table["v(fb)"], half, "rise"))
     np.savetxt(corner.folder / "cycles_errors.txt", np.column_stack([reference, errors]), header="reference_edge_s phase_error_s")
     return out, errors, start
@@ -455,24 +617,59 @@ def model_parameters(corner):
     return fit.fit(corner, log=lambda text: print(f"model fit: {text}", file=sys.stderr))
 
 
-def model_error(corner, parameters, tuning, code, period, offsets, transistor):
+def model_curve(parameters, band):
+    points = sorted(parameters["ring"][band])
+    volts, hertz = np.array(points).T
+    return volts, hertz
+
+
+def model_step(parameters, tuning, code, held, run_reference, run_errors, folder, executable):
+    """The model from the settling run's start and its step, against the run: (difference in % of the step, pull-in).
+
+    The model holds vctrl where the run's preset held it, releases at an fb
+    edge and starts its reference one period later; a first offset puts that
+    edge PHASE_STEP after the model's next fb edge, as in the run.
+    """
+    from lahfwd import model
+    volts, hertz = model_curve(parameters, tuning["band"])
+    feedback_period = RATIO / float(np.interp(held, volts, hertz))
+    start = feedback_period + PHASE_STEP - REFERENCE_PERIOD
+    steps = {STEP_EDGE: PHASE_STEP}
+    if start:
+        steps[0] = start
+    cycles = STEP_EDGE + AFTER_STEP
+    errors = model.locked_response(dict(parameters, fref=REFERENCE), tuning["band"], code, PROGRAM, SWALLOW, held,
+                                   steps, cycles, folder, executable)
+    offsets = np.where(np.arange(cycles) >= STEP_EDGE, PHASE_STEP, 0.0) + start
+    edges = REFERENCE_PERIOD * np.arange(cycles) + offsets
+    np.savetxt(Path(folder).parent / "settle_errors.txt", np.column_stack([run_reference - run_reference[0],
+               run_errors, edges - edges[0], errors]), header="run_edge_s run_error_s model_edge_s model_error_s")
+    difference = settle.step_difference(errors, run_errors, STEP_EDGE, COMPARED_CYCLES, PHASE_STEP)
+    try:
+        pulled = settle.pull_in(edges, errors, STEP_EDGE, PULL_IN_BAND, LAST_CYCLES)
+    except measure.MeasureError as error:
+        print(f"model_pull_in_us: the model, {error}", file=sys.stderr)
+        pulled = None
+    return difference, pulled
+
+
+def model_cycles(parameters, tuning, code, offsets, transistor, folder, executable):
     """Largest difference of the detector phase error, model less transistors, over the ten cycles, in % of the step.
 
     The model starts in lock on its own curve, at the vctrl where its ring runs
-    at 24 times this run's reference, so that a small error of its fit is no
-    frequency step.
+    at 24 x 50 MHz, so that a small error of its fit is no frequency step.
     """
     from lahfwd import model
-    points = sorted(parameters["ring"][tuning["band"]])
-    volts, hertz = np.array(points).T
-    vctrl = float(np.interp(RATIO / period, hertz, volts))
+    volts, hertz = model_curve(parameters, tuning["band"])
+    vctrl = float(np.interp(TARGET, hertz, volts))
     steps = {index: float(step) for index, step in enumerate(np.diff(offsets, prepend=0.0)) if step}
-    errors = model.locked_response(dict(parameters, fref=1 / period), tuning["band"], code, PROGRAM, SWALLOW, vctrl,
-                                   steps, offsets.size, corner.folder / "model")
+    errors = model.locked_response(dict(parameters, fref=REFERENCE), tuning["band"], code, PROGRAM, SWALLOW, vctrl,
+                                   steps, offsets.size, folder, executable)
     if transistor.size < offsets.size:
         raise measure.MeasureError(f"the transistor run gave {transistor.size} detector errors, not {offsets.size}")
     transistor = transistor[:offsets.size]
-    np.savetxt(corner.folder / "model_errors.txt", np.column_stack([transistor, errors]), header="transistor_s model_s")
+    np.savetxt(Path(folder).parent / "cycles_errors.txt", np.column_stack([transistor, errors]),
+               header="transistor_s model_s")
     # The same from the cycle before the first step, which leaves out the loop's first cycles after the release
     before = STEP_CYCLES[0] - 1
     stepped = np.abs((errors[before:] - errors[before]) - (transistor[before:] - transistor[before]))
@@ -481,14 +678,27 @@ def model_error(corner, parameters, tuning, code, period, offsets, transistor):
 
 
 def settle_then_fit(corner, tuning, code, library, delay, bypass, latency):
-    figures = settling_run(corner, tuning, code, library, delay, bypass, latency)
+    figures, run = settling_run(corner, tuning, code, library, delay, bypass, latency)
+    parameters, executable = None, None
     try:
         parameters = model_parameters(corner)
+        from lahfwd import model
+        (corner.folder / "model").mkdir(exist_ok=True)
+        executable = model.build("model_locked", corner.folder / "model")
     except Exception as error:  # noqa: BLE001 - the fit is another bench's code; any failure withholds one figure
-        print(f"model_error_pct: the model fit failed ({type(error).__name__}: {error}), so the comparison is withheld",
-              file=sys.stderr)
-        parameters = None
-    return figures, parameters
+        print(f"model_error_pct: the model fit or build failed ({type(error).__name__}: {error}), so the comparison "
+              f"is withheld", file=sys.stderr)
+    if parameters is not None and run is not None and not figures.get("failed"):
+        try:
+            reference, errors, held = run
+            figures["model_error_pct"], pulled = model_step(parameters, tuning, code, held, reference, errors,
+                                                            corner.folder / "model" / "settle", executable)
+            if pulled is not None:
+                figures["model_pull_in_us"] = pulled * 1e6
+        except Exception as error:  # noqa: BLE001 - the model is another bench's code; any failure withholds one figure
+            print(f"model_error_pct: the model run failed ({type(error).__name__}: {error}), so the comparison is "
+                  f"withheld", file=sys.stderr)
+    return figures, parameters, executable
 
 
 # WHOLE RUN
@@ -514,22 +724,26 @@ def main():
         cycling = pool.submit(ten_cycles, corner, tuning, code, library, arguments.bypass, latency)
         window, delay = side.result()
         settling = pool.submit(settle_then_fit, corner, tuning, code, library, delay, arguments.bypass, latency)
-        figures, transistor, start = {}, None, None
+        figures, transistor, start, failures = {}, None, None, []
         try:
             figures, transistor, start = ten_cycle_figures(corner, cycling.result(), window)
+        except OffFrequency as error:
+            print(f"ten cycles: {error}, so their figures are withheld", file=sys.stderr)
+            failures.append("the held ring is off 24 x 50 MHz")
         except measure.MeasureError as error:
             print(f"ten cycles: {error}, so their figures are withheld", file=sys.stderr)
-        settled, parameters = settling.result()
+        settled, parameters, executable = settling.result()
+        if settled.pop("failed", False):
+            failures.append("the settling run gave no figures")
         figures.update(settled)
 
     if parameters is not None and start is not None:
         try:
-            period = start["period"]
-            _, offsets = reference_train(start["first"], period)
-            figures["model_error_pct"], figures["model_step_error_pct"] = model_error(
-                corner, parameters, tuning, code, period, offsets, transistor)
+            _, offsets = reference_train(start["first"])
+            figures["model_cycles_error_pct"], figures["model_cycles_step_error_pct"] = model_cycles(
+                parameters, tuning, code, offsets, transistor, corner.folder / "model" / "cycles", executable)
         except Exception as error:  # noqa: BLE001 - the model is another bench's code; any failure withholds one figure
-            print(f"model_error_pct: the model run failed ({type(error).__name__}: {error}), so the comparison is withheld",
+            print(f"model_cycles_error_pct: the model run failed ({type(error).__name__}: {error}), so it is withheld",
                   file=sys.stderr)
 
     print(f"loop_band = {tuning['band']}")
@@ -537,19 +751,23 @@ def main():
     print(f"vctrl_preset_v = {tuning['preset']:.4f}")
     print(f"kvco_mhz_per_v = {tuning['gain'] / 1e6:.1f}")
     print(f"ring_floor_ratio = {tuning['floor']:.3f}")
+    print(f"ring_at_preset_ghz = {tuning['frequency'] / 1e9:.4f}")
     if start is not None:
-        print(f"locked_ghz = {RATIO / start['period'] / 1e9:.4f}")
-        print(f"reference_mhz = {1e-6 / start['period']:.3f}")
+        print(f"locked_ghz = {start['locked'] / 1e9:.5f}")
+        print(f"reference_mhz = {start['reference'] / 1e6:.4f}")
         print(f"start_zero_trailing_mv = {start['trailing'] * 1e3:.3f}")
     print(f"divider_delay_ps = {delay * 1e12:.1f}")
     if window:
         print(f"retime_setup_ps = {window[0] * 1e12:.1f}")
         print(f"retime_hold_ps = {window[1] * 1e12:.1f}")
     for name, value in figures.items():
-        print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
+        print(f"{name} = {value:.4f}" if name.endswith("_pct") and isinstance(value, float) else
+              f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"loop_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"loop_wall_s = {time.monotonic() - started:.1f}")
+    if failures:
+        raise spice.SimulationError(", and ".join(failures))
 
 
 if __name__ == "__main__":

@@ -2,90 +2,121 @@
 
 ## The bench
 
-`benches/loop/loop.py` (bench `loop`, and bench `bypass` with `--bypass`) proves the loop in two runs, because the whole transistor loop takes over an hour a corner. Both runs take the corner's models and cells from signoff, run the logic (rtl/) through ngspice d_cosim with Verilator, and drive ref_in with 1 ns edges through 50 Ohm. Every figure names its run in the table below.
+`benches/loop/loop.py` (bench `loop`, and bench `bypass` with `--bypass`) proves the loop in two runs, because the whole transistor loop takes over an hour a corner. Both runs take the corner's models and cells from signoff, run the logic (rtl/) through ngspice d_cosim with Verilator, and drive ref_in with 1 ns edges through 50 Ohm. Neither run sets its reference from the ring's rate: the settling run's reference runs at exactly 50.000 MHz from the preset, and the ten cycles run at exactly 50.000 MHz with the ring held at 24 times that.
 
 Before the two runs the bench measures what they need on transistors at the corner:
 
 - Ring tuning. The ring with its real loads (lahfwd/ring.py). A bisection over the bands at vctrl = 0.50 VDD finds the band nearest 1.2 GHz, as the band search does, and nine points from 0 to VDD give that band's curve. The secant gain from 0.40 to 0.60 VDD picks the pump code as the trim does.
-- Retiming window. The flop alone at the ring's period at the preset (lahfwd/retime.py).
+- Retiming window. The flop alone at the period of 1.2 GHz (lahfwd/retime.py).
 - Divider delay. The divider chain alone at 1.2 GHz (lahfwd/divider.py): fb after the ck edge that samples d, or in bypass after the edge that launches it.
 - Logic latency. The logic alone, to find the burst edge on which it releases the detector after the force write.
 
-The logic is verilated into the run folder (`ngspice vlnggen`) and programmed through its register port by PWL sources: the band and pump code as overrides, N = 24 and manual codes, then 30 idle edges in IDLE, then start with manual codes and force. The writes ride on a burst of reference edges 3 ns apart that ends on the edge where the sequencer enters LOCKED, so no burst edge reaches the detector. The bench checks that the detector was released after the last burst edge. In IDLE with manual codes the ring already runs the lock band while the preset holds vctrl (doc/notes/logic.md).
+The logic is verilated into the run folder (`ngspice vlnggen`) and programmed through its register port by PWL sources: the band and pump code as overrides, N = 24 and manual codes, then 24 idle edges in IDLE, then start with manual codes and force. The writes ride on a burst of reference edges 3 ns apart that ends on the edge where the sequencer enters LOCKED, so no burst edge reaches the detector. The bench checks that the detector was released after the last burst edge. In IDLE with manual codes the ring already runs the lock band while the preset holds vctrl (doc/notes/logic.md).
 
-d_cosim gives 0 on every output at the operating point, which would start both runs with the bias off. The bench therefore holds the logic's IDLE outputs bias_en, vsel0, pre and frz high over the operating point and the first 20 ns, by when the logic drives them high itself (lahfwd/cosim.py, `instance(..., idle_until)`). The runs start with the bias running, the preset holding vctrl and the zero node at the same voltage and the pump frozen, as after the BIAS state (32 reference cycles in operation). pfd_rst is left to the logic, which raises it at its first event: with the detector also held in reset, the operating point did not converge at ff_n40C_1v89 under signoff's ngspice settings (ngbehavior=hsa), while it did with the four outputs above.
+d_cosim gives 0 on every output at the operating point, which would start both runs with the bias off. The bench therefore holds the logic's IDLE outputs bias_en, vsel0, pre and frz high over the operating point and the first 20 ns, by when the logic drives them high itself (lahfwd/cosim.py, `instance(..., idle_until)`). The runs start with the bias running, the preset holding vctrl (overridden by the bench in the ten cycles) and the pump frozen, as after the BIAS state. pfd_rst is left to the logic, which raises it at its first event: with the detector also held in reset, the operating point did not converge at ff_n40C_1v89 under signoff's ngspice settings (ngbehavior=hsa).
 
-| run | blocks on transistors | what it prints |
-|---|---|---|
-| settling | pfd, cp, lpf, bias | lock_error_ps, phase_error_ps |
-| ten cycles | the whole IP | wrong_counts, wrong_corrections, vctrl_start_error_mv, retime_margin_ps, power_mw, model_error_pct |
+| run | blocks on transistors | starts | what it prints |
+|---|---|---|---|
+| settling | pfd, cp, lpf, bias | where CLOSE leaves the loop, vctrl at the preset | pull_in_us, lock_error_ps, phase_error_ps, model_error_pct |
+| ten cycles | the whole IP | in lock at 24 x 50 MHz, vctrl held by the bench | locked_ghz, wrong_counts, wrong_corrections, retime_margin_ps, power_mw |
 
 ### Settling run
 
-The ring and its dividers are one phase integrator running at the reference rate. Two 1 F capacitors fed by B-sources turn a quadrature pair at 2 pi f(vctrl) / 24, with f(vctrl) the measured curve of the chosen band, and fb is the sine of the pair's angle less omega times the divider's delay, through a steep tanh and 1 kOhm. Kit nfets sized as the ring's control devices load vctrl. The run lasts 2.6 us after the burst, and the reference edges come 2 ns after the integrator's fb edges.
+The ring and its dividers are one phase integrator running at the reference rate. Two 1 F capacitors fed by B-sources turn a quadrature pair at 2 pi f(vctrl) / 24, with f(vctrl) the measured curve of the chosen band, and fb is the sine of the pair's angle less omega times the divider's delay, through a steep tanh and 1 kOhm. Kit nfets sized as the ring's control devices load vctrl.
+
+The run starts where CLOSE leaves the loop: the preset holds vctrl at 0.50 VDD until the release, the band and pump code are the ones the tuning chose, and the ring runs at its own rate there, up to half a band step from 1.2 GHz. The reference runs at exactly 50.000 MHz from 20 ns after the last burst edge, and the integrator starts with an fb edge 2 ns before that first reference edge. The loop pulls in from this frequency and phase error. At the 200th reference edge after the release (4 us) every later edge moves 2 ns later, the same sign as the start's offset, and the run ends 100 edges after that step.
 
 | figure | definition |
 |---|---|
-| lock_error_ps | largest magnitude of the detector phase error (fb rising edge less the nearest ref_in rising edge, both at half supply) over the last 20 reference cycles |
+| pull_in_us | time from the first reference edge after the release to the edge from which the magnitude of the detector phase error (fb rising edge less the nearest ref_in rising edge, both at half supply) stays within 100 ps up to the step |
+| lock_error_ps | largest magnitude of the detector phase error over the last 20 reference cycles of the run, 80 cycles after the step |
 | phase_error_ps | magnitude of the mean of those 20 errors |
+| settle_vctrl_start_v | vctrl as the preset held it, the mean over the 20 ns before the release |
+
+Pull-in counts as complete only if at least the 20 edges before the step lie within 100 ps. Otherwise the bench withholds the settling run's figures, says so and exits with an error. The step's time is fixed, so it is chosen past the slowest corner's pull-in with margin (1.96 us at ss_125C_1v71 against the 4 us of the step).
+
+### Model agreement
+
+The real-number model (lahfwd/model.py, fitted by lahfwd/fit.py in the same bench run) repeats the settling run: `model.locked_response(dict(parameters, fref=50e6), band, code, 6, 0, vctrl, steps, 300, folder)`, with vctrl the preset as the settling run held it (settle_vctrl_start_v). The model's bench releases the loop at an fb edge and starts its reference one period later, so a first offset at edge 0 places that edge 2 ns after the model's next fb edge, as in the run. The 2 ns step comes at the same edge (200) counted from the release.
+
+| figure | definition |
+|---|---|
+| model_error_pct | largest difference of the detector phase error, model less run, over the 100 cycles from the step, in % of the 2 ns step |
+| model_pull_in_us | the model's pull-in, defined as pull_in_us |
+
+A model with half the pump current has half the loop gain and answers the step more slowly. The planted fault tests/faults/model_pump_half.patch halves the model's pump current at every code, and must fail model_agreement (see Results).
 
 ### Ten cycles on transistors
 
-The whole IP (cells/lahfwd.spice) starts in lock (see Starting in lock), in one run (benches/loop/cycles.sp). The run pauses where the logic releases the detector (pfd_rst falling), reads the ring's period (the mean of the ck periods over the last 20 ns, while the preset holds vctrl) and the last fb edge with ngspice measures, sets two sources from which a B-source makes the reference train (lahfwd/settle.py, `train_expression`), and resumes until the train ends. The ten edges lie on fb's continuation at 24 of those periods, the first at least 2 ns after the release. The bench reads the same from the written table and fails if the two differ by more than 1 ps. The reference steps 400 ps late at the ninth edge and 400 ps early at the tenth (a step of -800 ps).
+The whole IP (cells/lahfwd.spice) starts in lock at 24 x 50 MHz (see Starting in lock), in one run (benches/loop/cycles.sp). A bench source holds vctrl and the filter's zero node until the logic releases the detector. The run pauses where the logic releases the detector (pfd_rst falling), reads the ring's period (the mean of the ck periods over the last 20 ns) and the last fb edge with ngspice measures, and places ten reference edges every 20.000 ns from the fb edge that continues the held ring's fb at least 2 ns after the release. The bench reads the same from the written table and fails if the two differ by more than 1 ps. The reference steps 400 ps late at the ninth edge and 400 ps early at the tenth (a step of -800 ps).
 
 | figure | definition |
 |---|---|
+| locked_ghz | 24 over the fb period that the held ring gives (the mean ck period over the 20 ns before the release); outside 0.2% of 1.2 GHz the ten-cycle figures are withheld and the bench exits with an error |
+| reference_mhz | the train's rate, read from its ref_in edges before the first step |
+| ring_drift_pct | the ring's period over the 20 ns before the release against its period over 20 ns from 2 ns after the last correction, both at the same held vctrl |
+| vctrl_first_guess_mv, vctrl_held_mv, hold_correction_mv | the first guess from the tuning curve, the held vctrl at the release (its mean over the 20 ns before it), and the sum of the corrections |
 | wrong_counts | fb periods in the ten cycles that do not span exactly 24 rising ck edges |
 | wrong_corrections | steps after which the net charge into the filter (C2 times the change of vctrl plus C1 times that of the zero node) over the stepped reference cycle does not oppose the step |
-| vctrl_start_error_mv | the mean of vctrl over the reference cycle before the first step, less vctrl as the preset held it (its mean over the last 20 ns before the release); a mean, because vctrl ripples by about a millivolt with the ring |
+| vctrl_start_error_mv | the mean of vctrl over the reference cycle before the first step, less the held vctrl |
 | retime_margin_ps | least clearance of a counter output (d) transition in the ten cycles from the flop's window |
 | power_mw | mean supply power over the last five cycles, withheld unless clk_out gives 24 rising edges a reference cycle within 2% there |
-| model_error_pct | largest difference of the detector phase error between the real-number model (lahfwd/model.py, fitted by lahfwd/fit.py in the same run) and the transistors over the ten cycles, over the step of 400 ps |
-| model_step_error_pct | the same with both errors taken from the cycle before the first step |
+| model_cycles_error_pct (no row) | largest difference of the detector phase error between the model, started in lock at the vctrl where its own ring runs at 1.2 GHz, and the transistors over the ten cycles, in % of the 400 ps step |
+| model_cycles_step_error_pct (no row) | the same with both errors taken from the cycle before the first step |
 
 ## Starting in lock
 
-IDLE asserts the preset, so vctrl is pulled to vpre (0.50 VDD) whenever the logic is reset. Both runs therefore start at the preset itself, and the reference runs at the ring's rate there divided by 24, which lies within half a band step of 50 MHz. The bench prints the rate as locked_ghz and reference_mhz.
+The settling run needs no special start: it starts at the preset, as the IP does after CLOSE. The ten cycles must start in lock at 1.2 GHz, and IDLE asserts the preset, which pulls vctrl to vpre (0.50 VDD), where the ring runs up to half a band step from 1.2 GHz (1.119, 1.304 and 1.172 GHz at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 with the band-switch hold of 8ef7642). The bench therefore holds vctrl where the whole IP runs at 24 x 50 MHz:
 
-- Both runs start from an operating point with the supply up and the IP in IDLE (the logic's IDLE outputs held over it, see The bench), so the bias runs at t = 0 and the preset buffer holds vctrl and the zero node at the same voltage: the zero node trails vctrl by -0.006 to -0.018 mV at the release (start_zero_trailing_mv, signoff sim runs of the bench as landed). The preset is only the operating point's first guess for vctrl, the zero node and vpre (.nodeset); one ring node is held low during it.
-- The ring starts at t = 0, and its period keeps settling long after: at ss_125C_1v71 in the whole IP (the ten-cycle run of attempt 5 below, schematic), 917.8 ps over 20 to 30 ns, 916.9 ps over 40 to 50 ns and 916.0 ps from 90 ns, with vctrl held within 0.1 mV. The ring alone (the ring tuning deck run by hand on the cells of 4861357, band 1, 0.50 VDD, 150 ns, schematic) drifts the same way, from 912.6 to 910.7 ps over 135 ns, while the mean of its off band-switch nodes moves by 2 to 3 mV, so we take it for the floating switch nodes settling under the ring's swing. The writes therefore idle 30 edges, the release comes at about 108 to 115 ns, and the period is read over the 20 ns before it. In operation the ring has run for microseconds before CLOSE.
-- The ring still drifts by about 0.05% over the ten cycles, which the loop takes out like a frequency error: at ss_125C_1v71 fb moves about 10 ps a cycle early from the aligned start, and the model, whose ring does not drift, does not. This is most of model_error_pct there and of vctrl_start_error_mv.
+- A bench source (a B-source of 1 Ohm towards the node `hold_v`) holds vctrl against the preset until pfd_rst falls, and drops to no current there. The logic releases the preset on the same edge. The operating point starts vctrl and the zero node at the first guess.
+- The first guess comes from the tuning curve. The whole IP runs about 0.5% slower than the tuning run at the same vctrl, and its gain differs from the tuning curve's by up to a fifth, so the run corrects the hold twice in IDLE. Each pause reads the mean ck period over the 15 ns before it (at 50 and 67 ns) and moves hold_v by the frequency error over the gain, the tuning curve's for the first and the whole IP's own secant from the two windows for the second, unless the first moved the hold by under 1 mV. The first window starts 20 ns after the write of manual codes, because the ring's period settles by about 0.4% within 20 ns of the band change.
+- A corrected vctrl would leave C1 behind it, since R1 C1 is about 420 ns, and 5 mV on the zero node at the release is about 11 fC a cycle, as much as a 400 ps step gives. The same source therefore also holds the zero node at hold_v, and both are released together.
+- The last burst edge is placed by the run 0.5 ns after an fb edge, no earlier than planned. An fb edge between the release and the first train edge would meet the released detector with no reference edge, and the pump would run down for most of a period (Problems met).
 
-Attempts on the way, each recorded with its runs:
+With the band-switch hold (8ef7642) the ring's period moves by -0.003 to +0.003% from the last correction to the release (ring_drift_pct), against about 0.2% over 135 ns before it, so the IDLE is now 24 idle edges and the release comes at about 91 to 110 ns, depending on where the last burst edge falls. The two correction windows and the drift window set that length. locked_ghz lands within 0.005% of 1.2 GHz at every corner.
+
+Earlier benches, each recorded with its runs:
 
 1. Steps of 200 ps at the sixth and ninth edge, then 400 ps late and 800 ps early at the ninth and tenth, from a start with the bias off in IDLE: the bias started with the loop closed and the pump's net charge changed for about 150 ns, so fb drifted by 30 to 60 ps a cycle and wrong_corrections was 1 at every corner.
 2. The bias kept on in IDLE (the logic), the period fitted against vctrl after the release: the fit read 0.87 GHz for a ring near 1.09 GHz at ss_125C_1v71, and 0.42 to 0.65 GHz in the clean-clone CI run at fd7de1d, where vctrl wandered by under a millivolt over the window.
 3. 150 ns of IDLE before the writes, the period read before the release: IDLE then ran the band that the sequencer resets to, not the manual one (withdrawn).
-4. IDLE with manual codes runs the override band (a logic change, doc/notes/logic.md), the period read in IDLE, and the zero node started where it meets the held vctrl: the bench from 31acb4c to 4861357. Run in between: the same with the zero node started at the preset and the period taken between the release and the first fb edge gave wrong_corrections 0 and model_error_pct 19.8% at tt_027C_1v80, but at ss_125C_1v71 the first fb edge came three ck periods after the release and the period could not be read. A zero node corrected in the ten cycles but not in the start run moved fb by 113 ps before the release at ss_125C_1v71 (the buffer's output moves with the current it sends into R1), so both runs now share the start. It needed a preset run before the transistor runs to start the zero node where it meets the held vctrl.
-5. The logic's IDLE outputs held over the operating point, so the bias runs from t = 0, no .ic on vctrl and the zero node, and 12 idle edges (release at 53 ns), `signoff sim` at each corner: the bench took 12.6 minutes at ss_125C_1v71, but the period read at 33 to 52 ns was 0.1% long against the ring's later period (see above), fb ran 22 ps a cycle early, and model_error_pct was 36.2% at ss_125C_1v71 (17.0% at tt_027C_1v80), vctrl_start_error_mv 2.41 and 1.66. At ff_n40C_1v89 the operating point did not converge (gmin and source stepping failed, and the transient operating point ran into the run's 3600 s limit). Run by hand, outside signoff, the same deck converged every time; under signoff's ngspice settings (ngbehavior=hsa) it failed every time, with or without the preset as a first guess for vctrl (.nodeset) and with every bias and pump node given its converged value, and it converged once pfd_rst was left out of the held outputs.
-6. The same with 30 idle edges and a separate start run: model_error_pct 5.07, 12.12% and bypass 5.04%, vctrl_start_error_mv 1.02, 1.40 and 1.00 at tt_027C_1v80, ss_125C_1v71 and bypass (the ff_n40C_1v89 run stopped in its operating point, as in attempt 5).
-7. The same in one run that places its own train at the release, pfd_rst no longer held (the bench as landed), `signoff sim` with the four benches at once: model_error_pct 5.16, 12.29, 3.06% and bypass 4.94%, vctrl_start_error_mv 1.02, 1.41, 0.27 and 0.99, the bench 14.6, 12.2, 16.5 and 14.2 minutes at tt_027C_1v80, ss_125C_1v71, ff_n40C_1v89 and bypass. At ss_125C_1v71 the one-run bench with pfd_rst still held gave the figures of attempt 6 to within 0.03% of the step, in 12.1 minutes against 16.7.
+4. IDLE with manual codes runs the override band (a logic change, doc/notes/logic.md), the period read in IDLE, and the zero node started where it meets the held vctrl (31acb4c to 4861357), with a preset run before the transistor runs.
+5. The logic's IDLE outputs held over the operating point, so the bias runs from t = 0, and 12 idle edges: the ring's period, read at 33 to 52 ns, was 0.1% long against its later period, and model_error_pct was 36.2% at ss_125C_1v71. At ff_n40C_1v89 the operating point did not converge under signoff's ngspice settings with pfd_rst among the held outputs.
+6. The same with 30 idle edges and a separate start run, then in one run that places its own train at the release (bbcd357 to 3cc8b56). All these benches ran the reference at the ring's rate at the preset divided by 24 (47.26, 45.50 and 49.17 MHz in the clean-clone CI run at bbcd357), so the settling run never pulled in, power and retime_margin were read at 1.134, 1.092 and 1.180 GHz, and model_agreement compared the model with the ten cycles, where a model with no loop gain still scored under 20% (design review, finding E4). The present bench replaces them.
 
 ## Results
 
-All runs are on the schematics with junction areas and estimated wire loads (wire_scale = 1). The figures come from the clean-clone CI run at commit bbcd357 (`.ci/run` with an empty HOME, CI=true, eight cores, nothing else on the machine), whose loop bench is the one described here. The steps are 400 ps late at the ninth edge and 400 ps early at the tenth.
+All runs are on the schematics with junction areas and estimated wire loads (wire_scale = 1), with the cells of 8ef7642 (the ring's band-switch hold) and the fit of 3a61ee1, by `signoff sim signoff/lahfwd.toml loop --corner CORNER -j 2 --out build/loop-helper/RUN` (bypass: `... bypass --corner tt_027C_1v80 ...`) on the work tree at 608b4ac with this bench. Two benches ran at a time on the machine, beside a run of `make loop-full`.
 
 | figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | bypass, tt_027C_1v80 |
 |---|---|---|---|---|
-| loop_band, loop_icp_code | 3, 2 | 1, 2 | 7, 2 | 3, 2 |
-| locked_ghz | 1.134 | 1.092 | 1.180 | 1.134 |
-| lock_error_ps, phase_error_ps (settling run) | 10.39, 9.36 | 47.28, 46.22 | 34.65, 34.32 | 9.75, 8.83 |
-| wrong_counts | 0 | 0 | 0 | 0 |
-| wrong_corrections | 0 | 0 | 0 | 0 |
-| vctrl_start_error_mv (mean over the cycle) | 1.02 | 1.41 | 0.27 | 0.99 |
-| start_zero_trailing_mv | -0.015 | -0.010 | -0.010 | -0.014 |
-| retime_margin_ps | 390.8 | 307.7 | 288.7 | 391.7 |
-| power_mw | 3.22 | 2.57 | 4.20 | 3.21 |
-| model_error_pct (from the cycle before the first step) | 5.16 (0.41) | 12.29 (3.47) | 3.06 (1.42) | 4.94 (0.46) |
-| bench wall time (ten-cycle run) | 20.3 min (19.4) | 17.5 min (16.5) | 22.6 min (21.8) | 19.7 min (18.6) |
+| run | loop_tt_3 | loop_ss_2 | loop_ff_3 | bypass_tt_1 |
+| loop_band, loop_icp_code | 3, 2 | 0, 1 | 7, 2 | 3, 2 |
+| ring_at_preset_ghz (tuning run) | 1.1193 | 1.3035 | 1.1718 | 1.1193 |
+| pull_in_us (model_pull_in_us) | 1.24 (1.42) | 1.96 (2.24) | 0.84 (0.90) | 1.24 (1.42) |
+| lock_error_ps, phase_error_ps (settling run) | 10.97, 8.58 | 69.60, 63.22 | 33.74, 33.33 | 11.31, 8.74 |
+| model_error_pct (settling run's step) | 8.41 | 3.88 | 6.44 | 8.41 |
+| vctrl_first_guess_mv, vctrl_held_mv | 990.0, 992.0 | 771.0, 771.9 | 978.0, 976.4 | 990.0, 992.0 |
+| locked_ghz, reference_mhz | 1.20005, 50.0000 | 1.20000, 50.0000 | 1.19998, 50.0000 | 1.19999, 50.0000 |
+| ring_drift_pct | -0.0026 | -0.0001 | 0.0025 | 0.0020 |
+| wrong_counts, wrong_corrections | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| vctrl_start_error_mv | 0.76 | 0.56 | 0.37 | 0.76 |
+| start_zero_trailing_mv | -0.024 | 0.023 | -0.011 | -0.024 |
+| retime_margin_ps | 364.2 | 223.6 | 298.2 | 363.9 |
+| power_mw (at 1.2 GHz) | 3.44 | 2.59 | 4.29 | 3.44 |
+| model_cycles_error_pct (from the cycle before the first step) | 9.58 (0.41) | 6.36 (2.51) | 14.88 (2.40) | 9.41 (0.42) |
+| settle_wall_s, cycles_wall_s | 382, 621 | 396, 534 | 564, 858 | 380, 642 |
+| bench wall time | 10.6 min | 11.3 min | 15.0 min | 11.0 min |
 
-ten_cycle_count, ten_cycle_correction and model_agreement are met at every corner, model_agreement now with margin (3.1 to 12.3% against 20%, where the bench of 4861357 gave 18.1% at tt_027C_1v80 and 19.2% for bypass, most of it the release kick). What is left at ss_125C_1v71 is the ring's slow drift (see Starting in lock): fb moves about 10 ps a cycle early from the aligned start, where the model, whose ring does not drift, settles towards the pump's static phase error (47 ps at that corner). The same drift keeps vctrl_start_error_mv over the 1 mV aimed at (D3): 1.41 mV at ss_125C_1v71 and 1.02 mV at tt_027C_1v80 (pending as ten_cycle_start). The zero node now starts where the preset holds vctrl, and trails it by at most 0.015 mV at the release, against 0.38 to 0.44 mV with the preset run of 4861357.
+Every row of the loop bench is met at every corner, and lock_bypass at tt_027C_1v80. The loop now pulls in from the preset at exactly 50.000 MHz, by up to 8.6% of frequency (ss_125C_1v71, where band 0 runs at 1.3035 GHz at the preset), within 1.96 us, and power and retime_margin are read at 1.2 GHz. vctrl_start_error_mv is 0.37 to 0.76 mV, under the 1 mV aimed at. At ss_125C_1v71 the retiming margin falls from 307.7 ps (the clean-clone CI run at bbcd357, at 1.092 GHz) to 223.6 ps, and the static phase error rises to 63.2 ps with pump code 1, where the band search now picks band 0.
 
-The clean-clone CI run at e4f6985, with the two-run bench of 4861357 (bias starting in the run, a preset run and a start run), gave lock_error_ps 9.71, 48.09 and 34.98, phase_error_ps 9.04, 46.83 and 34.21, vctrl_start_error_mv 0.82, 1.58 and 0.37 and model_error_pct 18.14, 9.17 and 2.52 (bypass 19.23) at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89; wrong_counts and wrong_corrections were 0 and retime_margin_ps and power_mw as above.
+The planted fault tests/faults/model_pump_half.patch, applied with `patch -p1` to a copy of the work tree (without build/) and run there with the same command at tt_027C_1v80 (run fault_tt, the copy taken with the bench of loop_tt_2), gave model_error_pct = 40.56% and model_pull_in_us = 2.40 against the run's 1.24, so model_agreement fails as it must. The ten-cycle comparison of the same run gave model_cycles_error_pct = 9.46%, under 20%, which is why it no longer carries the row. The transistor figures of that run equal loop_tt_2's.
 
-The clean-clone CI run at commit fd7de1d read the ring's period with a straight-line fit against vctrl over the held window, where vctrl wanders by under a millivolt. The fit read 0.65, 0.42 and 1.08 GHz for a ring held near 1.1 GHz, so the reference train ran at the wrong rate and its ten-cycle figures are of a loop out of lock (wrong_corrections 1 at every corner, vctrl_start_error_mv 245, 3.8 and 87, model_error_pct 1517 to 10574, power withheld at tt_027C_1v80). Its settling run was not affected: lock_error_ps 9.8, 47.9 and 34.4 and phase_error_ps 8.8, 46.9 and 34.0, and bypass 10.3 ps at tt_027C_1v80. The bench of 46c02c8 (attempt 2 without its fit, started with vctrl 4.8 to 19.6 mV from the preset) gave wrong_corrections 1 at every corner and model_error_pct 126 to 466%.
+The first runs of this bench, with its earlier steps, are recorded under Problems met. The earlier bench, which ran at the ring's own rate at the preset, gave lock_error_ps 10.39, 47.28 and 34.65 and model_error_pct 5.16, 12.29 and 3.06% (against the ten cycles) in the clean-clone CI run at bbcd357; those figures are of another loop and are kept only for the record.
 
 ## Release of the loop
+
+The runs in this section were taken with the earlier benches, whose reference ran at the ring's rate at the preset.
 
 Up to 4861357 the ten cycles started with a kick at the release, and its size changed with when the last burst pulse fell. With the run placing its own train (as now), runs with `signoff sim` at the cells and logic of 31acb4c gave:
 
@@ -112,19 +143,22 @@ It was run once at commit fd7de1d, on the schematics with wire_scale = 1, beside
 
 ## Run time
 
-A corner takes the ring tuning (0.3 to 1.5 minutes), the logic build (20 s, beside it), the logic's latency and then the ten cycles in one run of the whole IP (about 110 ns of IDLE and the ten reference cycles), beside the retiming window, the divider's delay, the settling run and the model fit. The bench prints loop_cpu_s (all its child processes), loop_wall_s, settle_wall_s and cycles_wall_s. The ten cycles took 11.2 to 15.7 minutes with three other loop benches on the machine and 16.5 to 21.8 minutes in CI (1800 to 3400 CPU s per simulated us, ff_n40C_1v89 the slowest; the solver's step is set by its error control, not by the maximum step).
+A corner takes the ring tuning (0.3 to 1.5 minutes), the logic build (20 s, beside it), the logic's latency, and then two workers: the ten cycles in one run of the whole IP (about 90 to 110 ns of IDLE and the ten reference cycles), and beside it the retiming window, the divider's delay, the settling run (300 reference cycles, 6 us), the model fit and the two model runs. The bench prints loop_cpu_s (all its child processes), loop_wall_s, settle_wall_s and cycles_wall_s.
+
+With two loop benches at a time and a `make loop-full` run on the machine, the bench took 10.6 to 15.0 minutes a corner (table in Results). The settling run took 380 to 564 s and the ten cycles 534 to 858 s, ff_n40C_1v89 the slowest in both. The ten cycles were the longer of the two runs at every corner. The shorter IDLE (24 idle edges instead of 30) takes 18 ns off the whole-IP run, and the last burst edge, which waits for an fb edge, gives back up to 20 ns.
+
+Earlier benches in the clean-clone CI runs, each with the machine to itself:
 
 | clean-clone CI run | loop bench a corner | spec check | faults check | whole of CI |
 |---|---|---|---|---|
 | fd7de1d (150 ns more of IDLE, period fitted) | 27 to 29 min | 2820 s | 434 s | 3374 s |
-| 46c02c8 (no IDLE, as the project's CI reported it) | not recorded | not recorded | not recorded | 2574 s |
-| 31acb4c (this bench; a 2-minute ngspice run beside it at 40 minutes, and two loop bench runs for its last 7 minutes) | 21.7 to 26.5 min | 2749 s | 485 s | 3358 s |
-| e4f6985 (this bench, the model compiled beside its fit, the machine to itself) | 17.0 to 21.6 min | 2188 s | 312 s | 2602 s |
-| 7d4aa90 (the same bench and cells, the machine to itself) | 20.8 to 24.9 min | 2576 s | 397 s | 3070 s |
-| bbcd357 (this bench: bias from the operating point, one transistor run; the divider's doubled-wire runs cut to the retiming margin; the machine to itself) | 17.5 to 22.6 min | 2061 s | 392 s | 2572 s |
-| 3cc8b56 (the same bench; the fit's window means by measure.mean; the machine to itself) | 16.7 to 20.2 min | 2039 s | 235 s | 2413 s |
+| 31acb4c (two runs of the whole IP) | 21.7 to 26.5 min | 2749 s | 485 s | 3358 s |
+| e4f6985 (the same, the model compiled beside its fit) | 17.0 to 21.6 min | 2188 s | 312 s | 2602 s |
+| 7d4aa90 (the same bench and cells) | 20.8 to 24.9 min | 2576 s | 397 s | 3070 s |
+| bbcd357 (bias from the operating point, one whole-IP run) | 17.5 to 22.6 min | 2061 s | 392 s | 2572 s |
+| 3cc8b56 (the same bench; the fit's window means by measure.mean) | 16.7 to 20.2 min | 2039 s | 235 s | 2413 s |
 
-CI at bbcd357 took 42.9 minutes and at 3cc8b56 40.2 minutes, with the loop figures of the Results table to within 0.01% of the step. signoff runs the benches in the order of the rows in the locked limits (ring, pump with its 24 mismatch samples, divider, gate, loop, bypass, model, logic, reset) on eight slots. The divider's doubled-wire runs now take under a minute (the retiming margin alone, doc/notes/divider.md), so the loop benches started 10.5 to 12.6 minutes into the spec check, against 11.5 to 18.8 minutes at 7d4aa90, and the single transistor run took the start run's 4.5 minutes off each loop bench. The loop bench still took 17.5 to 22.6 minutes a corner in CI at bbcd357 and 16.7 to 20.2 at 3cc8b56, over the 20 aimed at at ff_n40C_1v89, because it shares the machine with the other loop benches, the model benches and the divider; alone with three other loop benches it took 12.2 to 16.5 minutes. loop_bench_time stays on the pending list with its three attempts (the one-run bench withdrawn at 31acb4c, 12 idle edges in attempt 5 above, and this bench). CI held the 45 minutes by two and five minutes in these two runs, and two earlier CI runs of one bench differed by eight minutes on this machine (e4f6985 and 7d4aa90), so its margin is thin.
+In CI the loop bench shares the machine with the other loop benches, the model benches and the divider, and has taken 1.2 to 1.4 times its time beside three other loop benches. This bench has not been run in CI yet. The fault model_pump_half reruns model_agreement, and with it the whole loop bench, at every corner, which adds three loop benches to the faults check.
 
 ## Problems met while closing the loop
 
@@ -140,3 +174,7 @@ CI at bbcd357 took 42.9 minutes and at 3cc8b56 40.2 minutes, with the loop figur
 - d_cosim gives 0 on every logic output at the operating point, so every run started with the bias off and its pump reference still starting when the loop closed (Release of the loop). The bench now holds the IDLE outputs over the operating point.
 - With pfd_rst among the held outputs, the whole IP's operating point did not converge at ff_n40C_1v89 under signoff's ngspice settings (ngbehavior=hsa), though it did by hand without them; pfd_rst is left to the logic.
 - The pause at the release first triggered at t = 0, where pfd_rst starts low before the logic's first event, and then could not be read because its trigger node was not saved. It is armed from 20 ns and saved.
+- model_agreement compared the model with the ten cycles, whose steps come at the ninth and tenth of ten edges, so one cycle carried the whole loop response and a model with no loop gain scored about 15%. It now compares the model with the settling run's 2 ns step over 100 cycles, and the planted half-pump model fails it with 40.6% (Results).
+- The ring in the whole IP also runs at another gain than the tuning curve gives (0.76 against 0.64 GHz/V at tt_027C_1v80), so one correction from the tuning gain leaves up to a fifth of the first guess's error. The second correction takes the whole IP's own secant.
+- The first hold corrections read a window from 3 ns after the write of manual codes, where the ring's period still settles after the band change (837.9 ps over 20 to 25 ns and 834.4 ps over 30 to 35 ns at ss_125C_1v71, run loop_ss_1). The secant then read 2.0 GHz/V against about 1.2 GHz/V, and locked_ghz was 1.2007. The first window now starts 20 ns after the write, and loop_ss_2 gave 1.20000.
+- The first run with the ring held at 1.2 GHz (loop_tt_1, tt_027C_1v80) gave wrong_corrections 1, vctrl_start_error_mv 10.8 and model_cycles_error_pct 375%. An fb edge came 0.5 ns after the release and 20 ns before the first train edge, so the released detector ran the pump down for 20 ns and vctrl fell from 0.992 to 0.904 V. The run now places the last burst edge 0.5 ns after an fb edge, so the detector is released just after it and meets the next one with the first train edge (loop_tt_2 and loop_tt_3: 0, 0.76 mV, 9.6%).
