@@ -139,3 +139,38 @@ The landed first loop was read block by block and its clean-clone CI run repeate
      - medium
      - The divider bench measures the highest input frequency counted correctly at each corner, and the model's divider drops edges above it.
      - f_max_ghz (divider bench, 2.24 to 3.63 GHz over the corners) against search_fmax_ghz (model bench, 1.32 to 1.60 GHz), with the cold start at every N at every corner.
+
+Review of the logic, model and corners
+--------------------------------------
+
+The landed logic, model and corner benches were read block by block and their clean-clone CI run repeated. The findings below are the ones whose fixes are built so far. The other findings of that review (the divider bench's start, the model bench at the crossings, the clock gate's reset, the loss-of-reference flag outside lock, the lock bit during an outage and a missing reference edge) are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and its state
+   * - E1
+     - Both loop runs set the reference to the ring's own rate at the 0.50 VDD preset divided by 24 (47.26, 45.50 and 49.17 MHz), so the loop never pulled in from where CLOSE leaves it and locked at 1.134, 1.092 and 1.180 GHz, and power and retime_margin were measured below 1.2 GHz.
+     - high
+     - The settling run starts at the preset with the reference at exactly 50.000 MHz, pulls in, and takes a 2 ns step once settled. The ten cycles hold vctrl (and the filter's zero node) by a bench source where the whole IP runs at 24 x 50 MHz, and run their reference at exactly 50.000 MHz.
+     - lock_typical, lock_corners and phase_error_loop from the settling run at 50.000 MHz, pull_in_us printed; locked_ghz within 0.2% of 1.2 GHz or the bench fails; retime_margin and power at 1.2 GHz (loop bench, ``doc/notes/loop.md``). With ``signoff sim`` at each corner on the cells of 8ef7642 (schematic): lock_error_ps 10.97, 69.60 and 33.74, pull_in_us 1.24, 1.96 and 0.84, locked_ghz 1.2000 to 1.2001, retime_margin_ps 224 to 364, power_mw 3.44 at tt_027C_1v80. Met.
+   * - E4
+     - model_agreement compared the model with the ten transistor cycles, whose steps at edges 9 and 10 leave one cycle of loop response, so a model with half or twice the gain scored 8 to 17% and passed.
+     - high
+     - The model is compared with the settling run's response to its 2 ns step over 100 cycles. The ten-cycle comparison is printed without a row.
+     - model_agreement (loop bench) and the planted fault ``tests/faults/model_pump_half.patch``, which halves the model's pump current and must fail it in signoff's faults check. With ``signoff sim`` on the cells of 8ef7642: 8.41, 3.88 and 6.44% at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89, and 40.56% at tt_027C_1v80 with the fault applied to a copy.
+   * - E5
+     - The fit read 11 to 17% of pump mismatch from a lone up pulse and a lone down pulse 4 ns apart, while the replica loop was still recovering from the first, against 1.05 to 1.32% in the pump bench.
+     - medium
+     - The fit drives overlapping up and down pairs one reference period apart with skews of 250 ps and 1 ns of each sign, and takes both currents from the net charges.
+     - fit_mismatch_pct (model bench) beside icp_mismatch_pct (pump bench): 1.14, 1.69 and 1.02% against 1.17, 1.05 and 1.32% at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 (``signoff sim`` on the cells of 834a1fb, ``doc/notes/model.md``).
+   * - E9
+     - The band switches' off nodes floated, so the ring drifted 0.07 to 0.15% over its first 130 ns while they settled, which held the ten cycles' IDLE at 110 ns.
+     - medium
+     - Each off switch node is held to its stage output by a minimum pfet on the band bit, which sits across the unit capacitors and leaves them floating at the ring's rate.
+     - period_drift_pct (ring bench, no row): -0.0001 to 0.0003% at the three corners and at most 0.0009% at the four crossings (``doc/notes/ring.md``, ``doc/notes/crossings.md``); the band rows met at every corner and crossing; ring_drift_pct over the ten cycles' IDLE (loop bench).
