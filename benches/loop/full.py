@@ -1,6 +1,9 @@
 import argparse
 import os
+import resource
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -8,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from lahfwd import bench, measure, retime, ring, spice  # noqa: E402
+from lahfwd import bench, fit, measure, model, retime, ring, spice  # noqa: E402
 
 REFERENCE = 50e6
 RATIO = 24
@@ -25,6 +28,9 @@ STEP = ring.STEP
 REFERENCE_OHMS = 50
 OUTPUT_LOAD = "100f"
 RELEASE = 250e-9
+LOOP_TIMEOUT = 6300            # s, above the 85 minutes of wall time once seen on a busy machine
+SETTLE_BAND = 100e-12
+HELD_START = 100e-9            # fb edges from here to the release give the held ring's rate
 
 
 class Corner(bench.Corner):
@@ -158,17 +164,25 @@ def first_feedback_edge(corner, tuning, code):
     return float(edges[0])
 
 
+def reference_edges(time, reference, vdd, period=1 / REFERENCE):
+    """Rising reference edges, less any within half a period of the run's end, whose fb edge may not have come."""
+    edges = measure.crossings(time, reference, vdd / 2, "rise")
+    return edges[edges <= time[-1] - period / 2]
+
+
 def figures(corner, table, window):
-    """Each figure on its own, so that one that can't be measured hides no other."""
+    """Each figure on its own, so that one that can't be measured hides no other; the phase errors come back for the model."""
     half = corner.vdd / 2
     time = table["time"]
     out = {}
+    found = {}
 
     def lock():
-        reference = measure.crossings(time, table["v(ref_in)"], half, "rise")
+        reference = reference_edges(time, table["v(ref_in)"], corner.vdd)
         feedback = measure.crossings(time, table["v(fb)"], half, "rise")
         errors = measure.phase_errors(reference, feedback)
         np.savetxt(corner.folder / "phase_errors.txt", np.column_stack([reference, errors]), header="reference_edge_s phase_error_s")
+        found["reference"], found["errors"] = reference, errors
         worst, mean = measure.lock_figures(errors, LAST_CYCLES)
         out["lock_error_ps"] = worst * 1e12
         out["phase_error_ps"] = mean * 1e12
@@ -192,11 +206,122 @@ def figures(corner, table, window):
                                        f"{RATIO * REFERENCE * (stop - start):.0f}, so power_mw ({drawn:.2f} mW) is withheld")
         out["power_mw"] = drawn
 
-    for step in (lock, margin, power):
+    def held():
+        feedback = measure.crossings(time, table["v(fb)"], half, "rise")
+        out["held_ring_ghz"] = held_frequency(feedback, HELD_START, RELEASE) / 1e9
+
+    def settling():
+        if "errors" not in found:
+            raise measure.MeasureError("no phase errors were measured")
+        out["pull_in_us"], out["settle_us"] = (value * 1e6 for value in settle_times(found["reference"], found["errors"]))
+
+    for step in (lock, held, margin, power, settling):
         try:
             step()
         except measure.MeasureError as error:
             print(f"{step.__name__}: {error}", file=sys.stderr)
+    return out, found.get("errors")
+
+
+# STEP RESPONSE
+
+def held_frequency(feedback, start, stop):
+    """The ring's rate while the preset level is held, from the fb periods between start and stop."""
+    feedback = np.asarray(feedback, dtype=float)
+    inside = feedback[(feedback >= start) & (feedback <= stop)]
+    if inside.size < 3:
+        raise measure.MeasureError(f"{inside.size} fb edges between {start * 1e9:g} and {stop * 1e9:g} ns, "
+                                   "too few for the held ring's rate")
+    return RATIO / float(np.mean(measure.periods(inside)))
+
+
+def settle_times(edges, errors, band=SETTLE_BAND, tail=LAST_CYCLES):
+    """(pull-in, settling) in s after the first reference edge.
+
+    Pull-in is the first edge whose phase error lies within the band, and
+    settling the first edge after which every error stays within it. The
+    settled stretch must hold at least `tail` edges, so that an error that
+    only enters the band at the end of the run gives no figure.
+    """
+    edges = np.asarray(edges, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if edges.ndim != 1 or errors.shape != edges.shape or edges.size < 1:
+        raise measure.MeasureError(f"{edges.size} reference edges and {errors.size} phase errors do not pair up")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(errors))):
+        raise measure.MeasureError("a reference edge or phase error is not finite")
+    if np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError("the reference edges are not in rising order of time")
+    outside = np.abs(errors) > band
+    if outside.all():
+        raise measure.MeasureError(f"the phase error never came within {band * 1e12:.0f} ps")
+    settled = int(np.flatnonzero(outside)[-1]) + 1 if outside.any() else 0
+    if errors.size - settled < tail:
+        raise measure.MeasureError(f"the phase error stayed within {band * 1e12:.0f} ps for only "
+                                   f"{errors.size - settled} edges before the run ended, not {tail}")
+    pulled = int(np.argmin(outside))
+    return float(edges[pulled] - edges[0]), float(edges[settled] - edges[0])
+
+
+def model_difference(transistor, modelled, step=PHASE_STEP):
+    """Largest difference of the phase error, model less transistors, over the cycles, in % of the step."""
+    transistor = np.asarray(transistor, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if transistor.ndim != 1 or transistor.shape != modelled.shape or transistor.size < 1:
+        raise measure.MeasureError(f"{transistor.size} transistor and {modelled.size} model phase errors do not pair up")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(modelled))):
+        raise measure.MeasureError("a phase error is not finite")
+    return float(np.max(np.abs(modelled - transistor)) / abs(step) * 100)
+
+
+def fit_model(corner):
+    """The model fitted at the corner and built, beside the transistor run.
+
+    The fit runs in its own folder, because the ring runs of the fit and of
+    the tuning both write ring<index>.txt where they run, and on the cells
+    alone, whatever stand-ins the loop uses.
+    """
+    fitting = bench.Corner("loop")
+    fitting.folder = corner.folder / "fit"
+    fitting.folder.mkdir(parents=True, exist_ok=True)
+    parameters = fit.fit(fitting, log=lambda text: print(f"model fit: {text}", file=sys.stderr))
+    folder = corner.folder / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    return parameters, model.build("model_locked", folder)
+
+
+def model_start(table, rate):
+    """vctrl at which the model's band table gives the held ring's rate, checked to lie inside the table."""
+    volts, hertz = np.array(sorted(table)).T
+    if np.any(np.diff(hertz) <= 0):
+        raise measure.MeasureError("the model's band table does not rise with vctrl")
+    if not hertz[0] <= rate <= hertz[-1]:
+        raise measure.MeasureError(f"the model's band table runs from {hertz[0] / 1e9:.4f} to {hertz[-1] / 1e9:.4f} GHz "
+                                   f"and does not hold {rate / 1e9:.4f} GHz")
+    return float(np.interp(rate, hertz, volts))
+
+
+def compare(corner, tuning, code, fitted, transistor, held_rate):
+    """The model started at the held ring's rate on its own table, with the same step at the first edge.
+
+    The model's table is linear between its fitted points, and at the held
+    vctrl it reads 0.9% below the whole IP's own rate at tt_027C_1v80, a
+    frequency step that the transistor run does not have, so the model starts
+    at the rate and not at the voltage.
+    """
+    parameters, executable = fitted
+    table = parameters["ring"][tuning["band"]]
+    vctrl = model_start(table, held_rate)
+    modelled = model.locked_response(dict(parameters, fref=REFERENCE), tuning["band"], code, PROGRAM, SWALLOW,
+                                     vctrl, {0: PHASE_STEP}, transistor.size, corner.folder / "model", executable)
+    np.savetxt(corner.folder / "model_errors.txt", np.column_stack([transistor, modelled]), header="transistor_s model_s")
+    volts, hertz = np.array(sorted(table)).T
+    out = {"model_error_pct": model_difference(transistor, modelled), "model_vctrl_v": vctrl,
+           "model_ring_at_preset_ghz": float(np.interp(tuning["preset"], volts, hertz)) / 1e9}
+    try:
+        pulled, settled = settle_times(np.arange(modelled.size) / REFERENCE, modelled)
+        out["model_pull_in_us"], out["model_settle_us"] = pulled * 1e6, settled * 1e6
+    except measure.MeasureError as error:
+        print(f"model settling: {error}", file=sys.stderr)
     return out
 
 
@@ -204,22 +329,43 @@ def main():
     parser = argparse.ArgumentParser(description="The whole closed transistor loop at one corner, N = 24, retimed.")
     parser.add_argument("--stop", type=float, default=RUN, help="length of the closed loop in seconds, after the bias start")
     arguments, _ = parser.parse_known_args()
+    started = time.monotonic()
     # Stand-ins are a design aid for closing the loop block by block; the figures then say how many cells were behavioural.
     standins = tuple(name for name in os.environ.get("LAHFWD_STAND_IN", "").lower().split(",") if name)
     corner = Corner(standins)
 
-    tuning = tune(corner)
-    code = pump_code(tuning["gain"], corner.vdd)
-    try:
-        window = retime_window(corner)
-    except measure.MeasureError as error:
-        print(f"retiming window: {error}", file=sys.stderr)
-        window = None
-    edge = first_feedback_edge(corner, tuning, code)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        fitting = pool.submit(fit_model, corner)
+        tuning = tune(corner)
+        code = pump_code(tuning["gain"], corner.vdd)
+        try:
+            window = retime_window(corner)
+        except measure.MeasureError as error:
+            print(f"retiming window: {error}", file=sys.stderr)
+            window = None
+        edge = first_feedback_edge(corner, tuning, code)
 
-    deck = loop_deck(corner, tuning, code, edge + PHASE_STEP, RELEASE + arguments.stop, "loop")
-    _, cpu, wall = spice.run(deck, corner.folder, "loop", timeout=6000)
-    table = spice.read_table(corner.folder / "loop.txt", COLUMNS)
+        deck = loop_deck(corner, tuning, code, edge + PHASE_STEP, RELEASE + arguments.stop, "loop")
+        _, _, run_wall = spice.run(deck, corner.folder, "loop", timeout=LOOP_TIMEOUT)
+        table = spice.read_table(corner.folder / "loop.txt", COLUMNS)
+        found, transistor = figures(corner, table, window)
+
+        try:
+            fitted = fitting.result()
+        except Exception as error:  # noqa: BLE001 - the fit is another bench's code; any failure withholds the comparison
+            print(f"model_error_pct: the model fit failed ({type(error).__name__}: {error}), so the comparison is withheld",
+                  file=sys.stderr)
+            fitted = None
+
+    if fitted is not None and (transistor is None or "held_ring_ghz" not in found):
+        print("model_error_pct: the run gave no phase errors or no held rate, so the comparison is withheld",
+              file=sys.stderr)
+    elif fitted is not None:
+        try:
+            found.update(compare(corner, tuning, code, fitted, transistor, found["held_ring_ghz"] * 1e9))
+        except Exception as error:  # noqa: BLE001 - the model is another bench's code; any failure withholds the comparison
+            print(f"model_error_pct: the model run failed ({type(error).__name__}: {error}), so the comparison is withheld",
+                  file=sys.stderr)
 
     if standins:
         print(f"behavioural_cells = {len(standins)}")
@@ -229,14 +375,19 @@ def main():
     print(f"vctrl_preset_v = {tuning['preset']:.4f}")
     print(f"kvco_mhz_per_v = {tuning['gain'] / 1e6:.1f}")
     print(f"ring_floor_ratio = {tuning['floor']:.3f}")
+    print(f"first_fb_edge_ns = {edge * 1e9:.3f}")
     if window:
         print(f"retime_setup_ps = {window[0] * 1e12:.1f}")
         print(f"retime_hold_ps = {window[1] * 1e12:.1f}")
-    print(f"loop_cpu_s = {cpu:.1f}")
-    print(f"loop_cpu_s_per_us = {cpu / ((RELEASE + arguments.stop) * 1e6):.1f}")
-    print(f"loop_wall_s = {wall:.1f}")
-    for name, value in figures(corner, table, window).items():
-        print(f"{name} = {value:.2f}")
+    if transistor is not None:
+        print(f"phase_cycles = {transistor.size}")
+    for name, value in found.items():
+        print(f"{name} = {value:.4f}" if name.endswith(("_ghz", "_v")) else
+              f"{name} = {value:.3f}" if name.endswith("_us") else f"{name} = {value:.2f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"run_wall_s = {run_wall:.1f}")
+    print(f"loop_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"loop_wall_s = {time.monotonic() - started:.1f}")
 
 
 if __name__ == "__main__":
