@@ -109,7 +109,7 @@ The project needs the `signoff` command of its machine image. `signoff run signo
 | ss_125C_1v71 | ss | 1.71 V | 125 °C | high |
 | ff_n40C_1v89 | ff | 1.89 V | -40 °C | low |
 
-Three planted faults are patches that signoff applies to a copy: the clock gate's latch on the wrong phase (`tests/faults/gate_latch_phase.patch`, gate_runt), one repeated leg of the pump's unit current left out (`tests/faults/pump_unit_leg.patch`, bandwidth_min) and the gate enable not cleared by the loss-of-reference flag (`tests/faults/lor_gate_enable.patch`, logic_bench).
+Four planted faults are patches that signoff applies to a copy: the clock gate's latch on the wrong phase (`tests/faults/gate_latch_phase.patch`, gate_runt), one repeated leg of the pump's unit current left out (`tests/faults/pump_unit_leg.patch`, bandwidth_min), the gate enable not cleared by the loss-of-reference flag (`tests/faults/lor_gate_enable.patch`, logic_bench) and the model's pump current halved (`tests/faults/model_pump_half.patch`, model_agreement).
 
 ## Layout of the project
 
