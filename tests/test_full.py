@@ -21,54 +21,19 @@ def train(errors_ps, tail=full.LAST_CYCLES, tail_ps=5.0):
     return FIRST + PERIOD * np.arange(errors.size), errors
 
 
-# PULL-IN AND SETTLING
+# PULL-IN
 
-def test_settle_times_of_a_ringing_step():
+def test_pull_in_of_a_ringing_step_is_the_edge_after_the_last_exit():
     edges, errors = train([-2000, -1200, -500, -80, 150, 120, 60, -30, 10])
-    pulled, settled = full.settle_times(edges, errors)
-    assert pulled == pytest.approx(3 * PERIOD)
-    assert settled == pytest.approx(6 * PERIOD)
-
-
-def test_settle_times_ignore_the_sign_of_the_error():
+    assert full.pull_in(edges, errors) == pytest.approx(6 * PERIOD)
     edges, errors = train([2000, 1200, 500, 80, -150, -120, -60, 30, -10])
-    assert full.settle_times(edges, errors) == pytest.approx((3 * PERIOD, 6 * PERIOD))
+    assert full.pull_in(edges, errors) == pytest.approx(6 * PERIOD)
 
 
-def test_settle_times_take_the_first_entry_and_the_last_exit_in_both_orders():
-    edges, errors = train([-500, 50, 300, 20, 10])
-    assert full.settle_times(edges, errors) == pytest.approx((1 * PERIOD, 3 * PERIOD))
-    edges, errors = train([-500, 300, 50, 20, 10])
-    assert full.settle_times(edges, errors) == pytest.approx((2 * PERIOD, 2 * PERIOD))
-
-
-def test_the_band_is_100_ps_either_side():
-    edges, errors = train([-2000, -99.5, -100.5, 20])
-    assert full.settle_times(edges, errors) == pytest.approx((1 * PERIOD, 3 * PERIOD))
-
-
-def test_settle_times_need_a_settled_tail():
+def test_pull_in_needs_a_settled_tail():
     edges, errors = train([-2000, -500], tail=full.LAST_CYCLES - 1)
-    with pytest.raises(measure.MeasureError, match="only 19 edges"):
-        full.settle_times(edges, errors)
-    edges, errors = train([-2000, -500], tail=0)
-    with pytest.raises(measure.MeasureError, match="never came within"):
-        full.settle_times(edges, errors)
-    edges, errors = train([-2000, 50, -500], tail=0)
-    with pytest.raises(measure.MeasureError, match="only 0 edges"):
-        full.settle_times(edges, errors)
-
-
-@pytest.mark.parametrize("edges, errors, message", [
-    ([0, 20e-9, 40e-9], [0, 0], "do not pair up"),
-    ([], [], "do not pair up"),
-    ([0, 20e-9, 40e-9], [0, np.nan, 0], "not finite"),
-    ([0, 40e-9, 20e-9], [0, 0, 0], "rising order"),
-    ([[0, 20e-9]], [[0, 0]], "do not pair up"),
-])
-def test_settle_times_refuse_garbled_input(edges, errors, message):
-    with pytest.raises(measure.MeasureError, match=message):
-        full.settle_times(edges, errors, tail=1)
+    with pytest.raises(measure.MeasureError, match="not complete"):
+        full.pull_in(edges, errors)
 
 
 # HELD RING
@@ -87,29 +52,6 @@ def test_held_frequency_needs_three_edges_in_order():
         full.held_frequency([120e-9, 160e-9, 140e-9], 100e-9, 250e-9)
     with pytest.raises(measure.MeasureError, match="too few"):
         full.held_frequency([], 100e-9, 250e-9)
-
-
-# MODEL AGAINST TRANSISTORS
-
-def test_model_difference_is_the_largest_in_percent_of_the_step():
-    transistor = np.zeros(10)
-    modelled = np.zeros(10)
-    modelled[3], modelled[7] = 0.5e-9, -0.3e-9
-    assert full.model_difference(transistor, modelled) == pytest.approx(25.0)
-    assert full.model_difference(modelled, transistor) == pytest.approx(25.0)
-    modelled[3], modelled[7] = 0.3e-9, -0.5e-9
-    assert full.model_difference(transistor, modelled) == pytest.approx(25.0)
-    assert full.model_difference(transistor + 1e-9, modelled + 1e-9) == pytest.approx(25.0)
-
-
-@pytest.mark.parametrize("transistor, modelled, message", [
-    (np.zeros(10), np.zeros(9), "do not pair up"),
-    ([], [], "do not pair up"),
-    (np.zeros(3), [0, np.inf, 0], "not finite"),
-])
-def test_model_difference_refuses_garbled_input(transistor, modelled, message):
-    with pytest.raises(measure.MeasureError, match=message):
-        full.model_difference(transistor, modelled)
 
 
 # REFERENCE EDGES

@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from lahfwd import bench, fit, measure, model, retime, ring, spice  # noqa: E402
+from lahfwd import bench, fit, measure, model, retime, ring, settle, spice  # noqa: E402
 
 REFERENCE = 50e6
 RATIO = 24
@@ -213,7 +213,7 @@ def figures(corner, table, window):
     def settling():
         if "errors" not in found:
             raise measure.MeasureError("no phase errors were measured")
-        out["pull_in_us"], out["settle_us"] = (value * 1e6 for value in settle_times(found["reference"], found["errors"]))
+        out["pull_in_us"] = pull_in(found["reference"], found["errors"]) * 1e6
 
     for step in (lock, held, margin, power, settling):
         try:
@@ -235,42 +235,10 @@ def held_frequency(feedback, start, stop):
     return RATIO / float(np.mean(measure.periods(inside)))
 
 
-def settle_times(edges, errors, band=SETTLE_BAND, tail=LAST_CYCLES):
-    """(pull-in, settling) in s after the first reference edge.
-
-    Pull-in is the first edge whose phase error lies within the band, and
-    settling the first edge after which every error stays within it. The
-    settled stretch must hold at least `tail` edges, so that an error that
-    only enters the band at the end of the run gives no figure.
-    """
+def pull_in(edges, errors):
+    """Time from the first reference edge to the edge after which |error| stays within SETTLE_BAND to the run's end."""
     edges = np.asarray(edges, dtype=float)
-    errors = np.asarray(errors, dtype=float)
-    if edges.ndim != 1 or errors.shape != edges.shape or edges.size < 1:
-        raise measure.MeasureError(f"{edges.size} reference edges and {errors.size} phase errors do not pair up")
-    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(errors))):
-        raise measure.MeasureError("a reference edge or phase error is not finite")
-    if np.any(np.diff(edges) <= 0):
-        raise measure.MeasureError("the reference edges are not in rising order of time")
-    outside = np.abs(errors) > band
-    if outside.all():
-        raise measure.MeasureError(f"the phase error never came within {band * 1e12:.0f} ps")
-    settled = int(np.flatnonzero(outside)[-1]) + 1 if outside.any() else 0
-    if errors.size - settled < tail:
-        raise measure.MeasureError(f"the phase error stayed within {band * 1e12:.0f} ps for only "
-                                   f"{errors.size - settled} edges before the run ended, not {tail}")
-    pulled = int(np.argmin(outside))
-    return float(edges[pulled] - edges[0]), float(edges[settled] - edges[0])
-
-
-def model_difference(transistor, modelled, step=PHASE_STEP):
-    """Largest difference of the phase error, model less transistors, over the cycles, in % of the step."""
-    transistor = np.asarray(transistor, dtype=float)
-    modelled = np.asarray(modelled, dtype=float)
-    if transistor.ndim != 1 or transistor.shape != modelled.shape or transistor.size < 1:
-        raise measure.MeasureError(f"{transistor.size} transistor and {modelled.size} model phase errors do not pair up")
-    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(modelled))):
-        raise measure.MeasureError("a phase error is not finite")
-    return float(np.max(np.abs(modelled - transistor)) / abs(step) * 100)
+    return settle.pull_in(edges, errors, edges.size, SETTLE_BAND, LAST_CYCLES)
 
 
 def fit_model(corner):
@@ -315,11 +283,11 @@ def compare(corner, tuning, code, fitted, transistor, held_rate):
                                      vctrl, {0: PHASE_STEP}, transistor.size, corner.folder / "model", executable)
     np.savetxt(corner.folder / "model_errors.txt", np.column_stack([transistor, modelled]), header="transistor_s model_s")
     volts, hertz = np.array(sorted(table)).T
-    out = {"model_error_pct": model_difference(transistor, modelled), "model_vctrl_v": vctrl,
+    out = {"model_error_pct": settle.step_difference(modelled, transistor, 0, transistor.size, PHASE_STEP),
+           "model_vctrl_v": vctrl,
            "model_ring_at_preset_ghz": float(np.interp(tuning["preset"], volts, hertz)) / 1e9}
     try:
-        pulled, settled = settle_times(np.arange(modelled.size) / REFERENCE, modelled)
-        out["model_pull_in_us"], out["model_settle_us"] = pulled * 1e6, settled * 1e6
+        out["model_pull_in_us"] = pull_in(np.arange(modelled.size) / REFERENCE, modelled) * 1e6
     except measure.MeasureError as error:
         print(f"model settling: {error}", file=sys.stderr)
     return out

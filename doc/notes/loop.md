@@ -145,10 +145,9 @@ The model is fitted at the corner (lahfwd/fit.py, in its own subfolder, because 
 |---|---|
 | lock_error_ps, phase_error_ps | largest magnitude and magnitude of the mean of the detector phase error over the last 20 reference cycles |
 | held_ring_ghz | 24 over the mean fb period from 100 ns to the release, while the start level is held |
-| pull_in_us | the first reference edge at which the phase error lies within 100 ps, from the first reference edge |
-| settle_us | the first reference edge after which the phase error stays within 100 ps to the end of the run (at least 20 edges) |
+| pull_in_us | time from the first reference edge to the edge after which the phase error stays within 100 ps to the end of the run (at least 20 edges), as the settling run's pull_in_us |
 | model_error_pct | largest difference of the phase error, model less transistors, over the run's reference cycles, in % of the 2 ns step |
-| model_pull_in_us, model_settle_us | the same for the model |
+| model_pull_in_us | the same for the model |
 | run_wall_s, loop_cpu_s, loop_wall_s | wall time of the transistor run, and CPU time of all child processes and wall time of the whole bench |
 
 It was run once, on the schematics with wire_scale = 1, from 16:05 to 17:23 on a machine shared with other benches. The tree was commit 8ef7642 (the ring with the band-switch hold) with full.py and the fit of 3a61ee1 not yet committed. In that run the model started at the run's own held vctrl (0.990 V).
@@ -160,13 +159,13 @@ It was run once, on the schematics with wire_scale = 1, from 16:05 to 17:23 on a
 | lock_error_ps, phase_error_ps | 25.03, 24.89 | transistor run, schematic |
 | retime_margin_ps | 362.8 | transistor run, schematic |
 | power_mw | 3.44 at 1.2 GHz | transistor run, schematic |
-| pull_in_us, settle_us | 0.18, 1.00 | transistor run, schematic |
+| pull_in_us | 1.00 | transistor run, schematic |
 | model_error_pct, model started at 0.990 V | 39.15 | model against the run |
 | model_error_pct, model started at the held rate | 5.88 | model against the run, recomputed (see below) |
-| model_pull_in_us, model_settle_us, started at the held rate | 0.18, 0.94 | model |
+| model_pull_in_us, started at the held rate | 0.94 | model |
 | run_wall_s, loop_cpu_s, loop_wall_s | 4117, 4898, 4698 | |
 
-The first comparison missed the 20% of model_agreement. The fit gives band 3 at 0.40, 0.50 and 0.60 VDD only, and the model is linear between them, so at 0.990 V its table reads 1.1887 GHz, 0.8% below the whole IP's own 1.1987 GHz. The model's fb then drifted about 190 ps a cycle from the start, a frequency step that the transistors did not have, and the largest difference was 783 ps at the ninth edge. full.py now starts the model where its own table gives the held ring's rate (1.0030 V here), as a step response asks. The transistor run was not repeated for this change: the comparison was recomputed from that run's saved phase errors, fitted parameters and model executable with full.py's own `held_frequency` and `compare` (a script outside the project), which gave 5.88%.
+The first comparison missed the 20% of model_agreement. The fit gives band 3 at 0.40, 0.50 and 0.60 VDD only, and the model is linear between them, so at 0.990 V its table reads 1.1887 GHz, 0.8% below the whole IP's own 1.1987 GHz. The model's fb then drifted about 190 ps a cycle from the start, a frequency step that the transistors did not have, and the largest difference was 783 ps at the ninth edge. full.py now starts the model where its own table gives the held ring's rate (1.0030 V here), as a step response asks. The transistor run was not repeated for this change: the comparison was recomputed from that run's saved phase errors, fitted parameters and model executable with full.py's own `held_frequency` and `compare` (a script outside the project), which gave 5.88%. The run printed its pull-in as the first edge inside 100 ps (0.18 us) and its settling as the last exit (1.00 us); full.py now prints the last exit as pull_in_us, as the loop bench does, through the same function (lahfwd/settle.py, `pull_in`), and the figures above are that reading of the same saved errors.
 
 The static phase error differs by 28 ps (1.4% of the step): the transistors settle to 24.9 ps and the model to -3.5 ps, with a fitted pump mismatch of 1.14%. The loop bench's settling run, with the same transistor detector, pump, filter and bias, settles to 8.6 ps at this corner, so what the whole IP adds (the ring's kick on vctrl, or the retimed fb's edge) was not traced. At fd7de1d, on the ring without the hold, this bench gave lock_error_ps 14.69 and phase_error_ps 13.97 in 85 minutes. signoff sim exits 1 after this run, because the ten-cycle rows get no figure from it.
 
