@@ -27,7 +27,7 @@ COMPLIANCE = 0.45
 HOLD_POINTS = 4
 STEP = 20e-12
 RIPPLE_CYCLES = 1
-RING_RUN = 12e-9
+RING_RUN = 20e-9                # six periods after the start at 0.41 GHz, band 8 at ss_125C_1v71, the slowest band the search visits
 # The typical schematic figure of this bench (tt_027C_1v80, 2.04 uA): half a beta unit. Benches share no results, so it is typed in here.
 IBOP_DESIGN = 2.04e-6
 START_RAMP = 1e-6

@@ -56,6 +56,7 @@ The figures below come from the block's own sizing runs on the schematic, with j
 - The bias start-up did not release at ff_n40C_1v89. The kick gate stayed at 1.65 V and ibop was 1.21 uA against 2.04 uA at tt_027C_1v80, because the sense device (w = 2 um) could not beat the pull-up at nb = 0.65 V. A sense device of w = 8 um fixed that corner, but the kick then hung at ss and -40 C (1.71 V): it bridged pb to nb, and the two diodes in series carry almost nothing when the two thresholds add up to VDD, so ibop sat at 0.15 uA. The kick now pulls pb towards vss, with the w = 8 um sense device. It starts and releases at all three corners and at ss -40 C and ff 125 C (1.71 V), both from a supply ramp and from bias_en rising, with the kick gate at 5.5 to 8.3 mV.
 - The detector's offset followed the reference edge. At tt_027C_1v80 the up pulse started 71 ps later after a 1 ns reference edge than after a 100 ps one, because a dynamic stage clocked by a slow edge fights its own precharge device. Identical two-inverter buffers moved the effect into the buffer (79 ps), because an inverter's delay grows with its input edge by roughly its output time constant times its gain. The buffer now drives a stage a third of its size, so its output pole is fast, and its threshold sits below VDD/2, so a slow edge crosses it early by about as much as the delay grows. With identical inputs the up and dn pulses agreed within 7 ps (tt_027C_1v80, code 2, 100 ps edges, the buffer at a third of its present width). The remaining net charge of -0.26 fC comes from the pump's steering switches.
 - With that buffer at a third of its present width, one of eight mismatch samples at ss_125C_1v71 gave 108 ps of static phase error. Its ref buffer alone was 23 ps slower than the fb buffer, from the threshold mismatch of the first stage under a 1 ns edge. The buffer is now three times wider, and the worst of eight samples at that corner is now 72 ps.
+- The ring runs that give the bench the ring's gain lasted 12 ns, with edges counted from 5 ns. Band 8, the first band that the search tries, runs at 0.41 GHz at ss_125C_1v71, so the 7 ns window held two or three rising edges depending on the ring's phase. After the band-switch hold slowed the ring by about 2%, mismatch sample 1 at ss_125C_1v71 had an edge 14 ps before 5 ns and gave two, and the bench stopped (clean-clone CI run at e78f6dd). The runs now last 20 ns, which gives six edges in that case (the same sample's deck rerun by hand: 0.417 GHz).
 
 ## Open points
 
