@@ -108,7 +108,7 @@ The landed first loop was read block by block and its clean-clone CI run repeate
      - The whole transistor loop takes 1300 to 1360 CPU s per simulated us, about 65 minutes a corner, and CI about 100 of its 120 minutes, so the logic, the block benches and the model cannot be added to it.
      - high
      - Two runs serve in CI: a settling run with the oscillator and dividers as one reference-rate phase integrator fitted at the corner, and ten reference cycles of the whole IP on transistors started in lock. The whole loop stays as ``make loop-full``.
-     - Loop bench time a corner and CI wall time, recorded in ``doc/notes/loop.md``: the ten cycles are now one transistor run, and the loop bench took 17.5 to 22.6 and 16.7 to 20.2 minutes a corner and CI 2572 and 2413 s in the clean-clone runs at bbcd357 and 3cc8b56 (17.0 to 24.9 minutes and 2602 to 3070 s at e4f6985 and 7d4aa90), still over the 20 minutes aimed at (pending as loop_bench_time), and within the 45 by two minutes. ten_cycle_count and ten_cycle_correction met at every corner (loop bench).
+     - Loop bench time a corner and CI wall time, recorded in ``doc/notes/loop.md``: the ten cycles are now one transistor run, and the loop bench took 17.5 to 22.6 and 16.7 to 20.2 minutes a corner and CI 2572 and 2413 s in the clean-clone runs at bbcd357 and 3cc8b56 (17.0 to 24.9 minutes and 2602 to 3070 s at e4f6985 and 7d4aa90), still over the 20 minutes aimed at (pending as loop_bench_time), and within the 45 by two minutes. With the settling run at 50.000 MHz and the fault model_pump_half, the loop bench took 19.1 to 21.4 minutes a corner and CI 64.6 minutes at a7944a1, over the 45 (pending as ci_wall_time). ten_cycle_count and ten_cycle_correction met at every corner (loop bench).
    * - D2
      - Bands 0 and 1 overlap by only +1.1% (tt_027C_1v80), -0.7% (ss_125C_1v71) and +2.75% (ff_n40C_1v89) over 0.40 to 0.60 VDD, because equal capacitance steps on a 7.5 to 1 bank make the top step larger than a band's tuning range.
      - high
@@ -118,7 +118,7 @@ The landed first loop was read block by block and its clean-clone CI run repeate
      - The loop run ramped the supply with uic and vctrl set by .ic. The preset and pump switch pfets pulled vctrl into the unpowered well, so the loop started about 1.1% slow as well as 2 ns late.
      - high
      - The supply is at its value from t = 0 in every loop run, and the bench checks that vctrl is within 1 mV of its preset at the first phase step.
-     - Every loop run starts from an operating point with the supply at its value and the IP in IDLE: the logic's IDLE outputs are held over it, so the bias runs and the preset holds vctrl and the zero node from t = 0, and IDLE runs the lock band while the ring settles (``doc/notes/loop.md``). model_agreement met at every corner (3.1 to 12.3%, bypass 4.9%, clean-clone CI run at bbcd357). vctrl_start_error_mv 0.27 to 1.41 mV, over 1 mV at ss_125C_1v71 and tt_027C_1v80 (1.02), pending as ten_cycle_start.
+     - Every loop run starts from an operating point with the supply at its value and the IP in IDLE: the logic's IDLE outputs are held over it, so the bias runs and the preset holds vctrl and the zero node from t = 0, and IDLE runs the lock band while the ring settles (``doc/notes/loop.md``). Since the ten cycles hold vctrl and the zero node by a bench source at 24 x 50 MHz, vctrl_start_error_mv is 0.37 to 0.76 mV at the three corners (clean-clone CI run at a7944a1), within the 1 mV, and ten_cycle_start is off the pending list.
    * - D4
      - The always-on legs, gates at vdd, carried 79% of the ring's current, so the supply pushed the ring (1.17 GHz/V) harder than vctrl tuned it (1.03 GHz/V).
      - high
@@ -158,12 +158,12 @@ The landed logic, model and corner benches were read block by block and their cl
      - Both loop runs set the reference to the ring's own rate at the 0.50 VDD preset divided by 24 (47.26, 45.50 and 49.17 MHz), so the loop never pulled in from where CLOSE leaves it and locked at 1.134, 1.092 and 1.180 GHz, and power and retime_margin were measured below 1.2 GHz.
      - high
      - The settling run starts at the preset with the reference at exactly 50.000 MHz, pulls in, and takes a 2 ns step once settled. The ten cycles hold vctrl (and the filter's zero node) by a bench source where the whole IP runs at 24 x 50 MHz, and run their reference at exactly 50.000 MHz.
-     - lock_typical, lock_corners and phase_error_loop from the settling run at 50.000 MHz, pull_in_us printed; locked_ghz within 0.2% of 1.2 GHz or the bench fails; retime_margin and power at 1.2 GHz (loop bench, ``doc/notes/loop.md``). With ``signoff sim`` at each corner on the cells of 8ef7642 (schematic): lock_error_ps 10.97, 69.60 and 33.74, pull_in_us 1.24, 1.96 and 0.84, locked_ghz 1.2000 to 1.2001, retime_margin_ps 224 to 364, power_mw 3.44 at tt_027C_1v80. Met.
+     - lock_typical, lock_corners and phase_error_loop from the settling run at 50.000 MHz, pull_in_us printed; locked_ghz within 0.2% of 1.2 GHz or the bench fails; retime_margin and power at 1.2 GHz (loop bench, ``doc/notes/loop.md``). Clean-clone CI run at a7944a1 (schematic): lock_error_ps 10.97, 69.60 and 33.74 at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89, pull_in_us 1.24, 1.96 and 0.84, locked_ghz 1.19998 to 1.20005, ring_drift_pct -0.0026 to 0.0025, retime_margin_ps 224 to 364, power_mw 3.44 at tt_027C_1v80, lock_bypass 11.31 ps. Met.
    * - E4
      - model_agreement compared the model with the ten transistor cycles, whose steps at edges 9 and 10 leave one cycle of loop response, so a model with half or twice the gain scored 8 to 17% and passed.
      - high
      - The model is compared with the settling run's response to its 2 ns step over 100 cycles. The ten-cycle comparison is printed without a row.
-     - model_agreement (loop bench) and the planted fault ``tests/faults/model_pump_half.patch``, which halves the model's pump current and must fail it in signoff's faults check. With ``signoff sim`` on the cells of 8ef7642: 8.41, 3.88 and 6.44% at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89, and 40.56% at tt_027C_1v80 with the fault applied to a copy.
+     - model_agreement (loop bench) and the planted fault ``tests/faults/model_pump_half.patch``, which halves the model's pump current and must fail it in signoff's faults check. Clean-clone CI run at a7944a1: 8.41, 3.88 and 6.44% at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89, and with the fault 40.56 and 35.65% at tt_027C_1v80 and ss_125C_1v71 (faults check). Met, and the fault is caught.
    * - E5
      - The fit read 11 to 17% of pump mismatch from a lone up pulse and a lone down pulse 4 ns apart, while the replica loop was still recovering from the first, against 1.05 to 1.32% in the pump bench.
      - medium
@@ -173,4 +173,4 @@ The landed logic, model and corner benches were read block by block and their cl
      - The band switches' off nodes floated, so the ring drifted 0.07 to 0.15% over its first 130 ns while they settled, which held the ten cycles' IDLE at 110 ns.
      - medium
      - Each off switch node is held to its stage output by a minimum pfet on the band bit, which sits across the unit capacitors and leaves them floating at the ring's rate.
-     - period_drift_pct (ring bench, no row): -0.0001 to 0.0003% at the three corners and at most 0.0009% at the four crossings (``doc/notes/ring.md``, ``doc/notes/crossings.md``); the band rows met at every corner and crossing; ring_drift_pct over the ten cycles' IDLE (loop bench).
+     - period_drift_pct (ring bench, no row): -0.0001 to 0.0003% at the three corners and at most 0.0009% at the four crossings (``doc/notes/ring.md``, ``doc/notes/crossings.md``); the band rows met at every corner and crossing; ring_drift_pct over the ten cycles' IDLE (loop bench), -0.0026 to 0.0025%, with the IDLE cut from 30 to 24 edges; vctrl_start_error_mv 0.37 to 0.76 mV, so ten_cycle_start is met (clean-clone CI run at a7944a1).

@@ -49,44 +49,47 @@ Clearing start is always taken and gates the output. Other writes to registers 0
 
 ## Results
 
-Every figure below is from the schematics with junction areas and estimated wire loads (wire_scale = 1 unless said), or from the real-number model fitted to them, and none from an extracted layout. All come from one run of `.ci/run` on a clean clone with an empty HOME at commit bbcd357 (the ring and divider benches run each corner at wire_scale 1 and 2, the pump bench adds 8 mismatch samples a corner), which took 2572 s on eight cores (doc/notes/loop.md).
+Every figure below is from the schematics with junction areas and estimated wire loads (wire_scale = 1 unless said), or from the real-number model fitted to them, and none from an extracted layout. All come from one run of `.ci/run` on a clean clone with an empty HOME at commit a7944a1 (the ring and divider benches run each corner at wire_scale 1 and 2, the pump bench adds 8 mismatch samples a corner), which took 3874 s on eight cores (doc/notes/loop.md, Run time).
 
 | row | limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | run |
 |---|---|---|---|---|---|
-| band_low | at most 0.8 GHz | 0.339 | 0.212 | 0.575 | ring bench, schematic |
-| band_high | at least 1.2 GHz | 2.126 | 1.514 | 3.178 | ring bench, schematic |
-| band_overlap | at least 3% | 6.51 | 5.97 | 6.98 | ring bench, schematic |
-| band_high_wires2 (stretch) | at least 1.2 GHz | 1.770 | 1.270 | 2.627 | ring bench, wire_scale = 2 |
-| band_overlap_wires2 (stretch) | at least 3% | 11.72 | 11.56 | 11.96 | ring bench, wire_scale = 2 |
+| band_low | at most 0.8 GHz | 0.338 | 0.211 | 0.572 | ring bench, schematic |
+| band_high | at least 1.2 GHz | 2.049 | 1.452 | 3.067 | ring bench, schematic |
+| band_overlap | at least 3% | 8.48 | 8.48 | 8.76 | ring bench, schematic |
+| band_high_wires2 (stretch) | at least 1.2 GHz | 1.720 | 1.228 | 2.554 | ring bench, wire_scale = 2 |
+| band_overlap_wires2 (stretch) | at least 3% | 13.31 | 13.56 | 13.04 | ring bench, wire_scale = 2 |
 | ring_floor (project) | at least 0.6 | 0.783 | 0.757 | 0.793 | ring bench, schematic |
-| ring_supply (project) | at most 0.333 | 1.203 | 1.204 | 1.175 | ring bench, schematic, missed and pending |
-| ring_cell_overlap (vco configuration) | at least 3% | 6.69 | 6.41 | 7.05 | ring_cell bench, schematic; the row waits for the drawn ring |
-| phase_error_pump | at most 100 ps, 8 samples | 17.8 (9.6 to 51.4) | 31.0 (29.3 to 80.9) | 58.2 (34.4 to 87.0) | pump bench, schematic, nominal (range over the samples) |
-| ref_spur | at most -35 dBc | -60.2 | -58.5 | -48.8 | pump bench, schematic |
+| ring_supply (project) | at most 0.333 | 1.184 | 1.218 | 1.168 | ring bench, schematic, missed and pending |
+| period_drift_pct (no row) | | 0.0003 | 0.0002 | -0.0001 | ring bench, lock band, 20 to 40 ns against 110 to 130 ns after the start |
+| ring_cell_overlap (vco configuration) | at least 3% | 8.50 | 8.53 | 8.73 | ring_cell bench, schematic; the row waits for the drawn ring |
+| phase_error_pump | at most 100 ps, 8 samples | 17.8 (9.6 to 51.4) | 34.5 (36.9 to 92.5) | 58.2 (34.4 to 87.0) | pump bench, schematic, nominal (range over the samples) |
+| ref_spur | at most -35 dBc | -49.4 | -62.3 | -62.0 | pump bench, schematic |
 | bias_kick, bias_current (project) | at most 100 mV, 20% | 6.7 mV, 0.4% | 5.7 mV, 2.1% | 8.3 mV, 5.1% | pump bench, schematic |
-| pump_mismatch (project) | at most 5% | 1.17 | 1.05 | 1.32 | pump bench, schematic, nominal |
+| pump_mismatch (project) | at most 5% | 1.17 | 0.88 | 1.32 | pump bench, schematic, nominal |
 | divider_ratios | 0 wrong | 0 | 0 | 0 | divider bench, schematic |
 | f_max_ghz (no row) | | 2.91 | 2.24 | 3.63 | divider bench, schematic |
 | retime_margin_wires2 (stretch) | at least 100 ps | 269 | 106 | 362 | divider bench, wire_scale = 2 |
 | ripple_rejection (stretch) | at most 0.5 | 0.433 | 0.402 | 0.439 | divider bench, schematic |
 | gate_runt | 0 | 0 | 0 | 0 | gate bench, schematic |
-| bandwidth_min, bandwidth_max | 1 to 4 MHz | 1.17 to 1.77 | 1.22 to 1.68 | 1.28 to 1.81 | model bench, every N, fitted at the corner |
-| phase_margin | at least 50° | 59.8 | 59.5 | 57.3 | model bench |
-| relock | at most 15 us | 3.46 | 4.08 | 3.44 | model bench |
-| search_fmax_ghz (no row) | | 1.32 | 1.53 | 1.60 | model bench, highest ring frequency in band search |
+| bandwidth_min, bandwidth_max | 1 to 4 MHz | 1.23 to 1.83 | 1.23 to 1.79 | 1.33 to 1.89 | model bench, every N, fitted at the corner |
+| phase_margin | at least 50° | 59.6 | 58.8 | 57.7 | model bench |
+| relock | at most 15 us | 3.44 | 3.44 | 3.46 | model bench |
+| search_fmax_ghz (no row) | | 1.29 | 1.45 | 1.57 | model bench, highest ring frequency in band search |
+| fit_mismatch_pct (no row) | | 1.14 | 1.69 | 1.02 | model bench, the fit's pump mismatch from overlapping pulse pairs |
 | logic_bench, lor_detect, lor_runt | 0, at most 8, 0 | 0, 4.71, 0 | | | logic bench, model plant cases, no corners |
 | reset_unknowns | 0 | 0 | | | reset test, Icarus |
-| lock_typical, lock_corners | at most 200 ps | 10.39 | 47.28 | 34.65 | loop bench, settling run |
-| phase_error_loop | at most 100 ps | 9.36 | 46.22 | 34.32 | loop bench, settling run |
+| pull_in_us (no row) | | 1.24 | 1.96 | 0.84 | loop bench, settling run from the preset at 50.000 MHz |
+| lock_typical, lock_corners | at most 200 ps | 10.97 | 69.60 | 33.74 | loop bench, settling run, last 20 cycles after the 2 ns step |
+| phase_error_loop | at most 100 ps | 8.58 | 63.22 | 33.33 | loop bench, settling run |
+| model_agreement | at most 20% | 8.41 | 3.88 | 6.44 | loop bench, model against the settling run's 2 ns step over 100 cycles |
+| locked_ghz (fails outside 0.2% of 1.2) | | 1.20005 | 1.20000 | 1.19998 | loop bench, ten cycles, vctrl held by the bench |
 | ten_cycle_count | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors |
 | ten_cycle_correction | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors |
-| retime_margin | at least 100 ps | 391 | 307 | 289 | loop bench, ten cycles on transistors |
-| power | at most 14 mW | 3.22 | 2.57 | 4.20 | loop bench, ten cycles, whole IP at locked_ghz |
-| model_agreement | at most 20% | 5.2 | 12.3 | 3.1 | loop bench, model against the ten cycles |
-| lock_bypass | at most 200 ps | 9.75 | | | bypass bench, settling run |
+| retime_margin | at least 100 ps | 364 | 224 | 298 | loop bench, ten cycles at 1.2 GHz |
+| power | at most 14 mW | 3.44 | 2.59 | 4.29 | loop bench, ten cycles, whole IP at 1.2 GHz |
+| lock_bypass | at most 200 ps | 11.31 | | | bypass bench, settling run |
 
-The loop runs at the ring's own rate at the preset (0.50 VDD) divided by 24, which lies within half a band step of 1.2 GHz (locked_ghz 1.134 GHz, 1.092 GHz and 1.180 GHz), because IDLE presets vctrl before the loop closes (doc/notes/loop.md). Rows not listed (jitter and the logic's flow) have no bench yet and stand on the pending list with everything that is missed.
-
+Both loop runs use a reference at exactly 50.000 MHz. The settling run starts where CLOSE leaves the loop, with vctrl at the 0.50 VDD preset and the band and pump code that calibration picks, so the ring starts 1.1193, 1.3035 and 1.1718 GHz (up to 8.6% from 1.2 GHz). It pulls in, takes a 2 ns reference step at the 200th edge and runs 100 edges more. The ten cycles hold vctrl by a bench source where the whole IP runs at 24 x 50 MHz, and the bench fails if the held ring is more than 0.2% from 1.2 GHz. `make loop-full` (the whole IP on transistors from a 2 ns step at tt_027C_1v80, run once on the cells of 8ef7642) gave lock_error_ps 25.03, power_mw 3.44 and a model difference of 5.88% (doc/notes/loop.md). Rows not listed (jitter and the logic's flow) have no bench yet and stand on the pending list with everything that is missed.
 
 ## Set-up
 

@@ -112,7 +112,7 @@ Every row of the loop bench is met at every corner, and lock_bypass at tt_027C_1
 
 The planted fault tests/faults/model_pump_half.patch, applied with `patch -p1` to a copy of the work tree (without build/) and run there with the same command at tt_027C_1v80 (run fault_tt, the copy taken with the bench of loop_tt_2), gave model_error_pct = 40.56% and model_pull_in_us = 2.40 against the run's 1.24, so model_agreement fails as it must. The ten-cycle comparison of the same run gave model_cycles_error_pct = 9.46%, under 20%, which is why it no longer carries the row. The transistor figures of that run equal loop_tt_2's.
 
-The first runs of this bench, with its earlier steps, are recorded under Problems met. The earlier bench, which ran at the ring's own rate at the preset, gave lock_error_ps 10.39, 47.28 and 34.65 and model_error_pct 5.16, 12.29 and 3.06% (against the ten cycles) in the clean-clone CI run at bbcd357; those figures are of another loop and are kept only for the record.
+The clean-clone CI run at a7944a1 (`.ci/run`, empty HOME, CI=true) gave every figure of this table to the printed digit, with the bench times given under Run time. The first runs of this bench, with its earlier steps, are recorded under Problems met. The earlier bench, which ran at the ring's own rate at the preset, gave lock_error_ps 10.39, 47.28 and 34.65 and model_error_pct 5.16, 12.29 and 3.06% (against the ten cycles) in the clean-clone CI run at bbcd357; those figures are of another loop and are kept only for the record.
 
 ## Release of the loop
 
@@ -185,8 +185,10 @@ Earlier benches in the clean-clone CI runs, each with the machine to itself:
 | 7d4aa90 (the same bench and cells) | 20.8 to 24.9 min | 2576 s | 397 s | 3070 s |
 | bbcd357 (bias from the operating point, one whole-IP run) | 17.5 to 22.6 min | 2061 s | 392 s | 2572 s |
 | 3cc8b56 (the same bench; the fit's window means by measure.mean) | 16.7 to 20.2 min | 2039 s | 235 s | 2413 s |
+| e78f6dd (this bench, the 50.000 MHz runs; stopped by hand once the pump bench had failed, see doc/notes/pump.md) | 23.8 to 26.2 min | 2495 s | not finished | not finished |
+| a7944a1 (the same bench and cells) | 19.1 to 21.4 min | 2054 s | 1683 s | 3874 s |
 
-In CI the loop bench shares the machine with the other loop benches, the model benches and the divider, and has taken 1.2 to 1.4 times its time beside three other loop benches. This bench has not been run in CI yet. The fault model_pump_half reruns model_agreement, and with it the whole loop bench, at every corner, which adds three loop benches to the faults check.
+In CI the loop bench shares the machine with the other loop benches, the model benches and the divider. In the clean-clone CI run at a7944a1 it took 19.1, 19.6 and 21.4 minutes at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 and 19.3 for bypass, with the settling run at 783 to 877 s and the ten cycles at 917 to 1168 s. The fault model_pump_half reruns model_agreement, and with it the whole loop bench, at every corner: in that run the faults check ran the loop bench at tt_027C_1v80 and ss_125C_1v71 side by side (14 minutes each, model_error_pct 40.56 and 35.65%) and at ff_n40C_1v89 after them, so it took 28 minutes, against 4 to 8 minutes before. CI took 64.6 minutes in all, over the 45 aimed at (pending as ci_wall_time). Most of the rise is the fault's three loop benches and the settling run, which is 6 us long where it was 2.6 us. What would win the time back, none of it tried yet: a fit in the loop bench that measures only the lock band and leaves out the divider's top-frequency search, which the comparison at 1.2 GHz does not use (each loop bench refits every band, and CI runs the fit seven times in the spec check and six more in the faults check, three of them in the model bench under pump_unit_leg), a step placed by the run once pull-in is complete rather than at a fixed 4 us, and the ring bench's drift run at wire_scale 1 only.
 
 ## Problems met while closing the loop
 

@@ -63,4 +63,5 @@ The figures below come from the block's own sizing runs on the schematic, with j
 - The static phase error still follows vctrl by about 30 ps from 0.45 V to VDD - 0.45 V at every corner, from the pump's steering switches. Half-size dummy switches on vctrl did not change it and were removed.
 - The detector's offset is not independent of the reference edge from 0.1 to 2 ns, which the plan asks. The buffer cancels the edge's effect near 1 ns only, and at ff_n40C_1v89 a 2 ns edge gives -113 ps. A threshold that tracks VDD/2 at every corner, or a faster first stage, would be needed.
 - One mismatch sample at tt_027C_1v80 with the earlier buffer and ring gave 5.2% between the up and down currents, over the 5% target. The pump_mismatch row holds the run without mismatch only.
+- With the band-switch hold the band nearest 1.2 GHz at 0.50 VDD at ss_125C_1v71 is band 0, with pump code 1, and the static phase error there is 34.5 ps without mismatch and 36.9 to 92.5 ps over the eight samples (clean-clone CI run at a7944a1), against 31.0 and 29.3 to 80.9 ps with band 1. The row holds, with 7.5 ps to spare in the worst sample. ref_spur moved to -49.4, -62.3 and -62.0 dBc at the three corners in the same run.
 - The detector's DC operating point is not a logic state. rst must be asserted at start, or the first reference edge must be ignored.
