@@ -89,7 +89,7 @@ Every figure below is from the schematics with junction areas and estimated wire
 | power | at most 14 mW | 3.44 | 2.59 | 4.29 | loop bench, ten cycles, whole IP at 1.2 GHz |
 | lock_bypass | at most 200 ps | 11.31 | | | bypass bench, settling run |
 
-Both loop runs use a reference at exactly 50.000 MHz. The settling run starts where CLOSE leaves the loop, with vctrl at the 0.50 VDD preset and the band and pump code that calibration picks, so the ring starts 1.1193, 1.3035 and 1.1718 GHz (up to 8.6% from 1.2 GHz). It pulls in, takes a 2 ns reference step at the 200th edge and runs 100 edges more. The ten cycles hold vctrl by a bench source where the whole IP runs at 24 x 50 MHz, and the bench fails if the held ring is more than 0.2% from 1.2 GHz. `make loop-full` (the whole IP on transistors from a 2 ns step at tt_027C_1v80, run once on the cells of 8ef7642) gave lock_error_ps 25.03, power_mw 3.44 and a model difference of 5.88% (doc/notes/loop.md). Rows not listed (jitter and the logic's flow) have no bench yet and stand on the pending list with everything that is missed.
+Both loop runs use a reference at exactly 50.000 MHz. The settling run starts where CLOSE leaves the loop, with vctrl at the 0.50 VDD preset and the band and pump code that calibration picks, so the ring starts 1.1193, 1.3035 and 1.1718 GHz (up to 8.6% from 1.2 GHz). It pulls in, takes a 2 ns reference step at the 200th edge and runs 100 edges more. The ten cycles hold vctrl by a bench source where the whole IP runs at 24 x 50 MHz, and the bench fails if the held ring is more than 0.2% from 1.2 GHz. `make loop-full` (the whole IP on transistors from a 2 ns step at tt_027C_1v80, run once on the cells of 8ef7642) gave lock_error_ps 25.03 and power_mw 3.44 at 1.2 GHz. Its model comparison read 39.15% with the model started at the run's vctrl, where the model's ring runs 0.8% slow, and 5.88% recomputed from the same run with the model started at the held ring's rate, as full.py now does (doc/notes/loop.md). Rows not listed (jitter and the logic's flow) have no bench yet and stand on the pending list with everything that is missed.
 
 ## Set-up
 
