@@ -5,7 +5,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from lahfwd import measure, spice
+from lahfwd import measure, settle, spice
 
 TEMPLATE = Path(__file__).resolve().parents[1] / "benches/ring/tuning.sp"
 DIVIDER_LOAD = "18f"         # prescaler and retiming flop on vcobuf's ck
@@ -144,7 +144,7 @@ def period_drift(edges, early=DRIFT_EARLY, late=DRIFT_LATE):
         if inside.size < 3:
             raise measure.MeasureError(f"{inside.size} edges between {begin:g} and {end:g} s, where a mean period needs three")
         means.append(np.mean(measure.periods(inside)))
-    return 100 * (means[1] - means[0]) / means[0]
+    return settle.drift(*means)
 
 
 def frequencies(corner, runs, name, stop=RUN, hold_node=True, timeout=1800):
