@@ -1,5 +1,6 @@
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -31,6 +32,7 @@ DETECTOR_CYCLES = 2
 DETECTOR_STEP = 10e-12
 DIVIDER_STEPS = 3
 TIMEOUT = 900
+WORKERS = 2                    # ngspice runs at a time, one thread each
 
 
 class FitError(spice.SimulationError):
@@ -380,17 +382,27 @@ def measure_divider(corner):
 # ALL BLOCKS
 
 def fit(corner, log=print):
-    """Measure every block at the corner and return the model's parameters as a dict for model.write_parameters."""
-    table, middle = measure_ring(corner)
+    """Measure every block at the corner and return the model's parameters as a dict for model.write_parameters.
+
+    The ring and the divider are measured in one worker, the pump, the filter and the detector in another; their
+    runs write files of their own names.
+    """
+    def ring_and_divider():
+        return measure_ring(corner), measure_divider(corner)
+
+    def pump_filter_detector():
+        return measure_pump(corner), measure_filter(corner), measure_detector(corner)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        first = pool.submit(ring_and_divider)
+        second = pool.submit(pump_filter_detector)
+        (table, middle), (fmax, delay) = first.result()
+        (icp, mismatch, leak, presets), (r1, c1, c2), reset = second.result()
     log(f"ring: {', '.join(f'{hertz / 1e9:.3f}' for hertz in middle)} GHz at 0.50 VDD, bands 0 to 15")
-    icp, mismatch, leak, presets = measure_pump(corner)
     log(f"pump: {', '.join(f'{current * 1e6:.2f}' for current in icp)} uA, mismatch {mismatch * 100:.2f}%, "
         f"leakage {leak * 1e12:.2f} pA, presets {', '.join(f'{volts:.3f}' for volts in presets)} V")
-    r1, c1, c2 = measure_filter(corner)
     log(f"filter: R1 {r1 / 1e3:.3f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
-    reset = measure_detector(corner)
     log(f"detector: minimum pulse {reset * 1e12:.0f} ps")
-    fmax, delay = measure_divider(corner)
     log(f"divider: counts up to {fmax / 1e9:.3f} GHz, retimed fb {delay * 1e12:.0f} ps after ck")
     return {
         "vdd": corner.vdd,

@@ -31,7 +31,7 @@ STEPS_A_CYCLE = 50             # of the ring, at most, in the transistor runs
 REFERENCE_OHMS = 50
 FEEDBACK_OHMS = 1e3            # the retiming mux's output stage
 OUTPUT_LOAD = "100f"
-CORES = 2
+CORES = 3                      # the ten cycles, the settling run and the model's fit
 
 # START SEQUENCE
 # Register writes land on ref_in edges, so a burst of edges 3 ns apart programs the logic.
@@ -677,17 +677,23 @@ def model_cycles(parameters, tuning, code, offsets, transistor, folder, executab
             float(np.max(stepped) / CYCLE_STEP * 100))
 
 
-def settle_then_fit(corner, tuning, code, library, delay, bypass, latency):
-    figures, run = settling_run(corner, tuning, code, library, delay, bypass, latency)
-    parameters, executable = None, None
+def fitted_model(corner):
+    """(model parameters, the built model) of this corner, or (None, None) with the reason on stderr."""
     try:
         parameters = model_parameters(corner)
         from lahfwd import model
         (corner.folder / "model").mkdir(exist_ok=True)
-        executable = model.build("model_locked", corner.folder / "model")
+        return parameters, model.build("model_locked", corner.folder / "model")
     except Exception as error:  # noqa: BLE001 - the fit is another bench's code; any failure withholds one figure
         print(f"model_error_pct: the model fit or build failed ({type(error).__name__}: {error}), so the comparison "
               f"is withheld", file=sys.stderr)
+        return None, None
+
+
+def settle_then_compare(corner, tuning, code, library, delay, bypass, latency, fitting):
+    """The settling run's figures, with the model's over the same step once the fit (a future) is done."""
+    figures, run = settling_run(corner, tuning, code, library, delay, bypass, latency)
+    parameters, executable = fitting.result()
     if parameters is not None and run is not None and not figures.get("failed"):
         try:
             reference, errors, held = run
@@ -719,11 +725,13 @@ def main():
         code = pump_code(tuning["gain"], corner.vdd)
         library = built.result()
 
+        fitting = pool.submit(fitted_model, corner)
         side = pool.submit(window_and_delay, corner, tuning, arguments.bypass)
         latency = force_latency(corner, library, tuning, code, arguments.bypass)
         cycling = pool.submit(ten_cycles, corner, tuning, code, library, arguments.bypass, latency)
         window, delay = side.result()
-        settling = pool.submit(settle_then_fit, corner, tuning, code, library, delay, arguments.bypass, latency)
+        settling = pool.submit(settle_then_compare, corner, tuning, code, library, delay, arguments.bypass, latency,
+                               fitting)
         figures, transistor, start, failures = {}, None, None, []
         try:
             figures, transistor, start = ten_cycle_figures(corner, cycling.result(), window)

@@ -102,6 +102,8 @@ make test
 
 `make BENCH CORNER=NAME` runs one bench at one corner (ring, pump, divider, gate, model, loop, bypass), and `make logic` and `make reset` run the logic's benches. `make loop-full` runs the whole transistor loop from a 2 ns step at tt_027C_1v80 (about an hour), and `make crossings` runs the block benches at the crossings of the specification's ranges (run once, with its misses, in `doc/notes/crossings.md`). `.ci/run` installs what it needs, runs `make test`, prints the open items and runs `signoff run` on `signoff/vco.toml` and `signoff/lahfwd.toml`.
 
+Every ngspice run of 10 CPU seconds or more is kept under `build/runs`, named by the SHA-256 of the simulator, the deck and every file that the deck reads, and a run whose inputs are all the same is read back instead of simulated again (`lahfwd/spice.py`). A planted fault then reruns only the runs that it touches. `LAHFWD_RUNS=off` simulates everything again, and `make clean` empties the store with the rest of `build/`.
+
 ## Sign-off
 
 The project needs the `signoff` command of its machine image. `signoff run signoff/lahfwd.toml` runs every bench at the three corners of `signoff/lahfwd.limits.toml` (an exact copy of the locked limits) and holds each figure to its row, and `signoff run signoff/vco.toml` does the same for the ring alone. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`, which also lists every row, cell, layout and planted fault that is not built or not met yet.
