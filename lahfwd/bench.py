@@ -1,4 +1,5 @@
 import os
+import re
 from pathlib import Path
 
 from lahfwd import spice
@@ -24,6 +25,7 @@ class Corner:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise spice.SimulationError(f"{path} does not exist")
+        self.mismatch = mismatch(self.header.read_text(errors="replace"))
 
     def preamble(self, title, includes=None):
         if includes is None:
@@ -36,3 +38,16 @@ class Corner:
             *(f'.include "{path}"' for path in includes),
             ".option method=trap",
         ])
+
+
+MISMATCH = re.compile(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def mismatch(header):
+    """Whether a corner's header turns the kit's device mismatch on (a sample of a mismatch row)."""
+    found = MISMATCH.findall(header)
+    if not found:
+        return False
+    if found[-1] not in ("0", "1"):
+        raise spice.SimulationError(f"the header sets MC_MM_SWITCH to {found[-1]!r}, neither 0 nor 1")
+    return found[-1] == "1"

@@ -16,11 +16,11 @@ ROOT = Path(__file__).resolve().parents[1]
 # RUN STORE
 # A run of KEEP_AFTER CPU seconds or more is kept under build/runs, named by the SHA-256 of what it reads: the
 # simulator and its start files, the deck with its run folder and the project's root written as names, and every
-# file that the deck or its includes name (.include, .lib, simulation=, file=), by content. A run whose inputs are
-# all the same is read back, not simulated again; a planted fault in a copy of the project then reruns only what
-# it touches. A file NAME.key beside a built file stands for it (the logic's library, whose bytes hold its build
-# folder). A run whose inputs another live process is simulating waits for that run (a claim file) rather than
-# simulating them twice.
+# file that the deck or its includes name (.include, .lib, simulation=, file=), by content, all less comments and
+# the deck's title. A run whose inputs are all the same is read back, not simulated again; a planted fault in a
+# copy of the project then reruns only what it touches. A file NAME.key beside a built file stands for it (the
+# logic's library, whose bytes hold its build folder). A run whose inputs another live process is simulating
+# waits for that run (a claim file) rather than simulating them twice.
 RUNS = ROOT / "build" / "runs"
 KEEP_AFTER = 10.0
 CLAIM_POLL = 1.0               # s between looks at another process's run of the same inputs
@@ -141,12 +141,16 @@ def outputs(deck_text):
 
 
 def run_key(deck_text, folder, name):
-    """SHA-256 of the simulator, the deck (folder and root written as names) and every file it reads, by content."""
+    """SHA-256 of the simulator, the deck (folder and root written as names) and every file it reads, by content.
+
+    A deck's title line and whole-line comments are left out, so that benches that run the same circuit under
+    other titles share it.
+    """
     folder = Path(folder).resolve()
     digest = hashlib.sha256()
     digest.update(_simulator_identity())
     digest.update(name.encode())
-    digest.update(_named(deck_text, folder).encode())
+    digest.update(_named(_inert_removed(deck_text, title=True), folder).encode())
     for start in (Path.home() / ".spiceinit", folder / ".spiceinit"):
         digest.update(_file_digest(start)[0])
     seen, waiting = set(), [(deck_text, folder)]
@@ -181,8 +185,15 @@ def _file_digest(path):
         data = source.read_bytes()
         text = None if source is stamp or b"\0" in data[:4096] else data.decode(errors="replace")
         includes = "\n".join(match.group(0) for match in READS.finditer(text)) if text is not None else None
-        _digests[memo] = (hashlib.sha256(data).digest(), includes)
+        content = data if text is None else _inert_removed(text, title=False).encode()
+        _digests[memo] = (hashlib.sha256(content).digest(), includes)
     return _digests[memo]
+
+
+def _inert_removed(text, title):
+    """SPICE text less what ngspice never reads: whole-line comments, and a deck's title line."""
+    lines = text.split("\n")[1 if title else 0:]
+    return "\n".join(line for line in lines if not line.lstrip().startswith("*"))
 
 
 def _simulator_identity():

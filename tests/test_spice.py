@@ -187,3 +187,16 @@ def test_a_claim_held_past_the_limit_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "CLAIM_POLL", 0.05)
     with pytest.raises(SimulationError):
         spice.run(deck, tmp_path / "a", "divider", timeout=0.3, runs=runs, keep_after=0)
+
+
+def test_titles_and_comments_do_not_name_a_run(tmp_path):
+    folder = tmp_path / "a"
+    base = _divider(folder)
+    key = spice.run_key(base, folder, "divider")
+    retitled = "another title\n* a comment\n" + base.split("\n", 1)[1]
+    assert spice.run_key(retitled, folder, "divider") == key
+    assert spice.run_key(base.replace("r1 a b 1k", "r1 a b 2k"), folder, "divider") != key
+    (folder / "part.spice").write_text("* the lower leg\nr2 b 0 3k\n")
+    assert spice.run_key(base, folder, "divider") == key
+    (folder / "part.spice").write_text("r2 b 0 4k\n")
+    assert spice.run_key(base, folder, "divider") != key

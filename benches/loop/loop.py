@@ -31,7 +31,7 @@ STEPS_A_CYCLE = 50             # of the ring, at most, in the transistor runs
 REFERENCE_OHMS = 50
 FEEDBACK_OHMS = 1e3            # the retiming mux's output stage
 OUTPUT_LOAD = "100f"
-CORES = 3                      # the ten cycles, the settling run and the model's fit
+CORES = 2                      # the ten cycles, and the settling run with the model
 
 # START SEQUENCE
 # Register writes land on ref_in edges, so a burst of edges 3 ns apart programs the logic.
@@ -690,10 +690,14 @@ def fitted_model(corner):
         return None, None
 
 
-def settle_then_compare(corner, tuning, code, library, delay, bypass, latency, fitting):
-    """The settling run's figures, with the model's over the same step once the fit (a future) is done."""
+def settle_then_compare(corner, tuning, code, library, delay, bypass, latency):
+    """The settling run's figures, then the model's over the same step.
+
+    The fit comes after the settling run: by then the model bench at this
+    corner has mostly made the same block runs, which the run store reads back.
+    """
     figures, run = settling_run(corner, tuning, code, library, delay, bypass, latency)
-    parameters, executable = fitting.result()
+    parameters, executable = fitted_model(corner)
     if parameters is not None and run is not None and not figures.get("failed"):
         try:
             reference, errors, held = run
@@ -725,13 +729,11 @@ def main():
         code = pump_code(tuning["gain"], corner.vdd)
         library = built.result()
 
-        fitting = pool.submit(fitted_model, corner)
         side = pool.submit(window_and_delay, corner, tuning, arguments.bypass)
         latency = force_latency(corner, library, tuning, code, arguments.bypass)
         cycling = pool.submit(ten_cycles, corner, tuning, code, library, arguments.bypass, latency)
         window, delay = side.result()
-        settling = pool.submit(settle_then_compare, corner, tuning, code, library, delay, arguments.bypass, latency,
-                               fitting)
+        settling = pool.submit(settle_then_compare, corner, tuning, code, library, delay, arguments.bypass, latency)
         figures, transistor, start, failures = {}, None, None, []
         try:
             figures, transistor, start = ten_cycle_figures(corner, cycling.result(), window)

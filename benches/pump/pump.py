@@ -271,14 +271,21 @@ def main():
     corner = Corner("pump")
     out = {}
 
-    starts = {name: startup(corner, name) for name in ("ramp", "enable")}
-    for name, found in starts.items():
-        print(f"{name} start-up: kick {found['kick'] * 1e3:.1f} mV, ibop {found['ibop'] * 1e6:.3f} uA, vpre {found['vpre']:.4f} V",
-              file=sys.stderr)
-    out["kick_mv"] = max(found["kick"] for found in starts.values()) * 1e3
-    ibop = pump.worst([found["ibop"] - IBOP_DESIGN for found in starts.values()]) + IBOP_DESIGN
-    out["ibop_ua"] = ibop * 1e6
-    out["ibop_error_pct"] = pump.error_pct(ibop, IBOP_DESIGN)
+    # A mismatch sample is judged on the static phase error alone (phase_error_pump); the start-ups and the ripple
+    # serve rows held at the nominal corners, so a sample leaves them out.
+    starts = {}
+    if corner.mismatch:
+        print("pump bench: a mismatch sample, judged on the static phase error alone, so the start-ups and the ripple "
+              "are left out", file=sys.stderr)
+    else:
+        starts = {name: startup(corner, name) for name in ("ramp", "enable")}
+        for name, found in starts.items():
+            print(f"{name} start-up: kick {found['kick'] * 1e3:.1f} mV, ibop {found['ibop'] * 1e6:.3f} uA, "
+                  f"vpre {found['vpre']:.4f} V", file=sys.stderr)
+        out["kick_mv"] = max(found["kick"] for found in starts.values()) * 1e3
+        ibop = pump.worst([found["ibop"] - IBOP_DESIGN for found in starts.values()]) + IBOP_DESIGN
+        out["ibop_ua"] = ibop * 1e6
+        out["ibop_error_pct"] = pump.error_pct(ibop, IBOP_DESIGN)
 
     tuning = ring_gain(corner)
     code = trim_code(tuning["gain"], corner.vdd)
@@ -291,9 +298,6 @@ def main():
         print(f"pump bench: phase_error_ps and ref_spur_dbc withheld: {error}", file=sys.stderr)
         found = None
     if found:
-        # Rref is four segments with 0.1 VDD across them, so the design current follows the resistor corner
-        design = (4 + code) * 0.1 * corner.vdd / (4 * starts["ramp"]["segment"])
-        print(f"Rref segment {starts['ramp']['segment'] / 1e3:.3f} kOhm, design Icp {design * 1e6:.2f} uA", file=sys.stderr)
         for hold, figures in zip(holds, found):
             print(f"vctrl {hold:.3f} V: skew {figures['skew'] * 1e12:.1f} ps, charge {figures['charge'] * 1e15:.3f} fC, "
                   f"up {figures['up'] * 1e6:.2f} uA, down {figures['down'] * 1e6:.2f} uA, "
@@ -302,8 +306,12 @@ def main():
         out["phase_error_ps"] = abs(pump.worst(errors)) * 1e12
         currents = [0.5 * (figures["up"] + figures["down"]) for figures in found]
         out["icp_ua"] = pump.worst(currents) * 1e6
-        out["icp_error_pct"] = pump.error_pct(pump.worst(np.array(currents) - design) + design, design)
         out["icp_mismatch_pct"] = abs(pump.worst([(f["up"] - f["down"]) / (0.5 * (f["up"] + f["down"])) for f in found])) * 100
+    if found and not corner.mismatch:
+        # Rref is four segments with 0.1 VDD across them, so the design current follows the resistor corner
+        design = (4 + code) * 0.1 * corner.vdd / (4 * starts["ramp"]["segment"])
+        print(f"Rref segment {starts['ramp']['segment'] / 1e3:.3f} kOhm, design Icp {design * 1e6:.2f} uA", file=sys.stderr)
+        out["icp_error_pct"] = pump.error_pct(pump.worst(np.array(currents) - design) + design, design)
         try:
             lock_error = float(np.interp(tuning["lock"], holds, errors))
             nearest = found[int(np.argmin(np.abs(holds - tuning["lock"])))]

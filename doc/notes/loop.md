@@ -171,7 +171,7 @@ The static phase error differs by 28 ps (1.4% of the step): the transistors sett
 
 ## Run time
 
-A corner takes the ring tuning (0.3 to 1.5 minutes), the logic build (20 s, beside it), the logic's latency, and then two workers: the ten cycles in one run of the whole IP (about 90 to 110 ns of IDLE and the ten reference cycles), and beside it the retiming window, the divider's delay, the settling run (300 reference cycles, 6 us), the model fit and the two model runs. The bench prints loop_cpu_s (all its child processes), loop_wall_s, settle_wall_s and cycles_wall_s.
+A corner takes the ring tuning (0.3 to 1.5 minutes), the logic build (20 s, beside it), the logic's latency, and then three workers: the ten cycles in one run of the whole IP (about 90 to 110 ns of IDLE and the ten reference cycles); the retiming window, the divider's delay and the settling run (300 reference cycles, 6 us), then the two model runs; and the model fit, itself in two workers (ring and divider, pump, filter and detector). The bench prints loop_cpu_s (all its child processes), loop_wall_s, settle_wall_s and cycles_wall_s. A run read back from the run store (`lahfwd/spice.py`, see below) prints the wall time of the run that made it.
 
 With two loop benches at a time and a `make loop-full` run on the machine, the bench took 10.6 to 15.0 minutes a corner (table in Results). The settling run took 380 to 564 s and the ten cycles 534 to 858 s, ff_n40C_1v89 the slowest in both. The ten cycles were the longer of the two runs at every corner. The shorter IDLE (24 idle edges instead of 30) takes 18 ns off the whole-IP run, and the last burst edge, which waits for an fb edge, gives back up to 20 ns.
 
@@ -188,7 +188,34 @@ Earlier benches in the clean-clone CI runs, each with the machine to itself:
 | e78f6dd (this bench, the 50.000 MHz runs; stopped by hand once the pump bench had failed, see doc/notes/pump.md) | 23.8 to 26.2 min | 2495 s | not finished | not finished |
 | a7944a1 (the same bench and cells) | 19.1 to 21.4 min | 2054 s | 1683 s | 3874 s |
 
-In CI the loop bench shares the machine with the other loop benches, the model benches and the divider. In the clean-clone CI run at a7944a1 it took 19.1, 19.6 and 21.4 minutes at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 and 19.3 for bypass, with the settling run at 783 to 877 s and the ten cycles at 917 to 1168 s. The fault model_pump_half reruns model_agreement, and with it the whole loop bench, at every corner: in that run the faults check ran the loop bench at tt_027C_1v80 and ss_125C_1v71 side by side (14 minutes each, model_error_pct 40.56 and 35.65%) and at ff_n40C_1v89 after them, so it took 28 minutes, against 4 to 8 minutes before. CI took 64.6 minutes in all, over the 45 aimed at (pending as ci_wall_time). Most of the rise is the fault's three loop benches and the settling run, which is 6 us long where it was 2.6 us. What would win the time back, none of it tried yet: a fit in the loop bench that measures only the lock band and leaves out the divider's top-frequency search, which the comparison at 1.2 GHz does not use (each loop bench refits every band, and CI runs the fit seven times in the spec check and six more in the faults check, three of them in the model bench under pump_unit_leg), a step placed by the run once pull-in is complete rather than at a fixed 4 us, and the ring bench's drift run at wire_scale 1 only.
+In CI the loop bench shares the machine with the other loop benches, the model benches and the divider. In the clean-clone CI run at a7944a1 it took 19.1, 19.6 and 21.4 minutes at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 and 19.3 for bypass, with the settling run at 783 to 877 s and the ten cycles at 917 to 1168 s. The fault model_pump_half reruns model_agreement, and with it the whole loop bench, at every corner: in that run the faults check ran the loop bench at tt_027C_1v80 and ss_125C_1v71 side by side (14 minutes each, model_error_pct 40.56 and 35.65%) and at ff_n40C_1v89 after them, so it took 28 minutes, against 4 to 8 minutes before. CI took 64.6 minutes in all, over the 45 aimed at (pending as ci_wall_time). Most of the rise is the fault's three loop benches and the settling run, which is 6 us long where it was 2.6 us. What was done about it, and what was tried and left, follows.
+
+### Winning the time back
+
+The whole-IP run of the ten cycles is the longest single run of the sign-off, and the settling run the second. Both hold the logic through d_cosim, and with any XSPICE 'A' device ngspice lowers trtol from 7 to 1 for the whole circuit. Four simulator settings were tried by hand on the decks of the clean-clone CI run at a7944a1 (the loop bench's settle.sp and cycles.sp, run with `ngspice -b` one thread a run, up to seven at a time on the machine), each against the same deck unchanged:
+
+| setting | run | wall time | against the deck unchanged |
+|---|---|---|---|
+| `set xtrtol=7` | settling, tt_027C_1v80 | 225 s against 417 s | detector phase error off by up to 186 ps, mean of the last 20 cycles 112.4 ps against 8.7 ps |
+| `set xtrtol=7` | ten cycles, tt_027C_1v80 | 418 s against 610 s | held ring 833.419 ps against 833.339 ps, phase error after the release -15 ps against -38 ps |
+| `set xtrtol=2` | settling, tt_027C_1v80 | 332 s | off by up to 16 ps |
+| `.option klu` | settling, tt_027C_1v80 | 401 s | within 2.2 ps |
+| `.option klu` | ten cycles, tt_027C_1v80 | 528 s | within 0.3 ps, power the same |
+| `.option klu` | ten cycles, ff_n40C_1v89 | none | the operating point did not converge (gmin and source stepping failed) |
+| maximum step doubled to 33 ps | ten cycles, tt_027C_1v80 and ff_n40C_1v89 | 666 and 760 s against 610 and 739 s | no faster: trtol = 1 sets the step |
+
+None was taken: a looser trtol moves the figures by more than the rows' margins allow to be sure of, and KLU fails at ff_n40C_1v89. What was taken instead leaves every figure as it was:
+
+- The run store (`lahfwd/spice.py`). Every ngspice run of 10 CPU seconds or more is kept under `build/runs`, named by the SHA-256 of the simulator and its start files, the deck (its run folder and the project's root written as names) and every file the deck and its includes read, by content, all less comments and the deck's title line. The logic's library is named by its sources, since its bytes hold its build folder. A run of the same inputs is read back, and a run whose inputs another live process is simulating waits for it. signoff plants each fault in a copy of the project and its build, so model_pump_half, which touches only the model, reads back the settling run and the ten cycles and reruns only the model. In the spec check the loop, bypass and model benches of a corner share the model's block fit, which is the same circuit under the bench's own title.
+- The model fit in two workers (the ring and the divider, then the pump, the filter and the detector). The model bench at ss_125C_1v71 took 150 s alone, with the figures of the CI run at a7944a1 to the printed digit. In the loop bench the fit follows the settling run, so that it mostly reads back the model bench's runs.
+- A mismatch sample of the pump bench measures only the static phase error that its row judges (doc/notes/pump.md).
+- The ring's own configuration (`signoff/vco.toml`) signed off beside the IP's in `.ci/run`.
+
+Runs that checked them, each on a machine with nothing else:
+
+- The three loop benches on the work tree before the claim wait, with the fit beside the settling run, run at once with `signoff sim`: every figure of the CI run at a7944a1 to the printed digit, in 1009, 791 and 1090 s (tt_027C_1v80, ss_125C_1v71, ff_n40C_1v89).
+- In a copy of that work tree with their store and tests/faults/model_pump_half.patch applied, `signoff sim signoff/lahfwd.toml loop --corner tt_027C_1v80` read back every run of 10 s or more and gave model_error_pct 40.5587 in 60 s, as the faults check of a7944a1 did in 14 minutes.
+- The clean-clone CI run at 38f5387 (the store then named runs with their titles and comments, and the loop bench fitted beside its settling run): green, faults check 249 s (against 1683 s), but spec check 2491 s and 2787 s (46.5 minutes) in all. The pump runs took 180 to 236 s a sample against 134 to 164 s at a7944a1, and the ring runs 152 to 234 s against 108 to 178 s, so the machine ran slower than in that run, and the loop benches started 911 to 1007 s into the spec check. With the fit beside the settling run each loop bench ran three to four processes, the retiming window and the divider's delay ended 230 to 344 s into the bench, and the settling run started only then; the ten cycles took 1149 to 1428 s. No bench shared the fit, since each deck carried its bench's name in its title and in its cells' first comment. The fit went back after the settling run, the store leaves titles and comments out, and the pump's samples were lightened.
 
 ## Problems met while closing the loop
 

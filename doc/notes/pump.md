@@ -19,6 +19,8 @@ Holding vctrl with a source is fair because the filter's 49 pF moves by well und
 
 The design value of ibop (2.04 uA) is the typical figure of this bench, half a beta unit. It is typed into the bench, because benches share no results. The design value of Icp is (4 + code) x 0.1 VDD / Rref with Rref taken from one segment measured at the corner, because Icp is meant to follow the resistor, not to hold 5 uA.
 
+A mismatch sample (signoff's header turns the kit's mismatch switch on) is judged on the static phase error alone (phase_error_pump), so it runs the ring's gain, the code and the held charges, and leaves out the two start-ups and the ripple run, whose rows are held on the runs without mismatch. The up and down currents are still printed. `signoff sim signoff/lahfwd.toml pump --corner tt_027C_1v80` with its eight samples, beside one loop bench on the machine, took 95 to 107 s a sample, and gave the eight static phase errors of the clean-clone CI run at 38f5387 to the printed digit (9.573 to 51.37 ps); that CI run, with the start-ups and the ripple in every sample, took 180 to 236 s a sample.
+
 ## Results
 
 The figures below come from `signoff sim signoff/lahfwd.toml pump --corner C --samples 8 -j 2` on the schematic (wire_scale = 1), with the ring that takes its floor current from the bias. Each run takes about 2.5 minutes on one core. The first rows are the run without mismatch, and the pump code is the trim's choice at that corner.
