@@ -108,7 +108,7 @@ The landed first loop was read block by block and its clean-clone CI run repeate
      - The whole transistor loop takes 1300 to 1360 CPU s per simulated us, about 65 minutes a corner, and CI about 100 of its 120 minutes, so the logic, the block benches and the model cannot be added to it.
      - high
      - Two runs serve in CI: a settling run with the oscillator and dividers as one reference-rate phase integrator fitted at the corner, and ten reference cycles of the whole IP on transistors started in lock. The whole loop stays as ``make loop-full``.
-     - Loop bench time a corner and CI wall time, recorded in ``doc/notes/loop.md``: the ten cycles are now one transistor run, and the loop bench took 17.5 to 22.6 and 16.7 to 20.2 minutes a corner and CI 2572 and 2413 s in the clean-clone runs at bbcd357 and 3cc8b56 (17.0 to 24.9 minutes and 2602 to 3070 s at e4f6985 and 7d4aa90), still over the 20 minutes aimed at (pending as loop_bench_time), and within the 45 by two minutes. With the settling run at 50.000 MHz and the fault model_pump_half, the loop bench took 19.1 to 21.4 minutes a corner and CI 64.6 minutes at a7944a1, over the 45 (pending as ci_wall_time). ten_cycle_count and ten_cycle_correction met at every corner (loop bench).
+     - Loop bench time a corner and CI wall time, recorded in ``doc/notes/loop.md``: the ten cycles are now one transistor run, and the loop bench took 17.5 to 22.6 and 16.7 to 20.2 minutes a corner and CI 2572 and 2413 s in the clean-clone runs at bbcd357 and 3cc8b56 (17.0 to 24.9 minutes and 2602 to 3070 s at e4f6985 and 7d4aa90), still over the 20 minutes aimed at (pending as loop_bench_time), and within the 45 by two minutes. With the settling run at 50.000 MHz and the fault model_pump_half, the loop bench took 19.1 to 21.4 minutes a corner and CI 64.6 minutes at a7944a1, over the 45. With the run store (``lahfwd/spice.py``: a planted fault reruns only the runs it touches, and the benches of a corner share the model's fit) and the pump's mismatch samples measuring only their row's figure, the loop bench took 15.3 to 18.9 minutes a corner (bypass 16.6) and CI 1983 s (33.0 minutes: spec check 1613 s, faults check 336 s) in the clean-clone run at 06ea259, with every figure of a7944a1 to the printed digit. Both met. ten_cycle_count and ten_cycle_correction met at every corner (loop bench).
    * - D2
      - Bands 0 and 1 overlap by only +1.1% (tt_027C_1v80), -0.7% (ss_125C_1v71) and +2.75% (ff_n40C_1v89) over 0.40 to 0.60 VDD, because equal capacitance steps on a 7.5 to 1 bank make the top step larger than a band's tuning range.
      - high

@@ -49,7 +49,7 @@ Clearing start is always taken and gates the output. Other writes to registers 0
 
 ## Results
 
-Every figure below is from the schematics with junction areas and estimated wire loads (wire_scale = 1 unless said), or from the real-number model fitted to them, and none from an extracted layout. All come from one run of `.ci/run` on a clean clone with an empty HOME at commit a7944a1 (the ring and divider benches run each corner at wire_scale 1 and 2, the pump bench adds 8 mismatch samples a corner), which took 3874 s on eight cores (doc/notes/loop.md, Run time).
+Every figure below is from the schematics with junction areas and estimated wire loads (wire_scale = 1 unless said), or from the real-number model fitted to them, and none from an extracted layout. All come from one run of `.ci/run` on a clean clone with an empty HOME at commit 06ea259 (the ring and divider benches run each corner at wire_scale 1 and 2, the pump bench adds 8 mismatch samples a corner), which took 1983 s on eight cores (doc/notes/loop.md, Run time); the earlier run at a7944a1, before the run store, gave every figure to the printed digit in 3874 s.
 
 | row | limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | run |
 |---|---|---|---|---|---|
@@ -102,7 +102,7 @@ make test
 
 `make BENCH CORNER=NAME` runs one bench at one corner (ring, pump, divider, gate, model, loop, bypass), and `make logic` and `make reset` run the logic's benches. `make loop-full` runs the whole transistor loop from a 2 ns step at tt_027C_1v80 (about an hour), and `make crossings` runs the block benches at the crossings of the specification's ranges (run once, with its misses, in `doc/notes/crossings.md`). `.ci/run` installs what it needs, runs `make test`, prints the open items and runs `signoff run` on `signoff/vco.toml` and `signoff/lahfwd.toml`.
 
-Every ngspice run of 10 CPU seconds or more is kept under `build/runs`, named by the SHA-256 of the simulator, the deck and every file that the deck reads, and a run whose inputs are all the same is read back instead of simulated again (`lahfwd/spice.py`). A planted fault then reruns only the runs that it touches. `LAHFWD_RUNS=off` simulates everything again, and `make clean` empties the store with the rest of `build/`.
+Every ngspice run of 10 CPU seconds or more is kept under `build/runs`, named by the SHA-256 of the simulator, the deck and every file that the deck reads, and a run whose inputs are all the same is read back instead of simulated again (`lahfwd/spice.py`). A planted fault then reruns only the runs that it touches, and the benches of a corner share the model's block fit. `LAHFWD_RUNS=off` simulates everything again, and `make clean` empties the store with the rest of `build/`.
 
 ## Sign-off
 
