@@ -6,7 +6,7 @@ CROSSINGS := ss_n40C_1v71 ff_125C_1v71 ss_125C_1v71_rc_low ff_n40C_1v89_rc_high
 BLOCK_BENCHES := ring pump divider gate
 
 .PHONY: all setup test loop loop-corners loop-full bypass benches ring pump divider gate model logic reset \
-	crossings signoff pending trim-table plants clean
+	crossings signoff pending trim-table plants layout clean
 
 all: test
 
@@ -49,6 +49,16 @@ signoff: setup
 
 pending:
 	@cat signoff/pending
+
+# RING LAYOUT
+# Magic exits without an error code when its script fails, so the log is searched and the GDS must exist.
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		$(CURDIR)/layout/vco.tcl < /dev/null > magic.log 2>&1
+	@if grep -q "Error" build/layout/magic.log || [ ! -s build/layout/vco.gds ]; then \
+		cat build/layout/magic.log; echo "make layout: build/layout/vco.gds was not written cleanly" >&2; exit 1; fi
 
 # GENERATED SOURCES
 trim-table:

@@ -10,55 +10,46 @@ xmnc down vctrl vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.5 nf=1 ad=4.93 as=4.93 
 xmna down vdd vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=0.5 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ floor current
 
 * BAND CAPACITORS
-* The fixed unit shrinks the step from band 0 to band 1, which is otherwise wider than a band's tuning range.
+* The drawn ring's wiring and the units' bottom plates load every band alike and keep the step from band 0 to band 1
+* inside a band's tuning range, so the stage has no fixed unit.
 * An off switch node is held to its stage output by a pfet on the band bit, so it follows out inside the rails and
 * settles within a few cycles. A hold to vdd clamps the node's upper swing on its own drain junction instead. The
 * hold sits across the units, where its resistance hardly changes the load, so it is minimum size for its gate and
 * junction load.
-xcfixed out vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=1.9 $ about 0.75 unit, always on
-xc3_0 out sw3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
-xc3_1 out sw3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
-xc3_2 out sw3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
-xc3_3 out sw3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
-xc3_4 out sw3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
-xc3_5 out sw3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
-xc3_6 out sw3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
-xc3_7 out sw3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
-xms3_0 sw3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
-xms3_1 sw3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
-xms3_2 sw3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
-xms3_3 sw3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
-xms3_4 sw3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
-xms3_5 sw3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
-xms3_6 sw3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
-xms3_7 sw3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
+xc3_0 out sw3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xc3_1 out sw3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xc3_2 out sw3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xc3_3 out sw3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xc3_4 out sw3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xc3_5 out sw3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xc3_6 out sw3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xc3_7 out sw3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xms3_0 sw3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ unit switch
+xms3_1 sw3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ unit switch
+xms3_2 sw3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ unit switch
+xms3_3 sw3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ unit switch
+xms3_4 sw3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ unit switch
+xms3_5 sw3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ unit switch
+xms3_6 sw3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ unit switch
+xms3_7 sw3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ unit switch
 xmh3 out band3 sw3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold, minimum for its gate load
-xc2_0 out sw2 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
-xc2_1 out sw2 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
-xc2_2 out sw2 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
-xc2_3 out sw2 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
-xms2_0 sw2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
-xms2_1 sw2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
-xms2_2 sw2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
-xms2_3 sw2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
+xc2_0 out sw2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xc2_1 out sw2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xc2_2 out sw2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xc2_3 out sw2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xms2_0 sw2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ unit switch
+xms2_1 sw2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ unit switch
+xms2_2 sw2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ unit switch
+xms2_3 sw2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ unit switch
 xmh2 out band2 sw2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold, minimum for its gate load
-xc1_0 out sw1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
-xc1_1 out sw1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
-xms1_0 sw1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
-xms1_1 sw1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
+xc1_0 out sw1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xc1_1 out sw1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xms1_0 sw1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ unit switch
+xms1_1 sw1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ unit switch
 xmh1 out band1 sw1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold, minimum for its gate load
-xc0_0 out sw0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit
-xms0_0 sw0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch
+xc0_0 out sw0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xms0_0 sw0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ unit switch
 xmh0 out band0 sw0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold, minimum for its gate load
-
-* WIRE LOADS
-cw_out out vss {wire_scale*5f} $ ring node across the bank
-cw_up up vss {wire_scale*1f} $ local
-cw_down down vss {wire_scale*1f} $ local
-cw_sw3 sw3 vss {wire_scale*3f} $ switch row
-cw_sw2 sw2 vss {wire_scale*2f} $ switch row
-cw_sw1 sw1 vss {wire_scale*1f} $ switch row
-cw_sw0 sw0 vss {wire_scale*1f} $ switch row
 
 .ends vco_stage
 
@@ -75,8 +66,5 @@ xcbias vdd pbias sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds pbias against kick
 xs1 vdd vss out ring1 vctrl pbias band3 band2 band1 band0 vco_stage
 xs2 vdd vss ring1 ring2 vctrl pbias band3 band2 band1 band0 vco_stage
 xs3 vdd vss ring2 out vctrl pbias band3 band2 band1 band0 vco_stage
-
-* WIRE LOADS
-cw_pbias pbias vss {wire_scale*5f} $ across three stages
 
 .ends vco

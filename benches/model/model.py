@@ -1,4 +1,5 @@
 import math
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -7,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from lahfwd import bench, fit, loopgain, measure, model, spice  # noqa: E402
+from lahfwd import bench, fit, jitter, loopgain, measure, model, spice  # noqa: E402
 
 RATIOS = range(16, 25)
 # An outage long enough for leakage to take an unheld vctrl from mid-rail to a rail, within a bound on run time.
@@ -62,7 +63,7 @@ def main():
     outage_s = outage(parameters)
     outage_cycles = max(1, round(outage_s * parameters["fref"]))
 
-    failures, crossovers, margins, relocks, search = 0, [], [], [], []
+    failures, crossovers, margins, relocks, search, locks = 0, [], [], [], [], []
     complete = True
     for ratio in RATIOS:
         try:
@@ -86,6 +87,8 @@ def main():
             continue
         crossovers.append(crossover)
         margins.append(margin)
+        vctrl, kvco = loopgain.lock_point(parameters["ring"][band], ratio * parameters["fref"])
+        locks.append(jitter.Lock(ratio, band, code, vctrl, kvco))
         relocked = found.get("relock", 0)
         if relocked:
             relocks.append(found["relock_s"])
@@ -106,6 +109,23 @@ def main():
         print(f"relock_us = {max(relocks) * 1e6:.3f}")
     else:
         log("bw_min_mhz, bw_max_mhz, pm_min_deg and relock_us are withheld: not every N locked and relocked")
+
+    # JITTER BUDGET
+    if len(locks) == len(RATIOS):
+        budgeted = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            found = jitter.budget(corner, parameters, locks, log=log)
+        except (spice.SimulationError, measure.MeasureError) as error:
+            log(f"the jitter budget failed: {error}")
+            return 1
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = usage.ru_utime + usage.ru_stime - budgeted[1].ru_utime - budgeted[1].ru_stime
+        log(f"jitter_rms_ps and ring_pn_1mhz_dbc are model estimates, not simulated random jitter, at worst N = "
+            f"{found['worst_ratio']}. The budget took {time.monotonic() - budgeted[0]:.0f} s, {cpu:.0f} CPU s.")
+        print(f"jitter_rms_ps = {found['jitter_rms_ps']:.4f}")
+        print(f"ring_pn_1mhz_dbc = {found['ring_pn_1mhz_dbc']:.2f}")
+    else:
+        log("jitter_rms_ps and ring_pn_1mhz_dbc are withheld: the budget needs a lock at every N")
     log(f"model bench took {time.monotonic() - started:.0f} s")
     return 0
 

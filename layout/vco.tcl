@@ -1,0 +1,393 @@
+# DEVICE SIZES
+# Every transistor is drawn by the kit's generator with its gate contacts on top and a guard ring. The width is
+# that of one finger, and LVS adds parallel fingers and devices up to the schematic's width, so mp and the band 3
+# switch are drawn as two devices each to keep the rows low.
+array set size {
+    mps  {pfet 5    0.5  12}
+    mp   {pfet 4    0.15 1}
+    mn   {nfet 4    0.15 1}
+    mnc  {nfet 4.25 0.5  4}
+    mna  {nfet 3.8  0.5  1}
+    ms3  {nfet 2.6  0.15 1}
+    ms2  {nfet 2.6  0.15 1}
+    ms1  {nfet 1.3  0.15 1}
+    ms0  {nfet 0.65 0.15 1}
+    mh   {pfet 0.42 0.15 1}
+    mbp  {pfet 3.75 0.5  4}
+    mbc  {nfet 4.25 0.5  1}
+    mba  {nfet 0.95 0.5  1}
+}
+set unit {2.0 2.0}                  ;# band capacitor, w l
+set bias_cap {10 10}
+
+# FLOORPLAN
+# Rows from the bottom: band capacitors, channel B (nfet sources and drains), nfet row with the band switches and
+# their holds, channel A (nfet gates below, pfet sources and drains above), pfet row, channel T (pfet gates).
+# Channels carry horizontal metal2 tracks. Every terminal drops to its track on metal1, and metal3 risers join
+# tracks across rows.
+set stage_pitch 31.8
+set stage_x0 17.5
+set bias_x0 4.5
+set nrow_y 19.8
+set prow_y 33.5
+array set track {
+    b_sw0 14.6  b_sw1 15.2  b_sw2 15.8  b_sw3 16.4  b_out 17.0  b_down 17.6  b_vss 18.2  b_vdd 18.8
+    a_band0 26.2  a_band1 26.8  a_band2 27.4  a_band3 28.0  a_vddg 28.6  a_vctrl 29.2  a_in 29.8
+    a_out 30.9  a_up 31.8  a_vdd 32.4
+    t_in 40.7  t_pbias 41.3  t_ring 41.9
+}
+
+# CAPACITOR COLUMNS
+# A MIM must keep 1.34 um from metal3 of another net, so the columns of different banks are 5.1 um apart, band 0
+# sits 0.7 um further from band 1 than units of one bank sit from each other, and its riser keeps clear of band 1.
+set cap_bottom 1.4
+set cap_top 12.5
+set top_cap_bar 14.0                ;# metal4 bar over the top plates, 1.34 um clear of them for its via
+set right_end [expr {$stage_x0 + 3 * $stage_pitch}]
+
+# DRAWING PRIMITIVES
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.24}] [expr {$y - 0.15}] [expr {$x + 0.24}] [expr {$y + 0.15}]
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc track {name x1 x2} {
+    set y $::track($name)
+    rect m2 [expr {min($x1, $x2) - 0.3}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.3}] [expr {$y + 0.15}]
+}
+
+proc riser {x y1 y2} {
+    rect m3 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
+}
+
+# DEVICES
+# A device is placed with its abutment box at (x, y), and its strips and gate pads follow from that box as the
+# kit's generator draws them with gate contacts on top: the first strip's centre lies 0.57 um inside the box, the
+# strips are l + 0.29 um apart, and the gate pads' centre lies 0.515 um below the top.
+proc device {name kind x y} {
+    lassign $::size($kind) type w l nf
+    box position ${x}um ${y}um
+    set p [sky130::sky130_fd_pr__${type}_01v8_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p nf $nf
+    dict set p topc 1
+    dict set p botc 0
+    dict set p viagl 100
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name {*}$p
+    select cell $name
+    set scale [cif scale out]
+    lassign [instance list abutment] x1 y1 x2 y2
+    select clear
+    set ::dev($name) [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] [expr {$x2 * $scale}] [expr {$y2 * $scale}] \
+        [expr {$l + 0.29}] $nf]
+}
+
+proc strip_x {name index} {
+    lassign $::dev($name) x1 y1 x2 y2 pitch
+    return [expr {$x1 + 0.57 + $index * $pitch}]
+}
+
+proc gate_x {name} {
+    lassign $::dev($name) x1 y1 x2 y2 pitch
+    return [expr {$x1 + 0.57 + 0.5 * $pitch}]
+}
+
+# Source or drain strip down to its track
+proc drop {name index net} {
+    lassign $::dev($name) x1 y1
+    set x [strip_x $name $index]
+    set y $::track($net)
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y1 + 0.6}]
+    via1 $x $y
+    return $x
+}
+
+# Gate pads joined, then up to the track
+proc rise {name net} {
+    lassign $::dev($name) x1 y1 x2 y2 pitch nf
+    set pad [expr {$y2 - 0.515}]
+    if {$nf > 1} {
+        rect m1 [expr {$x1 + 0.57 + 0.5 * $pitch - 0.23}] [expr {$pad - 0.115}] \
+            [expr {$x1 + 0.57 + ($nf - 0.5) * $pitch + 0.23}] [expr {$pad + 0.115}]
+    }
+    set x [gate_x $name]
+    set y $::track($net)
+    rect m1 [expr {$x - 0.13}] [expr {$pad - 0.1}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+    via1 $x $y
+    return $x
+}
+
+# Guard ring down to its supply track
+proc tie {name net} {
+    lassign $::dev($name) x1 y1
+    set y $::track($net)
+    rect m1 [expr {$x1 - 0.13}] [expr {$y - 0.2}] [expr {$x1 + 0.13}] [expr {$y1 + 0.6}]
+    via1 $x1 $y
+    return $x1
+}
+
+proc capacitor {name dimensions x y} {
+    lassign $dimensions w l
+    box position ${x}um ${y}um
+    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set p w $w
+    dict set p l $l
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
+}
+
+load vco -force
+box values 0 0 0 0
+
+# STAGE
+# The three stages are drawn alike and side by side, so every ring node sees the same devices, tracks and
+# capacitor bank. The inverter pair sits at the stage's left end beside the input riser. The band switches and
+# their holds share the nfet row, the holds in one well of their own, so every switch node is a short riser from
+# its bank to a track in channel B that reaches its switch and hold. The stage's output leaves on metal2 in
+# channel A to the next stage's input riser.
+proc stage {index} {
+    set xs [expr {$::stage_x0 + $index * $::stage_pitch}]
+    set s "s$index"
+
+    # pfet row
+    device ${s}_mpa mp [expr {$xs + 1.0}] $::prow_y
+    device ${s}_mpb mp [expr {$xs + 3.38}] $::prow_y
+    device ${s}_mps mps [expr {$xs + 5.76}] $::prow_y
+
+    # nfet row
+    device ${s}_mn mn [expr {$xs + 1.0}] $::nrow_y
+    foreach bit {0 1 2 3} {
+        device ${s}_mh$bit mh [expr {$xs + 4.08 + 1.58 * $bit}] $::nrow_y
+    }
+    rect nwell [expr {$xs + 3.58}] [expr {$::nrow_y - 0.6}] [expr {$xs + 10.9}] [expr {$::nrow_y + 2.33}]
+    device ${s}_ms0 ms0 [expr {$xs + 11.9}] $::nrow_y
+    device ${s}_ms1 ms1 [expr {$xs + 14.28}] $::nrow_y
+    device ${s}_ms2 ms2 [expr {$xs + 16.66}] $::nrow_y
+    device ${s}_ms3a ms3 [expr {$xs + 19.04}] $::nrow_y
+    device ${s}_ms3b ms3 [expr {$xs + 21.42}] $::nrow_y
+    device ${s}_mnc mnc [expr {$xs + 23.8}] $::nrow_y
+    device ${s}_mna mna [expr {$xs + 28.9}] $::nrow_y
+
+    # band capacitors
+    set columns [list \
+        {9.0  {1 1} {10.1 7.2}} \
+        {9.0  {0} {3.6}} \
+        {14.1 {2 2 2 2} {10.1 7.2 4.3 1.4}} \
+        {19.2 {3 3 3 3} {10.1 7.2 4.3 1.4}} \
+        {23.4 {3 3 3 3} {10.1 7.2 4.3 1.4}}]
+    foreach column $columns {
+        lassign $column left banks rows
+        foreach bank $banks y $rows {
+            capacitor ${s}_c${bank}_[expr {round($left)}]_[expr {round($y)}] $::unit [expr {$xs + $left}] $y
+        }
+    }
+
+    # bottom plates
+    rect m3 [expr {$xs + 9.0}] 7.2 [expr {$xs + 12.86}] $::cap_top
+    rect m3 [expr {$xs + 14.1}] $::cap_bottom [expr {$xs + 17.96}] $::cap_top
+    rect m3 [expr {$xs + 19.2}] $::cap_bottom [expr {$xs + 27.26}] $::cap_top
+    rect m3 [expr {$xs + 7.4}] 3.8 [expr {$xs + 9.2}] 5.8
+
+    # top plates
+    foreach x {10.2 15.3 20.4 24.6} {
+        set x [expr {$xs + $x}]
+        rect m4 [expr {$x - 0.25}] [expr {$::cap_bottom + 1.0}] [expr {$x + 0.25}] [expr {$::top_cap_bar + 0.25}]
+    }
+    rect m4 [expr {$xs + 9.95}] [expr {$::top_cap_bar - 0.25}] [expr {$xs + 24.85}] [expr {$::top_cap_bar + 0.25}]
+
+    # switch nodes
+    foreach bit {0 1 2 3} riser_x {7.6 12.3 17.4 23.25} bottom {4.8 11.5 11.5 11.5} {
+        set x [expr {$xs + $riser_x}]
+        riser $x $bottom $::track(b_sw$bit)
+        via2 $x $::track(b_sw$bit)
+        set ends [list $x [drop ${s}_mh$bit 1 b_sw$bit]]
+        if {$bit == 3} {
+            lappend ends [drop ${s}_ms3a 0 b_sw3] [drop ${s}_ms3b 0 b_sw3]
+        } else {
+            lappend ends [drop ${s}_ms$bit 0 b_sw$bit]
+        }
+        track b_sw$bit [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
+    }
+
+    # output node
+    set bar_x [expr {$xs + 10.2}]
+    via3 $bar_x $::top_cap_bar
+    riser $bar_x $::top_cap_bar $::track(b_out)
+    via2 $bar_x $::track(b_out)
+    set ends [list $bar_x [drop ${s}_mn 1 b_out]]
+    foreach bit {0 1 2 3} {
+        lappend ends [drop ${s}_mh$bit 0 b_out]
+    }
+    track b_out [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
+
+    set out_x [expr {$xs + 3.3}]
+    set top [expr {$index == 2 ? $::track(t_ring) : $::track(a_out)}]
+    riser $out_x $::track(b_out) $top
+    via2 $out_x $::track(b_out)
+    via2 $out_x $::track(a_out)
+    if {$index == 2} {
+        via2 $out_x $::track(t_ring)
+    }
+    set left [drop ${s}_mpa 1 a_out]
+    drop ${s}_mpb 1 a_out
+    track a_out $left [expr {$xs + $::stage_pitch + 0.3}]
+
+    # input node
+    # The input riser takes the previous stage's output track, which runs on into this stage; the first stage
+    # takes the third stage's output on the ring track across the top.
+    set in_x [expr {$xs + 0.3}]
+    set top [expr {$index == 0 ? $::track(t_ring) : $::track(t_in)}]
+    riser $in_x $::track(a_in) $top
+    via2 $in_x $::track(a_in)
+    via2 $in_x $::track(t_in)
+    if {$index == 0} {
+        via2 $in_x $::track(t_ring)
+    } else {
+        via2 $in_x $::track(a_out)
+    }
+    track a_in $in_x [rise ${s}_mn a_in]
+    rise ${s}_mpa t_in
+    track t_in $in_x [rise ${s}_mpb t_in]
+
+    # starved inverter
+    set up [list [drop ${s}_mpa 0 a_up] [drop ${s}_mpb 0 a_up]]
+    for {set finger 0} {$finger <= 12} {incr finger} {
+        if {$finger % 2} {
+            lappend up [drop ${s}_mps $finger a_up]
+        } else {
+            drop ${s}_mps $finger a_vdd
+        }
+    }
+    track a_up [lindex $up 0] [lindex $up end]
+    rise ${s}_mps t_pbias
+    set down [list [drop ${s}_mn 0 b_down] [drop ${s}_mnc 1 b_down] [drop ${s}_mnc 3 b_down]]
+    lappend down [drop ${s}_mna 1 b_down]
+    track b_down [lindex $down 0] [lindex $down end]
+    foreach finger {0 2 4} {
+        drop ${s}_mnc $finger b_vss
+    }
+    drop ${s}_mna 0 b_vss
+    rise ${s}_mna a_vddg
+    rise ${s}_mnc a_vctrl
+
+    # band switches and holds
+    foreach name {ms0 ms1 ms2 ms3a ms3b} bit {0 1 2 3 3} {
+        drop ${s}_$name 1 b_vss
+        rise ${s}_$name a_band$bit
+    }
+    foreach bit {0 1 2 3} {
+        rise ${s}_mh$bit a_band$bit
+    }
+
+    # guard rings
+    # Every ring is tied on metal1 from its left side, the pfet rings and the hold well to vdd and the nfet rings
+    # to vss, which is the block's only substrate tap.
+    foreach name {mpa mpb mps} {
+        tie ${s}_$name a_vdd
+    }
+    foreach name {mh0 mh1 mh2 mh3} {
+        tie ${s}_$name b_vdd
+    }
+    foreach name {mn ms0 ms1 ms2 ms3a ms3b mnc mna} {
+        tie ${s}_$name b_vss
+    }
+}
+
+foreach index {0 1 2} {
+    stage $index
+}
+
+# BIAS
+# The bias branch sits left of the first stage, in the same rows, and its capacitor fills the capacitor row
+# there. pbias runs on one riser from the capacitor's bottom plate to the pfet gate track, where all three
+# stages take it.
+device bias_mbp mbp [expr {$bias_x0 + 5.5}] $prow_y
+device bias_mbc mbc [expr {$bias_x0 + 4.0}] $nrow_y
+device bias_mba mba [expr {$bias_x0 + 6.73}] $nrow_y
+capacitor bias_c $bias_cap [expr {$bias_x0 + 0.2}] $cap_bottom
+
+set pbias_x [expr {$bias_x0 + 8.0}]
+riser $pbias_x [expr {$cap_bottom + 9.0}] $track(t_pbias)
+via2 $pbias_x $track(b_down)
+via2 $pbias_x $track(a_up)
+via2 $pbias_x $track(t_pbias)
+set left [drop bias_mbp 1 a_up]
+track a_up $left [drop bias_mbp 3 a_up]
+foreach finger {0 2 4} {
+    drop bias_mbp $finger a_vdd
+}
+track b_down [drop bias_mbc 0 b_down] $pbias_x
+drop bias_mba 0 b_down
+drop bias_mbc 1 b_vss
+drop bias_mba 1 b_vss
+rise bias_mbp t_pbias
+rise bias_mbc a_vctrl
+rise bias_mba a_vddg
+tie bias_mbp a_vdd
+tie bias_mbc b_vss
+tie bias_mba b_vss
+
+# The capacitor's top plate reaches vdd on metal4 over the nfet row.
+set vdd_x [expr {$bias_x0 + 4.1}]
+rect m4 [expr {$vdd_x - 0.25}] [expr {$cap_bottom + 3.0}] [expr {$vdd_x + 0.25}] [expr {$track(a_vdd) + 0.25}]
+via3 $vdd_x $track(a_vdd)
+via2 $vdd_x $track(a_vdd)
+
+# NWELL
+# One well over the whole pfet row, so the guard rings share it and no gap between wells is narrower than the
+# well spacing.
+rect nwell [expr {$bias_x0 + 4.8}] [expr {$prow_y - 0.6}] [expr {$stage_x0 + 2 * $stage_pitch + 16.9}] \
+    [expr {$prow_y + 6.9}]
+
+# SHARED TRACKS
+# Supplies, vctrl, pbias and the band bits run across the block. The strap at the left edge joins the three vdd
+# tracks.
+set last [expr {$right_end - 0.5}]
+foreach name {a_vdd a_vddg a_vctrl a_band3 a_band2 a_band1 a_band0 b_vss b_vdd} {
+    track $name 0.3 $last
+}
+track t_pbias [gate_x bias_mbp] [expr {$stage_x0 + 2 * $stage_pitch + 6.5}]
+track t_ring [expr {$stage_x0 + 0.3}] [expr {$stage_x0 + 2 * $stage_pitch + 3.3}]
+
+set strap_x 1.3
+riser $strap_x $track(b_vdd) $track(a_vdd)
+via2 $strap_x $track(b_vdd)
+via2 $strap_x $track(a_vddg)
+via2 $strap_x $track(a_vdd)
+
+# PORTS
+# In the schematic's order, each on its metal2 track at the left edge, and out on the third stage's output track
+# at the right edge.
+set ports [list \
+    vdd a_vdd 0.0 vss b_vss 0.0 vctrl a_vctrl 0.0 \
+    band3 a_band3 0.0 band2 a_band2 0.0 band1 a_band1 0.0 band0 a_band0 0.0 \
+    out a_out [expr {$right_end + 0.1}]]
+set number 0
+foreach {name net x} $ports {
+    set y $track($net)
+    box values ${x}um [expr {$y - 0.15}]um [expr {$x + 0.3}]um [expr {$y + 0.15}]um
+    label $name c metal2
+    port make [incr number]
+}
+
+# OUTPUT
+gds write vco.gds
+quit -noprompt

@@ -1,6 +1,6 @@
 # Ring oscillator design notes
 
-The ring is three current-starved inverters with a 4-bit binary bank of unit MIM capacitors (2.5 um square) on every stage, switched to vss by unit nfets, and one fixed MIM of about 0.75 unit on every stage. Each stage has a switching pair at minimum length, an nfet leg driven by vctrl, an always-on nfet leg with its gate at vdd, and a pfet that mirrors both legs through a quarter-size bias branch. The starving devices are 0.5 um long to keep flicker down. An off switch node is held to its stage output by a minimum pfet whose gate is the band bit (see Band switch hold).
+The ring is three current-starved inverters with a 4-bit binary bank of unit MIM capacitors (2 um square) on every stage, switched to vss by nfets of 0.65 um a unit. The ring is drawn in Magic, and every bench simulates its extraction (doc/notes/layout.md), whose wiring takes the place of the fixed MIM that the schematic had before. Each stage has a switching pair at minimum length, an nfet leg driven by vctrl, an always-on nfet leg with its gate at vdd, and a pfet that mirrors both legs through a quarter-size bias branch. The starving devices are 0.5 um long to keep flicker down. An off switch node is held to its stage output by a minimum pfet whose gate is the band bit (see Band switch hold).
 
 | port | use |
 |---|---|
@@ -12,7 +12,7 @@ The always-on legs keep the ring running with vctrl at ground, and because they 
 
 ## Results
 
-The figures below come from `signoff sim signoff/lahfwd.toml ring --corner C -j 2`, one run at each corner, each at wire_scale = 1 and 2, on the schematic with junction areas and estimated wire loads, with the band switch hold in place. Kvco, Kvdd and the period drift are taken in the band that holds 1.2 GHz, at 0.50 VDD, and the power is that of the ring alone there.
+The figures below come from `signoff sim signoff/lahfwd.toml ring --corner C -j 2`, one run at each corner, each at wire_scale = 1 and 2, on the schematic of 8ef7642 (2.5 um units, a fixed unit on every stage, switches of 1 um a unit) with junction areas and estimated wire loads, with the band switch hold in place. The drawn ring's figures are in doc/notes/layout.md. Kvco, Kvdd and the period drift are taken in the band that holds 1.2 GHz, at 0.50 VDD, and the power is that of the ring alone there.
 
 | corner | wire_scale | f_low_ghz | f_high_ghz | overlap_min_pct | floor_ratio | lock band | Kvco (MHz/V) | Kvco/f (1/V) | Kvdd (MHz/V) | supply_ratio | ring power (mW) | period_drift_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -142,7 +142,7 @@ The figures in this section come from sizing decks in scratch space that were no
 - With the floor current from the bias, the floor share of the frequency is therefore highest at ss_125C_1v71 and lowest at ff_n40C_1v89, and the floor row and the supply row pull against each other at those two corners. More floor current lifts ff_n40C_1v89 but lowers Kvco at ss_125C_1v71, where the pushing then dominates.
 - With the floor current from the bias, we also tried a vctrl-to-current converter with a degenerated input device and mirrors to both rails, so that the control current would follow the beta multiplier too. It met the floor at ff_n40C_1v89 (0.63) but gave Kvco/f of only 0.4 per volt at ss_125C_1v71, a band 0 tuning range of 1.14, and a pushing ratio of 0.37 to 0.63. It was dropped.
 - Degeneration on each stage's control leg did not work, because the resistor's own capacitance bypasses it during each edge, and the fast bands then lost their floor.
-- A binary bank gives equal capacitance steps, so the step from band 0 to band 1 was the largest in frequency and bands 0 and 1 overlapped by only -0.7 to 2.75%. A fixed MIM of about 0.75 unit on every stage shrinks that step, and the least overlap was then 6.0 to 7.0%, 8.5 to 8.8% with the band switch hold.
+- A binary bank gives equal capacitance steps, so the step from band 0 to band 1 was the largest in frequency and bands 0 and 1 overlapped by only -0.7 to 2.75%. A fixed MIM of about 0.75 unit on every stage shrank that step, and the least overlap was then 6.0 to 7.0%, 8.5 to 8.8% with the band switch hold. The drawn ring's wiring does the same, and the fixed unit was removed with the layout.
 - With the bias in the ring deck, Newton found no operating point at VDD less 50 mV at ff_n40C_1v89. The bench steps the supply inside one transient that starts at VDD.
 - The frequency spread from ss_125C_1v71 to ff_n40C_1v89 at 0.50 VDD is 2.14 in band 0 and 2.65 in band 15. The MIM units add to it in the slow bands, because the kit's edge bias of the capacitor is large against a 2.5 um side.
 - The first vcobuf gave 92 ps rising edges at ck at ss_125C_1v71. We made the pfets wider than twice the nfets and grew the shared driver, which gives 54 ps.
