@@ -17,25 +17,26 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # BENCHES AT ONE CORNER
-loop bypass ring pump divider gate model: setup
+# Every bench that holds the ring simulates its extraction, so the layout is built first.
+loop bypass ring pump divider gate model: setup layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic reset: setup
 	signoff sim $(CONFIG) $@
 
-benches: setup
+benches: setup layout
 	signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner $(CORNER)
 
-loop-corners: setup
+loop-corners: setup layout
 	for corner in $(CORNERS); do signoff sim $(CONFIG) loop --corner $$corner || exit 1; done
 
 # The whole transistor loop from a 2 ns step, about an hour, never in CI
-loop-full: setup
+loop-full: setup layout
 	LAHFWD_LOOP=full signoff sim $(CONFIG) loop --corner tt_027C_1v80 --out build/loop-full
 
 # Each block's benches at the crossings of the specification's ranges, every divider figure at both
 # wire scales; logs in build/crossings
-crossings: setup
+crossings: setup layout
 	mkdir -p build/crossings
 	status=0; for corner in $(CROSSINGS); do \
 		LAHFWD_DIVIDER=all signoff sim benches/crossings/corners.toml $(BLOCK_BENCHES) --corner $$corner --samples 0 \
@@ -43,7 +44,7 @@ crossings: setup
 		grep -E '^(row|[a-z_]+ [a-z0-9_]+:)' build/crossings/$$corner.log; \
 	done; exit $$status
 
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
 	signoff run signoff/vco.toml
 

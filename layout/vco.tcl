@@ -1,23 +1,24 @@
 # DEVICE SIZES
 # Every transistor is drawn by the kit's generator with its gate contacts on top and a guard ring. The width is
 # that of one finger, and LVS adds parallel fingers and devices up to the schematic's width, so mp and the band 3
-# switch are drawn as two devices each to keep the rows low.
+# switch are drawn as two devices each to keep the rows low. mn has two fingers round its drain, which keeps the
+# ring node's junction small.
 array set size {
-    mps  {pfet 5    0.5  12}
-    mp   {pfet 4    0.15 1}
-    mn   {nfet 4    0.15 1}
-    mnc  {nfet 4.25 0.5  4}
-    mna  {nfet 3.8  0.5  1}
+    mps  {pfet 5    0.5  18}
+    mp   {pfet 5    0.15 1}
+    mn   {nfet 5    0.3  2}
+    mnc  {nfet 5    0.5  5}
+    mna  {nfet 5.6  0.5  1}
     ms3  {nfet 2.6  0.15 1}
     ms2  {nfet 2.6  0.15 1}
     ms1  {nfet 1.3  0.15 1}
     ms0  {nfet 0.65 0.15 1}
     mh   {pfet 0.42 0.15 1}
-    mbp  {pfet 3.75 0.5  4}
-    mbc  {nfet 4.25 0.5  1}
-    mba  {nfet 0.95 0.5  1}
+    mbp  {pfet 3.75 0.5  6}
+    mbc  {nfet 6.25 0.5  1}
+    mba  {nfet 1.4  0.5  1}
 }
-set unit {2.0 2.0}                  ;# band capacitor, w l
+set unit {2.4 2.0}                  ;# band capacitor, w l
 set bias_cap {10 10}
 
 # FLOORPLAN
@@ -175,24 +176,26 @@ proc stage {index} {
     # nfet row
     device ${s}_mn mn [expr {$xs + 1.0}] $::nrow_y
     foreach bit {0 1 2 3} {
-        device ${s}_mh$bit mh [expr {$xs + 4.08 + 1.58 * $bit}] $::nrow_y
+        device ${s}_mh$bit mh [expr {$xs + 4.68 + 1.58 * $bit}] $::nrow_y
     }
-    rect nwell [expr {$xs + 3.58}] [expr {$::nrow_y - 0.6}] [expr {$xs + 10.9}] [expr {$::nrow_y + 2.33}]
+    rect nwell [expr {$xs + 4.18}] [expr {$::nrow_y - 0.6}] [expr {$xs + 11.5}] [expr {$::nrow_y + 2.33}]
     device ${s}_ms0 ms0 [expr {$xs + 11.9}] $::nrow_y
     device ${s}_ms1 ms1 [expr {$xs + 14.28}] $::nrow_y
     device ${s}_ms2 ms2 [expr {$xs + 16.66}] $::nrow_y
     device ${s}_ms3a ms3 [expr {$xs + 19.04}] $::nrow_y
     device ${s}_ms3b ms3 [expr {$xs + 21.42}] $::nrow_y
     device ${s}_mnc mnc [expr {$xs + 23.8}] $::nrow_y
-    device ${s}_mna mna [expr {$xs + 28.9}] $::nrow_y
+    device ${s}_mna mna [expr {$xs + 29.7}] $::nrow_y
 
     # band capacitors
+    # A unit wider than 2 um moves each column right by the growth of the columns left of it.
+    set grow [expr {[lindex $::unit 0] - 2.0}]
     set columns [list \
-        {9.0  {1 1} {10.1 7.2}} \
-        {9.0  {0} {3.6}} \
-        {14.1 {2 2 2 2} {10.1 7.2 4.3 1.4}} \
-        {19.2 {3 3 3 3} {10.1 7.2 4.3 1.4}} \
-        {23.4 {3 3 3 3} {10.1 7.2 4.3 1.4}}]
+        [list 9.0 {1 1} {10.1 7.2}] \
+        [list 9.0 {0} {3.6}] \
+        [list [expr {14.1 + $grow}] {2 2 2 2} {10.1 7.2 4.3 1.4}] \
+        [list [expr {19.2 + 2 * $grow}] {3 3 3 3} {10.1 7.2 4.3 1.4}] \
+        [list [expr {23.4 + 3 * $grow}] {3 3 3 3} {10.1 7.2 4.3 1.4}]]
     foreach column $columns {
         lassign $column left banks rows
         foreach bank $banks y $rows {
@@ -201,21 +204,22 @@ proc stage {index} {
     }
 
     # bottom plates
-    rect m3 [expr {$xs + 9.0}] 7.2 [expr {$xs + 12.86}] $::cap_top
-    rect m3 [expr {$xs + 14.1}] $::cap_bottom [expr {$xs + 17.96}] $::cap_top
-    rect m3 [expr {$xs + 19.2}] $::cap_bottom [expr {$xs + 27.26}] $::cap_top
+    rect m3 [expr {$xs + 9.0}] 7.2 [expr {$xs + 12.86 + $grow}] $::cap_top
+    rect m3 [expr {$xs + 14.1 + $grow}] $::cap_bottom [expr {$xs + 17.96 + 2 * $grow}] $::cap_top
+    rect m3 [expr {$xs + 19.2 + 2 * $grow}] $::cap_bottom [expr {$xs + 27.26 + 4 * $grow}] $::cap_top
     rect m3 [expr {$xs + 7.4}] 3.8 [expr {$xs + 9.2}] 5.8
 
     # top plates
-    foreach x {10.2 15.3 20.4 24.6} {
-        set x [expr {$xs + $x}]
+    foreach x {10.2 15.3 20.4 24.6} shift {0.5 1.5 2.5 3.5} {
+        set x [expr {$xs + $x + $shift * $grow}]
         rect m4 [expr {$x - 0.25}] [expr {$::cap_bottom + 1.0}] [expr {$x + 0.25}] [expr {$::top_cap_bar + 0.25}]
     }
-    rect m4 [expr {$xs + 9.95}] [expr {$::top_cap_bar - 0.25}] [expr {$xs + 24.85}] [expr {$::top_cap_bar + 0.25}]
+    rect m4 [expr {$xs + 9.95 + 0.5 * $grow}] [expr {$::top_cap_bar - 0.25}] [expr {$xs + 24.85 + 3.5 * $grow}] \
+        [expr {$::top_cap_bar + 0.25}]
 
     # switch nodes
-    foreach bit {0 1 2 3} riser_x {7.6 12.3 17.4 23.25} bottom {4.8 11.5 11.5 11.5} {
-        set x [expr {$xs + $riser_x}]
+    foreach bit {0 1 2 3} riser_x {7.6 12.3 17.4 23.25} bottom {4.8 11.5 11.5 11.5} shift {0 1 2 3} {
+        set x [expr {$xs + $riser_x + $shift * $grow}]
         riser $x $bottom $::track(b_sw$bit)
         via2 $x $::track(b_sw$bit)
         set ends [list $x [drop ${s}_mh$bit 1 b_sw$bit]]
@@ -228,7 +232,7 @@ proc stage {index} {
     }
 
     # output node
-    set bar_x [expr {$xs + 10.2}]
+    set bar_x [expr {$xs + 10.2 + 0.5 * $grow}]
     via3 $bar_x $::top_cap_bar
     riser $bar_x $::top_cap_bar $::track(b_out)
     via2 $bar_x $::track(b_out)
@@ -269,7 +273,7 @@ proc stage {index} {
 
     # starved inverter
     set up [list [drop ${s}_mpa 0 a_up] [drop ${s}_mpb 0 a_up]]
-    for {set finger 0} {$finger <= 12} {incr finger} {
+    for {set finger 0} {$finger <= 18} {incr finger} {
         if {$finger % 2} {
             lappend up [drop ${s}_mps $finger a_up]
         } else {
@@ -278,7 +282,8 @@ proc stage {index} {
     }
     track a_up [lindex $up 0] [lindex $up end]
     rise ${s}_mps t_pbias
-    set down [list [drop ${s}_mn 0 b_down] [drop ${s}_mnc 1 b_down] [drop ${s}_mnc 3 b_down]]
+    set down [list [drop ${s}_mn 0 b_down] [drop ${s}_mn 2 b_down] [drop ${s}_mnc 1 b_down] [drop ${s}_mnc 3 b_down] \
+        [drop ${s}_mnc 5 b_down]]
     lappend down [drop ${s}_mna 1 b_down]
     track b_down [lindex $down 0] [lindex $down end]
     foreach finger {0 2 4} {
@@ -330,8 +335,9 @@ via2 $pbias_x $track(b_down)
 via2 $pbias_x $track(a_up)
 via2 $pbias_x $track(t_pbias)
 set left [drop bias_mbp 1 a_up]
-track a_up $left [drop bias_mbp 3 a_up]
-foreach finger {0 2 4} {
+drop bias_mbp 3 a_up
+track a_up $left [drop bias_mbp 5 a_up]
+foreach finger {0 2 4 6} {
     drop bias_mbp $finger a_vdd
 }
 track b_down [drop bias_mbc 0 b_down] $pbias_x
@@ -354,7 +360,7 @@ via2 $vdd_x $track(a_vdd)
 # NWELL
 # One well over the whole pfet row, so the guard rings share it and no gap between wells is narrower than the
 # well spacing.
-rect nwell [expr {$bias_x0 + 4.8}] [expr {$prow_y - 0.6}] [expr {$stage_x0 + 2 * $stage_pitch + 16.9}] \
+rect nwell [expr {$bias_x0 + 4.8}] [expr {$prow_y - 0.6}] [expr {$stage_x0 + 2 * $stage_pitch + 21.7}] \
     [expr {$prow_y + 6.9}]
 
 # SHARED TRACKS

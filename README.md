@@ -93,14 +93,14 @@ Both loop runs use a reference at exactly 50.000 MHz. The settling run starts wh
 
 ## Set-up
 
-The project needs ngspice, Verilator, Icarus Verilog, Python 3 with numpy and pytest, the SKY130 PDK under `$PDK_ROOT`, and the `signoff` command of its machine image. Two commands do the whole set-up on a fresh machine: the first runs the main job, the sign-off of both configurations, and the second runs the tests.
+The project needs ngspice, Verilator, Icarus Verilog, Magic and Netgen, Python 3 with numpy and pytest, the SKY130 PDK under `$PDK_ROOT`, and the `signoff` command of its machine image. Two commands do the whole set-up on a fresh machine: the first runs the main job, the sign-off of both configurations, and the second runs the tests.
 
 ```
 make signoff
 make test
 ```
 
-`make BENCH CORNER=NAME` runs one bench at one corner (ring, pump, divider, gate, model, loop, bypass), and `make logic` and `make reset` run the logic's benches. `make loop-full` runs the whole transistor loop from a 2 ns step at tt_027C_1v80 (about an hour), and `make crossings` runs the block benches at the crossings of the specification's ranges (run once, with its misses, in `doc/notes/crossings.md`). `.ci/run` installs what it needs, runs `make test`, prints the open items and runs `signoff run` on `signoff/vco.toml` and `signoff/lahfwd.toml`.
+`make BENCH CORNER=NAME` runs one bench at one corner (ring, pump, divider, gate, model, loop, bypass), and `make logic` and `make reset` run the logic's benches. `make loop-full` runs the whole transistor loop from a 2 ns step at tt_027C_1v80 (about an hour), and `make crossings` runs the block benches at the crossings of the specification's ranges (run once, with its misses, in `doc/notes/crossings.md`). `make layout` draws the ring with Magic in batch (`layout/vco.tcl`) into `build/layout/vco.gds`, which every bench that holds the ring extracts; the bench targets and `make signoff` build it first. `.ci/run` installs what it needs, runs `make test`, prints the open items, draws the ring and runs `signoff run` on `signoff/vco.toml` and `signoff/lahfwd.toml`. The plots in `doc/figures/` are drawn by the scripts beside them (`layout.py` with the klayout module from the built GDS, `phase_noise.py` with matplotlib, `doc/requirements.txt`, from a model bench's run folder); no test or gate runs them.
 
 Every ngspice run of 10 CPU seconds or more is kept under `build/runs`, named by the SHA-256 of the simulator, the deck and every file that the deck reads, and a run whose inputs are all the same is read back instead of simulated again (`lahfwd/spice.py`). A planted fault then reruns only the runs that it touches, and the benches of a corner share the model's block fit. `LAHFWD_RUNS=off` simulates everything again, and `make clean` empties the store with the rest of `build/`.
 
@@ -114,7 +114,7 @@ The project needs the `signoff` command of its machine image. `signoff run signo
 | ss_125C_1v71 | ss | 1.71 V | 125 °C | high |
 | ff_n40C_1v89 | ff | 1.89 V | -40 °C | low |
 
-Four planted faults are patches that signoff applies to a copy: the clock gate's latch on the wrong phase (`tests/faults/gate_latch_phase.patch`, gate_runt), one repeated leg of the pump's unit current left out (`tests/faults/pump_unit_leg.patch`, bandwidth_min), the gate enable not cleared by the loss-of-reference flag (`tests/faults/lor_gate_enable.patch`, logic_bench) and the model's pump current halved (`tests/faults/model_pump_half.patch`, model_agreement).
+Five planted faults are patches that signoff applies to a copy: a missing contact on one band switch in the ring's layout script (`tests/faults/band_contact.patch`, lvs in `signoff/vco.toml`), the clock gate's latch on the wrong phase (`tests/faults/gate_latch_phase.patch`, gate_runt), one repeated leg of the pump's unit current left out (`tests/faults/pump_unit_leg.patch`, bandwidth_min), the gate enable not cleared by the loss-of-reference flag (`tests/faults/lor_gate_enable.patch`, logic_bench) and the model's pump current halved (`tests/faults/model_pump_half.patch`, model_agreement).
 
 ## Layout of the project
 
@@ -126,5 +126,6 @@ Four planted faults are patches that signoff applies to a copy: the clock gate's
 | `benches/` | one folder a bench: ring, ring_cell, pump, divider, gate, model, loop (settling run, ten cycles, whole loop), logic and reset; the crossing corners |
 | `lahfwd/` | the benches' measurements, fits and ngspice and Verilator runners |
 | `tests/` | tests of the measurements and planted faults, with their inputs in `tests/cases/` |
+| `layout/` | the ring's layout script for Magic |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | the design review table and design notes |
+| `doc/` | the design review table, design notes and plots with their generators |

@@ -50,7 +50,7 @@ A device's noise current leaves its drain and enters its source, so its effectiv
 
 In the stage, white noise goes through the rms of the effective ISF and flicker through its mean. The bias branch's noise reaches the ring through pbias, which filters it well below the carrier, so only its mean counts. The ring's L(f) is S_phi / 2. The kicked ring runs within about 1% of N f_ref, and its S_phi is scaled by (N f_ref / f_ring)^2.
 
-The band switches and their holds are left out. An on switch (1 um by 0.15 um) is a few hundred ohms behind its 12.5 fF unit, so its noise reaches the ring node attenuated by (omega R C)^2, which is well under 0.1 up to the third harmonic. The buffer's input pair loads the output node and is left out as well.
+The band switches and their holds are left out. An on switch (0.65 um by 0.15 um a unit) is some hundreds of ohms behind its unit of about 10 fF, so its noise reaches the ring node attenuated by (omega R C)^2, which is well under 0.1 up to the third harmonic. The buffer's input pair loads the output node and is left out as well.
 
 ## Pump, bias and filter
 
@@ -75,11 +75,11 @@ The integral is a trapezoid sum over 400 log-spaced offsets. The ring is suppres
 
 ## Runs and run time
 
-The figures below come from one run a corner of
+The figures of the drawn ring below come from one run a corner of
 
-    signoff sim signoff/lahfwd.toml model --corner CORNER -j 3 --out build/jitter-helper/model_CORNER
+    signoff sim signoff/lahfwd.toml model --corner CORNER -j 2 --out RUN
 
-in a copy of the project at commit ee0d564 with the budget's files added, so on the schematic of every block with the ring as committed there (wire loads at wire_scale = 1).
+on the working tree above 19f0a56, with the ring of the last attempt under The ring against its share: RUN is build/a5/model_tt at tt_027C_1v80 and build/run5/model_CORNER at the other two corners. The ring is the extraction of `make layout` (signoff/lahfwd.toml gives vco its layout key) and every other block its schematic with wire loads at wire_scale = 1.
 
 The budget adds these ngspice runs to a corner, all through `spice.run` and so kept by the run store:
 
@@ -90,45 +90,53 @@ The budget adds these ngspice runs to a corner, all through `spice.run` and so k
 | jitter_ringK_devices | .noise of the stage and bias devices at the bias points | one for each (band, vctrl) |
 | jitter_pump | .noise of pump, bias and filter, one analysis for each N | one |
 
-The groups run three at a time, since the bench has three cores. The budget's ngspice CPU time was 235 s at tt_027C_1v80 and 225 s at ss_125C_1v71 with the pump run read back from the store (it takes 9 to 13 s when simulated), and 230 s at ff_n40C_1v89 with every run simulated, so a corner costs about 4 minutes of one core. The bench's wall time grew by about 80 s.
+The groups run as many at a time as the bench has cores. In the runs below the budget took 213 to 217 CPU s a corner and 74 to 76 s of wall time at two cores.
 
 ## Results
 
-All figures are model estimates from the runs above (schematic ring of ee0d564, wire_scale = 1). Shares are of the phase variance at the output, and the ps beside each is that source's own rms jitter.
+All figures are model estimates from the runs above, on the extracted ring. Shares are of the phase variance at the output, and the ps beside each is that source's own rms jitter.
 
 | corner | jitter_rms_ps | worst N | ring_pn_1mhz_dbc | ring thermal | ring flicker | pump | bias | filter | ring power at the worst N |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | 5.92 | 16 | -92.43 | 1.87 ps, 10.0% | 5.25 ps, 78.8% | 0.68 ps, 1.3% | 0.01 ps, 0.0% | 1.87 ps, 9.9% | 1.42 mW |
-| ss_125C_1v71 | 7.25 | 18 | -91.00 | 2.83 ps, 15.2% | 6.16 ps, 72.1% | 0.91 ps, 1.6% | 0.01 ps, 0.0% | 2.41 ps, 11.1% | 0.98 mW |
-| ff_n40C_1v89 | 5.08 | 24 | -92.84 | 1.40 ps, 7.6% | 4.69 ps, 85.3% | 0.46 ps, 0.8% | 0.00 ps, 0.0% | 1.27 ps, 6.2% | 2.16 mW |
+| tt_027C_1v80 | 3.45 | 22 | -96.34 | 1.56 ps, 20.4% | 2.36 ps, 46.9% | 0.70 ps, 4.2% | 0.01 ps, 0.0% | 1.84 ps, 28.5% | 1.83 mW |
+| ss_125C_1v71 | 4.78 | 17 | -94.66 | 2.40 ps, 25.2% | 3.45 ps, 52.0% | 0.87 ps, 3.3% | 0.01 ps, 0.0% | 2.11 ps, 19.5% | 1.37 mW |
+| ff_n40C_1v89 | 3.07 | 24 | -98.29 | 1.32 ps, 18.5% | 2.44 ps, 63.0% | 0.45 ps, 2.2% | 0.00 ps, 0.0% | 1.24 ps, 16.3% | 2.95 mW |
 
-Both rows are met at every corner on the schematic: the worst figure, 7.25 ps at ss_125C_1v71, is under the 12 ps of jitter and the 9 ps of jitter_stretch. Over N the figure ran from 4.81 to 5.92 ps at tt_027C_1v80, 5.47 to 7.25 ps at ss_125C_1v71 and 4.06 to 5.08 ps at ff_n40C_1v89. `doc/figures/phase_noise.png` shows the curves at the worst corner (ss_125C_1v71, N = 18). Its dashed curve is the free-running ring at that N's own carrier of 0.9 GHz.
+Both rows are met at every corner: the worst figure, 4.78 ps at ss_125C_1v71, is under the 12 ps of jitter and the 9 ps of jitter_stretch. Over N the figure ran from 3.09 to 3.45 ps at tt_027C_1v80, 4.20 to 4.78 ps at ss_125C_1v71 and 2.69 to 3.07 ps at ff_n40C_1v89. The ring meets the -95 dBc/Hz at 1 MHz from 1.2 GHz that the architecture gives it at typical, with 1.3 dB to spare; at ss_125C_1v71 it is 0.3 dB over. `doc/figures/phase_noise.png` (drawn by `doc/figures/phase_noise.py` from the run's phase_noise.csv) shows the curves at the worst corner, ss_125C_1v71 and N = 17. Its dashed curve is the free-running ring at that N's own carrier of 0.85 GHz.
 
 The ring's phase noise at 1 MHz by device, in percent of the ring's total, with the white part of each device's share in brackets:
 
-| corner | xmn | xmbc | xmnc | xmp | xmps | others |
-|---|---|---|---|---|---|---|
-| tt_027C_1v80 | 76.6 (3) | 8.8 (5) | 4.2 (33) | 4.1 (71) | 1.8 (98) | 4.4 |
-| ss_125C_1v71 | 74.4 (6) | 7.4 (9) | 5.2 (52) | 5.2 (78) | 2.7 (99) | 5.1 |
-| ff_n40C_1v89 | 85.9 (2) | 4.2 (3) | 2.9 (24) | 4.2 (76) | 0.9 (98) | 1.9 |
+| corner | xmn | xmp | xmnc | xmbc | xmna | xmps | others |
+|---|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 58.8 (9) | 10.2 (72) | 13.2 (31) | 5.9 (7) | 5.0 (52) | 3.0 (99) | 3.9 |
+| ss_125C_1v71 | 61.1 (14) | 10.5 (77) | 9.8 (50) | 7.1 (9) | 3.6 (70) | 4.0 (99) | 3.8 |
+| ff_n40C_1v89 | 65.9 (7) | 12.9 (77) | 8.1 (23) | 7.0 (3) | 1.9 (53) | 1.9 (99) | 2.3 |
 
-The flicker of the switching nfet xmn (4 um by 0.15 um) sets the ring. It conducts while the output falls, where the output's ISF is large and of one sign, so its noise does not average out over the cycle as the output's nearly symmetric ISF would suggest (at tt_027C_1v80 and N = 24 the output's own ISF has a mean of 2% of its rms).
+The flicker of the switching nfet xmn (two fingers of 5 um by 0.3 um) still sets the ring. It conducts while the output falls, where the output's ISF is large and of one sign, so its noise does not average out over the cycle as the output's nearly symmetric ISF would suggest (on the schematic ring at tt_027C_1v80 and N = 24 the output's own ISF had a mean of 2% of its rms). Our reading, not checked by a run of its own, is that the edge is fed from the charge on the down node, so that xmn and not the starving device behind it sets the current while the output falls.
 
 ### Linearity of the kicks
 
-At N = 24 of each corner the output set was run again at twice the charge. The phase steps came out 1.997 (tt_027C_1v80), 1.998 (ss_125C_1v71) and 1.997 (ff_n40C_1v89) times those of the 1 fC kicks, by least squares over the 20 kicks, with 0.4%, 1.4% and 0.4% rms between the two sets of steps per unit charge.
+At N = 24 of each corner the output set was run again at twice the charge. The phase steps came out 2.005 (tt_027C_1v80), 1.996 (ss_125C_1v71) and 2.000 (ff_n40C_1v89) times those of the 1 fC kicks, by least squares over the 20 kicks, with 5.4%, 0.4% and 0.2% rms between the two sets of steps per unit charge. The 5.4% at tt_027C_1v80 was not traced; on the earlier rings it was 0.4 to 1.4%.
 
 ### The ring against its share
 
-Design review R11 gives the ring -95 dBc/Hz at 1 MHz from 1.2 GHz. The schematic ring misses it at every corner, by 2.6 dB at tt_027C_1v80, 4.0 dB at ss_125C_1v71 and 2.2 dB at ff_n40C_1v89, although the total still meets both rows. Two ways to close it, neither run:
+Design review R11 gives the ring -95 dBc/Hz at 1 MHz from 1.2 GHz, typical in the architecture's block table. The power headroom was spent on it in the attempts below, each run with the ring drawn and extracted, DRC and LVS passing, and the model bench at tt_027C_1v80 (`--out build/aK/model_tt`) and the ring bench at ss_125C_1v71 and ff_n40C_1v89 (`--out build/aK/ring_ss`, `ring_ff`). The ring power is the model bench's at its worst N.
 
-- Scaling every width of the ring, its bias branch and its band bank by k at the same frequency lowers both kinds of noise by 10 log k. The 4.0 dB at ss_125C_1v71 need k = 2.5, which takes the ring from 1.42 to about 3.6 mW at tt_027C_1v80 and from 2.16 to about 5.4 mW at ff_n40C_1v89, over R11's 4 mW.
-- xmn alone carries 74 to 86% of the ring's noise at 1 MHz, nearly all of it flicker, which falls roughly as 1/(W L). With everything else unchanged, xmn's gate area would have to grow about 7 times at ss_125C_1v71, 3 times at tt_027C_1v80 and 2 times at ff_n40C_1v89. Its gate loads the stage before, so the band plan would have to give back the capacitance. Twice the length at twice the width (8 um by 0.3 um) is four times the area and would close tt_027C_1v80 and ff_n40C_1v89 but not ss_125C_1v71.
+| attempt | change | ring_pn_1mhz_dbc, tt | jitter_rms_ps, tt | f_high_ghz, ss | f_low_ghz, ff | overlap, ss | ring power, tt |
+|---|---|---|---|---|---|---|---|
+| 0 | the re-centred ring of 19f0a56: xmn 4/0.15, xmp 8/0.15, starving pfet 60/0.5, control leg 17/0.5, 2 um units (build/lead/model_tt_027C_1v80, ring figures in doc/notes/layout.md) | -92.42 | 5.90 | 1.263 | 0.698 | 15.31% | 1.37 mW |
+| 1 | xmn 8/0.3 in two fingers: a quarter of its flicker at the same current | -94.88 | 4.25 | 1.045 | 0.616 | 20.85% | 1.25 mW |
+| 2 | and the starving devices, always-on legs and bias branch 1.24 times wider | -96.80 | 3.79 | 1.139 | 0.697 | 15.07% | 1.63 mW |
+| 3 | and the switching pair 1.25 times wider (xmp 10/0.15, xmn 10/0.3) | not run | not run | 1.181 | 0.741 | 20.79% | |
+| 4 | and units 2.4 um wide | -95.95 | 4.08 | 1.168 | 0.662 | 19.54% | 1.74 mW |
+| 5 | and the starving devices 1.2 times wider again (pfet 90/0.5, leg 25/0.5) | -96.34 | 3.45 | 1.254 | 0.734 | 15.33% | 1.83 mW |
+
+Attempt 5 is the ring now drawn. Its xmn takes four times the gate area at 0.3 um, and its gate on every ring node cost band 0 about 17% at ss_125C_1v71 (attempt 1). More starving current won back less than it cost, since band 0 is set mostly by the switching pair against its fixed load, and it raised the low band at ff_n40C_1v89 more than the high band at ss_125C_1v71. The wider units of attempt 4 took the low band back down and left the high band nearly where it was, and attempt 5 then raised both. The ring draws 1.37 to 2.95 mW at the worst N over the corners (1.96 mW at 1.2 GHz at tt_027C_1v80, ring bench), inside R11's 4 mW. Before these attempts, two other ways were weighed and not run: scaling every width of the ring, its bias branch and its bank by 2.5 (about 3.6 mW at tt_027C_1v80 and 5.4 mW at ff_n40C_1v89, over R11's 4 mW), and growing xmn alone seven times at ss_125C_1v71.
 
 ## Not run, and limits of the estimate
 
-- The figures above are on the schematic ring. The budget has also run on an interim extraction of the ring (flat vco netlist), where it found every net and device it needs, but that layout was still changing and its figures are not quoted here.
 - Noise of the buffer, divider, retiming flop, detector and reference is not in the budget, and neither are the band switches and holds (see Device noise). No mismatch sample was run.
 - The pump's noise comes from one operating point with up and dn on, weighted by the duty of the reset pulse. Noise from the switching edges themselves is not modelled.
-- The ISF is sampled at 20 phases on the output and 9 on up and down, and interpolated linearly. Trial runs at tt_027C_1v80 and N = 24 with other kick plans (11 kicks on up and down, longer start and settling times) gave 5.34 to 5.54 ps against 5.54 ps here, so we take a few percent as the sampling error of the figure.
+- The ISF is sampled at 20 phases on the output and 9 on up and down, and interpolated linearly. Trial runs on the schematic ring at tt_027C_1v80 and N = 24 with other kick plans (11 kicks on up and down, longer start and settling times) gave 5.34 to 5.54 ps against 5.54 ps with this plan, so we take a few percent as the sampling error of the figure.
 - The kicked ring runs at the fitted table's vctrl, within 1% of N f_ref, and its phase noise is scaled to the carrier rather than the vctrl corrected.
+- The extraction is capacitance only, so the ring nodes' wire resistance is not in the ISF or the device noise.

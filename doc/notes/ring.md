@@ -1,6 +1,6 @@
 # Ring oscillator design notes
 
-The ring is three current-starved inverters with a 4-bit binary bank of unit MIM capacitors (2 um square) on every stage, switched to vss by nfets of 0.65 um a unit. The ring is drawn in Magic, and every bench simulates its extraction (doc/notes/layout.md), whose wiring takes the place of the fixed MIM that the schematic had before. Each stage has a switching pair at minimum length, an nfet leg driven by vctrl, an always-on nfet leg with its gate at vdd, and a pfet that mirrors both legs through a quarter-size bias branch. The starving devices are 0.5 um long to keep flicker down. An off switch node is held to its stage output by a minimum pfet whose gate is the band bit (see Band switch hold).
+The ring is three current-starved inverters with a 4-bit binary bank of unit MIM capacitors (2.4 by 2 um) on every stage, switched to vss by nfets of 0.65 um a unit. The ring is drawn in Magic, and every bench simulates its extraction (doc/notes/layout.md), whose wiring takes the place of the fixed MIM that the schematic had before. Each stage has a switching pair (the pfet at minimum length, the nfet at 0.3 um for its flicker, doc/notes/jitter.md), an nfet leg driven by vctrl, an always-on nfet leg with its gate at vdd, and a pfet that mirrors both legs through a quarter-size bias branch. The starving devices are 0.5 um long to keep flicker down. An off switch node is held to its stage output by a minimum pfet whose gate is the band bit (see Band switch hold).
 
 | port | use |
 |---|---|
