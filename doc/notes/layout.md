@@ -119,8 +119,10 @@ The ring was then redrawn for its phase noise, spending power headroom on it. Th
 
 `tests/faults/band_contact.patch` leaves out the via between the drain of the second stage's band 0 switch and its track. The [[fault]] entry in signoff/vco.toml applies it to a copy, runs `make layout` there and expects lvs to fail. On the first drawing, by hand in a copy, LVS gave FAIL with 30 nets in the layout against 29 in the schematic, the switch's drain and the rest of its node left unmatched. The full run under Checks reported the fault caught by lvs on the drawing described here.
 
-## Not run
+## Runs on the whole IP, and what was not run
 
-- The IP's other benches (pump, model, loop, bypass) were not run on the extraction, nor the crossing corners.
+`.ci/run` on a clean clone at c9b7094 (1052 s) ran every bench of signoff/lahfwd.toml at the three corners with this extraction of the ring, and every row met before the ring was drawn is still met there (README, Results). The loop bench at ss_125C_1v71 was also run on its own before it (`signoff sim signoff/lahfwd.toml loop --corner ss_125C_1v71 -j 2 --out build/run5/loop_ss`) and gave the same figures.
+
+- The crossing corners (`make crossings`) and `make loop-full` were not run on the drawn ring.
 - The extraction is capacitance only, so the wire resistance of the ring nodes is not simulated.
-- The whole `signoff run signoff/lahfwd.toml` was not run.
+- Density and antenna rules are not run by the sign-off's drc.
