@@ -192,9 +192,10 @@ def test_runs_are_shared_only_within_a_band_and_a_few_millivolts():
 
 
 # SIMULATION OUTPUT
+# The noise summaries are hand-written, three points each, in the ASCII raw format of ngspice's write.
 
 def test_noise_summary_splits_devices_into_total_and_flicker():
-    frequency, found = jitter.spectra(jitter.read_raw(CASES / "noise_summary_good.raw"))
+    frequency, found = jitter.spectra(jitter.read_raw(CASES / "noise_summary_good.txt"))
     assert frequency == pytest.approx([1e3, 1e6, 1e9])
     total, flicker = found["xmn_0"]
     assert total == pytest.approx([5e-10, 5e-11, 5e-12])
@@ -203,14 +204,14 @@ def test_noise_summary_splits_devices_into_total_and_flicker():
 
 
 def test_white_noise_is_the_total_less_flicker_at_the_carrier():
-    frequency, found = jitter.spectra(jitter.read_raw(CASES / "noise_summary_good.raw"))
+    frequency, found = jitter.spectra(jitter.read_raw(CASES / "noise_summary_good.txt"))
     white, flicker = jitter.split(frequency, *found["xmn_0"], np.array([1e3, 1e6]), 1e9)
     assert white == pytest.approx(25e-24 - 9e-24)
     assert flicker == pytest.approx([16e-20, 16e-22])
 
 
-@pytest.mark.parametrize("name", ["noise_summary_truncated.raw", "noise_summary_garbled.raw",
-                                  "noise_summary_absent.raw"])
+@pytest.mark.parametrize("name", ["noise_summary_truncated.txt", "noise_summary_garbled.txt",
+                                  "noise_summary_absent.txt"])
 def test_a_damaged_noise_summary_fails(name):
     with pytest.raises(spice.SimulationError):
         jitter.read_raw(CASES / name)
@@ -218,7 +219,7 @@ def test_a_damaged_noise_summary_fails(name):
 
 def test_a_device_part_without_its_total_fails():
     with pytest.raises(spice.SimulationError):
-        jitter.spectra(jitter.read_raw(CASES / "noise_summary_no_total.raw"))
+        jitter.spectra(jitter.read_raw(CASES / "noise_summary_no_total.txt"))
 
 
 def test_schematic_ring_nets_are_hierarchical():
