@@ -1,4 +1,3 @@
-import hashlib
 import os
 import subprocess
 from pathlib import Path
@@ -46,7 +45,6 @@ def build(folder, wrapper=WRAPPER, timeout=600):
     command = ["ngspice", "vlnggen", *sources]
     library = folder / f"{wrapper.stem}.so"
     library.unlink(missing_ok=True)
-    library.with_name(library.name + ".key").unlink(missing_ok=True)
     log = folder / "vlnggen.log"
     try:
         with open(log, "w") as out:
@@ -56,18 +54,7 @@ def build(folder, wrapper=WRAPPER, timeout=600):
         raise spice.SimulationError(f"building the logic ran past its {timeout} s limit") from None
     if not library.is_file():
         raise spice.SimulationError(f"vlnggen made no {library.name}; see {log}")
-    # The library's bytes hold its build folder, so the run store (lahfwd/spice.py) names it by what it is built from.
-    library.with_name(library.name + ".key").write_text(sources_key(command, sources) + "\n")
     return library
-
-
-def sources_key(command, sources):
-    """SHA-256 of the build command, Verilator's version and each source by its path from the root and content."""
-    stamp = hashlib.sha256(" ".join(command[:2]).encode())
-    for source in sources:
-        stamp.update(os.path.relpath(Path(source).resolve(), ROOT).encode() + b"\0" + Path(source).read_bytes())
-    stamp.update(subprocess.run(["verilator", "--version"], capture_output=True, stdin=subprocess.DEVNULL).stdout)
-    return stamp.hexdigest()
 
 
 def writes(sequence):

@@ -88,19 +88,3 @@ def test_build_fails_without_a_source_list(tmp_path):
     wrapper.write_text("module top; endmodule\n")
     with pytest.raises(spice.SimulationError, match="sources.f"):
         cosim.build(tmp_path / "out", wrapper)
-
-
-
-def test_the_library_is_named_by_its_sources():
-    sources = [str(cosim.WRAPPER)]
-    same = cosim.sources_key(["ngspice", "vlnggen"], sources)
-    assert cosim.sources_key(["ngspice", "vlnggen"], list(sources)) == same
-    assert cosim.sources_key(["ngspice", "vlnggen"], sources + [str(cosim.ROOT / "rtl/lahfwd_ctrl.sv")]) != same
-
-
-def test_a_changed_source_changes_the_name(tmp_path):
-    source = tmp_path / "tiny.v"
-    source.write_text("module tiny(input wire a, output wire y); assign y = a; endmodule\n")
-    first = cosim.sources_key(["ngspice", "vlnggen"], [str(source)])
-    source.write_text("module tiny(input wire a, output wire y); assign y = ~a; endmodule\n")
-    assert cosim.sources_key(["ngspice", "vlnggen"], [str(source)]) != first

@@ -691,11 +691,7 @@ def fitted_model(corner):
 
 
 def settle_then_compare(corner, tuning, code, library, delay, bypass, latency):
-    """The settling run's figures, then the model's over the same step.
-
-    The fit comes after the settling run: by then the model bench at this
-    corner has mostly made the same block runs, which the run store reads back.
-    """
+    """The settling run's figures, then the model's over the same step, fitted in this bench's own folder."""
     figures, run = settling_run(corner, tuning, code, library, delay, bypass, latency)
     parameters, executable = fitted_model(corner)
     if parameters is not None and run is not None and not figures.get("failed"):

@@ -105,7 +105,7 @@ make test
 
 `make BENCH CORNER=NAME` runs one bench at one corner (ring, pump, divider, gate, model, loop, bypass), and `make logic` and `make reset` run the logic's benches. `make loop-full` runs the whole transistor loop from a 2 ns step at tt_027C_1v80 (about an hour), and `make crossings` runs the block benches at the crossings of the specification's ranges (run once, with its misses, in `doc/notes/crossings.md`). `make layout` draws the ring with Magic in batch (`layout/vco.tcl`) into `build/layout/vco.gds`, which every bench that holds the ring extracts; the bench targets and `make signoff` build it first. `.ci/run` installs what it needs, runs `make test`, prints the open items, draws the ring and runs `signoff run` on `signoff/vco.toml` and `signoff/lahfwd.toml`. The plots in `doc/figures/` are drawn by the scripts beside them (`layout.py` with the klayout module from the built GDS, `phase_noise.py` with matplotlib, `doc/requirements.txt`, from a model bench's run folder); no test or gate runs them.
 
-Every ngspice run of 10 CPU seconds or more is kept under `build/runs`, named by the SHA-256 of the simulator, the deck and every file that the deck reads, and a run whose inputs are all the same is read back instead of simulated again (`lahfwd/spice.py`). A planted fault then reruns only the runs that it touches, and the benches of a corner share the model's block fit. `LAHFWD_RUNS=off` simulates everything again, and `make clean` empties the store with the rest of `build/`.
+Every bench simulates all that it reports in its own run folder, and nothing is kept between runs or shared between benches, so a planted fault reruns its whole bench. `make clean` empties `build/`.
 
 ## Sign-off
 

@@ -171,7 +171,7 @@ The static phase error differs by 28 ps (1.4% of the step): the transistors sett
 
 ## Run time
 
-A corner takes the ring tuning (0.3 to 1.5 minutes), the logic build (20 s, beside it), the logic's latency, and then two workers: the ten cycles in one run of the whole IP (about 90 to 110 ns of IDLE and the ten reference cycles), and beside it the retiming window, the divider's delay, the settling run (300 reference cycles, 6 us), the model fit (itself in two workers, the ring and divider beside the pump, filter and detector) and the two model runs. The bench prints loop_cpu_s (all its child processes), loop_wall_s, settle_wall_s and cycles_wall_s. A run read back from the run store (`lahfwd/spice.py`, see below) prints the wall time of the run that made it.
+A corner takes the ring tuning (0.3 to 1.5 minutes), the logic build (20 s, beside it), the logic's latency, and then two workers: the ten cycles in one run of the whole IP (about 90 to 110 ns of IDLE and the ten reference cycles), and beside it the retiming window, the divider's delay, the settling run (300 reference cycles, 6 us), the model fit (itself in two workers, the ring and divider beside the pump, filter and detector) and the two model runs. The bench prints loop_cpu_s (all its child processes), loop_wall_s, settle_wall_s and cycles_wall_s.
 
 With two loop benches at a time and a `make loop-full` run on the machine, the bench took 10.6 to 15.0 minutes a corner (table in Results). The settling run took 380 to 564 s and the ten cycles 534 to 858 s, ff_n40C_1v89 the slowest in both. The ten cycles were the longer of the two runs at every corner. The shorter IDLE (24 idle edges instead of 30) takes 18 ns off the whole-IP run, and the last burst edge, which waits for an fb edge, gives back up to 20 ns.
 
@@ -209,8 +209,8 @@ The whole-IP run of the ten cycles is the longest single run of the sign-off, an
 
 None was taken: a looser trtol moves the figures by more than the rows' margins allow to be sure of, and KLU fails at ff_n40C_1v89. What was taken instead leaves every figure as it was:
 
-- The run store (`lahfwd/spice.py`). Every ngspice run of 10 CPU seconds or more is kept under `build/runs`, named by the SHA-256 of the simulator and its start files, the deck (its run folder and the project's root written as names) and every file the deck and its includes read, by content, all less comments and the deck's title line. The logic's library is named by its sources, since its bytes hold its build folder. A run of the same inputs is read back, and a run whose inputs another live process is simulating waits for it. signoff plants each fault in a copy of the project and its build, so model_pump_half, which touches only the model, reads back the settling run and the ten cycles and reruns only the model. In the spec check the loop, bypass and model benches of a corner share the model's block fit, which is the same circuit under the bench's own title.
-- The model fit in two workers (the ring and the divider, then the pump, the filter and the detector). The model bench at ss_125C_1v71 took 150 s alone, with the figures of the CI run at a7944a1 to the printed digit. In the loop bench the fit follows the settling run, so that it mostly reads back the model bench's runs.
+- A run store in `lahfwd/spice.py` (from 38f5387 to 1ce2368) kept every ngspice run of 10 CPU seconds or more under `build/runs`, named by the SHA-256 of all it read, and read a run of the same inputs back. A planted fault then reran only the runs that it touched, and the loop, bypass and model benches of a corner shared the model's block fit. It was taken out again, with its tests and the logic library's key file, because a figure must come from its own bench's simulation and a planted fault must rerun its bench (design review F1). Every bench now simulates all it reports in its own folder.
+- The model fit in two workers (the ring and the divider, then the pump, the filter and the detector). The model bench at ss_125C_1v71 took 150 s alone, with the figures of the CI run at a7944a1 to the printed digit. In the loop bench the fit follows the settling run in the same worker.
 - A mismatch sample of the pump bench measures only the static phase error that its row judges (doc/notes/pump.md).
 - The ring's own configuration (`signoff/vco.toml`) signed off beside the IP's in `.ci/run`.
 
