@@ -140,7 +140,8 @@ def kick_plan(period, sets=KICK_SETS, start_periods=START_PERIODS):
             raise measure.MeasureError(f"a step of {step} in {count} kicks does not visit every phase")
         if net in SLOW_NETS and index != len(sets) - 1:
             raise measure.MeasureError(f"the set on {net} is read at the end of the run, so it must come last")
-        if net not in SLOW_NETS and 1 + step / count - SETTLE_PERIODS < WINDOW_PERIODS:
+        window = 1 + step / count - SETTLE_PERIODS - (KICK_WIDTH + KICK_EDGE) / 2 / period
+        if net not in SLOW_NETS and window < WINDOW_PERIODS:
             raise measure.MeasureError(f"a step of {step} in {count} kicks leaves no settled crossing")
         for _ in range(count):
             kicks.append(Kick(net, time, KICK_CHARGE[net]))
@@ -195,7 +196,8 @@ def isf(reference, kicked, kicks, level, period):
     reference and kicked are (time, voltage) of the ring's output without
     and with kicks. Each kick's phase step is the change in the delay of the
     kicked run's crossings against the plain run's, read from the last
-    crossing before the next kick once the phase has settled. A kick that
+    crossing before the next kick starts once the phase has settled, and
+    the first kick's step from the last crossing before it starts. A kick that
     advances the edges gives a positive sensitivity. Phase 0 is a rising
     crossing of the output in the plain run. A set on a slow net ends the
     run and each of its kicks gets the set's mean, from the delay at the
@@ -221,10 +223,12 @@ def isf(reference, kicked, kicks, level, period):
             raise measure.MeasureError(f"no settled crossing between {begin:.4g} and {end:.4g} s")
         return delay[inside[-1]]
 
-    middles = [kick.middle for kick in kicks]
-    if np.any(np.diff(middles) <= 0) or middles[0] <= plain[0]:
-        raise measure.MeasureError("kicks must rise in time and follow the first crossing")
-    before = settled(-math.inf, middles[0])
+    starts = [kick.start for kick in kicks]
+    if np.any(np.diff(starts) <= KICK_WIDTH + KICK_EDGE) or starts[0] <= plain[0]:
+        raise measure.MeasureError("kicks must follow one another without overlap, after the first crossing")
+
+    # A crossing inside a kick already carries part of that kick, so every reading ends where the next kick starts.
+    before = settled(-math.inf, starts[0])
     found = {}
     slow = [index for index, kick in enumerate(kicks) if kick.net in SLOW_NETS]
     if slow and (slow != list(range(slow[0], len(kicks))) or len({kicks[index].net for index in slow}) > 1):
@@ -238,12 +242,12 @@ def isf(reference, kicked, kicks, level, period):
         found[kick.net][0].append(phase)
         if kick.net in SLOW_NETS:
             continue
-        end = middles[index + 1] if index + 1 < len(kicks) else math.inf
+        end = starts[index + 1] if index + 1 < len(kicks) else math.inf
         after = settled(kick.middle + SETTLE_PERIODS * period, end)
         found[kick.net][1].append(-2 * math.pi * (after - before) / (period * kick.charge))
         before = after
     if slow:
-        if plain[-1] < middles[-1] + SLOW_TAIL_PERIODS * period * 0.9:
+        if plain[-1] < kicks[-1].middle + SLOW_TAIL_PERIODS * period * 0.9:
             raise measure.MeasureError("the run ends before the slow set has settled")
         charge = sum(kicks[index].charge for index in slow)
         mean = -2 * math.pi * (delay[-1] - before) / (period * charge)
@@ -345,6 +349,21 @@ def split(frequency, total, flicker, offsets, carrier):
     return max(white, 0.0), np.interp(np.log10(offsets), logs, flicker) ** 2
 
 
+def density(frequency, amplitude, offsets):
+    """PSD in A^2/Hz at the offsets of an amplitude spectrum, interpolated on log scales."""
+    frequency = np.asarray(frequency, dtype=float)
+    amplitude = np.asarray(amplitude, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != amplitude.shape or frequency.size < 2:
+        raise measure.MeasureError("a noise spectrum needs a frequency grid of the same length")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise measure.MeasureError("a noise spectrum needs a rising, positive frequency grid")
+    if not frequency[0] <= np.min(offsets) or not np.max(offsets) <= frequency[-1]:
+        raise measure.MeasureError("the noise sweep does not span the offsets")
+    if not np.all(np.isfinite(amplitude)) or np.any(amplitude < 0):
+        raise measure.MeasureError("a noise spectrum must be finite and not negative")
+    return np.exp(np.interp(np.log(offsets), np.log(frequency), 2 * np.log(np.maximum(amplitude, 1e-150))))
+
+
 def device_deck(corner, cell_devices, voltages, name):
     """Every stage device at each bias point and every bias device at the cycle's mean, terminals held."""
     lines, senses, previous, index = [], [], "0", 0
@@ -381,6 +400,7 @@ class RingNoise(NamedTuple):
     flicker: np.ndarray        # the same at OFFSETS
     parts: dict                # device: (white, flicker), the same
     power: float               # ring supply power, W
+    linearity: tuple = None    # (slope, rms spread) of the output's steps at a larger charge, where run
 
 
 def ring_phase_noise(sensitivity, noise, cell_devices, count=BIAS_PHASES):
@@ -413,6 +433,26 @@ def ring_phase_noise(sensitivity, noise, cell_devices, count=BIAS_PHASES):
     return white, flicker, parts
 
 
+def kick_linearity(larger, single, scale=LINEARITY_SCALE):
+    """(slope, rms spread) of the sensitivities read at scale times the charge against those at one charge.
+
+    The slope is the least-squares ratio of the phase steps, so a linear ring
+    gives scale. The spread is the rms difference of the two sets per unit
+    charge over the rms of the single set.
+    """
+    larger = np.asarray(larger, dtype=float)
+    single = np.asarray(single, dtype=float)
+    if larger.ndim != 1 or larger.shape != single.shape or larger.size < 2:
+        raise measure.MeasureError(f"kick linearity needs two equal sets of steps, not {larger.size} and "
+                                   f"{single.size}")
+    if not (np.all(np.isfinite(larger)) and np.all(np.isfinite(single))) or not np.any(single):
+        raise measure.MeasureError("kick linearity needs finite steps that are not all zero")
+    per_charge = larger / scale
+    slope = float(np.dot(per_charge, single) / np.dot(single, single))
+    spread = float(np.sqrt(np.mean((per_charge - single) ** 2) / np.mean(single ** 2)))
+    return slope * scale, spread
+
+
 def measure_ring(corner, nets, cell_devices, band, vctrl, target, name, linearity=False, log=print):
     """RingNoise of the ring at a band and vctrl, from kicks and .noise at the run's bias points."""
     # The kicks are timed from a short plain run, because 1% of period error from the fitted table drifts a set's
@@ -442,15 +482,14 @@ def measure_ring(corner, nets, cell_devices, band, vctrl, target, name, linearit
     traces = {scale: (table["time"], table[names[0]]) for scale, table in tables.items()}
     measured, rises = mean_period(time, tables[0][names[0]], level, START_PERIODS / 2 * period)
     sensitivity = isf(traces[0], traces[1], kicks, level, measured)
+    checked = None
     if linearity:
         early = time <= stops[LINEARITY_SCALE]
         plain = (time[early], traces[0][1][early])
-        steps = isf(plain, traces[LINEARITY_SCALE], ring_kicks, level, measured)["out"][1] / LINEARITY_SCALE
-        values = sensitivity["out"][1]
-        slope = float(np.dot(steps, values) / np.dot(values, values))
-        spread = float(np.sqrt(np.mean((steps - values) ** 2) / np.mean(values ** 2)))
-        log(f"{name}: kicks into {nets['out']}, {LINEARITY_SCALE} times the charge gives "
-            f"{slope * LINEARITY_SCALE:.3f} times the phase step, {spread * 100:.1f}% rms apart per unit charge")
+        larger = isf(plain, traces[LINEARITY_SCALE], ring_kicks, level, measured)["out"][1]
+        checked = kick_linearity(larger, sensitivity["out"][1])
+        log(f"{name}: kicks into {nets['out']}, {LINEARITY_SCALE} times the charge gives {checked[0]:.3f} times "
+            f"the phase step, {checked[1] * 100:.2f}% rms apart per unit charge")
     power = measure.average_power(time, tables[0]["i(vring)"], corner.vdd, rises[0], rises[-1])
     columns = {net: tables[0][column] for net, column in zip(order, names)}
     voltages = bias_points(time, columns, rises, measured)
@@ -467,7 +506,7 @@ def measure_ring(corner, nets, cell_devices, band, vctrl, target, name, linearit
                 raise spice.SimulationError(f"{name}_devices.raw has no noise of {path}")
             noise[device, phase] = split(frequency, *found[path], OFFSETS, 1 / measured)
     white, flicker, parts = ring_phase_noise(sensitivity, noise, cell_devices)
-    return RingNoise(1 / measured, white, flicker, parts, power)
+    return RingNoise(1 / measured, white, flicker, parts, power, checked)
 
 
 # PUMP, BIAS AND FILTER NOISE
@@ -496,8 +535,10 @@ def loop_sources(frequency, found, carrier, duty):
 
     Pump and bias reach vctrl only while up and dn are both on, a share duty
     of the reference period: white noise keeps that share of its density and
-    flicker, slow against the gate, the square of it. The filter's resistor
-    is never gated. White noise is read at the carrier.
+    flicker, slow against the gate, the square of it. Their white noise is
+    read at the carrier. The filter's resistor is never gated, and its
+    density is read at each offset, since it sits behind C1 and its current
+    falls below the filter's zero.
     """
     groups = {"pump": "xcp.", "bias": "xbias.", "filter": "xlpf."}
     result = {}
@@ -505,13 +546,15 @@ def loop_sources(frequency, found, carrier, duty):
         members = [path for path in found if path.startswith(prefix)]
         if not members:
             raise spice.SimulationError(f"the pump noise run has no device under {prefix.rstrip('.')}")
+        if source == "filter":
+            result[source] = sum(density(frequency, found[path][0], OFFSETS) for path in members)
+            continue
         white, flicker = 0.0, np.zeros(OFFSETS.size)
         for path in members:
             device_white, device_flicker = split(frequency, *found[path], OFFSETS, carrier)
             white += device_white
             flicker += device_flicker
-        share = 1.0 if source == "filter" else duty
-        result[source] = share * white + share ** 2 * flicker
+        result[source] = duty * white + duty ** 2 * flicker
     return result
 
 
@@ -580,6 +623,11 @@ def share_groups(locks, volts=SHARE_VOLTS):
 def curves(lock, ring_noise, currents, parameters):
     """{source: output phase density at OFFSETS} at one N, and the ring's own density."""
     carrier = lock.ratio * parameters["fref"]
+    if not ring_noise.frequency > 0 or not carrier > 0:
+        raise measure.MeasureError(f"the kicked ring ran at {ring_noise.frequency:g} Hz for a carrier of "
+                                   f"{carrier:g} Hz")
+    if missing := [source for source in ("pump", "bias", "filter") if source not in currents]:
+        raise measure.MeasureError(f"no noise current of {', '.join(missing)}")
     icp = parameters["icp"][lock.code]
     ring_share, current = transfers(OFFSETS, icp, lock.kvco, lock.ratio, parameters["r1"], parameters["c1"],
                                     parameters["c2"], parameters["fref"])
@@ -591,6 +639,17 @@ def curves(lock, ring_noise, currents, parameters):
     for source in ("pump", "bias", "filter"):
         output[source] = currents[source] * current ** 2
     return output, free["ring thermal"] + free["ring flicker"]
+
+
+def referred_dbc(free, carrier, offset=PN_OFFSET, referred=REFERRED):
+    """The free-running ring's phase noise in dBc/Hz at offset, from its density at OFFSETS, referred to referred Hz."""
+    free = np.asarray(free, dtype=float)
+    if free.shape != OFFSETS.shape or not np.all(np.isfinite(free)) or np.any(free <= 0):
+        raise measure.MeasureError("the ring's density must be finite and positive at every offset")
+    if not carrier > 0 or not OFFSETS[0] <= offset <= OFFSETS[-1]:
+        raise measure.MeasureError(f"no phase noise at {offset:g} Hz from a carrier of {carrier:g} Hz")
+    at_offset = float(np.interp(math.log(offset), np.log(OFFSETS), free))
+    return float(dbc(at_offset * (referred / carrier) ** 2))
 
 
 # BUDGET
@@ -643,16 +702,16 @@ def budget(corner, parameters, locks, log=print, workers=WORKERS):
     log(f"worst N = {ratio}: " + ", ".join(
         f"{source} {jitter_seconds(variances[source], ratio * parameters['fref']) * 1e12:.2f} ps "
         f"({variances[source] / total * 100:.1f}%)" for source in SOURCES))
-    at_offset = float(np.interp(math.log(PN_OFFSET), np.log(OFFSETS), free))
     parts = {device: white + float(np.interp(math.log(PN_OFFSET), np.log(OFFSETS), flicker))
              for device, (white, flicker) in ring_noise.parts.items()}
     log(f"ring at N = {ratio}: {ring_noise.power * 1e3:.2f} mW, its phase noise at {PN_OFFSET / 1e6:g} MHz by device: "
         + ", ".join(f"{device} {value / sum(parts.values()) * 100:.1f}% "
                     f"({ring_noise.parts[device][0] / value * 100:.0f}% white)" for device, value in parts.items()))
-    referred = dbc(at_offset * (REFERRED / (ratio * parameters["fref"])) ** 2)
+    referred = referred_dbc(free, ratio * parameters["fref"])
     write_curves(corner.folder / "phase_noise.csv", output, free)
-    return {"jitter_rms_ps": figures[ratio], "ring_pn_1mhz_dbc": float(referred), "worst_ratio": ratio,
-            "figures": figures}
+    slope, spread = next(ring_noise.linearity for ring_noise in rings if ring_noise.linearity is not None)
+    return {"jitter_rms_ps": figures[ratio], "ring_pn_1mhz_dbc": referred, "worst_ratio": ratio,
+            "figures": figures, "kick_slope": slope, "kick_linearity_pct": spread * 100}
 
 
 def write_curves(path, output, free):

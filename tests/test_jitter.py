@@ -36,6 +36,19 @@ def plan():
     return kicks
 
 
+def spread_over_kicks(kicks, steps=200):
+    """Plain and kicked sine outputs, each kick's phase step spread evenly over the kick's own duration."""
+    duration = jitter.KICK_WIDTH + jitter.KICK_EDGE
+    time = np.arange(0, kicks[-1].middle + 3 * PERIOD, PERIOD / steps)
+    phase = np.zeros_like(time)
+    for kick in kicks:
+        at = 2 * math.pi * ((kick.middle / PERIOD) % 1.0)
+        phase += sensitivity(at) * kick.charge * np.clip((time - kick.start) / duration, 0.0, 1.0)
+    plain = VDD / 2 * (1 + np.sin(2 * math.pi * time / PERIOD))
+    kicked = VDD / 2 * (1 + np.sin(2 * math.pi * time / PERIOD + phase))
+    return (time, plain), (time, kicked)
+
+
 # IMPULSE SENSITIVITY
 
 def test_isf_returns_the_known_step_per_kick():
@@ -72,6 +85,46 @@ def test_a_slow_set_reads_its_mean_at_the_end():
     phases, values = found["pbias"]
     assert values == pytest.approx(np.full(4, np.mean(sensitivity(phases))), rel=0.02)
     assert found["out"][1] == pytest.approx(sensitivity(found["out"][0]), rel=0.02)
+
+
+def test_a_crossing_inside_a_kick_is_read_with_the_next_step():
+    # The set starts 4 ps before a falling crossing, so the first kick and the sixth (a step of 7 in 10 brings it
+    # half a period on) each hold an output crossing in their first 4 ps. Read before those kicks' middles, the
+    # first step and the fifth would carry 4/11 of the next kick.
+    early = 4e-12
+    kicks, _ = jitter.kick_plan(PERIOD, sets=(("out", 10, 7),), start_periods=4.5 - early / PERIOD)
+    plain, kicked = spread_over_kicks(kicks)
+    crossings = jitter.all_crossings(*plain, VDD / 2)
+    inside = [index for index, kick in enumerate(kicks)
+              if np.any((crossings > kick.start) & (crossings < kick.middle))]
+    assert inside == [0, 5]
+    phases, values = jitter.isf(plain, kicked, kicks, VDD / 2, PERIOD)["out"]
+    assert values == pytest.approx(sensitivity(phases), rel=0.02)
+
+
+def test_overlapping_kicks_fail():
+    kicks = plan()
+    kicks[3] = kicks[3]._replace(start=kicks[2].start + jitter.KICK_WIDTH / 2)
+    with pytest.raises(MeasureError):
+        jitter.isf(*synthetic(plan()), kicks, VDD / 2, PERIOD)
+
+
+def test_kick_linearity_of_a_known_pair_of_sets():
+    single = sensitivity(np.linspace(0, 2 * math.pi, 20, endpoint=False))
+    wobble = np.where(np.arange(20) % 2, 0.9, 1.1)
+    slope, spread = jitter.kick_linearity(2.2 * single * wobble, single)
+    expected = 1.1 * np.sum(single ** 2 * wobble) / np.sum(single ** 2)
+    assert slope == pytest.approx(2 * expected, rel=1e-9)
+    rms = np.sqrt(np.mean((1.1 * wobble - 1) ** 2 * single ** 2) / np.mean(single ** 2))
+    assert spread == pytest.approx(rms, rel=1e-9)
+    assert jitter.kick_linearity(2 * single, single) == pytest.approx((2.0, 0.0), abs=1e-12)
+
+
+@pytest.mark.parametrize("larger, single", [([2.0, 4.0, 6.0], [1.0, 2.0]), ([2.0, float("nan")], [1.0, 2.0]),
+                                            ([1.0, 1.0], [0.0, 0.0]), ([], [])])
+def test_kick_linearity_of_unequal_or_damaged_sets_fails(larger, single):
+    with pytest.raises(MeasureError):
+        jitter.kick_linearity(larger, single)
 
 
 def test_a_slow_set_must_come_last():
@@ -164,6 +217,131 @@ def test_gated_pump_noise_keeps_the_duty_for_white_and_its_square_for_flicker():
     assert currents["pump"] == pytest.approx(np.full(jitter.OFFSETS.size, 0.1 * 1e-24 + 0.01 * 1e-24))
     assert currents["bias"] == pytest.approx(np.full(jitter.OFFSETS.size, 0.1 * 1e-24))
     assert currents["filter"] == pytest.approx(np.full(jitter.OFFSETS.size, 1e-24))
+
+
+# PHASE NOISE CURVES AND THE REFERRAL
+# Expected curves are written out from the loop's closed form, independent of lahfwd.loopgain.
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 300.15
+LOCK = jitter.Lock(24, 0, 0, 0.9, LOOP["kvco"])
+PARAMETERS = {"fref": LOOP["fref"], "icp": {0: LOOP["icp"]}, "r1": LOOP["r1"], "c1": LOOP["c1"], "c2": LOOP["c2"]}
+QUIET = {source: np.zeros(jitter.OFFSETS.size) for source in ("pump", "bias", "filter")}
+
+
+def closed_loop_gain(frequency):
+    s = 2j * math.pi * np.asarray(frequency)
+    r1, c1, c2 = LOOP["r1"], LOOP["c1"], LOOP["c2"]
+    impedance = (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
+    return LOOP["icp"] * LOOP["kvco"] * impedance / (s * LOOP["ratio"]) * np.exp(-s / (2 * LOOP["fref"]))
+
+
+def resistor_behind_capacitor(frequency):
+    """Short-circuit noise current in A^2/Hz of R1 in series with C1."""
+    product = (2 * math.pi * np.asarray(frequency) * LOOP["r1"] * LOOP["c1"]) ** 2
+    return 4 * BOLTZMANN * KELVIN / LOOP["r1"] * product / (1 + product)
+
+
+def ring_at(frequency, white=1e3, flicker=None):
+    flicker = np.zeros(jitter.OFFSETS.size) if flicker is None else flicker
+    return jitter.RingNoise(frequency, white, flicker, {}, 1e-3)
+
+
+def test_ring_noise_reaches_the_output_through_the_squared_high_pass():
+    """A ring of S_phi (2 pi f)^2 = 1e3 rad^2/s white and 1e9 / f flicker, at the carrier."""
+    flicker = 1e9 / jitter.OFFSETS
+    output, free = jitter.curves(LOCK, ring_at(1.2e9, flicker=flicker), QUIET, PARAMETERS)
+    omega = (2 * math.pi * jitter.OFFSETS) ** 2
+    high_pass = np.abs(1 / (1 + closed_loop_gain(jitter.OFFSETS))) ** 2
+    assert free == pytest.approx((1e3 + flicker) / omega, rel=1e-9)
+    # 1.01e5 rad^2/s over (2 pi 10 kHz)^2
+    assert free[0] == pytest.approx(2.558e-5, rel=1e-3)
+    assert output["ring thermal"] == pytest.approx(1e3 / omega * high_pass, rel=1e-6)
+    assert output["ring flicker"] == pytest.approx(flicker / omega * high_pass, rel=1e-6)
+
+
+def test_a_ring_kicked_below_the_carrier_is_scaled_up_to_it():
+    """The kicked ring ran at 0.96 GHz for a carrier of 1.2 GHz, so its density is 1.5625 times as large."""
+    _, free = jitter.curves(LOCK, ring_at(0.96e9), QUIET, PARAMETERS)
+    assert free == pytest.approx(1.5625 * 1e3 / (2 * math.pi * jitter.OFFSETS) ** 2, rel=1e-9)
+    _, faster = jitter.curves(LOCK, ring_at(1.5e9), QUIET, PARAMETERS)
+    assert faster == pytest.approx(0.64 * 1e3 / (2 * math.pi * jitter.OFFSETS) ** 2, rel=1e-9)
+
+
+def test_pump_noise_current_reaches_the_output_through_two_pi_n_over_icp_squared():
+    """Pump, bias and filter currents of 1, 2 and 3 times 1e-24 A^2/Hz."""
+    currents = {source: np.full(jitter.OFFSETS.size, scale * 1e-24)
+                for scale, source in enumerate(("pump", "bias", "filter"), start=1)}
+    output, _ = jitter.curves(LOCK, ring_at(1.2e9, white=0.0), currents, PARAMETERS)
+    gain = closed_loop_gain(jitter.OFFSETS)
+    low_pass = (2 * math.pi * 24 / LOOP["icp"]) ** 2 * np.abs(gain / (1 + gain)) ** 2
+    for scale, source in enumerate(("pump", "bias", "filter"), start=1):
+        assert output[source] == pytest.approx(scale * 1e-24 * low_pass, rel=1e-6)
+    # (2 pi 24 / 29.2 uA)^2 = 2.667e13 rad^2/A^2, the loop's in-band transfer
+    assert output["pump"][0] == pytest.approx(1e-24 * 2.667e13, rel=0.01)
+
+
+def test_filter_noise_is_read_at_each_offset():
+    """R1 behind C1: 1.30e-27 A^2/Hz at 10 kHz, under its 1.84e-24 above the zero at 376 kHz."""
+    frequency = np.geomspace(jitter.NOISE_START, jitter.NOISE_STOP, 36)
+    flat = np.full(frequency.size, 1e-12)
+    found = {"xcp.xm1": (flat, 0 * flat), "xbias.xm1": (flat, 0 * flat),
+             "xlpf.xr1.rbody": (np.sqrt(resistor_behind_capacitor(frequency)), 0 * flat)}
+    currents = jitter.loop_sources(frequency, found, 1.2e9, 0.016)
+    assert currents["filter"][0] == pytest.approx(1.30e-27, rel=0.01)
+    assert currents["filter"][-1] == pytest.approx(1.84e-24, rel=0.01)
+    # a sweep of 5 points a decade reads within 3% near the zero
+    assert currents["filter"] == pytest.approx(resistor_behind_capacitor(jitter.OFFSETS), rel=0.03)
+
+
+def test_filter_share_of_a_known_resistor():
+    """The filter's phase variance at the output against the closed form integrated on a fine grid."""
+    frequency = np.geomspace(jitter.NOISE_START, jitter.NOISE_STOP, 36)
+    flat = np.full(frequency.size, 1e-12)
+    found = {"xcp.xm1": (flat, 0 * flat), "xbias.xm1": (flat, 0 * flat),
+             "xlpf.xr1.rbody": (np.sqrt(resistor_behind_capacitor(frequency)), 0 * flat)}
+    currents = jitter.loop_sources(frequency, found, 1.2e9, 0.016)
+    output, _ = jitter.curves(LOCK, ring_at(1.2e9), currents, PARAMETERS)
+    fine = np.geomspace(*jitter.BAND, 200001)
+    gain = closed_loop_gain(fine)
+    expected = np.trapezoid(resistor_behind_capacitor(fine) * (2 * math.pi * 24 / LOOP["icp"]) ** 2
+                            * np.abs(gain / (1 + gain)) ** 2, fine)
+    assert expected == pytest.approx(1.207e-4, rel=0.01)
+    assert jitter.integrate(jitter.OFFSETS, output["filter"]) == pytest.approx(expected, rel=0.02)
+
+
+def test_ring_phase_noise_is_referred_to_1_2_ghz():
+    """1e3 rad^2/s over (2 pi f)^2 at 0.8 GHz: 2.533e-11 rad^2/Hz at 1 MHz, times 2.25 and halved, -105.45 dBc/Hz."""
+    free = 1e3 / (2 * math.pi * jitter.OFFSETS) ** 2
+    assert jitter.referred_dbc(free, 0.8e9) == pytest.approx(-105.45, abs=0.01)
+    assert jitter.referred_dbc(free, 1.2e9) == pytest.approx(-105.45 - 20 * math.log10(1.5), abs=0.01)
+
+
+@pytest.mark.parametrize("damage", ["nan", "negative", "short"])
+def test_a_damaged_ring_density_is_not_referred(damage):
+    free = 1e3 / (2 * math.pi * jitter.OFFSETS) ** 2
+    if damage == "nan":
+        free[10] = float("nan")
+    elif damage == "negative":
+        free[10] = -free[10]
+    else:
+        free = free[:-1]
+    with pytest.raises(MeasureError):
+        jitter.referred_dbc(free, 1.2e9)
+
+
+def test_a_ring_that_did_not_run_or_a_missing_current_fails():
+    with pytest.raises(MeasureError):
+        jitter.curves(LOCK, ring_at(0.0), QUIET, PARAMETERS)
+    with pytest.raises(MeasureError):
+        jitter.curves(LOCK, ring_at(1.2e9), {"pump": QUIET["pump"], "bias": QUIET["bias"]}, PARAMETERS)
+
+
+@pytest.mark.parametrize("frequency, amplitude", [([1e3, 1e6], [1e-12, -1e-12]), ([1e3, 1e6], [1e-12]),
+                                                  ([1e5, 1e9], [1e-12, 1e-12]), ([1e3, 1e6], [1e-12, np.nan])])
+def test_a_damaged_filter_spectrum_fails(frequency, amplitude):
+    with pytest.raises(MeasureError):
+        jitter.density(np.array(frequency), np.array(amplitude), jitter.OFFSETS)
 
 
 # WORST AND SHARED RUNS

@@ -124,6 +124,8 @@ def main():
             f"{found['worst_ratio']}. The budget took {time.monotonic() - budgeted[0]:.0f} s, {cpu:.0f} CPU s.")
         print(f"jitter_rms_ps = {found['jitter_rms_ps']:.4f}")
         print(f"ring_pn_1mhz_dbc = {found['ring_pn_1mhz_dbc']:.2f}")
+        print(f"kick_linearity_pct = {found['kick_linearity_pct']:.3f}")
+        print(f"kick_slope = {found['kick_slope']:.4f}")
     else:
         log("jitter_rms_ps and ring_pn_1mhz_dbc are withheld: the budget needs a lock at every N")
     log(f"model bench took {time.monotonic() - started:.0f} s")
