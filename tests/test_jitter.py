@@ -55,7 +55,7 @@ def test_isf_returns_the_known_step_per_kick():
     kicks = plan()
     plain, kicked = synthetic(kicks)
     phases, values = jitter.isf(plain, kicked, kicks, VDD / 2, PERIOD)["out"]
-    assert values == pytest.approx(sensitivity(phases), rel=0.02)
+    assert values == pytest.approx(sensitivity(phases), rel=0.02, abs=0)
 
 
 def test_isf_phases_spread_over_the_cycle():
@@ -68,14 +68,14 @@ def test_a_kick_that_delays_the_edges_gives_a_negative_isf():
     kicks = plan()
     plain, kicked = synthetic(kicks, sign=-1.0)
     phases, values = jitter.isf(plain, kicked, kicks, VDD / 2, PERIOD)["out"]
-    assert values == pytest.approx(-sensitivity(phases), rel=0.02)
+    assert values == pytest.approx(-sensitivity(phases), rel=0.02, abs=0)
 
 
 def test_twice_the_step_reads_as_twice_the_isf():
     kicks = plan()
     single = jitter.isf(*synthetic(kicks), kicks, VDD / 2, PERIOD)["out"][1]
     double = jitter.isf(*synthetic(kicks, sign=2.0), kicks, VDD / 2, PERIOD)["out"][1]
-    assert double / single == pytest.approx(np.full(single.size, 2.0), rel=0.01)
+    assert double / single == pytest.approx(np.full(single.size, 2.0), rel=0.01, abs=0)
 
 
 def test_a_slow_set_reads_its_mean_at_the_end():
@@ -83,11 +83,13 @@ def test_a_slow_set_reads_its_mean_at_the_end():
     plain, kicked = synthetic(kicks, stop=stop)
     found = jitter.isf(plain, kicked, kicks, VDD / 2, PERIOD)
     phases, values = found["pbias"]
-    assert values == pytest.approx(np.full(4, np.mean(sensitivity(phases))), rel=0.02)
-    assert found["out"][1] == pytest.approx(sensitivity(found["out"][0]), rel=0.02)
+    assert values == pytest.approx(np.full(4, np.mean(sensitivity(phases))), rel=0.02, abs=0)
+    assert found["out"][1] == pytest.approx(sensitivity(found["out"][0]), rel=0.02, abs=0)
 
 
 def test_a_crossing_inside_a_kick_is_read_with_the_next_step():
+    """Tried in a copy of the repository: reading each step before the next kick's middle failed this test, and
+    so did reading the first step before the first kick's middle."""
     # The set starts 4 ps before a falling crossing, so the first kick and the sixth (a step of 7 in 10 brings it
     # half a period on) each hold an output crossing in their first 4 ps. Read before those kicks' middles, the
     # first step and the fifth would carry 4/11 of the next kick.
@@ -99,7 +101,7 @@ def test_a_crossing_inside_a_kick_is_read_with_the_next_step():
               if np.any((crossings > kick.start) & (crossings < kick.middle))]
     assert inside == [0, 5]
     phases, values = jitter.isf(plain, kicked, kicks, VDD / 2, PERIOD)["out"]
-    assert values == pytest.approx(sensitivity(phases), rel=0.02)
+    assert values == pytest.approx(sensitivity(phases), rel=0.02, abs=0)
 
 
 def test_overlapping_kicks_fail():
@@ -114,9 +116,9 @@ def test_kick_linearity_of_a_known_pair_of_sets():
     wobble = np.where(np.arange(20) % 2, 0.9, 1.1)
     slope, spread = jitter.kick_linearity(2.2 * single * wobble, single)
     expected = 1.1 * np.sum(single ** 2 * wobble) / np.sum(single ** 2)
-    assert slope == pytest.approx(2 * expected, rel=1e-9)
+    assert slope == pytest.approx(2 * expected, rel=1e-9, abs=0)
     rms = np.sqrt(np.mean((1.1 * wobble - 1) ** 2 * single ** 2) / np.mean(single ** 2))
-    assert spread == pytest.approx(rms, rel=1e-9)
+    assert spread == pytest.approx(rms, rel=1e-9, abs=0)
     assert jitter.kick_linearity(2 * single, single) == pytest.approx((2.0, 0.0), abs=1e-12)
 
 
@@ -155,7 +157,7 @@ def test_white_noise_goes_by_the_rms_and_flicker_by_the_mean():
     devices = {"xmn": ("out", "in", "vss", "vss", "model", "")}
     noise = {("xmn", phase): (1e-24, np.full(jitter.OFFSETS.size, 1e-20)) for phase in range(count)}
     white, flicker, _ = jitter.ring_phase_noise(isf, noise, devices, count=count)
-    assert white == pytest.approx(3 * 1e24 / 2 * 1e-24)
+    assert white == pytest.approx(3 * 1e24 / 2 * 1e-24, rel=1e-6, abs=0)
     assert np.max(flicker) == pytest.approx(0, abs=1e-12)
 
 
@@ -167,7 +169,7 @@ def test_flicker_of_a_constant_isf_is_its_square():
     noise = {("xmnc", phase): (0.0, np.full(jitter.OFFSETS.size, 4e-22)) for phase in range(count)}
     white, flicker, _ = jitter.ring_phase_noise(isf, noise, devices, count=count)
     assert white == 0
-    assert flicker == pytest.approx(np.full(jitter.OFFSETS.size, 3 * 9e22 * 4e-22))
+    assert flicker == pytest.approx(np.full(jitter.OFFSETS.size, 3 * 9e22 * 4e-22), rel=1e-6, abs=0)
 
 
 # INTEGRAL AND JITTER
@@ -175,12 +177,12 @@ def test_flicker_of_a_constant_isf_is_its_square():
 def test_integral_of_a_known_spectrum():
     # S = A / f^2 over 10 kHz to 25 MHz integrates to A (1/10k - 1/25M)
     density = 1e3 / jitter.OFFSETS ** 2
-    assert jitter.integrate(jitter.OFFSETS, density) == pytest.approx(1e3 * (1 / 1e4 - 1 / 25e6), rel=1e-3)
+    assert jitter.integrate(jitter.OFFSETS, density) == pytest.approx(1e3 * (1 / 1e4 - 1 / 25e6), rel=1e-3, abs=0)
 
 
 def test_jitter_of_a_known_variance():
     # 1e-4 rad^2 at 1 GHz is 10 mrad, or 1.5915 ps
-    assert jitter.jitter_seconds(1e-4, 1e9) == pytest.approx(1.5915e-12, rel=1e-4)
+    assert jitter.jitter_seconds(1e-4, 1e9) == pytest.approx(1.5915e-12, rel=1e-4, abs=0)
 
 
 def test_integral_needs_a_grid_over_the_band():
@@ -189,7 +191,7 @@ def test_integral_needs_a_grid_over_the_band():
 
 
 def test_single_sideband_is_half_the_phase_density():
-    assert jitter.dbc(2e-10) == pytest.approx(-100.0)
+    assert jitter.dbc(2e-10) == pytest.approx(-100.0, rel=1e-6, abs=0)
 
 
 # LOOP TRANSFERS
@@ -206,7 +208,7 @@ def test_ring_high_pass_is_one_far_above_the_crossover_and_small_below():
 
 def test_pump_current_reaches_the_output_as_two_pi_n_over_icp_in_band():
     _, current = jitter.transfers(np.array([1e3]), *LOOP.values())
-    assert current[0] == pytest.approx(2 * math.pi * 24 / 29.2e-6, rel=0.01)
+    assert current[0] == pytest.approx(2 * math.pi * 24 / 29.2e-6, rel=0.01, abs=0)
 
 
 def test_gated_pump_noise_keeps_the_duty_for_white_and_its_square_for_flicker():
@@ -214,9 +216,9 @@ def test_gated_pump_noise_keeps_the_duty_for_white_and_its_square_for_flicker():
     flat = np.full(3, 1e-12)
     found = {"xcp.xm1": (np.sqrt(2) * flat, flat), "xbias.xm2": (flat, 0 * flat), "xlpf.xr1": (flat, 0 * flat)}
     currents = jitter.loop_sources(frequency, found, 1e9, 0.1)
-    assert currents["pump"] == pytest.approx(np.full(jitter.OFFSETS.size, 0.1 * 1e-24 + 0.01 * 1e-24))
-    assert currents["bias"] == pytest.approx(np.full(jitter.OFFSETS.size, 0.1 * 1e-24))
-    assert currents["filter"] == pytest.approx(np.full(jitter.OFFSETS.size, 1e-24))
+    assert currents["pump"] == pytest.approx(np.full(jitter.OFFSETS.size, 0.1 * 1e-24 + 0.01 * 1e-24), rel=1e-6, abs=0)
+    assert currents["bias"] == pytest.approx(np.full(jitter.OFFSETS.size, 0.1 * 1e-24), rel=1e-6, abs=0)
+    assert currents["filter"] == pytest.approx(np.full(jitter.OFFSETS.size, 1e-24), rel=1e-6, abs=0)
 
 
 # PHASE NOISE CURVES AND THE REFERRAL
@@ -248,50 +250,66 @@ def ring_at(frequency, white=1e3, flicker=None):
 
 
 def test_ring_noise_reaches_the_output_through_the_squared_high_pass():
-    """A ring of S_phi (2 pi f)^2 = 1e3 rad^2/s white and 1e9 / f flicker, at the carrier."""
+    """A ring of S_phi (2 pi f)^2 = 1e3 rad^2/s white and 1e9 / f flicker, at the carrier.
+
+    Tried in a copy of the repository: (2 pi f)^2 written as f^2 failed this test, and so did 1 / (1 + G) left
+    unsquared.
+    """
     flicker = 1e9 / jitter.OFFSETS
     output, free = jitter.curves(LOCK, ring_at(1.2e9, flicker=flicker), QUIET, PARAMETERS)
     omega = (2 * math.pi * jitter.OFFSETS) ** 2
     high_pass = np.abs(1 / (1 + closed_loop_gain(jitter.OFFSETS))) ** 2
-    assert free == pytest.approx((1e3 + flicker) / omega, rel=1e-9)
+    assert free == pytest.approx((1e3 + flicker) / omega, rel=1e-9, abs=0)
     # 1.01e5 rad^2/s over (2 pi 10 kHz)^2
-    assert free[0] == pytest.approx(2.558e-5, rel=1e-3)
-    assert output["ring thermal"] == pytest.approx(1e3 / omega * high_pass, rel=1e-6)
-    assert output["ring flicker"] == pytest.approx(flicker / omega * high_pass, rel=1e-6)
+    assert free[0] == pytest.approx(2.558e-5, rel=1e-3, abs=0)
+    assert output["ring thermal"] == pytest.approx(1e3 / omega * high_pass, rel=1e-6, abs=0)
+    assert output["ring flicker"] == pytest.approx(flicker / omega * high_pass, rel=1e-6, abs=0)
 
 
 def test_a_ring_kicked_below_the_carrier_is_scaled_up_to_it():
-    """The kicked ring ran at 0.96 GHz for a carrier of 1.2 GHz, so its density is 1.5625 times as large."""
+    """The kicked ring ran at 0.96 GHz for a carrier of 1.2 GHz, so its density is 1.5625 times as large.
+
+    Tried in a copy of the repository: the carrier scale inverted failed this test, and so did (2 pi f)^2 written
+    as f^2.
+    """
     _, free = jitter.curves(LOCK, ring_at(0.96e9), QUIET, PARAMETERS)
-    assert free == pytest.approx(1.5625 * 1e3 / (2 * math.pi * jitter.OFFSETS) ** 2, rel=1e-9)
+    assert free == pytest.approx(1.5625 * 1e3 / (2 * math.pi * jitter.OFFSETS) ** 2, rel=1e-9, abs=0)
     _, faster = jitter.curves(LOCK, ring_at(1.5e9), QUIET, PARAMETERS)
-    assert faster == pytest.approx(0.64 * 1e3 / (2 * math.pi * jitter.OFFSETS) ** 2, rel=1e-9)
+    assert faster == pytest.approx(0.64 * 1e3 / (2 * math.pi * jitter.OFFSETS) ** 2, rel=1e-9, abs=0)
 
 
 def test_pump_noise_current_reaches_the_output_through_two_pi_n_over_icp_squared():
-    """Pump, bias and filter currents of 1, 2 and 3 times 1e-24 A^2/Hz."""
+    """Pump, bias and filter currents of 1, 2 and 3 times 1e-24 A^2/Hz.
+
+    Tried in a copy of the repository: the pump's transfer left unsquared failed this test and
+    test_filter_share_of_a_known_resistor.
+    """
     currents = {source: np.full(jitter.OFFSETS.size, scale * 1e-24)
                 for scale, source in enumerate(("pump", "bias", "filter"), start=1)}
     output, _ = jitter.curves(LOCK, ring_at(1.2e9, white=0.0), currents, PARAMETERS)
     gain = closed_loop_gain(jitter.OFFSETS)
     low_pass = (2 * math.pi * 24 / LOOP["icp"]) ** 2 * np.abs(gain / (1 + gain)) ** 2
     for scale, source in enumerate(("pump", "bias", "filter"), start=1):
-        assert output[source] == pytest.approx(scale * 1e-24 * low_pass, rel=1e-6)
+        assert output[source] == pytest.approx(scale * 1e-24 * low_pass, rel=1e-6, abs=0)
     # (2 pi 24 / 29.2 uA)^2 = 2.667e13 rad^2/A^2, the loop's in-band transfer
-    assert output["pump"][0] == pytest.approx(1e-24 * 2.667e13, rel=0.01)
+    assert output["pump"][0] == pytest.approx(1e-24 * 2.667e13, rel=0.01, abs=0)
 
 
 def test_filter_noise_is_read_at_each_offset():
-    """R1 behind C1: 1.30e-27 A^2/Hz at 10 kHz, under its 1.84e-24 above the zero at 376 kHz."""
+    """R1 behind C1: 1.30e-27 A^2/Hz at 10 kHz, under its 1.84e-24 above the zero at 376 kHz.
+
+    Tried in a copy of the repository: the filter's density taken at the carrier and used at every offset failed
+    this test and test_filter_share_of_a_known_resistor.
+    """
     frequency = np.geomspace(jitter.NOISE_START, jitter.NOISE_STOP, 36)
     flat = np.full(frequency.size, 1e-12)
     found = {"xcp.xm1": (flat, 0 * flat), "xbias.xm1": (flat, 0 * flat),
              "xlpf.xr1.rbody": (np.sqrt(resistor_behind_capacitor(frequency)), 0 * flat)}
     currents = jitter.loop_sources(frequency, found, 1.2e9, 0.016)
-    assert currents["filter"][0] == pytest.approx(1.30e-27, rel=0.01)
-    assert currents["filter"][-1] == pytest.approx(1.84e-24, rel=0.01)
+    assert currents["filter"][0] == pytest.approx(1.30e-27, rel=0.01, abs=0)
+    assert currents["filter"][-1] == pytest.approx(1.84e-24, rel=0.01, abs=0)
     # a sweep of 5 points a decade reads within 3% near the zero
-    assert currents["filter"] == pytest.approx(resistor_behind_capacitor(jitter.OFFSETS), rel=0.03)
+    assert currents["filter"] == pytest.approx(resistor_behind_capacitor(jitter.OFFSETS), rel=0.03, abs=0)
 
 
 def test_filter_share_of_a_known_resistor():
@@ -306,12 +324,15 @@ def test_filter_share_of_a_known_resistor():
     gain = closed_loop_gain(fine)
     expected = np.trapezoid(resistor_behind_capacitor(fine) * (2 * math.pi * 24 / LOOP["icp"]) ** 2
                             * np.abs(gain / (1 + gain)) ** 2, fine)
-    assert expected == pytest.approx(1.207e-4, rel=0.01)
-    assert jitter.integrate(jitter.OFFSETS, output["filter"]) == pytest.approx(expected, rel=0.02)
+    assert expected == pytest.approx(1.207e-4, rel=0.01, abs=0)
+    assert jitter.integrate(jitter.OFFSETS, output["filter"]) == pytest.approx(expected, rel=0.02, abs=0)
 
 
 def test_ring_phase_noise_is_referred_to_1_2_ghz():
-    """1e3 rad^2/s over (2 pi f)^2 at 0.8 GHz: 2.533e-11 rad^2/Hz at 1 MHz, times 2.25 and halved, -105.45 dBc/Hz."""
+    """1e3 rad^2/s over (2 pi f)^2 at 0.8 GHz: 2.533e-11 rad^2/Hz at 1 MHz, times 2.25 and halved, -105.45 dBc/Hz.
+
+    Tried in a copy of the repository: the referral to 1.2 GHz dropped failed this test.
+    """
     free = 1e3 / (2 * math.pi * jitter.OFFSETS) ** 2
     assert jitter.referred_dbc(free, 0.8e9) == pytest.approx(-105.45, abs=0.01)
     assert jitter.referred_dbc(free, 1.2e9) == pytest.approx(-105.45 - 20 * math.log10(1.5), abs=0.01)
@@ -374,18 +395,18 @@ def test_runs_are_shared_only_within_a_band_and_a_few_millivolts():
 
 def test_noise_summary_splits_devices_into_total_and_flicker():
     frequency, found = jitter.spectra(jitter.read_raw(CASES / "noise_summary_good.txt"))
-    assert frequency == pytest.approx([1e3, 1e6, 1e9])
+    assert frequency == pytest.approx([1e3, 1e6, 1e9], rel=1e-6, abs=0)
     total, flicker = found["xmn_0"]
-    assert total == pytest.approx([5e-10, 5e-11, 5e-12])
-    assert flicker == pytest.approx([4e-10, 4e-11, 3e-12])
-    assert found["xlpf.xr1.rbody"][1] == pytest.approx([0, 0, 0])
+    assert total == pytest.approx([5e-10, 5e-11, 5e-12], rel=1e-6, abs=0)
+    assert flicker == pytest.approx([4e-10, 4e-11, 3e-12], rel=1e-6, abs=0)
+    assert found["xlpf.xr1.rbody"][1] == pytest.approx([0, 0, 0], rel=1e-6, abs=0)
 
 
 def test_white_noise_is_the_total_less_flicker_at_the_carrier():
     frequency, found = jitter.spectra(jitter.read_raw(CASES / "noise_summary_good.txt"))
     white, flicker = jitter.split(frequency, *found["xmn_0"], np.array([1e3, 1e6]), 1e9)
-    assert white == pytest.approx(25e-24 - 9e-24)
-    assert flicker == pytest.approx([16e-20, 16e-22])
+    assert white == pytest.approx(25e-24 - 9e-24, rel=1e-6, abs=0)
+    assert flicker == pytest.approx([16e-20, 16e-22], rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("name", ["noise_summary_truncated.txt", "noise_summary_garbled.txt",
