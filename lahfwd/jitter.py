@@ -349,7 +349,7 @@ def split(frequency, total, flicker, offsets, carrier):
     return max(white, 0.0), np.interp(np.log10(offsets), logs, flicker) ** 2
 
 
-def density(frequency, amplitude, offsets):
+def density_at(frequency, amplitude, offsets):
     """PSD in A^2/Hz at the offsets of an amplitude spectrum, interpolated on log scales."""
     frequency = np.asarray(frequency, dtype=float)
     amplitude = np.asarray(amplitude, dtype=float)
@@ -547,7 +547,7 @@ def loop_sources(frequency, found, carrier, duty):
         if not members:
             raise spice.SimulationError(f"the pump noise run has no device under {prefix.rstrip('.')}")
         if source == "filter":
-            result[source] = sum(density(frequency, found[path][0], OFFSETS) for path in members)
+            result[source] = sum(density_at(frequency, found[path][0], OFFSETS) for path in members)
             continue
         white, flicker = 0.0, np.zeros(OFFSETS.size)
         for path in members:
@@ -709,7 +709,10 @@ def budget(corner, parameters, locks, log=print, workers=WORKERS):
                     f"({ring_noise.parts[device][0] / value * 100:.0f}% white)" for device, value in parts.items()))
     referred = referred_dbc(free, ratio * parameters["fref"])
     write_curves(corner.folder / "phase_noise.csv", output, free)
-    slope, spread = next(ring_noise.linearity for ring_noise in rings if ring_noise.linearity is not None)
+    checked = [ring_noise.linearity for ring_noise in rings if ring_noise.linearity is not None]
+    if len(checked) != 1:
+        raise measure.MeasureError(f"{len(checked)} ring runs checked the kicks' linearity, where one should")
+    slope, spread = checked[0]
     return {"jitter_rms_ps": figures[ratio], "ring_pn_1mhz_dbc": referred, "worst_ratio": ratio,
             "figures": figures, "kick_slope": slope, "kick_linearity_pct": spread * 100}
 

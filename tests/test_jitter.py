@@ -362,7 +362,7 @@ def test_a_ring_that_did_not_run_or_a_missing_current_fails():
                                                   ([1e5, 1e9], [1e-12, 1e-12]), ([1e3, 1e6], [1e-12, np.nan])])
 def test_a_damaged_filter_spectrum_fails(frequency, amplitude):
     with pytest.raises(MeasureError):
-        jitter.density(np.array(frequency), np.array(amplitude), jitter.OFFSETS)
+        jitter.density_at(np.array(frequency), np.array(amplitude), jitter.OFFSETS)
 
 
 # WORST AND SHARED RUNS
