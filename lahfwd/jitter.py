@@ -50,7 +50,7 @@ FLICKER_PARTS = ("1overf",)
 
 SOURCES = ("ring thermal", "ring flicker", "pump", "bias", "filter")
 TIMEOUT = 1800
-WORKERS = 3
+WORKERS = 2                    # ngspice runs at a time, one thread each
 
 
 class Kick(NamedTuple):
@@ -676,10 +676,13 @@ def budget(corner, parameters, locks, log=print, workers=WORKERS):
         return measure_ring(corner, nets, cell_devices, band, vctrl, target, f"jitter_ring{index}",
                             linearity=groups[index] is checked, log=log)
 
+    # The pump run goes through the same pool as the ring groups, so no more than workers ngspice runs at once.
+    ordered = sorted(locks, key=lambda lock: lock.ratio)
     with ThreadPoolExecutor(max_workers=workers) as pool:
+        pump = pool.submit(spice.run, pump_deck(corner, ordered, "jitter_pump"), corner.folder, "jitter_pump",
+                           timeout=TIMEOUT)
         pending = [pool.submit(ring_group, index) for index in range(len(groups))]
-        ordered = sorted(locks, key=lambda lock: lock.ratio)
-        spice.run(pump_deck(corner, ordered, "jitter_pump"), corner.folder, "jitter_pump", timeout=TIMEOUT)
+        pump.result()
         rings = [future.result() for future in pending]
 
     duty = parameters["pfd_reset"] * parameters["fref"]
