@@ -1,11 +1,13 @@
 # Jitter budget
 
-The random jitter figure is an estimate built in Python (`lahfwd/jitter.py`) from small-signal and sensitivity runs, because ngspice has no periodic noise analysis and its devices are silent in transient. The model bench runs the budget at every corner after the cold starts, on the corner's own netlist ($SIGNOFF_NETLIST), at each N from 16 to 24 with the band and pump code that the logic chose there. It prints two figures, both model estimates:
+The random jitter figure is an estimate built in Python (`lahfwd/jitter.py`) from small-signal and sensitivity runs, because ngspice has no periodic noise analysis and its devices are silent in transient. The model bench runs the budget at every corner after the cold starts, on the corner's own netlist ($SIGNOFF_NETLIST), at each N from 16 to 24 with the band and pump code that the logic chose there. It prints four figures, all model estimates:
 
 | figure | definition |
 |---|---|
 | jitter_rms_ps | rms jitter of the ring's output from 10 kHz to 25 MHz, worst over N, held by rows jitter (at most 12 ps) and jitter_stretch (at most 9 ps) |
 | ring_pn_1mhz_dbc | the free-running ring's phase noise at 1 MHz offset at the worst N, referred to 1.2 GHz by 20 log(1.2 GHz / N f_ref) |
+| kick_linearity_pct | rms difference per unit charge between the output's steps at 2 fC and at 1 fC, in percent of the 1 fC steps' rms, at the highest N (no row) |
+| kick_slope | least-squares ratio of the output's steps at 2 fC to those at 1 fC, 2 for a linear ring (no row) |
 
 Each source's share (ring thermal, ring flicker, pump, bias, filter), the ring's power and its phase noise at 1 MHz by device go to stderr, and the phase noise curves by source at the worst N go to `phase_noise.csv` in the run folder, from which `doc/figures/phase_noise.py` draws the plot.
 
@@ -24,11 +26,13 @@ The kicks are 10 ps current pulses with 1 ps edges, in four sets:
 | xs3's down node (starving nfet drain) | 9 | 1 fC | 1.44 periods |
 | pbias | 4 | 5 fC | 1.25 periods, then 9 periods of tail |
 
-A set's spacing is a period plus k/n periods, with k prime to n, so its n kicks fall on n evenly spread phases. Each kick's step is read from the last output crossing (rising or falling) before the next kick and at least 0.75 periods after it, as the change in the kicked run's delay against the plain run:
+A set's spacing is a period plus k/n periods, with k prime to n, so its n kicks fall on n evenly spread phases. Each kick's step is read from the last output crossing (rising or falling) at least 0.75 periods after the kick's middle and before the next kick starts, and the step before the first kick from the last crossing before that kick starts. The delay is the change in the kicked run's crossing against the plain run:
 
     h(x_j) = -2 pi (d_j - d_(j-1)) / (T q_j)      (rad/C)
 
-where d_j is that delay after kick j, T the period and x_j the kick's phase from a rising output crossing of the plain run. A charge that advances the edges gives a positive h. Between the kicks of a set h is interpolated linearly round the cycle. Any part of a step that has not settled by its reading goes into the next kick's step, so the set's mean is kept. In a run at tt_027C_1v80 and N = 24 the delay 0.75 periods after a kick was within 4% of the kick's settled step on all three ring nodes (0.6% median on the output), and the reading window that follows (at least 0.6 of a period) always holds a crossing, since the widest half cycle of the output was 0.52 periods.
+where d_j is that delay after kick j, T the period and x_j the kick's phase, at its middle, from a rising output crossing of the plain run. A charge that advances the edges gives a positive h. Between the kicks of a set h is interpolated linearly round the cycle. Any part of a step that has not settled by its reading goes into the next kick's step, so the set's mean is kept. In a run at tt_027C_1v80 and N = 24 the delay 0.75 periods after a kick was within 4% of the kick's settled step on all three ring nodes (0.6% median on the output), and the reading window that follows (0.6 of a period on the output and 0.69 on up and down, each less half a kick) always holds a crossing, since the widest half cycle of the output was 0.52 periods.
+
+The reading must end where the next kick starts and not at its middle. A crossing that falls inside a kick already carries part of that kick's step, and the output's own set puts a kick within a few ps of a crossing at some phases. Read at the next kick's middle, kick 17 on the output (which starts 3.6 to 4.9 ps before a falling crossing in 8 of the 9 ring runs at tt_027C_1v80 of build/j/model_tt, and 6.2 ps before it in the ninth) lent part of its step to kick 16, which showed as the 5.4% between the two charges below.
 
 pbias settles over several periods (the 200 fF capacitor and the three starving pfets' gates behind the bias diode), so its kicks are not read one by one. The set comes last, and its mean h is the delay change from before the set to the end of the run over the set's total charge. In a trial run at tt_027C_1v80 and N = 24 the delay was within 3 fs of its final value (a 5.9 ps change over the set) 6 periods after the last pbias kick.
 
@@ -62,6 +66,8 @@ In lock, up and dn are both on only for the detector's reset time t_rst in each 
 - flicker, slow against the gate, keeps d^2,
 - the filter resistor's noise is not gated.
 
+The pump's and bias's white noise is read at the carrier, but the filter's density is read at each offset, as the flicker is. R1 sits behind C1, so its short-circuit current rises as f^2 below the filter's zero (376 kHz with 9 kOhm and 47 pF) and is flat above it. For the schematic's R1 that is 1.30e-27 A^2/Hz at 10 kHz against the 1.84e-24 A^2/Hz above the zero. The density is interpolated on log scales between the sweep's points (5 a decade), which is within 3% near the zero.
+
 The bias noise comes out close to zero at vctrl, because a change in the unit current moves the up and down currents together, and with both on they cancel.
 
 ## Loop
@@ -90,7 +96,7 @@ The budget adds these ngspice runs to a corner, all through `spice.run` and so k
 | jitter_ringK_devices | .noise of the stage and bias devices at the bias points | one for each (band, vctrl) |
 | jitter_pump | .noise of pump, bias and filter, one analysis for each N | one |
 
-The groups run as many at a time as the bench has cores. In the runs below the budget took 213 to 217 CPU s a corner and 74 to 76 s of wall time at two cores.
+The ring groups and the pump run share one pool of two workers, so no more than two ngspice runs are live at once. The runs below came before that pool and ran three ring groups beside the pump run: the budget took 213 to 217 CPU s a corner and 74 to 76 s of wall time.
 
 ## Results
 
@@ -116,7 +122,7 @@ The flicker of the switching nfet xmn (two fingers of 5 um by 0.3 um) still sets
 
 ### Linearity of the kicks
 
-At N = 24 of each corner the output set was run again at twice the charge. The phase steps came out 2.005 (tt_027C_1v80), 1.996 (ss_125C_1v71) and 2.000 (ff_n40C_1v89) times those of the 1 fC kicks, by least squares over the 20 kicks, with 5.4%, 0.4% and 0.2% rms between the two sets of steps per unit charge. The 5.4% at tt_027C_1v80 was not traced; on the earlier rings it was 0.4 to 1.4%.
+At N = 24 of each corner the output set was run again at twice the charge. The phase steps came out 2.005 (tt_027C_1v80), 1.996 (ss_125C_1v71) and 2.000 (ff_n40C_1v89) times those of the 1 fC kicks, by least squares over the 20 kicks, with 5.4%, 0.4% and 0.2% rms between the two sets of steps per unit charge. Those runs read each step before the next kick's middle, and the 5.4% at tt_027C_1v80 comes from that rule (see Impulse sensitivity); on the earlier rings it was 0.4 to 1.4%. The bench now prints the two figures as kick_slope and kick_linearity_pct at every corner.
 
 ### The ring against its share
 
@@ -132,6 +138,23 @@ Design review R11 gives the ring -95 dBc/Hz at 1 MHz from 1.2 GHz, typical in th
 | 5 | and the starving devices 1.2 times wider again (pfet 90/0.5, leg 25/0.5) | -96.34 | 3.45 | 1.254 | 0.734 | 15.33% | 1.83 mW |
 
 Attempt 5 is the ring now drawn. Its xmn takes four times the gate area at 0.3 um, and its gate on every ring node cost band 0 about 17% at ss_125C_1v71 (attempt 1). More starving current won back less than it cost, since band 0 is set mostly by the switching pair against its fixed load, and it raised the low band at ff_n40C_1v89 more than the high band at ss_125C_1v71. The wider units of attempt 4 took the low band back down and left the high band nearly where it was, and attempt 5 then raised both. The ring draws 1.37 to 2.95 mW at the worst N over the corners (1.96 mW at 1.2 GHz at tt_027C_1v80, ring bench), inside R11's 4 mW. Before these attempts, two other ways were weighed and not run: scaling every width of the ring, its bias branch and its bank by 2.5 (about 3.6 mW at tt_027C_1v80 and 5.4 mW at ff_n40C_1v89, over R11's 4 mW), and growing xmn alone seven times at ss_125C_1v71.
+
+## Model estimates on the extracted ring: build/j/model_tt, model_ss and model_ff
+
+These three runs read each step before the next kick starts and the filter's density at each offset. They are model estimates on the ring's extraction, with every other block on its schematic at wire_scale = 1, one run a corner of
+
+    make layout
+    LAHFWD_RUNS=off signoff sim signoff/lahfwd.toml model --corner CORNER -j 2 --out RUN
+
+The run store was off, so each run simulated everything it reports. build/j/model_tt ran the budget of d62ac26, and build/j/model_ss and build/j/model_ff that of 9321251, which differs only in keeping two ngspice runs live at a time. The kick figures are taken at N = 24.
+
+| run | corner | jitter_rms_ps | worst N | ring_pn_1mhz_dbc | kick_linearity_pct | kick_slope | ring thermal | ring flicker | pump | bias | filter |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| build/j/model_tt | tt_027C_1v80 | 3.61 | 21 | -96.72 | 0.305 | 2.000 | 1.62 ps, 20.1% | 2.82 ps, 61.3% | 0.62 ps, 3.0% | 0.00 ps, 0.0% | 1.43 ps, 15.6% |
+| build/j/model_ss | ss_125C_1v71 | 4.70 | 17 | -94.66 | 0.383 | 1.996 | 2.40 ps, 26.0% | 3.45 ps, 53.7% | 0.87 ps, 3.4% | 0.01 ps, 0.0% | 1.93 ps, 16.9% |
+| build/j/model_ff | ff_n40C_1v89 | 3.00 | 24 | -98.29 | 0.247 | 2.000 | 1.32 ps, 19.4% | 2.44 ps, 66.1% | 0.45 ps, 2.3% | 0.00 ps, 0.0% | 1.04 ps, 12.1% |
+
+Over N the figure ran from 3.32 to 3.61 ps at tt_027C_1v80, 4.14 to 4.70 ps at ss_125C_1v71 and 2.61 to 3.00 ps at ff_n40C_1v89. At tt_027C_1v80 the corrected reading takes the kick linearity from 5.4% to 0.31% and moves the worst N from 22 to 21, where xmn gives 63.4% of the ring's phase noise at 1 MHz. At ss_125C_1v71 and ff_n40C_1v89 the ring's figures are as before, and the lower filter share takes the jitter down by 0.08 ps at ss_125C_1v71 and 0.07 ps at ff_n40C_1v89.
 
 ## Not run, and limits of the estimate
 
