@@ -87,7 +87,7 @@ The figures of the drawn ring below come from one run a corner of
 
 on the working tree above 19f0a56, with the ring of the last attempt under The ring against its share: RUN is build/a5/model_tt at tt_027C_1v80 and build/run5/model_CORNER at the other two corners. The ring is the extraction of `make layout` (signoff/lahfwd.toml gives vco its layout key) and every other block its schematic with wire loads at wire_scale = 1.
 
-The budget adds these ngspice runs to a corner, all through `spice.run` and so kept by the run store:
+The budget adds these ngspice runs to a corner, each simulated in the bench's own folder:
 
 | run | what it holds | runs a corner |
 |---|---|---|
@@ -146,7 +146,7 @@ These three runs read each step before the next kick starts and the filter's den
     make layout
     LAHFWD_RUNS=off signoff sim signoff/lahfwd.toml model --corner CORNER -j 2 --out RUN
 
-The run store was off, so each run simulated everything it reports. build/j/model_tt ran the budget of d62ac26, and build/j/model_ss and build/j/model_ff that of 9321251, which differs only in keeping two ngspice runs live at a time. The kick figures are taken at N = 24.
+LAHFWD_RUNS=off kept the run store of the time out of these runs, so each simulated everything it reports. build/j/model_tt ran the budget of d62ac26, and build/j/model_ss and build/j/model_ff that of 9321251, which differs only in keeping two ngspice runs live at a time. The kick figures are taken at N = 24.
 
 | run | corner | jitter_rms_ps | worst N | ring_pn_1mhz_dbc | kick_linearity_pct | kick_slope | ring thermal | ring flicker | pump | bias | filter |
 |---|---|---|---|---|---|---|---|---|---|---|---|
