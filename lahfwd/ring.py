@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 from string import Template
 from typing import NamedTuple
@@ -7,7 +8,9 @@ import numpy as np
 
 from lahfwd import measure, settle, spice
 
-TEMPLATE = Path(__file__).resolve().parents[1] / "benches/ring/tuning.sp"
+ROOT = Path(__file__).resolve().parents[1]
+TEMPLATE = ROOT / "benches/ring/tuning.sp"
+WIRING = ROOT / "build/layout/vco_wiring.txt"     # written by layout/vco.tcl beside the GDS
 DIVIDER_LOAD = "18f"         # prescaler and retiming flop on vcobuf's ck
 GATE_LOAD = "15f"            # output gate on vcobuf's ckout
 SOURCE_OHMS = 1e3
@@ -46,11 +49,12 @@ def bits(prefix, value, width):
 
 # TUNING RUNS
 
-def deck(corner, runs, stop=RUN, hold_node=True):
+def deck(corner, runs, stop=RUN, hold_node=True, netlist=None):
     """One ngspice session: the ring and its buffer, one transient for each run.
 
     A run is (band, vctrl share of VDD) or a Run. vctrl stays a share of the
-    corner's VDD in a supply step run, so the step leaves it put.
+    corner's VDD in a supply step run, so the step leaves it put. netlist
+    replaces the cells that signoff hands over.
     """
     sources = source("vctrl", "{ring_vctrl*vdd}")
     for bit in range(4):
@@ -74,7 +78,7 @@ def deck(corner, runs, stop=RUN, hold_node=True):
         ]
 
     return Template(TEMPLATE.read_text()).substitute(
-        preamble=corner.preamble("ring tuning"),
+        preamble=corner.preamble("ring tuning", None if netlist is None else [netlist]),
         divider_load=DIVIDER_LOAD,
         gate_load=GATE_LOAD,
         sources="\n".join(sources),
@@ -83,12 +87,12 @@ def deck(corner, runs, stop=RUN, hold_node=True):
     )
 
 
-def measure_runs(corner, runs, name, stop=RUN, hold_node=True, start=START, timeout=1800):
+def measure_runs(corner, runs, name, stop=RUN, hold_node=True, start=START, timeout=1800, netlist=None):
     """(frequency of ck in Hz, mean ring supply current in A) for each run.
 
     Both are 0 where the ring gives fewer than three edges after start.
     """
-    spice.run(deck(corner, runs, stop, hold_node), corner.folder, name, timeout=timeout)
+    spice.run(deck(corner, runs, stop, hold_node, netlist), corner.folder, name, timeout=timeout)
     frequency, current = [], []
     for index in range(len(runs)):
         table = spice.read_table(corner.folder / f"ring{index}.txt", ["v(ck)", "i(vring)"])
@@ -234,3 +238,247 @@ def supply_ratio(kvdd, kvco):
     if kvco <= 0:
         raise measure.MeasureError(f"the ring does not tune upwards with vctrl (Kvco {kvco:g} Hz/V)")
     return abs(kvdd) / kvco
+
+
+# TRACK AND GATE RESISTANCE
+# The extraction holds capacitance only. The resistance that it leaves out is estimated from the layout script's
+# own table and the kit's figures for the corner, and put back into the extracted netlist as resistors.
+
+RING_NODES = ("ring1", "ring2", "out")
+RAILS = ("vdd", "vss")
+TREF = 30.0                  # reference temperature of the kit's resistor models
+
+# Sheet resistance (ohm per square) and cut resistance (ohm) parameters in the corner's
+# libs.tech/combined/continuous/parameters_res_*.spice, with their temperature coefficients in models_resistors.spice
+SHEETS = {
+    "poly": ("sw_rp1", "sky130_fd_pr__res_generic_pobody"),
+    **{f"metal{n}": (f"sw_sky130_fd_pr__res_generic_m{n}_rs", f"sky130_fd_pr__res_generic_m{n}") for n in range(1, 6)},
+}
+CUTS = {
+    "licon": ("sw_rcp1", "rcgp"),            # poly contact
+    "mcon": ("sw_rcl1", "rcl1"),
+    "via1": ("sw_rcvia", "rvia"),
+    "via2": ("sw_rcvia2", "rvia2"),
+    "via3": ("sw_rcvia3", "rvia3"),
+    "via4": ("sw_rcvia4", "rvia4"),
+}
+# A gate finger contacted at one end acts as a third of its poly resistance in series with its capacitance,
+# at both ends as a twelfth.
+SPREAD = {1: 3.0, 2: 12.0}
+
+
+class Kit(NamedTuple):
+    sheet: dict                 # ohm per square by layer
+    cut: dict                   # ohm per cut by contact
+
+
+class Rail(NamedTuple):
+    port: float                 # the port's place along the strap, um
+    strap: float                # strap resistance, ohm per um
+    stacks: list                # (place along the strap in um, group, ohm from the strap to the group's devices)
+
+
+class Wiring(NamedTuple):
+    rails: dict                 # net -> Rail
+    gates: dict                 # (type, finger width, length) -> ohm per finger
+
+    def farthest(self, net):
+        """(group, ohm) of the stack farthest from a rail's port, with the strap to it."""
+        rail = self.rails[net]
+        place, group, ohms = max(rail.stacks, key=lambda stack: abs(stack[0] - rail.port))
+        return group, abs(place - rail.port) * rail.strap + ohms
+
+
+_PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(.+?)\s*$", re.IGNORECASE | re.MULTILINE)
+_CORNERED = re.compile(r"^\{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+0-9.eE]+)\s*\}")
+_INCLUDE = re.compile(r"^\s*\.include\s+[\"']?([^\"'\s]+)", re.IGNORECASE | re.MULTILINE)
+_TEMP = re.compile(r"^\s*\.temp\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def _number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise measure.MeasureError(f"{what} is {text!r}, not a number") from None
+    if not math.isfinite(value):
+        raise measure.MeasureError(f"{what} is not finite")
+    return value
+
+
+def _params(text):
+    found = {}
+    for name, value in _PARAM.findall(text):
+        found[name.lower()] = value
+    return found
+
+
+def kit_figures(header_text):
+    """Sheet and cut resistances of the corner that a signoff header loads, at its temperature."""
+    includes = [Path(path) for path in _INCLUDE.findall(header_text)]
+    corner_files = [path for path in includes if re.fullmatch(r"parameters_res_\w+\.spice", path.name)]
+    model_files = [path for path in includes if path.name == "models_resistors.spice"]
+    if len(corner_files) != 1 or len(model_files) != 1:
+        raise measure.MeasureError("the header must include exactly one parameters_res_*.spice and one models_resistors.spice "
+                                   "of the kit's combined library")
+    header = _params(header_text)
+    if header.get("mc_pr_switch", "").strip() != "0":
+        raise measure.MeasureError("the header must set MC_PR_SWITCH=0, since the estimate takes no process sample")
+    factor = _number(header.get("corner_factor", "missing"), "corner_factor in the header")
+    temperatures = _TEMP.findall(header_text)
+    if not temperatures:
+        raise measure.MeasureError("the header sets no .temp")
+    rise = _number(temperatures[-1], ".temp in the header") - TREF
+
+    texts = {}
+    for path in (corner_files[0], model_files[0]):
+        if not path.is_file():
+            raise measure.MeasureError(f"{path} does not exist")
+        texts[path.name] = _params(path.read_text(errors="replace"))
+    corner, models = texts[corner_files[0].name], texts["models_resistors.spice"]
+
+    def value(name, coefficient):
+        if name not in corner:
+            raise measure.MeasureError(f"{corner_files[0].name} gives no {name}")
+        found = _CORNERED.match(corner[name])
+        if not found:
+            raise measure.MeasureError(f"{name} in {corner_files[0].name} is {corner[name]!r}, not {{nominal+corner_factor*step}}")
+        nominal = _number(found[1], name) + factor * _number(found[2], name)
+        tc1 = _number(models.get(f"tc1{coefficient}", "missing"), f"tc1{coefficient} in models_resistors.spice")
+        tc2 = _number(models.get(f"tc2{coefficient}", "missing"), f"tc2{coefficient} in models_resistors.spice")
+        return nominal * (1 + tc1 * rise + tc2 * rise * rise)
+
+    return Kit({layer: value(*names) for layer, names in SHEETS.items()},
+               {contact: value(*names) for contact, names in CUTS.items()})
+
+
+def read_wiring(text, kit):
+    """Rails and gate fingers from the layout's wiring table.
+
+    strap NET LAYER WIDTH PORT_X and track NET LAYER WIDTH give a rail's strap
+    and the track below it. stack NET GROUP X CUTS TRACK_LENGTH STUB_WIDTH
+    STUB_LENGTH gives a via stack at X along the strap that feeds a stage (s0 to
+    s2) or the bias branch: its stub on the strap's layer, a via3 and a via2 of
+    CUTS cuts each and the track to the farthest drop. gate DEVICE TYPE WIDTH
+    LENGTH ENDS gives a gate finger; each contacted end has one licon and one mcon.
+    """
+    straps, tracks, stacks, gates = {}, {}, {rail: [] for rail in RAILS}, {}
+    fields = {"strap": 5, "track": 4, "stack": 8, "gate": 6}
+    for number, line in enumerate(text.split("\n"), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        where = f"wiring table line {number}"
+        if words[0] not in fields or len(words) != fields[words[0]]:
+            raise measure.MeasureError(f"{where} is not a strap, track, stack or gate row of its length: {line.strip()!r}")
+        kind, name = words[:2]
+        if kind == "gate":
+            if words[2] not in ("pfet", "nfet"):
+                raise measure.MeasureError(f"{where}: {words[2]!r} is neither pfet nor nfet")
+            width, length, ends = (_number(word, where) for word in words[3:])
+            if width <= 0 or length <= 0 or ends not in SPREAD:
+                raise measure.MeasureError(f"{where}: a gate needs a positive width and length and 1 or 2 contacted ends")
+            contacts = (kit.cut["licon"] + kit.cut["mcon"]) / ends
+            gates[(words[2], round(width, 3), round(length, 3))] = contacts + kit.sheet["poly"] * width / length / SPREAD[int(ends)]
+            continue
+        if name not in RAILS:
+            raise measure.MeasureError(f"{where}: {name!r} is not a rail")
+        if kind in ("strap", "track"):
+            if words[2] not in kit.sheet:
+                raise measure.MeasureError(f"{where}: no sheet resistance for {words[2]!r}")
+            numbers = [_number(word, where) for word in words[3:]]
+            if numbers[0] <= 0:
+                raise measure.MeasureError(f"{where}: a {kind} needs a positive width")
+            (straps if kind == "strap" else tracks)[name] = (words[2], *numbers)
+        else:
+            place, cuts, run, stub_width, stub_length = (_number(word, where) for word in words[3:])
+            if cuts < 1 or cuts != int(cuts) or run < 0 or stub_length < 0 or (stub_length > 0 and stub_width <= 0):
+                raise measure.MeasureError(f"{where}: a stack needs whole cuts, a track length and a stub")
+            stacks[name].append((place, words[2], cuts, run, stub_width, stub_length))
+
+    rails = {}
+    for rail in RAILS:
+        if rail not in straps or rail not in tracks or not stacks[rail]:
+            raise measure.MeasureError(f"the wiring table gives no strap, track and stacks for {rail}")
+        layer, width, port = straps[rail]
+        track_layer, track_width = tracks[rail]
+        fed = []
+        for place, group, cuts, run, stub_width, stub_length in stacks[rail]:
+            ohms = (kit.cut["via3"] + kit.cut["via2"]) / cuts + kit.sheet[track_layer] * run / track_width
+            if stub_length > 0:
+                ohms += kit.sheet[layer] * stub_length / stub_width
+            fed.append((place, group, ohms))
+        rails[rail] = Rail(port, kit.sheet[layer] / width, fed)
+    if not gates:
+        raise measure.MeasureError("the wiring table gives no gate fingers")
+    return Wiring(rails, gates)
+
+
+def _size(words, key):
+    for word in words:
+        if word.lower().startswith(f"{key}="):
+            return round(float(word.split("=", 1)[1]), 3)
+    return None
+
+
+def _group(words):
+    for word in words[1:]:
+        if found := re.match(r"xs(\d)_", word):
+            return f"s{int(found[1]) - 1}"
+    return "bias"
+
+
+def with_resistance(netlist_text, wiring, cell="vco"):
+    """The netlist with the cell's rails as ladders and its ring gates behind one resistor a finger.
+
+    A rail's strap runs from its port past every via stack in order of place,
+    and every stack feeds the devices of its stage (the nets xs1_ to xs3_) or of
+    the bias branch. Capacitance to a rail stays on its port.
+    """
+    lines = netlist_text.split("\n")
+    starts = [index for index, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{cell}\s", line, re.IGNORECASE)]
+    if len(starts) != 1:
+        raise measure.MeasureError(f"the netlist holds {len(starts)} definitions of {cell}, not one")
+    start = starts[0]
+    ends = [index for index in range(start + 1, len(lines)) if re.match(r"\s*\.ends", lines[index], re.IGNORECASE)]
+    if not ends:
+        raise measure.MeasureError(f"the definition of {cell} has no .ends")
+    end = ends[0]
+
+    groups = {rail: {group for _, group, _ in wiring.rails[rail].stacks} for rail in RAILS}
+    body, added, used = [], [], dict.fromkeys(wiring.gates, 0)
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if not words or words[0][0] not in "xX":
+            body.append(line)
+            continue
+        group = _group(words)
+        for rail in RAILS:
+            if rail in words[1:] and group not in groups[rail]:
+                raise measure.MeasureError(f"{words[0]} on {rail} belongs to {group}, which no {rail} stack feeds")
+        words = [words[0]] + [f"{word}_{group}" if word in RAILS else word for word in words[1:]]
+        model = next((found for word in words if (found := re.fullmatch(r"sky130_fd_pr__([np]fet)_01v8", word))), None)
+        if model and words[2] in RING_NODES:
+            key = (model[1], _size(words, "w"), _size(words, "l"))
+            if key not in wiring.gates:
+                raise measure.MeasureError(f"{words[0]} has its gate on {words[2]} but the wiring table has no {key[0]} "
+                                           f"finger of w={key[1]} l={key[2]}")
+            used[key] += 1
+            node = f"{words[2]}_gate{len(added)}"
+            added.append(f"rgate{len(added)} {words[2]} {node} {wiring.gates[key]:.6g}")
+            words[2] = node
+        body.append(" ".join(words))
+    if unused := [key for key, count in used.items() if count == 0]:
+        raise measure.MeasureError(f"no ring gate of the netlist matches the wiring table's {unused}")
+
+    ladders = []
+    for rail in RAILS:
+        strap = wiring.rails[rail]
+        if any(place < strap.port for place, _, _ in strap.stacks):
+            raise measure.MeasureError(f"a {rail} stack lies beyond the port's end of the strap")
+        node, reached = rail, strap.port
+        for index, (place, group, ohms) in enumerate(sorted(strap.stacks)):
+            tap = f"{rail}_tap{index}"
+            ladders.append(f"rstrap_{rail}{index} {node} {tap} {max((place - reached) * strap.strap, 1e-6):.6g}")
+            ladders.append(f"rstack_{rail}{index} {tap} {rail}_{group} {ohms:.6g}")
+            node, reached = tap, place
+    return "\n".join(lines[:start + 1] + body + ladders + added + lines[end:])

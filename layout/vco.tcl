@@ -1,8 +1,8 @@
 # DEVICE SIZES
 # Every transistor is drawn by the kit's generator with its gate contacts on top and a guard ring. The width is
-# that of one finger, and LVS adds parallel fingers and devices up to the schematic's width, so mp and the band 3
-# switch are drawn as two devices each to keep the rows low. mn has two fingers round its drain, which keeps the
-# ring node's junction small.
+# that of one finger, and LVS adds parallel fingers and devices up to the schematic's width, so the band 3 switch
+# is drawn as two devices to keep the rows low. mp is two devices and mn has two fingers round its drain, which
+# keeps the ring node's junction small.
 array set size {
     mps  {pfet 5    0.5  18}
     mp   {pfet 5    0.15 1}
@@ -18,12 +18,17 @@ array set size {
     mbc  {nfet 6.25 0.5  1}
     mba  {nfet 1.4  0.5  1}
 }
+# The pfets' 5 um gate fingers are contacted at both ends, which cuts their poly resistance to a quarter of that
+# of one-end contacts. mn keeps its contacts on top, because its bottom contacts must reach the stage input
+# through channel A and under the vss strap, which cost more speed in wiring than they won (doc/notes/layout.md).
+set both_ends {mp}
 set unit {2.4 2.0}                  ;# band capacitor, w l
 set bias_cap {10 10}
 
 # FLOORPLAN
 # Rows from the bottom: band capacitors, channel B (nfet sources and drains), nfet row with the band switches and
-# their holds, channel A (nfet gates below, pfet sources and drains above), pfet row, channel T (pfet gates).
+# their holds, channel A (nfet gates below, pfet sources and drains above), pfet row, channel T (pfet gates and
+# the ring track). The ring track runs on metal4, 1.3 um above pbias, so that it couples little into the bias.
 # Channels carry horizontal metal2 tracks. Every terminal drops to its track on metal1, and metal3 risers join
 # tracks across rows.
 set stage_pitch 31.8
@@ -35,7 +40,7 @@ array set track {
     b_sw0 14.6  b_sw1 15.2  b_sw2 15.8  b_sw3 16.4  b_out 17.0  b_down 17.6  b_vss 18.2  b_vdd 18.8
     a_band0 26.2  a_band1 26.8  a_band2 27.4  a_band3 28.0  a_vddg 28.6  a_vctrl 29.2  a_in 29.8
     a_out 30.9  a_up 31.8  a_vdd 32.4
-    t_in 40.7  t_pbias 41.3  t_ring 41.9
+    t_in 40.7  t_pbias 41.3  t_ring 42.9
 }
 
 # CAPACITOR COLUMNS
@@ -70,6 +75,22 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
+# Via stack from a metal2 track up to metal4 over x1 to x2, its cuts in a row along the track, for a stage or
+# the bias branch
+proc stack {net x1 x2 group} {
+    set y $::track($net)
+    set cuts [expr {int(($x2 - $x1) / 0.6 + 1e-6) + 1}]
+    set left [expr {0.5 * ($x1 + $x2) - 0.3 * ($cuts - 1)}]
+    set right [expr {0.5 * ($x1 + $x2) + 0.3 * ($cuts - 1)}]
+    for {set cut 0} {$cut < $cuts} {incr cut} {
+        via2 [expr {$left + 0.6 * $cut}] $y
+        via3 [expr {$left + 0.6 * $cut}] $y
+    }
+    rect m3 [expr {$left - 0.25}] [expr {$y - 0.25}] [expr {$right + 0.25}] [expr {$y + 0.25}]
+    rect m4 [expr {$left - 0.25}] [expr {$y - 0.25}] [expr {$right + 0.25}] [expr {$y + 0.25}]
+    lappend ::stacks($net) [list $left $right $cuts $group]
+}
+
 proc track {name x1 x2} {
     set y $::track($name)
     rect m2 [expr {min($x1, $x2) - 0.3}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.3}] [expr {$y + 0.15}]
@@ -82,7 +103,8 @@ proc riser {x y1 y2} {
 # DEVICES
 # A device is placed with its abutment box at (x, y), and its strips and gate pads follow from that box as the
 # kit's generator draws them with gate contacts on top: the first strip's centre lies 0.57 um inside the box, the
-# strips are l + 0.29 um apart, and the gate pads' centre lies 0.515 um below the top.
+# strips are l + 0.29 um apart, and the gate pads' centre lies 0.515 um below the top. With contacts at the
+# bottom too, the bottom pads' centre lies 0.51 um above the box and the strips' metal1 starts 0.78 um above it.
 proc device {name kind x y} {
     lassign $::size($kind) type w l nf
     box position ${x}um ${y}um
@@ -91,7 +113,7 @@ proc device {name kind x y} {
     dict set p l $l
     dict set p nf $nf
     dict set p topc 1
-    dict set p botc 0
+    dict set p botc [expr {$kind in $::both_ends}]
     dict set p viagl 100
     magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name {*}$p
     select cell $name
@@ -99,7 +121,7 @@ proc device {name kind x y} {
     lassign [instance list abutment] x1 y1 x2 y2
     select clear
     set ::dev($name) [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] [expr {$x2 * $scale}] [expr {$y2 * $scale}] \
-        [expr {$l + 0.29}] $nf]
+        [expr {$l + 0.29}] $nf $kind]
 }
 
 proc strip_x {name index} {
@@ -112,14 +134,54 @@ proc gate_x {name} {
     return [expr {$x1 + 0.57 + 0.5 * $pitch}]
 }
 
-# Source or drain strip down to its track
+# Source or drain strip down to its track. Below a device with bottom gate pads, only the outer strips can
+# drop, on narrow metal1 kept 0.15 um from the pads and the guard ring.
 proc drop {name index net} {
-    lassign $::dev($name) x1 y1
+    lassign $::dev($name) x1 y1 x2 y2 pitch nf kind
     set x [strip_x $name $index]
     set y $::track($net)
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y1 + 0.6}]
+    if {$kind in $::both_ends} {
+        if {$index == 0} {
+            set x [expr {$x1 + 0.38}]
+        } elseif {$index == $nf} {
+            set x [expr {$x2 - 0.38}]
+        } else {
+            error "strip $index of $name is between bottom gate pads and cannot drop"
+        }
+        rect m1 [expr {$x - 0.115}] [expr {$y - 0.2}] [expr {$x + 0.115}] [expr {$y1 + 1.0}]
+    } else {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y1 + 0.6}]
+    }
     via1 $x $y
+    lappend ::drops($net) $x
     return $x
+}
+
+# Inner strip to a metal3 riser at x, on metal2 across the device's middle. mn's drain reaches the output riser
+# this way, beside the device, rather than through channel B.
+proc tap {name index x} {
+    lassign $::dev($name) x1 y1 x2 y2
+    set strip [strip_x $name $index]
+    set y [expr {0.5 * ($y1 + $y2)}]
+    via1 $strip $y
+    rect m2 [expr {min($strip, $x) - 0.24}] [expr {$y - 0.15}] [expr {max($strip, $x) + 0.24}] [expr {$y + 0.15}]
+    via2 $x $y
+}
+
+# Bottom gate pad of a single-finger device, on metal2 to a metal3 riser at x. The via's metal1 runs along the
+# finger to keep clear of the drops beside it.
+proc sink {name x} {
+    lassign $::dev($name) x1 y1 x2 y2 pitch nf
+    if {$nf != 1} {
+        error "$name has $nf fingers, and only a single finger's bottom pad can be reached between its drops"
+    }
+    set pad [expr {$y1 + 0.51}]
+    set first [gate_x $name]
+    rect m1 [expr {$first - 0.13}] [expr {$pad - 0.16}] [expr {$first + 0.13}] [expr {$pad + 0.16}]
+    rect via1 [expr {$first - 0.13}] [expr {$pad - 0.13}] [expr {$first + 0.13}] [expr {$pad + 0.13}]
+    rect m2 [expr {min($first, $x) - 0.24}] [expr {$pad - 0.15}] [expr {max($first, $x) + 0.24}] [expr {$pad + 0.15}]
+    via2 $x $pad
+    return $pad
 }
 
 # Gate pads joined, then up to the track
@@ -137,11 +199,15 @@ proc rise {name net} {
     return $x
 }
 
-# Guard ring down to its supply track
+# Guard ring down to its supply track. Where the first strip drops on narrow metal1, the tie moves 0.03 um left to
+# keep the metal1 spacing.
 proc tie {name net} {
-    lassign $::dev($name) x1 y1
+    lassign $::dev($name) x1 y1 x2 y2 pitch nf kind
+    if {$kind in $::both_ends} {
+        set x1 [expr {$x1 - 0.03}]
+    }
     set y $::track($net)
-    rect m1 [expr {$x1 - 0.13}] [expr {$y - 0.2}] [expr {$x1 + 0.13}] [expr {$y1 + 0.6}]
+    rect m1 [expr {$x1 - 0.115}] [expr {$y - 0.2}] [expr {$x1 + 0.115}] [expr {$y1 + 0.6}]
     via1 $x1 $y
     return $x1
 }
@@ -169,8 +235,9 @@ proc stage {index} {
     set s "s$index"
 
     # pfet row
-    device ${s}_mpa mp [expr {$xs + 1.0}] $::prow_y
-    device ${s}_mpb mp [expr {$xs + 3.38}] $::prow_y
+    foreach part {0 1} {
+        device ${s}_mp$part mp [expr {$xs + 1.0 + 2.38 * $part}] $::prow_y
+    }
     device ${s}_mps mps [expr {$xs + 5.76}] $::prow_y
 
     # nfet row
@@ -236,7 +303,7 @@ proc stage {index} {
     via3 $bar_x $::top_cap_bar
     riser $bar_x $::top_cap_bar $::track(b_out)
     via2 $bar_x $::track(b_out)
-    set ends [list $bar_x [drop ${s}_mn 1 b_out]]
+    set ends [list $bar_x [expr {$xs + 3.3}]]
     foreach bit {0 1 2 3} {
         lappend ends [drop ${s}_mh$bit 0 b_out]
     }
@@ -248,10 +315,11 @@ proc stage {index} {
     via2 $out_x $::track(b_out)
     via2 $out_x $::track(a_out)
     if {$index == 2} {
-        via2 $out_x $::track(t_ring)
+        via3 $out_x $::track(t_ring)
     }
-    set left [drop ${s}_mpa 1 a_out]
-    drop ${s}_mpb 1 a_out
+    tap ${s}_mn 1 $out_x
+    set left [drop ${s}_mp0 1 a_out]
+    drop ${s}_mp1 1 a_out
     track a_out $left [expr {$xs + $::stage_pitch + 0.3}]
 
     # input node
@@ -260,19 +328,22 @@ proc stage {index} {
     set in_x [expr {$xs + 0.3}]
     set top [expr {$index == 0 ? $::track(t_ring) : $::track(t_in)}]
     riser $in_x $::track(a_in) $top
+    sink ${s}_mp0 $in_x
+    sink ${s}_mp1 $in_x
     via2 $in_x $::track(a_in)
     via2 $in_x $::track(t_in)
     if {$index == 0} {
-        via2 $in_x $::track(t_ring)
+        via3 $in_x $::track(t_ring)
     } else {
         via2 $in_x $::track(a_out)
     }
     track a_in $in_x [rise ${s}_mn a_in]
-    rise ${s}_mpa t_in
-    track t_in $in_x [rise ${s}_mpb t_in]
+    rise ${s}_mp0 t_in
+    track t_in $in_x [rise ${s}_mp1 t_in]
 
     # starved inverter
-    set up [list [drop ${s}_mpa 0 a_up] [drop ${s}_mpb 0 a_up]]
+    set up [list [drop ${s}_mp0 0 a_up]]
+    drop ${s}_mp1 0 a_up
     for {set finger 0} {$finger <= 18} {incr finger} {
         if {$finger % 2} {
             lappend up [drop ${s}_mps $finger a_up]
@@ -282,8 +353,8 @@ proc stage {index} {
     }
     track a_up [lindex $up 0] [lindex $up end]
     rise ${s}_mps t_pbias
-    set down [list [drop ${s}_mn 0 b_down] [drop ${s}_mn 2 b_down] [drop ${s}_mnc 1 b_down] [drop ${s}_mnc 3 b_down] \
-        [drop ${s}_mnc 5 b_down]]
+    set down [list [drop ${s}_mn 0 b_down] [drop ${s}_mn 2 b_down] [drop ${s}_mnc 1 b_down] \
+        [drop ${s}_mnc 3 b_down] [drop ${s}_mnc 5 b_down]]
     lappend down [drop ${s}_mna 1 b_down]
     track b_down [lindex $down 0] [lindex $down end]
     foreach finger {0 2 4} {
@@ -305,7 +376,7 @@ proc stage {index} {
     # guard rings
     # Every ring is tied on metal1 from its left side, the pfet rings and the hold well to vdd and the nfet rings
     # to vss, which is the block's only substrate tap.
-    foreach name {mpa mpb mps} {
+    foreach name {mp0 mp1 mps} {
         tie ${s}_$name a_vdd
     }
     foreach name {mh0 mh1 mh2 mh3} {
@@ -351,17 +422,17 @@ tie bias_mbp a_vdd
 tie bias_mbc b_vss
 tie bias_mba b_vss
 
-# The capacitor's top plate reaches vdd on metal4 over the nfet row.
+# The capacitor's top plate reaches the vdd track of channel B on metal4, below the vss strap.
 set vdd_x [expr {$bias_x0 + 4.1}]
-rect m4 [expr {$vdd_x - 0.25}] [expr {$cap_bottom + 3.0}] [expr {$vdd_x + 0.25}] [expr {$track(a_vdd) + 0.25}]
-via3 $vdd_x $track(a_vdd)
-via2 $vdd_x $track(a_vdd)
+rect m4 [expr {$vdd_x - 0.25}] [expr {$cap_bottom + 3.0}] [expr {$vdd_x + 0.25}] [expr {$track(b_vdd) + 0.25}]
+via3 $vdd_x $track(b_vdd)
+via2 $vdd_x $track(b_vdd)
 
 # NWELL
 # One well over the whole pfet row, so the guard rings share it and no gap between wells is narrower than the
 # well spacing.
 rect nwell [expr {$bias_x0 + 4.8}] [expr {$prow_y - 0.6}] [expr {$stage_x0 + 2 * $stage_pitch + 21.7}] \
-    [expr {$prow_y + 6.9}]
+    [expr {$prow_y + 7.3}]
 
 # SHARED TRACKS
 # Supplies, vctrl, pbias and the band bits run across the block. The strap at the left edge joins the three vdd
@@ -370,8 +441,9 @@ set last [expr {$right_end - 0.5}]
 foreach name {a_vdd a_vddg a_vctrl a_band3 a_band2 a_band1 a_band0 b_vss b_vdd} {
     track $name 0.3 $last
 }
-track t_pbias [gate_x bias_mbp] [expr {$stage_x0 + 2 * $stage_pitch + 6.5}]
-track t_ring [expr {$stage_x0 + 0.3}] [expr {$stage_x0 + 2 * $stage_pitch + 3.3}]
+track t_pbias [gate_x bias_mbp] [gate_x s2_mps]
+rect m4 [expr {$stage_x0 + 0.05}] [expr {$track(t_ring) - 0.15}] [expr {$stage_x0 + 2 * $stage_pitch + 3.55}] \
+    [expr {$track(t_ring) + 0.15}]
 
 set strap_x 1.3
 riser $strap_x $track(b_vdd) $track(a_vdd)
@@ -379,20 +451,93 @@ via2 $strap_x $track(b_vdd)
 via2 $strap_x $track(a_vddg)
 via2 $strap_x $track(a_vdd)
 
+# SUPPLY STRAPS
+# vdd and vss run on metal4 over the pfet and nfet rows and drop to their metal2 tracks through via stacks that
+# run along each stage's starving devices and band switches, and through two-cut stacks at the bias branch, so no
+# supply current runs far on metal2. The kit's technology LEF (sky130_fd_sc_hd, DCCURRENTDENSITY AVERAGE at Tj
+# 90 C) allows metal4 6.8 mA/um, metal2 2.8 mA/um and a via2 or via3 cut 0.48 mA. A 3 um strap carries 20 mA
+# against the ring's 1.8 mA at most, which leaves room for the lower limit at 125 C, and no cut or metal2 stretch
+# between stacks carries more than 0.3 mA.
+# The vss strap keeps clear of the bias capacitor's vdd riser, so it reaches its stacks in channel B on stubs.
+set strap_width 3.0
+array set strap {vdd 32.15 vss 19.6}
+foreach index {0 1 2} {
+    set s "s$index"
+    set xs [expr {$stage_x0 + $index * $stage_pitch}]
+    stack a_vdd [strip_x ${s}_mps 1] [strip_x ${s}_mps 17] $s
+    stack b_vss [expr {$xs + 12.5}] [strip_x ${s}_mna 1] $s
+}
+foreach finger {1 5} {
+    set x [strip_x bias_mbp $finger]
+    stack a_vdd [expr {$x - 0.3}] [expr {$x + 0.3}] bias
+}
+stack b_vss 10.9 11.5 bias
+foreach span $stacks(b_vss) {
+    lassign $span left right
+    rect m4 [expr {$left - 0.25}] [expr {$track(b_vss) - 0.25}] [expr {$right + 0.25}] [expr {$strap(vss) + 0.5}]
+}
+foreach net {vdd vss} {
+    rect m4 0 $strap($net) $right_end [expr {$strap($net) + $strap_width}]
+}
+
 # PORTS
-# In the schematic's order, each on its metal2 track at the left edge, and out on the third stage's output track
-# at the right edge.
-set ports [list \
-    vdd a_vdd 0.0 vss b_vss 0.0 vctrl a_vctrl 0.0 \
-    band3 a_band3 0.0 band2 a_band2 0.0 band1 a_band1 0.0 band0 a_band0 0.0 \
-    out a_out [expr {$right_end + 0.1}]]
+# In the schematic's order: the supplies on their straps at the left edge, the controls on their metal2 tracks
+# at the left edge, and out on the third stage's output track at the right edge.
 set number 0
+foreach net {vdd vss} {
+    box values 0um $strap($net)um 0.5um [expr {$strap($net) + $strap_width}]um
+    label $net c metal4
+    port make [incr number]
+}
+set ports [list \
+    vctrl a_vctrl 0.0 band3 a_band3 0.0 band2 a_band2 0.0 band1 a_band1 0.0 band0 a_band0 0.0 \
+    out a_out [expr {$right_end + 0.1}]]
 foreach {name net x} $ports {
     set y $track($net)
     box values ${x}um [expr {$y - 0.15}]um [expr {$x + 0.3}]um [expr {$y + 0.15}]um
     label $name c metal2
     port make [incr number]
 }
+
+# WIRING TABLE
+# The ring bench adds the resistance that the capacitance-only extraction leaves out, from this table: each
+# supply's strap with its port, and each via stack with the stage it feeds, its cuts, its stub and the metal2 run
+# to the farthest drop that it serves. The switching pair's gate fingers follow, with their contacted ends.
+proc served {drops stacks index} {
+    set worst 0
+    foreach drop $drops {
+        set distances [lmap span $stacks {
+            lassign $span left right
+            expr {max(0.0, $left - $drop, $drop - $right)}
+        }]
+        set near [tcl::mathfunc::min {*}$distances]
+        if {[lsearch -real $distances $near] == $index} {
+            set worst [expr {max($worst, $near)}]
+        }
+    }
+    return $worst
+}
+
+set table [open vco_wiring.txt w]
+puts $table "# strap NET LAYER WIDTH PORT_X, track NET LAYER WIDTH,"
+puts $table "# stack NET GROUP X CUTS TRACK_LENGTH STUB_WIDTH STUB_LENGTH, gate DEVICE TYPE WIDTH LENGTH ENDS (um)"
+foreach {net track_name} {vdd a_vdd vss b_vss} {
+    puts $table [format "strap %s metal4 %.3f 0.000" $net $strap_width]
+    puts $table "track $net metal2 0.300"
+    set index 0
+    foreach span $stacks($track_name) {
+        lassign $span left right cuts group
+        set stub [expr {max(0.0, $strap($net) - $track($track_name) - 0.25)}]
+        puts $table [format "stack %s %s %.3f %d %.3f %.3f %.3f" $net $group [expr {0.5 * ($left + $right)}] $cuts \
+            [served $drops($track_name) $stacks($track_name) $index] [expr {$right - $left + 0.5}] $stub]
+        incr index
+    }
+}
+foreach name {mp mn} {
+    lassign $size($name) type w l nf
+    puts $table [format "gate %s %s %.3f %.3f %d" $name $type $w $l [expr {$name in $both_ends ? 2 : 1}]]
+}
+close $table
 
 # OUTPUT
 gds write vco.gds

@@ -32,11 +32,15 @@ def plan(band, share, period):
 
 def sweep(corner, runs, name):
     """Frequencies and ring currents for the runs, with one longer retry of any that gave too few edges."""
-    frequency, current = ring.measure_runs(corner, runs, name, start=START, timeout=TIMEOUT)
+    return sweep_netlist(corner, runs, name, None)
+
+
+def sweep_netlist(corner, runs, name, netlist):
+    frequency, current = ring.measure_runs(corner, runs, name, start=START, timeout=TIMEOUT, netlist=netlist)
     short = [index for index, f in enumerate(frequency) if f * (runs[index].stop - START) < CYCLES]
     if short:
         longer = [run._replace(stop=START + RETRY_STRETCH * (run.stop - START)) for run in (runs[index] for index in short)]
-        again, drawn = ring.measure_runs(corner, longer, f"{name}_retry", start=START, timeout=TIMEOUT)
+        again, drawn = ring.measure_runs(corner, longer, f"{name}_retry", start=START, timeout=TIMEOUT, netlist=netlist)
         frequency[short], current[short] = again, drawn
     return frequency, current
 
@@ -79,6 +83,23 @@ def main():
     # DRIFT AFTER START
     edges = ring.drift_edges(corner, lock, 0.50, min(ring.STEP, expected / DRIFT_STEPS_PER_CYCLE), "drift")
 
+    # BAND 0 WITH TRACK AND GATE RESISTANCE
+    # An estimate: the extraction holds capacitance only, so the rails' and the ring gates' resistance from the
+    # layout's own wiring table is put back as resistors in a copy of the netlist in this run's folder.
+    if not ring.WIRING.is_file():
+        raise spice.SimulationError(f"{ring.WIRING} does not exist; run make layout first")
+    try:
+        kit = ring.kit_figures(corner.header.read_text(errors="replace"))
+        wiring = ring.read_wiring(ring.WIRING.read_text(errors="replace"), kit)
+        resistive = ring.with_resistance(corner.netlist.read_text(errors="replace"), wiring)
+    except measure.MeasureError as error:
+        raise spice.SimulationError(f"resistance estimate: {error}") from None
+    netlist = corner.folder / "cells_resistance.spice"
+    netlist.write_text(resistive)
+    with_resistance, _ = sweep_netlist(corner, [plan(0, HIGH, periods[0])], "resistance", netlist)
+    if with_resistance[0] <= 0:
+        raise spice.SimulationError("the ring did not oscillate in band 0 with its track and gate resistance")
+
     try:
         f_low, f_high = ring.coverage(low, high)
         overlap = float(np.min(ring.overlaps(low, high)))
@@ -99,6 +120,13 @@ def main():
     print(f"supply_ratio = {pushing:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"period_drift_pct = {drift:.4f}")
+    print(f"f_high_resistance_ghz = {with_resistance[0] / 1e9:.4f}")
+    print(f"resistance_loss_pct = {100 * (1 - with_resistance[0] / high[0]):.2f}")
+    for net in ring.RAILS:
+        group, ohms = wiring.farthest(net)
+        print(f"rail_{net}_{group}_ohm = {ohms:.2f}")
+    for (kind, width, length), ohms in sorted(wiring.gates.items()):
+        print(f"gate_{kind}_ohm = {ohms:.1f}")
     print(f"ring bench took {monotonic() - began:.0f} s", file=sys.stderr)
 
 
