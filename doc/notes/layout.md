@@ -8,74 +8,124 @@ The ring (`cells/vco.spice`) is drawn by `layout/vco.tcl`, a Magic script that p
 
 ## Floorplan
 
-The block is 113.5 um wide and 40.75 um high. From the bottom, the rows are:
+The block is 113.5 um wide and 41.75 um high. From the bottom, the rows are:
 
 - the band capacitors, 2.4 um wide and 2 um high, in columns, with band 0 below band 1,
 - channel B, the metal2 tracks of the nfet sources and drains and the switch nodes,
-- the nfet row: the inverter's nfet as two fingers with a shared drain, the four holds in one well, the band switches and the two starving legs,
+- the nfet row: the inverter's nfet as two fingers with a shared drain, the four holds in one well, the band switches and the two starving legs, with the vss strap over its lower half,
 - channel A, the nfet gate tracks below and the pfet source and drain tracks above,
-- the pfet row: the inverter's pfet as two devices and the 18-finger starving pfet,
-- channel T, the pfet gate tracks and the ring track from the third stage back to the first.
+- the pfet row: the inverter's pfet as two devices and the 18-finger starving pfet, with the vdd strap over channel A's top track and the row's lower part,
+- channel T, the pfet gate tracks, and on metal4 the ring track from the third stage back to the first.
 
-Every terminal drops to its track on metal1, metal3 risers join tracks across rows, and metal4 joins the top plates. The choices behind it:
+Every terminal drops to its track on metal1, metal3 risers join tracks across rows, and metal4 joins the top plates and carries the supplies. The choices behind it:
 
-- The three stages are drawn alike and side by side, so every ring node sees the same devices, tracks and bank. The third stage's output also runs back along the ring track, about 67 um, which the other two nodes do not carry.
+- The three stages are drawn alike and side by side, so every ring node sees the same devices, tracks and bank. The third stage's output also runs back along the ring track, about 67 um, which the other two nodes do not carry (see Wiring of the ring nodes).
 - The inverter pair sits at the left end of its stage beside the input riser, so the input tracks are short and the output leaves on one channel A track to the next stage.
 - The band switches and their holds share the nfet row above their own capacitor columns. Each switch node is one short riser from the bank's bottom plate to a channel B track that reaches its switch and its hold. With the holds in the pfet row, the first drawing carried each switch node through the nfet row to channel A.
 - Each guard ring is tied on metal1 from its left side, the pfet rings and the hold wells to vdd and the nfet rings to vss, which is the only substrate tap.
-- The bias branch sits left of the first stage in the same rows. Its 10 x 10 um capacitor fills the capacitor row there, pbias runs on one riser from its bottom plate to the pfet gate track, and its top plate reaches vdd on metal4.
+- The bias branch sits left of the first stage in the same rows. Its 10 x 10 um capacitor fills the capacitor row there, pbias runs on one riser from its bottom plate to the pfet gate track, and its top plate reaches channel B's vdd track on metal4, below the vss strap.
 - Columns of different banks keep 3.1 um between their units and band 0 sits 3.6 um below band 1, because a MIM must keep 1.34 um from metal3 of another net. A unit wider than 2 um moves each column right by the growth of the columns left of it (`grow` in the script).
 
 | port | metal | place |
 |---|---|---|
-| vdd | metal2 | left edge, channel A, top track |
-| vss | metal2 | left edge, channel B |
+| vdd | metal4 | left edge, the vdd strap over the pfet row |
+| vss | metal4 | left edge, the vss strap over the nfet row |
 | vctrl | metal2 | left edge, channel A |
 | band3 to band0 | metal2 | left edge, channel A, lowest four tracks |
 | out | metal2 | right edge, channel A, the third stage's output track |
 
+## Supplies and gates
+
+A capacitance-only extraction hides the resistance of the supply tracks and of the gate poly, so both are drawn to keep it small, and the ring bench estimates what is left (next section).
+
+- vdd and vss run on metal4 straps, 3 um wide, across the whole block. The vdd strap covers channel A's vdd track and the bottom of the pfet row, and the vss strap the lower half of the nfet row. Their ports are on the straps at the left edge.
+- Each stage has one via stack (via2 and via3) on each supply track: 22 cuts along the starving pfet's fingers on vdd and 31 cuts from the band switches to the always-on leg on vss. The bias branch has two stacks of 2 cuts on vdd and one on vss. The vss strap reaches its stacks in channel B on metal4 stubs, because the bias capacitor's vdd riser crosses channel B on metal4 at the left.
+- The kit's technology LEF for sky130_fd_sc_hd gives the average current limits at Tj = 90 °C: 6.8 mA/um of metal4, 2.8 mA/um of metal2 and 0.48 mA a via2 or via3 cut. A 3 um strap carries 20 mA against the ring's 1.8 mA at most, which leaves room for the lower limit at 125 °C. A stage's share, under 0.6 mA, spreads over 22 or 31 cuts, and no metal2 stretch between a stack and a drop carries more than a few fingers' current. The old 0.3 um metal2 rails carried up to 1.8 mA against their 0.84 mA.
+- The inverter pfets' gates (two 5 um fingers at 0.15 um) are contacted at both ends. The bottom pad of each finger sits between the two drops, so the drops come down on 0.23 um metal1 at the device's outer edges, 0.15 um from the pad and the guard ring, and the guard ring's tie moves 0.03 um left. A via on the bottom pad takes the gate on metal2 to the stage's input riser.
+- The inverter nfet's gates (two 5 um fingers at 0.3 um) keep their contacts on top. Bottom contacts were drawn twice and cost more speed in wiring than their lower resistance won (see Straps and gate contacts, attempts). mn's drain reaches the output riser on metal2 beside the device.
+
+## Resistance estimate
+
+`make layout` writes `build/layout/vco_wiring.txt` beside the GDS, from the script's own numbers, so no width or length is typed twice. It holds:
+
+| row | fields | use |
+|---|---|---|
+| strap | net, layer, width, port place | strap resistance per um and where its port is |
+| track | net, layer, width | the metal2 track under the stacks |
+| stack | net, group, place, cuts, track length, stub width, stub length | one via stack: the stage (s0 to s2) or the bias branch it feeds, its via2 and via3 cuts, the metal2 run to the farthest drop that it serves and its stub |
+| gate | device, type, finger width, length, contacted ends | a switching device's gate finger |
+
+The ring bench (`lahfwd/ring.py`) takes the kit's figures for the corner from the model files that signoff's header loads: the sheet and cut resistances from `libs.tech/combined/continuous/parameters_res_{nom,high,low}.spice` under $PDK_ROOT (nominal plus corner_factor times the step, so the res corner of ss_125C_1v71 and ff_n40C_1v89 is taken), and their temperature coefficients from `models_resistors.spice` beside it, at the header's .temp against the models' 30 °C. Widths are taken as drawn, with no etch bias. A licon on poly is 145 Ohm and an mcon 9.3 Ohm at typical. The bench then copies the extracted netlist into its run folder with:
+
+- each rail as a ladder: the strap from the port past every stack in order, and from each stack its stub, its cuts in parallel and its metal2 run to the devices of its group, which are told apart by their nets (xs1_ to xs3_ for the stages, the rest for the bias branch). Capacitance to a rail stays on the port. The drops' own via1 and the devices' contacts are left out.
+- each finger of a device whose gate is a ring node behind its own resistor, (licon + mcon) / ends + Rsheet W / L / k, with k = 3 for one contacted end and 12 for two, the usual share of a distributed gate.
+
+It runs band 0 at 0.60 VDD on that netlist and prints `f_high_resistance_ghz`, held by the project row band_high_resistance (at least 1.2 GHz), with the loss against the extraction alone, the resistance from each port to the farthest stage and the gate resistance per finger. The ring nodes' own tracks, pbias, vctrl and the always-on legs' gate track are left out. The 67 um ring track is about 16 Ohm at ss_125C_1v71 against some 45 fF, under 1 ps.
+
+Figures of `LAHFWD_RUNS=off signoff sim signoff/lahfwd.toml ring --corner C -j 1 --out build/h/final_ring_C` at the commit that added the estimate, extracted ring with the estimated resistance:
+
+| corner | f_high_ghz (extraction) | f_high_resistance_ghz | loss (%) | vdd to s2 (Ohm) | vss to s2 (Ohm) | pfet finger (Ohm) | nfet finger (Ohm) |
+|---|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 1.6431 | 1.5982 | 2.73 | 2.07 | 1.78 | 210.5 | 421.1 |
+| ss_125C_1v71 | 1.2382 | 1.2026 | 2.88 | 3.38 | 2.88 | 294.7 | 589.4 |
+| ff_n40C_1v89 | 2.2281 | 2.1728 | 2.48 | 1.25 | 1.08 | 141.0 | 282.0 |
+
+band_high_resistance is met at every corner, by 0.2% at ss_125C_1v71. Drawing 2 of the attempts below lost 2.0% of band 0 at that corner to the nfet's one-end gate resistance alone, so the nfet's gate is where more margin would come from. The same bench with each rail as one worst path from its port carrying all the current, the first version of the estimate, gave 1.1978 GHz at ss_125C_1v71 on the same drawing (`--out build/h/ring_ss_125C_1v71`).
+
 ## Checks
 
-`signoff run signoff/vco.toml` on the working tree above 19f0a56 with the cells and script described here, the ring of the last attempt under Re-centring the bands (report in `build/signoff/vco/report.json`, kept as build/run5/signoff_vco_folder):
+`LAHFWD_RUNS=off signoff run signoff/vco.toml` on the drawing described here, with the script of the commit that added the straps (report in `build/signoff/vco/report.json`, kept as build/h/vco_signoff_folder):
 
 | check | result |
 |---|---|
 | drc | pass, KLayout deck and Magic's full rules |
 | lvs | pass |
-| pex | pass, 538.0 fF of wiring (vco.wiring_fF), capacitance only |
-| vco.area_um2 | 4625.1 (113.5 by 40.75 um) |
-| ring_cell_overlap | 16.32, 15.34 and 16.07% at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89, extraction |
+| pex | pass, 567.3 fF of wiring (vco.wiring_fF), capacitance only |
+| vco.area_um2 | 4738.6 (113.5 by 41.75 um) |
+| ring_cell_overlap | 16.55, 15.58 and 16.30% at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89, extraction |
 | faults | band_contact caught by lvs |
 
-The run ends SIGNOFF PASS.
+The run ends SIGNOFF PASS. The drawing before the straps gave 538.0 fF, 4625.1 um2 (113.5 by 40.75 um) and ring_cell_overlap 16.32, 15.34 and 16.07%.
 
 The extraction's wiring on the nodes that set the bands, from the same run's netlist, in fF, each node's capacitance to every other net summed:
 
 | node | wiring |
 |---|---|
-| ring1, ring2 | 37.8, 38.0 |
-| out (with the ring track) | 48.1 |
-| sw3, sw2, sw1, sw0 (each stage) | 17.3, 10.9, 7.6, 6.3 |
-| up, down (each stage) | 23.1, 16.2 |
-| pbias | 70.8 |
+| ring1, ring2 | 39.4, 39.6 |
+| out (with the ring track) | 46.6 |
+| sw3, sw2, sw1, sw0 (first stage) | 17.5, 11.0, 7.7, 6.4 |
+| up, down (first stage) | 24.0, 16.6 |
+| pbias | 71.3 |
 
 The schematic estimated 5 fF on a ring node and 1 to 3 fF on a switch node. A switch node's wiring includes its bottom plate, and in band 0 every switch node is held to its stage output, so all of it loads the ring node there. The coupling from a ring node to its own switch nodes (0.9 to 1.3 fF a unit) adds to the bank in the bands that use it.
 
+## Wiring of the ring nodes
+
+The third stage's output carries the 67 um ring track back to the first stage, which the other ring nodes do not. On the drawing before the straps that track ran on metal2 0.3 um from pbias, and out carried 6.5 fF to pbias. The ring track now runs on metal4, 1.3 um above the pbias track, which takes out's coupling to pbias to 1.4 fF. Equal wiring was not reached, because most of the track's capacitance is its fringe to the substrate and the supplies, which a longer return on any layer keeps.
+
+| node | before (fF) | after (fF) | to pbias, before (fF) | to pbias, after (fF) |
+|---|---|---|---|---|
+| ring1 | 37.8 | 39.4 | 0.56 | 0.56 |
+| ring2 | 38.0 | 39.6 | 0.60 | 0.42 |
+| out | 48.1 | 46.6 | 6.53 | 1.38 |
+
+Both are extracted netlists, each node's capacitance to every other net summed. Before is the signed-off extraction of the drawing at 1ce2368 (the run under Checks of that drawing, 538.0 fF in all), which `signoff extract signoff/vco.toml vco` on that script gives again to the last digit. After is the netlist of the run under Checks. The 1.6 fF more on ring1 and ring2 is mostly their coupling to vdd (+1.4 fF), from the pfets' bottom gate contacts beside their guard rings and the vdd strap over the input risers.
+
 ## Bands on the extraction
 
-`signoff sim signoff/lahfwd.toml ring --corner C -j 3 --out build/a5/ring_C` at ss_125C_1v71 and ff_n40C_1v89 and `-j 2 --out build/run5/ring_tt` at tt_027C_1v80, with vco extracted and vcobuf on its schematic. The bench runs each corner at wire_scale = 1 and 2, and the two agree within 0.1% because the ring has no estimated wire loads left. Figures at wire_scale = 1:
+`LAHFWD_RUNS=off signoff sim signoff/lahfwd.toml ring --corner C -j 1 --out build/h/final_ring_C` at the three corners, with vco extracted and vcobuf on its schematic, the same runs as under Resistance estimate. The bench runs each corner at wire_scale = 1 and 2, and the two agree within 0.03% because the ring has no estimated wire loads left. Figures at wire_scale = 1:
 
 | corner | f_low_ghz | f_high_ghz | overlap_min_pct | floor_ratio | lock band | Kvco (MHz/V) | Kvco/f (1/V) | supply_ratio | ring power (mW) | period_drift_pct |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | 0.476 | 1.664 | 16.31 | 0.796 | 2 | 994 | 0.802 | 1.262 | 1.959 | -0.0002 |
-| ss_125C_1v71 | 0.317 | 1.254 | 15.33 | 0.775 | 0 | 886 | 0.781 | 1.246 | 1.349 | 0.0005 |
-| ff_n40C_1v89 | 0.734 | 2.256 | 16.15 | 0.806 | 8 | 904 | 0.762 | 1.233 | 2.884 | 0.0002 |
+| tt_027C_1v80 | 0.4738 | 1.6431 | 16.55 | 0.796 | 2 | 986 | 0.803 | 1.259 | 1.956 | -0.0001 |
+| ss_125C_1v71 | 0.3158 | 1.2382 | 15.56 | 0.775 | 0 | 878 | 0.785 | 1.242 | 1.347 | -0.0003 |
+| ff_n40C_1v89 | 0.7307 | 2.2281 | 16.37 | 0.806 | 8 | 900 | 0.764 | 1.230 | 2.882 | 0.0000 |
 
-band_low, band_high, band_overlap and ring_floor are met at every corner. The margins are 4.5% on band_high at ss_125C_1v71 and 8.3% on band_low at ff_n40C_1v89. Kvco/f is 0.76 to 0.80 per volt, inside the 0.33 to 1.33 per volt that the trim can hold. ring_supply stays missed as before.
+band_low, band_high, band_overlap, ring_floor and band_high_resistance are met at every corner, and so are the wire_scale = 2 stretch rows. The margins are 3.2% on band_high at ss_125C_1v71 (4.5% before the straps) and 8.7% on band_low at ff_n40C_1v89. Kvco/f is 0.76 to 0.80 per volt, inside the 0.33 to 1.33 per volt that the trim can hold. ring_supply stays missed as before.
 
 ## Extracted against schematic
 
-The ratio of extracted to schematic frequency, per band, at the ends of the vctrl window. The extraction is the ring_cell bench of `signoff run signoff/vco.toml` above. The schematic is the same `cells/vco.spice` with the layout key off (`signoff sim build/lead/vco_schematic.toml ring_cell --corner C -j 1 --out build/run5/cell_sch_C`, a copy of signoff/vco.toml with `layout = ""` and no [[cell]] or [[fault]]), so the ratio holds the drawn wiring alone.
+The ratio of extracted to schematic frequency, per band, at the ends of the vctrl window, for the drawing before the straps (not run again on this one). The extraction is the ring_cell bench of that drawing's `signoff run signoff/vco.toml`. The schematic is the same `cells/vco.spice` with the layout key off (`signoff sim build/lead/vco_schematic.toml ring_cell --corner C -j 1 --out build/run5/cell_sch_C`, a copy of signoff/vco.toml with `layout = ""` and no [[cell]] or [[fault]]), so the ratio holds the drawn wiring alone.
 
 | band | tt 0.40 VDD | tt 0.60 VDD | ss 0.40 VDD | ss 0.60 VDD | ff 0.40 VDD | ff 0.60 VDD |
 |---|---|---|---|---|---|---|
@@ -108,21 +158,46 @@ The first drawing missed band_high by a wide margin, so the band plan was re-cen
 
 The ring was then redrawn for its phase noise, spending power headroom on it. Those attempts are in doc/notes/jitter.md (The ring against its share); the bands of the last one are given above.
 
+## Straps and gate contacts, attempts
+
+Each drawing was checked with the ring bench's own deck at ss_125C_1v71 (`lahfwd.ring.measure_runs`, band 0 at 0.60 VDD, 12 ns at a 16 ps step) on the netlist of `signoff extract signoff/vco.toml vco`, with the header of that corner from the vco sign-off, from a scratch script whose folders were not kept. "With resistance" is the first version of the estimate, each rail as one worst path from its port carrying all the current, which reads about 0.4% lower than the ladder that the bench now uses. All are extracted. The drawing before the straps gave 1.2536 GHz on the same terms, and the review gave 1.1701 GHz with its own estimate of the resistance.
+
+| attempt | ring1, out (fF) | extraction (GHz) | with resistance (GHz) |
+|---|---|---|---|
+| 1. straps on 2.5 um metal4 with two-cut stacks, t_in and pbias swapped in channel T to part the ring track from pbias, pfets as four single-finger 2.5 um devices, nfet as four 2.5 um fingers | 44.0, 51.5 | 1.1540 | 1.1131 |
+| 2. as 1 with the gates as before | 39.3, 47.1 | 1.2394 | 1.1664 |
+| 3. as 2 with the nfet as four 2.5 um fingers | 40.6, 48.4 | 1.1963 | 1.1404 |
+| 4. 3 um straps with stacks along the devices, channel T in its old order with the ring track 1.3 um above pbias, both gates contacted at both ends, the nfet's bottom pads through its input riser extended down across channel A | 41.6, 49.3 | 1.2059 | 1.1816 |
+| 5. as 4 with only the pfets contacted at both ends | 39.4, 47.3 | 1.2359 | 1.1955 |
+| 6. as 5 with the ring track on metal4 (this drawing) | 39.4, 46.6 | 1.2380 | 1.1977 |
+| 7. as 6 with the nfet's bottom pads joined to its top pads on metal2 round its left side | 41.0, 48.2 | 1.2168 | 1.1922 |
+| 8. as 6 with the vdd strap moved up off the pfets' bottom gate contacts, reached on stubs | 39.4, 46.7 | 1.2384 | 1.1980 |
+
+- Shorter fingers (1 and 3) cost more than they won. The pfet as four devices adds two guard rings beside the ring node's drains and a longer input track. The nfet of 2.5 um fingers alone slowed band 0 by 3.5% for 1.3 fF more wiring, more than the wiring explains; 2.5 and 5 um fingers fall in different width bins of the kit's models, and the cause was not traced further.
+- The straps and the swap (2) cost 1.1% of band 0, mostly the ring nodes' coupling to the straps and to each other, with t_in next to the ring track. With two-cut stacks the worst-path rail was 11 Ohm at ss_125C_1v71 and cost 2.4% of band 0, so the stacks were run along the devices (22 and 31 cuts) and the straps widened to 3 um, which took it to about 3.5 Ohm.
+- The nfet's bottom contacts (4 and 7) add 1.2 to 1.6 fF to every ring node however they are joined, which costs more than their lower gate resistance wins. With only the pfets contacted at both ends (5), band 0 is 0.3% slower than 2 on the extraction alone and 2.5% faster with resistance, the stacks' and straps' share included.
+- The ring track on metal4 (6) gained 0.2% and took out's coupling to pbias from 3.0 to 1.4 fF.
+- Drawing 8 gave the same speed as 6 and was not kept.
+
 ## Problems met
 
 - The kit's MIM generator draws no side under 2 um and clamps the fixed unit's 1.9 um side with a warning, so the first drawing carried a 2.38 x 2.0 um fixed unit of the same area in the schematic too.
 - DRC capm.11 (a MIM within 1.34 um of another net's metal3) and met3.3d (metal3 within 0.4 um of a plate wider than 3 um) fired 840 times on the first drawing, between columns of different banks, between band 0 and band 1 and at the output via over the banks. The columns, rows and vias were spaced as given under Floorplan.
 - Magic's `load` takes a cell from the working folder if one is there, so a stale `vco.mag` under build/layout was read back and the GDS was half written. `make layout` now empties build/layout first, and since Magic exits 0 when its script fails, the target searches the log for errors and fails when the GDS is missing.
+- The generator staggers the gate pads of several 0.15 um fingers to both ends of a pfet even with bottom contacts off, so the first pfet of 2.5 um fingers had pads under its drops. DRC found metal1 spacing errors and LVS a short between the stage output and its up node. The pfet was drawn as four single-finger devices instead.
+- Generated with bottom contacts, a device is 0.35 um taller and its strips' metal1 starts 0.78 um above the box. The first drawing with bottom contacts had 88 diffusion spacing errors between an nfet moved left and the previous stage's always-on leg (0.2 um between guard ring taps, against 0.27), a metal3 notch of 0.1 um where t_in and the ring track met on the first stage's input riser, metal1 spacing of 0.135 um between a tie's via and a narrow drop, and an nwell gap at the top of the taller pfets. The nfet went back to its place, the ring track moved up, the tie moves 0.03 um left and the row's well reaches 0.4 um higher.
+- `make layout` while `signoff run` was running rewrote build/layout under it, and the run's drc then read a half-built layout. Layouts for trials were built in a copy of the project instead.
 - LVS matched at every drawing but one. The generator's fingers and the split devices (mp, the band 3 switch) merge into the schematic's single devices. A switching nfet of two 5/0.25 um fingers failed LVS, with the stage's output joined to a gate and two nets more in the layout than the schematic: the script's strip and pad positions follow the generator for 0.15 and 0.3 um lengths, and the attempt went on at 0.3 um rather than trace it.
 
 ## Planted fault
 
-`tests/faults/band_contact.patch` leaves out the via between the drain of the second stage's band 0 switch and its track. The [[fault]] entry in signoff/vco.toml applies it to a copy, runs `make layout` there and expects lvs to fail. On the first drawing, by hand in a copy, LVS gave FAIL with 30 nets in the layout against 29 in the schematic, the switch's drain and the rest of its node left unmatched. The full run under Checks reported the fault caught by lvs on the drawing described here.
+`tests/faults/band_contact.patch` leaves out the via between the drain of the second stage's band 0 switch and its track. The [[fault]] entry in signoff/vco.toml applies it to a copy, runs `make layout` there and expects lvs to fail. On the first drawing, by hand in a copy, LVS gave FAIL with 30 nets in the layout against 29 in the schematic, the switch's drain and the rest of its node left unmatched. The patch was made again for the straps' script, since the drop procedure it edits changed, and the run under Checks reported the fault caught by lvs.
 
 ## Runs on the whole IP, and what was not run
 
-`.ci/run` on a clean clone at c9b7094 (1052 s) ran every bench of signoff/lahfwd.toml at the three corners with this extraction of the ring, and every row met before the ring was drawn is still met there (README, Results). The loop bench at ss_125C_1v71 was also run on its own before it (`signoff sim signoff/lahfwd.toml loop --corner ss_125C_1v71 -j 2 --out build/run5/loop_ss`) and gave the same figures.
+`.ci/run` on a clean clone at c9b7094 (1052 s) ran every bench of signoff/lahfwd.toml at the three corners with the extraction of the drawing before the straps, and every row met before the ring was drawn was still met there (README, Results). The loop bench at ss_125C_1v71 was also run on its own before it (`signoff sim signoff/lahfwd.toml loop --corner ss_125C_1v71 -j 2 --out build/run5/loop_ss`) and gave the same figures.
 
+- On the strapped drawing only the ring bench (three corners) and `signoff run signoff/vco.toml` were run. The pump, model, loop and bypass benches, which hold the ring's extraction, and the whole `signoff run signoff/lahfwd.toml` were not run on it. Band 0 at ss_125C_1v71 is 1.3% slower than before, which those benches have not seen.
 - The crossing corners (`make crossings`) and `make loop-full` were not run on the drawn ring.
-- The extraction is capacitance only, so the wire resistance of the ring nodes is not simulated.
+- The extraction is capacitance only. The rails' and the ring gates' resistance is an estimate in the ring bench alone, and every other bench simulates the ring without it.
 - Density and antenna rules are not run by the sign-off's drc.
