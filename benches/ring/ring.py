@@ -30,12 +30,8 @@ def plan(band, share, period):
     return ring.Run(band, share, START + (CYCLES + 2) * expected, min(ring.STEP, expected / STEPS_PER_CYCLE))
 
 
-def sweep(corner, runs, name):
+def sweep(corner, runs, name, netlist=None):
     """Frequencies and ring currents for the runs, with one longer retry of any that gave too few edges."""
-    return sweep_netlist(corner, runs, name, None)
-
-
-def sweep_netlist(corner, runs, name, netlist):
     frequency, current = ring.measure_runs(corner, runs, name, start=START, timeout=TIMEOUT, netlist=netlist)
     short = [index for index, f in enumerate(frequency) if f * (runs[index].stop - START) < CYCLES]
     if short:
@@ -96,7 +92,7 @@ def main():
         raise spice.SimulationError(f"resistance estimate: {error}") from None
     netlist = corner.folder / "cells_resistance.spice"
     netlist.write_text(resistive)
-    with_resistance, _ = sweep_netlist(corner, [plan(0, HIGH, periods[0])], "resistance", netlist)
+    with_resistance, _ = sweep(corner, [plan(0, HIGH, periods[0])], "resistance", netlist)
     if with_resistance[0] <= 0:
         raise spice.SimulationError("the ring did not oscillate in band 0 with its track and gate resistance")
 
