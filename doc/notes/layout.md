@@ -62,7 +62,7 @@ The ring bench (`lahfwd/ring.py`) takes the kit's figures for the corner from th
 
 It runs band 0 at 0.60 VDD on that netlist and prints `f_high_resistance_ghz`, held by the project row band_high_resistance (at least 1.2 GHz), with the loss against the extraction alone, the resistance from each port to the farthest stage and the gate resistance per finger. The ring nodes' own tracks, pbias, vctrl and the always-on legs' gate track are left out. The 67 um ring track is about 16 Ohm at ss_125C_1v71 against some 45 fF, under 1 ps.
 
-Figures of `LAHFWD_RUNS=off signoff sim signoff/lahfwd.toml ring --corner C -j 1 --out build/h/final_ring_C` at the commit that added the estimate, extracted ring with the estimated resistance:
+Figures of `LAHFWD_RUNS=off signoff sim signoff/lahfwd.toml ring --corner C -j 1 --out build/h/final_ring_C` at the commit that added the estimate, run again with the same figures at the next commit (`--out build/h/last_ring_C`), extracted ring with the estimated resistance:
 
 | corner | f_high_ghz (extraction) | f_high_resistance_ghz | loss (%) | vdd to s2 (Ohm) | vss to s2 (Ohm) | pfet finger (Ohm) | nfet finger (Ohm) |
 |---|---|---|---|---|---|---|---|
