@@ -178,6 +178,7 @@ Each drawing was checked with the ring bench's own deck at ss_125C_1v71 (`lahfwd
 - The nfet's bottom contacts (4 and 7) add 1.2 to 1.6 fF to every ring node however they are joined, which costs more than their lower gate resistance wins. With only the pfets contacted at both ends (5), band 0 is 0.3% slower than 2 on the extraction alone and 2.5% faster with resistance, the stacks' and straps' share included.
 - The ring track on metal4 (6) gained 0.2% and took out's coupling to pbias from 3.0 to 1.4 fF.
 - Drawing 8 gave the same speed as 6 and was not kept.
+- From drawing 4 on, mn's drain reaches the output riser on metal2 beside the device. Dropping it to channel B as before, on drawing 6, added 0.6 fF to every ring node and gave 1.1962 against 1.2024 GHz with resistance (the ladder estimate that the bench uses, same scratch deck), so the metal2 tap stays.
 
 ## Problems met
 
