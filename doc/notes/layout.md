@@ -109,7 +109,7 @@ The third stage's output carries the 67 um ring track back to the first stage, w
 | ring2 | 38.0 | 39.6 | 0.60 | 0.42 |
 | out | 48.1 | 46.6 | 6.53 | 1.38 |
 
-Both are extracted netlists, each node's capacitance to every other net summed. Before is the signed-off extraction of the drawing at 1ce2368 (the run under Checks of that drawing, 538.0 fF in all), which `signoff extract signoff/vco.toml vco` on that script gives again to the last digit. After is the netlist of the run under Checks. The 1.6 fF more on ring1 and ring2 is mostly their coupling to vdd (+1.4 fF), from the pfets' bottom gate contacts beside their guard rings and the vdd strap over the input risers.
+Both are extracted netlists, each node's capacitance to every other net summed. Before is the extraction of the script at 1ce2368 by `signoff extract signoff/vco.toml vco`, which gives the signed-off figures of that drawing again (538.0 fF in all, and the ring nodes as in its Checks table). After is the netlist of the run under Checks. The 1.6 fF more on ring1 and ring2 is mostly their coupling to vdd (+1.4 fF), from the pfets' bottom gate contacts beside their guard rings and the vdd strap over the input risers.
 
 ## Bands on the extraction
 
@@ -185,8 +185,8 @@ Each drawing was checked with the ring bench's own deck at ss_125C_1v71 (`lahfwd
 - The kit's MIM generator draws no side under 2 um and clamps the fixed unit's 1.9 um side with a warning, so the first drawing carried a 2.38 x 2.0 um fixed unit of the same area in the schematic too.
 - DRC capm.11 (a MIM within 1.34 um of another net's metal3) and met3.3d (metal3 within 0.4 um of a plate wider than 3 um) fired 840 times on the first drawing, between columns of different banks, between band 0 and band 1 and at the output via over the banks. The columns, rows and vias were spaced as given under Floorplan.
 - Magic's `load` takes a cell from the working folder if one is there, so a stale `vco.mag` under build/layout was read back and the GDS was half written. `make layout` now empties build/layout first, and since Magic exits 0 when its script fails, the target searches the log for errors and fails when the GDS is missing.
-- The generator staggers the gate pads of several 0.15 um fingers to both ends of a pfet even with bottom contacts off, so the first pfet of 2.5 um fingers had pads under its drops. DRC found metal1 spacing errors and LVS a short between the stage output and its up node. The pfet was drawn as four single-finger devices instead.
-- Generated with bottom contacts, a device is 0.35 um taller and its strips' metal1 starts 0.78 um above the box. The first drawing with bottom contacts had 88 diffusion spacing errors between an nfet moved left and the previous stage's always-on leg (0.2 um between guard ring taps, against 0.27), a metal3 notch of 0.1 um where t_in and the ring track met on the first stage's input riser, metal1 spacing of 0.135 um between a tie's via and a narrow drop, and an nwell gap at the top of the taller pfets. The nfet went back to its place, the ring track moved up, the tie moves 0.03 um left and the row's well reaches 0.4 um higher.
+- The generator staggers the gate pads of several 0.15 um fingers to both ends of a pfet even with bottom contacts off, and its strips' pitch is then 0.48 um, not l + 0.29. The first pfet of 2.5 um fingers had pads under its drops: DRC found metal1 spacing errors, and LVS found the ring nodes joined to the pfets' gates. The pfet was drawn as four single-finger devices instead.
+- The first drawings met DRC errors of their own. With the nfet of four fingers moved 0.8 um left, 88 diffusion spacing errors against the previous stage's always-on leg (0.2 um between guard ring taps, against 0.27). With t_in next to the ring track, a 0.1 um metal3 notch between their vias on the first stage's input riser. With bottom contacts, which make a device 0.35 um taller and start its strips' metal1 0.78 um above its box, 0.135 um of metal1 between a tie's via and a narrow drop and an nwell gap at the top of the taller pfets. The nfet went back to its place, channel T back to its order, the tie moves 0.03 um left and the row's well reaches 0.4 um higher.
 - `make layout` while `signoff run` was running rewrote build/layout under it, and the run's drc then read a half-built layout. Layouts for trials were built in a copy of the project instead.
 - LVS matched at every drawing but one. The generator's fingers and the split devices (mp, the band 3 switch) merge into the schematic's single devices. A switching nfet of two 5/0.25 um fingers failed LVS, with the stage's output joined to a gate and two nets more in the layout than the schematic: the script's strip and pad positions follow the generator for 0.15 and 0.3 um lengths, and the attempt went on at 0.3 um rather than trace it.
 
