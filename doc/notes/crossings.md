@@ -2,7 +2,37 @@
 
 `make crossings` runs the block benches (ring, pump, divider, gate) at the crossings of the specification's ranges that the three sign-off corners do not visit (benches/crossings/corners.toml): slow and cold, fast and hot at 1.71 V, and the passives against the transistors. The pump runs without mismatch samples (`--samples 0`). It is not part of CI.
 
-It was run once, on the cells of commit 46c02c8 (schematics, junction areas, estimated wire loads; the ring and divider benches at wire_scale 1 and 2). The logs were in build/crossings/, which is not committed. The make target exits 1, because rows miss.
+The logs are in build/crossings/, which is not committed. The make target exits 1, because rows miss.
+
+## The drawn ring at the crossings
+
+The ring and pump benches were run at the four crossings on the strapped ring of c0ff5f3, extracted with capacitance only and with every other block on its schematic, one run a crossing:
+
+    make layout
+    signoff sim benches/crossings/corners.toml ring pump --corner C --samples 0 -j 1 --out build/crossings/C
+
+The four ran side by side in 11 minutes. The ring bench runs each crossing at wire_scale 1 and 2, and the two agree within 0.03%, so only wire_scale 1 is given. The pump runs without mismatch samples, so phase_error_ps below is the nominal static phase error and not the row phase_error_pump. signoff labels every figure "schematic", because the other blocks are schematics. The divider and gate benches hold no ring and were not run again.
+
+| row | limit | ss_n40C_1v71 | ff_125C_1v71 | ss_125C_1v71_rc_low | ff_n40C_1v89_rc_high |
+|---|---|---|---|---|---|
+| band_low (GHz) | at most 0.8 | 0.3325 | 0.5285 | 0.4068 | 0.5678 |
+| band_high (GHz) | at least 1.2 | 1.3034 | 1.6140 | 1.2537 | 2.2034 |
+| band_overlap (%) | at least 3 | 14.37 | 15.58 | 18.41 | 13.25 |
+| band_high_resistance (GHz, estimate) | at least 1.2 | 1.2673 | 1.5803 | 1.2337 | 2.1059 |
+| ring_floor | at least 0.6 | 0.874 | 0.767 | 0.779 | 0.803 |
+| ring_supply | at most 0.333 | **1.568** | **1.187** | **1.248** | **1.256** |
+| period_drift_pct (no row) | | 0.0012 | 0.0004 | 0.0005 | 0.0007 |
+| ref_spur (dBc) | at most -35 | -50.69 | -64.51 | -57.89 | -59.09 |
+| pump_mismatch (%) | at most 5 | 0.88 | 0.84 | 0.89 | 0.23 |
+| phase_error_ps, nominal (no row) | | 32.17 | 18.14 | 23.37 | 58.64 |
+| bias_kick (mV) | at most 100 | 5.9 | 5.6 | 4.2 | 12.0 |
+| bias_current (%) | at most 20 | **27.2** | **44.0** | **44.6** | **24.8** |
+
+Every band row is met at every crossing on the drawn ring, so crossing_band_overlap stays off the pending list. The tightest band figure at the crossings is band_high_resistance at ss_125C_1v71_rc_low, 1.2337 GHz, above the 1.2026 GHz of the sign-off corner ss_125C_1v71 (doc/notes/layout.md). The two misses are those of the earlier runs below, ring_supply and bias_current, both on the pending list.
+
+## Schematic ring, before it was drawn
+
+The first run was on the cells of commit 46c02c8 (schematics, junction areas, estimated wire loads; the ring and divider benches at wire_scale 1 and 2).
 
 | row | limit | ss_n40C_1v71 | ff_125C_1v71 | ss_125C_1v71_rc_low | ff_n40C_1v89_rc_high |
 |---|---|---|---|---|---|
@@ -23,7 +53,7 @@ It was run once, on the cells of commit 46c02c8 (schematics, junction areas, est
 | ripple_rejection | at most 0.5 | 0.433 | 0.420 | 0.402 | 0.439 |
 | gate_runt | 0 | 0 | **1** | 0 | 0 |
 
-## Ring with the band-switch hold
+### Ring with the band-switch hold
 
 The ring bench was run again at the four crossings after the off band-switch nodes were tied to their stage outputs (cells of commit 8ef7642, schematic, wire_scale 1 and 2, `signoff sim benches/crossings/corners.toml ring --corner C --samples 0 -j 2`, one run a crossing). The other benches were not run again for this change.
 
