@@ -5,7 +5,7 @@
 * its own flicker sets the ring's phase noise (doc/notes/jitter.md): it is twice minimum length, which quarters that
 * noise, and its width and the starving current were raised to win back the speed of band 0.
 xmps up pbias vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=1 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ long for low flicker
-xmp out in up vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ band 0 speed
+xmp out in up vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 $ band 0 speed; four fingers, two drains
 xmn out in down vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ flicker; two fingers, drain shared
 xmnc down vctrl vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ gain, long for flicker
 * The always-on leg keeps the ring running when the pump holds vctrl at ground.

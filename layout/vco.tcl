@@ -1,11 +1,11 @@
 # DEVICE SIZES
 # Every transistor is drawn by the kit's generator with its gate contacts on top and a guard ring. The width is
 # that of one finger, and LVS adds parallel fingers and devices up to the schematic's width, so the band 3 switch
-# is drawn as two devices to keep the rows low. mp is two devices and mn has two fingers round its drain, which
-# keeps the ring node's junction small.
+# is drawn as two devices to keep the rows low. mp has four fingers round two drains and mn two fingers round one,
+# which keeps the ring node's junctions small.
 array set size {
     mps  {pfet 5    0.5  18}
-    mp   {pfet 5    0.15 1}
+    mp   {pfet 2.5  0.15 4}
     mn   {nfet 5    0.3  2}
     mnc  {nfet 5    0.5  5}
     mna  {nfet 5.6  0.5  1}
@@ -18,10 +18,13 @@ array set size {
     mbc  {nfet 6.25 0.5  1}
     mba  {nfet 1.4  0.5  1}
 }
-# The pfets' 5 um gate fingers are contacted at both ends, which cuts their poly resistance to a quarter of that
-# of one-end contacts. mn keeps its contacts on top, because its bottom contacts must reach the stage input
-# through channel A and under the vss strap, which cost more speed in wiring than they won (doc/notes/layout.md).
-set both_ends {mp}
+# mp is drawn with top and bottom gate contacts, and for several 0.15 um fingers the generator then puts each
+# finger's one pad at alternate ends (0 and 2 at the bottom) with the strips 0.48 um apart. Four 2.5 um fingers
+# contacted once have the gate resistance of two 5 um fingers contacted at both ends. mn keeps its contacts on
+# top, because its bottom contacts must reach the stage input through channel A and under the vss strap, which
+# cost more speed in wiring than they won (doc/notes/layout.md).
+set bottom_pads {mp}
+set staggered {mp}
 set unit {2.4 2.0}                  ;# band capacitor, w l
 set bias_cap {10 10}
 
@@ -113,15 +116,16 @@ proc device {name kind x y} {
     dict set p l $l
     dict set p nf $nf
     dict set p topc 1
-    dict set p botc [expr {$kind in $::both_ends}]
+    dict set p botc [expr {$kind in $::bottom_pads}]
     dict set p viagl 100
     magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name {*}$p
     select cell $name
     set scale [cif scale out]
     lassign [instance list abutment] x1 y1 x2 y2
     select clear
+    set pitch [expr {$kind in $::staggered ? 0.48 : $l + 0.29}]
     set ::dev($name) [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] [expr {$x2 * $scale}] [expr {$y2 * $scale}] \
-        [expr {$l + 0.29}] $nf $kind]
+        $pitch $nf $kind]
 }
 
 proc strip_x {name index} {
@@ -140,7 +144,7 @@ proc drop {name index net} {
     lassign $::dev($name) x1 y1 x2 y2 pitch nf kind
     set x [strip_x $name $index]
     set y $::track($net)
-    if {$kind in $::both_ends} {
+    if {$kind in $::bottom_pads} {
         if {$index == 0} {
             set x [expr {$x1 + 0.38}]
         } elseif {$index == $nf} {
@@ -168,20 +172,52 @@ proc tap {name index x} {
     via2 $x $y
 }
 
-# Bottom gate pad of a single-finger device, on metal2 to a metal3 riser at x. The via's metal1 runs along the
-# finger to keep clear of the drops beside it.
+# Bottom gate pads on metal2 to a metal3 riser at x: the one pad of a single finger, or the even fingers' pads of
+# a staggered device. Each via's metal1 runs along its finger to keep clear of the drops and strips beside it.
 proc sink {name x} {
-    lassign $::dev($name) x1 y1 x2 y2 pitch nf
-    if {$nf != 1} {
+    lassign $::dev($name) x1 y1 x2 y2 pitch nf kind
+    if {$kind in $::staggered} {
+        set fingers {}
+        for {set finger 0} {$finger < $nf} {incr finger 2} {
+            lappend fingers $finger
+        }
+    } elseif {$nf == 1} {
+        set fingers 0
+    } else {
         error "$name has $nf fingers, and only a single finger's bottom pad can be reached between its drops"
     }
     set pad [expr {$y1 + 0.51}]
-    set first [gate_x $name]
-    rect m1 [expr {$first - 0.13}] [expr {$pad - 0.16}] [expr {$first + 0.13}] [expr {$pad + 0.16}]
-    rect via1 [expr {$first - 0.13}] [expr {$pad - 0.13}] [expr {$first + 0.13}] [expr {$pad + 0.13}]
-    rect m2 [expr {min($first, $x) - 0.24}] [expr {$pad - 0.15}] [expr {max($first, $x) + 0.24}] [expr {$pad + 0.15}]
+    set ends [list $x]
+    foreach finger $fingers {
+        set gate [expr {$x1 + 0.57 + ($finger + 0.5) * $pitch}]
+        rect m1 [expr {$gate - 0.13}] [expr {$pad - 0.16}] [expr {$gate + 0.13}] [expr {$pad + 0.16}]
+        rect via1 [expr {$gate - 0.13}] [expr {$pad - 0.13}] [expr {$gate + 0.13}] [expr {$pad + 0.13}]
+        lappend ends $gate
+    }
+    rect m2 [expr {[tcl::mathfunc::min {*}$ends] - 0.24}] [expr {$pad - 0.15}] \
+        [expr {[tcl::mathfunc::max {*}$ends] + 0.24}] [expr {$pad + 0.15}]
     via2 $x $pad
     return $pad
+}
+
+# Strips joined on metal2 at a height above the box, and on to a metal3 riser at x if one is given. mp's inner
+# strips sit between gate pads at both ends and cannot drop.
+proc bar {name strips height {x ""}} {
+    lassign $::dev($name) x1 y1
+    set y [expr {$y1 + $height}]
+    set ends {}
+    foreach index $strips {
+        set strip [strip_x $name $index]
+        via1 $strip $y
+        lappend ends $strip
+    }
+    if {$x ne ""} {
+        via2 $x $y
+        lappend ends $x
+    }
+    rect m2 [expr {[tcl::mathfunc::min {*}$ends] - 0.24}] [expr {$y - 0.15}] \
+        [expr {[tcl::mathfunc::max {*}$ends] + 0.24}] [expr {$y + 0.15}]
+    return $y
 }
 
 # Gate pads joined, then up to the track
@@ -203,7 +239,7 @@ proc rise {name net} {
 # keep the metal1 spacing.
 proc tie {name net} {
     lassign $::dev($name) x1 y1 x2 y2 pitch nf kind
-    if {$kind in $::both_ends} {
+    if {$kind in $::bottom_pads} {
         set x1 [expr {$x1 - 0.03}]
     }
     set y $::track($net)
@@ -235,9 +271,7 @@ proc stage {index} {
     set s "s$index"
 
     # pfet row
-    foreach part {0 1} {
-        device ${s}_mp$part mp [expr {$xs + 1.0 + 2.38 * $part}] $::prow_y
-    }
+    device ${s}_mp mp [expr {$xs + 1.0}] $::prow_y
     device ${s}_mps mps [expr {$xs + 5.76}] $::prow_y
 
     # nfet row
@@ -310,7 +344,8 @@ proc stage {index} {
     track b_out [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
 
     set out_x [expr {$xs + 3.3}]
-    set top [expr {$index == 2 ? $::track(t_ring) : $::track(a_out)}]
+    set drains [bar ${s}_mp {1 3} 2.9 $out_x]
+    set top [expr {$index == 2 ? $::track(t_ring) : $drains}]
     riser $out_x $::track(b_out) $top
     via2 $out_x $::track(b_out)
     via2 $out_x $::track(a_out)
@@ -318,9 +353,7 @@ proc stage {index} {
         via3 $out_x $::track(t_ring)
     }
     tap ${s}_mn 1 $out_x
-    set left [drop ${s}_mp0 1 a_out]
-    drop ${s}_mp1 1 a_out
-    track a_out $left [expr {$xs + $::stage_pitch + 0.3}]
+    track a_out $out_x [expr {$xs + $::stage_pitch + 0.3}]
 
     # input node
     # The input riser takes the previous stage's output track, which runs on into this stage; the first stage
@@ -328,8 +361,7 @@ proc stage {index} {
     set in_x [expr {$xs + 0.3}]
     set top [expr {$index == 0 ? $::track(t_ring) : $::track(t_in)}]
     riser $in_x $::track(a_in) $top
-    sink ${s}_mp0 $in_x
-    sink ${s}_mp1 $in_x
+    sink ${s}_mp $in_x
     via2 $in_x $::track(a_in)
     via2 $in_x $::track(t_in)
     if {$index == 0} {
@@ -338,12 +370,12 @@ proc stage {index} {
         via2 $in_x $::track(a_out)
     }
     track a_in $in_x [rise ${s}_mn a_in]
-    rise ${s}_mp0 t_in
-    track t_in $in_x [rise ${s}_mp1 t_in]
+    track t_in $in_x [rise ${s}_mp t_in]
 
     # starved inverter
-    set up [list [drop ${s}_mp0 0 a_up]]
-    drop ${s}_mp1 0 a_up
+    set up [list [drop ${s}_mp 0 a_up]]
+    drop ${s}_mp 4 a_up
+    bar ${s}_mp {0 2 4} 1.5
     for {set finger 0} {$finger <= 18} {incr finger} {
         if {$finger % 2} {
             lappend up [drop ${s}_mps $finger a_up]
@@ -376,7 +408,7 @@ proc stage {index} {
     # guard rings
     # Every ring is tied on metal1 from its left side, the pfet rings and the hold well to vdd and the nfet rings
     # to vss, which is the block's only substrate tap.
-    foreach name {mp0 mp1 mps} {
+    foreach name {mp mps} {
         tie ${s}_$name a_vdd
     }
     foreach name {mh0 mh1 mh2 mh3} {
@@ -535,7 +567,8 @@ foreach {net track_name} {vdd a_vdd vss b_vss} {
 }
 foreach name {mp mn} {
     lassign $size($name) type w l nf
-    puts $table [format "gate %s %s %.3f %.3f %d" $name $type $w $l [expr {$name in $both_ends ? 2 : 1}]]
+    set ends [expr {$name in $bottom_pads && $name ni $staggered ? 2 : 1}]
+    puts $table [format "gate %s %s %.3f %.3f %d" $name $type $w $l $ends]
 }
 close $table
 

@@ -4,7 +4,7 @@ The ring (`cells/vco.spice`) is drawn by `layout/vco.tcl`, a Magic script that p
 
 ![vco layout](../figures/vco_layout.png)
 
-`doc/figures/layout.py` draws the figure from the GDS with the klayout module.
+`doc/figures/layout.py` draws the figure from the GDS with the klayout module. The figure shows the strapped drawing with two single-finger pfets and has not been drawn again for the four-finger pfet.
 
 ## Floorplan
 
@@ -14,7 +14,7 @@ The block is 113.5 um wide and 41.75 um high. From the bottom, the rows are:
 - channel B, the metal2 tracks of the nfet sources and drains and the switch nodes,
 - the nfet row: the inverter's nfet as two fingers with a shared drain, the four holds in one well, the band switches and the two starving legs, with the vss strap over its lower half,
 - channel A, the nfet gate tracks below and the pfet source and drain tracks above,
-- the pfet row: the inverter's pfet as two devices and the 18-finger starving pfet, with the vdd strap over channel A's top track and the row's lower part,
+- the pfet row: the inverter's pfet as one device of four fingers and the 18-finger starving pfet, with the vdd strap over channel A's top track and the row's lower part,
 - channel T, the pfet gate tracks, and on metal4 the ring track from the third stage back to the first.
 
 Every terminal drops to its track on metal1, metal3 risers join tracks across rows, and metal4 joins the top plates and carries the supplies. The choices behind it:
@@ -41,7 +41,8 @@ A capacitance-only extraction hides the resistance of the supply tracks and of t
 - vdd and vss run on metal4 straps, 3 um wide, across the whole block. The vdd strap covers channel A's vdd track and the bottom of the pfet row, and the vss strap the lower half of the nfet row. Their ports are on the straps at the left edge.
 - Each stage has one via stack (via2 and via3) on each supply track: 22 cuts along the starving pfet's fingers on vdd and 31 cuts from the band switches to the always-on leg on vss. The bias branch has two stacks of 2 cuts on vdd and one on vss. The vss strap reaches its stacks in channel B on metal4 stubs, because the bias capacitor's vdd riser crosses channel B on metal4 at the left.
 - The kit's technology LEF for sky130_fd_sc_hd gives the average current limits at Tj = 90 °C: 6.8 mA/um of metal4, 2.8 mA/um of metal2 and 0.48 mA a via2 or via3 cut. A 3 um strap carries 20 mA against the ring's 1.8 mA at most, which leaves room for the lower limit at 125 °C. A stage's share, under 0.6 mA, spreads over 22 or 31 cuts, and no metal2 stretch between a stack and a drop carries more than a few fingers' current. The old 0.3 um metal2 rails carried up to 1.8 mA against their 0.84 mA.
-- The inverter pfets' gates (two 5 um fingers at 0.15 um) are contacted at both ends. The bottom pad of each finger sits between the two drops, so the drops come down on 0.23 um metal1 at the device's outer edges, 0.15 um from the pad and the guard ring, and the guard ring's tie moves 0.03 um left. A via on the bottom pad takes the gate on metal2 to the stage's input riser.
+- The inverter pfet is one device of four 2.5 um fingers at 0.15 um round two drains. With top and bottom contacts on, the kit's generator gives each finger one pad at alternate ends (fingers 0 and 2 at the bottom, 1 and 3 at the top) and sets the strips 0.48 um apart. Four short fingers contacted once have the gate resistance of two 5 um fingers contacted at both ends, and the ring node carries two inner drain strips instead of two outer ones.
+- The bottom pads reach the stage's input riser on metal2 and the top pads the input track in channel T. The inner strips lie between pads at both ends and cannot drop, so the three source strips are joined on metal2 across the device 1.5 um above its box, and the outer two drop to the up track on 0.23 um metal1 at the device's edges, 0.15 um from the pads and the guard ring. The guard ring's tie moves 0.03 um left for the same reason. The drains are joined on metal2 2.9 um above the box and reach the output riser, which runs up into the pfet row.
 - The inverter nfet's gates (two 5 um fingers at 0.3 um) keep their contacts on top. Bottom contacts were drawn twice and cost more speed in wiring than their lower resistance won (see Straps and gate contacts, attempts). mn's drain reaches the output riser on metal2 beside the device.
 
 ## Resistance estimate
@@ -62,40 +63,42 @@ The ring bench (`lahfwd/ring.py`) takes the kit's figures for the corner from th
 
 It runs band 0 at 0.60 VDD on that netlist and prints `f_high_resistance_ghz`, held by the project row band_high_resistance (at least 1.2 GHz), with the loss against the extraction alone, the resistance from each port to the farthest stage and the gate resistance per finger. The ring nodes' own tracks, pbias, vctrl and the always-on legs' gate track are left out. The 67 um ring track is about 16 Ohm at ss_125C_1v71 against some 45 fF, under 1 ps.
 
-Figures of `LAHFWD_RUNS=off signoff sim signoff/lahfwd.toml ring --corner C -j 1 --out build/h/final_ring_C` at the commit that added the estimate, run again with the same figures at the next commit (`--out build/h/last_ring_C`), extracted ring with the estimated resistance:
+Figures of `LAHFWD_RUNS=off signoff sim signoff/lahfwd.toml ring --corner C -j 1 --out build/m/ring_C_A` on the current drawing (the four-finger pfet, attempt A under Band 0 margin, attempts), extracted ring with the estimated resistance:
 
 | corner | f_high_ghz (extraction) | f_high_resistance_ghz | loss (%) | vdd to s2 (Ohm) | vss to s2 (Ohm) | pfet finger (Ohm) | nfet finger (Ohm) |
 |---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | 1.6431 | 1.5982 | 2.73 | 2.07 | 1.78 | 210.5 | 421.1 |
-| ss_125C_1v71 | 1.2382 | 1.2026 | 2.88 | 3.38 | 2.88 | 294.7 | 589.4 |
-| ff_n40C_1v89 | 2.2281 | 2.1728 | 2.48 | 1.25 | 1.08 | 141.0 | 282.0 |
+| tt_027C_1v80 | 1.6862 | 1.6396 | 2.77 | 2.07 | 1.78 | 421.1 | 421.1 |
+| ss_125C_1v71 | 1.2797 | 1.2422 | 2.93 | 3.38 | 2.88 | 589.4 | 589.4 |
+| ff_n40C_1v89 | 2.2160 | 2.1618 | 2.45 | 1.25 | 1.08 | 282.0 | 282.0 |
 
-band_high_resistance is met at every corner, by 0.2% at ss_125C_1v71. Drawing 2 of the attempts below lost 2.0% of band 0 at that corner to the nfet's one-end gate resistance alone, so the nfet's gate is where more margin would come from. The same bench with each rail as one worst path from its port carrying all the current, the first version of the estimate, gave 1.1978 GHz at ss_125C_1v71 on the same drawing (`--out build/h/ring_ss_125C_1v71`).
+band_high_resistance is met at every corner, by 3.5% at ss_125C_1v71. A pfet finger now has one contacted end and half the width, so its resistance is that of an nfet finger, with four of them on each ring node.
+
+The strapped drawing before it, with two single-finger pfets contacted at both ends, gave 1.2382 and 1.2026 GHz at ss_125C_1v71 on the same bench (`--out build/h/final_ring_C`, and again at the next commit with `--out build/h/last_ring_C`), 0.2% above the row. The same bench with each rail as one worst path from its port carrying all the current, the first version of the estimate, gave 1.1978 GHz at ss_125C_1v71 on that drawing (`--out build/h/ring_ss_125C_1v71`).
 
 ## Checks
 
-`LAHFWD_RUNS=off signoff run signoff/vco.toml` on the drawing described here, with the script of the commit that added the straps (report in `build/signoff/vco/report.json`, kept as build/h/vco_signoff_folder):
+`LAHFWD_RUNS=off signoff run signoff/vco.toml -j 3 --out build/m/vco_signoff_A` on the drawing described here:
 
 | check | result |
 |---|---|
 | drc | pass, KLayout deck and Magic's full rules |
 | lvs | pass |
-| pex | pass, 567.3 fF of wiring (vco.wiring_fF), capacitance only |
+| pex | pass, 560.3 fF of wiring (vco.wiring_fF), capacitance only |
 | vco.area_um2 | 4738.6 (113.5 by 41.75 um) |
-| ring_cell_overlap | 16.55, 15.58 and 16.30% at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89, extraction |
+| ring_cell_overlap | 15.53, 14.46 and 14.93% at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89, extraction |
 | faults | band_contact caught by lvs |
 
-The run ends SIGNOFF PASS. The drawing before the straps gave 538.0 fF, 4625.1 um2 (113.5 by 40.75 um) and ring_cell_overlap 16.32, 15.34 and 16.07%.
+The run ends SIGNOFF PASS. The strapped drawing with two single-finger pfets gave 567.3 fF and ring_cell_overlap 16.55, 15.58 and 16.30% (build/h/vco_signoff_folder), and the drawing before the straps 538.0 fF, 4625.1 um2 (113.5 by 40.75 um) and 16.32, 15.34 and 16.07%.
 
-The extraction's wiring on the nodes that set the bands, from the same run's netlist, in fF, each node's capacitance to every other net summed:
+The extraction's wiring on the nodes that set the bands, from the same run's netlist, in fF, each node's capacitance to every other net summed, with the strapped drawing's two single-finger pfets for comparison:
 
-| node | wiring |
-|---|---|
-| ring1, ring2 | 39.4, 39.6 |
-| out (with the ring track) | 46.6 |
-| sw3, sw2, sw1, sw0 (first stage) | 17.5, 11.0, 7.7, 6.4 |
-| up, down (first stage) | 24.0, 16.6 |
-| pbias | 71.3 |
+| node | wiring | two pfets |
+|---|---|---|
+| ring1, ring2 | 38.1, 38.2 | 39.4, 39.6 |
+| out (with the ring track) | 44.2 | 46.6 |
+| sw3, sw2, sw1, sw0 (first stage) | 17.5, 11.0, 7.7, 6.4 | 17.5, 11.0, 7.7, 6.4 |
+| up, down (first stage) | 23.3, 16.6 | 24.0, 16.6 |
+| pbias | 71.0 | 71.3 |
 
 The schematic estimated 5 fF on a ring node and 1 to 3 fF on a switch node. A switch node's wiring includes its bottom plate, and in band 0 every switch node is held to its stage output, so all of it loads the ring node there. The coupling from a ring node to its own switch nodes (0.9 to 1.3 fF a unit) adds to the bank in the bands that use it.
 
@@ -109,19 +112,19 @@ The third stage's output carries the 67 um ring track back to the first stage, w
 | ring2 | 38.0 | 39.6 | 0.60 | 0.42 |
 | out | 48.1 | 46.6 | 6.53 | 1.38 |
 
-Both are extracted netlists, each node's capacitance to every other net summed. Before is the extraction of the script at 1ce2368 by `signoff extract signoff/vco.toml vco`, which gives the signed-off figures of that drawing again (538.0 fF in all, and the ring nodes as in its Checks table). After is the netlist of the run under Checks. The 1.6 fF more on ring1 and ring2 is mostly their coupling to vdd (+1.4 fF), from the pfets' bottom gate contacts beside their guard rings and the vdd strap over the input risers.
+Both are extracted netlists, each node's capacitance to every other net summed. Before is the extraction of the script at 1ce2368 by `signoff extract signoff/vco.toml vco`, which gives the signed-off figures of that drawing again (538.0 fF in all, and the ring nodes as in its Checks table). After is the netlist of the strapped drawing with two single-finger pfets (build/h/vco_signoff_folder). The 1.6 fF more on ring1 and ring2 is mostly their coupling to vdd (+1.4 fF), from the pfets' bottom gate contacts beside their guard rings and the vdd strap over the input risers.
 
 ## Bands on the extraction
 
-`LAHFWD_RUNS=off signoff sim signoff/lahfwd.toml ring --corner C -j 1 --out build/h/final_ring_C` at the three corners, with vco extracted and vcobuf on its schematic, the same runs as under Resistance estimate. The bench runs each corner at wire_scale = 1 and 2, and the two agree within 0.03% because the ring has no estimated wire loads left. Figures at wire_scale = 1:
+`LAHFWD_RUNS=off signoff sim signoff/lahfwd.toml ring --corner C -j 1 --out build/m/ring_C_A` at the three corners, with vco extracted and vcobuf on its schematic, the same runs as under Resistance estimate. The bench runs each corner at wire_scale = 1 and 2, and the two agree within 0.03% because the ring has no estimated wire loads left. Figures at wire_scale = 1:
 
 | corner | f_low_ghz | f_high_ghz | overlap_min_pct | floor_ratio | lock band | Kvco (MHz/V) | Kvco/f (1/V) | supply_ratio | ring power (mW) | period_drift_pct |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | 0.4738 | 1.6431 | 16.55 | 0.796 | 2 | 986 | 0.803 | 1.259 | 1.956 | -0.0001 |
-| ss_125C_1v71 | 0.3158 | 1.2382 | 15.56 | 0.775 | 0 | 878 | 0.785 | 1.242 | 1.347 | -0.0003 |
-| ff_n40C_1v89 | 0.7307 | 2.2281 | 16.37 | 0.806 | 8 | 900 | 0.764 | 1.230 | 2.882 | 0.0000 |
+| tt_027C_1v80 | 0.4797 | 1.6862 | 15.53 | 0.798 | 3 | 940 | 0.801 | 1.263 | 1.953 | 0.0001 |
+| ss_125C_1v71 | 0.3211 | 1.2797 | 14.44 | 0.777 | 0 | 882 | 0.761 | 1.261 | 1.350 | 0.0001 |
+| ff_n40C_1v89 | 0.7239 | 2.2160 | 14.98 | 0.811 | 8 | 852 | 0.732 | 1.254 | 2.828 | 0.0000 |
 
-band_low, band_high, band_overlap, ring_floor and band_high_resistance are met at every corner, and so are the wire_scale = 2 stretch rows. The margins are 3.2% on band_high at ss_125C_1v71 (4.5% before the straps) and 8.7% on band_low at ff_n40C_1v89. Kvco/f is 0.76 to 0.80 per volt, inside the 0.33 to 1.33 per volt that the trim can hold. ring_supply stays missed as before.
+band_low, band_high, band_overlap, ring_floor and band_high_resistance are met at every corner, and so are the wire_scale = 2 stretch rows, where period_drift_pct is 0.0002, 0.0004 and 0.0004%. The margins are 6.6% on band_high at ss_125C_1v71 and 9.5% on band_low at ff_n40C_1v89. Kvco/f is 0.73 to 0.80 per volt, inside the 0.33 to 1.33 per volt that the trim can hold. ring_supply stays missed as before. The lock band at tt_027C_1v80 is now band 3 (band 2 on the strapped drawing with two single-finger pfets, whose figures were 0.4738, 1.6431 and 16.55% there, 0.3158, 1.2382 and 15.56% at ss_125C_1v71 and 0.7307, 2.2281 and 16.37% at ff_n40C_1v89 for f_low_ghz, f_high_ghz and overlap_min_pct).
 
 ## Extracted against schematic
 
@@ -169,7 +172,7 @@ Each drawing was checked with the ring bench's own deck at ss_125C_1v71 (`lahfwd
 | 3. as 2 with the nfet as four 2.5 um fingers | 40.6, 48.4 | 1.1963 | 1.1404 |
 | 4. 3 um straps with stacks along the devices, channel T in its old order with the ring track 1.3 um above pbias, both gates contacted at both ends, the nfet's bottom pads through its input riser extended down across channel A | 41.6, 49.3 | 1.2059 | 1.1816 |
 | 5. as 4 with only the pfets contacted at both ends | 39.4, 47.3 | 1.2359 | 1.1955 |
-| 6. as 5 with the ring track on metal4 (this drawing) | 39.4, 46.6 | 1.2380 | 1.1977 |
+| 6. as 5 with the ring track on metal4 (the strapped drawing) | 39.4, 46.6 | 1.2380 | 1.1977 |
 | 7. as 6 with the nfet's bottom pads joined to its top pads on metal2 round its left side | 41.0, 48.2 | 1.2168 | 1.1922 |
 | 8. as 6 with the vdd strap moved up off the pfets' bottom gate contacts, reached on stubs | 39.4, 46.7 | 1.2384 | 1.1980 |
 
@@ -180,25 +183,51 @@ Each drawing was checked with the ring bench's own deck at ss_125C_1v71 (`lahfwd
 - Drawing 8 gave the same speed as 6 and was not kept.
 - From drawing 4 on, mn's drain reaches the output riser on metal2 beside the device. Dropping it to channel B as before, on drawing 6, added 0.6 fF to every ring node and gave 1.1962 against 1.2024 GHz with resistance (the ladder estimate that the bench uses, same scratch deck), so the metal2 tap stays.
 
+## Band 0 margin with resistance, attempts
+
+The strapped drawing met band_high_resistance by only 0.2% at ss_125C_1v71 (1.2026 GHz), and we aimed for at least 1.22 GHz there with every band, floor and drift figure kept. Each lever was first tried on that drawing's extraction with the estimated resistance, by editing the ring bench's own netlist (cells_resistance.spice in build/h/last_ring_ss_125C_1v71) and running its band 0 deck at 0.60 VDD (9 ns at a 16 ps step) from a scratch script. The folders are under build/m/scratch_ss, and the unedited netlist gave 1.2024 GHz there. All figures are extracted, at ss_125C_1v71.
+
+| edit of the netlist | band 0 (GHz) |
+|---|---|
+| none | 1.2024 |
+| holds 0.42/0.5, 0.42/1, 0.42/2 and 0.42/4 um | 1.1804, 1.1525, 1.0962, 1.0098 |
+| holds as hvt devices, 0.42/0.15 um | 1.2042 |
+| holds kept but off, their gates at their well | 1.2143 |
+| holds removed | 1.2328 |
+| holds' junctions on the ring nodes removed | 1.2103 |
+| nfet fingers contacted at both ends with no wiring added (213 against 589 Ohm) | 1.2177 |
+| the same with hvt holds | 1.2195 |
+| rails without resistance | 1.2067 |
+| pfet fingers without gate resistance | 1.2091 |
+| each pfet's drain on an inner strip, half the junction | 1.2249 |
+| pfet as four 2.5 um fingers a stage with one-end gates (589 Ohm), drains on two inner strips | 1.2206 |
+| nfet as four 2.5 um fingers, capacitance only (1.2380 unedited) | 1.2108 |
+
+- A longer hold is slower. A hold on the band bit is fully on in band 0, and its channel (about 1.8 fF at 0.42/0.5 um) lies on out and on the switch node, so every added length adds load, as the 0.42/2 um hold in band 3 at tt_027C_1v80 showed before (doc/notes/ring.md, Band switch hold). Of the 2.5% that removing the holds would give, about 1% is their conduction and the rest their junctions, and they must stay because the off nodes must stay defined. No weaker hold was drawn, so no drift or switch node swing was taken for one.
+- The nfet's gate contacted at both ends would win 1.3% with no wiring added, and 1.4% with hvt holds, which stays short of 1.22 GHz. The two earlier drawings of it added 1.2 to 1.6 fF to every ring node. It was not drawn again.
+- The pfet's drain junction is the larger lever. Two single-finger devices put two outer drain strips on every ring node. Four 2.5 um fingers round two inner drains halve that junction, and because the generator contacts such fingers at alternate ends, their gate resistance per stage equals that of two 5 um fingers contacted at both ends. The netlist edit was run with the 2.5 um pfet's own model bin, since 2.5 um nfet fingers cost 2.2% in theirs.
+
+Attempt A drew the pfet as one device of four 2.5 um fingers (Supplies and gates), with `cells/vco.spice` to match. drc and lvs passed on its first build, and the vco sign-off ended SIGNOFF PASS (`--out build/m/vco_signoff_A`). The ring bench (`--out build/m/ring_C_A`) gave 1.2797 GHz on the extraction and 1.2422 GHz with resistance at ss_125C_1v71, f_low_ghz 0.7239 at ff_n40C_1v89, a least overlap of 14.44%, a least floor ratio of 0.777 and period_drift_pct within 0.0004% at every corner and wire scale (tables under Resistance estimate and Bands on the extraction). Every figure held at all three corners, so the drawing was taken, and it is the current one. It beat the netlist edit by 1.8%, because the second device's guard ring and the pfets' drain drops to channel A went with it, which took 1.3 to 2.4 fF off every ring node.
+
 ## Problems met
 
 - The kit's MIM generator draws no side under 2 um and clamps the fixed unit's 1.9 um side with a warning, so the first drawing carried a 2.38 x 2.0 um fixed unit of the same area in the schematic too.
 - DRC capm.11 (a MIM within 1.34 um of another net's metal3) and met3.3d (metal3 within 0.4 um of a plate wider than 3 um) fired 840 times on the first drawing, between columns of different banks, between band 0 and band 1 and at the output via over the banks. The columns, rows and vias were spaced as given under Floorplan.
 - Magic's `load` takes a cell from the working folder if one is there, so a stale `vco.mag` under build/layout was read back and the GDS was half written. `make layout` now empties build/layout first, and since Magic exits 0 when its script fails, the target searches the log for errors and fails when the GDS is missing.
-- The generator staggers the gate pads of several 0.15 um fingers to both ends of a pfet even with bottom contacts off, and its strips' pitch is then 0.48 um, not l + 0.29. The first pfet of 2.5 um fingers had pads under its drops: DRC found metal1 spacing errors, and LVS found the ring nodes joined to the pfets' gates. The pfet was drawn as four single-finger devices instead.
+- The generator staggers the gate pads of several 0.15 um fingers to both ends of a pfet even with bottom contacts off, and its strips' pitch is then 0.48 um, not l + 0.29. The first pfet of 2.5 um fingers had pads under its drops: DRC found metal1 spacing errors, and LVS found the ring nodes joined to the pfets' gates. The pfet was drawn as four single-finger devices instead. Attempt A of Band 0 margin drew the four-finger pfet again with the script's pitch for it set to 0.48 um, its pads taken as the generator places them (fingers 0 and 2 at the bottom), and only the outer strips dropping, and it passed DRC and LVS.
 - The first drawings met DRC errors of their own. With the nfet of four fingers moved 0.8 um left, 88 diffusion spacing errors against the previous stage's always-on leg (0.2 um between guard ring taps, against 0.27). With t_in next to the ring track, a 0.1 um metal3 notch between their vias on the first stage's input riser. With bottom contacts, which make a device 0.35 um taller and start its strips' metal1 0.78 um above its box, 0.135 um of metal1 between a tie's via and a narrow drop and an nwell gap at the top of the taller pfets. The nfet went back to its place, channel T back to its order, the tie moves 0.03 um left and the row's well reaches 0.4 um higher.
 - `make layout` while `signoff run` was running rewrote build/layout under it, and the run's drc then read a half-built layout. Layouts for trials were built in a copy of the project instead.
 - LVS matched at every drawing but one. The generator's fingers and the split devices (mp, the band 3 switch) merge into the schematic's single devices. A switching nfet of two 5/0.25 um fingers failed LVS, with the stage's output joined to a gate and two nets more in the layout than the schematic: the script's strip and pad positions follow the generator for 0.15 and 0.3 um lengths, and the attempt went on at 0.3 um rather than trace it.
 
 ## Planted fault
 
-`tests/faults/band_contact.patch` leaves out the via between the drain of the second stage's band 0 switch and its track. The [[fault]] entry in signoff/vco.toml applies it to a copy, runs `make layout` there and expects lvs to fail. On the first drawing, by hand in a copy, LVS gave FAIL with 30 nets in the layout against 29 in the schematic, the switch's drain and the rest of its node left unmatched. The patch was made again for the straps' script, since the drop procedure it edits changed, and the run under Checks reported the fault caught by lvs.
+`tests/faults/band_contact.patch` leaves out the via between the drain of the second stage's band 0 switch and its track. The [[fault]] entry in signoff/vco.toml applies it to a copy, runs `make layout` there and expects lvs to fail. On the first drawing, by hand in a copy, LVS gave FAIL with 30 nets in the layout against 29 in the schematic, the switch's drain and the rest of its node left unmatched. The patch was made again for the straps' script, since the drop procedure it edits changed, and again for attempt A's, whose new lines above it moved its context. The run under Checks reported the fault caught by lvs.
 
 ## Runs on the whole IP, and what was not run
 
 `.ci/run` on a clean clone at c9b7094 (1052 s) ran every bench of signoff/lahfwd.toml at the three corners with the extraction of the drawing before the straps, and every row met before the ring was drawn was still met there (README, Results). The loop bench at ss_125C_1v71 was also run on its own before it (`signoff sim signoff/lahfwd.toml loop --corner ss_125C_1v71 -j 2 --out build/run5/loop_ss`) and gave the same figures.
 
-- On the strapped drawing only the ring bench (three corners) and `signoff run signoff/vco.toml` were run. The pump, model, loop and bypass benches, which hold the ring's extraction, and the whole `signoff run signoff/lahfwd.toml` were not run on it. Band 0 at ss_125C_1v71 is 1.3% slower than before, which those benches have not seen.
+- On the strapped drawing and on the current one with the four-finger pfet, only the ring bench (three corners) and `signoff run signoff/vco.toml` were run. The pump, model, loop and bypass benches, which hold the ring's extraction, and the whole `signoff run signoff/lahfwd.toml` were not run on them. Since those benches last ran (c9b7094, before the straps), band 0 at ss_125C_1v71 has become about 2% faster on the extraction. Against the strapped drawing with two single-finger pfets, Kvco is up to 5% lower and the lock band at tt_027C_1v80 has moved from 2 to 3. Those benches have seen neither.
 - The crossing corners (`make crossings`) and `make loop-full` were not run on the drawn ring.
 - The extraction is capacitance only. The rails' and the ring gates' resistance is an estimate in the ring bench alone, and every other bench simulates the ring without it.
 - Density and antenna rules are not run by the sign-off's drc.

@@ -114,6 +114,8 @@ Tried on the way, each with the drift run alone at tt_027C_1v80 in band 3, schem
 - A 0.42/20 um pfet from the node to vdd slowed the band from 879 to 1141 ps and drifted by +0.61%. A node held at vdd while it follows out's swing forward-biases the pfet's drain junction to its well over the upper half of the swing, so the junction clamps it, and the pfet (about 1 MOhm) recharges it over about 130 ns. The hold therefore goes to out and not to vdd.
 - A pfet to out of 0.42/2 um drifted by -0.06% at 941 ps, since its resistance sets a settling time of tens of nanoseconds, and one of 0.42/0.5 um drifted by 0.0002% at 901 ps. Minimum length settles as well and loads out the least (893 ps).
 
+A weaker hold was looked at again on the drawn ring, to take the switch nodes' wiring and bottom plates off the ring node in band 0. On the extraction with the estimated resistance at ss_125C_1v71, holds of 0.42/1 and 0.42/4 um slowed band 0 at 0.60 VDD from 1.2024 to 1.1525 and 1.0098 GHz, because a hold on the band bit is fully on there and its channel loads out and the switch node. The hold therefore stays at minimum size (doc/notes/layout.md, Band 0 margin with resistance).
+
 ## Crossing ff_n40C_1v89_rc_high
 
 `signoff sim benches/crossings/corners.toml ring --corner ff_n40C_1v89_rc_high --samples 0 -j 2` gave a least overlap of 2.03% on the cells of 834a1fb, and the same figure again when rerun at wire_scale = 1. The pair is bands 0 and 1: band 1 reaches 2.336 GHz at 0.60 VDD and band 0 starts at 2.290 GHz at 0.40 VDD. The step from band 0 to band 1 is one unit capacitor, and with high capacitors against fast transistors a unit is a larger share of band 0's load, so that step outgrows a band's tuning range.
