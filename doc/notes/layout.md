@@ -88,7 +88,7 @@ The strapped drawing before it, with two single-finger pfets contacted at both e
 | ring_cell_overlap | 15.53, 14.46 and 14.93% at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89, extraction |
 | faults | band_contact caught by lvs |
 
-The run ends SIGNOFF PASS. The strapped drawing with two single-finger pfets gave 567.3 fF and ring_cell_overlap 16.55, 15.58 and 16.30% (build/h/vco_signoff_folder), and the drawing before the straps 538.0 fF, 4625.1 um2 (113.5 by 40.75 um) and 16.32, 15.34 and 16.07%.
+The run ends SIGNOFF PASS, and so does a second one with the same figures on the committed script (`--out build/m/vco_signoff_A2`). The strapped drawing with two single-finger pfets gave 567.3 fF and ring_cell_overlap 16.55, 15.58 and 16.30% (build/h/vco_signoff_folder), and the drawing before the straps 538.0 fF, 4625.1 um2 (113.5 by 40.75 um) and 16.32, 15.34 and 16.07%.
 
 The extraction's wiring on the nodes that set the bands, from the same run's netlist, in fF, each node's capacitance to every other net summed, with the strapped drawing's two single-finger pfets for comparison:
 
