@@ -4,7 +4,7 @@ The ring (`cells/vco.spice`) is drawn by `layout/vco.tcl`, a Magic script that p
 
 ![vco layout](../figures/vco_layout.png)
 
-`doc/figures/layout.py` draws the figure from the GDS with the klayout module. The figure shows the strapped drawing with two single-finger pfets and has not been drawn again for the four-finger pfet.
+`doc/figures/layout.py` draws the figure from the GDS with the klayout module. It shows the current drawing, with the four-finger pfet, from the `make layout` of 0b57a19.
 
 ## Floorplan
 
