@@ -373,22 +373,24 @@ def measure_detector(corner):
 
 # DIVIDER
 
-def measure_divider(corner):
+def measure_divider(corner, delay=None):
     fmax = divider.highest_frequency(corner, steps=DIVIDER_STEPS)
-    delay = divider.delay(corner)["retimed"]
+    if delay is None:
+        delay = divider.delay(corner)["retimed"]
     return fmax, delay
 
 
 # ALL BLOCKS
 
-def fit(corner, log=print):
+def fit(corner, log=print, divider_delay=None):
     """Measure every block at the corner and return the model's parameters as a dict for model.write_parameters.
 
     The ring and the divider are measured in one worker, the pump, the filter and the detector in another; their
-    runs write files of their own names.
+    runs write files of their own names. divider_delay, where the bench has run the divider chain at the locked
+    rate itself, takes the place of that run.
     """
     def ring_and_divider():
-        return measure_ring(corner), measure_divider(corner)
+        return measure_ring(corner), measure_divider(corner, divider_delay)
 
     def pump_filter_detector():
         return measure_pump(corner), measure_filter(corner), measure_detector(corner)

@@ -612,9 +612,9 @@ def ten_cycle_figures(corner, ran, window):
 
 # MODEL AGREEMENT
 
-def model_parameters(corner):
-    """This corner's model parameters, fitted from block runs (lahfwd/fit.py)."""
-    return fit.fit(corner, log=lambda text: print(f"model fit: {text}", file=sys.stderr))
+def model_parameters(corner, delay):
+    """This corner's model parameters, fitted from block runs (lahfwd/fit.py), with the bench's own divider delay."""
+    return fit.fit(corner, log=lambda text: print(f"model fit: {text}", file=sys.stderr), divider_delay=delay)
 
 
 def model_curve(parameters, band):
@@ -677,10 +677,10 @@ def model_cycles(parameters, tuning, code, offsets, transistor, folder, executab
             float(np.max(stepped) / CYCLE_STEP * 100))
 
 
-def fitted_model(corner):
+def fitted_model(corner, delay):
     """(model parameters, the built model) of this corner, or (None, None) with the reason on stderr."""
     try:
-        parameters = model_parameters(corner)
+        parameters = model_parameters(corner, delay)
         from lahfwd import model
         (corner.folder / "model").mkdir(exist_ok=True)
         return parameters, model.build("model_locked", corner.folder / "model")
@@ -693,7 +693,7 @@ def fitted_model(corner):
 def settle_then_compare(corner, tuning, code, library, delay, bypass, latency):
     """The settling run's figures, then the model's over the same step, fitted in this bench's own folder."""
     figures, run = settling_run(corner, tuning, code, library, delay, bypass, latency)
-    parameters, executable = fitted_model(corner)
+    parameters, executable = fitted_model(corner, delay)
     if parameters is not None and run is not None and not figures.get("failed"):
         try:
             reference, errors, held = run
@@ -711,13 +711,15 @@ def settle_then_compare(corner, tuning, code, library, delay, bypass, latency):
 
 def main():
     parser = argparse.ArgumentParser(description="The loop at one corner, N = 24: a settling run and ten cycles on transistors.")
-    parser.add_argument("--bypass", action="store_true", help="the same runs with the retiming flop bypassed")
+    parser.add_argument("--bypass", action="store_true", help="the settling run alone, with the retiming flop bypassed")
     arguments = parser.parse_args()
     if os.environ.get("LAHFWD_LOOP", "").lower() == "full":
         import full
         return full.main()
     started = time.monotonic()
-    corner = Corner("bypass" if arguments.bypass else "loop")
+    if arguments.bypass:
+        return bypass_main(started)
+    corner = Corner("loop")
 
     with ThreadPoolExecutor(max_workers=CORES) as pool:
         built = pool.submit(cosim.build, corner.folder / "logic")
@@ -725,11 +727,11 @@ def main():
         code = pump_code(tuning["gain"], corner.vdd)
         library = built.result()
 
-        side = pool.submit(window_and_delay, corner, tuning, arguments.bypass)
-        latency = force_latency(corner, library, tuning, code, arguments.bypass)
-        cycling = pool.submit(ten_cycles, corner, tuning, code, library, arguments.bypass, latency)
+        side = pool.submit(window_and_delay, corner, tuning, False)
+        latency = force_latency(corner, library, tuning, code, False)
+        cycling = pool.submit(ten_cycles, corner, tuning, code, library, False, latency)
         window, delay = side.result()
-        settling = pool.submit(settle_then_compare, corner, tuning, code, library, delay, arguments.bypass, latency)
+        settling = pool.submit(settle_then_compare, corner, tuning, code, library, delay, False, latency)
         figures, transistor, start, failures = {}, None, None, []
         try:
             figures, transistor, start = ten_cycle_figures(corner, cycling.result(), window)
@@ -769,11 +771,44 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if name.endswith("_pct") and isinstance(value, float) else
               f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
+    print_time(started)
+    if failures:
+        raise spice.SimulationError(", and ".join(failures))
+
+
+# BYPASS
+# lock_bypass is the bypass bench's only row, so it makes the settling run alone: no ten cycles, retiming window
+# or model comparison.
+
+def bypass_main(started):
+    corner = Corner("bypass")
+    with ThreadPoolExecutor(max_workers=CORES) as pool:
+        built = pool.submit(cosim.build, corner.folder / "logic")
+        delayed = pool.submit(divider.delay, corner)
+        tuning = tune(corner)
+        code = pump_code(tuning["gain"], corner.vdd)
+        library = built.result()
+        latency = force_latency(corner, library, tuning, code, True)
+        delay = delayed.result()["bypassed"]
+    figures, _ = settling_run(corner, tuning, code, library, delay, True, latency)
+
+    print(f"loop_band = {tuning['band']}")
+    print(f"loop_icp_code = {code}")
+    print(f"vctrl_preset_v = {tuning['preset']:.4f}")
+    print(f"ring_at_preset_ghz = {tuning['frequency'] / 1e9:.4f}")
+    print(f"divider_delay_ps = {delay * 1e12:.1f}")
+    failed = figures.pop("failed", False)
+    for name, value in figures.items():
+        print(f"{name} = {value:.2f}")
+    print_time(started)
+    if failed:
+        raise spice.SimulationError("the settling run gave no figures")
+
+
+def print_time(started):
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"loop_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"loop_wall_s = {time.monotonic() - started:.1f}")
-    if failures:
-        raise spice.SimulationError(", and ".join(failures))
 
 
 if __name__ == "__main__":
