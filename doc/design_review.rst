@@ -174,3 +174,53 @@ The landed logic, model and corner benches were read block by block and their cl
      - medium
      - Each off switch node is held to its stage output by a minimum pfet on the band bit, which sits across the unit capacitors and leaves them floating at the ring's rate.
      - period_drift_pct (ring bench, no row): -0.0001 to 0.0003% at the three corners and at most 0.0009% at the four crossings (``doc/notes/ring.md``, ``doc/notes/crossings.md``); the band rows met at every corner and crossing; ring_drift_pct over the ten cycles' IDLE (loop bench), -0.0026 to 0.0025%, with the IDLE cut from 30 to 24 edges; vctrl_start_error_mv 0.37 to 0.76 mV, so ten_cycle_start is met (clean-clone CI run at a7944a1).
+
+Review of the drawn ring and the loop at 50 MHz
+-----------------------------------------------
+
+The loop at 50 MHz and the drawn ring with its jitter budget were read, the clean-clone CI run was repeated with and without the run store, the jitter budget was replayed from the CI run's own model folders, and the signed-off extraction of the ring was simulated with the resistance of its tracks and gates added from the drawn widths and lengths.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and its state
+   * - F1
+     - Benches shared results through a run store (``lahfwd/spice.py``), which kept every ngspice run of 10 CPU seconds or more under build/runs and read it back for any later run of the same inputs. In the clean-clone CI run at 1ce2368 the loop bench at tt_027C_1v80 read its locked and fit_bands runs from other benches' runs, and the faults check reran only what a patch changed.
+     - high
+     - The store, its claim and key files, its tests and its README paragraph are taken out. Every bench simulates all it reports in its own folder, and a planted fault reruns its bench.
+     - ``tests/test_spice.py`` (a run's log and its failures, with no store). The clean-clone CI run at cd39ff3 with no run store: green, every row met before still met and every planted fault caught, in 4030 s (67.2 minutes), over the 45 minutes aimed at (``doc/notes/loop.md``, Run time). CI wall time stays open as ci_wall_time on the pending list.
+   * - F2
+     - The supplies ran on 0.3 um metal2 tracks across the 113.5 um block (about 13 Ohm a stage) and the inverter gates were 5 um poly fingers contacted at one end. With that resistance added to the signed-off extraction, band 0 at ss_125C_1v71 and 0.60 VDD fell from 1.2525 to 1.1701 GHz, under band_high's 1.2 GHz.
+     - high
+     - vdd and vss are strapped on 3 um metal4 with a via stack at every stage and at the bias branch, and the inverter pfets' gates are contacted at both ends. The nfet keeps one end, since both ends added more wiring than they saved (``doc/notes/layout.md``). The ring bench adds the rails' and gates' resistance, from the layout's own wiring table and the kit's sheet and contact resistance at the corner, to the extraction and runs band 0 at 0.60 VDD.
+     - band_high_resistance (project row, an estimate, ring bench at every corner): 1.640, 1.242 and 2.162 GHz at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 in the clean-clone CI run at cd39ff3, with band_high 1.280 GHz on the extraction at ss_125C_1v71. The strapped drawing with two single-finger pfets gave only 1.2026 GHz there, so the inverter pfet became one device of four 2.5 um fingers round two drains, which took 1.3 to 2.4 fF off every ring node (``doc/notes/layout.md``). Met.
+   * - F3
+     - The ring's impulse sensitivity was read from the last crossing before the next kick's middle, so at tt_027C_1v80 an output kick that started 3.6 to 4.9 ps before a falling crossing was read partly into the previous step. This gave the 5.4% kick linearity and put jitter at tt 0.2 ps low.
+     - medium
+     - Each step is read before the next kick starts, and the first before the first kick. Overlapping kicks fail.
+     - ``tests/test_jitter.py`` with a crossing inside a kick; kick_linearity_pct and kick_slope printed by the model bench at every corner: 0.284, 0.353 and 0.257% with slopes of 2.000, 1.9996 and 1.9995 in the clean-clone CI run at cd39ff3, and jitter 3.68 ps at tt_027C_1v80 there (``doc/notes/jitter.md``).
+   * - F4
+     - The filter resistor's noise was read at the carrier and used at every offset, while below the filter's zero its current into vctrl falls (1.30e-27 A^2/Hz at 10 kHz against 1.85e-24 used), which put about 0.08 ps too much into the budget.
+     - low
+     - The filter's density is read at each offset.
+     - ``tests/test_jitter.py``: the density at each offset and the filter's share against a closed form
+   * - F5
+     - No jitter test would fail on a lost 2 pi in (2 pi f)^2, an unsquared 1/(1+G) or pump transfer, an inverted carrier scale or a dropped referral to 1.2 GHz.
+     - high
+     - Known-answer tests: a ring source of known density through a loop of known gain, and a pump noise current through 2 pi N / Icp, each tight enough to fail on a factor of 2, and the referral on its own. Comparisons hold no absolute tolerance, which had let every density near 1e-24 pass.
+     - ``tests/test_jitter.py``. Each mistake above, and the old reading and filter rules, was planted alone in a copy of the project, and each made at least one of the new tests fail, named in that test's docstring.
+   * - F6
+     - The third stage's output carried 48.1 fF of wiring against 37.8 and 38.0 fF on ring1 and ring2, 6.5 fF of it to the pbias track 0.3 um away.
+     - low
+     - The ring track runs on metal4, 1.3 um above pbias. Equal wiring was not reached, because most of the track's capacitance is fringe to the substrate and supplies on any layer.
+     - Extraction of ``signoff run signoff/vco.toml``: out 46.6 fF (1.4 fF to pbias) against 39.4 and 39.6 fF on ring1 and ring2 (``doc/notes/layout.md``). Open as a difference of 7 fF, recorded.
+   * - F7
+     - The drawn ring had never run at the crossings, and crossing_band_overlap had left the pending list on a schematic run.
+     - medium
+     - The ring and pump benches run at the four crossings on the strapped, extracted ring.
+     - ``doc/notes/crossings.md``: every band row and band_high_resistance met at every crossing (band_overlap 13.25 to 18.41%, band_high_resistance 1.2337 GHz at least); ring_supply and bias_current missed there as at the sign-off corners, both pending.

@@ -49,22 +49,23 @@ Clearing start is always taken and gates the output. Other writes to registers 0
 
 ## Results
 
-Every figure below comes from the ring's extraction (capacitance only, `make layout` and the pex of signoff) with every other block on its schematic with junction areas and estimated wire loads (wire_scale = 1 unless said), or from the real-number model fitted to them; ring_cell_overlap comes from the ring alone. All come from one run of `.ci/run` on a clean clone with an empty HOME at commit c9b7094 (the ring and divider benches run each corner at wire_scale 1 and 2, the pump bench adds 8 mismatch samples a corner), which took 1052 s on eight cores. The sign-off's own table and report call every figure of signoff/lahfwd.toml "schematic", since all blocks but the ring are schematics; its netlists folder holds the ring's extraction. The layout's figures are in doc/notes/layout.md and the jitter budget's in doc/notes/jitter.md.
+Every figure below comes from the ring's extraction (capacitance only, `make layout` and the pex of signoff) with every other block on its schematic with junction areas and estimated wire loads (wire_scale = 1 unless said), or from the real-number model fitted to them; ring_cell_overlap comes from the ring alone. All come from one run of `.ci/run` on a clean clone with an empty HOME at commit cd39ff3 (the ring and divider benches run each corner at wire_scale 1 and 2, the pump bench adds 8 mismatch samples a corner). The benches simulate everything they report in their own folders, with nothing kept between runs. The sign-off's own table and report call every figure of signoff/lahfwd.toml "schematic", since all blocks but the ring are schematics; its netlists folder holds the ring's extraction. The layout's figures are in doc/notes/layout.md and the jitter budget's in doc/notes/jitter.md.
 
 | row | limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | run |
 |---|---|---|---|---|---|
-| band_low | at most 0.8 GHz | 0.476 | 0.317 | 0.734 | ring bench, extracted ring |
-| band_high | at least 1.2 GHz | 1.664 | 1.254 | 2.256 | ring bench, extracted ring |
-| band_overlap | at least 3% | 16.31 | 15.33 | 16.15 | ring bench, extracted ring |
-| band_high_wires2 (stretch) | at least 1.2 GHz | 1.664 | 1.254 | 2.257 | ring bench, wire_scale = 2 for vcobuf, extracted ring |
-| band_overlap_wires2 (stretch) | at least 3% | 16.32 | 15.33 | 16.14 | ring bench, wire_scale = 2 for vcobuf, extracted ring |
-| ring_floor (project) | at least 0.6 | 0.796 | 0.775 | 0.806 | ring bench, extracted ring |
-| ring_supply (project) | at most 0.333 | 1.262 | 1.246 | 1.233 | ring bench, extracted ring, missed and pending |
-| period_drift_pct (no row) | | -0.0002 | 0.0005 | 0.0002 | ring bench, lock band, 20 to 40 ns against 110 to 130 ns after the start |
-| ring_cell_overlap (vco configuration) | at least 3% | 16.32 | 15.34 | 16.07 | ring_cell bench, extracted ring |
-| vco.area_um2, vco.wiring_fF (vco configuration, no row) | | 4625.1, 538.0 fF | | | drc, lvs and pex of the ring |
+| band_low | at most 0.8 GHz | 0.480 | 0.321 | 0.724 | ring bench, extracted ring |
+| band_high | at least 1.2 GHz | 1.686 | 1.280 | 2.216 | ring bench, extracted ring |
+| band_overlap | at least 3% | 15.53 | 14.44 | 14.98 | ring bench, extracted ring |
+| band_high_wires2 (stretch) | at least 1.2 GHz | 1.686 | 1.280 | 2.216 | ring bench, wire_scale = 2 for vcobuf, extracted ring |
+| band_overlap_wires2 (stretch) | at least 3% | 15.54 | 14.44 | 14.99 | ring bench, wire_scale = 2 for vcobuf, extracted ring |
+| ring_floor (project) | at least 0.6 | 0.798 | 0.777 | 0.811 | ring bench, extracted ring |
+| band_high_resistance (project) | at least 1.2 GHz | 1.640 | 1.242 | 2.162 | ring bench, band 0 at 0.60 VDD, extracted ring with the rails' and gates' resistance estimated from the drawn widths and lengths |
+| ring_supply (project) | at most 0.333 | 1.263 | 1.261 | 1.254 | ring bench, extracted ring, missed and pending |
+| period_drift_pct (no row) | | 0.0001 | 0.0001 | -0.0000 | ring bench, lock band, 20 to 40 ns against 110 to 130 ns after the start |
+| ring_cell_overlap (vco configuration) | at least 3% | 15.53 | 14.46 | 14.93 | ring_cell bench, extracted ring |
+| vco.area_um2, vco.wiring_fF (vco configuration, no row) | | 4738.6, 560.3 fF | | | drc, lvs and pex of the ring |
 | phase_error_pump | at most 100 ps, 8 samples | 17.8 (9.6 to 51.4) | 28.4 (25.5 to 78.0) | 58.2 (34.4 to 87.0) | pump bench, nominal (range over the samples) |
-| ref_spur | at most -35 dBc | -74.1 | -59.8 | -49.4 | pump bench, with the extracted ring |
+| ref_spur | at most -35 dBc | -56.9 | -73.2 | -48.2 | pump bench, with the extracted ring |
 | bias_kick, bias_current (project) | at most 100 mV, 20% | 6.7 mV, 0.4% | 5.7 mV, 2.1% | 8.3 mV, 5.1% | pump bench, schematic |
 | pump_mismatch (project) | at most 5% | 1.17 | 1.17 | 1.32 | pump bench, schematic, nominal |
 | divider_ratios | 0 wrong | 0 | 0 | 0 | divider bench, schematic |
@@ -72,27 +73,28 @@ Every figure below comes from the ring's extraction (capacitance only, `make lay
 | retime_margin_wires2 (stretch) | at least 100 ps | 269 | 106 | 362 | divider bench, wire_scale = 2 |
 | ripple_rejection (stretch) | at most 0.5 | 0.433 | 0.402 | 0.439 | divider bench, schematic |
 | gate_runt | 0 | 0 | 0 | 0 | gate bench, schematic |
-| bandwidth_min, bandwidth_max | 1 to 4 MHz | 1.32 to 1.74 | 1.27 to 1.76 | 1.26 to 1.89 | model bench, every N, fitted at the corner |
-| phase_margin | at least 50° | 59.9 | 59.0 | 57.2 | model bench |
-| relock | at most 15 us | 3.44 | 3.46 | 3.44 | model bench |
-| jitter, jitter_stretch | at most 12 ps, 9 ps | 3.45 | 4.78 | 3.07 | model bench, jitter budget (estimate), worst N |
-| ring_pn_1mhz_dbc (no row; -95 typical in the architecture) | | -96.34 | -94.66 | -98.29 | model bench, jitter budget (estimate), referred to 1.2 GHz |
-| search_fmax_ghz (no row) | | 1.38 | 1.25 | 1.50 | model bench, highest ring frequency in band search |
+| bandwidth_min, bandwidth_max | 1 to 4 MHz | 1.25 to 1.73 | 1.27 to 1.70 | 1.23 to 1.81 | model bench, every N, fitted at the corner |
+| phase_margin | at least 50° | 59.9 | 59.4 | 57.0 | model bench |
+| relock | at most 15 us | 3.46 | 3.44 | 3.44 | model bench |
+| jitter, jitter_stretch | at most 12 ps, 9 ps | 3.68 | 4.72 | 3.09 | model bench, jitter budget (estimate), worst N |
+| ring_pn_1mhz_dbc (no row; -95 typical in the architecture) | | -96.79 | -94.89 | -98.14 | model bench, jitter budget (estimate), referred to 1.2 GHz |
+| kick_linearity_pct, kick_slope (no row) | | 0.284, 2.000 | 0.353, 2.000 | 0.257, 1.999 | model bench, the ring's output kicks at twice the charge, N = 24 |
+| search_fmax_ghz (no row) | | 1.30 | 1.28 | 1.48 | model bench, highest ring frequency in band search |
 | fit_mismatch_pct (no row) | | 1.14 | 1.69 | 1.02 | model bench, the fit's pump mismatch from overlapping pulse pairs |
 | logic_bench, lor_detect, lor_runt | 0, at most 8, 0 | 0, 4.71, 0 | | | logic bench, model plant cases, no corners |
 | reset_unknowns | 0 | 0 | | | reset test, Icarus |
-| pull_in_us (no row) | | 1.16 | 2.14 | 0.80 | loop bench, settling run from the preset at 50.000 MHz |
-| lock_typical, lock_corners | at most 200 ps | 15.48 | 58.41 | 35.65 | loop bench, settling run, last 20 cycles after the 2 ns step |
-| phase_error_loop | at most 100 ps | 13.13 | 52.55 | 35.47 | loop bench, settling run |
-| model_agreement | at most 20% | 5.64 | 10.50 | 6.23 | loop bench, model against the settling run's 2 ns step over 100 cycles |
-| locked_ghz (fails outside 0.2% of 1.2) | | 1.19995 | 1.19996 | 1.19997 | loop bench, ten cycles, vctrl held by the bench |
+| pull_in_us (no row) | | 1.24 | 2.04 | 0.88 | loop bench, settling run from the preset at 50.000 MHz |
+| lock_typical, lock_corners | at most 200 ps | 16.23 | 59.35 | 37.31 | loop bench, settling run, last 20 cycles after the 2 ns step |
+| phase_error_loop | at most 100 ps | 13.96 | 52.80 | 35.87 | loop bench, settling run |
+| model_agreement | at most 20% | 8.83 | 10.53 | 6.63 | loop bench, model against the settling run's 2 ns step over 100 cycles |
+| locked_ghz (fails outside 0.2% of 1.2) | | 1.19998 | 1.20002 | 1.19997 | loop bench, ten cycles, vctrl held by the bench |
 | ten_cycle_count | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors |
 | ten_cycle_correction | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors |
 | retime_margin | at least 100 ps | 364 | 224 | 298 | loop bench, ten cycles at 1.2 GHz |
-| power | at most 14 mW | 3.81 | 3.25 | 5.08 | loop bench, ten cycles, whole IP at 1.2 GHz |
-| lock_bypass | at most 200 ps | 15.00 | | | bypass bench, settling run |
+| power | at most 14 mW | 3.95 | 3.20 | 5.10 | loop bench, ten cycles, whole IP at 1.2 GHz |
+| lock_bypass | at most 200 ps | 16.19 | | | bypass bench, settling run |
 
-Both loop runs use a reference at exactly 50.000 MHz. The settling run starts where CLOSE leaves the loop, with vctrl at the 0.50 VDD preset and the band and pump code that calibration picks, so the ring starts at 1.2403, 1.1332 and 1.1856 GHz (up to 5.6% from 1.2 GHz). It pulls in, takes a 2 ns reference step at the 200th edge and runs 100 edges more. The ten cycles hold vctrl by a bench source where the whole IP runs at 24 x 50 MHz, and the bench fails if the held ring is more than 0.2% from 1.2 GHz. `make loop-full` (the whole IP on transistors from a 2 ns step at tt_027C_1v80) was run once, on the schematic cells of 8ef7642 before the ring was drawn, and gave lock_error_ps 25.03 and power_mw 3.44 at 1.2 GHz. Its model comparison read 39.15% with the model started at the run's vctrl, where the model's ring runs 0.8% slow, and 5.88% recomputed from the same run with the model started at the held ring's rate, as full.py now does (doc/notes/loop.md); it has not been run on the drawn ring. The logic's flow rows have no bench yet and stand on the pending list with everything that is missed.
+Both loop runs use a reference at exactly 50.000 MHz. The settling run starts where CLOSE leaves the loop, with vctrl at the 0.50 VDD preset and the band and pump code that calibration picks, so the ring starts at 1.1727, 1.1599 and 1.1645 GHz (up to 3.3% from 1.2 GHz). It pulls in, takes a 2 ns reference step at the 200th edge and runs 100 edges more. The ten cycles hold vctrl by a bench source where the whole IP runs at 24 x 50 MHz, and the bench fails if the held ring is more than 0.2% from 1.2 GHz. `make loop-full` (the whole IP on transistors from a 2 ns step at tt_027C_1v80) was run once, on the schematic cells of 8ef7642 before the ring was drawn, and gave lock_error_ps 25.03 and power_mw 3.44 at 1.2 GHz. Its model comparison read 39.15% with the model started at the run's vctrl, where the model's ring runs 0.8% slow, and 5.88% recomputed from the same run with the model started at the held ring's rate, as full.py now does (doc/notes/loop.md); it has not been run on the drawn ring. The logic's flow rows have no bench yet and stand on the pending list with everything that is missed.
 
 ## Set-up
 

@@ -81,11 +81,7 @@ The integral is a trapezoid sum over 400 log-spaced offsets. The ring is suppres
 
 ## Runs and run time
 
-The figures of the drawn ring below come from one run a corner of
-
-    signoff sim signoff/lahfwd.toml model --corner CORNER -j 2 --out RUN
-
-on the working tree above 19f0a56, with the ring of the last attempt under The ring against its share: RUN is build/a5/model_tt at tt_027C_1v80 and build/run5/model_CORNER at the other two corners. The ring is the extraction of `make layout` (signoff/lahfwd.toml gives vco its layout key) and every other block its schematic with wire loads at wire_scale = 1.
+The figures below come from the model bench of the clean-clone `.ci/run` at cd39ff3, one run a corner (its folders are build/signoff/lahfwd/spec/model/CORNER of that clone). The ring is the extraction of `make layout`, the strapped drawing with the four-finger inverter pfet (doc/notes/layout.md), and every other block its schematic with wire loads at wire_scale = 1.
 
 The budget adds these ngspice runs to a corner, each simulated in the bench's own folder:
 
@@ -96,7 +92,7 @@ The budget adds these ngspice runs to a corner, each simulated in the bench's ow
 | jitter_ringK_devices | .noise of the stage and bias devices at the bias points | one for each (band, vctrl) |
 | jitter_pump | .noise of pump, bias and filter, one analysis for each N | one |
 
-The ring groups and the pump run share one pool of two workers, so no more than two ngspice runs are live at once. The runs below came before that pool and ran three ring groups beside the pump run: the budget took 213 to 217 CPU s a corner and 74 to 76 s of wall time.
+The ring groups and the pump run share one pool of two workers, so no more than two ngspice runs are live at once. In the CI run the budget took 558 to 582 CPU s a corner and 463 to 546 s of wall time, with every other bench of the sign-off on the same eight cores.
 
 ## Results
 
@@ -104,25 +100,27 @@ All figures are model estimates from the runs above, on the extracted ring. Shar
 
 | corner | jitter_rms_ps | worst N | ring_pn_1mhz_dbc | ring thermal | ring flicker | pump | bias | filter | ring power at the worst N |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | 3.45 | 22 | -96.34 | 1.56 ps, 20.4% | 2.36 ps, 46.9% | 0.70 ps, 4.2% | 0.01 ps, 0.0% | 1.84 ps, 28.5% | 1.83 mW |
-| ss_125C_1v71 | 4.78 | 17 | -94.66 | 2.40 ps, 25.2% | 3.45 ps, 52.0% | 0.87 ps, 3.3% | 0.01 ps, 0.0% | 2.11 ps, 19.5% | 1.37 mW |
-| ff_n40C_1v89 | 3.07 | 24 | -98.29 | 1.32 ps, 18.5% | 2.44 ps, 63.0% | 0.45 ps, 2.2% | 0.00 ps, 0.0% | 1.24 ps, 16.3% | 2.95 mW |
+| tt_027C_1v80 | 3.68 | 24 | -96.79 | 1.64 ps, 19.7% | 2.93 ps, 63.5% | 0.60 ps, 2.7% | 0.00 ps, 0.0% | 1.38 ps, 14.1% | 2.03 mW |
+| ss_125C_1v71 | 4.72 | 19 | -94.89 | 2.37 ps, 25.2% | 3.53 ps, 56.0% | 0.84 ps, 3.2% | 0.01 ps, 0.0% | 1.86 ps, 15.6% | 1.40 mW |
+| ff_n40C_1v89 | 3.09 | 21 | -98.14 | 1.48 ps, 22.9% | 2.47 ps, 63.8% | 0.45 ps, 2.2% | 0.00 ps, 0.0% | 1.03 ps, 11.1% | 2.85 mW |
 
-Both rows are met at every corner: the worst figure, 4.78 ps at ss_125C_1v71, is under the 12 ps of jitter and the 9 ps of jitter_stretch. Over N the figure ran from 3.09 to 3.45 ps at tt_027C_1v80, 4.20 to 4.78 ps at ss_125C_1v71 and 2.69 to 3.07 ps at ff_n40C_1v89. The ring meets the -95 dBc/Hz at 1 MHz from 1.2 GHz that the architecture gives it at typical, with 1.3 dB to spare; at ss_125C_1v71 it is 0.3 dB over. `doc/figures/phase_noise.png` (drawn by `doc/figures/phase_noise.py` from the run's phase_noise.csv) shows the curves at the worst corner, ss_125C_1v71 and N = 17. Its dashed curve is the free-running ring at that N's own carrier of 0.85 GHz.
+Both rows are met at every corner: the worst figure, 4.72 ps at ss_125C_1v71, is under the 12 ps of jitter and the 9 ps of jitter_stretch. Over N the figure ran from 3.31 to 3.68 ps at tt_027C_1v80, 3.95 to 4.72 ps at ss_125C_1v71 and 2.65 to 3.09 ps at ff_n40C_1v89. At ff_n40C_1v89 N = 21 (band 10) stands 0.4 ps above every other N, which lie within 0.04 ps of each other; the cause was not traced. The ring meets the -95 dBc/Hz at 1 MHz from 1.2 GHz that the architecture gives it at typical, with 1.8 dB to spare; at ss_125C_1v71 it is 0.1 dB over. `doc/figures/phase_noise.png` (drawn by `doc/figures/phase_noise.py` from the run's phase_noise.csv) shows the curves at the worst corner, ss_125C_1v71 and N = 19. Its dashed curve is the free-running ring at that N's own carrier of 0.95 GHz.
+
+Against the figures of the drawing before the straps (3.45, 4.78 and 3.07 ps), tt_027C_1v80 rose by 0.23 ps, most of it from the corrected kick reading there, and the filter's share fell at every corner since its noise is now read at each offset.
 
 The ring's phase noise at 1 MHz by device, in percent of the ring's total, with the white part of each device's share in brackets:
 
 | corner | xmn | xmp | xmnc | xmbc | xmna | xmps | others |
 |---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | 58.8 (9) | 10.2 (72) | 13.2 (31) | 5.9 (7) | 5.0 (52) | 3.0 (99) | 3.9 |
-| ss_125C_1v71 | 61.1 (14) | 10.5 (77) | 9.8 (50) | 7.1 (9) | 3.6 (70) | 4.0 (99) | 3.8 |
-| ff_n40C_1v89 | 65.9 (7) | 12.9 (77) | 8.1 (23) | 7.0 (3) | 1.9 (53) | 1.9 (99) | 2.3 |
+| tt_027C_1v80 | 68.5 (9) | 11.1 (73) | 7.8 (35) | 5.6 (5) | 2.3 (63) | 2.6 (99) | 2.0 |
+| ss_125C_1v71 | 65.1 (14) | 10.7 (79) | 8.4 (52) | 6.0 (9) | 3.1 (72) | 3.8 (99) | 2.9 |
+| ff_n40C_1v89 | 62.4 (7) | 16.3 (83) | 8.1 (23) | 7.0 (3) | 1.9 (53) | 1.9 (99) | 2.4 |
 
 The flicker of the switching nfet xmn (two fingers of 5 um by 0.3 um) still sets the ring. It conducts while the output falls, where the output's ISF is large and of one sign, so its noise does not average out over the cycle as the output's nearly symmetric ISF would suggest (on the schematic ring at tt_027C_1v80 and N = 24 the output's own ISF had a mean of 2% of its rms). Our reading, not checked by a run of its own, is that the edge is fed from the charge on the down node, so that xmn and not the starving device behind it sets the current while the output falls.
 
 ### Linearity of the kicks
 
-At N = 24 of each corner the output set was run again at twice the charge. The phase steps came out 2.005 (tt_027C_1v80), 1.996 (ss_125C_1v71) and 2.000 (ff_n40C_1v89) times those of the 1 fC kicks, by least squares over the 20 kicks, with 5.4%, 0.4% and 0.2% rms between the two sets of steps per unit charge. Those runs read each step before the next kick's middle, and the 5.4% at tt_027C_1v80 comes from that rule (see Impulse sensitivity); on the earlier rings it was 0.4 to 1.4%. The bench now prints the two figures as kick_slope and kick_linearity_pct at every corner.
+At N = 24 of each corner the output set is run again at twice the charge. In the CI run the phase steps came out 2.000, 1.9996 and 1.9995 times those of the 1 fC kicks (kick_slope, tt_027C_1v80, ss_125C_1v71, ff_n40C_1v89), by least squares over the 20 kicks, with 0.284, 0.353 and 0.257% rms between the two sets of steps per unit charge (kick_linearity_pct). With each step read before the next kick's middle, the drawing before the straps gave 5.4% at tt_027C_1v80, which came from that rule (see Impulse sensitivity).
 
 ### The ring against its share
 
@@ -139,7 +137,7 @@ Design review R11 gives the ring -95 dBc/Hz at 1 MHz from 1.2 GHz, typical in th
 
 Attempt 5 is the ring now drawn. Its xmn takes four times the gate area at 0.3 um, and its gate on every ring node cost band 0 about 17% at ss_125C_1v71 (attempt 1). More starving current won back less than it cost, since band 0 is set mostly by the switching pair against its fixed load, and it raised the low band at ff_n40C_1v89 more than the high band at ss_125C_1v71. The wider units of attempt 4 took the low band back down and left the high band nearly where it was, and attempt 5 then raised both. The ring draws 1.37 to 2.95 mW at the worst N over the corners (1.96 mW at 1.2 GHz at tt_027C_1v80, ring bench), inside R11's 4 mW. Before these attempts, two other ways were weighed and not run: scaling every width of the ring, its bias branch and its bank by 2.5 (about 3.6 mW at tt_027C_1v80 and 5.4 mW at ff_n40C_1v89, over R11's 4 mW), and growing xmn alone seven times at ss_125C_1v71.
 
-## Model estimates on the extracted ring: build/j/model_tt, model_ss and model_ff
+## Model estimates on the drawing before the straps: build/j/model_tt, model_ss and model_ff
 
 These three runs read each step before the next kick starts and the filter's density at each offset. They are model estimates on the ring's extraction, with every other block on its schematic at wire_scale = 1, one run a corner of
 

@@ -225,9 +225,8 @@ Attempt A drew the pfet as one device of four 2.5 um fingers (Supplies and gates
 
 ## Runs on the whole IP, and what was not run
 
-`.ci/run` on a clean clone at c9b7094 (1052 s) ran every bench of signoff/lahfwd.toml at the three corners with the extraction of the drawing before the straps, and every row met before the ring was drawn was still met there (README, Results). The loop bench at ss_125C_1v71 was also run on its own before it (`signoff sim signoff/lahfwd.toml loop --corner ss_125C_1v71 -j 2 --out build/run5/loop_ss`) and gave the same figures.
+`.ci/run` on a clean clone at cd39ff3 ran every bench of signoff/lahfwd.toml at the three corners on the current drawing with the four-finger pfet, and every row met before is still met there (README, Results). The loop bench had also run on its own at tt_027C_1v80 on this drawing (`--out build/me/loop_tt2`) and at ss_125C_1v71 on the strapped drawing with two single-finger pfets (`--out build/me/loop_ss`), both meeting every loop row. The ring and pump benches ran at the four crossings on both drawings (doc/notes/crossings.md).
 
-- On the strapped drawing and on the current one with the four-finger pfet, only the ring bench (three corners) and `signoff run signoff/vco.toml` were run. The pump, model, loop and bypass benches, which hold the ring's extraction, and the whole `signoff run signoff/lahfwd.toml` were not run on them. Since those benches last ran (c9b7094, before the straps), band 0 at ss_125C_1v71 has become about 2% faster on the extraction. Against the strapped drawing with two single-finger pfets, Kvco is up to 5% lower and the lock band at tt_027C_1v80 has moved from 2 to 3. Those benches have seen neither.
-- The crossing corners (`make crossings`) and `make loop-full` were not run on the drawn ring.
+- `make loop-full` was not run on the drawn ring.
 - The extraction is capacitance only. The rails' and the ring gates' resistance is an estimate in the ring bench alone, and every other bench simulates the ring without it.
 - Density and antenna rules are not run by the sign-off's drc.

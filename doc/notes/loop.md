@@ -190,6 +190,7 @@ Earlier benches in the clean-clone CI runs, each with the machine to itself:
 | 38f5387 (the run store; the fit beside the settling run; slower block runs, see below) | 20.1 to 24.7 min | 2491 s | 249 s | 2787 s |
 | 06ea259 (the run store sharing fits; the fit after the settling run; light pump samples) | 15.3 to 18.9 min | 1613 s | 336 s | 1983 s |
 | c9b7094 (the drawn and extracted ring, `make layout` before the sign-off) | 6.9 to 7.7 min | 744 s | 289 s | 1052 s |
+| cd39ff3 (no run store; the strapped ring with the four-finger pfet) | 24.1 to 27.9 min | 2378 s | 1621 s | 4030 s |
 
 In CI the loop bench shares the machine with the other loop benches, the model benches and the divider. In the clean-clone CI run at a7944a1 it took 19.1, 19.6 and 21.4 minutes at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 and 19.3 for bypass, with the settling run at 783 to 877 s and the ten cycles at 917 to 1168 s. The fault model_pump_half reruns model_agreement, and with it the whole loop bench, at every corner: in that run the faults check ran the loop bench at tt_027C_1v80 and ss_125C_1v71 side by side (14 minutes each, model_error_pct 40.56 and 35.65%) and at ff_n40C_1v89 after them, so it took 28 minutes, against 4 to 8 minutes before. CI took 64.6 minutes in all, over the 45 aimed at. Most of the rise is the fault's three loop benches and the settling run, which is 6 us long where it was 2.6 us. What was done about it, and what was tried and left, follows.
 
@@ -221,6 +222,22 @@ Runs that checked them, each on a machine with nothing else:
 - The clean-clone CI run at 38f5387 (the store then named runs with their titles and comments, and the loop bench fitted beside its settling run): green, faults check 249 s (against 1683 s), but spec check 2491 s and 2787 s (46.5 minutes) in all. The pump runs took 178 to 247 s against 127 to 168 s at a7944a1, and the ring runs 152 to 234 s against 108 to 178 s, and the loop benches started 911 to 1007 s into the spec check. Why these runs were slower was not traced: their benches were those of a7944a1, and only the ring's own configuration ran beside them, for its first 150 s, as it did again at 06ea259, where the pump's runs without mismatch took 114 to 138 s. With the fit beside the settling run each loop bench ran three to four processes, the retiming window and the divider's delay ended 230 to 344 s into the bench, and the settling run started only then; the ten cycles took 1149 to 1428 s. No bench shared the fit, since each deck carried its bench's name in its title and in its cells' first comment. The fit went back after the settling run, the store leaves titles and comments out, and the pump's samples were lightened.
 - The clean-clone CI run at c9b7094, with the ring drawn and extracted: green, 1052 s (17.5 minutes) in all, spec check 744 s, faults check 289 s, signoff/vco.toml beside them with its spec check in 95 s. The loop bench took 7.0, 7.0 and 7.7 minutes at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 and 7.2 for bypass, with the ten cycles at 375 to 440 s and the settling run at 318 to 364 s, less than half of the run at 06ea259. The cause was not traced: the bench did not change, its decks now hold the extracted ring, and the machine may not be the one of the earlier run.
 - The clean-clone CI run at 06ea259 (this bench): green, 1983 s (33.0 minutes) in all, spec check 1613 s, faults check 336 s, and signoff/vco.toml 107 s beside them. The pump's mismatch samples took 68 to 76 s and the runs without mismatch 114 to 138 s, so the loop benches started 427 to 479 s into the spec check. The loop bench took 17.6, 15.3 and 18.9 minutes at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 and 16.6 for bypass, with the ten cycles at 879 to 1106 s and the settling run at 792 to 831 s. The model's block fit was made once a corner, and four of the seven benches that need it (the loop and bypass benches, whose fits follow their settling runs) read its runs back; every figure equals the run at a7944a1 to the printed digit. In the faults check model_pump_half took 54 to 77 s a corner and was caught at 40.56, 35.65 and 38.27% (tt_027C_1v80, ss_125C_1v71, ff_n40C_1v89).
+
+### Without the run store
+
+The clean-clone CI run at cd39ff3, the first with no run store, was green in 4030 s (67.2 minutes): spec check 2378 s, faults check 1621 s, and signoff/vco.toml beside them. Every row met before is still met, and the four planted faults are caught (model_agreement 38.4 to 42.9% with the model's pump halved). The loop bench took 26.7, 24.1 and 27.9 minutes at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 and 26.1 for bypass, with the ten cycles at 1411 to 1621 s and the settling run at 1033 to 1212 s. Alone on the machine the same bench at tt_027C_1v80 took 13.1 minutes (ten cycles 750 s, settling run 438 s; `--out build/me/loop_tt`, drawing before the straps), so most of the CI figure is the machine's load. Three things set the wall time:
+
+- signoff started the benches in the order of signoff/lahfwd.toml, so the four loop benches, the longest, started 10 to 12 minutes into the spec check, and the check's last 10 minutes ran them almost alone.
+- The bypass bench made the ten cycles, the retiming window, the fit and the model runs as well as its settling run, though lock_bypass reads the settling run alone.
+- The faults check gives each fault two cores, so model_pump_half runs the loop bench at two corners and then the third, and the check lasts two loop benches (27 minutes).
+
+What was changed after that run, each leaving every row's figure to its own bench:
+
+- signoff/lahfwd.toml lists the loop and bypass benches first, then the model, divider, ring, pump, gate and logic benches.
+- The bypass bench makes the settling run alone (533 s alone at tt_027C_1v80, `--out build/me/bypass_tt`, lock_bypass 16.19 ps as in the CI run, against 1569 s in the CI run).
+- The loop bench's model fit takes the divider delay from the bench's own run of the divider chain, rather than simulating that chain a second time.
+
+The ten cycles stay the longest run of the bench, and the faults check still lasts two loop benches.
 
 ## Problems met while closing the loop
 
