@@ -63,7 +63,7 @@ The ring bench (`lahfwd/ring.py`) takes the kit's figures for the corner from th
 
 It runs band 0 at 0.60 VDD on that netlist and prints `f_high_resistance_ghz`, held by the project row band_high_resistance (at least 1.2 GHz), with the loss against the extraction alone, the resistance from each port to the farthest stage and the gate resistance per finger. The ring nodes' own tracks, pbias, vctrl and the always-on legs' gate track are left out. The 67 um ring track is about 16 Ohm at ss_125C_1v71 against some 45 fF, under 1 ps.
 
-Figures of `LAHFWD_RUNS=off signoff sim signoff/lahfwd.toml ring --corner C -j 1 --out build/m/ring_C_A` on the current drawing (the four-finger pfet, attempt A under Band 0 margin, attempts), extracted ring with the estimated resistance:
+Figures of `signoff sim signoff/lahfwd.toml ring --corner C -j 1 --out build/m/ring_C_A` on the current drawing (the four-finger pfet, attempt A under Band 0 margin, attempts), extracted ring with the estimated resistance:
 
 | corner | f_high_ghz (extraction) | f_high_resistance_ghz | loss (%) | vdd to s2 (Ohm) | vss to s2 (Ohm) | pfet finger (Ohm) | nfet finger (Ohm) |
 |---|---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ The strapped drawing before it, with two single-finger pfets contacted at both e
 
 ## Checks
 
-`LAHFWD_RUNS=off signoff run signoff/vco.toml -j 3 --out build/m/vco_signoff_A` on the drawing described here:
+`signoff run signoff/vco.toml -j 3 --out build/m/vco_signoff_A` on the drawing described here:
 
 | check | result |
 |---|---|
@@ -116,7 +116,7 @@ Both are extracted netlists, each node's capacitance to every other net summed. 
 
 ## Bands on the extraction
 
-`LAHFWD_RUNS=off signoff sim signoff/lahfwd.toml ring --corner C -j 1 --out build/m/ring_C_A` at the three corners, with vco extracted and vcobuf on its schematic, the same runs as under Resistance estimate. The bench runs each corner at wire_scale = 1 and 2, and the two agree within 0.03% because the ring has no estimated wire loads left. Figures at wire_scale = 1:
+`signoff sim signoff/lahfwd.toml ring --corner C -j 1 --out build/m/ring_C_A` at the three corners, with vco extracted and vcobuf on its schematic, the same runs as under Resistance estimate. The bench runs each corner at wire_scale = 1 and 2, and the two agree within 0.03% because the ring has no estimated wire loads left. Figures at wire_scale = 1:
 
 | corner | f_low_ghz | f_high_ghz | overlap_min_pct | floor_ratio | lock band | Kvco (MHz/V) | Kvco/f (1/V) | supply_ratio | ring power (mW) | period_drift_pct |
 |---|---|---|---|---|---|---|---|---|---|---|
