@@ -227,17 +227,16 @@ Runs that checked them, each on a machine with nothing else:
 
 The clean-clone CI run at cd39ff3, the first with no run store, was green in 4030 s (67.2 minutes): spec check 2378 s, faults check 1621 s, and signoff/vco.toml beside them. Every row met before is still met, and the four planted faults are caught (model_agreement 38.4 to 42.9% with the model's pump halved). The loop bench took 26.7, 24.1 and 27.9 minutes at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 and 26.1 for bypass, with the ten cycles at 1411 to 1621 s and the settling run at 1033 to 1212 s. Alone on the machine the same bench at tt_027C_1v80 took 13.1 minutes (ten cycles 750 s, settling run 438 s; `--out build/me/loop_tt`, drawing before the straps), so most of the CI figure is the machine's load. Three things set the wall time:
 
-- signoff started the benches in the order of signoff/lahfwd.toml, so the four loop benches, the longest, started 10 to 12 minutes into the spec check, and the check's last 10 minutes ran them almost alone.
+- signoff started the four loop benches, the longest, 10 to 12 minutes into the spec check, after the ring, pump, divider and gate benches, and the check's last 10 minutes ran them almost alone.
 - The bypass bench made the ten cycles, the retiming window, the fit and the model runs as well as its settling run, though lock_bypass reads the settling run alone.
 - The faults check gives each fault two cores, so model_pump_half runs the loop bench at two corners and then the third, and the check lasts two loop benches (27 minutes).
 
 What was changed after that run, each leaving every row's figure to its own bench:
 
-- signoff/lahfwd.toml lists the loop and bypass benches first, then the model, divider, ring, pump, gate and logic benches.
 - The bypass bench makes the settling run alone (533 s alone at tt_027C_1v80, `--out build/me/bypass_tt`, lock_bypass 16.19 ps as in the CI run, against 1569 s in the CI run).
 - The loop bench's model fit takes the divider delay from the bench's own run of the divider chain, rather than simulating that chain a second time.
 
-The ten cycles stay the longest run of the bench, and the faults check still lasts two loop benches.
+Listing the loop and bypass benches first in signoff/lahfwd.toml was also tried. The next CI run started the benches in the same order as before, ring and pump first, which follows the order of the rows in the locked limits rather than the order of the benches, so it was undone. The ten cycles stay the longest run of the bench, and the faults check still lasts two loop benches.
 
 ## Problems met while closing the loop
 
