@@ -191,6 +191,8 @@ Earlier benches in the clean-clone CI runs, each with the machine to itself:
 | 06ea259 (the run store sharing fits; the fit after the settling run; light pump samples) | 15.3 to 18.9 min | 1613 s | 336 s | 1983 s |
 | c9b7094 (the drawn and extracted ring, `make layout` before the sign-off) | 6.9 to 7.7 min | 744 s | 289 s | 1052 s |
 | cd39ff3 (no run store; the strapped ring with the four-finger pfet) | 24.1 to 27.9 min | 2378 s | 1621 s | 4030 s |
+| 48caafe (the bypass bench's settling run alone; the fit takes the bench's divider delay) | 19.3 to 23.1 min | 2127 s | not recorded | not recorded |
+| 47c61af (the same bench; another machine, see below) | 17.5 to 19.0 min | 1794 s | 1424 s | 3245 s |
 
 In CI the loop bench shares the machine with the other loop benches, the model benches and the divider. In the clean-clone CI run at a7944a1 it took 19.1, 19.6 and 21.4 minutes at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 and 19.3 for bypass, with the settling run at 783 to 877 s and the ten cycles at 917 to 1168 s. The fault model_pump_half reruns model_agreement, and with it the whole loop bench, at every corner: in that run the faults check ran the loop bench at tt_027C_1v80 and ss_125C_1v71 side by side (14 minutes each, model_error_pct 40.56 and 35.65%) and at ff_n40C_1v89 after them, so it took 28 minutes, against 4 to 8 minutes before. CI took 64.6 minutes in all, over the 45 aimed at. Most of the rise is the fault's three loop benches and the settling run, which is 6 us long where it was 2.6 us. What was done about it, and what was tried and left, follows.
 
@@ -237,6 +239,22 @@ What was changed after that run, each leaving every row's figure to its own benc
 - The loop bench's model fit takes the divider delay from the bench's own run of the divider chain, rather than simulating that chain a second time.
 
 Listing the loop and bypass benches first in signoff/lahfwd.toml was also tried. The next CI run started the benches in the same order as before, ring and pump first, which follows the order of the rows in the locked limits rather than the order of the benches, so it was undone. The ten cycles stay the longest run of the bench, and the faults check still lasts two loop benches.
+
+The clean-clone CI run at 48caafe, the first with these two changes, had a spec check of 2127 s with every figure of the run at cd39ff3 to the printed digit. The loop bench took 21.7, 19.3 and 23.1 minutes and bypass 15.1 (903.7 s, against 26.1 minutes). Its faults check was still running when the machine was relaid, so its whole time was not recorded.
+
+The clean-clone CI run at 47c61af (the same benches and cells) ran on another machine, eight cores of an AMD EPYC, where the runs above had eight cores of a 2.0 GHz Xeon. It was green in 3245 s (54.1 minutes): spec check 1794 s, faults check 1424 s, and signoff/vco.toml beside them (SIGNOFF PASS). Every figure equals the run at cd39ff3 to the printed digit, and the four planted faults are caught (model_agreement 40.74, 42.93 and 38.42% with the model's pump halved). Read from the run folders:
+
+- The loop benches started 9.7 to 10.9 minutes into the spec check, after the ring, pump, divider and gate runs ahead of them in the locked rows' order, and took 1100.5, 1053.0 and 1139.3 s at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89, and bypass 906.8 s, with the ten cycles at 900 to 1090 s and the settling run at 800 to 909 s. The spec check ended with them.
+- In the faults check model_pump_half ran the loop bench at tt_027C_1v80 and ss_125C_1v71 side by side (762 and 718 s) and then at ff_n40C_1v89 alone (703 s, the ten cycles 677 s).
+- Alone on that machine the loop bench at tt_027C_1v80 took 577 s (`signoff sim signoff/lahfwd.toml loop --corner tt_027C_1v80 --out build/me/loop_tt`, loop_cpu_s 1179.3), read from its run logs' times: tuning 25 s, then the ten cycles 551 s in one worker, and in the other the retiming window 26 s, the divider delay 25 s, the settling run 386 s, the fit 69 s and the model's settling comparison 18 s, ending 28 s before the ten cycles.
+
+So the 45 minutes aimed at are not met, by 9 minutes on this machine. Three things set the time, and each was weighed against the rows:
+
+- The faults check lasts two loop benches, one of them alone on the machine, because signoff gives each of the four faults two cores and model_pump_half reruns the whole loop bench at each corner; model_agreement and the ten-cycle rows are the same bench's, by the locked limits. Only a shorter loop bench shortens it.
+- The loop bench is as long as its ten cycles, and its other worker is 28 s shorter: shortening that worker gains nothing, and the ten cycles can lose no more than 28 s before it sets the bench. The ten cycles spend 125 ns of their 315 ns before the first train edge (the burst, the two hold corrections, the held window, and up to 20 ns each to place the last burst edge after an fb edge and the train on the next one). Placing the release a few ns before an fb edge would save about 20 ns, 6% of the run, but the first train edge would then meet the pump within the 30 ns after its freeze release, whose sources are still weak (pump_freeze_release on the pending list); it waits for that repair. A shorter settling tail (150 reference edges before the step in place of 200) would save 17% of the settling run and leave 48 edges after the slowest corner's pull-in of 102; with the fit beside the settling run the other worker would then end, by that estimate, about 140 s before the ten cycles. Neither shortens the bench until the ten cycles are shorter.
+- The spec check is close to its CPU time. Its runs took 12,496 s of wall time between them (loop 3294, pump 2795, divider 2030, model 1797, ring 1261, bypass 907, gate 328, logic 79, reset 5), read from each run's log times, and the loop benches alone used 4,640 CPU s and bypass 634 (loop_cpu_s). The loop and model benches run two ngspice processes at a time, so the check keeps the eight cores busy for most of its 30 minutes, and the loop bench then takes twice its time alone. Only less simulation shortens it.
+
+The simulator settings that would shorten every run (a looser trtol, KLU) were tried before and left (Winning the time back).
 
 ## Problems met while closing the loop
 
