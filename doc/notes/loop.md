@@ -248,7 +248,7 @@ The clean-clone CI run at 47c61af (the same benches and cells) ran on another ma
 - In the faults check model_pump_half ran the loop bench at tt_027C_1v80 and ss_125C_1v71 side by side (762 and 718 s) and then at ff_n40C_1v89 alone (703 s, the ten cycles 677 s).
 - Alone on that machine the loop bench at tt_027C_1v80 took 577 s (`signoff sim signoff/lahfwd.toml loop --corner tt_027C_1v80 --out build/me/loop_tt`, loop_cpu_s 1179.3), read from its run logs' times: tuning 25 s, then the ten cycles 551 s in one worker, and in the other the retiming window 26 s, the divider delay 25 s, the settling run 386 s, the fit 69 s and the model's settling comparison 18 s, ending 28 s before the ten cycles.
 
-So the 45 minutes aimed at are not met, by 9 minutes on this machine. Three things set the time, and each was weighed against the rows:
+So the 45 minutes aimed at are not met, by 9 minutes on that machine. Three things set the time, and each was weighed against the rows:
 
 - The faults check lasts two loop benches, one of them alone on the machine, because signoff gives each of the four faults two cores and model_pump_half reruns the whole loop bench at each corner; model_agreement and the ten-cycle rows are the same bench's, by the locked limits. Only a shorter loop bench shortens it.
 - The loop bench is as long as its ten cycles, and its other worker is 28 s shorter: shortening that worker gains nothing, and the ten cycles can lose no more than 28 s before it sets the bench. The ten cycles spend 125 ns of their 315 ns before the first train edge (the burst, the two hold corrections, the held window, and up to 20 ns each to place the last burst edge after an fb edge and the train on the next one). Placing the release a few ns before an fb edge would save about 20 ns, 6% of the run, but the first train edge would then meet the pump within the 30 ns after its freeze release, whose sources are still weak (pump_freeze_release on the pending list); it waits for that repair. A shorter settling tail (150 reference edges before the step in place of 200) would save 17% of the settling run and leave 48 edges after the slowest corner's pull-in of 102; with the fit beside the settling run the other worker would then end, by that estimate, about 140 s before the ten cycles. Neither shortens the bench until the ten cycles are shorter.
