@@ -34,12 +34,12 @@ loop-corners: setup layout
 loop-full: setup layout
 	LAHFWD_LOOP=full signoff sim $(CONFIG) loop --corner tt_027C_1v80 --out build/loop-full
 
-# Each block's benches at the crossings of the specification's ranges, every divider figure at both
-# wire scales; logs in build/crossings
+# Each block's benches and the model bench at the crossings of the specification's ranges, every divider
+# figure at both wire scales; logs in build/crossings
 crossings: setup layout
 	mkdir -p build/crossings
 	status=0; for corner in $(CROSSINGS); do \
-		LAHFWD_DIVIDER=all signoff sim benches/crossings/corners.toml $(BLOCK_BENCHES) --corner $$corner --samples 0 \
+		LAHFWD_DIVIDER=all signoff sim benches/crossings/corners.toml $(BLOCK_BENCHES) model --corner $$corner --samples 0 \
 			--out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || status=1; \
 		grep -E '^(row|[a-z_]+ [a-z0-9_]+:)' build/crossings/$$corner.log; \
 	done; exit $$status

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from lahfwd import spice
+from lahfwd.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_FILES = [
@@ -175,19 +176,92 @@ def locked_response(parameters, band, icp, program, swallow, vctrl, steps, cycle
 # COLD START AND RELOCK
 
 COLD_FIGURES = ("cold_lock", "cold_cycles", "cold_status", "band", "icp", "dcount", "search_max_hz", "vctrl_v")
-RELOCK_FIGURES = ("outage_lor", "outage_vctrl_v", "relock", "relock_s")
+RELOCK_FIGURES = ("outage_lor", "outage_vctrl_v", "relock_flag", "relock_flag_s")
+RELOCK_CYCLES = 2500
+RELOCK_ERROR = 100e-12
+RELOCK_HOLD = 500
+PAIR = re.compile(r"^pair\b.*$", re.MULTILINE)
 
 
 def cold_start(parameters_path, ratio, folder, executable, outage_cycles=0, name=None):
     """Cold start under the control logic at N = ratio, then an outage and relock if outage_cycles > 0.
 
-    Returns the figures of COLD_FIGURES (and RELOCK_FIGURES after an outage)
-    as floats. A start that does not lock returns without relock figures.
+    Returns the figures of COLD_FIGURES as floats. After an outage it adds
+    RELOCK_FIGURES and "pairs", the detector's (reference edge, phase error)
+    pairs in s over RELOCK_CYCLES reference cycles from the returned edge.
+    A start that does not lock returns without relock figures.
     """
     name = name or f"cold{ratio}"
-    text = run(executable, [f"+params={parameters_path}", f"+ratio={ratio}", f"+outage_cycles={outage_cycles}"],
-               folder, name)
+    text = run(executable, [f"+params={parameters_path}", f"+ratio={ratio}", f"+outage_cycles={outage_cycles}",
+                            f"+relock_cycles={RELOCK_CYCLES}"], folder, name)
     found = results(text, COLD_FIGURES)
     if found["cold_lock"] and outage_cycles > 0:
         found.update(results(text, RELOCK_FIGURES))
+        found["pairs"] = pairs(text)
     return found
+
+
+def pairs(text):
+    """The (reference edge, phase error) of every 'pair' line, in s."""
+    found = []
+    for line in PAIR.findall(text):
+        words = line.split()
+        try:
+            if len(words) != 3:
+                raise ValueError
+            found.append((float(words[1]), float(words[2])))
+        except ValueError:
+            raise ModelError(f"the model gives a detector pair as {line!r}") from None
+    return found
+
+
+def relock_time(found, period, cycles=RELOCK_CYCLES, limit=RELOCK_ERROR, hold=RELOCK_HOLD):
+    """Time in s from the returned reference edge to the edge from which every phase error stays under limit.
+
+    found holds (reference edge, phase error) pairs in s, the edge counted
+    from the returned one. Every reference cycle from that edge to the end of
+    the record must have a pair with |error| < limit, and there must be at
+    least hold such cycles. A cycle without a pair counts as over the limit.
+    """
+    errors = np.full(cycles, np.inf)
+    for edge, error in found:
+        cycle = round(edge / period)
+        if not 0 <= cycle < cycles or abs(edge - cycle * period) > 1e-12:
+            raise ModelError(f"a detector pair at {edge:.6e} s is not on one of the {cycles} reference edges")
+        if np.isfinite(errors[cycle]):
+            raise ModelError(f"reference cycle {cycle} has two detector pairs")
+        errors[cycle] = error
+    over = np.flatnonzero(~(np.abs(errors) < limit))
+    first = int(over[-1]) + 1 if over.size else 0
+    if cycles - first < hold:
+        raise MeasureError(f"the phase error was not held under {limit * 1e12:.0f} ps for {hold} reference cycles "
+                           f"within {cycles}")
+    return first * period
+
+
+def error_at(found, time, period):
+    """Phase error (s) of the pair on the reference edge at time (s from the returned edge), or None."""
+    for edge, error in found:
+        if abs(edge - time) < 0.5 * period:
+            return error
+    return None
+
+
+def relock_figures(relocks):
+    """Figures in us from {ratio: (phase criterion s, lock flag s)}.
+
+    Each N gives its two times. relock_us is the worst over N of the later of
+    the two, since the output is back only when both hold, and relock_phase_us
+    and relock_flag_us are the worst of each.
+    """
+    if not relocks:
+        raise MeasureError("no relock to report")
+    figures = {}
+    for ratio in sorted(relocks):
+        phase, flag = relocks[ratio]
+        figures[f"relock_phase_n{ratio}_us"] = phase * 1e6
+        figures[f"relock_flag_n{ratio}_us"] = flag * 1e6
+    figures["relock_us"] = max(max(times) for times in relocks.values()) * 1e6
+    figures["relock_phase_us"] = max(phase for phase, _ in relocks.values()) * 1e6
+    figures["relock_flag_us"] = max(flag for _, flag in relocks.values()) * 1e6
+    return figures

@@ -136,3 +136,83 @@ def test_result_lines_are_read_and_missing_or_garbled_ones_fail():
         model.results(text, ("cold_lock", "icp"))
     with pytest.raises(ModelError):
         model.results("cold_lock yes\n", ("cold_lock",))
+
+
+# RELOCK
+
+PERIOD = 20e-9
+
+
+def decaying(first, ratio, cycles=model.RELOCK_CYCLES):
+    return [(k * PERIOD, first * ratio**k) for k in range(cycles)]
+
+
+@pytest.mark.parametrize("first, ratio", [(2e-9, 0.9), (-2e-9, 0.9), (2e-9, -0.9)])
+def test_relock_is_the_first_edge_from_which_the_error_stays_under_100_ps(first, ratio):
+    # 2 ns x 0.9^k falls under 100 ps at k = 29, whichever its sign
+    assert model.relock_time(decaying(first, ratio), PERIOD) == pytest.approx(29 * PERIOD, rel=1e-9)
+
+
+def test_a_late_error_restarts_the_relock():
+    pairs = decaying(2e-9, 0.9)
+    pairs[1000] = (1000 * PERIOD, -150e-12)
+    assert model.relock_time(pairs, PERIOD) == pytest.approx(1001 * PERIOD, rel=1e-9)
+
+
+def test_a_cycle_without_a_detector_pair_counts_as_unsettled():
+    pairs = decaying(2e-9, 0.9)
+    del pairs[700]
+    assert model.relock_time(pairs, PERIOD) == pytest.approx(701 * PERIOD, rel=1e-9)
+
+
+def test_a_relock_that_never_reaches_100_ps_fails():
+    pairs = [(k * PERIOD, 2e-9 * 0.9**k + 100e-12) for k in range(model.RELOCK_CYCLES)]
+    with pytest.raises(MeasureError):
+        model.relock_time(pairs, PERIOD)
+
+
+def test_a_relock_held_for_too_few_cycles_fails():
+    cycles = model.RELOCK_CYCLES
+    held = [(k * PERIOD, 0.0 if k >= cycles - model.RELOCK_HOLD else 1e-9) for k in range(cycles)]
+    assert model.relock_time(held, PERIOD) == pytest.approx((cycles - model.RELOCK_HOLD) * PERIOD, rel=1e-9)
+    short = [(k * PERIOD, 0.0 if k > cycles - model.RELOCK_HOLD else 1e-9) for k in range(cycles)]
+    with pytest.raises(MeasureError):
+        model.relock_time(short, PERIOD)
+
+
+@pytest.mark.parametrize("pair", [(0.5 * PERIOD, 0.0), (model.RELOCK_CYCLES * PERIOD, 0.0), (-PERIOD, 0.0),
+                                  (3 * PERIOD, 1e-12)])
+def test_pairs_off_the_grid_or_twice_on_one_edge_fail(pair):
+    pairs = decaying(2e-9, 0.9)
+    pairs.append(pair)
+    with pytest.raises(ModelError):
+        model.relock_time(pairs, PERIOD)
+
+
+def test_pair_lines_are_read_and_garbled_ones_fail():
+    text = "relock_flag 1\npair 0.000000e+00 -2.0e-03\npair 4.000000e-08 1.5e-10\nstate 6\n"
+    assert model.pairs(text) == [(0.0, -2e-3), (40e-9, 150e-12)]
+    for garbled in ("pair 4.0e-08 abc\n", "pair 4.0e-08\n", "pair 4.0e-08 1e-12 7\n"):
+        with pytest.raises(ModelError):
+            model.pairs(text + garbled)
+
+
+def test_the_error_at_the_flag_is_that_of_its_edge():
+    pairs = decaying(2e-9, 0.5, cycles=8)
+    assert model.error_at(pairs, 3 * PERIOD, PERIOD) == pytest.approx(0.25e-9)
+    assert model.error_at(pairs, 9 * PERIOD, PERIOD) is None
+
+
+@pytest.mark.parametrize("order", [(16, 24), (24, 16)])
+def test_relock_figures_take_the_later_time_of_each_n_and_the_worst_n(order):
+    times = {16: (1e-6, 3e-6), 24: (4e-6, 2e-6)}
+    figures = model.relock_figures({ratio: times[ratio] for ratio in order})
+    assert figures["relock_us"] == pytest.approx(4.0)
+    assert figures["relock_phase_us"] == pytest.approx(4.0)
+    assert figures["relock_flag_us"] == pytest.approx(3.0)
+    assert figures["relock_phase_n16_us"] == pytest.approx(1.0)
+    assert figures["relock_flag_n24_us"] == pytest.approx(2.0)
+    flag_later = model.relock_figures({16: (1e-6, 3e-6), 24: (2e-6, 2.5e-6)})
+    assert flag_later["relock_us"] == pytest.approx(3.0)
+    with pytest.raises(MeasureError):
+        model.relock_figures({})

@@ -40,6 +40,24 @@ def loop_figures(parameters, ratio, band, code):
                               parameters["c2"], parameters["fref"])
 
 
+def measure_relock(found, ratio, period):
+    """(phase criterion, lock flag) in s after the outage at N = ratio, or None with the reason logged."""
+    try:
+        phase = model.relock_time(found["pairs"], period)
+    except (model.ModelError, measure.MeasureError) as error:
+        log(f"N = {ratio}: no relock measured: {error}")
+        return None
+    if not found["relock_flag"]:
+        log(f"N = {ratio}: phase error under 100 ps from {phase * 1e6:.2f} us, but no lock flag in "
+            f"{model.RELOCK_CYCLES} reference cycles")
+        return None
+    flag = found["relock_flag_s"]
+    error = model.error_at(found["pairs"], flag, period)
+    log(f"N = {ratio}: phase error under 100 ps from {phase * 1e6:.2f} us, lock flag at {flag * 1e6:.2f} us "
+        + (f"with {error * 1e12:.0f} ps of phase error" if error is not None else "with no detector pair"))
+    return phase, flag
+
+
 def main():
     started = time.monotonic()
     corner = bench.Corner("model")
@@ -63,8 +81,9 @@ def main():
     outage_s = outage(parameters)
     outage_cycles = max(1, round(outage_s * parameters["fref"]))
 
-    failures, crossovers, margins, relocks, search, locks = 0, [], [], [], [], []
-    complete = True
+    failures, crossovers, margins, search, locks, relocks = 0, [], [], [], [], {}
+    complete, relocked = True, True
+    period = 1.0 / parameters["fref"]
     for ratio in RATIOS:
         try:
             found = model.cold_start(parameters_path, ratio, corner.folder, executable, outage_cycles)
@@ -74,7 +93,7 @@ def main():
         search.append(found["search_max_hz"])
         if not found["cold_lock"]:
             failures += 1
-            complete = False
+            complete = relocked = False
             log(f"N = {ratio}: no lock in {found['cold_cycles']:.0f} reference cycles "
                 f"(status register {int(found['cold_status']):#04x})")
             continue
@@ -84,20 +103,20 @@ def main():
         except measure.MeasureError as error:
             log(f"N = {ratio}, band {band}, code {code}: {error}")
             complete = False
-            continue
-        crossovers.append(crossover)
-        margins.append(margin)
-        vctrl, kvco = loopgain.lock_point(parameters["ring"][band], ratio * parameters["fref"])
-        locks.append(jitter.Lock(ratio, band, code, vctrl, kvco))
-        relocked = found.get("relock", 0)
-        if relocked:
-            relocks.append(found["relock_s"])
         else:
-            complete = False
-        log(f"N = {ratio}: locked after {found['cold_cycles']:.0f} cycles, band {band}, code {code}, "
-            f"dcount {found['dcount']:.0f}, crossover {crossover / 1e6:.3f} MHz, margin {margin:.1f} deg, "
-            + (f"relock {found['relock_s'] * 1e6:.2f} us" if relocked else "no relock")
-            + f" after {outage_s * 1e6:.1f} us outage, vctrl {found.get('outage_vctrl_v', float('nan')):.3f} V")
+            crossovers.append(crossover)
+            margins.append(margin)
+            vctrl, kvco = loopgain.lock_point(parameters["ring"][band], ratio * parameters["fref"])
+            locks.append(jitter.Lock(ratio, band, code, vctrl, kvco))
+            log(f"N = {ratio}: locked after {found['cold_cycles']:.0f} cycles, band {band}, code {code}, "
+                f"dcount {found['dcount']:.0f}, crossover {crossover / 1e6:.3f} MHz, margin {margin:.1f} deg; "
+                f"{outage_s * 1e6:.1f} us outage, vctrl {found['outage_vctrl_v']:.3f} V at its end")
+
+        relock = measure_relock(found, ratio, period)
+        if relock:
+            relocks[ratio] = relock
+        else:
+            relocked = False
 
     print(f"cold_start_failures = {failures}")
     print(f"search_fmax_ghz = {max(search) / 1e9:.4f}")
@@ -106,9 +125,13 @@ def main():
         print(f"bw_min_mhz = {min(crossovers) / 1e6:.4f}")
         print(f"bw_max_mhz = {max(crossovers) / 1e6:.4f}")
         print(f"pm_min_deg = {min(margins):.2f}")
-        print(f"relock_us = {max(relocks) * 1e6:.3f}")
     else:
-        log("bw_min_mhz, bw_max_mhz, pm_min_deg and relock_us are withheld: not every N locked and relocked")
+        log("bw_min_mhz, bw_max_mhz and pm_min_deg are withheld: not every N locked and gave a crossover")
+    if relocked:
+        for name, value in model.relock_figures(relocks).items():
+            print(f"{name} = {value:.3f}")
+    else:
+        log("relock_us and relock_flag_us are withheld: not every N relocked to the phase criterion and the flag")
 
     # JITTER BUDGET
     if len(locks) == len(RATIOS):

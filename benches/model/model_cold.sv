@@ -24,8 +24,9 @@ module model_cold;
   logic       lock, lor, cal_fail, fb, clk_out;
   real        vctrl, frequency, phase_error;
 
-  int  ratio, lock_limit, outage_cycles, relock_limit, state, cycle;
-  real period, search_max;
+  int  ratio, lock_limit, outage_cycles, relock_cycles, state, cycle;
+  real period, search_max, returned;
+  bit  watching = 0;
 
   lahfwd_ctrl u_ctrl (
     .clk_ref_i       (ref_clock),
@@ -116,11 +117,12 @@ module model_cold;
 
   initial begin
     logic [7:0] status, codes, dcount;
-    real returned;
+    bit closed, flagged;
+    real flag_time;
     if (!$value$plusargs("ratio=%d", ratio)) $fatal(1, "give +ratio=");
     if (!$value$plusargs("lock_limit=%d", lock_limit)) lock_limit = 8000;
     if (!$value$plusargs("outage_cycles=%d", outage_cycles)) outage_cycles = 0;
-    if (!$value$plusargs("relock_limit=%d", relock_limit)) relock_limit = 4000;
+    if (!$value$plusargs("relock_cycles=%d", relock_cycles)) relock_cycles = 2500;
     search_max = 0.0;
 
     // COLD START
@@ -154,13 +156,35 @@ module model_cold;
       reference_on = 1;
       @(posedge ref_clock);
       returned = now();
-      // The lock flag is stale until the sequencer leaves HOLD, so relock is timed to LOCKED after CLOSE.
-      for (cycle = 0; cycle < relock_limit && state != StateClose; cycle++) @(posedge ref_clock);
-      for (; cycle < relock_limit && !(lock && state == StateLocked); cycle++) @(posedge ref_clock);
-      $display("relock %0d", lock);
-      $display("relock_s %.6e", now() - returned);
+      watching = 1;
+
+      // The lock flag is stale until the sequencer leaves HOLD, so it counts only once CLOSE has been seen.
+      closed = 0;
+      flagged = 0;
+      flag_time = 0.0;
+      for (cycle = 0; cycle < relock_cycles; cycle++) begin
+        if (state == StateClose) closed = 1;
+        if (!flagged && closed && lock && state == StateLocked) begin
+          flagged = 1;
+          flag_time = now() - returned;
+        end
+        if (cycle < relock_cycles - 1) @(posedge ref_clock);
+      end
+
+      // Stop before the next reference edge, so that every pair belongs to a recorded cycle.
+      #(0.9 * period * 1.0e9);
+      watching = 0;
+      $display("relock_flag %0d", flagged);
+      $display("relock_flag_s %.6e", flag_time);
     end
     $finish;
+  end
+
+  // DETECTOR PAIRS AFTER THE OUTAGE
+  // Each completed up and down pair is given with its reference edge, in s from the returned edge.
+  always @(u_model.cycles) begin
+    if (watching)
+      $display("pair %.6e %.6e", u_model.u_detector.reference_time - returned, phase_error);
   end
 
 endmodule
