@@ -46,12 +46,25 @@ The deck runs with Gear integration. Under trap the held node's current rang fro
 |---|---|
 | bw_min_mhz, bw_max_mhz | unity-gain crossover of the open loop at the band and pump code that the logic chose, with the fitted Icp, R1, C1 and C2, the local slope of the band's table at N x 50 MHz, and the detector's half reference period of delay; least and greatest over N |
 | pm_min_deg | phase margin at that crossover, least over N |
-| relock_us | from the first reference edge after the outage to LOCKED with the lock flag set, worst over N |
+| relock_us | from the first reference edge after the outage to the later of the phase criterion and the lock flag (Relock, below), worst over N |
+| relock_phase_us, relock_flag_us | the two times of relock_us alone, worst over N; no row |
+| relock_phase_nN_us, relock_flag_nN_us | the same two times at each N; no row |
 | search_fmax_ghz | highest ring frequency while the sequencer was in BAND or KVCO, over every N |
 | cold_start_failures | values of N that did not reach lock within 8000 reference cycles |
 | fit_mismatch_pct | magnitude of the fitted pump_mismatch, to set beside the pump bench's icp_mismatch_pct; no row |
 
-The bench withholds bw_min_mhz, bw_max_mhz, pm_min_deg and relock_us unless every N locked and relocked. `benches/model/model_locked.sv` is a second top for runs started in lock, which `lahfwd.model.locked_response` drives for the loop bench's comparison.
+The bench withholds bw_min_mhz, bw_max_mhz and pm_min_deg unless every N locked and gave a crossover, and the relock figures unless every N relocked by both measures. `benches/model/model_locked.sv` is a second top for runs started in lock, which `lahfwd.model.locked_response` drives for the loop bench's comparison.
+
+### Relock
+
+The lock detector counts fb edges in windows of reference cycles, so its flag says that the frequency is right but not that the phase has settled. Relock is therefore timed to the model detector's own phase error as well.
+
+- From the first reference edge after the outage, the bench records every up and down pair that the detector completes over 2500 reference cycles (50 us), with its reference edge and its error (fb edge less reference edge).
+- The phase criterion is met at the first reference edge from which every cycle to the end of the record has a pair with an error under 100 ps in magnitude. A cycle without a pair counts as over 100 ps. At least 500 cycles (10 us) must follow that edge, or the measurement fails and the bench withholds every relock figure.
+- The lock flag's time is the first reference edge at which the sequencer is in LOCKED with the lock flag set, once it has passed through CLOSE. It does not need the lock bit to hold its value through the outage.
+- relock_us is the later of the two at each N, worst over N, because the forwarded clock is back only when the gate is open and the phase has settled.
+
+The detector still holds the dn pulse that the first fb edge of the outage started, so the first returning reference edge completes a pair with an error of about minus the outage (-2 ms). That cycle counts as unsettled like any other. The reference keeps its grid through the outage, so each N sees the single return phase that the ring's drift gives it, and no other return phase is run.
 
 ## Results
 
@@ -125,6 +138,55 @@ With `tests/faults/pump_unit_leg.patch` applied to a copy of the project, the sa
 | ff_n40C_1v89 | 7, 2 | 36.80 uA | 32.9% | 8 |
 
 The difference is in % of the step, and it peaks 7 to 9 edges after the step, so the first 40 edges give the same figures. Both runs of each pair were within 15 ps of zero error over the 20 edges before the step. These compare two model runs. The loop bench compares the halved model with the transistor settling run, so what it reads also holds the fitted model's own error against the transistors.
+
+### Relock to the phase criterion
+
+`signoff sim signoff/lahfwd.toml model --corner C --samples 0 -j 2` was run one corner at a time on commit 210761a. Every block parameter is from the schematic at wire_scale = 1 (the ring from its extraction) and every figure from the model. Each cell gives the phase criterion and then the lock flag's time in us.
+
+| N | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| 16 | 0.58, 2.80 | 2.16, 2.80 | 1.20, 2.80 |
+| 17 | 1.30, 2.80 | 0.58, 2.80 | 1.12, 2.80 |
+| 18 | 1.50, 3.44 | 1.46, 3.44 | 1.20, 3.44 |
+| 19 | 1.68, 3.46 | 2.10, 3.44 | 0.80, 2.80 |
+| 20 | 1.44, 2.80 | 2.08, 2.78 | 0.82, 2.80 |
+| 21 | 1.50, 3.44 | 1.78, 3.44 | 1.20, 3.44 |
+| 22 | 1.56, 2.80 | 2.00, 2.80 | 0.82, 2.80 |
+| 23 | 1.36, 2.80 | 1.28, 2.78 | 0.72, 2.78 |
+| 24 | 1.42, 2.80 | 2.12, 2.80 | 1.06, 2.80 |
+| relock_us | 3.46 | 3.44 | 3.44 |
+
+| corner | bw_min_mhz | bw_max_mhz | pm_min_deg | jitter_rms_ps (estimate) | run time |
+|---|---|---|---|---|---|
+| tt_027C_1v80 | 1.2528 | 1.7295 | 59.93 | 3.6806 | 220 s |
+| ss_125C_1v71 | 1.2697 | 1.699 | 59.40 | 4.7164 | 229 s |
+| ff_n40C_1v89 | 1.234 | 1.8097 | 56.98 | 3.0858 | 233 s |
+
+After an outage from LOCKED the phase settles first, in 0.58 to 2.16 us, and the flag follows at 2.78 to 3.46 us with 2 to 27 ps of phase error, so relock_us is still the lock detector's time and is unchanged from the flag-only figure. The flag comes 139 to 140 reference cycles after the return, the floor of four good 32-cycle windows after HOLD and the prelude, or one window (32 cycles) later where the first window missed. The other figures match those of the same command on commit 89b46db at tt_027C_1v80, which took 216 s, so recording the 2500 cycles added about 4 s to the bench.
+
+The relock_us of the older tables above is the lock flag's time, the figure now printed as relock_flag_us.
+
+### Crossings
+
+`make crossings` runs the model bench at each crossing of benches/crossings/corners.toml, beside the block benches and in the same command:
+
+    LAHFWD_DIVIDER=all signoff sim benches/crossings/corners.toml ring pump divider gate model --corner C --samples 0 --out build/crossings/C
+
+The model bench was run alone at one crossing to show that this works, with `LAHFWD_DIVIDER=all signoff sim benches/crossings/corners.toml model --corner ss_n40C_1v71 --samples 0 -j 2` on commit 210761a (the variable bears only on the divider bench). Every block parameter is from the schematic at the crossing and every figure from the model. The other three crossings have not been run with the model bench.
+
+| figure | limit | ss_n40C_1v71 |
+|---|---|---|
+| bw_min_mhz | at least 1 | 1.200 |
+| bw_max_mhz | at most 4 | 1.727 |
+| pm_min_deg | at least 50 | 59.61 |
+| relock_us | at most 15 | 3.44 |
+| relock_phase_us (no row) | | 2.20 |
+| relock_flag_us (no row) | | 3.44 |
+| jitter_rms_ps (estimate) | at most 12, stretch 9 | 3.87 |
+| cold_start_failures | | 0 |
+| fit_mismatch_pct (no row) | | 2.81 |
+
+At each N the phase criterion came at 1.60 to 2.20 us and the flag at 2.80 to 3.44 us, with 2 to 20 ps of phase error when it rose. The fitted leakage there reads zero, so the outage is the 2 ms bound. The bench took 228 s.
 
 ## Problems met
 
