@@ -216,3 +216,29 @@ def test_relock_figures_take_the_later_time_of_each_n_and_the_worst_n(order):
     assert flag_later["relock_us"] == pytest.approx(3.0)
     with pytest.raises(MeasureError):
         model.relock_figures({})
+
+
+@pytest.fixture(scope="module")
+def cold(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cold")
+    return model.build("model_cold", folder, with_logic=True), folder
+
+
+def relock_after_outage(cold, scale):
+    executable, folder = cold
+    fitted = model.read_parameters(CASES / "model_params_tt.txt")
+    model.write_parameters(folder / "scaled.params", dict(fitted, icp=[current * scale for current in fitted["icp"]]))
+    found = model.cold_start(folder / "scaled.params", 24, folder, executable, outage_cycles=2000)
+    return model.relock_time(found["pairs"], 1 / fitted["fref"])
+
+
+def test_the_fitted_model_relocks_to_100_ps_and_a_weaker_pump_takes_longer(cold):
+    # 1.64 us as fitted at tt_027C_1v80 after a 40 us outage at N = 24, and 2.56 us with half the pump current
+    fitted = relock_after_outage(cold, 1.0)
+    assert 1.0e-6 < fitted < 2.5e-6
+    assert relock_after_outage(cold, 0.5) > fitted + 0.5e-6
+
+
+def test_a_pump_too_weak_to_settle_in_the_record_fails_the_relock(cold):
+    with pytest.raises(MeasureError):
+        relock_after_outage(cold, 0.02)
