@@ -41,7 +41,7 @@ crossings: setup layout
 	status=0; for corner in $(CROSSINGS); do \
 		LAHFWD_DIVIDER=all signoff sim benches/crossings/corners.toml $(BLOCK_BENCHES) model --corner $$corner --samples 0 \
 			--out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || status=1; \
-		grep -E '^(row|[a-z_]+ [a-z0-9_]+:)' build/crossings/$$corner.log; \
+		grep -E '^(row|[a-z_]+ [A-Za-z0-9_]+:)' build/crossings/$$corner.log; \
 	done; exit $$status
 
 signoff: setup layout
