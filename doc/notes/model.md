@@ -168,6 +168,8 @@ The relock_us of the older tables above is the lock flag's time, the figure now 
 
 A weaker loop shows the difference. With the tt_027C_1v80 parameter file of that run and every Icp scaled, N = 24 and a 2 ms outage, run through `lahfwd.model.cold_start` from a script outside the project, the phase criterion came at 1.42 us as fitted, 5.02 us with a quarter of the current and 29.88 us with a twentieth, while the flag rose at 2.80, 3.44 and 8.56 us. With a fiftieth the flag rose at 6.64 us and the phase error was not held under 100 ps within the 50 us record, so the measure failed. The flag alone would have passed the relock row in both of the last two cases. tests/test_model.py keeps the fitted case, the half current and the fiftieth, after a 40 us outage.
 
+With `tests/faults/pump_unit_leg.patch` applied to a copy of commit 9f9e2f9, `signoff sim signoff/lahfwd.toml model --corner tt_027C_1v80 --samples 0 -j 2` gave bw_min_mhz = 0.6913, so bandwidth_min still fails under the fault. There the phase criterion came at 1.20 to 2.76 us and relock_us stayed at the flag's 3.44 us.
+
 ### Crossings
 
 `make crossings` runs the model bench at each crossing of benches/crossings/corners.toml, beside the block benches and in the same command:
