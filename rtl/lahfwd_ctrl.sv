@@ -35,12 +35,13 @@ module lahfwd_ctrl
   logic [CountWidth-1:0] fb_gray, fb_count;
   logic [2:0]            reference_gray;
   logic                  lor, lor_seen, lock, lock_enable, closed;
-  logic                  start, stop, manual, force_lock;
+  logic                  start, stop, manual, manual_held, force_lock;
+  logic                  retune, retune_q, ratio_write, search_start;
   logic [7:0]            ratio, dcount;
   logic [3:0]            band_override;
   logic [2:0]            icp_override;
   state_e                state;
-  logic                  freeze, preset, gate_enable;
+  logic                  freeze, preset, pfd_reset, gate_enable;
   logic [1:0]            preset_select;
 
   // RESETS
@@ -87,13 +88,25 @@ module lahfwd_ctrl
     .gray_o (reference_gray)
   );
 
+  // A toggle on the same edge as the new codes tells the detector that the fb rate may have moved.
+  always_ff @(posedge clk_ref_i or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      retune_q <= 1'b0;
+    end else if (retune || ratio_write) begin
+      retune_q <= !retune_q;
+    end
+  end
+
   lahfwd_lor_detector u_lor_detector (
-    .clk_i         (clk_fb_i),
-    .rst_ni        (rst_fb_n),
-    .reference_i   (reference_gray),
-    .closed_i      (closed),
-    .acknowledge_i (lor_seen),
-    .lor_o         (lor)
+    .clk_i          (clk_fb_i),
+    .rst_ni         (rst_fb_n),
+    .reference_i    (reference_gray),
+    .retune_i       (retune_q),
+    .search_start_i (search_start),
+    .manual_i       (manual_held),
+    .closed_i       (closed),
+    .acknowledge_i  (lor_seen),
+    .lor_o          (lor)
   );
 
   lahfwd_sync u_lor_sync (
@@ -112,8 +125,8 @@ module lahfwd_ctrl
     .reg_wdata_i,
     .reg_rdata_o,
     .state_i         (state),
-    .lock_i          (lock),
-    .lor_i           (lor_seen),
+    .lock_i          (lock_o),
+    .lor_i           (lor_seen || lor),
     .band_i          (band_o),
     .icp_i           (icp_o),
     .dcount_i        (dcount),
@@ -121,8 +134,10 @@ module lahfwd_ctrl
     .stop_o          (stop),
     .bypass_o,
     .manual_o        (manual),
+    .manual_held_o   (manual_held),
     .force_o         (force_lock),
     .ratio_o         (ratio),
+    .ratio_write_o   (ratio_write),
     .band_override_o (band_override),
     .icp_override_o  (icp_override)
   );
@@ -148,16 +163,20 @@ module lahfwd_ctrl
     .freeze_o        (freeze),
     .preset_o        (preset),
     .preset_select_o (preset_select),
-    .pfd_reset_o,
+    .pfd_reset_o     (pfd_reset),
     .gate_enable_o   (gate_enable),
     .lock_enable_o   (lock_enable),
-    .closed_o        (closed)
+    .closed_o        (closed),
+    .retune_o        (retune),
+    .search_start_o  (search_start)
   );
 
   // OUTPUTS
-  // The fb-domain flag freezes the pump, holds vctrl at the 0.50 VDD preset and
-  // gates the output directly, because the reference domain stops with ref_in.
+  // The fb-domain flag freezes the pump, holds the detector in reset, holds vctrl
+  // at the 0.50 VDD preset, gates the output and clears lock directly, because
+  // the reference domain stops with ref_in.
   assign freeze_o        = freeze || lor;
+  assign pfd_reset_o     = pfd_reset || lor;
   assign preset_o        = preset || lor;
   assign preset_select_o = lor ? PresetMiddle : preset_select;
   assign gate_enable_o   = gate_enable && !lor;
@@ -168,7 +187,7 @@ module lahfwd_ctrl
 
   assign program_o  = ratio[4:2];
   assign swallow_o  = ratio[1:0];
-  assign lock_o     = lock;
+  assign lock_o     = lock && !lor;
   assign lor_o      = lor;
   assign cal_fail_o = state == StateFail;
 

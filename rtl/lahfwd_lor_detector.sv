@@ -1,21 +1,31 @@
 // Loss-of-reference flag, clocked by the feedback divider output.
-module lahfwd_lor_detector #(
-  parameter int unsigned QuietClosed      = 2,
-  parameter int unsigned QuietCalibrating = 8
-) (
-  input  logic       clk_i,          // fb
+module lahfwd_lor_detector (
+  input  logic       clk_i,           // fb
   input  logic       rst_ni,
-  input  logic [2:0] reference_i,    // Gray count of reference edges, asynchronous
-  input  logic       closed_i,       // loop closed, asynchronous level
-  input  logic       acknowledge_i,  // flag seen in the reference domain, asynchronous
+  input  logic [2:0] reference_i,     // Gray count of reference edges, asynchronous
+  input  logic       retune_i,        // toggles with every change of band, preset or N, asynchronous
+  input  logic       search_start_i,  // band search start code driven, asynchronous level
+  input  logic       manual_i,        // manual codes, asynchronous level
+  input  logic       closed_i,        // loop closed, asynchronous level
+  input  logic       acknowledge_i,   // flag seen in the reference domain, asynchronous
   output logic       lor_o
 );
 
-  logic [2:0] sample_q, reference_q, previous_q;
-  logic [3:0] quiet_q, quiet_d;
+  typedef enum logic [1:0] {
+    RateUnknown          = 2'd0,
+    RateBelowThreeHalves = 2'd1,      // fb below 1.5 times the reference rate
+    RateBelowTwoThirds   = 2'd2       // fb below 2/3 of the reference rate
+  } rate_e;
+
+  logic [5:0] sample_q;
+  logic [3:0] held_q;
+  logic [2:0] reference_binary, held_binary, edges;
+  logic       retuned, search_start, manual, closed, acknowledge;
+  rate_e      rate_q, rate_d, start_rate_q, start_rate_d;
+  logic [1:0] busy_q, busy_d, quiet_q, quiet_d;
+  logic       double_q, double_d;
   logic       lor_q, lor_d;
-  logic       closed, acknowledge, change;
-  logic [3:0] limit;
+  logic [1:0] limit;
 
   // SYNCHRONISERS
   lahfwd_sync #(.Width(2)) u_sync (
@@ -26,51 +36,114 @@ module lahfwd_lor_detector #(
   );
 
   // REFERENCE SAMPLE
-  // The reference count is taken on the falling fb edge because in lock the
-  // rising fb edge coincides with the rising reference edge.
+  // The inputs are taken on the falling fb edge because in lock the rising fb
+  // edge coincides with the rising reference edge. The sample then has the low
+  // phase of fb to settle before the rising edge compares it, which saves a
+  // whole fb period against a second flop.
   always_ff @(negedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       sample_q <= '0;
     end else begin
-      sample_q <= reference_i;
+      sample_q <= {manual_i, search_start_i, retune_i, reference_i};
     end
   end
 
-  // QUIET PERIODS
-  // During calibration fb can run at over twice the reference rate, which
-  // leaves whole fb periods with no reference edge, so the limit is longer.
-  assign change = reference_q != previous_q;
-  assign limit  = closed ? 4'(QuietClosed) : 4'(QuietCalibrating);
-
+  // Gray to binary
   always_comb begin
-    quiet_d = quiet_q;
-    lor_d   = lor_q;
-    if (change) begin
-      quiet_d = '0;
-      if (acknowledge) begin
-        lor_d = 1'b0;
+    for (int i = 0; i < 3; i++) begin
+      reference_binary[i] = ^(sample_q[2:0] >> i);
+      held_binary[i]      = ^(held_q[2:0] >> i);
+    end
+  end
+
+  // Reference edges in the last fb period, modulo 8
+  assign edges        = reference_binary - held_binary;
+  assign retuned      = sample_q[3] != held_q[3];
+  assign search_start = sample_q[4];
+  assign manual       = sample_q[5];
+
+  // QUIET LIMIT
+  // A running reference leaves fewer than r consecutive quiet fb periods,
+  // where r is fb over the reference rate, so the limit follows what the
+  // detector has seen of r since the codes last changed. An unknown rate is
+  // taken as below 2 under the sequencer (the band search never tries a band
+  // far above the target) and as below 3 with manual codes.
+  always_comb begin
+    unique case (rate_q)
+      RateBelowTwoThirds: limit = 2'd1;
+      RateBelowThreeHalves:       limit = 2'd2;
+      default:            limit = manual ? 2'd3 : 2'd2;
+    endcase
+    if (closed && limit < 2'd2) begin
+      limit = 2'd2;
+    end
+  end
+
+  // RATE AND QUIET PERIODS
+  always_comb begin
+    rate_d       = rate_q;
+    start_rate_d = start_rate_q;
+    busy_d       = busy_q;
+    double_d     = double_q;
+    quiet_d      = quiet_q;
+    lor_d        = lor_q;
+
+    // The period that saw a change of codes is not used, because it straddles two rates.
+    // Two reference edges in one fb period prove r below 1, three below 1/2, and
+    // a run of three periods with an edge each proves r below 3/2.
+    if (retuned) begin
+      busy_d   = '0;
+      double_d = 1'b0;
+      quiet_d  = '0;
+      rate_d   = RateUnknown;
+      if (search_start) begin
+        rate_d = start_rate_q;
+      end
+    end else if (edges != 3'd0) begin
+      quiet_d  = '0;
+      busy_d   = (busy_q == 2'd3) ? busy_q : busy_q + 1'b1;
+      double_d = edges >= 3'd2;
+      if (edges >= 3'd3 || (edges >= 3'd2 && double_q)) begin
+        rate_d = RateBelowTwoThirds;
+      end else if ((edges >= 3'd2 || busy_q >= 2'd2) && rate_q == RateUnknown) begin
+        rate_d = RateBelowThreeHalves;
+      end
+      if (search_start && rate_d != RateUnknown) begin
+        start_rate_d = rate_d;
       end
     end else begin
-      if (quiet_q != 4'hf) begin
+      busy_d   = '0;
+      double_d = 1'b0;
+      if (quiet_q != 2'd3) begin
         quiet_d = quiet_q + 1'b1;
       end
-      if (quiet_q >= limit - 4'd1) begin
+      if (quiet_q >= limit - 2'd1) begin
         lor_d = 1'b1;
       end
+    end
+
+    if (lor_q && acknowledge && (retuned || edges != 3'd0)) begin
+      lor_d = 1'b0;
     end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      reference_q <= '0;
-      previous_q  <= '0;
-      quiet_q     <= '0;
-      lor_q       <= 1'b0;
+      held_q       <= '0;
+      rate_q       <= RateUnknown;
+      start_rate_q <= RateUnknown;
+      busy_q       <= '0;
+      double_q     <= 1'b0;
+      quiet_q      <= '0;
+      lor_q        <= 1'b0;
     end else begin
-      reference_q <= sample_q;
-      previous_q  <= reference_q;
-      quiet_q     <= quiet_d;
-      lor_q       <= lor_d;
+      held_q       <= sample_q[3:0];
+      rate_q       <= rate_d;
+      start_rate_q <= start_rate_d;
+      busy_q       <= busy_d;
+      double_q     <= double_d;
+      quiet_q      <= quiet_d;
+      lor_q        <= lor_d;
     end
   end
 

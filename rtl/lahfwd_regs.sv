@@ -24,8 +24,10 @@ module lahfwd_regs
   output logic       stop_o,           // accepted write that clears start
   output logic       bypass_o,
   output logic       manual_o,
+  output logic       manual_held_o,    // manual bit as stored
   output logic       force_o,
   output logic [7:0] ratio_o,
+  output logic       ratio_write_o,    // accepted write of N
   output logic [3:0] band_override_o,
   output logic [2:0] icp_override_o
 );
@@ -97,9 +99,11 @@ module lahfwd_regs
   assign control_write = accept && (reg_addr_i == AddressControl);
   assign start_o       = control_write && reg_wdata_i[0];
   assign stop_o        = control_write && !reg_wdata_i[0];
+  assign ratio_write_o = accept && (reg_addr_i == AddressRatio);
 
   assign bypass_o        = bypass_q;
   assign manual_o        = control_write ? reg_wdata_i[2] : manual_q;
+  assign manual_held_o   = manual_q;
   assign force_o         = control_write ? (reg_wdata_i[2] && reg_wdata_i[3]) : (manual_q && force_q);
   assign ratio_o         = ratio_q;
   assign band_override_o = band_q;

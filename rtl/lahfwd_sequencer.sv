@@ -26,7 +26,9 @@ module lahfwd_sequencer
   output logic                  pfd_reset_o,
   output logic                  gate_enable_o,
   output logic                  lock_enable_o,
-  output logic                  closed_o
+  output logic                  closed_o,
+  output logic                  retune_o,        // band or preset changes on the next edge
+  output logic                  search_start_o   // band search start code driven
 );
 
   // TIMING IN REFERENCE CYCLES
@@ -55,6 +57,7 @@ module lahfwd_sequencer
   logic [3:0]            trial, nearest;
   logic [2:0]            table_code;
   logic                  table_valid, counted;
+  logic                  search_start_q, search_start_d;
 
   lahfwd_trim_table u_trim_table (
     .dcount_i (dcount_q),
@@ -99,6 +102,12 @@ module lahfwd_sequencer
       nearest = final_band + 1'b1;
     end
   end
+
+  // PRESET SELECTION
+  function automatic logic [1:0] select(state_e state, logic high);
+    if (state != StateKvco) return PresetMiddle;
+    return high ? PresetHigh : PresetLow;
+  endfunction
 
   // NEXT STATE
   always_comb begin
@@ -315,6 +324,7 @@ module lahfwd_sequencer
       retried_q        <= 1'b0;
       prelude_q        <= 1'b0;
       dcount_q         <= '0;
+      search_start_q   <= 1'b0;
     end else begin
       state_q          <= state_d;
       timer_q          <= timer_d;
@@ -333,8 +343,14 @@ module lahfwd_sequencer
       retried_q        <= retried_d;
       prelude_q        <= prelude_d;
       dcount_q         <= dcount_d;
+      search_start_q   <= search_start_d;
     end
   end
+
+  // RATE CHANGES
+  // The loss-of-reference detector learns the fb rate afresh after every change of band or preset.
+  assign retune_o       = (band_d != band_q) || (select(state_d, high_d) != select(state_q, high_q));
+  assign search_start_d = (state_d == StateBias) && (band_d == SearchStart);
 
   // BIAS ENABLE
   // The bias stays on in IDLE and FAIL too, because the preset buffer that holds vctrl there runs from it.
@@ -360,12 +376,12 @@ module lahfwd_sequencer
   assign bias_enable_o   = bias_q;
   assign freeze_o        = !loop_on;
   assign preset_o        = !loop_on;
-  assign preset_select_o = (state_q != StateKvco) ? PresetMiddle :
-                           high_q                 ? PresetHigh   : PresetLow;
+  assign preset_select_o = select(state_q, high_q);
   assign pfd_reset_o     = !loop_on;
   assign gate_enable_o   = state_q == StateLocked;
   assign lock_enable_o   = loop_on;
   assign closed_o        = (state_q == StateClose) || (state_q == StateLocked) ||
                            (state_q == StateHold);
+  assign search_start_o  = search_start_q;
 
 endmodule
