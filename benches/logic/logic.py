@@ -23,8 +23,11 @@ RUNS = [
     ("offset_late", "hold"),
     ("offset_late", "jitter", "+offset_ps=50", "+seed=11"),
     ("offset_early", "jitter", "+offset_ps=-50", "+seed=12"),
+    *((plant, "states") for plant in ("typical", "high_gain", "low_gain", "unreachable", "slow_loop", "fast_loop",
+                                      "offset_late", "offset_early")),
 ]
-FIGURE = re.compile(r"^(failures|runt_pulses|lor_periods) = (\S+)$")
+FIGURE = re.compile(r"^(failures|runt_pulses|lor_periods(?:_[a-z]+)?|missing_edge_error_pct|missing_edge_us) = (\S+)$")
+SUMMED = ("failures", "runt_pulses")
 BUILD_SECONDS = 900
 RUN_SECONDS = 600
 
@@ -54,13 +57,14 @@ def figures(text):
 
 
 def combine(runs):
-    """Failures and runt pulses add up over the runs, and the loss-of-reference latency is the worst."""
+    """Failures and runt pulses add up over the runs, and every other figure is the worst (largest) of the runs."""
     if not runs:
         raise BenchError("no runs")
-    total = {"failures": sum(run["failures"] for run in runs), "runt_pulses": sum(run["runt_pulses"] for run in runs)}
-    latencies = [run["lor_periods"] for run in runs if "lor_periods" in run]
-    if latencies:
-        total["lor_periods"] = max(latencies)
+    total = {name: sum(run[name] for run in runs) for name in SUMMED}
+    for run in runs:
+        for name, value in run.items():
+            if name not in SUMMED:
+                total[name] = max(total.get(name, value), value)
     return total
 
 
@@ -124,6 +128,8 @@ def main():
         print(f"lor_periods = {total['lor_periods']:.3f}")
     else:
         print("lor_periods withheld: no run measured a loss of reference", file=sys.stderr)
+    for name in sorted(set(total) - {*SUMMED, "lor_periods"}):
+        print(f"{name} = {total[name]:.3f}")
     return 0
 
 

@@ -10,6 +10,7 @@ module lahfwd_logic_tb;
   localparam real   RelockMax    = 15.0e-6;
   localparam real   RuntShare    = 0.4;
   localparam real   StopPeriods  = 8.0;   // reference periods from the last edge to a still output
+  localparam real   SlipTolerance = 2.0;  // percent of the output period
 
   // CONNECTIONS
   logic       ref_clock = 1'b0, rst_n = 1'b0;
@@ -29,6 +30,12 @@ module lahfwd_logic_tb;
   real        period, jitter = 0.0, last_reference = 0.0, lor_worst = -1.0;
   real        last_clk_rise = 0.0, search_max = 0.0, lor_rise = -1.0;
   bit         reference_on = 1'b1;
+  int         skipped_edges = 0, unreset_freezes = 0, false_flags = 0;
+  real        lor_state_worst [string];
+  real        slip_worst = -1.0, slip_first = -1.0, slip_last = -1.0, slip_span = -1.0;
+  bit         slip_watch = 1'b0;
+  real        gate_fell = 0.0, gate_rose = 0.0;
+  int         slip_ratio = 24;
   logic [7:0] expected_dcount;
   logic [2:0] expected_code;
   logic       expected_valid;
@@ -94,7 +101,9 @@ module lahfwd_logic_tb;
     forever begin
       offset = (jitter > 0.0) ? jitter * real'($dist_normal(seed, 0, 1000)) / 1000.0 : 0.0;
       #((ideal + offset - now()) * 1.0e9);
-      if (reference_on) begin
+      if (reference_on && skipped_edges > 0) begin
+        skipped_edges--;
+      end else if (reference_on) begin
         ref_clock = 1'b1;
         last_reference = now();
       end
@@ -111,9 +120,47 @@ module lahfwd_logic_tb;
     .runts_o     (runts)
   );
 
-  always @(posedge lor) lor_rise = now();
+  // A flag raised while the reference runs is false.
+  always @(posedge lor) begin
+    lor_rise = now();
+    if (reference_on && skipped_edges == 0 && now() - last_reference < 1.5 * period) begin
+      false_flags++;
+      if (false_flags <= 4) begin
+        $display("check failed at %.3f us: loss-of-reference flag with the reference running (state %0d)",
+                 now() * 1.0e6, u_ctrl.u_sequencer.state_q);
+      end
+    end
+  end
 
-  always @(posedge clk_out) last_clk_rise = now();
+  // The detector must be held in reset whenever the pump is frozen.
+  always @(freeze, pfd_reset, posedge fb, posedge ref_clock) begin
+    #0.001;
+    if (rst_n && freeze && !pfd_reset) begin
+      unreset_freezes++;
+      if (unreset_freezes <= 4) begin
+        $display("check failed at %.3f us: freeze without pfd_reset", now() * 1.0e6);
+      end
+    end
+  end
+
+  // Output periods after a missing reference edge, while the gate stays open
+  always @(negedge gate_enable) gate_fell = now();
+
+  always @(posedge gate_enable) gate_rose = now();
+
+  always @(posedge clk_out) begin
+    real error;
+    if (slip_watch && gate_enable && gate_fell < last_clk_rise && gate_rose < last_clk_rise) begin
+      error = ((now() - last_clk_rise) * slip_ratio * fref - 1.0) * 100.0;
+      if (error < 0.0) error = -error;
+      if (error > slip_worst) slip_worst = error;
+      if (error > SlipTolerance) begin
+        if (slip_first < 0.0) slip_first = last_clk_rise;
+        slip_last = now();
+      end
+    end
+    last_clk_rise = now();
+  end
 
   always @(negedge ref_clock) begin
     if (u_ctrl.u_sequencer.state_q inside {StateBand, StateKvco} && frequency > search_max) begin
@@ -252,8 +299,9 @@ module lahfwd_logic_tb;
 
     // Gated, frozen and preset by the flag alone, and clk_out still from 8 periods on
     #((StopPeriods * period - (now() - stopped)) * 1.0e9);
-    check(!gate_enable && freeze && preset && preset_select == PresetMiddle,
-          $sformatf("%s: flag does not gate, freeze and preset", where));
+    check(!gate_enable && freeze && pfd_reset && preset && preset_select == PresetMiddle,
+          $sformatf("%s: flag does not gate, freeze, reset the detector and preset", where));
+    check_status_lost(where);
     #(2.0 * period * 1.0e9);
     check(last_clk_rise < stopped + StopPeriods * period,
           $sformatf("%s: clk_out still runs %.1f periods after the last reference edge", where,
@@ -285,6 +333,86 @@ module lahfwd_logic_tb;
       if ((flagged - stopped) / period > lor_worst) lor_worst = (flagged - stopped) / period;
     end
     check_locked(where);
+  endtask
+
+  // Lock low on the pin and in the status register, and lor set there, while the flag is up
+  task automatic check_status_lost(string where);
+    logic [7:0] status;
+    reg_addr = AddressStatus;
+    #1;
+    status = reg_rdata;
+    check(lor && !lock && !status[0] && status[1],
+          $sformatf("%s: lor %0d, lock %0d, status %02h during the outage", where, lor, lock, status));
+  endtask
+
+  function automatic void record_latency(string name, real periods);
+    if (!lor_state_worst.exists(name) || periods > lor_state_worst[name]) lor_state_worst[name] = periods;
+    if (periods > lor_worst) lor_worst = periods;
+  endfunction
+
+  // An outage of 2 us from the next reference edge on, then the reference back
+  task automatic state_outage(string name);
+    real    stopped, flagged;
+    state_e seen;
+    @(posedge ref_clock);
+    #1;
+    seen = state();
+    reference_on = 1'b0;
+    stopped = last_reference;
+    lor_rise = -1.0;
+    for (int step = 0; step < 40 && lor_rise < 0.0; step++) begin
+      #(0.5 * period * 1.0e9);
+    end
+    flagged = lor_rise;
+    check(flagged > 0.0, $sformatf("%s: no loss-of-reference flag within 20 periods (state %0d, band %0d)", name,
+                                   seen, band));
+    if (flagged > 0.0) begin
+      $display("%s: state %0d, band %0d, flag %.2f periods after the last reference edge", name, seen, band,
+               (flagged - stopped) / period);
+      record_latency(name, (flagged - stopped) / period);
+      check(!gate_enable && freeze && pfd_reset && preset && preset_select == PresetMiddle,
+            $sformatf("%s: flag does not gate, freeze, reset the detector and preset", name));
+      check_status_lost(name);
+    end
+    #((2.0e-6 - (now() - stopped)) * 1.0e9);
+    reference_on = 1'b1;
+  endtask
+
+  // Waits for the state, and on FAIL takes N = 16, which every plant of the bench reaches.
+  task automatic reach(state_e wanted, string where);
+    bit reached;
+    for (int attempt = 0; attempt < 2; attempt++) begin
+      for (int cycle = 0; cycle < CalibrateMax && state() != wanted; cycle++) begin
+        @(posedge ref_clock);
+        if (state() == StateFail) break;
+      end
+      if (state() != StateFail) break;
+      $display("%s: FAIL at N = %0d, so N = 16 from here", where, slip_ratio);
+      slip_ratio = 16;
+      write_register(AddressRatio, 8'd16);
+      write_register(AddressControl, 8'h01);
+    end
+    check(state() == wanted, $sformatf("%s: state %0d, not %0d", where, state(), wanted));
+  endtask
+
+  // One reference edge missing while LOCKED
+  task automatic missing_edge();
+    bit reached;
+    @(posedge ref_clock);
+    #1;
+    check(state() == StateLocked && gate_enable, "missing edge: not LOCKED with the gate open");
+    slip_worst = 0.0;
+    slip_first = -1.0;
+    slip_last = -1.0;
+    slip_watch = 1'b1;
+    skipped_edges = 1;
+    #(10.0e-6 * 1.0e9);
+    slip_watch = 1'b0;
+    slip_span = (slip_first < 0.0) ? 0.0 : slip_last - slip_first;
+    $display("missing edge: worst output period error %.2f%%, %.3f us beyond %.0f%% with the gate open, gate last %s at %.3f us",
+             slip_worst, slip_span * 1.0e6, SlipTolerance, gate_fell > gate_rose ? "closed" : "opened",
+             (gate_fell > gate_rose ? gate_fell : gate_rose) * 1.0e6);
+    wait_state(StateLocked, CalibrateMax, reached);
   endtask
 
   // STOP
@@ -532,6 +660,54 @@ module lahfwd_logic_tb;
   endtask
 
   // A CLOSE that never locks: one recalibration, then FAIL
+  // An outage in each state, with BAND and BIAS also just after a band change
+  task automatic scenario_states();
+    int  ratio;
+    if (!$value$plusargs("ratio=%d", ratio)) ratio = 24;
+    slip_ratio = ratio;
+    write_register(AddressRatio, 8'(ratio));
+    write_register(AddressControl, 8'h01);
+
+    reach(StateBias, "states");
+    cycles(16);
+    state_outage("bias");
+
+    reach(StateBand, "states");
+    for (int cycle = 0; cycle < 2 * Window + 8 && band == 4'd8; cycle++) @(posedge ref_clock);
+    state_outage("band");
+    for (int cycle = 0; cycle < 64 && !(state() == StateBias && band == 4'd8); cycle++) @(posedge ref_clock);
+    state_outage("bias");
+
+    reach(StateBand, "states");
+    cycles(200);
+    state_outage("band");
+
+    reach(StateKvco, "states");
+    cycles(200);
+    state_outage("kvco");
+
+    reach(StateTrim, "states");
+    cycles(64);
+    state_outage("trim");
+
+    reach(StateClose, "states");
+    cycles(32);
+    state_outage("close");
+
+    for (int cycle = 0; cycle < 64 && !(state() == StateHold && !lor); cycle++) @(posedge ref_clock);
+    check(state() == StateHold && !lor, "states: no HOLD with the flag cleared after the CLOSE outage");
+    state_outage("hold");
+
+    reach(StateLocked, "states");
+    cycles(64);
+    state_outage("locked");
+    for (int cycle = 0; cycle < 64 && state() != StateHold; cycle++) @(posedge ref_clock);
+    reach(StateLocked, "states");
+    cycles(64);
+    missing_edge();
+    stop("states");
+  endtask
+
   task automatic scenario_timeout();
     bit reached;
     write_register(AddressRatio, 8'd24);
@@ -568,12 +744,20 @@ module lahfwd_logic_tb;
       "timeout":   scenario_timeout();
       "hold":      scenario_hold();
       "early":     scenario_early();
+      "states":    scenario_states();
       default:     $fatal(1, "unknown case %s", scenario);
     endcase
 
+    check(false_flags == 0, $sformatf("%0d false loss-of-reference flags", false_flags));
+    check(unreset_freezes == 0, $sformatf("%0d checks found freeze without pfd_reset", unreset_freezes));
     $display("failures = %0d", failures);
     $display("runt_pulses = %0d", runts);
     if (lor_worst >= 0.0) $display("lor_periods = %.3f", lor_worst);
+    foreach (lor_state_worst[name]) $display("lor_periods_%s = %.3f", name, lor_state_worst[name]);
+    if (slip_span >= 0.0) begin
+      $display("missing_edge_error_pct = %.3f", slip_worst);
+      $display("missing_edge_us = %.3f", slip_span * 1.0e6);
+    end
     $finish;
   end
 
