@@ -34,6 +34,17 @@ def test_run_cut_short_fails():
         bench.figures((CASES / "logic_run_truncated.txt").read_text())
 
 
+def test_state_and_missing_edge_figures_of_a_run():
+    found = bench.figures((CASES / "logic_run_states.txt").read_text())
+    assert found["lor_periods_band"] == pytest.approx(5.86) and found["lor_periods_bias"] == pytest.approx(4.66)
+    assert found["missing_edge_error_pct"] == pytest.approx(16.23) and found["missing_edge_us"] == pytest.approx(0.317)
+
+
+def test_garbled_state_figure_fails():
+    with pytest.raises(bench.BenchError, match="not a number"):
+        bench.figures("failures = 0\nrunt_pulses = 0\nlor_periods_kvco = 4.1x\n")
+
+
 def test_figure_printed_twice_fails():
     with pytest.raises(bench.BenchError, match="twice"):
         bench.figures("failures = 0\nrunt_pulses = 0\nfailures = 1\n")
@@ -50,6 +61,19 @@ def test_failures_and_runts_add_up():
 def test_worst_latency_in_either_order(order):
     runs = [{"failures": 0, "runt_pulses": 0, "lor_periods": value} for value in order]
     assert bench.combine(runs)["lor_periods"] == 6.9
+
+
+@pytest.mark.parametrize("order", [(2.9, 5.9), (5.9, 2.9)])
+def test_worst_state_latency_and_slip_in_either_order(order):
+    runs = [{"failures": 0, "runt_pulses": 0, "lor_periods_band": value, "missing_edge_us": value / 10}
+            for value in order]
+    total = bench.combine(runs)
+    assert total["lor_periods_band"] == 5.9 and total["missing_edge_us"] == pytest.approx(0.59)
+
+
+def test_state_figure_of_one_run_is_kept():
+    runs = [{"failures": 0, "runt_pulses": 0}, {"failures": 1, "runt_pulses": 0, "lor_periods_hold": 2.8}]
+    assert bench.combine(runs) == {"failures": 1, "runt_pulses": 0, "lor_periods_hold": 2.8}
 
 
 def test_no_runs_fails():
@@ -99,3 +123,17 @@ def test_runt_monitor_counts_short_high_pulses(tmp_path):
     assert "runts = 2" in result.stdout.splitlines()
     assert result.stdout.count("runt pulse of") == 2
     assert "runt pulse of 350.0 ps" in result.stdout
+
+
+# PERIOD MONITOR
+
+def test_period_monitor_measures_a_known_slip(tmp_path):
+    binary = tmp_path / "monitor.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "period_monitor_tb",
+                    str(ROOT / "benches/logic/period_monitor.sv"), str(CASES / "period_monitor_tb.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
+    lines = result.stdout.splitlines()
+
+    # 1.2 ns against 1 ns, then 5 x 1.01 and 3 x 0.97 ns: 20% worst, beyond 2% from 0 to 9.16 ns
+    assert "worst = 20.000" in lines
+    assert "span = 9.160" in lines

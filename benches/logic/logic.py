@@ -6,7 +6,7 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-BENCH = [ROOT / "benches/logic/runt_monitor.sv", ROOT / "benches/logic/logic_tb.sv"]
+BENCH = [ROOT / "benches/logic" / name for name in ("runt_monitor.sv", "period_monitor.sv", "logic_tb.sv")]
 CASES = ROOT / "tests/cases"
 
 # Each run is one plant file and one scenario of the bench.

@@ -32,10 +32,9 @@ module lahfwd_logic_tb;
   bit         reference_on = 1'b1;
   int         skipped_edges = 0, unreset_freezes = 0, false_flags = 0;
   real        lor_state_worst [string];
-  real        slip_worst = -1.0, slip_first = -1.0, slip_last = -1.0, slip_span = -1.0;
-  bit         slip_watch = 1'b0;
-  real        gate_fell = 0.0, gate_rose = 0.0;
-  int         slip_ratio = 24;
+  real        slip_worst, slip_span, slip_target = 0.0;
+  bit         slip_watch = 1'b0, slip_measured = 1'b0;
+  int         current_ratio = 24;
   logic [7:0] expected_dcount;
   logic [2:0] expected_code;
   logic       expected_valid;
@@ -144,23 +143,16 @@ module lahfwd_logic_tb;
   end
 
   // Output periods after a missing reference edge, while the gate stays open
-  always @(negedge gate_enable) gate_fell = now();
+  lahfwd_period_monitor #(.Tolerance(SlipTolerance)) u_period_monitor (
+    .clock_i  (clk_out),
+    .enable_i (gate_enable),
+    .watch_i  (slip_watch),
+    .target_i (slip_target),
+    .worst_o  (slip_worst),
+    .span_o   (slip_span)
+  );
 
-  always @(posedge gate_enable) gate_rose = now();
-
-  always @(posedge clk_out) begin
-    real error;
-    if (slip_watch && gate_enable && gate_fell < last_clk_rise && gate_rose < last_clk_rise) begin
-      error = ((now() - last_clk_rise) * slip_ratio * fref - 1.0) * 100.0;
-      if (error < 0.0) error = -error;
-      if (error > slip_worst) slip_worst = error;
-      if (error > SlipTolerance) begin
-        if (slip_first < 0.0) slip_first = last_clk_rise;
-        slip_last = now();
-      end
-    end
-    last_clk_rise = now();
-  end
+  always @(posedge clk_out) last_clk_rise = now();
 
   always @(negedge ref_clock) begin
     if (u_ctrl.u_sequencer.state_q inside {StateBand, StateKvco} && frequency > search_max) begin
@@ -387,8 +379,8 @@ module lahfwd_logic_tb;
         if (state() == StateFail) break;
       end
       if (state() != StateFail) break;
-      $display("%s: FAIL at N = %0d, so N = 16 from here", where, slip_ratio);
-      slip_ratio = 16;
+      $display("%s: FAIL at N = %0d, so N = 16 from here", where, current_ratio);
+      current_ratio = 16;
       write_register(AddressRatio, 8'd16);
       write_register(AddressControl, 8'h01);
     end
@@ -401,17 +393,14 @@ module lahfwd_logic_tb;
     @(posedge ref_clock);
     #1;
     check(state() == StateLocked && gate_enable, "missing edge: not LOCKED with the gate open");
-    slip_worst = 0.0;
-    slip_first = -1.0;
-    slip_last = -1.0;
+    slip_target = 1.0e9 / (current_ratio * fref);
     slip_watch = 1'b1;
     skipped_edges = 1;
     #(10.0e-6 * 1.0e9);
     slip_watch = 1'b0;
-    slip_span = (slip_first < 0.0) ? 0.0 : slip_last - slip_first;
-    $display("missing edge: worst output period error %.2f%%, %.3f us beyond %.0f%% with the gate open, gate last %s at %.3f us",
-             slip_worst, slip_span * 1.0e6, SlipTolerance, gate_fell > gate_rose ? "closed" : "opened",
-             (gate_fell > gate_rose ? gate_fell : gate_rose) * 1.0e6);
+    slip_measured = 1'b1;
+    $display("missing edge: worst output period error %.2f%%, %.3f us beyond %.0f%% with the gate open, state %0d",
+             slip_worst, slip_span * 1.0e-3, SlipTolerance, state());
     wait_state(StateLocked, CalibrateMax, reached);
   endtask
 
@@ -664,7 +653,7 @@ module lahfwd_logic_tb;
   task automatic scenario_states();
     int  ratio;
     if (!$value$plusargs("ratio=%d", ratio)) ratio = 24;
-    slip_ratio = ratio;
+    current_ratio = ratio;
     write_register(AddressRatio, 8'(ratio));
     write_register(AddressControl, 8'h01);
 
@@ -754,9 +743,9 @@ module lahfwd_logic_tb;
     $display("runt_pulses = %0d", runts);
     if (lor_worst >= 0.0) $display("lor_periods = %.3f", lor_worst);
     foreach (lor_state_worst[name]) $display("lor_periods_%s = %.3f", name, lor_state_worst[name]);
-    if (slip_span >= 0.0) begin
+    if (slip_measured) begin
       $display("missing_edge_error_pct = %.3f", slip_worst);
-      $display("missing_edge_us = %.3f", slip_span * 1.0e6);
+      $display("missing_edge_us = %.3f", slip_span * 1.0e-3);
     end
     $finish;
   end
