@@ -25,6 +25,8 @@ module lahfwd_lor_detector (
   logic [1:0] busy_q, busy_d, quiet_q, quiet_d;
   logic       double_q, double_d;
   logic       lor_q, lor_d;
+  logic [3:0] early_sample_q, early_held_q;
+  logic       early_lor_q;
   logic [1:0] limit;
 
   // SYNCHRONISERS
@@ -127,6 +129,36 @@ module lahfwd_lor_detector (
     end
   end
 
+  // SLOW-RATE PATH
+  // Divider output pulses are short, so a falling-edge sample waits most of a
+  // period for its comparison. Below 2/3 of the reference rate a second sample
+  // is taken on the rising edge and compared on the falling one, which brings
+  // the flag about a period sooner there. In lock the rising edges coincide,
+  // and this path is not used while the loop is closed.
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      early_sample_q <= '0;
+    end else begin
+      early_sample_q <= {retune_i, reference_i};
+    end
+  end
+
+  always_ff @(negedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      early_held_q <= '0;
+      early_lor_q  <= 1'b0;
+    end else begin
+      early_held_q <= early_sample_q;
+      if (early_sample_q != early_held_q) begin
+        if (acknowledge) begin
+          early_lor_q <= 1'b0;
+        end
+      end else if (rate_q == RateBelowTwoThirds && !closed) begin
+        early_lor_q <= 1'b1;
+      end
+    end
+  end
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       held_q       <= '0;
@@ -147,6 +179,6 @@ module lahfwd_lor_detector (
     end
   end
 
-  assign lor_o = lor_q;
+  assign lor_o = lor_q || early_lor_q;
 
 endmodule
