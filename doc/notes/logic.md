@@ -5,7 +5,7 @@
 The logic is synthesisable SystemVerilog in rtl/, with lahfwd_ctrl as its top. Most of it runs on ref_in. Two small parts run on fb, the divider output, because fb keeps running from frozen codes when the reference is lost:
 
 - a 10-bit Gray counter of fb edges, which the reference domain samples on the falling edge of ref_in;
-- the loss-of-reference detector, which samples a 3-bit Gray count of reference edges on the falling edge of fb.
+- the loss-of-reference detector, which samples a 3-bit Gray count of reference edges and a toggle that marks every change of the codes.
 
 In lock every fb edge sits on a rising reference edge, so sampling on the other clock's falling edge keeps each crossing half a period clear of the edges it counts. Each domain has its own reset synchroniser, and rst_n clears every flop asynchronously.
 
@@ -35,9 +35,51 @@ Lock is four consecutive windows of 32 reference cycles with exactly 32 fb edges
 
 ### Loss of reference
 
-The flag is raised in the fb domain after two fb periods in which the reference count does not move. It freezes the pump, asserts the preset at 0.50 VDD and clears gate_en directly, without the reference domain, which stops with ref_in. The flag stays set until the reference domain has seen it (a two-flop synchroniser whose output is returned as the acknowledge) and the reference moves again. When the reference returns, CLOSE and LOCKED go to HOLD and the earlier states go back to BIAS.
+The flag is raised in the fb domain after a number of fb periods in which the reference count does not move. It freezes the pump, holds the phase detector in reset (pfd_reset), asserts the preset at 0.50 VDD, clears gate_en and pulls lock low, all directly and without the reference domain, which stops with ref_in. The flag stays set until the reference domain has seen it (a two-flop synchroniser whose output is returned as the acknowledge) and the reference moves again. When the reference returns, CLOSE and LOCKED go to HOLD and the earlier states go back to BIAS.
 
-We use a 3-bit Gray count of reference edges where a single toggle would do in lock. During band search fb can run at 0.3 to 2.5 times the reference rate. A toggle sampled by an fb slower than half the reference can look still, and an fb over twice the reference sees whole quiet periods. So the count has three bits, and the quiet limit is 8 fb periods outside CLOSE, LOCKED and HOLD.
+The number of quiet fb periods that a running reference can leave depends on r, the fb rate over the reference rate. During calibration r runs from about 0.35 (band 8 at 0.50 VDD at ss_125C_1v71 and N = 24) to about 1.34 (band 8 at ff_n40C_1v89 and N = 16), and with manual codes up to about 2.1 where the divider stops at 1.7 GHz. A fixed count cannot cover that range in both directions, so the detector learns r from its own samples:
+
+- Two reference edges in one fb period prove r below 1, and three prove r below 1/2.
+- Two periods in a row with two edges each prove r below 2/3.
+- Three periods in a row with at least one edge each prove r below 3/2.
+
+The limit is then one quiet period below 2/3, and two otherwise. A rate not yet learnt is taken as below 2 under the sequencer, which never tries a band far above the target, and as below 3 with manual codes, where the limit is three. A closed loop (CLOSE, LOCKED, HOLD) always uses at least two, because r is close to 1 there and the edges coincide.
+
+Every change of band, preset selection or N flips a toggle in the reference domain on the same edge as the new codes. The detector samples it with the reference count. A fb period that saw the toggle is not used, and the learnt rate starts again from unknown. The one change that lands on a known slow rate is the return to band 8 at the start of BIAS, so the detector keeps the rate that it last learnt there and takes it back at that change.
+
+The reference count and toggle are sampled on the falling fb edge and compared on the next rising edge, which gives the sample the low phase of fb to settle. The divider output is high for one prescaler cycle (4 or 5 ring periods of N), so the low phase is most of the period. Below r = 2/3 a second sample is taken on the rising edge and compared on the falling one, which is a period sooner. That path is off while the loop is closed, because the rising edges coincide in lock.
+
+With a fb high share d (4/N to 5/N from the divider, 1/2 in the model) the worst time from the last reference edge to the flag is:
+
+| rate learnt | quiet limit | worst latency in fb periods | worst latency in reference periods |
+|---|---|---|---|
+| below 2/3 (open loop) | 1, rising-edge sample | 2 + d | 6.2 at r = 0.351 and d = 1/6; 7.1 in the model (d = 1/2) |
+| below 3/2, or unknown under the sequencer | 2 | 4 - d | 7.7 at r = 1/2 and d = 1/6; 7.0 in the model |
+| unknown with manual codes | 3 | 5 - d | under 8 for r above 0.61 |
+| closed loop | 2 | 4 - d | 3.8 at r = 1 |
+
+A rate below 1/2 is always learnt as below 2/3 after two fb periods, so the limit of two is only used from r = 1/2 up. The worst case is an outage that begins within about two fb periods after a change of codes, before the new rate is learnt. The limit of two then holds the flag to (4 - d)/r, which passes 8 only if the new code runs fb below 0.48 of the reference. Under the sequencer the codes that slow are band 8 on a slow corner, which the kept rate covers, and band 4 tried after it. Band 4 is 1.3 to 1.5 times faster than band 8 on the model's plants, so at ss_125C_1v71 and N = 24 it would run at r = 0.47 to 0.51. An outage in the first two fb periods of that trial would then flag after up to 8.2 reference periods with the divider's pulse. This case is open. The transistor ring's band 4 rate at that corner has not been taken for it, and the kept-rate scheme could be extended to the second trial if it is over.
+
+A running reference never flags, because every limit is above the longest quiet run that the learnt rate allows: under r = 2/3 every fb period is longer than 1.5 reference periods, and two quiet periods in a row need r of at least 2.
+
+The flag clears gate_en directly. The output gate's own synchroniser on the ring clock then passes at most two more ring periods.
+
+### Lock and status during an outage
+
+The lock detector and the status register run on ref_in, which stops with the reference. We therefore combine them with the fb-domain flag:
+
+| signal | during an outage | after the reference returns |
+|---|---|---|
+| lock_o | low as soon as the flag is raised | low in HOLD, high again from the next lock |
+| status bit 0, lock | reads 0 while the flag is raised | follows the lock detector |
+| status bit 1, lor | reads 1 from the flag, without waiting for ref_in | 1 until the synchronised flag clears |
+| pfd_reset_o | high while the flag is raised, as freeze_o is | high in HOLD, released in CLOSE after the prelude |
+
+The status register is read combinationally from reg_addr, so a read during an outage returns the fb-domain flag through the read multiplexer. Outside an outage the flag is static, so the asynchronous input has no effect on a read synchronous to ref_in.
+
+### Missing reference edge
+
+One missing reference pulse while LOCKED leaves a single quiet fb period, which is under the closed-loop limit, and the lock detector kept LOCKED in every run. The phase detector holds dn for the whole period, which pulls vctrl down while the output gate stays open. Catching it would need a limit of about 2 ns on the detector's pulses while LOCKED, which then freezes the pump or gates the output. 2% of the frequency is about 60 fC of extra charge, about 2 ns of pump current, so the guard must act within that. This is beyond the specification and is not built. The logic bench prints the slip as missing_edge_error_pct and missing_edge_us, which do not count in failures.
 
 ### Registers
 
@@ -48,7 +90,7 @@ The register port is synchronous to ref_in. reg_rdata follows reg_addr combinati
 | 0 | control | rw | 0 start, 1 bypass, 2 manual, 3 force |
 | 1 | N | rw | 16 to 24, reset value 24; P = N / 4 and S = N mod 4 |
 | 2 | overrides | rw | 3:0 band, 6:4 icp |
-| 3 | status | r | 0 lock, 1 lor, 2 cal_fail, 3 err, 7:4 state |
+| 3 | status | r | 0 lock, 1 lor, 2 cal_fail, 3 err, 7:4 state; lock reads 0 and lor reads 1 while the fb-domain flag is raised |
 | 4 | chosen codes | r | 3:0 band, 6:4 icp |
 | 5 | dcount | r | 7:0 |
 
@@ -69,21 +111,50 @@ The logic bench (bench logic) closes the loop around the real-number model in Ve
 | typical | registers | every refusal, err, IDLE outputs, force without manual, manual with and without force, the override codes in IDLE with manual |
 | typical | timeout | a manual band that cannot lock: CLOSE times out, one recalibration, FAIL |
 | typical | early | a 2 us outage during band search: flag, then a restart from BIAS and lock |
-| slow_loop, fast_loop | outage | two 2 us outages at trimmed bandwidths of 1.0 and 2.1 MHz: flag latency, gate, freeze and preset from the flag, clk_out still from 8 periods on, HOLD, relock within 15 us |
+| slow_loop, fast_loop | outage | two 2 us outages at trimmed bandwidths of 1.0 and 2.1 MHz: flag latency, gate, freeze, pfd_reset and preset from the flag, lock and status, clk_out still from 8 periods on, HOLD, relock within 15 us |
 | offset_late | hold | a 1 ms outage with 75 nA of pump leakage, enough to take an unheld vctrl to a rail; vctrl held within 10 mV of 0.50 VDD |
 | offset_late, offset_early | jitter | lock with 20 ps rms of seeded reference jitter and a static offset of +50 and -50 ps, held for 16 windows |
+| every plant | states | a 2 us outage in BIAS, BAND, KVCO, TRIM, CLOSE, HOLD and LOCKED at N = 24 (N = 16 after FAIL on the unreachable plant); in BAND also one period after the second trial's band change, and in BIAS one period after the return to band 8; flag latency, gate, freeze, pfd_reset, preset, lock and status; then one missing reference edge while LOCKED |
 
-lor_periods is the worst time from the last rising reference edge to the flag. runt_pulses counts clk_out high pulses shorter than 40% of the ring period over every run (benches/logic/runt_monitor.sv, tested on known pulses in tests/test_logic.py).
+lor_periods is the worst time from the last rising reference edge to the flag over every outage, and lor_periods_bias to lor_periods_hold are the worst of each state. An outage with no flag within 20 periods is a failure. Every run also counts as failures a flag raised while the reference runs, and any moment at which freeze is high and pfd_reset low. The missing-edge case measures clk_out periods against 1/(N x 50 MHz) while the gate stays open (benches/logic/period_monitor.sv, tested on known periods in tests/test_logic.py). It prints the worst error in percent and the time from the first to the last period more than 2% off. runt_pulses counts clk_out high pulses shorter than 40% of the ring period over every run (benches/logic/runt_monitor.sv, tested on known pulses in tests/test_logic.py).
 
 ## Results
 
 These figures come from the model with the bench's own plant cases, not from transistors.
 
-- `signoff sim signoff/lahfwd.toml logic` (model at commit cedf31d) printed failures = 0, runt_pulses = 0 and lor_periods = 4.707, so logic_bench, lor_detect and lor_runt are met. The bench takes about 67 s, of which 46 s is the Verilator build.
-- The worst flag latency is 4.71 reference periods (fast_loop, 2.1 MHz), against 4.28 at 1.0 MHz. Relock after a 2 us outage takes 2.8 to 3.4 us. Every cold start locks 36.6 to 37.3 us after start.
-- The model's clock gate is a latch on the ring's low phase, so it cannot make a runt pulse, and runt_pulses = 0 here says only that the logic never asks it to. The transistor gate is held by gate_runt.
-- With tests/faults/lor_gate_enable.patch applied to a clean copy, the bench gives failures = 15 (the flag no longer gates, and clk_out keeps running through the outage), while runt_pulses stays 0. The fault is therefore aimed at logic_bench.
-- `yosys -p "read_slang rtl/*.sv; synth -top lahfwd_ctrl"` reports 189 flip-flops and 1053 generic cells, with no warning other than ABC's note that one network is combinational. The OpenROAD flow has not been run.
+- `signoff sim signoff/lahfwd.toml logic --out build/me/logic3` (at commit 7e2b0d4) printed failures = 0, runt_pulses = 0 and lor_periods = 5.86, so logic_bench, lor_detect and lor_runt are met. No run raised a false flag or froze the pump without pfd_reset. The bench took 35 s of wall time, of which about 30 s is the Verilator build. The same bench before this change took 29 s.
+- `signoff sim signoff/lahfwd.toml reset` printed unknown_outputs = 0.
+
+Flag latency in reference periods, from that run. Where a state has two entries, the second is the outage one period after a band change (BAND) or after the return to band 8 (BIAS).
+
+| plant | BIAS | BAND | KVCO | TRIM | CLOSE | LOCKED | HOLD |
+|---|---|---|---|---|---|---|---|
+| typical | 3.57, 4.68 | 4.36, 2.88 | 3.02 | 3.15 | 3.39 | 3.25 | 2.77 |
+| high_gain | 3.53, 3.31 | 3.96, 2.36 | 3.63 | 3.32 | 3.41 | 3.29 | 3.46 |
+| low_gain | 2.57, 2.46 | 3.04, 3.12 | 3.46 | 2.70 | 3.16 | 3.21 | 2.96 |
+| unreachable | 4.66, 4.23 | 4.74, 5.86 | 4.11 | 2.82 | 3.18 | 3.21 | 2.56 |
+| slow_loop | 3.57, 4.68 | 4.36, 2.88 | 3.02 | 3.15 | 3.42 | 3.15 | 2.79 |
+| fast_loop | 3.57, 4.68 | 4.36, 2.88 | 3.02 | 3.15 | 3.47 | 3.37 | 2.85 |
+| offset_late | 3.57, 4.68 | 4.36, 2.88 | 3.02 | 3.15 | 3.40 | 3.26 | 2.78 |
+| offset_early | 3.57, 4.68 | 4.36, 2.88 | 3.02 | 3.15 | 3.39 | 3.25 | 2.77 |
+
+The worst of each state is 4.68 (BIAS), 5.86 (BAND), 4.11 (KVCO), 3.33 (TRIM), 3.47 (CLOSE), 3.37 (LOCKED, including the outage case) and 3.46 (HOLD). The unreachable plant is the slowest at N = 24, with band 8 at r = 0.39 and band 4 at about 0.53, and its TRIM, CLOSE, LOCKED and HOLD entries are at N = 16 after FAIL. Before this change the LOCKED outage flagged after 4.28 to 4.71 periods in this bench, and the design review (E7) measured 8.8 to 24.8 periods in the calibration states on the model's plants.
+
+The r of each state on the model's plants, from benches/logic/plants.py at 0.50 VDD (KVCO at 0.40 and 0.60 VDD), is:
+
+| plant | N | BIAS (band 8) | BAND trials | KVCO | TRIM |
+|---|---|---|---|---|---|
+| typical | 24 | 0.74 | 0.74 to 1.08 | 0.84 to 1.10 | 0.97 |
+| high_gain | 24 | 0.80 | 0.80 to 1.21 | 0.79 to 1.14 | 0.96 |
+| low_gain | 24 | 0.64 | 0.64 to 1.03 | 0.95 to 1.12 | 1.03 |
+| unreachable | 24 | 0.39 | 0.39 to 0.70 | fails | fails |
+| unreachable | 16 | 0.59 | 0.59 to 1.05 | 0.82 to 1.08 | 0.95 |
+
+The missing reference edge while LOCKED gave a worst output period error of 12.8 to 27.7% (missing_edge_error_pct = 27.665, fast_loop) and 0.26 to 0.40 us of periods more than 2% off with the gate open (missing_edge_us = 0.397). The loop stayed LOCKED and the flag stayed low on every plant. This is an open fault beyond the specification, so it adds nothing to failures.
+
+- With tests/faults/lor_gate_enable.patch applied to a copy of commit a350d7f, `signoff sim signoff/lahfwd.toml logic` gave failures = 23 (logic_bench missed) in 46 s, while lor_detect and lor_runt stayed met.
+- `yosys -p "read_slang <rtl/sources.f>; synth -top lahfwd_ctrl"` reports 198 flip-flops and 1182 generic cells (189 and 1053 before), with no warning other than ABC's note that one network is combinational. The OpenROAD flow has not been run on this logic.
+- The latency bounds for the transistor corners are arithmetic from the divider's pulse width and the ring's band 8 rates. No transistor run measured them.
 
 ## Problems met
 
@@ -91,3 +162,7 @@ These figures come from the model with the bench's own plant cases, not from tra
 - The band code reset to 0 ran the plant's ring at 2.4 GHz through BIAS and the first BAND cycle, far above the divider's top frequency. The band now resets to 8 and BIAS drives 8, the first search step.
 - A CLOSE that cannot lock drives vctrl to a rail, and there the first model restarted a rail segment forever at zero delay (Verilator stopped with "Inactive region did not converge"), at both rails. The model's filter now ignores rail crossings inside the time precision, and the timeout case runs.
 - The first form of the check that clk_out stops within 8 periods looked at the last clk_out edge exactly 8 periods after the last reference edge, where it always passes. It now looks two periods later, and the planted fault showed the difference.
+- Icarus refused a conditional expression that mixed an enum register with an enum constant ("This assignment requires an explicit cast"), so the reset test failed to compile while Verilator passed. The assignment is now an if statement.
+- The first missing-edge case started as soon as the sequencer read LOCKED after the LOCKED outage. The sequencer had not yet seen the flag, so the missing edge landed in CLOSE and the gate's reopening was read as a 4.7 us period. The case now waits for HOLD and the next LOCKED, and checks LOCKED with the gate open first.
+- The output edge that passes the gate's synchroniser just after gate_en falls hid a closed gate from the first period check. The period monitor now needs the enable to have risen and stayed high from before the period's first edge.
+- The divider output is high for only 4 or 5 ring periods, while the model's fb has a 50% duty. With a falling-edge sample alone, the worst flag at band 8 at ss_125C_1v71 and N = 24 came to (3 - 1/6) x 2.85 = 8.07 reference periods. The rising-edge sample for slow rates brings it to 6.2.
