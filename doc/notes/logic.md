@@ -153,6 +153,7 @@ The r of each state on the model's plants, from benches/logic/plants.py at 0.50 
 The missing reference edge while LOCKED gave a worst output period error of 12.8 to 27.7% (missing_edge_error_pct = 27.665, fast_loop) and 0.26 to 0.40 us of periods more than 2% off with the gate open (missing_edge_us = 0.397). The loop stayed LOCKED and the flag stayed low on every plant. This is an open fault beyond the specification, so it adds nothing to failures.
 
 - With tests/faults/lor_gate_enable.patch applied to a copy of commit d321737, `signoff sim signoff/lahfwd.toml logic` gave failures = 23 (logic_bench missed) in 45 s, while lor_detect and lor_runt stayed met.
+- A copy of commit d321737 with the quiet limit forced to one fb period in every state gave failures = 34, from false flags counted in the cold, fail, registers and states runs. The false-flag check therefore sees a limit that is too short.
 - `yosys -p "read_slang <rtl/sources.f>; synth -top lahfwd_ctrl"` reports 198 flip-flops and 1182 generic cells (189 and 1053 before), with no warning other than ABC's note that one network is combinational. The OpenROAD flow has not been run on this logic.
 - The latency bounds for the transistor corners are arithmetic from the divider's pulse width and the ring's band 8 rates. No transistor run measured them.
 
