@@ -9,8 +9,9 @@ SOURCE_OHMS = 1e3
 EDGE_SHARE = 1 / 6             # ring edges are a large part of its period
 SAMPLES = 10                   # largest time step of a counting run, per input period
 FINE_SAMPLES = 40              # the same for runs that time edges
-SETTLE_FRAMES = 0.5            # skips the edge that the start from zero gives
-COUNTED_FRAMES = 1
+JUDGED_PERIODS = 2             # whole output periods from the first regular frame on
+START_ALLOWANCE = 8            # input periods beyond one frame before the first terminal count
+FEEDBACK_LAG = 4               # input periods that fb may trail d
 TOLERANCE = 0.25               # of an input period, on each output period
 TIMEOUT = 1200
 
@@ -19,10 +20,10 @@ LOCKED_RATIO = (6, 0)
 LOCKED_FREQUENCY = 1.2e9
 LOCKED_NETS = ("ck", "prescaled", "d", "fb_retimed", "fb_bypassed")
 
-SEARCH_RATIOS = ((4, 0), (4, 3))
+SEARCH_RATIOS = tuple((program, swallow) for program in (4, 5, 6) for swallow in (0, 3))
 SEARCH_LOW = 1.6e9
 SEARCH_HIGH = 4.0e9
-SEARCH_STEPS = 6               # 37.5 MHz
+SEARCH_STEPS = 4               # 150 MHz
 
 # Top-level route capacitors of the divider nets, as in the lahfwd wiring
 ROUTES = {"ck": "10f", "prescaled": "5f", "mc": "5f", "d": "5f", "fb": "10f", "ckout": "5f"}
@@ -96,20 +97,31 @@ def _levels(program, swallow):
 RATIO_SIGNALS = ["v(ck)", "v(prescaled)", "v(d)", "v(fb)"]
 
 
+class ShortWindow(measure.MeasureError):
+    """A run with too few output edges to show its first regular frame and the periods after it."""
+
+
+def latest_start(count):
+    """Input periods from the start of a run to the latest first terminal count of any start state, on d or fb."""
+    return count + START_ALLOWANCE + FEEDBACK_LAG
+
+
 def ratio_stop(frequency, program, swallow):
-    """Long enough for COUNTED_FRAMES periods after the first whole frame, with fb up to four clocks behind d."""
-    return ((1 + COUNTED_FRAMES) * ratio(program, swallow) + 4) / frequency
+    """Room for the latest start and JUDGED_PERIODS frames after it, with one input period to spare."""
+    count = ratio(program, swallow)
+    return (latest_start(count) + JUDGED_PERIODS * count + 1) / frequency
 
 
-def ratio_deck(corner, frequency, ratios, name):
-    """One ngspice session: the retimed chain at one input frequency, one transient for each (P, S)."""
-    period = 1 / frequency
-    lines = [corner.preamble(f"ratios at {frequency / 1e9:.3f} GHz")]
-    lines += [f".param period={period:.6e}", "vdd vdd 0 {vdd}"]
-    lines += static_inputs(*ratios[0]) + chain("vdd", "retimed")
+def ratio_deck(corner, runs, name):
+    """One ngspice session of the retimed chain with one transient for each (P, S, input frequency) of runs."""
+    program, swallow, frequency = runs[0]
+    lines = [corner.preamble("ratio runs")]
+    lines += [f".param period={1 / frequency:.6e}", "vdd vdd 0 {vdd}"]
+    lines += static_inputs(program, swallow) + chain("vdd", "retimed")
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
-    step = period / SAMPLES
-    for index, (program, swallow) in enumerate(ratios):
+    for index, (program, swallow, frequency) in enumerate(runs):
+        step = 1 / frequency / SAMPLES
+        lines.append(f"alterparam period = {1 / frequency:.6e}")
         lines += [f"alterparam divider_{bit} = {level}" for bit, level in _levels(program, swallow).items()]
         lines += [
             "reset",
@@ -122,97 +134,147 @@ def ratio_deck(corner, frequency, ratios, name):
     return "\n".join(lines)
 
 
-def wrong_periods(edges, period, count, settle):
-    """Output periods after settle that are not count input periods, out of the number expected.
+def wrong_periods(edges, period, count):
+    """Output periods that are not count input periods, judged from the first regular frame on.
 
-    A missing output edge counts as a wrong period, so a stalled divider
-    gives the whole expected number.
+    Edges are times from the start of the run. Any start state reaches the
+    frame at its first terminal count, which comes by latest_start(count)
+    input periods, so the first regular frame must begin by then. Edges before it, including those of the
+    start from zero, are not judged. Where no regular frame begins by then,
+    every wrong period that ends after that moment counts, and at least one.
+    Too few edges to judge JUDGED_PERIODS periods raise ShortWindow: the run
+    shows neither a miscount nor a correct count.
     """
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
         raise measure.MeasureError("the output edges are not a rising list of finite times")
-    if not (period > 0 and count > 0 and settle >= 0):
-        raise measure.MeasureError("period, count and settle must be positive")
-    expected = COUNTED_FRAMES
-    kept = edges[edges >= settle]
-    if kept.size < 2:
-        return expected
-    lengths = measure.periods(kept) / period
-    wrong = int(np.count_nonzero(np.abs(lengths - count) > TOLERANCE))
-    return wrong + max(0, expected - lengths.size)
+    if not (period > 0 and count > 0):
+        raise measure.MeasureError("period and count must be positive")
+    regular = np.abs(np.diff(edges) / period - count) <= TOLERANCE
+    latest = latest_start(count) * period
+    first = np.flatnonzero(regular & (edges[:-1] <= latest))
+    if first.size:
+        judged = regular[first[0]:]
+    else:
+        ending = regular[edges[1:] > latest]
+        if ending.size:
+            return max(1, int(np.count_nonzero(~ending)))
+        judged = ending
+    if judged.size < JUDGED_PERIODS:
+        raise ShortWindow(f"{edges.size} edges give {judged.size} periods from the first regular frame on, "
+                          f"not {JUDGED_PERIODS}")
+    return int(np.count_nonzero(~judged))
 
 
-def ratio_results(corner, frequency, ratios, name):
-    """{(P, S): wrong periods of d or fb} at one input frequency."""
-    spice.run(ratio_deck(corner, frequency, ratios, name), corner.folder, name, timeout=TIMEOUT)
-    period, half = 1 / frequency, corner.vdd / 2
-    results = {}
-    for index, (program, swallow) in enumerate(ratios):
+def ratio_results(corner, runs, name):
+    """({(P, S): wrong periods of d or fb}, {(P, S): why the run could not be judged}) of one session of runs.
+
+    A ratio appears in exactly one of the two.
+    """
+    spice.run(ratio_deck(corner, runs, name), corner.folder, name, timeout=TIMEOUT)
+    half = corner.vdd / 2
+    results, short = {}, {}
+    for index, (program, swallow, frequency) in enumerate(runs):
         table = spice.read_table(corner.folder / f"{name}_{index}.txt", RATIO_SIGNALS)
-        time = table["time"]
+        time, period = table["time"], 1 / frequency
         clock_edges = measure.crossings(time, table["v(ck)"], half, "rise")
         if abs(np.median(measure.periods(clock_edges)) - period) > 0.01 * period:
             raise measure.MeasureError(f"ck does not run at {frequency / 1e9:.3f} GHz")
-        count = ratio(program, swallow)
-        settle = SETTLE_FRAMES * count * period
-        results[(program, swallow)] = max(
-            wrong_periods(measure.crossings(time, table[signal], half, "rise"), period, count, settle)
-            for signal in ("v(d)", "v(fb)"))
-    return results
+        wrong = []
+        try:
+            for signal in ("v(d)", "v(fb)"):
+                rises = measure.crossings(time, table[signal], half, "rise")
+                wrong.append(wrong_periods(rises, period, ratio(program, swallow)))
+        except ShortWindow as error:
+            short[(program, swallow)] = f"{signal[2:-1]}: {error}"
+            continue
+        results[(program, swallow)] = max(wrong)
+    return results, short
 
 
 def wrong_ratios(corner, frequency, name="ratios"):
-    """The ratios of RATIOS that give a wrong output period at frequency, and the run's results."""
-    results = ratio_results(corner, frequency, RATIOS, name)
-    return sorted(ratio(*key) for key, wrong in results.items() if wrong), results
+    """(N of the ratios of RATIOS that count wrong at frequency, {N: why that run could not be judged})."""
+    results, short = ratio_results(corner, [(*pair, frequency) for pair in RATIOS], name)
+    wrong = sorted(ratio(*pair) for pair, periods in results.items() if periods)
+    return wrong, {ratio(*pair): reason for pair, reason in short.items()}
 
 
 # HIGHEST FREQUENCY
 
-def bisect(passes, low, high, steps):
-    """Highest frequency between low and high at which passes() holds, to (high - low) / 2**steps.
+def _counts(corner, runs, name, tried):
+    """{(P, S): whether it counts correctly} for one session of runs; a run too short to judge does not count."""
+    results, short = ratio_results(corner, runs, name)
+    outcome = {}
+    for program, swallow, frequency in runs:
+        pair = (program, swallow)
+        if pair in short:
+            verdict = f"too few edges ({short[pair]})"
+        else:
+            verdict = "wrong" if results[pair] else "counts"
+        tried.append((ratio(*pair), frequency, verdict))
+        outcome[pair] = verdict == "counts"
+    return outcome
 
-    passes(low) must hold. After it come exactly `steps` runs, so a divider
-    that passes everywhere returns one step short of high. The search
-    assumes that the passing frequencies form one range from low up.
+
+def highest_frequencies(corner, ratios=SEARCH_RATIOS, low=SEARCH_LOW, high=SEARCH_HIGH, steps=SEARCH_STEPS,
+                        low_passes=(), report=None):
+    """{(P, S): highest input frequency in Hz at which that ratio counts correctly}, low by up to (high - low) / 2**steps.
+
+    Each ratio is bisected on its own, and each step runs every ratio at its
+    own frequency in one ngspice session. The ratios of low_passes have been
+    shown to count at low; the others run there first, and one that fails
+    there raises measure.MeasureError. The search assumes that the passing
+    frequencies form one range from low up. report, a list, receives
+    (N, frequency, verdict) for every run.
     """
     if not (0 < low < high and steps >= 1):
         raise measure.MeasureError("the search needs 0 < low < high and at least one step")
-    if not passes(low):
-        raise measure.MeasureError(f"the divider fails already at {low / 1e9:.3f} GHz, the bottom of the search")
-    for _ in range(steps):
-        middle = 0.5 * (low + high)
-        if passes(middle):
-            low = middle
-        else:
-            high = middle
-    return low
-
-
-def highest_frequency(corner, low=SEARCH_LOW, high=SEARCH_HIGH, steps=SEARCH_STEPS, low_passes=False, report=None):
-    """Highest input frequency in Hz at which the divider still counts correctly.
-
-    A bisection of `steps` runs between low and high on the ratios of
-    SEARCH_RATIOS, with d and the retimed fb both judged. N = 16 holds the
-    prescaler in divide-by-4 and N = 19 switches mc in every frame with
-    three divide-by-5 cycles, so the two cover every prescaler transition.
-    The result is the last passing frequency, low by at most
-    (high - low) / 2**steps. A divider that fails at low raises
-    measure.MeasureError; low_passes skips the run at low where a sweep
-    there has passed. report, a list,
-    receives each frequency tried with the ratios that failed there.
-    """
     tried = report if report is not None else []
+    unproven = [pair for pair in ratios if pair not in low_passes]
+    if unproven:
+        outcome = _counts(corner, [(*pair, low) for pair in unproven], "search_low", tried)
+        if failed := [ratio(*pair) for pair, counts in outcome.items() if not counts]:
+            raise measure.MeasureError(f"N = {failed} fail already at {low / 1e9:.3f} GHz, the bottom of the search")
+    bounds = {pair: [low, high] for pair in ratios}
+    for index in range(steps):
+        middles = {pair: 0.5 * (bottom + top) for pair, (bottom, top) in bounds.items()}
+        outcome = _counts(corner, [(*pair, middles[pair]) for pair in ratios], f"search{index}", tried)
+        for pair, counts in outcome.items():
+            bounds[pair][0 if counts else 1] = middles[pair]
+    return {pair: bottom for pair, (bottom, _) in bounds.items()}
+
+
+def highest_frequency(corner, ratios=SEARCH_RATIOS, low=SEARCH_LOW, high=SEARCH_HIGH, steps=SEARCH_STEPS, report=None):
+    """The least of highest_frequencies over ratios, on the same grid, from a joint bisection.
+
+    At each frequency the ratios run one session each, the last one to fail
+    first, and the first failure ends that frequency, so a failing step costs
+    about one run. low is run only where nothing above it passes, because the
+    search assumes that the passing frequencies form one range from low up.
+    """
+    if not (0 < low < high and steps >= 1):
+        raise measure.MeasureError("the search needs 0 < low < high and at least one step")
+    tried = report if report is not None else []
+    order = list(ratios)
 
     def passes(frequency):
-        if low_passes and frequency == low:
-            return True
-        results = ratio_results(corner, frequency, SEARCH_RATIOS, f"search{len(tried)}")
-        failed = sorted(ratio(*key) for key, wrong in results.items() if wrong)
-        tried.append((frequency, failed))
-        return not failed
+        for pair in list(order):
+            if not _counts(corner, [(*pair, frequency)], f"search{len(tried)}", tried)[pair]:
+                order.remove(pair)
+                order.insert(0, pair)
+                return False
+        return True
 
-    return bisect(passes, low, high, steps)
+    bottom, top = low, high
+    for _ in range(steps):
+        middle = 0.5 * (bottom + top)
+        if passes(middle):
+            bottom = middle
+        else:
+            top = middle
+    if bottom == low and not passes(low):
+        raise measure.MeasureError(f"the divider fails already at {low / 1e9:.3f} GHz, the bottom of the search")
+    return bottom
 
 
 # LOCKED RATE
@@ -273,7 +335,7 @@ def locked_edges(corner, stop, ripple):
 
 def retimed_edges(corner, name="locked_retimed"):
     """The same for the retimed chain alone at the locked rate, with its own loads and a steady supply."""
-    spice.run(ratio_deck(corner, LOCKED_FREQUENCY, [LOCKED_RATIO], name), corner.folder, name, timeout=TIMEOUT)
+    spice.run(ratio_deck(corner, [(*LOCKED_RATIO, LOCKED_FREQUENCY)], name), corner.folder, name, timeout=TIMEOUT)
     table = spice.read_table(corner.folder / f"{name}_0.txt", RATIO_SIGNALS)
     names = {"ck": "ck", "prescaled": "prescaled", "d": "d", "fb_retimed": "fb"}
     return _edges(table, names, corner.vdd / 2)

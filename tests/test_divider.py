@@ -35,57 +35,81 @@ def test_ratio_list_spans_16_to_27_once():
 
 
 def test_correct_periods_are_not_wrong():
-    assert divider.wrong_periods(grid(24, 4), PERIOD, 24, 0) == 0
+    assert divider.wrong_periods(grid(24, 4), PERIOD, 24) == 0
 
 
 @pytest.mark.parametrize("count, actual", [(24, 25), (24, 23), (24, 12), (12, 24), (16, 20)])
 def test_periods_off_by_a_cycle_or_a_factor_are_wrong(count, actual):
-    assert divider.wrong_periods(grid(actual, 4), PERIOD, count, 0) == 3
+    assert divider.wrong_periods(grid(actual, 5), PERIOD, count) >= 1
 
 
-def test_one_bad_period_among_good_ones():
-    edges = np.concatenate([grid(24, 3), grid(24, 2, start=3e-9 + (2 * 24 + 25) * PERIOD)])
-    assert divider.wrong_periods(edges, PERIOD, 24, 0) == 1
+@pytest.mark.parametrize("start", [[0.3, 7.0], [0.3, 1.1, 20.2], [0.3, 2.5], [5.0], [35.0]])
+def test_irregular_first_frame_is_skipped(start):
+    edges = np.concatenate([np.array(start) * PERIOD, grid(24, 3, start=(start[-1] + 24) * PERIOD)])
+    assert divider.wrong_periods(edges, PERIOD, 24) == 0
 
 
-def test_edges_before_settle_are_left_out():
-    edges = np.concatenate([[5 * PERIOD], grid(24, 3, start=24.4 * PERIOD)])
-    assert divider.wrong_periods(edges, PERIOD, 24, 12 * PERIOD) == 0
-    assert divider.wrong_periods(edges, PERIOD, 24, 0) == 1
+def test_miscount_after_the_first_regular_frame_is_wrong():
+    lengths = [6.7, 24, 24, 25, 24]
+    edges = (0.3 + np.concatenate([[0], np.cumsum(lengths)])) * PERIOD
+    assert divider.wrong_periods(edges, PERIOD, 24) == 1
+    lengths = [6.7, 24, 23]
+    edges = (0.3 + np.concatenate([[0], np.cumsum(lengths)])) * PERIOD
+    assert divider.wrong_periods(edges, PERIOD, 24) == 1
+
+
+def test_start_that_stays_irregular_is_wrong():
+    assert divider.wrong_periods(grid(48, 4), PERIOD, 24) == 3
+    late = np.array([0.3, 10.0, 40.0, 64.0, 88.0]) * PERIOD
+    assert divider.wrong_periods(late, PERIOD, 24) == 1
 
 
 def test_quarter_period_tolerance():
-    edges = grid(24, 3) + np.array([0, 0.2, 0]) * PERIOD
-    assert divider.wrong_periods(edges, PERIOD, 24, 0) == 0
-    edges = grid(24, 3) + np.array([0, 0.3, 0]) * PERIOD
-    assert divider.wrong_periods(edges, PERIOD, 24, 0) == 2
+    edges = grid(24, 4) + np.array([0, 0.2, 0, 0]) * PERIOD
+    assert divider.wrong_periods(edges, PERIOD, 24) == 0
+    edges = grid(24, 4) + np.array([0, 0, 0.3, 0]) * PERIOD
+    assert divider.wrong_periods(edges, PERIOD, 24) == 2
 
 
-@pytest.mark.parametrize("edges", [[], [5e-9], grid(24, 2)])
-def test_stalled_or_short_output_counts_every_missing_period(edges):
-    missing = divider.COUNTED_FRAMES - max(0, len(edges) - 1)
-    assert divider.wrong_periods(edges, PERIOD, 24, 0) == missing
+@pytest.mark.parametrize("edges", [[], [5.0], [5.0, 29.0], [0.3, 7.0, 31.0], [0.3, 10.0]])
+def test_too_few_edges_fail_as_a_measurement(edges):
+    with pytest.raises(divider.ShortWindow):
+        divider.wrong_periods(np.array(edges) * PERIOD, PERIOD, 24)
 
 
 @pytest.mark.parametrize("edges", [[1e-9, np.nan, 3e-9], [3e-9, 2e-9, 4e-9], [[1e-9, 2e-9]]])
 def test_garbled_edges_fail(edges):
     with pytest.raises(MeasureError):
-        divider.wrong_periods(edges, PERIOD, 24, 0)
+        divider.wrong_periods(edges, PERIOD, 24)
+
+
+@pytest.mark.parametrize("program, swallow", divider.RATIOS)
+def test_window_holds_the_latest_start(program, swallow):
+    count = divider.ratio(program, swallow)
+    stop = divider.ratio_stop(1.6e9, program, swallow) / PERIOD
+    # the latest first terminal count, from state 0, with fb at its full lag behind d
+    fb = divider.latest_start(count) - 0.1 + np.arange(3) * count
+    assert fb[-1] + divider.TOLERANCE < stop
+    assert divider.wrong_periods(np.concatenate([[0.3], fb]) * PERIOD, PERIOD, count) == 0
+    with pytest.raises(divider.ShortWindow):
+        divider.wrong_periods(np.concatenate([[0.3], fb[fb < 2 * count + 4]]) * PERIOD, PERIOD, count)
 
 
 def test_deck_sets_each_ratio_bit_by_bit(tmp_path):
-    deck = divider.ratio_deck(FakeCorner(tmp_path), 1.6e9, [(6, 1), (5, 2)], "ratios")
+    deck = divider.ratio_deck(FakeCorner(tmp_path), [(6, 1, 1.6e9), (5, 2, 2.4e9)], "ratios")
     control = deck[deck.index(".control"):]
     first, second = control.split("reset")[:2]
     assert "divider_p2 = 1" in first and "divider_p1 = 1" in first and "divider_p0 = 0" in first
     assert "divider_s1 = 0" in first and "divider_s0 = 1" in first
     assert "divider_p2 = 1" in second and "divider_p1 = 0" in second and "divider_p0 = 1" in second
     assert "divider_s1 = 1" in second and "divider_s0 = 0" in second
+    assert "alterparam period = 6.250000e-10" in first and "alterparam period = 4.166667e-10" in second
     assert control.count("tran ") == 2 and control.count(" uic") == 2
+    assert f"{divider.ratio_stop(2.4e9, 5, 2):.6e} 0" in control.split("tran ")[2]
 
 
 def test_clock_runs_through_fifty_ohms_and_inputs_through_a_kilohm(tmp_path):
-    deck = divider.ratio_deck(FakeCorner(tmp_path), 0.8e9, [(4, 0)], "ratios")
+    deck = divider.ratio_deck(FakeCorner(tmp_path), [(4, 0, 0.8e9)], "ratios")
     assert "rclock clock_drive clock_in 50\n" in deck and "xpresc vdd 0 ck mc prescaled presc" in deck
     assert "rp2 p2_drive p2 1000\n" in deck and "rs0 s0_drive s0 1000\n" in deck
     assert ".param period=1.250000e-09" in deck
@@ -123,9 +147,10 @@ def test_ratio_results_reads_each_run(tmp_path, monkeypatch):
     by19, by20 = _square(time, 19 * period, 0.3 * period), _square(time, 20 * period, 0.3 * period)
     tables = [_columns(time, period, by19, by19), _columns(time, period, by20, by20)]
     monkeypatch.setattr(spice, "run", _fake_run(tables))
-    assert divider.ratio_results(FakeCorner(tmp_path), 1.6e9, [(4, 3), (5, 0)], "ratios") == {(4, 3): 0, (5, 0): 0}
-    results = divider.ratio_results(FakeCorner(tmp_path), 1.6e9, [(5, 0), (4, 3)], "ratios")
-    assert results[(5, 0)] > 0 and results[(4, 3)] > 0
+    runs = [(4, 3, 1.6e9), (5, 0, 1.6e9)]
+    assert divider.ratio_results(FakeCorner(tmp_path), runs, "ratios") == ({(4, 3): 0, (5, 0): 0}, {})
+    results, short = divider.ratio_results(FakeCorner(tmp_path), runs[::-1], "ratios")
+    assert results[(5, 0)] > 0 and results[(4, 3)] > 0 and not short
 
 
 def test_fb_alone_wrong_makes_the_ratio_wrong(tmp_path, monkeypatch):
@@ -134,7 +159,17 @@ def test_fb_alone_wrong_makes_the_ratio_wrong(tmp_path, monkeypatch):
     by19, by20 = _square(time, 19 * period, 0.3 * period), _square(time, 20 * period, 0.3 * period)
     for d, fb in ((by19, by20), (by20, by19)):
         monkeypatch.setattr(spice, "run", _fake_run([_columns(time, period, d, fb)]))
-        assert divider.ratio_results(FakeCorner(tmp_path), 1.6e9, [(4, 3)], "ratios")[(4, 3)] == 3
+        results, short = divider.ratio_results(FakeCorner(tmp_path), [(4, 3, 1.6e9)], "ratios")
+        assert results == {(4, 3): 3} and not short
+
+
+def test_short_run_is_reported_apart_from_the_counts(tmp_path, monkeypatch):
+    period = 1 / 1.6e9
+    time = np.arange(0, 30 * period, period / 20)
+    by19 = _square(time, 19 * period, 0.3 * period)
+    monkeypatch.setattr(spice, "run", _fake_run([_columns(time, period, by19, by19)]))
+    results, short = divider.ratio_results(FakeCorner(tmp_path), [(4, 3, 1.6e9)], "ratios")
+    assert results == {} and list(short) == [(4, 3)] and short[(4, 3)].startswith("d:")
 
 
 def test_clock_at_the_wrong_rate_fails(tmp_path, monkeypatch):
@@ -143,55 +178,92 @@ def test_clock_at_the_wrong_rate_fails(tmp_path, monkeypatch):
     fb = _square(time, 16 * period)
     monkeypatch.setattr(spice, "run", _fake_run([_columns(time, period, fb, fb, clock_period=2 * period)]))
     with pytest.raises(MeasureError):
-        divider.ratio_results(FakeCorner(tmp_path), 1.6e9, [(4, 0)], "ratios")
+        divider.ratio_results(FakeCorner(tmp_path), [(4, 0, 1.6e9)], "ratios")
 
 
 def test_missing_or_garbled_run_output_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", _fake_run([None]))
     with pytest.raises(spice.SimulationError):
-        divider.ratio_results(FakeCorner(tmp_path), 1.6e9, [(4, 0)], "ratios")
+        divider.ratio_results(FakeCorner(tmp_path), [(4, 0, 1.6e9)], "ratios")
     (tmp_path / "garbled_0.txt").write_text("time v(ck) v(prescaled) v(d) v(fb)\n0 0 0 0\n")
     monkeypatch.setattr(spice, "run", lambda *args, **kwargs: ("", 0.0, 0.0))
     with pytest.raises(spice.SimulationError):
-        divider.ratio_results(FakeCorner(tmp_path), 1.6e9, [(4, 0)], "garbled")
+        divider.ratio_results(FakeCorner(tmp_path), [(4, 0, 1.6e9)], "garbled")
 
 
 # SEARCH
 
-def test_bisection_finds_the_edge_from_below():
-    calls = []
-
-    def passes(frequency):
-        calls.append(frequency)
-        return frequency <= 2.345e9
-
-    found = divider.bisect(passes, 1.6e9, 4.0e9, 6)
-    assert 2.345e9 - 2.4e9 / 64 < found <= 2.345e9
-    assert calls[0] == 1.6e9 and len(calls) == 7
+LIMITS = {(4, 0): 2.345e9, (4, 3): 2.9e9, (5, 0): 3.3e9, (5, 3): 2.1e9, (6, 0): 3.9e9, (6, 3): 2.6e9}
 
 
-def test_bisection_passing_everywhere_ends_one_step_short():
-    assert divider.bisect(lambda frequency: True, 1.6e9, 4.0e9, 6) == pytest.approx(4.0e9 - 2.4e9 / 64)
+def _limited(limits, asked, short_above=None):
+    def results(corner, runs, name):
+        asked.append(runs)
+        counted, short = {}, {}
+        for program, swallow, frequency in runs:
+            pair = (program, swallow)
+            if short_above and frequency > short_above:
+                short[pair] = "d: 1 edges give 0 periods from the first regular frame on, not 2"
+            else:
+                counted[pair] = int(frequency > limits[pair])
+        return counted, short
+    return results
 
 
-def test_bisection_fails_when_the_bottom_fails():
-    with pytest.raises(MeasureError):
-        divider.bisect(lambda frequency: frequency < 1e9, 1.6e9, 4.0e9, 6)
-
-
-def test_highest_frequency_skips_a_known_bottom(tmp_path, monkeypatch):
+def test_each_ratio_finds_its_own_limit(tmp_path, monkeypatch):
     asked = []
-
-    def results(corner, frequency, ratios, name):
-        asked.append(frequency)
-        return {pair: int(frequency > 2.5e9) for pair in ratios}
-
-    monkeypatch.setattr(divider, "ratio_results", results)
+    monkeypatch.setattr(divider, "ratio_results", _limited(LIMITS, asked))
     report = []
-    found = divider.highest_frequency(FakeCorner(tmp_path), low_passes=True, report=report)
-    assert 2.5e9 - 2.4e9 / 64 < found <= 2.5e9
-    assert 1.6e9 not in asked and len(asked) == divider.SEARCH_STEPS
-    assert report[0] == (2.8e9, [16, 19])
+    found = divider.highest_frequencies(FakeCorner(tmp_path), report=report)
+    step = 2.4e9 / 2 ** divider.SEARCH_STEPS
+    for pair, limit in LIMITS.items():
+        assert limit - step < found[pair] <= limit
+    assert len(asked) == 1 + divider.SEARCH_STEPS and all(len(runs) == 6 for runs in asked)
+    assert report[0] == (16, 1.6e9, "counts")
+
+
+def test_known_bottom_is_not_run_again(tmp_path, monkeypatch):
+    asked = []
+    monkeypatch.setattr(divider, "ratio_results", _limited(LIMITS, asked))
+    divider.highest_frequencies(FakeCorner(tmp_path), low_passes=divider.SEARCH_RATIOS)
+    assert len(asked) == divider.SEARCH_STEPS and all(runs[0][2] > 1.6e9 for runs in asked)
+
+
+def test_a_ratio_failing_at_the_bottom_fails_the_search(tmp_path, monkeypatch):
+    limits = {**LIMITS, (6, 3): 1.5e9}
+    monkeypatch.setattr(divider, "ratio_results", _limited(limits, []))
+    with pytest.raises(MeasureError, match="27"):
+        divider.highest_frequencies(FakeCorner(tmp_path))
+
+
+def test_too_few_edges_is_not_counting(tmp_path, monkeypatch):
+    monkeypatch.setattr(divider, "ratio_results", _limited({pair: 5e9 for pair in LIMITS}, [], short_above=2.5e9))
+    report = []
+    found = divider.highest_frequencies(FakeCorner(tmp_path), report=report)
+    assert all(2.35e9 <= top <= 2.5e9 for top in found.values())
+    assert any(verdict.startswith("too few edges") for _, _, verdict in report)
+
+
+@pytest.mark.parametrize("limits", [LIMITS, {pair: LIMITS[other] for pair, other in zip(LIMITS, reversed(LIMITS))}])
+def test_joint_search_gives_the_least_limit_on_the_same_grid(tmp_path, monkeypatch, limits):
+    monkeypatch.setattr(divider, "ratio_results", _limited(limits, []))
+    each = divider.highest_frequencies(FakeCorner(tmp_path), steps=3)
+    asked = []
+    monkeypatch.setattr(divider, "ratio_results", _limited(limits, asked))
+    least = divider.highest_frequency(FakeCorner(tmp_path), steps=3)
+    assert least == min(each.values())
+    assert 2.1e9 - 2.4e9 / 8 < least <= 2.1e9
+    assert all(len(runs) == 1 for runs in asked) and all(runs[0][2] > 1.6e9 for runs in asked)
+
+
+def test_joint_search_runs_the_bottom_only_when_nothing_passes(tmp_path, monkeypatch):
+    asked = []
+    monkeypatch.setattr(divider, "ratio_results", _limited({pair: 1.7e9 for pair in LIMITS}, asked))
+    assert divider.highest_frequency(FakeCorner(tmp_path), steps=3) == 1.6e9
+    assert asked[-1][0][2] == 1.6e9
+    monkeypatch.setattr(divider, "ratio_results", _limited({pair: 1.5e9 for pair in LIMITS}, []))
+    with pytest.raises(MeasureError):
+        divider.highest_frequency(FakeCorner(tmp_path), steps=3)
 
 
 # LOCKED RATE

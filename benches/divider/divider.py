@@ -1,5 +1,6 @@
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from time import monotonic
 
@@ -10,6 +11,13 @@ from lahfwd import divider, measure, retime, spice  # noqa: E402
 from lahfwd.bench import Corner  # noqa: E402
 
 FREQUENCIES = (0.8e9, 1.6e9)
+WORKERS = 2
+ORDER = (
+    "wrong_ratios", "f_max_ghz",
+    *(f"f_max_p{program}_s{swallow}_ghz" for program, swallow in divider.SEARCH_RATIOS),
+    "retime_margin_ps", "retime_setup_ps", "retime_hold_ps", "d_arrival_max_ps", "d_arrival_min_ps", "delay_retimed_ps",
+    "ripple_shift_retimed_ps", "ripple_shift_bypassed_ps", "ripple_ratio",
+)
 
 
 def withheld(name, error):
@@ -28,45 +36,66 @@ def main():
     corner = Corner("divider")
     started = monotonic()
     figures = {}
-    # With the wire loads doubled the specification judges the retiming margin alone (a stretch row);
-    # ratios, top frequency and ripple are judged at wire_scale = 1. The doubled-wire run skips their
-    # ten minutes, which signoff would otherwise spend before it starts the loop benches.
+    # With the wire loads doubled the specification judges the retiming margin alone (a stretch row), and at
+    # wire_scale = 1 it judges ratios and ripple but no retiming figure. Each run is left to the wire scale whose
+    # rows need it, and the two chains of runs go to two workers.
     # LAHFWD_DIVIDER=all (make crossings) runs every figure at every wire scale.
-    if wire_scale() != 1 and os.environ.get("LAHFWD_DIVIDER") != "all":
+    everything = os.environ.get("LAHFWD_DIVIDER") == "all"
+    if wire_scale() != 1 and not everything:
         print(f"divider bench: wire_scale = {wire_scale():g}, so only the retiming figures are run", file=sys.stderr)
         retiming(corner, figures)
     else:
-        counting_and_ripple(corner, figures)
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            counting = pool.submit(counting_and_search, corner, figures)
+            slow = pool.submit(slow_ratios_and_ripple, corner, figures, everything)
+            counting.result()
+            slow.result()
+        wrong = [figures.pop(f"wrong_at_{frequency / 1e6:.0f}", None) for frequency in FREQUENCIES]
+        if None not in wrong:
+            figures["wrong_ratios"] = sum(wrong)
     print(f"divider bench took {monotonic() - started:.0f} s", file=sys.stderr)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for name in ORDER:
+        if name in figures:
+            print(f"{name} = {figures[name]:.6g}")
 
 
-def counting_and_ripple(corner, figures):
-    # RATIOS AT 0.8 AND 1.6 GHZ
-    passed_top = False
+def ratios(corner, frequency, figures):
+    """Judge every ratio at one frequency; return whether all counted, for the search's bottom."""
     try:
-        wrong = 0
-        for frequency in FREQUENCIES:
-            failed, _ = divider.wrong_ratios(corner, frequency, name=f"ratios{frequency / 1e6:.0f}")
-            print(f"ratios at {frequency / 1e9:.1f} GHz: wrong {failed or 'none'}", file=sys.stderr)
-            wrong += len(failed)
-            passed_top = frequency == divider.SEARCH_LOW and not failed
-        figures["wrong_ratios"] = wrong
+        wrong, short = divider.wrong_ratios(corner, frequency, name=f"ratios{frequency / 1e6:.0f}")
     except measure.MeasureError as error:
-        withheld("wrong_ratios", error)
+        withheld("wrong_ratios", f"at {frequency / 1e9:.1f} GHz, {error}")
+        return False
+    print(f"ratios at {frequency / 1e9:.1f} GHz: wrong {wrong or 'none'}", file=sys.stderr)
+    for count, reason in short.items():
+        withheld("wrong_ratios", f"N = {count} at {frequency / 1e9:.1f} GHz has too few edges to judge, {reason}")
+    if not short:
+        figures[f"wrong_at_{frequency / 1e6:.0f}"] = len(wrong)
+    return not wrong and not short
 
-    # HIGHEST FREQUENCY
+
+def counting_and_search(corner, figures):
+    # RATIOS AT 1.6 GHZ
+    bottom = ratios(corner, divider.SEARCH_LOW, figures)
+
+    # HIGHEST FREQUENCY OF EVERY P AT S = 0 AND 3
     tried = []
     try:
-        top = divider.highest_frequency(corner, low_passes=passed_top, report=tried)
-        figures["f_max_ghz"] = top / 1e9
+        tops = divider.highest_frequencies(corner, low_passes=divider.SEARCH_RATIOS if bottom else (), report=tried)
     except measure.MeasureError as error:
         withheld("f_max_ghz", error)
-    for frequency, failed in tried:
-        print(f"search at {frequency / 1e9:.4f} GHz: wrong {failed or 'none'}", file=sys.stderr)
+        tops = {}
+    for count, frequency, verdict in tried:
+        print(f"search, N = {count} at {frequency / 1e9:.4f} GHz: {verdict}", file=sys.stderr)
+    for (program, swallow), top in tops.items():
+        figures[f"f_max_p{program}_s{swallow}_ghz"] = top / 1e9
+    if tops:
+        figures["f_max_ghz"] = min(tops.values()) / 1e9
 
-    retiming(corner, figures)
+
+def slow_ratios_and_ripple(corner, figures, everything):
+    # RATIOS AT 0.8 GHZ
+    ratios(corner, FREQUENCIES[0], figures)
 
     # SUPPLY RIPPLE
     try:
@@ -79,6 +108,9 @@ def counting_and_ripple(corner, figures):
         figures["ripple_ratio"] = shifts["retimed"] / shifts["bypassed"]
     except measure.MeasureError as error:
         withheld("ripple_ratio", error)
+
+    if everything:
+        retiming(corner, figures)
 
 
 def retiming(corner, figures):
