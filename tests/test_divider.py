@@ -392,3 +392,15 @@ def test_garbled_wire_scale_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_WIRE_SCALE", "two")
     with pytest.raises(spice.SimulationError):
         bench.wire_scale()
+
+
+def test_a_ratio_too_short_to_judge_withholds_the_figure(monkeypatch, capsys):
+    bench = _bench()
+    monkeypatch.setattr(divider, "wrong_ratios", lambda corner, frequency, name: ([], {20: "d: 2 edges give 0 periods"}))
+    figures = {}
+    counted = bench.ratios(None, 1.6e9, figures)
+    assert figures == {} and 20 not in counted and len(counted) == 11
+    assert "wrong_ratios withheld: N = 20 at 1.6 GHz" in capsys.readouterr().err
+    monkeypatch.setattr(divider, "wrong_ratios", lambda corner, frequency, name: ([24], {}))
+    counted = bench.ratios(None, 0.8e9, figures)
+    assert figures == {"wrong_at_800": 1} and 24 not in counted

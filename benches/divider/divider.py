@@ -60,28 +60,29 @@ def main():
 
 
 def ratios(corner, frequency, figures):
-    """Judge every ratio at one frequency; return whether all counted, for the search's bottom."""
+    """Judge every ratio at one frequency, and return the N that counted correctly there."""
     try:
         wrong, short = divider.wrong_ratios(corner, frequency, name=f"ratios{frequency / 1e6:.0f}")
     except measure.MeasureError as error:
         withheld("wrong_ratios", f"at {frequency / 1e9:.1f} GHz, {error}")
-        return False
+        return set()
     print(f"ratios at {frequency / 1e9:.1f} GHz: wrong {wrong or 'none'}", file=sys.stderr)
     for count, reason in short.items():
         withheld("wrong_ratios", f"N = {count} at {frequency / 1e9:.1f} GHz has too few edges to judge, {reason}")
     if not short:
         figures[f"wrong_at_{frequency / 1e6:.0f}"] = len(wrong)
-    return not wrong and not short
+    return {divider.ratio(*pair) for pair in divider.RATIOS} - set(wrong) - set(short)
 
 
 def counting_and_search(corner, figures):
     # RATIOS AT 1.6 GHZ
-    bottom = ratios(corner, divider.SEARCH_LOW, figures)
+    counted = ratios(corner, divider.SEARCH_LOW, figures)
 
     # HIGHEST FREQUENCY OF EVERY P AT S = 0 AND 3
     tried = []
     try:
-        tops = divider.highest_frequencies(corner, low_passes=divider.SEARCH_RATIOS if bottom else (), report=tried)
+        bottom = [pair for pair in divider.SEARCH_RATIOS if divider.ratio(*pair) in counted]
+        tops = divider.highest_frequencies(corner, low_passes=bottom, report=tried)
     except measure.MeasureError as error:
         withheld("f_max_ghz", error)
         tops = {}
