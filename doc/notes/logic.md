@@ -58,7 +58,7 @@ With a fb high share d (4/N to 5/N from the divider, 1/2 in the model) the worst
 | unknown with manual codes | 3 | 5 - d | under 8 for r above 0.61 |
 | closed loop | 2 | 4 - d | 3.8 at r = 1 |
 
-A rate below 1/2 is always learnt as below 2/3 after two fb periods, so the limit of two is only used from r = 1/2 up. The worst case is an outage that begins within about two fb periods after a change of codes, before the new rate is learnt. The limit of two then holds the flag to (4 - d)/r, which passes 8 only if the new code runs fb below 0.48 of the reference. Under the sequencer the codes that slow are band 8 on a slow corner, which the kept rate covers, and band 4 tried after it. Band 4 is 1.3 to 1.5 times faster than band 8 on the model's plants, so at ss_125C_1v71 and N = 24 it would run at r = 0.47 to 0.51. An outage in the first two fb periods of that trial would then flag after up to 8.2 reference periods with the divider's pulse. This case is open. The transistor ring's band 4 rate at that corner has not been taken for it, and the kept-rate scheme could be extended to the second trial if it is over.
+A rate below 1/2 is always learnt as below 2/3 after two fb periods, so the limit of two is only used from r = 1/2 up. The worst case is an outage that begins within about two fb periods after a change of codes, before the new rate is learnt. The limit of two then holds the flag to (4 - d)/r, which passes 8 only if the new code runs fb below 0.48 of the reference. Under the sequencer the codes that slow are band 8 on a slow corner, which the kept rate covers, and band 4 tried after it. Band 4 is 1.3 to 1.5 times faster than band 8 on the model's plants, so at ss_125C_1v71 and N = 24 it would run at r = 0.47 to 0.51. An outage in the first two fb periods of that trial would then flag after up to 8.2 reference periods with the divider's pulse. The transistor ring is faster there than the plants. The ring bench at ss_125C_1v71 (`signoff sim signoff/lahfwd.toml ring --corner ss_125C_1v71 --samples 0`, extracted ring) gives band 8 at 0.561 GHz and band 4 at 0.761 GHz at 0.50 VDD, so at N = 24 band 4 runs at r = 0.63, above 0.48, and the limit of two flags it within (4 - d)/r = 6.3 reference periods. Band 8 there runs at r = 0.47 and is covered by the kept rate.
 
 A running reference never flags, because every limit is above the longest quiet run that the learnt rate allows: under r = 2/3 every fb period is longer than 1.5 reference periods, and two quiet periods in a row need r of at least 2.
 
