@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from lahfwd.measure import MeasureError, _trace
+from lahfwd.measure import MeasureError, _trace, mean
 
 
 # CHARGE PER CYCLE
@@ -96,3 +96,34 @@ def error_pct(measured, design):
     if not (math.isfinite(measured) and math.isfinite(design)) or design == 0:
         raise MeasureError("a current error needs finite figures and a nonzero design value")
     return 100 * abs(measured - design) / abs(design)
+
+
+# BIAS AT THE RELEASE
+
+def release_error(time, traces, release, span, settled):
+    """Largest departure of each bias node from its settled level over span seconds from the release, in %.
+
+    traces maps a node name to its values on time, and settled is the
+    (start, stop) window whose mean is the node's settled level. Returns the
+    node of largest departure, that departure and every node's own.
+    """
+    if not traces:
+        raise MeasureError("the release error needs at least one bias node")
+    if not (span > 0 and math.isfinite(release)):
+        raise MeasureError("the release error needs a finite release and a positive span")
+    if not settled[0] >= release + span:
+        raise MeasureError("the settled window must follow the span read after the release")
+    errors = {}
+    for name, value in traces.items():
+        stamps, value = _trace(time, value)
+        if release < stamps[0] or release + span > stamps[-1]:
+            raise MeasureError(f"the span of {name} from {release:g} s is not inside the run")
+        level = mean(stamps, value, *settled)
+        if not level > 0:
+            raise MeasureError(f"{name} settles at {level:g} V, so its error is undefined")
+        inside = (stamps > release) & (stamps < release + span)
+        grid = np.concatenate(([release], stamps[inside], [release + span]))
+        departure = np.max(np.abs(np.interp(grid, stamps, value) - level))
+        errors[name] = float(100 * departure / level)
+    worst_name = max(errors, key=errors.get)
+    return worst_name, errors[worst_name], errors
