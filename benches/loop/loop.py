@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from lahfwd import bench, cosim, divider, fit, measure, retime, ring, settle, spice  # noqa: E402
+from lahfwd import bench, cosim, divider, fit, measure, pump, retime, ring, settle, spice  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 REFERENCE = 50e6
@@ -46,6 +46,8 @@ STEP_EDGE = 200                # reference edges from the release to the step, p
 AFTER_STEP = 100               # reference edges from the step to the end of the run
 PULL_IN_BAND = 100e-12
 COMPARED_CYCLES = AFTER_STEP   # model against the run from the step
+RELEASE_SPAN = REFERENCE_PERIOD  # the pump's bias read this long after the release
+SETTLED_SPAN = 5e-9            # the pump's bias settled level, read at the end of the first cycle
 LAST_CYCLES = 20
 SHARPNESS = 100                # fb edges of about 60 ps
 AMPLITUDE_RATE = 1e7           # 1/s, holds the pair on its circle over 100 ns
@@ -238,7 +240,8 @@ def window_and_delay(corner, tuning, bypass):
 
 # SETTLING RUN
 
-SETTLE_COLUMNS = ["v(ref_in)", "v(fb)", "v(vctrl)", "v(xlpf.zero)", "v(pfd_rst)", "v(bias_en)", "v(iref)"]
+SETTLE_COLUMNS = ["v(ref_in)", "v(fb)", "v(vctrl)", "v(xlpf.zero)", "v(pfd_rst)", "v(bias_en)", "v(iref)",
+                  "v(xcp.pref)", "v(xcp.vbn)"]
 
 
 def settle_train(first):
@@ -297,6 +300,24 @@ def settle_errors(corner, table, last_burst_edge):
     return reference, errors, held
 
 
+def release_bias(corner, table, last_burst_edge):
+    """Worst of pref and vbn over RELEASE_SPAN from the release, in % of their level late in the first cycle.
+
+    fb can lead the reference by up to PHASE_STEP while the loop pulls in, so
+    the settled window ends before the down pulse of the second edge.
+    """
+    release = released(table, corner.vdd, last_burst_edge)
+    reference = measure.crossings(table["time"], table["v(ref_in)"], corner.vdd / 2, "rise")
+    reference = reference[reference > release]
+    if reference.size < 2:
+        raise measure.MeasureError("the settling run gave fewer than two reference edges after the release")
+    end = reference[1] - PHASE_STEP - 1e-9
+    traces = {"pref": table["v(xcp.pref)"], "vbn": table["v(xcp.vbn)"]}
+    _, worst, errors = pump.release_error(table["time"], traces, release, RELEASE_SPAN, (end - SETTLED_SPAN, end))
+    return {"release_bias_error_pct": worst, "release_pref_error_pct": errors["pref"],
+            "release_vbn_error_pct": errors["vbn"]}
+
+
 def settle_figures(reference, errors):
     """Pull-in before the step, then the lock figures over the run's last cycles after it."""
     pulled = settle.pull_in(reference, errors, STEP_EDGE, PULL_IN_BAND, LAST_CYCLES)
@@ -315,6 +336,11 @@ def settling_run(corner, tuning, code, library, delay, bypass, latency):
         out.update(settle_figures(*run[:2]))
     except measure.MeasureError as error:
         print(f"settling run: {error}, so its figures are withheld", file=sys.stderr)
+        out["failed"] = True
+    try:
+        out.update(release_bias(corner, table, last_burst_edge))
+    except measure.MeasureError as error:
+        print(f"release_bias_error_pct: {error}, so it is withheld", file=sys.stderr)
         out["failed"] = True
     return out, run
 
