@@ -4,15 +4,6 @@ xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.121
 cw_out out vss {wire_scale*1f} $ local
 .ends cp_inv
 
-.subckt cp_nor2 vdd vss a b out
-xmpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
-xmpb out b mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
-xmna out a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic
-xmnb out b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic
-cw_mid mid vss {wire_scale*1f} $ local
-cw_out out vss {wire_scale*1f} $ local
-.ends cp_nor2
-
 * up group gate select
 .subckt cp_gate_up vdd vss bias gate en en_b
 xmpass_n gate en bias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static select
@@ -44,39 +35,31 @@ xmref_up pref_drain pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as
 xmref_up_sw pref_drain vss pref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ current density of the steering switch
 
 * CODE SELECT
-xinv_frz vdd vss frz frz_b cp_inv
 xinv_icp0 vdd vss icp0 icp0_b cp_inv
-xnor_icp0 vdd vss icp0_b frz main0 cp_nor2
-xinv_main0 vdd vss main0 main0_b cp_inv
 xinv_icp1 vdd vss icp1 icp1_b cp_inv
-xnor_icp1 vdd vss icp1_b frz main1 cp_nor2
-xinv_main1 vdd vss main1 main1_b cp_inv
 xinv_icp2 vdd vss icp2 icp2_b cp_inv
-xnor_icp2 vdd vss icp2_b frz main2 cp_nor2
-xinv_main2 vdd vss main2 main2_b cp_inv
 
-* The replica groups follow the code alone and the main groups are also cut by frz, so the opamp loop stays closed while frozen.
-xsel_up_main_base vdd vss pref gate_up_main_base frz_b frz cp_gate_up
-xsel_dn_main_base vdd vss vbn gate_dn_main_base frz_b frz cp_gate_dn
-xsel_up_main0 vdd vss pref gate_up_main0 main0 main0_b cp_gate_up
-xsel_dn_main0 vdd vss vbn gate_dn_main0 main0 main0_b cp_gate_dn
+* Every group follows the code alone, and frz drives no device. The logic holds the detector in reset while it
+* freezes the pump, so up and dn stay low, the main groups stay biased and the release finds pref and vbn settled.
+xsel_up_main0 vdd vss pref gate_up_main0 icp0 icp0_b cp_gate_up
+xsel_dn_main0 vdd vss vbn gate_dn_main0 icp0 icp0_b cp_gate_dn
 xsel_up_replica0 vdd vss pref gate_up_replica0 icp0 icp0_b cp_gate_up
 xsel_dn_replica0 vdd vss vbn gate_dn_replica0 icp0 icp0_b cp_gate_dn
-xsel_up_main1 vdd vss pref gate_up_main1 main1 main1_b cp_gate_up
-xsel_dn_main1 vdd vss vbn gate_dn_main1 main1 main1_b cp_gate_dn
+xsel_up_main1 vdd vss pref gate_up_main1 icp1 icp1_b cp_gate_up
+xsel_dn_main1 vdd vss vbn gate_dn_main1 icp1 icp1_b cp_gate_dn
 xsel_up_replica1 vdd vss pref gate_up_replica1 icp1 icp1_b cp_gate_up
 xsel_dn_replica1 vdd vss vbn gate_dn_replica1 icp1 icp1_b cp_gate_dn
-xsel_up_main2 vdd vss pref gate_up_main2 main2 main2_b cp_gate_up
-xsel_dn_main2 vdd vss vbn gate_dn_main2 main2 main2_b cp_gate_dn
+xsel_up_main2 vdd vss pref gate_up_main2 icp2 icp2_b cp_gate_up
+xsel_dn_main2 vdd vss vbn gate_dn_main2 icp2 icp2_b cp_gate_dn
 xsel_up_replica2 vdd vss pref gate_up_replica2 icp2 icp2_b cp_gate_up
 xsel_dn_replica2 vdd vss vbn gate_dn_replica2 icp2 icp2_b cp_gate_dn
 
 * MAIN SOURCES
 * Every group is built of repeated unit devices because wide devices carry less current per micron.
-xmup_main_base_0 source_up gate_up_main_base vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
-xmup_main_base_1 source_up gate_up_main_base vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
-xmup_main_base_2 source_up gate_up_main_base vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
-xmup_main_base_3 source_up gate_up_main_base vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
+xmup_main_base_0 source_up pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
+xmup_main_base_1 source_up pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
+xmup_main_base_2 source_up pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
+xmup_main_base_3 source_up pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
 xmup_main_0_0 source_up gate_up_main0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
 xmup_main_1_0 source_up gate_up_main1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
 xmup_main_1_1 source_up gate_up_main1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
@@ -84,10 +67,10 @@ xmup_main_2_0 source_up gate_up_main2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf
 xmup_main_2_1 source_up gate_up_main2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
 xmup_main_2_2 source_up gate_up_main2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
 xmup_main_2_3 source_up gate_up_main2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up unit
-xmdn_main_base_0 source_dn gate_dn_main_base vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ down unit
-xmdn_main_base_1 source_dn gate_dn_main_base vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ down unit
-xmdn_main_base_2 source_dn gate_dn_main_base vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ down unit
-xmdn_main_base_3 source_dn gate_dn_main_base vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ down unit
+xmdn_main_base_0 source_dn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ down unit
+xmdn_main_base_1 source_dn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ down unit
+xmdn_main_base_2 source_dn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ down unit
+xmdn_main_base_3 source_dn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ down unit
 xmdn_main_0_0 source_dn gate_dn_main0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ down unit
 xmdn_main_1_0 source_dn gate_dn_main1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ down unit
 xmdn_main_1_1 source_dn gate_dn_main1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ down unit
@@ -180,8 +163,6 @@ cw_replica_up replica_up vss {wire_scale*2f} $ local
 cw_replica_dn replica_dn vss {wire_scale*2f} $ local
 cw_vctrl vctrl vss {wire_scale*5f} $ to the filter
 cw_vpre vpre vss {wire_scale*2f} $ local
-cw_gate_up_main_base gate_up_main_base vss {wire_scale*2f} $ group gate
-cw_gate_dn_main_base gate_dn_main_base vss {wire_scale*2f} $ group gate
 cw_gate_up_main0 gate_up_main0 vss {wire_scale*2f} $ group gate
 cw_gate_up_replica0 gate_up_replica0 vss {wire_scale*2f} $ group gate
 cw_gate_dn_main0 gate_dn_main0 vss {wire_scale*2f} $ group gate
