@@ -100,29 +100,31 @@ def error_pct(measured, design):
 
 # BIAS AT THE RELEASE
 
-def release_error(time, traces, release, span, settled):
-    """Largest departure of each bias node from its settled level over span seconds from the release, in %.
+def release_error(time, traces, settled, span):
+    """Largest departure of each bias node over span from its level over settled, in % of that level.
 
-    traces maps a node name to its values on time, and settled is the
-    (start, stop) window whose mean is the node's settled level. Returns the
-    node of largest departure, that departure and every node's own.
+    traces maps a node name to its values on time. settled is the (start,
+    stop) window before the release, where the frozen pump holds its bias,
+    and span is the (release, end) window that a first detector edge can
+    meet. Returns the node of largest departure, that departure and every
+    node's own.
     """
     if not traces:
         raise MeasureError("the release error needs at least one bias node")
-    if not (span > 0 and math.isfinite(release)):
-        raise MeasureError("the release error needs a finite release and a positive span")
-    if not settled[0] >= release + span:
-        raise MeasureError("the settled window must follow the span read after the release")
+    if not (np.all(np.isfinite(settled)) and np.all(np.isfinite(span))):
+        raise MeasureError("the release error needs finite windows")
+    if not (span[0] < span[1] and settled[1] <= span[0]):
+        raise MeasureError("the span must be a window that follows the settled one")
     errors = {}
     for name, value in traces.items():
         stamps, value = _trace(time, value)
-        if release < stamps[0] or release + span > stamps[-1]:
-            raise MeasureError(f"the span of {name} from {release:g} s is not inside the run")
+        if span[1] > stamps[-1]:
+            raise MeasureError(f"the span of {name} ends after the run")
         level = mean(stamps, value, *settled)
         if not level > 0:
             raise MeasureError(f"{name} settles at {level:g} V, so its error is undefined")
-        inside = (stamps > release) & (stamps < release + span)
-        grid = np.concatenate(([release], stamps[inside], [release + span]))
+        inside = (stamps > span[0]) & (stamps < span[1])
+        grid = np.concatenate(([span[0]], stamps[inside], [span[1]]))
         departure = np.max(np.abs(np.interp(grid, stamps, value) - level))
         errors[name] = float(100 * departure / level)
     worst_name = max(errors, key=errors.get)

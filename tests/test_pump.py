@@ -171,20 +171,20 @@ def test_current_error_refuses_garbled_input(measured, design):
 # BIAS AT THE RELEASE
 
 RELEASE = 100e-9
-SPAN = 20e-9
-SETTLED = (140e-9, 150e-9)
+SETTLED = (80e-9, 99e-9)
+SPAN = (RELEASE, RELEASE + 20e-9)
 
 
-def bias_trace(time, settled, start, recovery=3e-9, before=None):
-    """A node at settled that starts at start at the release and returns with the recovery time constant."""
+def bias_trace(time, settled, start, recovery=8e-9):
+    """A node held at settled that starts at start at the release and returns with the recovery time constant."""
     after = settled + (start - settled) * np.exp(-np.clip(time - RELEASE, 0, None) / recovery)
-    return np.where(time < RELEASE, settled if before is None else before, after)
+    return np.where(time < RELEASE, settled, after)
 
 
 def test_release_error_of_the_frozen_groups():
     time = np.linspace(0, 160e-9, 16001)
     traces = {"pref": bias_trace(time, 0.612, 0.84), "vbn": bias_trace(time, 0.758, 0.555)}
-    name, worst, errors = pump.release_error(time, traces, RELEASE, SPAN, SETTLED)
+    name, worst, errors = pump.release_error(time, traces, SETTLED, SPAN)
     assert name == "pref"
     assert worst == pytest.approx(37.25, abs=0.05)
     assert errors["vbn"] == pytest.approx(26.78, abs=0.05)
@@ -194,43 +194,42 @@ def test_release_error_picks_the_worst_in_both_orders():
     time = np.linspace(0, 160e-9, 16001)
     small, large = bias_trace(time, 0.6, 0.606), bias_trace(time, 0.75, 0.6)
     for traces in ({"pref": small, "vbn": large}, {"vbn": large, "pref": small}):
-        assert pump.release_error(time, traces, RELEASE, SPAN, SETTLED)[:2] == pytest.approx(("vbn", 20.0))
+        assert pump.release_error(time, traces, SETTLED, SPAN)[:2] == pytest.approx(("vbn", 20.0))
     for traces in ({"pref": large, "vbn": small}, {"vbn": small, "pref": large}):
-        assert pump.release_error(time, traces, RELEASE, SPAN, SETTLED)[:2] == pytest.approx(("pref", 20.0))
+        assert pump.release_error(time, traces, SETTLED, SPAN)[:2] == pytest.approx(("pref", 20.0))
 
 
-def test_release_error_reads_after_the_release_only():
+def test_release_error_reads_inside_the_span_only():
     time = np.linspace(0, 160e-9, 16001)
-    frozen = bias_trace(time, 0.612, 0.612, before=1.77)
-    assert pump.release_error(time, {"pref": frozen}, RELEASE, SPAN, SETTLED)[1] == pytest.approx(0.0, abs=1e-9)
+    late = np.where(time > SPAN[1] + 1e-9, 0.7, 0.612)
+    assert pump.release_error(time, {"pref": late}, SETTLED, SPAN)[1] == pytest.approx(0.0, abs=1e-9)
 
-    late = np.where(time > RELEASE + SPAN + 1e-9, 0.7, 0.612)
-    late[time >= SETTLED[0]] = 0.612
-    assert pump.release_error(time, {"pref": late}, RELEASE, SPAN, SETTLED)[1] == pytest.approx(0.0, abs=1e-9)
+    early = np.where((time > 60e-9) & (time < SETTLED[0] - 1e-9), 1.77, 0.612)
+    assert pump.release_error(time, {"pref": early}, SETTLED, SPAN)[1] == pytest.approx(0.0, abs=1e-9)
 
 
-def test_release_error_of_a_node_still_off_at_the_end_of_the_span():
+def test_release_error_against_the_level_before_the_release():
     time = np.linspace(0, 160e-9, 16001)
-    slow = np.where(time < 130e-9, 0.612, 0.6)
-    assert pump.release_error(time, {"vbn": slow}, RELEASE, SPAN, SETTLED)[1] == pytest.approx(2.0, abs=1e-6)
+    stepped = np.where(time < RELEASE, 0.6, 0.612)
+    assert pump.release_error(time, {"vbn": stepped}, SETTLED, SPAN)[1] == pytest.approx(2.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("release, span, settled", [
-    (RELEASE, 0.0, SETTLED), (RELEASE, SPAN, (110e-9, 150e-9)), (150e-9, SPAN, (175e-9, 180e-9)),
-    (-1e-9, SPAN, SETTLED), (math.nan, SPAN, SETTLED)])
-def test_release_error_refuses_bad_windows(release, span, settled):
+@pytest.mark.parametrize("settled, span", [
+    (SETTLED, (RELEASE, RELEASE)), (SETTLED, (RELEASE + 5e-9, RELEASE)), ((80e-9, 105e-9), SPAN),
+    (SETTLED, (RELEASE, 170e-9)), ((-10e-9, 10e-9), SPAN), (SETTLED, (math.nan, RELEASE))])
+def test_release_error_refuses_bad_windows(settled, span):
     time = np.linspace(0, 160e-9, 1601)
     with pytest.raises(MeasureError):
-        pump.release_error(time, {"pref": np.full(time.size, 0.6)}, release, span, settled)
+        pump.release_error(time, {"pref": np.full(time.size, 0.6)}, settled, span)
 
 
 def test_release_error_refuses_garbled_traces():
     time = np.linspace(0, 160e-9, 1601)
     broken = np.full(time.size, 0.6)
-    broken[700] = math.nan
+    broken[1100] = math.nan
     for traces in ({}, {"pref": broken}, {"pref": np.full(time.size - 1, 0.6)}, {"vbn": np.zeros(time.size)}):
         with pytest.raises(MeasureError):
-            pump.release_error(time, traces, RELEASE, SPAN, SETTLED)
+            pump.release_error(time, traces, SETTLED, SPAN)
 
 
 # BENCH HELPERS

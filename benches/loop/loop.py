@@ -46,8 +46,7 @@ STEP_EDGE = 200                # reference edges from the release to the step, p
 AFTER_STEP = 100               # reference edges from the step to the end of the run
 PULL_IN_BAND = 100e-12
 COMPARED_CYCLES = AFTER_STEP   # model against the run from the step
-RELEASE_SPAN = REFERENCE_PERIOD  # the pump's bias read this long after the release
-SETTLED_SPAN = 5e-9            # the pump's bias settled level, read at the end of the first cycle
+RELEASE_SPAN = REFERENCE_PERIOD  # the pump's bias read at most this long after the release
 LAST_CYCLES = 20
 SHARPNESS = 100                # fb edges of about 60 ps
 AMPLITUDE_RATE = 1e7           # 1/s, holds the pair on its circle over 100 ns
@@ -301,21 +300,25 @@ def settle_errors(corner, table, last_burst_edge):
 
 
 def release_bias(corner, table, last_burst_edge):
-    """Worst of pref and vbn over RELEASE_SPAN from the release, in % of their level late in the first cycle.
+    """Worst departure of pref and vbn after the release, in % of their level while the pump was frozen.
 
-    fb can lead the reference by up to PHASE_STEP while the loop pulls in, so
-    the settled window ends before the down pulse of the second edge.
+    The span runs from the release to the first fb or reference edge, and at
+    most one reference period, since the first edge after CLOSE or HOLD can
+    come anywhere in that period. The detector's pulses move vbn with vctrl
+    after that, which is the replica loop at work and not the release.
     """
+    half = corner.vdd / 2
     release = released(table, corner.vdd, last_burst_edge)
-    reference = measure.crossings(table["time"], table["v(ref_in)"], corner.vdd / 2, "rise")
-    reference = reference[reference > release]
-    if reference.size < 2:
-        raise measure.MeasureError("the settling run gave fewer than two reference edges after the release")
-    end = reference[1] - PHASE_STEP - 1e-9
+    edges = [measure.crossings(table["time"], table[column], half, "rise") for column in ("v(ref_in)", "v(fb)")]
+    first = [found[found > release] for found in edges]
+    if min(found.size for found in first) == 0:
+        raise measure.MeasureError("the settling run gave no reference or fb edge after the release")
+    end = min(release + RELEASE_SPAN, *(found[0] for found in first))
     traces = {"pref": table["v(xcp.pref)"], "vbn": table["v(xcp.vbn)"]}
-    _, worst, errors = pump.release_error(table["time"], traces, release, RELEASE_SPAN, (end - SETTLED_SPAN, end))
-    return {"release_bias_error_pct": worst, "release_pref_error_pct": errors["pref"],
-            "release_vbn_error_pct": errors["vbn"]}
+    _, worst, errors = pump.release_error(table["time"], traces, (release - HELD_WINDOW, release - HELD_GUARD),
+                                          (release, end))
+    return {"release_span_ns": (end - release) * 1e9, "release_bias_error_pct": worst,
+            "release_pref_error_pct": errors["pref"], "release_vbn_error_pct": errors["vbn"]}
 
 
 def settle_figures(reference, errors):
