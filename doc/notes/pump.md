@@ -6,6 +6,8 @@ The beta multiplier starts through a kick device that pulls pb towards vss while
 
 The detector is built from two dynamic stages with static keepers. Its reset loop is three gates and a res_high_po delay, which sets the minimum pulse. Both inputs pass through the same four-inverter buffer before the dynamic stages.
 
+The pump has no freeze of its own. Every current group, main and replica, follows the code (icp2 to icp0), and the frz pin drives no device. The logic holds the detector in reset whenever it freezes the pump, so up and dn stay low and the main currents flow into the replica node as they do between pulses, while the preset holds vctrl. The main sources keep their gate bias through CLOSE, HOLD and a loss of reference, and the first reference edge after the release meets them at their full current. This relies on the detector reset being asserted in every state that asserts frz, including the loss-of-reference flag.
+
 ## Pump bench
 
 The bench (benches/pump/pump.py) runs at each corner with the cells on the schematic, with junction areas and estimated wire loads. It chains these runs:
@@ -45,6 +47,48 @@ The reference edge still moves the offset. At vctrl = VDD/2 and the trimmed code
 
 The table above was made with the ring whose floor legs took their current from the bias (commit fae9108), which was withdrawn (doc/notes/ring.md). With the restored ring, `signoff sim signoff/lahfwd.toml pump --corner tt_027C_1v80 --samples 0` at commit fd2663c gave phase_error_ps = 19.3, ref_spur_dbc = -62.5, kick_mv = 6.7, ibop_error_pct = 0.4 and icp_mismatch_pct = 0.66, with Kvco of 898 MHz/V at code 2. The other corners and the mismatch samples on the restored ring come from the CI run (README).
 
+## Release after a freeze
+
+Before this change frz switched the gates of the main groups to the rails through the gate selectors and the code gates. At the release those gates took their charge from pref and vbn, so pref jumped up by about half its level and vbn fell by about a quarter, and both needed about 30 ns to come back. A reference edge in that time met weak sources. In operation the first edge after CLOSE or HOLD can come anywhere in the first reference period, so the main groups now stay biased and the freeze relies on the detector reset.
+
+The loop and bypass benches save pref and vbn in the settling run and print release_bias_error_pct, the worst departure of the two over the span from the release (pfd_rst falling) to the first fb or reference edge, and at most one reference period. Each node is held against its mean over the 20 ns to 1 ns before the release, where the frozen pump holds its bias at the preset vctrl. The span stops at the first detector edge because the opamp then moves vbn with vctrl by about 1%, which is the replica loop at work and not the release. We aim at 1%. The figure has no row.
+
+| figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| release_bias_error_pct before (pref, vbn) | 47.91 (47.91, 25.90) | 43.58 (43.58, 29.91) | 54.39 (54.39, 25.45) |
+| run before | loop_tt_before | bypass_ss_before | bypass_ff_before |
+| release_bias_error_pct after (pref, vbn) | 0.011 (0.001, 0.011) | 0.059 (0.030, 0.059) | 0.025 (0.000, 0.025) |
+| run after | loop_tt | loop_ss | loop_ff |
+| release_span_ns after | 17.37 | 17.38 | 17.35 |
+
+Every run is `signoff sim signoff/lahfwd.toml BENCH --corner CORNER -j 2 --out build/me/RUN` on the schematic cells (wire_scale = 1) with the drawn ring, the runs before on a copy of the work tree that kept the earlier pump. The two bypass runs before the change printed 41.54 and 54.31% under a first version of the figure, which read 20 ns from the release against the end of the first cycle. Their figures in the table come from the same saved runs read again with the bench's final release_bias. The peak comes about 1 ns after the release, which is why it is higher than the step from 0.612 to 0.84 V seen in the older settling-deck run.
+
+The change leaves the pump rows where they were. Each pair below is before and after, from `signoff sim signoff/lahfwd.toml pump --corner CORNER --samples 0` (runs pump_CORNER_before and pump_CORNER).
+
+| figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| phase_error_ps (nominal) | 17.84, 17.37 | 28.44, 30.28 | 58.24, 57.98 |
+| icp_mismatch_pct | 1.173, 1.288 | 1.171, 1.176 | 1.321, 1.278 |
+| ref_spur_dbc | -56.86, -56.88 | -73.20, -73.19 | -48.23, -48.21 |
+| kick_mv | 6.728, 6.728 | 5.724, 5.724 | 8.333, 8.333 |
+| ibop_error_pct | 0.403, 0.403 | 2.124, 2.124 | 5.080, 5.080 |
+
+With its eight mismatch samples at tt_027C_1v80 (`signoff sim signoff/lahfwd.toml pump --corner tt_027C_1v80 -j 2`, run pump_tt_samples, 3.7 minutes) phase_error_pump reads 18.3 to 47.1 ps against 9.6 to 51.4 ps in the README, and the samples' up against down current 0.8 to 4.1%.
+
+The loop rows after the change, against the figures before it (README at 89b46db, and loop_tt_before at tt_027C_1v80, which gave the same figures):
+
+| figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| lock_error_ps | 16.23, 17.48 | 59.35, 62.59 | 37.31, 36.77 |
+| phase_error_ps | 13.96, 15.29 | 52.80, 55.57 | 35.87, 34.16 |
+| wrong_counts, wrong_corrections | 0 and 0, 0 and 0 | 0 and 0, 0 and 0 | 0 and 0, 0 and 0 |
+| retime_margin_ps | 364.2, 364.2 | 224, 224.1 | 298, 298.3 |
+| model_error_pct | 8.83, 8.84 | 10.53, 10.48 | 6.63, 6.59 |
+| power_mw | 3.95, 3.95 | 3.20, 3.20 | 5.10, 5.10 |
+| loop_wall_s (cycles_wall_s, settle_wall_s) | 294.8 (273.6, 191.1), 262.0 (245.8, 161.2) | not run, 256.6 (188.1, 159.9) | not run, 318.8 (271.8, 209.3) |
+
+Every loop row stays met. The settled phase error moved by 1.3, 2.8 and -1.7 ps, and the pump bench's static phase error by -0.5, 1.8 and -0.3 ps. A likely cause is that the main base groups now take their gates from pref and vbn directly rather than through a selector, which changes the coupling into those gates during a pulse, but neither this nor the difference between the two benches was traced. model_cycles_error_pct, which has no row, read 7.12 before and 7.24% after at tt_027C_1v80, and 17.39% at ff_n40C_1v89 after the change (no run before at that corner on this machine).
+
 ## Failures met during sizing
 
 The figures below come from the block's own sizing runs on the schematic, with junction areas and estimated wire loads (wire_scale = 1 unless said).
@@ -59,6 +103,7 @@ The figures below come from the block's own sizing runs on the schematic, with j
 - The detector's offset followed the reference edge. At tt_027C_1v80 the up pulse started 71 ps later after a 1 ns reference edge than after a 100 ps one, because a dynamic stage clocked by a slow edge fights its own precharge device. Identical two-inverter buffers moved the effect into the buffer (79 ps), because an inverter's delay grows with its input edge by roughly its output time constant times its gain. The buffer now drives a stage a third of its size, so its output pole is fast, and its threshold sits below VDD/2, so a slow edge crosses it early by about as much as the delay grows. With identical inputs the up and dn pulses agreed within 7 ps (tt_027C_1v80, code 2, 100 ps edges, the buffer at a third of its present width). The remaining net charge of -0.26 fC comes from the pump's steering switches.
 - With that buffer at a third of its present width, one of eight mismatch samples at ss_125C_1v71 gave 108 ps of static phase error. Its ref buffer alone was 23 ps slower than the fb buffer, from the threshold mismatch of the first stage under a 1 ns edge. The buffer is now three times wider, and the worst of eight samples at that corner is now 72 ps.
 - The ring runs that give the bench the ring's gain lasted 12 ns, with edges counted from 5 ns. Band 8, the first band that the search tries, runs at 0.41 GHz at ss_125C_1v71, so the 7 ns window held two or three rising edges depending on the ring's phase. After the band-switch hold slowed the ring by about 2%, mismatch sample 1 at ss_125C_1v71 had an edge 14 ps before 5 ns and gave two, and the bench stopped (clean-clone CI run at e78f6dd). The runs now last 20 ns, which gives six edges in that case (the same sample's deck rerun by hand: 0.417 GHz).
+- frz cut the main groups by switching their gates to the rails, so pref was 44 to 54% and vbn 25 to 30% off its level just after the release at the three corners, and both took about 30 ns to return. The main groups now follow the code alone and the freeze relies on the detector reset, which brings the figure under 0.06% (Release after a freeze).
 
 ## Open points
 
@@ -67,3 +112,4 @@ The figures below come from the block's own sizing runs on the schematic, with j
 - One mismatch sample at tt_027C_1v80 with the earlier buffer and ring gave 5.2% between the up and down currents, over the 5% target. The pump_mismatch row holds the run without mismatch only.
 - With the band-switch hold the band nearest 1.2 GHz at 0.50 VDD at ss_125C_1v71 is band 0, with pump code 1, and the static phase error there is 34.5 ps without mismatch and 36.9 to 92.5 ps over the eight samples (clean-clone CI run at a7944a1), against 31.0 and 29.3 to 80.9 ps with band 1. The row holds, with 7.5 ps to spare in the worst sample. ref_spur moved to -49.4, -62.3 and -62.0 dBc at the three corners in the same run.
 - The detector's DC operating point is not a logic state. rst must be asserted at start, or the first reference edge must be ignored.
+- The freeze relies on pfd_rst being asserted whenever frz is. The sequencer asserts both together, but the loss-of-reference flag raises frz alone, so until the flag also resets the detector, a held dn during an outage is opposed only by the preset.
