@@ -89,6 +89,10 @@ The loop rows after the change, against the figures before it (README at 89b46db
 
 Every loop row stays met. The settled phase error moved by 1.3, 2.8 and -1.7 ps, and the pump bench's static phase error by -0.5, 1.8 and -0.3 ps. A likely cause is that the main base groups now take their gates from pref and vbn directly rather than through a selector, which changes the coupling into those gates during a pulse, but neither this nor the difference between the two benches was traced. model_cycles_error_pct, which has no row, read 7.12 before and 7.24% after at tt_027C_1v80, and 17.39% at ff_n40C_1v89 after the change (no run before at that corner on this machine).
 
+The bypass bench at tt_027C_1v80 (run bypass_tt) gave lock_bypass = 17.44 ps against 16.19 ps before, with release_bias_error_pct = 0.01%. The model bench at tt_027C_1v80 (run model_tt), whose fit holds the pump, gave bandwidth 1.253 to 1.730 MHz, phase margin 59.93 degrees, relock 3.46 us, jitter 3.68 ps and fit_mismatch_pct 1.12, against 1.25 to 1.73 MHz, 59.9 degrees, 3.46 us, 3.68 ps and 1.14 in the README. The model bench was not run at the other corners.
+
+The planted fault tests/faults/pump_unit_leg.patch was regenerated on the new netlist, whose lines moved. Applied with `patch -p1` to a copy of the work tree, it gave bandwidth_min = 0.691 MHz and bandwidth_max = 0.929 MHz from `signoff sim signoff/lahfwd.toml model --corner tt_027C_1v80 -j 2` (run fault_unit_leg_tt), so the model bench still catches it.
+
 ## Failures met during sizing
 
 The figures below come from the block's own sizing runs on the schematic, with junction areas and estimated wire loads (wire_scale = 1 unless said).
