@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from lahfwd.measure import MeasureError, _trace
+from lahfwd.measure import MeasureError, _trace, mean
 
 
 # CHARGE PER CYCLE
@@ -96,3 +96,36 @@ def error_pct(measured, design):
     if not (math.isfinite(measured) and math.isfinite(design)) or design == 0:
         raise MeasureError("a current error needs finite figures and a nonzero design value")
     return 100 * abs(measured - design) / abs(design)
+
+
+# BIAS AT THE RELEASE
+
+def release_error(time, traces, settled, span):
+    """Largest departure of each bias node over span from its level over settled, in % of that level.
+
+    traces maps a node name to its values on time. settled is the (start,
+    stop) window before the release, where the frozen pump holds its bias,
+    and span is the (release, end) window that a first detector edge can
+    meet. Returns the node of largest departure, that departure and every
+    node's own.
+    """
+    if not traces:
+        raise MeasureError("the release error needs at least one bias node")
+    if not (np.all(np.isfinite(settled)) and np.all(np.isfinite(span))):
+        raise MeasureError("the release error needs finite windows")
+    if not (span[0] < span[1] and settled[1] <= span[0]):
+        raise MeasureError("the span must be a window that follows the settled one")
+    errors = {}
+    for name, value in traces.items():
+        stamps, value = _trace(time, value)
+        if span[1] > stamps[-1]:
+            raise MeasureError(f"the span of {name} ends after the run")
+        level = mean(stamps, value, *settled)
+        if not level > 0:
+            raise MeasureError(f"{name} settles at {level:g} V, so its error is undefined")
+        inside = (stamps > span[0]) & (stamps < span[1])
+        grid = np.concatenate(([span[0]], stamps[inside], [span[1]]))
+        departure = np.max(np.abs(np.interp(grid, stamps, value) - level))
+        errors[name] = float(100 * departure / level)
+    worst_name = max(errors, key=errors.get)
+    return worst_name, errors[worst_name], errors
