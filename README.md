@@ -24,7 +24,7 @@ bias ──► pump unit current, vpre                    codes and controls ─
 | icp2 to icp0 | in | pump current, (4 + code) x 5 uA |
 | p2 to p0, s1 s0 | in | program (4 to 6) and swallow (0 to 3) counts, N = 4P + S |
 | bypass | in | high feeds the counter output to the detector without the retiming flop |
-| frz | in | high freezes the pump |
+| frz | in | high while the loop is frozen; the pump keeps its bias and is held by the detector reset (pfd_rst), so frz drives no device in the pump |
 | pre | in | high connects vctrl to the preset level |
 | vsel1 vsel0 | in | preset level 0.40, 0.50 or 0.60 VDD for 00, 01 and 10 |
 | bias_en | in | high starts the bias |

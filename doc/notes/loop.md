@@ -133,7 +133,7 @@ Traced since, with the settling deck at ss_125C_1v71 and the ref, the detector's
 - The kick was the pump's reference current, still starting when the loop closed. The bias started on the first edge after reset, and in the preset run of the clean-clone CI run at 7d4aa90 iref was 0.10 V at 60 ns, 0.39 V at 100 ns and 0.55 V at the release (110 ns), still rising. Before the release the pump's up mirror (pref) sat at 1.77 V and its down mirror (vbn) at 8 mV, both off, and they reached their settled 0.61 and 0.76 V 40 to 65 ns after the release. The first two cycles then carried about -18 and -13 fC beyond what their detector pulses give. In operation BIAS lasts 32 reference cycles (640 ns), so this was the bench's start, not the IP's.
 - The fall of the last burst pulse did not matter in these runs: with it at 1.5, 3 and 10 ns after the last burst edge the cycle charges were identical to 0.01 fC. The third row of the table also changed the number of idle edges, which moved the release along the pump's start-up; why the second row differed from the first was not traced further. Both now start with the pump's start-up behind them.
 - With the bias running from the operating point and 30 idle edges the cycle charges run +2.3, +2.1, +1.8 and +1.5 fC (the loop's own pull, smooth from the first cycle), and with the whole bench model_error_pct fell from 18.1 to 5.1% at tt_027C_1v80 and from 19.2 to 5.0% for bypass (attempt 6 above).
-- One smaller effect is the pump's own: freeze cuts the pump's main current groups by switching their gates to the rails, so at the release the main gates take their charge from pref and vbn. pref jumps from 0.612 to 0.84 V and vbn falls from 0.758 to 0.555 V, and both are back within about 30 ns. A reference edge in those 30 ns meets weak sources: with the first edge 21 ns after the release (a settling-deck run with 12 idle edges), the first cycle carried -3.5 fC against -4.9 to -5.0 fC in each of the next three, and with 30 idle edges +2.3 fC where the trend of the next three gives about +2.1 fC. In operation the first edge after CLOSE, or after HOLD, can come at any time in the first period. It stands on the pending list as pump_freeze_release; the fix keeps the main groups biased and freezes the pump by holding the detector in reset.
+- One smaller effect is the pump's own: freeze cuts the pump's main current groups by switching their gates to the rails, so at the release the main gates take their charge from pref and vbn. pref jumps from 0.612 to 0.84 V and vbn falls from 0.758 to 0.555 V, and both are back within about 30 ns. A reference edge in those 30 ns meets weak sources: with the first edge 21 ns after the release (a settling-deck run with 12 idle edges), the first cycle carried -3.5 fC against -4.9 to -5.0 fC in each of the next three, and with 30 idle edges +2.3 fC where the trend of the next three gives about +2.1 fC. In operation the first edge after CLOSE, or after HOLD, can come at any time in the first period. The pump now keeps its main groups biased through a freeze and relies on the detector's reset, which the logic asserts whenever it freezes the pump, and release_bias_error_pct is 0.011 to 0.059% (doc/notes/pump.md, Release after a freeze).
 
 ## Whole transistor loop
 
