@@ -116,4 +116,4 @@ The figures below come from the block's own sizing runs on the schematic, with j
 - One mismatch sample at tt_027C_1v80 with the earlier buffer and ring gave 5.2% between the up and down currents, over the 5% target. The pump_mismatch row holds the run without mismatch only.
 - With the band-switch hold the band nearest 1.2 GHz at 0.50 VDD at ss_125C_1v71 is band 0, with pump code 1, and the static phase error there is 34.5 ps without mismatch and 36.9 to 92.5 ps over the eight samples (clean-clone CI run at a7944a1), against 31.0 and 29.3 to 80.9 ps with band 1. The row holds, with 7.5 ps to spare in the worst sample. ref_spur moved to -49.4, -62.3 and -62.0 dBc at the three corners in the same run.
 - The detector's DC operating point is not a logic state. rst must be asserted at start, or the first reference edge must be ignored.
-- The freeze relies on pfd_rst being asserted whenever frz is. The sequencer asserts both together, but the loss-of-reference flag raises frz alone, so until the flag also resets the detector, a held dn during an outage is opposed only by the preset.
+- The freeze relies on pfd_rst being asserted whenever frz is. The sequencer asserts both together, and the loss-of-reference flag raises both (pfd_reset_o = pfd_reset || lor in rtl/lahfwd_ctrl.sv). The logic bench checks at every reference and fb edge that frz is never high with pfd_rst low (doc/notes/logic.md).
