@@ -99,3 +99,28 @@ def idle_windows(time, value, vdd, windows):
     if windows.ndim != 2 or windows.shape[1] != 2 or windows.shape[0] < 1 or not np.all(np.isfinite(windows)):
         raise MeasureError("windows must be a list of (start, stop) pairs")
     return sum(1 for start, stop in windows if not np.any((rises >= start) & (rises <= stop)))
+
+
+def settling_low(time, value, vdd, windows):
+    """For each (start, stop) window, how long after start the waveform last falls through 0.1 vdd.
+
+    A window in which the waveform never rises above 0.1 vdd gives 0. One that
+    ends with the waveform above 0.1 vdd is an error, since it was not held low.
+    """
+    vdd = _positive("vdd", vdd)
+    time, value = _trace(time, value)
+    level = GLITCH_SHARE * vdd
+    moments, rising = transitions(time, value, level)
+    falls = moments[~rising]
+    windows = np.asarray(windows, dtype=float)
+    if windows.ndim != 2 or windows.shape[1] != 2 or windows.shape[0] < 1 or not np.all(np.isfinite(windows)):
+        raise MeasureError("windows must be a list of (start, stop) pairs")
+    delays = []
+    for start, stop in windows:
+        if not time[0] <= start < stop <= time[-1]:
+            raise MeasureError(f"window ({start:.4g}, {stop:.4g}) is not inside the waveform")
+        if np.interp(stop, time, value) > level:
+            raise MeasureError(f"the waveform is above {level:.3g} V at the end of window ({start:.4g}, {stop:.4g})")
+        inside = falls[(falls > start) & (falls <= stop)]
+        delays.append(inside[-1] - start if inside.size else 0.0)
+    return np.asarray(delays)

@@ -14,6 +14,8 @@ FREQUENCIES = (1.2e9, 0.8e9)
 STEPS = 20                     # enable edge positions across one ck period
 ENABLE_HALF = 5                # ck periods of en high, and of en low
 RESET_RELEASE = 2              # ck periods into the sweep
+RESET_HIGH = 5                 # ck periods of rst_n high, and of rst_n low, in the reset sweep
+RESET_LOW = 2
 SAMPLES = 40                   # time steps a ck period
 RAMP = 1e-6
 RELEASE = 100e-9
@@ -98,6 +100,79 @@ def sweep_runts(corner, table, frequency):
     return count
 
 
+# RESET SWEEP
+
+def reset_period(period):
+    return (RESET_HIGH + RESET_LOW) * period + period / STEPS
+
+
+def reset_stop(period):
+    """A quarter period past the last release, so that every rst_n fall has its release in the run."""
+    return RESET_RELEASE * period + STEPS * reset_period(period) + period / 4
+
+
+def reset_deck(corner):
+    """Both frequencies in one session, en high throughout. Each rst_n fall lands T/20 later in the ck cycle."""
+    first = 1 / FREQUENCIES[0]
+    lines = [corner.preamble("reset sweep", [corner.netlist])]
+    lines += [
+        f".param period={first:.6e}",
+        "vdd vdd 0 {vdd}",
+        "vclock clock_drive 0 pulse(0 {vdd} {period/4} 50p 50p {period/2-50p} {period})",
+        f"rclock clock_drive clock_in {CLOCK_OHMS}",
+        "xbuf vdd 0 clock_in divider_ck ck vcobuf",
+        f"cdivider divider_ck 0 {DIVIDER_LOAD}",
+        "ven en_drive 0 {vdd}",
+        f"ren en_drive en {SOURCE_OHMS:g}",
+        f"vrst rst_drive 0 pulse(0 {{vdd}} {{{RESET_RELEASE}*period}} 100p 100p "
+        f"{{{RESET_HIGH}*period-100p}} {{{RESET_HIGH + RESET_LOW}*period+period/{STEPS}}})",
+        f"rrst rst_drive rst_n {SOURCE_OHMS:g}",
+        "xgate vdd 0 ck en rst_n out ckgate",
+        f"cload out 0 {OUTPUT_LOAD}",
+        ".control",
+        "save v(ck) v(rst_n) v(out)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    for index, frequency in enumerate(FREQUENCIES):
+        period = 1 / frequency
+        if index:
+            lines += [f"alterparam period={period:.6e}", "reset"]
+        step = period / SAMPLES
+        lines += [
+            f"tran {step:.4e} {reset_stop(period):.6e} 0 {step:.4e}",
+            f"wrdata reset_{_tag(frequency)}.txt v(ck) v(rst_n) v(out)",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def reset_runts(corner, table, frequency):
+    """Runt pulses over the whole reset sweep, after checking that out ran before every rst_n fall and then stayed low."""
+    period = 1 / frequency
+    time, out, half = table["time"], table["v(out)"], corner.vdd / 2
+    falls = measure.crossings(time, table["v(rst_n)"], half, "fall")
+    rises = measure.crossings(time, table["v(rst_n)"], half, "rise")
+    if falls.size != STEPS or rises.size != STEPS + 1:
+        raise spice.SimulationError(f"rst_n gave {rises.size} rising and {falls.size} falling edges at "
+                                    f"{frequency / 1e9:.1f} GHz, not {STEPS + 1} and {STEPS}")
+    clock = measure.crossings(time, table["v(ck)"], half, "rise")
+    if abs(np.mean(measure.periods(clock)) - period) > 0.01 * period:
+        raise measure.MeasureError(f"ck does not run at {frequency / 1e9:.1f} GHz")
+
+    idle = gate.idle_windows(time, out, corner.vdd, np.column_stack([falls - 2 * period, falls]))
+    if idle:
+        raise measure.MeasureError(f"out was not running before {idle} of {STEPS} rst_n falls at {frequency / 1e9:.1f} GHz")
+    delays = gate.settling_low(time, out, corner.vdd, np.column_stack([falls, rises[1:]]))
+    count = gate.runt_pulses(time, out, corner.vdd, period)
+    high, low = gate.shortest(time, out, corner.vdd)
+    print(f"reset sweep at {frequency / 1e9:.1f} GHz: {count} runt pulses, shortest high {high / period:.3f} T, "
+          f"shortest low {low / period:.3f} T, out low {np.max(delays) / period:.2f} T after rst_n falls at most",
+          file=sys.stderr)
+    return count
+
+
 # POWER-UP
 
 def power_up_deck(corner):
@@ -154,16 +229,21 @@ def main():
     spice.run(sweep_deck(corner), corner.folder, "sweep", timeout=TIMEOUT)
     tables = {frequency: spice.read_table(corner.folder / f"sweep_{_tag(frequency)}.txt", ["v(ck)", "v(en)", "v(out)"])
               for frequency in FREQUENCIES}
+    spice.run(reset_deck(corner), corner.folder, "reset", timeout=TIMEOUT)
+    resets = {frequency: spice.read_table(corner.folder / f"reset_{_tag(frequency)}.txt", ["v(ck)", "v(rst_n)", "v(out)"])
+              for frequency in FREQUENCIES}
     spice.run(power_up_deck(corner), corner.folder, "power_up", timeout=TIMEOUT)
     power_up = spice.read_table(corner.folder / "power_up.txt", ["v(vdd)", "v(out)"])
     print(f"gate bench took {monotonic() - started:.0f} s", file=sys.stderr)
 
     try:
         count = sum(sweep_runts(corner, tables[frequency], frequency) for frequency in FREQUENCIES)
-        count += power_up_runts(corner, power_up)
+        reset_count = sum(reset_runts(corner, resets[frequency], frequency) for frequency in FREQUENCIES)
+        count += reset_count + power_up_runts(corner, power_up)
     except measure.MeasureError as error:
         print(f"gate bench: runt_pulses withheld: {error}", file=sys.stderr)
         return
+    print(f"reset_runt_pulses = {reset_count}")
     print(f"runt_pulses = {count}")
 
 
