@@ -40,6 +40,8 @@ xckd_n ckd ckb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0
 xckd_p ckd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives both flops
 xckdb_n ckdb ckd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives both flops
 xckdb_p ckdb ckd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives both flops
+xckl_n ckl ckdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xckl_p ckl ckdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 
 * RESET
 xreset_n reset rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -67,18 +69,28 @@ xgate_on_p gate_on hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0
 
 * GATE
 * ck sits on the nfet next to the output so the clock edge, not the enable, sets the timing.
+* Once a high phase has begun, gate_keep holds the pull-down on until ck falls, so a reset that
+* drops gate_on mid-phase cannot cut the pulse short. gate_keep is pulled up only until ckl rises,
+* four inverters after ck, and then floats high for the rest of the phase. Without that cut the
+* loop latched on at power-up, when ck sits high until vcobuf starts to switch.
 xgate_n1 gated_b ck gate_nand vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
 xgate_n2 gate_nand gate_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
+xgate_n3 gate_nand gate_keep vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ takes over from gate_on quickly
 xgate_p1 gated_b ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ balances the stack
-xgate_p2 gated_b gate_on vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ balances the stack
+xgate_p2 gate_hold gate_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off the clock path
+xgate_p3 gated_b gate_keep gate_hold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off the clock path
+xgate_keep_n gate_keep gated_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ high trip point
+xgate_keep_p1 gate_keep gated_b keep_up vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ high trip point, two in series
+xgate_keep_p2 keep_up ckl vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two in series
 
 * OUTPUT DRIVER
 xgated_n gated gated_b vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ fan-out three, duty balance
 xgated_p gated gated_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.1 l=0.15 nf=1 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ fan-out three
 xdrive_n drive_b gated vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.15 nf=2 ad=0.6235 as=1.247 pd=4.88 ps=9.76 $ fan-out three
 xdrive_p drive_b gated vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 nf=2 ad=1.5225 as=3.045 pd=11.08 ps=22.16 $ fan-out three
-xout_n out drive_b vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=0.15 nf=4 ad=1.3775 as=2.0662 pd=10.66 ps=15.99 $ 100 fF in 60 ps
+xout_n out drive_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ 100 fF in 60 ps with the lvt leg
 xout_p out drive_b vdd vdd sky130_fd_pr__pfet_01v8 w=27.5 l=0.15 nf=4 ad=3.9875 as=5.9812 pd=28.66 ps=42.99 $ 100 fF in 60 ps
+xout_lvt out drive_b vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds out low in a supply ramp
 
 * WIRES
 cw_ck ck vss {wire_scale*2f} $ gate and first inverter
@@ -87,12 +99,16 @@ cw_rst_n rst_n vss {wire_scale*2f} $ latch and reset inverter
 cw_ckb ckb vss {wire_scale*2f} $ latch
 cw_ckd ckd vss {wire_scale*3f} $ both flops
 cw_ckdb ckdb vss {wire_scale*3f} $ both flops
+cw_ckl ckl vss {wire_scale*1f} $ local
 cw_reset reset vss {wire_scale*3f} $ both flops
 cw_hold hold vss {wire_scale*1f} $ local
 cw_hold_b hold_b vss {wire_scale*1f} $ local
 cw_gate_on gate_on vss {wire_scale*1f} $ local
 cw_gated_b gated_b vss {wire_scale*1f} $ local
+cw_gate_hold gate_hold vss {wire_scale*0.5f} $ local
 cw_gated gated vss {wire_scale*1f} $ local
+cw_gate_keep gate_keep vss {wire_scale*1f} $ local
+cw_keep_up keep_up vss {wire_scale*0.5f} $ local
 cw_drive_b drive_b vss {wire_scale*2f} $ driver input
 cw_out out vss {wire_scale*5f} $ to the pin
 .ends
