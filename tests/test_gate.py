@@ -5,8 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lahfwd import gate
+from lahfwd import gate, spice
 from lahfwd.measure import MeasureError
+from lahfwd.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("gate_bench", ROOT / "benches/gate/gate.py")
@@ -190,3 +191,141 @@ def test_sweep_stops_between_the_last_window_and_the_next_enable():
     first = (bench.RESET_RELEASE + bench.ENABLE_HALF) * period
     last_fall = first + (bench.STEPS - 1) * bench.enable_period(period) + bench.ENABLE_HALF * period
     assert last_fall + 3 * period < bench.sweep_stop(period) <= first + bench.STEPS * bench.enable_period(period)
+
+
+# HELD LOW AFTER A RESET
+
+def held_low(delay, glitch=None):
+    """Pulses at 1 ns and 2 ns, the second ending at 2.5 ns plus delay, then low to 5 ns with an optional glitch (start, peak)."""
+    corners = [1e-9, 1.5e-9, 2e-9, 2.5e-9 + delay]
+    times, values = [0.0], [0.0]
+    for index, moment in enumerate(corners):
+        level = VDD if index % 2 == 0 else 0.0
+        times += [moment - EDGE / 2, moment + EDGE / 2]
+        values += [VDD - level, level]
+    if glitch is not None:
+        start, peak = glitch
+        times += [start, start + EDGE, start + 0.2e-9, start + 0.2e-9 + EDGE]
+        values += [0.0, peak * VDD, peak * VDD, 0.0]
+    return np.array(times + [5e-9]), np.array(values + [0.0])
+
+
+@pytest.mark.parametrize("delay", [0.0, 0.2e-9])
+def test_settling_low_known_answer(delay):
+    time, value = held_low(delay)
+    fall = 2.5e-9 + delay + EDGE * 0.4
+    found = gate.settling_low(time, value, VDD, [(2.1e-9, 4.5e-9)])
+    assert found == pytest.approx([fall - 2.1e-9], abs=1e-14)
+
+
+def test_settling_low_counts_a_glitch_after_the_fall():
+    time, value = held_low(0.0, glitch=(3.5e-9, 0.3))
+    found = gate.settling_low(time, value, VDD, [(2.1e-9, 4.5e-9), (3.0e-9, 3.4e-9)])
+    assert found[0] == pytest.approx(3.5e-9 + 0.2e-9 + EDGE * 2 / 3 - 2.1e-9, abs=1e-14)
+    assert found[1] == 0.0
+
+
+def test_settling_low_fails_while_still_high():
+    time, value = held_low(0.0)
+    with pytest.raises(MeasureError):
+        gate.settling_low(time, value, VDD, [(1.0e-9, 2.3e-9)])
+
+
+@pytest.mark.parametrize("windows", [[], [(1e-9, 2e-9, 3e-9)], [(1e-9, math.nan)], [(-1e-9, 2e-9)], [(3e-9, 2e-9)]])
+def test_settling_low_bad_windows_fail(windows):
+    time, value = held_low(0.0)
+    with pytest.raises(MeasureError):
+        gate.settling_low(time, value, VDD, windows)
+
+
+# RESET SWEEP
+
+class Corner:
+    vdd = VDD
+
+
+FREQUENCY = bench.FREQUENCIES[0]
+TICK = 2e-12
+
+
+def ramp(grid, rises, falls):
+    """A waveform from 0 to VDD with 20 ps edges centred on the given rise and fall times."""
+    edges = sorted([(moment, 1.0) for moment in rises] + [(moment, -1.0) for moment in falls])
+    value = np.zeros_like(grid)
+    for moment, sign in edges:
+        value += sign * np.clip((grid - moment) / EDGE + 0.5, 0, 1)
+    return value * VDD
+
+
+def reset_table(cut=None, partial=None, falls_left_out=0, idle=None, stuck=None):
+    """A reset sweep as the bench would see it from a clean gate, with faults planted in chosen cases.
+
+    cut: the case whose last pulse ends 0.2 T after it starts. partial: the case that gets a pulse
+    to 0.3 VDD while held. idle: the case whose output is stopped before rst_n falls. stuck: the
+    case whose output stays high after rst_n falls.
+    """
+    period = 1 / FREQUENCY
+    stop = bench.reset_stop(period)
+    grid = np.arange(0, stop, TICK)
+    ck_rises = np.arange(period / 4, stop, period)
+    starts = bench.RESET_RELEASE * period + np.arange(bench.STEPS + 1) * bench.reset_period(period)
+    falls = starts[:-1] + bench.RESET_HIGH * period
+    rst_n = ramp(grid, starts, falls[:bench.STEPS - falls_left_out])
+
+    rises, drops = [], []
+    for case, (release, fall) in enumerate(zip(starts, falls)):
+        running = ck_rises[(ck_rises > release + 3 * period) & (ck_rises < fall)]
+        if case == idle:
+            running = running[:-2]
+        for moment in running:
+            rises.append(moment)
+            drops.append(moment + (0.2 if case == cut and moment == running[-1] else 0.5) * period)
+        if case == stuck:
+            drops[-1] = fall + 4 * period
+    out = ramp(grid, rises, drops)
+    if partial is not None:
+        middle = falls[partial] + period
+        out += 0.3 * VDD * np.clip(1 - np.abs(grid - middle) / (0.2 * period), 0, 1)
+    ck = ramp(grid, ck_rises, ck_rises + period / 2)
+    return {"time": grid, "v(ck)": ck, "v(rst_n)": rst_n, "v(out)": out}
+
+
+@pytest.mark.parametrize("cut, partial, count", [(None, None, 0), (4, None, 1), (None, 7, 1), (4, 7, 2), (7, 4, 2)])
+def test_reset_sweep_counts_runts_and_partial_pulses(cut, partial, count):
+    assert bench.reset_runts(Corner, reset_table(cut=cut, partial=partial), FREQUENCY) == count
+
+
+def test_reset_sweep_fails_without_every_rst_n_fall():
+    with pytest.raises(SimulationError):
+        bench.reset_runts(Corner, reset_table(falls_left_out=1), FREQUENCY)
+
+
+def test_reset_sweep_fails_when_out_was_not_running():
+    with pytest.raises(MeasureError):
+        bench.reset_runts(Corner, reset_table(idle=5), FREQUENCY)
+
+
+def test_reset_sweep_fails_when_out_is_not_held_low():
+    with pytest.raises(MeasureError):
+        bench.reset_runts(Corner, reset_table(stuck=5), FREQUENCY)
+
+
+def test_garbled_reset_table_fails():
+    with pytest.raises(SimulationError):
+        spice.read_table(ROOT / "tests/cases/gate_reset_garbled.txt", ["v(ck)", "v(rst_n)", "v(out)"])
+
+
+@pytest.mark.parametrize("frequency", bench.FREQUENCIES)
+def test_reset_falls_cover_the_clock_period(frequency):
+    period = 1 / frequency
+    falls = bench.RESET_HIGH * period + np.arange(bench.STEPS) * bench.reset_period(period)
+    offsets = np.sort(np.mod(falls, period))
+    gaps = np.diff(np.concatenate([offsets, [offsets[0] + period]]))
+    assert np.max(gaps) <= period / 20 * 1.0001
+    assert np.ptp(gaps) < 1e-6 * period
+
+
+def test_reset_sweep_stops_after_the_last_release():
+    period = 1 / bench.FREQUENCIES[0]
+    last_release = bench.RESET_RELEASE * period + bench.STEPS * bench.reset_period(period)
+    assert last_release < bench.reset_stop(period) < last_release + period / 2
