@@ -23,7 +23,7 @@ The latch closes on ck itself, while the flip-flops launch on a copy two inverte
 | rst_n | in | low clears the synchroniser and the latch, about 5.8 fF, at any phase of ck |
 | out | out | gated clock, high phases of ck only |
 
-The first high phase of out begins 2.2 to 3.4 ck periods after en rises, and the last one ends 1.7 to 2.8 periods after en falls. After rst_n falls, out is low and stays low within 0.65 to 0.95 ck periods, at the first ck fall. No initial condition is needed.
+The first high phase of out begins 2.2 to 3.4 ck periods after en rises, and the last one ends 1.7 to 2.8 periods after en falls. After rst_n falls, out goes low at the next ck fall and stays low, 0.65 to 0.95 ck periods after rst_n in the reset sweep. No initial condition is needed.
 
 ## Limits of use
 
@@ -60,8 +60,8 @@ The edge rates, power and synchroniser slack given before this change (58 and 53
 - A 16 um output pfet gave 91 ps rises at the typical corner. It was widened to 27.5 um with a stronger pre-driver.
 - out was high for 0.56 of the period at 1.2 GHz against 0.51 at ck, because the path to a falling output was 40 ps slower. The NAND pfets and the inverter ratios were rebalanced, which gives 0.52.
 - The gate bench never dropped rst_n while ck ran, and rst_n drove the latch NAND directly, so a reset during a high phase cut it short. With the reset sweep added, the cell before this change gave 12 runts at tt_027C_1v80 (6 at each frequency, shortest high phase 0.013 T at 1.2 GHz and 0.131 T at 0.8 GHz), from `signoff sim signoff/lahfwd.toml gate --corner tt_027C_1v80 --samples 0 --out build/me/gate_tt_fault`. The keep loop on the NAND fixed it.
-- Moving the reset to the latch's transparent phase alone does not help, because gate_on then falls within one latch delay of a ck rise whenever rst_n falls just before it. The keep loop is needed either way, so the latch keeps its direct reset.
+- Moving the reset to the latch's transparent phase alone would not help (by analysis, not simulated), because gate_on then falls within one latch delay of a ck rise whenever rst_n falls just before it. The keep loop is needed either way, so the latch keeps its direct reset.
 - The first keep loop took its feedback from gated. A 2 ps sweep at tt_027C_1v80, 0.8 GHz, showed a 20 ps band of late starts (0.384 to 0.48 T) before the window. A separate keep inverter with a high trip point narrowed it.
 - That loop latched on at power-up. ck sits high until vcobuf starts to switch (about 1.0 V at ss_125C_1v71), every node starts at 0 V, and gated_b at 0 V turned gate_keep on. out followed the supply to 1075 mV at ss_125C_1v71 and 935 mV at ff_125C_1v71 with rst_n low. Cutting the pull-up of gate_keep with hold_b cured the power-up case, but rst_n then raced the loop directly and the reset sweep gave one runt at tt_027C_1v80 and two at ss_125C_1v71. Cutting it with ckl, four inverters after ck, cured the power-up case and kept the window narrow.
-- At ff_125C_1v71, out rose to 181 mV while rst_n was low in the supply ramp (`make crossings`). Probing the ramp showed out at 191 mV with the supply at 0.378 V and drive_b within 30 mV of it. Below about 0.4 V at that corner an nfet with its gate at the rail barely outpulls the wide output pfet with its gate at the rail, so out sat at half the supply. A 4 um low-threshold nfet beside the output nfet brought it to 131 mV (132 mV on the cell as committed).
+- At ff_125C_1v71, out rose to 181 mV while rst_n was low in the supply ramp (`make crossings`). Probing the ramp showed out at 191 mV with the supply at 0.378 V and drive_b within 30 mV of it. Below about 0.4 V at that corner an nfet with its gate at the rail carries no more current than the wide output pfet with its gate at the rail, so out sat at half the supply. A 4 um low-threshold nfet beside the output nfet brought it to 131 mV (132 mV on the cell as committed).
 - The low-threshold leg and the keep loop shortened the high phase by about 0.03 T. The output nfet was narrowed from 9.5 um to 4 um and the keep loop was given its own inverter, so the loop no longer loads gated. That restored 0.49 to 0.50 T.
