@@ -28,7 +28,7 @@ The first high phase of out begins 2.2 to 3.4 ck periods after en rises, and the
 ## Limits of use
 
 - From a ck rising edge, the path through the synchroniser and the latch to gate_on must settle before the next rising edge. At ss_125C_1v71 it takes about 670 ps, which leaves 166 ps at 1.2 GHz. Above about 1.5 GHz at that corner en must be held still, which is the case during calibration because the output is gated then.
-- rst_n may fall at any time. There is still a narrow window, about 45 ps before a ck rise, where gate_on falls just as the NAND starts to pull down and the keep loop resolves late. The high phase that follows then starts late and can come out shorter than 0.4 T. A one-off run of the reset sweep's deck at tt_027C_1v80, 0.8 GHz, with rst_n falling in 2 ps steps across the window instead of T/20, found one such case in 60, at 52.8 ps before the rise (0.364 T), with 0.401 T 2 ps later. At ss_125C_1v71, 1.2 GHz, one of the bench's 20 reset phases lands in it (see Results).
+- rst_n may fall at any time, but there is still a window about 40 to 55 ps before a ck rise. There gate_on falls just as the NAND starts to pull down, gated_b lingers above the trip point of the keep inverter, and the next high phase starts late, so it can come out shorter than 0.4 T. We measured the window with one-off runs of the reset sweep's deck in which rst_n falls in 2 ps steps instead of T/20 (60 falls). At tt_027C_1v80, 0.8 GHz, one fall in 60 gave a runt (0.364 T at 52.8 ps before the rise, 0.401 T 2 ps later). At ss_125C_1v71, 1.2 GHz, seven in 60 did, from 52.7 to 40.7 ps before the rise (0.211 to 0.399 T), so the window is about 14 ps wide there, under 2% of the resets at that rate. One of the bench's 20 reset phases lands in it (see Results).
 - During a supply ramp with rst_n low, out is set by leakage while the supply is below about 0.5 V. It stays under 132 mV at the four corners run, the highest at ff_125C_1v71 (see Results).
 
 ## Results
@@ -65,3 +65,4 @@ The edge rates, power and synchroniser slack given before this change (58 and 53
 - That loop latched on at power-up. ck sits high until vcobuf starts to switch (about 1.0 V at ss_125C_1v71), every node starts at 0 V, and gated_b at 0 V turned gate_keep on. out followed the supply to 1075 mV at ss_125C_1v71 and 935 mV at ff_125C_1v71 with rst_n low. Cutting the pull-up of gate_keep with hold_b cured the power-up case, but rst_n then raced the loop directly and the reset sweep gave one runt at tt_027C_1v80 and two at ss_125C_1v71. Cutting it with ckl, four inverters after ck, cured the power-up case and kept the window narrow.
 - At ff_125C_1v71, out rose to 181 mV while rst_n was low in the supply ramp (`make crossings`). Probing the ramp showed out at 191 mV with the supply at 0.378 V and drive_b within 30 mV of it. Below about 0.4 V at that corner an nfet with its gate at the rail carries no more current than the wide output pfet with its gate at the rail, so out sat at half the supply. A 4 um low-threshold nfet beside the output nfet brought it to 131 mV (132 mV on the cell as committed).
 - The low-threshold leg and the keep loop shortened the high phase by about 0.03 T. The output nfet was narrowed from 9.5 um to 4 um and the keep loop was given its own inverter, so the loop no longer loads gated. That restored 0.49 to 0.50 T.
+- A stronger keep loop (n3 and both keep pfets at 2.1 um instead of 1.26 um) left the window at ss_125C_1v71, 1.2 GHz, as wide as before, shifted 4 ps earlier (seven runts in 60 falls, from 56.7 to 44.7 ps before the rise). The width is set by how slowly gated_b falls to the keep inverter's trip point while gate_on is falling, not by the loop's own speed, so that change was not kept. The window remains open and gate_runt is missed at ss_125C_1v71.
