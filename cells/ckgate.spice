@@ -40,26 +40,38 @@ xckd_n ckd ckb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0
 xckd_p ckd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives both flops
 xckdb_n ckdb ckd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives both flops
 xckdb_p ckdb ckd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives both flops
-xckl_n ckl ckdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xckl_p ckl ckdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 
 * RESET
+* rst_n clears only sync1 at once. sync2 and the latch follow through the clocked path, so gate_on
+* still changes only after a ck fall. The delayed clear covers a stopped clock at power-up, and it
+* asserts about RC_DELAY after rst_n falls, long after the clocked path has cleared a running gate.
 xreset_n reset rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xreset_p reset rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+
+* DELAYED CLEAR
+xclear_r reset clear_wait vss sky130_fd_pr__res_high_po w=0.35 l=60 $ sets the clear delay with xclear_c
+xclear_c clear_wait vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ sets the clear delay with xclear_r
+xclear_dump clear_wait rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ full delay again after a short release
+xclear_nand_p1 clear_late_b clear_wait vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xclear_nand_p2 clear_late_b reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xclear_nand_n1 clear_late_b clear_wait clear_nand vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xclear_nand_n2 clear_nand reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xclear_late_n clear_late clear_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xclear_late_p clear_late clear_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 
 * SYNCHRONISER
 * From a ck rise to gate_on takes about 670 ps at ss_125C_1v71, so en must stay still while ck runs
 * above 1.5 GHz.
 xsync1 vdd vss en ckd ckdb reset sync1 ckgate_flop
-xsync2 vdd vss sync1 ckd ckdb reset sync2 ckgate_flop
+xsync2 vdd vss sync1 ckd ckdb clear_late sync2 ckgate_flop
 
 * ENABLE LATCH
 xlatch_pass_n sync2 ckb hold vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ quick once ck falls
 xlatch_pass_p sync2 ck hold vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ quick once ck falls
 xlatch_nand_p1 hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches stack
-xlatch_nand_p2 hold_b rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches stack
+xlatch_nand_p2 hold_b clear_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches stack
 xlatch_nand_n1 hold_b hold latch_nand vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
-xlatch_nand_n2 latch_nand rst_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
+xlatch_nand_n2 latch_nand clear_late_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
 xlatch_keep_p1 latch_keep_p hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
 xlatch_keep_p2 hold ckb latch_keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
 xlatch_keep_n2 hold ck latch_keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
@@ -69,19 +81,10 @@ xgate_on_p gate_on hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0
 
 * GATE
 * ck sits on the nfet next to the output so the clock edge, not the enable, sets the timing.
-* Once a high phase has begun, gate_keep holds the pull-down on until ck falls, so a reset that
-* drops gate_on mid-phase cannot cut the pulse short. gate_keep is pulled up only until ckl rises,
-* four inverters after ck, and then floats high for the rest of the phase. Without that cut the
-* loop latched on at power-up, when ck sits high until vcobuf starts to switch.
 xgate_n1 gated_b ck gate_nand vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
 xgate_n2 gate_nand gate_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
-xgate_n3 gate_nand gate_keep vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ takes over from gate_on quickly
 xgate_p1 gated_b ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ balances the stack
-xgate_p2 gate_hold gate_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off the clock path
-xgate_p3 gated_b gate_keep gate_hold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off the clock path
-xgate_keep_n gate_keep gated_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ high trip point
-xgate_keep_p1 gate_keep gated_b keep_up vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ high trip point, two in series
-xgate_keep_p2 keep_up ckl vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two in series
+xgate_p2 gated_b gate_on vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ balances the stack
 
 * OUTPUT DRIVER
 xgated_n gated gated_b vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ fan-out three, duty balance
@@ -95,20 +98,18 @@ xout_lvt out drive_b vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16
 * WIRES
 cw_ck ck vss {wire_scale*2f} $ gate and first inverter
 cw_en en vss {wire_scale*1f} $ local
-cw_rst_n rst_n vss {wire_scale*2f} $ latch and reset inverter
+cw_rst_n rst_n vss {wire_scale*2f} $ reset inverter and dump
 cw_ckb ckb vss {wire_scale*2f} $ latch
 cw_ckd ckd vss {wire_scale*3f} $ both flops
 cw_ckdb ckdb vss {wire_scale*3f} $ both flops
-cw_ckl ckl vss {wire_scale*1f} $ local
-cw_reset reset vss {wire_scale*3f} $ both flops
+cw_reset reset vss {wire_scale*3f} $ sync1, resistor and clear NAND
+cw_clear_late_b clear_late_b vss {wire_scale*1f} $ local
+cw_clear_late clear_late vss {wire_scale*2f} $ sync2
 cw_hold hold vss {wire_scale*1f} $ local
 cw_hold_b hold_b vss {wire_scale*1f} $ local
 cw_gate_on gate_on vss {wire_scale*1f} $ local
 cw_gated_b gated_b vss {wire_scale*1f} $ local
-cw_gate_hold gate_hold vss {wire_scale*0.5f} $ local
 cw_gated gated vss {wire_scale*1f} $ local
-cw_gate_keep gate_keep vss {wire_scale*1f} $ local
-cw_keep_up keep_up vss {wire_scale*0.5f} $ local
 cw_drive_b drive_b vss {wire_scale*2f} $ driver input
 cw_out out vss {wire_scale*5f} $ to the pin
 .ends
