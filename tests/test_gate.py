@@ -329,3 +329,71 @@ def test_reset_sweep_stops_after_the_last_release():
     period = 1 / bench.FREQUENCIES[0]
     last_release = bench.RESET_RELEASE * period + bench.STEPS * bench.reset_period(period)
     assert last_release < bench.reset_stop(period) < last_release + period / 2
+
+
+# POWER-UP
+
+POWER_TICK = 5e-12
+
+
+def power_up_table(stray=False, cut=False, clear=True, stuck=False, second_release=True, dead=False):
+    """A power-up run as the bench would see it from a clean gate, with one fault planted where asked.
+
+    stray: a pulse to 0.3 VDD while rst_n is low in the ramp. cut: a pulse of 0.2 T in the long reset.
+    clear: whether the delayed clear rises in the long reset. stuck: out stays high through the long
+    reset. second_release: whether rst_n rises again. dead: out never starts after the first release.
+    """
+    period = 1 / bench.FREQUENCIES[0]
+    release = bench.RAMP + bench.RELEASE
+    again = bench.long_reset_start(period)
+    back = again + bench.LONG_RESET
+    stop = bench.power_up_stop(period)
+    grid = np.arange(0, stop, POWER_TICK)
+    rst_n = ramp(grid, [release] + ([back] if second_release else []), [again])
+
+    ck_rises = np.arange(period / 4, stop, period)
+    first = ck_rises[(ck_rises > release + 3 * period) & (ck_rises < again + period)]
+    later = ck_rises[(ck_rises > back + 3 * period) & (ck_rises < stop - period)]
+    if dead:
+        first = first[:0]
+    rises = list(first) + list(later)
+    drops = [moment + period / 2 for moment in rises]
+    if stuck:
+        drops[len(first) - 1] = back + period
+    if cut:
+        middle = again + 8 * period
+        rises.append(middle)
+        drops.append(middle + 0.2 * period)
+    out = ramp(grid, rises, drops)
+    if stray:
+        out += 0.3 * VDD * np.clip(1 - np.abs(grid - release / 2) / (0.2 * period), 0, 1)
+
+    clear_late = ramp(grid, [again + 14e-9] if clear else [], [back] if clear else [])
+    return {"time": grid, "v(vdd)": np.full_like(grid, VDD), "v(rst_n)": rst_n, "v(out)": out,
+            "v(xgate.clear_late)": clear_late}
+
+
+@pytest.mark.parametrize("stray, cut, count", [(False, False, 0), (True, False, 1), (False, True, 1), (True, True, 2)])
+def test_power_up_counts_stray_and_runt_pulses(stray, cut, count):
+    assert bench.power_up_runts(Corner, power_up_table(stray=stray, cut=cut)) == count
+
+
+def test_power_up_fails_without_the_delayed_clear():
+    with pytest.raises(MeasureError):
+        bench.power_up_runts(Corner, power_up_table(clear=False))
+
+
+def test_power_up_fails_when_out_is_not_held_low():
+    with pytest.raises(MeasureError):
+        bench.power_up_runts(Corner, power_up_table(stuck=True))
+
+
+def test_power_up_fails_without_the_second_release():
+    with pytest.raises(SimulationError):
+        bench.power_up_runts(Corner, power_up_table(second_release=False))
+
+
+def test_power_up_fails_when_out_never_starts():
+    with pytest.raises(MeasureError):
+        bench.power_up_runts(Corner, power_up_table(dead=True))
+

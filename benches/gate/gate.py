@@ -20,6 +20,8 @@ SAMPLES = 40                   # time steps a ck period
 RAMP = 1e-6
 RELEASE = 100e-9
 POWER_UP_TAIL = 24             # ck periods after rst_n is released
+LONG_RESET = 24e-9             # longer than the delayed clear at every corner run
+LONG_TAIL = 12                 # ck periods after the long reset
 CLOCK_OHMS = 50
 SOURCE_OHMS = 1e3
 OUTPUT_LOAD = "100f"
@@ -175,10 +177,22 @@ def reset_runts(corner, table, frequency):
 
 # POWER-UP
 
+def long_reset_start(period):
+    return RAMP + RELEASE + POWER_UP_TAIL * period
+
+
+def power_up_stop(period):
+    return long_reset_start(period) + LONG_RESET + LONG_TAIL * period
+
+
 def power_up_deck(corner):
-    """en high from the start and rst_n low through the ramp and 100 ns past it, then released."""
+    """en high from the start and rst_n low through the ramp and 100 ns past it, then released.
+
+    A long reset follows on the running clock, so that the delayed clear arrives while ck runs.
+    """
     period = 1 / FREQUENCIES[0]
     release = RAMP + RELEASE
+    again = long_reset_start(period)
     step = period / SAMPLES
     return "\n".join([
         corner.preamble("power-up", [corner.netlist]),
@@ -191,16 +205,17 @@ def power_up_deck(corner):
         f"cdivider divider_ck 0 {DIVIDER_LOAD}",
         f"ven en_drive 0 pwl(0 0 {RAMP:.4e} {{vdd}})",
         f"ren en_drive en {SOURCE_OHMS:g}",
-        f"vrst rst_drive 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})",
+        f"vrst rst_drive 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}} {again:.6e} {{vdd}} "
+        f"{again + 100e-12:.6e} 0 {again + LONG_RESET:.6e} 0 {again + LONG_RESET + 100e-12:.6e} {{vdd}})",
         f"rrst rst_drive rst_n {SOURCE_OHMS:g}",
         "xgate vdd 0 ck en rst_n out ckgate",
         f"cload out 0 {OUTPUT_LOAD}",
         ".control",
-        "save v(vdd) v(out)",
-        f"tran {step:.4e} {release + POWER_UP_TAIL * period:.6e} 0 {step:.4e}",
+        "save v(vdd) v(rst_n) v(out) v(xgate.clear_late)",
+        f"tran {step:.4e} {power_up_stop(period):.6e} 0 {step:.4e}",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata power_up.txt v(vdd) v(out)",
+        "wrdata power_up.txt v(vdd) v(rst_n) v(out) v(xgate.clear_late)",
         ".endc",
         ".end",
         "",
@@ -208,17 +223,33 @@ def power_up_deck(corner):
 
 
 def power_up_runts(corner, table):
-    """Every rise of out above 10% of vdd while rst_n is low counts, and every runt pulse after the release."""
+    """Every rise of out above 10% of vdd while rst_n is low in the ramp counts, and every runt pulse after the release.
+
+    The long reset must stop out and must see the delayed clear assert before rst_n rises again.
+    """
     period = 1 / FREQUENCIES[0]
-    time, out = table["time"], table["v(out)"]
-    release = RAMP + RELEASE
+    time, out, half = table["time"], table["v(out)"], corner.vdd / 2
+    rises = measure.crossings(time, table["v(rst_n)"], half, "rise")
+    falls = measure.crossings(time, table["v(rst_n)"], half, "fall")
+    if rises.size != 2 or falls.size != 1 or not rises[0] < falls[0] < rises[1]:
+        raise spice.SimulationError(f"rst_n gave {rises.size} rising and {falls.size} falling edges in the power-up run, "
+                                    f"not 2 and 1 in turn")
+    release, fall, again = rises[0], falls[0], rises[1]
     held, running = time < release, time >= release
-    if gate.idle_windows(time, out, corner.vdd, [(release, time[-1])]):
-        raise measure.MeasureError("out did not start after rst_n was released")
+
+    if gate.idle_windows(time, out, corner.vdd, [(release, fall), (again, time[-1])]):
+        raise measure.MeasureError("out did not start after each release of rst_n in the power-up run")
+    clears = measure.crossings(time, table["v(xgate.clear_late)"], half, "rise")
+    clears = clears[(clears > fall) & (clears < again)]
+    if clears.size != 1:
+        raise measure.MeasureError(f"the delayed clear rose {clears.size} times in the long reset, not once")
+    stopped = gate.settling_low(time, out, corner.vdd, [(fall, again)])[0]
+
     stray = gate.pulses_above(time[held], out[held], gate.GLITCH_SHARE * corner.vdd)
     runts = gate.runt_pulses(time[running], out[running], corner.vdd, period)
     print(f"power-up: {stray} pulses while rst_n was low (out at most {np.max(out[held]) * 1e3:.0f} mV), "
-          f"{runts} runt pulses after the release", file=sys.stderr)
+          f"{runts} runt pulses after the release; long reset: out low {stopped / period:.2f} T and the delayed clear "
+          f"{(clears[0] - fall) * 1e9:.1f} ns after rst_n falls", file=sys.stderr)
     return stray + runts
 
 
@@ -233,7 +264,7 @@ def main():
     resets = {frequency: spice.read_table(corner.folder / f"reset_{_tag(frequency)}.txt", ["v(ck)", "v(rst_n)", "v(out)"])
               for frequency in FREQUENCIES}
     spice.run(power_up_deck(corner), corner.folder, "power_up", timeout=TIMEOUT)
-    power_up = spice.read_table(corner.folder / "power_up.txt", ["v(vdd)", "v(out)"])
+    power_up = spice.read_table(corner.folder / "power_up.txt", ["v(vdd)", "v(rst_n)", "v(out)", "v(xgate.clear_late)"])
     print(f"gate bench took {monotonic() - started:.0f} s", file=sys.stderr)
 
     try:
