@@ -32,31 +32,32 @@ The first high phase of out begins 2.2 to 3.4 ck periods after en rises, and the
 ## Limits of use
 
 - From a ck rising edge, the path through the synchroniser and the latch to gate_on must settle before the next rising edge. At ss_125C_1v71 it takes about 670 ps, which leaves 166 ps at 1.2 GHz. Above about 1.5 GHz at that corner en must be held still, which is the case during calibration because the output is gated then.
-- rst_n may fall at any phase of ck. The delayed clear must reach sync2 and the latch only after the clocked path has cleared them, or it could drop gate_on just before a ck rise. The clocked path stops out at most 1.5 periods plus about 0.6 ns after rst_n falls (1.97 T or 2.46 ns at ss_125C_1v71_rc_low, 0.8 GHz, the slowest case run). The delayed clear asserts 6.8 ns after rst_n falls at ff_n40C_1v89, 9.7 ns at tt_027C_1v80 and 14.0 ns at ss_125C_1v71, and 8.2 to 13.4 ns at the three crossings run (8.7 ns at ss_125C_1v71_rc_low). While en is high, ck runs at 0.8 to 1.2 GHz, or down to about 0.6 GHz when the ring slows after a loss of reference, where the clocked path takes about 3.1 ns. At the ring's slowest frequency (0.211 GHz at ss_125C_1v71) it would take about 7.7 ns by the same rule (not simulated), which is still inside the 8.7 ns of the rc_low crossing. en is low there during calibration, and gate_on is already low, so nothing can race.
+- rst_n may fall at any phase of ck. The delayed clear must reach sync2 and the latch only after the clocked path has cleared them, or it could drop gate_on just before a ck rise. The clocked path stops out at most 1.5 periods plus about 0.6 ns after rst_n falls (1.97 T or 2.46 ns at ss_125C_1v71_rc_low, 0.8 GHz, the slowest case run). The delayed clear asserts 6.8 ns after rst_n falls at ff_n40C_1v89, 9.7 ns at tt_027C_1v80 and 14.0 ns at ss_125C_1v71, and 8.2 to 13.4 ns at the four crossings (8.7 ns at ss_125C_1v71_rc_low). While en is high, ck runs at 0.8 to 1.2 GHz, or down to about 0.6 GHz when the ring slows after a loss of reference, where the clocked path takes about 3.1 ns. At the ring's slowest frequency (0.211 GHz at ss_125C_1v71) it would take about 7.7 ns by the same rule (not simulated), which is still inside the 8.7 ns of the rc_low crossing. en is low there during calibration, and gate_on is already low, so nothing can race.
 - With the clock stopped, rst_n must stay low for at least 14 ns (the longest delayed clear measured) to clear sync2 and the latch. The power-up run holds it low through the ramp and 100 ns past it.
-- During a supply ramp with rst_n low, out is set by leakage while the supply is below about 0.5 V. It stays under 128 mV at the six corners run, the highest at ff_125C_1v71 (see Results).
+- During a supply ramp with rst_n low, out is set by leakage while the supply is below about 0.5 V. It stays under 128 mV at the seven corners run, the highest at ff_125C_1v71 (see Results).
 
 ## Results
 
-Schematic with junction areas and estimated wire loads, 100 fF on out, ck from a pulse with 50 ps edges through 50 Ohm and vcobuf, en and rst_n through 1 kOhm. The gate bench runs three transients. The enable sweep moves each en edge T/20 further along the ck cycle (20 rising and 20 falling edges at each frequency). The reset sweep keeps en high and drops rst_n for three periods after five, each fall T/20 further along the cycle (20 falls at each frequency). The power-up run ramps the supply in 1 us with rst_n low until 100 ns after the ramp. runt_pulses adds the runts of all three and reset_runt_pulses is the reset sweep alone.
+Schematic with junction areas and estimated wire loads, 100 fF on out, ck from a pulse with 50 ps edges through 50 Ohm and vcobuf, en and rst_n through 1 kOhm. The gate bench runs three transients. The enable sweep moves each en edge T/20 further along the ck cycle (20 rising and 20 falling edges at each frequency). The reset sweep keeps en high and drops rst_n for three periods after five, each fall T/20 further along the cycle (20 falls at each frequency). The power-up run ramps the supply in 1 us with rst_n low until 100 ns after the ramp, and 24 periods later it drops rst_n for 24 ns on the running clock at 1.2 GHz. That long reset must see out stop and the delayed clear assert, or the bench withholds its figure. runt_pulses adds the runts of all three and reset_runt_pulses is the reset sweep alone.
 
-Each figure below comes from `signoff sim signoff/lahfwd.toml gate --corner NAME --samples 0 --out build/me/...` on the cell as committed (schematic), with the three sign-off corners run side by side, and the crossings from `signoff sim benches/crossings/corners.toml gate --corner NAME --samples 0 --out build/me/...`. The delay of the clear comes from a one-off deck on the same corner files, with ck held high, en high and rst_n falling through 1 kOhm, timed from rst_n to clear_late at half the supply.
+Each figure below comes from `signoff sim signoff/lahfwd.toml gate --corner NAME --samples 0 --out build/me/...` on the cell as committed (schematic), with the three sign-off corners run side by side, and the crossings from `signoff sim benches/crossings/corners.toml gate --corner NAME --samples 0 --out build/me/...`. The delay of the clear is timed in the long reset, from rst_n to clear_late at half the supply.
 
-| figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ff_125C_1v71 | ss_n40C_1v71 | ss_125C_1v71_rc_low |
-|---|---|---|---|---|---|---|
-| runt_pulses (gate_runt, at most 0) | 0 | 0 | 0 | 0 | 0 | 0 |
-| reset_runt_pulses | 0 | 0 | 0 | 0 | 0 | 0 |
-| runts in the enable sweep, 1.2 and 0.8 GHz | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 |
-| shortest high phase, enable sweep at 1.2 GHz (T) | 0.500 | 0.504 | 0.500 | 0.496 | 0.497 | 0.504 |
-| shortest high phase, reset sweep at 1.2 and 0.8 GHz (T) | 0.500 and 0.497 | 0.504 and 0.501 | 0.500 and 0.497 | 0.496 and 0.495 | 0.497 and 0.494 | 0.504 and 0.501 |
-| out low after rst_n falls, worst, 1.2 and 0.8 GHz (T) | 1.96 and 1.83 | 2.19 and 1.92 | 1.88 and 1.72 | 1.96 and 1.77 | 2.16 and 1.89 | 2.19 and 1.97 |
-| out at most while rst_n is low in the ramp (mV) | 55 | 72 | 53 | 128 | 69 | 72 |
-| delayed clear after rst_n falls (ns) | 9.7 | 14.0 | 6.8 | 8.2 | 13.4 | 8.7 |
-| wall time of the bench (s) | 65 | 63 | 72 | 63 | 61 | 68 |
+| figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ff_125C_1v71 | ss_n40C_1v71 | ss_125C_1v71_rc_low | ff_n40C_1v89_rc_high |
+|---|---|---|---|---|---|---|---|
+| runt_pulses (gate_runt, at most 0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| reset_runt_pulses | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| runts in the enable sweep, 1.2 and 0.8 GHz | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 |
+| shortest high phase, enable sweep at 1.2 GHz (T) | 0.500 | 0.504 | 0.500 | 0.496 | 0.497 | 0.504 | 0.500 |
+| shortest high phase, reset sweep at 1.2 and 0.8 GHz (T) | 0.500 and 0.497 | 0.504 and 0.501 | 0.500 and 0.497 | 0.496 and 0.495 | 0.497 and 0.494 | 0.504 and 0.501 | 0.500 and 0.497 |
+| out low after rst_n falls, worst, 1.2 and 0.8 GHz (T) | 1.96 and 1.83 | 2.19 and 1.92 | 1.88 and 1.72 | 1.96 and 1.77 | 2.16 and 1.89 | 2.19 and 1.97 | 1.88 and 1.72 |
+| out at most while rst_n is low in the ramp (mV) | 55 | 72 | 53 | 128 | 69 | 72 | 53 |
+| out low after the long reset falls (T) | 1.66 | 1.79 | 1.58 | 1.66 | 1.76 | 1.79 | 1.58 |
+| delayed clear after rst_n falls (ns) | 9.7 | 14.0 | 6.8 | 8.2 | 13.4 | 8.7 | 11.2 |
+| wall time of the bench (s) | 64 | 61 | 68 | 67 | 66 | 63 | 73 |
 
-gate_runt is met at every corner run. The crossing ff_n40C_1v89_rc_high was not run.
+gate_runt is met at every corner run. The three sign-off corners ran side by side, and so did the first three crossings.
 
-The bench took 63 s at tt_027C_1v80 with the keep loop and a reset low for two periods, and 65 s now, with three corners sharing the machine.
+The bench took 63 s at tt_027C_1v80 with the keep loop, a reset low for two periods and no long reset, and takes 64 s now.
 
 We also ran the reset sweep's deck once with rst_n falling in 2 ps steps instead of T/20, 60 falls a run. The rst_n source was `pulse(0 {vdd} D 100p 100p {5*T-100p} {8*T+2p})`, so each fall lands 2 ps later in the cycle than the one before, and each deck was run with `ngspice -b` on the header and cells of the matching gate run above. At each frequency and corner the runs cover at least the 100 ps before a ck rise, where the keep loop's window lay, and a stretch after it.
 
@@ -67,7 +68,7 @@ We also ran the reset sweep's deck once with rst_n falling in 2 ps steps instead
 | tt_027C_1v80, 1.2 GHz | 180 | 121 ps before to 39 ps after, 46 to 164 ps after | 0 | 0 | 0.501 |
 | tt_027C_1v80, 0.8 GHz | 120 | 101 ps before to 17 ps after, 149 to 267 ps after | 0 | 0 | 0.501 |
 
-To see the delayed clear arrive on a running clock, one more one-off deck held rst_n low for 30 ns at ten phases of ck, T/10 apart, at ss_125C_1v71 (the corner with the longest delay). clear_late rose 14.0 ns after each fall, while out had stopped for good 1.07 to 1.82 ns after it at 1.2 GHz and 1.26 to 2.39 ns after it at 0.8 GHz. No runt or partial pulse was seen. The gate bench itself holds rst_n low for three periods, so the delayed clear never acts in its reset sweep.
+The bench's long reset puts the delayed clear on a running clock at one phase only. A one-off deck held rst_n low for 30 ns at ten phases of ck, T/10 apart, at ss_125C_1v71 (the corner with the longest delay). clear_late rose 14.0 ns after each fall, while out had stopped for good 1.07 to 1.82 ns after it at 1.2 GHz and 1.26 to 2.39 ns after it at 0.8 GHz. No runt or partial pulse was seen. The reset sweep holds rst_n low for three periods, so the delayed clear never acts there.
 
 The edge rates, power and synchroniser slack given before this change (58 and 53 ps rise and fall, 0.96 mW, 220 ps of slack at tt_027C_1v80) were measured on the earlier output stage and were not run again. The output nfet is now 4 um plus the 4 um low-threshold leg instead of 9.5 um, chosen so that the high phase stays at 0.49 to 0.50 T in the enable sweep.
 
