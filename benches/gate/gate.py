@@ -14,10 +14,14 @@ FREQUENCIES = (1.2e9, 0.8e9)
 STEPS = 20                     # enable edge positions across one ck period
 ENABLE_HALF = 5                # ck periods of en high, and of en low
 RESET_RELEASE = 2              # ck periods into the sweep
+RESET_HIGH = 5                 # ck periods of rst_n high, and of rst_n low, in the reset sweep
+RESET_LOW = 3
 SAMPLES = 40                   # time steps a ck period
 RAMP = 1e-6
 RELEASE = 100e-9
 POWER_UP_TAIL = 24             # ck periods after rst_n is released
+LONG_RESET = 24e-9             # longer than the delayed clear at every corner run
+LONG_TAIL = 12                 # ck periods after the long reset
 CLOCK_OHMS = 50
 SOURCE_OHMS = 1e3
 OUTPUT_LOAD = "100f"
@@ -98,12 +102,97 @@ def sweep_runts(corner, table, frequency):
     return count
 
 
+# RESET SWEEP
+
+def reset_period(period):
+    return (RESET_HIGH + RESET_LOW) * period + period / STEPS
+
+
+def reset_stop(period):
+    """A quarter period past the last release, so that every rst_n fall has its release in the run."""
+    return RESET_RELEASE * period + STEPS * reset_period(period) + period / 4
+
+
+def reset_deck(corner):
+    """Both frequencies in one session, en high throughout. Each rst_n fall lands T/20 later in the ck cycle."""
+    first = 1 / FREQUENCIES[0]
+    lines = [corner.preamble("reset sweep", [corner.netlist])]
+    lines += [
+        f".param period={first:.6e}",
+        "vdd vdd 0 {vdd}",
+        "vclock clock_drive 0 pulse(0 {vdd} {period/4} 50p 50p {period/2-50p} {period})",
+        f"rclock clock_drive clock_in {CLOCK_OHMS}",
+        "xbuf vdd 0 clock_in divider_ck ck vcobuf",
+        f"cdivider divider_ck 0 {DIVIDER_LOAD}",
+        "ven en_drive 0 {vdd}",
+        f"ren en_drive en {SOURCE_OHMS:g}",
+        f"vrst rst_drive 0 pulse(0 {{vdd}} {{{RESET_RELEASE}*period}} 100p 100p "
+        f"{{{RESET_HIGH}*period-100p}} {{{RESET_HIGH + RESET_LOW}*period+period/{STEPS}}})",
+        f"rrst rst_drive rst_n {SOURCE_OHMS:g}",
+        "xgate vdd 0 ck en rst_n out ckgate",
+        f"cload out 0 {OUTPUT_LOAD}",
+        ".control",
+        "save v(ck) v(rst_n) v(out)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    for index, frequency in enumerate(FREQUENCIES):
+        period = 1 / frequency
+        if index:
+            lines += [f"alterparam period={period:.6e}", "reset"]
+        step = period / SAMPLES
+        lines += [
+            f"tran {step:.4e} {reset_stop(period):.6e} 0 {step:.4e}",
+            f"wrdata reset_{_tag(frequency)}.txt v(ck) v(rst_n) v(out)",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def reset_runts(corner, table, frequency):
+    """Runt pulses over the whole reset sweep, after checking that out ran before every rst_n fall and then stayed low."""
+    period = 1 / frequency
+    time, out, half = table["time"], table["v(out)"], corner.vdd / 2
+    falls = measure.crossings(time, table["v(rst_n)"], half, "fall")
+    rises = measure.crossings(time, table["v(rst_n)"], half, "rise")
+    if falls.size != STEPS or rises.size != STEPS + 1:
+        raise spice.SimulationError(f"rst_n gave {rises.size} rising and {falls.size} falling edges at "
+                                    f"{frequency / 1e9:.1f} GHz, not {STEPS + 1} and {STEPS}")
+    clock = measure.crossings(time, table["v(ck)"], half, "rise")
+    if abs(np.mean(measure.periods(clock)) - period) > 0.01 * period:
+        raise measure.MeasureError(f"ck does not run at {frequency / 1e9:.1f} GHz")
+
+    idle = gate.idle_windows(time, out, corner.vdd, np.column_stack([falls - 2 * period, falls]))
+    if idle:
+        raise measure.MeasureError(f"out was not running before {idle} of {STEPS} rst_n falls at {frequency / 1e9:.1f} GHz")
+    delays = gate.settling_low(time, out, corner.vdd, np.column_stack([falls, rises[1:]]))
+    count = gate.runt_pulses(time, out, corner.vdd, period)
+    high, low = gate.shortest(time, out, corner.vdd)
+    print(f"reset sweep at {frequency / 1e9:.1f} GHz: {count} runt pulses, shortest high {high / period:.3f} T, "
+          f"shortest low {low / period:.3f} T, out low {np.max(delays) / period:.2f} T after rst_n falls at most",
+          file=sys.stderr)
+    return count
+
+
 # POWER-UP
 
+def long_reset_start(period):
+    return RAMP + RELEASE + POWER_UP_TAIL * period
+
+
+def power_up_stop(period):
+    return long_reset_start(period) + LONG_RESET + LONG_TAIL * period
+
+
 def power_up_deck(corner):
-    """en high from the start and rst_n low through the ramp and 100 ns past it, then released."""
+    """en high from the start and rst_n low through the ramp and 100 ns past it, then released.
+
+    A long reset follows on the running clock, so that the delayed clear arrives while ck runs.
+    """
     period = 1 / FREQUENCIES[0]
     release = RAMP + RELEASE
+    again = long_reset_start(period)
     step = period / SAMPLES
     return "\n".join([
         corner.preamble("power-up", [corner.netlist]),
@@ -116,16 +205,17 @@ def power_up_deck(corner):
         f"cdivider divider_ck 0 {DIVIDER_LOAD}",
         f"ven en_drive 0 pwl(0 0 {RAMP:.4e} {{vdd}})",
         f"ren en_drive en {SOURCE_OHMS:g}",
-        f"vrst rst_drive 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})",
+        f"vrst rst_drive 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}} {again:.6e} {{vdd}} "
+        f"{again + 100e-12:.6e} 0 {again + LONG_RESET:.6e} 0 {again + LONG_RESET + 100e-12:.6e} {{vdd}})",
         f"rrst rst_drive rst_n {SOURCE_OHMS:g}",
         "xgate vdd 0 ck en rst_n out ckgate",
         f"cload out 0 {OUTPUT_LOAD}",
         ".control",
-        "save v(vdd) v(out)",
-        f"tran {step:.4e} {release + POWER_UP_TAIL * period:.6e} 0 {step:.4e}",
+        "save v(vdd) v(rst_n) v(out) v(xgate.clear_late)",
+        f"tran {step:.4e} {power_up_stop(period):.6e} 0 {step:.4e}",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata power_up.txt v(vdd) v(out)",
+        "wrdata power_up.txt v(vdd) v(rst_n) v(out) v(xgate.clear_late)",
         ".endc",
         ".end",
         "",
@@ -133,17 +223,33 @@ def power_up_deck(corner):
 
 
 def power_up_runts(corner, table):
-    """Every rise of out above 10% of vdd while rst_n is low counts, and every runt pulse after the release."""
+    """Every rise of out above 10% of vdd while rst_n is low in the ramp counts, and every runt pulse after the release.
+
+    The long reset must stop out and must see the delayed clear assert before rst_n rises again.
+    """
     period = 1 / FREQUENCIES[0]
-    time, out = table["time"], table["v(out)"]
-    release = RAMP + RELEASE
+    time, out, half = table["time"], table["v(out)"], corner.vdd / 2
+    rises = measure.crossings(time, table["v(rst_n)"], half, "rise")
+    falls = measure.crossings(time, table["v(rst_n)"], half, "fall")
+    if rises.size != 2 or falls.size != 1 or not rises[0] < falls[0] < rises[1]:
+        raise spice.SimulationError(f"rst_n gave {rises.size} rising and {falls.size} falling edges in the power-up run, "
+                                    f"not 2 and 1 in turn")
+    release, fall, again = rises[0], falls[0], rises[1]
     held, running = time < release, time >= release
-    if gate.idle_windows(time, out, corner.vdd, [(release, time[-1])]):
-        raise measure.MeasureError("out did not start after rst_n was released")
+
+    if gate.idle_windows(time, out, corner.vdd, [(release, fall), (again, time[-1])]):
+        raise measure.MeasureError("out did not start after each release of rst_n in the power-up run")
+    clears = measure.crossings(time, table["v(xgate.clear_late)"], half, "rise")
+    clears = clears[(clears > fall) & (clears < again)]
+    if clears.size != 1:
+        raise measure.MeasureError(f"the delayed clear rose {clears.size} times in the long reset, not once")
+    stopped = gate.settling_low(time, out, corner.vdd, [(fall, again)])[0]
+
     stray = gate.pulses_above(time[held], out[held], gate.GLITCH_SHARE * corner.vdd)
     runts = gate.runt_pulses(time[running], out[running], corner.vdd, period)
     print(f"power-up: {stray} pulses while rst_n was low (out at most {np.max(out[held]) * 1e3:.0f} mV), "
-          f"{runts} runt pulses after the release", file=sys.stderr)
+          f"{runts} runt pulses after the release; long reset: out low {stopped / period:.2f} T and the delayed clear "
+          f"{(clears[0] - fall) * 1e9:.1f} ns after rst_n falls", file=sys.stderr)
     return stray + runts
 
 
@@ -154,16 +260,21 @@ def main():
     spice.run(sweep_deck(corner), corner.folder, "sweep", timeout=TIMEOUT)
     tables = {frequency: spice.read_table(corner.folder / f"sweep_{_tag(frequency)}.txt", ["v(ck)", "v(en)", "v(out)"])
               for frequency in FREQUENCIES}
+    spice.run(reset_deck(corner), corner.folder, "reset", timeout=TIMEOUT)
+    resets = {frequency: spice.read_table(corner.folder / f"reset_{_tag(frequency)}.txt", ["v(ck)", "v(rst_n)", "v(out)"])
+              for frequency in FREQUENCIES}
     spice.run(power_up_deck(corner), corner.folder, "power_up", timeout=TIMEOUT)
-    power_up = spice.read_table(corner.folder / "power_up.txt", ["v(vdd)", "v(out)"])
+    power_up = spice.read_table(corner.folder / "power_up.txt", ["v(vdd)", "v(rst_n)", "v(out)", "v(xgate.clear_late)"])
     print(f"gate bench took {monotonic() - started:.0f} s", file=sys.stderr)
 
     try:
         count = sum(sweep_runts(corner, tables[frequency], frequency) for frequency in FREQUENCIES)
-        count += power_up_runts(corner, power_up)
+        reset_count = sum(reset_runts(corner, resets[frequency], frequency) for frequency in FREQUENCIES)
+        count += reset_count + power_up_runts(corner, power_up)
     except measure.MeasureError as error:
         print(f"gate bench: runt_pulses withheld: {error}", file=sys.stderr)
         return
+    print(f"reset_runt_pulses = {reset_count}")
     print(f"runt_pulses = {count}")
 
 
