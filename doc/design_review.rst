@@ -179,6 +179,11 @@ The landed logic, model and corner benches were read block by block and their cl
      - medium
      - The fit drives overlapping up and down pairs one reference period apart with skews of 250 ps and 1 ns of each sign, and takes both currents from the net charges.
      - fit_mismatch_pct (model bench) beside icp_mismatch_pct (pump bench): 1.14, 1.69 and 1.02% against 1.17, 1.05 and 1.32% at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 (``signoff sim`` on the cells of 834a1fb, ``doc/notes/model.md``).
+   * - E6
+     - The clock gate's rst_n drove the latch NAND directly, so rst_n falling while ck was high cut that high phase short, a runt on the forwarded clock at about half of all resets of a running IP. Once the gate bench dropped rst_n while the clock ran, it counted 12 runts at tt_027C_1v80. A keep loop on the output NAND, tried first, only narrowed the race to a 14 ps window before the ck rise, and gate_runt read 2 at ss_125C_1v71.
+     - high
+     - rst_n clears only the first synchroniser flop at once. The second flop and the latch follow through the clocked path, as a falling enable does, so gate_on changes only while ck is low. A delayed RC clear of the second flop and the latch (6.8 to 14.0 ns) covers a stopped clock at power-up, and with the clock running it always finds them cleared, since the clocked path takes at most 2.46 ns at 0.8 GHz. The keep loop was removed.
+     - gate_runt (gate bench: rst_n falling at 20 phases of a running clock at 1.2 and 0.8 GHz, and a 24 ns reset on the running clock after power-up). ``signoff sim`` on the gate bench at 44fda72 (schematic): 0 at tt_027C_1v80, ss_125C_1v71, ff_n40C_1v89 and the four crossings, and one-off sweeps in 2 ps steps across the ck rise at tt_027C_1v80 and ss_125C_1v71 gave no runt in 540 falls (``doc/notes/gate.md``). The planted fault ``tests/faults/gate_latch_phase.patch`` still fails gate_runt (86 runts at tt_027C_1v80). Met.
    * - E7
      - The loss-of-reference flag waited 8 quiet fb periods outside CLOSE, LOCKED and HOLD. With band 8 at 0.50 VDD and N = 24 that is about 15, 23 and 9 reference periods at tt, ss and ff, and 8.8 to 24.8 on the model's plants.
      - high

@@ -30,7 +30,7 @@ bias ──► pump unit current, vpre                    codes and controls ─
 | bias_en | in | high starts the bias |
 | pfd_rst | in | high resets the detector |
 | gate_en | in | high lets clk_out run, synchronised to the ring inside the gate |
-| rst_n | in | low clears the output gate |
+| rst_n | in | low stops clk_out from the next ck fall through the gate's synchroniser, at any phase of the ring; with the ring stopped it must be held low for at least 14 ns |
 
 ## Control logic
 
