@@ -163,12 +163,12 @@ The landed logic, model and corner benches were read block by block and their cl
      - The divider bench judged one period after skipping N/2 input periods of a (2N + 4) window. At ss_n40C_1v71 the counters start from uic and settle into state 5 or 7, so the first frame is irregular and the window held one judged edge: N = 20 to 27 at 1.6 GHz and every ratio at 0.8 GHz with doubled wires read as wrong while every period was N. f_max_ghz searched N = 16 and 19 only.
      - medium
      - Every period of d and fb is judged from the first regular frame, which must begin within N + 12 input periods of the start, over 3N + 13 periods. A run with too few edges is a failed measurement that withholds wrong_ratios. f_max is searched at P = 4, 5 and 6 with S = 0 and 3, and the model's divider limit comes from the same six ratios.
-     - divider_ratios (divider bench) and ``tests/test_divider.py``. ``signoff sim`` on the divider bench at 57967b2 (schematic): 0 wrong at tt_027C_1v80, ss_125C_1v71, ff_n40C_1v89 and the crossing ss_n40C_1v71, each at wire_scale 1 and 2; f_max_ghz 2.80, 2.20, 3.55 and 2.05 GHz, the same for all six ratios (``doc/notes/divider.md``). Met, and crossing_divider is off the pending list.
+     - divider_ratios (divider bench) and ``tests/test_divider.py``. ``signoff sim`` on the divider bench at 57967b2 (schematic): 0 wrong at tt_027C_1v80, ss_125C_1v71, ff_n40C_1v89 and the crossing ss_n40C_1v71, each at wire_scale 1 and 2; f_max_ghz 2.80, 2.20, 3.55 and 2.05 GHz, the same for all six ratios (``doc/notes/divider.md``). The make crossings command on the cells of 4426a34 gave 0 wrong at all four crossings at both wire scales. Met, and crossing_divider is off the pending list.
    * - E3
      - Bandwidth, phase margin and relock were held only at the three sign-off corners, since make crossings ran the ring, pump, divider and gate benches but not the model bench.
      - medium
      - make crossings runs the model bench at every crossing, with the block benches.
-     - bw_min_mhz, bw_max_mhz, pm_min_deg and relock_us at the four crossings (make crossings, ``doc/notes/crossings.md``).
+     - bw_min_mhz, bw_max_mhz, pm_min_deg and relock_us at the four crossings (the make crossings command on the cells of 4426a34, model fitted at each crossing, ``doc/notes/crossings.md``): bandwidth 1.176 to 1.854 MHz, phase margin at least 58.07 deg, relock 3.44 us at each. Met.
    * - E4
      - model_agreement compared the model with the ten transistor cycles, whose steps at edges 9 and 10 leave one cycle of loop response, so a model with half or twice the gain scored 8 to 17% and passed.
      - high
