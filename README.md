@@ -34,14 +34,14 @@ bias ──► pump unit current, vpre                    codes and controls ─
 
 ## Control logic
 
-The logic is synthesisable SystemVerilog in `rtl/`, one module a file. A sequencer on ref_in steps through IDLE, BIAS, BAND (binary band search by counting fb edges against the reference), KVCO (counts at 0.40 and 0.60 VDD), TRIM (pump code from the count difference), CLOSE and LOCKED, with HOLD after a loss of reference and FAIL when calibration cannot succeed. A loss-of-reference detector on fb freezes the pump, asserts the preset and gates the output without waiting for the reference domain. `doc/notes/logic.md` has the state table and the timing.
+The logic is synthesisable SystemVerilog in `rtl/`, one module a file. A sequencer on ref_in steps through IDLE, BIAS, BAND (binary band search by counting fb edges against the reference), KVCO (counts at 0.40 and 0.60 VDD), TRIM (pump code from the count difference), CLOSE and LOCKED, with HOLD after a loss of reference and FAIL when calibration cannot succeed. A loss-of-reference detector on fb freezes the pump, holds the phase detector in reset, asserts the preset and gates the output without waiting for the reference domain. It learns how fast fb runs against the reference from its own samples, so it flags a lost reference within 8 reference periods in every state. While the flag is raised, lock_o and the status lock bit read 0 and the status lor bit reads 1. `doc/notes/logic.md` has the state table and the timing.
 
 | address | register | access | bits |
 |---|---|---|---|
 | 0 | control | rw | 0 start, 1 bypass, 2 manual codes, 3 force (bench aid, with manual only) |
 | 1 | N | rw | 16 to 24, reset value 24; other values are refused and set err |
 | 2 | overrides | rw | 3:0 band, 6:4 icp |
-| 3 | status | r | 0 lock, 1 lor, 2 cal_fail, 3 err, 7:4 state |
+| 3 | status | r | 0 lock, 1 lor, 2 cal_fail, 3 err, 7:4 state; lock reads 0 and lor 1 while the loss-of-reference flag is raised |
 | 4 | chosen codes | r | 3:0 band, 6:4 icp |
 | 5 | dcount | r | 7:0, the gain count difference |
 
@@ -105,7 +105,7 @@ make signoff
 make test
 ```
 
-`make BENCH CORNER=NAME` runs one bench at one corner (ring, pump, divider, gate, model, loop, bypass), and `make logic` and `make reset` run the logic's benches. `make loop-full` runs the whole transistor loop from a 2 ns step at tt_027C_1v80 (about an hour), and `make crossings` runs the block benches at the crossings of the specification's ranges (run once, with its misses, in `doc/notes/crossings.md`). `make layout` draws the ring with Magic in batch (`layout/vco.tcl`) into `build/layout/vco.gds`, which every bench that holds the ring extracts; the bench targets and `make signoff` build it first. `.ci/run` installs what it needs, runs `make test`, prints the open items, draws the ring and runs `signoff run` on `signoff/vco.toml` and `signoff/lahfwd.toml`. The plots in `doc/figures/` are drawn by the scripts beside them (`layout.py` with the klayout module from the built GDS, `phase_noise.py` with matplotlib, `doc/requirements.txt`, from a model bench's run folder); no test or gate runs them.
+`make BENCH CORNER=NAME` runs one bench at one corner (ring, pump, divider, gate, model, loop, bypass), and `make logic` and `make reset` run the logic's benches. `make loop-full` runs the whole transistor loop from a 2 ns step at tt_027C_1v80 (about an hour), and `make crossings` runs the block benches and the model bench at the crossings of the specification's ranges (run on the finished cells, with its misses, in `doc/notes/crossings.md`). `make layout` draws the ring with Magic in batch (`layout/vco.tcl`) into `build/layout/vco.gds`, which every bench that holds the ring extracts; the bench targets and `make signoff` build it first. `.ci/run` installs what it needs, runs `make test`, prints the open items, draws the ring and runs `signoff run` on `signoff/vco.toml` and `signoff/lahfwd.toml`. The plots in `doc/figures/` are drawn by the scripts beside them (`layout.py` with the klayout module from the built GDS, `phase_noise.py` with matplotlib, `doc/requirements.txt`, from a model bench's run folder); no test or gate runs them.
 
 Every bench simulates all that it reports in its own run folder, and nothing is kept between runs or shared between benches, so a planted fault reruns its whole bench. `make clean` empties `build/`.
 
