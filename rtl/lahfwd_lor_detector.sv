@@ -134,7 +134,10 @@ module lahfwd_lor_detector (
   // period for its comparison. Below 2/3 of the reference rate a second sample
   // is taken on the rising edge and compared on the falling one, which brings
   // the flag about a period sooner there. In lock the rising edges coincide,
-  // and this path is not used while the loop is closed.
+  // and this path is not used while the loop is closed. Nor is it used with
+  // manual codes, whose writes may come faster than the reference (the
+  // transistor loop bench programs the logic with a burst of edges 3 ns apart),
+  // so a rate learnt from them would read the gap after the burst as an outage.
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       early_sample_q <= '0;
@@ -153,7 +156,7 @@ module lahfwd_lor_detector (
         if (acknowledge) begin
           early_lor_q <= 1'b0;
         end
-      end else if (rate_q == RateBelowTwoThirds && !closed) begin
+      end else if (rate_q == RateBelowTwoThirds && !closed && !manual) begin
         early_lor_q <= 1'b1;
       end
     end

@@ -47,7 +47,7 @@ The limit is then one quiet period below 2/3, and two otherwise. A rate not yet 
 
 Every change of band, preset selection or N flips a toggle in the reference domain on the same edge as the new codes. The detector samples it with the reference count. A fb period that saw the toggle is not used, and the learnt rate starts again from unknown. The one change that lands on a known slow rate is the return to band 8 at the start of BIAS, so the detector keeps the rate that it last learnt there and takes it back at that change.
 
-The reference count and toggle are sampled on the falling fb edge and compared on the next rising edge, which gives the sample the low phase of fb to settle. The divider output is high for one prescaler cycle (4 or 5 ring periods of N), so the low phase is most of the period. Below r = 2/3 a second sample is taken on the rising edge and compared on the falling one, which is a period sooner. That path is off while the loop is closed, because the rising edges coincide in lock.
+The reference count and toggle are sampled on the falling fb edge and compared on the next rising edge, which gives the sample the low phase of fb to settle. The divider output is high for one prescaler cycle (4 or 5 ring periods of N), so the low phase is most of the period. Below r = 2/3 a second sample is taken on the rising edge and compared on the falling one, which is a period sooner. That path is off while the loop is closed, because the rising edges coincide in lock, and with manual codes (below).
 
 With a fb high share d (4/N to 5/N from the divider, 1/2 in the model) the worst time from the last reference edge to the flag is:
 
@@ -167,3 +167,4 @@ The missing reference edge while LOCKED gave a worst output period error of 12.8
 - The first missing-edge case started as soon as the sequencer read LOCKED after the LOCKED outage. The sequencer had not yet seen the flag, so the missing edge landed in CLOSE and the gate's reopening was read as a 4.7 us period. The case now waits for HOLD and the next LOCKED, and checks LOCKED with the gate open first.
 - The output edge that passes the gate's synchroniser just after gate_en falls hid a closed gate from the first period check. The period monitor now needs the enable to have risen and stayed high from before the period's first edge.
 - The divider output is high for only 4 or 5 ring periods, while the model's fb has a 50% duty. With a falling-edge sample alone, the worst flag at band 8 at ss_125C_1v71 and N = 24 came to (3 - 1/6) x 2.85 = 8.07 reference periods. The rising-edge sample for slow rates brings it to 6.2.
+- In the clean-clone CI run at 933e581 the ten cycles at ss_125C_1v71 gave wrong_corrections 1: 2.6 ns after the release the flag reset the detector again and gated the output, so the steps carried no charge and clk_out gave 3 pulses. The loop bench programs the logic with register writes on reference edges 3 ns apart, so in IDLE with manual codes the detector learnt r below 2/3, and the last burst edge waits up to an fb period for its place after an fb edge. That run's gap of 22 ns left one rising-to-rising fb period with no reference edge, and the rising-edge sample flagged it before the closed loop reached the fb domain through its synchroniser. The falling-edge path cannot see it, because the last burst edge always falls inside the fb high phase. The rising-edge sample is now off with manual codes, a mode for benches and bring-up whose writes may come faster than the reference. The logic bench gives the same figures (lor_periods 5.86, failures 0), and with manual codes on a band below r = 2/3 the flag then comes from the falling-edge path, at up to (3 - d)/r reference periods (8.1 at r = 0.35).
