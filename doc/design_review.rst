@@ -143,7 +143,7 @@ The landed first loop was read block by block and its clean-clone CI run repeate
 Review of the logic, model and corners
 --------------------------------------
 
-The landed logic, model and corner benches were read block by block and their clean-clone CI run repeated. A missing reference edge (E10) is measured but not guarded, since the guard goes beyond the specification.
+The landed logic, model and corner benches were read block by block and their clean-clone CI run repeated. A missing reference edge (E10) is measured but not guarded, since the guard goes beyond the specification. The rows that cover E1 to E9 are met in the clean-clone CI run at 6796b3e, with the figures given in the README.
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +223,7 @@ The loop at 50 MHz and the drawn ring with its jitter budget were read, the clea
      - Benches shared results through a run store (``lahfwd/spice.py``), which kept every ngspice run of 10 CPU seconds or more under build/runs and read it back for any later run of the same inputs. In the clean-clone CI run at 1ce2368 the loop bench at tt_027C_1v80 read its locked and fit_bands runs from other benches' runs, and the faults check reran only what a patch changed.
      - high
      - The store, its claim and key files, its tests and its README paragraph are taken out. Every bench simulates all it reports in its own folder, and a planted fault reruns its bench.
-     - ``tests/test_spice.py`` (a run's log and its failures, with no store). The clean-clone CI run at cd39ff3 with no run store: green, every row met before still met and every planted fault caught, in 4030 s (67.2 minutes); after the bypass bench was cut to its settling run, the clean-clone run at 47c61af gave every figure again to the printed digit in 3245 s (54.1 minutes, on another machine), still over the 45 minutes aimed at (``doc/notes/loop.md``, Run time): the faults check lasts two loop benches and the loop bench as long as its ten cycles. CI wall time stays open as ci_wall_time on the pending list.
+     - ``tests/test_spice.py`` (a run's log and its failures, with no store). The clean-clone CI run at cd39ff3 with no run store: green, every row met before still met and every planted fault caught, in 4030 s (67.2 minutes); after the bypass bench was cut to its settling run, the clean-clone run at 47c61af gave every figure again to the printed digit in 3245 s (54.1 minutes, on another machine), still over the 45 minutes aimed at (``doc/notes/loop.md``, Run time). The clean-clone CI run at 6796b3e, with the same benches and the repairs of the review of the logic, model and corners, was green in 1688 s (28.1 minutes) on a machine of the same kind, so ci_wall_time is off the pending list.
    * - F2
      - The supplies ran on 0.3 um metal2 tracks across the 113.5 um block (about 13 Ohm a stage) and the inverter gates were 5 um poly fingers contacted at one end. With that resistance added to the signed-off extraction, band 0 at ss_125C_1v71 and 0.60 VDD fell from 1.2525 to 1.1701 GHz, under band_high's 1.2 GHz.
      - high

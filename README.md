@@ -49,7 +49,7 @@ Clearing start is always taken and gates the output. Other writes to registers 0
 
 ## Results
 
-Every figure below comes from the ring's extraction (capacitance only, `make layout` and the pex of signoff) with every other block on its schematic with junction areas and estimated wire loads (wire_scale = 1 unless said), or from the real-number model fitted to them; ring_cell_overlap comes from the ring alone. All come from one run of `.ci/run` on a clean clone with an empty HOME at commit cd39ff3, and the run at 47c61af gave every one of them again to the printed digit (the ring and divider benches run each corner at wire_scale 1 and 2, the pump bench adds 8 mismatch samples a corner). The benches simulate everything they report in their own folders, with nothing kept between runs. The sign-off's own table and report call every figure of signoff/lahfwd.toml "schematic", since all blocks but the ring are schematics; its netlists folder holds the ring's extraction. The layout's figures are in doc/notes/layout.md and the jitter budget's in doc/notes/jitter.md. That run at 47c61af was green in 3245 s (54.1 minutes), over the 45 minutes aimed at; its times and what sets them are in doc/notes/loop.md (Run time), and ci_wall_time stays on the pending list.
+Every figure below comes from the ring's extraction (capacitance only, `make layout` and the pex of signoff) with every other block on its schematic with junction areas and estimated wire loads (wire_scale = 1 unless said), or from the real-number model fitted to them; ring_cell_overlap comes from the ring alone. All come from one run of `.ci/run` on a clean clone with an empty HOME at commit 6796b3e (the ring and divider benches run each corner at wire_scale 1 and 2, the pump bench adds 8 mismatch samples a corner). The benches simulate everything they report in their own folders, with nothing kept between runs. The sign-off's own table and report call every figure of signoff/lahfwd.toml "schematic", since all blocks but the ring are schematics; its netlists folder holds the ring's extraction. The layout's figures are in doc/notes/layout.md and the jitter budget's in doc/notes/jitter.md. That run was green in 1688 s (28.1 minutes) on eight AMD EPYC cores, with the spec check in 959 s and the faults check in 692 s; its times are in doc/notes/loop.md (Run time).
 
 | row | limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | run |
 |---|---|---|---|---|---|
@@ -64,35 +64,38 @@ Every figure below comes from the ring's extraction (capacitance only, `make lay
 | period_drift_pct (no row) | | 0.0001 | 0.0001 | -0.0000 | ring bench, lock band, 20 to 40 ns against 110 to 130 ns after the start |
 | ring_cell_overlap (vco configuration) | at least 3% | 15.53 | 14.46 | 14.93 | ring_cell bench, extracted ring |
 | vco.area_um2, vco.wiring_fF (vco configuration, no row) | | 4738.6, 560.3 fF | | | drc, lvs and pex of the ring |
-| phase_error_pump | at most 100 ps, 8 samples | 17.8 (9.6 to 51.4) | 28.4 (25.5 to 78.0) | 58.2 (34.4 to 87.0) | pump bench, nominal (range over the samples) |
+| phase_error_pump | at most 100 ps, 8 samples | 17.4 (18.3 to 47.1) | 30.3 (25.7 to 61.1) | 58.0 (23.6 to 82.3) | pump bench, nominal (range over the samples) |
 | ref_spur | at most -35 dBc | -56.9 | -73.2 | -48.2 | pump bench, with the extracted ring |
 | bias_kick, bias_current (project) | at most 100 mV, 20% | 6.7 mV, 0.4% | 5.7 mV, 2.1% | 8.3 mV, 5.1% | pump bench, schematic |
-| pump_mismatch (project) | at most 5% | 1.17 | 1.17 | 1.32 | pump bench, schematic, nominal |
+| pump_mismatch (project) | at most 5% | 1.29 | 1.18 | 1.28 | pump bench, schematic, nominal |
 | divider_ratios | 0 wrong | 0 | 0 | 0 | divider bench, schematic |
-| f_max_ghz (no row) | | 2.91 | 2.24 | 3.63 | divider bench, schematic |
+| f_max_ghz (no row) | | 2.80 | 2.20 | 3.55 | divider bench, schematic, least of N = 16, 19, 20, 23, 24 and 27 |
 | retime_margin_wires2 (stretch) | at least 100 ps | 269 | 106 | 362 | divider bench, wire_scale = 2 |
 | ripple_rejection (stretch) | at most 0.5 | 0.433 | 0.402 | 0.439 | divider bench, schematic |
-| gate_runt | 0 | 0 | 0 | 0 | gate bench, schematic |
+| gate_runt | 0 | 0 | 0 | 0 | gate bench, schematic, enable sweep and rst_n falling at 20 phases of a running clock |
 | bandwidth_min, bandwidth_max | 1 to 4 MHz | 1.25 to 1.73 | 1.27 to 1.70 | 1.23 to 1.81 | model bench, every N, fitted at the corner |
 | phase_margin | at least 50° | 59.9 | 59.4 | 57.0 | model bench |
-| relock | at most 15 us | 3.46 | 3.44 | 3.44 | model bench |
-| jitter, jitter_stretch | at most 12 ps, 9 ps | 3.68 | 4.72 | 3.09 | model bench, jitter budget (estimate), worst N |
+| relock | at most 15 us | 3.44 | 3.46 | 3.46 | model bench, the later of the lock flag and the detector's phase error held under 100 ps, worst N |
+| relock_phase_us, relock_flag_us (no row) | | 1.68, 3.44 | 2.22, 3.46 | 1.52, 3.46 | model bench, phase error held under 100 ps and lock flag after the reference returns, worst N |
+| jitter, jitter_stretch | at most 12 ps, 9 ps | 3.68 | 4.72 | 3.08 | model bench, jitter budget (estimate), worst N |
 | ring_pn_1mhz_dbc (no row; -95 typical in the architecture) | | -96.79 | -94.89 | -98.14 | model bench, jitter budget (estimate), referred to 1.2 GHz |
 | kick_linearity_pct, kick_slope (no row) | | 0.284, 2.000 | 0.353, 2.000 | 0.257, 1.999 | model bench, the ring's output kicks at twice the charge, N = 24 |
 | search_fmax_ghz (no row) | | 1.30 | 1.28 | 1.48 | model bench, highest ring frequency in band search |
-| fit_mismatch_pct (no row) | | 1.14 | 1.69 | 1.02 | model bench, the fit's pump mismatch from overlapping pulse pairs |
-| logic_bench, lor_detect, lor_runt | 0, at most 8, 0 | 0, 4.71, 0 | | | logic bench, model plant cases, no corners |
+| fit_mismatch_pct (no row) | | 1.12 | 1.58 | 0.97 | model bench, the fit's pump mismatch from overlapping pulse pairs |
+| logic_bench, lor_detect, lor_runt | 0, at most 8, 0 | 0, 5.86, 0 | | | logic bench, model plant cases, no corners; lor_detect is the worst outage over BIAS, BAND, KVCO, TRIM, CLOSE, LOCKED and HOLD |
+| missing_edge_error_pct, missing_edge_us (no row) | | 27.7, 0.40 | | | logic bench, one missing reference edge while LOCKED: worst clk_out period error with the gate open, and how long it stays beyond 2% (open, beyond the specification) |
 | reset_unknowns | 0 | 0 | | | reset test, Icarus |
-| pull_in_us (no row) | | 1.24 | 2.04 | 0.88 | loop bench, settling run from the preset at 50.000 MHz |
-| lock_typical, lock_corners | at most 200 ps | 16.23 | 59.35 | 37.31 | loop bench, settling run, last 20 cycles after the 2 ns step |
-| phase_error_loop | at most 100 ps | 13.96 | 52.80 | 35.87 | loop bench, settling run |
-| model_agreement | at most 20% | 8.83 | 10.53 | 6.63 | loop bench, model against the settling run's 2 ns step over 100 cycles |
-| locked_ghz (fails outside 0.2% of 1.2) | | 1.19998 | 1.20002 | 1.19997 | loop bench, ten cycles, vctrl held by the bench |
+| pull_in_us (no row) | | 1.24 | 2.06 | 0.88 | loop bench, settling run from the preset at 50.000 MHz |
+| release_bias_error_pct (no row) | | 0.011 | 0.059 | 0.025 | loop bench, settling run, the pump's pref and vbn from the release to the first detector edge against their level before it |
+| lock_typical, lock_corners | at most 200 ps | 17.48 | 62.59 | 36.77 | loop bench, settling run, last 20 cycles after the 2 ns step |
+| phase_error_loop | at most 100 ps | 15.29 | 55.57 | 34.16 | loop bench, settling run |
+| model_agreement | at most 20% | 8.84 | 10.48 | 6.59 | loop bench, model against the settling run's 2 ns step over 100 cycles |
+| locked_ghz (fails outside 0.2% of 1.2) | | 1.19999 | 1.19999 | 1.19999 | loop bench, ten cycles, vctrl held by the bench |
 | ten_cycle_count | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors |
 | ten_cycle_correction | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors |
 | retime_margin | at least 100 ps | 364 | 224 | 298 | loop bench, ten cycles at 1.2 GHz |
-| power | at most 14 mW | 3.95 | 3.20 | 5.10 | loop bench, ten cycles, whole IP at 1.2 GHz |
-| lock_bypass | at most 200 ps | 16.19 | | | bypass bench, settling run |
+| power | at most 14 mW | 3.94 | 3.19 | 5.09 | loop bench, ten cycles, whole IP at 1.2 GHz |
+| lock_bypass | at most 200 ps | 17.44 | | | bypass bench, settling run |
 
 Both loop runs use a reference at exactly 50.000 MHz. The settling run starts where CLOSE leaves the loop, with vctrl at the 0.50 VDD preset and the band and pump code that calibration picks, so the ring starts at 1.1727, 1.1599 and 1.1645 GHz (up to 3.3% from 1.2 GHz). It pulls in, takes a 2 ns reference step at the 200th edge and runs 100 edges more. The ten cycles hold vctrl by a bench source where the whole IP runs at 24 x 50 MHz, and the bench fails if the held ring is more than 0.2% from 1.2 GHz. `make loop-full` (the whole IP on transistors from a 2 ns step at tt_027C_1v80) was run once, on the schematic cells of 8ef7642 before the ring was drawn, and gave lock_error_ps 25.03 and power_mw 3.44 at 1.2 GHz. Its model comparison read 39.15% with the model started at the run's vctrl, where the model's ring runs 0.8% slow, and 5.88% recomputed from the same run with the model started at the held ring's rate, as full.py now does (doc/notes/loop.md); it has not been run on the drawn ring. The logic's flow rows have no bench yet and stand on the pending list with everything that is missed.
 
