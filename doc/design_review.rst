@@ -143,7 +143,7 @@ The landed first loop was read block by block and its clean-clone CI run repeate
 Review of the logic, model and corners
 --------------------------------------
 
-The landed logic, model and corner benches were read block by block and their clean-clone CI run repeated. A missing reference edge (E10) is measured but not guarded, since the guard goes beyond the specification. The rows that cover E1 to E9 are met in the clean-clone CI run at 6796b3e, with the figures given in the README.
+The landed logic, model and corner benches were read block by block and their clean-clone CI run repeated. A missing reference edge (E10) is measured but not guarded, since the guard goes beyond the specification. The benches and rows named for E1, E2 and E4 to E10 ran again in the clean-clone CI run at 6796b3e, every row met, with the figures given in the README. E3 rests on the crossings run in ``doc/notes/crossings.md``.
 
 .. list-table::
    :header-rows: 1
