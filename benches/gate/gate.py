@@ -43,26 +43,25 @@ def sweep_stop(period):
     return (RESET_RELEASE + ENABLE_HALF) * period + STEPS * enable_period(period)
 
 
-def sweep_deck(corner):
-    """Both frequencies in one session. Each en edge lands T/20 later in the ck cycle than the one before it."""
+def clocked_deck(corner, title, en_drive, rst_drive, probe, name, stop):
+    """Both frequencies in one session: vcobuf drives the gate, and en and rst_n come from the given sources."""
     first = 1 / FREQUENCIES[0]
-    lines = [corner.preamble("enable sweep", [corner.netlist])]
-    lines += [
+    lines = [
+        corner.preamble(title, [corner.netlist]),
         f".param period={first:.6e}",
         "vdd vdd 0 {vdd}",
         "vclock clock_drive 0 pulse(0 {vdd} {period/4} 50p 50p {period/2-50p} {period})",
         f"rclock clock_drive clock_in {CLOCK_OHMS}",
         "xbuf vdd 0 clock_in divider_ck ck vcobuf",
         f"cdivider divider_ck 0 {DIVIDER_LOAD}",
-        f"ven en_drive 0 pulse(0 {{vdd}} {{{RESET_RELEASE + ENABLE_HALF}*period}} 100p 100p "
-        f"{{{ENABLE_HALF}*period-100p}} {{{2 * ENABLE_HALF}*period+period/{STEPS}}})",
+        en_drive,
         f"ren en_drive en {SOURCE_OHMS:g}",
-        f"vrst rst_drive 0 pulse(0 {{vdd}} {{{RESET_RELEASE}*period}} 100p 100p 1 2)",
+        rst_drive,
         f"rrst rst_drive rst_n {SOURCE_OHMS:g}",
         "xgate vdd 0 ck en rst_n out ckgate",
         f"cload out 0 {OUTPUT_LOAD}",
         ".control",
-        "save v(ck) v(en) v(out)",
+        f"save v(ck) v({probe}) v(out)",
         "set wr_singlescale",
         "set wr_vecnames",
     ]
@@ -72,12 +71,20 @@ def sweep_deck(corner):
             lines += [f"alterparam period={period:.6e}", "reset"]
         step = period / SAMPLES
         lines += [
-            f"tran {step:.4e} {sweep_stop(period):.6e} 0 {step:.4e}",
-            f"wrdata sweep_{_tag(frequency)}.txt v(ck) v(en) v(out)",
+            f"tran {step:.4e} {stop(period):.6e} 0 {step:.4e}",
+            f"wrdata {name}_{_tag(frequency)}.txt v(ck) v({probe}) v(out)",
             "destroy all",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def sweep_deck(corner):
+    """Each en edge lands T/20 later in the ck cycle than the one before it."""
+    en_drive = (f"ven en_drive 0 pulse(0 {{vdd}} {{{RESET_RELEASE + ENABLE_HALF}*period}} 100p 100p "
+                f"{{{ENABLE_HALF}*period-100p}} {{{2 * ENABLE_HALF}*period+period/{STEPS}}})")
+    rst_drive = f"vrst rst_drive 0 pulse(0 {{vdd}} {{{RESET_RELEASE}*period}} 100p 100p 1 2)"
+    return clocked_deck(corner, "enable sweep", en_drive, rst_drive, "en", "sweep", sweep_stop)
 
 
 def sweep_runts(corner, table, frequency):
@@ -114,40 +121,10 @@ def reset_stop(period):
 
 
 def reset_deck(corner):
-    """Both frequencies in one session, en high throughout. Each rst_n fall lands T/20 later in the ck cycle."""
-    first = 1 / FREQUENCIES[0]
-    lines = [corner.preamble("reset sweep", [corner.netlist])]
-    lines += [
-        f".param period={first:.6e}",
-        "vdd vdd 0 {vdd}",
-        "vclock clock_drive 0 pulse(0 {vdd} {period/4} 50p 50p {period/2-50p} {period})",
-        f"rclock clock_drive clock_in {CLOCK_OHMS}",
-        "xbuf vdd 0 clock_in divider_ck ck vcobuf",
-        f"cdivider divider_ck 0 {DIVIDER_LOAD}",
-        "ven en_drive 0 {vdd}",
-        f"ren en_drive en {SOURCE_OHMS:g}",
-        f"vrst rst_drive 0 pulse(0 {{vdd}} {{{RESET_RELEASE}*period}} 100p 100p "
-        f"{{{RESET_HIGH}*period-100p}} {{{RESET_HIGH + RESET_LOW}*period+period/{STEPS}}})",
-        f"rrst rst_drive rst_n {SOURCE_OHMS:g}",
-        "xgate vdd 0 ck en rst_n out ckgate",
-        f"cload out 0 {OUTPUT_LOAD}",
-        ".control",
-        "save v(ck) v(rst_n) v(out)",
-        "set wr_singlescale",
-        "set wr_vecnames",
-    ]
-    for index, frequency in enumerate(FREQUENCIES):
-        period = 1 / frequency
-        if index:
-            lines += [f"alterparam period={period:.6e}", "reset"]
-        step = period / SAMPLES
-        lines += [
-            f"tran {step:.4e} {reset_stop(period):.6e} 0 {step:.4e}",
-            f"wrdata reset_{_tag(frequency)}.txt v(ck) v(rst_n) v(out)",
-            "destroy all",
-        ]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    """En high throughout. Each rst_n fall lands T/20 later in the ck cycle."""
+    rst_drive = (f"vrst rst_drive 0 pulse(0 {{vdd}} {{{RESET_RELEASE}*period}} 100p 100p "
+                 f"{{{RESET_HIGH}*period-100p}} {{{RESET_HIGH + RESET_LOW}*period+period/{STEPS}}})")
+    return clocked_deck(corner, "reset sweep", "ven en_drive 0 {vdd}", rst_drive, "rst_n", "reset", reset_stop)
 
 
 def reset_runts(corner, table, frequency):
