@@ -275,11 +275,8 @@ module lahfwd_logic_tb;
   endtask
 
   // LOSS OF REFERENCE
-  task automatic outage(real length, string where);
-    real  stopped, flagged, relocked, held_low, held_high;
-    bit   reached, seen_hold;
-    @(posedge ref_clock);
-    #1;
+  // Stops the reference and waits up to 20 periods for the flag (flagged < 0 if it never came)
+  task automatic stop_reference(output real stopped, output real flagged);
     reference_on = 1'b0;
     stopped = last_reference;
     lor_rise = -1.0;
@@ -287,6 +284,14 @@ module lahfwd_logic_tb;
       #(0.5 * period * 1.0e9);
     end
     flagged = lor_rise;
+  endtask
+
+  task automatic outage(real length, string where);
+    real  stopped, flagged, relocked, held_low, held_high;
+    bit   reached, seen_hold;
+    @(posedge ref_clock);
+    #1;
+    stop_reference(stopped, flagged);
     check(flagged > 0.0, $sformatf("%s: no loss-of-reference flag within 20 periods", where));
 
     // Gated, frozen and preset by the flag alone, and clk_out still from 8 periods on
@@ -349,13 +354,7 @@ module lahfwd_logic_tb;
     @(posedge ref_clock);
     #1;
     seen = state();
-    reference_on = 1'b0;
-    stopped = last_reference;
-    lor_rise = -1.0;
-    for (int step = 0; step < 40 && lor_rise < 0.0; step++) begin
-      #(0.5 * period * 1.0e9);
-    end
-    flagged = lor_rise;
+    stop_reference(stopped, flagged);
     check(flagged > 0.0, $sformatf("%s: no loss-of-reference flag within 20 periods (state %0d, band %0d)", name,
                                    seen, band));
     if (flagged > 0.0) begin
