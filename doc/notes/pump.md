@@ -51,7 +51,7 @@ The table above was made with the ring whose floor legs took their current from 
 
 Before this change frz switched the gates of the main groups to the rails through the gate selectors and the code gates. At the release those gates took their charge from pref and vbn, so pref jumped up by about half its level and vbn fell by about a quarter, and both needed about 30 ns to come back. A reference edge in that time met weak sources. In operation the first edge after CLOSE or HOLD can come anywhere in the first reference period, so the main groups now stay biased and the freeze relies on the detector reset.
 
-The loop and bypass benches save pref and vbn in the settling run and print release_bias_error_pct, the worst departure of the two over the span from the release (pfd_rst falling) to the first fb or reference edge, and at most one reference period. Each node is held against its mean over the 20 ns to 1 ns before the release, where the frozen pump holds its bias at the preset vctrl. The span stops at the first detector edge because the opamp then moves vbn with vctrl by about 1%, which is the replica loop at work and not the release. We aim at 1%. The figure has no row.
+The loop and bypass benches save pref and vbn in the settling run and print release_bias_error_pct, the worst departure of the two over the span from the release (pfd_rst falling) to the first fb or reference edge, and at most one reference period. Each node is held against its mean over the 20 ns to 1 ns before the release, where the frozen pump holds its bias at the preset vctrl. The span stops at the first detector edge because the opamp then moves vbn with vctrl, which is the replica loop at work and not the release. Read over the whole first reference cycle against its end, as the first version of the figure did, the mended pump gave 1.27% at ss_125C_1v71, all of it after the first dn pulse 17.4 ns into the cycle, and within 0.06% before it. We aim at 1%, so over the whole cycle that reading misses it by the replica loop's tracking. The figure has no row.
 
 | figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
