@@ -195,6 +195,7 @@ Earlier benches in the clean-clone CI runs, each with the machine to itself:
 | 47c61af (the same bench; another machine, see below) | 17.5 to 19.0 min | 1794 s | 1424 s | 3245 s |
 | 933e581 (the pump kept biased through a freeze, its release printed; failed, see below) | 7.8 to 8.8 min | 889 s | 656 s | 1581 s |
 | 6796b3e (the same bench; a machine of the same kind, see below) | 9.0 to 10.0 min | 959 s | 692 s | 1688 s |
+| 4c9c2e0 (the gate and logic benches' shared deck and task; the same figures) | 7.5 to 9.2 min | 921 s | 697 s | 1653 s |
 
 In CI the loop bench shares the machine with the other loop benches, the model benches and the divider. In the clean-clone CI run at a7944a1 it took 19.1, 19.6 and 21.4 minutes at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 and 19.3 for bypass, with the settling run at 783 to 877 s and the ten cycles at 917 to 1168 s. The fault model_pump_half reruns model_agreement, and with it the whole loop bench, at every corner: in that run the faults check ran the loop bench at tt_027C_1v80 and ss_125C_1v71 side by side (14 minutes each, model_error_pct 40.56 and 35.65%) and at ff_n40C_1v89 after them, so it took 28 minutes, against 4 to 8 minutes before. CI took 64.6 minutes in all, over the 45 aimed at. Most of the rise is the fault's three loop benches and the settling run, which is 6 us long where it was 2.6 us. What was done about it, and what was tried and left, follows.
 
@@ -264,6 +265,8 @@ The clean-clone CI run at 933e581 ran the benches of this section with the repai
 
 - The loop bench took 584.8, 541.9 and 597.1 s at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 and bypass 418.4 s, with the ten cycles at 477 to 554 s and the settling run at 353 to 408 s.
 - In the faults check model_pump_half ran the loop bench in 344.2, 319.1 and 369.4 s and was caught at 40.74, 42.85 and 38.41%. The other three faults were caught too: bandwidth_min 0.68 to 0.71 MHz, gate_runt 86 to 122, logic_bench 23.
+
+The run at 4c9c2e0, after the gate bench's two sweeps took one deck builder and the logic bench's outage cases one task, was green in 1653 s (spec check 921 s, faults check 697 s), with every row's figure equal to the run at 6796b3e (values.csv the same line for line) and the four faults caught with the same figures.
 
 The machine sets most of this. It carries the same label as the machine of the run at 47c61af (eight AMD EPYC cores), but alone on it the loop bench at tt_027C_1v80 on the cells of 89b46db took 298.7 s (ten cycles 263.4 s, settling run 192.2 s, `--out build/me/loop_tt`) against 577 s there. Nothing in the benches shortens them since that run: the divider bench now runs two workers, the gate bench adds its reset sweep, and the fit's divider search takes 11 s more. So the 45 minutes are met on this machine with a third to spare, and the spec check and the faults check still end with the loop benches. Scaled by the loop bench's time alone, a machine like that of the run at 47c61af would take about 3260 s, which is an estimate and was not run. The ideas above (the train placed just after the release, now that the pump keeps its bias, and a shorter settling tail) are not built.
 
