@@ -82,3 +82,16 @@ def test_model_start_refuses_a_rate_outside_the_table():
 def test_model_start_refuses_a_table_that_does_not_rise():
     with pytest.raises(measure.MeasureError, match="does not rise"):
         full.model_start([(0.72, 1.25e9), (1.08, 0.95e9)], 1.1e9)
+
+
+# PREAMBLE
+
+def test_preamble_takes_the_includes_that_the_ring_tuning_passes(tmp_path):
+    corner = object.__new__(full.Corner)
+    corner.bench, corner.name, corner.header, corner.folder = "loop", "tt_027C_1v80", tmp_path / "header.spice", tmp_path
+    whole = corner.preamble("whole loop")
+    assert f'.include "{tmp_path / "netlist.spice"}"' in whole
+    assert f'.include "{ROOT / "cells/lahfwd.spice"}"' in whole
+    assert corner.preamble("whole loop", None) == whole
+    named = corner.preamble("ring tuning", [tmp_path / "ring.spice"])
+    assert f'.include "{tmp_path / "ring.spice"}"' in named and "netlist.spice" not in named

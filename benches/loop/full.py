@@ -42,8 +42,10 @@ class Corner(bench.Corner):
             text += "\n" + (ROOT / "benches/loop/standins.spice").read_text()
         (self.folder / "netlist.spice").write_text(text)
 
-    def preamble(self, title):
-        return super().preamble(title, [self.folder / "netlist.spice", ROOT / "cells/lahfwd.spice"])
+    def preamble(self, title, includes=None):
+        if includes is None:
+            includes = [self.folder / "netlist.spice", ROOT / "cells/lahfwd.spice"]
+        return super().preamble(title, includes)
 
 
 def _without(text, names):
