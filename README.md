@@ -32,6 +32,8 @@ bias ──► pump unit current, vpre                    codes and controls ─
 | gate_en | in | high lets clk_out run, synchronised to the ring inside the gate |
 | rst_n | in | low stops clk_out from the next ck fall through the gate's synchroniser, at any phase of the ring; with the ring stopped it must be held low for at least 14 ns |
 
+The IP's symbol for xschem is `xschem/lahfwd.sym`, with its pins in the port order of `cells/lahfwd.spice`. It netlists as a plain call of the subcircuit, so the netlist must include `cells/lahfwd.spice`, every cell it calls and `.param wire_scale=1`. `xschem/lahfwd_example.sch` places the IP with its 1.8 V supply, the 50 MHz reference through 50 Ohm and the 100 fF load on clk_out, and ties the codes for N = 24 with band 3 and pump code 2 where the logic would drive them. xschem finds the symbol when it is started in `xschem/` or when that folder is on `XSCHEM_LIBRARY_PATH`. `tests/test_xschem.py` netlists the example in batch and runs its operating point at tt.
+
 ## Control logic
 
 The logic is synthesisable SystemVerilog in `rtl/`, one module a file. A sequencer on ref_in steps through IDLE, BIAS, BAND (binary band search by counting fb edges against the reference), KVCO (counts at 0.40 and 0.60 VDD), TRIM (pump code from the count difference), CLOSE and LOCKED, with HOLD after a loss of reference and FAIL when calibration cannot succeed. A loss-of-reference detector on fb freezes the pump, holds the phase detector in reset, asserts the preset and gates the output without waiting for the reference domain. It learns how fast fb runs against the reference from its own samples, so it flags a lost reference within 8 reference periods in every state. While the flag is raised, lock_o and the status lock bit read 0 and the status lor bit reads 1. `doc/notes/logic.md` has the state table and the timing.
@@ -101,7 +103,7 @@ Both loop runs use a reference at exactly 50.000 MHz. The settling run starts wh
 
 ## Set-up
 
-The project needs ngspice, Verilator, Icarus Verilog, Magic and Netgen, Python 3 with numpy and pytest, the SKY130 PDK under `$PDK_ROOT`, and the `signoff` command of its machine image. Two commands do the whole set-up on a fresh machine: the first runs the main job, the sign-off of both configurations, and the second runs the tests.
+The project needs ngspice, xschem, Verilator, Icarus Verilog, Magic and Netgen, Python 3 with numpy and pytest, the SKY130 PDK under `$PDK_ROOT`, and the `signoff` command of its machine image. Two commands do the whole set-up on a fresh machine: the first runs the main job, the sign-off of both configurations, and the second runs the tests.
 
 ```
 make signoff
@@ -136,4 +138,5 @@ Five planted faults are patches that signoff applies to a copy: a missing contac
 | `tests/` | tests of the measurements and planted faults, with their inputs in `tests/cases/` |
 | `layout/` | the ring's layout script for Magic |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `xschem/` | the IP's symbol and an example schematic for integrators |
 | `doc/` | the design review table, design notes and plots with their generators |
