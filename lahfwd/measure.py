@@ -163,3 +163,44 @@ def toggles(edges, start, stop, frequency, tolerance):
     counted = int(np.count_nonzero((edges >= start) & (edges < stop)))
     expected = frequency * (stop - start)
     return counted, abs(counted - expected) <= tolerance * expected
+
+
+# DUTY CYCLE
+
+def duty_cycle(time, value, level, start, stop, least=3, spread=0.25):
+    """High time over period of a clock at level, over the whole periods in [start, stop] (see edge_duty)."""
+    if not (math.isfinite(level) and math.isfinite(start) and math.isfinite(stop) and start < stop):
+        raise MeasureError(f"the level {level!r} and the window {start!r} to {stop!r} s must be finite and in order")
+    time, value = _trace(time, value)
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"the window {start:g} to {stop:g} s is not inside the run")
+    return edge_duty(crossings(time, value, level, "rise"), crossings(time, value, level, "fall"), start, stop,
+                     least, spread)
+
+
+def edge_duty(rises, falls, start, stop, least=3, spread=0.25):
+    """High time over period from rising and falling crossings, over the whole periods in [start, stop].
+
+    A period runs from one rising crossing in the window to the next and must
+    hold exactly one falling crossing. The figure is the high time of all
+    those periods over their length. Fewer than least periods, a period
+    without its falling edge or with two, or a period more than spread away
+    from the median (a lost pulse or a glitch) fail.
+    """
+    rises = _edges(rises, "rising crossings")
+    falls = _edges(falls, "falling crossings")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < least + 1:
+        raise MeasureError(f"the window holds {max(rises.size - 1, 0)} whole periods, and the duty cycle needs {least}")
+    falls = falls[(falls > rises[0]) & (falls < rises[-1])]
+    held = np.bincount(np.searchsorted(rises, falls), minlength=rises.size)[1:]
+    if np.any(held != 1):
+        lacking = int(np.argmax(held != 1))
+        raise MeasureError(f"the period from {rises[lacking]:.6g} s holds {held[lacking]} falling crossings, not one, "
+                           f"so an edge is missing")
+    periods = np.diff(rises)
+    middle = np.median(periods)
+    if np.any(np.abs(periods / middle - 1) > spread):
+        raise MeasureError(f"the periods run from {periods.min():.4g} to {periods.max():.4g} s, more than "
+                           f"{spread * 100:.0f}% from their median of {middle:.4g} s")
+    return float(np.sum(falls - rises[:-1]) / (rises[-1] - rises[0]))

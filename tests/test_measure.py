@@ -194,3 +194,108 @@ def test_toggles_count_the_output():
     assert measure.toggles(edges, 1e-6, 2e-6, 1.2e9, 0.02) == (1200, True)
     assert measure.toggles(edges[::2], 1e-6, 2e-6, 1.2e9, 0.02)[1] is False
     assert measure.toggles([], 1e-6, 2e-6, 1.2e9, 0.02) == (0, False)
+
+
+# DUTY CYCLE
+
+def clock(duty, frequency=1.2e9, cycles=30, rise=40e-12, fall=70e-12, vdd=1.8, skip=(), step=1e-12):
+    """A clock sampled every step, high for duty of each period at vdd/2, with ramps of rise and fall.
+
+    Periods listed in skip lose their falling edge and the next rising edge, so the clock stays high.
+    """
+    period = 1 / frequency
+    corners_time, corners_value = [0.0], [0.0]
+    for index in range(cycles):
+        begin = (index + 0.5) * period
+        if index in skip:
+            continue
+        if not corners_value[-1]:
+            corners_time += [begin - rise / 2, begin + rise / 2]
+            corners_value += [0.0, vdd]
+        end = begin + duty * period
+        if index + 1 not in skip:
+            corners_time += [end - fall / 2, end + fall / 2]
+            corners_value += [vdd, 0.0]
+    corners_time.append((cycles + 1) * period)
+    corners_value.append(corners_value[-1])
+    time = np.arange(0, corners_time[-1], step)
+    return time, np.interp(time, corners_time, corners_value)
+
+
+@pytest.mark.parametrize("duty", [0.40, 0.60, 0.5318])
+def test_duty_cycle_known_answers(duty):
+    time, value = clock(duty)
+    assert measure.duty_cycle(time, value, 0.9, 2e-9, 24e-9) == pytest.approx(duty, abs=2e-4)
+
+
+def test_duty_cycle_reads_the_high_phase_and_not_the_low():
+    time, value = clock(0.40)
+    assert measure.duty_cycle(time, 1.8 - value, 0.9, 2e-9, 24e-9) == pytest.approx(0.60, abs=2e-4)
+
+
+def test_duty_cycle_follows_the_threshold_on_slow_edges():
+    # A 200 ps rise and a 100 ps fall: at a tenth of the supply the high phase gains 80 ps and 40 ps
+    time, value = clock(0.5, frequency=1e9, rise=200e-12, fall=100e-12)
+    assert measure.duty_cycle(time, value, 0.9, 2e-9, 24e-9) == pytest.approx(0.5, abs=2e-4)
+    assert measure.duty_cycle(time, value, 0.18, 2e-9, 24e-9) == pytest.approx(0.62, abs=2e-4)
+
+
+def test_duty_cycle_counts_whole_periods_only():
+    time, value = clock(0.40)
+    # the window opens and closes mid-phase, which must not change the answer
+    for start, stop in [(2.1e-9, 20.3e-9), (2.5e-9, 20.6e-9)]:
+        assert measure.duty_cycle(time, value, 0.9, start, stop) == pytest.approx(0.40, abs=2e-4)
+
+
+def test_edge_duty_known_answer_and_a_missing_edge_in_either_list():
+    rises = np.arange(12) * 1e-9
+    falls = rises + 0.4e-9
+    assert measure.edge_duty(rises, falls, 0, 11e-9) == pytest.approx(0.4)
+    with pytest.raises(MeasureError, match="missing"):
+        measure.edge_duty(rises, np.delete(falls, 5), 0, 11e-9)
+    with pytest.raises(MeasureError, match="missing"):
+        measure.edge_duty(np.delete(rises, 5), falls, 0, 11e-9)
+
+
+def test_edge_duty_fails_on_garbled_edges():
+    rises = np.arange(12) * 1e-9
+    with pytest.raises(MeasureError):
+        measure.edge_duty(rises[::-1], rises + 0.4e-9, 0, 11e-9)
+    with pytest.raises(MeasureError):
+        measure.edge_duty(rises, np.where(rises > 5e-9, np.nan, rises + 0.4e-9), 0, 11e-9)
+
+
+def test_duty_cycle_fails_on_a_glitch():
+    time, value = clock(0.40)
+    # a dip through the threshold inside one high phase
+    dip = (time > 10.5e-9) & (time < 10.55e-9)
+    value = np.where(dip, 0.0, value)
+    with pytest.raises(MeasureError, match="median"):
+        measure.duty_cycle(time, value, 0.9, 2e-9, 24e-9)
+
+
+def test_duty_cycle_fails_on_a_lost_pulse():
+    time, value = clock(0.40, skip=(12,))
+    with pytest.raises(MeasureError, match="median"):
+        measure.duty_cycle(time, value, 0.9, 2e-9, 24e-9)
+
+
+def test_duty_cycle_needs_enough_periods():
+    time, value = clock(0.40)
+    with pytest.raises(MeasureError, match="whole periods"):
+        measure.duty_cycle(time, value, 0.9, 2e-9, 4.5e-9)
+    with pytest.raises(MeasureError, match="whole periods"):
+        measure.duty_cycle(time, np.zeros_like(value), 0.9, 2e-9, 24e-9)
+
+
+@pytest.mark.parametrize("time, value, level, start, stop", [
+    ([0, 1e-9, 2e-9], [0, 1.8], 0.9, 0, 2e-9),
+    ([0, 2e-9, 1e-9], [0, 1.8, 0], 0.9, 0, 1e-9),
+    ([0, 1e-9, 2e-9], [0, np.nan, 0], 0.9, 0, 2e-9),
+    ([0, 1e-9, 2e-9], [0, 1.8, 0], np.nan, 0, 2e-9),
+    ([0, 1e-9, 2e-9], [0, 1.8, 0], 0.9, 1e-9, 0.5e-9),
+    ([0, 1e-9, 2e-9], [0, 1.8, 0], 0.9, 0, 3e-9),
+])
+def test_duty_cycle_fails_on_garbled_input(time, value, level, start, stop):
+    with pytest.raises(MeasureError):
+        measure.duty_cycle(time, value, level, start, stop)
