@@ -361,7 +361,7 @@ def _held_run(ring_time):
     table = {"time": time, "v(xip.ck)": ck, "v(fb)": fb, "v(pfd_rst)": np.where(time < release, 1.8, 0.0),
              "v(xip.vctrl)": np.full(time.size, 0.99), "v(xip.xlpf.zero)": np.full(time.size, 0.99)}
     text = f"last_edge_s = {last:.10e}\nhold_2 = 9.9200000000e-01\n"
-    return text, 600.0, table, planned, 0.990
+    return text, 600.0, table, planned, 0.990, []
 
 
 @pytest.mark.parametrize("ring_time", [1 / 1.1970e9, 1 / 1.2030e9, 1 / 1.134e9])
@@ -375,3 +375,90 @@ def test_ten_cycles_go_on_inside_the_tolerance(ring_time):
     # the frequency check passes, and the run's own train figures are the next thing the bench asks for
     with pytest.raises(spice.SimulationError, match="lacks train_first_s"):
         loop.ten_cycle_figures(type("C", (), {"vdd": 1.8})(), _held_run(ring_time), None)
+
+
+# POWER BY BLOCK
+
+CASES = ROOT / "tests/cases"
+
+
+def test_metered_ip_is_the_ip_line_for_line_apart_from_its_meters():
+    original = loop.IP_CELL.read_text()
+    copy, meters = loop.metered(original)
+    names = [column[len("i(v.xip.vmeter_"):-1] for column, _ in meters]
+    kept = [line for line in copy.split("\n") if not line.startswith("vmeter_")]
+    for name in names:
+        kept = [line.replace(f" vdd_{name} ", " vdd ") for line in kept]
+    assert kept == original.split("\n")
+    assert len(copy.split("\n")) == len(original.split("\n")) + len(meters)
+    assert sorted(names) == ["bias", "buf", "counter", "cp", "gate", "pfd", "presc", "retime", "vco"]
+    assert {group for _, group in meters} == set(loop.BLOCKS)
+    # each meter sits right after its own instance
+    lines = copy.split("\n")
+    for name in names:
+        meter = lines.index(f"vmeter_{name} vdd vdd_{name} 0")
+        assert lines[meter - 1].startswith(f"x{name} vdd_{name} vss ")
+
+
+def test_metered_ip_fails_on_a_block_outside_the_groups_or_a_missing_one():
+    with pytest.raises(spice.SimulationError, match="xspare"):
+        loop.metered((CASES / "ip_unmetered_block.spice").read_text())
+    with pytest.raises(spice.SimulationError, match="no ckgate"):
+        loop.metered((CASES / "ip_without_gate.spice").read_text())
+
+
+def test_meters_add_up_to_the_supply_in_ngspice(tmp_path):
+    # Every cell is a resistor from vdd to vss, so each block draws vdd^2/R
+    copy, meters = loop.metered(loop.IP_CELL.read_text())
+    (tmp_path / "ip.spice").write_text(copy)
+    columns = ["i(vdd)"] + [column for column, _ in meters]
+    deck = "\n".join([
+        "metered ip",
+        ".param wire_scale=1",
+        f'.include "{CASES / "ip_resistor_cells.spice"}"',
+        '.include "ip.spice"',
+        "vdd vdd 0 1.8",
+        "xip vdd 0 ref_in clk_out fb band3 band2 band1 band0 icp2 icp1 icp0 p2 p1 p0 s1 s0 bypass frz pre vsel1 "
+        "vsel0 bias_en pfd_rst gate_en rst_n lahfwd",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {' '.join(columns)}",
+        "tran 1n 10n",
+        f"wrdata ip.txt {' '.join(columns)}",
+        ".endc",
+        ".end",
+        "",
+    ])
+    spice.run(deck, tmp_path, "ip", timeout=60)
+    table = spice.read_table(tmp_path / "ip.txt", columns)
+    powers = loop.block_powers(table, meters, 1.8, 2e-9, 8e-9)
+    squared = 1.8 ** 2
+    expected = {"ring": squared / 1e3, "buffer": squared / 2e3, "divider": squared * (1 / 4e3 + 1 / 8e3 + 1 / 16e3),
+                "pump": squared * (1 / 12e3 + 1 / 3e3 + 1 / 6e3), "gate": squared / 5e3}
+    for group, power in expected.items():
+        assert powers[group] == pytest.approx(power, rel=1e-3)
+    drawn = measure.average_power(table["time"], table["i(vdd)"], 1.8, 2e-9, 8e-9)
+    assert loop.check_blocks(powers, drawn) == pytest.approx(drawn, rel=1e-4)
+
+
+def test_block_powers_follow_each_meter_in_time():
+    time = np.linspace(0, 10e-9, 1001)
+    table = {"time": time, "a": np.where(time < 5e-9, 1e-3, 3e-3), "b": np.full(time.size, 0.5e-3)}
+    powers = loop.block_powers(table, [("a", "ring"), ("b", "gate")], 1.8, 5e-9, 10e-9)
+    assert powers["ring"] == pytest.approx(5.4e-3, rel=1e-3)
+    assert powers["gate"] == pytest.approx(0.9e-3)
+    assert powers["pump"] == 0.0
+    assert loop.block_powers(table, [("a", "ring")], 1.8, 0, 5e-9)["ring"] == pytest.approx(1.8e-3, rel=1e-2)
+
+
+@pytest.mark.parametrize("blocks, drawn", [((1.0e-3, 2.0e-3), 3.0e-3), ((2.0e-3, 1.0e-3), 3.01e-3), ((1.0e-3, 2.0e-3), 2.99e-3)])
+def test_block_sum_inside_the_tolerance_passes(blocks, drawn):
+    assert loop.check_blocks(dict(zip(("ring", "gate"), blocks)), drawn) == pytest.approx(3.0e-3)
+
+
+@pytest.mark.parametrize("blocks, drawn", [((1.0e-3, 2.0e-3), 3.1e-3), ((2.0e-3, 1.0e-3), 2.9e-3), ((1.0e-3, 2.0e-3), 6.0e-3),
+                                           ((0.0, 0.0), 0.0), ((1.0e-3, 2.0e-3), float("nan"))])
+def test_block_sum_outside_the_tolerance_fails(blocks, drawn):
+    with pytest.raises(measure.MeasureError, match="apart"):
+        loop.check_blocks(dict(zip(("ring", "gate"), blocks)), drawn)

@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import resource
 import sys
 import time
@@ -56,7 +57,7 @@ MAX_STEP = 200e-12
 TEN_CYCLES = 10
 CYCLE_STEP = 400e-12
 STEP_CYCLES = (8, 9)           # late, then early, once the pump has settled
-POWER_CYCLES = 5
+POWER_CYCLES = 5               # power, power by block and clk_out's duty cycle are all read over these
 HELD_WINDOW = 20e-9            # ck periods and vctrl read before the release
 HELD_GUARD = 1e-9              # left out before the release
 RELEASE_CLEARANCE = 2e-9      # the first reference edge after the release, at least
@@ -70,6 +71,17 @@ SECANT_HOLD = 1e-3             # V, the least hold change from which a correctio
 DRIFT_GAP = 2e-9               # after the last correction, before the early drift window
 FB_LEAD = 0.5e-9               # of the fb edge before the last burst edge
 BAND_SETTLING = 20e-9          # from the manual-codes write to the first correction window, the ring's period settling
+
+# POWER BY BLOCK
+BLOCKS = {
+    "ring": ("vco",),
+    "buffer": ("vcobuf",),
+    "divider": ("presc", "counter", "retime"),
+    "pump": ("pfd", "cp", "lpf", "bias"),
+    "gate": ("ckgate",),
+}
+BLOCK_AGREEMENT = 0.005        # the blocks' sum against power_mw, as a share of it
+IP_CELL = ROOT / "cells/lahfwd.spice"
 
 # REGISTER PROGRAM
 RESET_EDGES = 2                # reset synchroniser
@@ -402,8 +414,9 @@ def hold_corrections(times, half, estimate, gain, step, bound):
     return "\n".join(lines)
 
 
-def cycles_deck(corner, tuning, code, library, bypass, latency, offsets, name):
-    """The whole IP from its operating point in IDLE with vctrl held near 24 x 50 MHz, in one run (cycles.sp)."""
+def cycles_deck(corner, tuning, code, library, bypass, latency, offsets, name, ip, saved):
+    """The whole IP (the subcircuit file ip) from its operating point in IDLE with vctrl held near 24 x 50 MHz, in one
+    run (cycles.sp), writing the columns saved."""
     sequence = program(tuning, code, bypass, latency)
     edges = burst(sequence)
     # The ring runs the lock band only from the write of manual codes, the third write of the burst.
@@ -418,14 +431,14 @@ def cycles_deck(corner, tuning, code, library, bypass, latency, offsets, name):
     # The run stops itself at the end of the train; this bound only has to lie beyond it.
     bound = edges[-1] + 2 * BURST_PERIOD + RELEASE_CLEARANCE + (TEN_CYCLES + 3) * REFERENCE_PERIOD
     deck = settle.fill((HERE / "cycles.sp").read_text(), {
-        "preamble": corner.preamble(name.replace("_", " "), [corner.netlist, ROOT / "cells/lahfwd.spice"]),
+        "preamble": corner.preamble(name.replace("_", " "), [corner.netlist, ip]),
         "reference": settle.reference_points(edges[:-1], corner.vdd), "reference_ohms": REFERENCE_OHMS,
         "last": last_pulse(corner.vdd), "last_edge_ns": f"{edges[-1] * 1e9:.6f}", "last_edge": f"{edges[-1]:.6e}",
         "fb_lead": f"{FB_LEAD:g}", "fb_lead_ns": f"{FB_LEAD * 1e9:g}", "last_pause": f"{CORRECTIONS[-1]:g}",
         "train": settle.train_expression(offsets, corner.vdd), "period_ns": f"{REFERENCE_PERIOD * 1e9:.6f}",
         "output_load": OUTPUT_LOAD, "logic": "\n".join(logic_lines(corner, library, sequence, edges, CYCLE_OUTPUTS)),
         "ring_node": ring.RING_NODE, "hold": f"{hold:.6f}", "preset": f"{tuning['preset']:.5f}",
-        "hold_ohms": f"{HOLD_OHMS:g}", "saved": " ".join(CYCLE_COLUMNS),
+        "hold_ohms": f"{HOLD_OHMS:g}", "saved": " ".join(saved),
         "corrections": hold_corrections(CORRECTIONS, f"{corner.vdd / 2:.4f}", estimate, gain, step, bound),
         "half": f"{corner.vdd / 2:.4f}", "armed": f"{IDLE_HOLD:g}", "armed_ns": f"{IDLE_HOLD * 1e9:g}",
         "held_window": f"{HELD_WINDOW:g}", "held_window_ns": f"{HELD_WINDOW * 1e9:g}", "ratio": RATIO,
@@ -510,7 +523,64 @@ def reference_rate(edges):
     return (STEP_CYCLES[0] - 1) / float(edges[STEP_CYCLES[0] - 1] - edges[0])
 
 
-def cycle_figures(corner, table, train, offsets, period, window, held):
+# POWER BY BLOCK
+
+def metered(text, blocks=BLOCKS):
+    """The IP's subcircuit with the supply of every block instance through its own 0 V source.
+
+    Returns the text and, for each meter, its current's column (as the whole IP's instance xip gives it) and its group
+    in blocks. An instance named xNAME draws from vdd_NAME through vmeter_NAME, placed on the line after it, so every
+    other line stays as it was. Every instance on vdd must belong to a group, and every cell of a group must be placed.
+    """
+    groups = {cell: group for group, cells in blocks.items() for cell in cells}
+    lines, meters, placed = [], [], set()
+    for line in text.split("\n"):
+        lines.append(line)
+        words = line.split("$")[0].split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        cell, nodes = words[-1], words[1:-1]
+        if cell not in groups:
+            if "vdd" in nodes:
+                raise spice.SimulationError(f"{words[0]} ({cell}) draws from vdd but belongs to no block group")
+            continue
+        if cell in placed:
+            raise spice.SimulationError(f"{cell} is placed twice in the IP, and its groups' meters assume once")
+        placed.add(cell)
+        if "vdd" not in nodes:
+            continue
+        if nodes.count("vdd") != 1:
+            raise spice.SimulationError(f"{words[0]} has vdd on {nodes.count('vdd')} of its nodes, not one")
+        name = words[0][1:]
+        supply = f"vdd_{name}"
+        if supply in text.split():
+            raise spice.SimulationError(f"the IP already has a node {supply}")
+        lines[-1] = re.sub(r"(?<=\s)vdd(?=\s)", supply, line, count=1)
+        lines.append(f"vmeter_{name} vdd {supply} 0")
+        meters.append((f"i(v.xip.vmeter_{name})", groups[cell]))
+    if missing := sorted(set(groups) - placed):
+        raise spice.SimulationError(f"the IP places no {', '.join(missing)}")
+    return "\n".join(lines), meters
+
+
+def block_powers(table, meters, vdd, start, stop):
+    """Mean power of each group of meters over [start, stop] (W), in the order of BLOCKS."""
+    powers = dict.fromkeys(BLOCKS, 0.0)
+    for column, group in meters:
+        powers[group] += vdd * measure.mean(table["time"], table[column], start, stop)
+    return powers
+
+
+def check_blocks(powers, drawn, tolerance=BLOCK_AGREEMENT):
+    """The block powers must add up to the supply's own within tolerance of it."""
+    total = sum(powers.values())
+    if not (drawn > 0 and abs(total - drawn) <= tolerance * drawn):
+        raise measure.MeasureError(f"the blocks draw {total * 1e3:.4f} mW together and the supply gives "
+                                   f"{drawn * 1e3:.4f} mW, more than {tolerance * 100:g}% apart")
+    return total
+
+
+def cycle_figures(corner, table, train, offsets, period, window, held, meters):
     half = corner.vdd / 2
     time = table["time"]
     begin, end = train[0] - period / 2, min(train[-1] + period / 2, time[-1])
@@ -559,7 +629,19 @@ def cycle_figures(corner, table, train, offsets, period, window, held):
                                        f"{rate * (end - settled):.0f}, so power_mw ({drawn:.2f} mW) is withheld")
         out["power_mw"] = drawn
 
-    for step in (counts, corrections, margin, power):
+    def blocks():
+        if "power_mw" not in out:
+            raise measure.MeasureError("power_mw was withheld, so the power by block is too")
+        powers = block_powers(table, meters, corner.vdd, settled, end)
+        check_blocks(powers, out["power_mw"] * 1e-3)
+        out.update({f"power_{group}_mw": power * 1e3 for group, power in powers.items()})
+
+    def duty():
+        if "power_mw" not in out:
+            raise measure.MeasureError("clk_out does not run at the locked rate in the power window")
+        out["clk_out_duty_pct"] = measure.duty_cycle(time, table["v(clk_out)"], half, settled, end) * 100
+
+    for step in (counts, corrections, margin, power, blocks, duty):
         try:
             step()
         except measure.MeasureError as error:
@@ -595,11 +677,18 @@ def placed_train(text, start):
 
 
 def ten_cycles(corner, tuning, code, library, bypass, latency):
-    """The whole IP held near 24 x 50 MHz in IDLE, the held ring read at the release, then the ten cycles."""
+    """The whole IP held near 24 x 50 MHz in IDLE, the held ring read at the release, then the ten cycles.
+
+    The IP is the metered copy of cells/lahfwd.spice, written into the run folder.
+    """
     _, offsets = reference_train(0.0)
-    deck, last, hold = cycles_deck(corner, tuning, code, library, bypass, latency, offsets, "cycles")
+    ip, meters = metered(IP_CELL.read_text())
+    (corner.folder / "lahfwd_metered.spice").write_text(ip)
+    columns = CYCLE_COLUMNS + [column for column, _ in meters]
+    deck, last, hold = cycles_deck(corner, tuning, code, library, bypass, latency, offsets, "cycles",
+                                   corner.folder / "lahfwd_metered.spice", columns)
     text, _, wall = spice.run(deck, corner.folder, "cycles", timeout=3600)
-    return text, wall, spice.read_table(corner.folder / "cycles.txt", CYCLE_COLUMNS), last, hold
+    return text, wall, spice.read_table(corner.folder / "cycles.txt", columns), last, hold, meters
 
 
 class OffFrequency(measure.MeasureError):
@@ -608,7 +697,7 @@ class OffFrequency(measure.MeasureError):
 
 def ten_cycle_figures(corner, ran, window):
     """Figures of the ten cycles, the detector errors and the held start, from the run's log and table."""
-    text, wall, table, planned, hold = ran
+    text, wall, table, planned, hold, meters = ran
     last = placed_last_edge(text, table, corner.vdd, planned)
     release = released(table, corner.vdd, last)
     start = held_start(table, corner.vdd, release)
@@ -633,7 +722,7 @@ def ten_cycle_figures(corner, ran, window):
     start["reference"] = reference_rate(reference)
     if abs(start["reference"] / REFERENCE - 1) > 1e-4:
         raise measure.MeasureError(f"the train runs at {start['reference'] / 1e6:.4f} MHz, not {REFERENCE / 1e6:g}")
-    out.update(cycle_figures(corner, table, train, offsets, REFERENCE_PERIOD, window, start["held"]))
+    out.update(cycle_figures(corner, table, train, offsets, REFERENCE_PERIOD, window, start["held"], meters))
     errors = measure.phase_errors(reference, measure.crossings(table["time"], table["v(fb)"], half, "rise"))
     np.savetxt(corner.folder / "cycles_errors.txt", np.column_stack([reference, errors]), header="reference_edge_s phase_error_s")
     return out, errors, start
@@ -773,6 +862,10 @@ def main():
         if settled.pop("failed", False):
             failures.append("the settling run gave no figures")
         figures.update(settled)
+        if "clk_out_duty_pct" not in figures:
+            failures.append("clk_out's duty cycle was not measured")
+        if "power_ring_mw" not in figures:
+            failures.append("the power by block was not measured")
 
     if parameters is not None and start is not None:
         try:
