@@ -397,3 +397,106 @@ def test_power_up_fails_when_out_never_starts():
     with pytest.raises(MeasureError):
         bench.power_up_runts(Corner, power_up_table(dead=True))
 
+
+
+# DUTY CYCLE ON THE RING
+
+@pytest.mark.parametrize("scan, bands", [
+    ([1.50e9, 1.31e9, 1.18e9, 1.02e9, 0.83e9, 0.76e9], [2, 4]),
+    ([1.50e9, 1.31e9, 1.22e9, 1.02e9, 0.79e9, 0.70e9], [2, 4]),
+    ([1.50e9, 1.25e9, 1.17e9, 1.02e9, 0.79e9, 0.70e9], [2, 4]),
+    ([1.50e9, 1.23e9, 1.16e9, 0.84e9, 0.77e9, 0.0], [1, 4]),
+])
+def test_nearest_bands_take_the_nearer_of_each_pair_in_either_order(scan, bands):
+    assert bench.nearest_bands(scan, (1.2e9, 0.8e9)) == bands
+
+
+@pytest.mark.parametrize("scan", [[1.2e9], [1.2e9, np.nan], [[1.2e9, 0.8e9]]])
+def test_nearest_bands_fail_on_a_garbled_scan(scan):
+    with pytest.raises(MeasureError):
+        bench.nearest_bands(scan, (1.2e9,))
+
+
+def test_tuned_vctrl_interpolates_the_curve():
+    volts = np.array([0.0, 0.54, 0.72, 0.9, 1.08, 1.8])
+    curve = np.array([0.6e9, 0.9e9, 1.0e9, 1.1e9, 1.2e9, 1.4e9])
+    assert bench.tuned_vctrl(volts, curve, 1.15e9) == pytest.approx(0.99)
+    assert bench.tuned_vctrl(volts, curve, 0.8e9) == pytest.approx(0.36)
+
+
+@pytest.mark.parametrize("curve, target", [
+    ([0.9e9, 1.0e9, 1.1e9], 1.2e9),
+    ([0.9e9, 1.0e9, 1.1e9], 0.8e9),
+    ([0.9e9, 1.1e9, 1.0e9], 1.05e9),
+])
+def test_tuned_vctrl_fails_out_of_reach_or_off_a_rising_curve(curve, target):
+    with pytest.raises(MeasureError):
+        bench.tuned_vctrl([0.5, 0.9, 1.3], curve, target)
+
+
+def duty_table(frequency, duty, ck_frequency=None, stop=40e-9, drop=None):
+    """ck at ck_frequency and out at frequency with the given duty, both with 20 ps edges; drop leaves out one out pulse."""
+    grid = np.arange(0, stop, TICK)
+    ck_period = 1 / (ck_frequency or frequency)
+    ck_rises = np.arange(0.3e-9, stop - ck_period, ck_period)
+    period = 1 / frequency
+    rises = np.arange(0.5e-9, stop - period, period)
+    if drop is not None:
+        rises = np.delete(rises, drop)
+    return {"time": grid, "v(ck)": ramp(grid, ck_rises, ck_rises + ck_period / 2),
+            "v(out)": ramp(grid, rises, rises + duty * period)}
+
+
+@pytest.mark.parametrize("frequency, duty", [(1.2e9, 0.5318), (1.2e9, 0.45), (0.8e9, 0.55), (1.19e9, 0.40)])
+def test_duty_figures_known_answers(frequency, duty):
+    target = 1.2e9 if frequency > 1e9 else 0.8e9
+    reached, found = bench.duty_figures(Corner, duty_table(frequency, duty), target)
+    assert reached == pytest.approx(frequency, rel=1e-4)
+    assert found == pytest.approx(duty, abs=5e-4)
+
+
+@pytest.mark.parametrize("frequency", [1.18e9 * 0.99, 1.23e9 * 1.01])
+def test_duty_run_off_its_target_fails(frequency):
+    with pytest.raises(MeasureError, match="more than 2%"):
+        bench.duty_figures(Corner, duty_table(frequency, 0.5), 1.2e9)
+
+
+def test_duty_run_fails_when_out_misses_a_ck_pulse():
+    with pytest.raises(MeasureError, match="not passing"):
+        bench.duty_figures(Corner, duty_table(1.2e9, 0.5, drop=30), 1.2e9)
+    with pytest.raises(MeasureError, match="not passing"):
+        bench.duty_figures(Corner, duty_table(0.6e9, 0.5, ck_frequency=1.2e9), 1.2e9)
+
+
+def test_duty_run_fails_without_a_clock():
+    table = duty_table(1.2e9, 0.5)
+    table["v(out)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError, match="rising edges"):
+        bench.duty_figures(Corner, table, 1.2e9)
+
+
+class RingCorner:
+    vdd = VDD
+    name = "nokit_corner"
+    netlist = Path("cells.spice")
+
+    @staticmethod
+    def preamble(title, includes):
+        return f"lahfwd gate bench, {title}"
+
+
+def test_duty_deck_runs_each_setting_with_its_band_and_vctrl():
+    deck = bench.duty_deck(RingCorner, [(5, 0.9512), (12, 1.1034)])
+    lines = deck.split("\n")
+    first, second = lines.index("wrdata duty0.txt v(ck) v(out)"), lines.index("wrdata duty1.txt v(ck) v(out)")
+    assert first < second
+    assert "alterparam duty_vctrl = 0.951200" in lines[:first]
+    assert "alterparam duty_vctrl = 1.103400" in lines[first:second]
+    # band 5 is 0101 and band 12 is 1100
+    assert [line for line in lines[:first] if line.startswith("alterparam duty_band")] == [
+        "alterparam duty_band0 = 1", "alterparam duty_band1 = 0", "alterparam duty_band2 = 1", "alterparam duty_band3 = 0"]
+    assert [line for line in lines[first:second] if line.startswith("alterparam duty_band")] == [
+        "alterparam duty_band0 = 0", "alterparam duty_band1 = 0", "alterparam duty_band2 = 1", "alterparam duty_band3 = 1"]
+    assert "rvctrl vctrl_drive vctrl 1000" in lines
+    assert "xgate vdd 0 ck en rst_n out ckgate" in lines
+    assert f"cload out 0 {bench.OUTPUT_LOAD}" in lines

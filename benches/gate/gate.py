@@ -1,4 +1,6 @@
+import copy
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from time import monotonic
 
@@ -7,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from lahfwd import gate, measure, spice  # noqa: E402
+from lahfwd import gate, measure, ring, spice  # noqa: E402
 from lahfwd.bench import Corner  # noqa: E402
 
 FREQUENCIES = (1.2e9, 0.8e9)
@@ -27,6 +29,15 @@ SOURCE_OHMS = 1e3
 OUTPUT_LOAD = "100f"
 DIVIDER_LOAD = "18f"           # prescaler and retiming flop on vcobuf's other branch
 TIMEOUT = 900
+
+# DUTY CYCLE ON THE RING
+BANDS = 16
+BAND_SHARE = 0.50              # vctrl, as a share of VDD, at which the band nearest each target is chosen
+TUNING_SHARES = (0.0, 0.3, 0.40, 0.45, 0.50, 0.55, 0.60, 0.7, 1.0)
+TUNING_RUN = 15e-9
+DUTY_RUN = 40e-9
+DUTY_START = 10e-9             # the gate has opened and the band's switch nodes have settled
+DUTY_TOLERANCE = 0.02          # of the frequency reached against its target
 
 
 def _tag(frequency):
@@ -230,10 +241,130 @@ def power_up_runts(corner, table):
     return stray + runts
 
 
+# DUTY CYCLE ON THE RING
+
+def nearest_bands(frequencies, targets):
+    """For each target, the band whose frequency at BAND_SHARE is nearest to it."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size < 2 or not np.all(np.isfinite(frequencies)):
+        raise measure.MeasureError(f"the band runs gave {frequencies!r}, not a frequency for each band")
+    return [int(np.argmin(np.abs(frequencies - target))) for target in targets]
+
+
+def tuned_vctrl(volts, curve, target):
+    """The vctrl at which a band's curve (increasing over volts) gives target, by linear interpolation."""
+    volts, curve = np.asarray(volts, dtype=float), np.asarray(curve, dtype=float)
+    if volts.shape != curve.shape or volts.size < 2 or np.any(np.diff(volts) <= 0):
+        raise measure.MeasureError("the tuning curve needs matching, increasing vctrl points")
+    if np.any(np.diff(curve) <= 0):
+        raise measure.MeasureError(f"the band does not tune upwards over vctrl: {curve}")
+    if not curve[0] <= target <= curve[-1]:
+        raise measure.MeasureError(f"the band runs from {curve[0] / 1e9:.4f} to {curve[-1] / 1e9:.4f} GHz and can't "
+                                   f"reach {target / 1e9:.4f} GHz")
+    return float(np.interp(target, curve, volts))
+
+
+def duty_deck(corner, settings):
+    """The ring, vcobuf and the gate held open in one session, one transient for each (band, vctrl) setting.
+
+    vctrl and the band bits come from sources through 1 kOhm, and the gate runs from t = 0 with en and rst_n high.
+    """
+    lines = [
+        corner.preamble("duty cycle", [corner.netlist]),
+        ".param duty_vctrl=0.5 duty_band0=0 duty_band1=0 duty_band2=0 duty_band3=0",
+        "vdd vdd 0 {vdd}",
+        "xvco vdd 0 vctrl band3 band2 band1 band0 ring vco",
+        "xbuf vdd 0 ring divider_ck ck vcobuf",
+        f"cdivider divider_ck 0 {DIVIDER_LOAD}",
+        "xgate vdd 0 ck en rst_n out ckgate",
+        f"cload out 0 {OUTPUT_LOAD}",
+        *ring.source("vctrl", "{duty_vctrl}"),
+        *[line for bit in range(4) for line in ring.source(f"band{bit}", f"{{duty_band{bit}*vdd}}")],
+        *ring.source("en", "{vdd}"),
+        *ring.source("rst_n", "{vdd}"),
+        f".ic v(xvco.{ring.RING_NODE})=0",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    step = ring.STEP
+    for index, (band, vctrl) in enumerate(settings):
+        lines += [f"alterparam duty_{bit} = {level}" for bit, level in ring.bits("band", band, 4).items()]
+        lines += [
+            f"alterparam duty_vctrl = {vctrl:.6f}",
+            "reset",
+            "save v(ck) v(out)",
+            f"tran {step:.4e} {DUTY_RUN:.4e} 0 {step:.4e}",
+            f"wrdata duty{index}.txt v(ck) v(out)",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def duty_figures(corner, table, target):
+    """(frequency of out, duty cycle of out) over the window from DUTY_START, with out running at ck's rate.
+
+    A run more than DUTY_TOLERANCE from its target fails.
+    """
+    time, half = table["time"], corner.vdd / 2
+    window = time >= DUTY_START
+    rates = []
+    for column in ("v(ck)", "v(out)"):
+        edges = measure.crossings(time[window], table[column][window], half, "rise")
+        if edges.size < 3:
+            raise measure.MeasureError(f"{column} gave {edges.size} rising edges after {DUTY_START * 1e9:g} ns")
+        rates.append(1 / float(np.mean(measure.periods(edges))))
+    clock, reached = rates
+    if abs(reached / clock - 1) > 1e-3:
+        raise measure.MeasureError(f"out runs at {reached / 1e9:.4f} GHz and ck at {clock / 1e9:.4f} GHz, so the gate "
+                                   f"is not passing every ck pulse")
+    if abs(reached / target - 1) > DUTY_TOLERANCE:
+        raise measure.MeasureError(f"the ring reached {reached / 1e9:.4f} GHz, more than {DUTY_TOLERANCE * 100:g}% from "
+                                   f"{target / 1e9:.1f} GHz")
+    return reached, measure.duty_cycle(time, table["v(out)"], half, DUTY_START, time[-1])
+
+
+def duty_cycles(corner):
+    """{target: (frequency reached, duty cycle)} of out with the ring tuned to each of FREQUENCIES, in its own folder."""
+    corner = copy.copy(corner)
+    corner.folder = corner.folder / "duty"
+    corner.folder.mkdir(exist_ok=True)
+    scan = ring.frequencies(corner, [(band, BAND_SHARE) for band in range(BANDS)], "bands", stop=TUNING_RUN)
+    bands = nearest_bands(scan, FREQUENCIES)
+    runs = [(band, share) for band in bands for share in TUNING_SHARES]
+    curves = ring.frequencies(corner, runs, "tuning", stop=TUNING_RUN).reshape(len(bands), len(TUNING_SHARES))
+    volts = np.array(TUNING_SHARES) * corner.vdd
+    settings = [(band, tuned_vctrl(volts, curve, target)) for band, curve, target in zip(bands, curves, FREQUENCIES)]
+    spice.run(duty_deck(corner, settings), corner.folder, "duty", timeout=TIMEOUT)
+    found = {}
+    for index, ((band, vctrl), target) in enumerate(zip(settings, FREQUENCIES)):
+        table = spice.read_table(corner.folder / f"duty{index}.txt", ["v(ck)", "v(out)"])
+        found[target] = duty_figures(corner, table, target)
+        print(f"duty run at {target / 1e9:.1f} GHz: band {band}, vctrl {vctrl * 1e3:.1f} mV", file=sys.stderr)
+    return found
+
+
 def main():
     corner = Corner("gate")
 
     started = monotonic()
+    # The duty runs take their own worker and folder beside the sweeps
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        tuned = pool.submit(duty_cycles, corner)
+        runts = runt_sweeps(corner, started)
+        if runts is not None:
+            print(f"reset_runt_pulses = {runts[0]}")
+            print(f"runt_pulses = {runts[1]}")
+        duties = tuned.result()
+    for target, (reached, duty) in duties.items():
+        print(f"duty_run_{target / 1e6:.0f}_ghz = {reached / 1e9:.4f}")
+        print(f"clk_out_duty_{target / 1e6:.0f}_pct = {duty * 100:.2f}")
+    print(f"gate bench took {monotonic() - started:.0f} s", file=sys.stderr)
+
+
+def runt_sweeps(corner, started):
+    """(reset_runt_pulses, runt_pulses) from the enable sweep, the reset sweep and the power-up run, or None."""
     spice.run(sweep_deck(corner), corner.folder, "sweep", timeout=TIMEOUT)
     tables = {frequency: spice.read_table(corner.folder / f"sweep_{_tag(frequency)}.txt", ["v(ck)", "v(en)", "v(out)"])
               for frequency in FREQUENCIES}
@@ -242,7 +373,7 @@ def main():
               for frequency in FREQUENCIES}
     spice.run(power_up_deck(corner), corner.folder, "power_up", timeout=TIMEOUT)
     power_up = spice.read_table(corner.folder / "power_up.txt", ["v(vdd)", "v(rst_n)", "v(out)", "v(xgate.clear_late)"])
-    print(f"gate bench took {monotonic() - started:.0f} s", file=sys.stderr)
+    print(f"gate bench sweeps took {monotonic() - started:.0f} s", file=sys.stderr)
 
     try:
         count = sum(sweep_runts(corner, tables[frequency], frequency) for frequency in FREQUENCIES)
@@ -250,14 +381,13 @@ def main():
         count += reset_count + power_up_runts(corner, power_up)
     except measure.MeasureError as error:
         print(f"gate bench: runt_pulses withheld: {error}", file=sys.stderr)
-        return
-    print(f"reset_runt_pulses = {reset_count}")
-    print(f"runt_pulses = {count}")
+        return None
+    return reset_count, count
 
 
 if __name__ == "__main__":
     try:
         main()
-    except spice.SimulationError as error:
+    except (spice.SimulationError, measure.MeasureError) as error:
         print(f"gate bench: {error}", file=sys.stderr)
         sys.exit(1)
