@@ -452,13 +452,57 @@ def test_block_powers_follow_each_meter_in_time():
     assert loop.block_powers(table, [("a", "ring")], 1.8, 0, 5e-9)["ring"] == pytest.approx(1.8e-3, rel=1e-2)
 
 
-@pytest.mark.parametrize("blocks, drawn", [((1.0e-3, 2.0e-3), 3.0e-3), ((2.0e-3, 1.0e-3), 3.01e-3), ((1.0e-3, 2.0e-3), 2.99e-3)])
+@pytest.mark.parametrize("blocks, drawn", [((1.0e-3, 2.0e-3), 3.0e-3), ((2.0e-3, 1.0e-3), 3.002e-3), ((1.0e-3, 2.0e-3), 2.998e-3)])
 def test_block_sum_inside_the_tolerance_passes(blocks, drawn):
     assert loop.check_blocks(dict(zip(("ring", "gate"), blocks)), drawn) == pytest.approx(3.0e-3)
 
 
-@pytest.mark.parametrize("blocks, drawn", [((1.0e-3, 2.0e-3), 3.1e-3), ((2.0e-3, 1.0e-3), 2.9e-3), ((1.0e-3, 2.0e-3), 6.0e-3),
+@pytest.mark.parametrize("blocks, drawn", [((1.0e-3, 2.0e-3), 3.01e-3), ((2.0e-3, 1.0e-3), 2.99e-3), ((1.0e-3, 2.0e-3), 6.0e-3),
                                            ((0.0, 0.0), 0.0), ((1.0e-3, 2.0e-3), float("nan"))])
 def test_block_sum_outside_the_tolerance_fails(blocks, drawn):
     with pytest.raises(measure.MeasureError, match="apart"):
         loop.check_blocks(dict(zip(("ring", "gate"), blocks)), drawn)
+
+
+def _powered_cycles(running=True):
+    """A ten-cycle table whose clk_out runs at 24 x 50 MHz, 40% high before the power window and 53% inside it.
+
+    The ring's meter draws 1 mA throughout and the gate's 0.5 mA before the window and 0.25 mA inside it. Without
+    running, clk_out stops at the start of the power window.
+    """
+    train, offsets = loop.reference_train(30e-9)
+    period = loop.REFERENCE_PERIOD
+    settled = train[-loop.POWER_CYCLES] - period / 2
+    time = np.arange(0, train[-1] + period, 5e-12)
+    clock = 1 / loop.TARGET
+    rises = np.arange(0.2e-9, time[-1] - clock, clock)
+    if not running:
+        rises = rises[rises < settled]
+    high = np.where(rises < settled, 0.40, 0.53) * clock
+    value = np.zeros_like(time)
+    for edge, width in zip(rises, high):
+        value += np.clip((time - edge) / 20e-12 + 0.5, 0, 1) - np.clip((time - edge - width) / 20e-12 + 0.5, 0, 1)
+    ring, gate = np.full(time.size, 1e-3), np.where(time < settled, 0.5e-3, 0.25e-3)
+    flat = np.full(time.size, 0.9)
+    table = {"time": time, "v(fb)": flat, "v(xip.ck)": flat, "v(xip.d)": flat, "v(xip.vctrl)": flat,
+             "v(xip.xlpf.zero)": flat, "v(clk_out)": 1.8 * value, "i(vdd)": -(ring + gate), "ring": ring, "gate": gate}
+    return table, train, offsets
+
+
+def test_ten_cycles_read_the_duty_cycle_and_blocks_over_the_power_window():
+    table, train, offsets = _powered_cycles()
+    out = loop.cycle_figures(type("C", (), {"vdd": 1.8})(), table, train, offsets, loop.REFERENCE_PERIOD, None, 0.9,
+                             [("ring", "ring"), ("gate", "gate")])
+    assert out["power_mw"] == pytest.approx(1.8 * 1.25, rel=1e-3)
+    assert out["power_ring_mw"] == pytest.approx(1.8, rel=1e-3)
+    assert out["power_gate_mw"] == pytest.approx(0.45, rel=1e-3)
+    assert out["power_pump_mw"] == 0.0
+    assert out["clk_out_duty_pct"] == pytest.approx(53.0, abs=0.05)
+
+
+def test_ten_cycles_withhold_the_duty_cycle_and_blocks_when_clk_out_stops(capsys):
+    table, train, offsets = _powered_cycles(running=False)
+    out = loop.cycle_figures(type("C", (), {"vdd": 1.8})(), table, train, offsets, loop.REFERENCE_PERIOD, None, 0.9,
+                             [("ring", "ring"), ("gate", "gate")])
+    assert not {"power_mw", "power_ring_mw", "clk_out_duty_pct"} & set(out)
+    assert "ten cycles, duty" in capsys.readouterr().err

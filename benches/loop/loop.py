@@ -80,7 +80,7 @@ BLOCKS = {
     "pump": ("pfd", "cp", "lpf", "bias"),
     "gate": ("ckgate",),
 }
-BLOCK_AGREEMENT = 0.005        # the blocks' sum against power_mw, as a share of it
+BLOCK_AGREEMENT = 0.001        # the blocks' sum against power_mw, as a share of it
 IP_CELL = ROOT / "cells/lahfwd.spice"
 
 # REGISTER PROGRAM
