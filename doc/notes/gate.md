@@ -72,6 +72,35 @@ The bench's long reset puts the delayed clear on a running clock at one phase on
 
 The edge rates, power and synchroniser slack given before this change (58 and 53 ps rise and fall, 0.96 mW, 220 ps of slack at tt_027C_1v80) were measured on the earlier output stage and were not run again. The output nfet is now 4 um plus the 4 um low-threshold leg instead of 9.5 um, chosen so that the high phase stays at 0.49 to 0.50 T in the enable sweep.
 
+## Duty cycle with the ring
+
+clk_out is used on both edges, so the datasheet gives its duty cycle. vcobuf and the gate, driven at 50%, keep it within a point of that, and most of the departure comes from the ring. The gate bench therefore also runs the extracted ring (the bench lists vco, so signoff hands it the layout) with vcobuf and the gate held open, tuned to 1.2 and 0.8 GHz at the corner. These runs take their own worker and subfolder (duty/) beside the three sweeps:
+
+- Band scan. The ring with its buffer (lahfwd/ring.py) at vctrl = 0.50 VDD in all 16 bands, 15 ns each, gives the band nearest each target. Where the bands are ordered this is the band that the loop bench's bisection picks.
+- Tuning. Each chosen band at nine vctrl points from 0 to VDD, and vctrl for the target by linear interpolation. The bench fails if the band does not tune upwards or cannot reach its target.
+- Duty runs. The ring, vcobuf and ckgate for 40 ns at each setting, vctrl and the band bits from sources through 1 kOhm, en and rst_n high through 1 kOhm from t = 0, 18 fF on vcobuf's divider branch and 100 fF on out.
+
+| figure | definition |
+|---|---|
+| clk_out_duty_1200_pct, clk_out_duty_800_pct | high time over period of out at VDD/2, over the whole periods from 10 ns to the end of the run |
+| duty_run_1200_ghz, duty_run_800_ghz | the rate of out over the same window |
+
+The bench fails if out runs more than 0.1% away from ck (a lost pulse), or if a run lands more than 2% from its target. No row holds these figures.
+
+The figures below come from `signoff sim signoff/lahfwd.toml gate --corner NAME -j 2 --out build/duty/gate_NAME` with the bench of 86df89a, after `make layout`. The ring is the extraction, and vcobuf and ckgate are schematics.
+
+| figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| clk_out_duty_1200_pct | 53.32 | 53.19 | 53.40 |
+| duty_run_1200_ghz (band, vctrl) | 1.2028 (3, 932.3 mV) | 1.2023 (0, 905.2 mV) | 1.2033 (8, 992.6 mV) |
+| clk_out_duty_800_pct | 52.60 | 53.12 | 52.18 |
+| duty_run_800_ghz (band, vctrl) | 0.8002 (8, 893.4 mV) | 0.8014 (4, 917.1 mV) | 0.8003 (15, 874.6 mV) |
+| wall time of the bench (s) | 72 | 60 | 65 |
+
+At 1.2 GHz the loop bench's ten cycles read 53.18% at tt_027C_1v80 on the whole IP (doc/notes/loop.md, Power by block and duty cycle). The gate bench reads 0.14 points more, because its buffer drives 18 fF in place of the prescaler and retiming flop, its nodes carry no wire loads and a source holds vctrl.
+
+At tt_027C_1v80 the bench took 72 s, against 61 s for the bench of faa6bc8 run the same way with the same cell list. The duty worker ended first, after 47 s, so the difference is the sweeps running slower beside it. The planted fault tests/faults/gate_latch_phase.patch still applies (`patch -p1 --dry-run`). Applied to a copy of the tree and run at tt_027C_1v80, it gave runt_pulses 86, so gate_runt fails as it must, and the duty figures of 53.32 and 52.61%.
+
 ## Design failures
 
 - The flip-flops first ran on a chain of four minimum inverters. At ss_125C_1v71 the path from a ck rising edge to gate_on then took 860 ps, longer than the 833 ps period at 1.2 GHz. gate_on fell 24 ps after ck rose and the first pulse of each burst came out 0.03 T short. The latch now closes on ck, the flip-flops launch two inverters later instead of four, and the clock inverters, slave pass gates, flip-flop NOR and latch input were widened, which gives 166 ps of slack.

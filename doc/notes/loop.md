@@ -114,6 +114,40 @@ The planted fault tests/faults/model_pump_half.patch, applied with `patch -p1` t
 
 The clean-clone CI runs at a7944a1 and 06ea259 (`.ci/run`, empty HOME, CI=true) gave every figure of this table to the printed digit, with the bench times given under Run time. The first runs of this bench, with its earlier steps, are recorded under Problems met. The earlier bench, which ran at the ring's own rate at the preset, gave lock_error_ps 10.39, 47.28 and 34.65 and model_error_pct 5.16, 12.29 and 3.06% (against the ten cycles) in the clean-clone CI run at bbcd357; those figures are of another loop and are kept only for the record.
 
+## Power by block and duty cycle
+
+The ten cycles also give clk_out's duty cycle and the power of each block. Both are read over the window of power_mw (the last five reference cycles), where the gate is open and clk_out runs at 24 x 50 MHz. When clk_out does not toggle at that rate there, they are withheld with power_mw, and the bench fails.
+
+To meter the blocks, the bench writes a copy of cells/lahfwd.spice into its run folder (lahfwd_metered.spice) and runs the ten cycles on it. Each block instance xNAME draws from its own node vdd_NAME through a 0 V source vmeter_NAME, placed on the line after the instance. Every other line is the same as in the cell, which tests/test_loop.py checks line for line. The bench fails if an instance on vdd belongs to no group or a group's cell is not placed. power_mw is read from the bench's own supply source, i(vdd), as before.
+
+| figure | definition |
+|---|---|
+| clk_out_duty_pct | high time over period of clk_out at VDD/2, over the whole periods in the power window |
+| power_ring_mw | vco |
+| power_buffer_mw | vcobuf |
+| power_divider_mw | presc, counter and retime |
+| power_pump_mw | pfd, cp and bias (lpf draws nothing from vdd) |
+| power_gate_mw | ckgate, with the 100 fF on clk_out |
+
+The five block powers must add up to power_mw within 0.1% of it, or the bench withholds them and fails. Since the meters carry every current drawn from vdd, they agree to the solver's accuracy. From the table of the tt_027C_1v80 run below, read again with the bench's own functions, the sum was 3.94070 mW against 3.94070 mW for power_mw, a relative difference of 2e-11. The printed figures are rounded to 0.01 mW, so their sum can be off by a digit.
+
+The runs below are `signoff sim signoff/lahfwd.toml loop --corner CORNER -j 2 --out build/duty/loop_CORNER` after `make layout`, so the ring is the extraction and the other blocks are schematics. The tt_027C_1v80 run was taken at 2b620cf and the other two at e0d2994, which differ only in the tolerance of the sum.
+
+| figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| clk_out_duty_pct (1.2 GHz) | 53.18 | 53.17 | 53.32 |
+| power_mw | 3.94 | 3.19 | 5.09 |
+| power_ring_mw | 2.02 | 1.42 | 2.95 |
+| power_buffer_mw | 0.42 | 0.39 | 0.46 |
+| power_divider_mw | 0.21 | 0.19 | 0.22 |
+| power_pump_mw | 0.35 | 0.31 | 0.42 |
+| power_gate_mw | 0.95 | 0.87 | 1.04 |
+| loop_wall_s (cycles_wall_s) | 314.6 (276.7) | 288.9 (223.7) | 363.5 (277.9) |
+
+The ring draws half of the IP's power or more, and the gate with its 100 fF load draws a quarter. The duty cycle agrees with the 53.18, 53.18 and 53.32% read from clk_out over the whole ten cycles in the design review (finding G2). The gate bench gives the same figure from the ring, vcobuf and the gate alone at 1.2 and 0.8 GHz (doc/notes/gate.md, Duty cycle with the ring).
+
+The 0 V sources add branches to the circuit, which moves the solver's time steps slightly. At tt_027C_1v80, against the same bench without meters (loop_wall_s 287.3, cycles_wall_s 243.6, `--out build/duty/loop_tt_before`), power_mw and every row's figure are the same to the printed digit except retime_margin_ps (364.39 against 364.40). ring_drift_pct moved from 0.0055 to 0.0054 and model_cycles_error_pct from 7.9356 to 7.9197. The bench took 27 s longer, but the settling run, which did not change, took 18 s longer as well (186.1 against 168.3 s), because the machine was shared with other runs, so most of that difference is load.
+
 ## Release of the loop
 
 The runs in this section were taken with the earlier benches, whose reference ran at the ring's rate at the preset.
