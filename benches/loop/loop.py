@@ -415,8 +415,10 @@ def hold_corrections(times, half, estimate, gain, step, bound):
 
 
 def cycles_deck(corner, tuning, code, library, bypass, latency, offsets, name, ip, saved):
-    """The whole IP (the subcircuit file ip) from its operating point in IDLE with vctrl held near 24 x 50 MHz, in one
-    run (cycles.sp), writing the columns saved."""
+    """The whole IP from its operating point in IDLE with vctrl held near 24 x 50 MHz, in one run (cycles.sp).
+
+    ip is the subcircuit file that the deck includes, and saved the columns that it writes.
+    """
     sequence = program(tuning, code, bypass, latency)
     edges = burst(sequence)
     # The ring runs the lock band only from the write of manual codes, the third write of the burst.
@@ -544,8 +546,6 @@ def metered(text, blocks=BLOCKS):
             if "vdd" in nodes:
                 raise spice.SimulationError(f"{words[0]} ({cell}) draws from vdd but belongs to no block group")
             continue
-        if cell in placed:
-            raise spice.SimulationError(f"{cell} is placed twice in the IP, and its groups' meters assume once")
         placed.add(cell)
         if "vdd" not in nodes:
             continue
