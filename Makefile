@@ -6,7 +6,7 @@ CROSSINGS := ss_n40C_1v71 ff_125C_1v71 ss_125C_1v71_rc_low ff_n40C_1v89_rc_high
 BLOCK_BENCHES := ring pump divider gate
 
 .PHONY: all setup test loop loop-corners loop-full bypass benches ring pump divider gate model logic reset \
-	crossings signoff pending trim-table plants layout clean
+	crossings flow signoff pending trim-table plants layout clean
 
 all: test
 
@@ -43,6 +43,12 @@ crossings: setup layout
 			--out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || status=1; \
 		grep -E '^(row|[a-z_]+ [A-Za-z0-9_]+:)' build/crossings/$$corner.log; \
 	done; exit $$status
+
+# LOGIC FLOW
+# The sign-off's flow bench, run outside signoff
+flow: setup
+	rm -rf build/flow
+	SIGNOFF_DIR=$(CURDIR)/build/flow $(PYTHON) benches/flow/flow.py
 
 signoff: setup layout
 	signoff run $(CONFIG)
