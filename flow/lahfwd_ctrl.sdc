@@ -1,8 +1,10 @@
 # CLOCKS
 # fb is constrained at the fastest rate that band search reaches (the highest
-# band over N = 16 at ff_n40C_1v89), not at its 50 MHz in lock.
+# band over N = 16 at ff_n40C_1v89), not at its 50 MHz in lock. The divider
+# holds fb high for one prescaler cycle, at least 4 of its 16 ring periods, so
+# the high phase is a quarter period and the rising-to-falling paths get 2.65 ns.
 create_clock -name ref -period 20.0 [get_ports clk_ref_i]
-create_clock -name fb -period 10.6 [get_ports clk_fb_i]
+create_clock -name fb -period 10.6 -waveform {0 2.65} [get_ports clk_fb_i]
 set_clock_groups -asynchronous -group ref -group fb
 
 set_timing_derate -early 0.95

@@ -18,7 +18,9 @@ export TMPDIR=/tmp
 export NUM_CORES="${NUM_CORES:-2}"
 
 # The flow runs from the work folder so that nothing is written under FLOW_HOME.
+# Earlier results are removed, because make would take them as up to date.
 cd "$work"
+rm -rf logs objects reports results
 for step in synth floorplan place cts route finish drc; do
     echo "flow: $step"
     if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" "$step" \

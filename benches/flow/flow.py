@@ -93,7 +93,7 @@ def main():
     for check, (corner, start, end, slack) in paths.items():
         print(f"worst {check} path at {corner}: {start} to {end}, slack {slack:.2f} ns")
     for name, value in found.items():
-        print(f"{name} = {value:.4g}")
+        print(f"{name} = {value:.6g}")
     print(f"flow_wall_s = {wall:.0f}")
     return 0
 
