@@ -1,5 +1,3 @@
-# Worst slack and path at each corner on the finished block's own parasitics.
-# The finish report gives only the worst over both corners.
 set filename $::env(REPORTS_DIR)/6_corners.rpt
 close [open $filename w]
 
@@ -11,6 +9,8 @@ proc corner_section { filename title } {
   close $report
 }
 
+# WORST SLACK
+# The finish report gives only the worst over both corners.
 foreach corner $::env(CORNERS) {
   foreach {check delay} {setup max hold min} {
     corner_section $filename "$corner $check worst slack"
@@ -21,6 +21,8 @@ foreach corner $::env(CORNERS) {
   }
 }
 
+# WORST PATHS
+# Each path group gives its own worst path, and the bench picks the lowest.
 foreach corner $::env(CORNERS) {
   foreach {check delay} {setup max hold min} {
     corner_section $filename "$corner $check worst path"
