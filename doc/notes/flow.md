@@ -39,7 +39,7 @@ The analog blocks take band_o, icp_o, program_o, swallow_o and the other control
 
 ## Results
 
-Run: `signoff sim signoff/lahfwd.toml flow --out build/flow-sim` at 2080518, on two cores. The slack comes from the flow's own timing of the routed block with its extracted parasitics (OpenRCX), at the kit's Liberty corners above.
+Run: `signoff sim signoff/lahfwd.toml flow --out build/flow-sim` at 2080518, on two cores. `make flow` at 0b26588 gave every figure again to the printed digit, in 297 s. The slack comes from the flow's own timing of the routed block with its extracted parasitics (OpenRCX), at the kit's Liberty corners above.
 
 | figure | slow (ss_100C_1v60) | fast (ff_n40C_1v95) |
 |---|---|---|
