@@ -15,11 +15,11 @@ export SYNTH_ARGS = -noabc
 
 # The flow takes the first period in the SDC (20, in ns) as picoseconds for
 # abc, which asks for the fastest mapping. That is kept on purpose, because the
-# fb half-period paths in the loss-of-reference detector are the tightest.
+# loss-of-reference detector's paths within fb's 2.65 ns high phase are the tightest.
 export ABC_CLOCK_PERIOD_IN_PS = 20
 
-# The kit's full and half adders are slow in carry, and one sat on the fb
-# half-period path, so the flow's adder mapping is turned off and abc maps
+# The kit's full and half adders are slow in carry, and one sat on a fb
+# half-cycle path, so the flow's adder mapping is turned off and abc maps
 # the subtraction into gates.
 export ADDER_MAP_FILE :=
 
