@@ -203,6 +203,26 @@ The first comparison missed the 20% of model_agreement. The fit gives band 3 at 
 
 The static phase error differs by 28 ps (1.4% of the step): the transistors settle to 24.9 ps and the model to -3.5 ps, with a fitted pump mismatch of 1.14%. The loop bench's settling run, with the same transistor detector, pump, filter and bias, settles to 8.6 ps at this corner, so what the whole IP adds (the ring's kick on vctrl, or the retimed fb's edge) was not traced. At fd7de1d, on the ring without the hold, this bench gave lock_error_ps 14.69 and phase_error_ps 13.97 in 85 minutes. signoff sim exits 1 after this run, because the ten-cycle rows get no figure from it.
 
+### On the drawn ring
+
+We ran `make loop-full` again on the tree at 13a8391, with the ring extracted from its drawing (capacitance only) and every other block on its schematic with wire_scale = 1. It ran alone on one thread of the machine beside the benches of other work, from 01:14 to 01:40 (1569 s for the whole make target).
+
+| figure | value | from |
+|---|---|---|
+| loop_band, loop_icp_code, vctrl_preset_v | 3, 2, 0.9322 V | tuning runs, extracted ring |
+| held_ring_ghz | 1.2017 | transistor run, extracted ring |
+| lock_error_ps, phase_error_ps | 25.94, 24.96 | transistor run, extracted ring |
+| retime_margin_ps | 362.82 | transistor run, extracted ring |
+| power_mw | 3.94 at 1.2 GHz | transistor run, extracted ring |
+| pull_in_us | 0.80 | transistor run, extracted ring |
+| model_error_pct | 13.57 | model against the run |
+| model_pull_in_us | 0.90 | model |
+| run_wall_s, loop_cpu_s, loop_wall_s | 1341, 1679, 1565 | |
+
+Every figure that a locked row reads is inside its limit (lock 25.94 against 200 ps, static phase error 24.96 against 100 ps, retiming margin 363 against 100 ps, power 3.94 against 14 mW, model agreement 13.57 against 20%). The largest model difference is 271 ps at the eighth edge after the step, where the transistors have come back to -308 ps and the model to -579 ps, so the whole IP pulls in about one edge faster than the model. The static phase error settles to 25.0 ps on the transistors and -3.6 ps in the model, the same 28 ps offset that the schematic run showed, and still not traced. signoff sim exits 1 after this run as before, because the ten-cycle rows get no figure from it.
+
+The first attempt at this run stopped at once. full.py's stand-in Corner took only a title in its preamble, while the ring tuning had since come to pass a list of includes as well (2cd7758), so the bench raised a TypeError before its first simulation. No test called that preamble. It now takes the same includes as the loop bench's Corner, and tests/test_full.py checks both forms.
+
 ## Run time
 
 A corner takes the ring tuning (0.3 to 1.5 minutes), the logic build (20 s, beside it), the logic's latency, and then two workers: the ten cycles in one run of the whole IP (about 90 to 110 ns of IDLE and the ten reference cycles), and beside it the retiming window, the divider's delay, the settling run (300 reference cycles, 6 us), the model fit (itself in two workers, the ring and divider beside the pump, filter and detector) and the two model runs. The bench prints loop_cpu_s (all its child processes), loop_wall_s, settle_wall_s and cycles_wall_s.
