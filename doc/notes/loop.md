@@ -205,7 +205,7 @@ The static phase error differs by 28 ps (1.4% of the step): the transistors sett
 
 ### On the drawn ring
 
-We ran `make loop-full` again on the tree at 13a8391, with the ring extracted from its drawing (capacitance only) and every other block on its schematic with wire_scale = 1. It ran alone on one thread of the machine beside the benches of other work, from 01:14 to 01:40 (1569 s for the whole make target).
+We ran `make loop-full` again on the tree at 13a8391, with the ring extracted from its drawing (capacitance only) and every other block on its schematic with wire_scale = 1. Its ngspice run had one thread, with other benches sharing the machine, and the whole make target took 1569 s.
 
 | figure | value | from |
 |---|---|---|
