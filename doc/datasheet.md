@@ -1,0 +1,228 @@
+# lahfwd clock generator
+
+lahfwd makes the forwarded clock of a die-to-die link PHY. It is an integer-N charge-pump PLL on SKY130 at 1.8 V that multiplies a 50 MHz reference by N = 16 to 24, so clk_out runs at 0.80 to 1.20 GHz in 50 MHz steps. A three-stage current-starved ring with a 4-bit band bank is the oscillator, and the feedback divider's output is retimed by a flip-flop clocked by the ring, so the edge that reaches the phase detector carries the ring's timing and not the counters' delay. A sequencer in the reference domain calibrates the band and the pump current at start-up, and a loss-of-reference detector on the divider output freezes the loop and gates clk_out when the reference stops.
+
+The IP is two parts that are placed side by side: the analog macro (subcircuit `lahfwd` in `cells/lahfwd.spice`, ten blocks) and the control logic (`lahfwd_ctrl` in `rtl/`, for sky130_fd_sc_hd). The ring is drawn and extracted. Every other analog block is a schematic with junction areas and estimated wire loads, and the logic has not been through the flow yet.
+
+```
+ref_in ──► pfd ──up/dn──► cp ──vctrl──┬──► vco ──► vcobuf ──┬──► ckgate ──► clk_out (100 fF)
+            ▲                         lpf                     ├──► presc ÷4/5 ──► counter P,S ──d──┐
+            │                                                 └──► retime (TSPC flop + mux) ◄─────┘
+            └──────────────────────────────── fb ◄────────────────────┘
+bias ──► pump unit current, vpre
+
+ref_in, fb, rst_n, register port ──► lahfwd_ctrl ──► band, icp, P, S, bypass, frz, pre, vsel, bias_en, pfd_rst, gate_en
+                                                 ──► lock_o, lor_o, cal_fail_o
+```
+
+## Pins
+
+These are the pins that the integrator connects. The logic pins swing from vss to vdd.
+
+| pin | direction | range | function |
+|---|---|---|---|
+| vdd | supply | 1.71 to 1.89 V | analog macro and logic |
+| vss | ground | 0 V | analog macro and logic |
+| ref_in | in | 0 to VDD | 50 MHz reference, to the phase detector and the logic's clock (see Reference input) |
+| clk_out | out | 0 to VDD | forwarded clock, N x ref_in, low while gated, rated for 100 fF |
+| rst_n | in | 0 to VDD | low resets the logic and stops clk_out from the next ring fall; with the ring stopped it must stay low for at least 14 ns |
+| reg_we | in | 0 to VDD | register write enable, synchronous to ref_in |
+| reg_addr[2:0] | in | 0 to VDD | register address |
+| reg_wdata[7:0] | in | 0 to VDD | write data |
+| reg_rdata[7:0] | out | 0 to VDD | read data, combinational from reg_addr |
+| lock_o | out | 0 to VDD | high while locked, low at once on loss of reference |
+| lor_o | out | 0 to VDD | loss of reference |
+| cal_fail_o | out | 0 to VDD | calibration failed (FAIL) |
+
+The logic drives the macro's control pins and takes fb back as its second clock. These connections are internal to the IP.
+
+| macro pin | logic port | function |
+|---|---|---|
+| band3 to band0 | band_o | oscillator band, a higher code is slower |
+| icp2 to icp0 | icp_o | pump current, (4 + code) x 5 uA at 1.8 V, in proportion to VDD |
+| p2 to p0, s1 s0 | program_o, swallow_o | N = 4P + S |
+| bypass | bypass_o | fb from the counter without the retiming flop |
+| frz | freeze_o | loop frozen (the pump is held by pfd_rst, frz drives no device) |
+| pre, vsel1 vsel0 | preset_o, preset_select_o | vctrl to 0.40, 0.50 or 0.60 VDD for 00, 01 and 10 |
+| bias_en | bias_enable_o | starts the bias |
+| pfd_rst | pfd_reset_o | holds the detector in reset, always with frz |
+| gate_en | gate_enable_o | lets clk_out run, synchronised to the ring inside the gate |
+| fb | clk_fb_i | retimed divider output, clock of the edge counter and the loss-of-reference detector |
+
+## Registers
+
+The register port is synchronous to ref_in.
+
+| address | register | access | bits |
+|---|---|---|---|
+| 0 | control | rw | 0 start, 1 bypass, 2 manual codes, 3 force (bench aid, with manual only) |
+| 1 | N | rw | 16 to 24, reset value 24 |
+| 2 | overrides | rw | 3:0 band, 6:4 icp, used with manual codes |
+| 3 | status | r | 0 lock, 1 lor, 2 cal_fail, 3 err, 7:4 state |
+| 4 | chosen codes | r | 3:0 band, 6:4 icp |
+| 5 | dcount | r | 7:0, the gain count difference |
+
+| state | code | clk_out | what happens |
+|---|---|---|---|
+| IDLE | 0 | gated | bias on, vctrl preset to 0.50 VDD, registers 0 to 2 writable |
+| BIAS | 1 | gated | 32 reference cycles for the bias to start |
+| BAND | 2 | gated | binary band search, four steps of 128 cycles to settle and 128 to count fb |
+| KVCO | 3 | gated | fb counted at 0.40 and 0.60 VDD |
+| TRIM | 4 | gated | pump code from the count difference |
+| CLOSE | 5 | gated | loop closed, until lock (four 32-cycle windows with exactly 32 fb edges) |
+| LOCKED | 6 | running | loss of lock gates clk_out and returns to CLOSE |
+| HOLD | 7 | gated | after a loss of reference in CLOSE or LOCKED, codes kept |
+| FAIL | 8 | gated | calibration cannot succeed, cal_fail set |
+
+Clearing start is always taken and gates the output. Other writes to registers 0 to 2 are taken only in IDLE or FAIL, and a refused write (or N outside 16 to 24) sets err until the next accepted write.
+
+Note that during a loss of reference the state field still reads LOCKED (6), because the sequencer runs on the reference that stopped. Only the lock bit (0) and the lor bit (1) tell the loop's state then, and they come from the fb-domain flag without waiting for ref_in. The sequencer enters HOLD once the reference returns.
+
+## Operation
+
+We start the IP with rst_n released, the reference running, N written to register 1 and start set in register 0. The sequencer calibrates the band and the pump code and closes the loop. In the model bench at tt_027C_1v80 (run build/ds-model at faa6bc8, model fitted to that corner's block runs) every N from 16 to 24 reached LOCKED after 1829 to 1861 reference cycles (37 us), and the output gate opens there. A new N is written from IDLE (clear start, write N, set start).
+
+### Retimed and bypass modes
+
+Retimed is the normal mode (control bit 1 low) and every row is held in it. Bypass (bit 1 high) feeds the counter output to the detector without the retiming flop. It is a start-up fallback and is held at tt_027C_1v80 only (lock_bypass). Retiming halves the feedback edge's shift under supply ripple (ripple_rejection).
+
+Manual codes (bit 2) run the override band and pump code and skip the calibration, for bring-up. With manual codes the loss-of-reference flag can take up to 8.1 reference periods on a band below 2/3 of the reference rate (by arithmetic, not simulated). Force (bit 3) enters LOCKED at once and is a bench aid.
+
+### Loss of reference
+
+When two fb periods pass without a reference edge (one on a slow band during calibration), the fb-domain flag freezes the pump, holds the detector in reset, presets vctrl to 0.50 VDD and clears gate_en, so clk_out stops within at most two more ring periods and without a runt pulse. lock_o falls and lor_o rises with the flag. When the reference returns, CLOSE and LOCKED go to HOLD and then CLOSE, and the earlier states restart from BIAS. The flag's latency and the relock time are rows (lor_detect, relock).
+
+One missing reference edge while LOCKED is not flagged. The detector then pumps down for a whole period, and clk_out runs up to 27.7% slow for 0.40 us with the gate open (logic bench on the model's plants, clean-clone CI run at 6796b3e).
+
+## Reference input
+
+The rows hold for the reference that the benches drive. Every bench that holds the detector feeds ref_in from a voltage source through 50 Ohm.
+
+| parameter | value |
+|---|---|
+| frequency | 50 MHz, exactly 50.000 MHz in the loop benches |
+| swing | 0 V to VDD |
+| edge time, 0 to 100%, linear | 1 ns |
+| source impedance | 50 Ohm |
+| duty cycle | 50% |
+| phase noise | not in the jitter budget, which takes the reference as clean |
+
+The detector's offset moves with the reference edge, so the static phase error rows hold for 1 ns edges only. We measured it with the pump bench's charge run alone (vctrl at VDD/2, the trimmed code, no mismatch, outside the sign-off):
+
+| reference edge | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| 0.1 ns | 30 ps | 17 ps | 31 ps |
+| 1 ns | 10 ps | 35 ps | -29 ps |
+| 2 ns | -37 ps | 17 ps | -113 ps |
+
+A 2 ns edge takes the offset past the 100 ps of the phase error rows at ff_n40C_1v89 before any mismatch, so the reference must not be slower than 1 ns. A positive figure means that the loop settles with fb late.
+
+## Characteristics
+
+The table between the two markers is written by `doc/datasheet.py` from a sign-off run's spec/values.csv and must not be edited by hand. Every figure is a simulation. "Extracted ring" means that the ring is its capacitance-only extraction, and every other block is a schematic. To rewrite it from a run:
+
+```
+python3 doc/datasheet.py build/signoff/lahfwd build/signoff/vco --run "clean-clone CI run at COMMIT"
+```
+
+<!-- begin of the rows written by doc/datasheet.py -->
+<!-- end of the rows written by doc/datasheet.py -->
+
+### Output clock
+
+| parameter | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | run |
+|---|---|---|---|---|
+| clk_out high time at 1.2 GHz | 53.18% | 53.18% | 53.32% | loop bench ten cycles at faa6bc8, 247 cycles, extracted ring |
+| clk_out high time at 0.8 GHz | not measured | not measured | not measured | |
+| ring phase noise at 1 MHz, referred to 1.2 GHz | -96.79 dBc/Hz | -94.89 dBc/Hz | -98.14 dBc/Hz | model bench, estimate, clean-clone CI run at 6796b3e |
+| pull-in from the preset | 1.24 us | 2.06 us | 0.88 us | loop bench settling run, clean-clone CI run at 6796b3e |
+| highest frequency the divider counts | 2.80 GHz | 2.20 GHz | 3.55 GHz | divider bench, clean-clone CI run at 6796b3e |
+
+The duty distortion comes from the ring. The buffer and the gate, driven at 50%, give 49 to 50%.
+
+### Power
+
+| block | power at 1.2 GHz, tt_027C_1v80 | run |
+|---|---|---|
+| ring | 1.95 mW (band 3 at 0.50 VDD, 1.17 GHz) | ring bench, extracted ring, doc/notes/layout.md |
+| buffer | not measured | |
+| divider and retiming | not measured on the present cells | |
+| detector, pump and bias | not measured | |
+| gate and driver with 100 fF | not measured | |
+| logic | not measured, the flow is not built | |
+| whole analog macro | 3.94 mW | loop bench ten cycles, clean-clone CI run at 6796b3e |
+
+The whole macro draws 3.19 mW at ss_125C_1v71 and 5.09 mW at ff_n40C_1v89 in the same run.
+
+### Area
+
+| part | area | state |
+|---|---|---|
+| ring with its band bank (vco) | 4738.6 um2 (113.5 by 41.75 um) | drawn in Magic, DRC and LVS clean |
+| control logic | none yet | the flow is not built |
+| vcobuf, pfd, cp, lpf, bias, presc, counter, retime, ckgate | none yet | schematics, not drawn |
+
+## Phase noise and jitter
+
+Random jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the budget combines the ring's impulse sensitivity function with .noise on the ring, pump, bias and filter, through the loop's transfer functions (doc/notes/jitter.md). The plot shows the budget at its worst corner and N (model bench at ss_125C_1v71, N = 19, clean-clone CI run at cd39ff3).
+
+![phase noise by source](figures/phase_noise.png)
+
+## Plots
+
+The band curves of the extracted ring at the three corners, from the ring bench (0.80 to 1.20 GHz shaded):
+
+![tuning curves](figures/tuning.png)
+
+The settling run of the loop bench and the whole transistor loop of `make loop-full`, vctrl and the detector's phase error against time:
+
+![lock transient](figures/lock.png)
+
+The drawn ring, from `make layout`:
+
+![vco layout](figures/vco_layout.png)
+
+Each plot is drawn by the script beside it in `doc/figures/` (matplotlib, `doc/requirements.txt`; klayout for the layout) from a run's folders, and no test or gate runs them. The title of each names its run.
+
+## Corner crossings
+
+`make crossings` runs the block benches and the model bench outside CI at the crossings that the three corners do not visit (benches/crossings/corners.toml). On the finished cells every row is met at all four crossings except ring_supply and bias_current:
+
+| row | ss_n40C_1v71 | ff_125C_1v71 | ss_125C_1v71_rc_low | ff_n40C_1v89_rc_high |
+|---|---|---|---|---|
+| band_low, band_high (GHz) | 0.337, 1.343 | 0.526, 1.616 | 0.415, 1.296 | 0.561, 2.191 |
+| band_high_resistance (GHz, estimate) | 1.305 | 1.583 | 1.275 | 2.096 |
+| bandwidth (MHz) | 1.200 to 1.728 | 1.311 to 1.854 | 1.260 to 1.731 | 1.176 to 1.674 |
+| jitter (ps, estimate) | 3.87 | 4.24 | 4.39 | 3.39 |
+| ring_supply (at most 0.333) | 1.579 | 1.195 | 1.269 | 1.282 |
+| bias_current (at most 20%) | 27.2% | 44.0% | 44.6% | 24.8% |
+
+These come from the runs recorded in doc/notes/crossings.md (extracted ring, other blocks on the schematic, model fitted at each crossing).
+
+## Planted faults
+
+The sign-off applies each fault as a patch to a copy and must see its row fail. The figures are from the clean-clone CI run at 6796b3e.
+
+| fault | patch | caught by | figure under the fault |
+|---|---|---|---|
+| missing contact on one band switch in the ring layout | tests/faults/band_contact.patch | lvs, signoff/vco.toml | netlists do not match |
+| clock gate latch on the wrong phase | tests/faults/gate_latch_phase.patch | gate_runt | 86 to 122 runts |
+| one repeated leg of the pump's unit current left out | tests/faults/pump_unit_leg.patch | bandwidth_min | 0.68 to 0.71 MHz |
+| gate enable not cleared by the loss-of-reference flag | tests/faults/lor_gate_enable.patch | logic_bench | 23 failures |
+| model pump current halved | tests/faults/model_pump_half.patch | model_agreement | 38.41 to 42.85% |
+
+## Not met
+
+The sign-off is open. These items stand on the pending list (signoff/pending):
+
+| item | best figure | against |
+|---|---|---|
+| ring_supply | 1.254 to 1.263 at the three corners | at most 0.333 |
+| flow_violations, flow_setup, flow_hold | the logic's flow is not built | 0 violations, no negative slack |
+| pfd_edge_offset | -113 ps with a 2 ns reference edge at ff_n40C_1v89 | an offset independent of the edge from 0.1 to 2 ns |
+| pump_release_cycle | vbn moves 1.27% over the first cycle after a release at ss_125C_1v71 | 1% |
+| lor_manual_slow | up to 8.1 reference periods with manual codes at r = 0.35, by arithmetic | 8 |
+| lor_missing_edge_guard | 27.7% slow for 0.40 us after one missing reference edge | beyond the specification |
+| crossing_bias_current | 24.8 to 44.6% from typical at the crossings | 20% |
+
+The ring's supply pushing is 1.25 times its tuning gain, because its always-on legs have their gates at vdd, so supply noise reaches clk_out almost as vctrl does. A local regulator for the ring is the planned fix. The quadrature output from a CML divide-by-two is later work.
