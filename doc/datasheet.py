@@ -35,7 +35,7 @@ MADE_BY = {
 }
 
 
-# Short names of the rows for the table; a row not listed is described by its configuration
+# Short names of the rows, where the configuration's own words are too long
 PARAMETERS = {
     "band_low": "lowest frequency covered, 0.40 to 0.60 VDD",
     "band_high": "highest frequency covered, 0.40 to 0.60 VDD",

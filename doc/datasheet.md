@@ -25,7 +25,7 @@ These are the pins that the integrator connects. The logic pins swing from vss t
 | vss | ground | 0 V | analog macro and logic |
 | ref_in | in | 0 to VDD | 50 MHz reference, to the phase detector and the logic's clock (see Reference input) |
 | clk_out | out | 0 to VDD | forwarded clock, N x ref_in, low while gated, rated for 100 fF |
-| rst_n | in | 0 to VDD | low resets the logic and stops clk_out from the next ring fall; with the ring stopped it must stay low for at least 14 ns |
+| rst_n | in | 0 to VDD | low resets the logic and stops clk_out after the next ring fall, held low for at least 14 ns while the ring is stopped |
 | reg_we | in | 0 to VDD | register write enable, synchronous to ref_in |
 | reg_addr[2:0] | in | 0 to VDD | register address |
 | reg_wdata[7:0] | in | 0 to VDD | write data |
@@ -76,11 +76,11 @@ The register port is synchronous to ref_in.
 
 Clearing start is always taken and gates the output. Other writes to registers 0 to 2 are taken only in IDLE or FAIL, and a refused write (or N outside 16 to 24) sets err until the next accepted write.
 
-Note that during a loss of reference the state field still reads LOCKED (6), because the sequencer runs on the reference that stopped. Only the lock bit (0) and the lor bit (1) tell the loop's state then, and they come from the fb-domain flag without waiting for ref_in. The sequencer enters HOLD once the reference returns.
+Note that during a loss of reference the state field still reads the state in which the reference stopped, LOCKED (6) for an outage in lock, because the sequencer runs on the reference that stopped. Only the lock bit (0) and the lor bit (1) tell the loop's state then, and they come from the fb-domain flag without waiting for ref_in. The sequencer enters HOLD once the reference returns.
 
 ## Operation
 
-We start the IP with rst_n released, the reference running, N written to register 1 and start set in register 0. The sequencer calibrates the band and the pump code and closes the loop. In the model bench at tt_027C_1v80 (run build/ds-model at faa6bc8, model fitted to that corner's block runs) every N from 16 to 24 reached LOCKED after 1829 to 1861 reference cycles (37 us), and the output gate opens there. A new N is written from IDLE (clear start, write N, set start).
+We start the IP with rst_n released, the reference running, N written to register 1 and start set in register 0. The sequencer calibrates the band and the pump code and closes the loop. In the model bench at tt_027C_1v80 (`signoff sim signoff/lahfwd.toml model --corner tt_027C_1v80` at faa6bc8, the model fitted to that corner's block runs) every N from 16 to 24 reached LOCKED after 1829 to 1861 reference cycles (about 37 us), and the output gate opens there. A new N is written from IDLE (clear start, write N, set start).
 
 ### Retimed and bypass modes
 
@@ -132,13 +132,13 @@ python3 doc/datasheet.py build/signoff/lahfwd build/signoff/vco --run "clean-clo
 
 | parameter | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | run |
 |---|---|---|---|---|
-| clk_out high time at 1.2 GHz | 53.18% | 53.18% | 53.32% | loop bench ten cycles at faa6bc8, 247 cycles, extracted ring |
+| clk_out high time at 1.2 GHz | 53.18% | 53.18% | 53.32% | loop bench ten cycles at faa6bc8 (design review G2), 247 cycles, extracted ring |
 | clk_out high time at 0.8 GHz | not measured | not measured | not measured | |
 | ring phase noise at 1 MHz, referred to 1.2 GHz | -96.79 dBc/Hz | -94.89 dBc/Hz | -98.14 dBc/Hz | model bench, estimate, clean-clone CI run at 6796b3e |
 | pull-in from the preset | 1.24 us | 2.06 us | 0.88 us | loop bench settling run, clean-clone CI run at 6796b3e |
 | highest frequency the divider counts | 2.80 GHz | 2.20 GHz | 3.55 GHz | divider bench, clean-clone CI run at 6796b3e |
 
-The duty distortion comes from the ring. The buffer and the gate, driven at 50%, give 49 to 50%.
+The duty distortion comes from the ring, since the buffer and the gate driven at 50% give a high phase of 0.496 to 0.504 of the period (gate bench, doc/notes/gate.md).
 
 ### Power
 
@@ -170,19 +170,19 @@ Random jitter is an estimate. ngspice has no periodic noise analysis and its dev
 
 ## Plots
 
-The band curves of the extracted ring at the three corners, from the ring bench (0.80 to 1.20 GHz shaded):
+The band curves of the extracted ring at the three corners, with 0.80 to 1.20 GHz shaded (ring bench, `signoff sim signoff/lahfwd.toml ring` at faa6bc8):
 
 ![tuning curves](figures/tuning.png)
 
-The settling run of the loop bench and the whole transistor loop of `make loop-full`, vctrl and the detector's phase error against time:
+vctrl and the detector's phase error against time in the loop bench's settling run and in the whole transistor loop of `make loop-full`, with the model dashed (both at tt_027C_1v80 and faa6bc8). The settling run starts at the preset, where the ring runs up to 3.3% from 1.2 GHz over the corners, and takes a 2 ns reference step at 4 us. The whole loop starts near 1.2 GHz with a 2 ns phase error.
 
 ![lock transient](figures/lock.png)
 
-The drawn ring, from `make layout`:
+The drawn ring (`make layout` of 0b57a19):
 
 ![vco layout](figures/vco_layout.png)
 
-Each plot is drawn by the script beside it in `doc/figures/` (matplotlib, `doc/requirements.txt`; klayout for the layout) from a run's folders, and no test or gate runs them. The title of each names its run.
+Each plot is drawn by the script beside it in `doc/figures/` from a run's folders, with matplotlib (`doc/requirements.txt`) or, for the layout, the klayout module. No test or gate runs them.
 
 ## Corner crossings
 
