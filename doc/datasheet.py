@@ -222,7 +222,7 @@ def merge(runs):
 # TABLE
 
 def figures(row, corners, typical):
-    """(least, typical, greatest) as text. A corner without its every sample is missing, and so is a range without it."""
+    """(least, typical, greatest, absent corners). A corner short of its samples is absent, and a range without it is missing."""
     wanted = max(row.samples, 1)
     present = {corner: texts for corner, texts in corners.items() if len(texts) >= wanted}
     absent = [corner for corner in row.corners if corner not in present]
@@ -230,16 +230,17 @@ def figures(row, corners, typical):
         middle = "none"
     elif typical in absent:
         middle = MISSING
-    elif len(present[typical]) == 1:
-        middle = present[typical][0]
     else:
-        middle = f"{statistics.fmean(float(text) for text in present[typical]):.4g}"
+        middle = number(statistics.fmean(float(text) for text in present[typical]))
     if absent:
         return MISSING, middle, MISSING, absent
-    texts = [text for corner in row.corners for text in present[corner]]
-    least = min(texts, key=float)
-    greatest = max(texts, key=float)
-    return least, middle, greatest, absent
+    numbers = [float(text) for corner in row.corners for text in present[corner]]
+    return number(min(numbers)), middle, number(max(numbers)), absent
+
+
+def number(value):
+    """Five significant digits, as signoff's own table gives them."""
+    return f"{value:.5g}"
 
 
 def _where(row, absent, count):

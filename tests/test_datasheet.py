@@ -78,6 +78,11 @@ def test_least_and_greatest_do_not_follow_the_order_of_the_file(found, name):
     assert [_cells(block, "band_high")[key] for key in ("min", "typ", "max")] == ["1.2797", "1.686", "2.216"]
 
 
+@pytest.mark.parametrize("value, text", [(0.0, "0"), (269.413, "269.41"), (-56.88, "-56.88"), (1.19999, "1.2")])
+def test_numbers_keep_five_significant_digits(value, text):
+    assert datasheet.number(value) == text
+
+
 def test_rows_fall_under_their_own_headings(found):
     block = _block(found, "datasheet_values_good.csv")
     assert block.index("**Specification rows**") < block.index("| band_high |") < block.index("**Stretch rows**")
