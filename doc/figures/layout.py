@@ -1,3 +1,4 @@
+import argparse
 import sys
 from pathlib import Path
 
@@ -14,12 +15,17 @@ SHOWN = {(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (
 
 
 def main():
-    if not GDS.is_file():
-        sys.exit(f"{GDS} does not exist; run make layout first")
+    parser = argparse.ArgumentParser(description="The drawn ring from its GDS.")
+    parser.add_argument("--gds", type=Path, default=GDS, help="by default the GDS of make layout")
+    parser.add_argument("--output", type=Path, default=PNG)
+    arguments = parser.parse_args()
+
+    if not arguments.gds.is_file():
+        sys.exit(f"{arguments.gds} does not exist; run make layout first")
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.load_layout(str(GDS), True)
+    view.load_layout(str(arguments.gds), True)
     view.max_hier()
     properties = view.begin_layers()
     while not properties.at_end():
@@ -28,8 +34,8 @@ def main():
         properties.next()
     box = view.cellview(0).layout().top_cell().dbbox()
     view.zoom_box(box.enlarged(db.DVector(2, 2)))
-    view.save_image(str(PNG), WIDTH, HEIGHT)
-    print(f"wrote {PNG}")
+    view.save_image(str(arguments.output), WIDTH, HEIGHT)
+    print(f"wrote {arguments.output}")
 
 
 if __name__ == "__main__":
