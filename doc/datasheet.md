@@ -69,7 +69,7 @@ The register port is synchronous to ref_in.
 | BAND | 2 | gated | binary band search, four steps of 128 cycles to settle and 128 to count fb |
 | KVCO | 3 | gated | fb counted at 0.40 and 0.60 VDD |
 | TRIM | 4 | gated | pump code from the count difference |
-| CLOSE | 5 | gated | loop closed, until lock (four 32-cycle windows with exactly 32 fb edges) |
+| CLOSE | 5 | gated | loop closed until lock (four 32-cycle windows with exactly 32 fb edges), at most 2048 cycles before one recalibration |
 | LOCKED | 6 | running | loss of lock gates clk_out and returns to CLOSE |
 | HOLD | 7 | gated | after a loss of reference in CLOSE or LOCKED, codes kept |
 | FAIL | 8 | gated | calibration cannot succeed, cal_fail set |
@@ -237,7 +237,7 @@ vctrl and the detector's phase error against time in the loop bench's settling r
 
 ![lock transient](figures/lock.png)
 
-The drawn ring (`make layout` of 0b57a19):
+The drawn ring (`make layout` at faa6bc8):
 
 ![vco layout](figures/vco_layout.png)
 
