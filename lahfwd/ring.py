@@ -266,6 +266,14 @@ CUTS = {
 # at both ends as a twelfth.
 SPREAD = {1: 3.0, 2: 12.0}
 
+# Branches of a ring node's wiring. The hub is the driving stage's output riser at its channel A track. From it
+# run the drains of the switching pair, the stage's own band bank and holds, the path to the next stage's input
+# riser and, for the node that is the cell's port, the track to the port. The gate branches run on from the
+# input riser to the next stage's gate pads.
+HUB_BRANCHES = ("pdrain", "ndrain", "bank", "next", "port")
+GATE_BRANCHES = ("ngate", "pgate", "psink")
+NEEDED = ("pdrain", "ndrain", "bank", "next")
+
 
 class Kit(NamedTuple):
     sheet: dict                 # ohm per square by layer
@@ -278,9 +286,22 @@ class Rail(NamedTuple):
     stacks: list                # (place along the strap in um, group, ohm from the strap to the group's devices)
 
 
+class Node(NamedTuple):
+    branches: dict              # branch -> ohm
+    loads: dict                 # gate branch -> (type, fingers)
+
+    def gate(self):
+        """Ohm from the hub to the gate pads at the end of the costliest gate branch."""
+        return self.branches["next"] + max(self.branches[branch] for branch in self.loads)
+
+    def drain(self):
+        return max(self.branches["pdrain"], self.branches["ndrain"])
+
+
 class Wiring(NamedTuple):
     rails: dict                 # net -> Rail
     gates: dict                 # (type, finger width, length) -> ohm per finger
+    nodes: dict                 # driving stage -> Node
 
     def farthest(self, net):
         """(group, ohm) of the stack farthest from a rail's port, with the strap to it."""
@@ -352,33 +373,67 @@ def kit_figures(header_text):
 
 
 def read_wiring(text, kit):
-    """Rails and gate fingers from the layout's wiring table.
+    """Rails, gate fingers and ring nodes from the layout's wiring table.
 
     strap NET LAYER WIDTH PORT_X and track NET LAYER WIDTH give a rail's strap
     and the track below it. stack NET GROUP X CUTS TRACK_LENGTH STUB_WIDTH
     STUB_LENGTH gives a via stack at X along the strap that feeds a stage (s0 to
     s2) or the bias branch: its stub on the strap's layer, a via3 and a via2 of
     CUTS cuts each and the track to the farthest drop. gate DEVICE TYPE WIDTH
-    LENGTH ENDS gives a gate finger; each contacted end has one licon and one mcon.
+    LENGTH ENDS NECK gives a gate finger; each contacted end has one licon, one
+    mcon and a poly neck of NECK at the finger's length. wire STAGE BRANCH LAYER
+    WIDTH LENGTH and cut STAGE BRANCH CONTACT CUTS add up to the resistance of
+    one branch of the ring node that STAGE drives, the cuts of a row in
+    parallel, and load STAGE BRANCH TYPE FINGERS gives the gate fingers at the
+    end of a gate branch.
     """
     straps, tracks, stacks, gates = {}, {}, {rail: [] for rail in RAILS}, {}
-    fields = {"strap": 5, "track": 4, "stack": 8, "gate": 6}
+    branches, loads = {}, {}
+    fields = {"strap": 5, "track": 4, "stack": 8, "gate": 7, "wire": 6, "cut": 5, "load": 5}
     for number, line in enumerate(text.split("\n"), 1):
         words = line.split("#", 1)[0].split()
         if not words:
             continue
         where = f"wiring table line {number}"
         if words[0] not in fields or len(words) != fields[words[0]]:
-            raise measure.MeasureError(f"{where} is not a strap, track, stack or gate row of its length: {line.strip()!r}")
+            raise measure.MeasureError(f"{where} is not a strap, track, stack, gate, wire, cut or load row of its length: "
+                                       f"{line.strip()!r}")
         kind, name = words[:2]
         if kind == "gate":
             if words[2] not in ("pfet", "nfet"):
                 raise measure.MeasureError(f"{where}: {words[2]!r} is neither pfet nor nfet")
-            width, length, ends = (_number(word, where) for word in words[3:])
-            if width <= 0 or length <= 0 or ends not in SPREAD:
-                raise measure.MeasureError(f"{where}: a gate needs a positive width and length and 1 or 2 contacted ends")
-            contacts = (kit.cut["licon"] + kit.cut["mcon"]) / ends
+            width, length, ends, neck = (_number(word, where) for word in words[3:])
+            if width <= 0 or length <= 0 or ends not in SPREAD or neck < 0:
+                raise measure.MeasureError(f"{where}: a gate needs a positive width and length, 1 or 2 contacted ends "
+                                           "and a neck that is not negative")
+            contacts = (kit.cut["licon"] + kit.cut["mcon"] + kit.sheet["poly"] * neck / length) / ends
             gates[(words[2], round(width, 3), round(length, 3))] = contacts + kit.sheet["poly"] * width / length / SPREAD[int(ends)]
+            continue
+        if kind in ("wire", "cut", "load"):
+            branch = words[2]
+            if not re.fullmatch(r"s\d", name) or branch not in HUB_BRANCHES + GATE_BRANCHES:
+                raise measure.MeasureError(f"{where}: {name} {branch} is not a stage and a branch of its ring node")
+            count = _number(words[4], where)
+            if kind == "wire":
+                if words[3] not in kit.sheet:
+                    raise measure.MeasureError(f"{where}: no sheet resistance for {words[3]!r}")
+                width = count
+                length = _number(words[5], where)
+                if width <= 0 or length < 0:
+                    raise measure.MeasureError(f"{where}: a wire needs a positive width and a length that is not negative")
+                ohms = kit.sheet[words[3]] * length / width
+            else:
+                if count < 1 or count != int(count):
+                    raise measure.MeasureError(f"{where}: {count:g} is not a whole number of cuts or fingers of at least one")
+                if kind == "load":
+                    if branch not in GATE_BRANCHES or words[3] not in ("pfet", "nfet") or (name, branch) in loads:
+                        raise measure.MeasureError(f"{where}: a load needs a gate branch of its own and a pfet or nfet")
+                    loads[(name, branch)] = (words[3], int(count))
+                    continue
+                if words[3] not in kit.cut:
+                    raise measure.MeasureError(f"{where}: no cut resistance for {words[3]!r}")
+                ohms = kit.cut[words[3]] / count
+            branches[(name, branch)] = branches.get((name, branch), 0.0) + ohms
             continue
         if name not in RAILS:
             raise measure.MeasureError(f"{where}: {name!r} is not a rail")
@@ -410,7 +465,21 @@ def read_wiring(text, kit):
         rails[rail] = Rail(port, kit.sheet[layer] / width, fed)
     if not gates:
         raise measure.MeasureError("the wiring table gives no gate fingers")
-    return Wiring(rails, gates)
+
+    nodes = {}
+    for stage in sorted({stage for stage, _ in list(branches) + list(loads)}):
+        found = {branch: ohms for (name, branch), ohms in branches.items() if name == stage}
+        ends = {branch: load for (name, branch), load in loads.items() if name == stage}
+        if missing := [branch for branch in NEEDED if branch not in found]:
+            raise measure.MeasureError(f"the wiring table gives no {', '.join(missing)} branch for the node that {stage} drives")
+        gate_branches = {branch for branch in found if branch in GATE_BRANCHES}
+        if not ends or gate_branches != set(ends):
+            raise measure.MeasureError(f"the gate branches of the node that {stage} drives need their wiring and their "
+                                       "loads, one of each for every branch")
+        nodes[stage] = Node(found, ends)
+    if not nodes:
+        raise measure.MeasureError("the wiring table gives no ring node wiring")
+    return Wiring(rails, gates, nodes)
 
 
 def _size(words, key):
@@ -427,12 +496,28 @@ def _group(words):
     return "bias"
 
 
+def _nets(words):
+    """Indices of an instance line's nets, the words between its name and its model."""
+    for index, word in enumerate(words[1:], 1):
+        if word.lower().startswith("sky130_fd_pr__") or "=" in word:
+            return range(1, index)
+    return range(1, len(words))
+
+
+def _fet(words):
+    return next((found[1] for word in words if (found := re.fullmatch(r"sky130_fd_pr__([np]fet)_01v8", word))), None)
+
+
 def with_resistance(netlist_text, wiring, cell="vco"):
-    """The netlist with the cell's rails as ladders and its ring gates behind one resistor a finger.
+    """The netlist with the cell's rails as ladders, its ring nodes as trees and its ring gates behind one resistor a finger.
 
     A rail's strap runs from its port past every via stack in order of place,
     and every stack feeds the devices of its stage (the nets xs1_ to xs3_) or of
-    the bias branch. Capacitance to a rail stays on its port.
+    the bias branch. Capacitance to a rail stays on its port. A ring node keeps
+    its name at its hub, with all of its capacitance. Its driving pair's drains,
+    the driving stage's other devices on it (the band bank and holds) and the
+    next stage's gate fingers move to the ends of their branches, and the port,
+    where the node is one, moves to the end of the port branch.
     """
     lines = netlist_text.split("\n")
     starts = [index for index, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{cell}\s", line, re.IGNORECASE)]
@@ -444,8 +529,27 @@ def with_resistance(netlist_text, wiring, cell="vco"):
         raise measure.MeasureError(f"the definition of {cell} has no .ends")
     end = ends[0]
 
+    # DRIVING STAGES
+    drivers = {}
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if words and words[0][0] in "xX" and _fet(words) and words[2] in RING_NODES:
+            for index in (1, 3):
+                if words[index] in RING_NODES:
+                    drivers.setdefault(words[index], set()).add(_group(words))
+    stage_of = {}
+    for node, stages in drivers.items():
+        if len(stages) != 1 or not next(iter(stages)).startswith("s"):
+            raise measure.MeasureError(f"{node} is driven from {sorted(stages)}, not from one stage")
+        stage_of[node] = stages.pop()
+    if sorted(stage_of.values()) != sorted(wiring.nodes):
+        raise measure.MeasureError(f"the netlist's ring nodes are driven by {sorted(stage_of.values())}, and the wiring "
+                                   f"table gives the nodes of {sorted(wiring.nodes)}")
+
+    # DEVICES
     groups = {rail: {group for _, group, _ in wiring.rails[rail].stacks} for rail in RAILS}
     body, added, used = [], [], dict.fromkeys(wiring.gates, 0)
+    filled = {(stage, branch): 0 for stage, node in wiring.nodes.items() for branch in node.loads}
     for line in lines[start + 1:end]:
         words = line.split()
         if not words or words[0][0] not in "xX":
@@ -456,20 +560,61 @@ def with_resistance(netlist_text, wiring, cell="vco"):
             if rail in words[1:] and group not in groups[rail]:
                 raise measure.MeasureError(f"{words[0]} on {rail} belongs to {group}, which no {rail} stack feeds")
         words = [words[0]] + [f"{word}_{group}" if word in RAILS else word for word in words[1:]]
-        model = next((found for word in words if (found := re.fullmatch(r"sky130_fd_pr__([np]fet)_01v8", word))), None)
-        if model and words[2] in RING_NODES:
-            key = (model[1], _size(words, "w"), _size(words, "l"))
+        kind = _fet(words)
+        gate = words[2] if kind and words[2] in RING_NODES else None
+        for index in _nets(words):
+            node = words[index]
+            if node not in RING_NODES or (gate and index == 2):
+                continue
+            if node not in stage_of:
+                raise measure.MeasureError(f"{words[0]} is on {node}, which no stage drives")
+            if gate:
+                words[index] = f"{node}_{kind[0]}drain"
+            elif group == stage_of[node]:
+                words[index] = f"{node}_bank"
+            else:
+                raise measure.MeasureError(f"{words[0]} on {node} belongs to {group}, but {stage_of[node]} drives {node}")
+        if gate:
+            key = (kind, _size(words, "w"), _size(words, "l"))
             if key not in wiring.gates:
-                raise measure.MeasureError(f"{words[0]} has its gate on {words[2]} but the wiring table has no {key[0]} "
+                raise measure.MeasureError(f"{words[0]} has its gate on {gate} but the wiring table has no {key[0]} "
                                            f"finger of w={key[1]} l={key[2]}")
+            if gate not in stage_of:
+                raise measure.MeasureError(f"{words[0]} has its gate on {gate}, which no stage drives")
+            stage = stage_of[gate]
+            branch = next((branch for branch, (load, fingers) in wiring.nodes[stage].loads.items()
+                           if load == kind and filled[(stage, branch)] < fingers), None)
+            if branch is None:
+                raise measure.MeasureError(f"{gate} has more {kind} gates than the loads of its wiring table rows")
+            filled[(stage, branch)] += 1
             used[key] += 1
-            node = f"{words[2]}_gate{len(added)}"
-            added.append(f"rgate{len(added)} {words[2]} {node} {wiring.gates[key]:.6g}")
-            words[2] = node
+            finger = f"{gate}_gate{len(added)}"
+            added.append(f"rgate{len(added)} {gate}_{branch} {finger} {wiring.gates[key]:.6g}")
+            words[2] = finger
         body.append(" ".join(words))
     if unused := [key for key, count in used.items() if count == 0]:
         raise measure.MeasureError(f"no ring gate of the netlist matches the wiring table's {unused}")
+    for (stage, branch), count in filled.items():
+        load, fingers = wiring.nodes[stage].loads[(branch)]
+        if count != fingers:
+            raise measure.MeasureError(f"the {branch} branch of the node that {stage} drives ends at {fingers} {load} "
+                                       f"fingers in the wiring table and at {count} in the netlist")
 
+    # RING NODE TREES
+    pins = lines[start].split()
+    trees = []
+    for node, stage in sorted(stage_of.items()):
+        branches = wiring.nodes[stage].branches
+        if (node in pins[2:]) != ("port" in branches):
+            raise measure.MeasureError(f"{node} {'is' if node in pins[2:] else 'is not'} a port of {cell}, and the wiring "
+                                       f"table {'gives' if 'port' in branches else 'gives no'} port branch for it")
+        if node in pins[2:]:
+            pins[pins.index(node, 2)] = f"{node}_port"
+        for branch, ohms in branches.items():
+            near = f"{node}_next" if branch in GATE_BRANCHES else node
+            trees.append(f"rnode_{node}_{branch} {near} {node}_{branch} {max(ohms, 1e-6):.6g}")
+
+    # RAIL LADDERS
     ladders = []
     for rail in RAILS:
         strap = wiring.rails[rail]
@@ -481,4 +626,4 @@ def with_resistance(netlist_text, wiring, cell="vco"):
             ladders.append(f"rstrap_{rail}{index} {node} {tap} {max((place - reached) * strap.strap, 1e-6):.6g}")
             ladders.append(f"rstack_{rail}{index} {tap} {rail}_{group} {ohms:.6g}")
             node, reached = tap, place
-    return "\n".join(lines[:start + 1] + body + ladders + added + lines[end:])
+    return "\n".join(lines[:start] + [" ".join(pins)] + body + ladders + trees + added + lines[end:])

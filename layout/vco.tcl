@@ -28,6 +28,16 @@ set staggered {mp}
 set unit {2.4 2.0}                  ;# band capacitor, w l
 set bias_cap {10 10}
 
+# WIRE WIDTHS
+set track_width 0.3                 ;# metal2 tracks and bars, and the metal4 ring track
+set riser_width 0.4                 ;# metal3
+set rise_width 0.26                 ;# metal1 from a gate pad up to its track
+set pad_bar_width 0.23              ;# metal1 joining a device's gate pads
+set cap_bar_width 0.5               ;# metal4 over the top plates
+# Every via on the ring nodes' path has this many cuts in a row, so no single cut carries a ring node's current.
+set ring_cuts 1
+set cut_pitch 0.6
+
 # FLOORPLAN
 # Rows from the bottom: band capacitors, channel B (nfet sources and drains), nfet row with the band switches and
 # their holds, channel A (nfet gates below, pfet sources and drains above), pfet row, channel T (pfet gates and
@@ -60,22 +70,35 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
-    rect m2 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+# A via of count cuts in a row from (x, y), one cut pitch apart in the direction (dx, dy), with the metals below
+# and above joined over the row. Each layer is given as its half width and half height round one cut.
+proc cut_row {layers x y count dx dy} {
+    set far_x [expr {$x + ($count - 1) * $dx * $::cut_pitch}]
+    set far_y [expr {$y + ($count - 1) * $dy * $::cut_pitch}]
+    foreach {layer half_x half_y} $layers {
+        if {$layer in {via1 via2 via3}} {
+            for {set cut 0} {$cut < $count} {incr cut} {
+                set cx [expr {$x + $cut * $dx * $::cut_pitch}]
+                set cy [expr {$y + $cut * $dy * $::cut_pitch}]
+                rect $layer [expr {$cx - $half_x}] [expr {$cy - $half_y}] [expr {$cx + $half_x}] [expr {$cy + $half_y}]
+            }
+        } else {
+            rect $layer [expr {min($x, $far_x) - $half_x}] [expr {min($y, $far_y) - $half_y}] \
+                [expr {max($x, $far_x) + $half_x}] [expr {max($y, $far_y) + $half_y}]
+        }
+    }
 }
 
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.24}] [expr {$y - 0.15}] [expr {$x + 0.24}] [expr {$y + 0.15}]
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+proc via1 {x y {count 1} {dx 1} {dy 0}} {
+    cut_row {m1 0.13 0.2 m2 0.2 0.15 via1 0.13 0.13} $x $y $count $dx $dy
 }
 
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+proc via2 {x y {count 1} {dx 1} {dy 0}} {
+    cut_row {m2 0.24 0.15 m3 0.25 0.25 via2 0.14 0.14} $x $y $count $dx $dy
+}
+
+proc via3 {x y {count 1} {dx 1} {dy 0}} {
+    cut_row {m3 0.25 0.25 m4 0.25 0.25 via3 0.16 0.16} $x $y $count $dx $dy
 }
 
 # Via stack from a metal2 track up to metal4 over x1 to x2, its cuts in a row along the track, for a stage or
@@ -96,11 +119,13 @@ proc stack {net x1 x2 group} {
 
 proc track {name x1 x2} {
     set y $::track($name)
-    rect m2 [expr {min($x1, $x2) - 0.3}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.3}] [expr {$y + 0.15}]
+    set half [expr {0.5 * $::track_width}]
+    rect m2 [expr {min($x1, $x2) - 0.3}] [expr {$y - $half}] [expr {max($x1, $x2) + 0.3}] [expr {$y + $half}]
 }
 
 proc riser {x y1 y2} {
-    rect m3 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
+    set half [expr {0.5 * $::riser_width}]
+    rect m3 [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
 }
 
 # DEVICES
@@ -162,19 +187,22 @@ proc drop {name index net} {
 }
 
 # Inner strip to a metal3 riser at x, on metal2 across the device's middle. mn's drain reaches the output riser
-# this way, beside the device, rather than through channel B.
-proc tap {name index x} {
+# this way, beside the device, rather than through channel B. Extra cuts go up the strip and the riser.
+proc tap {name index x {cuts 1}} {
     lassign $::dev($name) x1 y1 x2 y2
     set strip [strip_x $name $index]
     set y [expr {0.5 * ($y1 + $y2)}]
-    via1 $strip $y
-    rect m2 [expr {min($strip, $x) - 0.24}] [expr {$y - 0.15}] [expr {max($strip, $x) + 0.24}] [expr {$y + 0.15}]
-    via2 $x $y
+    set top [expr {$y + ($cuts - 1) * $::cut_pitch}]
+    set half [expr {0.5 * $::track_width}]
+    via1 $strip $y $cuts 0 1
+    rect m2 [expr {min($strip, $x) - 0.24}] [expr {$y - $half}] [expr {max($strip, $x) + 0.24}] [expr {$top + $half}]
+    via2 $x $y $cuts 0 1
+    return $y
 }
 
 # Bottom gate pads on metal2 to a metal3 riser at x: the one pad of a single finger, or the even fingers' pads of
 # a staggered device. Each via's metal1 runs along its finger to keep clear of the drops and strips beside it.
-proc sink {name x} {
+proc sink {name x {cuts 1}} {
     lassign $::dev($name) x1 y1 x2 y2 pitch nf kind
     if {$kind in $::staggered} {
         set fingers {}
@@ -194,44 +222,49 @@ proc sink {name x} {
         rect via1 [expr {$gate - 0.13}] [expr {$pad - 0.13}] [expr {$gate + 0.13}] [expr {$pad + 0.13}]
         lappend ends $gate
     }
-    rect m2 [expr {[tcl::mathfunc::min {*}$ends] - 0.24}] [expr {$pad - 0.15}] \
-        [expr {[tcl::mathfunc::max {*}$ends] + 0.24}] [expr {$pad + 0.15}]
-    via2 $x $pad
-    return $pad
+    set half [expr {0.5 * $::track_width}]
+    rect m2 [expr {[tcl::mathfunc::min {*}$ends] - 0.24}] [expr {$pad - $half}] \
+        [expr {[tcl::mathfunc::max {*}$ends] + 0.24}] [expr {$pad + $half}]
+    via2 $x $pad $cuts
+    return [list $pad [llength $fingers] [expr {[tcl::mathfunc::max {*}$ends] - $x}]]
 }
 
 # Strips joined on metal2 at a height above the box, and on to a metal3 riser at x if one is given. mp's inner
-# strips sit between gate pads at both ends and cannot drop.
-proc bar {name strips height {x ""}} {
+# strips sit between gate pads at both ends and cannot drop. Extra cuts go down the strips and the riser.
+proc bar {name strips height {x ""} {cuts 1}} {
     lassign $::dev($name) x1 y1
     set y [expr {$y1 + $height}]
     set ends {}
     foreach index $strips {
         set strip [strip_x $name $index]
-        via1 $strip $y
+        via1 $strip $y $cuts 0 -1
         lappend ends $strip
     }
     if {$x ne ""} {
-        via2 $x $y
+        via2 $x $y $cuts 0 -1
         lappend ends $x
     }
-    rect m2 [expr {[tcl::mathfunc::min {*}$ends] - 0.24}] [expr {$y - 0.15}] \
-        [expr {[tcl::mathfunc::max {*}$ends] + 0.24}] [expr {$y + 0.15}]
+    set bottom [expr {$y - ($cuts - 1) * $::cut_pitch}]
+    set half [expr {0.5 * $::track_width}]
+    rect m2 [expr {[tcl::mathfunc::min {*}$ends] - 0.24}] [expr {$bottom - $half}] \
+        [expr {[tcl::mathfunc::max {*}$ends] + 0.24}] [expr {$y + $half}]
     return $y
 }
 
-# Gate pads joined, then up to the track
-proc rise {name net} {
+# Gate pads joined, then up to the track, whose extra cuts run back along it
+proc rise {name net {cuts 1}} {
     lassign $::dev($name) x1 y1 x2 y2 pitch nf
     set pad [expr {$y2 - 0.515}]
     if {$nf > 1} {
-        rect m1 [expr {$x1 + 0.57 + 0.5 * $pitch - 0.23}] [expr {$pad - 0.115}] \
-            [expr {$x1 + 0.57 + ($nf - 0.5) * $pitch + 0.23}] [expr {$pad + 0.115}]
+        set half [expr {0.5 * $::pad_bar_width}]
+        rect m1 [expr {$x1 + 0.57 + 0.5 * $pitch - 0.23}] [expr {$pad - $half}] \
+            [expr {$x1 + 0.57 + ($nf - 0.5) * $pitch + 0.23}] [expr {$pad + $half}]
     }
     set x [gate_x $name]
     set y $::track($net)
-    rect m1 [expr {$x - 0.13}] [expr {$pad - 0.1}] [expr {$x + 0.13}] [expr {$y + 0.2}]
-    via1 $x $y
+    set half [expr {0.5 * $::rise_width}]
+    rect m1 [expr {$x - $half}] [expr {$pad - 0.1}] [expr {$x + $half}] [expr {$y + 0.2}]
+    via1 $x $y $cuts -1
     return $x
 }
 
@@ -246,6 +279,32 @@ proc tie {name net} {
     rect m1 [expr {$x1 - 0.115}] [expr {$y - 0.2}] [expr {$x1 + 0.115}] [expr {$y1 + 0.6}]
     via1 $x1 $y
     return $x1
+}
+
+# Poly neck from a finger's diffusion to the middle of its gate pad's edge, by the generator's own rules: the
+# contact's reach from the gate, which a device may set apart from the kit's, less half the pad.
+proc neck {type} {
+    set reach [dict get $::sky130::ruleset gate_to_polycont]
+    regexp {gate_to_polycont\s+([0-9.]+)} [info body sky130::sky130_fd_pr__${type}_01v8_draw] -> reach
+    set pad [expr {0.5 * [dict get $::sky130::ruleset contact_size] + [dict get $::sky130::ruleset poly_surround]}]
+    if {$reach - $pad < [dict get $::sky130::ruleset diff_poly_space]} {
+        error "the generator moves the gate pads of $type out for their spacing, which the wiring table does not follow"
+    }
+    return [expr {$reach - $pad}]
+}
+
+# Rows of the wiring table for the ring node that stage drives: a piece of metal on one of its branches, a via
+# of several cuts, and the gate fingers where a branch ends
+proc ring_wire {stage branch layer width length} {
+    lappend ::ring_rows [format "wire %s %s %s %.3f %.3f" $stage $branch $layer $width $length]
+}
+
+proc ring_cut {stage branch contact count} {
+    lappend ::ring_rows [format "cut %s %s %s %d" $stage $branch $contact $count]
+}
+
+proc ring_load {stage branch type count} {
+    lappend ::ring_rows [format "load %s %s %s %d" $stage $branch $type $count]
 }
 
 proc capacitor {name dimensions x y} {
@@ -333,44 +392,98 @@ proc stage {index} {
     }
 
     # output node
+    set cuts $::ring_cuts
+    set out_x [expr {$xs + 3.3}]
+    set ::out_x($s) $out_x
+    set hub $::track(a_out)
     set bar_x [expr {$xs + 10.2 + 0.5 * $grow}]
-    via3 $bar_x $::top_cap_bar
+    set last_plate [expr {$xs + 24.6 + 3.5 * $grow}]
+    via3 $bar_x $::top_cap_bar $cuts
     riser $bar_x $::top_cap_bar $::track(b_out)
-    via2 $bar_x $::track(b_out)
-    set ends [list $bar_x [expr {$xs + 3.3}]]
+    via2 $bar_x $::track(b_out) $cuts -1
+    set ends [list $bar_x $out_x]
     foreach bit {0 1 2 3} {
         lappend ends [drop ${s}_mh$bit 0 b_out]
     }
     track b_out [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
+    ring_wire $s bank metal3 $::riser_width [expr {$hub - $::track(b_out)}]
+    ring_cut $s bank via2 $cuts
+    ring_wire $s bank metal2 $::track_width [expr {$bar_x - $out_x}]
+    ring_cut $s bank via2 $cuts
+    ring_wire $s bank metal3 $::riser_width [expr {$::track(b_out) - $::top_cap_bar}]
+    ring_cut $s bank via3 $cuts
+    ring_wire $s bank metal4 $::cap_bar_width [expr {$last_plate - $bar_x}]
 
-    set out_x [expr {$xs + 3.3}]
-    set drains [bar ${s}_mp {1 3} 2.9 $out_x]
+    set drains [bar ${s}_mp {1 3} 2.9 $out_x $cuts]
     set top [expr {$index == 2 ? $::track(t_ring) : $drains}]
     riser $out_x $::track(b_out) $top
-    via2 $out_x $::track(b_out)
-    via2 $out_x $::track(a_out)
+    via2 $out_x $::track(b_out) $cuts
+    via2 $out_x $::track(a_out) $cuts
+    ring_cut $s pdrain via1 [expr {2 * $cuts}]
+    ring_wire $s pdrain metal2 $::track_width [expr {$out_x - [strip_x ${s}_mp 1]}]
+    ring_cut $s pdrain via2 $cuts
+    ring_wire $s pdrain metal3 $::riser_width [expr {$drains - $hub}]
+
+    set tap_y [tap ${s}_mn 1 $out_x $cuts]
+    ring_cut $s ndrain via1 $cuts
+    ring_wire $s ndrain metal2 $::track_width [expr {$out_x - [strip_x ${s}_mn 1]}]
+    ring_cut $s ndrain via2 $cuts
+    ring_wire $s ndrain metal3 $::riser_width [expr {$hub - $tap_y}]
+
+    set far_x [expr {$xs + $::stage_pitch + 0.3}]
+    track a_out $out_x $far_x
+    set branch [expr {$index == 2 ? "port" : "next"}]
+    ring_cut $s $branch via2 $cuts
     if {$index == 2} {
-        via3 $out_x $::track(t_ring)
+        set far_x [expr {$::right_end + 0.25}]
+        via3 $out_x $::track(t_ring) $cuts -1
+        ring_wire $s next metal3 $::riser_width [expr {$::track(t_ring) - $hub}]
+        ring_cut $s next via3 $cuts
     }
-    tap ${s}_mn 1 $out_x
-    track a_out $out_x [expr {$xs + $::stage_pitch + 0.3}]
+    ring_wire $s $branch metal2 $::track_width [expr {$far_x - $out_x}]
 
     # input node
     # The input riser takes the previous stage's output track, which runs on into this stage; the first stage
     # takes the third stage's output on the ring track across the top.
     set in_x [expr {$xs + 0.3}]
+    set ::in_x($s) $in_x
     set top [expr {$index == 0 ? $::track(t_ring) : $::track(t_in)}]
     riser $in_x $::track(a_in) $top
-    sink ${s}_mp $in_x
-    via2 $in_x $::track(a_in)
-    via2 $in_x $::track(t_in)
+    lassign [sink ${s}_mp $in_x $cuts] pad bottom_fingers sink_run
+    via2 $in_x $::track(a_in) $cuts
+    via2 $in_x $::track(t_in) $cuts
     if {$index == 0} {
-        via3 $in_x $::track(t_ring)
+        via3 $in_x $::track(t_ring) $cuts
+        set entry $::track(t_ring)
+        set driver s2
+        ring_cut $driver next via3 $cuts
     } else {
-        via2 $in_x $::track(a_out)
+        via2 $in_x $::track(a_out) $cuts -1
+        set entry $::track(a_out)
+        set driver s[expr {$index - 1}]
+        ring_cut $driver next via2 $cuts
     }
-    track a_in $in_x [rise ${s}_mn a_in]
-    track t_in $in_x [rise ${s}_mp t_in]
+    set gate_n [rise ${s}_mn a_in $cuts]
+    set gate_p [rise ${s}_mp t_in $cuts]
+    track a_in $in_x $gate_n
+    track t_in $in_x $gate_p
+
+    ring_wire $driver psink metal3 $::riser_width [expr {abs($entry - $pad)}]
+    ring_cut $driver psink via2 $cuts
+    ring_wire $driver psink metal2 $::track_width $sink_run
+    ring_cut $driver psink via1 $bottom_fingers
+    ring_load $driver psink pfet $bottom_fingers
+    foreach {branch name net} [list ngate ${s}_mn a_in pgate ${s}_mp t_in] {
+        lassign $::dev($name) x1 y1 x2 y2 pitch nf kind
+        set fingers [expr {$kind in $::staggered ? $nf / 2 : $nf}]
+        ring_wire $driver $branch metal3 $::riser_width [expr {abs($entry - $::track($net))}]
+        ring_cut $driver $branch via2 $cuts
+        ring_wire $driver $branch metal2 $::track_width [expr {[gate_x $name] - $in_x}]
+        ring_cut $driver $branch via1 $cuts
+        ring_wire $driver $branch metal1 $::rise_width [expr {$::track($net) - ($y2 - 0.515)}]
+        ring_wire $driver $branch metal1 $::pad_bar_width [expr {($nf - 1) * $pitch}]
+        ring_load $driver $branch [lindex $::size($kind) 0] $fingers
+    }
 
     # starved inverter
     set up [list [drop ${s}_mp 0 a_up]]
@@ -474,8 +587,9 @@ foreach name {a_vdd a_vddg a_vctrl a_band3 a_band2 a_band1 a_band0 b_vss b_vdd} 
     track $name 0.3 $last
 }
 track t_pbias [gate_x bias_mbp] [gate_x s2_mps]
-rect m4 [expr {$stage_x0 + 0.05}] [expr {$track(t_ring) - 0.15}] [expr {$stage_x0 + 2 * $stage_pitch + 3.55}] \
-    [expr {$track(t_ring) + 0.15}]
+rect m4 [expr {$stage_x0 + 0.05}] [expr {$track(t_ring) - 0.5 * $track_width}] \
+    [expr {$stage_x0 + 2 * $stage_pitch + 3.55}] [expr {$track(t_ring) + 0.5 * $track_width}]
+ring_wire s2 next metal4 $track_width [expr {$out_x(s2) - $in_x(s0)}]
 
 set strap_x 1.3
 riser $strap_x $track(b_vdd) $track(a_vdd)
@@ -534,7 +648,8 @@ foreach {name net x} $ports {
 # WIRING TABLE
 # The ring bench adds the resistance that the capacitance-only extraction leaves out, from this table: each
 # supply's strap with its port, and each via stack with the stage it feeds, its cuts, its stub and the metal2 run
-# to the farthest drop that it serves. The switching pair's gate fingers follow, with their contacted ends.
+# to the farthest drop that it serves. The switching pair's gate fingers follow, with their contacted ends and
+# the poly neck to each pad, and then the ring nodes' own branches.
 proc served {drops stacks index} {
     set worst 0
     foreach drop $drops {
@@ -552,7 +667,8 @@ proc served {drops stacks index} {
 
 set table [open vco_wiring.txt w]
 puts $table "# strap NET LAYER WIDTH PORT_X, track NET LAYER WIDTH,"
-puts $table "# stack NET GROUP X CUTS TRACK_LENGTH STUB_WIDTH STUB_LENGTH, gate DEVICE TYPE WIDTH LENGTH ENDS (um)"
+puts $table "# stack NET GROUP X CUTS TRACK_LENGTH STUB_WIDTH STUB_LENGTH, gate DEVICE TYPE WIDTH LENGTH ENDS NECK,"
+puts $table "# wire STAGE BRANCH LAYER WIDTH LENGTH, cut STAGE BRANCH CONTACT CUTS, load STAGE BRANCH TYPE FINGERS (um)"
 foreach {net track_name} {vdd a_vdd vss b_vss} {
     puts $table [format "strap %s metal4 %.3f 0.000" $net $strap_width]
     puts $table "track $net metal2 0.300"
@@ -568,7 +684,10 @@ foreach {net track_name} {vdd a_vdd vss b_vss} {
 foreach name {mp mn} {
     lassign $size($name) type w l nf
     set ends [expr {$name in $bottom_pads && $name ni $staggered ? 2 : 1}]
-    puts $table [format "gate %s %s %.3f %.3f %d" $name $type $w $l $ends]
+    puts $table [format "gate %s %s %.3f %.3f %d %.3f" $name $type $w $l $ends [neck $type]]
+}
+foreach row $ring_rows {
+    puts $table $row
 }
 close $table
 

@@ -184,26 +184,61 @@ KIT = ring.Kit(
 )
 
 
+def wiring_good(change=None):
+    text = (CASES / "vco_wiring_good.txt").read_text()
+    for old, new in (change or {}).items():
+        assert old in text
+        text = text.replace(old, new)
+    return ring.read_wiring(text, KIT)
+
+
 def test_rail_is_a_strap_of_known_squares_with_its_stacks():
-    wiring = ring.read_wiring((CASES / "vco_wiring_good.txt").read_text(), KIT)
+    wiring = wiring_good()
     vdd = wiring.rails["vdd"]
     # 0.05 ohm a square over 3 um is 1/60 ohm an um; 4 cuts of via3 and of via2 and 2 squares of metal2
     assert vdd.strap == pytest.approx(0.05 / 3)
+    stack = 2.0 / 4 + 2.0 / 4 + 2 * 0.125
     assert dict((group, ohms) for _, group, ohms in vdd.stacks) == pytest.approx(
-        {"s0": 2.0 / 4 + 2.0 / 4 + 2 * 0.125, "s2": 2.0 / 4 + 2.0 / 4 + 2 * 0.125, "bias": 2.0})
+        {"s0": stack, "s1": stack, "s2": stack, "bias": 2.0})
     # 90 um of strap, 1.5 ohm, to the farthest stack
     assert wiring.farthest("vdd") == ("s2", pytest.approx(1.5 + 1.25))
     # a stub of 1 um over 10 um wide adds 0.005 ohm
     assert wiring.farthest("vss") == ("s2", pytest.approx(1.5 + 2.0 + 0.005))
 
 
-def test_gate_finger_is_its_contacts_and_a_share_of_its_poly():
-    wiring = ring.read_wiring((CASES / "vco_wiring_good.txt").read_text(), KIT)
-    # 5 / 0.3 um is 16.7 squares: a third of it behind one contact at one end
-    assert wiring.gates[("nfet", 5.0, 0.3)] == pytest.approx(160 + 48 * 5 / 0.3 / 3)
-    # both ends: the contacts in parallel and a twelfth of the poly
-    assert wiring.gates[("pfet", 5.0, 0.15)] == pytest.approx(80 + 48 * 5 / 0.15 / 12)
+def test_gate_finger_is_its_contacts_necks_and_a_share_of_its_poly():
+    wiring = wiring_good()
+    # 5 / 0.3 um is 16.7 squares: a third of it behind one contact and a neck of one square at one end
+    assert wiring.gates[("nfet", 5.0, 0.3)] == pytest.approx(160 + 48 + 48 * 5 / 0.3 / 3)
+    # both ends: the contacts and necks in parallel and a twelfth of the poly
+    assert wiring.gates[("pfet", 5.0, 0.15)] == pytest.approx((160 + 48) / 2 + 48 * 5 / 0.15 / 12)
 
+
+def test_ring_branch_is_its_squares_and_its_cuts_in_parallel():
+    nodes = wiring_good().nodes
+    assert sorted(nodes) == ["s0", "s1", "s2"]
+    # 100 squares of metal2 and two single via2 cuts
+    assert nodes["s0"].branches["next"] == pytest.approx(100 * 0.125 + 2.0 + 2.0)
+    # the same track with two cuts at each end
+    assert nodes["s1"].branches["next"] == pytest.approx(100 * 0.125 + 1.0 + 1.0)
+    # 10 squares of metal3, two via3 cuts and 200 squares of metal4
+    assert nodes["s2"].branches["next"] == pytest.approx(10 * 0.05 + 1.0 + 200 * 0.05)
+    assert nodes["s0"].branches["pgate"] == pytest.approx(4 * 0.125 + 4.0 / 2)
+    assert nodes["s0"].branches["bank"] == pytest.approx(20 * 0.05 + 2.0)
+    assert nodes["s2"].branches["port"] == pytest.approx(10 * 0.125 + 2.0)
+    assert "port" not in nodes["s0"].branches
+    assert nodes["s0"].loads == {"pgate": ("pfet", 1), "ngate": ("nfet", 1)}
+
+
+def test_ring_node_figures_take_the_costliest_branches():
+    node = wiring_good().nodes["s0"]
+    # next 16.5 with the nfet's 5 ohm branch against the pfet's 2.5
+    assert node.gate() == pytest.approx(16.5 + 8 * 0.125 + 4.0)
+    # the nfet's drain, 8 squares and one via1 cut, against the pfet's 4 squares and two via2 cuts
+    assert node.drain() == pytest.approx(8 * 0.125 + 4.0)
+    swapped = wiring_good({"wire s0 ngate metal1 0.250 2.000": "wire s0 ngate metal1 0.250 0.500",
+                           "wire s0 pgate metal1 0.250 1.000": "wire s0 pgate metal1 0.250 20.000"}).nodes["s0"]
+    assert swapped.gate() == pytest.approx(16.5 + 80 * 0.125 + 2.0)
 
 def header_for(folder, temperature="125", name="parameters_res_high.spice", switch="0"):
     (folder / "parameters_res_high.spice").write_text(
@@ -245,17 +280,45 @@ def test_a_header_with_no_resistor_corner_fails():
 
 
 GOOD_RAILS = "strap vdd metal4 3.0 0.0\ntrack vdd metal2 0.3\nstack vdd s0 30 4 0.6 2 0\nstrap vss metal4 3.0 0.0\ntrack vss metal2 0.3\nstack vss s0 30 2 0 10 1\n"
+GATE = "gate mp pfet 5 0.15 1 0.15\n"
+RING = ("wire s0 pdrain metal2 0.3 1\ncut s0 pdrain via2 1\nwire s0 ndrain metal2 0.3 1\ncut s0 ndrain via2 1\n"
+        "wire s0 bank metal3 0.4 1\nwire s0 next metal2 0.3 10\ncut s0 next via2 1\n"
+        "wire s0 pgate metal1 0.25 1\nload s0 pgate pfet 2\n")
+SHORT = GOOD_RAILS + GATE + RING
+
+
+def test_the_short_table_reads():
+    wiring = ring.read_wiring(SHORT, KIT)
+    assert wiring.nodes["s0"].branches["next"] == pytest.approx(100 / 3 * 0.125 + 2.0)
 
 
 @pytest.mark.parametrize("text", [
     (CASES / "vco_wiring_garbled.txt").read_text(),
-    GOOD_RAILS.replace("metal4", "metal9") + "gate mp pfet 5 0.15 1\n",
-    GOOD_RAILS,
-    GOOD_RAILS.replace("stack vss s0 30 2 0 10 1\n", "") + "gate mp pfet 5 0.15 1\n",
-    GOOD_RAILS.replace("strap vdd metal4 3.0", "strap vdd metal4 0") + "gate mp pfet 5 0.15 1\n",
-    GOOD_RAILS.replace("30 4 0.6", "30 2.5 0.6") + "gate mp pfet 5 0.15 1\n",
-    GOOD_RAILS + "gate mp pfet 5 0.15 3\n",
-    GOOD_RAILS + "gate mp jfet 5 0.15 1\n",
+    SHORT.replace("metal4", "metal9"),
+    GOOD_RAILS + RING,
+    GOOD_RAILS + GATE,
+    SHORT.replace("stack vss s0 30 2 0 10 1\n", ""),
+    SHORT.replace("strap vdd metal4 3.0", "strap vdd metal4 0"),
+    SHORT.replace("30 4 0.6", "30 2.5 0.6"),
+    SHORT.replace("5 0.15 1 0.15", "5 0.15 3 0.15"),
+    SHORT.replace("5 0.15 1 0.15", "5 0.15 1 -0.15"),
+    SHORT.replace("5 0.15 1 0.15", "5 0.15 1"),              # a gate row without its neck
+    SHORT.replace("pfet 5", "jfet 5"),
+    SHORT.replace("wire s0 bank metal3 0.4 1\n", ""),        # a ring node without its bank
+    SHORT.replace("load s0 pgate pfet 2\n", ""),             # a gate branch that ends nowhere
+    SHORT + "load s0 ngate nfet 2\n",                        # fingers at the end of no wiring
+    SHORT + "load s0 pgate pfet 2\n",
+    SHORT.replace("load s0 pgate", "load s0 next"),
+    SHORT.replace("wire s0 bank metal3", "wire s0 bank metal7"),
+    SHORT.replace("wire s0 bank metal3 0.4", "wire s0 bank metal3 0"),
+    SHORT.replace("wire s0 bank metal3 0.4 1", "wire s0 bank metal3 0.4 -1"),
+    SHORT.replace("cut s0 next via2 1", "cut s0 next via2 1.5"),
+    SHORT.replace("cut s0 next via2 1", "cut s0 next via2 0"),
+    SHORT.replace("cut s0 next via2", "cut s0 next via9"),
+    SHORT.replace("wire s0 next", "wire s0 nxt"),
+    SHORT.replace("wire s0 next", "wire x0 next"),
+    SHORT.replace("cut s0 next via2 1", "cut s0 next via2 one"),
+    SHORT.replace("load s0 pgate pfet 2", "load s0 pgate jfet 2"),
     "",
 ])
 def test_a_garbled_or_short_wiring_table_fails(text):
@@ -264,42 +327,76 @@ def test_a_garbled_or_short_wiring_table_fails(text):
 
 
 def test_resistance_goes_into_the_ring_cell_only():
-    wiring = ring.read_wiring((CASES / "vco_wiring_good.txt").read_text(), KIT)
+    wiring = wiring_good()
     text = ring.with_resistance((CASES / "vco_extracted_ring.spice").read_text(), wiring)
     lines = text.split("\n")
+    pfet, nfet = wiring.gates[("pfet", 5.0, 0.15)], wiring.gates[("nfet", 5.0, 0.3)]
     gates = [line.split() for line in lines if line.startswith("rgate")]
-    assert [(words[1], float(words[3])) for words in gates] == [
-        ("ring2", pytest.approx(wiring.gates[("pfet", 5.0, 0.15)], rel=1e-5)),
-        ("ring2", pytest.approx(wiring.gates[("nfet", 5.0, 0.3)], rel=1e-5)),
-        ("out", pytest.approx(wiring.gates[("pfet", 5.0, 0.15)], rel=1e-5)),
+    assert [(words[1], words[2], float(words[3])) for words in gates] == [
+        ("ring2_pgate", "ring2_gate0", pytest.approx(pfet, rel=1e-5)),
+        ("ring2_ngate", "ring2_gate1", pytest.approx(nfet, rel=1e-5)),
+        ("out_pgate", "out_gate2", pytest.approx(pfet, rel=1e-5)),
+        ("out_ngate", "out_gate3", pytest.approx(nfet, rel=1e-5)),
+        ("ring1_pgate", "ring1_gate4", pytest.approx(pfet, rel=1e-5)),
+        ("ring1_ngate", "ring1_gate5", pytest.approx(nfet, rel=1e-5)),
     ]
-    assert "X1 out ring2_gate0 xs3_up vdd_s2 sky130_fd_pr__pfet_01v8" in text
+    # drains, whichever side of the gate they are written on
+    assert "X1 out_pdrain ring2_gate0 xs3_up vdd_s2 sky130_fd_pr__pfet_01v8" in text
+    assert "X6 xs1_down out_gate3 ring1_ndrain vss_s0 sky130_fd_pr__nfet_01v8" in text
     assert "X4 xs1_down vctrl vss_s0 vss_s0 sky130_fd_pr__nfet_01v8" in text
-    assert "X5 xs1_sw0 band0 ring1 vdd_s0" in text          # a hold's gate is a band bit, not a ring node
-    assert "C0 out vss 5.2e-15" in lines                   # capacitance stays on the port
-    # the strap in order of place: 12, 30 and 90 um from the port, at 1/60 ohm an um
+    # a hold's gate is a band bit, and its drain and the units are the driving stage's bank
+    assert "X5 xs1_sw0 band0 ring1_bank vdd_s0" in text
+    assert "X9 out_bank xs3_sw1 sky130_fd_pr__cap_mim_m3_1 l=2 w=2.4" in lines
+    assert "X10 xs2_sw0 ring2_bank sky130_fd_pr__cap_mim_m3_1 l=2 w=2.4" in lines
+    # capacitance stays on the rails' ports and the ring nodes' hubs
+    assert "C0 out vss 5.2e-15" in lines
+    assert "C1 ring1 vdd 3.1e-15" in lines
+    # the strap in order of place: 12, 30, 60 and 90 um from the port, at 1/60 ohm an um
     ladder = [line.split() for line in lines if line.startswith("rstrap_vdd")]
     assert [(words[1], words[2], float(words[3])) for words in ladder] == [
         ("vdd", "vdd_tap0", pytest.approx(0.2)), ("vdd_tap0", "vdd_tap1", pytest.approx(0.3)),
-        ("vdd_tap1", "vdd_tap2", pytest.approx(1.0))]
-    assert "rstack_vdd2 vdd_tap2 vdd_s2 1.25" in lines
-    assert ".subckt vco vdd vss vctrl band3 band2 band1 band0 out" in lines
+        ("vdd_tap1", "vdd_tap2", pytest.approx(0.5)), ("vdd_tap2", "vdd_tap3", pytest.approx(0.5))]
+    assert "rstack_vdd3 vdd_tap3 vdd_s2 1.25" in lines
+    # each ring node as a tree from its hub, the gate branches from the next stage's input riser
+    trees = {words[0]: (words[1], words[2], float(words[3])) for words in map(str.split, lines) if words and
+             words[0].startswith("rnode_")}
+    assert trees["rnode_ring1_next"] == ("ring1", "ring1_next", pytest.approx(16.5))
+    assert trees["rnode_ring1_ngate"] == ("ring1_next", "ring1_ngate", pytest.approx(5.0))
+    assert trees["rnode_ring2_next"] == ("ring2", "ring2_next", pytest.approx(14.5))
+    assert trees["rnode_out_next"] == ("out", "out_next", pytest.approx(11.5))
+    assert trees["rnode_out_bank"] == ("out", "out_bank", pytest.approx(3.0))
+    assert trees["rnode_out_port"] == ("out", "out_port", pytest.approx(3.25))
+    assert len(trees) == 3 * 6 + 1
+    # the port moves to the end of its branch, and the buffer is left alone
+    assert ".subckt vco vdd vss vctrl band3 band2 band1 band0 out_port" in lines
     assert "X0 ck in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15" in lines
 
 
 def test_a_device_that_no_stack_feeds_fails():
-    wiring = ring.read_wiring((CASES / "vco_wiring_good.txt").read_text().replace("vdd s2", "vdd s1"), KIT)
+    wiring = wiring_good({"stack vdd s2": "stack vdd s1"})
     with pytest.raises(MeasureError, match="s2"):
         ring.with_resistance((CASES / "vco_extracted_ring.spice").read_text(), wiring)
 
 
 def test_a_ring_gate_the_table_does_not_know_fails():
-    wiring = ring.read_wiring((CASES / "vco_wiring_good.txt").read_text().replace("5.000 0.300 1", "5.000 0.150 1"), KIT)
+    wiring = wiring_good({"5.000 0.300 1": "5.000 0.150 1"})
     with pytest.raises(MeasureError, match="no nfet finger"):
         ring.with_resistance((CASES / "vco_extracted_ring.spice").read_text(), wiring)
 
 
-def test_a_netlist_without_the_ring_fails():
-    wiring = ring.read_wiring((CASES / "vco_wiring_good.txt").read_text(), KIT)
+NETLIST = (CASES / "vco_extracted_ring.spice").read_text()
+
+
+@pytest.mark.parametrize("netlist, change", [
+    (NETLIST.replace("X10 xs2_sw0 ring2", "X10 xs1_sw0 ring2"), {}),    # s0's unit on s1's node
+    (NETLIST.replace("band0 out\n", "band0\n"), {}),                     # a port branch for a node that is no port
+    (NETLIST, {"cut s2 port via2 1\nwire s2 port metal2 0.300 3.000\n": ""}),
+    (NETLIST, {"load s0 pgate pfet 1": "load s0 pgate pfet 2"}),         # fewer fingers than loads
+    (NETLIST, {"load s0 ngate nfet 1": "load s0 ngate pfet 1"}),         # an nfet gate with no branch to end on
+    (NETLIST.replace("X8 ring2 ring1 xs2_down", "X8 ring2 ring1 xs1_down"), {}),   # ring2 driven by two stages
+    (NETLIST, {"s1 ": "s3 "}),                                           # the table's stages are not the netlist's
+    (".subckt vcobuf vdd vss in ck ckout\n.ends\n", {}),
+])
+def test_a_netlist_that_does_not_match_the_ring_table_fails(netlist, change):
     with pytest.raises(MeasureError):
-        ring.with_resistance(".subckt vcobuf vdd vss in ck ckout\n.ends\n", wiring)
+        ring.with_resistance(netlist, wiring_good(change))

@@ -80,8 +80,9 @@ def main():
     edges = ring.drift_edges(corner, lock, 0.50, min(ring.STEP, expected / DRIFT_STEPS_PER_CYCLE), "drift")
 
     # BAND 0 WITH TRACK AND GATE RESISTANCE
-    # An estimate: the extraction holds capacitance only, so the rails' and the ring gates' resistance from the
-    # layout's own wiring table is put back as resistors in a copy of the netlist in this run's folder.
+    # An estimate: the extraction holds capacitance only, so the resistance of the rails, the ring nodes' wiring
+    # and the ring gates from the layout's own wiring table is put back as resistors in a copy of the netlist in
+    # this run's folder.
     if not ring.WIRING.is_file():
         raise spice.SimulationError(f"{ring.WIRING} does not exist; run make layout first")
     try:
@@ -121,6 +122,10 @@ def main():
     for net in ring.RAILS:
         group, ohms = wiring.farthest(net)
         print(f"rail_{net}_{group}_ohm = {ohms:.2f}")
+    for stage, node in sorted(wiring.nodes.items()):
+        print(f"node_{stage}_drain_ohm = {node.drain():.2f}")
+        print(f"node_{stage}_gate_ohm = {node.gate():.2f}")
+        print(f"node_{stage}_bank_ohm = {node.branches['bank']:.2f}")
     for (kind, width, length), ohms in sorted(wiring.gates.items()):
         print(f"gate_{kind}_ohm = {ohms:.1f}")
     print(f"ring bench took {monotonic() - began:.0f} s", file=sys.stderr)
