@@ -34,8 +34,10 @@ set riser_width 0.4                 ;# metal3
 set rise_width 0.26                 ;# metal1 from a gate pad up to its track
 set pad_bar_width 0.23              ;# metal1 joining a device's gate pads
 set cap_bar_width 0.5               ;# metal4 over the top plates
-# Every via on the ring nodes' path has this many cuts in a row, so no single cut carries a ring node's current.
-set ring_cuts 1
+# Cuts in a row at each via on a ring node's path. The drain vias carry the stage's whole current one way, about
+# 0.5 mA at ff_n40C_1v89 against 0.29 mA a via1 cut at 90 C in the kit's LEF, so they get two cuts. The bank and
+# gate vias carry charge both ways and keep one, since a second cut's metal cost more speed than it won.
+array set ring_cuts {drain 2 bank 1 next 2 gate 1}
 set cut_pitch 0.6
 
 # FLOORPLAN
@@ -392,7 +394,7 @@ proc stage {index} {
     }
 
     # output node
-    set cuts $::ring_cuts
+    set cuts $::ring_cuts(bank)
     set out_x [expr {$xs + 3.3}]
     set ::out_x($s) $out_x
     set hub $::track(a_out)
@@ -414,11 +416,12 @@ proc stage {index} {
     ring_cut $s bank via3 $cuts
     ring_wire $s bank metal4 $::cap_bar_width [expr {$last_plate - $bar_x}]
 
+    set cuts $::ring_cuts(drain)
     set drains [bar ${s}_mp {1 3} 2.9 $out_x $cuts]
     set top [expr {$index == 2 ? $::track(t_ring) : $drains}]
     riser $out_x $::track(b_out) $top
-    via2 $out_x $::track(b_out) $cuts
-    via2 $out_x $::track(a_out) $cuts
+    via2 $out_x $::track(b_out) $::ring_cuts(bank)
+    via2 $out_x $::track(a_out) $::ring_cuts(next)
     ring_cut $s pdrain via1 [expr {2 * $cuts}]
     ring_wire $s pdrain metal2 $::track_width [expr {$out_x - [strip_x ${s}_mp 1]}]
     ring_cut $s pdrain via2 $cuts
@@ -430,6 +433,7 @@ proc stage {index} {
     ring_cut $s ndrain via2 $cuts
     ring_wire $s ndrain metal3 $::riser_width [expr {$hub - $tap_y}]
 
+    set cuts $::ring_cuts(next)
     set far_x [expr {$xs + $::stage_pitch + 0.3}]
     track a_out $out_x $far_x
     set branch [expr {$index == 2 ? "port" : "next"}]
@@ -449,9 +453,6 @@ proc stage {index} {
     set ::in_x($s) $in_x
     set top [expr {$index == 0 ? $::track(t_ring) : $::track(t_in)}]
     riser $in_x $::track(a_in) $top
-    lassign [sink ${s}_mp $in_x $cuts] pad bottom_fingers sink_run
-    via2 $in_x $::track(a_in) $cuts
-    via2 $in_x $::track(t_in) $cuts
     if {$index == 0} {
         via3 $in_x $::track(t_ring) $cuts
         set entry $::track(t_ring)
@@ -463,6 +464,10 @@ proc stage {index} {
         set driver s[expr {$index - 1}]
         ring_cut $driver next via2 $cuts
     }
+    set cuts $::ring_cuts(gate)
+    lassign [sink ${s}_mp $in_x $cuts] pad bottom_fingers sink_run
+    via2 $in_x $::track(a_in) $cuts
+    via2 $in_x $::track(t_in) $cuts
     set gate_n [rise ${s}_mn a_in $cuts]
     set gate_p [rise ${s}_mp t_in $cuts]
     track a_in $in_x $gate_n
