@@ -413,16 +413,15 @@ def read_wiring(text, kit):
             branch = words[2]
             if not re.fullmatch(r"s\d", name) or branch not in HUB_BRANCHES + GATE_BRANCHES:
                 raise measure.MeasureError(f"{where}: {name} {branch} is not a stage and a branch of its ring node")
-            count = _number(words[4], where)
             if kind == "wire":
                 if words[3] not in kit.sheet:
                     raise measure.MeasureError(f"{where}: no sheet resistance for {words[3]!r}")
-                width = count
-                length = _number(words[5], where)
+                width, length = (_number(word, where) for word in words[4:])
                 if width <= 0 or length < 0:
                     raise measure.MeasureError(f"{where}: a wire needs a positive width and a length that is not negative")
                 ohms = kit.sheet[words[3]] * length / width
             else:
+                count = _number(words[4], where)
                 if count < 1 or count != int(count):
                     raise measure.MeasureError(f"{where}: {count:g} is not a whole number of cuts or fingers of at least one")
                 if kind == "load":
@@ -595,7 +594,7 @@ def with_resistance(netlist_text, wiring, cell="vco"):
     if unused := [key for key, count in used.items() if count == 0]:
         raise measure.MeasureError(f"no ring gate of the netlist matches the wiring table's {unused}")
     for (stage, branch), count in filled.items():
-        load, fingers = wiring.nodes[stage].loads[(branch)]
+        load, fingers = wiring.nodes[stage].loads[branch]
         if count != fingers:
             raise measure.MeasureError(f"the {branch} branch of the node that {stage} drives ends at {fingers} {load} "
                                        f"fingers in the wiring table and at {count} in the netlist")
