@@ -43,62 +43,80 @@ A capacitance-only extraction hides the resistance of the supply tracks and of t
 - The kit's technology LEF for sky130_fd_sc_hd gives the average current limits at Tj = 90 °C: 6.8 mA/um of metal4, 2.8 mA/um of metal2 and 0.48 mA a via2 or via3 cut. A 3 um strap carries 20 mA against the ring's 1.8 mA at most, which leaves room for the lower limit at 125 °C. A stage's share, under 0.6 mA, spreads over 22 or 31 cuts, and no metal2 stretch between a stack and a drop carries more than a few fingers' current. The old 0.3 um metal2 rails carried up to 1.8 mA against their 0.84 mA.
 - The inverter pfet is one device of four 2.5 um fingers at 0.15 um round two drains. With top and bottom contacts on, the kit's generator gives each finger one pad at alternate ends (fingers 0 and 2 at the bottom, 1 and 3 at the top) and sets the strips 0.48 um apart. Four short fingers contacted once have the gate resistance of two 5 um fingers contacted at both ends, and the ring node carries two inner drain strips instead of two outer ones.
 - The bottom pads reach the stage's input riser on metal2 and the top pads the input track in channel T. The inner strips lie between pads at both ends and cannot drop, so the three source strips are joined on metal2 across the device 1.5 um above its box, and the outer two drop to the up track on 0.23 um metal1 at the device's edges, 0.15 um from the pads and the guard ring. The guard ring's tie moves 0.03 um left for the same reason. The drains are joined on metal2 2.9 um above the box and reach the output riser, which runs up into the pfet row.
+- The drain vias of every ring node have two cuts in a row, and so have the via2 at each end of the channel A output track and the via3 at each end of the ring track. The vias to the band bank and to the next stage's gate pads keep one cut (Ring node cuts, attempts).
 - The inverter nfet's gates (two 5 um fingers at 0.3 um) keep their contacts on top. Bottom contacts were drawn twice and cost more speed in wiring than their lower resistance won (see Straps and gate contacts, attempts). mn's drain reaches the output riser on metal2 beside the device.
 
 ## Resistance estimate
 
-`make layout` writes `build/layout/vco_wiring.txt` beside the GDS, from the script's own numbers, so no width or length is typed twice. It holds:
+`make layout` writes `build/layout/vco_wiring.txt` beside the GDS, from the script's own numbers, so no width, length or cut count is typed twice. It holds:
 
 | row | fields | use |
 |---|---|---|
 | strap | net, layer, width, port place | strap resistance per um and where its port is |
 | track | net, layer, width | the metal2 track under the stacks |
 | stack | net, group, place, cuts, track length, stub width, stub length | one via stack: the stage (s0 to s2) or the bias branch it feeds, its via2 and via3 cuts, the metal2 run to the farthest drop that it serves and its stub |
-| gate | device, type, finger width, length, contacted ends | a switching device's gate finger |
+| gate | device, type, finger width, length, contacted ends, neck | a switching device's gate finger, with the poly neck from its diffusion to each gate pad |
+| wire | stage, branch, layer, width, length | a piece of track or riser on one branch of the ring node that the stage drives |
+| cut | stage, branch, contact, cuts | a via on that branch, its cuts in parallel |
+| load | stage, branch, type, fingers | the next stage's gate fingers at the end of a gate branch |
 
-The ring bench (`lahfwd/ring.py`) takes the kit's figures for the corner from the model files that signoff's header loads: the sheet and cut resistances from `libs.tech/combined/continuous/parameters_res_{nom,high,low}.spice` under $PDK_ROOT (nominal plus corner_factor times the step, so the res corner of ss_125C_1v71 and ff_n40C_1v89 is taken), and their temperature coefficients from `models_resistors.spice` beside it, at the header's .temp against the models' 30 °C. Widths are taken as drawn, with no etch bias. A licon on poly is 145 Ohm and an mcon 9.3 Ohm at typical. The bench then copies the extracted netlist into its run folder with:
+The neck is the generator's own reach from the gate to its contact (0.32 um on the pfet, 0.275 um on the nfet) less half the 0.33 um pad, which the script reads from the kit's Magic rules. It gives 0.155 and 0.110 um, the same as the drawn GDS, so a pfet finger's neck is about one square of poly at each contacted end.
 
-- each rail as a ladder: the strap from the port past every stack in order, and from each stack its stub, its cuts in parallel and its metal2 run to the devices of its group, which are told apart by their nets (xs1_ to xs3_ for the stages, the rest for the bias branch). Capacitance to a rail stays on the port. The drops' own via1 and the devices' contacts are left out.
-- each finger of a device whose gate is a ring node behind its own resistor, (licon + mcon) / ends + Rsheet W / L / k, with k = 3 for one contacted end and 12 for two, the usual share of a distributed gate.
+The ring bench (`lahfwd/ring.py`) takes the kit's figures for the corner from the model files that signoff's header loads: the sheet and cut resistances from `libs.tech/combined/continuous/parameters_res_{nom,high,low}.spice` under $PDK_ROOT (nominal plus corner_factor times the step, so the res corner of ss_125C_1v71 and ff_n40C_1v89 is taken), and their temperature coefficients from `models_resistors.spice` beside it, at the header's .temp against the models' 30 °C. Widths are taken as drawn, with no etch bias. A licon on poly is 145 Ohm and an mcon 9.3 Ohm at typical. At ss_125C_1v71 a via1 cut is 13.0 Ohm, a via2 or via3 cut 7.5 Ohm and metal2 0.185 Ohm a square. The bench then copies the extracted netlist into its run folder with:
 
-It runs band 0 at 0.60 VDD on that netlist and prints `f_high_resistance_ghz`, held by the project row band_high_resistance (at least 1.2 GHz), with the loss against the extraction alone, the resistance from each port to the farthest stage and the gate resistance per finger. The ring nodes' own tracks, pbias, vctrl and the always-on legs' gate track are left out. The 67 um ring track is about 16 Ohm at ss_125C_1v71 against some 45 fF, under 1 ps.
+- each rail as a ladder: the strap from the port past every stack in order, and from each stack its stub, its cuts in parallel and its metal2 run to the devices of its group, which are told apart by their nets (xs1_ to xs3_ for the stages, the rest for the bias branch). Capacitance to a rail stays on the port.
+- each ring node as a tree from its hub, the driving stage's output riser at the channel A output track, where the node keeps its name and all of its capacitance. From the hub run the pfet drains (a via1 on each drain strip, the metal2 bar, its via2 and the riser), the nfet drain (the via1 on its inner strip, the metal2 tap, its via2 and the riser), the band bank and holds (the riser down to channel B, the b_out track with a via2 at each end, the riser to the top-plate bar, its via3 and the whole metal4 bar), the path to the next stage's input riser (the 28.8 um channel A track with a via2 at each end, or for out the riser up to channel T, the 66.6 um metal4 ring track and a via3 at each end) and, for out, the 28.75 um track to the port. From the input riser the gate branches run to the nfet's pads (the a_in track, its via1, the metal1 rise and pad bar), to the pfet's top pads (the t_in track in the same way) and to its bottom pads (metal2 and one via1 a pad).
+- each finger of a device whose gate is a ring node behind its own resistor from the end of its gate branch, (licon + mcon + Rsheet neck / L) / ends + Rsheet W / L / k, with k = 3 for one contacted end and 12 for two, the usual share of a distributed gate.
 
-Figures of `signoff sim signoff/lahfwd.toml ring --corner C -j 1 --out build/m/ring_C_A` on the current drawing (the four-finger pfet, attempt A under Band 0 margin, attempts), extracted ring with the estimated resistance:
+It runs band 0 at 0.60 VDD on that netlist and prints `f_high_resistance_ghz`, held by the project row band_high_resistance (at least 1.2 GHz), with the loss against the extraction alone, the resistance from each port to the farthest stage, for each ring node the larger drain branch, the hub to the pads of its costliest gate branch and the bank branch, and the gate resistance per finger.
 
-| corner | f_high_ghz (extraction) | f_high_resistance_ghz | loss (%) | vdd to s2 (Ohm) | vss to s2 (Ohm) | pfet finger (Ohm) | nfet finger (Ohm) |
-|---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | 1.6862 | 1.6396 | 2.77 | 2.07 | 1.78 | 421.1 | 421.1 |
-| ss_125C_1v71 | 1.2797 | 1.2422 | 2.93 | 3.38 | 2.88 | 589.4 | 589.4 |
-| ff_n40C_1v89 | 2.2160 | 2.1618 | 2.45 | 1.25 | 1.08 | 282.0 | 282.0 |
+Figures of `signoff sim signoff/lahfwd.toml ring --corner C -j 2 --out build/g1/ring_C_final` on the current drawing, extracted ring with the estimated resistance:
 
-band_high_resistance is met at every corner, by 3.5% at ss_125C_1v71. A pfet finger now has one contacted end and half the width, so its resistance is that of an nfet finger, with four of them on each ring node.
+| corner | f_high_ghz (extraction) | f_high_resistance_ghz | loss (%) | drain (Ohm) | hub to gate pads (Ohm) | bank (Ohm) | pfet finger (Ohm) | nfet finger (Ohm) |
+|---|---|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 1.6774 | 1.6172 | 3.59 | 5.31 | 27.2 | 16.4 | 470.8 | 438.7 |
+| ss_125C_1v71 | 1.2733 | 1.2218 | 4.05 | 12.37 | 52.4 | 32.0 | 650.3 | 611.0 |
+| ff_n40C_1v89 | 2.2044 | 2.1367 | 3.07 | 2.36 | 14.6 | 7.3 | 324.2 | 297.0 |
 
-The strapped drawing before it, with two single-finger pfets contacted at both ends, gave 1.2382 and 1.2026 GHz at ss_125C_1v71 on the same bench (`--out build/h/final_ring_C`, and again at the next commit with `--out build/h/last_ring_C`), 0.2% above the row. The same bench with each rail as one worst path from its port carrying all the current, the first version of the estimate, gave 1.1978 GHz at ss_125C_1v71 on that drawing (`--out build/h/ring_ss_125C_1v71`).
+band_high_resistance is met at every corner, by 1.8% at ss_125C_1v71. The rails are as before (3.38 and 2.88 Ohm from the ports to s2 at ss_125C_1v71). Drain, hub to gate pads and bank are given for the worst node, which is out at ss_125C_1v71 and ring1 at the other two corners for the gate pads, and the same on every node for the rest.
+
+The previous estimate, with the rails and the gates but neither the ring nodes' wiring nor the necks, gave 1.6396, 1.2422 and 2.1618 GHz on the single-cut drawing (`--out build/m/ring_C_A`, and 1.2422 GHz again at ss_125C_1v71 with `--out build/g1/ring_ss_before`). The present estimate on that drawing gave 1.2224 GHz at ss_125C_1v71 (`--out build/g1/ring_ss_cuts1`), so the ring nodes and the necks cost 1.6% there, and the drawing with two cuts on the drain vias reads 0.05% lower (Ring node cuts, attempts).
+
+## Scope of the estimate
+
+The estimate covers the resistance of the rails, of every track, riser and via on the ring nodes between the driving drains, the band bank, the next stage's gate pads and the port, and of the ring gates' contacts, necks and fingers. It leaves out:
+
+- the spread of a node's wiring capacitance along its branches. All of it stays on the hub, so a track's own capacitance sees none of the track's resistance. Moving all three nodes' capacitance to the far end of the path to the next stage, the other extreme, gave 1.2185 GHz at ss_125C_1v71 against 1.2218 GHz, with the scratch script of Ring node cuts, attempts (build/g1/scratch/far), so the spread on that path is worth 0.3% at most.
+- the up and down nodes between the switching pair and the starving devices. Their tracks carry the stage's current as the drains do, on two via1 drops at the switching pair, but the nodes' own capacitance supplies the edge.
+- pbias, vctrl, the band bits and the always-on legs' gate track, which carry no edge, and the switch nodes inside the bank.
+- the devices' own strips, local interconnect and diffusion contacts, and each rail drop's via1.
+
+Every other bench simulates the extraction without any of this resistance.
 
 ## Checks
 
-`signoff run signoff/vco.toml -j 3 --out build/m/vco_signoff_A` on the drawing described here:
+`signoff run signoff/vco.toml -j 2 --out build/g1/vco_signoff` on the drawing described here:
 
 | check | result |
 |---|---|
 | drc | pass, KLayout deck and Magic's full rules |
 | lvs | pass |
-| pex | pass, 560.3 fF of wiring (vco.wiring_fF), capacitance only |
+| pex | pass, 561.7 fF of wiring (vco.wiring_fF), capacitance only |
 | vco.area_um2 | 4738.6 (113.5 by 41.75 um) |
-| ring_cell_overlap | 15.53, 14.46 and 14.93% at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89, extraction |
-| faults | band_contact caught by lvs |
+| ring_cell_overlap | 15.61, 14.55 and 14.99% at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89, extraction |
+| faults | band_contact caught by lvs, 30 nets in the layout against 29 in the schematic |
 
-The run ends SIGNOFF PASS, and so does a second one with the same figures on the committed script (`--out build/m/vco_signoff_A2`). The strapped drawing with two single-finger pfets gave 567.3 fF and ring_cell_overlap 16.55, 15.58 and 16.30% (build/h/vco_signoff_folder), and the drawing before the straps 538.0 fF, 4625.1 um2 (113.5 by 40.75 um) and 16.32, 15.34 and 16.07%.
+The run ends SIGNOFF PASS. The drawing with single cuts on the ring vias gave 560.3 fF and ring_cell_overlap 15.53, 14.46 and 14.93% (`--out build/m/vco_signoff_A`, SIGNOFF PASS). The strapped drawing with two single-finger pfets gave 567.3 fF and ring_cell_overlap 16.55, 15.58 and 16.30% (build/h/vco_signoff_folder), and the drawing before the straps 538.0 fF, 4625.1 um2 (113.5 by 40.75 um) and 16.32, 15.34 and 16.07%.
 
-The extraction's wiring on the nodes that set the bands, from the same run's netlist, in fF, each node's capacitance to every other net summed, with the strapped drawing's two single-finger pfets for comparison:
+The extraction's wiring on the nodes that set the bands, from the same run's netlist, in fF, each node's capacitance to every other net summed, with the single-cut drawing (build/g1/ring_ss_cuts1) and the strapped drawing's two single-finger pfets for comparison:
 
-| node | wiring | two pfets |
-|---|---|---|
-| ring1, ring2 | 38.1, 38.2 | 39.4, 39.6 |
-| out (with the ring track) | 44.2 | 46.6 |
-| sw3, sw2, sw1, sw0 (first stage) | 17.5, 11.0, 7.7, 6.4 | 17.5, 11.0, 7.7, 6.4 |
-| up, down (first stage) | 23.3, 16.6 | 24.0, 16.6 |
-| pbias | 71.0 | 71.3 |
+| node | wiring | single cuts | two pfets |
+|---|---|---|---|
+| ring1, ring2 | 38.5, 38.6 | 38.1, 38.2 | 39.4, 39.6 |
+| out (with the ring track) | 44.7 | 44.2 | 46.6 |
+| sw3, sw2, sw1, sw0 (first stage) | 17.5, 11.0, 7.7, 6.4 | 17.5, 11.0, 7.7, 6.4 | 17.5, 11.0, 7.7, 6.4 |
+| up, down (first stage) | 23.5, 16.7 | 23.3, 16.6 | 24.0, 16.6 |
+| pbias | 71.0 | 71.0 | 71.3 |
 
 The schematic estimated 5 fF on a ring node and 1 to 3 fF on a switch node. A switch node's wiring includes its bottom plate, and in band 0 every switch node is held to its stage output, so all of it loads the ring node there. The coupling from a ring node to its own switch nodes (0.9 to 1.3 fF a unit) adds to the bank in the bands that use it.
 
@@ -116,15 +134,15 @@ Both are extracted netlists, each node's capacitance to every other net summed. 
 
 ## Bands on the extraction
 
-`signoff sim signoff/lahfwd.toml ring --corner C -j 1 --out build/m/ring_C_A` at the three corners, with vco extracted and vcobuf on its schematic, the same runs as under Resistance estimate. The bench runs each corner at wire_scale = 1 and 2, and the two agree within 0.03% because the ring has no estimated wire loads left. Figures at wire_scale = 1:
+`signoff sim signoff/lahfwd.toml ring --corner C -j 2 --out build/g1/ring_C_final` at the three corners, with vco extracted and vcobuf on its schematic, the same runs as under Resistance estimate. The bench runs each corner at wire_scale = 1 and 2, and the two agree within 0.03% because the ring has no estimated wire loads left. Figures at wire_scale = 1:
 
 | corner | f_low_ghz | f_high_ghz | overlap_min_pct | floor_ratio | lock band | Kvco (MHz/V) | Kvco/f (1/V) | supply_ratio | ring power (mW) | period_drift_pct |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | 0.4797 | 1.6862 | 15.53 | 0.798 | 3 | 940 | 0.801 | 1.263 | 1.953 | 0.0001 |
-| ss_125C_1v71 | 0.3211 | 1.2797 | 14.44 | 0.777 | 0 | 882 | 0.761 | 1.261 | 1.350 | 0.0001 |
-| ff_n40C_1v89 | 0.7239 | 2.2160 | 14.98 | 0.811 | 8 | 852 | 0.732 | 1.254 | 2.828 | 0.0000 |
+| tt_027C_1v80 | 0.4787 | 1.6774 | 15.62 | 0.798 | 3 | 936 | 0.801 | 1.261 | 1.953 | 0.0007 |
+| ss_125C_1v71 | 0.3206 | 1.2733 | 14.52 | 0.777 | 0 | 879 | 0.762 | 1.258 | 1.350 | -0.0005 |
+| ff_n40C_1v89 | 0.7223 | 2.2044 | 15.03 | 0.811 | 7 | 897 | 0.725 | 1.271 | 2.833 | 0.0000 |
 
-band_low, band_high, band_overlap, ring_floor and band_high_resistance are met at every corner, and so are the wire_scale = 2 stretch rows, where period_drift_pct is 0.0002, 0.0004 and 0.0004%. The margins are 6.6% on band_high at ss_125C_1v71 and 9.5% on band_low at ff_n40C_1v89. Kvco/f is 0.73 to 0.80 per volt, inside the 0.33 to 1.33 per volt that the trim can hold. ring_supply stays missed as before. The lock band at tt_027C_1v80 is now band 3 (band 2 on the strapped drawing with two single-finger pfets, whose figures were 0.4738, 1.6431 and 16.55% there, 0.3158, 1.2382 and 15.56% at ss_125C_1v71 and 0.7307, 2.2281 and 16.37% at ff_n40C_1v89 for f_low_ghz, f_high_ghz and overlap_min_pct).
+band_low, band_high, band_overlap, ring_floor and band_high_resistance are met at every corner, and so are the wire_scale = 2 stretch rows, where period_drift_pct is 0.0014, -0.0003 and -0.0001%. The margins are 6.1% on band_high at ss_125C_1v71 and 9.7% on band_low at ff_n40C_1v89. Kvco/f is 0.73 to 0.80 per volt, inside the 0.33 to 1.33 per volt that the trim can hold. ring_supply stays missed as before. The single-cut drawing gave 0.4797, 1.6862 and 15.53% at tt_027C_1v80, 0.3211, 1.2797 and 14.44% at ss_125C_1v71 and 0.7239, 2.2160 and 14.98% at ff_n40C_1v89 for f_low_ghz, f_high_ghz and overlap_min_pct, with lock band 8 at ff_n40C_1v89 (`--out build/m/ring_C_A`). The lock band at tt_027C_1v80 is band 3 (band 2 on the strapped drawing with two single-finger pfets, whose figures were 0.4738, 1.6431 and 16.55% there, 0.3158, 1.2382 and 15.56% at ss_125C_1v71 and 0.7307, 2.2281 and 16.37% at ff_n40C_1v89 for f_low_ghz, f_high_ghz and overlap_min_pct).
 
 ## Extracted against schematic
 
@@ -209,6 +227,28 @@ The strapped drawing met band_high_resistance by only 0.2% at ss_125C_1v71 (1.20
 
 Attempt A drew the pfet as one device of four 2.5 um fingers (Supplies and gates), with `cells/vco.spice` to match. drc and lvs passed on its first build, and the vco sign-off ended SIGNOFF PASS (`--out build/m/vco_signoff_A`). The ring bench (`--out build/m/ring_C_A`) gave 1.2797 GHz on the extraction and 1.2422 GHz with resistance at ss_125C_1v71, f_low_ghz 0.7239 at ff_n40C_1v89, a least overlap of 14.44%, a least floor ratio of 0.777 and period_drift_pct within 0.0004% at every corner and wire scale (tables under Resistance estimate and Bands on the extraction). Every figure held at all three corners, so the drawing was taken, and it is the current one. It beat the netlist edit by 1.8%, because the second device's guard ring and the pfets' drain drops to channel A went with it, which took 1.3 to 2.4 fF off every ring node.
 
+## Ring node cuts, attempts
+
+Every via on the ring nodes' path had one cut but the pfet's two drain strips. The drain vias carry the whole stage current one way, charge and crowbar alike, while the vias to the bank and the gate pads carry charge both ways. In band 0 at 0.60 VDD the ring drew 0.94, 1.25 and 1.75 mA at ss_125C_1v71, tt_027C_1v80 and ff_n40C_1v89 (the scratch runs below), so each stage's drains carry up to about 0.54 mA, taking the bias branch as a quarter of a stage, against 0.29 mA a via1 cut and 0.48 mA a via2 cut at Tj = 90 °C in the kit's technology LEF.
+
+The script draws each ring via as a row of cuts (`ring_cuts` by class), the second cut 0.6 um along the riser, strip or track with its metals joined over the row. Each class was tried alone and together at ss_125C_1v71, with `signoff run signoff/vco.toml --only drc,lvs,pex` for the netlist and the ring bench's band 0 deck at 0.60 VDD (`lahfwd.ring.measure_runs`, 8.8 ns at a 16 ps step, the bench's header of that corner) from a scratch script, in build/g1/scratch. It gave the bench's own figures on the single-cut drawing and on the drawing with every class doubled. All figures are extracted.
+
+| cuts (drain, bank, next, gate) | ring1 wiring (fF) | extraction (GHz) | with resistance (GHz) |
+|---|---|---|---|
+| 1, 1, 1, 1 (the drawing before) | 38.06 | 1.2797 | 1.2224 |
+| 2, 2, 2, 2 | 39.06 | 1.2672 | 1.2167 |
+| 2, 1, 1, 1 | 38.39 | 1.2752 | 1.2216 |
+| 1, 2, 1, 1 | 38.27 | 1.2781 | 1.2206 |
+| 1, 1, 2, 1 | 38.19 | 1.2777 | 1.2226 |
+| 1, 1, 1, 2 | 38.39 | 1.2750 | 1.2191 |
+| 2, 1, 2, 1, the drawing taken | 38.52 | 1.2733 | 1.2218 |
+| 2, 1, 2, 1 with the second via2 along the drain bar and the tap | 38.60 | 1.2719 | 1.2206 |
+
+- A second cut adds 0.1 to 0.3 fF to every ring node, and band 0 loses about 1% for each fF on the extraction. Only the path to the next stage (next) won back more than its metal cost.
+- Two cuts to the bank made band 0 slower with resistance as well. The bank's branch resistance shields part of its load from the edge, so lowering it adds load.
+- The drain vias were doubled for their current, at a cost of 0.07% in band 0 with resistance. The nfet's drain now has two via1 and two via2 cuts and the pfet's four via1 and two via2 cuts, which keeps every drain cut under 0.3 mA at ff_n40C_1v89.
+- Three drain cuts in a row failed LVS and were not traced further, since two meet the current.
+
 ## Problems met
 
 - The kit's MIM generator draws no side under 2 um and clamps the fixed unit's 1.9 um side with a warning, so the first drawing carried a 2.38 x 2.0 um fixed unit of the same area in the schematic too.
@@ -221,12 +261,12 @@ Attempt A drew the pfet as one device of four 2.5 um fingers (Supplies and gates
 
 ## Planted fault
 
-`tests/faults/band_contact.patch` leaves out the via between the drain of the second stage's band 0 switch and its track. The [[fault]] entry in signoff/vco.toml applies it to a copy, runs `make layout` there and expects lvs to fail. On the first drawing, by hand in a copy, LVS gave FAIL with 30 nets in the layout against 29 in the schematic, the switch's drain and the rest of its node left unmatched. The patch was made again for the straps' script, since the drop procedure it edits changed, and again for attempt A's, whose new lines above it moved its context. The run under Checks reported the fault caught by lvs.
+`tests/faults/band_contact.patch` leaves out the via between the drain of the second stage's band 0 switch and its track. The [[fault]] entry in signoff/vco.toml applies it to a copy, runs `make layout` there and expects lvs to fail. On the first drawing, by hand in a copy, LVS gave FAIL with 30 nets in the layout against 29 in the schematic, the switch's drain and the rest of its node left unmatched. The patch was made again for the straps' script, since the drop procedure it edits changed, and again for attempt A's, whose new lines above it moved its context. It applies to the script with two-cut ring vias 25 lines lower, since the drop procedure is unchanged, and the run under Checks reported the fault caught by lvs.
 
 ## Runs on the whole IP, and what was not run
 
-`.ci/run` on a clean clone at cd39ff3 ran every bench of signoff/lahfwd.toml at the three corners on the current drawing with the four-finger pfet, and every row met before is still met there (README, Results). The loop bench had also run on its own at tt_027C_1v80 on this drawing (`--out build/me/loop_tt2`) and at ss_125C_1v71 on the strapped drawing with two single-finger pfets (`--out build/me/loop_ss`), both meeting every loop row. The ring and pump benches ran at the four crossings on both drawings (doc/notes/crossings.md).
+`.ci/run` on a clean clone at cd39ff3 ran every bench of signoff/lahfwd.toml at the three corners on the drawing with the four-finger pfet and single ring vias, and every row met before is still met there (README, Results). The drawing with two-cut ring vias has been run through the ring bench at the three corners and the four crossings and through the vco sign-off only. The other benches that hold the ring (pump, loop, jitter, model) have not run on it, and its ring nodes carry 0.5 fF more each. The loop bench had also run on its own at tt_027C_1v80 on this drawing (`--out build/me/loop_tt2`) and at ss_125C_1v71 on the strapped drawing with two single-finger pfets (`--out build/me/loop_ss`), both meeting every loop row. The ring and pump benches ran at the four crossings on both drawings (doc/notes/crossings.md).
 
 - `make loop-full` was not run on the drawn ring.
-- The extraction is capacitance only. The rails' and the ring gates' resistance is an estimate in the ring bench alone, and every other bench simulates the ring without it.
+- The extraction is capacitance only. The resistance of the rails, the ring nodes' wiring and the ring gates is an estimate in the ring bench alone (Scope of the estimate), and every other bench simulates the ring without it.
 - Density and antenna rules are not run by the sign-off's drc.

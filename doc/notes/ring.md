@@ -12,7 +12,7 @@ The always-on legs keep the ring running with vctrl at ground, and because they 
 
 ## Results
 
-The drawn ring's bands, and band 0 with the estimated resistance of its supply straps and switching gates (project row band_high_resistance), are in doc/notes/layout.md.
+The drawn ring's bands, and band 0 with the estimated resistance of its supply straps, ring node wiring and switching gates (project row band_high_resistance), are in doc/notes/layout.md.
 
 The figures below come from `signoff sim signoff/lahfwd.toml ring --corner C -j 2`, one run at each corner, each at wire_scale = 1 and 2, on the schematic of 8ef7642 (2.5 um units, a fixed unit on every stage, switches of 1 um a unit) with junction areas and estimated wire loads, with the band switch hold in place. The drawn ring's figures are in doc/notes/layout.md. Kvco, Kvdd and the period drift are taken in the band that holds 1.2 GHz, at 0.50 VDD, and the power is that of the ring alone there.
 
