@@ -44,31 +44,31 @@ Every row is met at every crossing except ring_supply and bias_current, the two 
 
 ## The drawn ring at the crossings
 
-The ring and pump benches were run at the four crossings on the strapped ring with the four-finger inverter pfet (0b57a19), extracted with capacitance only and with every other block on its schematic, one run a crossing:
+The ring bench was run at the four crossings on the current drawing, the strapped ring with the four-finger inverter pfet and two-cut drain vias, extracted with capacitance only and with vcobuf on its schematic, one crossing after another:
 
     make layout
-    signoff sim benches/crossings/corners.toml ring pump --corner C --samples 0 -j 1 --out build/crossings/C
+    signoff sim benches/crossings/corners.toml ring --corner C --samples 0 -j 2 --out build/g1/cross_C
 
-The four ran side by side in 12 minutes. The ring bench runs each crossing at wire_scale 1 and 2, and the two agree within 0.03%, so only wire_scale 1 is given. The pump runs without mismatch samples, so phase_error_ps below is the nominal static phase error and not the row phase_error_pump. signoff labels every figure "schematic", because the other blocks are schematics. The divider and gate benches hold no ring and were not run again.
+The ring rows below come from these runs, with band_high_resistance from the estimate that includes the ring nodes' wiring and the gate necks (doc/notes/layout.md, Resistance estimate). The pump rows come from the pump bench on the same drawing with single ring vias (0b57a19, `signoff sim benches/crossings/corners.toml ring pump --corner C --samples 0 -j 1 --out build/crossings/C`) and were not run again. The ring bench runs each crossing at wire_scale 1 and 2, and the two agree within 0.03%, so only wire_scale 1 is given. The pump runs without mismatch samples, so phase_error_ps below is the nominal static phase error and not the row phase_error_pump. signoff labels every figure "schematic", because the other blocks are schematics. The divider and gate benches hold no ring and were not run again.
 
 | row | limit | ss_n40C_1v71 | ff_125C_1v71 | ss_125C_1v71_rc_low | ff_n40C_1v89_rc_high |
 |---|---|---|---|---|---|
-| band_low (GHz) | at most 0.8 | 0.3367 | 0.5262 | 0.4151 | 0.5612 |
-| band_high (GHz) | at least 1.2 | 1.3426 | 1.6159 | 1.2962 | 2.1908 |
-| band_overlap (%) | at least 3 | 13.44 | 14.31 | 17.32 | 11.83 |
-| band_high_resistance (GHz, estimate) | at least 1.2 | 1.3051 | 1.5826 | 1.2752 | 2.0957 |
+| band_low (GHz) | at most 0.8 | 0.3362 | 0.5250 | 0.4141 | 0.5603 |
+| band_high (GHz) | at least 1.2 | 1.3358 | 1.6075 | 1.2895 | 2.1794 |
+| band_overlap (%) | at least 3 | 13.51 | 14.42 | 17.40 | 11.90 |
+| band_high_resistance (GHz, estimate) | at least 1.2 | 1.2866 | 1.5634 | 1.2615 | 2.0559 |
 | ring_floor | at least 0.6 | 0.875 | 0.772 | 0.781 | 0.808 |
-| ring_supply | at most 0.333 | **1.579** | **1.195** | **1.269** | **1.282** |
-| period_drift_pct (no row) | | 0.0007 | 0.0004 | 0.0001 | 0.0010 |
+| ring_supply | at most 0.333 | **1.579** | **1.191** | **1.265** | **1.282** |
+| period_drift_pct (no row) | | 0.0002 | -0.0004 | 0.0001 | 0.0002 |
 | ref_spur (dBc) | at most -35 | -53.11 | -63.60 | -57.50 | -59.86 |
 | pump_mismatch (%) | at most 5 | 0.88 | 0.65 | 0.89 | 0.23 |
 | phase_error_ps, nominal (no row) | | 32.17 | 19.19 | 23.37 | 58.64 |
 | bias_kick (mV) | at most 100 | 5.9 | 5.6 | 4.2 | 12.0 |
 | bias_current (%) | at most 20 | **27.2** | **44.0** | **44.6** | **24.8** |
 
-Every band row is met at every crossing on the drawn ring, so crossing_band_overlap stays off the pending list. The tightest band figure at the crossings is band_high_resistance at ss_125C_1v71_rc_low, 1.2752 GHz, above the 1.2422 GHz of the sign-off corner ss_125C_1v71 (doc/notes/layout.md). The two misses are those of the earlier runs below, ring_supply and bias_current, both on the pending list.
+Every band row is met at every crossing on the drawn ring, so crossing_band_overlap stays off the pending list. The tightest band figure at the crossings is band_high_resistance at ss_125C_1v71_rc_low, 1.2615 GHz, above the 1.2218 GHz of the sign-off corner ss_125C_1v71 (doc/notes/layout.md). The two misses are those of the earlier runs below, ring_supply and bias_current, both on the pending list.
 
-The same runs on the strapped drawing with two single-finger pfets (688e965), which was replaced for its thin band 0 margin, met every band row as well: band_overlap 13.25 to 18.41% and band_high_resistance at least 1.2337 GHz, at ss_125C_1v71_rc_low.
+The drawing with single ring vias, under the estimate of the rails and gates alone (0b57a19, the run above), gave band_high_resistance 1.3051, 1.5826, 1.2752 and 2.0957 GHz and band_overlap 13.44, 14.31, 17.32 and 11.83% at the four crossings. The strapped drawing with two single-finger pfets (688e965), which was replaced for its thin band 0 margin, met every band row as well: band_overlap 13.25 to 18.41% and band_high_resistance at least 1.2337 GHz, at ss_125C_1v71_rc_low.
 
 ## Schematic ring, before it was drawn
 
