@@ -25,14 +25,18 @@ breleased released 0 V = u(time - ${armed})*u(${half} - v(pfd_rst))
 * HELD VCTRL
 * Until the release the bench holds vctrl at hold_v through ${hold_ohms} Ohm, against the preset, which still drives it
 * in IDLE. The zero node is held at the same level, so that C1 sits at the held vctrl when the pause below corrects it
-* and no charge flows through R1 at the release.
+* and no charge flows through R1 at the release. The hold starts at the preset level, where the preset buffer agrees
+* with it, and moves to hold_v over the first ${hold_ramp_ns} ns: held below the preset at the operating point, the
+* buffer's output stage leaves its range and the operating point fails (ff_n40C_1v89, doc/notes/loop.md).
 vhold hold_v 0 ${hold}
-bhold_vctrl xip.vctrl 0 I = (1 - v(released))*(v(xip.vctrl) - v(hold_v))/${hold_ohms}
-bhold_zero xip.xlpf.zero 0 I = (1 - v(released))*(v(xip.xlpf.zero) - v(hold_v))/${hold_ohms}
+vpreset preset_v 0 ${preset}
+bhold_target hold_target 0 V = v(preset_v) + (v(hold_v) - v(preset_v))*min(time/${hold_ramp}, 1)
+bhold_vctrl xip.vctrl 0 I = (1 - v(released))*(v(xip.vctrl) - v(hold_target))/${hold_ohms}
+bhold_zero xip.xlpf.zero 0 I = (1 - v(released))*(v(xip.xlpf.zero) - v(hold_target))/${hold_ohms}
 
 * The operating point has the supply up and the IP in IDLE (the logic's IDLE outputs are held over it), so the bias
 * runs at t = 0. One ring node is held low, because a ring's operating point is metastable.
-.nodeset v(xip.vctrl)=${hold} v(xip.xlpf.zero)=${hold} v(xip.vpre)=${preset}
+.nodeset v(xip.vctrl)=${preset} v(xip.xlpf.zero)=${preset} v(xip.vpre)=${preset}
 .ic v(xip.xvco.${ring_node})=0
 
 .control

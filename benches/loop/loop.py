@@ -65,6 +65,7 @@ TRAIN_TAIL = 0.2e-9            # the run goes on this long past half a period af
 TRAIN_AGREEMENT = 1e-12        # the run's train against the bench's reading of the same held ring
 LOCK_TOLERANCE = 0.002         # of the held ring against 24 x 50 MHz
 HOLD_OHMS = 1
+HOLD_RAMP = 5e-9               # the hold's move from the preset level, long before the first correction window
 CORRECTIONS = (50e-9, 67e-9)   # pauses that correct the held vctrl, each reading the CORRECTION_WINDOW before it
 CORRECTION_WINDOW = 15e-9
 SECANT_HOLD = 1e-3             # V, the least hold change from which a correction takes the whole IP's own gain
@@ -423,7 +424,7 @@ def cycles_deck(corner, tuning, code, library, bypass, latency, offsets, name, i
     edges = burst(sequence)
     # The ring runs the lock band only from the write of manual codes, the third write of the burst.
     banded = edges[RESET_EDGES + 2] + BAND_SETTLING
-    if CORRECTIONS[0] - CORRECTION_WINDOW < banded or CORRECTIONS[-1] + DRIFT_GAP + HELD_WINDOW > edges[-1]:
+    if CORRECTIONS[0] - CORRECTION_WINDOW < max(banded, HOLD_RAMP) or CORRECTIONS[-1] + DRIFT_GAP + HELD_WINDOW > edges[-1]:
         raise spice.SimulationError(f"the hold corrections at {CORRECTIONS} s and the drift window do not fit between "
                                     f"the lock band at {banded * 1e9:.1f} ns and the last burst edge at "
                                     f"{edges[-1] * 1e9:.1f} ns")
@@ -440,7 +441,8 @@ def cycles_deck(corner, tuning, code, library, bypass, latency, offsets, name, i
         "train": settle.train_expression(offsets, corner.vdd), "period_ns": f"{REFERENCE_PERIOD * 1e9:.6f}",
         "output_load": OUTPUT_LOAD, "logic": "\n".join(logic_lines(corner, library, sequence, edges, CYCLE_OUTPUTS)),
         "ring_node": ring.RING_NODE, "hold": f"{hold:.6f}", "preset": f"{tuning['preset']:.5f}",
-        "hold_ohms": f"{HOLD_OHMS:g}", "saved": " ".join(saved),
+        "hold_ohms": f"{HOLD_OHMS:g}", "hold_ramp": f"{HOLD_RAMP:g}", "hold_ramp_ns": f"{HOLD_RAMP * 1e9:g}",
+        "saved": " ".join(saved),
         "corrections": hold_corrections(CORRECTIONS, f"{corner.vdd / 2:.4f}", estimate, gain, step, bound),
         "half": f"{corner.vdd / 2:.4f}", "armed": f"{IDLE_HOLD:g}", "armed_ns": f"{IDLE_HOLD * 1e9:g}",
         "held_window": f"{HELD_WINDOW:g}", "held_window_ns": f"{HELD_WINDOW * 1e9:g}", "ratio": RATIO,

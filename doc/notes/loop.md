@@ -114,6 +114,29 @@ The planted fault tests/faults/model_pump_half.patch, applied with `patch -p1` t
 
 The clean-clone CI runs at a7944a1 and 06ea259 (`.ci/run`, empty HOME, CI=true) gave every figure of this table to the printed digit, with the bench times given under Run time. The first runs of this bench, with its earlier steps, are recorded under Problems met. The earlier bench, which ran at the ring's own rate at the preset, gave lock_error_ps 10.39, 47.28 and 34.65 and model_error_pct 5.16, 12.29 and 3.06% (against the ten cycles) in the clean-clone CI run at bbcd357; those figures are of another loop and are kept only for the record.
 
+### On the two-cut drawing
+
+With the ring's drain vias doubled (layout/vco.tcl at 05b6710) and the hold started from the preset level (see Problems met), the bench was run at each corner with `signoff sim signoff/lahfwd.toml loop --corner CORNER`, each in its own clone of the work tree after `make layout`, three at a time on the machine. The ring is the extraction and every other block its schematic.
+
+| figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| loop_band, loop_icp_code | 3, 2 | 0, 3 | 7, 2 |
+| ring_at_preset_ghz (tuning run) | 1.1677 | 1.1537 | 1.2382 |
+| vctrl_first_guess_mv, vctrl_held_mv | 938.24, 936.16 | 912.97, 911.23 | 907.21, 907.49 |
+| locked_ghz | 1.19999 | 1.20001 | 1.19998 |
+| lock_error_ps, phase_error_ps (settling run) | 17.45, 15.26 | 60.45, 53.86 | 33.49, 32.41 |
+| pull_in_us | 1.28 | 2.12 | 1.04 |
+| model_error_pct | 8.84 | 10.43 | 3.37 |
+| wrong_counts, wrong_corrections | 0, 0 | 0, 0 | 0, 0 |
+| vctrl_start_error_mv | 0.72 | 0.71 | 0.47 |
+| retime_margin_ps | 364.21 | 224.00 | 298.12 |
+| power_mw at 1.2 GHz | 3.95 | 3.20 | 4.86 |
+| clk_out_duty_pct | 53.22 | 53.22 | 52.83 |
+| model_cycles_error_pct (from the cycle before the first step) | 8.23 (1.76) | 4.05 (1.79) | 16.49 (0.08) |
+| settle_wall_s, cycles_wall_s, loop_wall_s | 169.9, 259.0, 282.8 | 161.1, 211.7, 267.1 | 212.8, 285.6, 371.9 |
+
+Every row of the bench is met at every corner. At ff_n40C_1v89 the ring now locks on band 7 at 0.907 V, where it held band 8 at 0.993 V before, and the power there falls from 5.09 to 4.86 mW with the lower vctrl.
+
 ## Power by block and duty cycle
 
 The ten cycles also give clk_out's duty cycle and the power of each block. Both are read over the window of power_mw (the last five reference cycles), where the gate is open and clk_out runs at 24 x 50 MHz. When clk_out does not toggle at that rate there, they are withheld with power_mw, and the bench fails.
@@ -337,6 +360,7 @@ The machine sets most of this. It carries the same label as the machine of the r
 - vlnggen must be called without Verilator options, because ngspice reads them as its own (`-Wno-fatal` became a log file).
 - d_cosim gives 0 on every logic output at the operating point, so every run started with the bias off and its pump reference still starting when the loop closed (Release of the loop). The bench now holds the IDLE outputs over the operating point.
 - With pfd_rst among the held outputs, the whole IP's operating point did not converge at ff_n40C_1v89 under signoff's ngspice settings (ngbehavior=hsa), though it did by hand without them; pfd_rst is left to the logic.
+- In the clean-clone CI run at 46046a3 the ten cycles at ff_n40C_1v89 never started: the operating point failed (dynamic gmin, true gmin and source stepping) and the transient operating point ran on past 40 minutes, so the bench would have met its 3600 s limit. The two-cut drawing had moved the lock band there from 8 to 7, and the bench's first hold from 0.9926 to 0.9072 V, below the 0.945 V preset that the preset buffer still drives into vctrl in IDLE. Held 38 mV under its input through the preset switches, the buffer's output stage leaves its range, and under signoff's ngspice settings (ngbehavior=hsa) the solver finds no operating point; the same deck converged by hand without them. The hold now starts at the preset level, so the operating point has the buffer and the hold agreeing, and moves to its first value over the first 5 ns, 30 ns before the first correction window. With that the operating point converged by true gmin stepping at all three corners (`signoff sim signoff/lahfwd.toml loop --corner CORNER`, each in its own clone); their figures are in Results.
 - The pause at the release first triggered at t = 0, where pfd_rst starts low before the logic's first event, and then could not be read because its trigger node was not saved. It is armed from 20 ns and saved.
 - model_agreement compared the model with the ten cycles, whose steps come at the ninth and tenth of ten edges, so one cycle carried the whole loop response and a model with no loop gain scored about 15%. It now compares the model with the settling run's 2 ns step over 100 cycles, and the planted half-pump model fails it with 40.6% (Results).
 - The ring in the whole IP also runs at another gain than the tuning curve gives (0.76 against 0.64 GHz/V at tt_027C_1v80), so one correction from the tuning gain leaves up to a fifth of the first guess's error. The second correction takes the whole IP's own secant.
