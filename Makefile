@@ -30,7 +30,7 @@ benches: setup layout
 loop-corners: setup layout
 	for corner in $(CORNERS); do signoff sim $(CONFIG) loop --corner $$corner || exit 1; done
 
-# The whole transistor loop from a 2 ns step, about an hour, never in CI
+# The whole transistor loop from a 2 ns step, about half an hour on one thread, never in CI
 loop-full: setup layout
 	LAHFWD_LOOP=full signoff sim $(CONFIG) loop --corner tt_027C_1v80 --out build/loop-full
 

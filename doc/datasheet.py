@@ -31,7 +31,7 @@ MADE_BY = {
     "bypass": "bypass bench, settling run on the schematic with a fitted ring stand-in",
     "logic": "logic bench, logic around the model",
     "reset": "reset test, Icarus",
-    "flow": "flow script, routed logic",
+    "flow": "flow script, routed logic at the flow's slow and fast Liberty corners",
 }
 
 

@@ -254,3 +254,38 @@ The loop at 50 MHz and the drawn ring with its jitter budget were read, the clea
      - medium
      - The ring and pump benches run at the four crossings on the strapped, extracted ring.
      - ``doc/notes/crossings.md``: every band row and band_high_resistance met at every crossing (band_overlap 13.25 to 18.41%, band_high_resistance 1.2337 GHz at least); ring_supply and bias_current missed there as at the sign-off corners, both pending.
+
+Review of the strapped ring, the gate reset and loss of reference in every state
+--------------------------------------------------------------------------------
+
+The strapped ring, the gate's reset through its synchroniser and the loss-of-reference detector that learns the feedback rate were read with the clean-clone CI run at 6796b3e, and the ring bench's resistance estimate was rebuilt outside the project from the drawing and the kit's sheet and via resistances. The figures below come from the clean-clone CI run at e166cde (extracted ring, every other block on its schematic) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and its state
+   * - G1
+     - The ring bench's resistance estimate left out the ring nodes' own wiring: each stage's output track in channel A (about 29 um of 0.3 um metal2 with single via2 cuts), the return track on metal4 with its via3 cuts, and the single cuts of the drain bars, the nfet drain tap and the path to the band bank. An estimate built outside the project from the drawing agreed with the bench within 0.33% on the bench's own scope, and lost about 1.2% more at ss_125C_1v71 with the ring-node wiring, about half of band_high_resistance's printed margin.
+     - medium
+     - ``layout/vco.tcl`` writes every wire, cut and gate load of the ring nodes and each gate's poly neck into its wiring table, and ``lahfwd/ring.py`` builds each ring node as a resistor tree from the driving stage's output riser, with each ring-gate finger behind its contacts, necks and a share of its poly. The drain vias, which carry the stage's whole current, and the path to the next stage have two cuts; a second cut on the bank and gate branches made band 0 slower and was left out (``doc/notes/layout.md``, Ring node cuts, attempts). What the estimate covers and leaves out is in ``doc/notes/layout.md`` (Scope of the estimate).
+     - band_high_resistance (ring bench at every corner): 1.6172, 1.2218 and 2.1367 GHz at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89, against 1.6396, 1.2422 and 2.1618 GHz with the earlier scope; met by 1.8% at ss_125C_1v71. Putting all of a node's capacitance at the far end of its path, the other extreme, costs 0.3% more there. ``tests/test_ring.py`` checks the branches, the gate fingers and the wiring table's reader against hand sums and garbled tables. ``signoff/vco.toml``: SIGNOFF PASS, drc and lvs clean, the band-contact fault caught. The ring bench at the four crossings on the new drawing met every band row, with band_high_resistance at least 1.2615 GHz (``doc/notes/crossings.md``). Met.
+   * - G2
+     - clk_out's duty cycle at 1.2 GHz was 53.18, 53.18 and 53.32% (tt, ss, ff) over 247 cycles of the ten-cycle runs, about 27 ps of duty distortion. A forwarded clock is used on both edges, and no bench printed it.
+     - medium
+     - The loop bench prints clk_out_duty_pct at 1.2 GHz over its power window, and the gate bench runs the extracted ring, vcobuf and the gate tuned to 1.2 and 0.8 GHz and prints clk_out_duty_1200_pct and clk_out_duty_800_pct. The datasheet gives both (Output clock). Holding it to 50 +- 2% is the duty corrector, the first step beyond the specification.
+     - ``tests/test_measure.py`` (40% and 60% square waves, the high phase and not the low, a missing edge, a glitch, garbled input), ``tests/test_loop.py`` and ``tests/test_gate.py`` (the benches' windows and a clk_out that stops). CI run: clk_out_duty_pct 53.22, 53.22 and 52.83% at 1.2 GHz from the ten cycles (tt, ss, ff), and from the gate bench 53.35, 53.23 and 52.92% at 1.2 GHz and 52.63, 53.14 and 52.20% at 0.8 GHz. No row holds it; it stands on the pending list as clk_out_duty.
+   * - G3
+     - During an outage the status register's state field reads LOCKED (6), because the sequencer's clock is the reference that stopped; only the lock and lor bits say that the loop is not locked. The register map did not say so.
+     - low
+     - The register maps of the datasheet and the README state it.
+     - The logic bench's outage cases read the status register during every outage and check lock 0 and lor 1 (``benches/logic/logic_tb.sv``, check_status_lost); logic_bench 0 failures in the CI run. No case reads the state field during an outage; what it reads follows from its clock and is stated, not tested.
+   * - G4
+     - The static phase error rows hold with 1 ns reference edges only. The detector's offset moves with the edge (-113 ps with a 2 ns edge at ff_n40C_1v89), and nothing told an integrator what reference the rows need.
+     - medium
+     - The datasheet's Reference input gives the conditions of the benches (50.000 MHz, 0 V to VDD, 1 ns edges, 50 Ohm source, 50% duty) and the detector's offset at 0.1, 1 and 2 ns edges from the pump bench's charge run at each corner (``doc/notes/pump.md``). pfd_edge_offset keeps its reason and attempts on the pending list.
+     - Datasheet, Reference input. The offsets there are from runs outside the sign-off; the rows themselves are held with the 1 ns edge in every bench. Open as pfd_edge_offset.

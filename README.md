@@ -43,7 +43,7 @@ The logic is synthesisable SystemVerilog in `rtl/`, one module a file. A sequenc
 | 0 | control | rw | 0 start, 1 bypass, 2 manual codes, 3 force (bench aid, with manual only) |
 | 1 | N | rw | 16 to 24, reset value 24; other values are refused and set err |
 | 2 | overrides | rw | 3:0 band, 6:4 icp |
-| 3 | status | r | 0 lock, 1 lor, 2 cal_fail, 3 err, 7:4 state; lock reads 0 and lor 1 while the loss-of-reference flag is raised |
+| 3 | status | r | 0 lock, 1 lor, 2 cal_fail, 3 err, 7:4 state; lock reads 0 and lor 1 while the loss-of-reference flag is raised, and the state field still reads the state in which the reference stopped (LOCKED, 6, for an outage in lock) |
 | 4 | chosen codes | r | 3:0 band, 6:4 icp |
 | 5 | dcount | r | 7:0, the gain count difference |
 
@@ -51,23 +51,23 @@ Clearing start is always taken and gates the output. Other writes to registers 0
 
 ## Results
 
-Every figure below comes from the ring's extraction (capacitance only, `make layout` and the pex of signoff) with every other block on its schematic with junction areas and estimated wire loads (wire_scale = 1 unless said), or from the real-number model fitted to them; ring_cell_overlap comes from the ring alone. All come from one run of `.ci/run` on a clean clone with an empty HOME at commit 6796b3e (the ring and divider benches run each corner at wire_scale 1 and 2, the pump bench adds 8 mismatch samples a corner). The benches simulate everything they report in their own folders, with nothing kept between runs. The sign-off's own table and report call every figure of signoff/lahfwd.toml "schematic", since all blocks but the ring are schematics; its netlists folder holds the ring's extraction. The layout's figures are in doc/notes/layout.md and the jitter budget's in doc/notes/jitter.md. That run was green in 1688 s (28.1 minutes) on eight AMD EPYC cores, with the spec check in 959 s and the faults check in 692 s, and the run at 4c9c2e0 gave every figure again in 1653 s; their times are in doc/notes/loop.md (Run time).
+Every figure below comes from the ring's extraction (capacitance only, `make layout` and the pex of signoff) with every other block on its schematic with junction areas and estimated wire loads (wire_scale = 1 unless said), from the real-number model fitted to them, or from the stock OpenROAD flow on the logic; ring_cell_overlap comes from the ring alone. All come from one run of `.ci/run` on a clean clone with an empty HOME at commit e166cde (the ring and divider benches run each corner at wire_scale 1 and 2, the pump bench adds 8 mismatch samples a corner). The benches simulate everything they report in their own folders, with nothing kept between runs. The sign-off's own table and report call every figure of signoff/lahfwd.toml "schematic", since all blocks but the ring are schematics; its netlists folder holds the ring's extraction. The layout's figures are in doc/notes/layout.md, the flow's in doc/notes/flow.md and the jitter budget's in doc/notes/jitter.md. The datasheet (`doc/datasheet.md`) gives every row with its minimum, typical and maximum, the power by block, the area and the plots. That run was green in 1927 s (32.1 minutes) on eight AMD EPYC cores, with the spec check in 1031 s and the faults check in 844 s; `signoff/lahfwd.toml` ended SIGNOFF OPEN with ring_supply the only failed item, and `signoff/vco.toml` SIGNOFF PASS. Earlier run times are in doc/notes/loop.md (Run time).
 
 | row | limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | run |
 |---|---|---|---|---|---|
-| band_low | at most 0.8 GHz | 0.480 | 0.321 | 0.724 | ring bench, extracted ring |
-| band_high | at least 1.2 GHz | 1.686 | 1.280 | 2.216 | ring bench, extracted ring |
-| band_overlap | at least 3% | 15.53 | 14.44 | 14.98 | ring bench, extracted ring |
-| band_high_wires2 (stretch) | at least 1.2 GHz | 1.686 | 1.280 | 2.216 | ring bench, wire_scale = 2 for vcobuf, extracted ring |
-| band_overlap_wires2 (stretch) | at least 3% | 15.54 | 14.44 | 14.99 | ring bench, wire_scale = 2 for vcobuf, extracted ring |
+| band_low | at most 0.8 GHz | 0.479 | 0.321 | 0.722 | ring bench, extracted ring |
+| band_high | at least 1.2 GHz | 1.677 | 1.273 | 2.204 | ring bench, extracted ring |
+| band_overlap | at least 3% | 15.62 | 14.52 | 15.03 | ring bench, extracted ring |
+| band_high_wires2 (stretch) | at least 1.2 GHz | 1.678 | 1.273 | 2.205 | ring bench, wire_scale = 2 for vcobuf, extracted ring |
+| band_overlap_wires2 (stretch) | at least 3% | 15.61 | 14.53 | 15.04 | ring bench, wire_scale = 2 for vcobuf, extracted ring |
 | ring_floor (project) | at least 0.6 | 0.798 | 0.777 | 0.811 | ring bench, extracted ring |
-| band_high_resistance (project) | at least 1.2 GHz | 1.640 | 1.242 | 2.162 | ring bench, band 0 at 0.60 VDD, extracted ring with the rails' and gates' resistance estimated from the drawn widths and lengths |
-| ring_supply (project) | at most 0.333 | 1.263 | 1.261 | 1.254 | ring bench, extracted ring, missed and pending |
-| period_drift_pct (no row) | | 0.0001 | 0.0001 | -0.0000 | ring bench, lock band, 20 to 40 ns against 110 to 130 ns after the start |
-| ring_cell_overlap (vco configuration) | at least 3% | 15.53 | 14.46 | 14.93 | ring_cell bench, extracted ring |
-| vco.area_um2, vco.wiring_fF (vco configuration, no row) | | 4738.6, 560.3 fF | | | drc, lvs and pex of the ring |
+| band_high_resistance (project) | at least 1.2 GHz | 1.617 | 1.222 | 2.137 | ring bench, band 0 at 0.60 VDD, extracted ring with the resistance of the rails, the ring nodes' wiring and the ring gates estimated from the drawing (doc/notes/layout.md) |
+| ring_supply (project) | at most 0.333 | 1.261 | 1.258 | 1.271 | ring bench, extracted ring, missed and pending |
+| period_drift_pct (no row) | | 0.0007 | -0.0005 | -0.0000 | ring bench, lock band, 20 to 40 ns against 110 to 130 ns after the start |
+| ring_cell_overlap (vco configuration) | at least 3% | 15.61 | 14.55 | 14.99 | ring_cell bench, extracted ring |
+| vco.area_um2, vco.wiring_fF (vco configuration, no row) | | 4738.6, 561.7 fF | | | drc, lvs and pex of the ring |
 | phase_error_pump | at most 100 ps, 8 samples | 17.4 (18.3 to 47.1) | 30.3 (25.7 to 61.1) | 58.0 (23.6 to 82.3) | pump bench, nominal (range over the samples) |
-| ref_spur | at most -35 dBc | -56.9 | -73.2 | -48.2 | pump bench, with the extracted ring |
+| ref_spur | at most -35 dBc | -67.3 | -63.4 | -59.3 | pump bench, with the extracted ring |
 | bias_kick, bias_current (project) | at most 100 mV, 20% | 6.7 mV, 0.4% | 5.7 mV, 2.1% | 8.3 mV, 5.1% | pump bench, schematic |
 | pump_mismatch (project) | at most 5% | 1.29 | 1.18 | 1.28 | pump bench, schematic, nominal |
 | divider_ratios | 0 wrong | 0 | 0 | 0 | divider bench, schematic |
@@ -75,48 +75,54 @@ Every figure below comes from the ring's extraction (capacitance only, `make lay
 | retime_margin_wires2 (stretch) | at least 100 ps | 269 | 106 | 362 | divider bench, wire_scale = 2 |
 | ripple_rejection (stretch) | at most 0.5 | 0.433 | 0.402 | 0.439 | divider bench, schematic |
 | gate_runt | 0 | 0 | 0 | 0 | gate bench, schematic, enable sweep and rst_n falling at 20 phases of a running clock |
-| bandwidth_min, bandwidth_max | 1 to 4 MHz | 1.25 to 1.73 | 1.27 to 1.70 | 1.23 to 1.81 | model bench, every N, fitted at the corner |
+| clk_out_duty_1200_pct, clk_out_duty_800_pct (no row) | | 53.35, 52.63 | 53.23, 53.14 | 52.92, 52.20 | gate bench, extracted ring with vcobuf and the gate, tuned to 1.2 and 0.8 GHz (pending as clk_out_duty) |
+| bandwidth_min, bandwidth_max | 1 to 4 MHz | 1.25 to 1.73 | 1.27 to 1.69 | 1.23 to 1.81 | model bench, every N, fitted at the corner |
 | phase_margin | at least 50° | 59.9 | 59.4 | 57.0 | model bench |
-| relock | at most 15 us | 3.44 | 3.46 | 3.46 | model bench, the later of the lock flag and the detector's phase error held under 100 ps, worst N |
-| relock_phase_us, relock_flag_us (no row) | | 1.68, 3.44 | 2.22, 3.46 | 1.52, 3.46 | model bench, phase error held under 100 ps and lock flag after the reference returns, worst N |
-| jitter, jitter_stretch | at most 12 ps, 9 ps | 3.68 | 4.72 | 3.08 | model bench, jitter budget (estimate), worst N |
-| ring_pn_1mhz_dbc (no row; -95 typical in the architecture) | | -96.79 | -94.89 | -98.14 | model bench, jitter budget (estimate), referred to 1.2 GHz |
-| kick_linearity_pct, kick_slope (no row) | | 0.284, 2.000 | 0.353, 2.000 | 0.257, 1.999 | model bench, the ring's output kicks at twice the charge, N = 24 |
-| search_fmax_ghz (no row) | | 1.30 | 1.28 | 1.48 | model bench, highest ring frequency in band search |
+| relock | at most 15 us | 3.44 | 3.46 | 3.44 | model bench, the later of the lock flag and the detector's phase error held under 100 ps, worst N |
+| relock_phase_us, relock_flag_us (no row) | | 1.62, 3.44 | 2.30, 3.46 | 1.24, 3.44 | model bench, phase error held under 100 ps and lock flag after the reference returns, worst N |
+| jitter, jitter_stretch | at most 12 ps, 9 ps | 3.67 | 4.70 | 3.08 | model bench, jitter budget (estimate), worst N |
+| ring_pn_1mhz_dbc (no row; -95 typical in the architecture) | | -96.83 | -94.94 | -98.16 | model bench, jitter budget (estimate), referred to 1.2 GHz |
+| kick_linearity_pct, kick_slope (no row) | | 0.306, 2.001 | 0.338, 2.000 | 0.256, 2.000 | model bench, the ring's output kicks at twice the charge, N = 24 |
+| search_fmax_ghz (no row) | | 1.30 | 1.27 | 1.47 | model bench, highest ring frequency in band search |
 | fit_mismatch_pct (no row) | | 1.12 | 1.58 | 0.97 | model bench, the fit's pump mismatch from overlapping pulse pairs |
 | logic_bench, lor_detect, lor_runt | 0, at most 8, 0 | 0, 5.86, 0 | | | logic bench, model plant cases, no corners; lor_detect is the worst outage over BIAS, BAND, KVCO, TRIM, CLOSE, LOCKED and HOLD |
 | missing_edge_error_pct, missing_edge_us (no row) | | 27.7, 0.40 | | | logic bench, one missing reference edge while LOCKED: worst clk_out period error with the gate open, and how long it stays beyond 2% (open, beyond the specification) |
 | reset_unknowns | 0 | 0 | | | reset test, Icarus |
-| pull_in_us (no row) | | 1.24 | 2.06 | 0.88 | loop bench, settling run from the preset at 50.000 MHz |
-| release_bias_error_pct (no row) | | 0.011 | 0.059 | 0.025 | loop bench, settling run, the pump's pref and vbn from the release to the first detector edge against their level before it |
-| lock_typical, lock_corners | at most 200 ps | 17.48 | 62.59 | 36.77 | loop bench, settling run, last 20 cycles after the 2 ns step |
-| phase_error_loop | at most 100 ps | 15.29 | 55.57 | 34.16 | loop bench, settling run |
-| model_agreement | at most 20% | 8.84 | 10.48 | 6.59 | loop bench, model against the settling run's 2 ns step over 100 cycles |
-| locked_ghz (fails outside 0.2% of 1.2) | | 1.19999 | 1.19999 | 1.19999 | loop bench, ten cycles, vctrl held by the bench |
+| flow_violations | 0 | 0 | | | flow bench, routing (detailed router and its DRC report), antenna, slew, capacitance and fanout, and KLayout DRC of the routed GDS |
+| flow_setup, flow_hold | at least 0 ns, 5% derate | 0.278, 0.150 | | | flow bench, worst over the flow's slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, ref at 20 ns and fb at 10.6 ns |
+| flow area_um2, power_mw, flow_wall_s (no row) | | 14139.8, 1.58, 396 | | | flow bench, cell area without fill; OpenSTA's power at its default activity, fast corner (1.09 mW slow); the flow's wall time on two cores |
+| pull_in_us (no row) | | 1.28 | 2.12 | 1.04 | loop bench, settling run from the preset at 50.000 MHz |
+| release_bias_error_pct (no row) | | 0.011 | 0.059 | 0.429 | loop bench, settling run, the pump's pref and vbn from the release to the first detector edge against their level before it |
+| lock_typical, lock_corners | at most 200 ps | 17.45 | 60.45 | 33.49 | loop bench, settling run, last 20 cycles after the 2 ns step |
+| phase_error_loop | at most 100 ps | 15.26 | 53.86 | 32.41 | loop bench, settling run |
+| model_agreement | at most 20% | 8.84 | 10.43 | 3.37 | loop bench, model against the settling run's 2 ns step over 100 cycles |
+| locked_ghz (fails outside 0.2% of 1.2) | | 1.19999 | 1.20001 | 1.19998 | loop bench, ten cycles, vctrl held by the bench |
 | ten_cycle_count | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors |
 | ten_cycle_correction | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors |
 | retime_margin | at least 100 ps | 364 | 224 | 298 | loop bench, ten cycles at 1.2 GHz |
-| power | at most 14 mW | 3.94 | 3.19 | 5.09 | loop bench, ten cycles, whole IP at 1.2 GHz |
-| lock_bypass | at most 200 ps | 17.44 | | | bypass bench, settling run |
+| power | at most 14 mW | 3.95 | 3.20 | 4.86 | loop bench, ten cycles, whole IP at 1.2 GHz |
+| power by block, mW (no row): ring, buffer, divider, pump, gate | | 2.03, 0.42, 0.21, 0.35, 0.95 | 1.44, 0.39, 0.19, 0.31, 0.87 | 2.72, 0.46, 0.22, 0.42, 1.04 | loop bench, ten cycles, each block's own supply meter, sum within 0.1% of power |
+| clk_out_duty_pct (no row) | | 53.22 | 53.22 | 52.83 | loop bench, ten cycles at 1.2 GHz, whole periods at VDD/2 (pending as clk_out_duty) |
+| lock_bypass | at most 200 ps | 17.39 | | | bypass bench, settling run |
 
-Both loop runs use a reference at exactly 50.000 MHz. The settling run starts where CLOSE leaves the loop, with vctrl at the 0.50 VDD preset and the band and pump code that calibration picks, so the ring starts at 1.1727, 1.1599 and 1.1645 GHz (up to 3.3% from 1.2 GHz). It pulls in, takes a 2 ns reference step at the 200th edge and runs 100 edges more. The ten cycles hold vctrl by a bench source where the whole IP runs at 24 x 50 MHz, and the bench fails if the held ring is more than 0.2% from 1.2 GHz. `make loop-full` (the whole IP on transistors from a 2 ns step at tt_027C_1v80) was run once, on the schematic cells of 8ef7642 before the ring was drawn, and gave lock_error_ps 25.03 and power_mw 3.44 at 1.2 GHz. Its model comparison read 39.15% with the model started at the run's vctrl, where the model's ring runs 0.8% slow, and 5.88% recomputed from the same run with the model started at the held ring's rate, as full.py now does (doc/notes/loop.md); it has not been run on the drawn ring. The logic's flow rows have no bench yet and stand on the pending list with everything that is missed.
+Both loop runs use a reference at exactly 50.000 MHz. The settling run starts where CLOSE leaves the loop, with vctrl at the 0.50 VDD preset and the band and pump code that calibration picks, so the ring starts at 1.1677, 1.1537 and 1.2382 GHz (up to 3.9% from 1.2 GHz). It pulls in, takes a 2 ns reference step at the 200th edge and runs 100 edges more. The ten cycles hold vctrl by a bench source where the whole IP runs at 24 x 50 MHz, and the bench fails if the held ring is more than 0.2% from 1.2 GHz. `make loop-full` (the whole IP on transistors from a 2 ns step at tt_027C_1v80) is too long for CI; its runs on the drawn ring are recorded in doc/notes/loop.md (Whole transistor loop) and the datasheet.
 
 ## Set-up
 
-The project needs ngspice, xschem, Verilator, Icarus Verilog, Magic and Netgen, Python 3 with numpy and pytest, the SKY130 PDK under `$PDK_ROOT`, and the `signoff` command of its machine image. Two commands do the whole set-up on a fresh machine: the first runs the main job, the sign-off of both configurations, and the second runs the tests.
+The project needs ngspice, xschem, Verilator, Icarus Verilog, Magic and Netgen, Python 3 with numpy and pytest, the SKY130 PDK under `$PDK_ROOT`, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (for the logic's flow), and the `signoff` command of its machine image. The layout plot needs the klayout module of `$PYTHON_EXE`, and the other plots matplotlib (`doc/requirements.txt`); no test or gate needs either. Two commands do the whole set-up on a fresh machine: the first runs the main job, the sign-off of both configurations, and the second runs the tests.
 
 ```
 make signoff
 make test
 ```
 
-`make BENCH CORNER=NAME` runs one bench at one corner (ring, pump, divider, gate, model, loop, bypass), and `make logic` and `make reset` run the logic's benches. `make loop-full` runs the whole transistor loop from a 2 ns step at tt_027C_1v80 (about an hour), and `make crossings` runs the block benches and the model bench at the crossings of the specification's ranges (run on the finished cells, with its misses, in `doc/notes/crossings.md`). `make layout` draws the ring with Magic in batch (`layout/vco.tcl`) into `build/layout/vco.gds`, which every bench that holds the ring extracts; the bench targets and `make signoff` build it first. `.ci/run` installs what it needs, runs `make test`, prints the open items, draws the ring and runs `signoff run` on `signoff/vco.toml` and `signoff/lahfwd.toml`. The plots in `doc/figures/` are drawn by the scripts beside them (`layout.py` with the klayout module from the built GDS, `phase_noise.py` with matplotlib, `doc/requirements.txt`, from a model bench's run folder); no test or gate runs them.
+`make BENCH CORNER=NAME` runs one bench at one corner (ring, pump, divider, gate, model, loop, bypass), and `make logic` and `make reset` run the logic's benches. `make loop-full` runs the whole transistor loop from a 2 ns step at tt_027C_1v80 (about half an hour on one thread), and `make crossings` runs the block benches and the model bench at the crossings of the specification's ranges (run on the finished cells, with its misses, in `doc/notes/crossings.md`). `make flow` takes the control logic through the stock OpenROAD flow on sky130hd into `build/flow` and prints the flow bench's figures (`doc/notes/flow.md`); the flow's `make lvs` fails as installed, so the bench and the sign-off take no LVS of the logic. `make layout` draws the ring with Magic in batch (`layout/vco.tcl`) into `build/layout/vco.gds`, which every bench that holds the ring extracts; the bench targets and `make signoff` build it first. `.ci/run` installs what it needs from apt, stops at once if signoff, OpenROAD, Yosys or `$FLOW_HOME` is missing, runs `make test`, prints the open items, draws the ring and runs `signoff run` on `signoff/vco.toml` and `signoff/lahfwd.toml`. The plots in `doc/figures/` are drawn by the scripts beside them from a run's folders (`tuning.py` and `lock.py` from the sign-off's ring and loop benches and a `make loop-full` folder, `phase_noise.py` from a model bench's run folder, all with matplotlib, and `layout.py` with the klayout module from the built GDS), and `doc/datasheet.py` writes the datasheet's table of rows from a sign-off run's spec/values.csv; no test or gate runs the plots.
 
 Every bench simulates all that it reports in its own run folder, and nothing is kept between runs or shared between benches, so a planted fault reruns its whole bench. `make clean` empties `build/`.
 
 ## Sign-off
 
-The project needs the `signoff` command of its machine image. `signoff run signoff/lahfwd.toml` runs every bench at the three corners of `signoff/lahfwd.limits.toml` (an exact copy of the locked limits) and holds each figure to its row, and `signoff run signoff/vco.toml` does the same for the ring alone. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`, which also lists every row, cell, layout and planted fault that is not built or not met yet.
+The project needs the `signoff` command of its machine image. `signoff run signoff/lahfwd.toml` runs every bench at the three corners of `signoff/lahfwd.limits.toml` (an exact copy of the locked limits), and the logic, reset and flow benches once, and holds each figure to its row, and `signoff run signoff/vco.toml` does the same for the ring alone. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`, which also lists every row, cell, layout and planted fault that is not built or not met yet.
 
 | corner | process | supply | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -133,10 +139,11 @@ Five planted faults are patches that signoff applies to a copy: a missing contac
 | `cells/` | one subcircuit a block, and `lahfwd.spice`, which wires them into the IP |
 | `rtl/` | the control logic, its d_cosim wrapper and the generator of the pump trim table |
 | `model/` | the real-number model of the loop in SystemVerilog |
-| `benches/` | one folder a bench: ring, ring_cell, pump, divider, gate, model, loop (settling run, ten cycles, whole loop), logic and reset; the crossing corners |
+| `benches/` | one folder a bench: ring, ring_cell, pump, divider, gate, model, loop (settling run, ten cycles, whole loop), logic, reset and flow; the crossing corners |
+| `flow/` | the logic's settings, constraints and script for the stock OpenROAD flow |
 | `lahfwd/` | the benches' measurements, fits and ngspice and Verilator runners |
 | `tests/` | tests of the measurements and planted faults, with their inputs in `tests/cases/` |
 | `layout/` | the ring's layout script for Magic |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `xschem/` | the IP's symbol and an example schematic for integrators |
-| `doc/` | the design review table, design notes and plots with their generators |
+| `doc/` | the datasheet, the design review table, design notes, and plots with their generators |

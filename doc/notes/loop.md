@@ -2,7 +2,7 @@
 
 ## The bench
 
-`benches/loop/loop.py` (bench `loop`) proves the loop in two runs, because the whole transistor loop takes over an hour a corner. With `--bypass` (bench `bypass`) it makes the settling run alone with the retiming flop bypassed, since lock_bypass, read from that run, is the bypass bench's only row. Both runs take the corner's models and cells from signoff, run the logic (rtl/) through ngspice d_cosim with Verilator, and drive ref_in with 1 ns edges through 50 Ohm. Neither run sets its reference from the ring's rate: the settling run's reference runs at exactly 50.000 MHz from the preset, and the ten cycles run at exactly 50.000 MHz with the ring held at 24 times that.
+`benches/loop/loop.py` (bench `loop`) proves the loop in two runs, because the whole transistor loop takes 26 to 85 minutes at one corner (Whole transistor loop). With `--bypass` (bench `bypass`) it makes the settling run alone with the retiming flop bypassed, since lock_bypass, read from that run, is the bypass bench's only row. Both runs take the corner's models and cells from signoff, run the logic (rtl/) through ngspice d_cosim with Verilator, and drive ref_in with 1 ns edges through 50 Ohm. Neither run sets its reference from the ring's rate: the settling run's reference runs at exactly 50.000 MHz from the preset, and the ten cycles run at exactly 50.000 MHz with the ring held at 24 times that.
 
 Before the two runs the bench measures what they need on transistors at the corner:
 
