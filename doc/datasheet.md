@@ -107,7 +107,7 @@ The rows hold for the reference that the benches drive. Every bench that holds t
 | duty cycle | 50% |
 | phase noise | not in the jitter budget, which takes the reference as clean |
 
-The detector's offset moves with the reference edge, so the static phase error rows hold for 1 ns edges only. We measured it with the pump bench's charge run alone (vctrl at VDD/2, the trimmed code, no mismatch, outside the sign-off):
+The detector's offset moves with the reference edge, so the static phase error rows hold for 1 ns edges only. We measured it with the pump bench's charge run alone (vctrl at VDD/2, the trimmed code, no mismatch), outside the sign-off, on the schematic cells and the schematic ring of the pump runs in doc/notes/pump.md (Results); it was not run again on the extracted ring:
 
 | reference edge | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|

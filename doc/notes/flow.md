@@ -59,6 +59,8 @@ Run: `signoff sim signoff/lahfwd.toml flow --out build/flow-sim` at 2080518, on 
 | synthesised area | 12504 um2 |
 | flow wall time | 301 s (detailed routing 165 s) |
 
+In the clean-clone CI run at e166cde the flow bench ran inside `signoff run signoff/lahfwd.toml` beside the other benches and gave every figure above to the printed digit (violations 0, setup 0.2776 ns, hold 0.1501 ns, area 14139.8 um2, power 1.58 mW at the fast corner), with flow_wall_s 396.
+
 The worst setup path at both corners runs from u_lor_detector.early_sample_q[1] (rising edge) to u_lor_detector.early_lor_q (falling edge), within the 2.65 ns high phase of fb. The worst hold check at both corners is the removal of rst_fb_n from u_reset_fb.rst_no at u_lor_detector.held_q[3]. In the reference domain the worst setup path ends at preset_select_o, with 5.78 ns to spare at the slow corner.
 
 The power figure is OpenSTA's own estimate with its default input activity and both clocks running at their constrained rates. fb runs at 94 MHz there, against 50 MHz in lock, so the figure is high for a locked loop.

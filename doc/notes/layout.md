@@ -78,7 +78,7 @@ Figures of `signoff sim signoff/lahfwd.toml ring --corner C -j 2 --out build/g1/
 | ss_125C_1v71 | 1.2733 | 1.2218 | 4.05 | 12.37 | 52.4 | 32.0 | 650.3 | 611.0 |
 | ff_n40C_1v89 | 2.2044 | 2.1367 | 3.07 | 2.36 | 14.6 | 7.3 | 324.2 | 297.0 |
 
-band_high_resistance is met at every corner, by 1.8% at ss_125C_1v71. The rails are as before (3.38 and 2.88 Ohm from the ports to s2 at ss_125C_1v71). Drain, hub to gate pads and bank are given for the worst node, which is out at ss_125C_1v71 and ring1 at the other two corners for the gate pads, and the same on every node for the rest.
+band_high_resistance is met at every corner, by 1.8% at ss_125C_1v71. The clean-clone CI run at e166cde gave the same three figures of band_high_resistance and band_high, and signoff/vco.toml passed there with 561.7 fF of wiring. The rails are as before (3.38 and 2.88 Ohm from the ports to s2 at ss_125C_1v71). Drain, hub to gate pads and bank are given for the worst node, which is out at ss_125C_1v71 and ring1 at the other two corners for the gate pads, and the same on every node for the rest.
 
 The previous estimate, with the rails and the gates but neither the ring nodes' wiring nor the necks, gave 1.6396, 1.2422 and 2.1618 GHz on the single-cut drawing (`--out build/m/ring_C_A`, and 1.2422 GHz again at ss_125C_1v71 with `--out build/g1/ring_ss_before`). The present estimate on that drawing gave 1.2224 GHz at ss_125C_1v71 (`--out build/g1/ring_ss_cuts1`), so the ring nodes and the necks cost 1.6% there, and the drawing with two cuts on the drain vias reads 0.05% lower (Ring node cuts, attempts).
 
