@@ -122,7 +122,7 @@ Every bench simulates all that it reports in its own run folder, and nothing is 
 
 ## Sign-off
 
-The project needs the `signoff` command of its machine image. `signoff run signoff/lahfwd.toml` runs every bench at the three corners of `signoff/lahfwd.limits.toml` (an exact copy of the locked limits), and the logic, reset and flow benches once, and holds each figure to its row, and `signoff run signoff/vco.toml` does the same for the ring alone. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`, which also lists every row, cell, layout and planted fault that is not built or not met yet.
+The project needs the `signoff` command of its machine image. `signoff run signoff/lahfwd.toml` runs every bench at the three corners of `signoff/lahfwd.limits.toml` (an exact copy of the locked limits), and the logic, reset and flow benches once, and holds each figure to its row, and `signoff run signoff/vco.toml` does the same for the ring alone. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`, which also lists every row, cell, layout and planted fault that is not built or not met yet. `signoff run --release` allows nothing open: at e166cde it gave SIGNOFF FAIL on signoff/lahfwd.toml, whose spec check fails on ring_supply alone (every other item and the four planted faults pass), and SIGNOFF PASS on signoff/vco.toml (antenna rules not run, extraction capacitance only, mismatch not simulated). The IP is not released until ring_supply is met.
 
 | corner | process | supply | temperature | resistors and capacitors |
 |---|---|---|---|---|

@@ -304,4 +304,11 @@ The ring's supply pushing is 1.26 to 1.27 times its tuning gain, because its alw
 
 ### Release check
 
-`signoff run --release` has not been run on either configuration yet.
+`signoff run --release`, whose bars allow nothing open, was run once on each configuration at e166cde, on a clone of that commit with `make layout` before it:
+
+| configuration | verdict | what it lists |
+|---|---|---|
+| signoff/lahfwd.toml | SIGNOFF FAIL (exit 1) | spec fails on ring_supply alone (1.258 to 1.271 against at most 0.333); the other 33 spec items and the 4 planted faults pass; logic, liberty, arcs, reference, rebuilt and goals do not apply (no Liberty view of an analog PLL, no rebuilt view, no goal) |
+| signoff/vco.toml | SIGNOFF PASS | drc, lvs, pex, spec and the planted fault pass; its notes: antenna rules are not run, density rules only on cells marked for them, the extraction is capacitance only, mismatch was not simulated |
+
+Both runs gave every figure of the clean-clone CI run at e166cde again (spec/values.csv the same line for line). The IP is not released until ring_supply is met.
