@@ -236,21 +236,21 @@ The band curves of the extracted ring at the three corners, with 0.80 to 1.20 GH
 
 ![tuning curves](figures/tuning.png)
 
-vctrl and the detector's phase error against time in the loop bench's settling run (`signoff sim` at faa6bc8) and in the whole transistor loop (`make loop-full` at 13a8391), both at tt_027C_1v80, with the model dashed. The settling run starts at the preset, where the ring runs up to 3.3% from 1.2 GHz over the corners, and takes a 2 ns reference step at 4 us. The whole loop starts near 1.2 GHz with a 2 ns phase error.
+vctrl and the detector's phase error against time in the loop bench's settling runs at the three corners (clean-clone CI run at e166cde) and in the whole transistor loop at tt_027C_1v80 (`make loop-full` at e166cde), with the model dashed. The settling run starts at the preset, where the ring runs up to 3.9% from 1.2 GHz over the corners, and takes a 2 ns reference step at 4 us. The whole loop starts near 1.2 GHz with a 2 ns phase error.
 
 ![lock transient](figures/lock.png)
 
-The whole transistor loop is the IP on transistors with the extracted ring, the codes held by sources (band 3, pump code 2, N = 24, retimed), from a 2 ns step at exactly 50.000 MHz. It is too long for CI and was run once on the drawn ring:
+The whole transistor loop is the IP on transistors with the extracted ring, the codes held by sources (band 3, pump code 2, N = 24, retimed), from a 2 ns step at exactly 50.000 MHz. It is too long for CI and was run on the drawn ring twice, before and after the drain vias were doubled (doc/notes/loop.md, Whole transistor loop):
 
-| figure | make loop-full at 13a8391, tt_027C_1v80 |
-|---|---|
-| lock_error_ps, phase_error_ps (last 20 cycles) | 25.94, 24.96 |
-| pull_in_us | 0.80 (model 0.90) |
-| model_error_pct (against 20) | 13.57 |
-| held_ring_ghz | 1.2017 |
-| retime_margin_ps | 362.82 |
-| power_mw at 1.2 GHz | 3.94 |
-| wall time of the transistor run | 1341 s |
+| figure | make loop-full at e166cde (two-cut drain vias) | make loop-full at 13a8391 (single cuts) |
+|---|---|---|
+| lock_error_ps, phase_error_ps (last 20 cycles) | 26.37, 25.39 | 25.94, 24.96 |
+| pull_in_us | 0.82 (model 0.88) | 0.80 (model 0.90) |
+| model_error_pct (against 20) | 12.75 | 13.57 |
+| held_ring_ghz | 1.2019 | 1.2017 |
+| retime_margin_ps | 363.22 | 362.82 |
+| power_mw at 1.2 GHz | 3.96 | 3.94 |
+| wall time of the transistor run | 2188 s, beside a release run | 1341 s, beside other benches |
 
 The drawn ring (`make layout` in the clean-clone CI run at e166cde):
 

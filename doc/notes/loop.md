@@ -244,6 +244,22 @@ We ran `make loop-full` again on the tree at 13a8391, with the ring extracted fr
 
 Every figure that a locked row reads is inside its limit (lock 25.94 against 200 ps, static phase error 24.96 against 100 ps, retiming margin 363 against 100 ps, power 3.94 against 14 mW, model agreement 13.57 against 20%). The largest model difference is 271 ps at the eighth edge after the step, where the transistors have come back to -308 ps and the model to -579 ps, so the whole IP pulls in about one edge faster than the model. The static phase error settles to 25.0 ps on the transistors and -3.6 ps in the model, the same 28 ps offset that the schematic run showed, and still not traced. signoff sim exits 1 after this run as before, because the ten-cycle rows get no figure from it.
 
+We ran it once more at e166cde, on the drawing with two-cut drain vias, in its own clone beside a `signoff run --release` of the IP that kept the machine's eight cores busy. The make target took 2639 s and the transistor run 2188 s.
+
+| figure | value | from |
+|---|---|---|
+| loop_band, loop_icp_code, vctrl_preset_v | 3, 2, 0.9382 V | tuning runs, extracted ring |
+| held_ring_ghz | 1.2019 | transistor run, extracted ring |
+| lock_error_ps, phase_error_ps | 26.37, 25.39 | transistor run, extracted ring |
+| retime_margin_ps | 363.22 | transistor run, extracted ring |
+| power_mw | 3.96 at 1.2 GHz | transistor run, extracted ring |
+| pull_in_us | 0.82 | transistor run, extracted ring |
+| model_error_pct | 12.75 | model against the run |
+| model_pull_in_us | 0.88 | model |
+| run_wall_s, loop_cpu_s, loop_wall_s | 2188, 2239, 2630 | |
+
+Every figure is within 0.5 ps, 0.02 us or 0.02 mW of the run on the single-cut drawing, and model_error_pct fell from 13.57 to 12.75%. The static phase error is again about 28 ps from the model's. signoff sim exits 1 after this run as before.
+
 The first attempt at this run stopped at once. full.py's stand-in Corner took only a title in its preamble, while the ring tuning had since come to pass a list of includes as well (2cd7758), so the bench raised a TypeError before its first simulation. No test called that preamble. It now takes the same includes as the loop bench's Corner, and tests/test_full.py checks both forms.
 
 ## Run time
