@@ -105,7 +105,7 @@ Every figure below comes from the ring's extraction (capacitance only, `make lay
 | clk_out_duty_pct (no row) | | 53.22 | 53.22 | 52.83 | loop bench, ten cycles at 1.2 GHz, whole periods at VDD/2 (pending as clk_out_duty) |
 | lock_bypass | at most 200 ps | 17.39 | | | bypass bench, settling run |
 
-Both loop runs use a reference at exactly 50.000 MHz. The settling run starts where CLOSE leaves the loop, with vctrl at the 0.50 VDD preset and the band and pump code that calibration picks, so the ring starts at 1.1677, 1.1537 and 1.2382 GHz (up to 3.9% from 1.2 GHz). It pulls in, takes a 2 ns reference step at the 200th edge and runs 100 edges more. The ten cycles hold vctrl by a bench source where the whole IP runs at 24 x 50 MHz, and the bench fails if the held ring is more than 0.2% from 1.2 GHz. `make loop-full` (the whole IP on transistors from a 2 ns step at tt_027C_1v80) is too long for CI; its runs on the drawn ring are recorded in doc/notes/loop.md (Whole transistor loop) and the datasheet.
+Both loop runs use a reference at exactly 50.000 MHz. The settling run starts where CLOSE leaves the loop, with vctrl at the 0.50 VDD preset and the band and pump code that calibration picks, so the ring starts at 1.1677, 1.1537 and 1.2382 GHz (up to 3.9% from 1.2 GHz). It pulls in, takes a 2 ns reference step at the 200th edge and runs 100 edges more. The ten cycles hold vctrl by a bench source where the whole IP runs at 24 x 50 MHz, and the bench fails if the held ring is more than 0.2% from 1.2 GHz. `make loop-full` (the whole IP on transistors from a 2 ns step at tt_027C_1v80) is too long for CI; at e166cde, on the drawn ring, it gave lock_error_ps 26.37, phase_error_ps 25.39, retime_margin_ps 363.22, power_mw 3.96 at 1.2 GHz and model_error_pct 12.75, every locked row's figure within its limit (doc/notes/loop.md, Whole transistor loop, with the earlier run on the single-cut drawing). Its make target exits 1 because the ten-cycle rows get no figure from it.
 
 ## Set-up
 

@@ -258,7 +258,7 @@ We ran it once more at e166cde, on the drawing with two-cut drain vias, in its o
 | model_pull_in_us | 0.88 | model |
 | run_wall_s, loop_cpu_s, loop_wall_s | 2188, 2239, 2630 | |
 
-Every figure is within 0.5 ps, 0.02 us or 0.02 mW of the run on the single-cut drawing, and model_error_pct fell from 13.57 to 12.75%. The static phase error is again about 28 ps from the model's. signoff sim exits 1 after this run as before.
+Every figure is within 0.5 ps, 0.02 us or 0.02 mW of the run on the single-cut drawing, and model_error_pct fell from 13.57 to 12.75%. signoff sim exits 1 after this run as before, and the make target with it.
 
 The first attempt at this run stopped at once. full.py's stand-in Corner took only a title in its preamble, while the ring tuning had since come to pass a list of includes as well (2cd7758), so the bench raised a TypeError before its first simulation. No test called that preamble. It now takes the same includes as the loop bench's Corner, and tests/test_full.py checks both forms.
 
