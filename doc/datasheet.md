@@ -119,7 +119,7 @@ A 2 ns edge takes the offset past the 100 ps of the phase error rows at ff_n40C_
 
 ## Characteristics
 
-The table between the two markers is written by `doc/datasheet.py` from a sign-off run's spec/values.csv and must not be edited by hand. Every figure is a simulation. "Extracted ring" means that the ring is its capacitance-only extraction, and every other block is a schematic. To rewrite it from a run:
+The table between the two markers is written by `doc/datasheet.py` from a sign-off run's spec/values.csv and must not be edited by hand. Every figure is a simulation, but the flow rows, which are the flow's own routing, DRC and static timing of the routed logic. "Extracted ring" means that the ring is its capacitance-only extraction, and every other block is a schematic. To rewrite it from a run:
 
 ```
 python3 doc/datasheet.py build/signoff/lahfwd build/signoff/vco --run "clean-clone CI run at COMMIT"
