@@ -51,7 +51,7 @@ Clearing start is always taken and gates the output. Other writes to registers 0
 
 ## Results
 
-Every figure below comes from the ring's extraction (capacitance only, `make layout` and the pex of signoff) with every other block on its schematic with junction areas and estimated wire loads (wire_scale = 1 unless said), from the real-number model fitted to them, or from the stock OpenROAD flow on the logic; ring_cell_overlap comes from the ring alone. All come from one run of `.ci/run` on a clean clone with an empty HOME at commit e166cde (the ring and divider benches run each corner at wire_scale 1 and 2, the pump bench adds 8 mismatch samples a corner). The benches simulate everything they report in their own folders, with nothing kept between runs. The sign-off's own table and report call every figure of signoff/lahfwd.toml "schematic", since all blocks but the ring are schematics; its netlists folder holds the ring's extraction. The layout's figures are in doc/notes/layout.md, the flow's in doc/notes/flow.md and the jitter budget's in doc/notes/jitter.md. The datasheet (`doc/datasheet.md`) gives every row with its minimum, typical and maximum, the power by block, the area and the plots. That run was green in 1927 s (32.1 minutes) on eight AMD EPYC cores, with the spec check in 1031 s and the faults check in 844 s; `signoff/lahfwd.toml` ended SIGNOFF OPEN with ring_supply the only failed item, and `signoff/vco.toml` SIGNOFF PASS. Earlier run times are in doc/notes/loop.md (Run time).
+Every figure below comes from the ring's extraction (capacitance only, `make layout` and the pex of signoff) with every other block on its schematic with junction areas and estimated wire loads (wire_scale = 1 unless said), from the real-number model fitted to them, or from the stock OpenROAD flow on the logic; ring_cell_overlap comes from the ring alone. All come from one run of `.ci/run` on a clean clone with an empty HOME at commit e166cde (the ring and divider benches run each corner at wire_scale 1 and 2, the pump bench adds 8 mismatch samples a corner). The benches simulate everything they report in their own folders, with nothing kept between runs. The sign-off's own table and report call every figure of signoff/lahfwd.toml "schematic", since all blocks but the ring are schematics; its netlists folder holds the ring's extraction. The layout's figures are in doc/notes/layout.md, the flow's in doc/notes/flow.md and the jitter budget's in doc/notes/jitter.md. The datasheet (`doc/datasheet.md`) gives every row with its minimum, typical and maximum, the power by block, the area and the plots. That run was green in 1927 s (32.1 minutes) on eight AMD EPYC cores, with the spec check in 1031 s and the faults check in 844 s; `signoff/lahfwd.toml` ended SIGNOFF OPEN with ring_supply the only failed item, and `signoff/vco.toml` SIGNOFF PASS. The run at f9a80da, with the same benches and cells, gave every figure again in 1740 s (29.0 minutes). Earlier run times are in doc/notes/loop.md (Run time).
 
 | row | limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | run |
 |---|---|---|---|---|---|

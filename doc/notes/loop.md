@@ -291,6 +291,7 @@ Earlier benches in the clean-clone CI runs, each with the machine to itself:
 | 4c9c2e0 (the gate and logic benches' shared deck and task; the same figures) | 7.5 to 9.2 min | 921 s | 697 s | 1653 s |
 | 46046a3 (the flow bench, the gate bench's duty runs, the metered ten cycles, the two-cut ring drawing; stopped by hand, see Problems met) | 9.0 min at tt_027C_1v80; ff_n40C_1v89 hung | not finished | not finished | not finished |
 | e166cde (the same, the hold started from the preset) | 8.4 to 9.7 min | 1031 s | 844 s | 1927 s |
+| f9a80da (the same benches; documents only changed since e166cde) | 8.2 to 9.3 min | 965 s | 715 s | 1740 s |
 
 In CI the loop bench shares the machine with the other loop benches, the model benches and the divider. In the clean-clone CI run at a7944a1 it took 19.1, 19.6 and 21.4 minutes at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 and 19.3 for bypass, with the settling run at 783 to 877 s and the ten cycles at 917 to 1168 s. The fault model_pump_half reruns model_agreement, and with it the whole loop bench, at every corner: in that run the faults check ran the loop bench at tt_027C_1v80 and ss_125C_1v71 side by side (14 minutes each, model_error_pct 40.56 and 35.65%) and at ff_n40C_1v89 after them, so it took 28 minutes, against 4 to 8 minutes before. CI took 64.6 minutes in all, over the 45 aimed at. Most of the rise is the fault's three loop benches and the settling run, which is 6 us long where it was 2.6 us. What was done about it, and what was tried and left, follows.
 
@@ -365,7 +366,7 @@ The run at 4c9c2e0, after the gate bench's two sweeps took one deck builder and 
 
 The machine sets most of this. It carries the same label as the machine of the run at 47c61af (eight AMD EPYC cores), but alone on it the loop bench at tt_027C_1v80 on the cells of 89b46db took 298.7 s (ten cycles 263.4 s, settling run 192.2 s, `--out build/me/loop_tt`) against 577 s there. Nothing in the benches shortens them since that run: the divider bench now runs two workers, the gate bench adds its reset sweep, and the fit's divider search takes 11 s more. So the 45 minutes are met on this machine with a third to spare, and the spec check and the faults check still end with the loop benches. Scaled by the loop bench's time alone, a machine like that of the run at 47c61af would take about 3260 s, which is an estimate and was not run. The ideas above (the train placed just after the release, now that the pump keeps its bias, and a shorter settling tail) are not built.
 
-The clean-clone CI run at e166cde added the flow bench (396 s on two cores, beside the others), the gate bench's duty runs of the ring, and the ten cycles on the metered copy of the IP. It was green in 1927 s (32.1 minutes), within the 45 minutes aimed at: spec check 1031 s, faults check 844 s, and signoff/vco.toml beside them (SIGNOFF PASS). The loop bench took 547.8, 503.4 and 581.4 s at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 and bypass 352.9 s, with the ten cycles at 474 to 516 s and the settling run at 293 to 371 s. The faults check took 147 s longer than at 4c9c2e0; model_pump_half was caught at 33.93 to 42.77%.
+The clean-clone CI run at e166cde added the flow bench (396 s on two cores, beside the others), the gate bench's duty runs of the ring, and the ten cycles on the metered copy of the IP. It was green in 1927 s (32.1 minutes), within the 45 minutes aimed at: spec check 1031 s, faults check 844 s, and signoff/vco.toml beside them (SIGNOFF PASS). The loop bench took 547.8, 503.4 and 581.4 s at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 and bypass 352.9 s, with the ten cycles at 474 to 516 s and the settling run at 293 to 371 s. The faults check took 147 s longer than at 4c9c2e0; model_pump_half was caught at 33.93 to 42.77%. The clean-clone CI run at f9a80da, whose benches and cells are those of e166cde, was green in 1740 s (29.0 minutes: spec check 965 s, faults check 715 s, flow 381 s) with every row's figure equal to the run at e166cde (values.csv the same line for line) and the four faults caught with the same figures.
 
 ## Problems met while closing the loop
 
