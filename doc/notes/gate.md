@@ -97,6 +97,8 @@ The figures below come from `signoff sim signoff/lahfwd.toml gate --corner NAME 
 | duty_run_800_ghz (band, vctrl) | 0.8002 (8, 893.4 mV) | 0.8014 (4, 917.1 mV) | 0.8003 (15, 874.6 mV) |
 | wall time of the bench (s) | 72 | 60 | 65 |
 
+In the clean-clone CI run at e166cde, on the ring with two-cut drain vias, the bench gave 53.35, 53.23 and 52.92% at 1.2 GHz (1.2030, 1.2020 and 1.2013 GHz) and 52.63, 53.14 and 52.20% at 0.8 GHz, at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89.
+
 At 1.2 GHz the loop bench's ten cycles read 53.18% at tt_027C_1v80 on the whole IP (doc/notes/loop.md, Power by block and duty cycle). The gate bench reads 0.14 points more, because its buffer drives 18 fF in place of the prescaler and retiming flop, its nodes carry no wire loads and a source holds vctrl.
 
 At tt_027C_1v80 the bench took 72 s, against 61 s for the bench of faa6bc8 run the same way with the same cell list. The duty worker ended first, after 47 s, so the difference is the sweeps running slower beside it. The planted fault tests/faults/gate_latch_phase.patch still applies (`patch -p1 --dry-run`). Applied to a copy of the tree and run at tt_027C_1v80, it gave runt_pulses 86, so gate_runt fails as it must, and the duty figures of 53.32 and 52.61%.
