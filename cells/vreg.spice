@@ -1,0 +1,181 @@
+.subckt vreg_inv vdd vss in out
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static logic
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic
+cw_out out vss {wire_scale*1f} $ local
+.ends vreg_inv
+
+* A timer input ramps slowly, so the first inverter is long to keep its crowbar current small.
+.subckt vreg_slow_inv vdd vss in out
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, little crowbar current
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, little crowbar current
+cw_out out vss {wire_scale*1f} $ local
+.ends vreg_slow_inv
+
+.subckt vreg vdd vss en vreg pgood
+
+* ENABLE
+xenable vdd vss en enb vreg_inv
+
+* BANDGAP AMPLIFIER BIAS
+* A resistor from vdd sets the bandgap amplifier's tail, so the amplifier runs before the core has started.
+xmamp_on amp_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable switch
+xramp0 amp_top amp_mid vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 5 uA from vdd
+xramp1 amp_mid amp_bias vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 5 uA from vdd
+xmamp_diode amp_bias amp_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror reference
+xmamp_off amp_bias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ disable
+
+* BANDGAP CORE
+* Q1 and eight repeated Q8 units run at the same current, so R1 carries the delta-VBE of a 1 to 8 ratio. The
+* pnp's model sits outside the kit's process corners: ss and ff move the core only through temperature, and the
+* resistor corner and temperature are the spread that is simulated.
+xq1 vss vss bg_a sky130_fd_pr__pnp_05v5_W3p40L3p40 $ unit
+xq8_0 vss vss bg_c sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight units
+xq8_1 vss vss bg_c sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight units
+xq8_2 vss vss bg_c sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight units
+xq8_3 vss vss bg_c sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight units
+xq8_4 vss vss bg_c sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight units
+xq8_5 vss vss bg_c sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight units
+xq8_6 vss vss bg_c sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight units
+xq8_7 vss vss bg_c sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight units
+xr1 bg_b bg_c vss sky130_fd_pr__res_high_po w=1.41 l=46 $ delta-VBE over R1 sets about 5 uA a branch
+* The amplifier senses the middles of the two R2 halves, which sit equal exactly when bg_a equals bg_b, and lifts
+* its input pair well above VBE at -40 C.
+xr2a_top bg_x bg_sense_a vss sky130_fd_pr__res_high_po w=1.41 l=144 $ upper half of R2, unit branch
+xr2a_low bg_sense_a bg_a vss sky130_fd_pr__res_high_po w=1.41 l=144 $ lower half of R2, unit branch
+xr2b_top bg_x bg_sense_b vss sky130_fd_pr__res_high_po w=1.41 l=144 $ upper half of R2, eight-unit branch
+xr2b_low bg_sense_b bg_b vss sky130_fd_pr__res_high_po w=1.41 l=144 $ lower half of R2, eight-unit branch
+* Ra over Rb lifts the core's 1.2 V class level to 1.50 V at bg_out
+xra bg_out bg_x vss sky130_fd_pr__res_high_po w=1.41 l=92 $ scale to 1.50 V
+xrb0 bg_x bg_rb vss sky130_fd_pr__res_high_po w=1.41 l=222 $ scale to 1.50 V
+xrb1 bg_rb vss vss sky130_fd_pr__res_high_po w=1.41 l=222 $ scale to 1.50 V
+
+* BANDGAP AMPLIFIER
+xmbg_tail bg_tail amp_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the reference, 10 uA
+xmbg_inp bg_mirror bg_sense_b bg_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for flicker, low threshold for the input level at -40 C
+xmbg_inn bg_gate bg_sense_a bg_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for flicker
+xmbg_load_d bg_mirror bg_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold leaves the pair its drain voltage at -40 C
+xmbg_load_m bg_gate bg_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold leaves the pair its drain voltage at -40 C
+xmbg_out bg_out bg_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ the loads' current density, so the amplifier sits balanced
+xcbg_miller bg_out bg_gate sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ Miller compensation
+xcbg_out bg_out vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ output pole
+xmbg_off bg_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ disable
+
+* BANDGAP START-UP
+* While bg_x is low the kick device pulls the output device's gate down. Once the core runs, bg_x holds the
+* sense device on and the kick off.
+xmsu_pull su_kick enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, under 1 uA
+xmsu_sense su_kick bg_x vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ releases the kick with bg_x above 0.6 V
+xmsu_hold su_kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ no kick when disabled
+xmsu_kick bg_gate su_kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak kick, a few uA
+
+* REGULATOR BIAS
+* Copies of the bandgap's output device bias the error amplifier and the bleed, so none of it draws on the IP's
+* bias block and all of it waits for the core.
+xmbias_copy bias_n bg_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half the output device, about 12 uA
+xmbias_diode bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror reference
+xmbias_off bias_n enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ disable
+
+* FILTER
+* The reference is filtered to about 1.3 kHz so that the bandgap's noise stays off vreg. The fast-start switch
+* shorts the filter resistor until the start timer runs out.
+xrf0 bg_out rf1 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ one tenth of 2 MOhm
+xrf1 rf1 rf2 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ one tenth of 2 MOhm
+xrf2 rf2 rf3 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ one tenth of 2 MOhm
+xrf3 rf3 rf4 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ one tenth of 2 MOhm
+xrf4 rf4 rf5 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ one tenth of 2 MOhm
+xrf5 rf5 rf6 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ one tenth of 2 MOhm
+xrf6 rf6 rf7 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ one tenth of 2 MOhm
+xrf7 rf7 rf8 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ one tenth of 2 MOhm
+xrf8 rf8 rf9 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ one tenth of 2 MOhm
+xrf9 rf9 ref vss sky130_fd_pr__res_high_po w=0.35 l=200 $ one tenth of 2 MOhm
+xcf0 ref vss sky130_fd_pr__cap_mim_m3_1 w=86 l=86 $ 15 pF, stacked with xcf1
+xcf1 ref vss sky130_fd_pr__cap_mim_m3_2 w=86 l=86 $ 15 pF over xcf0
+xcf2 ref vss sky130_fd_pr__cap_mim_m3_1 w=86 l=86 $ 15 pF, stacked with xcf3
+xcf3 ref vss sky130_fd_pr__cap_mim_m3_2 w=86 l=86 $ 15 pF over xcf2
+xmfast ref fast_b bg_out vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast start, a few kOhm
+
+* ERROR AMPLIFIER, FIRST STAGE
+* A low-gain first stage with resistor loads sets the noise, and the second stage's small current sets the
+* transconductance that the compensation capacitor has to hold.
+xmea_tail0 ea_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten times the reference
+xmea_tail1 ea_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten times the reference
+xmea_inp ea_out_ref ref ea_tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=10 ad=14.5 as=14.5 pd=110 ps=110 $ 120 uA a side, weak inversion for noise
+xmea_inn ea_out_fb vreg ea_tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=10 ad=14.5 as=14.5 pd=110 ps=110 $ 120 uA a side, weak inversion for noise
+xrea_ref vdd ea_out_ref vss sky130_fd_pr__res_high_po w=1.41 l=12 $ 3 kOhm load
+xrea_fb vdd ea_out_fb vss sky130_fd_pr__res_high_po w=1.41 l=12 $ 3 kOhm load
+
+* ERROR AMPLIFIER, SECOND STAGE
+xmeb_tail eb_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one reference current
+xmeb_inp eb_mirror ea_out_fb eb_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gm for the compensation
+xmeb_inn pass_gate ea_out_ref eb_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gm for the compensation
+xmeb_load_d eb_mirror eb_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, saturated within 0.1 V of vdd
+xmeb_load_m pass_gate eb_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, saturated within 0.1 V of vdd
+xcc0 pass_gate vss sky130_fd_pr__cap_mim_m3_1 w=86 l=86 $ 15 pF dominant pole, stacked with xcc1
+xcc1 pass_gate vss sky130_fd_pr__cap_mim_m3_2 w=86 l=86 $ 15 pF over xcc0
+xmpass_off pass_gate enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ disable
+xmeb_off eb_mirror en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ disable, mirror off
+
+* PASS DEVICE
+* A follower on the native nfet rather than a pfet: the supply reaches vreg only through its drain conductance,
+* so it rejects ripple up to 50 MHz without the 250 to 500 pF that a pfet in triode at 0.21 V of headroom needs.
+* Its threshold keeps the gate under vdd: at ss and -40 C with 1.71 V it needs 1.62 V at 2.5 mA.
+xmpass vdd pass_gate vreg vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 nf=1 m=160 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1600 um, gate 0.1 V under vdd at 2.5 mA, ss and -40 C
+xmbleed vreg bias_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ keeps the follower on with no load
+xmvreg_off vreg enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharge when disabled
+
+* LOAD CAPACITOR
+* 30 pF, cap_mim_m3_2 stacked over cap_mim_m3_1 on one footprint of 86 x 86 um (7400 um2).
+xcl0 vreg vss sky130_fd_pr__cap_mim_m3_1 w=86 l=86 $ 15 pF, stacked with xcl1
+xcl1 vreg vss sky130_fd_pr__cap_mim_m3_2 w=86 l=86 $ 15 pF over xcl0
+
+* START TIMER AND POWER GOOD
+* Two RC ramps from vdd in series: the first ends the fast start once the core has settled, and the second raises
+* pgood after vreg has followed the reference. The first is held reset while the start-up kick is on, so it times
+* a running core.
+xrt0 vdd t_r1 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ a quarter of 1 MOhm
+xrt1 t_r1 t_r2 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ a quarter of 1 MOhm
+xrt2 t_r2 t_r3 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ a quarter of 1 MOhm
+xrt3 t_r3 t_ramp vss sky130_fd_pr__res_high_po w=0.35 l=250 $ a quarter of 1 MOhm
+xct t_ramp vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7 pF, fast start ends near 4 us
+xmt_rst t_ramp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset when disabled
+xmt_kick t_ramp su_kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset while the core starts
+xt_sense_fast vdd vss t_ramp fast_on vreg_slow_inv
+xt_buf_fast vdd vss fast_on fast_b vreg_inv
+xmt_on2 t_top2 fast_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second ramp after the fast start
+xrt4 t_top2 t_r5 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ a quarter of 1 MOhm
+xrt5 t_r5 t_r6 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ a quarter of 1 MOhm
+xrt6 t_r6 t_r7 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ a quarter of 1 MOhm
+xrt7 t_r7 t_ramp2 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ a quarter of 1 MOhm
+xct2 t_ramp2 vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ 3.5 pF, pgood about 2 us after the fast start
+xmt_rst2 t_ramp2 fast_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ held low until the fast start ends
+xt_sense_good vdd vss t_ramp2 good_b vreg_slow_inv
+xt_out vdd vss good_b pgood vreg_inv
+
+* WIRE LOADS
+cw_amp_bias amp_bias vss {wire_scale*2f} $ local
+cw_bg_a bg_a vss {wire_scale*2f} $ local
+cw_bg_b bg_b vss {wire_scale*2f} $ local
+cw_bg_c bg_c vss {wire_scale*3f} $ across the pnp array
+cw_bg_x bg_x vss {wire_scale*3f} $ local
+cw_bg_sense_a bg_sense_a vss {wire_scale*2f} $ local
+cw_bg_sense_b bg_sense_b vss {wire_scale*2f} $ local
+cw_bg_tail bg_tail vss {wire_scale*1f} $ local
+cw_bg_mirror bg_mirror vss {wire_scale*1f} $ local
+cw_bg_gate bg_gate vss {wire_scale*5f} $ to the copies
+cw_bg_out bg_out vss {wire_scale*5f} $ to the filter
+cw_su_kick su_kick vss {wire_scale*1f} $ local
+cw_bias_n bias_n vss {wire_scale*5f} $ to the tails
+cw_ref ref vss {wire_scale*5f} $ to the error amplifier
+cw_ea_tail ea_tail vss {wire_scale*2f} $ local
+cw_ea_out_ref ea_out_ref vss {wire_scale*2f} $ local
+cw_ea_out_fb ea_out_fb vss {wire_scale*2f} $ local
+cw_eb_tail eb_tail vss {wire_scale*1f} $ local
+cw_eb_mirror eb_mirror vss {wire_scale*1f} $ local
+cw_pass_gate pass_gate vss {wire_scale*10f} $ along the pass device
+cw_vreg vreg vss {wire_scale*20f} $ to the ring
+cw_t_ramp t_ramp vss {wire_scale*2f} $ local
+cw_t_ramp2 t_ramp2 vss {wire_scale*2f} $ local
+cw_good_b good_b vss {wire_scale*1f} $ local
+cw_pgood pgood vss {wire_scale*10f} $ to the logic
+
+.ends vreg
