@@ -16,14 +16,6 @@ cw_out out vss {wire_scale*1f} $ local
 * ENABLE
 xenable vdd vss en enb vreg_inv
 
-* BANDGAP AMPLIFIER BIAS
-* A resistor from vdd sets the bandgap amplifier's tail, so the amplifier runs before the core has started.
-xmamp_on amp_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable switch
-xramp0 amp_top amp_mid vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 5 uA from vdd
-xramp1 amp_mid amp_bias vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 5 uA from vdd
-xmamp_diode amp_bias amp_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror reference
-xmamp_off amp_bias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ disable
-
 * BANDGAP CORE
 * Q1 and eight repeated Q8 units run at the same current, so R1 carries the delta-VBE of a 1 to 8 ratio. The
 * pnp's model sits outside the kit's process corners: ss and ff move the core only through temperature, and the
@@ -40,23 +32,25 @@ xq8_7 vss vss bg_c sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight units
 xr1 bg_b bg_c vss sky130_fd_pr__res_high_po w=1.41 l=46 $ delta-VBE over R1 sets about 5 uA a branch
 * The amplifier senses the middles of the two R2 halves, which sit equal exactly when bg_a equals bg_b, and lifts
 * its input pair well above VBE at -40 C.
-xr2a_top bg_x bg_sense_a vss sky130_fd_pr__res_high_po w=1.41 l=144 $ upper half of R2, unit branch
-xr2a_low bg_sense_a bg_a vss sky130_fd_pr__res_high_po w=1.41 l=144 $ lower half of R2, unit branch
-xr2b_top bg_x bg_sense_b vss sky130_fd_pr__res_high_po w=1.41 l=144 $ upper half of R2, eight-unit branch
-xr2b_low bg_sense_b bg_b vss sky130_fd_pr__res_high_po w=1.41 l=144 $ lower half of R2, eight-unit branch
+xr2a_top bg_x bg_sense_a vss sky130_fd_pr__res_high_po w=1.41 l=141 $ upper half of R2, unit branch
+xr2a_low bg_sense_a bg_a vss sky130_fd_pr__res_high_po w=1.41 l=141 $ lower half of R2, unit branch
+xr2b_top bg_x bg_sense_b vss sky130_fd_pr__res_high_po w=1.41 l=141 $ upper half of R2, eight-unit branch
+xr2b_low bg_sense_b bg_b vss sky130_fd_pr__res_high_po w=1.41 l=141 $ lower half of R2, eight-unit branch
 * Ra over Rb lifts the core's 1.2 V class level to 1.50 V at bg_out
 xra bg_out bg_x vss sky130_fd_pr__res_high_po w=1.41 l=92 $ scale to 1.50 V
-xrb0 bg_x bg_rb vss sky130_fd_pr__res_high_po w=1.41 l=222 $ scale to 1.50 V
-xrb1 bg_rb vss vss sky130_fd_pr__res_high_po w=1.41 l=222 $ scale to 1.50 V
+xrb0 bg_x bg_rb vss sky130_fd_pr__res_high_po w=1.41 l=204 $ scale to 1.50 V
+xrb1 bg_rb vss vss sky130_fd_pr__res_high_po w=1.41 l=204 $ scale to 1.50 V
 
 * BANDGAP AMPLIFIER
-xmbg_tail bg_tail amp_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the reference, 10 uA
+* The tail copies the core's own current, so the loads run at the output device's current density at every corner
+* and the amplifier's systematic offset stays small.
+xmbg_tail bg_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one reference current, about 12 uA
 xmbg_inp bg_mirror bg_sense_b bg_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for flicker, low threshold for the input level at -40 C
 xmbg_inn bg_gate bg_sense_a bg_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for flicker
-xmbg_load_d bg_mirror bg_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold leaves the pair its drain voltage at -40 C
-xmbg_load_m bg_gate bg_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold leaves the pair its drain voltage at -40 C
+xmbg_load_d bg_mirror bg_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=11.58 ps=11.58 $ low threshold leaves the pair its drain voltage at -40 C
+xmbg_load_m bg_gate bg_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=11.58 ps=11.58 $ low threshold leaves the pair its drain voltage at -40 C
 xmbg_out bg_out bg_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ the loads' current density, so the amplifier sits balanced
-xcbg_miller bg_out bg_gate sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ Miller compensation
+xcbg_miller bg_out bg_gate sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ Miller compensation
 xcbg_out bg_out vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ output pole
 xmbg_off bg_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ disable
 
@@ -92,7 +86,9 @@ xcf0 ref vss sky130_fd_pr__cap_mim_m3_1 w=86 l=86 $ 15 pF, stacked with xcf1
 xcf1 ref vss sky130_fd_pr__cap_mim_m3_2 w=86 l=86 $ 15 pF over xcf0
 xcf2 ref vss sky130_fd_pr__cap_mim_m3_1 w=86 l=86 $ 15 pF, stacked with xcf3
 xcf3 ref vss sky130_fd_pr__cap_mim_m3_2 w=86 l=86 $ 15 pF over xcf2
-xmfast ref fast_b bg_out vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast start, a few kOhm
+* The series resistor puts a zero on the bandgap's loop while the switch hangs the filter capacitor on its output.
+xrfast bg_out fast_in vss sky130_fd_pr__res_high_po w=1.41 l=12 $ 2.8 kOhm, damps the bandgap with the filter on it
+xmfast ref fast_b fast_in vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast start, about 1 kOhm
 
 * ERROR AMPLIFIER, FIRST STAGE
 * A low-gain first stage with resistor loads sets the noise, and the second stage's small current sets the
@@ -152,7 +148,6 @@ xt_sense_good vdd vss t_ramp2 good_b vreg_slow_inv
 xt_out vdd vss good_b pgood vreg_inv
 
 * WIRE LOADS
-cw_amp_bias amp_bias vss {wire_scale*2f} $ local
 cw_bg_a bg_a vss {wire_scale*2f} $ local
 cw_bg_b bg_b vss {wire_scale*2f} $ local
 cw_bg_c bg_c vss {wire_scale*3f} $ across the pnp array
@@ -166,6 +161,7 @@ cw_bg_out bg_out vss {wire_scale*5f} $ to the filter
 cw_su_kick su_kick vss {wire_scale*1f} $ local
 cw_bias_n bias_n vss {wire_scale*5f} $ to the tails
 cw_ref ref vss {wire_scale*5f} $ to the error amplifier
+cw_fast_in fast_in vss {wire_scale*1f} $ local
 cw_ea_tail ea_tail vss {wire_scale*2f} $ local
 cw_ea_out_ref ea_out_ref vss {wire_scale*2f} $ local
 cw_ea_out_fb ea_out_fb vss {wire_scale*2f} $ local
