@@ -3,9 +3,9 @@ CONFIG := signoff/lahfwd.toml
 CORNER ?= tt_027C_1v80
 CORNERS := tt_027C_1v80 ss_125C_1v71 ff_n40C_1v89
 CROSSINGS := ss_n40C_1v71 ff_125C_1v71 ss_125C_1v71_rc_low ff_n40C_1v89_rc_high
-BLOCK_BENCHES := ring pump divider gate
+BLOCK_BENCHES := ring pump divider gate vreg
 
-.PHONY: all setup test loop loop-corners loop-full bypass benches ring pump divider gate model logic reset \
+.PHONY: all setup test loop loop-corners loop-full bypass benches ring pump divider gate vreg model logic reset \
 	crossings flow signoff pending trim-table plants layout clean
 
 all: test
@@ -18,7 +18,7 @@ test: setup
 
 # BENCHES AT ONE CORNER
 # Every bench that holds the ring simulates its extraction, so the layout is built first.
-loop bypass ring pump divider gate model: setup layout
+loop bypass ring pump divider gate vreg model: setup layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic reset: setup

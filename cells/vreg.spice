@@ -95,15 +95,15 @@ xmfast ref fast_b fast_in vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as
 * transconductance that the compensation capacitor has to hold.
 xmea_tail0 ea_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten times the reference
 xmea_tail1 ea_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten times the reference
-xmea_inp ea_out_ref ref ea_tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=10 ad=14.5 as=14.5 pd=110 ps=110 $ 120 uA a side, weak inversion for noise
-xmea_inn ea_out_fb vreg ea_tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=10 ad=14.5 as=14.5 pd=110 ps=110 $ 120 uA a side, weak inversion for noise
+xmea_inp ea_out_ref ref ea_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=10 ad=14.5 as=14.5 pd=110 ps=110 $ 120 uA a side; low threshold for the least flicker
+xmea_inn ea_out_fb vreg ea_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=10 ad=14.5 as=14.5 pd=110 ps=110 $ 120 uA a side; low threshold for the least flicker
 xrea_ref vdd ea_out_ref vss sky130_fd_pr__res_high_po w=1.41 l=12 $ 3 kOhm load
 xrea_fb vdd ea_out_fb vss sky130_fd_pr__res_high_po w=1.41 l=12 $ 3 kOhm load
 
 * ERROR AMPLIFIER, SECOND STAGE
 xmeb_tail eb_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one reference current
-xmeb_inp eb_mirror ea_out_fb eb_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gm for the compensation
-xmeb_inn pass_gate ea_out_ref eb_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gm for the compensation
+xmeb_inp eb_mirror ea_out_fb eb_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ small current for the compensation, low threshold for flicker
+xmeb_inn pass_gate ea_out_ref eb_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ small current for the compensation, low threshold for flicker
 xmeb_load_d eb_mirror eb_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, saturated within 0.1 V of vdd
 xmeb_load_m pass_gate eb_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, saturated within 0.1 V of vdd
 xcc0 pass_gate vss sky130_fd_pr__cap_mim_m3_1 w=86 l=86 $ 15 pF dominant pole, stacked with xcc1
