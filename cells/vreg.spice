@@ -32,14 +32,14 @@ xq8_7 vss vss bg_c sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight units
 xr1 bg_b bg_c vss sky130_fd_pr__res_high_po w=1.41 l=46 $ delta-VBE over R1 sets about 5 uA a branch
 * The amplifier senses the middles of the two R2 halves, which sit equal exactly when bg_a equals bg_b, and lifts
 * its input pair well above VBE at -40 C.
-xr2a_top bg_x bg_sense_a vss sky130_fd_pr__res_high_po w=1.41 l=141 $ upper half of R2, unit branch
-xr2a_low bg_sense_a bg_a vss sky130_fd_pr__res_high_po w=1.41 l=141 $ lower half of R2, unit branch
-xr2b_top bg_x bg_sense_b vss sky130_fd_pr__res_high_po w=1.41 l=141 $ upper half of R2, eight-unit branch
-xr2b_low bg_sense_b bg_b vss sky130_fd_pr__res_high_po w=1.41 l=141 $ lower half of R2, eight-unit branch
+xr2a_top bg_x bg_sense_a vss sky130_fd_pr__res_high_po w=1.41 l=130 $ upper half of R2, unit branch
+xr2a_low bg_sense_a bg_a vss sky130_fd_pr__res_high_po w=1.41 l=130 $ lower half of R2, unit branch
+xr2b_top bg_x bg_sense_b vss sky130_fd_pr__res_high_po w=1.41 l=130 $ upper half of R2, eight-unit branch
+xr2b_low bg_sense_b bg_b vss sky130_fd_pr__res_high_po w=1.41 l=130 $ lower half of R2, eight-unit branch
 * Ra over Rb lifts the core's 1.2 V class level to 1.50 V at bg_out
 xra bg_out bg_x vss sky130_fd_pr__res_high_po w=1.41 l=92 $ scale to 1.50 V
-xrb0 bg_x bg_rb vss sky130_fd_pr__res_high_po w=1.41 l=204 $ scale to 1.50 V
-xrb1 bg_rb vss vss sky130_fd_pr__res_high_po w=1.41 l=204 $ scale to 1.50 V
+xrb0 bg_x bg_rb vss sky130_fd_pr__res_high_po w=1.41 l=208 $ scale to 1.50 V
+xrb1 bg_rb vss vss sky130_fd_pr__res_high_po w=1.41 l=208 $ scale to 1.50 V
 
 * BANDGAP AMPLIFIER
 * The tail copies the core's own current, so the loads run at the output device's current density at every corner
@@ -48,7 +48,11 @@ xmbg_tail bg_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as
 xmbg_inp bg_mirror bg_sense_b bg_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for flicker, low threshold for the input level at -40 C
 xmbg_inn bg_gate bg_sense_a bg_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for flicker
 xmbg_load_d bg_mirror bg_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=11.58 ps=11.58 $ low threshold leaves the pair its drain voltage at -40 C
-xmbg_load_m bg_gate bg_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=11.58 ps=11.58 $ low threshold leaves the pair its drain voltage at -40 C
+* The output side's load is 3% narrower, which gives the amplifier about 1 mV of offset of a known sign. With the
+* core's branches carrying almost nothing, bg_sense_a and bg_sense_b sit equal and the amplifier would otherwise
+* balance there on its own small offset (the operating point found that state at ff_n40C_1v89_rc_high). The
+* offset pulls bg_gate down from that state instead, and its PTAT part is trimmed out by R2.
+xmbg_load_m bg_gate bg_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.85 l=2 nf=1 ad=1.4065 as=1.4065 pd=11.28 ps=11.28 $ 3% short of the diode side
 xmbg_out bg_out bg_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ the loads' current density, so the amplifier sits balanced
 xcbg_miller bg_out bg_gate sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ Miller compensation
 xcbg_out bg_out vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ output pole

@@ -29,6 +29,7 @@ POINTS = 40
 # Both sweeps run on to 100 MHz so that a decade sweep holds the band edges.
 AC_START, AC_STOP = 10e3, 100e6
 NOISE_START, NOISE_STOP = 100e3, 100e6
+NOISE_FREQUENCIES = (1e6, 10e6)
 
 # LOAD STEP
 STEP_CURRENT = 2.5e-3
@@ -88,10 +89,14 @@ def main():
     run(corner, "noise", "output noise", points=POINTS, noise_start=f"{NOISE_START:g}",
         noise_stop=f"{NOISE_STOP:g}", **loads)
     noise = (0.0, 0.0)
+    noise_at = {}
     for end, plot in (("low", "noise1"), ("high", "noise3")):
         column = f"{plot}.onoise_spectrum"
         table = vreg.read_columns(corner.folder / f"noise_{end}.txt", "frequency", [column])
         noise = max(noise, vreg.band_worst(table["frequency"], table[column], vreg.NOISE_BAND))
+        for frequency in NOISE_FREQUENCIES:
+            density = vreg.at_frequency(table["frequency"], table[column], frequency)
+            noise_at[frequency] = max(noise_at.get(frequency, 0.0), density)
 
     # LOAD STEP
     run(corner, "step", "load step", step_current=f"{STEP_CURRENT:g}",
@@ -123,6 +128,8 @@ def main():
     print(f"ripple_worst_mhz = {worst[1] / 1e6:.3f}")
     print(f"noise_nv = {1e9 * noise[0]:.3f}")
     print(f"noise_worst_mhz = {noise[1] / 1e6:.3f}")
+    for frequency, density in noise_at.items():
+        print(f"noise_{frequency / 1e6:g}mhz_nv = {1e9 * density:.3f}")
     print(f"step_droop_mv = {1e3 * droop:.2f}")
     print(f"step_overshoot_mv = {1e3 * max(rise_overshoot, fall_overshoot):.3f}")
     print(f"step_lift_mv = {1e3 * lift:.2f}")
