@@ -30,26 +30,26 @@ xq8_5 vss vss bg_c sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight units
 xq8_6 vss vss bg_c sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight units
 xq8_7 vss vss bg_c sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight units
 xr1 bg_b bg_c vss sky130_fd_pr__res_high_po w=1.41 l=46 $ delta-VBE over R1 sets about 5 uA a branch
-* The amplifier senses the middles of the two R2 halves, which sit equal exactly when bg_a equals bg_b, and lifts
-* its input pair well above VBE at -40 C.
-xr2a_top bg_x bg_sense_a vss sky130_fd_pr__res_high_po w=1.41 l=130 $ upper half of R2, unit branch
-xr2a_low bg_sense_a bg_a vss sky130_fd_pr__res_high_po w=1.41 l=130 $ lower half of R2, unit branch
-xr2b_top bg_x bg_sense_b vss sky130_fd_pr__res_high_po w=1.41 l=130 $ upper half of R2, eight-unit branch
-xr2b_low bg_sense_b bg_b vss sky130_fd_pr__res_high_po w=1.41 l=130 $ lower half of R2, eight-unit branch
+xr2a_top bg_x bg_sense_a vss sky130_fd_pr__res_high_po w=1.41 l=142 $ upper half of R2, unit branch
+xr2a_low bg_sense_a bg_a vss sky130_fd_pr__res_high_po w=1.41 l=142 $ lower half of R2, unit branch
+xr2b_top bg_x bg_sense_b vss sky130_fd_pr__res_high_po w=1.41 l=142 $ upper half of R2, eight-unit branch
+xr2b_low bg_sense_b bg_b vss sky130_fd_pr__res_high_po w=1.41 l=142 $ lower half of R2, eight-unit branch
 * Ra over Rb lifts the core's 1.2 V class level to 1.50 V at bg_out
 xra bg_out bg_x vss sky130_fd_pr__res_high_po w=1.41 l=92 $ scale to 1.50 V
-xrb0 bg_x bg_rb vss sky130_fd_pr__res_high_po w=1.41 l=208 $ scale to 1.50 V
-xrb1 bg_rb vss vss sky130_fd_pr__res_high_po w=1.41 l=208 $ scale to 1.50 V
+xrb0 bg_x bg_rb vss sky130_fd_pr__res_high_po w=1.41 l=220 $ scale to 1.50 V
+xrb1 bg_rb vss vss sky130_fd_pr__res_high_po w=1.41 l=220 $ scale to 1.50 V
 
 * BANDGAP AMPLIFIER
 * The tail copies the core's own current, so the loads run at the output device's current density at every corner
 * and the amplifier's systematic offset stays small.
 xmbg_tail bg_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one reference current, about 12 uA
-xmbg_inp bg_mirror bg_sense_b bg_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for flicker, low threshold for the input level at -40 C
-xmbg_inn bg_gate bg_sense_a bg_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for flicker
+* The pair senses bg_a and bg_b themselves, where the delta-VBE is whole, so its noise reaches bg_out with the least
+* gain. The low threshold leaves the tail its drain voltage with VBE at 0.55 V at 125 C.
+xmbg_inp bg_mirror bg_b bg_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 40 um for flicker
+xmbg_inn bg_gate bg_a bg_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 40 um for flicker
 xmbg_load_d bg_mirror bg_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=11.58 ps=11.58 $ low threshold leaves the pair its drain voltage at -40 C
 * The output side's load is 3% narrower, which gives the amplifier about 1 mV of offset of a known sign. With the
-* core's branches carrying almost nothing, bg_sense_a and bg_sense_b sit equal and the amplifier would otherwise
+* core's branches carrying almost nothing, bg_a and bg_b sit equal and the amplifier would otherwise
 * balance there on its own small offset (the operating point found that state at ff_n40C_1v89_rc_high). The
 * offset pulls bg_gate down from that state instead, and its PTAT part is trimmed out by R2.
 xmbg_load_m bg_gate bg_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.85 l=2 nf=1 ad=1.4065 as=1.4065 pd=11.28 ps=11.28 $ 3% short of the diode side
@@ -74,18 +74,18 @@ xmbias_diode bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 
 xmbias_off bias_n enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ disable
 
 * FILTER
-* The reference is filtered to about 1.3 kHz so that the bandgap's noise stays off vreg. The fast-start switch
+* The reference is filtered to about 660 Hz so that the bandgap's noise stays off vreg. The fast-start switch
 * shorts the filter resistor until the start timer runs out.
-xrf0 bg_out rf1 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ one tenth of 2 MOhm
-xrf1 rf1 rf2 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ one tenth of 2 MOhm
-xrf2 rf2 rf3 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ one tenth of 2 MOhm
-xrf3 rf3 rf4 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ one tenth of 2 MOhm
-xrf4 rf4 rf5 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ one tenth of 2 MOhm
-xrf5 rf5 rf6 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ one tenth of 2 MOhm
-xrf6 rf6 rf7 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ one tenth of 2 MOhm
-xrf7 rf7 rf8 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ one tenth of 2 MOhm
-xrf8 rf8 rf9 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ one tenth of 2 MOhm
-xrf9 rf9 ref vss sky130_fd_pr__res_high_po w=0.35 l=200 $ one tenth of 2 MOhm
+xrf0 bg_out rf1 vss sky130_fd_pr__res_high_po w=0.35 l=400 $ one tenth of 4 MOhm
+xrf1 rf1 rf2 vss sky130_fd_pr__res_high_po w=0.35 l=400 $ one tenth of 4 MOhm
+xrf2 rf2 rf3 vss sky130_fd_pr__res_high_po w=0.35 l=400 $ one tenth of 4 MOhm
+xrf3 rf3 rf4 vss sky130_fd_pr__res_high_po w=0.35 l=400 $ one tenth of 4 MOhm
+xrf4 rf4 rf5 vss sky130_fd_pr__res_high_po w=0.35 l=400 $ one tenth of 4 MOhm
+xrf5 rf5 rf6 vss sky130_fd_pr__res_high_po w=0.35 l=400 $ one tenth of 4 MOhm
+xrf6 rf6 rf7 vss sky130_fd_pr__res_high_po w=0.35 l=400 $ one tenth of 4 MOhm
+xrf7 rf7 rf8 vss sky130_fd_pr__res_high_po w=0.35 l=400 $ one tenth of 4 MOhm
+xrf8 rf8 rf9 vss sky130_fd_pr__res_high_po w=0.35 l=400 $ one tenth of 4 MOhm
+xrf9 rf9 ref vss sky130_fd_pr__res_high_po w=0.35 l=400 $ one tenth of 4 MOhm
 xcf0 ref vss sky130_fd_pr__cap_mim_m3_1 w=86 l=86 $ 15 pF, stacked with xcf1
 xcf1 ref vss sky130_fd_pr__cap_mim_m3_2 w=86 l=86 $ 15 pF over xcf0
 xcf2 ref vss sky130_fd_pr__cap_mim_m3_1 w=86 l=86 $ 15 pF, stacked with xcf3
@@ -99,15 +99,15 @@ xmfast ref fast_b fast_in vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as
 * transconductance that the compensation capacitor has to hold.
 xmea_tail0 ea_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten times the reference
 xmea_tail1 ea_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten times the reference
-xmea_inp ea_out_ref ref ea_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=10 ad=14.5 as=14.5 pd=110 ps=110 $ 120 uA a side; low threshold for the least flicker
-xmea_inn ea_out_fb vreg ea_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=10 ad=14.5 as=14.5 pd=110 ps=110 $ 120 uA a side; low threshold for the least flicker
+xmea_inp ea_out_ref ref ea_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 m=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 200 um at 120 uA a side, weak inversion; the least flicker of the sizes tried
+xmea_inn ea_out_fb vreg ea_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 m=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 200 um at 120 uA a side, weak inversion; the least flicker of the sizes tried
 xrea_ref vdd ea_out_ref vss sky130_fd_pr__res_high_po w=1.41 l=12 $ 3 kOhm load
 xrea_fb vdd ea_out_fb vss sky130_fd_pr__res_high_po w=1.41 l=12 $ 3 kOhm load
 
 * ERROR AMPLIFIER, SECOND STAGE
 xmeb_tail eb_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one reference current
-xmeb_inp eb_mirror ea_out_fb eb_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ small current for the compensation, low threshold for flicker
-xmeb_inn pass_gate ea_out_ref eb_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ small current for the compensation, low threshold for flicker
+xmeb_inp eb_mirror ea_out_fb eb_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ small current for the compensation, 40 um for flicker
+xmeb_inn pass_gate ea_out_ref eb_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ small current for the compensation, 40 um for flicker
 xmeb_load_d eb_mirror eb_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, saturated within 0.1 V of vdd
 xmeb_load_m pass_gate eb_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, saturated within 0.1 V of vdd
 xcc0 pass_gate vss sky130_fd_pr__cap_mim_m3_1 w=86 l=86 $ 15 pF dominant pole, stacked with xcc1
