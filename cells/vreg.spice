@@ -30,10 +30,8 @@ xq8_5 vss vss bg_c sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight units
 xq8_6 vss vss bg_c sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight units
 xq8_7 vss vss bg_c sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one of eight units
 xr1 bg_b bg_c vss sky130_fd_pr__res_high_po w=1.41 l=46 $ delta-VBE over R1 sets about 5 uA a branch
-xr2a_top bg_x bg_sense_a vss sky130_fd_pr__res_high_po w=1.41 l=142 $ upper half of R2, unit branch
-xr2a_low bg_sense_a bg_a vss sky130_fd_pr__res_high_po w=1.41 l=142 $ lower half of R2, unit branch
-xr2b_top bg_x bg_sense_b vss sky130_fd_pr__res_high_po w=1.41 l=142 $ upper half of R2, eight-unit branch
-xr2b_low bg_sense_b bg_b vss sky130_fd_pr__res_high_po w=1.41 l=142 $ lower half of R2, eight-unit branch
+xr2a bg_x bg_a vss sky130_fd_pr__res_high_po w=1.41 l=284 $ R2, unit branch; sets the PTAT share for a flat level
+xr2b bg_x bg_b vss sky130_fd_pr__res_high_po w=1.41 l=284 $ R2, eight-unit branch
 * Ra over Rb lifts the core's 1.2 V class level to 1.50 V at bg_out
 xra bg_out bg_x vss sky130_fd_pr__res_high_po w=1.41 l=92 $ scale to 1.50 V
 xrb0 bg_x bg_rb vss sky130_fd_pr__res_high_po w=1.41 l=220 $ scale to 1.50 V
@@ -156,8 +154,6 @@ cw_bg_a bg_a vss {wire_scale*2f} $ local
 cw_bg_b bg_b vss {wire_scale*2f} $ local
 cw_bg_c bg_c vss {wire_scale*3f} $ across the pnp array
 cw_bg_x bg_x vss {wire_scale*3f} $ local
-cw_bg_sense_a bg_sense_a vss {wire_scale*2f} $ local
-cw_bg_sense_b bg_sense_b vss {wire_scale*2f} $ local
 cw_bg_tail bg_tail vss {wire_scale*1f} $ local
 cw_bg_mirror bg_mirror vss {wire_scale*1f} $ local
 cw_bg_gate bg_gate vss {wire_scale*5f} $ to the copies
