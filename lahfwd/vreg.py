@@ -141,14 +141,15 @@ def step_figures(time, value, start, stop, share=RINGING_SHARE):
 def settle_time(time, value, final, start, band=SETTLE_BAND):
     """Time after start at which value last entered final +- band for good.
 
-    The value must end inside the band, or the run was too short to say.
+    None when the value ends outside the band: it has not settled within the
+    run, whose length after start is then a lower bound.
     """
     time, value = _trace(time, value)
     if not (time[0] <= start < time[-1]):
         raise MeasureError(f"start {start:g} s lies outside the waveform")
     outside = np.abs(value - final) > band
     if outside[-1]:
-        raise MeasureError(f"the value ends {1e3 * abs(value[-1] - final):.2f} mV from its final value, beyond the band")
+        return None
     later = time >= start
     leaving = np.flatnonzero(outside & later)
     if leaving.size == 0:

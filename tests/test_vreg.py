@@ -148,10 +148,16 @@ def test_settle_time_counts_the_last_exit():
     assert vreg.settle_time(time, value, 1.5, 0.0) == pytest.approx(4e-6, abs=2e-9)
 
 
-def test_a_value_that_ends_outside_the_band_fails():
+def test_a_value_that_ends_outside_the_band_has_not_settled():
+    time = np.linspace(0, 10e-6, 1001)
+    assert vreg.settle_time(time, np.full_like(time, 1.502), 1.5, 0.0) is None
+    assert vreg.settle_time(time, 1.5 + 0.010 * np.exp(-time / 10e-6), 1.5, 0.0) is None
+
+
+def test_settle_time_with_a_start_outside_the_waveform_fails():
     time = np.linspace(0, 10e-6, 1001)
     with pytest.raises(MeasureError):
-        vreg.settle_time(time, np.full_like(time, 1.502), 1.5, 0.0)
+        vreg.settle_time(time, np.full_like(time, 1.5), 1.5, 20e-6)
 
 
 def test_rise_time_after_start():

@@ -115,6 +115,11 @@ def main():
     table = spice.read_table(corner.folder / "startup.txt", ["v(vreg)", "v(pgood)", "v(en)"])
     enabled = table["time"][0] + vreg.rise_time(table["time"], table["v(en)"], corner.vdd / 2, table["time"][0])
     settle = vreg.settle_time(table["time"], table["v(vreg)"], final, enabled)
+    settled = settle is not None
+    if not settled:
+        # still outside the band at the end of the run, which the logic's time-out already passed: the run's length
+        # is a lower bound, so the margin printed below can only be smaller
+        settle = table["time"][-1] - enabled
     pgood = vreg.rise_time(table["time"], table["v(pgood)"], corner.vdd / 2, enabled)
 
     print(f"level_v = {level:.5f}")
@@ -135,6 +140,8 @@ def main():
     print(f"step_lift_mv = {1e3 * lift:.2f}")
     print(f"step_ringing = {max(rise_ringing, fall_ringing)}")
     print(f"settle_us = {1e6 * settle:.3f}")
+    print(f"settled = {int(settled)}")
+    print(f"final_mv_off = {1e3 * abs(table['v(vreg)'][-1] - final):.3f}")
     print(f"pgood_us = {1e6 * pgood:.3f}")
     print(f"settle_margin_us = {1e6 * (pgood - settle):.3f}")
     print(f"power_mw = {1e3 * power:.4f}")
