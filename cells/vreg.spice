@@ -145,7 +145,7 @@ xrt0 vdd t_r1 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ a quarter of 1 MOhm
 xrt1 t_r1 t_r2 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ a quarter of 1 MOhm
 xrt2 t_r2 t_r3 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ a quarter of 1 MOhm
 xrt3 t_r3 t_ramp vss sky130_fd_pr__res_high_po w=0.35 l=250 $ a quarter of 1 MOhm
-xct t_ramp vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7 pF, fast start ends near 4 us
+xct t_ramp vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7 pF, fast start ends 2.6 to 4.8 us after en
 xmt_rst t_ramp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset when disabled
 xmt_kick t_ramp su_kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset while the core starts
 xt_sense_fast vdd vss t_ramp fast_on vreg_slow_inv
