@@ -71,28 +71,28 @@ xmbias_copy bias_n bg_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=
 xmbias_diode bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror reference
 xmbias_off bias_n enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ disable
 * The bandgap amplifier's noise rides on bg_gate into every copy, and through the second stage's tail it reached vreg
-* at about 2 nV/sqrt(Hz). An RC at 50 kHz takes it off the regulator's mirrors. The fast start shorts its resistor,
+* at about 2 nV/sqrt(Hz). An RC at 12 kHz takes it off the regulator's mirrors. The fast start shorts its resistor,
 * so the mirrors follow the core while it starts.
-xrbias0 bias_n bias_f1 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ a quarter of 1 MOhm
-xrbias1 bias_f1 bias_f2 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ a quarter of 1 MOhm
-xrbias2 bias_f2 bias_f3 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ a quarter of 1 MOhm
-xrbias3 bias_f3 bias_f vss sky130_fd_pr__res_high_po w=0.35 l=250 $ a quarter of 1 MOhm
-xcbias bias_f vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, 50 kHz with 1 MOhm
+xrbias0 bias_n bias_f1 vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ a quarter of 4 MOhm
+xrbias1 bias_f1 bias_f2 vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ a quarter of 4 MOhm
+xrbias2 bias_f2 bias_f3 vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ a quarter of 4 MOhm
+xrbias3 bias_f3 bias_f vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ a quarter of 4 MOhm
+xcbias bias_f vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, 12 kHz with 4 MOhm
 xmbias_fast bias_f fast_on bias_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts the bias filter during the fast start
 
 * FILTER
-* The reference is filtered to about 330 Hz so that the bandgap's noise stays off vreg. The fast-start switch
+* The reference is filtered to about 170 Hz so that the bandgap's noise stays off vreg. The fast-start switch
 * shorts the filter resistor until the start timer runs out.
-xrf0 bg_out rf1 vss sky130_fd_pr__res_high_po w=0.35 l=800 $ one tenth of 8 MOhm
-xrf1 rf1 rf2 vss sky130_fd_pr__res_high_po w=0.35 l=800 $ one tenth of 8 MOhm
-xrf2 rf2 rf3 vss sky130_fd_pr__res_high_po w=0.35 l=800 $ one tenth of 8 MOhm
-xrf3 rf3 rf4 vss sky130_fd_pr__res_high_po w=0.35 l=800 $ one tenth of 8 MOhm
-xrf4 rf4 rf5 vss sky130_fd_pr__res_high_po w=0.35 l=800 $ one tenth of 8 MOhm
-xrf5 rf5 rf6 vss sky130_fd_pr__res_high_po w=0.35 l=800 $ one tenth of 8 MOhm
-xrf6 rf6 rf7 vss sky130_fd_pr__res_high_po w=0.35 l=800 $ one tenth of 8 MOhm
-xrf7 rf7 rf8 vss sky130_fd_pr__res_high_po w=0.35 l=800 $ one tenth of 8 MOhm
-xrf8 rf8 rf9 vss sky130_fd_pr__res_high_po w=0.35 l=800 $ one tenth of 8 MOhm
-xrf9 rf9 ref vss sky130_fd_pr__res_high_po w=0.35 l=800 $ one tenth of 8 MOhm
+xrf0 bg_out rf1 vss sky130_fd_pr__res_high_po w=0.35 l=1600 $ one tenth of 16 MOhm
+xrf1 rf1 rf2 vss sky130_fd_pr__res_high_po w=0.35 l=1600 $ one tenth of 16 MOhm
+xrf2 rf2 rf3 vss sky130_fd_pr__res_high_po w=0.35 l=1600 $ one tenth of 16 MOhm
+xrf3 rf3 rf4 vss sky130_fd_pr__res_high_po w=0.35 l=1600 $ one tenth of 16 MOhm
+xrf4 rf4 rf5 vss sky130_fd_pr__res_high_po w=0.35 l=1600 $ one tenth of 16 MOhm
+xrf5 rf5 rf6 vss sky130_fd_pr__res_high_po w=0.35 l=1600 $ one tenth of 16 MOhm
+xrf6 rf6 rf7 vss sky130_fd_pr__res_high_po w=0.35 l=1600 $ one tenth of 16 MOhm
+xrf7 rf7 rf8 vss sky130_fd_pr__res_high_po w=0.35 l=1600 $ one tenth of 16 MOhm
+xrf8 rf8 rf9 vss sky130_fd_pr__res_high_po w=0.35 l=1600 $ one tenth of 16 MOhm
+xrf9 rf9 ref vss sky130_fd_pr__res_high_po w=0.35 l=1600 $ one tenth of 16 MOhm
 xcf0 ref vss sky130_fd_pr__cap_mim_m3_1 w=86 l=86 $ 15 pF, stacked with xcf1
 xcf1 ref vss sky130_fd_pr__cap_mim_m3_2 w=86 l=86 $ 15 pF over xcf0
 xcf2 ref vss sky130_fd_pr__cap_mim_m3_1 w=86 l=86 $ 15 pF, stacked with xcf3
@@ -106,13 +106,13 @@ xmfast ref fast_b fast_in vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as
 * transconductance that the compensation capacitor has to hold.
 xmea_tail0 ea_tail bias_f vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten times the reference
 xmea_tail1 ea_tail bias_f vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten times the reference
-xmea_inp ea_out_ref ref ea_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=1 m=40 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 400 um at 120 uA a side, weak inversion; the least flicker of the sizes tried
-xmea_inn ea_out_fb vreg ea_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=1 m=40 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 400 um at 120 uA a side, weak inversion; the least flicker of the sizes tried
+xmea_inp ea_out_ref ref ea_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=1 m=120 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1200 um at 120 uA a side, deep in weak inversion for the most gm
+xmea_inn ea_out_fb vreg ea_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=1 m=120 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1200 um at 120 uA a side, deep in weak inversion for the most gm
 xrea_ref vdd ea_out_ref vss sky130_fd_pr__res_high_po w=1.41 l=12 $ 3 kOhm load
 xrea_fb vdd ea_out_fb vss sky130_fd_pr__res_high_po w=1.41 l=12 $ 3 kOhm load
 
 * ERROR AMPLIFIER, SECOND STAGE
-xmeb_tail eb_tail bias_f vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two reference currents
+xmeb_tail eb_tail bias_f vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four reference currents
 xmeb_inp eb_mirror ea_out_fb eb_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ small current for the compensation, 80 um for flicker
 xmeb_inn pass_gate ea_out_ref eb_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ small current for the compensation, 80 um for flicker
 xmeb_load_d eb_mirror eb_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, saturated within 0.1 V of vdd
@@ -121,6 +121,10 @@ xcc0 pass_gate vss sky130_fd_pr__cap_mim_m3_1 w=86 l=86 $ 15 pF dominant pole, s
 xcc1 pass_gate vss sky130_fd_pr__cap_mim_m3_2 w=86 l=86 $ 15 pF over xcc0
 xcc2 pass_gate vss sky130_fd_pr__cap_mim_m3_1 w=86 l=86 $ 15 pF dominant pole, stacked with xcc3
 xcc3 pass_gate vss sky130_fd_pr__cap_mim_m3_2 w=86 l=86 $ 15 pF over xcc2
+xcc4 pass_gate vss sky130_fd_pr__cap_mim_m3_1 w=86 l=86 $ 15 pF dominant pole, stacked with xcc5
+xcc5 pass_gate vss sky130_fd_pr__cap_mim_m3_2 w=86 l=86 $ 15 pF over xcc4
+xcc6 pass_gate vss sky130_fd_pr__cap_mim_m3_1 w=86 l=86 $ 15 pF dominant pole, stacked with xcc7
+xcc7 pass_gate vss sky130_fd_pr__cap_mim_m3_2 w=86 l=86 $ 15 pF over xcc6
 xmpass_off pass_gate enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ disable
 xmeb_off eb_mirror en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ disable, mirror off
 
