@@ -1,6 +1,6 @@
 # Ring regulator design notes
 
-The regulator (`cells/vreg.spice`) makes vreg = 1.50 V for the ring and vcobuf's first stage from a bandgap of its own. It takes nothing from the IP's bias block. The bandgap's output is filtered to about 330 Hz, an error amplifier compares vreg with the filtered reference, and a native-threshold nfet follower carries the ring's current from vdd. A start timer shorts the filter resistor while the reference charges and raises pgood once vreg has followed it.
+The regulator (`cells/vreg.spice`) makes vreg = 1.50 V for the ring and vcobuf's first stage from a bandgap of its own. It takes nothing from the IP's bias block. The bandgap's output is filtered to about 170 Hz, an error amplifier compares vreg with the filtered reference, and a native-threshold nfet follower carries the ring's current from vdd. A start timer shorts the filter resistor while the reference charges and raises pgood once vreg has followed it.
 
 | port | direction | function |
 |---|---|---|
@@ -13,9 +13,9 @@ The regulator (`cells/vreg.spice`) makes vreg = 1.50 V for the ring and vcobuf's
 
 - **Bandgap.** A Kuijk core: Q1 and eight repeated Q8 units of sky130_fd_pr__pnp_05v5_W3p40L3p40, R1 across the delta-VBE (about 5 uA a branch at 27 C), R2 on each branch, all res_high_po at 1.41 um. A divider Ra over Rb between bg_out and the core's top lifts the 1.2 V class level to 1.50 V, and R2 sets the PTAT share so that the level is flat over -40 to 125 C (1.4919 to 1.5022 V at tt with nominal resistors, a .dc sweep of temperature on the schematic). The pnp's model sits outside the kit's process corners, so ss and ff move the core only through temperature; the resistor corner and temperature are the spread that is simulated, and the bandgap's process spread is not.
 - **Bandgap amplifier.** A five-transistor amplifier with a low-threshold pair on bg_a and bg_b, its tail copied from the core's own current, driving a low-threshold pfet at the loads' current density (Miller compensated). The output-side load is 3% narrower than the diode side, which gives about 1 mV of offset of a known sign (see Problems met).
-- **Start-up.** While bg_x is below about 0.6 V a weak kick pulls the output device's gate down. The regulator's own bias (error amplifier, bleed) is a copy of the bandgap's output current, so nothing runs before the core. The copy reaches the mirrors through a 1 MOhm and 3.2 pF low-pass (50 kHz), which the fast start shorts.
-- **Filter and fast start.** 8 MOhm (ten 800 um segments of 0.35 um res_high_po) into 59 pF. A pfet switch with a 2.8 kOhm series resistor shorts the filter resistor until the start timer runs out; the resistor puts a zero on the bandgap's loop while the filter capacitor hangs on its output.
-- **Error amplifier.** A first stage of two low-threshold nfets of 400 um (forty 10 by 0.35 um devices) at 120 uA a side with 3 kOhm resistor loads, then a 24 uA stage with a pfet mirror that drives the follower's gate and its 59 pF compensation capacitor to vss. The gate capacitor is the dominant pole, and it holds the gate against vdd.
+- **Start-up.** While bg_x is below about 0.6 V a weak kick pulls the output device's gate down. The regulator's own bias (error amplifier, bleed) is a copy of the bandgap's output current, so nothing runs before the core. The copy reaches the mirrors through a 4 MOhm and 3.2 pF low-pass (12 kHz), which the fast start shorts.
+- **Filter and fast start.** 16 MOhm (ten 1600 um segments of 0.35 um res_high_po) into 59 pF. A pfet switch with a 2.8 kOhm series resistor shorts the filter resistor until the start timer runs out; the resistor puts a zero on the bandgap's loop while the filter capacitor hangs on its output.
+- **Error amplifier.** A first stage of two low-threshold nfets of 1200 um (120 devices of 10 by 0.35 um) at 120 uA a side with 3 kOhm resistor loads, then a 48 uA stage with a pfet mirror that drives the follower's gate and its 119 pF compensation capacitor to vss. The gate capacitor is the dominant pole, and it holds the gate against vdd.
 - **Pass device.** sky130_fd_pr__nfet_03v3_nvt, 160 devices of 10 by 0.5 um, with a 48 uA bleed so that it stays on with no load.
 - **Load capacitor.** 30 pF on vreg.
 - **Start timer and pgood.** Two RC ramps from vdd (1 MOhm each) in series. The first (7 pF) is held reset while the kick is on and ends the fast start; the second (3.5 pF) starts there and raises pgood. Nothing in the timer draws current once both ramps have charged.
@@ -24,8 +24,8 @@ The regulator (`cells/vreg.spice`) makes vreg = 1.50 V for the ring and vcobuf's
 
 - **Pass device.** The supply reaches vreg through the follower's drain conductance only, so the worst |vreg/vdd| from 10 kHz to 50 MHz is 0.11 to 0.21 (table below) with a 30 pF load. A pfet in triode at 0.21 V of headroom would need 250 to 500 pF for 0.26. The native threshold keeps the gate under vdd: at ss_n40C_1v71 the 1600 um follower needs 1.62 V on its gate at 2.5 mA with its source at 1.50 V (400 um would need 1.69 V), which leaves the driving pfet 90 mV.
 - **Level.** 1.50 V design, trimmed by R2 (PTAT share) and Rb (scale). Over corners and crossings the level sits at 1.4824 to 1.5020 V at 0.7 to 2.0 mA.
-- **Capacitors.** Every large capacitor is cap_mim_m3_2 stacked over cap_mim_m3_1 on one footprint of 86 by 86 um (29.7 pF a footprint). The load capacitor is 29.7 pF on 7400 um2, the gate capacitor 59.4 pF on 14800 um2 and the filter the same. With the timer (5400 um2), the bias filter (1600 um2, one layer) and the bandgap's own (500 um2) the regulator holds about 44500 um2 of MIM.
-- **Filter corner.** 330 Hz (8 MOhm, 59 pF), so that the bandgap's noise (a few hundred nV/sqrt(Hz) at its output) reaches vreg at under 1 nV/sqrt(Hz) from 100 kHz on. The filter would take about 3 ms to settle alone.
+- **Capacitors.** Every large capacitor is cap_mim_m3_2 stacked over cap_mim_m3_1 on one footprint of 86 by 86 um (29.7 pF a footprint). The load capacitor is 29.7 pF on 7400 um2, the gate capacitor 118.8 pF on 29600 um2 and the filter 59.4 pF on 14800 um2. With the timer (5400 um2), the bias filter (1600 um2, one layer) and the bandgap's own (500 um2) the regulator holds about 59300 um2 of MIM.
+- **Filter corner.** 170 Hz (16 MOhm, 59 pF), so that the bandgap's noise (a few hundred nV/sqrt(Hz) at its output) reaches vreg at under 1 nV/sqrt(Hz) from 100 kHz on. The filter would take about 6 ms to settle alone.
 - **Fast start.** The switch holds the reference on bg_out until the first ramp ends, 2.6 to 4.8 us after en rises at the corners and crossings (scratch start-up runs with a 1.3 mA current load). vreg follows it through the error amplifier, and 22 us after en it is within 0.04 to 0.52 mV of its operating point.
 - **pgood.** The second ramp raises pgood 1.8 to 4.0 us after vreg has settled, 3.8 to 7.1 us after en rises at every corner and crossing. The logic gives up after 20 us. pgood is a timer and does not watch vreg itself, so it relies on the bandgap having started, which the operating point and the start-up run check at every corner.
 
@@ -47,28 +47,50 @@ The planted fault `tests/faults/vreg_delta_vbe.patch` leaves out seven of the ei
 
 ## Results
 
-`signoff sim signoff/lahfwd.toml vreg --corner C -j 1` at the three corners and `signoff sim benches/crossings/corners.toml vreg --corner C --samples 0 -j 1` at the four crossings, on the cells and bench of 7881ee4, schematic, wire_scale = 1.
+`signoff sim signoff/lahfwd.toml vreg --corner C -j 1` at the three corners and `signoff sim benches/crossings/corners.toml vreg --corner C --samples 0 -j 1` at the four crossings, on the cells and bench of 0d7f504, schematic, wire_scale = 1 (runs in /tmp/vregnoise/c2).
 
 | figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ss_n40C_1v71 | ff_125C_1v71 | ss_125C_1v71_rc_low | ff_n40C_1v89_rc_high |
 |---|---|---|---|---|---|---|---|
-| level_v (row 1.455 to 1.545) | 1.5020 | 1.4886 | 1.4946 | 1.4949 | 1.4873 | 1.4824 | 1.4942 |
-| level at 0.7, 2.0 mA (V) | 1.5020, 1.5019 | 1.4888, 1.4886 | 1.4947, 1.4946 | 1.4953, 1.4949 | 1.4874, 1.4873 | 1.4826, 1.4824 | 1.4943, 1.4942 |
-| line_mv_per_v (+-5%) | 7.2 | 78.3 | 3.9 | 26.5 | 107.7 | 101.2 | 3.9 |
-| ripple at 0.3, 1, 2 MHz | 0.010, 0.030, 0.056 | 0.016, 0.050, 0.091 | 0.006, 0.015, 0.029 | 0.023, 0.039, 0.065 | 0.011, 0.034, 0.066 | 0.011, 0.032, 0.060 | 0.008, 0.022, 0.042 |
-| ripple at 5, 10, 20, 50 MHz | 0.109, 0.140, 0.150, 0.141 | 0.155, 0.179, 0.181, 0.165 | 0.063, 0.094, 0.111, 0.108 | 0.115, 0.141, 0.148, 0.140 | 0.137, 0.189, 0.210, 0.198 | 0.124, 0.171, 0.187, 0.175 | 0.080, 0.101, 0.108, 0.101 |
-| ripple_worst (target 0.26), at MHz | 0.150, 21 | 0.182, 14 | 0.113, 28 | 0.148, 20 | 0.211, 24 | 0.187, 20 | 0.108, 20 |
-| ripple_worst x 1.27 (estimate of ring_supply_ripple) | 0.191 | 0.231 | 0.143 | 0.188 | 0.268 | 0.238 | 0.137 |
-| noise_nv, worst 0.1 to 25 MHz, at 100 kHz (target 5) | 4.78 | **6.04** | 3.87 | 3.78 | **5.54** | **5.61** | 3.97 |
-| noise at 1, 10 MHz (nV/sqrt(Hz)) | 4.23, 2.19 | 5.47, 2.26 | 3.20, 2.15 | 3.30, 1.62 | 4.87, 2.91 | 4.91, 2.91 | 3.54, 1.75 |
-| step droop, lift (mV) | 137, 124 | 175, 152 | 106, 97 | 109, 98 | 161, 140 | 161, 141 | 113, 104 |
-| step overshoot (mV), ringing | 1.89, 0 | 1.85, 0 | 1.86, 0 | 1.27, 0 | 2.23, 0 | 2.26, 0 | 1.62, 0 |
-| settle_us | 2.20 | 3.51 | 1.39 | 2.70 | 2.27 | 2.46 | 2.39 |
+| level_v (row 1.455 to 1.545) | 1.5019 | 1.4886 | 1.4946 | 1.4945 | 1.4872 | 1.4823 | 1.4942 |
+| level at 0.7, 2.0 mA (V) | 1.5019, 1.5018 | 1.4889, 1.4886 | 1.4947, 1.4946 | 1.4952, 1.4945 | 1.4874, 1.4872 | 1.4826, 1.4823 | 1.4942, 1.4942 |
+| line_mv_per_v (+-5%) | 7.8 | 135.3 | 3.7 | 32.3 | 220.7 | 160.2 | 3.7 |
+| ripple at 0.3, 1, 2 MHz | 0.013, 0.030, 0.056 | 0.020, 0.053, 0.094 | 0.010, 0.016, 0.028 | 0.034, 0.045, 0.068 | 0.016, 0.039, 0.072 | 0.018, 0.036, 0.065 | 0.010, 0.021, 0.039 |
+| ripple at 5, 10, 20, 50 MHz | 0.108, 0.138, 0.145, 0.134 | 0.155, 0.177, 0.175, 0.160 | 0.059, 0.089, 0.106, 0.102 | 0.115, 0.140, 0.144, 0.134 | 0.143, 0.188, 0.203, 0.189 | 0.128, 0.170, 0.180, 0.166 | 0.076, 0.098, 0.104, 0.096 |
+| ripple_worst (target 0.26), at MHz | 0.145, 19 | 0.178, 13 | 0.107, 25 | 0.144, 17 | 0.203, 21 | 0.181, 18 | 0.104, 19 |
+| ripple_worst x 1.27 (estimate of ring_supply_ripple) | 0.185 | 0.226 | 0.136 | 0.183 | 0.257 | 0.230 | 0.132 |
+| noise_nv, worst 0.1 to 25 MHz, at 100 kHz (target 5) | 4.18 | **5.38** | 3.28 | 3.26 | 4.88 | 4.86 | 3.51 |
+| noise at 1, 10 MHz (nV/sqrt(Hz)) | 3.85, 2.00 | 4.94, 2.00 | 2.91, 2.03 | 2.99, 1.50 | 4.39, 2.44 | 4.40, 2.48 | 3.25, 1.69 |
+| step droop, lift (mV) | 136, 122 | 173, 150 | 105, 95 | 107, 96 | 160, 138 | 160, 138 | 112, 102 |
+| step overshoot (mV), ringing | 2.26, 0 | 2.11, 0 | 2.33, 0 | 1.78, 0 | 2.28, 0 | 2.47, 0 | 2.07, 0 |
+| settle_us | 2.24 | 3.50 | 1.36 | 3.29 | 2.32 | 2.44 | 2.47 |
 | pgood_us | 5.23 | 7.11 | 3.84 | 6.42 | 4.39 | 4.28 | 6.41 |
-| settle_margin_us (row at least 0) | 3.03 | 3.60 | 2.45 | 3.72 | 2.12 | 1.82 | 4.02 |
-| vreg off its operating point at 22 us (mV) | 0.05 | 0.35 | 0.04 | 0.43 | 0.52 | 0.11 | 0.04 |
-| power_mw (target 1) | 0.675 | 0.666 | 0.754 | 0.580 | 0.922 | 0.910 | 0.571 |
+| settle_margin_us (row at least 0) | 2.99 | 3.61 | 2.48 | 3.12 | 2.07 | 1.84 | 3.94 |
+| vreg off its operating point at 22 us (mV) | 0.18 | 1.02 | 0.10 | 0.04 | 1.14 | 0.49 | 0.22 |
+| power_mw (target 1) | 0.724 | 0.715 | 0.809 | 0.623 | 0.988 | 0.976 | 0.613 |
 
-vreg_level and vreg_settle hold at every corner and crossing, and the ripple and power targets hold with it. The ripple is worst from 14 to 28 MHz, where the follower's drain conductance sets it. The noise target of 5 nV/sqrt(Hz) holds at tt_027C_1v80, ff_n40C_1v89 and the two cold crossings, and is missed at the three hot conditions by up to 1.21 times, always at 100 kHz (see Open). No load step rings, and the largest overshoot past the settled level is 2.3 mV.
+vreg_level and vreg_settle hold at every corner and crossing, and the ripple and power targets hold with it. The ripple is worst from 13 to 25 MHz, where the follower's drain conductance sets it. The noise target of 5 nV/sqrt(Hz) holds at every condition except ss_125C_1v71, where it is missed by 1.08 times at 100 kHz (see Noise). No load step rings, and the largest overshoot past the settled level is 2.5 mV. The line figure at the three hot 1.71 V conditions grew from 78 to 108 mV/V to 135 to 221 mV/V: at the sweep's 1.62 V end the wider pair's source sits about 50 mV higher and its drains come close to it. From 1.71 V up the slope is unchanged.
+
+## Noise
+
+The contributions of `.noise` at 100 kHz (default solver, 0.9 mA load, scratch decks on the bench's ss_125C_1v71 header) on the cells of 7881ee4, 6.04 nV/sqrt(Hz) in all:
+
+| source | nV/sqrt(Hz) a device | flicker, thermal |
+|---|---|---|
+| first-stage pair (xmea_inp, xmea_inn) | 3.50, 3.49 | 0.88, 3.39 |
+| second-stage pair (xmeb_inp, xmeb_inn) | 1.63, 1.66 | 0.16, 1.64 |
+| second-stage mirror (xmeb_load_d, xmeb_load_m) | 1.09, 1.10 | 0.67, 0.87 |
+| first-stage load resistors (xrea_ref, xrea_fb) | 0.91, 0.92 | thermal |
+| reference filter (xrf0 to xrf9) | 0.36 to 0.44 each, 1.2 together | thermal |
+| bandgap amplifier pair and loads | 0.49, 0.50 and 0.25, 0.27 | mostly thermal |
+
+The noise from 100 kHz up is thermal. The first pair sets it (24.5 of 36.5 nV^2/Hz), and its flicker is only 1.5 of that. A diode-connected device at 136 uA and 125 C gave 3.42 nV/sqrt(Hz) for 400 um of nfet_01v8_lvt at 0.35 um, 3.17 for 1200 um and 3.13 for 1600 um, and 3.4 to 3.6 at 0.15 to 2 um long, so length does not help. The kit's model puts the thermal current at about 1.7 times 2qI in weak inversion, which leaves current as the only lever. nfet_01v8 is worse (4.5 nV/sqrt(Hz) at 1600 by 2 um, flicker). The bias currents follow delta-VBE over R1, so at the high resistor corner the pair gets 136 uA a side at 125 C and at the low corner 186 uA, and the power target is set at ff_125C_1v71 while the noise is worst at ss_125C_1v71.
+
+Attempts (noise at ss_125C_1v71 unless stated):
+
+- **1. Gate area, filters.** The pair at 1200 um, the reference filter at 16 MOhm and the bias filter at 4 MOhm (12 kHz): 5.72 (.noise only). The wider pair alone made the bandgap amplifier's share at ff_125C_1v71 grow from 0.6 to 1.9 nV/sqrt(Hz) a device through the 50 kHz bias filter, which the 12 kHz filter removed. The longer filter resistor gave little (6.04 to 6.01 alone). Kept, short of the target.
+- **2. Second stage and bias.** Attempt 1 with the second stage at four reference currents and twice the gate capacitor, the bleed at 18 uA and the pair at 22 reference currents (loads 2.7 kOhm): 5.27 (.noise), 0.965 mW at ff_125C_1v71. With the pair at 1600 um and the bench at every condition (cells c1c): 5.21, but the bleed at 18 uA rings at ff_n40C_1v89 after the step back to no load and the overshoot grew to 10 to 16 mV. Dropped for the ringing; the bleed stays at 48 uA.
+- **3. More filter capacitance.** Attempt 2 with twice the reference filter capacitor (four more stacked footprints), the pair at 23 reference currents and the bleed at 12 uA: 4.93 at ss_125C_1v71, 4.36 and 4.37 at the two hot crossings. The bench missed vreg_settle at every condition (vreg 2.7 to 22 mV off at 22 us, the bandgap not settled with 119 pF on it when the fast start ends), rang after every load step, and took 0.984 mW. Dropped.
+- **Kept.** Attempt 1 with the second stage at four reference currents and twice the gate capacitor, the pair at 120 uA a side and the bleed at 48 uA (0d7f504): 5.38 at ss_125C_1v71, 4.88 and 4.86 at the two hot crossings, every other figure held (table above). 5 nV/sqrt(Hz) is missed at ss_125C_1v71.
 
 ## Problems met
 
@@ -83,7 +105,7 @@ vreg_level and vreg_settle hold at every corner and crossing, and the ripple and
 
 ## Open
 
-- **Noise.** 5.54 to 6.04 nV/sqrt(Hz) at 100 kHz at ss_125C_1v71, ff_125C_1v71 and ss_125C_1v71_rc_low, against 5. At ss_125C_1v71 the first pair gives 4.9 nV/sqrt(Hz), thermal and flicker about equally, then the second stage (2.3) and its loads (1.5), the bandgap (0.7) and the resistors. At 120 uA a side the pair's thermal noise alone is about 3.3 nV/sqrt(Hz) at 125 C. A scratch trial with the pair at 150 uA a side and the bleed cut to 18 uA gave 5.55 nV/sqrt(Hz) at ss_125C_1v71 and 0.997 mW at ff_125C_1v71, so 5 nV/sqrt(Hz) at 125 C needs more than the 1 mW target allows with this bias, which grows with temperature and with the low resistor corner. The native nfet, whose flicker is negligible in the kit's model, cannot be the input pair with its inputs at 1.50 V from 1.71 V: at ss and 125 C its source sits 0.26 V above its gate at a low current density. Not done.
+- **Noise.** 5.38 nV/sqrt(Hz) at 100 kHz at ss_125C_1v71 against 5 (see Noise, three attempts recorded). The first pair gives 21 of its 29 nV^2/Hz (20.5 of it thermal), and the rest of the first stage, the second stage and the filters 8. Meeting it needs about 20% more pair current at the high resistor corner, which the 1 mW target does not leave at the low corner (0.988 mW at ff_125C_1v71), a lower bleed that does not ring at no load, or more reference filter capacitance with a fast start that still settles the bandgap. A pair current that does not follow the resistor corner would give the most. The native nfet's noise in the kit's model is far under 2qI (0.85 nV/sqrt(Hz) at 136 uA), but it cannot be the input pair with its inputs at 1.50 V from 1.71 V. Not done.
 - **Line regulation at the 1.71 V corners.** The bandgap's output device has 0.21 V at 1.71 V and 0.14 V at 1.62 V, the -5% end of the line sweep and below the specification's supply range, where vreg drops by 10 to 15 mV (78 to 108 mV/V over the sweep). From 1.71 to 1.80 V the slope is 30 to 46 mV/V at ss_125C_1v71, ff_125C_1v71 and ss_125C_1v71_rc_low (a scratch .dc), which is 0.03 to 0.05 of vdd at DC, well under the ripple target.
 - **Disabled level.** With en low the follower's gate is held at vss, but a native device still conducts at vgs = 0, so vreg rests near 0.45 V with a 1.3 mA load rather than at 0.
 - **Load steps.** A step from no load to 2.5 mA in 10 ns drops vreg by 106 to 175 mV, the follower's gate-source voltage from the 48 uA bleed to 2.5 mA, and it recovers in about 1 us without ringing. The ring's own current changes are smaller.
