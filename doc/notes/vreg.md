@@ -22,11 +22,11 @@ The regulator (`cells/vreg.spice`) makes vreg = 1.50 V for the ring and vcobuf's
 
 ## Choices
 
-- **Pass device.** The supply reaches vreg through the follower's drain conductance only, so the worst |vreg/vdd| from 10 kHz to 50 MHz is 0.11 to 0.21 (table below) with a 30 pF load. A pfet in triode at 0.21 V of headroom would need 250 to 500 pF for 0.26. The native threshold keeps the gate under vdd: at ss_n40C_1v71 the 1600 um follower needs 1.62 V on its gate at 2.5 mA with its source at 1.50 V (400 um would need 1.69 V), which leaves the driving pfet 90 mV.
-- **Level.** 1.50 V design, trimmed by R2 (PTAT share) and Rb (scale). Over corners and crossings the level sits at 1.4824 to 1.5020 V at 0.7 to 2.0 mA.
+- **Pass device.** The supply reaches vreg through the follower's drain conductance only, so the worst |vreg/vdd| from 10 kHz to 50 MHz is 0.10 to 0.20 (table below) with a 30 pF load. A pfet in triode at 0.21 V of headroom would need 250 to 500 pF for 0.26. The native threshold keeps the gate under vdd: at ss_n40C_1v71 the 1600 um follower needs 1.62 V on its gate at 2.5 mA with its source at 1.50 V (400 um would need 1.69 V), which leaves the driving pfet 90 mV.
+- **Level.** 1.50 V design, trimmed by R2 (PTAT share) and Rb (scale). Over corners and crossings the level sits at 1.4823 to 1.5019 V at 0.7 to 2.0 mA.
 - **Capacitors.** Every large capacitor is cap_mim_m3_2 stacked over cap_mim_m3_1 on one footprint of 86 by 86 um (29.7 pF a footprint). The load capacitor is 29.7 pF on 7400 um2, the gate capacitor 118.8 pF on 29600 um2 and the filter 59.4 pF on 14800 um2. With the timer (5400 um2), the bias filter (1600 um2, one layer) and the bandgap's own (500 um2) the regulator holds about 59300 um2 of MIM.
 - **Filter corner.** 170 Hz (16 MOhm, 59 pF), so that the bandgap's noise (a few hundred nV/sqrt(Hz) at its output) reaches vreg at under 1 nV/sqrt(Hz) from 100 kHz on. The filter would take about 6 ms to settle alone.
-- **Fast start.** The switch holds the reference on bg_out until the first ramp ends, 2.6 to 4.8 us after en rises at the corners and crossings (scratch start-up runs with a 1.3 mA current load). vreg follows it through the error amplifier, and 22 us after en it is within 0.04 to 0.52 mV of its operating point.
+- **Fast start.** The switch holds the reference on bg_out until the first ramp ends, 2.6 to 4.8 us after en rises at the corners and crossings (scratch start-up runs with a 1.3 mA current load). vreg follows it through the error amplifier, and 22 us after en it is within 0.04 to 1.14 mV of its operating point (1.02 and 1.14 mV at ss_125C_1v71 and ff_125C_1v71, against 0.35 and 0.52 mV before the wider pair and the slower filters).
 - **pgood.** The second ramp raises pgood 1.8 to 4.0 us after vreg has settled, 3.8 to 7.1 us after en rises at every corner and crossing. The logic gives up after 20 us. pgood is a timer and does not watch vreg itself, so it relies on the bandgap having started, which the operating point and the start-up run check at every corner.
 
 ## Bench
@@ -72,7 +72,7 @@ vreg_level and vreg_settle hold at every corner and crossing, and the ripple and
 
 ## Noise
 
-The contributions of `.noise` at 100 kHz (default solver, 0.9 mA load, scratch decks on the bench's ss_125C_1v71 header) on the cells of 7881ee4, 6.04 nV/sqrt(Hz) in all:
+The contributions of `.noise` at 100 kHz (default solver, 0.9 mA load, schematic, scratch decks in /tmp/vregnoise/sc on the bench's ss_125C_1v71 header) on the cells of 7881ee4, 6.04 nV/sqrt(Hz) in all:
 
 | source | nV/sqrt(Hz) a device | flicker, thermal |
 |---|---|---|
@@ -87,10 +87,10 @@ The noise from 100 kHz up is thermal. The first pair sets it (24.5 of 36.5 nV^2/
 
 Attempts (noise at ss_125C_1v71 unless stated):
 
-- **1. Gate area, filters.** The pair at 1200 um, the reference filter at 16 MOhm and the bias filter at 4 MOhm (12 kHz): 5.72 (.noise only). The wider pair alone made the bandgap amplifier's share at ff_125C_1v71 grow from 0.6 to 1.9 nV/sqrt(Hz) a device through the 50 kHz bias filter, which the 12 kHz filter removed. The longer filter resistor gave little (6.04 to 6.01 alone). Kept, short of the target.
-- **2. Second stage and bias.** Attempt 1 with the second stage at four reference currents and twice the gate capacitor, the bleed at 18 uA and the pair at 22 reference currents (loads 2.7 kOhm): 5.27 (.noise), 0.965 mW at ff_125C_1v71. With the pair at 1600 um and the bench at every condition (cells c1c): 5.21, but the bleed at 18 uA rings at ff_n40C_1v89 after the step back to no load and the overshoot grew to 10 to 16 mV. Dropped for the ringing; the bleed stays at 48 uA.
-- **3. More filter capacitance.** Attempt 2 with twice the reference filter capacitor (four more stacked footprints), the pair at 23 reference currents and the bleed at 12 uA: 4.93 at ss_125C_1v71, 4.36 and 4.37 at the two hot crossings. The bench missed vreg_settle at every condition (vreg 2.7 to 22 mV off at 22 us, the bandgap not settled with 119 pF on it when the fast start ends), rang after every load step, and took 0.984 mW. Dropped.
-- **Kept.** Attempt 1 with the second stage at four reference currents and twice the gate capacitor, the pair at 120 uA a side and the bleed at 48 uA (0d7f504): 5.38 at ss_125C_1v71, 4.88 and 4.86 at the two hot crossings, every other figure held (table above). 5 nV/sqrt(Hz) is missed at ss_125C_1v71.
+- **1. Gate area, filters.** The pair at 1200 um and the bias filter at 4 MOhm (12 kHz): 5.72, and 5.17 at ff_125C_1v71 (scratch .noise on the schematic, /tmp/vregnoise/sc). The wider pair alone made the bandgap amplifier's share at ff_125C_1v71 grow from 0.6 to 1.9 nV/sqrt(Hz) a device through the 50 kHz bias filter, which the 12 kHz filter removed. The reference filter at 16 MOhm gave little (6.04 to 6.01 alone), because the segments next to ref carry most of its noise. Kept, short of the target.
+- **2. Second stage and bias.** Attempt 1 with the second stage at four reference currents and twice the gate capacitor, the bleed at 18 uA and the pair at 22 reference currents (loads 2.7 kOhm): 5.27 (scratch .noise), 0.965 mW at ff_125C_1v71. With the pair at 1600 um and the reference filter at 16 MOhm, the bench at every condition (schematic, /tmp/vregnoise/c1c) gave 5.21, but the bleed at 18 uA rings at ff_n40C_1v89 after the step back to no load and the overshoot grew to 10 to 16 mV. Dropped for the ringing; the bleed stays at 48 uA.
+- **3. More filter capacitance.** Attempt 2 with twice the reference filter capacitor (four more stacked footprints), the pair at 23 reference currents and the bleed at 12 uA: 4.93 at ss_125C_1v71, 4.36 and 4.37 at the two hot crossings (bench, schematic, /tmp/vregnoise/a5b). The bench missed vreg_settle at every condition (vreg 2.7 to 22 mV off at 22 us, the bandgap not settled with 119 pF on it when the fast start ends), rang after every load step, and took 0.984 mW. Dropped.
+- **Kept.** Attempt 1 with the reference filter at 16 MOhm, the second stage at four reference currents and twice the gate capacitor, the pair at 120 uA a side and the bleed at 48 uA (0d7f504): 5.38 at ss_125C_1v71, 4.88 and 4.86 at the two hot crossings, every other figure held (table above). 5 nV/sqrt(Hz) is missed at ss_125C_1v71.
 
 ## Problems met
 
