@@ -87,7 +87,7 @@ The noise from 100 kHz up is thermal. The first pair sets it (24.5 of 36.5 nV^2/
 
 Attempts (noise at ss_125C_1v71 unless stated):
 
-- **1. Gate area, filters.** The pair at 1200 um and the bias filter at 4 MOhm (12 kHz): 5.72, and 5.17 at ff_125C_1v71 (scratch .noise on the schematic, /tmp/vregnoise/sc). The wider pair alone made the bandgap amplifier's share at ff_125C_1v71 grow from 0.6 to 1.9 nV/sqrt(Hz) a device through the 50 kHz bias filter, which the 12 kHz filter removed. The reference filter at 16 MOhm gave little (6.04 to 6.01 alone), because the segments next to ref carry most of its noise. Kept, short of the target.
+- **1. Gate area, filters.** The pair at 1200 um and the bias filter at 4 MOhm (12 kHz): 5.72, and 5.17 at ff_125C_1v71 (scratch .noise on the schematic, /tmp/vregnoise/sc). The wider pair alone made the bandgap amplifier's share at ff_125C_1v71 grow from 0.6 to 1.9 nV/sqrt(Hz) a device through the 50 kHz bias filter, which the 12 kHz filter removed. The reference filter at 16 MOhm gave little (6.04 to 6.01 alone). Kept, short of the target.
 - **2. Second stage and bias.** Attempt 1 with the second stage at four reference currents and twice the gate capacitor, the bleed at 18 uA and the pair at 22 reference currents (loads 2.7 kOhm): 5.27 (scratch .noise), 0.965 mW at ff_125C_1v71. With the pair at 1600 um and the reference filter at 16 MOhm, the bench at every condition (schematic, /tmp/vregnoise/c1c) gave 5.21, but the bleed at 18 uA rings at ff_n40C_1v89 after the step back to no load and the overshoot grew to 10 to 16 mV. Dropped for the ringing; the bleed stays at 48 uA.
 - **3. More filter capacitance.** Attempt 2 with twice the reference filter capacitor (four more stacked footprints), the pair at 23 reference currents and the bleed at 12 uA: 4.93 at ss_125C_1v71, 4.36 and 4.37 at the two hot crossings (bench, schematic, /tmp/vregnoise/a5b). The bench missed vreg_settle at every condition (vreg 2.7 to 22 mV off at 22 us, the bandgap not settled with 119 pF on it when the fast start ends), rang after every load step, and took 0.984 mW. Dropped.
 - **Kept.** Attempt 1 with the reference filter at 16 MOhm, the second stage at four reference currents and twice the gate capacitor, the pair at 120 uA a side and the bleed at 48 uA (0d7f504): 5.38 at ss_125C_1v71, 4.88 and 4.86 at the two hot crossings, every other figure held (table above). 5 nV/sqrt(Hz) is missed at ss_125C_1v71.
@@ -105,8 +105,8 @@ Attempts (noise at ss_125C_1v71 unless stated):
 
 ## Open
 
-- **Noise.** 5.38 nV/sqrt(Hz) at 100 kHz at ss_125C_1v71 against 5 (see Noise, three attempts recorded). The first pair gives 21 of its 29 nV^2/Hz (20.5 of it thermal), and the rest of the first stage, the second stage and the filters 8. Meeting it needs about 20% more pair current at the high resistor corner, which the 1 mW target does not leave at the low corner (0.988 mW at ff_125C_1v71), a lower bleed that does not ring at no load, or more reference filter capacitance with a fast start that still settles the bandgap. A pair current that does not follow the resistor corner would give the most. The native nfet's noise in the kit's model is far under 2qI (0.85 nV/sqrt(Hz) at 136 uA), but it cannot be the input pair with its inputs at 1.50 V from 1.71 V. Not done.
-- **Line regulation at the 1.71 V corners.** The bandgap's output device has 0.21 V at 1.71 V and 0.14 V at 1.62 V, the -5% end of the line sweep and below the specification's supply range, where vreg drops by 10 to 15 mV (78 to 108 mV/V over the sweep). From 1.71 to 1.80 V the slope is 30 to 46 mV/V at ss_125C_1v71, ff_125C_1v71 and ss_125C_1v71_rc_low (a scratch .dc), which is 0.03 to 0.05 of vdd at DC, well under the ripple target.
+- **Noise.** 5.38 nV/sqrt(Hz) at 100 kHz at ss_125C_1v71 against 5 (see Noise, three attempts recorded). The first pair gives 21 of its 29 nV^2/Hz (20.5 of it thermal), and the rest of the first stage, the second stage and the filters 8. Meeting it needs about 25% more pair current at the high resistor corner, which the 1 mW target does not leave at the low corner (0.988 mW at ff_125C_1v71), a lower bleed that does not ring at no load, or more reference filter capacitance with a fast start that still settles the bandgap. A pair current that does not follow the resistor corner would give the most. The native nfet's noise in the kit's model is far under 2qI (0.85 nV/sqrt(Hz) at 136 uA), but it cannot be the input pair with its inputs at 1.50 V from 1.71 V. Not done.
+- **Line regulation at the 1.71 V corners.** The bandgap's output device has 0.21 V at 1.71 V and 0.14 V at 1.62 V, the -5% end of the line sweep and below the specification's supply range, where vreg drops (135 to 221 mV/V over the sweep at 0d7f504, 78 to 108 at 7881ee4, whose narrower pair left its drains more room). From 1.71 to 1.80 V the slope is 33 to 52 mV/V at ss_125C_1v71, ff_125C_1v71 and ss_125C_1v71_rc_low (scratch .op at both supplies, schematic, 0d7f504), which is 0.03 to 0.05 of vdd at DC, well under the ripple target.
 - **Disabled level.** With en low the follower's gate is held at vss, but a native device still conducts at vgs = 0, so vreg rests near 0.45 V with a 1.3 mA load rather than at 0.
 - **Load steps.** A step from no load to 2.5 mA in 10 ns drops vreg by 106 to 175 mV, the follower's gate-source voltage from the 48 uA bleed to 2.5 mA, and it recovers in about 1 us without ringing. The ring's own current changes are smaller.
 - **Not simulated.** Mismatch (the amplifiers' random offsets move the level), the pnp's process spread, and a layout.
