@@ -7,8 +7,9 @@ from lahfwd import spice
 ROOT = Path(__file__).resolve().parents[1]
 WRAPPER = ROOT / "rtl/lahfwd_cosim.v"
 
-# Vector order of the wrapper, most significant first, as d_cosim takes its node lists
-INPUTS = ["rst_n", "reg_we", "reg_addr2", "reg_addr1", "reg_addr0",
+# Vector order of the wrapper, most significant first, as d_cosim takes its node lists. pgood is the IP's
+# regulator output and must be a node of the deck.
+INPUTS = ["pgood", "rst_n", "reg_we", "reg_addr2", "reg_addr1", "reg_addr0",
           *(f"reg_wdata{bit}" for bit in range(7, -1, -1)), "fb", "ref_in"]
 OUTPUTS = ["band3", "band2", "band1", "band0", "icp2", "icp1", "icp0", "p2", "p1", "p0", "s1", "s0",
            "bypass", "frz", "pre", "vsel1", "vsel0", "bias_en", "pfd_rst", "gate_en", "lock", "lor", "cal_fail"]

@@ -16,6 +16,7 @@ MODEL_FILES = [
     "model/lahfwd_model_oscillator.sv",
     "model/lahfwd_model_divider.sv",
     "model/lahfwd_model_gate.sv",
+    "model/lahfwd_model_regulator.sv",
     "model/lahfwd_model.sv",
 ]
 BUILD_TIMEOUT = 600
@@ -175,7 +176,8 @@ def locked_response(parameters, band, icp, program, swallow, vctrl, steps, cycle
 
 # COLD START AND RELOCK
 
-COLD_FIGURES = ("cold_lock", "cold_cycles", "cold_status", "band", "icp", "dcount", "search_max_hz", "vctrl_v")
+COLD_FIGURES = ("cold_lock", "cold_cycles", "cold_status", "band", "icp", "dcount", "search_max_hz", "vctrl_v",
+                "bias_s")
 RELOCK_FIGURES = ("outage_lor", "outage_vctrl_v", "relock_flag", "relock_flag_s")
 RELOCK_CYCLES = 2500
 RELOCK_ERROR = 100e-12
@@ -183,17 +185,22 @@ RELOCK_HOLD = 500
 PAIR = re.compile(r"^pair\b.*$", re.MULTILINE)
 
 
-def cold_start(parameters_path, ratio, folder, executable, outage_cycles=0, name=None):
+def cold_start(parameters_path, ratio, folder, executable, outage_cycles=0, *, pgood_delay, name=None):
     """Cold start under the control logic at N = ratio, then an outage and relock if outage_cycles > 0.
 
-    Returns the figures of COLD_FIGURES as floats. After an outage it adds
-    RELOCK_FIGURES and "pairs", the detector's (reference edge, phase error)
-    pairs in s over RELOCK_CYCLES reference cycles from the returned edge.
-    A start that does not lock returns without relock figures.
+    pgood_delay is the time in s from the bias enable to the regulator's
+    power-good, which the sequencer waits for in BIAS. Returns the figures of
+    COLD_FIGURES as floats, bias_s being the time that the sequencer spent in
+    its first BIAS. After an outage it adds RELOCK_FIGURES and "pairs", the
+    detector's (reference edge, phase error) pairs in s over RELOCK_CYCLES
+    reference cycles from the returned edge. A start that does not lock
+    returns without relock figures.
     """
+    if not pgood_delay >= 0.0:
+        raise ModelError(f"the power-good delay must be a time of 0 s or more, not {pgood_delay!r}")
     name = name or f"cold{ratio}"
-    text = run(executable, [f"+params={parameters_path}", f"+ratio={ratio}", f"+outage_cycles={outage_cycles}",
-                            f"+relock_cycles={RELOCK_CYCLES}"], folder, name)
+    text = run(executable, [f"+params={parameters_path}", f"+ratio={ratio}", f"+pgood_delay_s={pgood_delay:.9e}",
+                            f"+outage_cycles={outage_cycles}", f"+relock_cycles={RELOCK_CYCLES}"], folder, name)
     found = results(text, COLD_FIGURES)
     if found["cold_lock"] and outage_cycles > 0:
         found.update(results(text, RELOCK_FIGURES))

@@ -1,4 +1,4 @@
-// Real-number model of the lahfwd loop: detector, pump, filter, ring, divider and output gate.
+// Real-number model of the lahfwd loop: detector, pump, filter, ring, divider, output gate and regulator power-good.
 module lahfwd_model (
   input  logic       ref_i,
   input  logic [3:0] band_i,
@@ -13,11 +13,13 @@ module lahfwd_model (
   input  logic       pfd_reset_i,
   input  logic       gate_enable_i,
   input  logic       rst_ni,
+  input  real        pgood_delay_i,     // s from bias enable to power good
   output logic       fb_o,
   output logic       clk_out_o,
   output real        vctrl_o,           // V
   output real        frequency_o,       // Hz
-  output real        phase_error_o      // s
+  output real        phase_error_o,     // s
+  output logic       pgood_o
 );
   timeunit 1ns;
   timeprecision 1fs;
@@ -102,6 +104,13 @@ module lahfwd_model (
     .rst_ni   (rst_ni),
     .clock_o  (clk_out_o),
     .run_o    (run)
+  );
+
+  // REGULATOR
+  lahfwd_model_regulator u_regulator (
+    .bias_enable_i (bias_enable_i),
+    .pgood_delay_i (pgood_delay_i),
+    .pgood_o       (pgood_o)
   );
 
 endmodule

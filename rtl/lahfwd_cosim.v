@@ -1,6 +1,6 @@
 // Wrapper for ngspice d_cosim with one input vector and one output vector.
 module lahfwd_cosim (
-  input  wire [14:0] in,
+  input  wire [15:0] in,
   output wire [22:0] out
 );
 
@@ -14,6 +14,7 @@ module lahfwd_cosim (
     .clk_ref_i       (in[0]),
     .clk_fb_i        (in[1]),
     .rst_ni          (in[14]),
+    .pgood_i         (in[15]),
     .reg_we_i        (in[13]),
     .reg_addr_i      (in[12:10]),
     .reg_wdata_i     (in[9:2]),

@@ -5,6 +5,7 @@ module lahfwd_ctrl
   input  logic       clk_ref_i,        // ref_in
   input  logic       clk_fb_i,         // fb, the divider output
   input  logic       rst_ni,
+  input  logic       pgood_i,          // regulator power good, asynchronous
 
   // Register port, synchronous to ref_in
   input  logic       reg_we_i,
@@ -35,6 +36,7 @@ module lahfwd_ctrl
   logic [CountWidth-1:0] fb_gray, fb_count;
   logic [2:0]            reference_gray;
   logic                  lor, lor_seen, lock, lock_enable, closed;
+  logic                  pgood, bias_timeout;
   logic                  start, stop, manual, manual_held, force_lock;
   logic                  retune, retune_q, ratio_write, search_start;
   logic [7:0]            ratio, dcount;
@@ -116,6 +118,14 @@ module lahfwd_ctrl
     .q_o    (lor_seen)
   );
 
+  // REGULATOR POWER GOOD
+  lahfwd_sync u_pgood_sync (
+    .clk_i  (clk_ref_i),
+    .rst_ni (rst_ref_n),
+    .d_i    (pgood_i),
+    .q_o    (pgood)
+  );
+
   // REGISTERS
   lahfwd_regs u_regs (
     .clk_i           (clk_ref_i),
@@ -130,6 +140,8 @@ module lahfwd_ctrl
     .band_i          (band_o),
     .icp_i           (icp_o),
     .dcount_i        (dcount),
+    .pgood_i         (pgood),
+    .bias_timeout_i  (bias_timeout),
     .start_o         (start),
     .stop_o          (stop),
     .bypass_o,
@@ -155,6 +167,7 @@ module lahfwd_ctrl
     .count_i         (fb_count),
     .lock_i          (lock),
     .lor_i           (lor_seen),
+    .pgood_i         (pgood),
     .state_o         (state),
     .band_o,
     .icp_o,
@@ -168,7 +181,8 @@ module lahfwd_ctrl
     .lock_enable_o   (lock_enable),
     .closed_o        (closed),
     .retune_o        (retune),
-    .search_start_o  (search_start)
+    .search_start_o  (search_start),
+    .bias_timeout_o  (bias_timeout)
   );
 
   // OUTPUTS

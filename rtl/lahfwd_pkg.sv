@@ -25,6 +25,7 @@ package lahfwd_pkg;
   localparam logic [2:0] AddressStatus    = 3'd3;
   localparam logic [2:0] AddressCodes     = 3'd4;
   localparam logic [2:0] AddressDcount    = 3'd5;
+  localparam logic [2:0] AddressSupply    = 3'd6;
 
   localparam logic [7:0] RatioMin   = 8'd16;
   localparam logic [7:0] RatioMax   = 8'd24;

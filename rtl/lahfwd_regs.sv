@@ -18,6 +18,8 @@ module lahfwd_regs
   input  logic [3:0] band_i,
   input  logic [2:0] icp_i,
   input  logic [7:0] dcount_i,
+  input  logic       pgood_i,          // synchronised
+  input  logic       bias_timeout_i,
 
   // Control
   output logic       start_o,          // accepted write that sets start
@@ -118,6 +120,7 @@ module lahfwd_regs
       AddressStatus:    reg_rdata_o = {state_i, err_q, (state_i == StateFail), lor_i, lock_i};
       AddressCodes:     reg_rdata_o = {1'b0, icp_i, band_i};
       AddressDcount:    reg_rdata_o = dcount_i;
+      AddressSupply:    reg_rdata_o = {6'b0, bias_timeout_i, pgood_i};
       default:          reg_rdata_o = '0;
     endcase
   end

@@ -1,4 +1,4 @@
-// Start-up sequencer: bias, band search, gain count, pump trim and loop closure.
+// Start-up sequencer: bias and regulator wait, band search, gain count, pump trim and loop closure.
 module lahfwd_sequencer
   import lahfwd_pkg::*;
 (
@@ -14,6 +14,7 @@ module lahfwd_sequencer
   input  logic [CountWidth-1:0] count_i,         // fb edges, free running
   input  logic                  lock_i,
   input  logic                  lor_i,           // loss of reference, synchronised
+  input  logic                  pgood_i,         // regulator power good, synchronised
 
   output state_e                state_o,
   output logic [3:0]            band_o,
@@ -28,11 +29,13 @@ module lahfwd_sequencer
   output logic                  lock_enable_o,
   output logic                  closed_o,
   output logic                  retune_o,        // band or preset changes on the next edge
-  output logic                  search_start_o   // band search start code driven
+  output logic                  search_start_o,  // band search start code driven
+  output logic                  bias_timeout_o   // the last FAIL came from BIAS without pgood
 );
 
   // TIMING IN REFERENCE CYCLES
   localparam int unsigned BiasCycles    = 32;
+  localparam int unsigned BiasTimeout   = 1024;
   localparam int unsigned SettleCycles  = 128;
   localparam int unsigned CountCycles   = 128;  // W, also the count at the target
   localparam int unsigned TrimCycles    = 128;
@@ -58,6 +61,7 @@ module lahfwd_sequencer
   logic [2:0]            table_code;
   logic                  table_valid, counted;
   logic                  search_start_q, search_start_d;
+  logic                  bias_timeout_q, bias_timeout_d;
 
   lahfwd_trim_table u_trim_table (
     .dcount_i (dcount_q),
@@ -128,6 +132,7 @@ module lahfwd_sequencer
     retried_d        = retried_q;
     prelude_d        = prelude_q && (timer_q < 11'(PreludeCycles - 1));
     dcount_d         = dcount_q;
+    bias_timeout_d   = bias_timeout_q;
 
     if (timer_q == 11'(SettleCycles - 1)) begin
       base_d = count_i;
@@ -143,7 +148,8 @@ module lahfwd_sequencer
           icp_d  = icp_override_i;
         end
         if (start_i) begin
-          retried_d = 1'b0;
+          retried_d      = 1'b0;
+          bias_timeout_d = 1'b0;
           if (force_i) begin
             state_d = StateLocked;
             band_d  = band_override_i;
@@ -155,12 +161,14 @@ module lahfwd_sequencer
       end
 
       // The search starts from the middle band, which keeps the ring near the
-      // divider's range while the bias settles.
+      // divider's range while the bias settles. The ring's regulator must also
+      // be within its power-good window before any count, or band search
+      // would count a ring that is still moving. An outage restarts both waits.
       StateBias: begin
         band_d = SearchStart;
         if (lor_i) begin
           timer_d = '0;
-        end else if (timer_q == 11'(BiasCycles - 1)) begin
+        end else if (timer_q >= 11'(BiasCycles - 1) && pgood_i) begin
           timer_d = '0;
           if (manual_i) begin
             state_d   = StateClose;
@@ -174,6 +182,10 @@ module lahfwd_sequencer
             kept_d     = 1'b0;
             rejected_d = 1'b0;
           end
+        end else if (timer_q == 11'(BiasTimeout - 1)) begin
+          state_d        = StateFail;
+          timer_d        = '0;
+          bias_timeout_d = 1'b1;
         end
       end
 
@@ -325,6 +337,7 @@ module lahfwd_sequencer
       prelude_q        <= 1'b0;
       dcount_q         <= '0;
       search_start_q   <= 1'b0;
+      bias_timeout_q   <= 1'b0;
     end else begin
       state_q          <= state_d;
       timer_q          <= timer_d;
@@ -344,6 +357,7 @@ module lahfwd_sequencer
       prelude_q        <= prelude_d;
       dcount_q         <= dcount_d;
       search_start_q   <= search_start_d;
+      bias_timeout_q   <= bias_timeout_d;
     end
   end
 
@@ -383,5 +397,6 @@ module lahfwd_sequencer
   assign closed_o        = (state_q == StateClose) || (state_q == StateLocked) ||
                            (state_q == StateHold);
   assign search_start_o  = search_start_q;
+  assign bias_timeout_o  = bias_timeout_q;
 
 endmodule

@@ -83,7 +83,7 @@ def test_no_runs_fails():
 
 def test_missing_plant_fails(tmp_path):
     with pytest.raises(bench.BenchError, match="does not exist"):
-        bench.run(tmp_path / "logic_tb", tmp_path, "missing", "cold")
+        bench.run(tmp_path / "logic_tb", tmp_path, "missing", "cold", 5)
 
 
 # PUMP TRIM TABLE

@@ -228,7 +228,7 @@ def relock_after_outage(cold, scale):
     executable, folder = cold
     fitted = model.read_parameters(CASES / "model_params_tt.txt")
     model.write_parameters(folder / "scaled.params", dict(fitted, icp=[current * scale for current in fitted["icp"]]))
-    found = model.cold_start(folder / "scaled.params", 24, folder, executable, outage_cycles=2000)
+    found = model.cold_start(folder / "scaled.params", 24, folder, executable, outage_cycles=2000, pgood_delay=5e-6)
     return model.relock_time(found["pairs"], 1 / fitted["fref"])
 
 

@@ -9,22 +9,27 @@ ROOT = Path(__file__).resolve().parents[2]
 BENCH = [ROOT / "benches/logic" / name for name in ("runt_monitor.sv", "period_monitor.sv", "logic_tb.sv")]
 CASES = ROOT / "tests/cases"
 
-# Each run is one plant file and one scenario of the bench.
+# Each run is one plant file, one scenario of the bench and the regulator's power-good delay after the bias
+# enable, in us: 5 is the regulator's target, 0.5 lands inside BIAS's own 32 cycles, 19 is late but inside
+# the 1024-cycle time-out, and 1e6 (1 s) never comes within a run.
+TARGET_US = 5
 RUNS = [
-    ("typical", "cold"),
-    ("high_gain", "cold"),
-    ("low_gain", "cold"),
-    ("unreachable", "fail"),
-    ("typical", "registers"),
-    ("typical", "timeout"),
-    ("typical", "early"),
-    ("slow_loop", "outage"),
-    ("fast_loop", "outage"),
-    ("offset_late", "hold"),
-    ("offset_late", "jitter", "+offset_ps=50", "+seed=11"),
-    ("offset_early", "jitter", "+offset_ps=-50", "+seed=12"),
-    *((plant, "states") for plant in ("typical", "high_gain", "low_gain", "unreachable", "slow_loop", "fast_loop",
-                                      "offset_late", "offset_early")),
+    ("typical", "cold", TARGET_US),
+    ("high_gain", "cold", 0.5),
+    ("low_gain", "cold", TARGET_US),
+    ("unreachable", "fail", TARGET_US),
+    ("typical", "registers", TARGET_US),
+    ("typical", "timeout", TARGET_US),
+    ("typical", "early", TARGET_US),
+    ("typical", "late", 19),
+    ("typical", "never", 1e6),
+    ("slow_loop", "outage", TARGET_US),
+    ("fast_loop", "outage", TARGET_US),
+    ("offset_late", "hold", TARGET_US),
+    ("offset_late", "jitter", TARGET_US, "+offset_ps=50", "+seed=11"),
+    ("offset_early", "jitter", TARGET_US, "+offset_ps=-50", "+seed=12"),
+    *((plant, "states", TARGET_US) for plant in ("typical", "high_gain", "low_gain", "unreachable", "slow_loop",
+                                                 "fast_loop", "offset_late", "offset_early")),
 ]
 FIGURE = re.compile(r"^(failures|runt_pulses|lor_periods(?:_[a-z]+)?|missing_edge_error_pct|missing_edge_us) = (\S+)$")
 SUMMED = ("failures", "runt_pulses")
@@ -94,16 +99,18 @@ def build(folder):
     return binary
 
 
-def run(binary, folder, plant, scenario, *extra):
+def run(binary, folder, plant, scenario, pgood_us, *extra):
     path = CASES / f"plant_{plant}.txt"
     if not path.is_file():
         raise BenchError(f"{path} does not exist")
-    command = [str(binary), f"+params={path}", f"+case={scenario}", *extra]
+    if not pgood_us >= 0:
+        raise BenchError(f"{plant} {scenario}: the power-good delay must be 0 us or more, not {pgood_us!r}")
+    command = [str(binary), f"+params={path}", f"+case={scenario}", f"+pgood_delay_us={pgood_us:g}", *extra]
     try:
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=RUN_SECONDS)
     except subprocess.TimeoutExpired:
         raise BenchError(f"{plant} {scenario} ran past {RUN_SECONDS} s") from None
-    label = " ".join([plant, scenario, *extra])
+    label = " ".join([plant, scenario, f"pgood {pgood_us:g} us", *extra])
     (folder / f"{plant}_{scenario}.log").write_text(result.stdout + result.stderr)
     for line in result.stdout.splitlines():
         if not FIGURE.match(line.strip()) and not line.startswith("- "):

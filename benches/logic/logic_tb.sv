@@ -11,6 +11,9 @@ module lahfwd_logic_tb;
   localparam real   RuntShare    = 0.4;
   localparam real   StopPeriods  = 8.0;   // reference periods from the last edge to a still output
   localparam real   SlipTolerance = 2.0;  // percent of the output period
+  localparam int    BiasCycles   = 32;    // least time in BIAS
+  localparam int    BiasTimeout  = 1024;  // reference cycles in BIAS without pgood before FAIL
+  localparam int    BiasMax      = BiasTimeout + 8;
 
   // CONNECTIONS
   logic       ref_clock = 1'b0, rst_n = 1'b0;
@@ -21,8 +24,8 @@ module lahfwd_logic_tb;
   logic [2:0] icp, program_count;
   logic [1:0] swallow, preset_select;
   logic       bypass, freeze, preset, bias_enable, pfd_reset, gate_enable;
-  logic       lock, lor, cal_fail, fb, clk_out;
-  real        vctrl, frequency, phase_error;
+  logic       lock, lor, cal_fail, fb, clk_out, pgood;
+  real        vctrl, frequency, phase_error, pgood_delay;
 
   // BENCH STATE
   string      scenario;
@@ -43,6 +46,7 @@ module lahfwd_logic_tb;
     .clk_ref_i       (ref_clock),
     .clk_fb_i        (fb),
     .rst_ni          (rst_n),
+    .pgood_i         (pgood),
     .reg_we_i        (reg_we),
     .reg_addr_i      (reg_addr),
     .reg_wdata_i     (reg_wdata),
@@ -77,11 +81,13 @@ module lahfwd_logic_tb;
     .pfd_reset_i     (pfd_reset),
     .gate_enable_i   (gate_enable),
     .rst_ni          (rst_n),
+    .pgood_delay_i   (pgood_delay),
     .fb_o            (fb),
     .clk_out_o       (clk_out),
     .vctrl_o         (vctrl),
     .frequency_o     (frequency),
-    .phase_error_o   (phase_error)
+    .phase_error_o   (phase_error),
+    .pgood_o         (pgood)
   );
 
   lahfwd_trim_table u_expected_trim (
@@ -140,6 +146,39 @@ module lahfwd_logic_tb;
         $display("check failed at %.3f us: freeze without pfd_reset", now() * 1.0e6);
       end
     end
+  end
+
+  // BIAS MONITOR
+  // Every BIAS that goes on to BAND or CLOSE has lasted at least 32 cycles and ends at least two
+  // periods after pgood rose (the synchroniser). One that ends in FAIL has lasted the whole time-out
+  // with pgood low.
+  real    pgood_rise = -1.0, bias_left = -1.0;
+  int     bias_count = 0, bias_last_cycles = 0;
+  state_e bias_previous = StateIdle, bias_next = StateIdle;
+
+  always @(posedge pgood) pgood_rise = now();
+  always @(negedge pgood) pgood_rise = -1.0;
+
+  always @(negedge ref_clock) begin
+    state_e current;
+    current = state();
+    if (current == StateBias) begin
+      if (bias_previous != StateBias) bias_count = 0;
+      bias_count++;
+    end else if (bias_previous == StateBias) begin
+      bias_last_cycles = bias_count;
+      bias_left = now();
+      bias_next = current;
+      if (current inside {StateBand, StateClose}) begin
+        check(bias_count >= BiasCycles, $sformatf("BIAS left after %0d cycles", bias_count));
+        check(pgood_rise >= 0.0 && now() - pgood_rise >= 2.0 * period,
+              $sformatf("BIAS left for state %0d without pgood through its synchroniser", current));
+      end else if (current == StateFail) begin
+        check(pgood_rise < 0.0 && bias_count >= BiasTimeout,
+              $sformatf("BIAS failed after %0d cycles with pgood %0d", bias_count, pgood));
+      end
+    end
+    bias_previous = current;
   end
 
   // Output periods after a missing reference edge, while the gate stays open
@@ -444,7 +483,7 @@ module lahfwd_logic_tb;
     state_e seen;
     write_register(AddressRatio, 8'd24);
     write_register(AddressControl, 8'h01);
-    wait_state(StateBand, 64, reached);
+    wait_state(StateBand, BiasMax, reached);
     cycles(300);
     @(posedge ref_clock);
     #1;
@@ -528,6 +567,8 @@ module lahfwd_logic_tb;
     check_stopped("FAIL");
     read_register(AddressStatus, status);
     check(status[2] && status[7:4] == StateFail, $sformatf("fail: status reads %02h", status));
+    read_register(AddressSupply, status);
+    check(status == 8'h01, $sformatf("fail: supply register reads %02h, not pgood without a time-out", status));
 
     // Setting start again in FAIL begins at BIAS.
     write_register(AddressControl, 8'h01);
@@ -584,7 +625,7 @@ module lahfwd_logic_tb;
     check(!gate_enable && bias_enable && freeze && preset && pfd_reset, "registers: BIAS outputs");
 
     // Writes while running are refused.
-    wait_state(StateBand, 64, reached);
+    wait_state(StateBand, BiasMax, reached);
     previous_state = state();
     write_register(AddressRatio, 8'd16);
     expect_err(1'b1, "N written while running");
@@ -701,14 +742,78 @@ module lahfwd_logic_tb;
     write_register(AddressRatio, 8'd24);
     write_register(AddressOverrides, 8'h3f);
     write_register(AddressControl, 8'h05);
-    wait_state(StateClose, 40, reached);
+    wait_state(StateClose, BiasMax, reached);
     wait_state(StateBias, 2100, reached);
     check(reached, "timeout: CLOSE does not time out into a recalibration");
+
+    // pgood is already high, so the second BIAS lasts its 32 cycles alone.
     wait_state(StateClose, 40, reached);
+    check(reached && bias_last_cycles == BiasCycles,
+          $sformatf("timeout: the recalibration's BIAS took %0d cycles with pgood high", bias_last_cycles));
     wait_state(StateFail, 2100, reached);
     check(reached, "timeout: the second CLOSE timeout does not enter FAIL");
     check(cal_fail, "timeout: cal_fail not set");
     stop("timeout");
+  endtask
+
+  // pgood late but inside the time-out: BIAS waits for it and the start still locks
+  task automatic scenario_late();
+    logic [7:0] supply;
+    real        wait_periods;
+    check(pgood_delay > 0.5 * BiasTimeout * period && pgood_delay < (BiasTimeout - 64) * period,
+          "late: pgood is not late and inside the time-out, so the case is wrong");
+    read_register(AddressSupply, supply);
+    check(!pgood && supply == 8'h00, $sformatf("late: supply register reads %02h before pgood", supply));
+    cold_start(24, "late");
+    check(bias_next == StateBand && bias_last_cycles > BiasTimeout / 2,
+          $sformatf("late: BIAS took %0d cycles and went to state %0d", bias_last_cycles, bias_next));
+    wait_periods = (bias_left - pgood_rise) / period;
+    check(wait_periods >= 2.0 && wait_periods <= 4.0,
+          $sformatf("late: BIAS ended %.2f periods after pgood, not 2 to 4", wait_periods));
+    $display("late: pgood %.2f us after the bias enable, BIAS %0d cycles, left %.2f periods after pgood",
+             pgood_delay * 1.0e6, bias_last_cycles, wait_periods);
+    read_register(AddressSupply, supply);
+    check(supply == 8'h01, $sformatf("late: supply register reads %02h in LOCKED", supply));
+    stop("late");
+  endtask
+
+  // pgood never rises: FAIL with cal_fail after the time-out, and again on the next start
+  task automatic scenario_never();
+    bit         reached;
+    logic [7:0] value;
+    real        started;
+    check(pgood_delay > 100.0 * BiasMax * period, "never: pgood would rise during the run, so the case is wrong");
+    write_register(AddressRatio, 8'd24);
+    write_register(AddressControl, 8'h01);
+    started = now();
+    wait_state(StateFail, BiasTimeout + BiasCycles, reached);
+    check(reached, $sformatf("never: state %0d, not FAIL, %0d cycles after start", state(),
+                             BiasTimeout + BiasCycles));
+    check(bias_next == StateFail && bias_last_cycles == BiasTimeout,
+          $sformatf("never: BIAS took %0d cycles before state %0d", bias_last_cycles, bias_next));
+    $display("never: FAIL %.0f cycles after the start write, BIAS %0d cycles", (now() - started) / period,
+             bias_last_cycles);
+    cycles(2);
+    check(cal_fail, "never: cal_fail not set");
+    check_stopped("never, FAIL");
+    read_register(AddressStatus, value);
+    check(value[2] && !value[0] && value[7:4] == StateFail, $sformatf("never: status reads %02h", value));
+    read_register(AddressSupply, value);
+    check(value == 8'h02, $sformatf("never: supply register reads %02h, not the time-out without pgood", value));
+
+    // A new start clears the time-out bit and waits again.
+    write_register(AddressControl, 8'h01);
+    wait_state(StateBias, 4, reached);
+    check(reached, "never: start in FAIL does not begin at BIAS");
+    read_register(AddressSupply, value);
+    check(value == 8'h00, $sformatf("never: supply register reads %02h in the second BIAS", value));
+    wait_state(StateFail, BiasMax, reached);
+    check(reached && bias_last_cycles == BiasTimeout, "never: the second start does not time out");
+
+    // Clearing start keeps the reason.
+    stop("never");
+    read_register(AddressSupply, value);
+    check(value == 8'h02, $sformatf("never: supply register reads %02h in IDLE", value));
   endtask
 
   // MAIN
@@ -716,6 +821,8 @@ module lahfwd_logic_tb;
     real limit;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     if (!$value$plusargs("case=%s", scenario)) $fatal(1, "give +case=");
+    if (!$value$plusargs("pgood_delay_us=%g", pgood_delay)) $fatal(1, "give +pgood_delay_us=");
+    pgood_delay *= 1.0e-6;
     load();
     repeat (8) @(posedge ref_clock);
     check(!bias_enable && freeze && preset && pfd_reset && !gate_enable, "in reset: bias not off or loop not stopped");
@@ -733,6 +840,8 @@ module lahfwd_logic_tb;
       "hold":      scenario_hold();
       "early":     scenario_early();
       "states":    scenario_states();
+      "late":      scenario_late();
+      "never":     scenario_never();
       default:     $fatal(1, "unknown case %s", scenario);
     endcase
 

@@ -9,6 +9,7 @@ module lahfwd_reset_tb;
 
   logic       clk_ref = 1'b0, clk_fb = 1'b0, fb_running = 1'b0;
   logic       rst_n;
+  logic       pgood = 1'b0;
   logic       reg_we = 1'b0;
   logic [2:0] reg_addr = '0;
   logic [7:0] reg_wdata = '0;
@@ -24,6 +25,7 @@ module lahfwd_reset_tb;
     .clk_ref_i       (clk_ref),
     .clk_fb_i        (clk_fb),
     .rst_ni          (rst_n),
+    .pgood_i         (pgood),
     .reg_we_i        (reg_we),
     .reg_addr_i      (reg_addr),
     .reg_wdata_i     (reg_wdata),
@@ -86,18 +88,24 @@ module lahfwd_reset_tb;
     #100ns;
     rst_n = 1'b1;
 
-    // Calibration from the default registers, reading every address
+    // Calibration from the default registers, reading every address, with pgood rising in BIAS
     write(3'd1, 8'd20);
     write(3'd0, 8'h01);
     for (int cycle = 0; cycle < 2000; cycle++) begin
       @(negedge clk_ref);
       reg_addr = 3'(cycle);
+      if (cycle == 100) pgood = 1'b1;
     end
 
-    // A second reset in the middle of a run
+    // A second reset in the middle of a run, with pgood falling as the bias stops and rising again,
+    // off the reference edges
     rst_n = 1'b0;
+    #3ns;
+    pgood = 1'b0;
     #200ns;
     rst_n = 1'b1;
+    #1013ns;
+    pgood = 1'b1;
     #2us;
 
     checking = 1'b0;

@@ -15,6 +15,8 @@ RATIOS = range(16, 25)
 OUTAGE_MARGIN = 1.2
 OUTAGE_MIN = 2e-6
 OUTAGE_MAX = 2e-3
+# The regulator's power-good target after the bias enable, in s, until this bench measures its own.
+PGOOD_DELAY = 5e-6
 
 
 def log(text):
@@ -86,7 +88,8 @@ def main():
     period = 1.0 / parameters["fref"]
     for ratio in RATIOS:
         try:
-            found = model.cold_start(parameters_path, ratio, corner.folder, executable, outage_cycles)
+            found = model.cold_start(parameters_path, ratio, corner.folder, executable, outage_cycles,
+                                     pgood_delay=PGOOD_DELAY)
         except model.ModelError as error:
             log(str(error))
             return 1

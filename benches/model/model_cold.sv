@@ -4,6 +4,7 @@ module model_cold;
   timeprecision 1fs;
   import lahfwd_model_pkg::*;
 
+  localparam int StateBias = 1;
   localparam int StateBand = 2;
   localparam int StateKvco = 3;
   localparam int StateClose = 5;
@@ -21,17 +22,18 @@ module model_cold;
   logic [2:0] icp, program_code;
   logic [1:0] swallow, preset_select;
   logic       bypass, freeze, preset, bias_enable, pfd_reset, gate_enable;
-  logic       lock, lor, cal_fail, fb, clk_out;
-  real        vctrl, frequency, phase_error;
+  logic       lock, lor, cal_fail, fb, clk_out, pgood;
+  real        vctrl, frequency, phase_error, pgood_delay;
 
   int  ratio, lock_limit, outage_cycles, relock_cycles, state, cycle;
-  real period, search_max, returned;
+  real period, search_max, returned, bias_entered, bias_left;
   bit  watching = 0;
 
   lahfwd_ctrl u_ctrl (
     .clk_ref_i       (ref_clock),
     .clk_fb_i        (fb),
     .rst_ni          (rst_n),
+    .pgood_i         (pgood),
     .reg_we_i        (reg_we),
     .reg_addr_i      (reg_addr),
     .reg_wdata_i     (reg_wdata),
@@ -66,11 +68,13 @@ module model_cold;
     .pfd_reset_i     (pfd_reset),
     .gate_enable_i   (gate_enable),
     .rst_ni          (rst_n),
+    .pgood_delay_i   (pgood_delay),
     .fb_o            (fb),
     .clk_out_o       (clk_out),
     .vctrl_o         (vctrl),
     .frequency_o     (frequency),
-    .phase_error_o   (phase_error)
+    .phase_error_o   (phase_error),
+    .pgood_o         (pgood)
   );
 
   // REFERENCE
@@ -110,6 +114,10 @@ module model_cold;
     if (reg_addr == 3'd3 && int'(reg_rdata[7:4]) != state && $test$plusargs("trace"))
       $display("state %0d at %.3f us, band %0d, icp %0d, vctrl %.3f V, %.4f GHz", reg_rdata[7:4], now() * 1.0e6,
                band, icp, vctrl, frequency * 1.0e-9);
+    if (reg_addr == 3'd3 && int'(reg_rdata[7:4]) == StateBias && state != StateBias && bias_entered < 0.0)
+      bias_entered = now();
+    if (reg_addr == 3'd3 && int'(reg_rdata[7:4]) != StateBias && state == StateBias && bias_left < 0.0)
+      bias_left = now();
     if (reg_addr == 3'd3) state = int'(reg_rdata[7:4]);
     if (reg_addr == 3'd3 && (state == StateBand || state == StateKvco) && frequency > search_max)
       search_max = frequency;
@@ -124,6 +132,12 @@ module model_cold;
     if (!$value$plusargs("outage_cycles=%d", outage_cycles)) outage_cycles = 0;
     if (!$value$plusargs("relock_cycles=%d", relock_cycles)) relock_cycles = 2500;
     search_max = 0.0;
+    bias_entered = -1.0;
+    bias_left = -1.0;
+
+    // The regulator's power-good delay has no default, because it sets how long BIAS lasts.
+    if (!$value$plusargs("pgood_delay_s=%g", pgood_delay)) $fatal(1, "give +pgood_delay_s=");
+    if (pgood_delay < 0.0) $fatal(1, "+pgood_delay_s must not be negative");
 
     // COLD START
     repeat (4) @(posedge ref_clock);
@@ -143,6 +157,7 @@ module model_cold;
     $display("dcount %0d", dcount);
     $display("search_max_hz %.6e", search_max);
     $display("vctrl_v %.6e", vctrl);
+    if (bias_entered >= 0.0 && bias_left >= 0.0) $display("bias_s %.6e", bias_left - bias_entered);
     if (!lock) $finish;
 
     // OUTAGE AND RELOCK

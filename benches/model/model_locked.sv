@@ -11,7 +11,7 @@ module model_locked;
   logic [2:0] icp, program_code;
   logic [1:0] swallow;
   logic       freeze = 1, preset = 1, detector_reset = 1;
-  logic       fb, clk_out;
+  logic       fb, clk_out, pgood;    // no logic here, so pgood is not used
   real        vctrl, frequency, phase_error;
 
   real offsets [MaxCycles];
@@ -32,11 +32,13 @@ module model_locked;
     .pfd_reset_i     (detector_reset),
     .gate_enable_i   (1'b0),
     .rst_ni          (1'b1),
+    .pgood_delay_i   (0.0),
     .fb_o            (fb),
     .clk_out_o       (clk_out),
     .vctrl_o         (vctrl),
     .frequency_o     (frequency),
-    .phase_error_o   (phase_error)
+    .phase_error_o   (phase_error),
+    .pgood_o         (pgood)
   );
 
   // STIMULUS
