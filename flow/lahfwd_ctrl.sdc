@@ -20,6 +20,11 @@ set_output_delay 4.0 -clock ref [get_ports {reg_rdata_o[*]}]
 # recovery check against either clock.
 set_false_path -from [get_ports rst_ni]
 
+# REGULATOR POWER GOOD
+# pgood_i is the regulator's level, with no relation to either clock. It reaches
+# only the first flop of its two-flop synchroniser on ref, so it is not timed.
+set_false_path -from [get_ports pgood_i]
+
 # ANALOG CONTROLS AND STATUS
 # The analog blocks take these as levels and have no clock of their own. Each
 # output must settle within half a reference period of the ref edge that

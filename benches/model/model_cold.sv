@@ -26,7 +26,8 @@ module model_cold;
   real        vctrl, frequency, phase_error, pgood_delay;
 
   int  ratio, lock_limit, outage_cycles, relock_cycles, state, cycle;
-  real period, search_max, returned, bias_entered, bias_left;
+  real period, search_max, returned;
+  real bias_entered = -1.0, bias_left = -1.0;
   bit  watching = 0;
 
   lahfwd_ctrl u_ctrl (
@@ -114,13 +115,16 @@ module model_cold;
     if (reg_addr == 3'd3 && int'(reg_rdata[7:4]) != state && $test$plusargs("trace"))
       $display("state %0d at %.3f us, band %0d, icp %0d, vctrl %.3f V, %.4f GHz", reg_rdata[7:4], now() * 1.0e6,
                band, icp, vctrl, frequency * 1.0e-9);
-    if (reg_addr == 3'd3 && int'(reg_rdata[7:4]) == StateBias && state != StateBias && bias_entered < 0.0)
-      bias_entered = now();
-    if (reg_addr == 3'd3 && int'(reg_rdata[7:4]) != StateBias && state == StateBias && bias_left < 0.0)
-      bias_left = now();
     if (reg_addr == 3'd3) state = int'(reg_rdata[7:4]);
     if (reg_addr == 3'd3 && (state == StateBand || state == StateKvco) && frequency > search_max)
       search_max = frequency;
+  end
+
+  // FIRST BIAS
+  // Taken from the sequencer itself, because a status read in the cycle of a register write returns that register.
+  always @(negedge ref_clock) begin
+    if (int'(u_ctrl.u_sequencer.state_q) == StateBias && bias_entered < 0.0) bias_entered = now();
+    if (int'(u_ctrl.u_sequencer.state_q) != StateBias && bias_entered >= 0.0 && bias_left < 0.0) bias_left = now();
   end
 
   initial begin
@@ -132,8 +136,6 @@ module model_cold;
     if (!$value$plusargs("outage_cycles=%d", outage_cycles)) outage_cycles = 0;
     if (!$value$plusargs("relock_cycles=%d", relock_cycles)) relock_cycles = 2500;
     search_max = 0.0;
-    bias_entered = -1.0;
-    bias_left = -1.0;
 
     // The regulator's power-good delay has no default, because it sets how long BIAS lasts.
     if (!$value$plusargs("pgood_delay_s=%g", pgood_delay)) $fatal(1, "give +pgood_delay_s=");
