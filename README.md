@@ -36,7 +36,7 @@ The IP's symbol for xschem is `xschem/lahfwd.sym`, with its pins in the port ord
 
 ## Control logic
 
-The logic is synthesisable SystemVerilog in `rtl/`, one module a file. A sequencer on ref_in steps through IDLE, BIAS, BAND (binary band search by counting fb edges against the reference), KVCO (counts at 0.40 and 0.60 VDD), TRIM (pump code from the count difference), CLOSE and LOCKED, with HOLD after a loss of reference and FAIL when calibration cannot succeed. A loss-of-reference detector on fb freezes the pump, holds the phase detector in reset, asserts the preset and gates the output without waiting for the reference domain. It learns how fast fb runs against the reference from its own samples, so it flags a lost reference within 8 reference periods in every state. While the flag is raised, lock_o and the status lock bit read 0 and the status lor bit reads 1. `doc/notes/logic.md` has the state table and the timing.
+The logic is synthesisable SystemVerilog in `rtl/`, one module a file. A sequencer on ref_in steps through IDLE, BIAS, BAND (binary band search by counting fb edges against the reference), KVCO (counts at 0.40 and 0.60 VDD), TRIM (pump code from the count difference), CLOSE and LOCKED, with HOLD after a loss of reference and FAIL when calibration cannot succeed. BIAS lasts at least 32 reference cycles and until the ring's regulator reports power good (pgood_i, synchronised to ref_in by two flops), so that band search never counts a ring whose supply is still settling. After 1024 reference cycles in BIAS without pgood the sequencer enters FAIL with cal_fail set and the timeout bit of register 6. A loss-of-reference detector on fb freezes the pump, holds the phase detector in reset, asserts the preset and gates the output without waiting for the reference domain. It learns how fast fb runs against the reference from its own samples, so it flags a lost reference within 8 reference periods in every state. While the flag is raised, lock_o and the status lock bit read 0 and the status lor bit reads 1. `doc/notes/logic.md` has the state table and the timing.
 
 | address | register | access | bits |
 |---|---|---|---|
@@ -46,6 +46,7 @@ The logic is synthesisable SystemVerilog in `rtl/`, one module a file. A sequenc
 | 3 | status | r | 0 lock, 1 lor, 2 cal_fail, 3 err, 7:4 state; lock reads 0 and lor 1 while the loss-of-reference flag is raised, and the state field still reads the state in which the reference stopped (LOCKED, 6, for an outage in lock) |
 | 4 | chosen codes | r | 3:0 band, 6:4 icp |
 | 5 | dcount | r | 7:0, the gain count difference |
+| 6 | supply | r | 0 pgood (synchronised), 1 timeout (the last FAIL came from BIAS without pgood; cleared by the next start) |
 
 Clearing start is always taken and gates the output. Other writes to registers 0 to 2 are taken only in IDLE or FAIL. In IDLE with manual codes the ring runs the override band and pump code while the preset holds vctrl. The register port (reg_we, reg_addr, reg_wdata, reg_rdata) is synchronous to ref_in.
 

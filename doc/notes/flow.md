@@ -29,9 +29,12 @@ The SDC is flow/lahfwd_ctrl.sdc. Every check carries a 5% derate (set_timing_der
 | reg_we_i, reg_addr_i, reg_wdata_i | 4 ns input delay on ref | register port, synchronous to ref |
 | reg_rdata_o | 4 ns output delay on ref | register port, synchronous to ref |
 | rst_ni | false path | reaches only the asynchronous clears of the two reset synchronisers |
+| pgood_i | false path | the regulator's level, asynchronous to both clocks, reaches only the first flop of its two-flop synchroniser on ref |
 | analog controls and status | 10 ns output delay on ref, 0 ns on fb | settle within half a reference period, and the flag within the fb period that set it |
 
 fb is the divider output, which is high for one prescaler cycle. That is at least 4 of its 16 ring periods at the fastest band, so the high phase is a quarter of the period. The loss-of-reference detector has paths from rising-edge to falling-edge flops, and a 50% waveform would give them twice the time that they have.
+
+The floorplan's timing check therefore reports two inputs without an input delay (rst_ni and pgood_i) and one unconstrained endpoint, the D pin of u_pgood_sync.first_q (`check_setup -verbose` in OpenROAD on the 2_floorplan.odb and SDC of the run under Results). Both are intended.
 
 The second flop of each reset synchroniser holds a 0 when rst_ni is released, so the release needs no recovery check against either clock. The synchronised resets (rst_ref_n, rst_fb_n) are timed, with recovery and removal checks on every flop that they clear.
 
@@ -39,13 +42,13 @@ The analog blocks take band_o, icp_o, program_o, swallow_o and the other control
 
 ## Results
 
-Run: `signoff sim signoff/lahfwd.toml flow --out build/flow-sim` at 2080518, on two cores. `make flow` at 0b26588 gave every figure again to the printed digit, in 297 s. The slack comes from the flow's own timing of the routed block with its extracted parasitics (OpenRCX), at the kit's Liberty corners above.
+Run: `signoff sim signoff/lahfwd.toml flow -j 1` at 49e0cfd (the logic with the regulator wait in BIAS and pgood_i), on two cores. The slack comes from the flow's own timing of the routed block with its extracted parasitics (OpenRCX), at the kit's Liberty corners above.
 
 | figure | slow (ss_100C_1v60) | fast (ff_n40C_1v95) |
 |---|---|---|
-| worst setup slack | 0.278 ns | 1.925 ns |
-| worst hold slack | 0.353 ns | 0.150 ns |
-| power, at the flow's default activity | 1.09 mW | 1.58 mW |
+| worst setup slack | 0.399 ns | 2.009 ns |
+| worst hold slack | 0.280 ns | 0.145 ns |
+| power, at the flow's default activity | 1.20 mW | 1.73 mW |
 
 | figure | value |
 |---|---|
@@ -53,15 +56,15 @@ Run: `signoff sim signoff/lahfwd.toml flow --out build/flow-sim` at 2080518, on 
 | antenna violations after routing | 0 |
 | slew, capacitance and fanout violations (finish report) | 0 |
 | KLayout DRC markers on 6_final.gds (the flow's sky130hd deck) | 0 |
-| cell area, without fill | 14140 um2 |
-| cells, without fill | 1829 (1433 logic cells, of which 207 flops, and 396 taps) |
-| die | 178.8 um by 178.8 um |
-| synthesised area | 12504 um2 |
-| flow wall time | 301 s (detailed routing 165 s) |
+| cell area, without fill | 13827 um2 |
+| cells, without fill | 1803 (1413 logic cells, of which 210 flops, and 390 taps) |
+| die | 176.1 um by 176.1 um |
+| synthesised area | 12127 um2 |
+| flow wall time | 280 s |
 
-In the clean-clone CI run at e166cde the flow bench ran inside `signoff run signoff/lahfwd.toml` beside the other benches and gave every figure above to the printed digit (violations 0, setup 0.2776 ns, hold 0.1501 ns, area 14139.8 um2, power 1.58 mW at the fast corner), with flow_wall_s 396.
+The worst setup path at the slow corner runs from u_lor_detector.early_sample_q[1] (rising edge) to u_lor_detector.early_lor_q (falling edge), within the 2.65 ns high phase of fb. The worst hold check at the fast corner is the removal of rst_fb_n from u_reset_fb.rst_no at u_lor_detector.held_q[3]. These are the same paths as before the wait was added.
 
-The worst setup path at both corners runs from u_lor_detector.early_sample_q[1] (rising edge) to u_lor_detector.early_lor_q (falling edge), within the 2.65 ns high phase of fb. The worst hold check at both corners is the removal of rst_fb_n from u_reset_fb.rst_no at u_lor_detector.held_q[3]. In the reference domain the worst setup path ends at preset_select_o, with 5.78 ns to spare at the slow corner.
+Before the regulator wait, `signoff sim signoff/lahfwd.toml flow --out build/flow-sim` at 2080518 gave setup 0.278 ns, hold 0.150 ns, 14140 um2 of cells, 1829 cells (207 flops), 12504 um2 synthesised and 1.09 and 1.58 mW, and the clean-clone CI run at e166cde gave the same to the printed digit, with flow_wall_s 396. In that run the worst setup path in the reference domain ended at preset_select_o, with 5.78 ns to spare at the slow corner. The wait adds three flops (the synchroniser and the timeout bit) and a comparison on the sequencer's timer. The worst paths stayed where they were, while placement and repair on the changed netlist gave a different area and setup slack.
 
 The power figure is OpenSTA's own estimate with its default input activity and both clocks running at their constrained rates. fb runs at 94 MHz there, against 50 MHz in lock, so the figure is high for a locked loop.
 

@@ -7,14 +7,14 @@ The logic is synthesisable SystemVerilog in rtl/, with lahfwd_ctrl as its top. M
 - a 10-bit Gray counter of fb edges, which the reference domain samples on the falling edge of ref_in;
 - the loss-of-reference detector, which samples a 3-bit Gray count of reference edges and a toggle that marks every change of the codes.
 
-In lock every fb edge sits on a rising reference edge, so sampling on the other clock's falling edge keeps each crossing half a period clear of the edges it counts. Each domain has its own reset synchroniser, and rst_n clears every flop asynchronously.
+In lock every fb edge sits on a rising reference edge, so sampling on the other clock's falling edge keeps each crossing half a period clear of the edges it counts. Each domain has its own reset synchroniser, and rst_n clears every flop asynchronously. The regulator's pgood_i is a third asynchronous input, brought into the reference domain by two flops.
 
 The sequencer steps through the states below. Every band and gain step settles for 128 reference cycles and then counts fb edges for W = 128 cycles, so the count at the target frequency is exactly 128 for every N.
 
 | state | code | bias_en | frz, pre, pfd_rst | vsel | gate_en | leaves |
 |---|---|---|---|---|---|---|
 | IDLE | 0 | 1 | 1 | 0.50 VDD | 0 | to BIAS on start, or to LOCKED on start with manual and force |
-| BIAS | 1 | 1 | 1 | 0.50 VDD | 0 | after 32 cycles, to BAND, or to CLOSE with manual codes |
+| BIAS | 1 | 1 | 1 | 0.50 VDD | 0 | after at least 32 cycles and once pgood is high, to BAND, or to CLOSE with manual codes; after 1024 cycles without pgood, to FAIL |
 | BAND | 2 | 1 | 1 | 0.50 VDD | 0 | after four search steps |
 | KVCO | 3 | 1 | 1 | 0.40, then 0.60 VDD | 0 | to TRIM, or to FAIL |
 | TRIM | 4 | 1 | 1 | 0.50 VDD | 0 | to CLOSE after 128 cycles, or to FAIL at once |
@@ -24,6 +24,14 @@ The sequencer steps through the states below. Every band and gain step settles f
 | FAIL | 8 | 1 | 1 | 0.50 VDD | 0 | to BIAS on start, to IDLE when start is cleared |
 
 bias_en is low only while rst_n is asserted and rises on the first ref_in edge after the reference domain leaves reset. It stays high in IDLE and FAIL, because the preset buffer that holds vctrl at 0.50 VDD there runs from the bias.
+
+### Regulator wait
+
+The ring runs from a regulator (cells/vreg.spice), enabled by bias_en, whose reference filter takes microseconds to settle even with its fast-start switch. Band search counts the ring from the end of BIAS, so a ring whose supply is still moving would be counted below its final frequency and the search would walk to the wrong band, ending in FAIL or in a band that CLOSE cannot lock. The regulator raises pgood once vreg is within 1.5 mV of its final value.
+
+pgood_i goes through a two-flop synchroniser on ref_in (u_pgood_sync, cleared with the reference domain's reset). BIAS ends on the first edge on which it has lasted 32 cycles and the synchronised pgood is high, so the wait is the later of the two, and pgood reaches the sequencer two to three reference periods after it rises. pgood falls only with bias_en, so a second BIAS (after a CLOSE time-out, or after a loss of reference before CLOSE) lasts its 32 cycles alone.
+
+If pgood has not come after 1024 reference cycles in BIAS (20.48 us), the sequencer enters FAIL with cal_fail set, and bit 1 of register 6 (timeout) tells this FAIL from one of calibration. The next start clears the bit, and clearing start does not. A loss of reference in BIAS holds the timer at zero as before, so the 32 cycles and the time-out both start again once the reference is back. pgood is read in BIAS alone. Start with manual and force goes from IDLE to LOCKED without BIAS, so it does not wait.
 
 In IDLE with manual codes (control bit 2 written without start), band and icp follow register 2, so the ring already runs the band that the loop will close on while the preset holds vctrl; without manual codes they keep their last value. The loop bench uses this to let the ring settle in the lock band before force closes the loop; it also holds the IDLE outputs high over its operating point, because d_cosim gives 0 there (doc/notes/loop.md). FAIL keeps the codes it failed with.
 
@@ -93,28 +101,45 @@ The register port is synchronous to ref_in. reg_rdata follows reg_addr combinati
 | 3 | status | r | 0 lock, 1 lor, 2 cal_fail, 3 err, 7:4 state; lock reads 0 and lor reads 1 while the fb-domain flag is raised |
 | 4 | chosen codes | r | 3:0 band, 6:4 icp |
 | 5 | dcount | r | 7:0 |
+| 6 | supply | r | 0 pgood (synchronised), 1 timeout (the last FAIL came from BIAS without pgood) |
 
 A write to register 0 that clears start is taken in every state and sends the sequencer to IDLE. Any other write to registers 0 to 2 is taken only in IDLE or FAIL. Writes of N outside 16 to 24 and every write to addresses 3 to 7 are refused. A refused write sets err, and the next accepted write clears it. The sequencer acts on the clock edge that takes the write, with the manual and force bits of that write. Force is honoured only with manual. It enters LOCKED at once with the output on, and LOCKED is then held whatever the lock detector says, for the transistor loop bench. After rst_n rises, the reference domain leaves reset on the second ref_in edge, so with N at its reset value the earliest forced LOCKED comes with the fourth edge (overrides, then control).
 
-The d_cosim wrapper, rtl/lahfwd_cosim.v, is built with `ngspice vlnggen rtl/lahfwd_cosim.v` followed by the files of rtl/sources.f in their order.
+The d_cosim wrapper, rtl/lahfwd_cosim.v, is built with `ngspice vlnggen rtl/lahfwd_cosim.v` followed by the files of rtl/sources.f in their order. It takes one input vector and one output vector, and lahfwd/cosim.py lists both in the same order (INPUTS and OUTPUTS, most significant first).
+
+| bits of in | signal |
+|---|---|
+| 15 | pgood |
+| 14 | rst_n |
+| 13 | reg_we |
+| 12:10 | reg_addr |
+| 9:2 | reg_wdata |
+| 1 | fb |
+| 0 | ref_in |
+
+pgood was added at the top, so every other bit kept its place. A deck must drive a node called pgood. ngspice leaves an undriven node at 0 V without a warning, and the logic then waits in BIAS and fails after the time-out. tests/test_cosim.py runs the built wrapper in ngspice with manual codes, where BIAS ends at 0.75 us with pgood high from the start and at 2.05 us with pgood rising at 2 us.
 
 ## Benches
 
-The reset test (bench reset) runs the logic alone in Icarus with rst_n asserted and fb still, then through a calibration and a second reset, and counts the output bits that are ever x or z. It printed unknown_outputs = 0.
+The reset test (bench reset) runs the logic alone in Icarus with rst_n asserted and fb still, then through a calibration and a second reset, and counts the output bits that are ever x or z. pgood is low through the first reset, rises 100 reference cycles into the calibration, falls just after the second reset is asserted and rises again off the reference edges 1.2 us after its release.
 
-The logic bench (bench logic) closes the loop around the real-number model in Verilator. Each run takes one plant file from tests/cases (written by benches/logic/plants.py) and one case:
+The logic bench (bench logic) closes the loop around the real-number model in Verilator. Each run takes one plant file from tests/cases (written by benches/logic/plants.py), one case and the regulator's power-good delay (+pgood_delay_us, which the bench requires). The model's pgood (lahfwd_model_regulator) rises that long after bias_en. Most runs take 5 us, the regulator's target. The high_gain cold start takes 0.5 us, which lands inside BIAS's own 32 cycles, and the two regulator cases take 19 us and 1 s.
 
 | plant | case | checks |
 |---|---|---|
 | typical, high_gain, low_gain | cold | cold start at N = 24, 16, 20; band holds the target from 0.40 to 0.60 VDD; icp within a code of the table for the plant's counts; clk_out at N f_ref within 1% |
-| unreachable | fail | FAIL with cal_fail; start in FAIL begins at BIAS; N = 16 written in FAIL then locks |
+| unreachable | fail | FAIL with cal_fail and register 6 reading pgood without the timeout bit; start in FAIL begins at BIAS; N = 16 written in FAIL then locks |
 | typical | registers | every refusal, err, IDLE outputs, force without manual, manual with and without force, the override codes in IDLE with manual |
-| typical | timeout | a manual band that cannot lock: CLOSE times out, one recalibration, FAIL |
+| typical | timeout | a manual band that cannot lock: CLOSE times out, one recalibration whose BIAS lasts exactly 32 cycles with pgood high, FAIL |
 | typical | early | a 2 us outage during band search: flag, then a restart from BIAS and lock |
+| typical | late | pgood 19 us after bias_en: BIAS lasts more than 512 cycles and ends 2 to 4 periods after pgood, then lock at N = 24 as in cold; register 6 reads 0 before pgood and 1 in LOCKED |
+| typical | never | pgood never rises: FAIL with cal_fail exactly 1024 cycles into BIAS and within 1056 of the start write; status and register 6 (timeout set, pgood clear); a second start clears the timeout bit, waits and fails again, and clearing start keeps the bit |
 | slow_loop, fast_loop | outage | two 2 us outages at trimmed bandwidths of 1.0 and 2.1 MHz: flag latency, gate, freeze, pfd_reset and preset from the flag, lock and status, clk_out still from 8 periods on, HOLD, relock within 15 us |
 | offset_late | hold | a 1 ms outage with 75 nA of pump leakage, enough to take an unheld vctrl to a rail; vctrl held within 10 mV of 0.50 VDD |
 | offset_late, offset_early | jitter | lock with 20 ps rms of seeded reference jitter and a static offset of +50 and -50 ps, held for 16 windows |
 | every plant | states | a 2 us outage in BIAS, BAND, KVCO, TRIM, CLOSE, HOLD and LOCKED at N = 24 (N = 16 after FAIL on the unreachable plant); in BAND also one period after the second trial's band change, and in BIAS one period after the return to band 8; flag latency, gate, freeze, pfd_reset, preset, lock and status; then one missing reference edge while LOCKED |
+
+Every run also checks each BIAS. One that ends in BAND or CLOSE must have lasted at least 32 cycles and must end at least two reference periods after the model's pgood rose, and one that ends in FAIL must have lasted at least 1024 cycles with pgood low.
 
 lor_periods is the worst time from the last rising reference edge to the flag over every outage, and lor_periods_bias to lor_periods_hold are the worst of each state. An outage with no flag within 20 periods is a failure. Every run also counts as failures a flag raised while the reference runs, and any moment at which freeze is high and pfd_reset low. The missing-edge case measures clk_out periods against 1/(N x 50 MHz) while the gate stays open (benches/logic/period_monitor.sv, tested on known periods in tests/test_logic.py). It prints the worst error in percent and the time from the first to the last period more than 2% off. runt_pulses counts clk_out high pulses shorter than 40% of the ring period over every run (benches/logic/runt_monitor.sv, tested on known pulses in tests/test_logic.py).
 

@@ -1,6 +1,6 @@
 # Real-number loop model
 
-The model in `model/` is the whole loop in SystemVerilog reals, one block a module under the top `lahfwd_model`. It is event driven and runs at the reference rate: nothing happens between detector, pump and divider events except what the equations below give in closed form, so a 60 us cold start takes well under a second in Verilator. Its parameters come from a file (`+params=FILE`) that `lahfwd/fit.py` writes from block simulations at the corner.
+The model in `model/` is the whole loop in SystemVerilog reals, with the power-good output of the ring's regulator, one block a module under the top `lahfwd_model`. It is event driven and runs at the reference rate: nothing happens between detector, pump and divider events except what the equations below give in closed form, so a 60 us cold start takes well under a second in Verilator. Its parameters come from a file (`+params=FILE`) that `lahfwd/fit.py` writes from block simulations at the corner.
 
 ## Blocks
 
@@ -12,6 +12,7 @@ The model in `model/` is the whole loop in SystemVerilog reals, one block a modu
 | lahfwd_model_oscillator | ring frequency from the band's table, piecewise linear in vctrl from 0 to VDD. Phase is integrated along the filter's trajectory. Ring edges are made only while the output gate needs them |
 | lahfwd_model_divider | fb toggles each N/2 counted ring cycles, N = 4P + S, and both edges come `divider_delay` later. An edge less than 1/`divider_fmax` after the last counted one is dropped, so above the top frequency every second edge is lost, above twice it every third, and so on |
 | lahfwd_model_gate | two flops on the ring's rising edge and a latch open while the ring is low, as in ckgate, so the output is switched on ring edges with no runt pulse |
+| lahfwd_model_regulator | pgood_o rises `pgood_delay_i` (s) after bias_enable_i rises and falls with it. A change of the enable during the wait starts it again. The ring's frequency does not follow the regulator, so the wait matters only through the logic |
 
 The oscillator and the divider integrate the ring's phase with Simpson's rule over steps of a quarter of the filter's tau, and find the next edge by bisection inside the step that reaches it. Each event that changes the pump current starts a new filter segment, and every block that has an edge pending works out its time again. vctrl_o is refreshed every 10 ns while it moves, for observation only.
 
@@ -40,7 +41,7 @@ The deck runs with Gear integration. Under trap the held node's current rang fro
 
 ## Bench
 
-`benches/model/model.py` (bench `model`) runs the fit, builds `benches/model/model_cold.sv` (the model under `rtl/lahfwd_ctrl.sv`) and makes a cold start at every N from 16 to 24. Each start that locks is followed by a reference outage and relock. The outage is the time that the fitted leakage needs to take an unheld vctrl from 0.50 VDD to a rail, with 20% margin, bounded to 2 us to 2 ms.
+`benches/model/model.py` (bench `model`) runs the fit, builds `benches/model/model_cold.sv` (the model under `rtl/lahfwd_ctrl.sv`) and makes a cold start at every N from 16 to 24. The logic waits in BIAS for the regulator's pgood, so every cold start takes the power-good delay from its caller (`lahfwd.model.cold_start(..., pgood_delay=S)`, passed to the bench as `+pgood_delay_s`), with no default. The model bench passes 5 us, the regulator's target, until it measures the delay on the regulator itself. The cold start also reports bias_s, the time that the sequencer spent in its first BIAS. Each start that locks is followed by a reference outage and relock. The outage is the time that the fitted leakage needs to take an unheld vctrl from 0.50 VDD to a rail, with 20% margin, bounded to 2 us to 2 ms.
 
 | figure | definition |
 |---|---|
