@@ -86,6 +86,17 @@ def test_missing_plant_fails(tmp_path):
         bench.run(tmp_path / "logic_tb", tmp_path, "missing", "cold", 5)
 
 
+def test_a_negative_power_good_delay_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="power-good"):
+        bench.run(tmp_path / "logic_tb", tmp_path, "typical", "cold", -1)
+
+
+def test_every_run_gives_its_power_good_delay():
+    delays = {(plant, scenario): delay for plant, scenario, delay, *_ in bench.RUNS}
+    assert all(isinstance(delay, (int, float)) and delay >= 0 for delay in delays.values())
+    assert delays[("typical", "late")] * 1e-6 < 1024 / 50e6 < delays[("typical", "never")] * 1e-6
+
+
 # PUMP TRIM TABLE
 
 def test_crossover_of_a_known_loop():

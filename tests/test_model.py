@@ -242,3 +242,32 @@ def test_the_fitted_model_relocks_to_100_ps_and_a_weaker_pump_takes_longer(cold)
 def test_a_pump_too_weak_to_settle_in_the_record_fails_the_relock(cold):
     with pytest.raises(MeasureError):
         relock_after_outage(cold, 0.02)
+
+
+# REGULATOR WAIT
+
+def test_the_cold_start_waits_in_bias_for_the_power_good_delay(cold):
+    # pgood comes the delay after the bias enable, and BIAS begins about 0.1 us after the enable.
+    executable, folder = cold
+    short = model.cold_start(CASES / "model_params_tt.txt", 24, folder, executable, pgood_delay=5e-6, name="pgood5")
+    long = model.cold_start(CASES / "model_params_tt.txt", 24, folder, executable, pgood_delay=10e-6, name="pgood10")
+    assert short["cold_lock"] and long["cold_lock"]
+    assert 4.8e-6 < short["bias_s"] < 5.0e-6
+    assert long["bias_s"] - short["bias_s"] == pytest.approx(5e-6, abs=0.03e-6)
+
+
+def test_an_early_power_good_leaves_bias_its_32_cycles(cold):
+    executable, folder = cold
+    found = model.cold_start(CASES / "model_params_tt.txt", 24, folder, executable, pgood_delay=0.0, name="pgood0")
+    assert found["cold_lock"] and found["bias_s"] == pytest.approx(32 / 50e6, abs=1e-9)
+
+
+def test_the_cold_start_needs_a_power_good_delay(cold):
+    executable, folder = cold
+    with pytest.raises(TypeError):
+        model.cold_start(CASES / "model_params_tt.txt", 24, folder, executable)
+    with pytest.raises(ModelError, match="power-good"):
+        model.cold_start(CASES / "model_params_tt.txt", 24, folder, executable, pgood_delay=-1e-6)
+    with pytest.raises(ModelError, match="failed"):
+        model.run(executable, [f"+params={CASES / 'model_params_tt.txt'}", "+ratio=24"], folder, "nodelay")
+    assert "pgood_delay_s" in (folder / "nodelay.log").read_text()
