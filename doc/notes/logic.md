@@ -147,23 +147,27 @@ lor_periods is the worst time from the last rising reference edge to the flag ov
 
 These figures come from the model with the bench's own plant cases, not from transistors.
 
-- `signoff sim signoff/lahfwd.toml logic --out build/me/logic3` (at commit 7e2b0d4) printed failures = 0, runt_pulses = 0 and lor_periods = 5.86, so logic_bench, lor_detect and lor_runt are met. No run raised a false flag or froze the pump without pfd_reset. The bench took 35 s of wall time, of which about 30 s is the Verilator build. The same bench before this change took 29 s.
-- `signoff sim signoff/lahfwd.toml reset` printed unknown_outputs = 0.
+- `signoff sim signoff/lahfwd.toml logic reset -j 1` at commit 04a19bf printed failures = 0, runt_pulses = 0 and lor_periods = 5.12, so logic_bench, lor_detect and lor_runt are met, and unknown_outputs = 0, so reset_unknowns is met. No run raised a false flag or froze the pump without pfd_reset, and every BIAS passed the monitor. Both benches took 44 s of wall time together.
+- late: pgood came 19.00 us after bias_en, BIAS lasted 946 cycles (18.9 us) and ended 2.5 periods after pgood (the edge after the synchroniser), and N = 24 locked 55.51 us after the start write on band 5 with code 2, as in the cold case.
+- never: FAIL came exactly 1024 cycles after the start write, all of them in BIAS, with cal_fail, the status register reading FAIL and register 6 reading the timeout bit. The second start failed in the same way.
+- With pgood at 5 us, the first cold start at N = 24 on the typical plant locked 40.89 us after the start write, and the later ones, with pgood already high, 36.59 us after theirs. The recalibration after the CLOSE time-out spent exactly 32 cycles in BIAS.
 
-Flag latency in reference periods, from that run. Where a state has two entries, the second is the outage one period after a band change (BAND) or after the return to band 8 (BIAS).
+Three copies of commit 3aea778, each with one part of the wait broken in lahfwd_sequencer, were run through benches/logic/logic.py to show that the bench sees it. BIAS without the pgood condition gave failures = 32 (the monitor in every run that starts in BIAS before pgood, and the never case), BIAS without its 32-cycle minimum gave failures = 53 (the monitor in every run once pgood was high), and BIAS without the time-out gave failures = 7, all in the never case.
+
+Flag latency in reference periods, from the run at 04a19bf. Where a state has two entries, BIAS gives the outage 16 cycles into the first BIAS (with pgood still low) and then the one a period after the return to band 8, and BAND gives the outage a period after the second trial's band change and then the one 200 cycles into a trial.
 
 | plant | BIAS | BAND | KVCO | TRIM | CLOSE | LOCKED | HOLD |
 |---|---|---|---|---|---|---|---|
-| typical | 3.57, 4.68 | 4.36, 2.88 | 3.02 | 3.15 | 3.39 | 3.25 | 2.77 |
-| high_gain | 3.53, 3.31 | 3.96, 2.36 | 3.63 | 3.32 | 3.41 | 3.29 | 3.46 |
-| low_gain | 2.57, 2.46 | 3.04, 3.12 | 3.46 | 2.70 | 3.16 | 3.21 | 2.96 |
-| unreachable | 4.66, 4.23 | 4.74, 5.86 | 4.11 | 2.82 | 3.18 | 3.21 | 2.56 |
-| slow_loop | 3.57, 4.68 | 4.36, 2.88 | 3.02 | 3.15 | 3.42 | 3.15 | 2.79 |
-| fast_loop | 3.57, 4.68 | 4.36, 2.88 | 3.02 | 3.15 | 3.47 | 3.37 | 2.85 |
-| offset_late | 3.57, 4.68 | 4.36, 2.88 | 3.02 | 3.15 | 3.40 | 3.26 | 2.78 |
-| offset_early | 3.57, 4.68 | 4.36, 2.88 | 3.02 | 3.15 | 3.39 | 3.25 | 2.77 |
+| typical | 3.57, 3.70 | 3.14, 4.39 | 3.04 | 3.17 | 3.39 | 3.25 | 2.77 |
+| high_gain | 3.53, 4.31 | 2.19, 3.96 | 3.63 | 3.32 | 3.41 | 3.29 | 3.46 |
+| low_gain | 2.57, 2.42 | 3.09, 3.00 | 3.43 | 2.67 | 3.19 | 3.23 | 2.99 |
+| unreachable | 4.66, 4.51 | 5.12, 5.03 | 3.85 | 2.53 | 3.27 | 3.26 | 2.70 |
+| slow_loop | 3.57, 3.70 | 3.14, 4.39 | 3.04 | 3.17 | 3.41 | 3.15 | 2.79 |
+| fast_loop | 3.57, 3.70 | 3.14, 4.39 | 3.04 | 3.17 | 3.47 | 3.37 | 2.85 |
+| offset_late | 3.57, 3.70 | 3.14, 4.39 | 3.04 | 3.17 | 3.40 | 3.26 | 2.78 |
+| offset_early | 3.57, 3.70 | 3.14, 4.39 | 3.04 | 3.17 | 3.39 | 3.25 | 2.77 |
 
-The worst of each state is 4.68 (BIAS), 5.86 (BAND), 4.11 (KVCO), 3.33 (TRIM), 3.47 (CLOSE), 3.37 (LOCKED, including the outage case) and 3.46 (HOLD). The unreachable plant is the slowest at N = 24, with band 8 at r = 0.39 and band 4 at about 0.53, and its TRIM, CLOSE, LOCKED and HOLD entries are at N = 16 after FAIL. Before this change the LOCKED outage flagged after 4.28 to 4.71 periods in this bench, and the design review (E7) measured 8.8 to 24.8 periods in the calibration states on the model's plants.
+The worst of each state, as the bench prints it, is 4.664 (BIAS), 5.12 (BAND), 3.854 (KVCO), 3.325 (TRIM), 3.466 (CLOSE), 3.371 (LOCKED, including the outage case) and 3.461 (HOLD). The unreachable plant is the slowest at N = 24, with band 8 at r = 0.39 and band 4 at about 0.53, and its TRIM, CLOSE, LOCKED and HOLD entries are at N = 16 after FAIL. The wait moves the band search's start against the fb phase, so the outages in BAND and after the return to band 8 land at other points of the fb cycle. Before the wait (`signoff sim signoff/lahfwd.toml logic --out build/me/logic3` at commit 7e2b0d4) the worst was 5.86 (BAND, unreachable) and lor_periods 5.86. Before that, the LOCKED outage flagged after 4.28 to 4.71 periods in this bench, and the design review (E7) measured 8.8 to 24.8 periods in the calibration states on the model's plants.
 
 The r of each state on the model's plants, from benches/logic/plants.py at 0.50 VDD (KVCO at 0.40 and 0.60 VDD), is:
 
@@ -177,9 +181,9 @@ The r of each state on the model's plants, from benches/logic/plants.py at 0.50 
 
 The missing reference edge while LOCKED gave a worst output period error of 12.8 to 27.7% (missing_edge_error_pct = 27.665, fast_loop) and 0.26 to 0.40 us of periods more than 2% off with the gate open (missing_edge_us = 0.397). The loop stayed LOCKED and the flag stayed low on every plant. This is an open fault beyond the specification, so it adds nothing to failures.
 
-- With tests/faults/lor_gate_enable.patch applied to a copy of commit d321737, `signoff sim signoff/lahfwd.toml logic` gave failures = 23 (logic_bench missed) in 45 s, while lor_detect and lor_runt stayed met.
+- With tests/faults/lor_gate_enable.patch applied to a copy of commit 04a19bf (it applies there without offset), `signoff sim signoff/lahfwd.toml logic -j 1` gave failures = 23 (logic_bench missed) in 55 s, while lor_detect and lor_runt stayed met. The earlier copy of commit d321737 also gave failures = 23.
 - A copy of commit d321737 with the quiet limit forced to one fb period in every state gave failures = 34, from false flags counted in the cold, fail, registers and states runs. The false-flag check therefore sees a limit that is too short.
-- `yosys -p "read_slang <rtl/sources.f>; synth -top lahfwd_ctrl"` reports 198 flip-flops and 1182 generic cells (189 and 1053 before), with no warning other than ABC's note that one network is combinational. The OpenROAD flow has not been run on this logic.
+- `yosys -p "read_slang <rtl/sources.f>; synth -top lahfwd_ctrl"` at 49e0cfd reports 210 flip-flops and 1218 generic cells, with no warning other than ABC's note that one network is combinational. The OpenROAD flow's figures on this logic are in doc/notes/flow.md.
 - The latency bounds for the transistor corners are arithmetic from the divider's pulse width and the ring's band 8 rates. No transistor run measured them.
 
 ## Problems met

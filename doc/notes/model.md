@@ -171,6 +171,20 @@ A weaker loop shows the difference. With the tt_027C_1v80 parameter file of that
 
 With `tests/faults/pump_unit_leg.patch` applied to a copy of commit 9f9e2f9, `signoff sim signoff/lahfwd.toml model --corner tt_027C_1v80 --samples 0 -j 2` gave bw_min_mhz = 0.6913, so bandwidth_min still fails under the fault. There the phase criterion came at 1.20 to 2.76 us and relock_us stayed at the flag's 3.44 us.
 
+### Regulator wait
+
+`signoff sim signoff/lahfwd.toml model --corner C -j 1` was run at each corner on commit fb44908, with the cold start waiting in BIAS for the model's pgood 5 us after the bias enable. Every block parameter is from the schematic at wire_scale = 1 (the ring from its extraction) and every figure from the model.
+
+| corner | cold_start_failures | bias_s | cold start, reference cycles | bw_min_mhz | bw_max_mhz | pm_min_deg | relock_us | search_fmax_ghz | run time |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 0 | 4.94 us | 2044 to 2076 | 1.2485 | 1.7291 | 59.93 | 3.44 | 1.298 | 246 s |
+| ss_125C_1v71 | 0 | 4.94 us | 2044 to 2076 | 1.266 | 1.693 | 59.44 | 3.46 | 1.273 | 238 s |
+| ff_n40C_1v89 | 0 | 4.94 us | 2044 to 2076 | 1.2309 | 1.8057 | 56.95 | 3.44 | 1.470 | 270 s |
+
+Every N from 16 to 24 locked at every corner. BIAS lasted 4.94 us at every N, because pgood comes 5 us after the enable and the start write about 0.1 us after it. The cold starts took about 215 reference cycles more than the 1829 to 1893 of the runs before the wait, and every other figure is the one that the clean-clone CI run at e166cde gave (the README's table), so the wait changes nothing after BIAS.
+
+A script outside the project also ran `lahfwd.model.cold_start` at commit 49e0cfd on tests/cases/model_params_tt.txt and on the logic bench's eight plant files, at every N from 16 to 24 with pgood_delay = 5 us. Every start locked in 2044 to 2076 reference cycles with bias_s = 4.94 us, except N = 22 to 24 on the unreachable plant, which ended in FAIL as they did before the wait (a copy of commit a0e0379, before the wait, gave the same FAIL there and 1829 to 1861 cycles for the rest on model_params_tt.txt, the typical and the unreachable plant).
+
 ### Crossings
 
 `make crossings` runs the model bench at each crossing of benches/crossings/corners.toml, beside the block benches and in the same command:
@@ -202,6 +216,7 @@ At each N the phase criterion came at 1.60 to 2.20 us and the flag at 2.80 to 3.
 - The locked bench released the detector at the same time step as an fb edge, so dn could start from that edge and pump for a whole period. The release now comes a quarter period after the edge.
 - The cold start bench waited for reference edges during the outage, when there are none, and ran on without end. The outage is now a delay.
 - The lock flag keeps its value through HOLD, because its detector runs on the reference. Relock is therefore timed to LOCKED after CLOSE.
+- The first bias_s read the sequencer's state from the status register, as the rest of the cold start does, and gave 0.04 us. In the cycle of a register write the read multiplexer shows the written register, so the control register's value was taken as IDLE. The time in BIAS is now taken from the sequencer's own state.
 
 ## Not modelled
 
