@@ -121,7 +121,7 @@ pgood was added at the top, so every other bit kept its place. A deck must drive
 
 ## Benches
 
-The reset test (bench reset) runs the logic alone in Icarus with rst_n asserted and fb still, then through a calibration and a second reset, and counts the output bits that are ever x or z. pgood is low through the first reset, rises 100 reference cycles into the calibration, falls just after the second reset is asserted and rises again off the reference edges 1.2 us after its release.
+The reset test (bench reset) runs the logic alone in Icarus with rst_n asserted and fb still, then through a calibration and a second reset, and counts the output bits that are ever x or z. pgood is low through the first reset, rises 100 reference cycles into the calibration, falls just after the second reset is asserted and rises again 1.013 us after its release, off the reference edges.
 
 The logic bench (bench logic) closes the loop around the real-number model in Verilator. Each run takes one plant file from tests/cases (written by benches/logic/plants.py), one case and the regulator's power-good delay (+pgood_delay_us, which the bench requires). The model's pgood (lahfwd_model_regulator) rises that long after bias_en. Most runs take 5 us, the regulator's target. The high_gain cold start takes 0.5 us, which lands inside BIAS's own 32 cycles, and the two regulator cases take 19 us and 1 s.
 
