@@ -42,7 +42,7 @@ The analog blocks take band_o, icp_o, program_o, swallow_o and the other control
 
 ## Results
 
-Run: `signoff sim signoff/lahfwd.toml flow -j 1` at 49e0cfd (the logic with the regulator wait in BIAS and pgood_i), on two cores. The slack comes from the flow's own timing of the routed block with its extracted parasitics (OpenRCX), at the kit's Liberty corners above.
+Run: `signoff sim signoff/lahfwd.toml flow -j 1` at 49e0cfd (the logic with the regulator wait in BIAS and pgood_i), on two cores. `make flow` at f5e9dff, with the same logic and flow files, gave every figure again to the printed digit in 254 s. The slack comes from the flow's own timing of the routed block with its extracted parasitics (OpenRCX), at the kit's Liberty corners above.
 
 | figure | slow (ss_100C_1v60) | fast (ff_n40C_1v95) |
 |---|---|---|
