@@ -1,6 +1,6 @@
 # Real-number loop model
 
-The model in `model/` is the whole loop in SystemVerilog reals, one block a module under the top `lahfwd_model`. It is event driven and runs at the reference rate: nothing happens between detector, pump and divider events except what the equations below give in closed form, so a 60 us cold start takes well under a second in Verilator. Its parameters come from a file (`+params=FILE`) that `lahfwd/fit.py` writes from block simulations at the corner.
+The model in `model/` is the whole loop in SystemVerilog reals, with the power-good output of the ring's regulator, one block a module under the top `lahfwd_model`. It is event driven and runs at the reference rate: nothing happens between detector, pump and divider events except what the equations below give in closed form, so a 60 us cold start takes well under a second in Verilator. Its parameters come from a file (`+params=FILE`) that `lahfwd/fit.py` writes from block simulations at the corner.
 
 ## Blocks
 
@@ -12,6 +12,7 @@ The model in `model/` is the whole loop in SystemVerilog reals, one block a modu
 | lahfwd_model_oscillator | ring frequency from the band's table, piecewise linear in vctrl from 0 to VDD. Phase is integrated along the filter's trajectory. Ring edges are made only while the output gate needs them |
 | lahfwd_model_divider | fb toggles each N/2 counted ring cycles, N = 4P + S, and both edges come `divider_delay` later. An edge less than 1/`divider_fmax` after the last counted one is dropped, so above the top frequency every second edge is lost, above twice it every third, and so on |
 | lahfwd_model_gate | two flops on the ring's rising edge and a latch open while the ring is low, as in ckgate, so the output is switched on ring edges with no runt pulse |
+| lahfwd_model_regulator | pgood_o rises `pgood_delay_i` (s) after bias_enable_i rises and falls with it. A change of the enable during the wait starts it again. The ring's frequency does not follow the regulator, so the wait matters only through the logic |
 
 The oscillator and the divider integrate the ring's phase with Simpson's rule over steps of a quarter of the filter's tau, and find the next edge by bisection inside the step that reaches it. Each event that changes the pump current starts a new filter segment, and every block that has an edge pending works out its time again. vctrl_o is refreshed every 10 ns while it moves, for observation only.
 
@@ -40,7 +41,7 @@ The deck runs with Gear integration. Under trap the held node's current rang fro
 
 ## Bench
 
-`benches/model/model.py` (bench `model`) runs the fit, builds `benches/model/model_cold.sv` (the model under `rtl/lahfwd_ctrl.sv`) and makes a cold start at every N from 16 to 24. Each start that locks is followed by a reference outage and relock. The outage is the time that the fitted leakage needs to take an unheld vctrl from 0.50 VDD to a rail, with 20% margin, bounded to 2 us to 2 ms.
+`benches/model/model.py` (bench `model`) runs the fit, builds `benches/model/model_cold.sv` (the model under `rtl/lahfwd_ctrl.sv`) and makes a cold start at every N from 16 to 24. The logic waits in BIAS for the regulator's pgood, so every cold start takes the power-good delay from its caller (`lahfwd.model.cold_start(..., pgood_delay=S)`, passed to the bench as `+pgood_delay_s`), with no default. The model bench passes 5 us, the regulator's target, until it measures the delay on the regulator itself. The cold start also reports bias_s, the time that the sequencer spent in its first BIAS. Each start that locks is followed by a reference outage and relock. The outage is the time that the fitted leakage needs to take an unheld vctrl from 0.50 VDD to a rail, with 20% margin, bounded to 2 us to 2 ms.
 
 | figure | definition |
 |---|---|
@@ -170,6 +171,20 @@ A weaker loop shows the difference. With the tt_027C_1v80 parameter file of that
 
 With `tests/faults/pump_unit_leg.patch` applied to a copy of commit 9f9e2f9, `signoff sim signoff/lahfwd.toml model --corner tt_027C_1v80 --samples 0 -j 2` gave bw_min_mhz = 0.6913, so bandwidth_min still fails under the fault. There the phase criterion came at 1.20 to 2.76 us and relock_us stayed at the flag's 3.44 us.
 
+### Regulator wait
+
+`signoff sim signoff/lahfwd.toml model --corner C -j 1` was run at each corner on commit fb44908, with the cold start waiting in BIAS for the model's pgood 5 us after the bias enable. Every block parameter is from the schematic at wire_scale = 1 (the ring from its extraction) and every figure from the model.
+
+| corner | cold_start_failures | bias_s | cold start, reference cycles | bw_min_mhz | bw_max_mhz | pm_min_deg | relock_us | search_fmax_ghz | run time |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 0 | 4.94 us | 2044 to 2076 | 1.2485 | 1.7291 | 59.93 | 3.44 | 1.298 | 246 s |
+| ss_125C_1v71 | 0 | 4.94 us | 2044 to 2076 | 1.266 | 1.693 | 59.44 | 3.46 | 1.273 | 238 s |
+| ff_n40C_1v89 | 0 | 4.94 us | 2044 to 2076 | 1.2309 | 1.8057 | 56.95 | 3.44 | 1.470 | 270 s |
+
+Every N from 16 to 24 locked at every corner. BIAS lasted 4.94 us at every N, because pgood comes 5 us after the enable and the start write about 0.1 us after it. The cold starts took about 215 reference cycles more than the 1829 to 1893 of the runs before the wait, and every other figure is the one that the clean-clone CI run at e166cde gave (the README's table), so the wait changes nothing after BIAS.
+
+A script outside the project also ran `lahfwd.model.cold_start` at commit 49e0cfd on tests/cases/model_params_tt.txt and on the logic bench's eight plant files, at every N from 16 to 24 with pgood_delay = 5 us. Every start locked in 2044 to 2076 reference cycles with bias_s = 4.94 us, except N = 22 to 24 on the unreachable plant, which ended in FAIL as they did before the wait (a copy of commit a0e0379, before the wait, gave the same FAIL there and 1829 to 1861 cycles for the rest on model_params_tt.txt, the typical and the unreachable plant).
+
 ### Crossings
 
 `make crossings` runs the model bench at each crossing of benches/crossings/corners.toml, beside the block benches and in the same command:
@@ -201,6 +216,7 @@ At each N the phase criterion came at 1.60 to 2.20 us and the flag at 2.80 to 3.
 - The locked bench released the detector at the same time step as an fb edge, so dn could start from that edge and pump for a whole period. The release now comes a quarter period after the edge.
 - The cold start bench waited for reference edges during the outage, when there are none, and ran on without end. The outage is now a delay.
 - The lock flag keeps its value through HOLD, because its detector runs on the reference. Relock is therefore timed to LOCKED after CLOSE.
+- The first bias_s read the sequencer's state from the status register, as the rest of the cold start does, and gave 0.04 us. In the cycle of a register write the read multiplexer shows the written register, so the control register's value was taken as IDLE. The time in BIAS is now taken from the sequencer's own state.
 
 ## Not modelled
 
