@@ -1,31 +1,32 @@
 # DEVICE SIZES
 # Every transistor is drawn by the kit's generator with its gate contacts on top and a guard ring. The width is
 # that of one finger, and LVS adds parallel fingers and devices up to the schematic's width, so the band 3 switch
-# is drawn as two devices to keep the rows low. mp has four fingers round two drains and mn two fingers round one,
-# which keeps the ring node's junctions small.
+# is drawn as two devices to keep the rows low. mp's fingers have even counts round inner drains, which keeps the
+# ring node's junctions small. The starving pfet's 10 um fingers make the pfet row taller rather than the stage
+# wider, since a wider stage lengthens every ring node's track.
 array set size {
-    mps  {pfet 5    0.5  18}
-    mp   {pfet 2.5  0.15 4}
-    mn   {nfet 5    0.3  2}
-    mnc  {nfet 5    0.5  5}
-    mna  {nfet 5.6  0.5  1}
+    mps  {pfet 10   0.5  34}
+    mp   {pfet 2.5  0.15 12}
+    mn   {nfet 5    0.3  3}
+    mnc  {nfet 6.25 0.5  11}
+    mna  {nfet 6.25 0.5  2}
     ms3  {nfet 2.6  0.15 1}
     ms2  {nfet 2.6  0.15 1}
     ms1  {nfet 1.3  0.15 1}
     ms0  {nfet 0.65 0.15 1}
     mh   {pfet 0.42 0.15 1}
-    mbp  {pfet 3.75 0.5  6}
+    mbp  {pfet 10   0.5  2}
     mbc  {nfet 6.25 0.5  1}
     mba  {nfet 1.4  0.5  1}
 }
 # mp is drawn with top and bottom gate contacts, and for several 0.15 um fingers the generator then puts each
-# finger's one pad at alternate ends (0 and 2 at the bottom) with the strips 0.48 um apart. Four 2.5 um fingers
-# contacted once have the gate resistance of two 5 um fingers contacted at both ends. mn keeps its contacts on
+# finger's one pad at alternate ends (0, 2 and on at the bottom) with the strips 0.48 um apart. A 2.5 um finger
+# contacted once has the gate resistance of a 5 um finger contacted at both ends. mn keeps its contacts on
 # top, because its bottom contacts must reach the stage input through channel A and under the vss strap, which
 # cost more speed in wiring than they won (doc/notes/layout.md).
 set bottom_pads {mp}
 set staggered {mp}
-set unit {2.4 2.0}                  ;# band capacitor, w l
+set unit {3.6 2.0}                  ;# band capacitor, w l
 set bias_cap {10 10}
 
 # WIRE WIDTHS
@@ -46,7 +47,7 @@ set cut_pitch 0.6
 # the ring track). The ring track runs on metal4, 1.3 um above pbias, so that it couples little into the bias.
 # Channels carry horizontal metal2 tracks. Every terminal drops to its track on metal1, and metal3 risers join
 # tracks across rows.
-set stage_pitch 31.8
+set stage_pitch 38.4
 set stage_x0 17.5
 set bias_x0 4.5
 set nrow_y 19.8
@@ -55,7 +56,7 @@ array set track {
     b_sw0 14.6  b_sw1 15.2  b_sw2 15.8  b_sw3 16.4  b_out 17.0  b_down 17.6  b_vss 18.2  b_vdd 18.8
     a_band0 26.2  a_band1 26.8  a_band2 27.4  a_band3 28.0  a_vddg 28.6  a_vctrl 29.2  a_in 29.8
     a_out 30.9  a_up 31.8  a_vdd 32.4
-    t_in 40.7  t_pbias 41.3  t_ring 42.9
+    t_in 45.7  t_pbias 46.3  t_ring 47.9
 }
 
 # CAPACITOR COLUMNS
@@ -160,6 +161,16 @@ proc strip_x {name index} {
     return [expr {$x1 + 0.57 + $index * $pitch}]
 }
 
+# Every other strip of a device from first: its drains or its sources
+proc strips {name first} {
+    lassign $::dev($name) x1 y1 x2 y2 pitch nf
+    set found {}
+    for {set index $first} {$index <= $nf} {incr index 2} {
+        lappend found $index
+    }
+    return $found
+}
+
 proc gate_x {name} {
     lassign $::dev($name) x1 y1 x2 y2 pitch
     return [expr {$x1 + 0.57 + 0.5 * $pitch}]
@@ -188,18 +199,28 @@ proc drop {name index net} {
     return $x
 }
 
-# Inner strip to a metal3 riser at x, on metal2 across the device's middle. mn's drain reaches the output riser
-# this way, beside the device, rather than through channel B. Extra cuts go up the strip and the riser.
-proc tap {name index x {cuts 1}} {
+# Strips to a metal3 riser at x, on metal2 across the device's middle. mn's drains reach the output riser this
+# way, beside the device, rather than through channel B. Extra cuts go up the strips and the riser.
+proc tap {name strips x {cuts 1}} {
     lassign $::dev($name) x1 y1 x2 y2
-    set strip [strip_x $name $index]
     set y [expr {0.5 * ($y1 + $y2)}]
     set top [expr {$y + ($cuts - 1) * $::cut_pitch}]
     set half [expr {0.5 * $::track_width}]
-    via1 $strip $y $cuts 0 1
-    rect m2 [expr {min($strip, $x) - 0.24}] [expr {$y - $half}] [expr {max($strip, $x) + 0.24}] [expr {$top + $half}]
+    set ends [list $x]
+    foreach index $strips {
+        set strip [strip_x $name $index]
+        via1 $strip $y $cuts 0 1
+        lappend ends $strip
+    }
+    rect m2 [expr {[tcl::mathfunc::min {*}$ends] - 0.24}] [expr {$y - $half}] \
+        [expr {[tcl::mathfunc::max {*}$ends] + 0.24}] [expr {$top + $half}]
     via2 $x $y $cuts 0 1
     return $y
+}
+
+# Farthest of a device's strips from x
+proc reach {name strips x} {
+    return [tcl::mathfunc::max {*}[lmap index $strips {expr {abs([strip_x $name $index] - $x)}}]]
 }
 
 # Bottom gate pads on metal2 to a metal3 riser at x: the one pad of a single finger, or the even fingers' pads of
@@ -333,21 +354,21 @@ proc stage {index} {
 
     # pfet row
     device ${s}_mp mp [expr {$xs + 1.0}] $::prow_y
-    device ${s}_mps mps [expr {$xs + 5.76}] $::prow_y
+    device ${s}_mps mps [expr {$xs + 9.6}] $::prow_y
 
     # nfet row
     device ${s}_mn mn [expr {$xs + 1.0}] $::nrow_y
     foreach bit {0 1 2 3} {
-        device ${s}_mh$bit mh [expr {$xs + 4.68 + 1.58 * $bit}] $::nrow_y
+        device ${s}_mh$bit mh [expr {$xs + 5.28 + 1.58 * $bit}] $::nrow_y
     }
-    rect nwell [expr {$xs + 4.18}] [expr {$::nrow_y - 0.6}] [expr {$xs + 11.5}] [expr {$::nrow_y + 2.33}]
-    device ${s}_ms0 ms0 [expr {$xs + 11.9}] $::nrow_y
-    device ${s}_ms1 ms1 [expr {$xs + 14.28}] $::nrow_y
-    device ${s}_ms2 ms2 [expr {$xs + 16.66}] $::nrow_y
-    device ${s}_ms3a ms3 [expr {$xs + 19.04}] $::nrow_y
-    device ${s}_ms3b ms3 [expr {$xs + 21.42}] $::nrow_y
-    device ${s}_mnc mnc [expr {$xs + 23.8}] $::nrow_y
-    device ${s}_mna mna [expr {$xs + 29.7}] $::nrow_y
+    rect nwell [expr {$xs + 4.78}] [expr {$::nrow_y - 0.6}] [expr {$xs + 12.1}] [expr {$::nrow_y + 2.33}]
+    device ${s}_ms0 ms0 [expr {$xs + 12.5}] $::nrow_y
+    device ${s}_ms1 ms1 [expr {$xs + 14.88}] $::nrow_y
+    device ${s}_ms2 ms2 [expr {$xs + 17.26}] $::nrow_y
+    device ${s}_ms3a ms3 [expr {$xs + 19.64}] $::nrow_y
+    device ${s}_ms3b ms3 [expr {$xs + 22.02}] $::nrow_y
+    device ${s}_mnc mnc [expr {$xs + 24.4}] $::nrow_y
+    device ${s}_mna mna [expr {$xs + 35.1}] $::nrow_y
 
     # band capacitors
     # A unit wider than 2 um moves each column right by the growth of the columns left of it.
@@ -395,7 +416,7 @@ proc stage {index} {
 
     # output node
     set cuts $::ring_cuts(bank)
-    set out_x [expr {$xs + 3.3}]
+    set out_x [expr {$xs + 4.3}]
     set ::out_x($s) $out_x
     set hub $::track(a_out)
     set bar_x [expr {$xs + 10.2 + 0.5 * $grow}]
@@ -417,19 +438,21 @@ proc stage {index} {
     ring_wire $s bank metal4 $::cap_bar_width [expr {$last_plate - $bar_x}]
 
     set cuts $::ring_cuts(drain)
-    set drains [bar ${s}_mp {1 3} 2.9 $out_x $cuts]
+    set strips [strips ${s}_mp 1]
+    set drains [bar ${s}_mp $strips 2.9 $out_x $cuts]
     set top [expr {$index == 2 ? $::track(t_ring) : $drains}]
     riser $out_x $::track(b_out) $top
     via2 $out_x $::track(b_out) $::ring_cuts(bank)
     via2 $out_x $::track(a_out) $::ring_cuts(next)
-    ring_cut $s pdrain via1 [expr {2 * $cuts}]
-    ring_wire $s pdrain metal2 $::track_width [expr {$out_x - [strip_x ${s}_mp 1]}]
+    ring_cut $s pdrain via1 [expr {[llength $strips] * $cuts}]
+    ring_wire $s pdrain metal2 $::track_width [reach ${s}_mp $strips $out_x]
     ring_cut $s pdrain via2 $cuts
     ring_wire $s pdrain metal3 $::riser_width [expr {$drains - $hub}]
 
-    set tap_y [tap ${s}_mn 1 $out_x $cuts]
-    ring_cut $s ndrain via1 $cuts
-    ring_wire $s ndrain metal2 $::track_width [expr {$out_x - [strip_x ${s}_mn 1]}]
+    set strips [strips ${s}_mn 1]
+    set tap_y [tap ${s}_mn $strips $out_x $cuts]
+    ring_cut $s ndrain via1 [expr {[llength $strips] * $cuts}]
+    ring_wire $s ndrain metal2 $::track_width [reach ${s}_mn $strips $out_x]
     ring_cut $s ndrain via2 $cuts
     ring_wire $s ndrain metal3 $::riser_width [expr {$hub - $tap_y}]
 
@@ -492,25 +515,28 @@ proc stage {index} {
 
     # starved inverter
     set up [list [drop ${s}_mp 0 a_up]]
-    drop ${s}_mp 4 a_up
-    bar ${s}_mp {0 2 4} 1.5
-    for {set finger 0} {$finger <= 18} {incr finger} {
-        if {$finger % 2} {
-            lappend up [drop ${s}_mps $finger a_up]
-        } else {
-            drop ${s}_mps $finger a_vdd
-        }
+    drop ${s}_mp [lindex $::size(mp) 3] a_up
+    bar ${s}_mp [strips ${s}_mp 0] 1.5
+    foreach strip [strips ${s}_mps 1] {
+        lappend up [drop ${s}_mps $strip a_up]
+    }
+    foreach strip [strips ${s}_mps 0] {
+        drop ${s}_mps $strip a_vdd
     }
     track a_up [lindex $up 0] [lindex $up end]
     rise ${s}_mps t_pbias
-    set down [list [drop ${s}_mn 0 b_down] [drop ${s}_mn 2 b_down] [drop ${s}_mnc 1 b_down] \
-        [drop ${s}_mnc 3 b_down] [drop ${s}_mnc 5 b_down]]
-    lappend down [drop ${s}_mna 1 b_down]
-    track b_down [lindex $down 0] [lindex $down end]
-    foreach finger {0 2 4} {
-        drop ${s}_mnc $finger b_vss
+    set down {}
+    foreach name {mn mnc mna} first {0 1 1} {
+        foreach strip [strips ${s}_$name $first] {
+            lappend down [drop ${s}_$name $strip b_down]
+        }
     }
-    drop ${s}_mna 0 b_vss
+    track b_down [tcl::mathfunc::min {*}$down] [tcl::mathfunc::max {*}$down]
+    foreach name {mnc mna} {
+        foreach strip [strips ${s}_$name 0] {
+            drop ${s}_$name $strip b_vss
+        }
+    }
     rise ${s}_mna a_vddg
     rise ${s}_mnc a_vctrl
 
@@ -545,9 +571,9 @@ foreach index {0 1 2} {
 # The bias branch sits left of the first stage, in the same rows, and its capacitor fills the capacitor row
 # there. pbias runs on one riser from the capacitor's bottom plate to the pfet gate track, where all three
 # stages take it.
-device bias_mbp mbp [expr {$bias_x0 + 5.5}] $prow_y
-device bias_mbc mbc [expr {$bias_x0 + 4.0}] $nrow_y
-device bias_mba mba [expr {$bias_x0 + 6.73}] $nrow_y
+device bias_mbp mbp [expr {$bias_x0 + 3.5}] $prow_y
+device bias_mbc mbc [expr {$bias_x0 + 3.5}] $nrow_y
+device bias_mba mba [expr {$bias_x0 + 8.5}] $nrow_y
 capacitor bias_c $bias_cap [expr {$bias_x0 + 0.2}] $cap_bottom
 
 set pbias_x [expr {$bias_x0 + 8.0}]
@@ -555,16 +581,24 @@ riser $pbias_x [expr {$cap_bottom + 9.0}] $track(t_pbias)
 via2 $pbias_x $track(b_down)
 via2 $pbias_x $track(a_up)
 via2 $pbias_x $track(t_pbias)
-set left [drop bias_mbp 1 a_up]
-drop bias_mbp 3 a_up
-track a_up $left [drop bias_mbp 5 a_up]
-foreach finger {0 2 4 6} {
-    drop bias_mbp $finger a_vdd
+set ends [list $pbias_x]
+foreach strip [strips bias_mbp 1] {
+    lappend ends [drop bias_mbp $strip a_up]
 }
-track b_down [drop bias_mbc 0 b_down] $pbias_x
-drop bias_mba 0 b_down
-drop bias_mbc 1 b_vss
-drop bias_mba 1 b_vss
+track a_up [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
+foreach strip [strips bias_mbp 0] {
+    drop bias_mbp $strip a_vdd
+}
+set ends [list $pbias_x]
+foreach name {mbc mba} {
+    foreach strip [strips bias_$name 1] {
+        lappend ends [drop bias_$name $strip b_down]
+    }
+    foreach strip [strips bias_$name 0] {
+        drop bias_$name $strip b_vss
+    }
+}
+track b_down [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
 rise bias_mbp t_pbias
 rise bias_mbc a_vctrl
 rise bias_mba a_vddg
@@ -581,8 +615,8 @@ via2 $vdd_x $track(b_vdd)
 # NWELL
 # One well over the whole pfet row, so the guard rings share it and no gap between wells is narrower than the
 # well spacing.
-rect nwell [expr {$bias_x0 + 4.8}] [expr {$prow_y - 0.6}] [expr {$stage_x0 + 2 * $stage_pitch + 21.7}] \
-    [expr {$prow_y + 7.3}]
+rect nwell [expr {[lindex $dev(bias_mbp) 0] - 0.7}] [expr {$prow_y - 0.6}] [expr {[lindex $dev(s2_mps) 2] + 0.6}] \
+    [expr {$prow_y + 12.3}]
 
 # SHARED TRACKS
 # Supplies, vctrl, pbias and the band bits run across the block. The strap at the left edge joins the three vdd
@@ -593,7 +627,7 @@ foreach name {a_vdd a_vddg a_vctrl a_band3 a_band2 a_band1 a_band0 b_vss b_vdd} 
 }
 track t_pbias [gate_x bias_mbp] [gate_x s2_mps]
 rect m4 [expr {$stage_x0 + 0.05}] [expr {$track(t_ring) - 0.5 * $track_width}] \
-    [expr {$stage_x0 + 2 * $stage_pitch + 3.55}] [expr {$track(t_ring) + 0.5 * $track_width}]
+    [expr {$out_x(s2) + 0.25}] [expr {$track(t_ring) + 0.5 * $track_width}]
 ring_wire s2 next metal4 $track_width [expr {$out_x(s2) - $in_x(s0)}]
 
 set strap_x 1.3
@@ -607,7 +641,7 @@ via2 $strap_x $track(a_vdd)
 # run along each stage's starving devices and band switches, and through two-cut stacks at the bias branch, so no
 # supply current runs far on metal2. The kit's technology LEF (sky130_fd_sc_hd, DCCURRENTDENSITY AVERAGE at Tj
 # 90 C) allows metal4 6.8 mA/um, metal2 2.8 mA/um and a via2 or via3 cut 0.48 mA. A 3 um strap carries 20 mA
-# against the ring's 1.8 mA at most, which leaves room for the lower limit at 125 C, and no cut or metal2 stretch
+# against the ring's 2 mA at most, which leaves room for the lower limit at 125 C, and no cut or metal2 stretch
 # between stacks carries more than 0.3 mA.
 # The vss strap keeps clear of the bias capacitor's vdd riser, so it reaches its stacks in channel B on stubs.
 set strap_width 3.0
@@ -615,11 +649,10 @@ array set strap {vdd 32.15 vss 19.6}
 foreach index {0 1 2} {
     set s "s$index"
     set xs [expr {$stage_x0 + $index * $stage_pitch}]
-    stack a_vdd [strip_x ${s}_mps 1] [strip_x ${s}_mps 17] $s
-    stack b_vss [expr {$xs + 12.5}] [strip_x ${s}_mna 1] $s
+    stack a_vdd [strip_x ${s}_mps 1] [strip_x ${s}_mps [expr {[lindex $size(mps) 3] - 1}]] $s
+    stack b_vss [expr {$xs + 13.1}] [strip_x ${s}_mna 1] $s
 }
-foreach finger {1 5} {
-    set x [strip_x bias_mbp $finger]
+foreach x [list [strip_x bias_mbp 1] [expr {[strip_x bias_mbp 2] + 0.7}]] {
     stack a_vdd [expr {$x - 0.3}] [expr {$x + 0.3}] bias
 }
 stack b_vss 10.9 11.5 bias

@@ -11,6 +11,7 @@ from lahfwd import measure, ring, spice  # noqa: E402
 from lahfwd.bench import Corner  # noqa: E402
 
 TEMPLATE = Path(__file__).with_name("ring_cell.sp")
+VREG = 1.50                  # the regulator's design level, on the ring's vdd port
 BANDS = 16
 STOP = 40e-9
 START = 3e-9
@@ -33,7 +34,7 @@ def deck(corner, runs):
             "destroy all",
         ]
     return Template(TEMPLATE.read_text()).substitute(
-        preamble=corner.preamble("ring alone"), sources="\n".join(sources), runs="\n".join(control))
+        preamble=corner.preamble("ring alone"), vreg=f"{VREG:g}", sources="\n".join(sources), runs="\n".join(control))
 
 
 def main():
@@ -44,7 +45,7 @@ def main():
     for index, run in enumerate(runs):
         table = spice.read_table(corner.folder / f"cell{index}.txt", ["v(ring)"])
         started = table["time"] >= START
-        edges = measure.crossings(table["time"][started], table["v(ring)"][started], corner.vdd / 2, "rise")
+        edges = measure.crossings(table["time"][started], table["v(ring)"][started], VREG / 2, "rise")
         if edges.size < 4:
             raise spice.SimulationError(f"band {run[0]} at {run[1]:.2f} VDD gave {edges.size} edges in {STOP:g} s")
         found.append(1 / np.mean(measure.periods(edges)))
