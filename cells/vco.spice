@@ -8,10 +8,10 @@
 xmps up pbias vdd vdd sky130_fd_pr__pfet_01v8 w=340 l=0.5 nf=34 ad=49.3 as=52.2 pd=349.86 ps=370.44 $ band 0 at ss_n40C_1v71, long for low flicker
 xmp out in up vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=12 ad=4.35 as=5.075 pd=33.48 ps=39.06 $ band 0 speed; twelve fingers, six drains
 xmn out in down vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ flicker; three fingers of the 5 um bin
-xmnc down vctrl vss vss sky130_fd_pr__nfet_01v8 w=68.75 l=0.5 nf=11 ad=10.875 as=10.875 pd=78.48 ps=78.48 $ gain, long for flicker
+xmnc down vctrl vss vss sky130_fd_pr__nfet_01v8 w=71.5 l=0.5 nf=11 ad=11.31 as=11.31 pd=81.48 ps=81.48 $ gain, long for flicker
 * The always-on leg keeps the ring running when the pump holds vctrl at ground. Its gate is on the cell's vdd,
 * which is vreg.
-xmna down vdd vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.5 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16 $ floor current
+xmna down vdd vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ floor current
 
 * BAND CAPACITORS
 * The drawn ring's wiring and the units' bottom plates load every band alike and keep the step from band 0 to band 1
@@ -64,8 +64,8 @@ xmh0 out band0 sw0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0
 * fifth as strong as an nfet of its size, so pbias sits 0.07 to 0.36 V above vss over the corners and the starving
 * pfets run near full drive, with pbias falling as vctrl rises.
 xmbp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 1/17 of a stage's pfet
-xmbc pbias vctrl vss vss sky130_fd_pr__nfet_01v8 w=6.25 l=0.5 nf=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ 1/11 of a stage's leg
-xmba pbias vdd vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 1/9 of a stage's leg
+xmbc pbias vctrl vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ 1/11 of a stage's leg
+xmba pbias vdd vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.5 nf=1 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 $ 1/9 of a stage's leg
 xcbias vdd pbias sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds pbias against kickback
 
 * RING

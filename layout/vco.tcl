@@ -8,16 +8,16 @@ array set size {
     mps  {pfet 10   0.5  34}
     mp   {pfet 2.5  0.15 12}
     mn   {nfet 5    0.3  3}
-    mnc  {nfet 6.25 0.5  11}
-    mna  {nfet 6.25 0.5  2}
+    mnc  {nfet 6.5  0.5  11}
+    mna  {nfet 5    0.5  2}
     ms3  {nfet 2.6  0.15 1}
     ms2  {nfet 2.6  0.15 1}
     ms1  {nfet 1.3  0.15 1}
     ms0  {nfet 0.65 0.15 1}
     mh   {pfet 0.42 0.15 1}
     mbp  {pfet 10   0.5  2}
-    mbc  {nfet 6.25 0.5  1}
-    mba  {nfet 1.4  0.5  1}
+    mbc  {nfet 6.5  0.5  1}
+    mba  {nfet 1.12 0.5  1}
 }
 # mp is drawn with top and bottom gate contacts, and for several 0.15 um fingers the generator then puts each
 # finger's one pad at alternate ends (0, 2 and on at the bottom) with the strips 0.48 um apart. A 2.5 um finger
