@@ -4,22 +4,23 @@ The ring (`cells/vco.spice`) is drawn by `layout/vco.tcl`, a Magic script that p
 
 ![vco layout](../figures/vco_layout.png)
 
-`doc/figures/layout.py` draws the figure from the GDS with the klayout module. It shows the current drawing, with the four-finger pfet, from the `make layout` of 0b57a19.
+`doc/figures/layout.py` draws the figure from the GDS with the klayout module. It shows the re-centred drawing, from the `make layout` of 0ccaf30.
 
 ## Floorplan
 
-The block is 113.5 um wide and 41.75 um high. From the bottom, the rows are:
+The block is 133.3 um wide and 46.75 um high, with a stage pitch of 38.4 um, since the ring was re-centred for the regulator (doc/notes/ring.md, Re-centring for the regulator). From the bottom, the rows are:
 
-- the band capacitors, 2.4 um wide and 2 um high, in columns, with band 0 below band 1,
+- the band capacitors, 3.6 um wide and 2 um high, in columns, with band 0 below band 1,
 - channel B, the metal2 tracks of the nfet sources and drains and the switch nodes,
-- the nfet row: the inverter's nfet as two fingers with a shared drain, the four holds in one well, the band switches and the two starving legs, with the vss strap over its lower half,
+- the nfet row: the inverter's nfet as three 5 um fingers, the four holds in one well, the band switches and the two starving legs (eleven 6.5 um fingers on vctrl, two 5 um fingers on vdd), with the vss strap over its lower half,
 - channel A, the nfet gate tracks below and the pfet source and drain tracks above,
-- the pfet row: the inverter's pfet as one device of four fingers and the 18-finger starving pfet, with the vdd strap over channel A's top track and the row's lower part,
+- the pfet row: the inverter's pfet as one device of twelve 2.5 um fingers and the starving pfet of 34 fingers of 10 um, with the vdd strap over channel A's top track and the row's lower part,
 - channel T, the pfet gate tracks, and on metal4 the ring track from the third stage back to the first.
 
 Every terminal drops to its track on metal1, metal3 risers join tracks across rows, and metal4 joins the top plates and carries the supplies. The choices behind it:
 
-- The three stages are drawn alike and side by side, so every ring node sees the same devices, tracks and bank. The third stage's output also runs back along the ring track, about 67 um, which the other two nodes do not carry (see Wiring of the ring nodes).
+- The three stages are drawn alike and side by side, so every ring node sees the same devices, tracks and bank. The third stage's output also runs back along the ring track, about 81 um, which the other two nodes do not carry (see Wiring of the ring nodes).
+- The starving pfet's fingers are 10 um long, so the pfet row is 5 um taller and the stage only 6.6 um wider than before the re-centring. A wider stage would lengthen every ring node's channel A track and the ring track.
 - The inverter pair sits at the left end of its stage beside the input riser, so the input tracks are short and the output leaves on one channel A track to the next stage.
 - The band switches and their holds share the nfet row above their own capacitor columns. Each switch node is one short riser from the bank's bottom plate to a channel B track that reaches its switch and its hold. With the holds in the pfet row, the first drawing carried each switch node through the nfet row to channel A.
 - Each guard ring is tied on metal1 from its left side, the pfet rings and the hold wells to vdd and the nfet rings to vss, which is the only substrate tap.
@@ -39,12 +40,12 @@ Every terminal drops to its track on metal1, metal3 risers join tracks across ro
 A capacitance-only extraction hides the resistance of the supply tracks and of the gate poly, so both are drawn to keep it small, and the ring bench estimates what is left (next section).
 
 - vdd and vss run on metal4 straps, 3 um wide, across the whole block. The vdd strap covers channel A's vdd track and the bottom of the pfet row, and the vss strap the lower half of the nfet row. Their ports are on the straps at the left edge.
-- Each stage has one via stack (via2 and via3) on each supply track: 22 cuts along the starving pfet's fingers on vdd and 31 cuts from the band switches to the always-on leg on vss. The bias branch has two stacks of 2 cuts on vdd and one on vss. The vss strap reaches its stacks in channel B on metal4 stubs, because the bias capacitor's vdd riser crosses channel B on metal4 at the left.
-- The kit's technology LEF for sky130_fd_sc_hd gives the average current limits at Tj = 90 °C: 6.8 mA/um of metal4, 2.8 mA/um of metal2 and 0.48 mA a via2 or via3 cut. A 3 um strap carries 20 mA against the ring's 1.8 mA at most, which leaves room for the lower limit at 125 °C. A stage's share, under 0.6 mA, spreads over 22 or 31 cuts, and no metal2 stretch between a stack and a drop carries more than a few fingers' current. The old 0.3 um metal2 rails carried up to 1.8 mA against their 0.84 mA.
-- The inverter pfet is one device of four 2.5 um fingers at 0.15 um round two drains. With top and bottom contacts on, the kit's generator gives each finger one pad at alternate ends (fingers 0 and 2 at the bottom, 1 and 3 at the top) and sets the strips 0.48 um apart. Four short fingers contacted once have the gate resistance of two 5 um fingers contacted at both ends, and the ring node carries two inner drain strips instead of two outer ones.
-- The bottom pads reach the stage's input riser on metal2 and the top pads the input track in channel T. The inner strips lie between pads at both ends and cannot drop, so the three source strips are joined on metal2 across the device 1.5 um above its box, and the outer two drop to the up track on 0.23 um metal1 at the device's edges, 0.15 um from the pads and the guard ring. The guard ring's tie moves 0.03 um left for the same reason. The drains are joined on metal2 2.9 um above the box and reach the output riser, which runs up into the pfet row.
+- Each stage has one via stack (via2 and via3) on each supply track: 43 cuts along the starving pfet's fingers on vdd and 39 cuts from the band switches to the always-on leg on vss. The bias branch has two stacks of 2 cuts on vdd and one on vss. The vss strap reaches its stacks in channel B on metal4 stubs, because the bias capacitor's vdd riser crosses channel B on metal4 at the left.
+- The kit's technology LEF for sky130_fd_sc_hd gives the average current limits at Tj = 90 °C: 6.8 mA/um of metal4, 2.8 mA/um of metal2 and 0.48 mA a via2 or via3 cut. A 3 um strap carries 20 mA against the ring's 1.8 mA at most (band 0 at 0.60 VDD, ff_n40C_1v89, ring on 1.545 V), which leaves room for the lower limit at 125 °C. A stage's share, under 0.6 mA, spreads over 43 or 39 cuts, and no metal2 stretch between a stack and a drop carries more than a few fingers' current. The old 0.3 um metal2 rails carried up to 1.8 mA against their 0.84 mA.
+- The inverter pfet is one device of twelve 2.5 um fingers at 0.15 um round six drains. With top and bottom contacts on, the kit's generator gives each finger one pad at alternate ends (the even fingers at the bottom, the odd ones at the top) and sets the strips 0.48 um apart. A short finger contacted once has the gate resistance of a 5 um finger contacted at both ends, and every drain strip of the ring node is an inner one.
+- The bottom pads reach the stage's input riser on metal2 and the top pads the input track in channel T. The inner strips lie between pads at both ends and cannot drop, so the seven source strips are joined on metal2 across the device 1.5 um above its box, and the outer two drop to the up track on 0.23 um metal1 at the device's edges, 0.15 um from the pads and the guard ring. The guard ring's tie moves 0.03 um left for the same reason. The drains are joined on metal2 2.9 um above the box and reach the output riser, which runs up into the pfet row.
 - The drain vias of every ring node have two cuts in a row, and so have the via2 at each end of the channel A output track and the via3 at each end of the ring track. The vias to the band bank and to the next stage's gate pads keep one cut (Ring node cuts, attempts).
-- The inverter nfet's gates (two 5 um fingers at 0.3 um) keep their contacts on top. Bottom contacts were drawn twice and cost more speed in wiring than their lower resistance won (see Straps and gate contacts, attempts). mn's drain reaches the output riser on metal2 beside the device.
+- The inverter nfet's gates (three 5 um fingers at 0.3 um) keep their contacts on top. Bottom contacts were drawn twice and cost more speed in wiring than their lower resistance won (see Straps and gate contacts, attempts). mn's two drain strips (the inner one and the right-hand outer one) reach the output riser on one metal2 tap beside the device, and the riser moved 1 um right of where it was to clear the third strip's via.
 
 ## Resistance estimate
 
@@ -65,20 +66,26 @@ The neck is the generator's own reach from the gate to its contact (0.32 um on t
 The ring bench (`lahfwd/ring.py`) takes the kit's figures for the corner from the model files that signoff's header loads: the sheet and cut resistances from `libs.tech/combined/continuous/parameters_res_{nom,high,low}.spice` under $PDK_ROOT (nominal plus corner_factor times the step, so the res corner of ss_125C_1v71 and ff_n40C_1v89 is taken), and their temperature coefficients from `models_resistors.spice` beside it, at the header's .temp against the models' 30 °C. Widths are taken as drawn, with no etch bias. A licon on poly is 145 Ohm and an mcon 9.3 Ohm at typical. At ss_125C_1v71 a via1 cut is 13.0 Ohm, a via2 or via3 cut 7.5 Ohm and metal2 0.185 Ohm a square. The bench then copies the extracted netlist into its run folder with:
 
 - each rail as a ladder: the strap from the port past every stack in order, and from each stack its stub, its cuts in parallel and its metal2 run to the devices of its group, which are told apart by their nets (xs1_ to xs3_ for the stages, the rest for the bias branch). Capacitance to a rail stays on the port.
-- each ring node as a tree from its hub, the driving stage's output riser at the channel A output track, where the node keeps its name and all of its capacitance. From the hub run the pfet drains (a via1 on each drain strip, the metal2 bar, its via2 and the riser), the nfet drain (the via1 on its inner strip, the metal2 tap, its via2 and the riser), the band bank and holds (the riser down to channel B, the b_out track with a via2 at each end, the riser to the top-plate bar, its via3 and the whole metal4 bar), the path to the next stage's input riser (the 28.8 um channel A track with a via2 at each end, or for out the riser up to channel T, the 66.6 um metal4 ring track and a via3 at each end) and, for out, the 28.75 um track to the port. From the input riser the gate branches run to the nfet's pads (the a_in track, its via1, the metal1 rise and pad bar), to the pfet's top pads (the t_in track in the same way) and to its bottom pads (metal2 and one via1 a pad).
+- each ring node as a tree from its hub, the driving stage's output riser at the channel A output track, where the node keeps its name and all of its capacitance. From the hub run the pfet drains (a via1 on each drain strip, the metal2 bar, its via2 and the riser), the nfet drains (a via1 on each drain strip, the metal2 tap, its via2 and the riser), the band bank and holds (the riser down to channel B, the b_out track with a via2 at each end, the riser to the top-plate bar, its via3 and the whole metal4 bar), the path to the next stage's input riser (the 34.4 um channel A track with a via2 at each end, or for out the riser up to channel T, the 80.8 um metal4 ring track and a via3 at each end) and, for out, the 34.35 um track to the port. From the input riser the gate branches run to the nfet's pads (the a_in track, its via1, the metal1 rise and pad bar), to the pfet's top pads (the t_in track in the same way) and to its bottom pads (metal2 and one via1 a pad).
 - each finger of a device whose gate is a ring node behind its own resistor from the end of its gate branch, (licon + mcon + Rsheet neck / L) / ends + Rsheet W / L / k, with k = 3 for one contacted end and 12 for two, the usual share of a distributed gate.
 
 It runs band 0 at 0.60 VDD on that netlist and prints `f_high_resistance_ghz`, held by the project row band_high_resistance (at least 1.2 GHz), with the loss against the extraction alone, the resistance from each port to the farthest stage, for each ring node the larger drain branch, the hub to the pads of its costliest gate branch and the bank branch, and the gate resistance per finger.
 
-Figures of `signoff sim signoff/lahfwd.toml ring --corner C -j 2 --out build/g1/ring_C_final` on the current drawing, extracted ring with the estimated resistance:
+Figures of the re-centred drawing (0ccaf30), extracted, band 0 at 0.60 VDD with the ring on 1.455 V, the low end of the regulator's spread. They come from scratch decks made from the ring bench's tuning deck, with the ring on a source of its own and vcobuf on VDD, on the netlist of `signoff extract signoff/vco.toml vco`, and the estimate is `lahfwd.ring.with_resistance` on that netlist with the drawing's own wiring table and the kit's figures of each corner (doc/notes/ring.md, Re-centring for the regulator, has the runs). The ring bench itself feeds the ring from VDD until the regulator joins it, so its own figures of this row are not given here.
 
-| corner | f_high_ghz (extraction) | f_high_resistance_ghz | loss (%) | drain (Ohm) | hub to gate pads (Ohm) | bank (Ohm) | pfet finger (Ohm) | nfet finger (Ohm) |
-|---|---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | 1.6774 | 1.6172 | 3.59 | 5.31 | 27.2 | 16.4 | 470.8 | 438.7 |
-| ss_125C_1v71 | 1.2733 | 1.2218 | 4.05 | 12.37 | 52.4 | 32.0 | 650.3 | 611.0 |
-| ff_n40C_1v89 | 2.2044 | 2.1367 | 3.07 | 2.36 | 14.6 | 7.3 | 324.2 | 297.0 |
+| corner | f_high_ghz (extraction) | f_high_resistance_ghz | loss (%) | vdd, vss to s2 (Ohm) | drain (Ohm) | hub to gate pads (Ohm) | bank (Ohm) | pfet finger (Ohm) | nfet finger (Ohm) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 1.5937 | 1.5155 | 4.91 | 2.29, 2.42 | 4.60 | 34.5 | 16.6 | 470.8 | 438.7 |
+| ss_125C_1v71 | 1.3862 | 1.3012 | 6.13 | 3.61, 3.82 | 9.72 | 63.2 | 32.3 | 650.3 | 611.0 |
+| ff_n40C_1v89 | 1.8540 | 1.7842 | 3.76 | 1.43, 1.52 | 2.17 | 19.4 | 7.4 | 324.2 | 297.0 |
+| ss_n40C_1v71 | 1.3050 | 1.2372 | 5.20 | 2.12, 2.26 | 6.92 | 42.3 | 21.3 | 573.6 | 537.7 |
+| ff_125C_1v71 | 1.7918 | 1.7164 | 4.21 | 2.47, 2.61 | 3.32 | 31.1 | 11.8 | 360.3 | 330.5 |
+| ss_125C_1v71_rc_low | 1.3944 | 1.3469 | 3.40 | 2.47, 2.61 | 3.32 | 31.1 | 11.8 | 360.3 | 330.5 |
+RCHIGH
 
-band_high_resistance is met at every corner, by 1.8% at ss_125C_1v71. The clean-clone CI run at e166cde gave the same three figures of band_high_resistance and band_high, and signoff/vco.toml passed there with 561.7 fF of wiring. The rails are as before (3.38 and 2.88 Ohm from the ports to s2 at ss_125C_1v71). Drain, hub to gate pads and bank are given for the worst node, which is out at ss_125C_1v71 and ring1 at the other two corners for the gate pads, and the same on every node for the rest.
+band_high_resistance is met at every corner and crossing, by 3.1% at ss_n40C_1v71, which is now the worst case (8.4% at ss_125C_1v71). The estimate costs 3.4 to 6.1%, against 3.1 to 4.1% on the drawing before, because the hub to the gate pads is longer (the taller pfet row lengthens the input riser and the pfet's top-pad rise, and twelve pfet fingers lengthen its pad bar), and the ring runs at lower gate drive on 1.455 V. The rails are a little higher than before (3.61 and 3.82 Ohm from the ports to s2 at ss_125C_1v71, against 3.38 and 2.88), since the straps are 20 um longer to the last stage. Drain, hub to gate pads and bank are given for the worst node.
+
+The drawing before the re-centring, on VDD as the ring bench ran it (`signoff sim signoff/lahfwd.toml ring --corner C -j 2 --out build/g1/ring_C_final`), gave 1.6172, 1.2218 and 2.1367 GHz with resistance at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89, and 0.915 GHz at ss_125C_1v71 with the ring on 1.455 V in the scratch deck above.
 
 The previous estimate, with the rails and the gates but neither the ring nodes' wiring nor the necks, gave 1.6396, 1.2422 and 2.1618 GHz on the single-cut drawing (`--out build/m/ring_C_A`, and 1.2422 GHz again at ss_125C_1v71 with `--out build/g1/ring_ss_before`). The present estimate on that drawing gave 1.2224 GHz at ss_125C_1v71 (`--out build/g1/ring_ss_cuts1`), so the ring nodes and the necks cost 1.6% there, and the drawing with two cuts on the drain vias reads 0.05% lower (Ring node cuts, attempts).
 
@@ -95,28 +102,30 @@ Every other bench simulates the extraction without any of this resistance.
 
 ## Checks
 
-`signoff run signoff/vco.toml -j 2 --out build/g1/vco_signoff` on the drawing described here:
+`signoff run signoff/vco.toml -j 3 --out /tmp/ring/vco_signoff` (a scratch folder, not kept) on the re-centred drawing at 0ccaf30, with the ring_cell bench's ring on its own 1.50 V source:
 
 | check | result |
 |---|---|
 | drc | pass, KLayout deck and Magic's full rules |
 | lvs | pass |
-| pex | pass, 561.7 fF of wiring (vco.wiring_fF), capacitance only |
-| vco.area_um2 | 4738.6 (113.5 by 41.75 um) |
-| ring_cell_overlap | 15.61, 14.55 and 14.99% at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89, extraction |
+| pex | pass, 915.8 fF of wiring (vco.wiring_fF), capacitance only |
+| vco.area_um2 | 6231.8 (133.3 by 46.75 um) |
+| ring_cell_overlap | 21.92, 19.45 and 20.13% at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89, extraction |
 | faults | band_contact caught by lvs, 30 nets in the layout against 29 in the schematic |
 
-The run ends SIGNOFF PASS. The drawing with single cuts on the ring vias gave 560.3 fF and ring_cell_overlap 15.53, 14.46 and 14.93% (`--out build/m/vco_signoff_A`, SIGNOFF PASS). The strapped drawing with two single-finger pfets gave 567.3 fF and ring_cell_overlap 16.55, 15.58 and 16.30% (build/h/vco_signoff_folder), and the drawing before the straps 538.0 fF, 4625.1 um2 (113.5 by 40.75 um) and 16.32, 15.34 and 16.07%.
+The run ends SIGNOFF PASS. The drawing before the re-centring gave 561.7 fF, 4738.6 um2 (113.5 by 41.75 um) and ring_cell_overlap 15.61, 14.55 and 14.99% with its ring on VDD (`--out build/g1/vco_signoff`). The drawing with single cuts on the ring vias gave 560.3 fF and ring_cell_overlap 15.53, 14.46 and 14.93% (`--out build/m/vco_signoff_A`, SIGNOFF PASS). The strapped drawing with two single-finger pfets gave 567.3 fF and ring_cell_overlap 16.55, 15.58 and 16.30% (build/h/vco_signoff_folder), and the drawing before the straps 538.0 fF, 4625.1 um2 (113.5 by 40.75 um) and 16.32, 15.34 and 16.07%.
 
-The extraction's wiring on the nodes that set the bands, from the same run's netlist, in fF, each node's capacitance to every other net summed, with the single-cut drawing (build/g1/ring_ss_cuts1) and the strapped drawing's two single-finger pfets for comparison:
+The extraction's wiring on the nodes that set the bands, from the same run's netlist, in fF, each node's capacitance to every other net summed, with the drawing before the re-centring (build/g1/vco_signoff), the single-cut drawing (build/g1/ring_ss_cuts1) and the strapped drawing's two single-finger pfets for comparison:
 
-| node | wiring | single cuts | two pfets |
-|---|---|---|---|
-| ring1, ring2 | 38.5, 38.6 | 38.1, 38.2 | 39.4, 39.6 |
-| out (with the ring track) | 44.7 | 44.2 | 46.6 |
-| sw3, sw2, sw1, sw0 (first stage) | 17.5, 11.0, 7.7, 6.4 | 17.5, 11.0, 7.7, 6.4 | 17.5, 11.0, 7.7, 6.4 |
-| up, down (first stage) | 23.5, 16.7 | 23.3, 16.6 | 24.0, 16.6 |
-| pbias | 71.0 | 71.0 | 71.3 |
+| node | re-centred | before | single cuts | two pfets |
+|---|---|---|---|---|
+| ring1, ring2 | 54.3, 54.3 | 38.5, 38.6 | 38.1, 38.2 | 39.4, 39.6 |
+| out (with the ring track) | 62.0 | 44.7 | 44.2 | 46.6 |
+| sw3, sw2, sw1, sw0 (first stage) | 20.6, 12.6, 8.3, 6.7 | 17.5, 11.0, 7.7, 6.4 | 17.5, 11.0, 7.7, 6.4 | 17.5, 11.0, 7.7, 6.4 |
+| up, down (first stage) | 68.4, 25.9 | 23.5, 16.7 | 23.3, 16.6 | 24.0, 16.6 |
+| pbias | 138.6 | 71.0 | 71.0 | 71.3 |
+
+On ring1 the re-centred drawing adds 15.8 fF: 4.7 fF to its own stage's up node from the twelve-finger pfet's strips and bars, 3.8 fF to the supplies, 4.0 fF to its switch nodes from the wider units, and the rest spread over the next stage's pfet and the other ring nodes. The starving pfet's 34 fingers and the bias capacitor's riser give pbias its 138.6 fF.
 
 The schematic estimated 5 fF on a ring node and 1 to 3 fF on a switch node. A switch node's wiring includes its bottom plate, and in band 0 every switch node is held to its stage output, so all of it loads the ring node there. The coupling from a ring node to its own switch nodes (0.9 to 1.3 fF a unit) adds to the bank in the bands that use it.
 
@@ -261,9 +270,13 @@ The script draws each ring via as a row of cuts (`ring_cuts` by class), the seco
 
 ## Planted fault
 
-`tests/faults/band_contact.patch` leaves out the via between the drain of the second stage's band 0 switch and its track. The [[fault]] entry in signoff/vco.toml applies it to a copy, runs `make layout` there and expects lvs to fail. On the first drawing, by hand in a copy, LVS gave FAIL with 30 nets in the layout against 29 in the schematic, the switch's drain and the rest of its node left unmatched. The patch was made again for the straps' script, since the drop procedure it edits changed, and again for attempt A's, whose new lines above it moved its context. It applies to the script with two-cut ring vias 25 lines lower, since the drop procedure is unchanged, and the run under Checks reported the fault caught by lvs.
+`tests/faults/band_contact.patch` leaves out the via between the drain of the second stage's band 0 switch and its track. The [[fault]] entry in signoff/vco.toml applies it to a copy, runs `make layout` there and expects lvs to fail. On the first drawing, by hand in a copy, LVS gave FAIL with 30 nets in the layout against 29 in the schematic, the switch's drain and the rest of its node left unmatched. The patch was made again for the straps' script, since the drop procedure it edits changed, and again for attempt A's, whose new lines above it moved its context. It applied to the script with two-cut ring vias 25 lines lower, since the drop procedure was unchanged. The re-centred script adds a strip helper and a multi-strip tap above the drop procedure, so the patch's hunk was moved 38 lines down, its lines unchanged, and the run under Checks reported the fault caught by lvs (30 nets in the layout against 29, the second stage's switch nodes unmatched).
 
 ## Runs on the whole IP, and what was not run
+
+The re-centred drawing (0ccaf30) has been run through the vco sign-off (Checks) and the scratch decks of doc/notes/ring.md with the ring on its own 1.455 to 1.545 V source, at the three corners and four crossings. No bench of signoff/lahfwd.toml has run on it with the regulator, since the regulator and the new vcobuf are not in the IP yet, and no bench of the IP with the ring on VDD was run for it either. On VDD the re-centred ring runs above the band plan and misses band_low: band 15 at 0.40 VDD gave 1.099 GHz at ff_n40C_1v89 on 1.89 V in the same scratch deck.
+
+The paragraph below is about the drawing before the re-centring.
 
 `.ci/run` on a clean clone at cd39ff3 ran every bench of signoff/lahfwd.toml at the three corners on the drawing with the four-finger pfet and single ring vias, and every row met before is still met there (README, Results). The drawing with two-cut ring vias has been run through the ring bench at the three corners and the four crossings and through the vco sign-off only. The other benches that hold the ring (pump, loop, jitter, model) have not run on it, and its ring nodes carry 0.5 fF more each. The loop bench had also run on its own at tt_027C_1v80 on this drawing (`--out build/me/loop_tt2`) and at ss_125C_1v71 on the strapped drawing with two single-finger pfets (`--out build/me/loop_ss`), both meeting every loop row. The ring and pump benches ran at the four crossings on both drawings (doc/notes/crossings.md).
 

@@ -1,6 +1,6 @@
 # Ring oscillator design notes
 
-The ring is three current-starved inverters with a 4-bit binary bank of unit MIM capacitors (2.4 by 2 um) on every stage, switched to vss by nfets of 0.65 um a unit. The ring is drawn in Magic, and every bench simulates its extraction (doc/notes/layout.md), whose wiring takes the place of the fixed MIM that the schematic had before. Each stage has a switching pair (the pfet at minimum length, the nfet at 0.3 um for its flicker, doc/notes/jitter.md), an nfet leg driven by vctrl, an always-on nfet leg with its gate at vdd, and a pfet that mirrors both legs through a quarter-size bias branch. The starving devices are 0.5 um long to keep flicker down. An off switch node is held to its stage output by a minimum pfet whose gate is the band bit (see Band switch hold).
+The ring is three current-starved inverters with a 4-bit binary bank of unit MIM capacitors (3.6 by 2 um) on every stage, switched to vss by nfets of 0.65 um a unit. The ring is drawn in Magic, and every bench simulates its extraction (doc/notes/layout.md), whose wiring takes the place of the fixed MIM that the schematic had before. Each stage has a switching pair (the pfet at minimum length, the nfet at 0.3 um for its flicker, doc/notes/jitter.md), an nfet leg driven by vctrl, an always-on nfet leg with its gate at the cell's vdd, and a pfet that mirrors both legs through a small bias branch. The whole cell runs from the regulator's vreg through its vdd port (see Re-centring for the regulator). The starving devices are 0.5 um long to keep flicker down. An off switch node is held to its stage output by a minimum pfet whose gate is the band bit (see Band switch hold).
 
 | port | use |
 |---|---|
@@ -8,13 +8,132 @@ The ring is three current-starved inverters with a 4-bit binary bank of unit MIM
 | band3 to band0 | bank code, 0 is the fastest band |
 | out | third ring node, to vcobuf |
 
-The always-on legs keep the ring running with vctrl at ground, and because they follow the process as the control leg does, Kvco/f stays between 0.82 and 0.91 per volt in the lock band at every corner. That is the range that the pump trim was built for. Their gates at vdd make the supply push the ring harder than vctrl tunes it, so the project row ring_supply is missed (see below).
+The always-on legs keep the ring running with vctrl at ground, and because they follow the process as the control leg does, Kvco/f stays between 0.63 and 0.81 per volt in the lock band at the three corners. Before the regulator their gates at VDD made the supply push the ring harder than vctrl tunes it, so the project row ring_supply was missed. The ring's supply is now vreg, and the row is read on the bench that carries the regulator.
 
-## Results
+## Re-centring for the regulator
+
+The whole vco cell now runs from the regulator through its vdd port, at 1.50 V by design and 1.455 to 1.545 V over corners and crossings (row vreg_level). vctrl stays a share of the outer VDD, 0.40 to 0.60 VDD in lock, because the pump and the preset run on VDD, and the band bits still come from the logic on VDD and drive gates only. The always-on legs keep their gates on the cell's vdd port, which is now vreg. The drawing before the re-centring ran band 0 at 0.60 VDD at 1.005 GHz at ss_125C_1v71 with the ring on 1.50 V, against 1.272 GHz on 1.71 V, so the ring had to be made about 35% faster there, and faster still at the cold crossing below.
+
+The worst case for band_high on the regulated level is not ss_125C_1v71 but the cold crossing ss_n40C_1v71. There the drawing before gave 0.821 GHz on 1.455 V (0.799 GHz with the resistance estimate) against 1.336 GHz on 1.71 V, because little gate drive is left above the cold, slow thresholds at 1.455 V. The band bank had room to spare at the other end: band 15 at 0.40 VDD ran at only 0.450 GHz at ff_n40C_1v89 on 1.545 V.
+
+| device | before | now | reason |
+|---|---|---|---|
+| xmps, starving pfet | 90/0.5 um, 18 fingers | 340/0.5 um, 34 fingers of 10 um | the rising edge limits band 0 at 1.455 V, cold and slow |
+| xmp, switching pfet | 10/0.15 um, 4 fingers | 30/0.15 um, 12 fingers | the same edge |
+| xmn, switching nfet | 10/0.3 um, 2 fingers | 15/0.3 um, 3 fingers | the falling edge, still at 0.3 um for its flicker |
+| xmnc, control leg | 25/0.5 um | 71.5/0.5 um, 11 fingers of 6.5 um | gain |
+| xmna, always-on leg | 5.6/0.5 um | 10/0.5 um, 2 fingers | floor, a smaller share than before for Kvco/f |
+| xmbp, bias pfet | 22.5/0.5 um | 20/0.5 um, 2 fingers of 10 um | the branch draws DC current, so it is not grown |
+| xmbc, xmba, bias nfets | 6.25/0.5, 1.4/0.5 um | 6.5/0.5, 1.12/0.5 um | a tenth of the stage's legs |
+| band unit | 2.4 by 2 um | 3.6 by 2 um | band 15 below 0.8 GHz at ff_n40C_1v89 on 1.545 V |
+
+The switches, holds and bias capacitor are as before. The bias pfet at 0.5 um is about a fifth as strong as an nfet of its size, so pbias sits 0.07 to 0.36 V above vss (a dc operating point of the branch alone at each corner, vctrl from 0 to 0.60 VDD) and the starving pfets run close to full gate drive. pbias still falls as vctrl rises, which adds to the gain at the low end of the window, and at ff_n40C_1v89 it reaches 0.09 V at 0.60 VDD, where the pfets can give no more and the tuning flattens.
+
+### Runs
+
+Every figure in this section is extracted. The ring was drawn for each set of sizes, checked by LVS with `signoff extract signoff/vco.toml vco`, and run on that netlist in scratch decks made from the ring bench's tuning deck: the ring on a source of its own at 1.455, 1.50 or 1.545 V, vcobuf on its schematic on VDD with 18 and 15 fF on its outputs, vctrl and the band bits from VDD through 1 kOhm, one ngspice thread a run, 50 steps a period at most and five or more periods after 1.5 ns. vcobuf's own first stage moves to vreg with the regulator, which these decks do not have. band_high_resistance is `lahfwd.ring.with_resistance` on the same netlist with the drawing's own wiring table and the kit's figures of the corner. The ring bench still feeds the ring from VDD until the regulator joins it, and was not run for these figures. The decks and their folders were in scratch space and were not kept.
+
+The figures of the drawing at 0ccaf30, at each corner and crossing, with the regulator level that is worst for each row (band_high and band_high_resistance on 1.455 V, band_low and the greatest current on 1.545 V, overlap and floor the least over the three levels):
+
+| corner | band_low, f_low_ghz at 1.545 V | band_high, f_high_ghz at 1.455 V | band_high_resistance at 1.455 V | band_overlap, least over 1.455 to 1.545 V (%) | ring_floor, least | lock band at 1.50 V | Kvco (MHz/V), Kvco/f (1/V) at 1.50 V | current at 1.50 V, lock band (mA) | greatest current at 1.545 V (mA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 0.5355 | 1.5937 | 1.5155 | 21.84 | 0.680 | 4 | 898, 0.784 | 1.291 | 1.594 |
+| ss_125C_1v71 | 0.4221 | 1.3862 | 1.3012 | 19.42 | 0.670 | 2 | 941, 0.814 | 1.138 | 1.426 |
+| ff_n40C_1v89 | 0.7117 | 1.8540 | 1.7842 | 19.71 | 0.694 | 7 | 747, 0.627 | 1.470 | 1.795 |
+| ss_n40C_1v71 | 0.3902 | 1.3050 | 1.2372 | 25.38 | 0.772 | 1 | 1433, 1.245 | 1.001 | 1.328 |
+| ff_125C_1v71 | 0.7077 | 1.7918 | 1.7164 | 14.80 | 0.679 | 7 | 808, 0.685 | 1.465 | 1.785 |
+| ss_125C_1v71_rc_low | 0.5277 | 1.3944 | 1.3469 | 20.95 | 0.677 | 2 | 936, 0.779 | 1.128 | 1.414 |
+| ff_n40C_1v89_rc_high | 0.5677 | 1.8439 | 1.7180 | 16.81 | 0.691 | 5 | 747, 0.633 | 1.475 | 1.802 |
+
+Every band row holds at every corner and crossing: band_high_resistance by 3.1% at ss_n40C_1v71 and by 8.4% at ss_125C_1v71, band_low by 11.0% at ff_n40C_1v89 and 11.5% at ff_125C_1v71, band_overlap by 14.80% against 3% (bands 1 and 2 everywhere) and ring_floor at 0.670 against 0.6. ring_cell_overlap (signoff/vco.toml, the ring alone on its own 1.50 V source) is 21.92, 19.45 and 20.13% at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 (`signoff run signoff/vco.toml`, doc/notes/layout.md, Checks) and 25.68, 15.12, 21.18 and 17.36% at ss_n40C_1v71, ff_125C_1v71, ss_125C_1v71_rc_low and ff_n40C_1v89_rc_high (`signoff sim` of a scratch configuration that includes signoff/vco.toml and adds the four crossing corners, one run each).
+
+Kvco is taken at 0.45 and 0.55 VDD in the band that holds 1.2 GHz with its middle nearest, as the ring bench does. Kvco/f is 0.63 to 0.81 per volt at the three corners, against 0.73 to 0.80 on the drawing before, 0.63 to 0.78 at three of the crossings and 1.25 at ss_n40C_1v71, where the control leg starts from near its cold threshold. The ring draws 1.00 to 1.48 mA from vreg in the lock band on 1.50 V, and at most 1.80 mA (band 0 at 0.60 VDD on 1.545 V at ff_n40C_1v89 and ff_n40C_1v89_rc_high), inside the regulator's 2.0 mA. The least is 0.67 mA (band 15 at 0.40 VDD, ss_n40C_1v71 on 1.455 V) and 0.655 mA with vctrl at 0, a little under the regulator's 0.7 mA.
+
+The band tables at the three corners with the ring on 1.50 V, in GHz:
+
+| band | 0 V | 0.40 VDD | 0.50 VDD | 0.60 VDD |
+|---|---|---|---|---|
+| 0 | 1.138 | 1.292 | 1.585 | 1.709 |
+| 1 | 1.046 | 1.190 | 1.473 | 1.592 |
+| 2 | 0.946 | 1.076 | 1.341 | 1.452 |
+| 3 | 0.883 | 1.005 | 1.258 | 1.364 |
+| 4 | 0.802 | 0.911 | 1.146 | 1.244 |
+| 5 | 0.750 | 0.853 | 1.077 | 1.171 |
+| 6 | 0.698 | 0.793 | 1.004 | 1.092 |
+| 7 | 0.662 | 0.752 | 0.954 | 1.039 |
+| 8 | 0.618 | 0.701 | 0.891 | 0.971 |
+| 9 | 0.585 | 0.664 | 0.846 | 0.923 |
+| 10 | 0.551 | 0.625 | 0.797 | 0.870 |
+| 11 | 0.527 | 0.598 | 0.764 | 0.834 |
+| 12 | 0.500 | 0.566 | 0.724 | 0.791 |
+| 13 | 0.478 | 0.542 | 0.694 | 0.759 |
+| 14 | 0.456 | 0.517 | 0.663 | 0.724 |
+| 15 | 0.440 | 0.499 | 0.640 | 0.699 |
+
+ss_125C_1v71:
+
+| band | 0 V | 0.40 VDD | 0.50 VDD | 0.60 VDD |
+|---|---|---|---|---|
+| 0 | 0.988 | 1.137 | 1.359 | 1.470 |
+| 1 | 0.911 | 1.056 | 1.280 | 1.391 |
+| 2 | 0.813 | 0.943 | 1.156 | 1.263 |
+| 3 | 0.754 | 0.877 | 1.085 | 1.189 |
+| 4 | 0.672 | 0.779 | 0.970 | 1.067 |
+| 5 | 0.626 | 0.727 | 0.911 | 1.004 |
+| 6 | 0.576 | 0.667 | 0.839 | 0.927 |
+| 7 | 0.542 | 0.629 | 0.794 | 0.878 |
+| 8 | 0.500 | 0.578 | 0.732 | 0.810 |
+| 9 | 0.472 | 0.546 | 0.693 | 0.768 |
+| 10 | 0.441 | 0.509 | 0.648 | 0.719 |
+| 11 | 0.420 | 0.485 | 0.618 | 0.687 |
+| 12 | 0.395 | 0.456 | 0.581 | 0.646 |
+| 13 | 0.377 | 0.435 | 0.555 | 0.618 |
+| 14 | 0.358 | 0.412 | 0.527 | 0.587 |
+| 15 | 0.345 | 0.396 | 0.508 | 0.565 |
+
+ff_n40C_1v89:
+
+| band | 0 V | 0.40 VDD | 0.50 VDD | 0.60 VDD |
+|---|---|---|---|---|
+| 0 | 1.364 | 1.546 | 1.887 | 2.005 |
+| 1 | 1.263 | 1.434 | 1.758 | 1.871 |
+| 2 | 1.157 | 1.313 | 1.616 | 1.721 |
+| 3 | 1.089 | 1.236 | 1.526 | 1.626 |
+| 4 | 0.999 | 1.134 | 1.405 | 1.498 |
+| 5 | 0.941 | 1.069 | 1.327 | 1.417 |
+| 6 | 0.884 | 1.003 | 1.248 | 1.332 |
+| 7 | 0.843 | 0.957 | 1.192 | 1.273 |
+| 8 | 0.792 | 0.899 | 1.123 | 1.200 |
+| 9 | 0.754 | 0.856 | 1.070 | 1.144 |
+| 10 | 0.713 | 0.809 | 1.013 | 1.084 |
+| 11 | 0.685 | 0.778 | 0.975 | 1.043 |
+| 12 | 0.653 | 0.741 | 0.929 | 0.995 |
+| 13 | 0.627 | 0.712 | 0.893 | 0.956 |
+| 14 | 0.600 | 0.681 | 0.856 | 0.917 |
+| 15 | 0.581 | 0.659 | 0.829 | 0.888 |
+
+### Pump trim
+
+The count difference that the logic takes, dcount = 128 (f(0.60 VDD) - f(0.40 VDD)) / (N 50 MHz), was worked out from the same tables for N = 16 to 24 in the band whose f(0.50 VDD) is nearest N x 50 MHz, on all three regulator levels: 33.3 to 40.6 at the three corners and 29.8 to 45.8 with the crossings (29.1 to 52.8 over every band whose window holds the target). All of it lies inside the table's 15 to 61, so the table (`rtl/trim_table.py`) did not change, and the codes picked are 1 and 2 at the corners and 0 to 3 with the crossings. The trimmed bandwidth was estimated from the same tables with the code that the table gives for each dcount, Icp = (4 + code) x 5 uA x VDD / 1.8, the slope at the lock point of a cubic fitted through the five vctrl points of the band, and the exact crossover of `rtl/trim_table.py` with the nominal R1, C1 and C2. It gives 1.04 to 1.64 MHz at tt_027C_1v80, 1.23 to 1.83 MHz at ss_125C_1v71 and 0.97 to 2.23 MHz at ff_n40C_1v89, and 1.75 to 2.27 MHz at ss_n40C_1v71, 1.14 to 1.80 MHz at ff_125C_1v71, 1.33 to 1.86 MHz at ss_125C_1v71_rc_low and 0.84 to 1.68 MHz at ff_n40C_1v89_rc_high, so the 1.0 to 2.1 MHz window is missed at ff_n40C_1v89 and at two crossings. The same estimate on the drawing before, with its ring on VDD in the same decks (which gave the ring bench's own figures again at tt_027C_1v80: f_low_ghz 0.4787, f_high_ghz 1.6775, overlap 15.61%, Kvco 936 MHz/V), gave 1.47 to 1.85 MHz, where the model bench gave 1.23 to 1.81 MHz.
+
+The cause is the shape of the tuning curve and not the table. On the regulated level the slope from 0.40 to 0.45 VDD in the lock band is 1.45 to 1.82 times the chord that dcount measures at the warm and fast corners, and 0.82 times at ss_n40C_1v71. On the drawing before it was 1.04 to 1.11 times. Two width sweeps on this drawing's extraction at ff_n40C_1v89 on 1.50 V ruled out the two causes we suspected first: a bias pfet three times as wide, so that pbias no longer bottoms out, left the ratio at 1.68, and always-on legs 1.5 times as wide left it at 1.72 (with Kvco/f down to 0.45 per volt and band_low at 0.735 GHz). The cause was not traced further. A different target for the table moves both ends of the spread together, so the table was left as it is. The model bench, which fits the band tables at each corner and reads the bandwidth at the logic's own codes, has not been run on this ring, and its bandwidth rows must be run before the ring is taken into the IP.
+
+### Attempts
+
+Each attempt below is extracted. The width sweeps scaled device widths in the extracted netlist of an earlier drawing, which keeps its wiring, so they read high once the wider devices are drawn.
+
+1. The drawing before, ring on its own source: band 0 at 0.60 VDD gave 0.915 GHz with resistance at ss_125C_1v71 and 0.799 GHz at ss_n40C_1v71 on 1.455 V, band_high missed at both.
+2. Width sweeps on that extraction, band 0 at 0.60 VDD on 1.455 V at ss_n40C_1v71: starving devices and bias twice as wide gave 0.994 GHz, and with the switching pair 1.5 times wider 1.115 GHz. Only the pfet of the pair paid: with the starving devices twice as wide, xmp twice as wide gave 1.200 GHz and xmn twice as wide 0.903 GHz. Low-threshold devices for the pair were not taken, since the kit's pfet_01v8_lvt is binned from 0.35 um and a second implant would redraw every row.
+3. The first redraw (xmps 240 um, xmp 30 um, xmn 15 um, control leg 50 um, always-on leg 11.2 um, bias branch twice as wide, 3.6 um units): 1.142 GHz with resistance at ss_n40C_1v71 (band_high_resistance missed) and 1.92 mA at ff_n40C_1v89. Each ring node carried 53.8 fF of wiring against 38.5 fF, mostly the twelve-finger pfet's bars against the up node (+4.2 fF), the larger bank (+3.9 fF) and the supplies (+4.2 fF), and the bias branch drew 0.5 mA at ff_n40C_1v89 with pbias at 0.09 V, which gave the ring no speed.
+4. The bias branch back near its first widths (xmbp 20 um, so the starving pfet mirrors it 17 times), the starving pfet 340 um and the control leg 68.75 um (committed as 221fc7b): 1.242 GHz with resistance at ss_n40C_1v71, 0.756 GHz for band 15 at ff_n40C_1v89 on 1.545 V, 1.80 mA there, and Kvco/f 0.65 per volt at ss_125C_1v71 on 1.455 V.
+5. Always-on legs at 0.6 and control legs at 1.15 times attempt 4 (width sweep): ring_floor 0.577 at ss_125C_1v71 (missed) and Kvco/f 1.56 per volt at ss_n40C_1v71, outside the 0.33 to 1.33 that the trim table holds. Not drawn.
+6. Always-on legs at 0.8 and control legs at 1.05 times attempt 4, the drawing now (0ccaf30).
+
+## Results before the regulator
 
 The drawn ring's bands, and band 0 with the estimated resistance of its supply straps, ring node wiring and switching gates (project row band_high_resistance), are in doc/notes/layout.md.
 
-The figures below come from `signoff sim signoff/lahfwd.toml ring --corner C -j 2`, one run at each corner, each at wire_scale = 1 and 2, on the schematic of 8ef7642 (2.5 um units, a fixed unit on every stage, switches of 1 um a unit) with junction areas and estimated wire loads, with the band switch hold in place. The drawn ring's figures are in doc/notes/layout.md. Kvco, Kvdd and the period drift are taken in the band that holds 1.2 GHz, at 0.50 VDD, and the power is that of the ring alone there.
+These figures are those of the ring on VDD, before the re-centring. They come from `signoff sim signoff/lahfwd.toml ring --corner C -j 2`, one run at each corner, each at wire_scale = 1 and 2, on the schematic of 8ef7642 (2.5 um units, a fixed unit on every stage, switches of 1 um a unit) with junction areas and estimated wire loads, with the band switch hold in place. The drawn ring's figures are in doc/notes/layout.md. Kvco, Kvdd and the period drift are taken in the band that holds 1.2 GHz, at 0.50 VDD, and the power is that of the ring alone there.
 
 | corner | wire_scale | f_low_ghz | f_high_ghz | overlap_min_pct | floor_ratio | lock band | Kvco (MHz/V) | Kvco/f (1/V) | Kvdd (MHz/V) | supply_ratio | ring power (mW) | period_drift_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
