@@ -116,7 +116,7 @@ ff_n40C_1v89:
 
 The count difference that the logic takes, dcount = 128 (f(0.60 VDD) - f(0.40 VDD)) / (N 50 MHz), was worked out from the same tables for N = 16 to 24 in the band whose f(0.50 VDD) is nearest N x 50 MHz, on all three regulator levels: 33.3 to 40.6 at the three corners and 29.8 to 45.8 with the crossings (29.1 to 52.8 over every band whose window holds the target). All of it lies inside the table's 15 to 61, so the table (`rtl/trim_table.py`) did not change, and the codes picked are 1 and 2 at the corners and 0 to 3 with the crossings. The trimmed bandwidth was estimated from the same tables with the code that the table gives for each dcount, Icp = (4 + code) x 5 uA x VDD / 1.8, the slope at the lock point of a cubic fitted through the five vctrl points of the band, and the exact crossover of `rtl/trim_table.py` with the nominal R1, C1 and C2. It gives 1.04 to 1.64 MHz at tt_027C_1v80, 1.23 to 1.83 MHz at ss_125C_1v71 and 0.97 to 2.23 MHz at ff_n40C_1v89, and 1.75 to 2.27 MHz at ss_n40C_1v71, 1.14 to 1.80 MHz at ff_125C_1v71, 1.33 to 1.86 MHz at ss_125C_1v71_rc_low and 0.84 to 1.68 MHz at ff_n40C_1v89_rc_high, so the 1.0 to 2.1 MHz window is missed at ff_n40C_1v89 and at two crossings. The same estimate on the drawing before, with its ring on VDD in the same decks (which gave the ring bench's own figures again at tt_027C_1v80: f_low_ghz 0.4787, f_high_ghz 1.6775, overlap 15.61%, Kvco 936 MHz/V), gave 1.47 to 1.85 MHz, where the model bench gave 1.23 to 1.81 MHz.
 
-The cause is the shape of the tuning curve and not the table. On the regulated level the slope from 0.40 to 0.45 VDD in the lock band is 1.45 to 1.82 times the chord that dcount measures at the warm and fast corners, and 0.82 times at ss_n40C_1v71. On the drawing before it was 1.04 to 1.11 times. Two width sweeps on this drawing's extraction at ff_n40C_1v89 on 1.50 V ruled out the two causes we suspected first: a bias pfet three times as wide, so that pbias no longer bottoms out, left the ratio at 1.68, and always-on legs 1.5 times as wide left it at 1.72 (with Kvco/f down to 0.45 per volt and band_low at 0.735 GHz). The cause was not traced further. A different target for the table moves both ends of the spread together, so the table was left as it is. The model bench, which fits the band tables at each corner and reads the bandwidth at the logic's own codes, has not been run on this ring, and its bandwidth rows must be run before the ring is taken into the IP.
+The cause is the shape of the tuning curve and not the table. On the regulated level the slope from 0.40 to 0.45 VDD in the lock band is 1.45 to 1.82 times the chord that dcount measures at the warm and fast corners, and 0.82 times at ss_n40C_1v71. On the drawing before it was 1.04 to 1.11 times. Two width sweeps on this drawing's extraction at ff_n40C_1v89 on 1.50 V ruled out the two causes we suspected first: a bias pfet three times as wide, so that pbias no longer bottoms out, left the ratio at 1.68, and always-on legs 1.5 times as wide left it at 1.72 (with Kvco/f down to 0.45 per volt and band_low at 0.735 GHz). A switching nfet or a switching pfet 1.5 times as wide left it at 1.68 and 1.75. The cause was not traced further. A different target for the table moves both ends of the spread together, so the table was left as it is. The model bench, which fits the band tables at each corner and reads the bandwidth at the logic's own codes, has not been run on this ring, and its bandwidth rows must be run before the ring is taken into the IP.
 
 ### Attempts
 
