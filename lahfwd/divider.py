@@ -6,6 +6,7 @@ from lahfwd import measure, spice
 
 CLOCK_OHMS = 50
 SOURCE_OHMS = 1e3
+VREG_LEVEL = 1.50              # the regulator's design level, which feeds vcobuf's first stage here
 EDGE_SHARE = 1 / 6             # ring edges are a large part of its period
 SAMPLES = 10                   # largest time step of a counting run, per input period
 FINE_SAMPLES = 40              # the same for runs that time edges
@@ -32,6 +33,12 @@ OUTPUT_GATE_INPUT = "15f"
 # detector, idle in reset, doubled the run time.
 DETECTOR_INPUT = "5f"
 
+# CLOCK EDGES AT THE DIVIDER'S PINS
+EDGE_PERIODS = 12
+EDGE_START = 6                 # periods from the start of the run
+EDGE_STEP = 1e-12
+EDGE_LOW, EDGE_HIGH = 0.1, 0.9 # of VDD
+
 RIPPLE = 20e-3
 RIPPLE_FREQUENCY = 1e6
 RIPPLE_STOP = 0.5 / RIPPLE_FREQUENCY + 30e-9   # crest to trough
@@ -50,14 +57,23 @@ def source(node, level):
     return [f"v{node} {node}_drive 0 {{{level}*vdd}}", f"r{node} {node}_drive {node} {SOURCE_OHMS:g}"]
 
 
+def buffer_supply():
+    """vcobuf's first stage from its own source at the regulator's design level, since this bench runs no ring."""
+    return [f".param vreg_level={VREG_LEVEL}", "vreg vreg 0 {vreg_level}"]
+
+
 def clock():
-    """A ring-like clock of the period parameter through 50 Ohm into vcobuf, which runs from the quiet supply."""
+    """A ring-like clock of the period parameter through 50 Ohm into vcobuf, which runs from the quiet supply.
+
+    The clock swings to the regulator's level, as the ring does.
+    """
     edge = f"{{{EDGE_SHARE:.6f}*period}}"
     width = f"{{(0.5-{EDGE_SHARE:.6f})*period}}"
     return [
-        f"vclock clock_drive 0 pulse(0 {{vdd}} 0 {edge} {edge} {width} {{period}})",
+        *buffer_supply(),
+        f"vclock clock_drive 0 pulse(0 {{vreg_level}} 0 {edge} {edge} {width} {{period}})",
         f"rclock clock_drive clock_in {CLOCK_OHMS}",
-        "xbuf vdd 0 clock_in ck ckout vcobuf",
+        "xbuf vdd vreg 0 clock_in ck ckout vcobuf",
         f"cgate ckout 0 {OUTPUT_GATE_INPUT}",
     ]
 
@@ -197,6 +213,66 @@ def wrong_ratios(corner, frequency, name="ratios"):
     results, short = ratio_results(corner, [(*pair, frequency) for pair in RATIOS], name)
     wrong = sorted(ratio(*pair) for pair, periods in results.items() if periods)
     return wrong, {ratio(*pair): reason for pair, reason in short.items()}
+
+
+# CLOCK EDGES
+
+def edge_deck(corner):
+    """The retimed chain at the locked rate, N = 24, on a fine time step, so that ck's edges can be timed at the
+    prescaler's and retiming flop's clock pins with their own loads."""
+    period = 1 / LOCKED_FREQUENCY
+    lines = [corner.preamble("clock edges")]
+    lines += [f".param period={period:.6e}", "vdd vdd 0 {vdd}"]
+    lines += static_inputs(*LOCKED_RATIO) + chain("vdd", "retimed")
+    lines += [
+        ".control",
+        "save v(ck)",
+        f"tran {EDGE_STEP:.4e} {EDGE_PERIODS * period:.6e} 0 {EDGE_STEP:.4e} uic",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata edges.txt v(ck)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def edge_times(time, value, vdd, start):
+    """(rise times, fall times) in s of every edge after start, from EDGE_LOW to EDGE_HIGH of vdd and back.
+
+    An edge that leaves one level and comes back before it reaches the other
+    fails, since it is not a rail-to-rail edge.
+    """
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise measure.MeasureError(f"vdd must be positive, not {vdd!r}")
+    time, value = measure._trace(time, value)
+    inside = time >= start
+    time, value = time[inside], value[inside]
+    found = []
+    for direction, first, second in (("rise", EDGE_LOW, EDGE_HIGH), ("fall", EDGE_HIGH, EDGE_LOW)):
+        starts = measure.crossings(time, value, first * vdd, direction)
+        ends = measure.crossings(time, value, second * vdd, direction)
+        if starts.size < 3:
+            raise measure.MeasureError(f"ck gave {starts.size} {direction} edges after {start * 1e9:g} ns, not three")
+        place = np.searchsorted(ends, starts)
+        if np.any(place >= ends.size):
+            starts = starts[place < ends.size]
+            place = place[place < ends.size]
+        durations = ends[place] - starts
+        following = np.append(starts[1:], np.inf)
+        if np.any(ends[place] > following):
+            raise measure.MeasureError(f"a ck {direction} edge turned back before it reached the far level")
+        found.append(durations)
+    return tuple(found)
+
+
+def clock_edges(corner, name="edges"):
+    """(slowest rise, slowest fall) in s of ck at the divider's clock pins at the locked rate."""
+    spice.run(edge_deck(corner), corner.folder, name, timeout=TIMEOUT)
+    table = spice.read_table(corner.folder / "edges.txt", ["v(ck)"])
+    rises, falls = edge_times(table["time"], table["v(ck)"], corner.vdd, EDGE_START / LOCKED_FREQUENCY)
+    return float(np.max(rises)), float(np.max(falls))
 
 
 # HIGHEST FREQUENCY

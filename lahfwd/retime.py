@@ -1,6 +1,6 @@
 import numpy as np
 
-from lahfwd import measure, spice
+from lahfwd import divider, measure, spice
 
 CLOCK_OHMS = 50
 SOURCE_OHMS = 1e3
@@ -29,9 +29,10 @@ def window_deck(corner, period):
     lines = [corner.preamble("retiming window")]
     lines += [
         "vdd vdd 0 {vdd}",
-        f"vclock clock_drive 0 pulse(0 {{vdd}} {period - 20e-12:.5e} 40p 40p {period / 2 - 40e-12:.5e} {period:.5e})",
+        *divider.buffer_supply(),
+        f"vclock clock_drive 0 pulse(0 {{vreg_level}} {period - 20e-12:.5e} 40p 40p {period / 2 - 40e-12:.5e} {period:.5e})",
         f"rclock clock_drive clock_in {CLOCK_OHMS}",
-        "xbuf vdd 0 clock_in ck ckout vcobuf",
+        "xbuf vdd vreg 0 clock_in ck ckout vcobuf",
         "xpresc vdd 0 ck 0 prescaled presc",
         "cprescaled prescaled 0 5f",
         "cckout ckout 0 5f",

@@ -26,6 +26,14 @@ TARGET = (0.8e9, 1.2e9)
 
 # Each supply level of a step run is measured from this long after the step.
 SUPPLY_SETTLE = 3e-9
+SIGNALS = ["v(ck)", "i(vring)", "v(vreg)"]
+
+# SUPPLY RIPPLE
+RIPPLE_FREQUENCIES = (0.3e6, 1e6, 2e6, 5e6, 10e6, 20e6, 50e6)
+TONE_PERIODS = 2
+TONE_LEAD = 10e-9            # the ring's start before the tone's first whole period is read
+TONE_TAIL = 5e-9             # a few ring periods past the last whole period of the tone
+TONE_SECONDS = 120           # longest tone run the bench takes on
 # Period drift windows after the ring starts at t = 0
 DRIFT_EARLY = (20e-9, 40e-9)
 DRIFT_LATE = (110e-9, 130e-9)
@@ -36,11 +44,24 @@ class Run(NamedTuple):
     share: float                # vctrl as a share of the corner's VDD
     stop: float = None
     step: float = None
-    supply_step: float = 0.0    # volts down at a third of the run, and as much above VDD from two thirds
+    supply_step: float = 0.0    # outer supply, volts down at a third of the run, and as much above VDD from two thirds
+    vreg_step: float = 0.0      # the same at the ring's own supply alone, through the 0 V source after the regulator
+    tone: float = 0.0           # volts of sine on the outer supply from t = 0
+    tone_hz: float = 1e6
 
 
 def source(node, volts):
     return [f"v{node} {node}_drive 0 {volts}", f"r{node} {node}_drive {node} {SOURCE_OHMS:g}"]
+
+
+def regulator(enable):
+    """The regulator as the IP wires it, fed from vdd, with its enable high through the control source impedance."""
+    return [
+        "xvreg vdd 0 {0} vreg pgood vreg".format(enable),
+        "cw_vreg vreg 0 {wire_scale*20f}",
+        "cpgood pgood 0 2f",
+        *source(enable, "{vdd}"),
+    ]
 
 
 def bits(prefix, value, width):
@@ -50,30 +71,37 @@ def bits(prefix, value, width):
 # TUNING RUNS
 
 def deck(corner, runs, stop=RUN, hold_node=True, netlist=None):
-    """One ngspice session: the ring and its buffer, one transient for each run.
+    """One ngspice session: the regulator, the ring and its buffer, one transient for each run.
 
-    A run is (band, vctrl share of VDD) or a Run. vctrl stays a share of the
-    corner's VDD in a supply step run, so the step leaves it put. netlist
-    replaces the cells that signoff hands over.
+    A run is (band, vctrl share of VDD) or a Run. The regulator, the ring and
+    vcobuf's first stage are wired as in the IP, with a 0 V source between
+    the regulator's output and the ring's supply port that meters the ring
+    and can step its supply alone. vctrl stays a share of the corner's VDD in
+    a supply step or tone run, so the supply leaves it put. netlist replaces
+    the cells that signoff hands over.
     """
     sources = source("vctrl", "{ring_vctrl*vdd}")
     for bit in range(4):
         sources += source(f"band{bit}", f"{{ring_band{bit}*ring_supply}}")
+    sources += source("en", "{ring_supply}")
 
     # alterparam with reset, because an XSPICE stand-in keeps its state across runs otherwise
     control = []
     for index, run in enumerate(Run(*item) for item in runs):
         for bit, level in bits("band", run.band, 4).items():
             control.append(f"alterparam ring_{bit} = {level}")
-        at = (run.stop or stop) / 3 if run.supply_step else 1
+        at = (run.stop or stop) / 3 if run.supply_step or run.vreg_step else 1
         control += [
             f"alterparam ring_vctrl = {run.share}",
             f"alterparam ring_step = {run.supply_step:.6g}",
+            f"alterparam ring_vreg_step = {run.vreg_step:.6g}",
             f"alterparam ring_at = {at:.6g}",
+            f"alterparam ring_tone = {run.tone:.6g}",
+            f"alterparam ring_tone_hz = {run.tone_hz:.6g}",
             "reset",
-            "save v(ck) i(vring)",
+            "save " + " ".join(SIGNALS),
             f"tran 10p {run.stop or stop:.6g} 0 {run.step or STEP:.6g}",
-            f"wrdata ring{index}.txt v(ck) i(vring)",
+            f"wrdata ring{index}.txt " + " ".join(SIGNALS),
             "destroy all",
         ]
 
@@ -88,35 +116,41 @@ def deck(corner, runs, stop=RUN, hold_node=True, netlist=None):
 
 
 def measure_runs(corner, runs, name, stop=RUN, hold_node=True, start=START, timeout=1800, netlist=None):
-    """(frequency of ck in Hz, mean ring supply current in A) for each run.
+    """(frequency of ck in Hz, mean ring supply current in A, mean vreg in V) for each run.
 
-    Both are 0 where the ring gives fewer than three edges after start.
+    All three are 0 where the ring gives fewer than three edges after start.
     """
     spice.run(deck(corner, runs, stop, hold_node, netlist), corner.folder, name, timeout=timeout)
-    frequency, current = [], []
+    frequency, current, level = [], [], []
     for index in range(len(runs)):
-        table = spice.read_table(corner.folder / f"ring{index}.txt", ["v(ck)", "i(vring)"])
+        table = spice.read_table(corner.folder / f"ring{index}.txt", SIGNALS)
         started = table["time"] >= start
         edges = measure.crossings(table["time"][started], table["v(ck)"][started], corner.vdd / 2, "rise")
         if edges.size < 3:
             frequency.append(0.0)
             current.append(0.0)
+            level.append(0.0)
             continue
         frequency.append(1 / np.mean(measure.periods(edges)))
-        power = measure.average_power(table["time"], table["i(vring)"], 1.0, edges[0], edges[-1])
-        current.append(power)
-    return np.array(frequency), np.array(current)
+        current.append(measure.average_power(table["time"], table["i(vring)"], 1.0, edges[0], edges[-1]))
+        level.append(measure.mean(table["time"], table["v(vreg)"], edges[0], edges[-1]))
+    return np.array(frequency), np.array(current), np.array(level)
 
 
-def supply_frequencies(corner, band, share, stop, step, supply_step, name, timeout=1800):
-    """(frequency at VDD less supply_step, at VDD plus supply_step) of ck in one transient.
+def supply_frequencies(corner, band, share, stop, step, supply_step, name, timeout=1800, rail="vdd"):
+    """(frequency at the supply less supply_step, at the supply plus supply_step, CPU seconds of the run) of ck.
 
-    The supply steps within the run so that no operating point is needed away
-    from VDD, where it is found more reliably for a running ring.
+    rail "vdd" steps the outer supply, which feeds the regulator and
+    vcobuf's later stages; rail "vreg" steps the ring's own supply alone
+    through the 0 V source after the regulator. The supply steps within the
+    run so that no operating point is needed away from VDD, where it is found
+    more reliably for a running ring.
     """
-    run = Run(band, share, stop, step, supply_step)
-    spice.run(deck(corner, [run]), corner.folder, name, timeout=timeout)
-    table = spice.read_table(corner.folder / "ring0.txt", ["v(ck)", "i(vring)"])
+    if rail not in ("vdd", "vreg"):
+        raise spice.SimulationError(f"a step run steps vdd or vreg, not {rail!r}")
+    run = Run(band, share, stop, step, **{"supply_step" if rail == "vdd" else "vreg_step": supply_step})
+    _, seconds, _ = spice.run(deck(corner, [run]), corner.folder, name, timeout=timeout)
+    table = spice.read_table(corner.folder / "ring0.txt", SIGNALS)
     edges = measure.crossings(table["time"], table["v(ck)"], corner.vdd / 2, "rise")
     found = []
     for begin in (stop / 3, 2 * stop / 3):
@@ -124,14 +158,14 @@ def supply_frequencies(corner, band, share, stop, step, supply_step, name, timeo
         if inside.size < 3:
             raise spice.SimulationError(f"band {band} gave {inside.size} edges after a supply step; the run is too short")
         found.append(1 / np.mean(measure.periods(inside)))
-    return tuple(found)
+    return found[0], found[1], seconds
 
 
 def drift_edges(corner, band, share, step, name, timeout=1800):
     """Rising edges of ck over one run from t = 0 to the end of the late drift window."""
     run = Run(band, share, DRIFT_LATE[1] + 1e-9, step)
     spice.run(deck(corner, [run]), corner.folder, name, timeout=timeout)
-    table = spice.read_table(corner.folder / "ring0.txt", ["v(ck)", "i(vring)"])
+    table = spice.read_table(corner.folder / "ring0.txt", SIGNALS)
     return measure.crossings(table["time"], table["v(ck)"], corner.vdd / 2, "rise")
 
 
@@ -151,9 +185,153 @@ def period_drift(edges, early=DRIFT_EARLY, late=DRIFT_LATE):
     return settle.drift(*means)
 
 
+def tone_edges(corner, band, share, step, amplitude, frequency, name, timeout=1800):
+    """Rising edges of ck over one run with a tone of amplitude volts at frequency on the outer supply from t = 0.
+
+    The run holds TONE_LEAD, TONE_PERIODS whole periods of the tone and TONE_TAIL.
+    """
+    run = Run(band, share, tone_stop(frequency), step, tone=amplitude, tone_hz=frequency)
+    spice.run(deck(corner, [run]), corner.folder, name, timeout=timeout)
+    table = spice.read_table(corner.folder / "ring0.txt", SIGNALS)
+    return measure.crossings(table["time"], table["v(ck)"], corner.vdd / 2, "rise")
+
+
 def frequencies(corner, runs, name, stop=RUN, hold_node=True, timeout=1800):
     """Mean frequency of ck for each (band, vctrl share) run; 0 where the ring gives fewer than three edges."""
     return measure_runs(corner, runs, name, stop, hold_node, timeout=timeout)[0]
+
+
+# REGULATOR RIPPLE
+# The regulator's gain from the outer supply to vreg, with the ring as it draws in the lock band: its mean
+# current as a source and its switched capacitance beside it. A resistor at the mean would add a conductance
+# that the ring does not have.
+
+RIPPLE_TEMPLATE = """{preamble}
+vdd vdd 0 dc {{vdd}} ac 1
+{regulator}
+iring vreg 0 dc {current:.6e}
+cring vreg 0 {capacitance:.6e}
+.control
+op
+let level = v(vreg)
+echo ripple_vreg = $&level
+{sweeps}
+.endc
+.end
+"""
+
+
+def switched_capacitance(current, volts, frequency):
+    """The capacitance C that a ring drawing current at volts and frequency switches, C = I / (V f)."""
+    for name, value in (("current", current), ("supply", volts), ("frequency", frequency)):
+        if not (isinstance(value, (int, float, np.floating)) and math.isfinite(value) and value > 0):
+            raise measure.MeasureError(f"the ring's {name} must be a positive number, not {value!r}")
+    return current / (volts * frequency)
+
+
+def ripple_deck(corner, current, capacitance, points=RIPPLE_FREQUENCIES):
+    """The regulator alone with the ring's load, its op, and one .ac point at each of points."""
+    sweeps = []
+    for index, frequency in enumerate(points):
+        sweeps += [
+            f"ac lin 1 {frequency:.6g} {frequency:.6g}",
+            f"let gain{index} = mag(v(vreg))",
+            f"echo ripple_gain{index} = $&gain{index}",
+        ]
+    return RIPPLE_TEMPLATE.format(
+        preamble=corner.preamble("regulator ripple"),
+        regulator="\n".join(regulator("en")),
+        current=current,
+        capacitance=capacitance,
+        sweeps="\n".join(sweeps),
+    )
+
+
+def ripple_gains(corner, current, capacitance, name, points=RIPPLE_FREQUENCIES, timeout=600):
+    """(vreg at the operating point, |vreg / vdd| at each of points) of the regulator with the ring's load."""
+    log, _, _ = spice.run(ripple_deck(corner, current, capacitance, points), corner.folder, name, timeout=timeout)
+    names = ["ripple_vreg"] + [f"ripple_gain{index}" for index in range(len(points))]
+    found = spice.values(log, names)
+    return found["ripple_vreg"], np.array([found[f"ripple_gain{index}"] for index in range(len(points))])
+
+
+def supply_ripple(gains, kvreg, kvco, points=RIPPLE_FREQUENCIES):
+    """(worst ratio, its frequency) of (d f / d vdd) / Kvco over points, with d f / d vdd = |vreg / vdd| x d f / d vreg.
+
+    The ring's pushing by vreg is taken by magnitude, since either sign moves the output.
+    """
+    gains = np.asarray(gains, dtype=float)
+    points = np.asarray(points, dtype=float)
+    if gains.ndim != 1 or gains.shape != points.shape or gains.size < 1:
+        raise measure.MeasureError("the regulator's gains need one value for each ripple frequency")
+    if not np.all(np.isfinite(gains)) or np.any(gains < 0):
+        raise measure.MeasureError(f"the regulator's gains must be finite magnitudes: {gains}")
+    if not (math.isfinite(kvreg) and math.isfinite(kvco)):
+        raise measure.MeasureError("gains must be finite")
+    if kvco <= 0:
+        raise measure.MeasureError(f"the ring does not tune upwards with vctrl (Kvco {kvco:g} Hz/V)")
+    ratios = gains * abs(kvreg) / kvco
+    worst = int(np.argmax(ratios))
+    return float(ratios[worst]), float(points[worst])
+
+
+def tone_stop(frequency):
+    return TONE_LEAD + TONE_PERIODS / frequency + TONE_TAIL
+
+
+def tone_frequency(worst, seconds_per_second, points=RIPPLE_FREQUENCIES, limit=TONE_SECONDS):
+    """The frequency of the tone run: the worst frequency, or else the lowest of points above it whose run fits limit.
+
+    seconds_per_second is the CPU time of the ring's transient for each
+    simulated second, from a run of the same bench and band.
+    """
+    points = sorted(float(point) for point in points)
+    if worst not in points:
+        raise measure.MeasureError(f"{worst:g} Hz is not one of the ripple frequencies")
+    if not (math.isfinite(seconds_per_second) and seconds_per_second > 0):
+        raise measure.MeasureError(f"the run's cost must be a positive number of seconds, not {seconds_per_second!r}")
+    for point in points[points.index(worst):]:
+        if tone_stop(point) * seconds_per_second <= limit:
+            return point
+    raise measure.MeasureError(f"no ripple frequency from {worst / 1e6:g} MHz up gives a tone run under {limit} s")
+
+
+def tone_modulation(edges, frequency, start=TONE_LEAD, periods=TONE_PERIODS):
+    """Amplitude in Hz of the ring's frequency modulation at frequency, from its rising edges after start.
+
+    Each period between two edges gives the mean frequency at its middle.
+    A least-squares fit of a constant, a slope and a sine and cosine at the
+    tone's frequency to those gives the amplitude, so a slow drift of the
+    ring drops out. The edges must span at least periods whole tone periods.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError("the ring's edges are not a rising list of finite times")
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise measure.MeasureError(f"the tone's frequency must be positive, not {frequency!r}")
+    edges = edges[edges >= start]
+    if edges.size < 8 or (edges[-1] - edges[0]) * frequency < periods * (1 - 1e-6):
+        raise measure.MeasureError(f"{edges.size} edges after {start * 1e9:g} ns span less than {periods} periods of the "
+                                   f"{frequency / 1e6:g} MHz tone")
+    middles = 0.5 * (edges[1:] + edges[:-1])
+    rates = 1 / np.diff(edges)
+    phase = 2 * math.pi * frequency * middles
+    basis = np.column_stack([np.ones_like(middles), middles - middles.mean(), np.cos(phase), np.sin(phase)])
+    fit, _, rank, _ = np.linalg.lstsq(basis, rates, rcond=None)
+    if rank < basis.shape[1]:
+        raise measure.MeasureError("the edges are too few or too regular for a fit at the tone's frequency")
+    return float(math.hypot(fit[2], fit[3]))
+
+
+def tone_ratio(modulation, amplitude, kvco):
+    """The ring's frequency modulation over the tone's amplitude, over Kvco."""
+    if not (math.isfinite(modulation) and modulation >= 0):
+        raise measure.MeasureError(f"the modulation must be a finite magnitude, not {modulation!r}")
+    if not (math.isfinite(amplitude) and amplitude > 0):
+        raise measure.MeasureError(f"the tone's amplitude must be positive, not {amplitude!r}")
+    if not (math.isfinite(kvco) and kvco > 0):
+        raise measure.MeasureError(f"the ring does not tune upwards with vctrl (Kvco {kvco!r} Hz/V)")
+    return modulation / amplitude / kvco
 
 
 # BAND FIGURES

@@ -404,3 +404,50 @@ def test_a_ratio_too_short_to_judge_withholds_the_figure(monkeypatch, capsys):
     monkeypatch.setattr(divider, "wrong_ratios", lambda corner, frequency, name: ([24], {}))
     counted = bench.ratios(None, 0.8e9, figures)
     assert figures == {"wrong_at_800": 1} and 24 not in counted
+
+
+# CLOCK EDGES AND THE BUFFER'S SUPPLY
+
+def trapezoid(rise, fall, period=1 / 1.2e9, periods=12, vdd=1.8, step=1e-12):
+    """A clock from 0 to vdd with linear edges of rise and fall from rail to rail, rising at every period."""
+    time = np.arange(0, periods * period, step)
+    phase = np.mod(time, period)
+    value = np.clip(phase / rise, 0, 1) - np.clip((phase - period / 2) / fall, 0, 1)
+    return time, vdd * value
+
+
+@pytest.mark.parametrize("rise, fall", [(50e-12, 50e-12), (60e-12, 30e-12), (30e-12, 60e-12)])
+def test_edge_times_are_ten_to_ninety_percent(rise, fall):
+    rises, falls = divider.edge_times(*trapezoid(rise, fall), 1.8, 5e-9)
+    assert rises == pytest.approx(0.8 * rise, abs=0.5e-12)
+    assert falls == pytest.approx(0.8 * fall, abs=0.5e-12)
+
+
+def test_a_runt_edge_fails():
+    time, value = trapezoid(50e-12, 50e-12)
+    runt = (time > 7.6e-9) & (time < 7.62e-9)
+    value[runt] = 0.5
+    with pytest.raises(MeasureError, match="turned back"):
+        divider.edge_times(time, value, 1.8, 5e-9)
+
+
+def test_too_few_edges_fail():
+    time, value = trapezoid(50e-12, 50e-12)
+    with pytest.raises(MeasureError, match="not three"):
+        divider.edge_times(time, value, 1.8, 8.5e-9)
+    with pytest.raises(MeasureError):
+        divider.edge_times(time, value[:-1], 1.8, 5e-9)
+
+
+def test_buffer_runs_its_first_stage_from_the_regulator_level(tmp_path):
+    deck = divider.ratio_deck(FakeCorner(tmp_path), [(4, 0, 0.8e9)], "ratios")
+    assert f".param vreg_level={divider.VREG_LEVEL}\nvreg vreg 0 {{vreg_level}}\n" in deck
+    assert "vclock clock_drive 0 pulse(0 {vreg_level} 0 " in deck
+    assert "xbuf vdd vreg 0 clock_in ck ckout vcobuf\n" in deck
+    assert divider.VREG_LEVEL == 1.50
+
+
+def test_edge_deck_times_the_locked_chain_on_a_fine_step(tmp_path):
+    deck = divider.edge_deck(FakeCorner(tmp_path))
+    assert "xpresc vdd 0 ck mc prescaled presc" in deck and "xretime vdd 0 d ck retimed fb retime" in deck
+    assert f"tran {divider.EDGE_STEP:.4e} " in deck and "wrdata edges.txt v(ck)" in deck

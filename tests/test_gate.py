@@ -500,3 +500,80 @@ def test_duty_deck_runs_each_setting_with_its_band_and_vctrl():
     assert "rvctrl vctrl_drive vctrl 1000" in lines
     assert "xgate vdd 0 ck en rst_n out ckgate" in lines
     assert f"cload out 0 {bench.OUTPUT_LOAD}" in lines
+
+
+# SHIFTER DUTY SHIFT
+
+SHIFT_PERIOD = 1 / 1.2e9
+VREG = 1.5
+
+
+def shifter_table(rise_delay, fall_delay, periods=12):
+    """A 50% input phase on vreg and its inverted copy on vdd, whose rises and falls lag the input's edges as given."""
+    grid = np.arange(0, periods * SHIFT_PERIOD, TICK)
+    rises = np.arange(0.2e-9, (periods - 1) * SHIFT_PERIOD, SHIFT_PERIOD)
+    falls = rises + SHIFT_PERIOD / 2
+    phase = ramp(grid, rises, falls) / VDD * VREG
+    shifted = ramp(grid, falls + rise_delay, rises + SHIFT_PERIOD + fall_delay) + VDD * (grid < 0.2e-9 + fall_delay)
+    shifted = np.minimum(shifted, VDD)
+    return {"time": grid, "v(xbuf.ab)": phase, "v(xbuf.sr)": shifted, "v(vreg)": np.full_like(grid, VREG)}
+
+
+@pytest.mark.parametrize("rise_delay, fall_delay, shift", [
+    (30e-12, 30e-12, 0.0),
+    (30e-12, 42e-12, 100 * 12e-12 / SHIFT_PERIOD),       # 12 ps later falls lengthen the high phase by 1.44 points
+    (42e-12, 30e-12, -100 * 12e-12 / SHIFT_PERIOD),
+    (30e-12, 54e-12, 200 * 12e-12 / SHIFT_PERIOD),
+])
+def test_shifter_duty_shift_known_answers(rise_delay, fall_delay, shift):
+    table = shifter_table(rise_delay, fall_delay)
+    found = bench.shifter_shift(Corner, table, 1.2e9)
+    assert found == pytest.approx(shift, abs=0.02)
+
+
+def test_shifter_duty_shift_reads_each_side_at_its_own_supply():
+    # The input phase swings to 1.5 V, so read at VDD / 2 it would look 0.55 points longer low
+    table = shifter_table(30e-12, 30e-12)
+    assert bench.shifter_shift(Corner, table, 1.2e9) == pytest.approx(0.0, abs=0.02)
+    table["v(vreg)"] = np.full_like(table["time"], VDD)
+    assert abs(bench.shifter_shift(Corner, table, 1.2e9)) > 0.3
+
+
+def test_shifter_duty_shift_fails_without_a_running_output():
+    table = shifter_table(30e-12, 30e-12)
+    table["v(xbuf.sr)"] = np.full_like(table["time"], VDD)
+    with pytest.raises(MeasureError):
+        bench.shifter_shift(Corner, table, 1.2e9)
+
+
+def test_shifter_duty_shift_fails_on_a_garbled_waveform():
+    table = shifter_table(30e-12, 30e-12)
+    table["v(xbuf.ab)"] = table["v(xbuf.ab)"][:-5]
+    with pytest.raises(MeasureError):
+        bench.shifter_shift(Corner, table, 1.2e9)
+
+
+@pytest.mark.parametrize("shifts", [[0.3, -0.5], [-0.5, 0.3]])
+def test_worst_shift_keeps_the_sign_of_the_larger_in_either_order(shifts):
+    assert bench.worst_shift(shifts) == -0.5
+
+
+@pytest.mark.parametrize("shifts", [[], [0.1, math.nan]])
+def test_worst_shift_fails_on_garbled_shifts(shifts):
+    with pytest.raises(MeasureError):
+        bench.worst_shift(shifts)
+
+
+def test_sweep_deck_feeds_vcobuf_at_the_regulator_level():
+    lines = bench.sweep_deck(RingCorner).split("\n")
+    assert "vreg vreg 0 {vreg_level}" in lines
+    assert "xbuf vdd vreg 0 clock_in divider_ck ck vcobuf" in lines
+    assert any(line.startswith("vclock clock_drive 0 pulse(0 {vreg_level} ") for line in lines)
+    assert any(line.startswith(".param") and f"vreg_level={bench.VREG_LEVEL}" in line for line in lines)
+
+
+def test_duty_deck_runs_the_ring_on_the_regulator():
+    lines = bench.duty_deck(RingCorner, [(5, 0.9512)]).split("\n")
+    assert "xvreg vdd 0 bias_en vreg pgood vreg" in lines
+    assert "xvco vreg 0 vctrl band3 band2 band1 band0 ring vco" in lines
+    assert "xbuf vdd vreg 0 ring divider_ck ck vcobuf" in lines

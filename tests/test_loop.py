@@ -391,13 +391,13 @@ def test_metered_ip_is_the_ip_line_for_line_apart_from_its_meters():
         kept = [line.replace(f" vdd_{name} ", " vdd ") for line in kept]
     assert kept == original.split("\n")
     assert len(copy.split("\n")) == len(original.split("\n")) + len(meters)
-    assert sorted(names) == ["bias", "buf", "counter", "cp", "gate", "pfd", "presc", "retime", "vco"]
+    assert sorted(names) == ["bias", "buf", "counter", "cp", "gate", "pfd", "presc", "retime", "vreg"]
     assert {group for _, group in meters} == set(loop.BLOCKS)
     # each meter sits right after its own instance
     lines = copy.split("\n")
     for name in names:
         meter = lines.index(f"vmeter_{name} vdd vdd_{name} 0")
-        assert lines[meter - 1].startswith(f"x{name} vdd_{name} vss ")
+        assert lines[meter - 1].startswith(f"x{name} vdd_{name} ")
 
 
 def test_metered_ip_fails_on_a_block_outside_the_groups_or_a_missing_one():
@@ -419,7 +419,7 @@ def test_meters_add_up_to_the_supply_in_ngspice(tmp_path):
         '.include "ip.spice"',
         "vdd vdd 0 1.8",
         "xip vdd 0 ref_in clk_out fb band3 band2 band1 band0 icp2 icp1 icp0 p2 p1 p0 s1 s0 bypass frz pre vsel1 "
-        "vsel0 bias_en pfd_rst gate_en rst_n lahfwd",
+        "vsel0 bias_en pfd_rst gate_en rst_n pgood lahfwd",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -6,6 +6,7 @@ import pytest
 
 from lahfwd import ring
 from lahfwd.measure import MeasureError
+from lahfwd.spice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
 
@@ -400,3 +401,190 @@ NETLIST = (CASES / "vco_extracted_ring.spice").read_text()
 def test_a_netlist_that_does_not_match_the_ring_table_fails(netlist, change):
     with pytest.raises(MeasureError):
         ring.with_resistance(netlist, wiring_good(change))
+
+
+# REGULATED RING DECK
+
+class DeckCorner:
+    vdd = 1.8
+    name = "nokit_corner"
+
+    def __init__(self, folder=Path(".")):
+        self.folder = Path(folder)
+
+    @staticmethod
+    def preamble(title, includes=None):
+        return f"lahfwd ring bench, {title}"
+
+
+def test_deck_wires_the_regulator_as_the_ip_does():
+    lines = ring.deck(DeckCorner, [(3, 0.5)]).split("\n")
+    assert "xvreg vdd 0 en vreg pgood vreg" in lines
+    assert "ren en_drive en 1000" in lines and "ven en_drive 0 {ring_supply}" in lines
+    # the meter sits between the regulator's output and the ring's supply port, and vcobuf takes vreg itself
+    assert any(line.startswith("vring vdd_ring vreg pwl(") for line in lines)
+    assert "xvco vdd_ring 0 vctrl band3 band2 band1 band0 ring vco" in lines
+    assert "xbuf vdd vreg 0 ring ck ckout vcobuf" in lines
+
+
+def test_each_step_run_steps_its_own_rail():
+    runs = [ring.Run(3, 0.5, 30e-9, 10e-12, supply_step=0.05), ring.Run(3, 0.5, 30e-9, 10e-12, vreg_step=0.02),
+            ring.Run(3, 0.5, 30e-9, 10e-12, tone=0.02, tone_hz=5e6)]
+    lines = ring.deck(DeckCorner, runs).split("\n")
+    ends = [lines.index(f"wrdata ring{index}.txt v(ck) i(vring) v(vreg)") for index in range(3)]
+    outer, inner, tone = lines[:ends[0]], lines[ends[0]:ends[1]], lines[ends[1]:ends[2]]
+    assert "alterparam ring_step = 0.05" in outer and "alterparam ring_vreg_step = 0" in outer
+    assert "alterparam ring_step = 0" in inner and "alterparam ring_vreg_step = 0.02" in inner
+    assert "alterparam ring_at = 1e-08" in outer and "alterparam ring_at = 1e-08" in inner
+    assert "alterparam ring_tone = 0.02" in tone and "alterparam ring_tone_hz = 5e+06" in tone
+    assert "alterparam ring_at = 1" in tone and "alterparam ring_tone = 0" in outer
+
+
+def test_a_step_of_another_rail_fails():
+    with pytest.raises(SimulationError):
+        ring.supply_frequencies(DeckCorner, 3, 0.5, 30e-9, 10e-12, 0.05, "supply", rail="vss")
+
+
+# REGULATOR RIPPLE
+
+def test_switched_capacitance_is_current_over_volts_and_frequency():
+    # 1.2 mA at 1.5 V and 1.2 GHz: 0.667 pF
+    assert ring.switched_capacitance(1.2e-3, 1.5, 1.2e9) == pytest.approx(0.6667e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("current, volts, frequency", [(0.0, 1.5, 1e9), (1e-3, -1.5, 1e9), (1e-3, 1.5, math.nan),
+                                                       (1e-3, 1.5, 0.0), ("1m", 1.5, 1e9)])
+def test_garbled_ring_load_fails(current, volts, frequency):
+    with pytest.raises(MeasureError):
+        ring.switched_capacitance(current, volts, frequency)
+
+
+def test_ripple_deck_loads_the_regulator_with_the_ring_as_it_draws():
+    text = ring.ripple_deck(DeckCorner, 1.1e-3, 0.6e-12)
+    lines = text.split("\n")
+    assert "vdd vdd 0 dc {vdd} ac 1" in lines
+    assert "xvreg vdd 0 en vreg pgood vreg" in lines
+    assert "iring vreg 0 dc 1.100000e-03" in lines and "cring vreg 0 6.000000e-13" in lines
+    assert not any(line.startswith("r") and " vreg 0 " in line for line in lines), "a resistor stands for the ring"
+    sweeps = [line for line in lines if line.startswith("ac ")]
+    assert sweeps == [f"ac lin 1 {point:g} {point:g}" for point in ring.RIPPLE_FREQUENCIES]
+    assert lines.index("op") < lines.index(sweeps[0])
+
+
+def test_ripple_gains_read_from_the_log(tmp_path, monkeypatch):
+    gains = [0.05, 0.06, 0.08, 0.12, 0.18, 0.22, 0.2]
+    log = "ripple_vreg = 1.4987\n" + "".join(f"ripple_gain{index} = {gain}\n" for index, gain in enumerate(gains))
+    monkeypatch.setattr(ring.spice, "run", lambda deck, folder, name, timeout: (log, 0.0, 0.0))
+    level, found = ring.ripple_gains(DeckCorner(tmp_path), 1e-3, 0.5e-12, "ripple")
+    assert level == pytest.approx(1.4987)
+    assert found == pytest.approx(gains)
+
+
+def test_ripple_gains_fail_on_a_missing_point(tmp_path, monkeypatch):
+    log = "ripple_vreg = 1.4987\n" + "".join(f"ripple_gain{index} = 0.1\n" for index in range(6))
+    monkeypatch.setattr(ring.spice, "run", lambda deck, folder, name, timeout: (log, 0.0, 0.0))
+    with pytest.raises(SimulationError, match="ripple_gain6"):
+        ring.ripple_gains(DeckCorner(tmp_path), 1e-3, 0.5e-12, "ripple")
+
+
+def test_supply_ripple_is_the_worst_gain_times_the_vreg_pushing_over_kvco():
+    # 0.25 at 5 MHz times 1.6 GHz/V over 1.0 GHz/V
+    gains = [0.05, 0.1, 0.2, 0.25, 0.15, 0.1, 0.05]
+    worst, frequency = ring.supply_ripple(gains, 1.6e9, 1.0e9)
+    assert worst == pytest.approx(0.4) and frequency == 5e6
+    # negative pushing counts by magnitude
+    assert ring.supply_ripple(gains, -1.6e9, 1.0e9) == (worst, frequency)
+
+
+def test_supply_ripple_finds_the_worst_in_either_order():
+    gains = [0.3, 0.1, 0.1, 0.1, 0.1, 0.1, 0.2]
+    points = ring.RIPPLE_FREQUENCIES
+    assert ring.supply_ripple(gains, 1e9, 1e9) == pytest.approx((0.3, 0.3e6))
+    assert ring.supply_ripple(gains[::-1], 1e9, 1e9, points[::-1]) == pytest.approx((0.3, 0.3e6))
+    assert ring.supply_ripple(gains[::-1], 1e9, 1e9) == pytest.approx((0.3, 50e6))
+
+
+@pytest.mark.parametrize("gains, kvreg, kvco", [
+    ([0.1] * 6, 1e9, 1e9),
+    ([0.1] * 6 + [math.nan], 1e9, 1e9),
+    ([0.1] * 6 + [-0.1], 1e9, 1e9),
+    ([0.1] * 7, math.nan, 1e9),
+    ([0.1] * 7, 1e9, -1e9),
+])
+def test_garbled_ripple_input_fails(gains, kvreg, kvco):
+    with pytest.raises(MeasureError):
+        ring.supply_ripple(gains, kvreg, kvco)
+
+
+# TONE
+
+def test_tone_runs_at_the_worst_frequency_when_it_fits():
+    # 2 periods of 5 MHz and 15 ns: 415 ns at 100 s a microsecond
+    assert ring.tone_frequency(5e6, 100e6) == 5e6
+
+
+def test_a_tone_too_long_to_run_moves_to_the_next_listed_frequency():
+    # 0.3 MHz needs 6.7 us and 1 MHz 2 us; at 70 s a microsecond 2 MHz (1.015 us) is the first to fit 120 s
+    assert ring.tone_frequency(0.3e6, 70e6) == 2e6
+    assert ring.tone_frequency(0.3e6, 10e6) == 0.3e6
+
+
+def test_no_tone_that_fits_fails():
+    with pytest.raises(MeasureError):
+        ring.tone_frequency(20e6, 1e12)
+
+
+@pytest.mark.parametrize("worst, cost", [(3e6, 1e6), (5e6, 0.0), (5e6, math.nan)])
+def test_garbled_tone_choice_fails(worst, cost):
+    with pytest.raises(MeasureError):
+        ring.tone_frequency(worst, cost)
+
+
+def modulated_edges(carrier, deviation, tone, stop, phase=0.3, chirp=0.0):
+    """Rising edges of a ring whose frequency is carrier + deviation sin(2 pi tone t + phase) + chirp t."""
+    time = np.linspace(0, stop, 400001)
+    rate = carrier + deviation * np.sin(2 * math.pi * tone * time + phase) + chirp * time
+    cycles = np.concatenate([[0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(time))])
+    return np.interp(np.arange(1, int(cycles[-1])), cycles, time)
+
+
+@pytest.mark.parametrize("deviation, tone", [(6e6, 5e6), (12e6, 5e6), (3e6, 20e6), (6e6, 50e6)])
+def test_tone_modulation_known_answers(deviation, tone):
+    stop = ring.tone_stop(tone)
+    found = ring.tone_modulation(modulated_edges(1.2e9, deviation, tone, stop), tone)
+    assert found == pytest.approx(deviation, rel=0.01)
+
+
+def test_tone_modulation_ignores_a_slow_drift():
+    stop = ring.tone_stop(5e6)
+    found = ring.tone_modulation(modulated_edges(1.2e9, 6e6, 5e6, stop, chirp=2e6 / 400e-9), 5e6)
+    assert found == pytest.approx(6e6, rel=0.01)
+
+
+def test_tone_modulation_read_at_the_wrong_frequency_is_small():
+    stop = ring.tone_stop(5e6)
+    assert ring.tone_modulation(modulated_edges(1.2e9, 6e6, 5e6, stop), 10e6) < 0.2 * 6e6
+
+
+def test_tone_modulation_fails_short_of_two_tone_periods():
+    edges = modulated_edges(1.2e9, 6e6, 5e6, 300e-9)
+    with pytest.raises(MeasureError, match="span less"):
+        ring.tone_modulation(edges, 5e6)
+
+
+@pytest.mark.parametrize("edges", [[1e-9, 3e-9, 2e-9] * 200, [1e-9, math.nan, 3e-9], []])
+def test_garbled_tone_edges_fail(edges):
+    with pytest.raises(MeasureError):
+        ring.tone_modulation(edges, 5e6)
+
+
+def test_tone_ratio_is_modulation_over_amplitude_over_kvco():
+    # 6 MHz from 20 mV is 300 MHz/V, against 1 GHz/V
+    assert ring.tone_ratio(6e6, 0.02, 1e9) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("modulation, amplitude, kvco", [(-1.0, 0.02, 1e9), (6e6, 0.0, 1e9), (6e6, 0.02, -1e9),
+                                                         (math.nan, 0.02, 1e9)])
+def test_garbled_tone_ratio_input_fails(modulation, amplitude, kvco):
+    with pytest.raises(MeasureError):
+        ring.tone_ratio(modulation, amplitude, kvco)

@@ -13,7 +13,7 @@ SYMBOL = ROOT / "xschem" / "lahfwd.sym"
 EXAMPLE = ROOT / "xschem" / "lahfwd_example.sch"
 TOP = ROOT / "cells" / "lahfwd.spice"
 
-OUTPUTS = {"clk_out", "fb"}
+OUTPUTS = {"clk_out", "fb", "pgood"}
 SUPPLIES = {"vdd", "vss"}
 
 # Nets of the example: N = 24, band 3, pump code 2, preset at 0.50 VDD, loop running
@@ -23,8 +23,10 @@ EXPECTED_NETS = {
     "icp2": "GND", "icp1": "vdd", "icp0": "GND",
     "p2": "vdd", "p1": "vdd", "p0": "GND", "s1": "GND", "s0": "GND",
     "bypass": "GND", "frz": "GND", "pre": "GND", "vsel1": "GND", "vsel0": "vdd",
-    "bias_en": "vdd", "pfd_rst": "GND", "gate_en": "vdd", "rst_n": "vdd",
+    "bias_en": "vdd", "pfd_rst": "GND", "gate_en": "vdd", "rst_n": "vdd", "pgood": "pgood",
 }
+VREG_LEVEL = 1.50
+VREG_SPREAD = 0.03                 # the regulator's own limit over corners
 
 
 def tool(name):
@@ -164,7 +166,7 @@ def test_example_netlists_and_runs_at_tt(tmp_path):
     assert calls == ["x1"], f"the netlist calls lahfwd as {calls}"
     nodes = parts["x1"][:-1]
     ports = subckt_ports(TOP, "lahfwd")
-    assert len(nodes) == 26 == len(ports)
+    assert len(nodes) == 27 == len(ports)
     assert dict(zip(ports, nodes)) == EXPECTED_NETS
 
     # Sources and load
@@ -189,13 +191,21 @@ def test_example_netlists_and_runs_at_tt(tmp_path):
         "op",
         "let rail = v(vdd)",
         "let supply_ma = -i(vsupply) * 1000",
+        "let regulated = v(x1.vreg)",
+        "let power_good = v(pgood)",
         "echo rail = $&rail",
         "echo supply_ma = $&supply_ma",
+        "echo regulated = $&regulated",
+        "echo power_good = $&power_good",
         ".endc",
         ".end",
         "",
     ])
     log, _, _ = spice.run(deck, tmp_path, "example", timeout=120)
-    found = spice.values(log, ["rail", "supply_ma"])
+    found = spice.values(log, ["rail", "supply_ma", "regulated", "power_good"])
     assert found["rail"] == pytest.approx(1.8)
     assert 0.1 < found["supply_ma"] < 20, "the IP draws no plausible current from the example's supply"
+
+    # The operating point must find the started regulator, never its zero state
+    assert found["regulated"] == pytest.approx(VREG_LEVEL, rel=VREG_SPREAD), f"vreg is {found['regulated']:.4f} V"
+    assert found["power_good"] > 0.9 * 1.8, "pgood is not high at the operating point"

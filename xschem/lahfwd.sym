@@ -17,6 +17,7 @@ L 4 0 260 0 280 {}
 L 4 -170 -260 -150 -260 {}
 L 4 150 -260 170 -260 {}
 L 4 150 -240 170 -240 {}
+L 4 150 -220 170 -220 {}
 L 4 -170 -220 -150 -220 {}
 L 4 -170 -200 -150 -200 {}
 L 4 -170 -180 -150 -180 {}
@@ -64,11 +65,13 @@ B 5 -172.5 177.5 -167.5 182.5 {name=bias_en dir=in}
 B 5 -172.5 197.5 -167.5 202.5 {name=pfd_rst dir=in}
 B 5 -172.5 217.5 -167.5 222.5 {name=gate_en dir=in}
 B 5 -172.5 237.5 -167.5 242.5 {name=rst_n dir=in}
+B 5 167.5 -222.5 172.5 -217.5 {name=pgood dir=out}
 T {vdd} 5 -276 0 0 0.2 0.2 {}
 T {vss} 5 242 0 0 0.2 0.2 {}
 T {ref_in} -145 -264 0 0 0.2 0.2 {}
 T {clk_out} 145 -264 0 1 0.2 0.2 {}
 T {fb} 145 -244 0 1 0.2 0.2 {}
+T {pgood} 145 -224 0 1 0.2 0.2 {}
 T {band3} -145 -224 0 0 0.2 0.2 {}
 T {band2} -145 -204 0 0 0.2 0.2 {}
 T {band1} -145 -184 0 0 0.2 0.2 {}

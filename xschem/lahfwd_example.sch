@@ -33,6 +33,7 @@ N 0 280 0 300 {lab=GND}
 N 170 -260 300 -260 {lab=clk_out}
 N 300 -200 300 -180 {lab=GND}
 N 170 -240 220 -240 {lab=fb}
+N 170 -220 220 -220 {lab=pgood}
 N -700 -160 -700 -130 {lab=vdd}
 N -700 -70 -700 -50 {lab=GND}
 N -560 -70 -560 -50 {lab=GND}
@@ -67,6 +68,7 @@ C {lab_pin.sym} 300 -260 0 1 {name=l24 sig_type=std_logic lab=clk_out}
 C {capa.sym} 300 -230 0 0 {name=cload value=100f m=1}
 C {gnd.sym} 300 -180 0 0 {name=l90 lab=GND}
 C {lab_pin.sym} 220 -240 0 1 {name=l25 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 220 -220 0 1 {name=l29 sig_type=std_logic lab=pgood}
 C {vsource.sym} -700 -100 0 0 {name=vsupply value=1.8 savecurrent=false}
 C {lab_pin.sym} -700 -160 0 1 {name=l26 sig_type=std_logic lab=vdd}
 C {gnd.sym} -700 -50 0 0 {name=l91 lab=GND}

@@ -16,7 +16,7 @@ ORDER = (
     "wrong_ratios", "f_max_ghz",
     *(f"f_max_p{program}_s{swallow}_ghz" for program, swallow in divider.SEARCH_RATIOS),
     "retime_margin_ps", "retime_setup_ps", "retime_hold_ps", "d_arrival_max_ps", "d_arrival_min_ps", "delay_retimed_ps",
-    "ripple_shift_retimed_ps", "ripple_shift_bypassed_ps", "ripple_ratio",
+    "ripple_shift_retimed_ps", "ripple_shift_bypassed_ps", "ripple_ratio", "ck_rise_ps", "ck_fall_ps",
 )
 
 
@@ -75,6 +75,13 @@ def ratios(corner, frequency, figures):
 
 
 def counting_and_search(corner, figures):
+    # CLOCK EDGES AT THE LOCKED RATE
+    try:
+        rise, fall = divider.clock_edges(corner)
+        figures["ck_rise_ps"], figures["ck_fall_ps"] = rise * 1e12, fall * 1e12
+    except measure.MeasureError as error:
+        withheld("ck_rise_ps", error)
+
     # RATIOS AT 1.6 GHZ
     counted = ratios(corner, divider.SEARCH_LOW, figures)
 

@@ -28,7 +28,9 @@ CLOCK_OHMS = 50
 SOURCE_OHMS = 1e3
 OUTPUT_LOAD = "100f"
 DIVIDER_LOAD = "18f"           # prescaler and retiming flop on vcobuf's other branch
+VREG_LEVEL = 1.50              # the regulator's design level, the swing of the clock into vcobuf
 TIMEOUT = 900
+SHIFTER_START = 2              # ck periods before the shifter's duty cycle is read
 
 # DUTY CYCLE ON THE RING
 BANDS = 16
@@ -44,6 +46,41 @@ def _tag(frequency):
     return f"{frequency / 1e6:.0f}mhz"
 
 
+# SHIFTER DUTY CYCLE
+# vcobuf's second phase (ab, on vreg) drives the shifter's output side (sr, on vdd) low, so sr is ab inverted.
+SHIFTER_SIGNALS = ["v(xbuf.ab)", "v(xbuf.sr)", "v(vreg)"]
+
+
+def shifter_duty_shift(time, phase, shifted, phase_level, shifted_level, start, stop):
+    """Duty cycle of the shifter's output less that of its inverting input, in points, over [start, stop].
+
+    The input is read at phase_level and the output at shifted_level, each
+    over its own whole periods in the window, so a shifter that keeps the
+    duty cycle gives 0 and one that lengthens the high phase of its output
+    gives a positive figure.
+    """
+    high_in = measure.duty_cycle(time, phase, phase_level, start, stop)
+    high_out = measure.duty_cycle(time, shifted, shifted_level, start, stop)
+    return 100 * (high_out - (1 - high_in))
+
+
+def worst_shift(shifts):
+    """The shift of largest magnitude, with its sign."""
+    shifts = np.asarray(shifts, dtype=float)
+    if shifts.ndim != 1 or shifts.size < 1 or not np.all(np.isfinite(shifts)):
+        raise measure.MeasureError(f"the shifts {shifts!r} are not a list of finite figures")
+    return float(shifts[np.argmax(np.abs(shifts))])
+
+
+def shifter_shift(corner, table, frequency):
+    """The shifter's duty shift in one sweep run, where vcobuf is driven by a 50% clock throughout."""
+    period = 1 / frequency
+    time = table["time"]
+    level = measure.mean(time, table["v(vreg)"], SHIFTER_START * period, time[-1])
+    return shifter_duty_shift(time, table["v(xbuf.ab)"], table["v(xbuf.sr)"], level / 2, corner.vdd / 2,
+                              SHIFTER_START * period, time[-1])
+
+
 # ENABLE SWEEP
 
 def enable_period(period):
@@ -55,15 +92,20 @@ def sweep_stop(period):
 
 
 def clocked_deck(corner, title, en_drive, rst_drive, probe, name, stop):
-    """Both frequencies in one session: vcobuf drives the gate, and en and rst_n come from the given sources."""
+    """Both frequencies in one session: vcobuf drives the gate, and en and rst_n come from the given sources.
+
+    These runs hold no ring, so vcobuf's first stage runs from a source at the regulator's design level, to which
+    the clock into vcobuf swings.
+    """
     first = 1 / FREQUENCIES[0]
     lines = [
         corner.preamble(title, [corner.netlist]),
-        f".param period={first:.6e}",
+        f".param period={first:.6e} vreg_level={VREG_LEVEL}",
         "vdd vdd 0 {vdd}",
-        "vclock clock_drive 0 pulse(0 {vdd} {period/4} 50p 50p {period/2-50p} {period})",
+        "vreg vreg 0 {vreg_level}",
+        "vclock clock_drive 0 pulse(0 {vreg_level} {period/4} 50p 50p {period/2-50p} {period})",
         f"rclock clock_drive clock_in {CLOCK_OHMS}",
-        "xbuf vdd 0 clock_in divider_ck ck vcobuf",
+        "xbuf vdd vreg 0 clock_in divider_ck ck vcobuf",
         f"cdivider divider_ck 0 {DIVIDER_LOAD}",
         en_drive,
         f"ren en_drive en {SOURCE_OHMS:g}",
@@ -72,7 +114,7 @@ def clocked_deck(corner, title, en_drive, rst_drive, probe, name, stop):
         "xgate vdd 0 ck en rst_n out ckgate",
         f"cload out 0 {OUTPUT_LOAD}",
         ".control",
-        f"save v(ck) v({probe}) v(out)",
+        f"save v(ck) v({probe}) v(out) " + " ".join(SHIFTER_SIGNALS),
         "set wr_singlescale",
         "set wr_vecnames",
     ]
@@ -83,7 +125,7 @@ def clocked_deck(corner, title, en_drive, rst_drive, probe, name, stop):
         step = period / SAMPLES
         lines += [
             f"tran {step:.4e} {stop(period):.6e} 0 {step:.4e}",
-            f"wrdata {name}_{_tag(frequency)}.txt v(ck) v({probe}) v(out)",
+            f"wrdata {name}_{_tag(frequency)}.txt v(ck) v({probe}) v(out) " + " ".join(SHIFTER_SIGNALS),
             "destroy all",
         ]
     lines += [".endc", ".end", ""]
@@ -185,11 +227,15 @@ def power_up_deck(corner):
     return "\n".join([
         corner.preamble("power-up", [corner.netlist]),
         f"vdd vdd 0 pwl(0 0 {RAMP:.4e} {{vdd}})",
+        # vcobuf's first stage follows the ramp up to the regulator's design level. The regulator itself settles
+        # microseconds after the ramp, and the logic holds the gate closed until then.
+        f".param vreg_level={VREG_LEVEL}",
+        f"vreg vreg 0 pwl(0 0 {{{RAMP:.4e}*vreg_level/vdd}} {{vreg_level}})",
         f"vphase phase 0 pulse(0 1 {period / 4:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
-        # The clock follows the supply so that vcobuf's input never rises above its own rail.
-        "bclock clock_drive 0 v=v(vdd)*v(phase)",
+        # The clock follows vreg, as the ring would, so that vcobuf's input never rises above its own rail.
+        "bclock clock_drive 0 v=v(vreg)*v(phase)",
         f"rclock clock_drive clock_in {CLOCK_OHMS}",
-        "xbuf vdd 0 clock_in divider_ck ck vcobuf",
+        "xbuf vdd vreg 0 clock_in divider_ck ck vcobuf",
         f"cdivider divider_ck 0 {DIVIDER_LOAD}",
         f"ven en_drive 0 pwl(0 0 {RAMP:.4e} {{vdd}})",
         f"ren en_drive en {SOURCE_OHMS:g}",
@@ -265,16 +311,18 @@ def tuned_vctrl(volts, curve, target):
 
 
 def duty_deck(corner, settings):
-    """The ring, vcobuf and the gate held open in one session, one transient for each (band, vctrl) setting.
+    """The regulator, the ring, vcobuf and the gate held open in one session, one transient for each (band, vctrl) setting.
 
-    vctrl and the band bits come from sources through 1 kOhm, and the gate runs from t = 0 with en and rst_n high.
+    The regulator feeds the ring and vcobuf's first stage as in the IP. vctrl and the band bits come from sources
+    through 1 kOhm, and the gate runs from t = 0 with en and rst_n high.
     """
     lines = [
         corner.preamble("duty cycle", [corner.netlist]),
         ".param duty_vctrl=0.5 duty_band0=0 duty_band1=0 duty_band2=0 duty_band3=0",
         "vdd vdd 0 {vdd}",
-        "xvco vdd 0 vctrl band3 band2 band1 band0 ring vco",
-        "xbuf vdd 0 ring divider_ck ck vcobuf",
+        *ring.regulator("bias_en"),
+        "xvco vreg 0 vctrl band3 band2 band1 band0 ring vco",
+        "xbuf vdd vreg 0 ring divider_ck ck vcobuf",
         f"cdivider divider_ck 0 {DIVIDER_LOAD}",
         "xgate vdd 0 ck en rst_n out ckgate",
         f"cload out 0 {OUTPUT_LOAD}",
@@ -352,10 +400,12 @@ def main():
     # The duty runs take their own worker and folder beside the sweeps
     with ThreadPoolExecutor(max_workers=1) as pool:
         tuned = pool.submit(duty_cycles, corner)
-        runts = runt_sweeps(corner, started)
+        runts, shift = runt_sweeps(corner, started)
         if runts is not None:
             print(f"reset_runt_pulses = {runts[0]}")
             print(f"runt_pulses = {runts[1]}")
+        if shift is not None:
+            print(f"shifter_duty_shift_pct = {shift:.3f}")
         duties = tuned.result()
     for target, (reached, duty) in duties.items():
         print(f"duty_run_{target / 1e6:.0f}_ghz = {reached / 1e9:.4f}")
@@ -364,25 +414,36 @@ def main():
 
 
 def runt_sweeps(corner, started):
-    """(reset_runt_pulses, runt_pulses) from the enable sweep, the reset sweep and the power-up run, or None."""
+    """((reset_runt_pulses, runt_pulses) or None, shifter_duty_shift_pct or None) from the sweeps and the power-up run.
+
+    The shifter's duty shift is the worst over both frequencies of the enable sweep.
+    """
     spice.run(sweep_deck(corner), corner.folder, "sweep", timeout=TIMEOUT)
-    tables = {frequency: spice.read_table(corner.folder / f"sweep_{_tag(frequency)}.txt", ["v(ck)", "v(en)", "v(out)"])
-              for frequency in FREQUENCIES}
+    tables = {frequency: spice.read_table(corner.folder / f"sweep_{_tag(frequency)}.txt",
+                                          ["v(ck)", "v(en)", "v(out)", *SHIFTER_SIGNALS]) for frequency in FREQUENCIES}
     spice.run(reset_deck(corner), corner.folder, "reset", timeout=TIMEOUT)
-    resets = {frequency: spice.read_table(corner.folder / f"reset_{_tag(frequency)}.txt", ["v(ck)", "v(rst_n)", "v(out)"])
-              for frequency in FREQUENCIES}
+    resets = {frequency: spice.read_table(corner.folder / f"reset_{_tag(frequency)}.txt",
+                                          ["v(ck)", "v(rst_n)", "v(out)", *SHIFTER_SIGNALS]) for frequency in FREQUENCIES}
     spice.run(power_up_deck(corner), corner.folder, "power_up", timeout=TIMEOUT)
     power_up = spice.read_table(corner.folder / "power_up.txt", ["v(vdd)", "v(rst_n)", "v(out)", "v(xgate.clear_late)"])
     print(f"gate bench sweeps took {monotonic() - started:.0f} s", file=sys.stderr)
 
+    try:
+        shifts = [shifter_shift(corner, tables[frequency], frequency) for frequency in FREQUENCIES]
+        for frequency, found in zip(FREQUENCIES, shifts):
+            print(f"shifter duty shift at {frequency / 1e9:.1f} GHz: {found:+.3f} points", file=sys.stderr)
+        shift = worst_shift(shifts)
+    except measure.MeasureError as error:
+        print(f"gate bench: shifter_duty_shift_pct withheld: {error}", file=sys.stderr)
+        shift = None
     try:
         count = sum(sweep_runts(corner, tables[frequency], frequency) for frequency in FREQUENCIES)
         reset_count = sum(reset_runts(corner, resets[frequency], frequency) for frequency in FREQUENCIES)
         count += reset_count + power_up_runts(corner, power_up)
     except measure.MeasureError as error:
         print(f"gate bench: runt_pulses withheld: {error}", file=sys.stderr)
-        return None
-    return reset_count, count
+        return None, shift
+    return (reset_count, count), shift
 
 
 if __name__ == "__main__":

@@ -75,7 +75,7 @@ BAND_SETTLING = 20e-9          # from the manual-codes write to the first correc
 
 # POWER BY BLOCK
 BLOCKS = {
-    "ring": ("vco",),
+    "ring": ("vco", "vreg"),     # the regulator's draw from vdd is the ring's, with its own bias
     "buffer": ("vcobuf",),
     "divider": ("presc", "counter", "retime"),
     "pump": ("pfd", "cp", "lpf", "bias"),

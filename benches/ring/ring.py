@@ -15,12 +15,15 @@ LOW, HIGH = ring.WINDOW
 SHARES = (LOW, 0.50, HIGH, 0.0)
 GAIN_SHARES = (0.45, 0.55)
 SUPPLY_STEP = 0.05
+VREG_STEP = 0.05               # at the ring's own supply alone, for d f / d vreg
+TONE = 0.02                    # volts of sine on the outer supply
 CYCLES = 5                     # periods measured in each run
 START = 1.5e-9
 SLOWER = {LOW: 1.5, 0.45: 1.3, 0.50: 1.2, 0.55: 1.2, HIGH: 1.2, 0.0: 2.5}
 STEPS_PER_CYCLE = 50
 DRIFT_STEPS_PER_CYCLE = 100    # 0.02% of a period is a hundredth of a step at 50
 RETRY_STRETCH = 3
+VREG_AGREEMENT = 0.02          # the ripple run's operating point against the running ring's vreg
 TIMEOUT = 1500
 
 
@@ -31,14 +34,14 @@ def plan(band, share, period):
 
 
 def sweep(corner, runs, name, netlist=None):
-    """Frequencies and ring currents for the runs, with one longer retry of any that gave too few edges."""
-    frequency, current = ring.measure_runs(corner, runs, name, start=START, timeout=TIMEOUT, netlist=netlist)
+    """Frequencies, ring currents and vreg levels for the runs, with one longer retry of any that gave too few edges."""
+    frequency, current, level = ring.measure_runs(corner, runs, name, start=START, timeout=TIMEOUT, netlist=netlist)
     short = [index for index, f in enumerate(frequency) if f * (runs[index].stop - START) < CYCLES]
     if short:
         longer = [run._replace(stop=START + RETRY_STRETCH * (run.stop - START)) for run in (runs[index] for index in short)]
-        again, drawn = ring.measure_runs(corner, longer, f"{name}_retry", start=START, timeout=TIMEOUT, netlist=netlist)
-        frequency[short], current[short] = again, drawn
-    return frequency, current
+        again, drawn, held = ring.measure_runs(corner, longer, f"{name}_retry", start=START, timeout=TIMEOUT, netlist=netlist)
+        frequency[short], current[short], level[short] = again, drawn, held
+    return frequency, current, level
 
 
 def main():
@@ -47,14 +50,14 @@ def main():
 
     # BAND ENDS AT MID-RAIL
     probe = [ring.Run(band, 0.50, ring.RUN) for band in (0, BANDS - 1)]
-    ends, _ = sweep(corner, probe, "probe")
+    ends, _, _ = sweep(corner, probe, "probe")
     if np.any(ends <= 0):
         raise spice.SimulationError(f"the ring did not oscillate in band 0 or {BANDS - 1} at 0.50 VDD: {ends}")
     periods = np.interp(np.arange(BANDS), [0, BANDS - 1], 1 / ends)
 
     # EVERY BAND
     runs = [plan(band, share, periods[band]) for band in range(BANDS) for share in SHARES]
-    found, drawn = sweep(corner, runs, "bands")
+    found, drawn, held = sweep(corner, runs, "bands")
     table = found.reshape(BANDS, len(SHARES))
     low, middle, high, floor = table.T
     np.savetxt(corner.folder / "bands.txt", np.column_stack([np.arange(BANDS), table / 1e9]),
@@ -66,15 +69,41 @@ def main():
 
     # GAIN AND SUPPLY PUSHING IN THE LOCK BAND
     lock = ring.lock_band(low, high, middle)
-    gains, _ = sweep(corner, [plan(lock, share, periods[lock]) for share in GAIN_SHARES], "gain")
+    gains, _, _ = sweep(corner, [plan(lock, share, periods[lock]) for share in GAIN_SHARES], "gain")
     if np.any(gains <= 0):
         raise spice.SimulationError(f"the ring stopped in band {lock} during the gain runs: {gains}")
     kvco = (gains[1] - gains[0]) / ((GAIN_SHARES[1] - GAIN_SHARES[0]) * corner.vdd)
     expected = SLOWER[0.50] * periods[lock]
     stop = 3 * (ring.SUPPLY_SETTLE + (CYCLES + 2) * expected)
-    below, above = ring.supply_frequencies(corner, lock, 0.50, stop, min(ring.STEP, expected / STEPS_PER_CYCLE), SUPPLY_STEP, "supply")
+    step = min(ring.STEP, expected / STEPS_PER_CYCLE)
+    below, above, _ = ring.supply_frequencies(corner, lock, 0.50, stop, step, SUPPLY_STEP, "supply")
     kvdd = (above - below) / (2 * SUPPLY_STEP)
-    power = drawn[lock * len(SHARES) + SHARES.index(0.50)] * corner.vdd
+    below, above, seconds = ring.supply_frequencies(corner, lock, 0.50, stop, step, VREG_STEP, "vreg_step", rail="vreg")
+    kvreg = (above - below) / (2 * VREG_STEP)
+    running = lock * len(SHARES) + SHARES.index(0.50)
+    current, level = drawn[running], held[running]
+    power = current * corner.vdd
+
+    # REGULATOR RIPPLE WITH THE RING'S LOAD
+    try:
+        capacitance = ring.switched_capacitance(current, level, middle[lock])
+    except measure.MeasureError as error:
+        raise spice.SimulationError(str(error)) from None
+    settled, ripple = ring.ripple_gains(corner, current, capacitance, "ripple")
+    if abs(settled / level - 1) > VREG_AGREEMENT:
+        raise spice.SimulationError(f"the ripple run's operating point holds vreg at {settled:.4f} V against {level:.4f} V "
+                                    f"in the lock band's run, so it did not find the started regulator")
+    try:
+        ripple_ratio, worst = ring.supply_ripple(ripple, kvreg, kvco)
+        tone_hz = ring.tone_frequency(worst, seconds / stop)
+    except measure.MeasureError as error:
+        raise spice.SimulationError(str(error)) from None
+    if tone_hz != worst:
+        print(f"ring bench: the tone runs at {tone_hz / 1e6:g} MHz, not at the worst frequency {worst / 1e6:g} MHz, "
+              f"whose run would take over {ring.TONE_SECONDS} s", file=sys.stderr)
+
+    # ONE TONE ON THE OUTER SUPPLY
+    tone_edges = ring.tone_edges(corner, lock, 0.50, step, TONE, tone_hz, "tone")
 
     # DRIFT AFTER START
     edges = ring.drift_edges(corner, lock, 0.50, min(ring.STEP, expected / DRIFT_STEPS_PER_CYCLE), "drift")
@@ -93,7 +122,7 @@ def main():
         raise spice.SimulationError(f"resistance estimate: {error}") from None
     netlist = corner.folder / "cells_resistance.spice"
     netlist.write_text(resistive)
-    with_resistance, _ = sweep(corner, [plan(0, HIGH, periods[0])], "resistance", netlist)
+    with_resistance, _, _ = sweep(corner, [plan(0, HIGH, periods[0])], "resistance", netlist)
     if with_resistance[0] <= 0:
         raise spice.SimulationError("the ring did not oscillate in band 0 with its track and gate resistance")
 
@@ -103,6 +132,7 @@ def main():
         ratio = ring.floor_ratio(floor, middle)
         pushing = ring.supply_ratio(kvdd, kvco)
         drift = ring.period_drift(edges)
+        tone_ratio = ring.tone_ratio(ring.tone_modulation(tone_edges, tone_hz), TONE, kvco)
     except measure.MeasureError as error:
         raise spice.SimulationError(str(error)) from None
 
@@ -115,6 +145,18 @@ def main():
     print(f"kvco_per_v = {kvco / middle[lock]:.3f}")
     print(f"kvdd_mhz_per_v = {kvdd / 1e6:.1f}")
     print(f"supply_ratio = {pushing:.3f}")
+    print(f"vreg_v = {level:.4f}")
+    print(f"vreg_op_v = {settled:.4f}")
+    print(f"kvreg_mhz_per_v = {kvreg / 1e6:.1f}")
+    print(f"ring_current_ma = {current * 1e3:.4f}")
+    print(f"ring_switched_pf = {capacitance * 1e12:.4f}")
+    for frequency, gain in zip(ring.RIPPLE_FREQUENCIES, ripple):
+        print(f"vreg_gain_{frequency / 1e3:.0f}khz = {gain:.4f}")
+    print(f"supply_ripple_ratio = {ripple_ratio:.3f}")
+    print(f"ripple_worst_mhz = {worst / 1e6:g}")
+    print(f"ripple_tone_mhz = {tone_hz / 1e6:g}")
+    print(f"ripple_at_tone_ratio = {ripple[list(ring.RIPPLE_FREQUENCIES).index(tone_hz)] * abs(kvreg) / kvco:.3f}")
+    print(f"ripple_tone_ratio = {tone_ratio:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"period_drift_pct = {drift:.4f}")
     print(f"f_high_resistance_ghz = {with_resistance[0] / 1e9:.4f}")

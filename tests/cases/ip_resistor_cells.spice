@@ -50,12 +50,20 @@ rband0 band0 vss 1meg
 rout out vss 1meg
 .ends vco
 
-.subckt vcobuf vdd vss in ck ckout
+.subckt vcobuf vdd vreg vss in ck ckout
 rsupply vdd vss 2k
+rvreg vreg vss 1meg
 rin in vss 1meg
 rck ck vss 1meg
 rckout ckout vss 1meg
 .ends vcobuf
+
+* The regulator passes vdd to vreg, so the ring's resistor draws through the regulator's meter.
+.subckt vreg vdd vss en vreg pgood
+rpass vdd vreg 1m
+ren en vss 1meg
+rpgood pgood vss 1meg
+.ends vreg
 
 .subckt presc vdd vss ck mc out
 rsupply vdd vss 4k
