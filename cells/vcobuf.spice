@@ -16,18 +16,19 @@ xmp5 ab a vreg vreg sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 nf=1 ad=0.551 as=0.551 
 * its source, under its threshold, so it leaks under 0.3 uA. No device reaches back from vdd into vreg.
 xmnl sl a vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ pulls down against the phase pfet
 xmnr sr ab vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ pulls down against the phase pfet
-xmdl sl a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rise as fast as the fall
-xmdr sr ab vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rise as fast as the fall
+xmdl sl a vdd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ rise as fast as the fall
+xmdr sr ab vdd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ rise as fast as the fall
 xmxl sl sr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the high side at vdd
 xmxr sr sl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the high side at vdd
 
 * SHARED DRIVER
-xmn2 b sr vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ fanout 2.5
-xmp2 b sr vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 nf=1 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ fanout 2.5
+xmn2 b sr vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ fanout 2.3
+xmp2 b sr vdd vdd sky130_fd_pr__pfet_01v8 w=8.1 l=0.15 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78 $ fanout 2.3
 
 * DIVIDER CLOCK
-xmn3 ck b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 18 fF, slow corner
-xmp3 ck b vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 18 fF, slow corner
+* Sized for 10 to 90% edges under 60 ps at the prescaler's and retiming flop's pins with their route at ss_125C_1v71
+xmn3 ck b vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ edges under 60 ps
+xmp3 ck b vdd vdd sky130_fd_pr__pfet_01v8 w=14.5 l=0.15 nf=1 ad=4.205 as=4.205 pd=29.58 ps=29.58 $ edges under 60 ps
 
 * OUTPUT GATE CLOCK
 xmn4 ckout b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 15 fF load

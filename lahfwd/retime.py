@@ -6,6 +6,8 @@ CLOCK_OHMS = 50
 SOURCE_OHMS = 1e3
 
 WINDOW_STEP = 10e-12
+DATA_EDGE = 60e-12
+TEST_GAP = 2                   # clock periods between the setup and hold sweeps
 
 
 def window_deck(corner, period):
@@ -17,15 +19,18 @@ def window_deck(corner, period):
     """
     toggles = []
     first = 4 * period
-    for test in ("setup", "hold"):
+    for gap, test in enumerate(("setup", "hold")):
+        # The hold sweep starts TEST_GAP periods after the setup sweep, because its first data edge would otherwise
+        # land within one edge of the setup sweep's last and bend the source's waveform.
         for shift in np.arange(-period / 2, period / 2, WINDOW_STEP):
-            edge = first + len(toggles) * period
+            edge = first + (len(toggles) + gap * TEST_GAP) * period
             toggles.append((test, edge, edge + shift))
     points, level = ["0 0"], 0
     for _, _, moment in toggles:
-        points += [f"{moment - 30e-12:.5e} {level * corner.vdd:.4f}", f"{moment + 30e-12:.5e} {(1 - level) * corner.vdd:.4f}"]
+        points += [f"{moment - DATA_EDGE / 2:.5e} {level * corner.vdd:.4f}",
+                   f"{moment + DATA_EDGE / 2:.5e} {(1 - level) * corner.vdd:.4f}"]
         level = 1 - level
-    stop = first + (len(toggles) + 2) * period
+    stop = toggles[-1][1] + 3 * period
     lines = [corner.preamble("retiming window")]
     lines += [
         "vdd vdd 0 {vdd}",

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lahfwd import divider, spice
+from lahfwd import divider, retime, spice
 from lahfwd.measure import MeasureError
 
 PERIOD = 1 / 1.6e9
@@ -451,3 +451,28 @@ def test_edge_deck_times_the_locked_chain_on_a_fine_step(tmp_path):
     deck = divider.edge_deck(FakeCorner(tmp_path))
     assert "xpresc vdd 0 ck mc prescaled presc" in deck and "xretime vdd 0 d ck retimed fb retime" in deck
     assert f"tran {divider.EDGE_STEP:.4e} " in deck and "wrdata edges.txt v(ck)" in deck
+
+
+# RETIMING WINDOW DECK
+
+def test_window_data_edges_never_overlap():
+    class Corner:
+        vdd = 1.8
+
+        @staticmethod
+        def preamble(title):
+            return f"lahfwd divider bench, {title}, test"
+
+    period = 1 / 1.2e9
+    deck, toggles = retime.window_deck(Corner, period)
+    source = next(line for line in deck.split("\n") if line.startswith("vdata "))
+    values = [float(word) for word in source[source.index("pwl(") + 4:source.rindex(")")].split()]
+    times = np.array(values[0::2])
+    assert np.all(np.diff(times) > 0), "the data source's points are out of order"
+    moments = np.array([moment for _, _, moment in toggles])
+    assert np.min(np.diff(moments)) >= period / 2
+    # every toggle lies within half a period of its own clock edge, one edge a toggle
+    edges = np.array([edge for _, edge, _ in toggles])
+    assert np.all(np.abs(moments - edges) <= period / 2 * 1.0001) and np.all(np.diff(edges) >= period * 0.999)
+    tests = [test for test, _, _ in toggles]
+    assert tests.count("setup") == tests.count("hold") >= period / retime.WINDOW_STEP
