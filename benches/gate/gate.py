@@ -406,7 +406,13 @@ def main():
             print(f"runt_pulses = {runts[1]}")
         if shift is not None:
             print(f"shifter_duty_shift_pct = {shift:.3f}")
-        duties = tuned.result()
+        # The duty runs need the ring to reach both targets; where it can't, only their figures are withheld, so
+        # that the sweeps' rows are still judged.
+        try:
+            duties = tuned.result()
+        except (spice.SimulationError, measure.MeasureError) as error:
+            print(f"gate bench: clk_out duty figures withheld: {error}", file=sys.stderr)
+            duties = {}
     for target, (reached, duty) in duties.items():
         print(f"duty_run_{target / 1e6:.0f}_ghz = {reached / 1e9:.4f}")
         print(f"clk_out_duty_{target / 1e6:.0f}_pct = {duty * 100:.2f}")

@@ -103,6 +103,47 @@ At 1.2 GHz the loop bench's ten cycles read 53.18% at tt_027C_1v80 on the whole 
 
 At tt_027C_1v80 the bench took 72 s, against 61 s for the bench of faa6bc8 run the same way with the same cell list. The duty worker ended first, after 47 s, so the difference is the sweeps running slower beside it. The planted fault tests/faults/gate_latch_phase.patch still applies (`patch -p1 --dry-run`). Applied to a copy of the tree and run at tt_027C_1v80, it gave runt_pulses 86, so gate_runt fails as it must, and the duty figures of 53.32 and 52.61%.
 
+## Clock buffer on the regulator
+
+The ring runs from vreg (1.50 V design level), so vcobuf takes the ring's swing on vreg and hands the clock to the prescaler, the retiming flop and the gate on vdd. Its first stage and a second inverter run on vreg and make both phases of the clock there. A cross-coupled level shifter on vdd is driven from both phases: each side has an nfet on its own phase to pull it low and a pfet on the same phase to pull it high, and a pair of 0.42 um cross-coupled pfets holds the high side at vdd. The shifter's output side (sr) drives the shared driver, which drives the divider clock (ck) and the gate's clock (ckout) as before.
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.8 V, the shifter and later stages |
+| vreg | supply | the regulator's output, the first stage and the second phase |
+| in | in | the ring's output, swinging on vreg, about 3 fF |
+| ck | out | to the prescaler and the retiming flop |
+| ckout | out | to the output gate |
+
+No device from vdd sits on a vreg node, so nothing can back-drive vreg. A phase pfet whose gate is at vreg has 0.2 to 0.4 V across its gate and source, under its threshold. A .op of the shifter with its input held at 0 and at vreg, with vreg at 1.455 and 1.545 V, drew at most 0.24 uA from vdd (ss_125C_1v71 with vreg at 1.455 V) and at most 6 nA from vreg at the three corners. The shifter's own edges follow its input edges on both sides. A plain cross-coupled shifter pulls each side up only after the other side has fallen, which made its output 2.3 to 2.5 points short of its input (see Design failures).
+
+The ring's edges take about a third of its period (10 to 90% in 262 ps at 1.19 GHz, tt_027C_1v80), so the first stage's threshold against vreg/2 sets most of vcobuf's duty shift. Its devices (1.0 and 1.7 um) keep the ring's load as it was (2.7 um of gate) and put the threshold near vreg/2. The divider clock stage is sized for 10 to 90% edges under 60 ps at the clock pins.
+
+### Figures
+
+| figure | bench | definition |
+|---|---|---|
+| shifter_duty_shift_pct | gate | duty cycle of the shifter's output (sr, at VDD/2) less that of its inverting input (ab, at vreg/2), in points, over the whole enable sweep from two periods on, vcobuf driven by a 50% clock with 50 ps edges through 50 Ohm; the larger in magnitude of 1.2 and 0.8 GHz, with its sign |
+| ck_rise_ps, ck_fall_ps | divider | slowest 10 to 90% rise and 90 to 10% fall of ck over the last six of twelve periods at 1.2 GHz, N = 24, with the prescaler, counters, retiming flop and route on ck, 1 ps steps |
+
+The gate bench's sweeps and power-up run hold no ring, so vcobuf's first stage runs there from a source at 1.50 V (ramped with the supply up to 1.50 V in the power-up run), and the clock into vcobuf swings to 1.50 V. The duty runs with the ring hold the regulator as the IP wires it: vdd feeds the regulator, whose output feeds the ring and vcobuf's vreg port, with bias_en high through 1 kOhm. The divider bench feeds vcobuf's vreg port from its own source at 1.50 V (VREG_LEVEL in lahfwd/divider.py), and its clock swings to that level.
+
+### Results
+
+Schematic of vcobuf, ckgate and the regulator (cells/vreg.spice as merged from 991c236), extracted ring, wire_scale = 1. The gate figures come from `signoff sim signoff/lahfwd.toml gate --corner NAME -j 1` on the cells of 5c0ece1, and the divider's from `signoff sim signoff/lahfwd.toml divider --corner tt_027C_1v80 -j 1` on the same cells. The ring has not yet been re-centred for 1.50 V, so the 1.2 GHz duty runs sit on band 0 at about 0.67 VDD.
+
+| figure | tt_027C_1v80 | ss_125C_1v71 |
+|---|---|---|
+| runt_pulses (gate_runt) | 0 | GATE_SS_RUNT |
+| shifter_duty_shift_pct | -0.358 (-0.180 at 1.2 GHz) | GATE_SS_SHIFT |
+| clk_out_duty_1200_pct | 53.42 | GATE_SS_1200 |
+| clk_out_duty_800_pct | 52.42 | GATE_SS_800 |
+| shortest high phase, enable sweep at 1.2 GHz (T) | 0.476 | GATE_SS_HIGH |
+| wall time of the gate bench (s) | 80 | GATE_SS_WALL |
+| ck_rise_ps, ck_fall_ps (divider bench) | 42.97, 36.95 | not run |
+
+Before this change the same bench gave 53.35 and 52.63% at tt_027C_1v80 with the ring and vcobuf on vdd (clean-clone CI run at e166cde). The shortest high phase in the sweeps is 0.476 T against 0.500 T before, because the first stage now balances the ring's slow edges rather than the sweeps' 50 ps edges. That is still far from the 0.4 T at which a phase counts as a runt. The divider clock's edges at tt_027C_1v80 were 58.2 and 49.9 ps with the earlier driver of 9 and 3.5 um, and a scratch run of the same edge deck at ss_125C_1v71 gave 70.8 and 67.2 ps with it and 53.4 and 48.6 ps with the present one (35.8 and 28.0 ps at ff_n40C_1v89).
+
 ## Design failures
 
 - The flip-flops first ran on a chain of four minimum inverters. At ss_125C_1v71 the path from a ck rising edge to gate_on then took 860 ps, longer than the 833 ps period at 1.2 GHz. gate_on fell 24 ps after ck rose and the first pulse of each burst came out 0.03 T short. The latch now closes on ck, the flip-flops launch two inverters later instead of four, and the clock inverters, slave pass gates, flip-flop NOR and latch input were widened, which gives 166 ps of slack.
@@ -117,3 +158,7 @@ At tt_027C_1v80 the bench took 72 s, against 61 s for the bench of faa6bc8 run t
 - A stronger keep loop (n3 and both keep pfets at 2.1 um instead of 1.26 um) left the window at ss_125C_1v71, 1.2 GHz, as wide as before, shifted 4 ps earlier (seven runts in 60 falls, from 56.7 to 44.7 ps before the rise). The width is set by how slowly gated_b falls to the keep inverter's trip point while gate_on is falling, not by the loop's own speed, so that change was not kept. With the keep loop, gate_runt read 2 at ss_125C_1v71 (0 at tt_027C_1v80 and ff_n40C_1v89), with a 0.350 T high phase where rst_n fell 46.6 ps before a ck rise at 1.2 GHz.
 - A keep loop can only narrow a race between an asynchronous reset and a ck rise, not remove it. rst_n now clears sync1 alone, and sync2 and the latch follow through the clocked path, as a falling en does. gate_runt reads 0 at every corner run, and the 2 ps sweeps show no runt. A delayed RC clear of sync2 and the latch covers the stopped clock at power-up. The keep loop and its ckl inverter were removed. The output stage, with its low-threshold leg, stays as it was. Without the leg, out reached 181 mV in the power-up crossing at ff_125C_1v71 on the earlier cell, over the 171 mV limit, and it reads 128 mV with it now. The cell was not run again without the leg.
 - With rst_n low for two periods, as the reset sweep first held it, the clocked path had not stopped out by the time rst_n rose at ss_125C_1v71, 1.2 GHz (out still above 10% of the supply at the release, so the bench withheld its figure). The path takes up to 2.19 T there. The sweep now holds rst_n low for three periods.
+- The first shifter pulled each side up mostly through the cross-coupled pair (1 um, with 0.42 um pfets on the phases and 2 um nfets). Each side rose only after the other had fallen, so the shifter's output was 2.3 to 2.5 points shorter high than its input at 1.2 GHz at the three corners (scratch runs with a 50% clock and vreg at 1.50 V). A pfet on each side's own phase now pulls it up as the nfet pulls it down, and the cross-coupled pair shrank to 0.42 um. The pull-ups were set to 2.3 um for the driver's load, which gives 0.08, -0.07 and 0.40 points in the same scratch runs.
+- With the first stage at its earlier size (0.84 and 1.9 um) on vreg, its threshold sat above vreg/2, so the ring's slow edges crossed it early on the way down and late on the way up, and the stage added 2.4 to 3.5 points (scratch runs of the extracted ring at 1.50 V). clk_out ran 56.38% high at 1.2 GHz at tt_027C_1v80 (gate bench on the regulator, band 0 at 1208 mV), against 53.35% before the regulator. At 1.0 and 1.7 um the threshold sits near vreg/2 and the same bench gives 53.42%.
+- The power-up run first fed vcobuf's first stage from the regulator itself. vreg reaches 90% of its level 1.4 to 2.3 us after the start of the 1 us ramp (regulator alone with 0.7 mA, tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89), so at the release 100 ns after the ramp the clock did not yet run, out gave no pulse and the bench withheld runt_pulses. The logic holds the gate closed until pgood, so the run now ramps a source to 1.50 V with the supply instead.
+- The divider clock stage (3.5 and 9 um, fed by 2.4 and 5.4 um) gave 10 to 90% rises of 58.2 ps at tt_027C_1v80 and 70.8 ps at ss_125C_1v71 at the divider's pins, against 60 ps. It is now 5.5 and 14.5 um fed by 3.6 and 8.1 um.
