@@ -27,6 +27,9 @@ TARGET = (0.8e9, 1.2e9)
 # Each supply level of a step run is measured from this long after the step.
 SUPPLY_SETTLE = 3e-9
 SIGNALS = ["v(ck)", "i(vring)", "v(vreg)"]
+VREG_LEVEL = 1.50
+# A run whose vreg sits below this share of the design level found a regulator that has not started.
+VREG_STARTED = 0.9
 
 # SUPPLY RIPPLE
 RIPPLE_FREQUENCIES = (0.3e6, 1e6, 2e6, 5e6, 10e6, 20e6, 50e6)
@@ -124,8 +127,8 @@ def measure_runs(corner, runs, name, stop=RUN, hold_node=True, start=START, time
     frequency, current, level = [], [], []
     for index in range(len(runs)):
         table = spice.read_table(corner.folder / f"ring{index}.txt", SIGNALS)
-        started = table["time"] >= start
-        edges = measure.crossings(table["time"][started], table["v(ck)"][started], corner.vdd / 2, "rise")
+        running = table["time"] >= start
+        edges = measure.crossings(table["time"][running], table["v(ck)"][running], corner.vdd / 2, "rise")
         if edges.size < 3:
             frequency.append(0.0)
             current.append(0.0)
@@ -134,7 +137,16 @@ def measure_runs(corner, runs, name, stop=RUN, hold_node=True, start=START, time
         frequency.append(1 / np.mean(measure.periods(edges)))
         current.append(measure.average_power(table["time"], table["i(vring)"], 1.0, edges[0], edges[-1]))
         level.append(measure.mean(table["time"], table["v(vreg)"], edges[0], edges[-1]))
+        started(level[-1], f"run {index} of {name}")
     return np.array(frequency), np.array(current), np.array(level)
+
+
+def started(level, where):
+    """Fail where vreg is so far below its design level that the regulator has not started."""
+    if not (math.isfinite(level) and level >= VREG_STARTED * VREG_LEVEL):
+        raise spice.SimulationError(f"vreg is at {level:.4f} V in {where}, under {VREG_STARTED:g} of {VREG_LEVEL} V, so the "
+                                    "operating point did not find the started regulator")
+    return level
 
 
 def supply_frequencies(corner, band, share, stop, step, supply_step, name, timeout=1800, rail="vdd"):

@@ -588,3 +588,35 @@ def test_tone_ratio_is_modulation_over_amplitude_over_kvco():
 def test_garbled_tone_ratio_input_fails(modulation, amplitude, kvco):
     with pytest.raises(MeasureError):
         ring.tone_ratio(modulation, amplitude, kvco)
+
+
+def test_a_regulator_that_has_not_started_fails():
+    assert ring.started(1.47, "a run") == 1.47
+    with pytest.raises(SimulationError, match="did not find the started regulator"):
+        ring.started(1.08, "a run")
+    with pytest.raises(SimulationError):
+        ring.started(math.nan, "a run")
+
+
+def ring_table(path, level, frequency=1.2e9, stop=20e-9, vdd=1.8):
+    time = np.arange(0, stop, 5e-12)
+    clock = vdd * (np.mod(time * frequency, 1.0) < 0.5)
+    rows = [f"{moment:.6e} {value:.6e} {-1e-3:.6e} {level:.6e}" for moment, value in zip(time, clock)]
+    path.write_text("time v(ck) i(vring) v(vreg)\n" + "\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("level, fails", [(1.49, False), (1.08, True)])
+def test_measure_runs_reads_vreg_and_fails_on_a_regulator_that_has_not_started(tmp_path, monkeypatch, level, fails):
+    def run(deck, folder, name, timeout):
+        ring_table(Path(folder) / "ring0.txt", level)
+        return "", 0.0, 0.0
+    monkeypatch.setattr(ring.spice, "run", run)
+    corner = DeckCorner(tmp_path)
+    if fails:
+        with pytest.raises(SimulationError, match="started regulator"):
+            ring.measure_runs(corner, [(0, 0.5)], "bands")
+        return
+    frequency, current, found = ring.measure_runs(corner, [(0, 0.5)], "bands")
+    assert frequency[0] == pytest.approx(1.2e9, rel=1e-3)
+    assert current[0] == pytest.approx(1e-3, rel=1e-3)
+    assert found[0] == pytest.approx(level)

@@ -90,6 +90,7 @@ def main():
     except measure.MeasureError as error:
         raise spice.SimulationError(str(error)) from None
     settled, ripple = ring.ripple_gains(corner, current, capacitance, "ripple")
+    ring.started(settled, "the ripple run's operating point")
     if abs(settled / level - 1) > VREG_AGREEMENT:
         raise spice.SimulationError(f"the ripple run's operating point holds vreg at {settled:.4f} V against {level:.4f} V "
                                     f"in the lock band's run, so it did not find the started regulator")
