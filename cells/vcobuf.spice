@@ -1,10 +1,10 @@
 .subckt vcobuf vdd vreg vss in ck ckout
 
 * INPUT STAGE ON VREG
-* Kept small because it loads the ring node. The ring's edges take about a third of its period, so the stage's
-* threshold sets its duty shift: the ratio puts it near vreg/2 on vreg, where the ring swings.
-xmn1 a in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ threshold near vreg/2, light ring load
-xmp1 a in vreg vreg sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ threshold near vreg/2, light ring load
+* Kept small because it loads the ring node. The ring's edges take a large part of its period, so the stage's
+* threshold against vreg/2 sets most of vcobuf's duty shift. These sizes keep it near neutral on the ring's edges.
+xmn1 a in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light ring load, threshold for the ring's edges
+xmp1 a in vreg vreg sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ light ring load, threshold for the ring's edges
 
 * SECOND PHASE ON VREG
 xmn5 ab a vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ sets the shifter's duty
