@@ -213,10 +213,7 @@ def test_example_netlists_and_runs_at_tt(tmp_path):
     assert found["power_good"] > 0.9 * 1.8, "pgood is not high at the operating point"
 
 
-# Newton, gmin and source stepping all fail on the whole IP, and ngspice's transient operating point stops after
-# 10 us, long before the regulator's 16 MOhm reference filter has charged (vreg 1.079 V at tt with the regulator of
-# 0d7f504). A .nodeset on the filter's node did not help.
-@pytest.mark.xfail(strict=True, reason="the whole IP's operating point leaves the regulator's reference filter unsettled")
+# The operating point must find the started regulator, never a state that a short transient left behind
 def test_example_operating_point_holds_the_started_regulator(tmp_path):
     _, found = example_operating_point(tmp_path)
     assert found["regulated"] == pytest.approx(VREG_LEVEL, rel=VREG_SPREAD), f"vreg is {found['regulated']:.4f} V"
