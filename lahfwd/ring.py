@@ -34,7 +34,9 @@ VREG_STARTED = 0.9
 # SUPPLY RIPPLE
 RIPPLE_FREQUENCIES = (0.3e6, 1e6, 2e6, 5e6, 10e6, 20e6, 50e6)
 TONE_PERIODS = 2
-TONE_LEAD = 10e-9            # the ring's start before the tone's first whole period is read
+# vreg settles for a few hundred nanoseconds after the ring starts, and a tone read over that settling read 20 to
+# 28% high against the .ac, so the fit starts after it.
+TONE_LEAD = 200e-9
 TONE_TAIL = 5e-9             # a few ring periods past the last whole period of the tone
 TONE_SECONDS = 120           # longest tone run the bench takes on
 # Period drift windows after the ring starts at t = 0

@@ -519,12 +519,12 @@ def test_garbled_ripple_input_fails(gains, kvreg, kvco):
 # TONE
 
 def test_tone_runs_at_the_worst_frequency_when_it_fits():
-    # 2 periods of 5 MHz and 15 ns: 415 ns at 100 s a microsecond
+    # 2 periods of 5 MHz with the lead and tail: 605 ns at 100 s a microsecond
     assert ring.tone_frequency(5e6, 100e6) == 5e6
 
 
 def test_a_tone_too_long_to_run_moves_to_the_next_listed_frequency():
-    # 0.3 MHz needs 6.7 us and 1 MHz 2 us; at 70 s a microsecond 2 MHz (1.015 us) is the first to fit 120 s
+    # 0.3 MHz needs 6.9 us and 1 MHz 2.2 us; at 70 s a microsecond 2 MHz (1.205 us) is the first to fit 120 s
     assert ring.tone_frequency(0.3e6, 70e6) == 2e6
     assert ring.tone_frequency(0.3e6, 10e6) == 0.3e6
 

@@ -160,29 +160,31 @@ The ring bench runs the ring as the IP wires it. The outer supply feeds the regu
 - An .ac of the regulator alone, loaded as the ring draws in the lock band's run at 0.50 VDD, gives |vreg/vdd| at 0.3, 1, 2, 5, 10, 20 and 50 MHz. The load is a current source at the ring's mean current and a capacitor of I / (V f) for its switched capacitance, never a resistor at the mean. The bench fails if the .ac's operating point holds vreg more than 2% from its mean in that run, since it would then have found the regulator's zero state. ring_supply_ripple is the worst over those frequencies of |vreg/vdd| x |d f / d vreg| / Kvco.
 - One transient with 20 mV of sine on the outer supply at the worst frequency confirms it. It runs 10 ns, two tone periods and 5 ns, and a least-squares fit of the ring's edge-to-edge frequencies after 10 ns to a constant, a slope and a sine and cosine at the tone's frequency gives the modulation. ripple_tone_ratio is that modulation over 20 mV over Kvco, and ripple_at_tone_ratio is the .ac's figure at the same frequency. Where the worst frequency would take over 120 s (judged from the cost of the bench's own d f / d vreg run), the tone moves to the lowest listed frequency above it that fits, and the bench says so. No corner run needed that.
 
-The figures below come from `signoff sim signoff/lahfwd.toml ring --corner NAME -j 1` on the cells of ed33998 (the regulator as merged from 991c236, schematic, with vcobuf schematic and the ring extracted), wire_scale = 1. The runs at wire_scale = 2 gave the same figures within 0.003.
+The figures below come from `signoff sim signoff/lahfwd.toml ring --corner NAME -j 1` at 3592b10: the ring re-centred for 1.50 V (merged from 0ccaf30) and extracted, the regulator of 0d7f504 (merged at d66798c) and vcobuf on their schematics, wire_scale = 1. The runs at wire_scale = 2 gave the same figures within 0.003. vcobuf's first stage was 1.0 and 1.7 um in these runs and is 0.84 and 1.9 um now (the same gate load on the ring). ff_n40C_1v89 was run only on the ring before re-centring and the regulator of 991c236 (at ed33998), where it gave supply_ratio 0.266, supply_ripple_ratio 0.266 (worst at 10 MHz) and ripple_tone_ratio 0.276.
 
-| figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
-|---|---|---|---|
-| lock band | 0 | 0 | 0 |
-| vreg_v (mean in the lock band's run), vreg_op_v (the .ac's operating point) | 1.5056, 1.5012 | 1.4935, 1.4868 | 1.5023, 1.4997 |
-| kvco_mhz_per_v | 808.3 | 749.3 | 762.0 |
-| kvdd_mhz_per_v, supply_ratio (ring_supply, at most 0.333) | 192.2, 0.238 | 164.1, 0.219 | 202.5, 0.266 |
-| kvreg_mhz_per_v | 1541.4 | 1100.6 | 2126.5 |
-| ring_current_ma, ring_switched_pf | 0.638, 0.398 | 0.553, 0.409 | 0.708, 0.378 |
-| vreg over vdd at 0.3, 1, 2, 5, 10, 20, 50 MHz | 0.036, 0.090, 0.116, 0.128, 0.128, 0.127, 0.117 | 0.062, 0.134, 0.158, 0.165, 0.163, 0.158, 0.130 | 0.019, 0.050, 0.075, 0.093, 0.095, 0.095, 0.094 |
-| supply_ripple_ratio (ring_supply_ripple, at most 0.333), worst at | 0.244, 5 MHz | 0.243, 5 MHz | 0.266, 10 MHz |
-| ripple_tone_ratio (tone at the worst frequency) | 0.256 | 0.252 | 0.276 |
-| period_drift_pct | 0.277 | 0.298 | 0.232 |
-| wall time of the bench (s) | 201 | 237 | 175 |
+| figure | tt_027C_1v80 | ss_125C_1v71 |
+|---|---|---|
+| lock band | 4 | 2 |
+| vreg_v (mean in the lock band's run), vreg_op_v (the .ac's operating point) | 1.5198, 1.5019 | 1.5127, 1.4888 |
+| kvco_mhz_per_v | 937.2 | 970.1 |
+| kvdd_mhz_per_v, supply_ratio (ring_supply, at most 0.333) | 166.8, 0.178 | 202.5, 0.209 |
+| kvreg_mhz_per_v | 1572.4 | 1427.4 |
+| ring_current_ma, ring_switched_pf | 1.350, 0.752 | 1.168, 0.656 |
+| vreg over vdd at 0.3, 1, 2, 5, 10, 20, 50 MHz | 0.013, 0.030, 0.054, 0.105, 0.135, 0.142, 0.129 | 0.019, 0.053, 0.094, 0.155, 0.177, 0.176, 0.152 |
+| supply_ripple_ratio (ring_supply_ripple, at most 0.333), worst at | 0.239, 20 MHz | 0.260, 10 MHz |
+| ripple_tone_ratio (tone at the worst frequency) | 0.286 | 0.333 |
+| period_drift_pct | 1.669 | 2.123 |
+| wall time of the bench (s) | 217 | 231 |
 
-ring_supply and ring_supply_ripple are met at the three corners. The tone reads 3.7 to 4.9% above the .ac's figure at the same frequency, so the .ac with the ring's current and switched capacitance is a fair load. On vdd alone the step reading was 1.258 to 1.271 (clean-clone CI run at e166cde). The ring has not been re-centred for 1.50 V, so band_high, band_high_wires2 and band_high_resistance are missed at tt_027C_1v80 and ss_125C_1v71 (1.164 and 0.999 GHz) and are pending.
+ring_supply and ring_supply_ripple are met at both corners, and every band row is met on the re-centred ring (band_high 1.758 and 1.495 GHz, band_high_resistance 1.669 and 1.401 GHz). On vdd alone the step reading was 1.258 to 1.271 (clean-clone CI run at e166cde).
 
-The bench took 76 and 80 s at tt_027C_1v80 at the two wire scales before the regulator (the bench of a0e0379 run beside another ring bench, as the new one was), and takes 201 to 237 s now. The regulator makes each tuning run about three times as costly (one 30 ns run of the probe deck took 3.5 s alone, and the earlier band sweep averaged 0.9 s a run), so the band sweep takes 128 s against 60 s, and the tone adds 37 s at 5 MHz. With the two wire scales side by side, as the sign-off runs them, a corner takes 2.0 to 2.6 minutes more than before.
+The tone does not confirm the .ac as closely as it did on the first regulator: it reads 20% above it at tt_027C_1v80 and 28% above it at ss_125C_1v71, where it reaches 0.333. On the regulator of 991c236 and the ring before re-centring (ed33998) the two agreed within 3.7 to 4.9% at all three corners. The likely cause is the next section's settling: the tone run reads 200 to 100 ns of edges after a 10 ns lead, while vreg is still moving by tens of millivolts, and the fit's slope does not take out an exponential. That is not yet shown, and the row's figure is the .ac's.
+
+The bench took 76 and 80 s at tt_027C_1v80 at the two wire scales before the regulator (the bench of a0e0379 run beside another ring bench, as the new one was), and takes 201 to 254 s now. The regulator makes each tuning run about three times as costly (one 30 ns run of the probe deck took 3.5 s alone, and the earlier band sweep averaged 0.9 s a run), so the band sweep takes about 128 s against 60 s, and the tone adds 37 s at 5 MHz. With the two wire scales side by side, as the sign-off runs them, a corner takes 2.0 to 2.9 minutes more than before.
 
 ### vreg's settling after the ring starts
 
-period_drift_pct, the mean period from 110 to 130 ns against that from 20 to 40 ns, was 0.0007% and less on vdd and is now 0.23 to 0.30%. Every run starts from an operating point with the ring held still, where it draws less than it does running, and vreg starts a few millivolts high and settles over a few hundred nanoseconds. A 600 ns scratch run of the bench's deck in band 0 at 0.50 VDD, tt_027C_1v80, on the cells of 2308160 read vreg at 1.5053 V and the ring at 1.0654 GHz over the first 40 ns, and 1.5013 V and 1.0585 GHz after 480 ns, with a time constant of about 150 ns. The 15 to 30 ns tuning runs therefore read the ring up to about 0.6% fast against a ring that has run for a microsecond, which is how it runs in the loop. Both gain runs and both halves of a step run share the offset, so Kvco, ring_supply and d f / d vreg move much less than the band edges. This is open: the regulator's load regulation and settling come from its own design, and the bench does not yet wait for it.
+period_drift_pct, the mean period from 110 to 130 ns against that from 20 to 40 ns, was 0.0007% and less on vdd. It was 0.23 to 0.30% on the first regulator (991c236) and is 1.67 and 2.12% at tt_027C_1v80 and ss_125C_1v71 on the regulator of 0d7f504 with the re-centred ring, whose mean vreg in the short runs sits 18 and 24 mV above the operating point. Every run starts from an operating point with the ring held still, and vreg starts above its level with the ring running and settles over hundreds of nanoseconds. A 600 ns scratch run of the bench's deck in band 0 at 0.50 VDD, tt_027C_1v80, on the cells of 2308160 read vreg at 1.5053 V and the ring at 1.0654 GHz over the first 40 ns, and 1.5013 V and 1.0585 GHz after 480 ns, with a time constant of about 150 ns. With the first regulator the 15 to 30 ns tuning runs read the ring up to about 0.6% fast against a ring that has run for a microsecond, which is how it runs in the loop. With the regulator of 0d7f504 the error is larger (the drift alone is 1.7 to 2.1%), and it reaches the band figures and the tone. Both gain runs and both halves of a step run share the offset, so Kvco, ring_supply and d f / d vreg move much less than the band edges. This is open: the regulator's load regulation and settling come from its own design, and the bench does not yet wait for it.
 
 ## Bench
 
