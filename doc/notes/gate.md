@@ -117,7 +117,7 @@ The ring runs from vreg (1.50 V design level), so vcobuf takes the ring's swing 
 
 No device from vdd sits on a vreg node, so nothing can back-drive vreg. A phase pfet whose gate is at vreg has 0.2 to 0.4 V across its gate and source, under its threshold. A .op of the shifter with its input held at 0 and at vreg, with vreg at 1.455 and 1.545 V, drew at most 0.24 uA from vdd (ss_125C_1v71 with vreg at 1.455 V) and at most 6 nA from vreg at the three corners. The shifter's own edges follow its input edges on both sides. A plain cross-coupled shifter pulls each side up only after the other side has fallen, which made its output 2.3 to 2.5 points short of its input (see Design failures).
 
-The ring's edges take about a third of its period (10 to 90% in 262 ps at 1.19 GHz, tt_027C_1v80), so the first stage's threshold against vreg/2 sets most of vcobuf's duty shift. Its devices (1.0 and 1.7 um) keep the ring's load as it was (2.7 um of gate) and put the threshold near vreg/2. The divider clock stage is sized for 10 to 90% edges under 60 ps at the clock pins.
+The ring's edges take a large part of its period, so the first stage's threshold against vreg/2 sets most of vcobuf's duty shift. Its devices (0.84 and 1.9 um, 2.74 um of gate on the ring) keep vcobuf within 0.2 points of duty-neutral on the re-centred ring's own edges at 1.2 GHz (scratch runs of the extracted ring on an ideal 1.50 V: -0.04, +0.17 and -0.07 points from the ring's inverted duty to ck at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89). The divider clock stage is sized for 10 to 90% edges under 60 ps at the clock pins.
 
 ### Figures
 
@@ -130,19 +130,23 @@ The gate bench's sweeps and power-up run hold no ring, so vcobuf's first stage r
 
 ### Results
 
-Schematic of vcobuf, ckgate and the regulator (cells/vreg.spice as merged from 991c236), extracted ring, wire_scale = 1. The gate figures come from `signoff sim signoff/lahfwd.toml gate --corner NAME -j 1` on the cells of 5c0ece1, and the divider's from `signoff sim signoff/lahfwd.toml divider --corner tt_027C_1v80 -j 1` on the same cells. The ring has not yet been re-centred for 1.50 V, so the 1.2 GHz duty runs sit on band 0 at about 0.67 VDD.
+Schematic of vcobuf, ckgate and the regulator (cells/vreg.spice of 0d7f504, merged at d66798c), the ring re-centred for 1.50 V (merged from 0ccaf30) and extracted, wire_scale = 1. The gate figures come from `signoff sim signoff/lahfwd.toml gate --corner NAME -j 1` at 7d83517. The divider's come from `signoff sim signoff/lahfwd.toml divider --corner tt_027C_1v80 -j 1` at 5c0ece1, whose clock stages are those of today (its first stage was then 1.0 and 1.7 um).
 
 | figure | tt_027C_1v80 | ss_125C_1v71 |
 |---|---|---|
-| runt_pulses (gate_runt) | 0 | GATE_SS_RUNT |
-| shifter_duty_shift_pct | -0.358 (-0.180 at 1.2 GHz) | GATE_SS_SHIFT |
-| clk_out_duty_1200_pct | 53.42 | GATE_SS_1200 |
-| clk_out_duty_800_pct | 52.42 | GATE_SS_800 |
-| shortest high phase, enable sweep at 1.2 GHz (T) | 0.476 | GATE_SS_HIGH |
-| wall time of the gate bench (s) | 80 | GATE_SS_WALL |
+| runt_pulses (gate_runt, at most 0) | 0 | 0 |
+| shifter_duty_shift_pct | -0.280 (-0.096 at 1.2 GHz) | -0.219 (-0.100 at 1.2 GHz) |
+| clk_out_duty_1200_pct (band, vctrl) | 49.96 (4, 928.7 mV) | 48.25 (2, 883.2 mV) |
+| clk_out_duty_800_pct (band, vctrl) | 49.91 (11, 925.1 mV) | 48.31 (7, 844.0 mV) |
+| shortest high phase, enable sweep at 1.2 GHz (T) | 0.503 | 0.503 |
+| out at most while rst_n is low in the ramp (mV) | 55 | 72 |
+| wall time of the gate bench (s) | 96 | 91 |
 | ck_rise_ps, ck_fall_ps (divider bench) | 42.97, 36.95 | not run |
+| retime_margin_ps at wire_scale = 2 (divider bench) | 315.6 (setup 104.8, hold -73.7 ps) | not run |
 
-Before this change the same bench gave 53.35 and 52.63% at tt_027C_1v80 with the ring and vcobuf on vdd (clean-clone CI run at e166cde). The shortest high phase in the sweeps is 0.476 T against 0.500 T before, because the first stage now balances the ring's slow edges rather than the sweeps' 50 ps edges. That is still far from the 0.4 T at which a phase counts as a runt. The divider clock's edges at tt_027C_1v80 were 58.2 and 49.9 ps with the earlier driver of 9 and 3.5 um, and a scratch run of the same edge deck at ss_125C_1v71 gave 70.8 and 67.2 ps with it and 53.4 and 48.6 ps with the present one (35.8 and 28.0 ps at ff_n40C_1v89).
+Before this change the gate bench gave 53.35 and 52.63% at tt_027C_1v80 with the ring and vcobuf on vdd (clean-clone CI run at e166cde). The divider bench's other figures at tt_027C_1v80 stayed where they were: wrong_ratios 0, f_max_ghz 2.8, ripple_ratio 0.433 (0.433 on a0e0379, run the same way). Its retiming setup time was read as 150.3 ps on a0e0379 and 286.3 ps on the first cut of this buffer, both from one false failure at the seam between the setup and hold sweeps (see Design failures); 104.8 ps is the flop's own.
+
+The divider clock's edges at tt_027C_1v80 were 58.2 and 49.9 ps with the earlier driver of 9 and 3.5 um, and a scratch run of the same edge deck at ss_125C_1v71 gave 70.8 and 67.2 ps with it and 53.4 and 48.6 ps with the present one (35.8 and 28.0 ps at ff_n40C_1v89).
 
 ## Design failures
 
@@ -159,6 +163,8 @@ Before this change the same bench gave 53.35 and 52.63% at tt_027C_1v80 with the
 - A keep loop can only narrow a race between an asynchronous reset and a ck rise, not remove it. rst_n now clears sync1 alone, and sync2 and the latch follow through the clocked path, as a falling en does. gate_runt reads 0 at every corner run, and the 2 ps sweeps show no runt. A delayed RC clear of sync2 and the latch covers the stopped clock at power-up. The keep loop and its ckl inverter were removed. The output stage, with its low-threshold leg, stays as it was. Without the leg, out reached 181 mV in the power-up crossing at ff_125C_1v71 on the earlier cell, over the 171 mV limit, and it reads 128 mV with it now. The cell was not run again without the leg.
 - With rst_n low for two periods, as the reset sweep first held it, the clocked path had not stopped out by the time rst_n rose at ss_125C_1v71, 1.2 GHz (out still above 10% of the supply at the release, so the bench withheld its figure). The path takes up to 2.19 T there. The sweep now holds rst_n low for three periods.
 - The first shifter pulled each side up mostly through the cross-coupled pair (1 um, with 0.42 um pfets on the phases and 2 um nfets). Each side rose only after the other had fallen, so the shifter's output was 2.3 to 2.5 points shorter high than its input at 1.2 GHz at the three corners (scratch runs with a 50% clock and vreg at 1.50 V). A pfet on each side's own phase now pulls it up as the nfet pulls it down, and the cross-coupled pair shrank to 0.42 um. The pull-ups were set to 2.3 um for the driver's load, which gives 0.08, -0.07 and 0.40 points in the same scratch runs.
-- With the first stage at its earlier size (0.84 and 1.9 um) on vreg, its threshold sat above vreg/2, so the ring's slow edges crossed it early on the way down and late on the way up, and the stage added 2.4 to 3.5 points (scratch runs of the extracted ring at 1.50 V). clk_out ran 56.38% high at 1.2 GHz at tt_027C_1v80 (gate bench on the regulator, band 0 at 1208 mV), against 53.35% before the regulator. At 1.0 and 1.7 um the threshold sits near vreg/2 and the same bench gives 53.42%.
+- On the ring before re-centring, the first stage at 0.84 and 1.9 um on vreg had its threshold above vreg/2 for that ring's slow edges, and it added 2.4 to 3.5 points: clk_out ran 56.38% high at 1.2 GHz at tt_027C_1v80 (gate bench on the regulator of 991c236, band 0 at 1208 mV), against 53.35% before the regulator. At 1.0 and 1.7 um the same bench gave 53.42%. The re-centred ring's edges are faster, and at 1.0 and 1.7 um the stage then took 2.1 to 3.6 points off, so clk_out ran 46.88% at tt_027C_1v80 and 44.64% at ss_125C_1v71. Back at 0.84 and 1.9 um it gives 49.96 and 48.25%. The stage's sizes follow the ring's edges, so they must be checked again whenever the ring changes.
 - The power-up run first fed vcobuf's first stage from the regulator itself. vreg reaches 90% of its level 1.4 to 2.3 us after the start of the 1 us ramp (regulator alone with 0.7 mA, tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89), so at the release 100 ns after the ramp the clock did not yet run, out gave no pulse and the bench withheld runt_pulses. The logic holds the gate closed until pgood, so the run now ramps a source to 1.50 V with the supply instead.
 - The divider clock stage (3.5 and 9 um, fed by 2.4 and 5.4 um) gave 10 to 90% rises of 58.2 ps at tt_027C_1v80 and 70.8 ps at ss_125C_1v71 at the divider's pins, against 60 ps. It is now 5.5 and 14.5 um fed by 3.6 and 8.1 um.
+- The retiming window's hold sweep began 10 ps after the setup sweep's last data edge, so the data source's points around the seam overlapped and bent its waveform. The flop then missed one data edge at an offset that only depended on where the seam fell (141 ps on a0e0379 and 276 ps on the first cut of this buffer), and the aperture, the least offset from which every larger one passes, took that false failure as the setup time. The sweeps now start two clock periods apart, and a test checks that the data source's points never overlap.
+- With the first stage at 1.0 and 1.7 um, the whole IP's .op in the xschem test failed Newton, gmin and source stepping at tt_027C_1v80, and ngspice's 10 us transient operating point left the regulator's 16 MOhm reference filter half charged (vreg 1.079 V). At 0.84 and 1.9 um true gmin stepping finds vreg at 1.502 V. The test now holds vreg within 3% of 1.50 V at that operating point, but the convergence is fragile.
