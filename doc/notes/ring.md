@@ -157,7 +157,7 @@ The ring bench runs the ring as the IP wires it. The outer supply feeds the regu
 
 - ring_supply keeps its step reading: the outer supply steps 50 mV below VDD and then 50 mV above it within one transient, vctrl stays at 0.50 of the corner's VDD, and Kvdd over Kvco is taken in the lock band as before.
 - The same step made at the 0 V source alone moves the ring's supply and not the regulator's output, and gives d f / d vreg (kvreg_mhz_per_v).
-- An .ac of the regulator alone, loaded as the ring draws in the lock band's run at 0.50 VDD, gives |vreg/vdd| at 0.3, 1, 2, 5, 10, 20 and 50 MHz. The load is a current source at the ring's mean current and a capacitor of I / (V f) for its switched capacitance, never a resistor at the mean. The bench fails if the .ac's operating point holds vreg more than 2% from its mean in that run, since it would then have found the regulator's zero state. ring_supply_ripple is the worst over those frequencies of |vreg/vdd| x |d f / d vreg| / Kvco.
+- An .ac of the regulator alone, loaded as the ring draws in the lock band's run at 0.50 VDD, gives |vreg/vdd| at 0.3, 1, 2, 5, 10, 20 and 50 MHz. The load is a current source at the ring's mean current and a capacitor of I / (V f) for its switched capacitance, never a resistor at the mean. The bench fails if vreg at the .ac's operating point, or in any tuning run, is under 0.9 of 1.50 V, since it would then have found a regulator that has not started. ring_supply_ripple is the worst over those frequencies of |vreg/vdd| x |d f / d vreg| / Kvco.
 - One transient with 20 mV of sine on the outer supply at the worst frequency confirms it. It runs 10 ns, two tone periods and 5 ns, and a least-squares fit of the ring's edge-to-edge frequencies after 10 ns to a constant, a slope and a sine and cosine at the tone's frequency gives the modulation. ripple_tone_ratio is that modulation over 20 mV over Kvco, and ripple_at_tone_ratio is the .ac's figure at the same frequency. Where the worst frequency would take over 120 s (judged from the cost of the bench's own d f / d vreg run), the tone moves to the lowest listed frequency above it that fits, and the bench says so. No corner run needed that.
 
 The figures below come from `signoff sim signoff/lahfwd.toml ring --corner NAME -j 1` at 3592b10: the ring re-centred for 1.50 V (merged from 0ccaf30) and extracted, the regulator of 0d7f504 (merged at d66798c) and vcobuf on their schematics, wire_scale = 1. The runs at wire_scale = 2 gave the same figures within 0.003. vcobuf's first stage was 1.0 and 1.7 um in these runs and is 0.84 and 1.9 um now (the same gate load on the ring). ff_n40C_1v89 was run only on the ring before re-centring and the regulator of 991c236 (at ed33998), where it gave supply_ratio 0.266, supply_ripple_ratio 0.266 (worst at 10 MHz) and ripple_tone_ratio 0.276.
