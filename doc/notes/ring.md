@@ -279,27 +279,27 @@ The ring bench runs the ring as the IP wires it. The outer supply feeds the regu
 - An .ac of the regulator alone, loaded as the ring draws in the lock band's run at 0.50 VDD, gives |vreg/vdd| at 0.3, 1, 2, 5, 10, 20 and 50 MHz. The load is a current source at the ring's mean current and a capacitor of I / (V f) for its switched capacitance, never a resistor at the mean. The bench fails if vreg at the .ac's operating point, or in any tuning run, is under 0.9 of 1.50 V, since it would then have found a regulator that has not started. ring_supply_ripple is the worst over those frequencies of |vreg/vdd| x |d f / d vreg| / Kvco.
 - One transient with 20 mV of sine on the outer supply at the worst frequency confirms it. It runs 10 ns, two tone periods and 5 ns, and a least-squares fit of the ring's edge-to-edge frequencies after 10 ns to a constant, a slope and a sine and cosine at the tone's frequency gives the modulation. ripple_tone_ratio is that modulation over 20 mV over Kvco, and ripple_at_tone_ratio is the .ac's figure at the same frequency. Where the worst frequency would take over 120 s (judged from the cost of the bench's own d f / d vreg run), the tone moves to the lowest listed frequency above it that fits, and the bench says so. No corner run needed that.
 
-The figures below come from `signoff sim signoff/lahfwd.toml ring --corner NAME -j 1` at 3592b10: the ring re-centred for 1.50 V (merged from 0ccaf30) and extracted, the regulator of 0d7f504 (merged at d66798c) and vcobuf on their schematics, wire_scale = 1. The runs at wire_scale = 2 gave the same figures within 0.003. vcobuf's first stage was 1.0 and 1.7 um in these runs and is 0.84 and 1.9 um now (the same gate load on the ring). ff_n40C_1v89 was run only on the ring before re-centring and the regulator of 991c236 (at ed33998), where it gave supply_ratio 0.266, supply_ripple_ratio 0.266 (worst at 10 MHz) and ripple_tone_ratio 0.276.
+The figures below come from `signoff sim signoff/lahfwd.toml ring --corner NAME -j 1` at fa3c9c8: the ring re-centred for 1.50 V (merged from 0ccaf30) and extracted, the regulator of 0d7f504 (merged at d66798c) and vcobuf on their schematics, wire_scale = 1, with the two corners run side by side. ff_n40C_1v89 was run only on the ring before re-centring and the regulator of 991c236 (at ed33998), where it gave supply_ratio 0.266, supply_ripple_ratio 0.266 (worst at 10 MHz) and ripple_tone_ratio 0.276.
 
 | figure | tt_027C_1v80 | ss_125C_1v71 |
 |---|---|---|
 | lock band | 4 | 2 |
 | vreg_v (mean in the lock band's run), vreg_op_v (the .ac's operating point) | 1.5198, 1.5019 | 1.5127, 1.4888 |
-| kvco_mhz_per_v | 937.2 | 970.1 |
-| kvdd_mhz_per_v, supply_ratio (ring_supply, at most 0.333) | 166.8, 0.178 | 202.5, 0.209 |
-| kvreg_mhz_per_v | 1572.4 | 1427.4 |
+| kvco_mhz_per_v | 936.0 | 969.4 |
+| supply_ratio (ring_supply, at most 0.333) | 0.177 | 0.209 |
+| kvreg_mhz_per_v | 1571.2 | 1429.5 |
 | ring_current_ma, ring_switched_pf | 1.350, 0.752 | 1.168, 0.656 |
 | vreg over vdd at 0.3, 1, 2, 5, 10, 20, 50 MHz | 0.013, 0.030, 0.054, 0.105, 0.135, 0.142, 0.129 | 0.019, 0.053, 0.094, 0.155, 0.177, 0.176, 0.152 |
 | supply_ripple_ratio (ring_supply_ripple, at most 0.333), worst at | 0.239, 20 MHz | 0.260, 10 MHz |
-| ripple_tone_ratio (tone at the worst frequency) | 0.286 | 0.333 |
-| period_drift_pct | 1.669 | 2.123 |
-| wall time of the bench (s) | 217 | 231 |
+| ripple_tone_ratio (tone at the worst frequency) | 0.247 | 0.271 |
+| period_drift_pct | 1.670 | 2.123 |
+| wall time of the bench (s) | 238 | 262 |
 
-ring_supply and ring_supply_ripple are met at both corners, and every band row is met on the re-centred ring (band_high 1.758 and 1.495 GHz, band_high_resistance 1.669 and 1.401 GHz). On vdd alone the step reading was 1.258 to 1.271 (clean-clone CI run at e166cde).
+ring_supply and ring_supply_ripple are met at both corners, and every band row is met on the re-centred ring (band_high 1.758 and 1.495 GHz, band_high_resistance 1.669 and 1.401 GHz). The tone reads 3.3 and 4.2% above the .ac's figure at the same frequency, so the .ac with the ring's current and switched capacitance is a fair load. On vdd alone the step reading was 1.258 to 1.271 (clean-clone CI run at e166cde).
 
-The tone does not confirm the .ac as closely as it did on the first regulator: it reads 20% above it at tt_027C_1v80 and 28% above it at ss_125C_1v71, where it reaches 0.333. On the regulator of 991c236 and the ring before re-centring (ed33998) the two agreed within 3.7 to 4.9% at all three corners. The likely cause is the next section's settling: the tone run reads 200 to 100 ns of edges after a 10 ns lead, while vreg is still moving by tens of millivolts, and the fit's slope does not take out an exponential. That is not yet shown, and the row's figure is the .ac's.
+The tone's fit first began 10 ns after the ring started. At 3592b10 it then read 0.286 and 0.333 (20 and 28% above the .ac) at tt_027C_1v80 and ss_125C_1v71, because vreg was still settling (next section). A scratch run of the tone deck at ss_125C_1v71 on the cells of that run gave 0.333 with a 10 ns lead and 0.269 with a 300 ns lead, with vreg at 1.5124, 1.4958 and 1.4910 V at 0, 100 and 300 ns. The fit now starts at 200 ns.
 
-The bench took 76 and 80 s at tt_027C_1v80 at the two wire scales before the regulator (the bench of a0e0379 run beside another ring bench, as the new one was), and takes 201 to 254 s now. The regulator makes each tuning run about three times as costly (one 30 ns run of the probe deck took 3.5 s alone, and the earlier band sweep averaged 0.9 s a run), so the band sweep takes about 128 s against 60 s, and the tone adds 37 s at 5 MHz. With the two wire scales side by side, as the sign-off runs them, a corner takes 2.0 to 2.9 minutes more than before.
+The bench took 76 and 80 s at tt_027C_1v80 at the two wire scales before the regulator (the bench of a0e0379 run beside another ring bench), and takes 201 to 262 s now with two ring benches side by side. The regulator makes each tuning run about three times as costly (one 30 ns run of the probe deck took 3.5 s alone, and the earlier band sweep averaged 0.9 s a run), so the band sweep takes 139 to 153 s against 60 s, and the tone with its 200 ns lead adds 43 to 56 s. With the two wire scales side by side, as the sign-off runs them, a corner takes about 2.7 to 3.1 minutes more than before.
 
 ### vreg's settling after the ring starts
 
