@@ -130,7 +130,7 @@ The gate bench's sweeps and power-up run hold no ring, so vcobuf's first stage r
 
 ### Results
 
-Schematic of vcobuf, ckgate and the regulator (cells/vreg.spice of 0d7f504, merged at d66798c), the ring re-centred for 1.50 V (merged from 0ccaf30) and extracted, wire_scale = 1. The gate figures come from `signoff sim signoff/lahfwd.toml gate --corner NAME -j 1` at 7d83517. The divider's come from `signoff sim signoff/lahfwd.toml divider --corner tt_027C_1v80 -j 1` at 5c0ece1, whose clock stages are those of today (its first stage was then 1.0 and 1.7 um).
+Schematic of vcobuf, ckgate and the regulator (cells/vreg.spice of 0d7f504, merged at d66798c), the ring re-centred for 1.50 V (merged from 0ccaf30) and extracted, wire_scale = 1. The gate figures come from `signoff sim signoff/lahfwd.toml gate --corner NAME -j 1` at 7d83517. The divider's come from `signoff sim signoff/lahfwd.toml divider --corner tt_027C_1v80 -j 1` at 341b310.
 
 | figure | tt_027C_1v80 | ss_125C_1v71 |
 |---|---|---|
@@ -141,10 +141,10 @@ Schematic of vcobuf, ckgate and the regulator (cells/vreg.spice of 0d7f504, merg
 | shortest high phase, enable sweep at 1.2 GHz (T) | 0.503 | 0.503 |
 | out at most while rst_n is low in the ramp (mV) | 55 | 72 |
 | wall time of the gate bench (s) | 96 | 91 |
-| ck_rise_ps, ck_fall_ps (divider bench) | 42.97, 36.95 | not run |
-| retime_margin_ps at wire_scale = 2 (divider bench) | 315.6 (setup 104.8, hold -73.7 ps) | not run |
+| ck_rise_ps, ck_fall_ps (divider bench) | 42.97, 36.96 | not run |
+| retime_margin_ps at wire_scale = 2 (divider bench) | 311.7 (setup 113.8, hold -82.6 ps) | not run |
 
-Before this change the gate bench gave 53.35 and 52.63% at tt_027C_1v80 with the ring and vcobuf on vdd (clean-clone CI run at e166cde). The divider bench's other figures at tt_027C_1v80 stayed where they were: wrong_ratios 0, f_max_ghz 2.8, ripple_ratio 0.433 (0.433 on a0e0379, run the same way). Its retiming setup time was read as 150.3 ps on a0e0379 and 286.3 ps on the first cut of this buffer, both from one false failure at the seam between the setup and hold sweeps (see Design failures); 104.8 ps is the flop's own.
+Before this change the gate bench gave 53.35 and 52.63% at tt_027C_1v80 with the ring and vcobuf on vdd (clean-clone CI run at e166cde). The divider bench's other figures at tt_027C_1v80 are wrong_ratios 0, f_max_ghz 2.95 and ripple_ratio 0.383 (0, 2.8 and 0.433 on a0e0379, run the same way; the bench took 171 s against 180 s). Its retiming setup time was read as 150.3 ps on a0e0379 and 286.3 ps on the first cut of this buffer, both from one false failure at the seam between the setup and hold sweeps (see Design failures). 113.8 ps is the flop's own, and retime_margin_wires2 was 269.4 ps on a0e0379.
 
 The divider clock's edges at tt_027C_1v80 were 58.2 and 49.9 ps with the earlier driver of 9 and 3.5 um, and a scratch run of the same edge deck at ss_125C_1v71 gave 70.8 and 67.2 ps with it and 53.4 and 48.6 ps with the present one (35.8 and 28.0 ps at ff_n40C_1v89).
 
