@@ -13,7 +13,7 @@ SYMBOL = ROOT / "xschem" / "lahfwd.sym"
 EXAMPLE = ROOT / "xschem" / "lahfwd_example.sch"
 TOP = ROOT / "cells" / "lahfwd.spice"
 
-OUTPUTS = {"clk_out", "fb"}
+OUTPUTS = {"clk_out", "fb", "pgood"}
 SUPPLIES = {"vdd", "vss"}
 
 # Nets of the example: N = 24, band 3, pump code 2, preset at 0.50 VDD, loop running
@@ -23,8 +23,10 @@ EXPECTED_NETS = {
     "icp2": "GND", "icp1": "vdd", "icp0": "GND",
     "p2": "vdd", "p1": "vdd", "p0": "GND", "s1": "GND", "s0": "GND",
     "bypass": "GND", "frz": "GND", "pre": "GND", "vsel1": "GND", "vsel0": "vdd",
-    "bias_en": "vdd", "pfd_rst": "GND", "gate_en": "vdd", "rst_n": "vdd",
+    "bias_en": "vdd", "pfd_rst": "GND", "gate_en": "vdd", "rst_n": "vdd", "pgood": "pgood",
 }
+VREG_LEVEL = 1.50
+VREG_SPREAD = 0.03                 # the regulator's own limit over corners
 
 
 def tool(name):
@@ -150,7 +152,8 @@ def test_a_changed_port_order_is_caught(tmp_path):
 
 
 # EXAMPLE NETLIST
-def test_example_netlists_and_runs_at_tt(tmp_path):
+def example_operating_point(tmp_path):
+    """The example's netlist text and its operating point's figures at tt."""
     tool("ngspice")
     netlist = netlist_example(tmp_path)
     text = netlist.read_text()
@@ -164,7 +167,7 @@ def test_example_netlists_and_runs_at_tt(tmp_path):
     assert calls == ["x1"], f"the netlist calls lahfwd as {calls}"
     nodes = parts["x1"][:-1]
     ports = subckt_ports(TOP, "lahfwd")
-    assert len(nodes) == 26 == len(ports)
+    assert len(nodes) == 27 == len(ports)
     assert dict(zip(ports, nodes)) == EXPECTED_NETS
 
     # Sources and load
@@ -189,13 +192,28 @@ def test_example_netlists_and_runs_at_tt(tmp_path):
         "op",
         "let rail = v(vdd)",
         "let supply_ma = -i(vsupply) * 1000",
+        "let regulated = v(x1.vreg)",
+        "let power_good = v(pgood)",
         "echo rail = $&rail",
         "echo supply_ma = $&supply_ma",
+        "echo regulated = $&regulated",
+        "echo power_good = $&power_good",
         ".endc",
         ".end",
         "",
     ])
     log, _, _ = spice.run(deck, tmp_path, "example", timeout=120)
-    found = spice.values(log, ["rail", "supply_ma"])
+    return text, spice.values(log, ["rail", "supply_ma", "regulated", "power_good"])
+
+
+def test_example_netlists_and_runs_at_tt(tmp_path):
+    text, found = example_operating_point(tmp_path)
     assert found["rail"] == pytest.approx(1.8)
     assert 0.1 < found["supply_ma"] < 20, "the IP draws no plausible current from the example's supply"
+    assert found["power_good"] > 0.9 * 1.8, "pgood is not high at the operating point"
+
+
+# The operating point must find the started regulator, never a state that a short transient left behind
+def test_example_operating_point_holds_the_started_regulator(tmp_path):
+    _, found = example_operating_point(tmp_path)
+    assert found["regulated"] == pytest.approx(VREG_LEVEL, rel=VREG_SPREAD), f"vreg is {found['regulated']:.4f} V"

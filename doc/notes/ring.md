@@ -270,6 +270,41 @@ The figures in this section come from sizing decks in scratch space that were no
 - The frequency spread from ss_125C_1v71 to ff_n40C_1v89 at 0.50 VDD is 2.14 in band 0 and 2.65 in band 15. The MIM units add to it in the slow bands, because the kit's edge bias of the capacitor is large against a 2.5 um side.
 - The first vcobuf gave 92 ps rising edges at ck at ss_125C_1v71. We made the pfets wider than twice the nfets and grew the shared driver, which gives 54 ps.
 
+## Supply figures on the regulator
+
+The ring bench runs the ring as the IP wires it. The outer supply feeds the regulator (cells/vreg.spice) and vcobuf's later stages, and the regulator's output feeds the vco cell and vcobuf's first stage, with en high through 1 kOhm. A 0 V source between the regulator's output and the vco's supply port meters the ring's current. It is a bench insertion, not part of the IP. Every tuning run, and so every band figure and Kvco, comes from the ring on the regulator at the corner's supply.
+
+- ring_supply keeps its step reading: the outer supply steps 50 mV below VDD and then 50 mV above it within one transient, vctrl stays at 0.50 of the corner's VDD, and Kvdd over Kvco is taken in the lock band as before.
+- The same step made at the 0 V source alone moves the ring's supply and not the regulator's output, and gives d f / d vreg (kvreg_mhz_per_v).
+- An .ac of the regulator alone, loaded as the ring draws in the lock band's run at 0.50 VDD, gives |vreg/vdd| at 0.3, 1, 2, 5, 10, 20 and 50 MHz. The load is a current source at the ring's mean current and a capacitor of I / (V f) for its switched capacitance, never a resistor at the mean. The bench fails if vreg at the .ac's operating point, or in any tuning run, is under 0.9 of 1.50 V, since it would then have found a regulator that has not started. ring_supply_ripple is the worst over those frequencies of |vreg/vdd| x |d f / d vreg| / Kvco.
+- One transient with 20 mV of sine on the outer supply at the worst frequency confirms it. It runs 10 ns, two tone periods and 5 ns, and a least-squares fit of the ring's edge-to-edge frequencies after 10 ns to a constant, a slope and a sine and cosine at the tone's frequency gives the modulation. ripple_tone_ratio is that modulation over 20 mV over Kvco, and ripple_at_tone_ratio is the .ac's figure at the same frequency. Where the worst frequency would take over 120 s (judged from the cost of the bench's own d f / d vreg run), the tone moves to the lowest listed frequency above it that fits, and the bench says so. No corner run needed that.
+
+The figures below come from `signoff sim signoff/lahfwd.toml ring --corner NAME -j 1` at fa3c9c8: the ring re-centred for 1.50 V (merged from 0ccaf30) and extracted, the regulator of 0d7f504 (merged at d66798c) and vcobuf on their schematics, wire_scale = 1, with the two corners run side by side. ff_n40C_1v89 was run only on the ring before re-centring and the regulator of 991c236 (at ed33998), where it gave supply_ratio 0.266, supply_ripple_ratio 0.266 (worst at 10 MHz) and ripple_tone_ratio 0.276.
+
+| figure | tt_027C_1v80 | ss_125C_1v71 |
+|---|---|---|
+| lock band | 4 | 2 |
+| vreg_v (mean in the lock band's run), vreg_op_v (the .ac's operating point) | 1.5198, 1.5019 | 1.5127, 1.4888 |
+| kvco_mhz_per_v | 936.0 | 969.4 |
+| supply_ratio (ring_supply, at most 0.333) | 0.177 | 0.209 |
+| kvreg_mhz_per_v | 1571.2 | 1429.5 |
+| ring_current_ma, ring_switched_pf | 1.350, 0.752 | 1.168, 0.656 |
+| vreg over vdd at 0.3, 1, 2, 5, 10, 20, 50 MHz | 0.013, 0.030, 0.054, 0.105, 0.135, 0.142, 0.129 | 0.019, 0.053, 0.094, 0.155, 0.177, 0.176, 0.152 |
+| supply_ripple_ratio (ring_supply_ripple, at most 0.333), worst at | 0.239, 20 MHz | 0.260, 10 MHz |
+| ripple_tone_ratio (tone at the worst frequency) | 0.247 | 0.271 |
+| period_drift_pct | 1.670 | 2.123 |
+| wall time of the bench (s) | 238 | 262 |
+
+ring_supply and ring_supply_ripple are met at both corners, and every band row is met on the re-centred ring (band_high 1.758 and 1.495 GHz, band_high_resistance 1.669 and 1.401 GHz). The tone reads 3.3 and 4.2% above the .ac's figure at the same frequency, so the .ac with the ring's current and switched capacitance is a fair load. On vdd alone the step reading was 1.258 to 1.271 (clean-clone CI run at e166cde).
+
+The tone's fit first began 10 ns after the ring started. At 3592b10 it then read 0.286 and 0.333 (20 and 28% above the .ac) at tt_027C_1v80 and ss_125C_1v71, because vreg was still settling (next section). A scratch run of the tone deck at ss_125C_1v71 on the cells of that run gave 0.333 with a 10 ns lead and 0.269 with a 300 ns lead, with vreg at 1.5124, 1.4958 and 1.4910 V at 0, 100 and 300 ns. The fit now starts at 200 ns.
+
+The bench took 76 and 80 s at tt_027C_1v80 at the two wire scales before the regulator (the bench of a0e0379 run beside another ring bench), and takes 201 to 262 s now with two ring benches side by side. The regulator makes each tuning run about three times as costly (one 30 ns run of the probe deck took 3.5 s alone, and the earlier band sweep averaged 0.9 s a run), so the band sweep takes 139 to 153 s against 60 s, and the tone with its 200 ns lead adds 43 to 56 s. With the two wire scales side by side, as the sign-off runs them, a corner takes about 2.7 to 3.1 minutes more than before.
+
+### vreg's settling after the ring starts
+
+period_drift_pct, the mean period from 110 to 130 ns against that from 20 to 40 ns, was 0.0007% and less on vdd. It was 0.23 to 0.30% on the first regulator (991c236) and is 1.67 and 2.12% at tt_027C_1v80 and ss_125C_1v71 on the regulator of 0d7f504 with the re-centred ring, whose mean vreg in the short runs sits 18 and 24 mV above the operating point. Every run starts from an operating point with the ring held still, and vreg starts above its level with the ring running and settles over hundreds of nanoseconds. A 600 ns scratch run of the bench's deck in band 0 at 0.50 VDD, tt_027C_1v80, on the cells of 2308160 read vreg at 1.5053 V and the ring at 1.0654 GHz over the first 40 ns, and 1.5013 V and 1.0585 GHz after 480 ns, with a time constant of about 150 ns. With the first regulator the 15 to 30 ns tuning runs read the ring up to about 0.6% fast against a ring that has run for a microsecond, which is how it runs in the loop. With the regulator of 0d7f504 the error is larger (the drift alone is 1.7 to 2.1%), and it reaches the band figures and the tone. Both gain runs and both halves of a step run share the offset, so Kvco, ring_supply and d f / d vreg move much less than the band edges. This is open: the regulator's load regulation and settling come from its own design, and the bench does not yet wait for it.
+
 ## Bench
 
 Each run measures five periods after 1.5 ns, with 50 time steps a period at most. A probe at bands 0 and 15 sets the run lengths, since the period grows close to linearly with the bank code, and a run that gives too few edges is repeated once three times as long. The buffer's own loads are capacitors (18 fF on ck, 15 fF on ckout), as in the gate bench, which halves the time per step. A last run of 131 ns in the lock band at 0.50 VDD, with 100 time steps a period at most, gives period_drift_pct, the mean period from 110 to 130 ns after the start against that from 20 to 40 ns, in percent. It has no row. A corner takes 1.3 to 2.9 minutes at each wire scale with the two scales side by side on two cores, of which the drift run takes about 20 s.
