@@ -63,6 +63,28 @@ def worst(values):
 
 # REFERENCE SPUR
 
+def locked_offset(holds, errors, skews, lock):
+    """fb's offset for the ripple run, so that it meets the detector at the static phase error of the lock vctrl.
+
+    holds are the held vctrl levels in rising order, errors their static
+    phase errors and skews the aligned cycle's own skew in each. The error
+    is interpolated at lock, and the skew of the nearest hold is taken off,
+    because a zero offset already lands fb that late.
+    """
+    holds, errors, skews = (np.asarray(values, dtype=float) for values in (holds, errors, skews))
+    if holds.ndim != 1 or holds.size < 2 or errors.shape != holds.shape or skews.shape != holds.shape:
+        raise MeasureError("the locked offset needs at least two holds, each with an error and a skew")
+    if not (np.all(np.isfinite(holds)) and np.all(np.isfinite(errors)) and np.all(np.isfinite(skews))
+            and math.isfinite(lock)):
+        raise MeasureError("a hold, error, skew or the lock vctrl is not finite")
+    if np.any(np.diff(holds) <= 0):
+        raise MeasureError("the holds are not in rising order")
+    if not holds[0] <= lock <= holds[-1]:
+        raise MeasureError(f"the lock vctrl {lock:.4f} V is outside the holds {holds[0]:.4f} to {holds[-1]:.4f} V")
+    error = float(np.interp(lock, holds, errors))
+    return error - float(skews[np.argmin(np.abs(holds - lock))])
+
+
 def fundamental(time, value, frequency, start, cycles):
     """Peak amplitude of the component at frequency over whole cycles from start, less a straight-line drift."""
     time, value = _trace(time, value)

@@ -120,6 +120,39 @@ def test_worst_refuses_garbled_input(values):
 
 # REFERENCE SPUR
 
+HOLDS = np.array([0.45, 0.75, 1.05, 1.35])
+
+
+def test_locked_offset_interpolates_the_error_and_takes_off_the_skew():
+    errors = np.array([-4e-12, 8e-12, 18e-12, 20e-12])
+    skews = np.full(4, 17.7e-12)
+    # 0.9 V is halfway from 8 to 18 ps, and fb already lands 17.7 ps late with no offset
+    assert pump.locked_offset(HOLDS, errors, skews, 0.9) == pytest.approx(13e-12 - 17.7e-12, abs=1e-16)
+    assert pump.locked_offset(HOLDS, -errors, skews, 0.9) == pytest.approx(-13e-12 - 17.7e-12, abs=1e-16)
+
+
+def test_locked_offset_takes_the_nearest_hold_skew_from_either_end():
+    errors = np.full(4, 10e-12)
+    skews = np.array([5e-12, 15e-12, 25e-12, 35e-12])
+    assert pump.locked_offset(HOLDS, errors, skews, 0.5) == pytest.approx(5e-12, abs=1e-16)
+    assert pump.locked_offset(HOLDS, errors, skews, 1.3) == pytest.approx(-25e-12, abs=1e-16)
+    assert pump.locked_offset(HOLDS, errors, skews[::-1], 0.5) == pytest.approx(-25e-12, abs=1e-16)
+    assert pump.locked_offset(HOLDS, errors, skews[::-1], 1.3) == pytest.approx(5e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("holds, errors, skews, lock", [
+    (HOLDS[::-1], np.zeros(4), np.zeros(4), 0.9),
+    (HOLDS, np.zeros(3), np.zeros(4), 0.9),
+    (HOLDS[:1], np.zeros(1), np.zeros(1), 0.45),
+    (HOLDS, np.array([0, math.nan, 0, 0]), np.zeros(4), 0.9),
+    (HOLDS, np.zeros(4), np.zeros(4), math.nan),
+    (HOLDS, np.zeros(4), np.zeros(4), 1.4),
+    (HOLDS, np.zeros(4), np.zeros(4), 0.4)])
+def test_locked_offset_refuses_garbled_input(holds, errors, skews, lock):
+    with pytest.raises(MeasureError):
+        pump.locked_offset(holds, errors, skews, lock)
+
+
 def test_fundamental_of_a_drifting_ripple():
     time = np.sort(np.concatenate([np.linspace(0, 60e-9, 900), np.linspace(21e-9, 22e-9, 200)]))
     ripple = 0.9 + 3e-3 * time / 60e-9 + 2e-3 * np.sin(2 * np.pi * 50e6 * time + 0.4) + 1e-3 * np.cos(2 * np.pi * 100e6 * time)

@@ -1,6 +1,7 @@
 import argparse
 import importlib.util
 import sys
+import time
 from pathlib import Path
 from string import Template
 
@@ -234,9 +235,9 @@ def ripple(corner, code, tuning, offset):
     stop = start + RIPPLE_CYCLES * PERIOD + 1e-9
     values.update(logic_sources=logic(levels), ring_load=ring_lines(corner), lock_vctrl=f"{tuning['lock']:.4f}",
                   step=f"{ring.STEP:g}", stop=f"{stop:.6e}")
-    spice.run(render("ripple", values), corner.folder, "ripple", timeout=TIMEOUT)
+    _, _, wall = spice.run(render("ripple", values), corner.folder, "ripple", timeout=TIMEOUT)
     table = spice.read_table(corner.folder / "ripple.txt", ["v(ref_in)", "v(fb)", "v(vctrl)"])
-    return pump.fundamental(table["time"], table["v(vctrl)"], REFERENCE, start, RIPPLE_CYCLES)
+    return pump.fundamental(table["time"], table["v(vctrl)"], REFERENCE, start, RIPPLE_CYCLES), wall
 
 
 # BIAS START-UP
@@ -268,15 +269,16 @@ def main():
     parser = argparse.ArgumentParser(description="Detector, pump and bias at one corner: static phase error, reference spur, bias start-up.")
     parser.add_argument("--edges", action="store_true", help="also the static phase error at mid-rail for reference edges of 0.1, 1 and 2 ns")
     arguments = parser.parse_args()
+    started = time.monotonic()
     corner = Corner("pump")
     out = {}
 
-    # A mismatch sample is judged on the static phase error alone (phase_error_pump); the start-ups and the ripple
-    # serve rows held at the nominal corners, so a sample leaves them out.
+    # The start-ups serve bias_kick and bias_current, which hold the runs without mismatch, so a sample leaves them
+    # out. The ripple runs in every sample, because the up and down currents' mismatch sets the spur.
     starts = {}
     if corner.mismatch:
-        print("pump bench: a mismatch sample, judged on the static phase error alone, so the start-ups and the ripple "
-              "are left out", file=sys.stderr)
+        print("pump bench: a mismatch sample, so the bias start-ups, whose rows hold the runs without mismatch, "
+              "are left out; the ripple runs at the sample's own lock error", file=sys.stderr)
     else:
         starts = {name: startup(corner, name) for name in ("ramp", "enable")}
         for name, found in starts.items():
@@ -312,11 +314,11 @@ def main():
         design = (4 + code) * 0.1 * corner.vdd / (4 * starts["ramp"]["segment"])
         print(f"Rref segment {starts['ramp']['segment'] / 1e3:.3f} kOhm, design Icp {design * 1e6:.2f} uA", file=sys.stderr)
         out["icp_error_pct"] = pump.error_pct(pump.worst(np.array(currents) - design) + design, design)
+    if found:
         try:
-            lock_error = float(np.interp(tuning["lock"], holds, errors))
-            nearest = found[int(np.argmin(np.abs(holds - tuning["lock"])))]
             # fb is moved to the static phase error, where the net charge is near zero, as the loop would place it
-            amplitude = ripple(corner, code, tuning, lock_error - nearest["skew"])
+            offset = pump.locked_offset(holds, errors, [figures["skew"] for figures in found], tuning["lock"])
+            amplitude, out["ripple_wall_s"] = ripple(corner, code, tuning, offset)
             out["ripple_mv"] = amplitude * 1e3
             out["ref_spur_dbc"] = pump.spur_dbc(tuning["gain"], amplitude, REFERENCE)
         except measure.MeasureError as error:
@@ -328,6 +330,7 @@ def main():
             figures = held_charges(corner, code, middle, edge, f"edge{edge * 1e12:.0f}ps")[0]
             out[f"edge{edge * 1e12:.0f}ps_phase_error_ps"] = figures["error"] * 1e12
 
+    out["pump_wall_s"] = time.monotonic() - started
     for name, value in out.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 
