@@ -112,6 +112,29 @@ def spur_dbc(gain, ripple, reference):
     return 20 * math.log10(gain * ripple / (2 * reference))
 
 
+# REGULATED SUPPLY
+
+def regulated_level(time, vreg, start, stop, low, high):
+    """Mean of vreg from start to stop, every point of which must lie within low to high.
+
+    A ring run on a regulator left in its zero state, or one that sags while
+    the ring starts, measures another ring, so it fails here.
+    """
+    time, vreg = _trace(time, vreg)
+    if not (math.isfinite(start) and math.isfinite(stop) and start < stop):
+        raise MeasureError("the regulated window needs a finite start before its stop")
+    if not low < high:
+        raise MeasureError("the regulated span needs its low end below its high end")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"the window {start:g} to {stop:g} s is not inside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, vreg)
+    if samples.min() < low or samples.max() > high:
+        raise MeasureError(f"vreg runs from {samples.min():.4f} to {samples.max():.4f} V, outside {low:.3f} to {high:.3f} V")
+    return mean(time, vreg, start, stop)
+
+
 # BIAS
 
 def error_pct(measured, design):

@@ -186,6 +186,55 @@ def test_spur_refuses_a_missing_figure(gain, ripple):
         pump.spur_dbc(gain, ripple, 50e6)
 
 
+# REGULATED SUPPLY
+
+VREG_SPAN = (1.35, 1.65)
+
+
+def test_regulated_level_is_the_window_mean():
+    time = np.linspace(0, 40e-9, 4001)
+    # a 1.50 V level with 20 mV of 1 GHz ripple averages to 1.50 V over whole periods
+    vreg = 1.5 + 0.02 * np.sin(2 * np.pi * 1e9 * time)
+    assert pump.regulated_level(time, vreg, 5e-9, 35e-9, *VREG_SPAN) == pytest.approx(1.5, abs=1e-6)
+    stepped = np.where(time < 20e-9, 1.45, 1.55)
+    assert pump.regulated_level(time, stepped, 10e-9, 30e-9, *VREG_SPAN) == pytest.approx(1.50, abs=1e-4)
+
+
+def test_regulated_level_fails_a_regulator_that_did_not_start():
+    time = np.linspace(0, 40e-9, 401)
+    with pytest.raises(MeasureError):
+        pump.regulated_level(time, np.full(time.size, 0.05), 5e-9, 35e-9, *VREG_SPAN)
+    with pytest.raises(MeasureError):
+        pump.regulated_level(time, np.full(time.size, 1.8), 5e-9, 35e-9, *VREG_SPAN)
+
+
+def test_regulated_level_fails_a_sag_inside_the_window_only():
+    time = np.linspace(0, 40e-9, 4001)
+    sag = np.where((time > 20e-9) & (time < 21e-9), 1.30, 1.50)
+    with pytest.raises(MeasureError):
+        pump.regulated_level(time, sag, 5e-9, 35e-9, *VREG_SPAN)
+    early = np.where(time < 4e-9, 1.0, 1.50)
+    assert pump.regulated_level(time, early, 5e-9, 35e-9, *VREG_SPAN) == pytest.approx(1.50)
+
+
+@pytest.mark.parametrize("start, stop, low, high", [
+    (5e-9, 50e-9, *VREG_SPAN), (-1e-9, 20e-9, *VREG_SPAN), (20e-9, 5e-9, *VREG_SPAN), (math.nan, 20e-9, *VREG_SPAN), (5e-9, 20e-9, 1.65, 1.35)])
+def test_regulated_level_refuses_bad_windows(start, stop, low, high):
+    time = np.linspace(0, 40e-9, 401)
+    with pytest.raises(MeasureError):
+        pump.regulated_level(time, np.full(time.size, 1.5), start, stop, low, high)
+
+
+def test_regulated_level_refuses_a_garbled_trace():
+    time = np.linspace(0, 40e-9, 401)
+    vreg = np.full(time.size, 1.5)
+    vreg[200] = math.nan
+    with pytest.raises(MeasureError):
+        pump.regulated_level(time, vreg, 5e-9, 35e-9, *VREG_SPAN)
+    with pytest.raises(MeasureError):
+        pump.regulated_level(time, vreg[:-1], 5e-9, 35e-9, *VREG_SPAN)
+
+
 # BIAS
 
 def test_current_error_both_ways():

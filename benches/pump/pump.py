@@ -31,6 +31,8 @@ RIPPLE_CYCLES = 1
 RING_RUN = 20e-9                # six periods after the start at 0.41 GHz, band 8 at ss_125C_1v71, the slowest band the search visits
 # The typical schematic figure of this bench (tt_027C_1v80, 2.04 uA): half a beta unit. Benches share no results, so it is typed in here.
 IBOP_DESIGN = 2.04e-6
+# The regulator's 1.50 V design level, 10% either way, so that a bandgap left in its zero state fails the run
+VREG_SPAN = (1.35, 1.65)
 START_RAMP = 1e-6
 START_STOP = 4e-6
 START_STEP = 5e-9
@@ -40,7 +42,9 @@ TIMEOUT = 1200
 
 def ring_lines(corner):
     return "\n".join([
-        "xvco vdd 0 vctrl band3 band2 band1 band0 ring vco",
+        "xvreg vdd 0 bias_en vreg pgood vreg",
+        "cpgood pgood 0 2f",
+        "xvco vreg 0 vctrl band3 band2 band1 band0 ring vco",
         "xbuf vdd 0 ring ck_ring ckout vcobuf",
         "cck_ring ck_ring 0 18f",
         "cckout ckout 0 5f",
@@ -107,6 +111,13 @@ def render(name, values):
 
 # RING GAIN AT THE LOCK BAND
 
+def regulated(table, start, stop, run):
+    try:
+        return pump.regulated_level(table["time"], table["v(vreg)"], start, stop, *VREG_SPAN)
+    except measure.MeasureError as error:
+        raise spice.SimulationError(f"the regulator is not at its level in {run}: {error}") from None
+
+
 def ring_frequencies(corner, runs, name):
     """Frequency of the ring's buffered output for each (band, vctrl share of VDD).
 
@@ -116,14 +127,15 @@ def ring_frequencies(corner, runs, name):
     control = []
     for index, (band, share) in enumerate(runs):
         control += [f"alterparam {name}_level={level}" for name, level in ring.bits("band", band, 4).items()]
-        control += [f"alterparam share={share}", "reset", "save v(ck_ring)",
-                    f"tran 10p {RING_RUN:g} 0 {ring.STEP:g}", f"wrdata ring{index}.txt v(ck_ring)", "destroy all"]
+        control += [f"alterparam share={share}", "reset", "save v(ck_ring) v(vreg)",
+                    f"tran 10p {RING_RUN:g} 0 {ring.STEP:g}", f"wrdata ring{index}.txt v(ck_ring) v(vreg)", "destroy all"]
     values = {"corner": corner.name, "header": corner.header, "netlist": corner.netlist, "ring_load": ring_lines(corner),
               "logic_sources": logic({"bias_en": "{vdd}", "vsel1": 0, "vsel0": "{vdd}"}), "runs": "\n".join(control)}
     spice.run(render("ring", values), corner.folder, name, timeout=TIMEOUT)
     found = []
     for index, (band, share) in enumerate(runs):
-        table = spice.read_table(corner.folder / f"ring{index}.txt", ["v(ck_ring)"])
+        table = spice.read_table(corner.folder / f"ring{index}.txt", ["v(ck_ring)", "v(vreg)"])
+        regulated(table, ring.START, RING_RUN, f"band {band} at {share} VDD")
         started = table["time"] >= ring.START
         edges = measure.crossings(table["time"][started], table["v(ck_ring)"][started], corner.vdd / 2, "rise")
         if edges.size < 3:
@@ -236,8 +248,9 @@ def ripple(corner, code, tuning, offset):
     values.update(logic_sources=logic(levels), ring_load=ring_lines(corner), lock_vctrl=f"{tuning['lock']:.4f}",
                   step=f"{ring.STEP:g}", stop=f"{stop:.6e}")
     _, _, wall = spice.run(render("ripple", values), corner.folder, "ripple", timeout=TIMEOUT)
-    table = spice.read_table(corner.folder / "ripple.txt", ["v(ref_in)", "v(fb)", "v(vctrl)"])
-    return pump.fundamental(table["time"], table["v(vctrl)"], REFERENCE, start, RIPPLE_CYCLES), wall
+    table = spice.read_table(corner.folder / "ripple.txt", ["v(ref_in)", "v(fb)", "v(vctrl)", "v(vreg)"])
+    level = regulated(table, start, start + RIPPLE_CYCLES * PERIOD, "the ripple run")
+    return pump.fundamental(table["time"], table["v(vctrl)"], REFERENCE, start, RIPPLE_CYCLES), level, wall
 
 
 # BIAS START-UP
@@ -318,7 +331,7 @@ def main():
         try:
             # fb is moved to the static phase error, where the net charge is near zero, as the loop would place it
             offset = pump.locked_offset(holds, errors, [figures["skew"] for figures in found], tuning["lock"])
-            amplitude, out["ripple_wall_s"] = ripple(corner, code, tuning, offset)
+            amplitude, out["vreg_v"], out["ripple_wall_s"] = ripple(corner, code, tuning, offset)
             out["ripple_mv"] = amplitude * 1e3
             out["ref_spur_dbc"] = pump.spur_dbc(tuning["gain"], amplitude, REFERENCE)
         except measure.MeasureError as error:

@@ -15,7 +15,7 @@ cw_iref iref 0 {wire_scale*10f}
 cw_ibop ibop 0 {wire_scale*10f}
 cw_vpre vpre 0 {wire_scale*10f}
 
-* RING AND BUFFER AS IN THE RIPPLE RUN
+* REGULATOR, RING AND BUFFER AS IN THE RIPPLE RUN
 ${ring_load}
 
 * VCTRL AND BANDS THROUGH 1 KOHM

@@ -17,7 +17,7 @@ vd d_drive 0 pwl(${feedback_pwl})
 rd d_drive d 1k
 xretime vdd 0 d ck bypass fb retime
 
-* DETECTOR, PUMP, FILTER AND THE RING'S VCTRL GATES
+* DETECTOR, PUMP, FILTER, AND THE RING ON ITS REGULATOR
 xpfd vdd 0 ref_in fb pfd_rst up upb dn dnb pfd
 xcp vdd 0 up upb dn dnb icp2 icp1 icp0 frz pre vpre iref ibop vctrl cp
 xlpf vctrl 0 lpf
@@ -38,8 +38,8 @@ ${logic_sources}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ref_in) v(fb) v(vctrl)
+save v(ref_in) v(fb) v(vctrl) v(vreg)
 tran ${step} ${stop} 0 ${step}
-wrdata ripple.txt v(ref_in) v(fb) v(vctrl)
+wrdata ripple.txt v(ref_in) v(fb) v(vctrl) v(vreg)
 .endc
 .end
