@@ -43,6 +43,7 @@ TIMEOUT = 1200
 def ring_lines(corner):
     return "\n".join([
         "xvreg vdd 0 bias_en vreg pgood vreg",
+        "cw_vreg vreg 0 {wire_scale*20f}",
         "cpgood pgood 0 2f",
         "xvco vreg 0 vctrl band3 band2 band1 band0 ring vco",
         "xbuf vdd 0 ring ck_ring ckout vcobuf",

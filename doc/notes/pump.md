@@ -13,15 +13,17 @@ The pump has no freeze of its own. Every current group, main and replica, follow
 The bench (benches/pump/pump.py) runs at each corner with the cells on the schematic, with junction areas and estimated wire loads. It chains these runs:
 
 - Two bias start-ups with the pump frozen and preset, as in the BIAS state: vdd ramping over 1 us with bias_en high, and bias_en rising at 1 us with vdd up. Both start from rest (uic). The kick gate and ibop are read over the last 0.5 us of 4 us.
-- The ring and its buffer, with vctrl and the band bits driven through 1 kOhm, give the lock band for N = 24 by binary search at 0.50 VDD and Kvco from 0.40 and 0.60 VDD. The pump code is the trim's choice from that Kvco (the loop bench's rule). The bench has its own ring deck, the same ring and loads as its ripple run, because the shared tuning deck of lahfwd/ring.py found no operating point at ff_n40C_1v89.
+- The ring and its buffer on the regulator, with vctrl and the band bits driven through 1 kOhm, give the lock band for N = 24 by binary search at 0.50 VDD and Kvco from 0.40 and 0.60 VDD. The pump code is the trim's choice from that Kvco (the loop bench's rule). The bench has its own ring deck, the same ring and loads as its ripple run, because the shared tuning deck of lahfwd/ring.py found no operating point at ff_n40C_1v89.
 - The detector and pump with vctrl held by a voltage source at four points from 0.45 V to VDD - 0.45 V. ref_in comes through 50 Ohm with 1 ns edges and fb from the retiming mux in bypass, driven through its own output stage. Three reference cycles are run: aligned, fb 1 ns late and fb 1 ns early. The late and early cycles give the up and down currents, and the aligned cycle's net charge over their mean is the static phase error, corrected for the few ps that the aligned edges miss by.
-- The detector, pump, filter and running ring with vctrl free, started at the lock vctrl with fb placed at that static phase error. The 50 MHz component of vctrl over one reference cycle, with a straight-line drift removed, gives the spur as 20 log10(Kvco x Vripple / (2 fref)).
+- The detector, pump, filter and running ring on the regulator with vctrl free, started at the lock vctrl with fb placed at the static phase error that the held runs give at the lock vctrl, less the skew that their aligned cycle missed by. The 50 MHz component of vctrl over one reference cycle, with a straight-line drift removed, gives the spur as 20 log10(Kvco x Vripple / (2 fref)).
 
 Holding vctrl with a source is fair because the filter's 49 pF moves by well under 0.1 mV a cycle in lock, and the held node then makes the pump's own charge readable as the source's current. The ripple that the hold removes is measured in the last run.
 
 The design value of ibop (2.04 uA) is the typical figure of this bench, half a beta unit. It is typed into the bench, because benches share no results. The design value of Icp is (4 + code) x 0.1 VDD / Rref with Rref taken from one segment measured at the corner, because Icp is meant to follow the resistor, not to hold 5 uA.
 
-A mismatch sample (signoff's header turns the kit's mismatch switch on) is judged on the static phase error alone (phase_error_pump), so it runs the ring's gain, the code and the held charges, and leaves out the two start-ups and the ripple run, whose rows are held on the runs without mismatch. The up and down currents are still printed. `signoff sim signoff/lahfwd.toml pump --corner tt_027C_1v80` with its eight samples, beside one loop bench on the machine, took 95 to 107 s a sample, and gave the eight static phase errors of the clean-clone CI run at 38f5387 to the printed digit (9.573 to 51.37 ps); that CI run, with the start-ups and the ripple in every sample, took 180 to 236 s a sample.
+The ring decks wire the regulator as the IP does: the bench's vdd into the regulator's vdd, vreg into the vco's vdd and vcobuf's vreg port, with en on bias_en (high) and the IP's 20 fF of wire on vreg. Every ring run starts from its own operating point, which starts the bandgap at the three corners with no .nodeset. The bench reads vreg over each measured window (the tuning runs from 5 ns, the ripple run's cycle) and fails the run if it leaves 1.35 to 1.65 V, the 1.50 V design level 10% either way, so a regulator left in its zero state cannot pass as a slow ring. The ripple run's mean is printed as vreg_v. The window is wider than the vreg_level row, because that row belongs to the regulator bench, and a mismatch sample's own level (1.435 to 1.454 V in the first sample runs at ss_125C_1v71 and ff_n40C_1v89) is part of that sample.
+
+A mismatch sample (signoff's header turns the kit's mismatch switch on) runs the ring's gain, the code, the held charges and the ripple run with its own devices, so its spur comes from its own lock band, Kvco, static phase error and skew, as the run without mismatch does. It leaves out the two start-ups, whose rows (bias_kick and bias_current) and icp_error_pct hold the runs without mismatch, and says so on its output. The bench prints its wall time (pump_wall_s) and the ripple run's (ripple_wall_s).
 
 ## Results
 
