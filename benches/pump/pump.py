@@ -46,7 +46,7 @@ def ring_lines(corner):
         "cw_vreg vreg 0 {wire_scale*20f}",
         "cpgood pgood 0 2f",
         "xvco vreg 0 vctrl band3 band2 band1 band0 ring vco",
-        "xbuf vdd 0 ring ck_ring ckout vcobuf",
+        "xbuf vdd vreg 0 ring ck_ring ckout vcobuf",
         "cck_ring ck_ring 0 18f",
         "cckout ckout 0 5f",
         f".ic v(xvco.{ring.RING_NODE})=0",
