@@ -29,6 +29,7 @@ POINTS = 40
 # Both sweeps run on to 100 MHz so that a decade sweep holds the band edges.
 AC_START, AC_STOP = 10e3, 100e6
 NOISE_START, NOISE_STOP = 100e3, 100e6
+NOISE_FREQUENCIES = (1e6, 10e6)
 
 # LOAD STEP
 STEP_CURRENT = 2.5e-3
@@ -88,10 +89,14 @@ def main():
     run(corner, "noise", "output noise", points=POINTS, noise_start=f"{NOISE_START:g}",
         noise_stop=f"{NOISE_STOP:g}", **loads)
     noise = (0.0, 0.0)
+    noise_at = {}
     for end, plot in (("low", "noise1"), ("high", "noise3")):
         column = f"{plot}.onoise_spectrum"
         table = vreg.read_columns(corner.folder / f"noise_{end}.txt", "frequency", [column])
         noise = max(noise, vreg.band_worst(table["frequency"], table[column], vreg.NOISE_BAND))
+        for frequency in NOISE_FREQUENCIES:
+            density = vreg.at_frequency(table["frequency"], table[column], frequency)
+            noise_at[frequency] = max(noise_at.get(frequency, 0.0), density)
 
     # LOAD STEP
     run(corner, "step", "load step", step_current=f"{STEP_CURRENT:g}",
@@ -110,6 +115,11 @@ def main():
     table = spice.read_table(corner.folder / "startup.txt", ["v(vreg)", "v(pgood)", "v(en)"])
     enabled = table["time"][0] + vreg.rise_time(table["time"], table["v(en)"], corner.vdd / 2, table["time"][0])
     settle = vreg.settle_time(table["time"], table["v(vreg)"], final, enabled)
+    settled = settle is not None
+    if not settled:
+        # still outside the band at the end of the run, which the logic's time-out already passed: the run's length
+        # is a lower bound, so the margin printed below can only be smaller
+        settle = table["time"][-1] - enabled
     pgood = vreg.rise_time(table["time"], table["v(pgood)"], corner.vdd / 2, enabled)
 
     print(f"level_v = {level:.5f}")
@@ -123,11 +133,15 @@ def main():
     print(f"ripple_worst_mhz = {worst[1] / 1e6:.3f}")
     print(f"noise_nv = {1e9 * noise[0]:.3f}")
     print(f"noise_worst_mhz = {noise[1] / 1e6:.3f}")
+    for frequency, density in noise_at.items():
+        print(f"noise_{frequency / 1e6:g}mhz_nv = {1e9 * density:.3f}")
     print(f"step_droop_mv = {1e3 * droop:.2f}")
     print(f"step_overshoot_mv = {1e3 * max(rise_overshoot, fall_overshoot):.3f}")
     print(f"step_lift_mv = {1e3 * lift:.2f}")
     print(f"step_ringing = {max(rise_ringing, fall_ringing)}")
     print(f"settle_us = {1e6 * settle:.3f}")
+    print(f"settled = {int(settled)}")
+    print(f"final_mv_off = {1e3 * abs(table['v(vreg)'][-1] - final):.3f}")
     print(f"pgood_us = {1e6 * pgood:.3f}")
     print(f"settle_margin_us = {1e6 * (pgood - settle):.3f}")
     print(f"power_mw = {1e3 * power:.4f}")
