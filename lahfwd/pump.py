@@ -85,22 +85,51 @@ def locked_offset(holds, errors, skews, lock):
     return error - float(skews[np.argmin(np.abs(holds - lock))])
 
 
-def fundamental(time, value, frequency, start, cycles):
-    """Peak amplitude of the component at frequency over whole cycles from start, less a straight-line drift."""
+def fundamental(time, value, frequency, start, cycles, smoothing=0.0):
+    """Peak amplitude of the component at frequency over whole cycles from start, less a straight-line drift.
+
+    With smoothing, the value is first replaced by its moving mean over that
+    time, which takes out a faster ripple of that period (the ring's own kick
+    on vctrl), and the amplitude is divided by the mean's gain at frequency.
+    The drift is the line through the span's two end values.
+    """
     time, value = _trace(time, value)
     if not (frequency > 0 and cycles >= 1):
         raise MeasureError("the fundamental needs a positive frequency and at least one cycle")
+    if not (math.isfinite(smoothing) and 0 <= smoothing < 1 / frequency):
+        raise MeasureError(f"the smoothing {smoothing:g} s is not from 0 to one period")
     stop = start + cycles / frequency
-    if start < time[0] or stop > time[-1]:
-        raise MeasureError(f"the span {start:g} to {stop:g} s is not inside the run")
+    if start - smoothing / 2 < time[0] or stop + smoothing / 2 > time[-1]:
+        raise MeasureError(f"the span {start:g} to {stop:g} s and its smoothing are not inside the run")
     inside = (time > start) & (time < stop)
     grid = np.concatenate(([start], time[inside], [stop]))
-    samples = np.interp(grid, time, value)
-    # The drift is the line through the span's end values, so a steady slope leaves no trace.
+    if smoothing > 0:
+        # The trace is piecewise linear, so its running integral is exact and the moving mean is a difference of it.
+        # The mean bends at every sample shifted by half the smoothing, and a fine even grid keeps the product exact.
+        bends = np.concatenate((time - smoothing / 2, time + smoothing / 2, np.linspace(start, stop, 2001)))
+        grid = np.unique(np.concatenate((grid, bends[(bends > start) & (bends < stop)])))
+        area = np.concatenate(([0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))))
+        ahead = grid + smoothing / 2
+        behind = grid - smoothing / 2
+        samples = (running(time, value, area, ahead) - running(time, value, area, behind)) / smoothing
+        gain = math.sin(math.pi * frequency * smoothing) / (math.pi * frequency * smoothing)
+    else:
+        samples = np.interp(grid, time, value)
+        gain = 1.0
+    # A steady slope leaves no trace, and the constant has no component at frequency over whole cycles.
     samples = samples - (samples[0] + (samples[-1] - samples[0]) * (grid - start) / (stop - start))
     product = samples * np.exp(-2j * math.pi * frequency * (grid - start))
     integral = np.sum(0.5 * (product[1:] + product[:-1]) * np.diff(grid))
-    return float(2 * abs(integral) / (stop - start))
+    return float(2 * abs(integral) / (stop - start) / gain)
+
+
+def running(time, value, area, moments):
+    """Integral of the piecewise-linear trace from time[0] to each moment, from its integral at the samples."""
+    index = np.clip(np.searchsorted(time, moments, side="right") - 1, 0, time.size - 2)
+    span = moments - time[index]
+    width = time[index + 1] - time[index]
+    slope = np.divide(value[index + 1] - value[index], width, out=np.zeros(index.size), where=width > 0)
+    return area[index] + value[index] * span + 0.5 * slope * span ** 2
 
 
 def spur_dbc(gain, ripple, reference):

@@ -167,6 +167,37 @@ def test_fundamental_of_a_narrow_pulse():
     assert pump.fundamental(time, value, 50e6, 0.0, 2) == pytest.approx(40e-6, rel=0.02)
 
 
+def kicked_vctrl(time, kick=1.25e-3, ring=1.19e9):
+    """0.1 mV at 50 MHz on a 1 mV drift over 20 ns, with the ring's kick a little slower than 24 x 50 MHz."""
+    return (0.9 - 1e-3 * time / 20e-9 + 0.1e-3 * np.sin(2 * np.pi * 50e6 * time + 1.1)
+            + kick * np.cos(2 * np.pi * ring * time))
+
+
+def test_fundamental_keeps_the_ring_kick_out_of_the_drift_line():
+    time = np.arange(0, 45e-9, 2e-12)
+    period = 1 / 1.2e9
+    assert pump.fundamental(time, kicked_vctrl(time), 50e6, 22e-9, 1, period) == pytest.approx(0.1e-3, rel=0.05)
+    # two samples at the kick's phase tilt the line by up to twice the kick, and read the tilt as ripple
+    assert pump.fundamental(time, kicked_vctrl(time), 50e6, 22e-9, 1) > 0.2e-3
+    # with no kick the smoothing changes nothing
+    plain = kicked_vctrl(time, kick=0.0)
+    assert pump.fundamental(time, plain, 50e6, 22e-9, 1, period) == pytest.approx(
+        pump.fundamental(time, plain, 50e6, 22e-9, 1), rel=1e-4)
+
+
+def test_fundamental_of_a_narrow_pulse_with_smoothing():
+    time = np.array([0, 5e-9, 5e-9 + 1e-15, 5.4e-9, 5.4e-9 + 1e-15, 25e-9, 25e-9 + 1e-15, 25.4e-9, 25.4e-9 + 1e-15, 45e-9])
+    value = np.array([0, 0, 1, 1, 0, 0, 1, 1, 0, 0]) * 1e-3
+    assert pump.fundamental(time, value, 50e6, 1e-9, 2, 0.8e-9) == pytest.approx(40e-6, rel=0.02)
+
+
+@pytest.mark.parametrize("start, smoothing", [(0.0, 1e-9), (22e-9, -1e-12), (22e-9, 20e-9), (22e-9, math.nan), (40e-9, 2e-9)])
+def test_fundamental_refuses_a_smoothing_outside_the_run_or_a_period(start, smoothing):
+    time = np.linspace(0, 44e-9, 4401)
+    with pytest.raises(MeasureError):
+        pump.fundamental(time, np.zeros(time.size), 50e6, start, 1, smoothing)
+
+
 def test_fundamental_refuses_a_span_outside_the_run():
     time = np.linspace(0, 30e-9, 100)
     with pytest.raises(MeasureError):

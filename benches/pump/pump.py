@@ -251,7 +251,10 @@ def ripple(corner, code, tuning, offset):
     _, _, wall = spice.run(render("ripple", values), corner.folder, "ripple", timeout=TIMEOUT)
     table = spice.read_table(corner.folder / "ripple.txt", ["v(ref_in)", "v(fb)", "v(vctrl)", "v(vreg)"])
     level = regulated(table, start, start + RIPPLE_CYCLES * PERIOD, "the ripple run")
-    return pump.fundamental(table["time"], table["v(vctrl)"], REFERENCE, start, RIPPLE_CYCLES), level, wall
+    # The ring kicks vctrl by a few mV at its own rate, so the drift line takes vctrl's means over one locked ring
+    # period at the span's ends rather than two samples at an unknown phase of that kick.
+    amplitude = pump.fundamental(table["time"], table["v(vctrl)"], REFERENCE, start, RIPPLE_CYCLES, 1 / (RATIO * REFERENCE))
+    return amplitude, level, wall
 
 
 # BIAS START-UP
