@@ -15,7 +15,7 @@ The bench (benches/pump/pump.py) runs at each corner with the cells on the schem
 - Two bias start-ups with the pump frozen and preset, as in the BIAS state: vdd ramping over 1 us with bias_en high, and bias_en rising at 1 us with vdd up. Both start from rest (uic). The kick gate and ibop are read over the last 0.5 us of 4 us.
 - The ring and its buffer on the regulator, with vctrl and the band bits driven through 1 kOhm, give the lock band for N = 24 by binary search at 0.50 VDD and Kvco from 0.40 and 0.60 VDD. The pump code is the trim's choice from that Kvco (the loop bench's rule). The bench has its own ring deck, the same ring and loads as its ripple run, because the shared tuning deck of lahfwd/ring.py found no operating point at ff_n40C_1v89.
 - The detector and pump with vctrl held by a voltage source at four points from 0.45 V to VDD - 0.45 V. ref_in comes through 50 Ohm with 1 ns edges and fb from the retiming mux in bypass, driven through its own output stage. Three reference cycles are run: aligned, fb 1 ns late and fb 1 ns early. The late and early cycles give the up and down currents, and the aligned cycle's net charge over their mean is the static phase error, corrected for the few ps that the aligned edges miss by.
-- The detector, pump, filter and running ring on the regulator with vctrl free, started at the lock vctrl with fb placed at the static phase error that the held runs give at the lock vctrl, less the skew that their aligned cycle missed by. The 50 MHz component of vctrl over one reference cycle, with a straight-line drift removed, gives the spur as 20 log10(Kvco x Vripple / (2 fref)).
+- The detector, pump, filter and running ring on the regulator with vctrl free, started at the lock vctrl with fb placed at the static phase error that the held runs give at the lock vctrl, less the skew that their aligned cycle missed by. The 50 MHz component of vctrl over one reference cycle gives the spur as 20 log10(Kvco x Vripple / (2 fref)). vctrl is first replaced by its moving mean over one period of the locked ring (1/(24 x 50 MHz)), which takes out the ring's own kick on vctrl, and the amplitude is divided by that mean's gain at 50 MHz (0.9971). A straight-line drift through the span's two ends is removed.
 
 Holding vctrl with a source is fair because the filter's 49 pF moves by well under 0.1 mV a cycle in lock, and the held node then makes the pump's own charge readable as the source's current. The ripple that the hold removes is measured in the last run.
 
@@ -109,6 +109,7 @@ The figures below come from the block's own sizing runs on the schematic, with j
 - The detector's offset followed the reference edge. At tt_027C_1v80 the up pulse started 71 ps later after a 1 ns reference edge than after a 100 ps one, because a dynamic stage clocked by a slow edge fights its own precharge device. Identical two-inverter buffers moved the effect into the buffer (79 ps), because an inverter's delay grows with its input edge by roughly its output time constant times its gain. The buffer now drives a stage a third of its size, so its output pole is fast, and its threshold sits below VDD/2, so a slow edge crosses it early by about as much as the delay grows. With identical inputs the up and dn pulses agreed within 7 ps (tt_027C_1v80, code 2, 100 ps edges, the buffer at a third of its present width). The remaining net charge of -0.26 fC comes from the pump's steering switches.
 - With that buffer at a third of its present width, one of eight mismatch samples at ss_125C_1v71 gave 108 ps of static phase error. Its ref buffer alone was 23 ps slower than the fb buffer, from the threshold mismatch of the first stage under a 1 ns edge. The buffer is now three times wider, and the worst of eight samples at that corner is now 72 ps.
 - The ring runs that give the bench the ring's gain lasted 12 ns, with edges counted from 5 ns. Band 8, the first band that the search tries, runs at 0.41 GHz at ss_125C_1v71, so the 7 ns window held two or three rising edges depending on the ring's phase. After the band-switch hold slowed the ring by about 2%, mismatch sample 1 at ss_125C_1v71 had an edge 14 ps before 5 ns and gave two, and the bench stopped (clean-clone CI run at e78f6dd). The runs now last 20 ns, which gives six edges in that case (the same sample's deck rerun by hand: 0.417 GHz).
+- The ripple run read its drift line through two samples of vctrl, at the start and the end of the reference cycle. The ring kicks vctrl by 1.7 to 2.5 mV peak to peak at its own rate on vdd, and by 2.4 to 3.5 mV on the regulator after its re-centring, and the ring in the ripple run is a little off 24 x 50 MHz, so the two samples caught the kick at different phases. The tilted line has a 50 MHz component of up to its tilt over pi, which the bench read as ripple. On the re-centred ring at tt_027C_1v80 this gave 0.76 mV and -44.4 dBc, where the moving mean over one ring period of the same waveform gives 32 uV and -71.9 dBc (run m2_tt at 715ef49). The same reading of the earlier runs shows the effect throughout: the runs before the regulator (p1_tt and p1_ff at fb72232, the ring on vdd) read 30 to 454 uV by two samples and 16 to 70 uV by the moving mean, so most of the -72 to -46 dBc spread of the earlier sample runs was the kick's phase and not the pump's mismatch. The bench now takes vctrl's moving mean over one locked ring period before the fundamental, with tests of a kicked ramp in tests/test_pump.py.
 - frz cut the main groups by switching their gates to the rails, so pref was 44 to 54% and vbn 25 to 30% off its level just after the release at the three corners, and both took about 30 ns to return. The main groups now follow the code alone and the freeze relies on the detector reset, which brings the figure under 0.06% (Release after a freeze).
 
 ## Open points
