@@ -25,9 +25,39 @@ The ring decks wire the regulator as the IP does: the bench's vdd into the regul
 
 A mismatch sample (signoff's header turns the kit's mismatch switch on) runs the ring's gain, the code, the held charges and the ripple run with its own devices, so its spur comes from its own lock band, Kvco, static phase error and skew, as the run without mismatch does. It leaves out the two start-ups, whose rows (bias_kick and bias_current) and icp_error_pct hold the runs without mismatch, and says so on its output. The bench prints its wall time (pump_wall_s) and the ripple run's (ripple_wall_s).
 
+## Reference spur with mismatch
+
+The ripple run in every sample puts ref_spur on the pump's mismatch, and the figures below hold it at every sample. They come from `signoff sim signoff/lahfwd.toml pump --corner C -j 1` with the row's eight samples, at b94d511 (this bench with the regulator, the re-centred ring and vcobuf on vreg merged), on the schematic with the extracted ring (wire_scale = 1), runs final_tt and final_ff. Band and code are the bench's own search and trim in each run.
+
+| run | tt_027C_1v80: band, code | phase error (ps) | spur (dBc) | ff_n40C_1v89: band, code | phase error (ps) | spur (dBc) |
+|---|---|---|---|---|---|---|
+| without mismatch | 4, 1 | 17.9 | -70.3 | 7, 2 | 58.0 | -68.5 |
+| sample 1 | 4, 1 | 35.2 | -72.6 | 6, 2 | 46.0 | -68.5 |
+| sample 2 | 4, 1 | 20.1 | -70.5 | 7, 2 | 56.6 | -68.0 |
+| sample 3 | 4, 1 | 18.9 | -71.2 | 6, 2 | 48.2 | -69.8 |
+| sample 4 | 3, 1 | 22.6 | -69.5 | 6, 2 | 59.1 | -66.3 |
+| sample 5 | 4, 1 | 53.1 | -69.8 | 7, 2 | 23.6 | -70.6 |
+| sample 6 | 5, 1 | 59.7 | -67.5 | 8, 2 | 82.3 | -64.1 |
+| sample 7 | 4, 1 | 27.3 | -74.2 | 6, 2 | 34.6 | -72.7 |
+| sample 8 | 1, 1 | 31.8 | -68.9 | 3, 2 | 64.7 | -67.1 |
+
+| figure | tt_027C_1v80 | ff_n40C_1v89 |
+|---|---|---|
+| Kvco at the lock band, samples (MHz/V) | 920 to 990 | 798 to 868 |
+| ripple at 50 MHz, without mismatch and samples (uV) | 32, 21 to 43 | 44, 27 to 72 |
+| vreg_v, without mismatch and samples (V) | 1.513, 1.401 to 1.555 | 1.499, 1.390 to 1.540 |
+| up against down current, samples (%) | 1.0 to 6.3 | 0.7 to 3.7 |
+| bench wall time, without mismatch and samples (s) | 92, 71 to 86 | 77, 72 to 88 |
+| ripple run's wall time, samples (s) | 17.9 to 25.4 | 18.2 to 23.0 |
+| corner with its eight samples, one at a time (s) | 729 | 699 |
+
+Every sample meets ref_spur with at least 29 dB to spare, and the worst sample of each corner is also its worst static phase error (sample 6), whose lock band differs from the run without mismatch. Over the nine runs of a corner the ripple follows the static phase error (correlation 0.51 at tt_027C_1v80 and 0.90 at ff_n40C_1v89) more than the up and down currents' mismatch (0.34 and 0.28). That is expected, because fb sits at that error in lock, so the up pulse is that much longer than the down pulse and the doublet that they leave on C2 grows with it, but it was not traced further.
+
+The machine ran other engineers' simulations beside these runs (load average 5 to 6 on eight cores). On the idle machine at a0e0379 a sample took 38 s and the run without mismatch 54 s (run base_tt). With the ripple run in every sample and the ring still on vdd (fb72232) a sample took 52 to 63 s, the ripple run 12 to 16 s of it (runs p1_tt and p1_ff). The regulator and the re-centred ring add a few seconds to each ring run. A sample therefore costs about 15 to 25 s more than before, well inside the 2 minutes allowed.
+
 ## Results
 
-The figures below come from `signoff sim signoff/lahfwd.toml pump --corner C --samples 8 -j 2` on the schematic (wire_scale = 1), with the ring that takes its floor current from the bias. Each run takes about 2.5 minutes on one core. The first rows are the run without mismatch, and the pump code is the trim's choice at that corner.
+The figures below come from `signoff sim signoff/lahfwd.toml pump --corner C --samples 8 -j 2` on the schematic (wire_scale = 1), with the ring that takes its floor current from the bias, and its spur figures from the drift line through two samples that the ring's kick tilted (Failures met during sizing). Each run takes about 2.5 minutes on one core. The first rows are the run without mismatch, and the pump code is the trim's choice at that corner.
 
 | figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
