@@ -21,7 +21,7 @@ Holding vctrl with a source is fair because the filter's 49 pF moves by well und
 
 The design value of ibop (2.04 uA) is the typical figure of this bench, half a beta unit. It is typed into the bench, because benches share no results. The design value of Icp is (4 + code) x 0.1 VDD / Rref with Rref taken from one segment measured at the corner, because Icp is meant to follow the resistor, not to hold 5 uA.
 
-The ring decks wire the regulator as the IP does: the bench's vdd into the regulator's vdd, vreg into the vco's vdd and vcobuf's vreg port, with en on bias_en (high) and the IP's 20 fF of wire on vreg. Every ring run starts from its own operating point, which starts the bandgap at the three corners with no .nodeset. The bench reads vreg over each measured window (the tuning runs from 5 ns, the ripple run's cycle) and fails the run if it leaves 1.35 to 1.65 V, the 1.50 V design level 10% either way, so a regulator left in its zero state cannot pass as a slow ring. The ripple run's mean is printed as vreg_v. The window is wider than the vreg_level row, because that row belongs to the regulator bench, and a mismatch sample's own level (1.435 to 1.454 V in the first sample runs at ss_125C_1v71 and ff_n40C_1v89) is part of that sample.
+The ring decks wire the regulator as the IP does: the bench's vdd into the regulator's vdd, vreg into the vco's vdd and vcobuf's vreg port, with en on bias_en (high) and the IP's 20 fF of wire on vreg. Every ring run starts from its own operating point, which starts the bandgap at the three corners with no .nodeset. The bench reads vreg over each measured window (the tuning runs from 5 ns, the ripple run's cycle) and fails the run if it leaves 1.35 to 1.65 V, the 1.50 V design level 10% either way, so a regulator left in its zero state cannot pass as a slow ring. The ripple run's mean is printed as vreg_v. The window is wider than the vreg_level row, because that row belongs to the regulator bench, and a mismatch sample's own level (1.390 to 1.555 V in the runs below) is part of that sample.
 
 A mismatch sample (signoff's header turns the kit's mismatch switch on) runs the ring's gain, the code, the held charges and the ripple run with its own devices, so its spur comes from its own lock band, Kvco, static phase error and skew, as the run without mismatch does. It leaves out the two start-ups, whose rows (bias_kick and bias_current) and icp_error_pct hold the runs without mismatch, and says so on its output. The bench prints its wall time (pump_wall_s) and the ripple run's (ripple_wall_s).
 
@@ -146,7 +146,8 @@ The figures below come from the block's own sizing runs on the schematic, with j
 
 - The static phase error still follows vctrl by about 30 ps from 0.45 V to VDD - 0.45 V at every corner, from the pump's steering switches. Half-size dummy switches on vctrl did not change it and were removed.
 - The detector's offset is not independent of the reference edge from 0.1 to 2 ns, which the plan asks. The buffer cancels the edge's effect near 1 ns only, and at ff_n40C_1v89 a 2 ns edge gives -113 ps. A threshold that tracks VDD/2 at every corner, or a faster first stage, would be needed.
-- One mismatch sample at tt_027C_1v80 with the earlier buffer and ring gave 5.2% between the up and down currents, over the 5% target. The pump_mismatch row holds the run without mismatch only.
+- One mismatch sample at tt_027C_1v80 with the earlier buffer and ring gave 5.2% between the up and down currents, over the 5% target, and sample 6 of final_tt (code 1 on the regulated ring) gives 6.3%. The pump_mismatch row holds the run without mismatch only.
+- The mismatch samples put vreg at 1.390 to 1.555 V in the ring runs (final_tt and final_ff), outside the vreg_level row's 1.455 to 1.545 V, which holds the regulator without mismatch. The pump bench takes each sample's own level, and fails a run only outside 1.35 to 1.65 V.
 - With the band-switch hold the band nearest 1.2 GHz at 0.50 VDD at ss_125C_1v71 is band 0, with pump code 1, and the static phase error there is 34.5 ps without mismatch and 36.9 to 92.5 ps over the eight samples (clean-clone CI run at a7944a1), against 31.0 and 29.3 to 80.9 ps with band 1. The row holds, with 7.5 ps to spare in the worst sample. ref_spur moved to -49.4, -62.3 and -62.0 dBc at the three corners in the same run.
 - The detector's DC operating point is not a logic state. rst must be asserted at start, or the first reference edge must be ignored.
 - The freeze relies on pfd_rst being asserted whenever frz is. The sequencer asserts both together, and the loss-of-reference flag raises both (pfd_reset_o = pfd_reset || lor in rtl/lahfwd_ctrl.sv). The logic bench checks at every reference and fb edge that frz is never high with pfd_rst low (doc/notes/logic.md).
