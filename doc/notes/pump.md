@@ -27,33 +27,33 @@ A mismatch sample (signoff's header turns the kit's mismatch switch on) runs the
 
 ## Reference spur with mismatch
 
-The ripple run in every sample puts ref_spur on the pump's mismatch, and the figures below hold it at every sample. They come from `signoff sim signoff/lahfwd.toml pump --corner C -j 1` with the row's eight samples, at b94d511 (this bench with the regulator, the re-centred ring and vcobuf on vreg merged), on the schematic with the extracted ring (wire_scale = 1), runs final_tt and final_ff. Band and code are the bench's own search and trim in each run.
+The ripple run in every sample puts ref_spur on the pump's mismatch, and the figures below hold it at every sample. They come from `signoff sim signoff/lahfwd.toml pump --corner C -j 1` with the row's eight samples, at 2412e2c (this bench with the regulator, the re-centred ring and vcobuf on vreg merged, vcobuf's first stage as of d933de0), on the schematic with the extracted ring (wire_scale = 1), runs last_tt and last_ff. The runs final_tt and final_ff at b94d511, with vcobuf's earlier first stage, gave the same bands, codes and static phase errors and spurs within 0.8 dB. Band and code are the bench's own search and trim in each run.
 
 | run | tt_027C_1v80: band, code | phase error (ps) | spur (dBc) | ff_n40C_1v89: band, code | phase error (ps) | spur (dBc) |
 |---|---|---|---|---|---|---|
-| without mismatch | 4, 1 | 17.9 | -70.3 | 7, 2 | 58.0 | -68.5 |
-| sample 1 | 4, 1 | 35.2 | -72.6 | 6, 2 | 46.0 | -68.5 |
-| sample 2 | 4, 1 | 20.1 | -70.5 | 7, 2 | 56.6 | -68.0 |
-| sample 3 | 4, 1 | 18.9 | -71.2 | 6, 2 | 48.2 | -69.8 |
-| sample 4 | 3, 1 | 22.6 | -69.5 | 6, 2 | 59.1 | -66.3 |
-| sample 5 | 4, 1 | 53.1 | -69.8 | 7, 2 | 23.6 | -70.6 |
-| sample 6 | 5, 1 | 59.7 | -67.5 | 8, 2 | 82.3 | -64.1 |
-| sample 7 | 4, 1 | 27.3 | -74.2 | 6, 2 | 34.6 | -72.7 |
-| sample 8 | 1, 1 | 31.8 | -68.9 | 3, 2 | 64.7 | -67.1 |
+| without mismatch | 4, 1 | 17.9 | -70.2 | 7, 2 | 58.0 | -68.2 |
+| sample 1 | 4, 1 | 35.2 | -72.7 | 6, 2 | 46.0 | -68.8 |
+| sample 2 | 4, 1 | 20.1 | -70.5 | 7, 2 | 56.6 | -67.2 |
+| sample 3 | 4, 1 | 18.9 | -71.0 | 6, 2 | 48.2 | -69.5 |
+| sample 4 | 3, 1 | 22.6 | -69.5 | 6, 2 | 59.1 | -66.4 |
+| sample 5 | 4, 1 | 53.1 | -69.8 | 7, 2 | 23.6 | -71.0 |
+| sample 6 | 5, 1 | 59.7 | -67.4 | 8, 2 | 82.3 | -64.5 |
+| sample 7 | 4, 1 | 27.3 | -74.3 | 6, 2 | 34.6 | -72.5 |
+| sample 8 | 1, 1 | 31.8 | -68.5 | 3, 2 | 64.7 | -67.1 |
 
 | figure | tt_027C_1v80 | ff_n40C_1v89 |
 |---|---|---|
 | Kvco at the lock band, samples (MHz/V) | 920 to 990 | 798 to 868 |
-| ripple at 50 MHz, without mismatch and samples (uV) | 32, 21 to 43 | 44, 27 to 72 |
+| ripple at 50 MHz, without mismatch and samples (uV) | 32, 21 to 44 | 46, 28 to 69 |
 | vreg_v, without mismatch and samples (V) | 1.513, 1.401 to 1.555 | 1.499, 1.390 to 1.540 |
 | up against down current, samples (%) | 1.0 to 6.3 | 0.7 to 3.7 |
-| bench wall time, without mismatch and samples (s) | 92, 71 to 86 | 77, 72 to 88 |
-| ripple run's wall time, samples (s) | 17.9 to 25.4 | 18.2 to 23.0 |
-| corner with its eight samples, one at a time (s) | 729 | 699 |
+| bench wall time, without mismatch and samples (s) | 72, 68 to 92 | 77, 73 to 78 |
+| ripple run's wall time, samples (s) | 17.1 to 25.1 | 18.9 to 22.9 |
+| corner with its eight samples, one at a time (s) | 660 | 685 |
 
 At ss_125C_1v71 the same bench at b94d511 (run final_ss, 590 s for the corner) gives, without mismatch and for samples 1 to 8, lock band and code 2, 2 (samples 2, 1 in sample 5, 3, 1 in sample 6 and 0, 2 in sample 8), static phase error 32.7 and 45.3, 40.2, 46.2, 47.1, 81.6, 40.5, 58.6, 47.3 ps, and spur -69.6 and -72.7, -70.0, -71.4, -71.7, -70.6, -67.4, -68.6, -68.8 dBc, with vreg at 1.393 to 1.552 V and 63 to 69 s a sample.
 
-Every sample meets ref_spur with at least 29 dB to spare, and the worst sample of each corner is also its worst static phase error (sample 6), whose lock band differs from the run without mismatch. Over the nine runs of a corner the ripple follows the static phase error (correlation 0.51 at tt_027C_1v80 and 0.90 at ff_n40C_1v89) more than the up and down currents' mismatch (0.34 and 0.28). That is expected, because fb sits at that error in lock, so the up pulse is that much longer than the down pulse and the doublet that they leave on C2 grows with it, but it was not traced further.
+Every sample meets ref_spur with at least 29 dB to spare, and the worst sample of each corner is also its worst static phase error (sample 6), whose lock band differs from the run without mismatch. Over the nine runs of a corner the ripple follows the static phase error (correlation 0.49 at tt_027C_1v80 and 0.93 at ff_n40C_1v89) more than the up and down currents' mismatch (0.34 and 0.17). That is expected, because fb sits at that error in lock, so the up pulse is that much longer than the down pulse and the doublet that they leave on C2 grows with it, but it was not traced further.
 
 The machine ran other engineers' simulations beside these runs (load average 5 to 6 on eight cores). On the idle machine at a0e0379 a sample took 38 s and the run without mismatch 54 s (run base_tt). With the ripple run in every sample and the ring still on vdd (fb72232) a sample took 52 to 63 s, the ripple run 12 to 16 s of it (runs p1_tt and p1_ff). The regulator and the re-centred ring add a few seconds to each ring run. A sample therefore costs about 15 to 25 s more than before, well inside the 2 minutes allowed.
 
@@ -148,8 +148,8 @@ The figures below come from the block's own sizing runs on the schematic, with j
 
 - The static phase error still follows vctrl by about 30 ps from 0.45 V to VDD - 0.45 V at every corner, from the pump's steering switches. Half-size dummy switches on vctrl did not change it and were removed.
 - The detector's offset is not independent of the reference edge from 0.1 to 2 ns, which the plan asks. The buffer cancels the edge's effect near 1 ns only, and at ff_n40C_1v89 a 2 ns edge gives -113 ps. A threshold that tracks VDD/2 at every corner, or a faster first stage, would be needed.
-- One mismatch sample at tt_027C_1v80 with the earlier buffer and ring gave 5.2% between the up and down currents, over the 5% target, and sample 6 of final_tt (code 1 on the regulated ring) gives 6.3%. The pump_mismatch row holds the run without mismatch only.
-- The mismatch samples put vreg at 1.390 to 1.555 V in the ring runs (final_tt and final_ff), outside the vreg_level row's 1.455 to 1.545 V, which holds the regulator without mismatch. The pump bench takes each sample's own level, and fails a run only outside 1.35 to 1.65 V.
+- One mismatch sample at tt_027C_1v80 with the earlier buffer and ring gave 5.2% between the up and down currents, over the 5% target, and sample 6 of last_tt (code 1 on the regulated ring) gives 6.3%. The pump_mismatch row holds the run without mismatch only.
+- The mismatch samples put vreg at 1.390 to 1.555 V in the ring runs (last_tt and last_ff), outside the vreg_level row's 1.455 to 1.545 V, which holds the regulator without mismatch. The pump bench takes each sample's own level, and fails a run only outside 1.35 to 1.65 V.
 - With the band-switch hold the band nearest 1.2 GHz at 0.50 VDD at ss_125C_1v71 is band 0, with pump code 1, and the static phase error there is 34.5 ps without mismatch and 36.9 to 92.5 ps over the eight samples (clean-clone CI run at a7944a1), against 31.0 and 29.3 to 80.9 ps with band 1. The row holds, with 7.5 ps to spare in the worst sample. ref_spur moved to -49.4, -62.3 and -62.0 dBc at the three corners in the same run.
 - The detector's DC operating point is not a logic state. rst must be asserted at start, or the first reference edge must be ignored.
 - The freeze relies on pfd_rst being asserted whenever frz is. The sequencer asserts both together, and the loss-of-reference flag raises both (pfd_reset_o = pfd_reset || lor in rtl/lahfwd_ctrl.sv). The logic bench checks at every reference and fb edge that frz is never high with pfd_rst low (doc/notes/logic.md).
