@@ -53,9 +53,9 @@ The ripple run in every sample puts ref_spur on the pump's mismatch, and the fig
 
 At ss_125C_1v71 the same bench at b94d511 (run final_ss, 590 s for the corner) gives, without mismatch and for samples 1 to 8, lock band and code 2, 2 (samples 2, 1 in sample 5, 3, 1 in sample 6 and 0, 2 in sample 8), static phase error 32.7 and 45.3, 40.2, 46.2, 47.1, 81.6, 40.5, 58.6, 47.3 ps, and spur -69.6 and -72.7, -70.0, -71.4, -71.7, -70.6, -67.4, -68.6, -68.8 dBc, with vreg at 1.393 to 1.552 V and 63 to 69 s a sample.
 
-Every sample meets ref_spur with at least 29 dB to spare, and the worst sample of each corner is also its worst static phase error (sample 6), whose lock band differs from the run without mismatch. Over the nine runs of a corner the ripple follows the static phase error (correlation 0.49 at tt_027C_1v80 and 0.93 at ff_n40C_1v89) more than the up and down currents' mismatch (0.34 and 0.17). That is expected, because fb sits at that error in lock, so the up pulse is that much longer than the down pulse and the doublet that they leave on C2 grows with it, but it was not traced further.
+Every sample meets ref_spur with at least 29 dB to spare, and at tt_027C_1v80 and ff_n40C_1v89 the worst sample for the spur is also the worst for the static phase error (sample 6), whose lock band differs from the run without mismatch. Over the nine runs of a corner the ripple follows the static phase error (correlation 0.49 at tt_027C_1v80 and 0.93 at ff_n40C_1v89) more than the up and down currents' mismatch (0.34 and 0.17). That is expected, because fb sits at that error in lock, so the up pulse is that much longer than the down pulse and the doublet that they leave on C2 grows with it, but it was not traced further.
 
-The machine ran other engineers' simulations beside these runs (load average 5 to 6 on eight cores). On the idle machine at a0e0379 a sample took 38 s and the run without mismatch 54 s (run base_tt). With the ripple run in every sample and the ring still on vdd (fb72232) a sample took 52 to 63 s, the ripple run 12 to 16 s of it (runs p1_tt and p1_ff). The regulator and the re-centred ring add a few seconds to each ring run. A sample therefore costs about 15 to 25 s more than before, well inside the 2 minutes allowed.
+Other simulations shared the machine during these runs (load average 5 to 6 on eight cores). On the idle machine at a0e0379 a sample took 38 s and the run without mismatch 54 s (run base_tt). With the ripple run in every sample and the ring still on vdd (fb72232) a sample took 52 to 63 s, the ripple run 12 to 16 s of it (runs p1_tt and p1_ff). The regulator and the re-centred ring add a few seconds to each ring run. A sample therefore costs about 15 to 25 s more than before, well inside the 2 minutes allowed.
 
 ## Results
 
