@@ -120,6 +120,39 @@ def test_worst_refuses_garbled_input(values):
 
 # REFERENCE SPUR
 
+HOLDS = np.array([0.45, 0.75, 1.05, 1.35])
+
+
+def test_locked_offset_interpolates_the_error_and_takes_off_the_skew():
+    errors = np.array([-4e-12, 8e-12, 18e-12, 20e-12])
+    skews = np.full(4, 17.7e-12)
+    # 0.9 V is halfway from 8 to 18 ps, and fb already lands 17.7 ps late with no offset
+    assert pump.locked_offset(HOLDS, errors, skews, 0.9) == pytest.approx(13e-12 - 17.7e-12, abs=1e-16)
+    assert pump.locked_offset(HOLDS, -errors, skews, 0.9) == pytest.approx(-13e-12 - 17.7e-12, abs=1e-16)
+
+
+def test_locked_offset_takes_the_nearest_hold_skew_from_either_end():
+    errors = np.full(4, 10e-12)
+    skews = np.array([5e-12, 15e-12, 25e-12, 35e-12])
+    assert pump.locked_offset(HOLDS, errors, skews, 0.5) == pytest.approx(5e-12, abs=1e-16)
+    assert pump.locked_offset(HOLDS, errors, skews, 1.3) == pytest.approx(-25e-12, abs=1e-16)
+    assert pump.locked_offset(HOLDS, errors, skews[::-1], 0.5) == pytest.approx(-25e-12, abs=1e-16)
+    assert pump.locked_offset(HOLDS, errors, skews[::-1], 1.3) == pytest.approx(5e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("holds, errors, skews, lock", [
+    (HOLDS[::-1], np.zeros(4), np.zeros(4), 0.9),
+    (HOLDS, np.zeros(3), np.zeros(4), 0.9),
+    (HOLDS[:1], np.zeros(1), np.zeros(1), 0.45),
+    (HOLDS, np.array([0, math.nan, 0, 0]), np.zeros(4), 0.9),
+    (HOLDS, np.zeros(4), np.zeros(4), math.nan),
+    (HOLDS, np.zeros(4), np.zeros(4), 1.4),
+    (HOLDS, np.zeros(4), np.zeros(4), 0.4)])
+def test_locked_offset_refuses_garbled_input(holds, errors, skews, lock):
+    with pytest.raises(MeasureError):
+        pump.locked_offset(holds, errors, skews, lock)
+
+
 def test_fundamental_of_a_drifting_ripple():
     time = np.sort(np.concatenate([np.linspace(0, 60e-9, 900), np.linspace(21e-9, 22e-9, 200)]))
     ripple = 0.9 + 3e-3 * time / 60e-9 + 2e-3 * np.sin(2 * np.pi * 50e6 * time + 0.4) + 1e-3 * np.cos(2 * np.pi * 100e6 * time)
@@ -132,6 +165,37 @@ def test_fundamental_of_a_narrow_pulse():
     time = np.array([0, 5e-9, 5e-9 + 1e-15, 5.4e-9, 5.4e-9 + 1e-15, 25e-9, 25e-9 + 1e-15, 25.4e-9, 25.4e-9 + 1e-15, 45e-9])
     value = np.array([0, 0, 1, 1, 0, 0, 1, 1, 0, 0]) * 1e-3
     assert pump.fundamental(time, value, 50e6, 0.0, 2) == pytest.approx(40e-6, rel=0.02)
+
+
+def kicked_vctrl(time, kick=1.25e-3, ring=1.19e9):
+    """0.1 mV at 50 MHz on a 1 mV drift over 20 ns, with the ring's kick a little slower than 24 x 50 MHz."""
+    return (0.9 - 1e-3 * time / 20e-9 + 0.1e-3 * np.sin(2 * np.pi * 50e6 * time + 1.1)
+            + kick * np.cos(2 * np.pi * ring * time))
+
+
+def test_fundamental_keeps_the_ring_kick_out_of_the_drift_line():
+    time = np.arange(0, 45e-9, 2e-12)
+    period = 1 / 1.2e9
+    assert pump.fundamental(time, kicked_vctrl(time), 50e6, 22e-9, 1, period) == pytest.approx(0.1e-3, rel=0.05)
+    # two samples at the kick's phase tilt the line by up to twice the kick, and read the tilt as ripple
+    assert pump.fundamental(time, kicked_vctrl(time), 50e6, 22e-9, 1) > 0.2e-3
+    # with no kick the smoothing changes nothing
+    plain = kicked_vctrl(time, kick=0.0)
+    assert pump.fundamental(time, plain, 50e6, 22e-9, 1, period) == pytest.approx(
+        pump.fundamental(time, plain, 50e6, 22e-9, 1), rel=1e-4)
+
+
+def test_fundamental_of_a_narrow_pulse_with_smoothing():
+    time = np.array([0, 5e-9, 5e-9 + 1e-15, 5.4e-9, 5.4e-9 + 1e-15, 25e-9, 25e-9 + 1e-15, 25.4e-9, 25.4e-9 + 1e-15, 45e-9])
+    value = np.array([0, 0, 1, 1, 0, 0, 1, 1, 0, 0]) * 1e-3
+    assert pump.fundamental(time, value, 50e6, 1e-9, 2, 0.8e-9) == pytest.approx(40e-6, rel=0.02)
+
+
+@pytest.mark.parametrize("start, smoothing", [(0.0, 1e-9), (22e-9, -1e-12), (22e-9, 20e-9), (22e-9, math.nan), (40e-9, 2e-9)])
+def test_fundamental_refuses_a_smoothing_outside_the_run_or_a_period(start, smoothing):
+    time = np.linspace(0, 44e-9, 4401)
+    with pytest.raises(MeasureError):
+        pump.fundamental(time, np.zeros(time.size), 50e6, start, 1, smoothing)
 
 
 def test_fundamental_refuses_a_span_outside_the_run():
@@ -151,6 +215,55 @@ def test_spur_of_narrow_band_fm():
 def test_spur_refuses_a_missing_figure(gain, ripple):
     with pytest.raises(MeasureError):
         pump.spur_dbc(gain, ripple, 50e6)
+
+
+# REGULATED SUPPLY
+
+VREG_SPAN = (1.35, 1.65)
+
+
+def test_regulated_level_is_the_window_mean():
+    time = np.linspace(0, 40e-9, 4001)
+    # a 1.50 V level with 20 mV of 1 GHz ripple averages to 1.50 V over whole periods
+    vreg = 1.5 + 0.02 * np.sin(2 * np.pi * 1e9 * time)
+    assert pump.regulated_level(time, vreg, 5e-9, 35e-9, *VREG_SPAN) == pytest.approx(1.5, abs=1e-6)
+    stepped = np.where(time < 20e-9, 1.45, 1.55)
+    assert pump.regulated_level(time, stepped, 10e-9, 30e-9, *VREG_SPAN) == pytest.approx(1.50, abs=1e-4)
+
+
+def test_regulated_level_fails_a_regulator_that_did_not_start():
+    time = np.linspace(0, 40e-9, 401)
+    with pytest.raises(MeasureError):
+        pump.regulated_level(time, np.full(time.size, 0.05), 5e-9, 35e-9, *VREG_SPAN)
+    with pytest.raises(MeasureError):
+        pump.regulated_level(time, np.full(time.size, 1.8), 5e-9, 35e-9, *VREG_SPAN)
+
+
+def test_regulated_level_fails_a_sag_inside_the_window_only():
+    time = np.linspace(0, 40e-9, 4001)
+    sag = np.where((time > 20e-9) & (time < 21e-9), 1.30, 1.50)
+    with pytest.raises(MeasureError):
+        pump.regulated_level(time, sag, 5e-9, 35e-9, *VREG_SPAN)
+    early = np.where(time < 4e-9, 1.0, 1.50)
+    assert pump.regulated_level(time, early, 5e-9, 35e-9, *VREG_SPAN) == pytest.approx(1.50)
+
+
+@pytest.mark.parametrize("start, stop, low, high", [
+    (5e-9, 50e-9, *VREG_SPAN), (-1e-9, 20e-9, *VREG_SPAN), (20e-9, 5e-9, *VREG_SPAN), (math.nan, 20e-9, *VREG_SPAN), (5e-9, 20e-9, 1.65, 1.35)])
+def test_regulated_level_refuses_bad_windows(start, stop, low, high):
+    time = np.linspace(0, 40e-9, 401)
+    with pytest.raises(MeasureError):
+        pump.regulated_level(time, np.full(time.size, 1.5), start, stop, low, high)
+
+
+def test_regulated_level_refuses_a_garbled_trace():
+    time = np.linspace(0, 40e-9, 401)
+    vreg = np.full(time.size, 1.5)
+    vreg[200] = math.nan
+    with pytest.raises(MeasureError):
+        pump.regulated_level(time, vreg, 5e-9, 35e-9, *VREG_SPAN)
+    with pytest.raises(MeasureError):
+        pump.regulated_level(time, vreg[:-1], 5e-9, 35e-9, *VREG_SPAN)
 
 
 # BIAS

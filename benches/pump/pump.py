@@ -1,6 +1,7 @@
 import argparse
 import importlib.util
 import sys
+import time
 from pathlib import Path
 from string import Template
 
@@ -30,6 +31,8 @@ RIPPLE_CYCLES = 1
 RING_RUN = 20e-9                # six periods after the start at 0.41 GHz, band 8 at ss_125C_1v71, the slowest band the search visits
 # The typical schematic figure of this bench (tt_027C_1v80, 2.04 uA): half a beta unit. Benches share no results, so it is typed in here.
 IBOP_DESIGN = 2.04e-6
+# The regulator's 1.50 V design level, 10% either way, so that a bandgap left in its zero state fails the run
+VREG_SPAN = (1.35, 1.65)
 START_RAMP = 1e-6
 START_STOP = 4e-6
 START_STEP = 5e-9
@@ -39,8 +42,11 @@ TIMEOUT = 1200
 
 def ring_lines(corner):
     return "\n".join([
-        "xvco vdd 0 vctrl band3 band2 band1 band0 ring vco",
-        "xbuf vdd 0 ring ck_ring ckout vcobuf",
+        "xvreg vdd 0 bias_en vreg pgood vreg",
+        "cw_vreg vreg 0 {wire_scale*20f}",
+        "cpgood pgood 0 2f",
+        "xvco vreg 0 vctrl band3 band2 band1 band0 ring vco",
+        "xbuf vdd vreg 0 ring ck_ring ckout vcobuf",
         "cck_ring ck_ring 0 18f",
         "cckout ckout 0 5f",
         f".ic v(xvco.{ring.RING_NODE})=0",
@@ -106,6 +112,13 @@ def render(name, values):
 
 # RING GAIN AT THE LOCK BAND
 
+def regulated(table, start, stop, run):
+    try:
+        return pump.regulated_level(table["time"], table["v(vreg)"], start, stop, *VREG_SPAN)
+    except measure.MeasureError as error:
+        raise spice.SimulationError(f"the regulator is not at its level in {run}: {error}") from None
+
+
 def ring_frequencies(corner, runs, name):
     """Frequency of the ring's buffered output for each (band, vctrl share of VDD).
 
@@ -115,14 +128,15 @@ def ring_frequencies(corner, runs, name):
     control = []
     for index, (band, share) in enumerate(runs):
         control += [f"alterparam {name}_level={level}" for name, level in ring.bits("band", band, 4).items()]
-        control += [f"alterparam share={share}", "reset", "save v(ck_ring)",
-                    f"tran 10p {RING_RUN:g} 0 {ring.STEP:g}", f"wrdata ring{index}.txt v(ck_ring)", "destroy all"]
+        control += [f"alterparam share={share}", "reset", "save v(ck_ring) v(vreg)",
+                    f"tran 10p {RING_RUN:g} 0 {ring.STEP:g}", f"wrdata ring{index}.txt v(ck_ring) v(vreg)", "destroy all"]
     values = {"corner": corner.name, "header": corner.header, "netlist": corner.netlist, "ring_load": ring_lines(corner),
               "logic_sources": logic({"bias_en": "{vdd}", "vsel1": 0, "vsel0": "{vdd}"}), "runs": "\n".join(control)}
     spice.run(render("ring", values), corner.folder, name, timeout=TIMEOUT)
     found = []
     for index, (band, share) in enumerate(runs):
-        table = spice.read_table(corner.folder / f"ring{index}.txt", ["v(ck_ring)"])
+        table = spice.read_table(corner.folder / f"ring{index}.txt", ["v(ck_ring)", "v(vreg)"])
+        regulated(table, ring.START, RING_RUN, f"band {band} at {share} VDD")
         started = table["time"] >= ring.START
         edges = measure.crossings(table["time"][started], table["v(ck_ring)"][started], corner.vdd / 2, "rise")
         if edges.size < 3:
@@ -234,9 +248,13 @@ def ripple(corner, code, tuning, offset):
     stop = start + RIPPLE_CYCLES * PERIOD + 1e-9
     values.update(logic_sources=logic(levels), ring_load=ring_lines(corner), lock_vctrl=f"{tuning['lock']:.4f}",
                   step=f"{ring.STEP:g}", stop=f"{stop:.6e}")
-    spice.run(render("ripple", values), corner.folder, "ripple", timeout=TIMEOUT)
-    table = spice.read_table(corner.folder / "ripple.txt", ["v(ref_in)", "v(fb)", "v(vctrl)"])
-    return pump.fundamental(table["time"], table["v(vctrl)"], REFERENCE, start, RIPPLE_CYCLES)
+    _, _, wall = spice.run(render("ripple", values), corner.folder, "ripple", timeout=TIMEOUT)
+    table = spice.read_table(corner.folder / "ripple.txt", ["v(ref_in)", "v(fb)", "v(vctrl)", "v(vreg)"])
+    level = regulated(table, start, start + RIPPLE_CYCLES * PERIOD, "the ripple run")
+    # The ring kicks vctrl by a few mV at its own rate, so the drift line takes vctrl's means over one locked ring
+    # period at the span's ends rather than two samples at an unknown phase of that kick.
+    amplitude = pump.fundamental(table["time"], table["v(vctrl)"], REFERENCE, start, RIPPLE_CYCLES, 1 / (RATIO * REFERENCE))
+    return amplitude, level, wall
 
 
 # BIAS START-UP
@@ -268,15 +286,16 @@ def main():
     parser = argparse.ArgumentParser(description="Detector, pump and bias at one corner: static phase error, reference spur, bias start-up.")
     parser.add_argument("--edges", action="store_true", help="also the static phase error at mid-rail for reference edges of 0.1, 1 and 2 ns")
     arguments = parser.parse_args()
+    started = time.monotonic()
     corner = Corner("pump")
     out = {}
 
-    # A mismatch sample is judged on the static phase error alone (phase_error_pump); the start-ups and the ripple
-    # serve rows held at the nominal corners, so a sample leaves them out.
+    # The start-ups serve bias_kick and bias_current, which hold the runs without mismatch, so a sample leaves them
+    # out. The ripple runs in every sample, because the up and down currents' mismatch sets the spur.
     starts = {}
     if corner.mismatch:
-        print("pump bench: a mismatch sample, judged on the static phase error alone, so the start-ups and the ripple "
-              "are left out", file=sys.stderr)
+        print("pump bench: a mismatch sample, so the bias start-ups, whose rows hold the runs without mismatch, "
+              "are left out; the ripple runs at the sample's own lock error", file=sys.stderr)
     else:
         starts = {name: startup(corner, name) for name in ("ramp", "enable")}
         for name, found in starts.items():
@@ -312,11 +331,11 @@ def main():
         design = (4 + code) * 0.1 * corner.vdd / (4 * starts["ramp"]["segment"])
         print(f"Rref segment {starts['ramp']['segment'] / 1e3:.3f} kOhm, design Icp {design * 1e6:.2f} uA", file=sys.stderr)
         out["icp_error_pct"] = pump.error_pct(pump.worst(np.array(currents) - design) + design, design)
+    if found:
         try:
-            lock_error = float(np.interp(tuning["lock"], holds, errors))
-            nearest = found[int(np.argmin(np.abs(holds - tuning["lock"])))]
             # fb is moved to the static phase error, where the net charge is near zero, as the loop would place it
-            amplitude = ripple(corner, code, tuning, lock_error - nearest["skew"])
+            offset = pump.locked_offset(holds, errors, [figures["skew"] for figures in found], tuning["lock"])
+            amplitude, out["vreg_v"], out["ripple_wall_s"] = ripple(corner, code, tuning, offset)
             out["ripple_mv"] = amplitude * 1e3
             out["ref_spur_dbc"] = pump.spur_dbc(tuning["gain"], amplitude, REFERENCE)
         except measure.MeasureError as error:
@@ -328,6 +347,7 @@ def main():
             figures = held_charges(corner, code, middle, edge, f"edge{edge * 1e12:.0f}ps")[0]
             out[f"edge{edge * 1e12:.0f}ps_phase_error_ps"] = figures["error"] * 1e12
 
+    out["pump_wall_s"] = time.monotonic() - started
     for name, value in out.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -13,19 +13,53 @@ The pump has no freeze of its own. Every current group, main and replica, follow
 The bench (benches/pump/pump.py) runs at each corner with the cells on the schematic, with junction areas and estimated wire loads. It chains these runs:
 
 - Two bias start-ups with the pump frozen and preset, as in the BIAS state: vdd ramping over 1 us with bias_en high, and bias_en rising at 1 us with vdd up. Both start from rest (uic). The kick gate and ibop are read over the last 0.5 us of 4 us.
-- The ring and its buffer, with vctrl and the band bits driven through 1 kOhm, give the lock band for N = 24 by binary search at 0.50 VDD and Kvco from 0.40 and 0.60 VDD. The pump code is the trim's choice from that Kvco (the loop bench's rule). The bench has its own ring deck, the same ring and loads as its ripple run, because the shared tuning deck of lahfwd/ring.py found no operating point at ff_n40C_1v89.
+- The ring and its buffer on the regulator, with vctrl and the band bits driven through 1 kOhm, give the lock band for N = 24 by binary search at 0.50 VDD and Kvco from 0.40 and 0.60 VDD. The pump code is the trim's choice from that Kvco (the loop bench's rule). The bench has its own ring deck, the same ring and loads as its ripple run, because the shared tuning deck of lahfwd/ring.py found no operating point at ff_n40C_1v89.
 - The detector and pump with vctrl held by a voltage source at four points from 0.45 V to VDD - 0.45 V. ref_in comes through 50 Ohm with 1 ns edges and fb from the retiming mux in bypass, driven through its own output stage. Three reference cycles are run: aligned, fb 1 ns late and fb 1 ns early. The late and early cycles give the up and down currents, and the aligned cycle's net charge over their mean is the static phase error, corrected for the few ps that the aligned edges miss by.
-- The detector, pump, filter and running ring with vctrl free, started at the lock vctrl with fb placed at that static phase error. The 50 MHz component of vctrl over one reference cycle, with a straight-line drift removed, gives the spur as 20 log10(Kvco x Vripple / (2 fref)).
+- The detector, pump, filter and running ring on the regulator with vctrl free, started at the lock vctrl with fb placed at the static phase error that the held runs give at the lock vctrl, less the skew that their aligned cycle missed by. The 50 MHz component of vctrl over one reference cycle gives the spur as 20 log10(Kvco x Vripple / (2 fref)). vctrl is first replaced by its moving mean over one period of the locked ring (1/(24 x 50 MHz)), which takes out the ring's own kick on vctrl, and the amplitude is divided by that mean's gain at 50 MHz (0.9971). A straight-line drift through the span's two ends is removed.
 
 Holding vctrl with a source is fair because the filter's 49 pF moves by well under 0.1 mV a cycle in lock, and the held node then makes the pump's own charge readable as the source's current. The ripple that the hold removes is measured in the last run.
 
 The design value of ibop (2.04 uA) is the typical figure of this bench, half a beta unit. It is typed into the bench, because benches share no results. The design value of Icp is (4 + code) x 0.1 VDD / Rref with Rref taken from one segment measured at the corner, because Icp is meant to follow the resistor, not to hold 5 uA.
 
-A mismatch sample (signoff's header turns the kit's mismatch switch on) is judged on the static phase error alone (phase_error_pump), so it runs the ring's gain, the code and the held charges, and leaves out the two start-ups and the ripple run, whose rows are held on the runs without mismatch. The up and down currents are still printed. `signoff sim signoff/lahfwd.toml pump --corner tt_027C_1v80` with its eight samples, beside one loop bench on the machine, took 95 to 107 s a sample, and gave the eight static phase errors of the clean-clone CI run at 38f5387 to the printed digit (9.573 to 51.37 ps); that CI run, with the start-ups and the ripple in every sample, took 180 to 236 s a sample.
+The ring decks wire the regulator as the IP does: the bench's vdd into the regulator's vdd, vreg into the vco's vdd and vcobuf's vreg port, with en on bias_en (high) and the IP's 20 fF of wire on vreg. Every ring run starts from its own operating point, which starts the bandgap at the three corners with no .nodeset. The bench reads vreg over each measured window (the tuning runs from 5 ns, the ripple run's cycle) and fails the run if it leaves 1.35 to 1.65 V, the 1.50 V design level 10% either way, so a regulator left in its zero state cannot pass as a slow ring. The ripple run's mean is printed as vreg_v. The window is wider than the vreg_level row, because that row belongs to the regulator bench, and a mismatch sample's own level (1.390 to 1.555 V in the runs below) is part of that sample.
+
+A mismatch sample (signoff's header turns the kit's mismatch switch on) runs the ring's gain, the code, the held charges and the ripple run with its own devices, so its spur comes from its own lock band, Kvco, static phase error and skew, as the run without mismatch does. It leaves out the two start-ups, whose rows (bias_kick and bias_current) and icp_error_pct hold the runs without mismatch, and says so on its output. The bench prints its wall time (pump_wall_s) and the ripple run's (ripple_wall_s).
+
+## Reference spur with mismatch
+
+The ripple run in every sample puts ref_spur on the pump's mismatch, and the figures below hold it at every sample. They come from `signoff sim signoff/lahfwd.toml pump --corner C -j 1` with the row's eight samples, at 2412e2c (this bench with the regulator, the re-centred ring and vcobuf on vreg merged, vcobuf's first stage as of d933de0), on the schematic with the extracted ring (wire_scale = 1), runs last_tt and last_ff. The runs final_tt and final_ff at b94d511, with vcobuf's earlier first stage, gave the same bands, codes and static phase errors and spurs within 0.8 dB. Band and code are the bench's own search and trim in each run.
+
+| run | tt_027C_1v80: band, code | phase error (ps) | spur (dBc) | ff_n40C_1v89: band, code | phase error (ps) | spur (dBc) |
+|---|---|---|---|---|---|---|
+| without mismatch | 4, 1 | 17.9 | -70.2 | 7, 2 | 58.0 | -68.2 |
+| sample 1 | 4, 1 | 35.2 | -72.7 | 6, 2 | 46.0 | -68.8 |
+| sample 2 | 4, 1 | 20.1 | -70.5 | 7, 2 | 56.6 | -67.2 |
+| sample 3 | 4, 1 | 18.9 | -71.0 | 6, 2 | 48.2 | -69.5 |
+| sample 4 | 3, 1 | 22.6 | -69.5 | 6, 2 | 59.1 | -66.4 |
+| sample 5 | 4, 1 | 53.1 | -69.8 | 7, 2 | 23.6 | -71.0 |
+| sample 6 | 5, 1 | 59.7 | -67.4 | 8, 2 | 82.3 | -64.5 |
+| sample 7 | 4, 1 | 27.3 | -74.3 | 6, 2 | 34.6 | -72.5 |
+| sample 8 | 1, 1 | 31.8 | -68.5 | 3, 2 | 64.7 | -67.1 |
+
+| figure | tt_027C_1v80 | ff_n40C_1v89 |
+|---|---|---|
+| Kvco at the lock band, samples (MHz/V) | 920 to 990 | 798 to 868 |
+| ripple at 50 MHz, without mismatch and samples (uV) | 32, 21 to 44 | 46, 28 to 69 |
+| vreg_v, without mismatch and samples (V) | 1.513, 1.401 to 1.555 | 1.499, 1.390 to 1.540 |
+| up against down current, samples (%) | 1.0 to 6.3 | 0.7 to 3.7 |
+| bench wall time, without mismatch and samples (s) | 72, 68 to 92 | 77, 73 to 78 |
+| ripple run's wall time, samples (s) | 17.1 to 25.1 | 18.9 to 22.9 |
+| corner with its eight samples, one at a time (s) | 660 | 685 |
+
+At ss_125C_1v71 the same bench at b94d511 (run final_ss, 590 s for the corner) gives, without mismatch and for samples 1 to 8, lock band and code 2, 2 (samples 2, 1 in sample 5, 3, 1 in sample 6 and 0, 2 in sample 8), static phase error 32.7 and 45.3, 40.2, 46.2, 47.1, 81.6, 40.5, 58.6, 47.3 ps, and spur -69.6 and -72.7, -70.0, -71.4, -71.7, -70.6, -67.4, -68.6, -68.8 dBc, with vreg at 1.393 to 1.552 V and 63 to 69 s a sample.
+
+Every sample meets ref_spur with at least 29 dB to spare, and at tt_027C_1v80 and ff_n40C_1v89 the worst sample for the spur is also the worst for the static phase error (sample 6), whose lock band differs from the run without mismatch. Over the nine runs of a corner the ripple follows the static phase error (correlation 0.49 at tt_027C_1v80 and 0.93 at ff_n40C_1v89) more than the up and down currents' mismatch (0.34 and 0.17). That is expected, because fb sits at that error in lock, so the up pulse is that much longer than the down pulse and the doublet that they leave on C2 grows with it, but it was not traced further.
+
+Other simulations shared the machine during these runs (load average 5 to 6 on eight cores). On the idle machine at a0e0379 a sample took 38 s and the run without mismatch 54 s (run base_tt). With the ripple run in every sample and the ring still on vdd (fb72232) a sample took 52 to 63 s, the ripple run 12 to 16 s of it (runs p1_tt and p1_ff). The regulator and the re-centred ring add a few seconds to each ring run. A sample therefore costs about 15 to 25 s more than before, well inside the 2 minutes allowed.
 
 ## Results
 
-The figures below come from `signoff sim signoff/lahfwd.toml pump --corner C --samples 8 -j 2` on the schematic (wire_scale = 1), with the ring that takes its floor current from the bias. Each run takes about 2.5 minutes on one core. The first rows are the run without mismatch, and the pump code is the trim's choice at that corner.
+The figures below come from `signoff sim signoff/lahfwd.toml pump --corner C --samples 8 -j 2` on the schematic (wire_scale = 1), with the ring that takes its floor current from the bias, and its spur figures from the drift line through two samples that the ring's kick tilted (Failures met during sizing). Each run takes about 2.5 minutes on one core. The first rows are the run without mismatch, and the pump code is the trim's choice at that corner.
 
 | figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
@@ -107,13 +141,15 @@ The figures below come from the block's own sizing runs on the schematic, with j
 - The detector's offset followed the reference edge. At tt_027C_1v80 the up pulse started 71 ps later after a 1 ns reference edge than after a 100 ps one, because a dynamic stage clocked by a slow edge fights its own precharge device. Identical two-inverter buffers moved the effect into the buffer (79 ps), because an inverter's delay grows with its input edge by roughly its output time constant times its gain. The buffer now drives a stage a third of its size, so its output pole is fast, and its threshold sits below VDD/2, so a slow edge crosses it early by about as much as the delay grows. With identical inputs the up and dn pulses agreed within 7 ps (tt_027C_1v80, code 2, 100 ps edges, the buffer at a third of its present width). The remaining net charge of -0.26 fC comes from the pump's steering switches.
 - With that buffer at a third of its present width, one of eight mismatch samples at ss_125C_1v71 gave 108 ps of static phase error. Its ref buffer alone was 23 ps slower than the fb buffer, from the threshold mismatch of the first stage under a 1 ns edge. The buffer is now three times wider, and the worst of eight samples at that corner is now 72 ps.
 - The ring runs that give the bench the ring's gain lasted 12 ns, with edges counted from 5 ns. Band 8, the first band that the search tries, runs at 0.41 GHz at ss_125C_1v71, so the 7 ns window held two or three rising edges depending on the ring's phase. After the band-switch hold slowed the ring by about 2%, mismatch sample 1 at ss_125C_1v71 had an edge 14 ps before 5 ns and gave two, and the bench stopped (clean-clone CI run at e78f6dd). The runs now last 20 ns, which gives six edges in that case (the same sample's deck rerun by hand: 0.417 GHz).
+- The ripple run read its drift line through two samples of vctrl, at the start and the end of the reference cycle. The ring kicks vctrl by 1.7 to 2.5 mV peak to peak at its own rate on vdd, and by 2.4 to 3.5 mV on the regulator after its re-centring, and the ring in the ripple run is a little off 24 x 50 MHz, so the two samples caught the kick at different phases. The tilted line has a 50 MHz component of up to its tilt over pi, which the bench read as ripple. On the re-centred ring at tt_027C_1v80 this gave 0.76 mV and -44.4 dBc, where the moving mean over one ring period of the same waveform gives 32 uV and -71.9 dBc (run m2_tt at 715ef49). The same reading of the earlier runs shows the effect throughout: the runs before the regulator (p1_tt and p1_ff at fb72232, the ring on vdd) read 30 to 454 uV by two samples and 16 to 70 uV by the moving mean, so most of the -72 to -46 dBc spread of the earlier sample runs was the kick's phase and not the pump's mismatch. The bench now takes vctrl's moving mean over one locked ring period before the fundamental, with tests of a kicked ramp in tests/test_pump.py.
 - frz cut the main groups by switching their gates to the rails, so pref was 44 to 54% and vbn 25 to 30% off its level just after the release at the three corners, and both took about 30 ns to return. The main groups now follow the code alone and the freeze relies on the detector reset, which brings the figure under 0.06% (Release after a freeze).
 
 ## Open points
 
 - The static phase error still follows vctrl by about 30 ps from 0.45 V to VDD - 0.45 V at every corner, from the pump's steering switches. Half-size dummy switches on vctrl did not change it and were removed.
 - The detector's offset is not independent of the reference edge from 0.1 to 2 ns, which the plan asks. The buffer cancels the edge's effect near 1 ns only, and at ff_n40C_1v89 a 2 ns edge gives -113 ps. A threshold that tracks VDD/2 at every corner, or a faster first stage, would be needed.
-- One mismatch sample at tt_027C_1v80 with the earlier buffer and ring gave 5.2% between the up and down currents, over the 5% target. The pump_mismatch row holds the run without mismatch only.
+- One mismatch sample at tt_027C_1v80 with the earlier buffer and ring gave 5.2% between the up and down currents, over the 5% target, and sample 6 of last_tt (code 1 on the regulated ring) gives 6.3%. The pump_mismatch row holds the run without mismatch only.
+- The mismatch samples put vreg at 1.390 to 1.555 V in the ring runs (last_tt and last_ff), outside the vreg_level row's 1.455 to 1.545 V, which holds the regulator without mismatch. The pump bench takes each sample's own level, and fails a run only outside 1.35 to 1.65 V.
 - With the band-switch hold the band nearest 1.2 GHz at 0.50 VDD at ss_125C_1v71 is band 0, with pump code 1, and the static phase error there is 34.5 ps without mismatch and 36.9 to 92.5 ps over the eight samples (clean-clone CI run at a7944a1), against 31.0 and 29.3 to 80.9 ps with band 1. The row holds, with 7.5 ps to spare in the worst sample. ref_spur moved to -49.4, -62.3 and -62.0 dBc at the three corners in the same run.
 - The detector's DC operating point is not a logic state. rst must be asserted at start, or the first reference edge must be ignored.
 - The freeze relies on pfd_rst being asserted whenever frz is. The sequencer asserts both together, and the loss-of-reference flag raises both (pfd_reset_o = pfd_reset || lor in rtl/lahfwd_ctrl.sv). The logic bench checks at every reference and fb edge that frz is never high with pfd_rst low (doc/notes/logic.md).
