@@ -186,3 +186,91 @@ def drift(early, late):
     if not (math.isfinite(early) and math.isfinite(late) and early > 0 and late > 0):
         raise measure.MeasureError(f"periods of {early} and {late} s give no drift")
     return (late / early - 1) * 100
+
+
+# RING LOAD ON VCTRL
+
+KIT_FET = re.compile(r"sky130_fd_pr__[np]fet\w*", re.IGNORECASE)
+
+
+def _statements(text):
+    """SPICE statements with continuations joined and comments dropped, as word lists."""
+    joined = []
+    for line in text.split("\n"):
+        line = line.split("$", 1)[0].split(";", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and joined:
+            joined[-1] += " " + line.lstrip()[1:]
+        else:
+            joined.append(line)
+    return [line.split() for line in joined]
+
+
+def _subcircuits(text):
+    """name -> (ports, statements) of every .subckt in a netlist."""
+    found, current = {}, None
+    for words in _statements(text):
+        head = words[0].lower()
+        if head == ".subckt":
+            if len(words) < 2:
+                raise measure.MeasureError("a .subckt line names no subcircuit")
+            ports = [word for word in words[2:] if "=" not in word]
+            current = words[1].lower()
+            found[current] = (ports, [])
+        elif head == ".ends":
+            current = None
+        elif current is not None:
+            found[current][1].append(words)
+    return found
+
+
+def control_devices(netlist_text, cell="vco", port="vctrl"):
+    """The kit transistors whose gates sit on a cell's port, through its hierarchy, as (model, w, l, nf, m).
+
+    The settling run loads vctrl with these, so that the pump sees the gate load of the ring that this run holds,
+    schematic or extracted.
+    """
+    cells = _subcircuits(netlist_text)
+    if cell not in cells:
+        raise measure.MeasureError(f"the netlist holds no subcircuit {cell}")
+    found = []
+
+    def walk(name, outside, depth):
+        if depth > 20:
+            raise measure.MeasureError(f"the hierarchy below {cell} is deeper than 20 levels")
+        ports, statements = cells[name]
+        for words in statements:
+            if not words[0].lower().startswith("x"):
+                continue
+            ends = next((index for index, word in enumerate(words) if "=" in word), len(words))
+            callee, nodes = words[ends - 1].lower(), words[1:ends - 1]
+            mapped = [outside.get(node, None) for node in nodes]
+            if KIT_FET.fullmatch(callee):
+                if len(nodes) != 4:
+                    raise measure.MeasureError(f"{words[0]} in {name} has {len(nodes)} nodes, not a transistor's four")
+                if mapped[1] != port:
+                    continue
+                sizes = {}
+                for word in words[ends:]:
+                    key, _, value = word.partition("=")
+                    sizes[key.lower()] = value
+                try:
+                    width, length = float(sizes["w"]), float(sizes["l"])
+                    fingers, copies = int(float(sizes.get("nf", 1))), int(float(sizes.get("m", 1)))
+                except (KeyError, ValueError):
+                    raise measure.MeasureError(f"{words[0]} in {name} has no numeric w and l") from None
+                if width <= 0 or length <= 0 or fingers < 1 or copies < 1:
+                    raise measure.MeasureError(f"{words[0]} in {name} has a size that is not positive")
+                found.append((callee, width, length, fingers, copies))
+            elif callee in cells:
+                inner = cells[callee][0]
+                if len(inner) != len(nodes):
+                    raise measure.MeasureError(f"{words[0]} in {name} gives {len(nodes)} nodes to {callee}, which has "
+                                               f"{len(inner)} ports")
+                walk(callee, {inside: node for inside, node in zip(inner, mapped) if node is not None}, depth + 1)
+
+    walk(cell, {port: port}, 0)
+    if not found:
+        raise measure.MeasureError(f"no kit transistor of {cell} has its gate on {port}")
+    return found

@@ -256,3 +256,31 @@ def test_drift_is_positive_when_the_period_grows():
         settle.drift(0.0, 833e-12)
     with pytest.raises(measure.MeasureError):
         settle.drift(833e-12, float("nan"))
+
+
+# RING LOAD ON VCTRL
+
+def test_control_devices_follow_the_hierarchy_to_the_port():
+    devices = settle.control_devices((CASES / "vco_control_hierarchy.spice").read_text())
+    # the bias branch (two copies) and one control leg in each of the two stages; the helper's own vctrl is not the port
+    assert sorted(devices) == [("sky130_fd_pr__nfet_01v8", 6.25, 0.5, 1, 2), ("sky130_fd_pr__nfet_01v8", 25.0, 0.5, 1, 1),
+                               ("sky130_fd_pr__nfet_01v8", 25.0, 0.5, 1, 1)]
+
+
+def test_control_devices_of_a_flat_extraction():
+    devices = settle.control_devices((CASES / "vco_extracted_ring.spice").read_text())
+    assert devices == [("sky130_fd_pr__nfet_01v8", 5.0, 0.5, 1, 1)]
+
+
+@pytest.mark.parametrize("case, message", [("vco_control_no_width.spice", "no numeric w"),
+                                           ("vco_control_short_call.spice", "gives 4 nodes"),
+                                           ("vco_flat.spice", "no kit transistor")])
+def test_control_devices_fail_on_a_garbled_netlist(case, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        settle.control_devices((CASES / case).read_text())
+
+
+def test_control_devices_need_the_cell():
+    with pytest.raises(measure.MeasureError, match="no subcircuit vco"):
+        settle.control_devices(".subckt ring a b\n.ends\n")
+

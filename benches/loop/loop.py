@@ -276,12 +276,11 @@ def settle_deck(corner, tuning, code, library, delay, bypass, latency, name="set
     stop = train[-1] + REFERENCE_PERIOD / 4
     x0, y0 = settle.start_angle(first - PHASE_STEP, tuning["frequency"], RATIO, delay)
     outputs = ["icp2", "icp1", "icp0", "frz", "pre", "vsel1", "vsel0", "bias_en", "pfd_rst"]
-    ring_load = [f"xmring_load{index} vdd vctrl 0 0 sky130_fd_pr__nfet_01v8 w={width} l=0.5 nf=1" for index, width in
-                 enumerate(RING_CONTROL_WIDTHS)]
+    loads = ring_load(settle.control_devices(corner.netlist.read_text()))
     deck = settle.fill((HERE / "settle.sp").read_text(), {
         "preamble": corner.preamble("settling run"),
         "reference": settle.reference_points([*edges, *train], corner.vdd), "reference_ohms": REFERENCE_OHMS,
-        "ring_load": "\n".join(ring_load),
+        "ring_load": "\n".join(loads),
         "ratio": RATIO, "divider_delay": f"{delay:.5e}", "sharpness": SHARPNESS, "amplitude_rate": f"{AMPLITUDE_RATE:g}",
         "tuning": settle.tuning_table(tuning["volts"], tuning["curve"]), "fb_ohms": f"{FEEDBACK_OHMS:g}",
         "logic": "\n".join(logic_lines(corner, library, sequence, edges, outputs)),
@@ -291,8 +290,13 @@ def settle_deck(corner, tuning, code, library, delay, bypass, latency, name="set
     return deck, edges[-1]
 
 
-# The ring's control devices, as the pump sees them (cells/vco.spice: three stages and the bias branch)
-RING_CONTROL_WIDTHS = (17, 17, 17, 4.25)
+def ring_load(devices):
+    """Kit transistors on vctrl, one for each of the ring's own control devices, with drain and source held still."""
+    lines = []
+    for index, (model, width, length, fingers, copies) in enumerate(devices):
+        sizes = f"w={width:g} l={length:g} nf={fingers}" + (f" m={copies}" if copies > 1 else "")
+        lines.append(f"xmring_load{index} vdd vctrl 0 0 {model} {sizes}")
+    return lines
 
 
 def settle_errors(corner, table, last_burst_edge):

@@ -10,6 +10,9 @@ xbias vdd 0 bias_en vsel1 vsel0 iref ibop vpre bias
 xpfd vdd 0 ref_in fb pfd_rst up upb dn dnb pfd
 xcp vdd 0 up upb dn dnb icp2 icp1 icp0 frz pre vpre iref ibop vctrl cp
 xlpf vctrl 0 lpf
+
+* RING LOAD
+* The ring's own control transistors, read from this run's netlist, load vctrl as they do in the IP.
 ${ring_load}
 
 * WIRE LOADS
