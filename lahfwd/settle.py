@@ -188,6 +188,31 @@ def drift(early, late):
     return (late / early - 1) * 100
 
 
+# REGULATOR START
+
+VREG_LEVEL = 1.50              # V, the regulator's design level
+VREG_SPREAD = 0.03             # of the level, at every corner
+
+
+def regulator_started(time, vreg, pgood, vdd, release, level=VREG_LEVEL, spread=VREG_SPREAD):
+    """vreg at the operating point (the run's first point), checked to be at its level, with pgood high at the release.
+
+    A bandgap's operating point has a zero state as well, in which vreg and pgood stay low and the ring never runs.
+    """
+    time, vreg = measure._trace(time, vreg)
+    _, pgood = measure._trace(time, pgood)
+    if not (time[0] <= release <= time[-1]):
+        raise measure.MeasureError(f"the release at {release:g} s is not inside the run")
+    started = float(vreg[0])
+    if not abs(started / level - 1) <= spread:
+        raise measure.MeasureError(f"the operating point left vreg at {started:.4f} V, outside {spread * 100:g}% of "
+                                   f"{level:g} V, so the regulator did not start there")
+    good = float(np.interp(release, time, pgood))
+    if not good > vdd / 2:
+        raise measure.MeasureError(f"pgood reads {good:.3f} V at the release, low with the regulator running")
+    return started
+
+
 # RING LOAD ON VCTRL
 
 KIT_FET = re.compile(r"sky130_fd_pr__[np]fet\w*", re.IGNORECASE)

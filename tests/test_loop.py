@@ -359,7 +359,8 @@ def _held_run(ring_time):
     last = loop.last_burst_edge(measure.crossings(time, fb, 0.9, "rise"), loop.CORRECTIONS[-1], planned)
     release = last + 0.4e-9
     table = {"time": time, "v(xip.ck)": ck, "v(fb)": fb, "v(pfd_rst)": np.where(time < release, 1.8, 0.0),
-             "v(xip.vctrl)": np.full(time.size, 0.99), "v(xip.xlpf.zero)": np.full(time.size, 0.99)}
+             "v(xip.vctrl)": np.full(time.size, 0.99), "v(xip.xlpf.zero)": np.full(time.size, 0.99),
+             "v(xip.vreg)": np.full(time.size, 1.5), "v(pgood)": np.full(time.size, 1.8)}
     text = f"last_edge_s = {last:.10e}\nhold_2 = 9.9200000000e-01\n"
     return text, 600.0, table, planned, 0.990, []
 
@@ -385,33 +386,43 @@ CASES = ROOT / "tests/cases"
 def test_metered_ip_is_the_ip_line_for_line_apart_from_its_meters():
     original = loop.IP_CELL.read_text()
     copy, meters = loop.metered(original)
-    names = [column[len("i(v.xip.vmeter_"):-1] for column, _ in meters]
+    meter_lines = [line for line in copy.split("\n") if line.startswith("vmeter_")]
     kept = [line for line in copy.split("\n") if not line.startswith("vmeter_")]
-    for name in names:
-        kept = [line.replace(f" vdd_{name} ", " vdd ") for line in kept]
+    for line in meter_lines:
+        _, rail, supply, _ = line.split()
+        kept = [" ".join(rail if word == supply else word for word in kept_line.split(" ")) for kept_line in kept]
     assert kept == original.split("\n")
     assert len(copy.split("\n")) == len(original.split("\n")) + len(meters)
-    assert sorted(names) == ["bias", "buf", "counter", "cp", "gate", "pfd", "presc", "retime", "vreg"]
-    assert {group for _, group in meters} == set(loop.BLOCKS)
-    # each meter sits right after its own instance
+    names = sorted((column[len("i(v.xip.vmeter_"):-1], rail) for column, _, rail in meters)
+    assert names == [("bias", "vdd"), ("buf", "vdd"), ("buf_vreg", "vreg"), ("counter", "vdd"), ("cp", "vdd"),
+                     ("gate", "vdd"), ("pfd", "vdd"), ("presc", "vdd"), ("retime", "vdd"), ("vco_vreg", "vreg"),
+                     ("vreg", "vdd"), ("vreg_vreg", "vreg")]
+    assert {group for _, group, _ in meters} == set(loop.BLOCKS)
+    # each meter sits right after its own instance, the regulator's input first
     lines = copy.split("\n")
-    for name in names:
-        meter = lines.index(f"vmeter_{name} vdd vdd_{name} 0")
-        assert lines[meter - 1].startswith(f"x{name} vdd_{name} ")
+    start = lines.index("vmeter_vreg vdd vdd_vreg 0")
+    assert lines[start - 1].startswith("xvreg vdd_vreg vss bias_en vreg_vreg pgood vreg")
+    assert lines[start + 1] == "vmeter_vreg_vreg vreg vreg_vreg 0"
+    assert lines[lines.index("vmeter_vco_vreg vreg vreg_vco 0") - 1].startswith("xvco vreg_vco vss ")
+    assert lines[lines.index("vmeter_buf_vreg vreg vreg_buf 0") - 2].startswith("xbuf vdd_buf vreg_buf vss ")
 
 
 def test_metered_ip_fails_on_a_block_outside_the_groups_or_a_missing_one():
     with pytest.raises(spice.SimulationError, match="xspare"):
         loop.metered((CASES / "ip_unmetered_block.spice").read_text())
-    with pytest.raises(spice.SimulationError, match="no ckgate"):
+    with pytest.raises(spice.SimulationError, match="xspare .* on vreg"):
+        loop.metered((CASES / "ip_unmetered_regulated.spice").read_text())
+    with pytest.raises(spice.SimulationError, match="places no ckgate"):
         loop.metered((CASES / "ip_without_gate.spice").read_text())
+    with pytest.raises(spice.SimulationError, match="vreg on 2 of its nodes"):
+        loop.metered((CASES / "ip_rail_twice.spice").read_text())
 
 
 def test_meters_add_up_to_the_supply_in_ngspice(tmp_path):
-    # Every cell is a resistor from vdd to vss, so each block draws vdd^2/R
+    # Every cell is a resistor from its rails to vss, and the regulator a pass current from vdd into vreg
     copy, meters = loop.metered(loop.IP_CELL.read_text())
     (tmp_path / "ip.spice").write_text(copy)
-    columns = ["i(vdd)"] + [column for column, _ in meters]
+    columns = ["i(vdd)", "v(vdd)", "v(xip.vreg)"] + [column for column, _, _ in meters]
     deck = "\n".join([
         "metered ip",
         ".param wire_scale=1",
@@ -432,24 +443,48 @@ def test_meters_add_up_to_the_supply_in_ngspice(tmp_path):
     ])
     spice.run(deck, tmp_path, "ip", timeout=60)
     table = spice.read_table(tmp_path / "ip.txt", columns)
-    powers = loop.block_powers(table, meters, 1.8, 2e-9, 8e-9)
-    squared = 1.8 ** 2
-    expected = {"ring": squared / 1e3, "buffer": squared / 2e3, "divider": squared * (1 / 4e3 + 1 / 8e3 + 1 / 16e3),
-                "pump": squared * (1 / 12e3 + 1 / 3e3 + 1 / 6e3), "gate": squared / 5e3}
+    powers, regulated = loop.block_powers(table, meters, 2e-9, 8e-9)
+    vdd, vreg = 1.8, 15 / (10 + 1 / 1e3 + 1 / 4e3)
+    passed = 10 * (1.5 - vreg)
+    expected = {"regulator": vdd ** 2 / 9e3 + (vdd - vreg) * passed, "ring": vreg ** 2 / 1e3,
+                "buffer": vdd ** 2 / 2e3 + vreg ** 2 / 4e3,
+                "divider": vdd ** 2 * (1 / 4e3 + 1 / 8e3 + 1 / 16e3),
+                "pump": vdd ** 2 * (1 / 12e3 + 1 / 3e3 + 1 / 6e3), "gate": vdd ** 2 / 5e3}
     for group, power in expected.items():
         assert powers[group] == pytest.approx(power, rel=1e-3)
-    drawn = measure.average_power(table["time"], table["i(vdd)"], 1.8, 2e-9, 8e-9)
+    assert regulated["regulator"] == pytest.approx(-vreg * passed, rel=1e-3)
+    assert regulated["ring"] == pytest.approx(vreg ** 2 / 1e3, rel=1e-3)
+    assert regulated["buffer"] == pytest.approx(vreg ** 2 / 4e3, rel=1e-3)
+    assert loop.check_regulated(regulated) == pytest.approx(vreg * passed, rel=1e-3)
+    drawn = measure.average_power(table["time"], table["i(vdd)"], vdd, 2e-9, 8e-9)
     assert loop.check_blocks(powers, drawn) == pytest.approx(drawn, rel=1e-4)
 
 
-def test_block_powers_follow_each_meter_in_time():
+def _meter_table():
     time = np.linspace(0, 10e-9, 1001)
-    table = {"time": time, "a": np.where(time < 5e-9, 1e-3, 3e-3), "b": np.full(time.size, 0.5e-3)}
-    powers = loop.block_powers(table, [("a", "ring"), ("b", "gate")], 1.8, 5e-9, 10e-9)
-    assert powers["ring"] == pytest.approx(5.4e-3, rel=1e-3)
+    return {"time": time, "v(vdd)": np.full(time.size, 1.8), "v(xip.vreg)": np.where(time < 5e-9, 1.5, 1.4),
+            "a": np.where(time < 5e-9, 1e-3, 3e-3), "b": np.full(time.size, 0.5e-3), "c": np.full(time.size, -2e-3)}
+
+
+def test_block_powers_follow_each_meter_and_its_rail_in_time():
+    table = _meter_table()
+    meters = [("a", "ring", "vreg"), ("b", "gate", "vdd"), ("c", "regulator", "vreg"), ("b", "regulator", "vdd")]
+    powers, regulated = loop.block_powers(table, meters, 5e-9, 10e-9)
+    assert powers["ring"] == pytest.approx(1.4 * 3e-3, rel=1e-3)
     assert powers["gate"] == pytest.approx(0.9e-3)
+    assert powers["regulator"] == pytest.approx(0.9e-3 - 1.4 * 2e-3, rel=1e-3)
+    assert regulated == pytest.approx({"ring": 1.4 * 3e-3, "regulator": -1.4 * 2e-3}, rel=1e-3)
     assert powers["pump"] == 0.0
-    assert loop.block_powers(table, [("a", "ring")], 1.8, 0, 5e-9)["ring"] == pytest.approx(1.8e-3, rel=1e-2)
+    # the rail's voltage is taken at each point, not as its mean
+    early, _ = loop.block_powers(table, [("a", "ring", "vreg")], 0, 5e-9)
+    assert early["ring"] == pytest.approx(1.5e-3, rel=1e-2)
+
+
+def test_block_powers_fail_on_a_missing_rail_column():
+    table = _meter_table()
+    del table["v(xip.vreg)"]
+    with pytest.raises(KeyError):
+        loop.block_powers(table, [("a", "ring", "vreg")], 0, 5e-9)
 
 
 @pytest.mark.parametrize("blocks, drawn", [((1.0e-3, 2.0e-3), 3.0e-3), ((2.0e-3, 1.0e-3), 3.002e-3), ((1.0e-3, 2.0e-3), 2.998e-3)])
@@ -464,11 +499,63 @@ def test_block_sum_outside_the_tolerance_fails(blocks, drawn):
         loop.check_blocks(dict(zip(("ring", "gate"), blocks)), drawn)
 
 
+@pytest.mark.parametrize("ring, buffer", [(1.5e-3, 0.2e-3), (0.2e-3, 1.5e-3), (1.7e-3, 0.0)])
+def test_regulated_rail_delivers_what_its_blocks_draw(ring, buffer):
+    regulated = {"regulator": -1.7e-3, "ring": ring, "buffer": buffer}
+    assert loop.check_regulated(regulated) == pytest.approx(1.7e-3)
+
+
+@pytest.mark.parametrize("regulated", [
+    {"regulator": -1.7e-3, "ring": 1.5e-3, "buffer": 0.1e-3},      # a load on the rail left unmetered
+    {"regulator": -1.7e-3, "ring": 1.5e-3, "buffer": 0.3e-3},
+    {"regulator": 1.7e-3, "ring": -1.5e-3, "buffer": -0.2e-3},     # a meter the wrong way round
+    {"ring": 1.5e-3, "buffer": 0.2e-3},                            # no regulator meter
+    {"regulator": -1.7e-3},                                        # nothing on the rail
+    {"regulator": float("nan"), "ring": 1.5e-3},
+])
+def test_regulated_rail_that_does_not_add_up_fails(regulated):
+    with pytest.raises(measure.MeasureError, match="apart"):
+        loop.check_regulated(regulated)
+
+
+# REGULATOR START
+
+def _started(vreg_at_op=1.502, pgood_at_release=1.8, release=100e-9):
+    time = np.linspace(0, 200e-9, 401)
+    vreg = np.full(time.size, 1.500)
+    vreg[0] = vreg_at_op
+    pgood = np.where(time < release - 1e-9, 1.8, pgood_at_release)
+    return {"time": time, "v(xip.vreg)": vreg, "v(pgood)": pgood}
+
+
+def test_regulator_start_reads_vreg_at_the_operating_point():
+    assert loop.regulator_start(_started(), 1.8, 100e-9) == pytest.approx(1.502)
+    assert loop.regulator_start(_started(vreg_at_op=1.46), 1.8, 100e-9) == pytest.approx(1.46)
+
+
+@pytest.mark.parametrize("vreg_at_op", [0.0, 0.05, 1.44, 1.56, float("nan")])
+def test_regulator_in_its_zero_state_or_off_its_level_fails(vreg_at_op):
+    with pytest.raises(loop.RegulatorOff):
+        loop.regulator_start(_started(vreg_at_op=vreg_at_op), 1.8, 100e-9)
+
+
+def test_regulator_start_fails_on_pgood_low_or_a_release_outside_the_run():
+    with pytest.raises(loop.RegulatorOff, match="pgood"):
+        loop.regulator_start(_started(pgood_at_release=0.2), 1.8, 100e-9)
+    with pytest.raises(loop.RegulatorOff, match="not inside"):
+        loop.regulator_start(_started(), 1.8, 300e-9)
+
+
+POWERED_METERS = [("ring", "ring", "vreg"), ("gate", "gate", "vdd"), ("regulator_in", "regulator", "vdd"),
+                  ("regulator_out", "regulator", "vreg")]
+
+
 def _powered_cycles(running=True):
     """A ten-cycle table whose clk_out runs at 24 x 50 MHz, 40% high before the power window and 53% inside it.
 
-    The ring's meter draws 1 mA throughout and the gate's 0.5 mA before the window and 0.25 mA inside it. Without
-    running, clk_out stops at the start of the power window.
+    The ring draws 1 mA from the regulator at 1.5 V throughout, which takes it from vdd with 0.2 mA of its own, and
+    the gate 0.5 mA before the window and 0.25 mA inside it. Without running, clk_out stops at the start of the power
+    window.
     """
     train, offsets = loop.reference_train(30e-9)
     period = loop.REFERENCE_PERIOD
@@ -485,24 +572,29 @@ def _powered_cycles(running=True):
     ring, gate = np.full(time.size, 1e-3), np.where(time < settled, 0.5e-3, 0.25e-3)
     flat = np.full(time.size, 0.9)
     table = {"time": time, "v(fb)": flat, "v(xip.ck)": flat, "v(xip.d)": flat, "v(xip.vctrl)": flat,
-             "v(xip.xlpf.zero)": flat, "v(clk_out)": 1.8 * value, "i(vdd)": -(ring + gate), "ring": ring, "gate": gate}
+             "v(xip.xlpf.zero)": flat, "v(clk_out)": 1.8 * value, "i(vdd)": -(ring * 1.5 / 1.8 + 0.2e-3 + gate),
+             "v(vdd)": np.full(time.size, 1.8), "v(xip.vreg)": np.full(time.size, 1.5), "ring": ring, "gate": gate,
+             "regulator_in": np.full(time.size, 1.5 / 1.8 * 1e-3 + 0.2e-3), "regulator_out": -ring}
     return table, train, offsets
 
 
 def test_ten_cycles_read_the_duty_cycle_and_blocks_over_the_power_window():
     table, train, offsets = _powered_cycles()
     out = loop.cycle_figures(type("C", (), {"vdd": 1.8})(), table, train, offsets, loop.REFERENCE_PERIOD, None, 0.9,
-                             [("ring", "ring"), ("gate", "gate")])
-    assert out["power_mw"] == pytest.approx(1.8 * 1.25, rel=1e-3)
-    assert out["power_ring_mw"] == pytest.approx(1.8, rel=1e-3)
+                             POWERED_METERS)
+    assert out["power_mw"] == pytest.approx(1.5 + 0.36 + 0.45, rel=1e-3)
+    assert out["power_ring_mw"] == pytest.approx(1.5, rel=1e-3)
+    assert out["power_regulator_mw"] == pytest.approx(0.36, rel=1e-3)
+    assert out["vreg_delivered_mw"] == pytest.approx(1.5, rel=1e-3)
+    assert out["vreg_v"] == pytest.approx(1.5)
     assert out["power_gate_mw"] == pytest.approx(0.45, rel=1e-3)
-    assert out["power_pump_mw"] == 0.0
+    assert out["power_pump_mw"] == 0.0 and out["power_buffer_regulated_mw"] == 0.0
     assert out["clk_out_duty_pct"] == pytest.approx(53.0, abs=0.05)
 
 
 def test_ten_cycles_withhold_the_duty_cycle_and_blocks_when_clk_out_stops(capsys):
     table, train, offsets = _powered_cycles(running=False)
     out = loop.cycle_figures(type("C", (), {"vdd": 1.8})(), table, train, offsets, loop.REFERENCE_PERIOD, None, 0.9,
-                             [("ring", "ring"), ("gate", "gate")])
-    assert not {"power_mw", "power_ring_mw", "clk_out_duty_pct"} & set(out)
+                             POWERED_METERS)
+    assert not {"power_mw", "power_ring_mw", "power_regulator_mw", "clk_out_duty_pct"} & set(out)
     assert "ten cycles, duty" in capsys.readouterr().err

@@ -284,3 +284,37 @@ def test_control_devices_need_the_cell():
     with pytest.raises(measure.MeasureError, match="no subcircuit vco"):
         settle.control_devices(".subckt ring a b\n.ends\n")
 
+
+# REGULATOR START
+
+def _regulator(at_op, pgood_after=1.8):
+    time = np.linspace(0, 200e-9, 201)
+    vreg = np.where(time > 0, 1.499, at_op)
+    pgood = np.where(time < 50e-9, 1.8, pgood_after)
+    return time, vreg, pgood
+
+
+@pytest.mark.parametrize("at_op", [1.46, 1.50, 1.54])
+def test_regulator_started_at_its_level(at_op):
+    assert settle.regulator_started(*_regulator(at_op), 1.8, 100e-9) == pytest.approx(at_op)
+
+
+@pytest.mark.parametrize("at_op", [0.0, 0.75, 1.45, 1.55, 3.0])
+def test_regulator_off_its_level_at_the_operating_point_fails(at_op):
+    with pytest.raises(measure.MeasureError, match="did not start"):
+        settle.regulator_started(*_regulator(at_op), 1.8, 100e-9)
+
+
+def test_regulator_with_pgood_low_at_the_release_fails():
+    with pytest.raises(measure.MeasureError, match="pgood"):
+        settle.regulator_started(*_regulator(1.5, pgood_after=0.3), 1.8, 100e-9)
+    # pgood falls after the release, which this check does not read
+    assert settle.regulator_started(*_regulator(1.5, pgood_after=0.3), 1.8, 40e-9) == pytest.approx(1.5)
+
+
+def test_regulator_started_needs_a_whole_trace():
+    time, vreg, pgood = _regulator(1.5)
+    with pytest.raises(measure.MeasureError):
+        settle.regulator_started(time, vreg[:10], pgood, 1.8, 100e-9)
+    with pytest.raises(measure.MeasureError, match="not inside"):
+        settle.regulator_started(time, vreg, pgood, 1.8, 300e-9)

@@ -13,7 +13,7 @@ vperiod period_ns 0 ${period_ns}
 rref ref_drive ref_in ${reference_ohms}
 
 * THE IP
-xip vdd 0 ref_in clk_out fb band3 band2 band1 band0 icp2 icp1 icp0 p2 p1 p0 s1 s0 bypass frz pre vsel1 vsel0 bias_en pfd_rst gate_en rst_n lahfwd
+xip vdd 0 ref_in clk_out fb band3 band2 band1 band0 icp2 icp1 icp0 p2 p1 p0 s1 s0 bypass frz pre vsel1 vsel0 bias_en pfd_rst gate_en rst_n pgood lahfwd
 cload clk_out 0 ${output_load}
 
 ${logic}
@@ -35,8 +35,9 @@ bhold_vctrl xip.vctrl 0 I = (1 - v(released))*(v(xip.vctrl) - v(hold_target))/${
 bhold_zero xip.xlpf.zero 0 I = (1 - v(released))*(v(xip.xlpf.zero) - v(hold_target))/${hold_ohms}
 
 * The operating point has the supply up and the IP in IDLE (the logic's IDLE outputs are held over it), so the bias
-* runs at t = 0. One ring node is held low, because a ring's operating point is metastable.
-.nodeset v(xip.vctrl)=${preset} v(xip.xlpf.zero)=${preset} v(xip.vpre)=${preset}
+* and the regulator run at t = 0 and pgood reaches the logic high. One ring node is held low, because a ring's
+* operating point is metastable.
+.nodeset v(xip.vctrl)=${preset} v(xip.xlpf.zero)=${preset} v(xip.vpre)=${preset}${regulator_nodeset}
 .ic v(xip.xvco.${ring_node})=0
 
 .control

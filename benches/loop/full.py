@@ -37,15 +37,31 @@ class Corner(bench.Corner):
     def __init__(self, standins=()):
         super().__init__("loop")
         self.standins = standins
-        text = _without(self.netlist.read_text(), standins)
-        if standins:
-            text += "\n" + (ROOT / "benches/loop/standins.spice").read_text()
+
+    def stand_in(self, tuning):
+        """The run's netlist, the stand-ins in place of their cells, the oscillator's on the tuning's own curve.
+
+        The tuning runs on the cells that signoff hands over (ring_frequencies), so a stood-in oscillator follows
+        the transistor ring of this corner. Nothing runs on this netlist before the tuning.
+        """
+        text = _without(self.netlist.read_text(), self.standins)
+        if self.standins:
+            text += "\n" + standin_text(tuning)
         (self.folder / "netlist.spice").write_text(text)
 
     def preamble(self, title, includes=None):
         if includes is None:
             includes = [self.folder / "netlist.spice", ROOT / "cells/lahfwd.spice"]
         return super().preamble(title, includes)
+
+
+def standin_text(tuning):
+    """The stand-ins, the oscillator's on the chosen band's curve from the tuning."""
+    return settle.fill((ROOT / "benches/loop/standins.spice").read_text(), {
+        "control": " ".join(f"{volt:.5f}" for volt in tuning["volts_all"]),
+        "frequency": " ".join(f"{frequency:.6e}" for frequency in tuning["curve_all"]),
+        "ratio": RATIO,
+    })
 
 
 def _without(text, names):
@@ -69,7 +85,7 @@ _bits = ring.bits
 # RING TUNING
 
 def ring_frequencies(corner, runs, name):
-    return ring.frequencies(corner, runs, name, hold_node="vco" not in corner.standins)
+    return ring.measure_runs(corner, runs, name, netlist=corner.netlist)[0]
 
 
 def tune(corner):
@@ -91,7 +107,8 @@ def tune(corner):
         preset = float(np.clip(volts[2] + (target - curve[2]) / gain, 0.2 * corner.vdd, 0.8 * corner.vdd))
         print(f"band {band} does not reach {target / 1e9:.3f} GHz between 0.40 and 0.60 VDD; vctrl preset extrapolated to {preset:.3f} V",
               file=sys.stderr)
-    return {"band": band, "middle": middle, "curve": curve, "gain": gain, "preset": preset, "floor": floor / curve[2]}
+    return {"band": band, "middle": middle, "curve": curve, "gain": gain, "preset": preset, "floor": floor / curve[2],
+            "volts_all": np.concatenate([[0.0], volts]), "curve_all": np.concatenate([[floor], curve])}
 
 
 def pump_code(gain, vdd):
@@ -122,7 +139,8 @@ def loop_deck(corner, tuning, code, reference_edge, stop, title):
         **_bits("band", tuning["band"], 4), **_bits("icp", code, 3), **_bits("p", PROGRAM, 3), **_bits("s", SWALLOW, 2),
         "bypass": 0, "pre": 0, "vsel1": 0, "vsel0": 1, "bias_en": 1, "gate_en": 1, "rst_n": 1,
     }
-    ports = "vdd 0 ref_in clk_out fb band3 band2 band1 band0 icp2 icp1 icp0 p2 p1 p0 s1 s0 bypass frz pre vsel1 vsel0 bias_en pfd_rst gate_en rst_n"
+    ports = ("vdd 0 ref_in clk_out fb band3 band2 band1 band0 icp2 icp1 icp0 p2 p1 p0 s1 s0 bypass frz pre vsel1 vsel0 "
+             "bias_en pfd_rst gate_en rst_n pgood")
     period = 1 / REFERENCE
     if reference_edge is None:
         reference = "vref ref_drive 0 0"
@@ -130,6 +148,7 @@ def loop_deck(corner, tuning, code, reference_edge, stop, title):
         reference = f"vref ref_drive 0 pulse(0 {{vdd}} {reference_edge - 50e-12:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})"
     lines = [corner.preamble(title)]
     lines += ["vdd vdd 0 {vdd}", f"xip {ports} lahfwd", f"cload clk_out 0 {OUTPUT_LOAD}", "cfb_probe fb 0 2f",
+              "cpgood_probe pgood 0 2f",
               reference, f"rref ref_drive ref_in {REFERENCE_OHMS}"]
     for node, level in levels.items():
         lines += _source(node, f"{{{level}*vdd}}")
@@ -137,14 +156,16 @@ def loop_deck(corner, tuning, code, reference_edge, stop, title):
     for node in ("frz", "pfd_rst"):
         lines += _source(node, f"pwl(0 {{vdd}} {RELEASE:g} {{vdd}} {RELEASE + 100e-12:g} 0)")
     preset = tuning["preset"]
+    # bias_en is high from the operating point, so the regulator starts there with the bias
     lines += [f".ic v(xip.vctrl)={preset:.4f} v(xip.xlpf.zero)={preset:.4f} v(xip.xvco.{ring.RING_NODE})=0"]
+    saved = " ".join(COLUMNS)
     lines += [
         ".control",
-        "save v(ref_in) v(fb) v(xip.d) v(xip.ck) v(clk_out) v(xip.vctrl) i(vdd)",
+        f"save {saved}",
         f"tran {STEP:g} {stop:.6e} 0 {STEP:g}",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {title}.txt v(ref_in) v(fb) v(xip.d) v(xip.ck) v(clk_out) v(xip.vctrl) i(vdd)",
+        f"wrdata {title}.txt {saved}",
         ".endc",
         ".end",
         "",
@@ -152,7 +173,8 @@ def loop_deck(corner, tuning, code, reference_edge, stop, title):
     return "\n".join(lines)
 
 
-COLUMNS = ["v(ref_in)", "v(fb)", "v(xip.d)", "v(xip.ck)", "v(clk_out)", "v(xip.vctrl)", "i(vdd)"]
+COLUMNS = ["v(ref_in)", "v(fb)", "v(xip.d)", "v(xip.ck)", "v(clk_out)", "v(xip.vctrl)", "v(xip.vreg)", "v(pgood)",
+           "i(vdd)"]
 
 
 def first_feedback_edge(corner, tuning, code):
@@ -212,12 +234,16 @@ def figures(corner, table, window):
         feedback = measure.crossings(time, table["v(fb)"], half, "rise")
         out["held_ring_ghz"] = held_frequency(feedback, HELD_START, RELEASE) / 1e9
 
+    def regulator():
+        out["vreg_start_v"] = settle.regulator_started(time, table["v(xip.vreg)"], table["v(pgood)"], corner.vdd, RELEASE)
+        out["vreg_v"] = measure.mean(time, table["v(xip.vreg)"], time[-1] - 1e-6, time[-1])
+
     def settling():
         if "errors" not in found:
             raise measure.MeasureError("no phase errors were measured")
         out["pull_in_us"] = pull_in(found["reference"], found["errors"]) * 1e6
 
-    for step in (lock, held, margin, power, settling):
+    for step in (regulator, lock, held, margin, power, settling):
         try:
             step()
         except measure.MeasureError as error:
@@ -308,6 +334,7 @@ def main():
         fitting = pool.submit(fit_model, corner)
         tuning = tune(corner)
         code = pump_code(tuning["gain"], corner.vdd)
+        corner.stand_in(tuning)
         try:
             window = retime_window(corner)
         except measure.MeasureError as error:
@@ -358,6 +385,8 @@ def main():
     print(f"run_wall_s = {run_wall:.1f}")
     print(f"loop_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"loop_wall_s = {time.monotonic() - started:.1f}")
+    if "vreg_start_v" not in found:
+        raise spice.SimulationError("the regulator's start was not shown, so the run is of another IP")
 
 
 if __name__ == "__main__":

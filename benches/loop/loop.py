@@ -75,13 +75,17 @@ BAND_SETTLING = 20e-9          # from the manual-codes write to the first correc
 
 # POWER BY BLOCK
 BLOCKS = {
-    "ring": ("vco", "vreg"),     # the regulator's draw from vdd is the ring's, with its own bias
+    "regulator": ("vreg",),
+    "ring": ("vco",),
     "buffer": ("vcobuf",),
     "divider": ("presc", "counter", "retime"),
     "pump": ("pfd", "cp", "lpf", "bias"),
     "gate": ("ckgate",),
 }
-BLOCK_AGREEMENT = 0.001        # the blocks' sum against power_mw, as a share of it
+REGULATED = "vreg"             # the regulator's output rail, on which the ring and vcobuf's first stage run
+RAILS = ("vdd", REGULATED)
+BLOCK_AGREEMENT = 0.001        # the blocks' sum against power_mw, as a share of it, and the regulated rail's
+REGULATOR_NODESET = ()         # (node inside the IP, level), only where the regulator's own start-up misses the .op
 IP_CELL = ROOT / "cells/lahfwd.spice"
 
 # REGISTER PROGRAM
@@ -184,6 +188,7 @@ def force_latency(corner, library, tuning, code, bypass):
         "vdd vdd 0 {vdd}",
         f"vref ref_in 0 pwl({settle.reference_points(edges, corner.vdd)})",
         "vfb fb 0 0",
+        "vpgood pgood 0 {vdd}",
         *logic_lines(corner, library, sequence, edges, ["pfd_rst"]),
         "cpfd_rst pfd_rst 0 10f",
         ".control",
@@ -283,6 +288,7 @@ def settle_deck(corner, tuning, code, library, delay, bypass, latency, name="set
         "ring_load": "\n".join(loads),
         "ratio": RATIO, "divider_delay": f"{delay:.5e}", "sharpness": SHARPNESS, "amplitude_rate": f"{AMPLITUDE_RATE:g}",
         "tuning": settle.tuning_table(tuning["volts"], tuning["curve"]), "fb_ohms": f"{FEEDBACK_OHMS:g}",
+        "pgood_ohms": f"{cosim.OUTPUT_OHMS:g}",
         "logic": "\n".join(logic_lines(corner, library, sequence, edges, outputs)),
         "x0": f"{x0:.8f}", "y0": f"{y0:.8f}", "vctrl": f"{tuning['preset']:.5f}",
         "saved": " ".join(SETTLE_COLUMNS), "step": "20p", "stop": f"{stop:.6e}", "max_step": f"{MAX_STEP:g}",
@@ -368,7 +374,7 @@ def settling_run(corner, tuning, code, library, delay, bypass, latency):
 # TEN CYCLES ON TRANSISTORS
 
 CYCLE_COLUMNS = ["v(ref_in)", "v(fb)", "v(xip.ck)", "v(xip.d)", "v(clk_out)", "v(xip.vctrl)", "v(xip.xlpf.zero)",
-                 "v(xip.vpre)", "v(pfd_rst)", "i(vdd)"]
+                 "v(xip.vpre)", "v(pfd_rst)", "v(pgood)", "v(vdd)", "v(xip.vreg)", "i(vdd)"]
 CYCLE_OUTPUTS = [name for name in cosim.OUTPUTS if name not in cosim.STATUS]
 
 
@@ -445,6 +451,7 @@ def cycles_deck(corner, tuning, code, library, bypass, latency, offsets, name, i
         "train": settle.train_expression(offsets, corner.vdd), "period_ns": f"{REFERENCE_PERIOD * 1e9:.6f}",
         "output_load": OUTPUT_LOAD, "logic": "\n".join(logic_lines(corner, library, sequence, edges, CYCLE_OUTPUTS)),
         "ring_node": ring.RING_NODE, "hold": f"{hold:.6f}", "preset": f"{tuning['preset']:.5f}",
+        "regulator_nodeset": "".join(f" v(xip.{node})={level}" for node, level in REGULATOR_NODESET),
         "hold_ohms": f"{HOLD_OHMS:g}", "hold_ramp": f"{HOLD_RAMP:g}", "hold_ramp_ns": f"{HOLD_RAMP * 1e9:g}",
         "saved": " ".join(saved),
         "corrections": hold_corrections(CORRECTIONS, f"{corner.vdd / 2:.4f}", estimate, gain, step, bound),
@@ -533,48 +540,86 @@ def reference_rate(edges):
 
 # POWER BY BLOCK
 
-def metered(text, blocks=BLOCKS):
-    """The IP's subcircuit with the supply of every block instance through its own 0 V source.
+def metered(text, blocks=BLOCKS, rails=RAILS):
+    """The IP's subcircuit with every rail of every block instance through its own 0 V source.
 
-    Returns the text and, for each meter, its current's column (as the whole IP's instance xip gives it) and its group
-    in blocks. An instance named xNAME draws from vdd_NAME through vmeter_NAME, placed on the line after it, so every
-    other line stays as it was. Every instance on vdd must belong to a group, and every cell of a group must be placed.
+    Returns the text and the meters, each as (its current's column as the whole IP's instance xip gives it, its group
+    in blocks, its rail). An instance named xNAME takes vdd from vdd_NAME through vmeter_NAME and any other rail RAIL
+    from RAIL_NAME through vmeter_NAME_RAIL, placed on the lines after it, so every other line stays as it was. Every
+    instance on a rail must belong to a group, and every cell of a group must be placed.
     """
     groups = {cell: group for group, cells in blocks.items() for cell in cells}
+    nodes_in_text = set(re.split(r"[\s()=,]+", text))
     lines, meters, placed = [], [], set()
     for line in text.split("\n"):
-        lines.append(line)
-        words = line.split("$")[0].split()
+        code, mark, comment = line.partition("$")
+        words = code.split()
         if not words or not words[0].lower().startswith("x"):
+            lines.append(line)
             continue
-        cell, nodes = words[-1], words[1:-1]
+        ends = next((index for index, word in enumerate(words) if "=" in word), len(words))
+        cell, nodes = words[ends - 1], words[1:ends - 1]
+        on = [rail for rail in rails if rail in nodes]
         if cell not in groups:
-            if "vdd" in nodes:
-                raise spice.SimulationError(f"{words[0]} ({cell}) draws from vdd but belongs to no block group")
+            if on:
+                raise spice.SimulationError(f"{words[0]} ({cell}) is on {', '.join(on)} but belongs to no block group")
+            lines.append(line)
             continue
         placed.add(cell)
-        if "vdd" not in nodes:
-            continue
-        if nodes.count("vdd") != 1:
-            raise spice.SimulationError(f"{words[0]} has vdd on {nodes.count('vdd')} of its nodes, not one")
         name = words[0][1:]
-        supply = f"vdd_{name}"
-        if supply in text.split():
-            raise spice.SimulationError(f"the IP already has a node {supply}")
-        lines[-1] = re.sub(r"(?<=\s)vdd(?=\s)", supply, line, count=1)
-        lines.append(f"vmeter_{name} vdd {supply} 0")
-        meters.append((f"i(v.xip.vmeter_{name})", groups[cell]))
+        added = []
+        for rail in on:
+            if nodes.count(rail) != 1:
+                raise spice.SimulationError(f"{words[0]} has {rail} on {nodes.count(rail)} of its nodes, not one")
+            supply = f"{rail}_{name}"
+            if supply in nodes_in_text:
+                raise spice.SimulationError(f"the IP already has a node {supply}")
+            nodes[nodes.index(rail)] = supply
+            meter = f"vmeter_{name}" if rail == "vdd" else f"vmeter_{name}_{rail}"
+            added.append(f"{meter} {rail} {supply} 0")
+            meters.append((f"i(v.xip.{meter})", groups[cell], rail))
+        if not added:
+            lines.append(line)
+            continue
+        indent = line[:len(line) - len(line.lstrip())]
+        lines.append(indent + " ".join([words[0], *nodes, *words[ends - 1:]]) + (f" {mark}{comment}" if mark else ""))
+        lines += added
     if missing := sorted(set(groups) - placed):
         raise spice.SimulationError(f"the IP places no {', '.join(missing)}")
     return "\n".join(lines), meters
 
 
-def block_powers(table, meters, vdd, start, stop):
-    """Mean power of each group of meters over [start, stop] (W), in the order of BLOCKS."""
-    powers = dict.fromkeys(BLOCKS, 0.0)
-    for column, group in meters:
-        powers[group] += vdd * measure.mean(table["time"], table[column], start, stop)
+def rail_column(rail):
+    """The column of a rail's voltage in the ten cycles, the bench's own supply for vdd."""
+    return "v(vdd)" if rail == "vdd" else f"v(xip.{rail})"
+
+
+def meter_powers(table, meters, start, stop):
+    """Mean power through each meter over [start, stop] (W), as the mean of its rail's voltage times its current.
+
+    A meter on the regulator's output reads the power that it delivers, with the sign of a source.
+    """
+    powers = []
+    for column, group, rail in meters:
+        voltage = table[rail_column(rail)]
+        powers.append((group, rail, measure.mean(table["time"], voltage * table[column], start, stop)))
     return powers
+
+
+def block_powers(table, meters, start, stop):
+    """Mean power of each group over [start, stop] (W), in the order of BLOCKS, and what the regulator delivers to each.
+
+    A group's power adds up its meters on every rail, so the regulator's own is its input less what it delivers, and
+    a block on the regulated rail counts what it draws there. The second dict holds each group's share of the
+    regulated rail, the regulator's own as the negative of what it delivers.
+    """
+    powers = dict.fromkeys(BLOCKS, 0.0)
+    regulated = {}
+    for group, rail, power in meter_powers(table, meters, start, stop):
+        powers[group] += power
+        if rail == REGULATED:
+            regulated[group] = regulated.get(group, 0.0) + power
+    return powers, regulated
 
 
 def check_blocks(powers, drawn, tolerance=BLOCK_AGREEMENT):
@@ -584,6 +629,28 @@ def check_blocks(powers, drawn, tolerance=BLOCK_AGREEMENT):
         raise measure.MeasureError(f"the blocks draw {total * 1e3:.4f} mW together and the supply gives "
                                    f"{drawn * 1e3:.4f} mW, more than {tolerance * 100:g}% apart")
     return total
+
+
+def check_regulated(regulated, tolerance=BLOCK_AGREEMENT):
+    """What the regulator delivers (W), checked against what the blocks on its rail draw, within tolerance of it.
+
+    regulated holds each group's power on the regulated rail, the regulator's own as the negative of what it
+    delivers. The difference is the rail's wiring, which stores no energy over whole cycles.
+    """
+    delivered = -regulated.get("regulator", 0.0)
+    drawn = sum(power for group, power in regulated.items() if group != "regulator")
+    if not (delivered > 0 and drawn > 0 and abs(drawn - delivered) <= tolerance * delivered):
+        raise measure.MeasureError(f"the regulator delivers {delivered * 1e3:.4f} mW and the blocks on its rail draw "
+                                   f"{drawn * 1e3:.4f} mW, more than {tolerance * 100:g}% apart")
+    return delivered
+
+
+def regulator_start(table, vdd, release):
+    """The regulated rail at the operating point, checked with pgood at the release to show a started regulator."""
+    try:
+        return settle.regulator_started(table["time"], table[rail_column(REGULATED)], table["v(pgood)"], vdd, release)
+    except measure.MeasureError as error:
+        raise RegulatorOff(str(error)) from None
 
 
 def cycle_figures(corner, table, train, offsets, period, window, held, meters):
@@ -638,9 +705,13 @@ def cycle_figures(corner, table, train, offsets, period, window, held, meters):
     def blocks():
         if "power_mw" not in out:
             raise measure.MeasureError("power_mw was withheld, so the power by block is too")
-        powers = block_powers(table, meters, corner.vdd, settled, end)
+        powers, regulated = block_powers(table, meters, settled, end)
         check_blocks(powers, out["power_mw"] * 1e-3)
+        delivered = check_regulated(regulated)
         out.update({f"power_{group}_mw": power * 1e3 for group, power in powers.items()})
+        out["vreg_delivered_mw"] = delivered * 1e3
+        out["power_buffer_regulated_mw"] = regulated.get("buffer", 0.0) * 1e3
+        out["vreg_v"] = measure.mean(time, table[rail_column(REGULATED)], settled, end)
 
     def duty():
         if "power_mw" not in out:
@@ -690,7 +761,7 @@ def ten_cycles(corner, tuning, code, library, bypass, latency):
     _, offsets = reference_train(0.0)
     ip, meters = metered(IP_CELL.read_text())
     (corner.folder / "lahfwd_metered.spice").write_text(ip)
-    columns = CYCLE_COLUMNS + [column for column, _ in meters]
+    columns = CYCLE_COLUMNS + [column for column, _, _ in meters]
     deck, last, hold = cycles_deck(corner, tuning, code, library, bypass, latency, offsets, "cycles",
                                    corner.folder / "lahfwd_metered.spice", columns)
     text, _, wall = spice.run(deck, corner.folder, "cycles", timeout=3600)
@@ -701,16 +772,22 @@ class OffFrequency(measure.MeasureError):
     """The held ring is not at 24 x 50 MHz, so the ten cycles measure another loop."""
 
 
+class RegulatorOff(measure.MeasureError):
+    """The regulator did not start at the operating point, or pgood is low, so the ten cycles measure another IP."""
+
+
 def ten_cycle_figures(corner, ran, window):
     """Figures of the ten cycles, the detector errors and the held start, from the run's log and table."""
     text, wall, table, planned, hold, meters = ran
     last = placed_last_edge(text, table, corner.vdd, planned)
     release = released(table, corner.vdd, last)
+    vreg_start = regulator_start(table, corner.vdd, release)
     start = held_start(table, corner.vdd, release)
     locked = RATIO / start["period"]
     start["locked"] = locked
     corrected = spice.values(text, [f"hold_{len(CORRECTIONS)}"])[f"hold_{len(CORRECTIONS)}"]
-    out = {"cycles_wall_s": wall, "vctrl_first_guess_mv": hold * 1e3, "vctrl_held_mv": start["held"] * 1e3,
+    out = {"cycles_wall_s": wall, "vreg_start_v": vreg_start, "vctrl_first_guess_mv": hold * 1e3,
+           "vctrl_held_mv": start["held"] * 1e3,
            "hold_correction_mv": (corrected - hold) * 1e3}
     try:
         out["ring_drift_pct"] = ring_drift(table, corner.vdd, release)
@@ -862,6 +939,9 @@ def main():
         except OffFrequency as error:
             print(f"ten cycles: {error}, so their figures are withheld", file=sys.stderr)
             failures.append("the held ring is off 24 x 50 MHz")
+        except RegulatorOff as error:
+            print(f"ten cycles: {error}, so their figures are withheld", file=sys.stderr)
+            failures.append("the regulator did not start")
         except measure.MeasureError as error:
             print(f"ten cycles: {error}, so their figures are withheld", file=sys.stderr)
         settled, parameters, executable = settling.result()
@@ -897,7 +977,8 @@ def main():
         print(f"retime_setup_ps = {window[0] * 1e12:.1f}")
         print(f"retime_hold_ps = {window[1] * 1e12:.1f}")
     for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if name.endswith("_pct") and isinstance(value, float) else
+        print(f"{name} = {value:.4f}" if name.endswith(("_pct", "_v")) and isinstance(value, float) else
+              f"{name} = {value:.3f}" if name.endswith("_mw") and isinstance(value, float) else
               f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
     print_time(started)
     if failures:

@@ -38,6 +38,12 @@ cy py 0 1
 bfb fb_drive 0 V = 0.5*vdd*(1 + tanh(sharpness*(v(py)*cos(1e9*v(omega)*divider_delay) - v(px)*sin(1e9*v(omega)*divider_delay))))
 rfb fb_drive fb ${fb_ohms}
 
+* POWER GOOD
+* The regulator feeds only the ring and vcobuf's first stage, which the integrator stands in for, so it is not in this
+* run. pgood stands high through a cell's output resistance, as the regulator drives it once settled.
+vpgood pgood_drive 0 {vdd}
+rpgood pgood_drive pgood ${pgood_ohms}
+
 ${logic}
 
 * The operating point has the supply up and the blocks in IDLE (the logic's IDLE outputs are held over it), so the

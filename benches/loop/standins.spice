@@ -1,11 +1,13 @@
 
 * BEHAVIOURAL STAND-INS
 * Design aids only: the loop bench swaps these in for named cells when asked, and says so in its figures.
-.param standin_fmid=1.2g standin_gain=0.7g standin_ratio=24
+.param standin_ratio=${ratio}
 
+* The oscillator follows the curve of the band that the bench's tuning chose, run on the transistor ring at the
+* corner (vctrl in V, frequency in Hz).
 .subckt vco vdd vss vctrl band3 band2 band1 band0 out
 aosc vctrl ring osc
-.model osc d_osc(cntl_array=[0 {vdd}] freq_array=[{standin_fmid-0.5*vdd*standin_gain} {standin_fmid+0.5*vdd*standin_gain}]
+.model osc d_osc(cntl_array=[${control}] freq_array=[${frequency}]
 + duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
 aout [ring] [out] toanalog
 .model toanalog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=40p t_fall=40p)

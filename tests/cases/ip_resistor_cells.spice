@@ -52,18 +52,11 @@ rout out vss 1meg
 
 .subckt vcobuf vdd vreg vss in ck ckout
 rsupply vdd vss 2k
-rvreg vreg vss 1meg
+rfirst vreg vss 4k
 rin in vss 1meg
 rck ck vss 1meg
 rckout ckout vss 1meg
 .ends vcobuf
-
-* The regulator passes vdd to vreg, so the ring's resistor draws through the regulator's meter.
-.subckt vreg vdd vss en vreg pgood
-rpass vdd vreg 1m
-ren en vss 1meg
-rpgood pgood vss 1meg
-.ends vreg
 
 .subckt presc vdd vss ck mc out
 rsupply vdd vss 4k
@@ -99,3 +92,11 @@ ren en vss 1meg
 rrst_n rst_n vss 1meg
 rout out vss 1meg
 .ends ckgate
+
+* The pass device sources what the rail draws from vdd and holds vreg at 1.5 V less a tenth of an ohm times the load.
+.subckt vreg vdd vss en vreg pgood
+rsupply vdd vss 9k
+bpass vdd vreg I = 10*(1.5 - v(vreg, vss))
+ren en vss 1meg
+rpgood pgood vss 1meg
+.ends vreg
