@@ -145,6 +145,24 @@ def test_held_start_needs_an_fb_edge_and_ck_periods_before_the_release():
         loop.held_start(held_table(ring_time=8e-9), 1.8, 150e-9)
 
 
+@pytest.mark.parametrize("frequency", [0.86e9, 1.0e9, 1.2e9, 1.5e9])
+def test_burst_is_clear_of_the_detectors_count(frequency):
+    loop.burst_clear(frequency)
+    # the most burst edges that an fb period can hold, counted over every phase
+    period = loop.RATIO / frequency
+    edges = np.arange(0, 200e-9, loop.BURST_PERIOD)
+    most = max(np.count_nonzero((edges >= start) & (edges < start + period)) for start in np.linspace(0, 50e-9, 501))
+    assert most < loop.REFERENCE_COUNT
+
+
+@pytest.mark.parametrize("frequency, period", [(1.067e9, 3e-9), (0.85e9, 4e-9), (1.2e9, 2.5e-9), (0.0, 4e-9),
+                                               (float("nan"), 4e-9)])
+def test_burst_that_aliases_to_a_quiet_fb_period_fails(frequency, period):
+    # 1.067 GHz with a 3 ns burst is the ring of run tt_1, whose burst raised a false loss of reference
+    with pytest.raises(spice.SimulationError):
+        loop.burst_clear(frequency, period)
+
+
 def test_a_burst_inside_the_idle_hold_fails():
     with pytest.raises(spice.SimulationError, match="IDLE hold"):
         loop.logic_lines(None, "/tmp/logic.so", [None, None], [2.5e-9, 5.5e-9], ["pre"])
@@ -310,8 +328,8 @@ def test_reference_rate_is_read_before_the_first_step():
 
 
 def test_ring_drift_compares_the_window_after_the_last_correction_with_the_last_one():
-    release = 112e-9
     early = loop.CORRECTIONS[-1] + loop.DRIFT_GAP + loop.HELD_WINDOW
+    release = early + loop.HELD_WINDOW + 2e-9
     time = np.arange(0, release + 2e-9, 5e-12)
     # 833 ps up to the end of the early window, then 833.5 ps
     period = np.where(time < early, 833e-12, 833.5e-12)

@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import resource
@@ -35,10 +36,13 @@ OUTPUT_LOAD = "100f"
 CORES = 2                      # the ten cycles, and the settling run with the model
 
 # START SEQUENCE
-# Register writes land on ref_in edges, so a burst of edges 3 ns apart programs the logic.
-BURST_PERIOD = 3e-9
+# Register writes land on ref_in edges, so a burst of edges 4 ns apart programs the logic. The loss-of-reference
+# detector counts reference edges a fb period modulo 8, so an fb period that can hold 8 burst edges can read as a
+# quiet one and raise the flag. 4 ns keeps fb's period within 7 burst edges down to a ring of 0.86 GHz.
+BURST_PERIOD = 4e-9
+REFERENCE_COUNT = 8            # the detector's count of reference edges wraps here
 RESET_RELEASE = 1e-9
-IDLE_EDGES = 24                # in IDLE with the lock band, for the held vctrl's corrections (doc/notes/loop.md)
+IDLE_EDGES = 18                # in IDLE with the lock band, for the held vctrl's corrections (doc/notes/loop.md)
 IDLE_HOLD = 20e-9              # the logic's IDLE outputs held from the operating point (lahfwd/cosim.py)
 
 # SETTLING RUN
@@ -66,7 +70,7 @@ TRAIN_AGREEMENT = 1e-12        # the run's train against the bench's reading of 
 LOCK_TOLERANCE = 0.002         # of the held ring against 24 x 50 MHz
 HOLD_OHMS = 1
 HOLD_RAMP = 5e-9               # the hold's move from the preset level, long before the first correction window
-CORRECTIONS = (50e-9, 67e-9)   # pauses that correct the held vctrl, each reading the CORRECTION_WINDOW before it
+CORRECTIONS = (55e-9, 72e-9)   # pauses that correct the held vctrl, each reading the CORRECTION_WINDOW before it
 CORRECTION_WINDOW = 15e-9
 SECANT_HOLD = 1e-3             # V, the least hold change from which a correction takes the whole IP's own gain
 DRIFT_GAP = 2e-9               # after the last correction, before the early drift window
@@ -178,6 +182,19 @@ def burst(sequence):
     return [RESET_RELEASE + BURST_PERIOD * (index + 0.5) for index in range(len(sequence))]
 
 
+def burst_clear(frequency, period=BURST_PERIOD):
+    """Check that no fb period of a ring at frequency can hold REFERENCE_COUNT burst edges, which would read as quiet.
+
+    An interval of fb's period holds REFERENCE_COUNT edges as soon as it is longer than REFERENCE_COUNT - 1 gaps.
+    """
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise spice.SimulationError(f"a ring at {frequency} Hz gives no fb period")
+    if (REFERENCE_COUNT - 1) * period < RATIO / frequency:
+        raise spice.SimulationError(
+            f"an fb period at {frequency / RATIO / 1e6:.2f} MHz can hold {REFERENCE_COUNT} burst edges "
+            f"{period * 1e9:g} ns apart, which the loss-of-reference detector reads as a quiet period")
+
+
 def force_latency(corner, library, tuning, code, bypass):
     """Burst edges from the control write to the release of the detector, from the logic alone."""
     sequence = program(tuning, code, bypass, LATENCY_PROBE)
@@ -274,6 +291,7 @@ def settle_deck(corner, tuning, code, library, delay, bypass, latency, name="set
     PHASE_STEP before the first reference edge after the burst, and the
     reference runs at exactly REFERENCE from there.
     """
+    burst_clear(tuning["frequency"])
     sequence = program(tuning, code, bypass, latency)
     edges = burst(sequence)
     first = edges[-1] + REFERENCE_PERIOD
@@ -430,6 +448,7 @@ def cycles_deck(corner, tuning, code, library, bypass, latency, offsets, name, i
 
     ip is the subcircuit file that the deck includes, and saved the columns that it writes.
     """
+    burst_clear(min(tuning["frequency"], TARGET))
     sequence = program(tuning, code, bypass, latency)
     edges = burst(sequence)
     # The ring runs the lock band only from the write of manual codes, the third write of the burst.
