@@ -616,3 +616,23 @@ def test_ten_cycles_withhold_the_duty_cycle_and_blocks_when_clk_out_stops(capsys
                              POWERED_METERS)
     assert not {"power_mw", "power_ring_mw", "power_regulator_mw", "clk_out_duty_pct"} & set(out)
     assert "ten cycles, duty" in capsys.readouterr().err
+
+
+# RING TUNING ON THE REGULATOR
+
+def test_ring_frequencies_keep_the_runs_order_over_parallel_sessions(monkeypatch, tmp_path):
+    seen = []
+
+    def measure_runs(corner, runs, name, stop, start):
+        seen.append((corner.folder.name, tuple(runs), stop, start))
+        return np.array([1e9 * band + 1e6 * share for band, share in runs]), None, None
+
+    monkeypatch.setattr(loop.ring, "measure_runs", measure_runs)
+    corner = type("C", (), {"folder": tmp_path})()
+    runs = [(4, share) for share in loop.TUNING_POINTS]
+    found = loop.ring_frequencies(corner, runs, "tuning", sessions=2)
+    assert found == pytest.approx([4e9 + 1e6 * share for share in loop.TUNING_POINTS])
+    assert sorted(folder for folder, _, _, _ in seen) == ["tuning_0", "tuning_1"]
+    assert {(stop, start) for _, _, stop, start in seen} == {(loop.TUNING_RUN, loop.TUNING_START)}
+    # read only after vreg has come back from the ring's start
+    assert loop.TUNING_START >= 100e-9 and loop.TUNING_RUN - loop.TUNING_START >= 20e-9

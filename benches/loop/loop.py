@@ -1,4 +1,5 @@
 import argparse
+import copy
 import math
 import os
 import re
@@ -28,7 +29,11 @@ UNIT_CURRENT = 5e-6
 PRESET_SHARE = 0.50            # vsel = 01 in every state the runs visit
 BAND_POINTS = (0.40, 0.45, 0.50, 0.55, 0.60)
 TUNING_POINTS = (0.0, 0.3, *BAND_POINTS, 0.7, 1.0)
-TUNING_RUN = 15e-9
+# A tuning run starts from an operating point with the ring stopped, and when the ring starts vreg overshoots by
+# about 18 mV and takes some 150 ns to come back (run tt_4), which reads the ring 2 to 3% fast. Each run is therefore
+# read from 110 ns on, with vreg within about a millivolt of its running level.
+TUNING_RUN = 140e-9
+TUNING_START = 110e-9
 STEPS_A_CYCLE = 50             # of the ring, at most, in the transistor runs
 REFERENCE_OHMS = 50
 FEEDBACK_OHMS = 1e3            # the retiming mux's output stage
@@ -42,7 +47,7 @@ CORES = 2                      # the ten cycles, and the settling run with the m
 BURST_PERIOD = 4e-9
 REFERENCE_COUNT = 8            # the detector's count of reference edges wraps here
 RESET_RELEASE = 1e-9
-IDLE_EDGES = 18                # in IDLE with the lock band, for the held vctrl's corrections (doc/notes/loop.md)
+IDLE_EDGES = 44                # in IDLE with the lock band, for vreg's settling and the held vctrl's corrections
 IDLE_HOLD = 20e-9              # the logic's IDLE outputs held from the operating point (lahfwd/cosim.py)
 
 # SETTLING RUN
@@ -70,12 +75,15 @@ TRAIN_AGREEMENT = 1e-12        # the run's train against the bench's reading of 
 LOCK_TOLERANCE = 0.002         # of the held ring against 24 x 50 MHz
 HOLD_OHMS = 1
 HOLD_RAMP = 5e-9               # the hold's move from the preset level, long before the first correction window
-CORRECTIONS = (55e-9, 72e-9)   # pauses that correct the held vctrl, each reading the CORRECTION_WINDOW before it
+CORRECTIONS = (160e-9, 177e-9)  # pauses that correct the held vctrl, each reading the CORRECTION_WINDOW before it
 CORRECTION_WINDOW = 15e-9
 SECANT_HOLD = 1e-3             # V, the least hold change from which a correction takes the whole IP's own gain
 DRIFT_GAP = 2e-9               # after the last correction, before the early drift window
 FB_LEAD = 0.5e-9               # of the fb edge before the last burst edge
 BAND_SETTLING = 20e-9          # from the manual-codes write to the first correction window, the ring's period settling
+# The operating point holds the ring stopped, so vreg carries a load step when the ring starts at t = 0 and comes back
+# within 0.2 mV only after about 140 ns (run tt_3); the first correction window starts no earlier.
+REGULATOR_SETTLING = 145e-9
 
 # POWER BY BLOCK
 BLOCKS = {
@@ -132,12 +140,33 @@ def nearest_band(frequency, target, bands=16):
     return min(candidates, key=lambda band: abs(probe(band) - target)), measured
 
 
+def ring_frequencies(corner, runs, name, sessions=1):
+    """Frequency of ck for each (band, vctrl share) run, on the regulator once it has settled, in parallel sessions.
+
+    Each session runs in its own subfolder, because a session writes ring<index>.txt where it runs.
+    """
+    groups = [runs[index::sessions] for index in range(sessions)]
+
+    def session(index):
+        part = copy.copy(corner)
+        part.folder = corner.folder / f"{name}_{index}"
+        part.folder.mkdir(parents=True, exist_ok=True)
+        return ring.measure_runs(part, groups[index], name, stop=TUNING_RUN, start=TUNING_START)[0]
+
+    with ThreadPoolExecutor(max_workers=sessions) as pool:
+        found = list(pool.map(session, range(sessions)))
+    frequencies = np.zeros(len(runs))
+    for index, values in enumerate(found):
+        frequencies[index::sessions] = values
+    return frequencies
+
+
 def tune(corner):
     """Band nearest the target at the preset, the curve of that band over vctrl, and the trim's gain."""
     target = RATIO * REFERENCE
     band, middle = nearest_band(
-        lambda trial: float(ring.frequencies(corner, [(trial, PRESET_SHARE)], "band", stop=TUNING_RUN)[0]), target)
-    curve = ring.frequencies(corner, [(band, share) for share in TUNING_POINTS], "tuning", stop=TUNING_RUN)
+        lambda trial: float(ring_frequencies(corner, [(trial, PRESET_SHARE)], "band")[0]), target)
+    curve = ring_frequencies(corner, [(band, share) for share in TUNING_POINTS], "tuning", sessions=CORES)
     volts = np.array(TUNING_POINTS) * corner.vdd
     np.savetxt(corner.folder / "bands.txt", sorted(middle.items()), header="band f_at_preset_hz")
     np.savetxt(corner.folder / "tuning.txt", np.column_stack([volts, curve]), header=f"band {band}: vctrl_v f_hz")
@@ -453,7 +482,7 @@ def cycles_deck(corner, tuning, code, library, bypass, latency, offsets, name, i
     edges = burst(sequence)
     # The ring runs the lock band only from the write of manual codes, the third write of the burst.
     banded = edges[RESET_EDGES + 2] + BAND_SETTLING
-    if CORRECTIONS[0] - CORRECTION_WINDOW < max(banded, HOLD_RAMP) or CORRECTIONS[-1] + DRIFT_GAP + HELD_WINDOW > edges[-1]:
+    if CORRECTIONS[0] - CORRECTION_WINDOW < max(banded, HOLD_RAMP, REGULATOR_SETTLING) or CORRECTIONS[-1] + DRIFT_GAP + HELD_WINDOW > edges[-1]:
         raise spice.SimulationError(f"the hold corrections at {CORRECTIONS} s and the drift window do not fit between "
                                     f"the lock band at {banded * 1e9:.1f} ns and the last burst edge at "
                                     f"{edges[-1] * 1e9:.1f} ns")

@@ -6,23 +6,25 @@
 
 Before the two runs the bench measures what they need on transistors at the corner:
 
-- Ring tuning. The ring with its real loads (lahfwd/ring.py). A bisection over the bands at vctrl = 0.50 VDD finds the band nearest 1.2 GHz, as the band search does, and nine points from 0 to VDD give that band's curve. The secant gain from 0.40 to 0.60 VDD picks the pump code as the trim does.
+- Ring tuning. The ring with its real loads (lahfwd/ring.py), on the regulator as the IP wires it (the whole vco cell and vcobuf's first stage on vreg). A bisection over the bands at vctrl = 0.50 VDD finds the band nearest 1.2 GHz, as the band search does, and nine points from 0 to VDD give that band's curve. The secant gain from 0.40 to 0.60 VDD picks the pump code as the trim does.
 - Retiming window. The flop alone at the period of 1.2 GHz (lahfwd/retime.py).
 - Divider delay. The divider chain alone at 1.2 GHz (lahfwd/divider.py): fb after the ck edge that samples d, or in bypass after the edge that launches it.
 - Logic latency. The logic alone, to find the burst edge on which it releases the detector after the force write.
 
-The logic is verilated into the run folder (`ngspice vlnggen`) and programmed through its register port by PWL sources: the band and pump code as overrides, N = 24 and manual codes, then 24 idle edges in IDLE, then start with manual codes and force. The writes ride on a burst of reference edges 3 ns apart that ends on the edge where the sequencer enters LOCKED, so no burst edge reaches the detector. The bench checks that the detector was released after the last burst edge. In IDLE with manual codes the ring already runs the lock band while the preset holds vctrl (doc/notes/logic.md).
+The logic is verilated into the run folder (`ngspice vlnggen`) and programmed through its register port by PWL sources: the band and pump code as overrides, N = 24 and manual codes, then 18 idle edges in IDLE, then start with manual codes and force. The writes ride on a burst of reference edges 4 ns apart that ends on the edge where the sequencer enters LOCKED, so no burst edge reaches the detector. Force takes the sequencer from IDLE straight to LOCKED, so neither run passes through BIAS and the logic never waits on pgood. The loss-of-reference detector counts reference edges a fb period modulo 8, so the bench refuses a burst in which one fb period of the ring at the preset (or at 1.2 GHz in the ten cycles) could hold 8 burst edges; at 4 ns that holds for a ring down to 0.86 GHz (Problems met). The bench checks that the detector was released after the last burst edge. In IDLE with manual codes the ring already runs the lock band while the preset holds vctrl (doc/notes/logic.md).
 
-d_cosim gives 0 on every output at the operating point, which would start both runs with the bias off. The bench therefore holds the logic's IDLE outputs bias_en, vsel0, pre and frz high over the operating point and the first 20 ns, by when the logic drives them high itself (lahfwd/cosim.py, `instance(..., idle_until)`). The runs start with the bias running, the preset holding vctrl (overridden by the bench in the ten cycles) and the pump frozen, as after the BIAS state. pfd_rst is left to the logic, which raises it at its first event: with the detector also held in reset, the operating point did not converge at ff_n40C_1v89 under signoff's ngspice settings (ngbehavior=hsa).
+d_cosim gives 0 on every output at the operating point, which would start both runs with the bias off. The bench therefore holds the logic's IDLE outputs bias_en, vsel0, pre and frz high over the operating point and the first 20 ns, by when the logic drives them high itself (lahfwd/cosim.py, `instance(..., idle_until)`). The runs start with the bias running, the preset holding vctrl (overridden by the bench in the ten cycles) and the pump frozen, as after the BIAS state. bias_en is also the regulator's enable, so in the ten cycles the operating point has the regulator enabled as well. pfd_rst is left to the logic, which raises it at its first event: with the detector also held in reset, the operating point did not converge at ff_n40C_1v89 under signoff's ngspice settings (ngbehavior=hsa).
 
 | run | blocks on transistors | starts | what it prints |
 |---|---|---|---|
 | settling | pfd, cp, lpf, bias | where CLOSE leaves the loop, vctrl at the preset | pull_in_us, lock_error_ps, phase_error_ps, model_error_pct |
-| ten cycles | the whole IP | in lock at 24 x 50 MHz, vctrl held by the bench | locked_ghz, wrong_counts, wrong_corrections, retime_margin_ps, power_mw |
+| ten cycles | the whole IP with its regulator | in lock at 24 x 50 MHz, vctrl held by the bench | locked_ghz, wrong_counts, wrong_corrections, retime_margin_ps, power_mw, vreg_start_v |
 
 ### Settling run
 
-The ring and its dividers are one phase integrator running at the reference rate. Two 1 F capacitors fed by B-sources turn a quadrature pair at 2 pi f(vctrl) / 24, with f(vctrl) the measured curve of the chosen band, and fb is the sine of the pair's angle less omega times the divider's delay, through a steep tanh and 1 kOhm. Kit nfets sized as the ring's control devices load vctrl.
+The ring and its dividers are one phase integrator running at the reference rate. Two 1 F capacitors fed by B-sources turn a quadrature pair at 2 pi f(vctrl) / 24, with f(vctrl) the measured curve of the chosen band, and fb is the sine of the pair's angle less omega times the divider's delay, through a steep tanh and 1 kOhm. f(vctrl) comes from this run's own tuning runs at the corner, on the regulator. vctrl is loaded by one kit transistor for each of the ring's own control devices, read from the run's netlist through its hierarchy (lahfwd/settle.py, `control_devices`), so the load follows the ring as it is drawn and sized. Until this change the bench placed four fixed nfets of 17, 17, 17 and 4.25 um, which the ring's 25 um legs had already outgrown, and the re-centred ring has 68.75 um legs.
+
+The regulator feeds only the ring and vcobuf's first stage, which the integrator stands in for, so it is not in this run. The logic's pgood input is held high from a source through 1 kOhm, as the regulator drives it once settled; with force the logic does not read it.
 
 The run starts where CLOSE leaves the loop: the preset holds vctrl at 0.50 VDD until the release, the band and pump code are the ones the tuning chose, and the ring runs at its own rate there, up to half a band step from 1.2 GHz. The reference runs at exactly 50.000 MHz from 20 ns after the last burst edge, and the integrator starts with an fb edge 2 ns before that first reference edge. The loop pulls in from this frequency and phase error. At the 200th reference edge after the release (4 us) every later edge moves 2 ns later, the same sign as the start's offset, and the run ends 100 edges after that step.
 
@@ -50,6 +52,8 @@ A model with half the pump current has half the loop gain and answers the step m
 
 The whole IP (cells/lahfwd.spice) starts in lock at 24 x 50 MHz (see Starting in lock), in one run (benches/loop/cycles.sp). A bench source holds vctrl and the filter's zero node until the logic releases the detector. The run pauses where the logic releases the detector (pfd_rst falling), reads the ring's period (the mean of the ck periods over the last 20 ns) and the last fb edge with ngspice measures, and places ten reference edges every 20.000 ns from the fb edge that continues the held ring's fb at least 2 ns after the release. The bench reads the same from the written table and fails if the two differ by more than 1 ps. The reference steps 400 ps late at the ninth edge and 400 ps early at the tenth (a step of -800 ps).
 
+The IP holds its regulator (cells/vreg.spice): the vco cell and vcobuf's first stage run on vreg, and the IP's pgood output is wired to the logic's pgood input through d_cosim's input bridge. The regulator's start-up is made to be found by an operating point, and the run's operating point starts the bandgap with vreg at its level at every corner; no .nodeset on the regulator was needed (`REGULATOR_NODESET` in loop.py stays empty and would carry the smallest one that cells/vreg.spice names). The bench checks it: vreg at t = 0 must lie within 3% of 1.50 V and pgood must be high at the release, or the ten cycles' figures are withheld and the bench fails, since a bandgap left in its zero state leaves the ring stopped and the run would measure another IP.
+
 | figure | definition |
 |---|---|
 | locked_ghz | 24 over the fb period that the held ring gives (the mean ck period over the 20 ns before the release); outside 0.2% of 1.2 GHz the ten-cycle figures are withheld and the bench exits with an error |
@@ -63,17 +67,20 @@ The whole IP (cells/lahfwd.spice) starts in lock at 24 x 50 MHz (see Starting in
 | power_mw | mean supply power over the last five cycles, withheld unless clk_out gives 24 rising edges a reference cycle within 2% there |
 | model_cycles_error_pct (no row) | largest difference of the detector phase error between the model, started in lock at the vctrl where its own ring runs at 1.2 GHz, and the transistors over the ten cycles, in % of the 400 ps step |
 | model_cycles_step_error_pct (no row) | the same with both errors taken from the cycle before the first step |
+| vreg_start_v, vreg_v (no row) | vreg at the operating point (t = 0), and its mean over the power window |
 
 ## Starting in lock
 
 The settling run needs no special start: it starts at the preset, as the IP does after CLOSE. The ten cycles must start in lock at 1.2 GHz, and IDLE asserts the preset, which pulls vctrl to vpre (0.50 VDD), where the ring runs up to half a band step from 1.2 GHz (1.119, 1.304 and 1.172 GHz at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 with the band-switch hold of 8ef7642). The bench therefore holds vctrl where the whole IP runs at 24 x 50 MHz:
 
 - A bench source (a B-source of 1 Ohm towards the node `hold_v`) holds vctrl against the preset until pfd_rst falls, and drops to no current there. The logic releases the preset on the same edge. The operating point starts vctrl and the zero node at the first guess.
-- The first guess comes from the tuning curve. The whole IP runs about 0.5% slower than the tuning run at the same vctrl, and its gain differs from the tuning curve's by up to a fifth, so the run corrects the hold twice in IDLE. Each pause reads the mean ck period over the 15 ns before it (at 50 and 67 ns) and moves hold_v by the frequency error over the gain, the tuning curve's for the first and the whole IP's own secant from the two windows for the second, unless the first moved the hold by under 1 mV. The first window starts 20 ns after the write of manual codes, because the ring's period settles by about 0.4% within 20 ns of the band change.
+- The first guess comes from the tuning curve. The whole IP runs about 0.5% slower than the tuning run at the same vctrl, and its gain differs from the tuning curve's by up to a fifth, so the run corrects the hold twice in IDLE. Each pause reads the mean ck period over the 15 ns before it (at 160 and 177 ns) and moves hold_v by the frequency error over the gain, the tuning curve's for the first and the whole IP's own secant from the two windows for the second, unless the first moved the hold by under 1 mV. The first window starts 20 ns after the write of manual codes, because the ring's period settles by about 0.4% within 20 ns of the band change.
 - A corrected vctrl would leave C1 behind it, since R1 C1 is about 420 ns, and 5 mV on the zero node at the release is about 11 fC a cycle, as much as a 400 ps step gives. The same source therefore also holds the zero node at hold_v, and both are released together.
 - The last burst edge is placed by the run 0.5 ns after an fb edge, no earlier than planned. An fb edge between the release and the first train edge would meet the released detector with no reference edge, and the pump would run down for most of a period (Problems met).
 
-With the band-switch hold (8ef7642) the ring's period moves by -0.003 to +0.003% from the last correction to the release (ring_drift_pct), against about 0.2% over 135 ns before it, so the IDLE is now 24 idle edges and the release comes at about 91 to 110 ns, depending on where the last burst edge falls. The two correction windows and the drift window set that length. locked_ghz lands within 0.005% of 1.2 GHz at every corner.
+With the band-switch hold (8ef7642) the ring's period moves by -0.003 to +0.003% from the last correction to the release (ring_drift_pct), against about 0.2% over 135 ns before it, so the IDLE was 24 idle edges and the release came at about 91 to 110 ns, depending on where the last burst edge falls. The two correction windows and the drift window set that length, and locked_ghz landed within 0.005% of 1.2 GHz at every corner.
+
+On the regulator the IDLE is longer. The operating point holds one ring node low, so the ring is stopped there and draws its static current only. When it starts at t = 0 the regulator takes the load step: in run tt_3 vreg sat at 1.5108 V at the operating point, rose to 1.518 V in the first 5 ns and came back to 1.5036 V at 80 to 100 ns and 1.5021 V at 150 to 200 ns, with the ring's period following it. The corrections then read a moving ring, the secant gain came out at 0.40 against 0.69 GHz/V, the held ring was 0.14% slow (locked_ghz 1.19831) and ring_drift_pct 0.106%. In the IP this transient is over long before the loop closes, since the ring runs through BIAS and pgood waits for vreg. The first correction window therefore starts 145 ns after the operating point (REGULATOR_SETTLING), with 44 idle edges, and the release comes near 200 ns. This adds about 100 ns to the whole-IP run.
 
 Earlier benches, each recorded with its runs:
 
@@ -141,18 +148,23 @@ Every row of the bench is met at every corner. At ff_n40C_1v89 the ring now lock
 
 The ten cycles also give clk_out's duty cycle and the power of each block. Both are read over the window of power_mw (the last five reference cycles), where the gate is open and clk_out runs at 24 x 50 MHz. When clk_out does not toggle at that rate there, they are withheld with power_mw, and the bench fails.
 
-To meter the blocks, the bench writes a copy of cells/lahfwd.spice into its run folder (lahfwd_metered.spice) and runs the ten cycles on it. Each block instance xNAME draws from its own node vdd_NAME through a 0 V source vmeter_NAME, placed on the line after the instance. Every other line is the same as in the cell, which tests/test_loop.py checks line for line. The bench fails if an instance on vdd belongs to no group or a group's cell is not placed. power_mw is read from the bench's own supply source, i(vdd), as before.
+To meter the blocks, the bench writes a copy of cells/lahfwd.spice into its run folder (lahfwd_metered.spice) and runs the ten cycles on it. Each block instance xNAME takes vdd from its own node vdd_NAME through a 0 V source vmeter_NAME, and the regulated rail vreg from vreg_NAME through vmeter_NAME_vreg, placed on the lines after the instance. The regulator's own output port is metered the same way, so its meter on vreg reads the current that it delivers, with the sign of a source. Every other line is the same as in the cell, which tests/test_loop.py checks line for line. The bench fails if an instance on either rail belongs to no group, if a group's cell is not placed, or if an instance has a rail on two of its nodes. power_mw is read from the bench's own supply source, i(vdd), as before.
+
+Each meter's power is the mean of its rail's voltage times its current over the window, vdd being the bench's source and vreg the IP's node. A group's power adds up its meters on both rails, so the regulator's own power is what it takes from vdd less what it delivers on vreg, and the ring and vcobuf's first stage count what they draw from vreg. The sum over the groups is then exactly the power taken from vdd, less only the charge moved into the wiring capacitance of vreg, which is nothing over whole cycles.
 
 | figure | definition |
 |---|---|
 | clk_out_duty_pct | high time over period of clk_out at VDD/2, over the whole periods in the power window |
-| power_ring_mw | vco |
-| power_buffer_mw | vcobuf |
+| power_regulator_mw | vreg: its input from vdd less what it delivers on vreg |
+| power_ring_mw | vco, all of it from vreg |
+| power_buffer_mw | vcobuf, its stages on vdd and its first stage on vreg |
 | power_divider_mw | presc, counter and retime |
 | power_pump_mw | pfd, cp and bias (lpf draws nothing from vdd) |
 | power_gate_mw | ckgate, with the 100 fF on clk_out |
+| vreg_delivered_mw (no row) | what the regulator delivers on vreg |
+| power_buffer_regulated_mw (no row) | vcobuf's share of it, a part of power_buffer_mw |
 
-The five block powers must add up to power_mw within 0.1% of it, or the bench withholds them and fails. Since the meters carry every current drawn from vdd, they agree to the solver's accuracy. From the table of the tt_027C_1v80 run below, read again with the bench's own functions, the sum was 3.94070 mW against 3.94070 mW for power_mw, a relative difference of 2e-11. The printed figures are rounded to 0.01 mW, so their sum can be off by a digit.
+The six block powers must add up to power_mw within 0.1% of it, and what the regulator delivers must equal what the blocks on vreg draw within 0.1% of it, or the bench withholds them and fails. The second check catches a load on vreg that no meter carries or a meter placed the wrong way round. Known-answer tests run a metered IP of resistor cells in ngspice, with the regulator as a pass current from vdd into vreg, and give each group's power within 0.1% of its hand value. The printed figures are rounded to 0.001 mW.
 
 The runs below are `signoff sim signoff/lahfwd.toml loop --corner CORNER -j 2 --out build/duty/loop_CORNER` after `make layout`, so the ring is the extraction and the other blocks are schematics. The tt_027C_1v80 run was taken at 2b620cf and the other two at e0d2994, which differ only in the tolerance of the sum.
 
@@ -387,3 +399,7 @@ The clean-clone CI run at e166cde added the flow bench (396 s on two cores, besi
 - The ring in the whole IP also runs at another gain than the tuning curve gives (0.76 against 0.64 GHz/V at tt_027C_1v80), so one correction from the tuning gain leaves up to a fifth of the first guess's error. The second correction takes the whole IP's own secant.
 - The first hold corrections read a window from 3 ns after the write of manual codes, where the ring's period still settles after the band change (837.9 ps over 20 to 25 ns and 834.4 ps over 30 to 35 ns at ss_125C_1v71, run loop_ss_1). The secant then read 2.0 GHz/V against about 1.2 GHz/V, and locked_ghz was 1.2007. The first window now starts 20 ns after the write, and loop_ss_2 gave 1.20000.
 - The first run with the ring held at 1.2 GHz (loop_tt_1, tt_027C_1v80) gave wrong_corrections 1, vctrl_start_error_mv 10.8 and model_cycles_error_pct 375%. An fb edge came 0.5 ns after the release and 20 ns before the first train edge, so the released detector ran the pump down for 20 ns and vctrl fell from 0.992 to 0.904 V. The run now places the last burst edge 0.5 ns after an fb edge, so the detector is released just after it and meets the next one with the first train edge (loop_tt_2 and loop_tt_3: 0, 0.76 mV, 9.6%).
+- On the regulated IP the first settling run (run tt_1, tt_027C_1v80, the regulator and vcobuf on it, the ring before its re-centring) gave 290 reference edges after the release instead of 300, so its figures were withheld. The ring ran at 1.067 GHz at the preset, so fb's period of 22.5 ns held 7 or 8 edges of the 3 ns register burst. The loss-of-reference detector counts reference edges a fb period modulo 8, read the 8 as a quiet period and, having seen the burst as a reference far faster than fb, raised the flag after one such period (at 84 ns, during IDLE). The sequencer then took the force write into HOLD and released the detector only at 290 ns, after ten train edges. The burst is a bench aid that the IP never sees (its register port runs at the reference rate). The burst now runs at 4 ns, and the bench refuses a burst in which an fb period of the ring at the preset could hold 8 burst edges (burst_clear, with tests); run tt_2 on the same cells released the detector on the last burst edge.
+- Run tt_2 then found pull-in incomplete before the step (5 edges within 100 ps, not 20). The ring before its re-centring needed vctrl at 1.23 V for 1.2 GHz on its fastest band, 11% above its rate at the preset, and the loop did not settle within the 200 edges before the step. The re-centred ring (branch ring) runs band 4 at 1.1806 GHz at the preset and pulls in within 0.84 us (run tt_3).
+- In run tt_3 the regulator's recovery from the ring's start moved the ring through both hold corrections (see Starting in lock), so the held ring came out 0.14% slow with ring_drift_pct 0.106%. The first correction window now starts 145 ns after the operating point.
+- The settling run loaded vctrl with four fixed nfets of 17, 17, 17 and 4.25 um, which no longer matched the ring (25 um legs before the re-centring, 68.75 um with eleven fingers after it). The load is now read from the run's own netlist.
