@@ -30,7 +30,10 @@ OUTPUT_LOAD = "100f"
 RELEASE = 250e-9
 LOOP_TIMEOUT = 6300            # s, above the 85 minutes of wall time once seen on a busy machine
 SETTLE_BAND = 100e-12
-HELD_START = 100e-9            # fb edges from here to the release give the held ring's rate
+HELD_START = 150e-9            # fb edges from here to the release give the held ring's rate, vreg settled
+# Tuning runs are read once vreg has come back from the ring's start (benches/loop/loop.py, TUNING_RUN)
+TUNING_RUN = 140e-9
+TUNING_START = 110e-9
 
 
 class Corner(bench.Corner):
@@ -85,7 +88,7 @@ _bits = ring.bits
 # RING TUNING
 
 def ring_frequencies(corner, runs, name):
-    return ring.measure_runs(corner, runs, name, netlist=corner.netlist)[0]
+    return ring.measure_runs(corner, runs, name, stop=TUNING_RUN, start=TUNING_START, netlist=corner.netlist)[0]
 
 
 def tune(corner):
