@@ -144,6 +144,39 @@ With the ring's drain vias doubled (layout/vco.tcl at 05b6710) and the hold star
 
 Every row of the bench is met at every corner. At ff_n40C_1v89 the ring now locks on band 7 at 0.907 V, where it held band 8 at 0.993 V before, and the power there falls from 5.09 to 4.86 mW with the lower vctrl.
 
+### On the regulated IP
+
+The IP now holds its regulator (cells/vreg.spice), the ring re-centred for 1.50 V and vcobuf's first stage on vreg, and the logic waits in BIAS for pgood. The bench was run with `signoff sim signoff/lahfwd.toml loop --corner CORNER --out /tmp/loop/RUN` after `make layout`, one bench at a time on a machine shared with other benches. The ring is the extraction of its re-centred drawing and every other block, the regulator included, its schematic. The work tree had the branches vreg at 105b8f7, vcobuf at 5c0ece1, logic at 3905ef9 and ring at 0ccaf30 merged (runs tt_5 and ff_1 at 4906711); ss_1 ran at 7b6c84a with the same cells and the IDLE of 4906711, but with the tuning still read from 5 to 15 ns (see Problems met), so its band choice and first guess come from a ring about 2% fast.
+
+| figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| run | tt_5 | ss_1 | ff_1 |
+| loop_band, loop_icp_code | 4, 1 | 2, 2 | 7, 2 |
+| ring_at_preset_ghz (tuning run) | 1.1517 | 1.1784 (short tuning) | 1.1803 |
+| vreg_start_v, vreg_v | 1.5019, 1.5020 | 1.4886, 1.4887 | 1.4946, 1.4946 |
+| vctrl_first_guess_mv, vctrl_held_mv | 972.31, 971.30 | 883.15, 939.80 | 982.66, 977.93 |
+| locked_ghz, ring_drift_pct | 1.19978, 0.0003 | 1.20064, -0.0423 | 1.19986, 0.0013 |
+| lock_error_ps, phase_error_ps (settling run) | 11.66, 8.99 | 69.51, 59.18 | 50.92, 41.17 |
+| pull_in_us (model_pull_in_us) | 1.22 (1.22) | 0.64 (1.52) | 1.02 (0.62) |
+| model_error_pct | 9.51 | 12.58 | 45.53, missed |
+| wrong_counts, wrong_corrections | 0, 0 | 0, 0 | 0, 0 |
+| vctrl_start_error_mv | 0.24 | 2.15 | 0.15 |
+| retime_margin_ps | 385.09 | 289.76 | 290.82 |
+| power_mw at 1.2 GHz | 5.264 | 4.684 | 5.917 |
+| power_regulator_mw (vreg_delivered_mw) | 1.096 (2.124) | 0.943 (1.860) | 1.356 (2.276) |
+| power_ring_mw | 2.060 | 1.797 | 2.213 |
+| power_buffer_mw (power_buffer_regulated_mw) | 0.619 (0.064) | 0.581 (0.064) | 0.666 (0.063) |
+| power_divider_mw, power_pump_mw, power_gate_mw | 0.209, 0.328, 0.952 | 0.195, 0.296, 0.873 | 0.224, 0.421, 1.036 |
+| clk_out_duty_pct | 47.22 | 45.29 | 49.30 |
+| model_cycles_error_pct (from the cycle before the first step) | 3.42 (0.64) | 39.21 (6.06) | 28.45 (16.16) |
+| settle_wall_s, cycles_wall_s, loop_wall_s | 211.2, 594.7, 806.4 | 192.8, 470.9, 510.5 | 230.2, 568.0, 766.2 |
+
+Every row of the loop bench is met at tt_027C_1v80 and ss_125C_1v71. At ff_n40C_1v89 every row is met but model_agreement (45.53% against 20%). The power rises from 3.95 to 5.26 mW at tt, of which the regulator's own is 1.10 mW and vcobuf's shifter about 0.2 mW; the ring on 1.50 V draws 2.06 mW. The block powers add up to power_mw within 0.1% and the regulator delivers what the ring and vcobuf's first stage draw within 0.1% at every corner, or the bench would have failed.
+
+The bypass bench at tt_027C_1v80 (run bypass_tt_1, at a2264c8, with vreg at d66798c, whose cell is that of 0d7f504 with a wider error amplifier pair and slower bias and reference filters) gave lock_bypass 11.62 ps, phase_error_ps 8.77 and pull_in_us 1.22 on band 4 with pump code 1, in 370.5 s.
+
+model_agreement at ff_n40C_1v89 is missed because the model's ring table is fitted from ring runs read during the regulator's start transient (lahfwd/fit.py reads each band from 5 ns on), so it runs band 7 at 1.204 GHz at 0.50 VDD against the settled 1.1803 GHz of the bench's own tuning. The model then locks just below 0.945 V, on the steep part of the band's curve between 0.756 and 0.945 V (about 1.23 GHz/V), while the settling run locks at 0.978 V, where the band flattens to about 0.52 GHz/V, and the model answers the 2 ns step with about 2.4 times the loop gain (overshoot 306 ps against 475 ps). The model run was repeated from ff_1's own saved parameters, stimulus and built model, with band 7's table replaced by the bench's settled tuning curve and nothing else changed (a script outside the project): model_error_pct fell from 45.53 to 4.30%. The fit must read the ring after vreg has settled, as the bench's tuning now does; the comparison itself is left as it is, since it is the check that found the fit's error.
+
 ## Power by block and duty cycle
 
 The ten cycles also give clk_out's duty cycle and the power of each block. Both are read over the window of power_mw (the last five reference cycles), where the gate is open and clk_out runs at 24 x 50 MHz. When clk_out does not toggle at that rate there, they are withheld with power_mw, and the bench fails.
@@ -206,7 +239,7 @@ Traced since, with the settling deck at ss_125C_1v71 and the ref, the detector's
 
 ## Whole transistor loop
 
-`make loop-full` (`LAHFWD_LOOP=full signoff sim signoff/lahfwd.toml loop --corner tt_027C_1v80 --out build/loop-full`) runs benches/loop/full.py. The whole IP runs on transistors for 2.6 us after the bias start, with the codes held by sources (band 3, pump code 2, N = 24, retimed) and the reference at exactly 50.000 MHz. vctrl starts where the band's tuning curve gives 1.2 GHz, the pump stays frozen and the detector in reset until 250 ns, and the first reference edge comes 2 ns after the first fb edge after that release. It is never run in CI.
+`make loop-full` (`LAHFWD_LOOP=full signoff sim signoff/lahfwd.toml loop --corner tt_027C_1v80 --out build/loop-full`) runs benches/loop/full.py. On the regulated IP it wires pgood to a probe (the codes come from sources, so no logic reads it), checks that the operating point started the regulator as the ten cycles do, prints vreg_start_v and vreg_v, reads its tuning from 110 ns on and the held ring's rate from 150 ns; its oscillator stand-in (LAHFWD_STAND_IN=vco, a design aid) now follows the chosen band's curve from tuning runs on the transistor ring at the corner instead of a fixed 1.2 GHz and 0.7 GHz/V. It was not run on the regulated IP: it takes 26 to 85 minutes on one thread, more than was left here. The whole IP runs on transistors for 2.6 us after the bias start, with the codes held by sources (band 3, pump code 2, N = 24, retimed) and the reference at exactly 50.000 MHz. vctrl starts where the band's tuning curve gives 1.2 GHz, the pump stays frozen and the detector in reset until 250 ns, and the first reference edge comes 2 ns after the first fb edge after that release. It is never run in CI.
 
 The model is fitted at the corner (lahfwd/fit.py, in its own subfolder, because its ring runs and the bench's tuning runs both write ring<index>.txt) and model_locked is built beside the transistor run. The model then starts where its own band table gives the held ring's rate, takes the same 2 ns step at the first reference edge and runs as many cycles.
 
@@ -275,6 +308,9 @@ Every figure is within 0.5 ps, 0.02 us or 0.02 mW of the run on the single-cut d
 The first attempt at this run stopped at once. full.py's stand-in Corner took only a title in its preamble, while the ring tuning had since come to pass a list of includes as well (2cd7758), so the bench raised a TypeError before its first simulation. No test called that preamble. It now takes the same includes as the loop bench's Corner, and tests/test_full.py checks both forms.
 
 ## Run time
+
+On the regulated IP (runs above, one bench at a time on a machine that other benches shared) the loop bench took 806.4, 510.5 and 766.2 s at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89, within the 20 minutes a corner aimed at, and the bypass bench 370.5 s. The ten cycles took 470.9 to 594.7 s: the regulator adds its devices to the whole-IP run and the IDLE is about 100 ns longer (Starting in lock). The tuning read from 110 to 140 ns costs about 4 minutes more than the 15 ns runs at tt_027C_1v80 (806.4 s in tt_5 against 556.9 s in tt_4), in two sessions for the curve; ss_1 was run before that change.
+
 
 A corner takes the ring tuning (0.3 to 1.5 minutes), the logic build (20 s, beside it), the logic's latency, and then two workers: the ten cycles in one run of the whole IP (about 90 to 110 ns of IDLE and the ten reference cycles), and beside it the retiming window, the divider's delay, the settling run (300 reference cycles, 6 us), the model fit (itself in two workers, the ring and divider beside the pump, filter and detector) and the two model runs. The bench prints loop_cpu_s (all its child processes), loop_wall_s, settle_wall_s and cycles_wall_s.
 
