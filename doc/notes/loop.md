@@ -439,3 +439,4 @@ The clean-clone CI run at e166cde added the flow bench (396 s on two cores, besi
 - Run tt_2 then found pull-in incomplete before the step (5 edges within 100 ps, not 20). The ring before its re-centring needed vctrl at 1.23 V for 1.2 GHz on its fastest band, 11% above its rate at the preset, and the loop did not settle within the 200 edges before the step. The re-centred ring (branch ring) runs band 4 at 1.1806 GHz at the preset and pulls in within 0.84 us (run tt_3).
 - In run tt_3 the regulator's recovery from the ring's start moved the ring through both hold corrections (see Starting in lock), so the held ring came out 0.14% slow with ring_drift_pct 0.106%. The first correction window now starts 145 ns after the operating point.
 - The settling run loaded vctrl with four fixed nfets of 17, 17, 17 and 4.25 um, which no longer matched the ring (25 um legs before the re-centring, 68.75 um with eleven fingers after it). The load is now read from the run's own netlist.
+- The ring tuning read each run from 5 to 15 ns after its start, as before the regulator. The tuning run starts from an operating point with the ring stopped, and when the ring starts vreg overshoots (1.5019 V at the operating point, 1.5200 V at 5 ns and 1.5181 V at 10 ns in run tt_4's tuning runs) and comes back over some 150 ns, so the curve read the ring about 2.5% fast. The whole IP at the first guess (0.928 V) then ran at 1.172 GHz once vreg had settled, the hold moved by 47 mV and the regulator's recovery from that load step left ring_drift_pct at -0.030%. The tuning now reads each run from 110 to 140 ns (TUNING_START, TUNING_RUN), the curve's nine runs in two sessions. In run tt_5 the first guess was within 1 mV of the corrected hold, ring_drift_pct 0.0003% and locked_ghz 1.19978. The model's fit (lahfwd/fit.py) and the ring bench read the ring the same early way; at ff_n40C_1v89 that misses model_agreement (On the regulated IP) and is left to their owners.
