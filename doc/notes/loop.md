@@ -11,7 +11,7 @@ Before the two runs the bench measures what they need on transistors at the corn
 - Divider delay. The divider chain alone at 1.2 GHz (lahfwd/divider.py): fb after the ck edge that samples d, or in bypass after the edge that launches it.
 - Logic latency. The logic alone, to find the burst edge on which it releases the detector after the force write.
 
-The logic is verilated into the run folder (`ngspice vlnggen`) and programmed through its register port by PWL sources: the band and pump code as overrides, N = 24 and manual codes, then 18 idle edges in IDLE, then start with manual codes and force. The writes ride on a burst of reference edges 4 ns apart that ends on the edge where the sequencer enters LOCKED, so no burst edge reaches the detector. Force takes the sequencer from IDLE straight to LOCKED, so neither run passes through BIAS and the logic never waits on pgood. The loss-of-reference detector counts reference edges a fb period modulo 8, so the bench refuses a burst in which one fb period of the ring at the preset (or at 1.2 GHz in the ten cycles) could hold 8 burst edges; at 4 ns that holds for a ring down to 0.86 GHz (Problems met). The bench checks that the detector was released after the last burst edge. In IDLE with manual codes the ring already runs the lock band while the preset holds vctrl (doc/notes/logic.md).
+The logic is verilated into the run folder (`ngspice vlnggen`) and programmed through its register port by PWL sources: the band and pump code as overrides, N = 24 and manual codes, then 44 idle edges in IDLE, then start with manual codes and force. The writes ride on a burst of reference edges 4 ns apart that ends on the edge where the sequencer enters LOCKED, so no burst edge reaches the detector. Force takes the sequencer from IDLE straight to LOCKED, so neither run passes through BIAS and the logic never waits on pgood. The loss-of-reference detector counts reference edges a fb period modulo 8, so the bench refuses a burst in which one fb period of the ring at the preset (or at 1.2 GHz in the ten cycles) could hold 8 burst edges; at 4 ns that holds for a ring down to 0.86 GHz (Problems met). The bench checks that the detector was released after the last burst edge. In IDLE with manual codes the ring already runs the lock band while the preset holds vctrl (doc/notes/logic.md).
 
 d_cosim gives 0 on every output at the operating point, which would start both runs with the bias off. The bench therefore holds the logic's IDLE outputs bias_en, vsel0, pre and frz high over the operating point and the first 20 ns, by when the logic drives them high itself (lahfwd/cosim.py, `instance(..., idle_until)`). The runs start with the bias running, the preset holding vctrl (overridden by the bench in the ten cycles) and the pump frozen, as after the BIAS state. bias_en is also the regulator's enable, so in the ten cycles the operating point has the regulator enabled as well. pfd_rst is left to the logic, which raises it at its first event: with the detector also held in reset, the operating point did not converge at ff_n40C_1v89 under signoff's ngspice settings (ngbehavior=hsa).
 
