@@ -173,6 +173,8 @@ The IP now holds its regulator (cells/vreg.spice), the ring re-centred for 1.50 
 
 Every row of the loop bench is met at tt_027C_1v80 and ss_125C_1v71. At ff_n40C_1v89 every row is met but model_agreement (45.53% against 20%). The power rises from 3.95 to 5.26 mW at tt, of which the regulator's own is 1.10 mW and vcobuf's shifter about 0.2 mW; the ring on 1.50 V draws 2.06 mW. The block powers add up to power_mw within 0.1% and the regulator delivers what the ring and vcobuf's first stage draw within 0.1% at every corner, or the bench would have failed.
 
+ss_125C_1v71 was run once more with the final bench (run ss_2, at 0e370eb, the tree of a2264c8, so the regulator cell of 0d7f504): tuning read settled, band 2 at 1.1462 GHz at the preset, pump code 2, first guess 928.43 mV against a held 936.83 mV, locked_ghz 1.20057, ring_drift_pct 0.0165, lock_error_ps 69.10, phase_error_ps 58.84, pull_in_us 2.14, model_error_pct 10.46 (model_cycles_error_pct 3.91), wrong_counts and wrong_corrections 0, retime_margin_ps 290.49, power_mw 4.731 (regulator 0.991, delivering 1.859, ring 1.795, buffer 0.579, divider 0.196, pump 0.296, gate 0.874), vreg_start_v 1.4886, in 636.5 s. Every row is met.
+
 The bypass bench at tt_027C_1v80 (run bypass_tt_1, at a2264c8, with vreg at d66798c, whose cell is that of 0d7f504 with a wider error amplifier pair and slower bias and reference filters) gave lock_bypass 11.62 ps, phase_error_ps 8.77 and pull_in_us 1.22 on band 4 with pump code 1, in 370.5 s.
 
 The planted fault tests/faults/model_pump_half.patch, applied with `patch -p1` to a copy of the work tree at a2264c8 (with `make layout`'s drawing) and run there at tt_027C_1v80 with the same command (run fault_tt, 727.2 s), gave model_error_pct 40.30% and model_pull_in_us 2.86, so model_agreement still fails on a model with half the pump current. Its transistor figures are those of the newest regulator cell at tt_027C_1v80: lock_error_ps 11.57, phase_error_ps 8.84, locked_ghz 1.19979, ring_drift_pct 0.0005, retime_margin_ps 385.08, power_mw 5.313 (regulator 1.145, delivering 2.124, ring 2.060, buffer 0.619, divider 0.209, pump 0.328, gate 0.952), vreg_start_v 1.5018. Against tt_5 only the regulator's own power moved (1.096 to 1.145 mW, its wider input pair).
