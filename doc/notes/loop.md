@@ -179,6 +179,8 @@ The bypass bench at tt_027C_1v80 (run bypass_tt_1, at a2264c8, with vreg at d667
 
 The planted fault tests/faults/model_pump_half.patch, applied with `patch -p1` to a copy of the work tree at a2264c8 (with `make layout`'s drawing) and run there at tt_027C_1v80 with the same command (run fault_tt, 727.2 s), gave model_error_pct 40.30% and model_pull_in_us 2.86, so model_agreement still fails on a model with half the pump current. Its transistor figures are those of the newest regulator cell at tt_027C_1v80: lock_error_ps 11.57, phase_error_ps 8.84, locked_ghz 1.19979, ring_drift_pct 0.0005, retime_margin_ps 385.08, power_mw 5.313 (regulator 1.145, delivering 2.124, ring 2.060, buffer 0.619, divider 0.209, pump 0.328, gate 0.952), vreg_start_v 1.5018. Against tt_5 only the regulator's own power moved (1.096 to 1.145 mW, its wider input pair).
 
+After these runs vcobuf's first stage went back to 0.84 and 1.9 um (branch vcobuf at d933de0, merged at 5a5ca04), so no run above has that buffer; the bench was not run again on it.
+
 model_agreement at ff_n40C_1v89 is missed because the model's ring table is fitted from ring runs read during the regulator's start transient (lahfwd/fit.py reads each band from 5 ns on), so it runs band 7 at 1.204 GHz at 0.50 VDD against the settled 1.1803 GHz of the bench's own tuning. The model then locks just below 0.945 V, on the steep part of the band's curve between 0.756 and 0.945 V (about 1.23 GHz/V), while the settling run locks at 0.978 V, where the band flattens to about 0.52 GHz/V, and the model answers the 2 ns step with about 2.4 times the loop gain (overshoot 306 ps against 475 ps). The model run was repeated from ff_1's own saved parameters, stimulus and built model, with band 7's table replaced by the bench's settled tuning curve and nothing else changed (a script outside the project): model_error_pct fell from 45.53 to 4.30%. The fit must read the ring after vreg has settled, as the bench's tuning now does; the comparison itself is left as it is, since it is the check that found the fit's error.
 
 ## Power by block and duty cycle
