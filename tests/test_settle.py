@@ -256,3 +256,65 @@ def test_drift_is_positive_when_the_period_grows():
         settle.drift(0.0, 833e-12)
     with pytest.raises(measure.MeasureError):
         settle.drift(833e-12, float("nan"))
+
+
+# RING LOAD ON VCTRL
+
+def test_control_devices_follow_the_hierarchy_to_the_port():
+    devices = settle.control_devices((CASES / "vco_control_hierarchy.spice").read_text())
+    # the bias branch (two copies) and one control leg in each of the two stages; the helper's own vctrl is not the port
+    assert sorted(devices) == [("sky130_fd_pr__nfet_01v8", 6.25, 0.5, 1, 2), ("sky130_fd_pr__nfet_01v8", 25.0, 0.5, 1, 1),
+                               ("sky130_fd_pr__nfet_01v8", 25.0, 0.5, 1, 1)]
+
+
+def test_control_devices_of_a_flat_extraction():
+    devices = settle.control_devices((CASES / "vco_extracted_ring.spice").read_text())
+    assert devices == [("sky130_fd_pr__nfet_01v8", 5.0, 0.5, 1, 1)]
+
+
+@pytest.mark.parametrize("case, message", [("vco_control_no_width.spice", "no numeric w"),
+                                           ("vco_control_short_call.spice", "gives 4 nodes"),
+                                           ("vco_flat.spice", "no kit transistor")])
+def test_control_devices_fail_on_a_garbled_netlist(case, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        settle.control_devices((CASES / case).read_text())
+
+
+def test_control_devices_need_the_cell():
+    with pytest.raises(measure.MeasureError, match="no subcircuit vco"):
+        settle.control_devices(".subckt ring a b\n.ends\n")
+
+
+# REGULATOR START
+
+def _regulator(at_op, pgood_after=1.8):
+    time = np.linspace(0, 200e-9, 201)
+    vreg = np.where(time > 0, 1.499, at_op)
+    pgood = np.where(time < 50e-9, 1.8, pgood_after)
+    return time, vreg, pgood
+
+
+@pytest.mark.parametrize("at_op", [1.46, 1.50, 1.54])
+def test_regulator_started_at_its_level(at_op):
+    assert settle.regulator_started(*_regulator(at_op), 1.8, 100e-9) == pytest.approx(at_op)
+
+
+@pytest.mark.parametrize("at_op", [0.0, 0.75, 1.45, 1.55, 3.0])
+def test_regulator_off_its_level_at_the_operating_point_fails(at_op):
+    with pytest.raises(measure.MeasureError, match="did not start"):
+        settle.regulator_started(*_regulator(at_op), 1.8, 100e-9)
+
+
+def test_regulator_with_pgood_low_at_the_release_fails():
+    with pytest.raises(measure.MeasureError, match="pgood"):
+        settle.regulator_started(*_regulator(1.5, pgood_after=0.3), 1.8, 100e-9)
+    # pgood falls after the release, which this check does not read
+    assert settle.regulator_started(*_regulator(1.5, pgood_after=0.3), 1.8, 40e-9) == pytest.approx(1.5)
+
+
+def test_regulator_started_needs_a_whole_trace():
+    time, vreg, pgood = _regulator(1.5)
+    with pytest.raises(measure.MeasureError):
+        settle.regulator_started(time, vreg[:10], pgood, 1.8, 100e-9)
+    with pytest.raises(measure.MeasureError, match="not inside"):
+        settle.regulator_started(time, vreg, pgood, 1.8, 300e-9)

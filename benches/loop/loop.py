@@ -1,4 +1,6 @@
 import argparse
+import copy
+import math
 import os
 import re
 import resource
@@ -27,7 +29,11 @@ UNIT_CURRENT = 5e-6
 PRESET_SHARE = 0.50            # vsel = 01 in every state the runs visit
 BAND_POINTS = (0.40, 0.45, 0.50, 0.55, 0.60)
 TUNING_POINTS = (0.0, 0.3, *BAND_POINTS, 0.7, 1.0)
-TUNING_RUN = 15e-9
+# A tuning run starts from an operating point with the ring stopped, and when the ring starts vreg overshoots by
+# about 18 mV and takes some 150 ns to come back (run tt_4), which reads the ring 2 to 3% fast. Each run is therefore
+# read from 110 ns on, with vreg within about a millivolt of its running level.
+TUNING_RUN = 140e-9
+TUNING_START = 110e-9
 STEPS_A_CYCLE = 50             # of the ring, at most, in the transistor runs
 REFERENCE_OHMS = 50
 FEEDBACK_OHMS = 1e3            # the retiming mux's output stage
@@ -35,10 +41,13 @@ OUTPUT_LOAD = "100f"
 CORES = 2                      # the ten cycles, and the settling run with the model
 
 # START SEQUENCE
-# Register writes land on ref_in edges, so a burst of edges 3 ns apart programs the logic.
-BURST_PERIOD = 3e-9
+# Register writes land on ref_in edges, so a burst of edges 4 ns apart programs the logic. The loss-of-reference
+# detector counts reference edges a fb period modulo 8, so an fb period that can hold 8 burst edges can read as a
+# quiet one and raise the flag. 4 ns keeps fb's period within 7 burst edges down to a ring of 0.86 GHz.
+BURST_PERIOD = 4e-9
+REFERENCE_COUNT = 8            # the detector's count of reference edges wraps here
 RESET_RELEASE = 1e-9
-IDLE_EDGES = 24                # in IDLE with the lock band, for the held vctrl's corrections (doc/notes/loop.md)
+IDLE_EDGES = 44                # in IDLE with the lock band, for vreg's settling and the held vctrl's corrections
 IDLE_HOLD = 20e-9              # the logic's IDLE outputs held from the operating point (lahfwd/cosim.py)
 
 # SETTLING RUN
@@ -66,22 +75,29 @@ TRAIN_AGREEMENT = 1e-12        # the run's train against the bench's reading of 
 LOCK_TOLERANCE = 0.002         # of the held ring against 24 x 50 MHz
 HOLD_OHMS = 1
 HOLD_RAMP = 5e-9               # the hold's move from the preset level, long before the first correction window
-CORRECTIONS = (50e-9, 67e-9)   # pauses that correct the held vctrl, each reading the CORRECTION_WINDOW before it
+CORRECTIONS = (160e-9, 177e-9)  # pauses that correct the held vctrl, each reading the CORRECTION_WINDOW before it
 CORRECTION_WINDOW = 15e-9
 SECANT_HOLD = 1e-3             # V, the least hold change from which a correction takes the whole IP's own gain
 DRIFT_GAP = 2e-9               # after the last correction, before the early drift window
 FB_LEAD = 0.5e-9               # of the fb edge before the last burst edge
 BAND_SETTLING = 20e-9          # from the manual-codes write to the first correction window, the ring's period settling
+# The operating point holds the ring stopped, so vreg carries a load step when the ring starts at t = 0 and comes back
+# within 0.2 mV only after about 140 ns (run tt_3); the first correction window starts no earlier.
+REGULATOR_SETTLING = 145e-9
 
 # POWER BY BLOCK
 BLOCKS = {
-    "ring": ("vco", "vreg"),     # the regulator's draw from vdd is the ring's, with its own bias
+    "regulator": ("vreg",),
+    "ring": ("vco",),
     "buffer": ("vcobuf",),
     "divider": ("presc", "counter", "retime"),
     "pump": ("pfd", "cp", "lpf", "bias"),
     "gate": ("ckgate",),
 }
-BLOCK_AGREEMENT = 0.001        # the blocks' sum against power_mw, as a share of it
+REGULATED = "vreg"             # the regulator's output rail, on which the ring and vcobuf's first stage run
+RAILS = ("vdd", REGULATED)
+BLOCK_AGREEMENT = 0.001        # the blocks' sum against power_mw, as a share of it, and the regulated rail's
+REGULATOR_NODESET = ()         # (node inside the IP, level), only where the regulator's own start-up misses the .op
 IP_CELL = ROOT / "cells/lahfwd.spice"
 
 # REGISTER PROGRAM
@@ -124,12 +140,33 @@ def nearest_band(frequency, target, bands=16):
     return min(candidates, key=lambda band: abs(probe(band) - target)), measured
 
 
+def ring_frequencies(corner, runs, name, sessions=1):
+    """Frequency of ck for each (band, vctrl share) run, on the regulator once it has settled, in parallel sessions.
+
+    Each session runs in its own subfolder, because a session writes ring<index>.txt where it runs.
+    """
+    groups = [runs[index::sessions] for index in range(sessions)]
+
+    def session(index):
+        part = copy.copy(corner)
+        part.folder = corner.folder / f"{name}_{index}"
+        part.folder.mkdir(parents=True, exist_ok=True)
+        return ring.measure_runs(part, groups[index], name, stop=TUNING_RUN, start=TUNING_START)[0]
+
+    with ThreadPoolExecutor(max_workers=sessions) as pool:
+        found = list(pool.map(session, range(sessions)))
+    frequencies = np.zeros(len(runs))
+    for index, values in enumerate(found):
+        frequencies[index::sessions] = values
+    return frequencies
+
+
 def tune(corner):
     """Band nearest the target at the preset, the curve of that band over vctrl, and the trim's gain."""
     target = RATIO * REFERENCE
     band, middle = nearest_band(
-        lambda trial: float(ring.frequencies(corner, [(trial, PRESET_SHARE)], "band", stop=TUNING_RUN)[0]), target)
-    curve = ring.frequencies(corner, [(band, share) for share in TUNING_POINTS], "tuning", stop=TUNING_RUN)
+        lambda trial: float(ring_frequencies(corner, [(trial, PRESET_SHARE)], "band")[0]), target)
+    curve = ring_frequencies(corner, [(band, share) for share in TUNING_POINTS], "tuning", sessions=CORES)
     volts = np.array(TUNING_POINTS) * corner.vdd
     np.savetxt(corner.folder / "bands.txt", sorted(middle.items()), header="band f_at_preset_hz")
     np.savetxt(corner.folder / "tuning.txt", np.column_stack([volts, curve]), header=f"band {band}: vctrl_v f_hz")
@@ -174,6 +211,19 @@ def burst(sequence):
     return [RESET_RELEASE + BURST_PERIOD * (index + 0.5) for index in range(len(sequence))]
 
 
+def burst_clear(frequency, period=BURST_PERIOD):
+    """Check that no fb period of a ring at frequency can hold REFERENCE_COUNT burst edges, which would read as quiet.
+
+    An interval of fb's period holds REFERENCE_COUNT edges as soon as it is longer than REFERENCE_COUNT - 1 gaps.
+    """
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise spice.SimulationError(f"a ring at {frequency} Hz gives no fb period")
+    if (REFERENCE_COUNT - 1) * period < RATIO / frequency:
+        raise spice.SimulationError(
+            f"an fb period at {frequency / RATIO / 1e6:.2f} MHz can hold {REFERENCE_COUNT} burst edges "
+            f"{period * 1e9:g} ns apart, which the loss-of-reference detector reads as a quiet period")
+
+
 def force_latency(corner, library, tuning, code, bypass):
     """Burst edges from the control write to the release of the detector, from the logic alone."""
     sequence = program(tuning, code, bypass, LATENCY_PROBE)
@@ -184,6 +234,7 @@ def force_latency(corner, library, tuning, code, bypass):
         "vdd vdd 0 {vdd}",
         f"vref ref_in 0 pwl({settle.reference_points(edges, corner.vdd)})",
         "vfb fb 0 0",
+        "vpgood pgood 0 {vdd}",
         *logic_lines(corner, library, sequence, edges, ["pfd_rst"]),
         "cpfd_rst pfd_rst 0 10f",
         ".control",
@@ -269,6 +320,7 @@ def settle_deck(corner, tuning, code, library, delay, bypass, latency, name="set
     PHASE_STEP before the first reference edge after the burst, and the
     reference runs at exactly REFERENCE from there.
     """
+    burst_clear(tuning["frequency"])
     sequence = program(tuning, code, bypass, latency)
     edges = burst(sequence)
     first = edges[-1] + REFERENCE_PERIOD
@@ -276,14 +328,14 @@ def settle_deck(corner, tuning, code, library, delay, bypass, latency, name="set
     stop = train[-1] + REFERENCE_PERIOD / 4
     x0, y0 = settle.start_angle(first - PHASE_STEP, tuning["frequency"], RATIO, delay)
     outputs = ["icp2", "icp1", "icp0", "frz", "pre", "vsel1", "vsel0", "bias_en", "pfd_rst"]
-    ring_load = [f"xmring_load{index} vdd vctrl 0 0 sky130_fd_pr__nfet_01v8 w={width} l=0.5 nf=1" for index, width in
-                 enumerate(RING_CONTROL_WIDTHS)]
+    loads = ring_load(settle.control_devices(corner.netlist.read_text()))
     deck = settle.fill((HERE / "settle.sp").read_text(), {
         "preamble": corner.preamble("settling run"),
         "reference": settle.reference_points([*edges, *train], corner.vdd), "reference_ohms": REFERENCE_OHMS,
-        "ring_load": "\n".join(ring_load),
+        "ring_load": "\n".join(loads),
         "ratio": RATIO, "divider_delay": f"{delay:.5e}", "sharpness": SHARPNESS, "amplitude_rate": f"{AMPLITUDE_RATE:g}",
         "tuning": settle.tuning_table(tuning["volts"], tuning["curve"]), "fb_ohms": f"{FEEDBACK_OHMS:g}",
+        "pgood_ohms": f"{cosim.OUTPUT_OHMS:g}",
         "logic": "\n".join(logic_lines(corner, library, sequence, edges, outputs)),
         "x0": f"{x0:.8f}", "y0": f"{y0:.8f}", "vctrl": f"{tuning['preset']:.5f}",
         "saved": " ".join(SETTLE_COLUMNS), "step": "20p", "stop": f"{stop:.6e}", "max_step": f"{MAX_STEP:g}",
@@ -291,8 +343,13 @@ def settle_deck(corner, tuning, code, library, delay, bypass, latency, name="set
     return deck, edges[-1]
 
 
-# The ring's control devices, as the pump sees them (cells/vco.spice: three stages and the bias branch)
-RING_CONTROL_WIDTHS = (17, 17, 17, 4.25)
+def ring_load(devices):
+    """Kit transistors on vctrl, one for each of the ring's own control devices, with drain and source held still."""
+    lines = []
+    for index, (model, width, length, fingers, copies) in enumerate(devices):
+        sizes = f"w={width:g} l={length:g} nf={fingers}" + (f" m={copies}" if copies > 1 else "")
+        lines.append(f"xmring_load{index} vdd vctrl 0 0 {model} {sizes}")
+    return lines
 
 
 def settle_errors(corner, table, last_burst_edge):
@@ -364,7 +421,7 @@ def settling_run(corner, tuning, code, library, delay, bypass, latency):
 # TEN CYCLES ON TRANSISTORS
 
 CYCLE_COLUMNS = ["v(ref_in)", "v(fb)", "v(xip.ck)", "v(xip.d)", "v(clk_out)", "v(xip.vctrl)", "v(xip.xlpf.zero)",
-                 "v(xip.vpre)", "v(pfd_rst)", "i(vdd)"]
+                 "v(xip.vpre)", "v(pfd_rst)", "v(pgood)", "v(vdd)", "v(xip.vreg)", "i(vdd)"]
 CYCLE_OUTPUTS = [name for name in cosim.OUTPUTS if name not in cosim.STATUS]
 
 
@@ -420,11 +477,12 @@ def cycles_deck(corner, tuning, code, library, bypass, latency, offsets, name, i
 
     ip is the subcircuit file that the deck includes, and saved the columns that it writes.
     """
+    burst_clear(min(tuning["frequency"], TARGET))
     sequence = program(tuning, code, bypass, latency)
     edges = burst(sequence)
     # The ring runs the lock band only from the write of manual codes, the third write of the burst.
     banded = edges[RESET_EDGES + 2] + BAND_SETTLING
-    if CORRECTIONS[0] - CORRECTION_WINDOW < max(banded, HOLD_RAMP) or CORRECTIONS[-1] + DRIFT_GAP + HELD_WINDOW > edges[-1]:
+    if CORRECTIONS[0] - CORRECTION_WINDOW < max(banded, HOLD_RAMP, REGULATOR_SETTLING) or CORRECTIONS[-1] + DRIFT_GAP + HELD_WINDOW > edges[-1]:
         raise spice.SimulationError(f"the hold corrections at {CORRECTIONS} s and the drift window do not fit between "
                                     f"the lock band at {banded * 1e9:.1f} ns and the last burst edge at "
                                     f"{edges[-1] * 1e9:.1f} ns")
@@ -441,6 +499,7 @@ def cycles_deck(corner, tuning, code, library, bypass, latency, offsets, name, i
         "train": settle.train_expression(offsets, corner.vdd), "period_ns": f"{REFERENCE_PERIOD * 1e9:.6f}",
         "output_load": OUTPUT_LOAD, "logic": "\n".join(logic_lines(corner, library, sequence, edges, CYCLE_OUTPUTS)),
         "ring_node": ring.RING_NODE, "hold": f"{hold:.6f}", "preset": f"{tuning['preset']:.5f}",
+        "regulator_nodeset": "".join(f" v(xip.{node})={level}" for node, level in REGULATOR_NODESET),
         "hold_ohms": f"{HOLD_OHMS:g}", "hold_ramp": f"{HOLD_RAMP:g}", "hold_ramp_ns": f"{HOLD_RAMP * 1e9:g}",
         "saved": " ".join(saved),
         "corrections": hold_corrections(CORRECTIONS, f"{corner.vdd / 2:.4f}", estimate, gain, step, bound),
@@ -529,48 +588,86 @@ def reference_rate(edges):
 
 # POWER BY BLOCK
 
-def metered(text, blocks=BLOCKS):
-    """The IP's subcircuit with the supply of every block instance through its own 0 V source.
+def metered(text, blocks=BLOCKS, rails=RAILS):
+    """The IP's subcircuit with every rail of every block instance through its own 0 V source.
 
-    Returns the text and, for each meter, its current's column (as the whole IP's instance xip gives it) and its group
-    in blocks. An instance named xNAME draws from vdd_NAME through vmeter_NAME, placed on the line after it, so every
-    other line stays as it was. Every instance on vdd must belong to a group, and every cell of a group must be placed.
+    Returns the text and the meters, each as (its current's column as the whole IP's instance xip gives it, its group
+    in blocks, its rail). An instance named xNAME takes vdd from vdd_NAME through vmeter_NAME and any other rail RAIL
+    from RAIL_NAME through vmeter_NAME_RAIL, placed on the lines after it, so every other line stays as it was. Every
+    instance on a rail must belong to a group, and every cell of a group must be placed.
     """
     groups = {cell: group for group, cells in blocks.items() for cell in cells}
+    nodes_in_text = set(re.split(r"[\s()=,]+", text))
     lines, meters, placed = [], [], set()
     for line in text.split("\n"):
-        lines.append(line)
-        words = line.split("$")[0].split()
+        code, mark, comment = line.partition("$")
+        words = code.split()
         if not words or not words[0].lower().startswith("x"):
+            lines.append(line)
             continue
-        cell, nodes = words[-1], words[1:-1]
+        ends = next((index for index, word in enumerate(words) if "=" in word), len(words))
+        cell, nodes = words[ends - 1], words[1:ends - 1]
+        on = [rail for rail in rails if rail in nodes]
         if cell not in groups:
-            if "vdd" in nodes:
-                raise spice.SimulationError(f"{words[0]} ({cell}) draws from vdd but belongs to no block group")
+            if on:
+                raise spice.SimulationError(f"{words[0]} ({cell}) is on {', '.join(on)} but belongs to no block group")
+            lines.append(line)
             continue
         placed.add(cell)
-        if "vdd" not in nodes:
-            continue
-        if nodes.count("vdd") != 1:
-            raise spice.SimulationError(f"{words[0]} has vdd on {nodes.count('vdd')} of its nodes, not one")
         name = words[0][1:]
-        supply = f"vdd_{name}"
-        if supply in text.split():
-            raise spice.SimulationError(f"the IP already has a node {supply}")
-        lines[-1] = re.sub(r"(?<=\s)vdd(?=\s)", supply, line, count=1)
-        lines.append(f"vmeter_{name} vdd {supply} 0")
-        meters.append((f"i(v.xip.vmeter_{name})", groups[cell]))
+        added = []
+        for rail in on:
+            if nodes.count(rail) != 1:
+                raise spice.SimulationError(f"{words[0]} has {rail} on {nodes.count(rail)} of its nodes, not one")
+            supply = f"{rail}_{name}"
+            if supply in nodes_in_text:
+                raise spice.SimulationError(f"the IP already has a node {supply}")
+            nodes[nodes.index(rail)] = supply
+            meter = f"vmeter_{name}" if rail == "vdd" else f"vmeter_{name}_{rail}"
+            added.append(f"{meter} {rail} {supply} 0")
+            meters.append((f"i(v.xip.{meter})", groups[cell], rail))
+        if not added:
+            lines.append(line)
+            continue
+        indent = line[:len(line) - len(line.lstrip())]
+        lines.append(indent + " ".join([words[0], *nodes, *words[ends - 1:]]) + (f" {mark}{comment}" if mark else ""))
+        lines += added
     if missing := sorted(set(groups) - placed):
         raise spice.SimulationError(f"the IP places no {', '.join(missing)}")
     return "\n".join(lines), meters
 
 
-def block_powers(table, meters, vdd, start, stop):
-    """Mean power of each group of meters over [start, stop] (W), in the order of BLOCKS."""
-    powers = dict.fromkeys(BLOCKS, 0.0)
-    for column, group in meters:
-        powers[group] += vdd * measure.mean(table["time"], table[column], start, stop)
+def rail_column(rail):
+    """The column of a rail's voltage in the ten cycles, the bench's own supply for vdd."""
+    return "v(vdd)" if rail == "vdd" else f"v(xip.{rail})"
+
+
+def meter_powers(table, meters, start, stop):
+    """Mean power through each meter over [start, stop] (W), as the mean of its rail's voltage times its current.
+
+    A meter on the regulator's output reads the power that it delivers, with the sign of a source.
+    """
+    powers = []
+    for column, group, rail in meters:
+        voltage = table[rail_column(rail)]
+        powers.append((group, rail, measure.mean(table["time"], voltage * table[column], start, stop)))
     return powers
+
+
+def block_powers(table, meters, start, stop):
+    """Mean power of each group over [start, stop] (W), in the order of BLOCKS, and what the regulator delivers to each.
+
+    A group's power adds up its meters on every rail, so the regulator's own is its input less what it delivers, and
+    a block on the regulated rail counts what it draws there. The second dict holds each group's share of the
+    regulated rail, the regulator's own as the negative of what it delivers.
+    """
+    powers = dict.fromkeys(BLOCKS, 0.0)
+    regulated = {}
+    for group, rail, power in meter_powers(table, meters, start, stop):
+        powers[group] += power
+        if rail == REGULATED:
+            regulated[group] = regulated.get(group, 0.0) + power
+    return powers, regulated
 
 
 def check_blocks(powers, drawn, tolerance=BLOCK_AGREEMENT):
@@ -580,6 +677,28 @@ def check_blocks(powers, drawn, tolerance=BLOCK_AGREEMENT):
         raise measure.MeasureError(f"the blocks draw {total * 1e3:.4f} mW together and the supply gives "
                                    f"{drawn * 1e3:.4f} mW, more than {tolerance * 100:g}% apart")
     return total
+
+
+def check_regulated(regulated, tolerance=BLOCK_AGREEMENT):
+    """What the regulator delivers (W), checked against what the blocks on its rail draw, within tolerance of it.
+
+    regulated holds each group's power on the regulated rail, the regulator's own as the negative of what it
+    delivers. The difference is the rail's wiring, which stores no energy over whole cycles.
+    """
+    delivered = -regulated.get("regulator", 0.0)
+    drawn = sum(power for group, power in regulated.items() if group != "regulator")
+    if not (delivered > 0 and drawn > 0 and abs(drawn - delivered) <= tolerance * delivered):
+        raise measure.MeasureError(f"the regulator delivers {delivered * 1e3:.4f} mW and the blocks on its rail draw "
+                                   f"{drawn * 1e3:.4f} mW, more than {tolerance * 100:g}% apart")
+    return delivered
+
+
+def regulator_start(table, vdd, release):
+    """The regulated rail at the operating point, checked with pgood at the release to show a started regulator."""
+    try:
+        return settle.regulator_started(table["time"], table[rail_column(REGULATED)], table["v(pgood)"], vdd, release)
+    except measure.MeasureError as error:
+        raise RegulatorOff(str(error)) from None
 
 
 def cycle_figures(corner, table, train, offsets, period, window, held, meters):
@@ -634,9 +753,13 @@ def cycle_figures(corner, table, train, offsets, period, window, held, meters):
     def blocks():
         if "power_mw" not in out:
             raise measure.MeasureError("power_mw was withheld, so the power by block is too")
-        powers = block_powers(table, meters, corner.vdd, settled, end)
+        powers, regulated = block_powers(table, meters, settled, end)
         check_blocks(powers, out["power_mw"] * 1e-3)
+        delivered = check_regulated(regulated)
         out.update({f"power_{group}_mw": power * 1e3 for group, power in powers.items()})
+        out["vreg_delivered_mw"] = delivered * 1e3
+        out["power_buffer_regulated_mw"] = regulated.get("buffer", 0.0) * 1e3
+        out["vreg_v"] = measure.mean(time, table[rail_column(REGULATED)], settled, end)
 
     def duty():
         if "power_mw" not in out:
@@ -686,7 +809,7 @@ def ten_cycles(corner, tuning, code, library, bypass, latency):
     _, offsets = reference_train(0.0)
     ip, meters = metered(IP_CELL.read_text())
     (corner.folder / "lahfwd_metered.spice").write_text(ip)
-    columns = CYCLE_COLUMNS + [column for column, _ in meters]
+    columns = CYCLE_COLUMNS + [column for column, _, _ in meters]
     deck, last, hold = cycles_deck(corner, tuning, code, library, bypass, latency, offsets, "cycles",
                                    corner.folder / "lahfwd_metered.spice", columns)
     text, _, wall = spice.run(deck, corner.folder, "cycles", timeout=3600)
@@ -697,16 +820,22 @@ class OffFrequency(measure.MeasureError):
     """The held ring is not at 24 x 50 MHz, so the ten cycles measure another loop."""
 
 
+class RegulatorOff(measure.MeasureError):
+    """The regulator did not start at the operating point, or pgood is low, so the ten cycles measure another IP."""
+
+
 def ten_cycle_figures(corner, ran, window):
     """Figures of the ten cycles, the detector errors and the held start, from the run's log and table."""
     text, wall, table, planned, hold, meters = ran
     last = placed_last_edge(text, table, corner.vdd, planned)
     release = released(table, corner.vdd, last)
+    vreg_start = regulator_start(table, corner.vdd, release)
     start = held_start(table, corner.vdd, release)
     locked = RATIO / start["period"]
     start["locked"] = locked
     corrected = spice.values(text, [f"hold_{len(CORRECTIONS)}"])[f"hold_{len(CORRECTIONS)}"]
-    out = {"cycles_wall_s": wall, "vctrl_first_guess_mv": hold * 1e3, "vctrl_held_mv": start["held"] * 1e3,
+    out = {"cycles_wall_s": wall, "vreg_start_v": vreg_start, "vctrl_first_guess_mv": hold * 1e3,
+           "vctrl_held_mv": start["held"] * 1e3,
            "hold_correction_mv": (corrected - hold) * 1e3}
     try:
         out["ring_drift_pct"] = ring_drift(table, corner.vdd, release)
@@ -858,6 +987,9 @@ def main():
         except OffFrequency as error:
             print(f"ten cycles: {error}, so their figures are withheld", file=sys.stderr)
             failures.append("the held ring is off 24 x 50 MHz")
+        except RegulatorOff as error:
+            print(f"ten cycles: {error}, so their figures are withheld", file=sys.stderr)
+            failures.append("the regulator did not start")
         except measure.MeasureError as error:
             print(f"ten cycles: {error}, so their figures are withheld", file=sys.stderr)
         settled, parameters, executable = settling.result()
@@ -893,7 +1025,8 @@ def main():
         print(f"retime_setup_ps = {window[0] * 1e12:.1f}")
         print(f"retime_hold_ps = {window[1] * 1e12:.1f}")
     for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if name.endswith("_pct") and isinstance(value, float) else
+        print(f"{name} = {value:.4f}" if name.endswith(("_pct", "_v")) and isinstance(value, float) else
+              f"{name} = {value:.3f}" if name.endswith("_mw") and isinstance(value, float) else
               f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
     print_time(started)
     if failures:

@@ -10,6 +10,9 @@ xbias vdd 0 bias_en vsel1 vsel0 iref ibop vpre bias
 xpfd vdd 0 ref_in fb pfd_rst up upb dn dnb pfd
 xcp vdd 0 up upb dn dnb icp2 icp1 icp0 frz pre vpre iref ibop vctrl cp
 xlpf vctrl 0 lpf
+
+* RING LOAD
+* The ring's own control transistors, read from this run's netlist, load vctrl as they do in the IP.
 ${ring_load}
 
 * WIRE LOADS
@@ -34,6 +37,12 @@ cy py 0 1
 * The divider's delay is a rotation of the pair by omega times the delay.
 bfb fb_drive 0 V = 0.5*vdd*(1 + tanh(sharpness*(v(py)*cos(1e9*v(omega)*divider_delay) - v(px)*sin(1e9*v(omega)*divider_delay))))
 rfb fb_drive fb ${fb_ohms}
+
+* POWER GOOD
+* The regulator feeds only the ring and vcobuf's first stage, which the integrator stands in for, so it is not in this
+* run. pgood stands high through a cell's output resistance, as the regulator drives it once settled.
+vpgood pgood_drive 0 {vdd}
+rpgood pgood_drive pgood ${pgood_ohms}
 
 ${logic}
 
