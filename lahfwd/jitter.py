@@ -7,7 +7,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from lahfwd import loopgain, measure, ring, spice
+from lahfwd import fit, loopgain, measure, ring, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATES = ROOT / "benches/model"
@@ -22,6 +22,8 @@ PN_OFFSET = 1e6
 # (net, kicks, step): a set of kicks a period plus step/kicks apart, step prime to kicks, so that the set's phases
 # fall evenly over the cycle. On the ring nodes the phase is within a few percent of its step 0.75 periods after a
 # kick. pbias settles over several periods, so its set is read as a whole at the end of a long tail.
+PLAIN_NETS = ("out", "in", "up", "down", "vctrl", "pbias", "supply")   # saved in the plain run, for the bias points
+METERS = ("i(vring)", "i(vbuffer)")
 KICK_SETS = (("out", 20, 7), ("up", 9, 4), ("down", 9, 4), ("pbias", 4, 1))
 SLOW_NETS = ("pbias",)
 KICK_CHARGE = {"out": 1e-15, "up": 1e-15, "down": 1e-15, "pbias": 5e-15}
@@ -48,7 +50,20 @@ NOISE_STOP = 10e9
 MOS_PARTS = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs"}
 FLICKER_PARTS = ("1overf",)
 
-SOURCES = ("ring thermal", "ring flicker", "pump", "bias", "filter")
+# REGULATOR
+VREG_LEVEL = 1.50              # design level of cells/vreg.spice
+VREG_STARTED = 0.05            # a level further than this share from the design means the bandgap never started
+VREG_NODESET = {}              # {node: volts} that cells/vreg.spice names for an operating point in its zero state
+PGOOD_LOAD = "2f"              # the logic's synchroniser input
+SUPPLY_STEP = 0.01             # V either way of the vco's supply for d f / d vreg
+SUPPLY_SETTLE = 4e-9           # from the start and from the step to each reading window
+SUPPLY_CYCLES = 12             # periods in each reading window
+SUPPLY_STEPS = 50              # time steps a period in the supply run, enough for frequency
+VREG_POINTS = 10               # a decade
+VREG_START = 1e3
+VREG_STOP = 100e6
+
+SOURCES = ("ring thermal", "ring flicker", "regulator", "pump", "bias", "filter")
 TIMEOUT = 1800
 WORKERS = 2                    # ngspice runs at a time, one thread each
 
@@ -112,7 +127,8 @@ def ring_nets(netlist_text):
     missing += [net for net in ("ring1", "ring2", "pbias") if net not in nets]
     if missing:
         raise spice.SimulationError(f"the vco subcircuit in the netlist has no net {', '.join(missing)}")
-    found.update({"out": "ring", "in": "xvco.ring2", "vctrl": "vctrl", "pbias": "xvco.pbias", "hold": "xvco.ring1"})
+    found.update({"out": "ring", "in": "xvco.ring2", "vctrl": "vctrl", "pbias": "xvco.pbias", "hold": "xvco.ring1",
+                  "supply": "vdd_ring"})
     return found
 
 
@@ -160,22 +176,35 @@ def kick_source(net, kicks, node):
     return f"ikick_{net} 0 {node} pwl({' '.join(points)})"
 
 
-def ring_deck(corner, nets, band, vctrl, period, kicks, stops, name):
-    """One session of the ring with its loads and kick sources, a transient for each {kick scale: stop time}."""
-    sources = ring.source("vctrl", f"{vctrl:.6f}")
+def nodeset():
+    return "\n".join(f".nodeset v(xvreg.{node})={volts:.6g}" for node, volts in VREG_NODESET.items())
+
+
+def ring_deck(corner, nets, band, vctrl, period, kicks, stops, name, supply=None):
+    """One session of the ring on the regulator with its loads and kick sources, a transient for each
+    {kick scale: stop time}, and where supply is a stop time, a supply gain run after them."""
+    sources = ring.source("vctrl", f"{vctrl:.6f}") + ring.source("en", "{vdd}")
     for bit, level in ring.bits("band", band, 4).items():
         sources += ring.source(bit, f"{level * corner.vdd:.6g}")
     lines = [kick_source(net, [kick for kick in kicks if kick.net == net], nets[net])
              for net in dict.fromkeys(kick.net for kick in kicks)]
-    every = " ".join([*(f"v({nets[net]})" for net in ("out", "in", "up", "down", "vctrl", "pbias")), "i(vring)"])
+    every = " ".join([*(f"v({nets[net]})" for net in PLAIN_NETS), *METERS])
     step = period / STEPS_PER_PERIOD
     runs = []
     for scale, stop in stops.items():
         saved = every if scale == 0 else f"v({nets['out']})"
         runs += [f"alterparam kick_scale = {scale}", "reset", f"save {saved}",
                  f"tran {step:.6g} {stop:.6e} 0 {step:.6g}", f"wrdata {name}_{scale}.txt {saved}", "destroy all"]
+    if supply is not None:
+        saved = f"v({nets['out']}) v({nets['supply']})"
+        step = period / SUPPLY_STEPS
+        runs += ["alterparam kick_scale = 0", f"alterparam supply_step = {SUPPLY_STEP:g}",
+                 f"alterparam supply_at = {supply / 2:.6e}", "reset", f"save {saved}",
+                 f"tran {step:.6g} {supply:.6e} 0 {step:.6g}", f"wrdata {name}_supply.txt {saved}", "destroy all"]
     return Template((TEMPLATES / "isf.sp").read_text()).substitute(
         preamble=corner.preamble("jitter, ring kicks"),
+        pgood_load=PGOOD_LOAD,
+        nodeset=nodeset(),
         sources="\n".join(sources),
         divider_load=ring.DIVIDER_LOAD,
         gate_load=ring.GATE_LOAD,
@@ -399,7 +428,10 @@ class RingNoise(NamedTuple):
     white: float               # S_phi * (2 pi f)^2, rad^2/s
     flicker: np.ndarray        # the same at OFFSETS
     parts: dict                # device: (white, flicker), the same
-    power: float               # ring supply power, W
+    power: float               # ring power from the regulator, W
+    supply_gain: float         # d f / d vreg of the vco's supply port, Hz/V
+    load: float                # mean current of the ring and vcobuf's first stage from the regulator, A
+    vreg: float                # mean regulator level in the kicked run, V
     linearity: tuple = None    # (slope, rms spread) of the output's steps at a larger charge, where run
 
 
@@ -453,20 +485,54 @@ def kick_linearity(larger, single, scale=LINEARITY_SCALE):
     return slope * scale, spread
 
 
+def supply_gain(time, out, supply, level, at, settle=SUPPLY_SETTLE):
+    """d f / d v (Hz/V) of the ring from its mean frequency and mean supply before and after a step at at.
+
+    Each level is read from settle after the start or the step to the next of them, over whole periods.
+    """
+    found = []
+    for begin, end in ((settle, at), (at + settle, time[-1])):
+        rises = measure.crossings(time, out, level, "rise")
+        rises = rises[(rises >= begin) & (rises <= end)]
+        if rises.size < 3:
+            raise measure.MeasureError(f"the supply gain run gave {rises.size} rising edges between {begin:.4g} and "
+                                       f"{end:.4g} s")
+        found.append((1 / np.mean(measure.periods(rises)), measure.mean(time, supply, rises[0], rises[-1])))
+    (low_hertz, low_volts), (high_hertz, high_volts) = found
+    if not abs(high_volts - low_volts) > 1e-3:
+        raise measure.MeasureError(f"the supply moved by {(high_volts - low_volts) * 1e3:.3f} mV at the step, too "
+                                   "little to read a gain")
+    return (high_hertz - low_hertz) / (high_volts - low_volts)
+
+
+def regulator_started(level, design=VREG_LEVEL, share=VREG_STARTED):
+    if not math.isfinite(level) or abs(level / design - 1) > share:
+        raise measure.MeasureError(f"the regulator gives {level:.4f} V against its {design:.2f} V design, so its "
+                                   "operating point did not start the bandgap")
+    return level
+
+
 def measure_ring(corner, nets, cell_devices, band, vctrl, target, name, linearity=False, log=print):
     """RingNoise of the ring at a band and vctrl, from kicks and .noise at the run's bias points."""
     # The kicks are timed from a short plain run, because 1% of period error from the fitted table drifts a set's
-    # phases by a fifth of a cycle, and kicks of one set then land on the same phase.
+    # phases by a fifth of a cycle, and kicks of one set then land on the same phase. The supply gain run follows in
+    # the same session.
     level = corner.vdd / 2
-    spice.run(ring_deck(corner, nets, band, vctrl, 1 / target, [], {0: PERIOD_RUN / target}, f"{name}_period"),
-              corner.folder, f"{name}_period", timeout=TIMEOUT)
-    plain = spice.read_table(corner.folder / f"{name}_period_0.txt",
-                             [*(f"v({nets[net]})" for net in ("out", "in", "up", "down", "vctrl", "pbias")),
-                              "i(vring)"])
-    period, _ = mean_period(plain["time"], plain[f"v({nets['out']})"], level, START_PERIODS / 2 / target)
+    supply_stop = 2 * (SUPPLY_SETTLE + SUPPLY_CYCLES / target)
+    names = [f"v({nets[net]})" for net in PLAIN_NETS]
+    _, _, seconds = spice.run(ring_deck(corner, nets, band, vctrl, 1 / target, [], {0: PERIOD_RUN / target},
+                                        f"{name}_period", supply=supply_stop),
+                              corner.folder, f"{name}_period", timeout=TIMEOUT)
+    plain = spice.read_table(corner.folder / f"{name}_period_0.txt", [*names, *METERS])
+    period, _ = mean_period(plain["time"], plain[names[0]], level, START_PERIODS / 2 / target)
     if abs(period * target - 1) > 0.05:
         raise measure.MeasureError(f"{name}: the ring runs at {1 / period / 1e9:.4f} GHz, not near "
                                    f"{target / 1e9:.4f} GHz")
+    stepped = spice.read_table(corner.folder / f"{name}_period_supply.txt", [names[0], names[-1]])
+    gain = supply_gain(stepped["time"], stepped[names[0]], stepped[names[-1]], level, supply_stop / 2)
+    log(f"{name}: d f / d vreg {gain / 1e6:.1f} MHz/V at {1 / period / 1e9:.4f} GHz, the period and supply runs "
+        f"took {seconds:.1f} s")
+
     kicks, stop = kick_plan(period)
     stops = {0: stop, 1: stop}
     # The run with larger kicks checks only the output's set, so it stops where the next set starts.
@@ -474,10 +540,8 @@ def measure_ring(corner, nets, cell_devices, band, vctrl, target, name, linearit
     if linearity:
         stops[LINEARITY_SCALE] = kicks[len(ring_kicks)].start
     spice.run(ring_deck(corner, nets, band, vctrl, period, kicks, stops, name), corner.folder, name, timeout=TIMEOUT)
-    order = ("out", "in", "up", "down", "vctrl", "pbias")
-    names = [f"v({nets[net]})" for net in order]
     tables = {scale: spice.read_table(corner.folder / f"{name}_{scale}.txt",
-                                      [*names, "i(vring)"] if scale == 0 else names[:1]) for scale in stops}
+                                      [*names, *METERS] if scale == 0 else names[:1]) for scale in stops}
     time = tables[0]["time"]
     traces = {scale: (table["time"], table[names[0]]) for scale, table in tables.items()}
     measured, rises = mean_period(time, tables[0][names[0]], level, START_PERIODS / 2 * period)
@@ -490,10 +554,13 @@ def measure_ring(corner, nets, cell_devices, band, vctrl, target, name, linearit
         checked = kick_linearity(larger, sensitivity["out"][1])
         log(f"{name}: kicks into {nets['out']}, {LINEARITY_SCALE} times the charge gives {checked[0]:.3f} times "
             f"the phase step, {checked[1] * 100:.2f}% rms apart per unit charge")
-    power = measure.average_power(time, tables[0]["i(vring)"], corner.vdd, rises[0], rises[-1])
-    columns = {net: tables[0][column] for net, column in zip(order, names)}
+    vreg = regulator_started(measure.mean(time, tables[0][names[-1]], rises[0], rises[-1]))
+    # The meters' branch currents are negative while the regulator delivers.
+    ring_current = -measure.mean(time, tables[0]["i(vring)"], rises[0], rises[-1])
+    load = ring_current - measure.mean(time, tables[0]["i(vbuffer)"], rises[0], rises[-1])
+    columns = {("vdd" if net == "supply" else net): tables[0][column] for net, column in zip(PLAIN_NETS, names)}
     voltages = bias_points(time, columns, rises, measured)
-    voltages.update({"vdd": corner.vdd, "vss": 0.0, "0": 0.0})
+    voltages.update({"vss": 0.0, "0": 0.0})
     spice.run(device_deck(corner, cell_devices, voltages, f"{name}_devices"), corner.folder, f"{name}_devices",
               timeout=TIMEOUT)
     frequency, found = spectra(read_raw(corner.folder / f"{name}_devices.raw"))
@@ -506,7 +573,7 @@ def measure_ring(corner, nets, cell_devices, band, vctrl, target, name, linearit
                 raise spice.SimulationError(f"{name}_devices.raw has no noise of {path}")
             noise[device, phase] = split(frequency, *found[path], OFFSETS, 1 / measured)
     white, flicker, parts = ring_phase_noise(sensitivity, noise, cell_devices)
-    return RingNoise(1 / measured, white, flicker, parts, power, checked)
+    return RingNoise(1 / measured, white, flicker, parts, ring_current * vreg, gain, load, vreg, checked)
 
 
 # PUMP, BIAS AND FILTER NOISE
@@ -556,6 +623,44 @@ def loop_sources(frequency, found, carrier, duty):
             flicker += device_flicker
         result[source] = duty * white + duty ** 2 * flicker
     return result
+
+
+# REGULATOR NOISE
+
+def regulator_deck(corner, loads, name):
+    """An operating point and a .noise of the regulator's output for each (current, switched capacitance) load."""
+    runs = []
+    for index, (current, capacitance) in enumerate(loads):
+        runs += [f"alterparam load = {current:.6e}", f"alterparam switched = {capacitance:.6e}", "reset", "op",
+                 f"print v(vreg) > {name}{index}_op.txt", "destroy all",
+                 f"noise v(vreg) vdd dec {VREG_POINTS} {VREG_START:g} {VREG_STOP:g} 1", "setplot noise1",
+                 f"write {name}{index}.raw", "destroy all"]
+    return Template((TEMPLATES / "vreg_noise.sp").read_text()).substitute(
+        preamble=corner.preamble("jitter, regulator noise"),
+        sources="\n".join(ring.source("en", "{vdd}")),
+        pgood_load=PGOOD_LOAD,
+        nodeset=nodeset(),
+        runs="\n".join(runs),
+    )
+
+
+def switched_capacitance(current, volts, frequency):
+    """The capacitance that draws current when charged to volts at frequency, as a ring's supply sees it."""
+    if not all(math.isfinite(value) and value > 0 for value in (current, volts, frequency)):
+        raise measure.MeasureError(f"a switched load needs a positive current, level and frequency, not {current!r}, "
+                                   f"{volts!r} and {frequency!r}")
+    return current / (volts * frequency)
+
+
+def supply_noise(raw, offsets=OFFSETS):
+    """(PSD in V^2/Hz at the offsets, {device: amplitude at each sweep point}) of a regulator noise summary."""
+    if "onoise_spectrum" not in raw:
+        raise spice.SimulationError("the regulator's noise summary has no onoise_spectrum")
+    frequency, found = spectra(raw)
+    density = density_at(frequency, raw["onoise_spectrum"], offsets)
+    if not np.all(density > 0):
+        raise measure.MeasureError("the regulator's output noise is zero somewhere in the band")
+    return density, frequency, {path: total for path, (total, _) in found.items()}
 
 
 # LOOP
@@ -620,21 +725,32 @@ def share_groups(locks, volts=SHARE_VOLTS):
     return groups
 
 
-def curves(lock, ring_noise, currents, parameters):
-    """{source: output phase density at OFFSETS} at one N, and the ring's own density."""
+def curves(lock, ring_noise, currents, supply, parameters):
+    """{source: output phase density at OFFSETS} at one N, and the ring's own density.
+
+    supply is the regulator's output noise in V^2/Hz at OFFSETS, which moves the ring's frequency by its supply gain
+    and reaches the output through the loop's high-pass as the ring's own noise does.
+    """
     carrier = lock.ratio * parameters["fref"]
     if not ring_noise.frequency > 0 or not carrier > 0:
         raise measure.MeasureError(f"the kicked ring ran at {ring_noise.frequency:g} Hz for a carrier of "
                                    f"{carrier:g} Hz")
     if missing := [source for source in ("pump", "bias", "filter") if source not in currents]:
         raise measure.MeasureError(f"no noise current of {', '.join(missing)}")
+    supply = np.asarray(supply, dtype=float)
+    if supply.shape != OFFSETS.shape or not np.all(np.isfinite(supply)) or np.any(supply < 0):
+        raise measure.MeasureError("the regulator's noise must be finite and not negative at every offset")
+    if not (math.isfinite(ring_noise.supply_gain) and ring_noise.supply_gain != 0):
+        raise measure.MeasureError(f"the ring's supply gain is {ring_noise.supply_gain!r} Hz/V")
     icp = parameters["icp"][lock.code]
     ring_share, current = transfers(OFFSETS, icp, lock.kvco, lock.ratio, parameters["r1"], parameters["c1"],
                                     parameters["c2"], parameters["fref"])
-    # The kicked ring ran within a few percent of N f_ref, so its phase noise is scaled to the carrier.
+    # The kicked ring ran within a few percent of N f_ref, so its phase noise is scaled to the carrier, and its
+    # supply gain with it.
     scale = (carrier / ring_noise.frequency) ** 2
     omega = (2 * math.pi * OFFSETS) ** 2
-    free = {"ring thermal": scale * ring_noise.white / omega, "ring flicker": scale * ring_noise.flicker / omega}
+    free = {"ring thermal": scale * ring_noise.white / omega, "ring flicker": scale * ring_noise.flicker / omega,
+            "regulator": scale * ring_noise.supply_gain ** 2 * supply / OFFSETS ** 2}
     output = {source: density * ring_share ** 2 for source, density in free.items()}
     for source in ("pump", "bias", "filter"):
         output[source] = currents[source] * current ** 2
@@ -684,24 +800,26 @@ def budget(corner, parameters, locks, log=print, workers=WORKERS):
         pending = [pool.submit(ring_group, index) for index in range(len(groups))]
         pump.result()
         rings = [future.result() for future in pending]
+    supplies = regulator_noise(corner, rings, "jitter_vreg", log=log)
 
     duty = parameters["pfd_reset"] * parameters["fref"]
     figures, details = {}, {}
-    for (band, vctrl, members), ring_noise in zip(groups, rings):
+    for (band, vctrl, members), ring_noise, supply in zip(groups, rings, supplies):
         for lock in members:
             carrier = lock.ratio * parameters["fref"]
             frequency, found = spectra(read_raw(corner.folder / f"jitter_pump{lock.ratio}.raw"))
             currents = loop_sources(frequency, found, carrier, duty)
-            output, free = curves(lock, ring_noise, currents, parameters)
+            output, free = curves(lock, ring_noise, currents, supply, parameters)
             variances = {source: integrate(OFFSETS, output[source]) for source in SOURCES}
             figures[lock.ratio] = jitter_seconds(sum(variances.values()), carrier) * 1e12
-            details[lock.ratio] = (lock, ring_noise, output, free, variances)
+            details[lock.ratio] = (lock, ring_noise, output, free, variances, supply)
             log(f"N = {lock.ratio}: band {band}, vctrl {lock.vctrl:.3f} V, kicked ring at "
                 f"{ring_noise.frequency / 1e9:.4f} GHz, jitter {figures[lock.ratio]:.2f} ps (estimate)")
 
     ratio = worst(figures)
-    lock, ring_noise, output, free, variances = details[ratio]
+    lock, ring_noise, output, free, variances, supply = details[ratio]
     total = sum(variances.values())
+    carrier = ratio * parameters["fref"]
     log(f"worst N = {ratio}: " + ", ".join(
         f"{source} {jitter_seconds(variances[source], ratio * parameters['fref']) * 1e12:.2f} ps "
         f"({variances[source] / total * 100:.1f}%)" for source in SOURCES))
@@ -717,7 +835,32 @@ def budget(corner, parameters, locks, log=print, workers=WORKERS):
         raise measure.MeasureError(f"{len(checked)} ring runs checked the kicks' linearity, where one should")
     slope, spread = checked[0]
     return {"jitter_rms_ps": figures[ratio], "ring_pn_1mhz_dbc": referred, "worst_ratio": ratio,
-            "figures": figures, "kick_slope": slope, "kick_linearity_pct": spread * 100}
+            "figures": figures, "kick_slope": slope, "kick_linearity_pct": spread * 100,
+            "jitter_vreg_ps": jitter_seconds(variances["regulator"], carrier) * 1e12,
+            "jitter_vreg_pct": variances["regulator"] / total * 100,
+            "kvreg_mhz_per_v": ring_noise.supply_gain * carrier / ring_noise.frequency / 1e6,
+            "vreg_noise_nv": math.sqrt(float(np.interp(math.log(PN_OFFSET), np.log(OFFSETS), supply))) * 1e9}
+
+
+def regulator_noise(corner, rings, name, log=print):
+    """The regulator's output noise in V^2/Hz at OFFSETS under each ring run's load, in the order of rings."""
+    loads = [(ring_noise.load, switched_capacitance(ring_noise.load, ring_noise.vreg, ring_noise.frequency))
+             for ring_noise in rings]
+    _, _, seconds = spice.run(regulator_deck(corner, loads, name), corner.folder, name, timeout=TIMEOUT)
+    densities = []
+    for index, (current, capacitance) in enumerate(loads):
+        level = regulator_started(fit.read_value(corner.folder / f"{name}{index}_op.txt", "v(vreg)"))
+        density, frequency, parts = supply_noise(read_raw(corner.folder / f"{name}{index}.raw"))
+        at = int(np.argmin(np.abs(np.log(frequency / PN_OFFSET))))
+        largest = sorted(parts, key=lambda path: -parts[path][at])[:3]
+        total = sum(parts[path][at] ** 2 for path in parts)
+        log(f"{name}{index}: {level:.4f} V with {current * 1e3:.3f} mA and {capacitance * 1e12:.2f} pF of ring load, "
+            f"{math.sqrt(np.interp(math.log(PN_OFFSET), np.log(OFFSETS), density)) * 1e9:.2f} nV/sqrt(Hz) at "
+            f"{PN_OFFSET / 1e6:g} MHz, largest there "
+            + ", ".join(f"{path} {parts[path][at] ** 2 / total * 100:.0f}%" for path in largest))
+        densities.append(density)
+    log(f"{name}: the regulator's noise runs took {seconds:.1f} s")
+    return densities
 
 
 def write_curves(path, output, free):

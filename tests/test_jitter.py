@@ -244,9 +244,12 @@ def resistor_behind_capacitor(frequency):
     return 4 * BOLTZMANN * KELVIN / LOOP["r1"] * product / (1 + product)
 
 
-def ring_at(frequency, white=1e3, flicker=None):
+QUIET_SUPPLY = np.zeros(jitter.OFFSETS.size)
+
+
+def ring_at(frequency, white=1e3, flicker=None, supply_gain=1e9):
     flicker = np.zeros(jitter.OFFSETS.size) if flicker is None else flicker
-    return jitter.RingNoise(frequency, white, flicker, {}, 1e-3)
+    return jitter.RingNoise(frequency, white, flicker, {}, 1e-3, supply_gain, 1e-3, 1.5)
 
 
 def test_ring_noise_reaches_the_output_through_the_squared_high_pass():
@@ -256,7 +259,7 @@ def test_ring_noise_reaches_the_output_through_the_squared_high_pass():
     unsquared.
     """
     flicker = 1e9 / jitter.OFFSETS
-    output, free = jitter.curves(LOCK, ring_at(1.2e9, flicker=flicker), QUIET, PARAMETERS)
+    output, free = jitter.curves(LOCK, ring_at(1.2e9, flicker=flicker), QUIET, QUIET_SUPPLY, PARAMETERS)
     omega = (2 * math.pi * jitter.OFFSETS) ** 2
     high_pass = np.abs(1 / (1 + closed_loop_gain(jitter.OFFSETS))) ** 2
     assert free == pytest.approx((1e3 + flicker) / omega, rel=1e-9, abs=0)
@@ -272,9 +275,9 @@ def test_a_ring_kicked_below_the_carrier_is_scaled_up_to_it():
     Tried in a copy of the repository: the carrier scale inverted failed this test, and so did (2 pi f)^2 written
     as f^2.
     """
-    _, free = jitter.curves(LOCK, ring_at(0.96e9), QUIET, PARAMETERS)
+    _, free = jitter.curves(LOCK, ring_at(0.96e9), QUIET, QUIET_SUPPLY, PARAMETERS)
     assert free == pytest.approx(1.5625 * 1e3 / (2 * math.pi * jitter.OFFSETS) ** 2, rel=1e-9, abs=0)
-    _, faster = jitter.curves(LOCK, ring_at(1.5e9), QUIET, PARAMETERS)
+    _, faster = jitter.curves(LOCK, ring_at(1.5e9), QUIET, QUIET_SUPPLY, PARAMETERS)
     assert faster == pytest.approx(0.64 * 1e3 / (2 * math.pi * jitter.OFFSETS) ** 2, rel=1e-9, abs=0)
 
 
@@ -286,7 +289,7 @@ def test_pump_noise_current_reaches_the_output_through_two_pi_n_over_icp_squared
     """
     currents = {source: np.full(jitter.OFFSETS.size, scale * 1e-24)
                 for scale, source in enumerate(("pump", "bias", "filter"), start=1)}
-    output, _ = jitter.curves(LOCK, ring_at(1.2e9, white=0.0), currents, PARAMETERS)
+    output, _ = jitter.curves(LOCK, ring_at(1.2e9, white=0.0), currents, QUIET_SUPPLY, PARAMETERS)
     gain = closed_loop_gain(jitter.OFFSETS)
     low_pass = (2 * math.pi * 24 / LOOP["icp"]) ** 2 * np.abs(gain / (1 + gain)) ** 2
     for scale, source in enumerate(("pump", "bias", "filter"), start=1):
@@ -319,13 +322,111 @@ def test_filter_share_of_a_known_resistor():
     found = {"xcp.xm1": (flat, 0 * flat), "xbias.xm1": (flat, 0 * flat),
              "xlpf.xr1.rbody": (np.sqrt(resistor_behind_capacitor(frequency)), 0 * flat)}
     currents = jitter.loop_sources(frequency, found, 1.2e9, 0.016)
-    output, _ = jitter.curves(LOCK, ring_at(1.2e9), currents, PARAMETERS)
+    output, _ = jitter.curves(LOCK, ring_at(1.2e9), currents, QUIET_SUPPLY, PARAMETERS)
     fine = np.geomspace(*jitter.BAND, 200001)
     gain = closed_loop_gain(fine)
     expected = np.trapezoid(resistor_behind_capacitor(fine) * (2 * math.pi * 24 / LOOP["icp"]) ** 2
                             * np.abs(gain / (1 + gain)) ** 2, fine)
     assert expected == pytest.approx(1.207e-4, rel=0.01, abs=0)
     assert jitter.integrate(jitter.OFFSETS, output["filter"]) == pytest.approx(expected, rel=0.02, abs=0)
+
+
+# REGULATOR
+# A white 5 nV/sqrt(Hz) on the vco's supply with 1 GHz/V of supply gain moves the ring by 25 Hz^2/Hz, so the free
+# ring's phase density is 25 / f^2 rad^2/Hz.
+
+WHITE_SUPPLY = np.full(jitter.OFFSETS.size, 25e-18)
+OPEN = dict(PARAMETERS, icp={0: 1e-15})
+
+
+def test_white_supply_noise_through_no_loop_gives_the_jitter_worked_by_hand():
+    """25 (1/10 kHz - 1/25 MHz) = 2.499e-3 rad^2 at 1.2 GHz is 6.630 ps, with a pump too weak to close the loop.
+
+    Tried in a copy of the repository: the offsets taken as angular frequency failed this test, and so did the
+    density left as an amplitude and the supply gain left unsquared.
+    """
+    output, _ = jitter.curves(LOCK, ring_at(1.2e9, white=0.0), QUIET, WHITE_SUPPLY, OPEN)
+    assert output["regulator"] == pytest.approx(25 / jitter.OFFSETS ** 2, rel=1e-6, abs=0)
+    variance = jitter.integrate(jitter.OFFSETS, output["regulator"])
+    assert jitter.jitter_seconds(variance, 1.2e9) == pytest.approx(6.630e-12, rel=2e-3, abs=0)
+
+
+def test_white_supply_noise_through_the_loop_is_high_passed_as_the_ring_is():
+    """The same supply noise through LOOP: 3.893e-5 rad^2, 0.828 ps, from the closed form on a fine grid."""
+    output, _ = jitter.curves(LOCK, ring_at(1.2e9, white=0.0), QUIET, WHITE_SUPPLY, PARAMETERS)
+    fine = np.geomspace(*jitter.BAND, 200001)
+    expected = np.trapezoid(25 / fine ** 2 * np.abs(1 / (1 + closed_loop_gain(fine))) ** 2, fine)
+    assert expected == pytest.approx(3.893e-5, rel=1e-3, abs=0)
+    variance = jitter.integrate(jitter.OFFSETS, output["regulator"])
+    assert variance == pytest.approx(expected, rel=0.01, abs=0)
+    assert jitter.jitter_seconds(variance, 1.2e9) == pytest.approx(0.828e-12, rel=0.01, abs=0)
+
+
+def test_supply_gain_of_a_ring_below_the_carrier_is_scaled_up_to_it():
+    output, _ = jitter.curves(LOCK, ring_at(0.96e9, white=0.0), QUIET, WHITE_SUPPLY, OPEN)
+    assert output["regulator"] == pytest.approx(1.5625 * 25 / jitter.OFFSETS ** 2, rel=1e-6, abs=0)
+
+
+def test_a_negative_supply_gain_costs_as_much_and_a_missing_one_fails():
+    output, _ = jitter.curves(LOCK, ring_at(1.2e9, white=0.0, supply_gain=-1e9), QUIET, WHITE_SUPPLY, OPEN)
+    assert output["regulator"] == pytest.approx(25 / jitter.OFFSETS ** 2, rel=1e-6, abs=0)
+    for gain in (0.0, float("nan")):
+        with pytest.raises(MeasureError):
+            jitter.curves(LOCK, ring_at(1.2e9, supply_gain=gain), QUIET, WHITE_SUPPLY, OPEN)
+
+
+@pytest.mark.parametrize("damage", ["nan", "negative", "short"])
+def test_a_damaged_supply_density_fails(damage):
+    supply = WHITE_SUPPLY.copy()
+    if damage == "nan":
+        supply[5] = float("nan")
+    elif damage == "negative":
+        supply[5] = -supply[5]
+    else:
+        supply = supply[:-1]
+    with pytest.raises(MeasureError):
+        jitter.curves(LOCK, ring_at(1.2e9), QUIET, supply, PARAMETERS)
+
+
+def stepped_ring(low, high, below, above, at=30e-9, stop=60e-9, steps=100):
+    """A sine at low Hz on a supply of below V, then from at on at high Hz on above V, its phase continuous."""
+    time = np.arange(0, stop, 1 / high / steps)
+    phase = 2 * math.pi * np.where(time < at, low * time, low * at + high * (time - at))
+    return time, VDD / 2 * (1 + np.sin(phase)), np.where(time < at, below, above)
+
+
+def test_supply_gain_of_a_known_step():
+    # 1.19 to 1.21 GHz for 1.49 to 1.51 V is 1 GHz/V
+    time, out, supply = stepped_ring(1.19e9, 1.21e9, 1.49, 1.51)
+    assert jitter.supply_gain(time, out, supply, VDD / 2, 30e-9) == pytest.approx(1e9, rel=1e-3, abs=0)
+
+
+def test_a_ring_that_slows_on_a_higher_supply_gives_a_negative_gain():
+    time, out, supply = stepped_ring(1.21e9, 1.19e9, 1.49, 1.51)
+    assert jitter.supply_gain(time, out, supply, VDD / 2, 30e-9) == pytest.approx(-1e9, rel=1e-3, abs=0)
+
+
+def test_a_supply_that_did_not_step_or_a_window_without_edges_fails():
+    time, out, supply = stepped_ring(1.19e9, 1.21e9, 1.5, 1.5002)
+    with pytest.raises(MeasureError):
+        jitter.supply_gain(time, out, supply, VDD / 2, 30e-9)
+    time, out, supply = stepped_ring(1.19e9, 1.21e9, 1.49, 1.51)
+    with pytest.raises(MeasureError):
+        jitter.supply_gain(time, out, supply, VDD / 2, 30e-9, settle=29e-9)
+
+
+def test_switched_capacitance_of_a_known_ring():
+    # 0.9 mA at 1.5 V and 1.2 GHz is 0.5 pF
+    assert jitter.switched_capacitance(0.9e-3, 1.5, 1.2e9) == pytest.approx(0.5e-12, rel=1e-9, abs=0)
+    with pytest.raises(MeasureError):
+        jitter.switched_capacitance(-0.9e-3, 1.5, 1.2e9)
+
+
+def test_a_regulator_in_its_zero_state_fails():
+    assert jitter.regulator_started(1.52) == 1.52
+    for level in (0.0, 0.35, 1.80, float("nan")):
+        with pytest.raises(MeasureError):
+            jitter.regulator_started(level)
 
 
 def test_ring_phase_noise_is_referred_to_1_2_ghz():
@@ -353,9 +454,9 @@ def test_a_damaged_ring_density_is_not_referred(damage):
 
 def test_a_ring_that_did_not_run_or_a_missing_current_fails():
     with pytest.raises(MeasureError):
-        jitter.curves(LOCK, ring_at(0.0), QUIET, PARAMETERS)
+        jitter.curves(LOCK, ring_at(0.0), QUIET, QUIET_SUPPLY, PARAMETERS)
     with pytest.raises(MeasureError):
-        jitter.curves(LOCK, ring_at(1.2e9), {"pump": QUIET["pump"], "bias": QUIET["bias"]}, PARAMETERS)
+        jitter.curves(LOCK, ring_at(1.2e9), {"pump": QUIET["pump"], "bias": QUIET["bias"]}, QUIET_SUPPLY, PARAMETERS)
 
 
 @pytest.mark.parametrize("frequency, amplitude", [([1e3, 1e6], [1e-12, -1e-12]), ([1e3, 1e6], [1e-12]),
@@ -419,6 +520,23 @@ def test_a_damaged_noise_summary_fails(name):
 def test_a_device_part_without_its_total_fails():
     with pytest.raises(spice.SimulationError):
         jitter.spectra(jitter.read_raw(CASES / "noise_summary_no_total.txt"))
+
+
+def test_regulator_noise_summary_gives_the_output_density():
+    density, frequency, parts = jitter.supply_noise(jitter.read_raw(CASES / "vreg_noise_good.txt"))
+    assert density == pytest.approx(np.full(jitter.OFFSETS.size, 25e-18), rel=1e-6, abs=0)
+    assert frequency == pytest.approx([1e3, 1e5, 1e7, 1e9], rel=1e-6, abs=0)
+    assert sorted(parts) == ["xvreg.xmpass", "xvreg.xrbg.rbody"]
+
+
+def test_a_garbled_regulator_noise_summary_fails():
+    with pytest.raises(spice.SimulationError):
+        jitter.read_raw(CASES / "vreg_noise_garbled.txt")
+
+
+def test_a_regulator_noise_summary_without_its_total_fails():
+    with pytest.raises(spice.SimulationError):
+        jitter.supply_noise(jitter.read_raw(CASES / "vreg_noise_no_total.txt"))
 
 
 def test_schematic_ring_nets_are_hierarchical():

@@ -1,14 +1,23 @@
 ${preamble}
-.param kick_scale=0
+.param kick_scale=0 supply_step=0 supply_at=1
 
-* SUPPLIES AND CONTROLS
+* SUPPLY AND REGULATOR
 vdd vdd 0 {vdd}
-vring vdd_ring 0 {vdd} $$ ring alone, for its power
+xvreg vdd 0 en vreg pgood vreg
+cw_vreg vreg 0 {wire_scale*20f}
+cpgood pgood 0 ${pgood_load}
+* Meters on the regulator's two loads. The ring's meter also makes the supply gain run's step: down by supply_step
+* from the operating point on and up by as much from supply_at.
+vring vdd_ring vreg pwl(0 {-supply_step} {supply_at} {-supply_step} {supply_at+2e-10} {supply_step})
+vbuffer vreg_buffer vreg 0
+${nodeset}
+
+* CONTROLS
 ${sources}
 
 * RING AND ITS LOADS
 xvco vdd_ring 0 vctrl band3 band2 band1 band0 ring vco
-xbuf vdd 0 ring ck ckout vcobuf
+xbuf vdd vreg_buffer 0 ring ck ckout vcobuf
 cck ck 0 ${divider_load}
 cckout ckout 0 ${gate_load}
 

@@ -1,4 +1,5 @@
 import math
+import os
 import resource
 import sys
 import time
@@ -15,6 +16,8 @@ RATIOS = range(16, 25)
 OUTAGE_MARGIN = 1.2
 OUTAGE_MIN = 2e-6
 OUTAGE_MAX = 2e-3
+# ngspice runs at a time in the fit and the budget, one thread each; LAHFWD_WORKERS=1 keeps a shared machine to one
+WORKERS = int(os.environ.get("LAHFWD_WORKERS", "2"))
 
 
 def log(text):
@@ -61,6 +64,7 @@ def measure_relock(found, ratio, period):
 def main():
     started = time.monotonic()
     corner = bench.Corner("model")
+    fit.WORKERS = WORKERS
     # The model and logic compile beside the block fit, which they do not depend on
     with ThreadPoolExecutor(max_workers=1) as pool:
         building = pool.submit(model.build, "model_cold", corner.folder, with_logic=True)
@@ -137,20 +141,25 @@ def main():
     if len(locks) == len(RATIOS):
         budgeted = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
-            found = jitter.budget(corner, parameters, locks, log=log)
+            found = jitter.budget(corner, parameters, locks, log=log, workers=WORKERS)
         except (spice.SimulationError, measure.MeasureError) as error:
             log(f"the jitter budget failed: {error}")
             return 1
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = usage.ru_utime + usage.ru_stime - budgeted[1].ru_utime - budgeted[1].ru_stime
-        log(f"jitter_rms_ps and ring_pn_1mhz_dbc are model estimates, not simulated random jitter, at worst N = "
-            f"{found['worst_ratio']}. The budget took {time.monotonic() - budgeted[0]:.0f} s, {cpu:.0f} CPU s.")
+        log(f"jitter_rms_ps, jitter_vreg_ps, jitter_vreg_pct and ring_pn_1mhz_dbc are model estimates, not simulated "
+            f"random jitter, at worst N = {found['worst_ratio']}. The budget took "
+            f"{time.monotonic() - budgeted[0]:.0f} s, {cpu:.0f} CPU s.")
         print(f"jitter_rms_ps = {found['jitter_rms_ps']:.4f}")
+        print(f"jitter_vreg_ps = {found['jitter_vreg_ps']:.4f}")
+        print(f"jitter_vreg_pct = {found['jitter_vreg_pct']:.3f}")
+        print(f"kvreg_mhz_per_v = {found['kvreg_mhz_per_v']:.2f}")
+        print(f"vreg_noise_nv = {found['vreg_noise_nv']:.4f}")
         print(f"ring_pn_1mhz_dbc = {found['ring_pn_1mhz_dbc']:.2f}")
         print(f"kick_linearity_pct = {found['kick_linearity_pct']:.3f}")
         print(f"kick_slope = {found['kick_slope']:.4f}")
     else:
-        log("jitter_rms_ps and ring_pn_1mhz_dbc are withheld: the budget needs a lock at every N")
+        log("jitter_rms_ps, jitter_vreg_ps and ring_pn_1mhz_dbc are withheld: the budget needs a lock at every N")
     log(f"model bench took {time.monotonic() - started:.0f} s")
     return 0
 
