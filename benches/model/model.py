@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from lahfwd import bench, fit, jitter, loopgain, measure, model, spice  # noqa: E402
+from lahfwd import bench, fit, jitter, loopgain, measure, model, spice, startup  # noqa: E402
 
 RATIOS = range(16, 25)
 # An outage long enough for leakage to take an unheld vctrl from mid-rail to a rail, within a bound on run time.
@@ -77,6 +77,15 @@ def main():
         model.write_parameters(parameters_path, parameters)
         log(f"fit took {time.monotonic() - started:.0f} s")
 
+        # REGULATOR START-UP
+        # BIAS waits for pgood, so the cold start takes its delay from the regulator's own start-up with the ring's
+        # load.
+        try:
+            pgood = startup.pgood_time(corner, log=log)
+        except (spice.SimulationError, measure.MeasureError) as error:
+            log(f"the regulator's start-up failed: {error}")
+            return 1
+
         try:
             executable = building.result()
         except model.ModelError as error:
@@ -122,6 +131,7 @@ def main():
         else:
             relocked = False
 
+    print(f"pgood_us = {pgood * 1e6:.4f}")
     print(f"cold_start_failures = {failures}")
     print(f"search_fmax_ghz = {max(search) / 1e9:.4f}")
     print(f"fit_mismatch_pct = {abs(parameters['pump_mismatch']) * 100:.4f}")
