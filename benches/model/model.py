@@ -94,16 +94,18 @@ def main():
     outage_s = outage(parameters)
     outage_cycles = max(1, round(outage_s * parameters["fref"]))
 
-    failures, crossovers, margins, search, locks, relocks = 0, [], [], [], [], {}
+    failures, crossovers, margins, search, biases, locks, relocks = 0, [], [], [], [], [], {}
     complete, relocked = True, True
     period = 1.0 / parameters["fref"]
     for ratio in RATIOS:
         try:
-            found = model.cold_start(parameters_path, ratio, corner.folder, executable, outage_cycles)
+            found = model.cold_start(parameters_path, ratio, corner.folder, executable, outage_cycles,
+                                     pgood_delay=pgood)
         except model.ModelError as error:
             log(str(error))
             return 1
         search.append(found["search_max_hz"])
+        biases.append(found["bias_s"])
         if not found["cold_lock"]:
             failures += 1
             complete = relocked = False
@@ -121,7 +123,8 @@ def main():
             margins.append(margin)
             vctrl, kvco = loopgain.lock_point(parameters["ring"][band], ratio * parameters["fref"])
             locks.append(jitter.Lock(ratio, band, code, vctrl, kvco))
-            log(f"N = {ratio}: locked after {found['cold_cycles']:.0f} cycles, band {band}, code {code}, "
+            log(f"N = {ratio}: locked after {found['cold_cycles']:.0f} cycles, {found['bias_s'] * 1e6:.2f} us in BIAS, "
+                f"band {band}, code {code}, "
                 f"dcount {found['dcount']:.0f}, crossover {crossover / 1e6:.3f} MHz, margin {margin:.1f} deg; "
                 f"{outage_s * 1e6:.1f} us outage, vctrl {found['outage_vctrl_v']:.3f} V at its end")
 
@@ -132,6 +135,7 @@ def main():
             relocked = False
 
     print(f"pgood_us = {pgood * 1e6:.4f}")
+    print(f"bias_us = {max(biases) * 1e6:.4f}")
     print(f"cold_start_failures = {failures}")
     print(f"search_fmax_ghz = {max(search) / 1e9:.4f}")
     print(f"fit_mismatch_pct = {abs(parameters['pump_mismatch']) * 100:.4f}")
