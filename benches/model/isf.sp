@@ -4,7 +4,6 @@ ${preamble}
 * SUPPLY AND REGULATOR
 vdd vdd 0 {vdd}
 xvreg vdd 0 en vreg pgood vreg
-cw_vreg vreg 0 {wire_scale*20f}
 cpgood pgood 0 ${pgood_load}
 * Meters on the regulator's two loads. The ring's meter also makes the supply gain run's step: down by supply_step
 * from the operating point on and up by as much from supply_at.

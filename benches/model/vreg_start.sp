@@ -7,13 +7,12 @@ ven en_drive 0 pwl(0 0 ${enable_at} 0 ${enable_end} {vdd})
 ren en_drive en 1k
 
 * REGULATOR AND ITS LOAD
-* The ring and vcobuf's first stage draw their mean current at the regulator's level and switch their capacitance.
-* Below the level their current falls as the square of the supply, as a ring's C V f does with f about in
-* proportion to V, so the load lets go of vreg while the regulator is off and during its ramp.
+* The resistor draws the mean current of the ring and vcobuf's first stage at the regulator's level and less while
+* vreg rises, as the ring does, and the capacitor is the capacitance that they switch. A current source would pull
+* vreg below ground while the regulator is off.
 xvreg vdd 0 en vreg pgood vreg
-cw_vreg vreg 0 {wire_scale*20f}
 cpgood pgood 0 ${pgood_load}
-bload vreg 0 i=${load}*pow(min(max(v(vreg)/${level}, 0), 1.2), 2)
+rload vreg 0 ${ohms}
 cload vreg 0 ${switched}
 ${nodeset}
 
