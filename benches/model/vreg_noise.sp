@@ -10,6 +10,7 @@ ${sources}
 * The ring and vcobuf's first stage load the output as they draw: their mean current and the capacitance that they
 * switch, and no resistor, which would shunt the regulator's output impedance.
 xvreg vdd 0 en vreg pgood vreg
+cw_vreg vreg 0 {wire_scale*20f} $$ regulator to ring and buffer, as cells/lahfwd.spice wires it
 iload vreg 0 {load}
 cload vreg 0 {switched}
 cpgood pgood 0 ${pgood_load}

@@ -1,4 +1,6 @@
 ${preamble}
+* KLU, as in the ring's transients
+.option klu
 
 * SUPPLY AND ENABLE
 * The supply is up from t = 0, and en rises from the logic's side through 1 kOhm with a 1 ns edge.
@@ -11,6 +13,7 @@ ren en_drive en 1k
 * vreg rises, as the ring does, and the capacitor is the capacitance that they switch. A current source would pull
 * vreg below ground while the regulator is off.
 xvreg vdd 0 en vreg pgood vreg
+cw_vreg vreg 0 {wire_scale*20f} $$ regulator to ring and buffer, as cells/lahfwd.spice wires it
 cpgood pgood 0 ${pgood_load}
 rload vreg 0 ${ohms}
 cload vreg 0 ${switched}
