@@ -1,5 +1,6 @@
 import math
 import re
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from string import Template
@@ -56,9 +57,9 @@ VREG_STARTED = 0.05            # a level further than this share from the design
 VREG_NODESET = {}              # {node: volts} that cells/vreg.spice names for an operating point in its zero state
 PGOOD_LOAD = "2f"              # the logic's synchroniser input
 SUPPLY_STEP = 0.01             # V either way of the vco's supply for d f / d vreg
-SUPPLY_SETTLE = 4e-9           # from the start and from the step to each reading window
-SUPPLY_CYCLES = 12             # periods in each reading window
+SUPPLY_CYCLES = 10             # periods in each reading window
 SUPPLY_STEPS = 50              # time steps a period in the supply run, enough for frequency
+STEP_RUNS = threading.Lock()
 VREG_POINTS = 10               # a decade
 VREG_START = 1e3
 VREG_STOP = 100e6
@@ -180,9 +181,9 @@ def nodeset():
     return "\n".join(f".nodeset v(xvreg.{node})={volts:.6g}" for node, volts in VREG_NODESET.items())
 
 
-def ring_deck(corner, nets, band, vctrl, period, kicks, stops, name, supply=None):
+def ring_deck(corner, nets, band, vctrl, period, kicks, stops, name):
     """One session of the ring on the regulator with its loads and kick sources, a transient for each
-    {kick scale: stop time}, and where supply is a stop time, a supply gain run after them."""
+    {kick scale: stop time}."""
     sources = ring.source("vctrl", f"{vctrl:.6f}") + ring.source("en", "{vdd}")
     for bit, level in ring.bits("band", band, 4).items():
         sources += ring.source(bit, f"{level * corner.vdd:.6g}")
@@ -195,12 +196,6 @@ def ring_deck(corner, nets, band, vctrl, period, kicks, stops, name, supply=None
         saved = every if scale == 0 else f"v({nets['out']})"
         runs += [f"alterparam kick_scale = {scale}", "reset", f"save {saved}",
                  f"tran {step:.6g} {stop:.6e} 0 {step:.6g}", f"wrdata {name}_{scale}.txt {saved}", "destroy all"]
-    if supply is not None:
-        saved = f"v({nets['out']}) v({nets['supply']})"
-        step = period / SUPPLY_STEPS
-        runs += ["alterparam kick_scale = 0", f"alterparam supply_step = {SUPPLY_STEP:g}",
-                 f"alterparam supply_at = {supply / 2:.6e}", "reset", f"save {saved}",
-                 f"tran {step:.6g} {supply:.6e} 0 {step:.6g}", f"wrdata {name}_supply.txt {saved}", "destroy all"]
     return Template((TEMPLATES / "isf.sp").read_text()).substitute(
         preamble=corner.preamble("jitter, ring kicks"),
         pgood_load=PGOOD_LOAD,
@@ -212,6 +207,16 @@ def ring_deck(corner, nets, band, vctrl, period, kicks, stops, name, supply=None
         hold=nets["hold"],
         runs="\n".join(runs),
     )
+
+
+def supply_gain(corner, band, vctrl, target, name):
+    """(d f / d vreg in Hz/V, CPU s) of the ring at a band and vctrl, from a step of its own supply either way."""
+    stop = 3 * (ring.SUPPLY_SETTLE + (SUPPLY_CYCLES + 2) / target)
+    # The ring module's step runs write a fixed file name, so two groups must not run one at once.
+    with STEP_RUNS:
+        below, above, seconds = ring.supply_frequencies(corner, band, vctrl / corner.vdd, stop,
+                                                        1 / target / SUPPLY_STEPS, SUPPLY_STEP, name, rail="vreg")
+    return (above - below) / (2 * SUPPLY_STEP), seconds
 
 
 def all_crossings(time, value, level):
@@ -485,26 +490,6 @@ def kick_linearity(larger, single, scale=LINEARITY_SCALE):
     return slope * scale, spread
 
 
-def supply_gain(time, out, supply, level, at, settle=SUPPLY_SETTLE):
-    """d f / d v (Hz/V) of the ring from its mean frequency and mean supply before and after a step at at.
-
-    Each level is read from settle after the start or the step to the next of them, over whole periods.
-    """
-    found = []
-    for begin, end in ((settle, at), (at + settle, time[-1])):
-        rises = measure.crossings(time, out, level, "rise")
-        rises = rises[(rises >= begin) & (rises <= end)]
-        if rises.size < 3:
-            raise measure.MeasureError(f"the supply gain run gave {rises.size} rising edges between {begin:.4g} and "
-                                       f"{end:.4g} s")
-        found.append((1 / np.mean(measure.periods(rises)), measure.mean(time, supply, rises[0], rises[-1])))
-    (low_hertz, low_volts), (high_hertz, high_volts) = found
-    if not abs(high_volts - low_volts) > 1e-3:
-        raise measure.MeasureError(f"the supply moved by {(high_volts - low_volts) * 1e3:.3f} mV at the step, too "
-                                   "little to read a gain")
-    return (high_hertz - low_hertz) / (high_volts - low_volts)
-
-
 def regulator_started(level, design=VREG_LEVEL, share=VREG_STARTED):
     if not math.isfinite(level) or abs(level / design - 1) > share:
         raise measure.MeasureError(f"the regulator gives {level:.4f} V against its {design:.2f} V design, so its "
@@ -515,23 +500,19 @@ def regulator_started(level, design=VREG_LEVEL, share=VREG_STARTED):
 def measure_ring(corner, nets, cell_devices, band, vctrl, target, name, linearity=False, log=print):
     """RingNoise of the ring at a band and vctrl, from kicks and .noise at the run's bias points."""
     # The kicks are timed from a short plain run, because 1% of period error from the fitted table drifts a set's
-    # phases by a fifth of a cycle, and kicks of one set then land on the same phase. The supply gain run follows in
-    # the same session.
+    # phases by a fifth of a cycle, and kicks of one set then land on the same phase.
     level = corner.vdd / 2
-    supply_stop = 2 * (SUPPLY_SETTLE + SUPPLY_CYCLES / target)
     names = [f"v({nets[net]})" for net in PLAIN_NETS]
-    _, _, seconds = spice.run(ring_deck(corner, nets, band, vctrl, 1 / target, [], {0: PERIOD_RUN / target},
-                                        f"{name}_period", supply=supply_stop),
-                              corner.folder, f"{name}_period", timeout=TIMEOUT)
+    spice.run(ring_deck(corner, nets, band, vctrl, 1 / target, [], {0: PERIOD_RUN / target}, f"{name}_period"),
+              corner.folder, f"{name}_period", timeout=TIMEOUT)
     plain = spice.read_table(corner.folder / f"{name}_period_0.txt", [*names, *METERS])
     period, _ = mean_period(plain["time"], plain[names[0]], level, START_PERIODS / 2 / target)
     if abs(period * target - 1) > 0.05:
         raise measure.MeasureError(f"{name}: the ring runs at {1 / period / 1e9:.4f} GHz, not near "
                                    f"{target / 1e9:.4f} GHz")
-    stepped = spice.read_table(corner.folder / f"{name}_period_supply.txt", [names[0], names[-1]])
-    gain = supply_gain(stepped["time"], stepped[names[0]], stepped[names[-1]], level, supply_stop / 2)
-    log(f"{name}: d f / d vreg {gain / 1e6:.1f} MHz/V at {1 / period / 1e9:.4f} GHz, the period and supply runs "
-        f"took {seconds:.1f} s")
+    gain, seconds = supply_gain(corner, band, vctrl, 1 / period, f"{name}_supply")
+    log(f"{name}: d f / d vreg {gain / 1e6:.1f} MHz/V at {1 / period / 1e9:.4f} GHz from a {SUPPLY_STEP * 1e3:.0f} mV "
+        f"step either way, {seconds:.1f} CPU s")
 
     kicks, stop = kick_plan(period)
     stops = {0: stop, 1: stop}
@@ -642,14 +623,6 @@ def regulator_deck(corner, loads, name):
         nodeset=nodeset(),
         runs="\n".join(runs),
     )
-
-
-def switched_capacitance(current, volts, frequency):
-    """The capacitance that draws current when charged to volts at frequency, as a ring's supply sees it."""
-    if not all(math.isfinite(value) and value > 0 for value in (current, volts, frequency)):
-        raise measure.MeasureError(f"a switched load needs a positive current, level and frequency, not {current!r}, "
-                                   f"{volts!r} and {frequency!r}")
-    return current / (volts * frequency)
 
 
 def supply_noise(raw, offsets=OFFSETS):
@@ -844,7 +817,7 @@ def budget(corner, parameters, locks, log=print, workers=WORKERS):
 
 def regulator_noise(corner, rings, name, log=print):
     """The regulator's output noise in V^2/Hz at OFFSETS under each ring run's load, in the order of rings."""
-    loads = [(ring_noise.load, switched_capacitance(ring_noise.load, ring_noise.vreg, ring_noise.frequency))
+    loads = [(ring_noise.load, ring.switched_capacitance(ring_noise.load, ring_noise.vreg, ring_noise.frequency))
              for ring_noise in rings]
     _, _, seconds = spice.run(regulator_deck(corner, loads, name), corner.folder, name, timeout=TIMEOUT)
     densities = []

@@ -3,7 +3,7 @@ from string import Template
 
 import numpy as np
 
-from lahfwd import jitter, measure, spice
+from lahfwd import jitter, measure, ring, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "benches/model/vreg_start.sp"
@@ -57,7 +57,7 @@ def load(corner, name, log=print):
     frequency = 1 / np.mean(measure.periods(rises))
     level = jitter.regulator_started(measure.mean(table["time"], table[names[-1]], rises[0], rises[-1]))
     current = -sum(measure.mean(table["time"], table[meter], rises[0], rises[-1]) for meter in jitter.METERS)
-    capacitance = jitter.switched_capacitance(current, level, frequency)
+    capacitance = ring.switched_capacitance(current, level, frequency)
     log(f"{name}: band {SEARCH_START} at {PRESET:.2f} VDD runs at {frequency / 1e9:.4f} GHz and draws "
         f"{current * 1e3:.3f} mA from {level:.4f} V, {capacitance * 1e12:.2f} pF switched")
     return current, capacitance, level

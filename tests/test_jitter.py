@@ -388,40 +388,6 @@ def test_a_damaged_supply_density_fails(damage):
         jitter.curves(LOCK, ring_at(1.2e9), QUIET, supply, PARAMETERS)
 
 
-def stepped_ring(low, high, below, above, at=30e-9, stop=60e-9, steps=100):
-    """A sine at low Hz on a supply of below V, then from at on at high Hz on above V, its phase continuous."""
-    time = np.arange(0, stop, 1 / high / steps)
-    phase = 2 * math.pi * np.where(time < at, low * time, low * at + high * (time - at))
-    return time, VDD / 2 * (1 + np.sin(phase)), np.where(time < at, below, above)
-
-
-def test_supply_gain_of_a_known_step():
-    # 1.19 to 1.21 GHz for 1.49 to 1.51 V is 1 GHz/V
-    time, out, supply = stepped_ring(1.19e9, 1.21e9, 1.49, 1.51)
-    assert jitter.supply_gain(time, out, supply, VDD / 2, 30e-9) == pytest.approx(1e9, rel=1e-3, abs=0)
-
-
-def test_a_ring_that_slows_on_a_higher_supply_gives_a_negative_gain():
-    time, out, supply = stepped_ring(1.21e9, 1.19e9, 1.49, 1.51)
-    assert jitter.supply_gain(time, out, supply, VDD / 2, 30e-9) == pytest.approx(-1e9, rel=1e-3, abs=0)
-
-
-def test_a_supply_that_did_not_step_or_a_window_without_edges_fails():
-    time, out, supply = stepped_ring(1.19e9, 1.21e9, 1.5, 1.5002)
-    with pytest.raises(MeasureError):
-        jitter.supply_gain(time, out, supply, VDD / 2, 30e-9)
-    time, out, supply = stepped_ring(1.19e9, 1.21e9, 1.49, 1.51)
-    with pytest.raises(MeasureError):
-        jitter.supply_gain(time, out, supply, VDD / 2, 30e-9, settle=29e-9)
-
-
-def test_switched_capacitance_of_a_known_ring():
-    # 0.9 mA at 1.5 V and 1.2 GHz is 0.5 pF
-    assert jitter.switched_capacitance(0.9e-3, 1.5, 1.2e9) == pytest.approx(0.5e-12, rel=1e-9, abs=0)
-    with pytest.raises(MeasureError):
-        jitter.switched_capacitance(-0.9e-3, 1.5, 1.2e9)
-
-
 def test_a_regulator_in_its_zero_state_fails():
     assert jitter.regulator_started(1.52) == 1.52
     for level in (0.0, 0.35, 1.80, float("nan")):

@@ -2,16 +2,15 @@ ${preamble}
 * KLU runs the transient about 15% faster than the default solver, with the same edges to 0.01 fs. The .noise
 * decks keep the default solver, since KLU breaks .noise.
 .option klu
-.param kick_scale=0 supply_step=0 supply_at=1
+.param kick_scale=0
 
 * SUPPLY AND REGULATOR
 vdd vdd 0 {vdd}
 xvreg vdd 0 en vreg pgood vreg
 cw_vreg vreg 0 {wire_scale*20f} $$ regulator to ring and buffer, as cells/lahfwd.spice wires it
 cpgood pgood 0 ${pgood_load}
-* Meters on the regulator's two loads. The ring's meter also makes the supply gain run's step: down by supply_step
-* from the operating point on and up by as much from supply_at.
-vring vdd_ring vreg pwl(0 {-supply_step} {supply_at} {-supply_step} {supply_at+2e-10} {supply_step})
+* Meters on the regulator's two loads
+vring vdd_ring vreg 0
 vbuffer vreg_buffer vreg 0
 ${nodeset}
 

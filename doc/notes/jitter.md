@@ -8,14 +8,18 @@ The random jitter figure is an estimate built in Python (`lahfwd/jitter.py`) fro
 | ring_pn_1mhz_dbc | the free-running ring's phase noise at 1 MHz offset at the worst N, referred to 1.2 GHz by 20 log(1.2 GHz / N f_ref) |
 | kick_linearity_pct | rms difference per unit charge between the output's steps at 2 fC and at 1 fC, in percent of the 1 fC steps' rms, at the highest N (no row) |
 | kick_slope | least-squares ratio of the output's steps at 2 fC to those at 1 fC, 2 for a linear ring (no row) |
+| jitter_vreg_ps | the regulator's own rms jitter at the worst N, its part of jitter_rms_ps (no row) |
+| jitter_vreg_pct | the regulator's share of the output's phase variance at the worst N, in percent (no row) |
+| kvreg_mhz_per_v | the ring's supply gain d f / d vreg at the worst N, referred to N f_ref (no row) |
+| vreg_noise_nv | the regulator's output noise at 1 MHz under the worst N's ring load, in nV/sqrt(Hz) (no row) |
 
-Each source's share (ring thermal, ring flicker, pump, bias, filter), the ring's power and its phase noise at 1 MHz by device go to stderr, and the phase noise curves by source at the worst N go to `phase_noise.csv` in the run folder, from which `doc/figures/phase_noise.py` draws the plot.
+Each source's share (ring thermal, ring flicker, regulator, pump, bias, filter), the ring's power and its phase noise at 1 MHz by device go to stderr, and the phase noise curves by source at the worst N go to `phase_noise.csv` in the run folder, from which `doc/figures/phase_noise.py` draws the plot.
 
 ## Ring
 
 ### Impulse sensitivity
 
-The ring runs with its buffer and the buffer's loads as in the ring bench, vctrl and the band bits from sources through 1 kOhm, at the band that the logic chose and at the vctrl where the fitted table gives N x 50 MHz. A short plain run (10 periods) times the kicks. One ngspice session then makes the same transient twice, once without kicks and once with them, at 200 time steps a period under trap. The run without kicks keeps the kick sources at zero amplitude, so both runs share every breakpoint.
+The ring runs on the regulator as the IP wires it: cells/vreg.spice from vdd with en high, its output (with the IP's 20 fF of wire load on vreg) feeding the vco's supply port through a 0 V meter and vcobuf's vreg port through another, and vcobuf's later stages and loads on vdd as in the ring bench. vctrl and the band bits come from sources through 1 kOhm, at the band that the logic chose and at the vctrl where the fitted table gives N x 50 MHz. A short plain run (10 periods) times the kicks. One ngspice session then makes the same transient twice, once without kicks and once with them, at 200 time steps a period under trap. The run without kicks keeps the kick sources at zero amplitude, so both runs share every breakpoint.
 
 The kicks are 10 ps current pulses with 1 ps edges, in four sets:
 
@@ -40,7 +44,7 @@ The three stages are drawn and loaded alike, so the other two stages have the sa
 
 ### Device noise
 
-The plain run's terminal voltages of xs3 (in, out, up, down, vctrl, pbias) are sampled at 32 evenly spread phases of its last whole cycle. A .noise deck holds every device of the stage (xmps, xmp, xmn, xmnc, xmna) at each of those points, and the bias branch (xmbp, xmbc, xmba) at the cycle's mean, each terminal on its own source. H sources, which are noiseless, add all drain currents into one output, and ngspice's noise summary keeps each device apart, with its 1/f part separate. Sizes come from `cells/vco.spice` and only the bias points from the transient, so the same deck serves the extracted ring. For each device and phase:
+The plain run's terminal voltages of xs3 (in, out, up, down, vctrl, pbias, and the vco's supply after its meter, which ripples with the ring's current) are sampled at 32 evenly spread phases of its last whole cycle. A .noise deck holds every device of the stage (xmps, xmp, xmn, xmnc, xmna) at each of those points, and the bias branch (xmbp, xmbc, xmba) at the cycle's mean, each terminal on its own source. H sources, which are noiseless, add all drain currents into one output, and ngspice's noise summary keeps each device apart, with its 1/f part separate. Sizes come from `cells/vco.spice` and only the bias points from the transient, so the same deck serves the extracted ring. For each device and phase:
 
 - flicker S_f(x, f) is the 1/f part at the offset f,
 - white S_w(x) is the total less the 1/f part, both as power, at the carrier.
@@ -70,11 +74,27 @@ The pump's and bias's white noise is read at the carrier, but the filter's densi
 
 The bias noise comes out close to zero at vctrl, because a change in the unit current moves the up and down currents together, and with both on they cancel.
 
+## Regulator
+
+The regulator's output noise moves the ring's frequency through the ring's supply gain, and the loop high-passes it as it does the ring's own noise. It is budgeted as a source of its own from three readings at each ring group:
+
+- The supply gain K = d f / d vreg comes from `lahfwd.ring.supply_frequencies` with rail "vreg": the ring on the regulator at the group's band and vctrl, with the 0 V source between the regulator's output and the vco's supply port stepped 10 mV down and then 10 mV up, each level read over 10 periods from 3 ns after its step, at 50 time steps a period. The ring module's step runs write a fixed file name, so the groups take turns at it.
+- The load is what the ring and vcobuf's first stage draw from the regulator in the group's plain kicked run, read from their 0 V meters: the mean current I and the capacitance that they switch, C = I / (V_reg f_ring).
+- The noise comes from a .noise deck of cells/vreg.spice from vdd, with en high through 1 kOhm, the IP's 20 fF of wire load on vreg, a current source of I and a capacitor of C. A resistor at the mean current would shunt the regulator's output impedance, which the ring does not do. The deck keeps the default solver, because KLU breaks .noise. Each group's analysis follows an .op, whose vreg must lie within 5% of the 1.50 V design, or the bench fails, since a level that far off means the bandgap's zero state.
+
+The free ring's phase density from the regulator is then
+
+    S_phi,vreg(f) = (N f_ref / f_ring)^2 K^2 S_v(f) / f^2
+
+with S_v the output noise in V^2/Hz at the offset f and f_ring the kicked run's frequency, and it reaches the output through |1 / (1 + G)|^2. The regulator's device with the largest share of S_v at 1 MHz goes to stderr with the load.
+
+The formula is held by two known-answer tests in tests/test_jitter.py. A white 5 nV/sqrt(Hz) with K = 1 GHz/V at 1.2 GHz gives 25 / f^2 rad^2/Hz, which integrates from 10 kHz to 25 MHz to 2.499e-3 rad^2, or 6.630 ps, with a pump too weak to close the loop, and the budget must give that within 0.2%. Through the test loop (29.2 uA, 0.8 GHz/V, N = 24, 9 kOhm, 47 pF, 2.2 pF) the closed form on a fine grid gives 3.893e-5 rad^2 (0.828 ps), which the budget must give within 1%. In a copy of the repository the first test failed with the offsets taken as angular frequency, with the density left as an amplitude and with K left unsquared. A garbled noise summary, one without its onoise_spectrum, a damaged density and a supply gain of zero or nan must each fail.
+
 ## Loop
 
 With G(f) the open-loop gain of `lahfwd.loopgain.open_loop` (the fitted Icp of the chosen code, the band table's slope at the lock point, the fitted R1, C1, C2 and the detector's half-period delay):
 
-    S_out(f) = S_phi,ring(f) |1 / (1 + G)|^2 + S_i(f) (2 pi N / Icp)^2 |G / (1 + G)|^2
+    S_out(f) = [S_phi,ring(f) + S_phi,vreg(f)] |1 / (1 + G)|^2 + S_i(f) (2 pi N / Icp)^2 |G / (1 + G)|^2
     jitter = sqrt( integral of S_out from 10 kHz to 25 MHz ) / (2 pi N f_ref)
 
 The integral is a trapezoid sum over 400 log-spaced offsets. The ring is suppressed by the loop only at first order below the crossover, which is why it dominates. N that lock in the same band within 3 mV of vctrl would share the ring runs, but no two N came that close in any run below, so each N had runs of its own.
