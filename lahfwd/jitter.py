@@ -31,7 +31,6 @@ KICK_CHARGE = {"out": 1e-15, "up": 1e-15, "down": 1e-15, "pbias": 5e-15}
 KICK_WIDTH = 10e-12
 KICK_EDGE = 1e-12
 START_PERIODS = 4
-PERIOD_RUN = 10                # periods of the plain run that times the kicks
 TAIL_PERIODS = 2.5
 SLOW_TAIL_PERIODS = 9
 SETTLE_PERIODS = 0.75
@@ -57,7 +56,7 @@ VREG_STARTED = 0.05            # a level further than this share from the design
 VREG_NODESET = {}              # {node: volts} that cells/vreg.spice names for an operating point in its zero state
 PGOOD_LOAD = "2f"              # the logic's synchroniser input
 SUPPLY_STEP = 0.01             # V either way of the vco's supply for d f / d vreg
-SUPPLY_CYCLES = 10             # periods in each reading window
+SUPPLY_CYCLES = 5              # periods in each reading window, as in the ring bench
 SUPPLY_STEPS = 50              # time steps a period in the supply run, enough for frequency
 STEP_RUNS = threading.Lock()
 VREG_POINTS = 10               # a decade
@@ -210,13 +209,14 @@ def ring_deck(corner, nets, band, vctrl, period, kicks, stops, name):
 
 
 def supply_gain(corner, band, vctrl, target, name):
-    """(d f / d vreg in Hz/V, CPU s) of the ring at a band and vctrl, from a step of its own supply either way."""
+    """(d f / d vreg in Hz/V, the ring's frequency at vreg in Hz, CPU s) at a band and vctrl, from a step of the ring's
+    own supply either way; the frequency is the mean of the two, which is the frequency at vreg to second order."""
     stop = 3 * (ring.SUPPLY_SETTLE + (SUPPLY_CYCLES + 2) / target)
     # The ring module's step runs write a fixed file name, so two groups must not run one at once.
     with STEP_RUNS:
         below, above, seconds = ring.supply_frequencies(corner, band, vctrl / corner.vdd, stop,
                                                         1 / target / SUPPLY_STEPS, SUPPLY_STEP, name, rail="vreg")
-    return (above - below) / (2 * SUPPLY_STEP), seconds
+    return (above - below) / (2 * SUPPLY_STEP), (above + below) / 2, seconds
 
 
 def all_crossings(time, value, level):
@@ -499,19 +499,16 @@ def regulator_started(level, design=VREG_LEVEL, share=VREG_STARTED):
 
 def measure_ring(corner, nets, cell_devices, band, vctrl, target, name, linearity=False, log=print):
     """RingNoise of the ring at a band and vctrl, from kicks and .noise at the run's bias points."""
-    # The kicks are timed from a short plain run, because 1% of period error from the fitted table drifts a set's
+    # The kicks are timed from the supply gain's run, because 1% of period error from the fitted table drifts a set's
     # phases by a fifth of a cycle, and kicks of one set then land on the same phase.
     level = corner.vdd / 2
     names = [f"v({nets[net]})" for net in PLAIN_NETS]
-    spice.run(ring_deck(corner, nets, band, vctrl, 1 / target, [], {0: PERIOD_RUN / target}, f"{name}_period"),
-              corner.folder, f"{name}_period", timeout=TIMEOUT)
-    plain = spice.read_table(corner.folder / f"{name}_period_0.txt", [*names, *METERS])
-    period, _ = mean_period(plain["time"], plain[names[0]], level, START_PERIODS / 2 / target)
-    if abs(period * target - 1) > 0.05:
-        raise measure.MeasureError(f"{name}: the ring runs at {1 / period / 1e9:.4f} GHz, not near "
+    gain, frequency, seconds = supply_gain(corner, band, vctrl, target, f"{name}_supply")
+    if abs(frequency / target - 1) > 0.05:
+        raise measure.MeasureError(f"{name}: the ring runs at {frequency / 1e9:.4f} GHz, not near "
                                    f"{target / 1e9:.4f} GHz")
-    gain, seconds = supply_gain(corner, band, vctrl, 1 / period, f"{name}_supply")
-    log(f"{name}: d f / d vreg {gain / 1e6:.1f} MHz/V at {1 / period / 1e9:.4f} GHz from a {SUPPLY_STEP * 1e3:.0f} mV "
+    period = 1 / frequency
+    log(f"{name}: d f / d vreg {gain / 1e6:.1f} MHz/V at {frequency / 1e9:.4f} GHz from a {SUPPLY_STEP * 1e3:.0f} mV "
         f"step either way, {seconds:.1f} CPU s")
 
     kicks, stop = kick_plan(period)

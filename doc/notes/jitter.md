@@ -90,6 +90,15 @@ with S_v the output noise in V^2/Hz at the offset f and f_ring the kicked run's 
 
 The formula is held by two known-answer tests in tests/test_jitter.py. A white 5 nV/sqrt(Hz) with K = 1 GHz/V at 1.2 GHz gives 25 / f^2 rad^2/Hz, which integrates from 10 kHz to 25 MHz to 2.499e-3 rad^2, or 6.630 ps, with a pump too weak to close the loop, and the budget must give that within 0.2%. Through the test loop (29.2 uA, 0.8 GHz/V, N = 24, 9 kOhm, 47 pF, 2.2 pF) the closed form on a fine grid gives 3.893e-5 rad^2 (0.828 ps), which the budget must give within 1%. In a copy of the repository the first test failed with the offsets taken as angular frequency, with the density left as an amplitude and with K left unsquared. A garbled noise summary, one without its onoise_spectrum, a damaged density and a supply gain of zero or nan must each fail.
 
+### Start-up for the cold start
+
+The sequencer waits in BIAS until the synchronised pgood is high, so the model's cold start needs the time from the bias enable to pgood. The model bench measures it at each corner before the cold starts (`lahfwd/startup.py`), in two runs of its own:
+
+- The ring and vcobuf's first stage on the regulator, as in the kicked runs, at the band that BIAS holds (8, the search's start) and the 0.50 VDD preset, for 12 ns. Their meters give the mean current that they draw and, with the ring's frequency and vreg, the capacitance that they switch.
+- The regulator alone from the operating point with en low and vdd up, en rising through 1 kOhm with a 1 ns edge, for 40 us, loaded by a resistor that draws that current at the run's level and by that capacitance. A current source would pull vreg below ground while the regulator is off, and the resistor lets its current fall as vreg rises, as the ring's does. This is the load that the vreg bench takes for its start-up.
+
+pgood_us is the time from en to pgood, both at VDD/2. pgood must be low when en rises, rise once and stay high to the end of the run, or the measurement fails (tests/test_startup.py holds a known delay, pgood high before en, pgood that never rises or falls again, and en and pgood swapped). The cold start at every N takes that time as the regulator model's delay, and bias_us prints the longest time that the sequencer spent in its first BIAS.
+
 ## Loop
 
 With G(f) the open-loop gain of `lahfwd.loopgain.open_loop` (the fitted Icp of the chosen code, the band table's slope at the lock point, the fitted R1, C1, C2 and the detector's half-period delay):
