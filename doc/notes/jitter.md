@@ -19,7 +19,9 @@ Each source's share (ring thermal, ring flicker, regulator, pump, bias, filter),
 
 ### Impulse sensitivity
 
-The ring runs on the regulator as the IP wires it: cells/vreg.spice from vdd with en high, its output (with the IP's 20 fF of wire load on vreg) feeding the vco's supply port through a 0 V meter and vcobuf's vreg port through another, and vcobuf's later stages and loads on vdd as in the ring bench. vctrl and the band bits come from sources through 1 kOhm, at the band that the logic chose and at the vctrl where the fitted table gives N x 50 MHz. A short plain run (10 periods) times the kicks. One ngspice session then makes the same transient twice, once without kicks and once with them, at 200 time steps a period under trap. The run without kicks keeps the kick sources at zero amplitude, so both runs share every breakpoint.
+The ring runs on the regulator as the IP wires it: cells/vreg.spice from vdd with en high, its output (with the IP's 20 fF of wire load on vreg) feeding the vco's supply port through a 0 V meter and vcobuf's vreg port through another, and vcobuf's later stages and loads on vdd as in the ring bench. vctrl and the band bits come from sources through 1 kOhm, at the band that the logic chose and at the vctrl where the fitted table gives N x 50 MHz. The supply gain's run (Regulator, below) times the kicks, with the mean of its two frequencies as the ring's frequency at vreg. One ngspice session then makes the same transient twice, once without kicks and once with them, at 200 time steps a period under trap and with KLU, which gave the same edges as the default solver to 0.01 fs and ran about 15% faster. The run without kicks keeps the kick sources at zero amplitude, so both runs share every breakpoint.
+
+The operating point holds the ring's first node low, as in the ring bench, and finds the regulator running at every corner run below; cells/vreg.spice names no .nodeset and none is used. Each kicked run must give a mean vreg within 5% of the 1.50 V design, or the bench fails. The held ring draws more than the running one, so vreg rises by about 18 mV in the first 2 ns of the run and falls back by about 12 mV over the kicked run as the error amplifier catches up (tt_027C_1v80, N = 24, /tmp/model/r2_tt). The plain and kicked runs share that drift, and each kick's phase is read from the plain run's own crossings.
 
 The kicks are 10 ps current pulses with 1 ps edges, in four sets:
 
@@ -78,7 +80,7 @@ The bias noise comes out close to zero at vctrl, because a change in the unit cu
 
 The regulator's output noise moves the ring's frequency through the ring's supply gain, and the loop high-passes it as it does the ring's own noise. It is budgeted as a source of its own from three readings at each ring group:
 
-- The supply gain K = d f / d vreg comes from `lahfwd.ring.supply_frequencies` with rail "vreg": the ring on the regulator at the group's band and vctrl, with the 0 V source between the regulator's output and the vco's supply port stepped 10 mV down and then 10 mV up, each level read over 10 periods from 3 ns after its step, at 50 time steps a period. The ring module's step runs write a fixed file name, so the groups take turns at it.
+- The supply gain K = d f / d vreg comes from `lahfwd.ring.supply_frequencies` with rail "vreg": the ring on the regulator at the group's band and vctrl, with the 0 V source between the regulator's output and the vco's supply port stepped 10 mV down and then 10 mV up, each level read over 5 periods from 3 ns after its step, as the ring bench reads it, at 50 time steps a period. The ring module's step runs write a fixed file name, so the groups take turns at it.
 - The load is what the ring and vcobuf's first stage draw from the regulator in the group's plain kicked run, read from their 0 V meters: the mean current I and the capacitance that they switch, C = I / (V_reg f_ring).
 - The noise comes from a .noise deck of cells/vreg.spice from vdd, with en high through 1 kOhm, the IP's 20 fF of wire load on vreg, a current source of I and a capacitor of C. A resistor at the mean current would shunt the regulator's output impedance, which the ring does not do. The deck keeps the default solver, because KLU breaks .noise. Each group's analysis follows an .op, whose vreg must lie within 5% of the 1.50 V design, or the bench fails, since a level that far off means the bandgap's zero state.
 
@@ -116,10 +118,12 @@ The budget adds these ngspice runs to a corner, each simulated in the bench's ow
 
 | run | what it holds | runs a corner |
 |---|---|---|
-| jitter_ringK_period | the ring alone for 10 periods, to time the kicks | one for each (band, vctrl) |
+| jitter_ringK_supply | the ring on the regulator with its supply stepped 10 mV either way, for d f / d vreg and to time the kicks | one for each (band, vctrl) |
 | jitter_ringK | the plain and kicked transients, and at N = 24 the output set again at twice the charge | one for each (band, vctrl) |
 | jitter_ringK_devices | .noise of the stage and bias devices at the bias points | one for each (band, vctrl) |
 | jitter_pump | .noise of pump, bias and filter, one analysis for each N | one |
+| jitter_vreg | .op and .noise of the regulator under each group's ring load | one, an analysis for each (band, vctrl) |
+| vreg_start_ring, vreg_start | the ring on the regulator in BIAS for its load, then the regulator's start-up from en (before the cold starts) | one each |
 
 The ring groups and the pump run share one pool of two workers, so no more than two ngspice runs are live at once. In the CI run the budget took 558 to 582 CPU s a corner and 463 to 546 s of wall time, with every other bench of the sign-off on the same eight cores.
 
