@@ -21,7 +21,7 @@ Each source's share (ring thermal, ring flicker, regulator, pump, bias, filter),
 
 The ring runs on the regulator as the IP wires it: cells/vreg.spice from vdd with en high, its output (with the IP's 20 fF of wire load on vreg) feeding the vco's supply port through a 0 V meter and vcobuf's vreg port through another, and vcobuf's later stages and loads on vdd as in the ring bench. vctrl and the band bits come from sources through 1 kOhm, at the band that the logic chose and at the vctrl where the fitted table gives N x 50 MHz. The supply gain's run (Regulator, below) times the kicks, with the mean of its two frequencies as the ring's frequency at vreg. One ngspice session then makes the same transient twice, once without kicks and once with them, at 200 time steps a period under trap and with KLU, which gave the same edges as the default solver to 0.01 fs and ran about 15% faster. The run without kicks keeps the kick sources at zero amplitude, so both runs share every breakpoint.
 
-The operating point holds the ring's first node low, as in the ring bench, and finds the regulator running at every corner run below; cells/vreg.spice names no .nodeset and none is used. Each kicked run must give a mean vreg within 5% of the 1.50 V design, or the bench fails. The held ring draws more than the running one, so vreg rises by about 18 mV in the first 2 ns of the run and falls back by about 12 mV over the kicked run as the error amplifier catches up (tt_027C_1v80, N = 24, /tmp/model/r2_tt). The plain and kicked runs share that drift, and each kick's phase is read from the plain run's own crossings.
+The operating point holds the ring's first node low, as in the ring bench, and finds the regulator running at every corner run below; cells/vreg.spice names no .nodeset and none is used. Each kicked run must give a mean vreg within 5% of the 1.50 V design, or the bench fails. The held ring draws more than the running one, so vreg rises by about 18 mV in the first 2 ns of the run and falls back by about 12 mV over the kicked run as the error amplifier catches up (tt_027C_1v80, N = 24, in a model bench run with the ring re-centred). The plain and kicked runs share that drift, and each kick's phase is read from the plain run's own crossings.
 
 The kicks are 10 ps current pulses with 1 ps edges, in four sets:
 
@@ -127,7 +127,36 @@ The budget adds these ngspice runs to a corner, each simulated in the bench's ow
 
 The ring groups and the pump run share one pool of two workers, so no more than two ngspice runs are live at once. In the CI run the budget took 558 to 582 CPU s a corner and 463 to 546 s of wall time, with every other bench of the sign-off on the same eight cores.
 
-## Results
+## Results on the regulated ring
+
+All figures are model estimates from the model bench, one run a corner of
+
+    make layout
+    LAHFWD_WORKERS=1 signoff sim signoff/lahfwd.toml model --corner CORNER -j 1
+
+on this branch at 4237212, with branches vreg (d66798c), vcobuf, logic (3905ef9) and ring (0ccaf30, the ring re-centred for 1.50 V) merged in. The ring is the extraction of `make layout`, and every other block is its schematic at wire_scale = 1. LAHFWD_WORKERS=1 keeps the fit and the budget to one ngspice run at a time, where the bench's default is two. Shares are of the phase variance at the output at the worst N, and the ps beside each is that source's own rms jitter.
+
+| corner | jitter_rms_ps | worst N | over N | ring thermal | ring flicker | regulator | pump | bias | filter |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 4.30 | 21 | 3.26 to 4.30 | 1.57 ps, 13.4% | 3.57 ps, 69.0% | 1.08 ps, 6.3% | 0.57 ps, 1.8% | 0.01 ps, 0.0% | 1.33 ps, 9.6% |
+| ss_125C_1v71 | 5.12 | 19 | 3.90 to 5.12 | 2.09 ps, 16.7% | 4.01 ps, 61.4% | 1.20 ps, 5.5% | 0.82 ps, 2.6% | 0.01 ps, 0.0% | 1.90 ps, 13.7% |
+| ff_n40C_1v89 | 3.60 | 22 | 2.39 to 3.60 | 1.42 ps, 15.6% | 3.03 ps, 70.7% | 0.97 ps, 7.3% | 0.39 ps, 1.2% | 0.00 ps, 0.0% | 0.82 ps, 5.2% |
+
+| corner | kvreg_mhz_per_v | vreg_noise_nv | ring_pn_1mhz_dbc | kick_linearity_pct | pgood_us | bias_us | model bench, one worker |
+|---|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 1256 | 3.84 | -97.83 | 0.322 | 5.23 | 5.18 | 710 s |
+| ss_125C_1v71 | 1070 | 4.93 | -96.02 | 0.634 | 7.11 | 7.06 | 705 s |
+| ff_n40C_1v89 | 1504 | 2.91 | -99.22 | 0.173 | 3.84 | 3.80 | 779 s |
+
+Both jitter rows are met at every corner, and the regulator adds 1.0 to 1.2 ps, about the 1 ps that the architecture gives it. The error amplifier's input pair gives about 80% of the regulator's noise power at 1 MHz at every corner. Every N from 16 to 24 reached LOCKED at every corner with the measured pgood time as the regulator's wait, and the first BIAS lasted 3.80, 5.18 and 7.06 us (ff, tt, ss) against pgood at 3.84, 5.23 and 7.11 us after the enable, so BIAS ended on the regulator's wait and not on its 32 cycles. The same runs gave bandwidth_min of 0.877, 0.963 and 0.872 MHz (tt, ss, ff), under the 1 MHz row, with the trim table as it stands on the re-centred ring; bandwidth_max 2.02, 2.04 and 2.32 MHz, pm_min_deg 57.69, 56.88 and 52.21, and relock_us 3.44, 3.44 and 3.46.
+
+The regulator's first cut (991c236) gave 27.7 nV/sqrt(Hz) at 1 MHz in this budget's noise deck at tt_027C_1v80, from the same input pair's flicker, against 3.84 now.
+
+### Run time
+
+The regulator costs the budget in three places. The supply gain's runs take 4 to 8 CPU s a group and replace the separate 10-period run that timed the kicks, which took about 6 s with the regulator in it. The regulator inside the kicked runs made one group's session 56.5 s against 45.5 s with an ideal 1.52 V source in its place (tt_027C_1v80, N = 24, the three transients of the linearity check). The regulator's noise runs take under 2 s a corner and the start-up about 6 s. Against the budget without the regulator that is about 2 minutes a corner on one worker, and about 1 minute with the bench's two. The model bench took 705 to 779 s a corner on one worker, of which the fit was 167 to 202 s and the budget 492 to 553 s, within its 20 minutes.
+
+## Results on the unregulated ring
 
 All figures are model estimates from the runs above, on the extracted ring. Shares are of the phase variance at the output, and the ps beside each is that source's own rms jitter.
 
