@@ -218,6 +218,7 @@ Over N the figure ran from 3.32 to 3.61 ps at tt_027C_1v80, 4.14 to 4.70 ps at s
 
 ## Not run, and limits of the estimate
 
+- The regulator's noise is taken only through the ring's frequency. Its effect on the delay of vcobuf's first stage, which runs on vreg outside the loop, is not in the budget, and the .noise load is a current source and a capacitor, which leaves out the small conductance of the running ring.
 - Noise of the buffer, divider, retiming flop, detector and reference is not in the budget, and neither are the band switches and holds (see Device noise). No mismatch sample was run.
 - The pump's noise comes from one operating point with up and dn on, weighted by the duty of the reset pulse. Noise from the switching edges themselves is not modelled.
 - The ISF is sampled at 20 phases on the output and 9 on up and down, and interpolated linearly. Trial runs on the schematic ring at tt_027C_1v80 and N = 24 with other kick plans (11 kicks on up and down, longer start and settling times) gave 5.34 to 5.54 ps against 5.54 ps with this plan, so we take a few percent as the sampling error of the figure.
