@@ -1,7 +1,4 @@
 ${preamble}
-* KLU runs the transient about 15% faster than the default solver, with the same edges to 0.01 fs. The .noise
-* decks keep the default solver, since KLU breaks .noise.
-.option klu
 .param kick_scale=0
 
 * SUPPLY AND REGULATOR

@@ -1,6 +1,4 @@
 ${preamble}
-* KLU, as in the ring's transients
-.option klu
 
 * SUPPLY AND ENABLE
 * The supply is up from t = 0, and en rises from the logic's side through 1 kOhm with a 1 ns edge.

@@ -19,7 +19,7 @@ Each source's share (ring thermal, ring flicker, regulator, pump, bias, filter),
 
 ### Impulse sensitivity
 
-The ring runs on the regulator as the IP wires it: cells/vreg.spice from vdd with en high, its output (with the IP's 20 fF of wire load on vreg) feeding the vco's supply port through a 0 V meter and vcobuf's vreg port through another, and vcobuf's later stages and loads on vdd as in the ring bench. vctrl and the band bits come from sources through 1 kOhm, at the band that the logic chose and at the vctrl where the fitted table gives N x 50 MHz. The supply gain's run (Regulator, below) times the kicks, with the mean of its two frequencies as the ring's frequency at vreg. One ngspice session then makes the same transient twice, once without kicks and once with them, at 200 time steps a period under trap and with KLU, which gave the same edges as the default solver to 0.01 fs and ran about 15% faster. The run without kicks keeps the kick sources at zero amplitude, so both runs share every breakpoint.
+The ring runs on the regulator as the IP wires it: cells/vreg.spice from vdd with en high, its output (with the IP's 20 fF of wire load on vreg) feeding the vco's supply port through a 0 V meter and vcobuf's vreg port through another, and vcobuf's later stages and loads on vdd as in the ring bench. vctrl and the band bits come from sources through 1 kOhm, at the band that the logic chose and at the vctrl where the fitted table gives N x 50 MHz. The supply gain's run (Regulator, below) times the kicks, with the mean of its two frequencies as the ring's frequency at vreg. One ngspice session then makes the same transient twice, once without kicks and once with them, at 200 time steps a period under trap. KLU ran these transients about 15% faster with the same edges to 0.01 fs, but with the regulator in the deck its first iteration of the operating point found a singular matrix at a bandgap pnp's emitter (tt_027C_1v80, after vcobuf's d933de0), which ngspice then got past by gmin stepping and which the bench's run check rightly counts as a failure, so the decks keep the default solver. The run without kicks keeps the kick sources at zero amplitude, so both runs share every breakpoint.
 
 The operating point holds the ring's first node low, as in the ring bench, and finds the regulator running at every corner run below; cells/vreg.spice names no .nodeset and none is used. Each kicked run must give a mean vreg within 5% of the 1.50 V design, or the bench fails. The held ring draws more than the running one, so vreg rises by about 18 mV in the first 2 ns of the run and falls back by about 12 mV over the kicked run as the error amplifier catches up (tt_027C_1v80, N = 24, in a model bench run with the ring re-centred). The plain and kicked runs share that drift, and each kick's phase is read from the plain run's own crossings.
 
