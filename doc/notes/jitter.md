@@ -154,7 +154,7 @@ The regulator's first cut (991c236) gave 27.7 nV/sqrt(Hz) at 1 MHz in this budge
 
 ### Run time
 
-The regulator costs the budget in three places. The supply gain's runs take 4 to 8 CPU s a group and replace the separate 10-period run that timed the kicks, which took about 6 s with the regulator in it. The regulator inside the kicked runs made one group's session 56.5 s against 45.5 s with an ideal 1.52 V source in its place (tt_027C_1v80, N = 24, the three transients of the linearity check). The regulator's noise runs take under 2 s a corner and the start-up about 6 s. Against the budget without the regulator that is about 2 minutes a corner on one worker, and about 1 minute with the bench's two. The model bench took 705 to 779 s a corner on one worker, of which the fit was 167 to 202 s and the budget 492 to 553 s, within its 20 minutes.
+The regulator costs the budget in three places. The supply gain's runs take 4 to 8 CPU s a group and replace the separate 10-period run that timed the kicks, which took about 6 s with the regulator in it. The regulator inside the kicked runs made one group's session 56.5 s against 45.5 s with an ideal 1.52 V source in its place (tt_027C_1v80, N = 24, the three transients of the linearity check, both under KLU). The regulator's noise runs take under 2 s a corner and the start-up about 6 s. Against the budget without the regulator that is about 2 minutes a corner on one worker, and about 1 minute with the bench's two. The model bench took 705 to 779 s a corner on one worker in the runs above, of which the fit was 167 to 202 s and the budget 492 to 553 s, within its 20 minutes. Those runs had the ring's transients under KLU, and the default solver now used costs about 15% more on them.
 
 ## Results on the unregulated ring
 
