@@ -156,6 +156,8 @@ The regulator's first cut (991c236) gave 27.7 nV/sqrt(Hz) at 1 MHz in this budge
 
 The regulator costs the budget in three places. The supply gain's runs take 4 to 8 CPU s a group and replace the separate 10-period run that timed the kicks, which took about 6 s with the regulator in it. The regulator inside the kicked runs made one group's session 56.5 s against 45.5 s with an ideal 1.52 V source in its place (tt_027C_1v80, N = 24, the three transients of the linearity check, both under KLU). The regulator's noise runs take under 2 s a corner and the start-up about 6 s. Against the budget without the regulator that is about 2 minutes a corner on one worker, and about 1 minute with the bench's two. The model bench took 705 to 779 s a corner on one worker in the runs above, of which the fit was 167 to 202 s and the budget 492 to 553 s, within its 20 minutes. Those runs had the ring's transients under KLU, and the default solver now used costs about 15% more on them.
 
+The same command at tt_027C_1v80 on 3d2342c (the default solver, with vcobuf's d933de0 merged) gave jitter_rms_ps 4.31 at N = 21 with the regulator at 1.09 ps (6.4%), kvreg_mhz_per_v 1271, vreg_noise_nv 3.84, pgood_us 5.23, bandwidth 0.877 to 2.016 MHz, pm_min_deg 57.69 and relock_us 3.44. The budget took 609 s and the bench 791 s on one worker.
+
 ## Results on the unregulated ring
 
 All figures are model estimates from the runs above, on the extracted ring. Shares are of the phase variance at the output, and the ps beside each is that source's own rms jitter.
