@@ -1,4 +1,5 @@
 import math
+import os
 import resource
 import sys
 import time
@@ -8,15 +9,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from lahfwd import bench, fit, jitter, loopgain, measure, model, spice  # noqa: E402
+from lahfwd import bench, fit, jitter, loopgain, measure, model, spice, startup  # noqa: E402
 
 RATIOS = range(16, 25)
 # An outage long enough for leakage to take an unheld vctrl from mid-rail to a rail, within a bound on run time.
 OUTAGE_MARGIN = 1.2
 OUTAGE_MIN = 2e-6
 OUTAGE_MAX = 2e-3
-# The regulator's power-good target after the bias enable, in s, until this bench measures its own.
-PGOOD_DELAY = 5e-6
+# ngspice runs at a time in the fit and the budget, one thread each; LAHFWD_WORKERS=1 keeps a shared machine to one
+WORKERS = int(os.environ.get("LAHFWD_WORKERS", "2"))
 
 
 def log(text):
@@ -63,6 +64,7 @@ def measure_relock(found, ratio, period):
 def main():
     started = time.monotonic()
     corner = bench.Corner("model")
+    fit.WORKERS = WORKERS
     # The model and logic compile beside the block fit, which they do not depend on
     with ThreadPoolExecutor(max_workers=1) as pool:
         building = pool.submit(model.build, "model_cold", corner.folder, with_logic=True)
@@ -75,6 +77,15 @@ def main():
         model.write_parameters(parameters_path, parameters)
         log(f"fit took {time.monotonic() - started:.0f} s")
 
+        # REGULATOR START-UP
+        # BIAS waits for pgood, so the cold start takes its delay from the regulator's own start-up with the ring's
+        # load.
+        try:
+            pgood = startup.pgood_time(corner, log=log)
+        except (spice.SimulationError, measure.MeasureError) as error:
+            log(f"the regulator's start-up failed: {error}")
+            return 1
+
         try:
             executable = building.result()
         except model.ModelError as error:
@@ -83,17 +94,18 @@ def main():
     outage_s = outage(parameters)
     outage_cycles = max(1, round(outage_s * parameters["fref"]))
 
-    failures, crossovers, margins, search, locks, relocks = 0, [], [], [], [], {}
+    failures, crossovers, margins, search, biases, locks, relocks = 0, [], [], [], [], [], {}
     complete, relocked = True, True
     period = 1.0 / parameters["fref"]
     for ratio in RATIOS:
         try:
             found = model.cold_start(parameters_path, ratio, corner.folder, executable, outage_cycles,
-                                     pgood_delay=PGOOD_DELAY)
+                                     pgood_delay=pgood)
         except model.ModelError as error:
             log(str(error))
             return 1
         search.append(found["search_max_hz"])
+        biases.append(found["bias_s"])
         if not found["cold_lock"]:
             failures += 1
             complete = relocked = False
@@ -111,7 +123,8 @@ def main():
             margins.append(margin)
             vctrl, kvco = loopgain.lock_point(parameters["ring"][band], ratio * parameters["fref"])
             locks.append(jitter.Lock(ratio, band, code, vctrl, kvco))
-            log(f"N = {ratio}: locked after {found['cold_cycles']:.0f} cycles, band {band}, code {code}, "
+            log(f"N = {ratio}: locked after {found['cold_cycles']:.0f} cycles, {found['bias_s'] * 1e6:.2f} us in BIAS, "
+                f"band {band}, code {code}, "
                 f"dcount {found['dcount']:.0f}, crossover {crossover / 1e6:.3f} MHz, margin {margin:.1f} deg; "
                 f"{outage_s * 1e6:.1f} us outage, vctrl {found['outage_vctrl_v']:.3f} V at its end")
 
@@ -121,6 +134,8 @@ def main():
         else:
             relocked = False
 
+    print(f"pgood_us = {pgood * 1e6:.4f}")
+    print(f"bias_us = {max(biases) * 1e6:.4f}")
     print(f"cold_start_failures = {failures}")
     print(f"search_fmax_ghz = {max(search) / 1e9:.4f}")
     print(f"fit_mismatch_pct = {abs(parameters['pump_mismatch']) * 100:.4f}")
@@ -140,20 +155,25 @@ def main():
     if len(locks) == len(RATIOS):
         budgeted = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
-            found = jitter.budget(corner, parameters, locks, log=log)
+            found = jitter.budget(corner, parameters, locks, log=log, workers=WORKERS)
         except (spice.SimulationError, measure.MeasureError) as error:
             log(f"the jitter budget failed: {error}")
             return 1
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = usage.ru_utime + usage.ru_stime - budgeted[1].ru_utime - budgeted[1].ru_stime
-        log(f"jitter_rms_ps and ring_pn_1mhz_dbc are model estimates, not simulated random jitter, at worst N = "
-            f"{found['worst_ratio']}. The budget took {time.monotonic() - budgeted[0]:.0f} s, {cpu:.0f} CPU s.")
+        log(f"jitter_rms_ps, jitter_vreg_ps, jitter_vreg_pct and ring_pn_1mhz_dbc are model estimates, not simulated "
+            f"random jitter, at worst N = {found['worst_ratio']}. The budget took "
+            f"{time.monotonic() - budgeted[0]:.0f} s, {cpu:.0f} CPU s.")
         print(f"jitter_rms_ps = {found['jitter_rms_ps']:.4f}")
+        print(f"jitter_vreg_ps = {found['jitter_vreg_ps']:.4f}")
+        print(f"jitter_vreg_pct = {found['jitter_vreg_pct']:.3f}")
+        print(f"kvreg_mhz_per_v = {found['kvreg_mhz_per_v']:.2f}")
+        print(f"vreg_noise_nv = {found['vreg_noise_nv']:.4f}")
         print(f"ring_pn_1mhz_dbc = {found['ring_pn_1mhz_dbc']:.2f}")
         print(f"kick_linearity_pct = {found['kick_linearity_pct']:.3f}")
         print(f"kick_slope = {found['kick_slope']:.4f}")
     else:
-        log("jitter_rms_ps and ring_pn_1mhz_dbc are withheld: the budget needs a lock at every N")
+        log("jitter_rms_ps, jitter_vreg_ps and ring_pn_1mhz_dbc are withheld: the budget needs a lock at every N")
     log(f"model bench took {time.monotonic() - started:.0f} s")
     return 0
 
