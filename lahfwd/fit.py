@@ -1,3 +1,4 @@
+import copy
 import math
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -14,6 +15,11 @@ GAIN_SHARES = (0.40, 0.60)
 RAIL_SHARES = (0.0, 1.0)
 RING_STOP = 13e-9
 RING_LONG_STOP = 30e-9
+# When a run's ring starts from its operating point, vreg overshoots by about 18 mV and takes some 150 ns to come
+# back, which reads the ring 2 to 3% fast. The lock bands' curves are therefore read from 110 ns on.
+SETTLED_START = 110e-9
+SETTLED_STOP = 140e-9
+SETTLED_SESSIONS = 2
 SOURCE_OHMS = 1e3
 PUMP_SHARE = 0.50
 PUMP_EDGE = 50e-12
@@ -92,18 +98,43 @@ def ring_points(corner, runs, name):
     return found
 
 
+def settled_points(corner, runs, name, sessions=SETTLED_SESSIONS):
+    """Ring frequencies of (band, share) runs read once vreg has settled, in parallel sessions.
+
+    Each session runs in its own subfolder, because a session writes ring<index>.txt where it runs.
+    """
+    groups = [runs[index::sessions] for index in range(sessions)]
+
+    def session(index):
+        part = copy.copy(corner)
+        part.folder = corner.folder / f"{name}_{index}"
+        part.folder.mkdir(parents=True, exist_ok=True)
+        return ring.measure_runs(part, groups[index], name, stop=SETTLED_STOP, start=SETTLED_START)[0]
+
+    with ThreadPoolExecutor(max_workers=sessions) as pool:
+        found = list(pool.map(session, [index for index in range(sessions) if groups[index]]))
+    frequencies = np.zeros(len(runs))
+    for index, values in enumerate(found):
+        frequencies[index::sessions] = values
+    return frequencies
+
+
 def measure_ring(corner):
+    # Band search needs every band's middle, read early; the lock bands' own points are read again once settled.
     middle = ring_points(corner, [(band, MIDDLE) for band in BANDS], "fit_bands")
     if np.any(middle <= 0):
         raise FitError(f"bands {np.flatnonzero(middle <= 0).tolist()} gave no frequency at 0.50 VDD")
     candidates = lock_bands(middle)
     rail_bands = lock_bands(middle, ratios=(RATIOS[0], RATIOS[-1]))
-    runs = [(band, share) for band in candidates for share in GAIN_SHARES]
+    runs = [(band, share) for band in candidates for share in (*GAIN_SHARES, MIDDLE)]
     runs += [(band, share) for band in rail_bands for share in RAIL_SHARES]
-    found = ring_points(corner, runs, "fit_tuning")
+    found = settled_points(corner, runs, "fit_tuning")
     if np.any(found <= 0):
         raise FitError(f"the ring gave no frequency at {[run for run, hertz in zip(runs, found) if hertz <= 0]}")
     values = dict(zip(runs, found))
+    middle = middle.copy()
+    for band in candidates:
+        middle[band] = values[band, MIDDLE]
     gain = {band: [values[band, share] for share in GAIN_SHARES] for band in candidates}
     rails = {band: [values[band, share] for share in RAIL_SHARES] for band in rail_bands}
     return ring_table(middle, gain, rails, corner.vdd), middle

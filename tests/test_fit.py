@@ -210,3 +210,45 @@ def test_a_pump_trace_too_short_for_its_windows_fails_as_a_fit():
     short = time < fit.PUMP_FIRST + 2 * fit.PUMP_PERIOD
     with pytest.raises(FitError):
         fit.pair_charges(time[short], current[short])
+
+
+def test_settled_runs_keep_their_order_across_sessions_and_start_late(monkeypatch, tmp_path):
+    calls = []
+
+    def measure_runs(corner, runs, name, stop, start):
+        calls.append((corner.folder.name, list(runs), stop, start))
+        return np.array([1e9 * (1 + band) + share for band, share in runs]), None, None
+
+    class Place:
+        folder = tmp_path
+
+    monkeypatch.setattr(fit.ring, "measure_runs", measure_runs)
+    runs = [(band, 0.5) for band in range(5)]
+    found = fit.settled_points(Place(), runs, "tuning")
+    assert found == pytest.approx([1e9 * (1 + band) + 0.5 for band in range(5)])
+    assert sorted(call[0] for call in calls) == ["tuning_0", "tuning_1"]
+    assert all(call[2] == fit.SETTLED_STOP and call[3] == fit.SETTLED_START for call in calls)
+    assert fit.SETTLED_START >= 100e-9
+
+
+def test_lock_bands_take_their_settled_middle(monkeypatch):
+    early = np.array([1.6e9 - 0.08e9 * band for band in range(16)])
+
+    def ring_points(corner, runs, name):
+        return np.array([early[band] for band, _ in runs])
+
+    def settled_points(corner, runs, name):
+        # 2% slower than the early reading, rising with vctrl
+        return np.array([0.98 * early[band] * (0.5 + share) for band, share in runs])
+
+    monkeypatch.setattr(fit, "ring_points", ring_points)
+    monkeypatch.setattr(fit, "settled_points", settled_points)
+
+    class Place:
+        vdd = 1.8
+
+    table, middle = fit.measure_ring(Place())
+    for band in fit.lock_bands(early):
+        assert middle[band] == pytest.approx(0.98 * early[band])
+    untouched = [band for band in range(16) if band not in fit.lock_bands(early)]
+    assert untouched and all(middle[band] == early[band] for band in untouched)
