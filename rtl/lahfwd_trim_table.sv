@@ -5,25 +5,25 @@ module lahfwd_trim_table (
   output logic       valid_o
 );
 
-  // Each code puts the exact crossover nearest 1.5 MHz, with R1 = 9 kOhm,
+  // Each code puts the exact crossover nearest 2 MHz, with R1 = 9 kOhm,
   // C1 = 47 pF and C2 = 2.35 pF. Counts whose best code misses by more than
   // a factor of 1.2 are refused.
-  assign valid_o = (dcount_i >= 8'd15) && (dcount_i <= 8'd61);
+  assign valid_o = (dcount_i >= 8'd21) && (dcount_i <= 8'd83);
 
   always_comb begin
-    if (dcount_i <= 8'd19) begin
+    if (dcount_i <= 8'd26) begin
       code_o = 3'd7;
-    end else if (dcount_i <= 8'd21) begin
+    end else if (dcount_i <= 8'd28) begin
       code_o = 3'd6;
-    end else if (dcount_i <= 8'd23) begin
+    end else if (dcount_i <= 8'd32) begin
       code_o = 3'd5;
-    end else if (dcount_i <= 8'd26) begin
-      code_o = 3'd4;
-    end else if (dcount_i <= 8'd30) begin
-      code_o = 3'd3;
     end else if (dcount_i <= 8'd36) begin
+      code_o = 3'd4;
+    end else if (dcount_i <= 8'd42) begin
+      code_o = 3'd3;
+    end else if (dcount_i <= 8'd50) begin
       code_o = 3'd2;
-    end else if (dcount_i <= 8'd44) begin
+    end else if (dcount_i <= 8'd61) begin
       code_o = 3'd1;
     end else begin
       code_o = 3'd0;

@@ -12,7 +12,7 @@ R1 = 9e3
 C1 = 47e-12
 C2 = 2.35e-12
 UNIT = 5e-6 / 1.8  # pump unit current per volt of VDD
-TARGET = 1.5e6
+TARGET = 2.0e6
 ACCEPT = 1.2  # widest ratio to the target that a chosen code may leave
 CODES = range(8)
 COUNTS = range(256)
@@ -71,7 +71,7 @@ def render():
         "  output logic       valid_o",
         ");",
         "",
-        "  // Each code puts the exact crossover nearest 1.5 MHz, with R1 = 9 kOhm,",
+        f"  // Each code puts the exact crossover nearest {TARGET / 1e6:g} MHz, with R1 = 9 kOhm,",
         "  // C1 = 47 pF and C2 = 2.35 pF. Counts whose best code misses by more than",
         f"  // a factor of {ACCEPT} are refused.",
         f"  assign valid_o = (dcount_i >= 8'd{low}) && (dcount_i <= 8'd{high});",

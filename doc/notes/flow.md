@@ -24,7 +24,7 @@ The SDC is flow/lahfwd_ctrl.sdc. Every check carries a 5% derate (set_timing_der
 | port or clock | constraint | reason |
 |---|---|---|
 | clk_ref_i (ref) | 20 ns | the 50 MHz reference |
-| clk_fb_i (fb) | 10.6 ns, high for 2.65 ns | the fastest rate that band search reaches (the highest band over N = 16 at ff_n40C_1v89, about 94 MHz) |
+| clk_fb_i (fb) | 10.6 ns, high for 2.65 ns | the fastest rate that band search reaches (the highest band over N = 16 at ff_n40C_1v89): about 92 MHz on the ring before the regulator, and 88.7 MHz (1.4198 GHz over 16, the model bench's search_fmax_ghz at 5b2d126) on the ring re-centred for the regulator, so 10.6 ns (94 MHz) still covers it |
 | ref and fb | asynchronous clock groups | the crossings are Gray counts and two-flop synchronisers |
 | reg_we_i, reg_addr_i, reg_wdata_i | 4 ns input delay on ref | register port, synchronous to ref |
 | reg_rdata_o | 4 ns output delay on ref | register port, synchronous to ref |
