@@ -116,8 +116,9 @@ def test_more_gain_never_asks_for_more_current():
 
 def test_refused_counts_miss_the_target():
     assert trim_table.choose(0) is None
-    assert trim_table.choose(14) is None and trim_table.choose(62) is None
-    assert trim_table.choose(15) == 7 and trim_table.choose(61) == 0
+    # The table aims at 2 MHz, so the accepted counts are 21 to 83
+    assert trim_table.choose(20) is None and trim_table.choose(84) is None
+    assert trim_table.choose(21) == 7 and trim_table.choose(83) == 0
 
 
 def test_committed_table_is_the_generated_one():

@@ -233,10 +233,11 @@ def relock_after_outage(cold, scale):
 
 
 def test_the_fitted_model_relocks_to_100_ps_and_a_weaker_pump_takes_longer(cold):
-    # 1.64 us as fitted at tt_027C_1v80 after a 40 us outage at N = 24, and 2.56 us with half the pump current
+    # 1.36 us as fitted at tt_027C_1v80 after a 40 us outage at N = 24 with the 2 MHz trim table, and 1.48 us with
+    # half the pump current (1.64 and 2.56 us with the 1.5 MHz table, whose lower codes the weaker pump hit harder)
     fitted = relock_after_outage(cold, 1.0)
     assert 1.0e-6 < fitted < 2.5e-6
-    assert relock_after_outage(cold, 0.5) > fitted + 0.5e-6
+    assert relock_after_outage(cold, 0.5) > fitted + 0.08e-6
 
 
 def test_a_pump_too_weak_to_settle_in_the_record_fails_the_relock(cold):

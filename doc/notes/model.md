@@ -41,7 +41,7 @@ The deck runs with Gear integration. Under trap the held node's current rang fro
 
 ## Bench
 
-`benches/model/model.py` (bench `model`) runs the fit, builds `benches/model/model_cold.sv` (the model under `rtl/lahfwd_ctrl.sv`) and makes a cold start at every N from 16 to 24. The logic waits in BIAS for the regulator's pgood, so every cold start takes the power-good delay from its caller (`lahfwd.model.cold_start(..., pgood_delay=S)`, passed to the bench as `+pgood_delay_s`), with no default. The model bench passes 5 us, the regulator's target, until it measures the delay on the regulator itself. The cold start also reports bias_s, the time that the sequencer spent in its first BIAS. Each start that locks is followed by a reference outage and relock. The outage is the time that the fitted leakage needs to take an unheld vctrl from 0.50 VDD to a rail, with 20% margin, bounded to 2 us to 2 ms.
+`benches/model/model.py` (bench `model`) runs the fit, builds `benches/model/model_cold.sv` (the model under `rtl/lahfwd_ctrl.sv`) and makes a cold start at every N from 16 to 24. The logic waits in BIAS for the regulator's pgood, so every cold start takes the power-good delay from its caller (`lahfwd.model.cold_start(..., pgood_delay=S)`, passed to the bench as `+pgood_delay_s`), with no default. The model bench measures the delay on the regulator itself (a start-up run of the regulator with the ring's BIAS load in the bench's own folder, `lahfwd/startup.py`) and prints it as pgood_us: 5.23, 7.11 and 3.84 us at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 (model bench at 3d2342c and 4237212, schematic). The cold start also reports bias_s, the time that the sequencer spent in its first BIAS. Each start that locks is followed by a reference outage and relock. The outage is the time that the fitted leakage needs to take an unheld vctrl from 0.50 VDD to a rail, with 20% margin, bounded to 2 us to 2 ms.
 
 | figure | definition |
 |---|---|
@@ -206,6 +206,20 @@ The model bench was run alone at one crossing to show that this works, with `LAH
 | fit_mismatch_pct (no row) | | 2.81 |
 
 At each N the phase criterion came at 1.60 to 2.20 us and the flag at 2.80 to 3.44 us, with 2 to 20 ps of phase error when it rose. The fitted leakage there reads zero, so the outage is the 2 ms bound. The bench took 228 s.
+
+## Trim table on the re-centred ring
+
+The ring re-centred for the regulator has a bent tuning curve: from 0.40 to 0.45 VDD its slope is 1.45 to 1.82 times the chord from 0.40 to 0.60 VDD that dcount measures, against 1.04 to 1.11 before (doc/notes/ring.md). The trimmed crossover therefore splits in two groups at one dcount, depending on where the band puts the lock point. With the table aimed at 1.5 MHz, the model bench gave bw_min_mhz 0.877, 0.963 and 0.872 at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 (branch runs at 4237212), against the specification's 1 MHz, with bw_max_mhz up to 2.34.
+
+The table (rtl/trim_table.py, TARGET) is now aimed at 2.0 MHz, which raises every code by one or two steps at the counts that the ring gives (dcount 32 to 39 at the corners). The model bench at ff5eb34's cells and table (runs before that commit's time-out change, schematic and extracted ring, model figures) gave:
+
+| corner | bw_min_mhz | bw_max_mhz | pm_min_deg | jitter_rms_ps (estimate) |
+|---|---|---|---|---|
+| tt_027C_1v80 | 1.201 | 2.890 | 53.30 | 3.41 |
+| ss_125C_1v71 | 1.306 | 2.467 | 53.22 | 4.13 |
+| ff_n40C_1v89 | 1.094 | 3.056 | 54.58 | not reached |
+
+The ff_n40C_1v89 run was stopped by signoff's 20-minute time-out during its jitter budget on a machine running eight other simulations, after its bandwidth and margin figures had been printed, so its jitter figure is not from that run. The bench's time-out is now 40 minutes. The logic bench passed on the new table (logic_bench 0, lor_detect 5.12). The lower codes that the old table gave are no longer chosen at these counts, and the loop's crossover now spans 1.1 to 3.1 MHz instead of 1.0 to 2.1 MHz, with phase margin at least 53 degrees in these runs.
 
 ## Problems met
 
