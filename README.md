@@ -12,7 +12,7 @@ bias ──► pump unit current, vpre                    codes and controls ─
 
 ## Ports
 
-`cells/lahfwd.spice` wires the ten analog blocks into the subcircuit `lahfwd`. The codes and controls come from the control logic (`rtl/`, top `lahfwd_ctrl`), which runs on ref_in and fb. The block benches drive them from sources through 1 kOhm, and the loop bench from the logic itself through ngspice d_cosim with Verilator.
+`cells/lahfwd.spice` wires the eleven analog blocks into the subcircuit `lahfwd`. The ring and vcobuf's first stage run from `vreg`, a 1.50 V regulator with its own bandgap, filtered reference, native-nfet follower and 30 pF load (`cells/vreg.spice`, doc/notes/vreg.md), so that supply ripple reaches the ring through the regulator's rejection; vcobuf's later stages run on vdd behind a cross-coupled level shifter. The codes and controls come from the control logic (`rtl/`, top `lahfwd_ctrl`), which runs on ref_in and fb. The block benches drive them from sources through 1 kOhm, and the loop bench from the logic itself through ngspice d_cosim with Verilator.
 
 | port | direction | function |
 |---|---|---|
@@ -31,6 +31,7 @@ bias ──► pump unit current, vpre                    codes and controls ─
 | pfd_rst | in | high resets the detector |
 | gate_en | in | high lets clk_out run, synchronised to the ring inside the gate |
 | rst_n | in | low stops clk_out from the next ck fall through the gate's synchroniser, at any phase of the ring; with the ring stopped it must be held low for at least 14 ns |
+| pgood | out | high once the ring's regulator has settled within 1.5 mV of its level, to the logic's pgood_i; low while bias_en is low |
 
 The IP's symbol for xschem is `xschem/lahfwd.sym`, with its pins in the port order of `cells/lahfwd.spice`. It netlists as a plain call of the subcircuit, so the netlist must include `cells/lahfwd.spice`, every cell it calls and `.param wire_scale=1`. `xschem/lahfwd_example.sch` places the IP with its 1.8 V supply, the 50 MHz reference through 50 Ohm and the 100 fF load on clk_out, and ties the codes for N = 24 with band 3 and pump code 2 where the logic would drive them. xschem finds the symbol when it is started in `xschem/` or when that folder is on `XSCHEM_LIBRARY_PATH`. `tests/test_xschem.py` netlists the example in batch and runs its operating point at tt.
 
