@@ -20,21 +20,40 @@ class SimulationError(RuntimeError):
     """ngspice failed, or left something out that the run needs."""
 
 
+# ngspice's last resort for an operating point that gmin and source stepping both missed: a transient from the
+# supplies up. On a circuit that holds a ring it runs the ring for hours, so a run that reaches it stops there.
+NO_OPERATING_POINT = re.compile(r"^Note: Transient op started", re.MULTILINE)
+POLL = 2.0                      # seconds between looks at a running log
+
+
 def run(deck_text, folder, name, timeout):
     """Write the deck into folder, run ngspice on it there, and return (log text, CPU seconds, wall seconds)."""
     folder = Path(folder)
     deck, log = folder / f"{name}.sp", folder / f"{name}.log"
     deck.write_text(deck_text)
     started = _children_cpu(), time.monotonic()
-    try:
-        with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                  stdin=subprocess.DEVNULL, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck} ran past its {timeout} s limit") from None
+    with open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL)
+        try:
+            while True:
+                try:
+                    process.wait(timeout=POLL)
+                    break
+                except subprocess.TimeoutExpired:
+                    pass
+                if time.monotonic() - started[1] > timeout:
+                    raise SimulationError(f"{deck} ran past its {timeout} s limit")
+                if NO_OPERATING_POINT.search(log.read_text(errors="replace")):
+                    raise SimulationError(f"ngspice found no operating point on {deck} by gmin or source stepping "
+                                          f"and was stopped at its transient operating point; see {log}")
+        finally:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
     text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice exited with {done.returncode} on {deck}; see {log}")
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited with {process.returncode} on {deck}; see {log}")
     if found := FAILURES.search(text):
         raise SimulationError(f"ngspice on {deck}: '{found.group(0).strip()}'; see {log}")
     return text, _children_cpu() - started[0], time.monotonic() - started[1]

@@ -1,3 +1,5 @@
+import os
+import time
 from pathlib import Path
 
 import pytest
@@ -43,3 +45,30 @@ def test_a_good_simulation_returns_its_log(tmp_path):
     text, cpu, wall = spice.run(deck, tmp_path, "good", timeout=60)
     assert spice.values(text, ["middle"])["middle"] == pytest.approx(0.75)
     assert cpu >= 0 and wall > 0
+
+
+def _fake_ngspice(tmp_path, monkeypatch, script):
+    """An ngspice on PATH that prints the given lines and then hangs, as a stalled run does."""
+    tool = tmp_path / "bin"
+    tool.mkdir()
+    (tool / "ngspice").write_text("#!/bin/sh\n" + script)
+    (tool / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool}:{os.environ['PATH']}")
+    monkeypatch.setattr(spice, "POLL", 0.1)
+
+
+def test_a_run_at_the_transient_operating_point_stops_at_once(tmp_path, monkeypatch):
+    _fake_ngspice(tmp_path, monkeypatch, "echo 'Warning: source stepping failed'\necho 'Note: Transient op started'\n"
+                                         "exec sleep 60\n")
+    started = time.monotonic()
+    with pytest.raises(SimulationError, match="no operating point"):
+        spice.run("stalled\n.end\n", tmp_path, "stalled", timeout=60)
+    assert time.monotonic() - started < 10
+
+
+def test_a_run_past_its_limit_stops(tmp_path, monkeypatch):
+    _fake_ngspice(tmp_path, monkeypatch, "echo 'Note: Starting dynamic gmin stepping'\nexec sleep 60\n")
+    started = time.monotonic()
+    with pytest.raises(SimulationError, match="past its 1 s limit"):
+        spice.run("slow\n.end\n", tmp_path, "slow", timeout=1)
+    assert time.monotonic() - started < 10

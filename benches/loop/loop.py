@@ -97,7 +97,19 @@ BLOCKS = {
 REGULATED = "vreg"             # the regulator's output rail, on which the ring and vcobuf's first stage run
 RAILS = ("vdd", REGULATED)
 BLOCK_AGREEMENT = 0.001        # the blocks' sum against power_mw, as a share of it, and the regulated rail's
-REGULATOR_NODESET = ()         # (node inside the IP, level), only where the regulator's own start-up misses the .op
+# The regulator's output loop at its design levels, a first guess for the ten cycles' operating point. Without it
+# that operating point failed at ff_n40C_1v89 under the kit's ngspice settings (gmin and source stepping both,
+# after which ngspice's transient operating point runs the held ring for hours); the regulator alone, and the
+# whole IP at the other corners, found theirs unaided (doc/notes/loop.md, Problems met).
+REGULATOR_NODESET = (
+    ("vreg", 1.50),             # the regulator's level
+    ("xvreg.pass_gate", 1.47),  # the native follower's gate, just under vreg
+    ("xvreg.ea_out_fb", 1.55),  # the first stage's resistor loads
+    ("xvreg.ea_out_ref", 1.55),
+    ("xvreg.ea_tail", 0.87),    # the first pair's common source
+    ("xvreg.eb_mirror", 1.26),  # the second stage's mirror
+    ("xvreg.eb_tail", 0.92),    # the second pair's common source
+)
 IP_CELL = ROOT / "cells/lahfwd.spice"
 
 # REGISTER PROGRAM

@@ -52,7 +52,7 @@ A model with half the pump current has half the loop gain and answers the step m
 
 The whole IP (cells/lahfwd.spice) starts in lock at 24 x 50 MHz (see Starting in lock), in one run (benches/loop/cycles.sp). A bench source holds vctrl and the filter's zero node until the logic releases the detector. The run pauses where the logic releases the detector (pfd_rst falling), reads the ring's period (the mean of the ck periods over the last 20 ns) and the last fb edge with ngspice measures, and places ten reference edges every 20.000 ns from the fb edge that continues the held ring's fb at least 2 ns after the release. The bench reads the same from the written table and fails if the two differ by more than 1 ps. The reference steps 400 ps late at the ninth edge and 400 ps early at the tenth (a step of -800 ps).
 
-The IP holds its regulator (cells/vreg.spice): the vco cell and vcobuf's first stage run on vreg, and the IP's pgood output is wired to the logic's pgood input through d_cosim's input bridge. The regulator's start-up is made to be found by an operating point, and the run's operating point starts the bandgap with vreg at its level at every corner; no .nodeset on the regulator was needed (`REGULATOR_NODESET` in loop.py stays empty and would carry the smallest one that cells/vreg.spice names). The bench checks it: vreg at t = 0 must lie within 3% of 1.50 V and pgood must be high at the release, or the ten cycles' figures are withheld and the bench fails, since a bandgap left in its zero state leaves the ring stopped and the run would measure another IP.
+The IP holds its regulator (cells/vreg.spice): the vco cell and vcobuf's first stage run on vreg, and the IP's pgood output is wired to the logic's pgood input through d_cosim's input bridge. The regulator's start-up is made to be found by an operating point, and the run's operating point starts the bandgap with vreg at its level at every corner. With the regulator of 0d7f504 the whole IP's operating point failed at ff_n40C_1v89 under signoff's ngspice settings, so the run gives the regulator's output loop a first guess at its design levels (`REGULATOR_NODESET` in loop.py: vreg, the follower's gate and the error amplifier's inner nodes; see Problems met). The bench checks it: vreg at t = 0 must lie within 3% of 1.50 V and pgood must be high at the release, or the ten cycles' figures are withheld and the bench fails, since a bandgap left in its zero state leaves the ring stopped and the run would measure another IP.
 
 | figure | definition |
 |---|---|
@@ -182,6 +182,21 @@ The planted fault tests/faults/model_pump_half.patch, applied with `patch -p1` t
 After these runs vcobuf's first stage went back to 0.84 and 1.9 um (branch vcobuf at d933de0, merged at 5a5ca04), so no run above has that buffer; the bench was not run again on it.
 
 model_agreement at ff_n40C_1v89 is missed because the model's ring table is fitted from ring runs read during the regulator's start transient (lahfwd/fit.py reads each band from 5 ns on), so it runs band 7 at 1.204 GHz at 0.50 VDD against the settled 1.1803 GHz of the bench's own tuning. The model then locks just below 0.945 V, on the steep part of the band's curve between 0.756 and 0.945 V (about 1.23 GHz/V), while the settling run locks at 0.978 V, where the band flattens to about 0.52 GHz/V, and the model answers the 2 ns step with about 2.4 times the loop gain (overshoot 306 ps against 475 ps). The model run was repeated from ff_1's own saved parameters, stimulus and built model, with band 7's table replaced by the bench's settled tuning curve and nothing else changed (a script outside the project): model_error_pct fell from 45.53 to 4.30%. The fit must read the ring after vreg has settled, as the bench's tuning now does; the comparison itself is left as it is, since it is the check that found the fit's error.
+
+On main after 7ceebad, with vcobuf's first stage of d933de0, the fit that reads the lock bands once vreg has settled, the 2 MHz trim table and the regulator's first guess in the ten cycles, the bench was run with `signoff sim signoff/lahfwd.toml loop --corner CORNER --out /tmp/lp/CORNER`, the three corners at once on the machine, after `make layout` (the ring extracted, every other block its schematic). Every row is met:
+
+| figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| lock_error_ps (lock_typical, lock_corners) | 11.53 | 69.59 | 50.23 |
+| phase_error_ps (phase_error_loop) | 8.79 | 59.21 | 41.37 |
+| wrong_counts, wrong_corrections | 0, 0 | 0, 0 | 0, 0 |
+| retime_margin_ps | 374.96 | 280.26 | 301.07 |
+| power_mw | 5.313 | 4.730 | 5.972 |
+| model_error_pct (model_agreement) | 10.87 | 12.36 | 8.55 |
+| settle_wall_s, cycles_wall_s, loop_wall_s | 180.9, 618.7, 793.7 | 173.1, 471.4, 724.7 | 230.4, 702.6, 958.7 |
+| loop_cpu_s | 1753.8 | 1513.0 | 2075.5 |
+
+model_agreement at ff_n40C_1v89 is met once the fit reads settled tuning (8.55% against 45.5% on the loop branch).
 
 ## Power by block and duty cycle
 
@@ -446,3 +461,4 @@ The clean-clone CI run at e166cde added the flow bench (396 s on two cores, besi
 - In run tt_3 the regulator's recovery from the ring's start moved the ring through both hold corrections (see Starting in lock), so the held ring came out 0.14% slow with ring_drift_pct 0.106%. The first correction window now starts 145 ns after the operating point.
 - The settling run loaded vctrl with four fixed nfets of 17, 17, 17 and 4.25 um, which no longer matched the ring (25 um legs before the re-centring, 68.75 um with eleven fingers after it). The load is now read from the run's own netlist.
 - The ring tuning read each run from 5 to 15 ns after its start, as before the regulator. The tuning run starts from an operating point with the ring stopped, and when the ring starts vreg overshoots (1.5019 V at the operating point, 1.5200 V at 5 ns and 1.5181 V at 10 ns in run tt_4's tuning runs) and comes back over some 150 ns, so the curve read the ring about 2.5% fast. The whole IP at the first guess (0.928 V) then ran at 1.172 GHz once vreg had settled, the hold moved by 47 mV and the regulator's recovery from that load step left ring_drift_pct at -0.030%. The tuning now reads each run from 110 to 140 ns (TUNING_START, TUNING_RUN), the curve's nine runs in two sessions. In run tt_5 the first guess was within 1 mV of the corrected hold, ring_drift_pct 0.0003% and locked_ghz 1.19978. The model's fit (lahfwd/fit.py) and the ring bench read the ring the same early way; at ff_n40C_1v89 that misses model_agreement (On the regulated IP) and is left to their owners.
+- In the clean-clone CI run at 7ceebad the ten cycles at ff_n40C_1v89 ran past their 3600 s limit, and so did the same run by hand (`signoff sim signoff/lahfwd.toml loop --corner ff_n40C_1v89`): dynamic gmin, true gmin and source stepping all failed on the whole IP with the regulator of 0d7f504 (wider first pair, slower filters), and ngspice's transient operating point then ran the held ring without end. The same deck found its operating point without signoff's ngspice settings (ngbehavior=hsa), and under them once the regulator was replaced by a source, or once its output loop, its reference path or its timer had a .nodeset, each alone (scratch runs of the deck's own operating point, not kept); the regulator alone found its own. Convergence there is marginal rather than wrong. The run now gives the regulator's output loop a first guess at its design levels, and `lahfwd/spice.py` stops any run that reaches ngspice's transient operating point, with an error naming it, rather than let it run to its time-out (tests/test_spice.py).
