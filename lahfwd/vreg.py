@@ -177,3 +177,20 @@ def rise_time(time, value, level, start):
     index = rising[0]
     share = (level - value[index]) / (value[index + 1] - value[index])
     return float(time[index] + share * (time[index + 1] - time[index]) - start)
+
+
+def pgood_time(time, value, level, start):
+    """Time after start of pgood's first rise through level, or None where it stays below level to the run's end.
+
+    A pgood that never rises is a start-up that the logic times out, a measured outcome rather than a garbled run;
+    one that is already high at start, or a waveform that does not reach start, still fails.
+    """
+    time, value = _trace(time, value)
+    later = time >= start
+    if later.any() and not np.any(value[later] > level):
+        if value[np.argmax(later)] > level:
+            raise MeasureError("the value is already above the level at start")
+        if not (time[0] <= start < time[-1]):
+            raise MeasureError(f"start {start:g} s lies outside the waveform")
+        return None
+    return rise_time(time, value, level, start)

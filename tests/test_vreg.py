@@ -172,3 +172,20 @@ def test_rise_time_without_a_rise_or_already_high_fails():
         vreg.rise_time(time, np.zeros_like(time), 0.9, 1e-6)
     with pytest.raises(MeasureError):
         vreg.rise_time(time, np.full_like(time, 1.8), 0.9, 1e-6)
+
+
+def test_pgood_time_rises_or_reads_none():
+    time = np.linspace(0, 10e-6, 10001)
+    value = np.clip((time - 6e-6) / 1e-6, 0, 1) * 1.8
+    assert vreg.pgood_time(time, value, 0.9, 1e-6) == pytest.approx(5.5e-6, abs=2e-9)
+    assert vreg.pgood_time(time, np.zeros_like(time), 0.9, 1e-6) is None
+
+
+def test_pgood_time_already_high_or_garbled_fails():
+    time = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(MeasureError):
+        vreg.pgood_time(time, np.full_like(time, 1.8), 0.9, 1e-6)
+    with pytest.raises(MeasureError):
+        vreg.pgood_time(time, np.zeros_like(time), 0.9, 20e-6)
+    with pytest.raises(MeasureError):
+        vreg.pgood_time(time[:1], np.zeros(1), 0.9, 0.0)

@@ -120,7 +120,7 @@ def main():
         # still outside the band at the end of the run, which the logic's time-out already passed: the run's length
         # is a lower bound, so the margin printed below can only be smaller
         settle = table["time"][-1] - enabled
-    pgood = vreg.rise_time(table["time"], table["v(pgood)"], corner.vdd / 2, enabled)
+    pgood = vreg.pgood_time(table["time"], table["v(pgood)"], corner.vdd / 2, enabled)
 
     print(f"level_v = {level:.5f}")
     print(f"level_0p7ma_v = {found['level_low_v']:.5f}")
@@ -142,8 +142,15 @@ def main():
     print(f"settle_us = {1e6 * settle:.3f}")
     print(f"settled = {int(settled)}")
     print(f"final_mv_off = {1e3 * abs(table['v(vreg)'][-1] - final):.3f}")
-    print(f"pgood_us = {1e6 * pgood:.3f}")
-    print(f"settle_margin_us = {1e6 * (pgood - settle):.3f}")
+    print(f"pgood_rose = {int(pgood is not None)}")
+    if pgood is None:
+        # the logic gives up on pgood 20 us after start, inside this run: the start-up fails, and there is no margin
+        # to print, so vreg_settle gets no figure here and fails, while the other figures stand
+        print(f"vreg bench: pgood never rose in the {1e6 * (table['time'][-1] - enabled):.1f} us after en; "
+              "settle_margin_us is withheld", file=sys.stderr)
+    else:
+        print(f"pgood_us = {1e6 * pgood:.3f}")
+        print(f"settle_margin_us = {1e6 * (pgood - settle):.3f}")
     print(f"power_mw = {1e3 * power:.4f}")
     print(f"vreg bench took {monotonic() - began:.0f} s", file=sys.stderr)
 

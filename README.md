@@ -53,61 +53,67 @@ Clearing start is always taken and gates the output. Other writes to registers 0
 
 ## Results
 
-Every figure below comes from the ring's extraction (capacitance only, `make layout` and the pex of signoff) with every other block on its schematic with junction areas and estimated wire loads (wire_scale = 1 unless said), from the real-number model fitted to them, or from the stock OpenROAD flow on the logic; ring_cell_overlap comes from the ring alone. All come from one run of `.ci/run` on a clean clone with an empty HOME at commit e166cde (the ring and divider benches run each corner at wire_scale 1 and 2, the pump bench adds 8 mismatch samples a corner). The benches simulate everything they report in their own folders, with nothing kept between runs. The sign-off's own table and report call every figure of signoff/lahfwd.toml "schematic", since all blocks but the ring are schematics; its netlists folder holds the ring's extraction. The layout's figures are in doc/notes/layout.md, the flow's in doc/notes/flow.md and the jitter budget's in doc/notes/jitter.md. The datasheet (`doc/datasheet.md`) gives every row with its minimum, typical and maximum, the power by block, the area and the plots. That run was green in 1927 s (32.1 minutes) on eight AMD EPYC cores, with the spec check in 1031 s and the faults check in 844 s; `signoff/lahfwd.toml` ended SIGNOFF OPEN with ring_supply the only failed item, and `signoff/vco.toml` SIGNOFF PASS. The run at f9a80da, with the same benches and cells, gave every figure again in 1740 s (29.0 minutes). Earlier run times are in doc/notes/loop.md (Run time).
+Every figure below comes from the ring's extraction (capacitance only, `make layout` and the pex of signoff) with every other block, the regulator included, on its schematic with junction areas and estimated wire loads (wire_scale = 1 unless said), from the real-number model fitted to them, or from the stock OpenROAD flow on the logic; ring_cell_overlap comes from the ring alone. All come from one run of `.ci/run` on a clean clone with an empty HOME at commit 7711fa3 (the ring and divider benches run each corner at wire_scale 1 and 2, the pump bench adds 8 mismatch samples a corner). The benches simulate everything they report in their own folders, with nothing kept between runs. The sign-off's own table and report call every figure of signoff/lahfwd.toml "schematic", since all blocks but the ring are schematics; its netlists folder holds the ring's extraction. The layout's figures are in doc/notes/layout.md, the regulator's in doc/notes/vreg.md, the flow's in doc/notes/flow.md and the jitter budget's in doc/notes/jitter.md. The datasheet (`doc/datasheet.md`) still gives the rows of the run at e166cde, before the regulator. In that run the spec check passed all 37 items in 1987 s, and the faults check (2219 s) failed on vreg_delta_vbe alone, whose bench stopped at ss_125C_1v71 instead of printing its figures (mended since, doc/notes/vreg.md); the run took 4280 s (71.3 minutes) on eight AMD EPYC cores, and `signoff/vco.toml` ended SIGNOFF PASS (doc/notes/loop.md, Run time).
 
 | row | limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | run |
 |---|---|---|---|---|---|
-| band_low | at most 0.8 GHz | 0.479 | 0.321 | 0.722 | ring bench, extracted ring |
-| band_high | at least 1.2 GHz | 1.677 | 1.273 | 2.204 | ring bench, extracted ring |
-| band_overlap | at least 3% | 15.62 | 14.52 | 15.03 | ring bench, extracted ring |
-| band_high_wires2 (stretch) | at least 1.2 GHz | 1.678 | 1.273 | 2.205 | ring bench, wire_scale = 2 for vcobuf, extracted ring |
-| band_overlap_wires2 (stretch) | at least 3% | 15.61 | 14.53 | 15.04 | ring bench, wire_scale = 2 for vcobuf, extracted ring |
-| ring_floor (project) | at least 0.6 | 0.798 | 0.777 | 0.811 | ring bench, extracted ring |
-| band_high_resistance (project) | at least 1.2 GHz | 1.617 | 1.222 | 2.137 | ring bench, band 0 at 0.60 VDD, extracted ring with the resistance of the rails, the ring nodes' wiring and the ring gates estimated from the drawing (doc/notes/layout.md) |
-| ring_supply (project) | at most 0.333 | 1.261 | 1.258 | 1.271 | ring bench, extracted ring, missed and pending |
-| period_drift_pct (no row) | | 0.0007 | -0.0005 | -0.0000 | ring bench, lock band, 20 to 40 ns against 110 to 130 ns after the start |
-| ring_cell_overlap (vco configuration) | at least 3% | 15.61 | 14.55 | 14.99 | ring_cell bench, extracted ring |
-| vco.area_um2, vco.wiring_fF (vco configuration, no row) | | 4738.6, 561.7 fF | | | drc, lvs and pex of the ring |
-| phase_error_pump | at most 100 ps, 8 samples | 17.4 (18.3 to 47.1) | 30.3 (25.7 to 61.1) | 58.0 (23.6 to 82.3) | pump bench, nominal (range over the samples) |
-| ref_spur | at most -35 dBc | -67.3 | -63.4 | -59.3 | pump bench, with the extracted ring |
+| band_low | at most 0.8 GHz | 0.514 | 0.403 | 0.665 | ring bench, extracted ring on the regulator |
+| band_high | at least 1.2 GHz | 1.758 | 1.495 | 2.026 | ring bench, extracted ring on the regulator |
+| band_overlap | at least 3% | 22.07 | 19.99 | 20.30 | ring bench, extracted ring on the regulator |
+| band_high_wires2 (stretch) | at least 1.2 GHz | 1.758 | 1.495 | 2.027 | ring bench, wire_scale = 2 for vcobuf and the regulator, extracted ring |
+| band_overlap_wires2 (stretch) | at least 3% | 22.06 | 19.98 | 20.31 | ring bench, wire_scale = 2 for vcobuf and the regulator, extracted ring |
+| ring_floor (project) | at least 0.6 | 0.689 | 0.676 | 0.699 | ring bench, extracted ring |
+| band_high_resistance (project) | at least 1.2 GHz | 1.669 | 1.401 | 1.948 | ring bench, band 0 at 0.60 VDD, extracted ring with the resistance of the rails, the ring nodes' wiring and the ring gates estimated from the drawing (doc/notes/layout.md) |
+| ring_supply (project) | at most 0.333 | 0.177 | 0.209 | 0.162 | ring bench, a 50 mV step of the outer supply through the regulator |
+| ring_supply_ripple (project) | at most 0.333 | 0.239 | 0.260 | 0.250 | ring bench, the regulator's .ac times the ring's d f / d vreg, over Kvco, worst of 0.3 to 50 MHz |
+| period_drift_pct (no row) | | 1.67 | 2.12 | 0.94 | ring bench, lock band, 20 to 40 ns against 110 to 130 ns after the start (the regulator's recovery from the ring's start; pending as ring_bench_vreg_start) |
+| ring_cell_overlap (vco configuration) | at least 3% | 21.92 | 19.45 | 20.13 | ring_cell bench, extracted ring on a source at 1.50 V |
+| vco.area_um2 (vco configuration, no row) | | 6231.8 | | | drc, lvs and pex of the ring |
+| vreg_level (project) | 1.455 to 1.545 V | 1.5019 | 1.4886 | 1.4946 | vreg bench, the farthest from 1.50 V of 0.7, 1.3 and 2.0 mA |
+| vreg_settle (project) | at least 0 us | 2.99 | 3.61 | 2.48 | vreg bench, pgood's rise less vreg's last entry into 1.5 mV |
+| vreg noise_nv, pgood_us, power_mw (no row) | | 4.18, 5.23, 0.72 | 5.38, 7.11, 0.71 | 3.28, 3.84, 0.81 | vreg bench (noise against the 5 nV/sqrt(Hz) aimed at: pending as vreg_noise) |
+| phase_error_pump | at most 100 ps, 8 samples | 17.9 (18.9 to 59.7) | 32.7 (40.2 to 81.6) | 58.0 (23.6 to 82.3) | pump bench, nominal (range over the samples) |
+| ref_spur | at most -35 dBc, 8 samples | -70.2 (-74.3 to -67.4) | -69.6 (-72.7 to -67.4) | -68.2 (-72.5 to -64.5) | pump bench, with the extracted ring, nominal (range over the samples) |
 | bias_kick, bias_current (project) | at most 100 mV, 20% | 6.7 mV, 0.4% | 5.7 mV, 2.1% | 8.3 mV, 5.1% | pump bench, schematic |
-| pump_mismatch (project) | at most 5% | 1.29 | 1.18 | 1.28 | pump bench, schematic, nominal |
+| pump_mismatch (project) | at most 5% | 1.28 | 1.07 | 1.28 | pump bench, schematic, nominal |
 | divider_ratios | 0 wrong | 0 | 0 | 0 | divider bench, schematic |
-| f_max_ghz (no row) | | 2.80 | 2.20 | 3.55 | divider bench, schematic, least of N = 16, 19, 20, 23, 24 and 27 |
-| retime_margin_wires2 (stretch) | at least 100 ps | 269 | 106 | 362 | divider bench, wire_scale = 2 |
-| ripple_rejection (stretch) | at most 0.5 | 0.433 | 0.402 | 0.439 | divider bench, schematic |
+| f_max_ghz (no row) | | 2.95 | 2.20 | 3.70 | divider bench, schematic, least of N = 16, 19, 20, 23, 24 and 27 |
+| retime_margin_wires2 (stretch) | at least 100 ps | 312 | 155 | 350 | divider bench, wire_scale = 2 |
+| ripple_rejection (stretch) | at most 0.5 | 0.383 | 0.403 | 0.494 | divider bench, schematic |
 | gate_runt | 0 | 0 | 0 | 0 | gate bench, schematic, enable sweep and rst_n falling at 20 phases of a running clock |
-| clk_out_duty_1200_pct, clk_out_duty_800_pct (no row) | | 53.35, 52.63 | 53.23, 53.14 | 52.92, 52.20 | gate bench, extracted ring with vcobuf and the gate, tuned to 1.2 and 0.8 GHz (pending as clk_out_duty) |
-| bandwidth_min, bandwidth_max | 1 to 4 MHz | 1.25 to 1.73 | 1.27 to 1.69 | 1.23 to 1.81 | model bench, every N, fitted at the corner |
-| phase_margin | at least 50° | 59.9 | 59.4 | 57.0 | model bench |
+| clk_out_duty_1200_pct, clk_out_duty_800_pct (no row) | | 49.96, 49.91 | 48.25, 48.31 | 51.67, 50.89 | gate bench, extracted ring with vcobuf and the gate on the regulator, tuned to 1.2 and 0.8 GHz (pending as clk_out_duty) |
+| bandwidth_min, bandwidth_max | 1 to 4 MHz | 1.20 to 2.89 | 1.31 to 2.47 | 1.09 to 3.06 | model bench, every N, fitted at the corner, trim table aimed at 2 MHz |
+| phase_margin | at least 50° | 53.3 | 53.2 | 54.6 | model bench |
 | relock | at most 15 us | 3.44 | 3.46 | 3.44 | model bench, the later of the lock flag and the detector's phase error held under 100 ps, worst N |
-| relock_phase_us, relock_flag_us (no row) | | 1.62, 3.44 | 2.30, 3.46 | 1.24, 3.44 | model bench, phase error held under 100 ps and lock flag after the reference returns, worst N |
-| jitter, jitter_stretch | at most 12 ps, 9 ps | 3.67 | 4.70 | 3.08 | model bench, jitter budget (estimate), worst N |
-| ring_pn_1mhz_dbc (no row; -95 typical in the architecture) | | -96.83 | -94.94 | -98.16 | model bench, jitter budget (estimate), referred to 1.2 GHz |
-| kick_linearity_pct, kick_slope (no row) | | 0.306, 2.001 | 0.338, 2.000 | 0.256, 2.000 | model bench, the ring's output kicks at twice the charge, N = 24 |
-| search_fmax_ghz (no row) | | 1.30 | 1.27 | 1.47 | model bench, highest ring frequency in band search |
+| relock_phase_us, relock_flag_us (no row) | | 1.52, 3.44 | 2.26, 3.46 | 1.60, 3.44 | model bench, phase error held under 100 ps and lock flag after the reference returns, worst N |
+| jitter, jitter_stretch | at most 12 ps, 9 ps | 3.41 | 4.13 | 3.01 | model bench, jitter budget (estimate), worst N |
+| jitter_vreg_ps (no row) | | 0.88 | 0.98 | 0.86 | model bench, the regulator's output noise through the ring's d f / d vreg (estimate) |
+| ring_pn_1mhz_dbc (no row; -95 typical in the architecture) | | -97.90 | -96.18 | -99.24 | model bench, jitter budget (estimate), referred to 1.2 GHz |
+| kick_linearity_pct, kick_slope (no row) | | 0.257, 2.000 | 0.566, 2.001 | 0.245, 1.999 | model bench, the ring's output kicks at twice the charge, N = 24 |
+| search_fmax_ghz (no row) | | 1.38 | 1.31 | 1.42 | model bench, highest ring frequency in band search |
 | fit_mismatch_pct (no row) | | 1.12 | 1.58 | 0.97 | model bench, the fit's pump mismatch from overlapping pulse pairs |
-| logic_bench, lor_detect, lor_runt | 0, at most 8, 0 | 0, 5.86, 0 | | | logic bench, model plant cases, no corners; lor_detect is the worst outage over BIAS, BAND, KVCO, TRIM, CLOSE, LOCKED and HOLD |
-| missing_edge_error_pct, missing_edge_us (no row) | | 27.7, 0.40 | | | logic bench, one missing reference edge while LOCKED: worst clk_out period error with the gate open, and how long it stays beyond 2% (open, beyond the specification) |
+| logic_bench, lor_detect, lor_runt | 0, at most 8, 0 | 0, 5.12, 0 | | | logic bench, model plant cases, no corners; lor_detect is the worst outage over BIAS, BAND, KVCO, TRIM, CLOSE, LOCKED and HOLD |
+| missing_edge_error_pct, missing_edge_us (no row) | | 36.5, 0.46 | | | logic bench, one missing reference edge while LOCKED: worst clk_out period error with the gate open, and how long it stays beyond 2% (open, beyond the specification) |
 | reset_unknowns | 0 | 0 | | | reset test, Icarus |
 | flow_violations | 0 | 0 | | | flow bench, routing (detailed router and its DRC report), antenna, slew, capacitance and fanout, and KLayout DRC of the routed GDS |
-| flow_setup, flow_hold | at least 0 ns, 5% derate | 0.278, 0.150 | | | flow bench, worst over the flow's slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, ref at 20 ns and fb at 10.6 ns |
-| flow area_um2, power_mw, flow_wall_s (no row) | | 14139.8, 1.58, 396 | | | flow bench, cell area without fill; OpenSTA's power at its default activity, fast corner (1.09 mW slow); the flow's wall time on two cores |
-| pull_in_us (no row) | | 1.28 | 2.12 | 1.04 | loop bench, settling run from the preset at 50.000 MHz |
-| release_bias_error_pct (no row) | | 0.011 | 0.059 | 0.429 | loop bench, settling run, the pump's pref and vbn from the release to the first detector edge against their level before it |
-| lock_typical, lock_corners | at most 200 ps | 17.45 | 60.45 | 33.49 | loop bench, settling run, last 20 cycles after the 2 ns step |
-| phase_error_loop | at most 100 ps | 15.26 | 53.86 | 32.41 | loop bench, settling run |
-| model_agreement | at most 20% | 8.84 | 10.43 | 3.37 | loop bench, model against the settling run's 2 ns step over 100 cycles |
-| locked_ghz (fails outside 0.2% of 1.2) | | 1.19999 | 1.20001 | 1.19998 | loop bench, ten cycles, vctrl held by the bench |
+| flow_setup, flow_hold | at least 0 ns, 5% derate | 0.238, 0.141 | | | flow bench, worst over the flow's slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, ref at 20 ns and fb at 10.6 ns |
+| flow area_um2, power_mw, flow_wall_s (no row) | | 14864.3, 1.68, 587 | | | flow bench, cell area without fill; OpenSTA's power at its default activity, fast corner (1.16 mW slow); the flow's wall time on two cores |
+| pull_in_us (no row) | | 1.22 | 2.14 | 1.02 | loop bench, settling run from the preset at 50.000 MHz |
+| release_bias_error_pct (no row) | | 0.016 | 0.007 | 0.308 | loop bench, settling run, the pump's pref and vbn from the release to the first detector edge against their level before it |
+| lock_typical, lock_corners | at most 200 ps | 11.53 | 69.59 | 50.23 | loop bench, settling run, last 20 cycles after the 2 ns step |
+| phase_error_loop | at most 100 ps | 8.79 | 59.21 | 41.37 | loop bench, settling run |
+| model_agreement | at most 20% | 10.87 | 12.36 | 8.55 | loop bench, model against the settling run's 2 ns step over 100 cycles |
+| locked_ghz (fails outside 0.2% of 1.2) | | 1.19978 | 1.20057 | 1.19988 | loop bench, ten cycles, vctrl held by the bench |
+| vreg_start_v (no row) | | 1.5018 | 1.4886 | 1.4946 | loop bench, ten cycles, vreg at the operating point (the bench fails outside 3% of 1.50 V) |
 | ten_cycle_count | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors |
 | ten_cycle_correction | 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors |
-| retime_margin | at least 100 ps | 364 | 224 | 298 | loop bench, ten cycles at 1.2 GHz |
-| power | at most 14 mW | 3.95 | 3.20 | 4.86 | loop bench, ten cycles, whole IP at 1.2 GHz |
-| power by block, mW (no row): ring, buffer, divider, pump, gate | | 2.03, 0.42, 0.21, 0.35, 0.95 | 1.44, 0.39, 0.19, 0.31, 0.87 | 2.72, 0.46, 0.22, 0.42, 1.04 | loop bench, ten cycles, each block's own supply meter, sum within 0.1% of power |
-| clk_out_duty_pct (no row) | | 53.22 | 53.22 | 52.83 | loop bench, ten cycles at 1.2 GHz, whole periods at VDD/2 (pending as clk_out_duty) |
-| lock_bypass | at most 200 ps | 17.39 | | | bypass bench, settling run |
+| retime_margin | at least 100 ps | 375 | 280 | 301 | loop bench, ten cycles at 1.2 GHz |
+| power | at most 14 mW | 5.31 | 4.73 | 5.97 | loop bench, ten cycles, whole IP at 1.2 GHz |
+| power by block, mW (no row): regulator, ring, buffer, divider, pump, gate | | 1.15, 2.06, 0.62, 0.21, 0.33, 0.95 | 0.99, 1.80, 0.58, 0.20, 0.30, 0.87 | 1.41, 2.21, 0.67, 0.22, 0.42, 1.04 | loop bench, ten cycles, each block's own supply meter (the regulator's own share without the current it delivers), sum within 0.1% of power |
+| clk_out_duty_pct (no row) | | 50.34 | 48.94 | 51.95 | loop bench, ten cycles at 1.2 GHz, whole periods at VDD/2 (pending as clk_out_duty) |
+| lock_bypass | at most 200 ps | 11.48 | | | bypass bench, settling run |
 
-Both loop runs use a reference at exactly 50.000 MHz. The settling run starts where CLOSE leaves the loop, with vctrl at the 0.50 VDD preset and the band and pump code that calibration picks, so the ring starts at 1.1677, 1.1537 and 1.2382 GHz (up to 3.9% from 1.2 GHz). It pulls in, takes a 2 ns reference step at the 200th edge and runs 100 edges more. The ten cycles hold vctrl by a bench source where the whole IP runs at 24 x 50 MHz, and the bench fails if the held ring is more than 0.2% from 1.2 GHz. `make loop-full` (the whole IP on transistors from a 2 ns step at tt_027C_1v80) is too long for CI; at e166cde, on the drawn ring, it gave lock_error_ps 26.37, phase_error_ps 25.39, retime_margin_ps 363.22, power_mw 3.96 at 1.2 GHz and model_error_pct 12.75, every locked row's figure within its limit (doc/notes/loop.md, Whole transistor loop, with the earlier run on the single-cut drawing). Its make target exits 1 because the ten-cycle rows get no figure from it.
+Both loop runs use a reference at exactly 50.000 MHz. The settling run starts where CLOSE leaves the loop, with vctrl at the 0.50 VDD preset and the band and pump code that calibration picks, so the ring starts at 1.1514, 1.1462 and 1.1802 GHz (up to 4.5% from 1.2 GHz) at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89. It pulls in, takes a 2 ns reference step at the 200th edge and runs 100 edges more. The ten cycles hold vctrl by a bench source where the whole IP runs at 24 x 50 MHz, and the bench fails if the held ring is more than 0.2% from 1.2 GHz. `make loop-full` (the whole IP on transistors from a 2 ns step at tt_027C_1v80) is too long for CI; at e166cde, on the drawn ring, it gave lock_error_ps 26.37, phase_error_ps 25.39, retime_margin_ps 363.22, power_mw 3.96 at 1.2 GHz and model_error_pct 12.75, every locked row's figure within its limit (doc/notes/loop.md, Whole transistor loop, with the earlier run on the single-cut drawing). Its make target exits 1 because the ten-cycle rows get no figure from it.
 
 ## Set-up
 
@@ -124,7 +130,7 @@ Every bench simulates all that it reports in its own run folder, and nothing is 
 
 ## Sign-off
 
-The project needs the `signoff` command of its machine image. `signoff run signoff/lahfwd.toml` runs every bench at the three corners of `signoff/lahfwd.limits.toml` (an exact copy of the locked limits), and the logic, reset and flow benches once, and holds each figure to its row, and `signoff run signoff/vco.toml` does the same for the ring alone. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`, which also lists every row, cell, layout and planted fault that is not built or not met yet. `signoff run --release` allows nothing open: at e166cde it gave SIGNOFF FAIL on signoff/lahfwd.toml, whose spec check fails on ring_supply alone (every other item and the four planted faults pass), and SIGNOFF PASS on signoff/vco.toml (antenna rules not run, extraction capacitance only, mismatch not simulated). The IP is not released until ring_supply is met.
+The project needs the `signoff` command of its machine image. `signoff run signoff/lahfwd.toml` runs every bench at the three corners of `signoff/lahfwd.limits.toml` (an exact copy of the locked limits), and the logic, reset and flow benches once, and holds each figure to its row, and `signoff run signoff/vco.toml` does the same for the ring alone. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`, which also lists every row, cell, layout and planted fault that is not built or not met yet. `signoff run --release` allows nothing open: at e166cde it gave SIGNOFF FAIL on signoff/lahfwd.toml, whose spec check fails on ring_supply alone (every other item and the four planted faults pass), and SIGNOFF PASS on signoff/vco.toml (antenna rules not run, extraction capacitance only, mismatch not simulated). ring_supply is now met on the regulated ring (Results), and `signoff run --release` has not been run on it; the pending list still holds items that a release does not allow.
 
 | corner | process | supply | temperature | resistors and capacitors |
 |---|---|---|---|---|

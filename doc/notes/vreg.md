@@ -43,7 +43,7 @@ The regulator (`cells/vreg.spice`) makes vreg = 1.50 V for the ring and vcobuf's
 
 It took 6 to 7 s a corner (its own wall time on stderr) and 7.1 to 7.8 s under signoff sim.
 
-The planted fault `tests/faults/vreg_delta_vbe.patch` leaves out seven of the eight Q8 units. With it the bench at tt_027C_1v80 gave level_v = 1.0969 V (vreg_level missed) and settle_margin_us = -15.8 (vreg_settle missed), against 1.5020 V and 3.03 us without it.
+The planted fault `tests/faults/vreg_delta_vbe.patch` leaves out seven of the eight Q8 units. With it the bench at tt_027C_1v80 gave level_v = 1.0969 V (vreg_level missed) and settle_margin_us = -15.8 (vreg_settle missed), against 1.5020 V and 3.03 us without it. In the clean-clone CI run at 7711fa3 the faults check did not count it as caught: at ss_125C_1v71 pgood never rose in the start-up run, because the broken core keeps the start-up kick on and the kick holds the timer reset, and the bench stopped on that instead of printing its figures, so vreg_level got no value there. A pgood that never rises is now a measured outcome (`pgood_rose = 0`, `lahfwd/vreg.py` pgood_time with its tests): the bench prints every other figure and withholds settle_margin_us, so vreg_settle fails with no value. Run on a patched copy with `signoff sim signoff/lahfwd.toml vreg --corner ss_125C_1v71`, the fault gave level_v = 1.1049 V (vreg_level missed) and no settle margin (vreg_settle not measured), and the clean tree 1.48863 V and 3.61 us.
 
 ## Results
 
@@ -109,4 +109,5 @@ Attempts (noise at ss_125C_1v71 unless stated):
 - **Line regulation at the 1.71 V corners.** The bandgap's output device has 0.21 V at 1.71 V and 0.14 V at 1.62 V, the -5% end of the line sweep and below the specification's supply range, where vreg drops (135 to 221 mV/V over the sweep at 0d7f504, 78 to 108 at 7881ee4, whose narrower pair left its drains more room). From 1.71 to 1.80 V the slope is 33 to 52 mV/V at ss_125C_1v71, ff_125C_1v71 and ss_125C_1v71_rc_low (scratch .op at both supplies, schematic, 0d7f504), which is 0.03 to 0.05 of vdd at DC, well under the ripple target.
 - **Disabled level.** With en low the follower's gate is held at vss, but a native device still conducts at vgs = 0, so vreg rests near 0.45 V with a 1.3 mA load rather than at 0.
 - **Load steps.** A step from no load to 2.5 mA in 10 ns drops vreg by 106 to 175 mV, the follower's gate-source voltage from the 48 uA bleed to 2.5 mA, and it recovers in about 1 us without ringing. The ring's own current changes are smaller.
+- **The ring's start.** When the ring starts from an operating point with it held, vreg rises by about 11 mV within 3 ns (1.5093 to 1.5200 V at tt_027C_1v80, band 4 at 0.50 VDD) with the follower's gate and the ring's mean current unchanged (1.4714 V, 1.35 mA), and the error amplifier takes it back over some 150 ns (1.5023 V at 139 ns). Doubling the load capacitor to 59.4 pF left the rise and its recovery the same to 1 mV (scratch runs of the loop bench's tuning deck, not kept), so the ripple on vreg does not set it. Its cause was not traced. Every bench that reads the ring open-loop waits for it (110 ns in the fit and the loop bench's tuning, about 145 ns before the ten cycles' hold corrections), which is most of the regulated IP's extra run time (doc/notes/loop.md, Run time).
 - **Not simulated.** Mismatch (the amplifiers' random offsets move the level), the pnp's process spread, and a layout.
