@@ -364,6 +364,21 @@ Earlier benches in the clean-clone CI runs, each with the machine to itself:
 
 In CI the loop bench shares the machine with the other loop benches, the model benches and the divider. In the clean-clone CI run at a7944a1 it took 19.1, 19.6 and 21.4 minutes at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 and 19.3 for bypass, with the settling run at 783 to 877 s and the ten cycles at 917 to 1168 s. The fault model_pump_half reruns model_agreement, and with it the whole loop bench, at every corner: in that run the faults check ran the loop bench at tt_027C_1v80 and ss_125C_1v71 side by side (14 minutes each, model_error_pct 40.56 and 35.65%) and at ff_n40C_1v89 after them, so it took 28 minutes, against 4 to 8 minutes before. CI took 64.6 minutes in all, over the 45 aimed at. Most of the rise is the fault's three loop benches and the settling run, which is 6 us long where it was 2.6 us. What was done about it, and what was tried and left, follows.
 
+### CI on the regulated IP
+
+The clean-clone CI run at 9015c12 never ended its spec check: the ten cycles at ff_n40C_1v89 found no operating point (Problems met) and ran into their 3600 s limit, and the post-commit CI run at 7ceebad was stopped at its 7200 s. With the regulator's first guess, the clean-clone CI run at 7711fa3 (`.ci/run`, empty HOME, CI=true, eight AMD EPYC cores, nothing else on the machine) took 4280 s (71.3 minutes): make test and the ring's drawing about 4 minutes, the spec check 1987 s with all 37 items met, and the faults check 2219 s, which failed on vreg_delta_vbe alone (doc/notes/vreg.md, Bench; mended at 14ac912). Read from its run folders:
+
+- In the spec check the loop bench took 1282.2, 1211.4 and 1363.1 s at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 (ten cycles 920.4, 865.3 and 890.0 s, settling run 342.5, 347.5 and 446.7 s) and the bypass bench 693.9 s. Alone, three at once on the machine, the same bench took 793.7, 724.7 and 958.7 s (Results, On the regulated IP).
+- In the faults check model_pump_half ran the loop bench at tt_027C_1v80 and ss_125C_1v71 side by side (720 and 1359 s) and then at ff_n40C_1v89 (1496 s), and pump_unit_leg the model bench at ss_125C_1v71 and tt_027C_1v80 (593 and 1217 s) and then at ff_n40C_1v89 (1348 s). Both faults were caught. The faults check lasted 2219 s, as long as two loop benches.
+
+So CI takes 71 minutes against the 45 aimed at, about twice the 29.0 to 37.8 minutes of the runs before the regulator. The loop bench alone went from 5.0 minutes at tt_027C_1v80 (at 89b46db) to 12 to 16 minutes a corner, and the model bench takes 12 to 13 minutes alone (at 3d2342c), for three reasons:
+
+- When a ring starts from an operating point with one node held, vreg rises by about 11 mV in 3 ns and the regulator takes some 150 ns to bring it back (doc/notes/vreg.md, Open). Every open-loop reading of the ring therefore starts 110 ns after the ring does (the fit's 31 tuning runs and the loop bench's own tuning, 140 ns each where they were 13 to 15 ns), and the ten cycles' first hold correction waits 145 ns. Doubling the load capacitor did not change the rise, and its cause is not traced.
+- The whole IP in the ten cycles holds the regulator's devices and its slow nodes.
+- The faults check reruns the loop bench and the model bench at all three corners, two at a time, since model_agreement and bandwidth_min are figures of those benches at every corner by the locked limits.
+
+Shortening the benches without changing what they measure needs the ring's start transient gone or the regulator's recovery faster; a looser simulator tolerance was tried before and left (Winning the time back).
+
 ### Winning the time back
 
 The whole-IP run of the ten cycles is the longest single run of the sign-off, and the settling run the second. Both hold the logic through d_cosim, and with any XSPICE 'A' device ngspice lowers trtol from 7 to 1 for the whole circuit. Four simulator settings were tried by hand on the decks of the clean-clone CI run at a7944a1 (the loop bench's settle.sp and cycles.sp, run with `ngspice -b` one thread a run, up to seven at a time on the machine), each against the same deck unchanged:
