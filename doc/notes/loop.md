@@ -373,11 +373,11 @@ The clean-clone CI run at 9015c12 never ended its spec check: the ten cycles at 
 
 So CI takes 71 minutes against the 45 aimed at, about twice the 29.0 to 37.8 minutes of the runs before the regulator. The loop bench alone went from 5.0 minutes at tt_027C_1v80 (at 89b46db) to 12 to 16 minutes a corner, and the model bench takes 12 to 13 minutes alone (at 3d2342c), for three reasons:
 
-- When a ring starts from an operating point with one node held, vreg rises by about 11 mV in 3 ns and the regulator takes some 150 ns to bring it back (doc/notes/vreg.md, Open). Every open-loop reading of the ring therefore starts 110 ns after the ring does (the fit's 31 tuning runs and the loop bench's own tuning, 140 ns each where they were 13 to 15 ns), and the ten cycles' first hold correction waits 145 ns. Doubling the load capacitor did not change the rise, and its cause is not traced.
+- The benches start the ring from an operating point with one ring node held low, and the stage that drives it fights the hold, so the ring draws about 0.8 mA more at the operating point than running (2.19 against 1.35 mA at tt_027C_1v80). When the run starts vreg rises by about 11 mV in 3 ns and the regulator takes some 150 ns to bring it back, as after any load step of that size (doc/notes/vreg.md, Open). Every open-loop reading of the ring therefore starts 110 ns after the ring does (the fit's 31 tuning runs and the loop bench's own tuning, 140 ns each where they were 13 to 15 ns), and the ten cycles' first hold correction waits 145 ns.
 - The whole IP in the ten cycles holds the regulator's devices and its slow nodes.
 - The faults check reruns the loop bench and the model bench at all three corners, two at a time, since model_agreement and bandwidth_min are figures of those benches at every corner by the locked limits.
 
-Shortening the benches without changing what they measure needs the ring's start transient gone or the regulator's recovery faster; a looser simulator tolerance was tried before and left (Winning the time back).
+The first cause is the benches' own start, not the IP: a hold of the ring whose operating point draws the ring's running current would leave vreg near its running level at the start and give back most of the 110 to 145 ns in every run that holds the ring. It is not built yet. A looser simulator tolerance was tried before and left (Winning the time back).
 
 ### Winning the time back
 
