@@ -109,5 +109,5 @@ Attempts (noise at ss_125C_1v71 unless stated):
 - **Line regulation at the 1.71 V corners.** The bandgap's output device has 0.21 V at 1.71 V and 0.14 V at 1.62 V, the -5% end of the line sweep and below the specification's supply range, where vreg drops (135 to 221 mV/V over the sweep at 0d7f504, 78 to 108 at 7881ee4, whose narrower pair left its drains more room). From 1.71 to 1.80 V the slope is 33 to 52 mV/V at ss_125C_1v71, ff_125C_1v71 and ss_125C_1v71_rc_low (scratch .op at both supplies, schematic, 0d7f504), which is 0.03 to 0.05 of vdd at DC, well under the ripple target.
 - **Disabled level.** With en low the follower's gate is held at vss, but a native device still conducts at vgs = 0, so vreg rests near 0.45 V with a 1.3 mA load rather than at 0.
 - **Load steps.** A step from no load to 2.5 mA in 10 ns drops vreg by 106 to 175 mV, the follower's gate-source voltage from the 48 uA bleed to 2.5 mA, and it recovers in about 1 us without ringing. The ring's own current changes are smaller.
-- **The ring's start in the benches.** A bench that starts the ring from an operating point holds one ring node low (`.ic v(xvco.ring1)=0`), and the stage that drives that node fights the hold: at tt_027C_1v80, band 4 at 0.50 VDD, the ring draws 2.19 mA from vreg at the operating point against 1.35 mA running, and the follower 2.25 mA against 1.44 mA. When the run starts the load falls by about 0.8 mA, the follower's gate-source voltage falls with it, and vreg rises by about 11 mV within 3 ns (1.5093 to 1.5200 V) with the follower's gate unchanged (1.4714 V); the error amplifier takes it back over some 150 ns (1.5023 V at 139 ns), as after any load step of that size. Doubling the load capacitor to 59.4 pF left the rise and its recovery the same to 1 mV, as a DC step would. Held high instead (1.2 or 1.5 V) the ring draws 0.17 mA at the operating point, a step of the other sign; held at 0.75 V, 0.25 mA (scratch runs of the loop bench's tuning deck with 0 V meters on the follower's drain and vcobuf's vreg port, not kept). In the IP the ring runs without a break once vreg is up, so this is the benches' start and not the IP's behaviour, but every bench that reads the ring open-loop waits for it (110 ns in the fit and the loop bench's tuning, about 145 ns before the ten cycles' hold corrections), which is most of the regulated IP's extra run time (doc/notes/loop.md, CI on the regulated IP). A hold whose operating point draws the running current would remove most of that wait; it is not built.
+- **The ring's start in the benches.** A bench that starts the ring from an operating point holds one ring node low (`.ic v(xvco.ring1)=0`), and the stage that drives that node fights the hold: at tt_027C_1v80, band 4 at 0.50 VDD, the ring draws 2.19 mA from vreg at the operating point against 1.35 mA running, and the follower 2.25 mA against 1.44 mA. When the run starts the load falls by about 0.8 mA, the follower's gate-source voltage falls with it, and vreg rises by about 11 mV within 3 ns (1.5093 to 1.5200 V) with the follower's gate unchanged (1.4714 V); the error amplifier takes it back over some 150 ns (1.5023 V at 139 ns), as after any load step of that size. Doubling the load capacitor to 59.4 pF left the rise and its recovery the same to 1 mV, as a DC step would. Held at 0.1 to 0.5 V the ring draws 2.16 to 1.99 mA at the operating point, at 0.75 V 0.25 mA, and held high (1.2 or 1.5 V) 0.17 mA, a step of the other sign, so the running current lies on the steep part between 0.5 and 0.75 V, where one fixed hold level would not follow the corners (scratch runs of the loop bench's tuning deck with 0 V meters on the follower's drain and vcobuf's vreg port, not kept). In the IP the ring runs without a break once vreg is up, so this is the benches' start and not the IP's behaviour, but every bench that reads the ring open-loop waits for it (110 ns in the fit and the loop bench's tuning, about 145 ns before the ten cycles' hold corrections), which is most of the regulated IP's extra run time (doc/notes/loop.md, CI on the regulated IP). A hold whose operating point draws the running current would remove most of that wait; it is not built.
 - **Not simulated.** Mismatch (the amplifiers' random offsets move the level), the pnp's process spread, and a layout.
