@@ -53,7 +53,7 @@ Clearing start is always taken and gates the output. Other writes to registers 0
 
 ## Results
 
-Every figure below comes from the ring's extraction (capacitance only, `make layout` and the pex of signoff) with every other block, the regulator included, on its schematic with junction areas and estimated wire loads (wire_scale = 1 unless said), from the real-number model fitted to them, or from the stock OpenROAD flow on the logic; ring_cell_overlap comes from the ring alone. All come from one run of `.ci/run` on a clean clone with an empty HOME at commit 7711fa3 (the ring and divider benches run each corner at wire_scale 1 and 2, the pump bench adds 8 mismatch samples a corner). The benches simulate everything they report in their own folders, with nothing kept between runs. The sign-off's own table and report call every figure of signoff/lahfwd.toml "schematic", since all blocks but the ring are schematics; its netlists folder holds the ring's extraction. The layout's figures are in doc/notes/layout.md, the regulator's in doc/notes/vreg.md, the flow's in doc/notes/flow.md and the jitter budget's in doc/notes/jitter.md. The datasheet (`doc/datasheet.md`) still gives the rows of the run at e166cde, before the regulator. In that run the spec check passed all 37 items in 1987 s, and the faults check (2219 s) failed on vreg_delta_vbe alone, whose bench stopped at ss_125C_1v71 instead of printing its figures (mended since, doc/notes/vreg.md); the run took 4280 s (71.3 minutes) on eight AMD EPYC cores, and `signoff/vco.toml` ended SIGNOFF PASS (doc/notes/loop.md, Run time).
+Every figure below comes from the ring's extraction (capacitance only, `make layout` and the pex of signoff) with every other block, the regulator included, on its schematic with junction areas and estimated wire loads (wire_scale = 1 unless said), from the real-number model fitted to them, or from the stock OpenROAD flow on the logic; ring_cell_overlap comes from the ring alone. All come from one run of `.ci/run` on a clean clone with an empty HOME at commit 7711fa3 (the ring and divider benches run each corner at wire_scale 1 and 2, the pump bench adds 8 mismatch samples a corner). The benches simulate everything they report in their own folders, with nothing kept between runs. The sign-off's own table and report call every figure of signoff/lahfwd.toml "schematic", since all blocks but the ring are schematics; its netlists folder holds the ring's extraction. The layout's figures are in doc/notes/layout.md, the regulator's in doc/notes/vreg.md, the flow's in doc/notes/flow.md and the jitter budget's in doc/notes/jitter.md. The datasheet (`doc/datasheet.md`) still gives the rows of the run at e166cde, before the regulator. In that run the spec check passed all 37 items in 1987 s, and the faults check (2219 s) failed on vreg_delta_vbe alone, whose bench stopped at ss_125C_1v71 instead of printing its figures (mended since, doc/notes/vreg.md); the run took 4280 s (71.3 minutes) on eight AMD EPYC cores, and `signoff/vco.toml` ended SIGNOFF PASS. The clean-clone run at 14ac912, with that bench mended, was green: every spec figure the same to the printed digit, the five planted faults caught, SIGNOFF PASS on both configurations, in 5452 s (90.9 minutes; spec check 2866 s, faults check 2505 s), against the 45 minutes aimed at (doc/notes/loop.md, CI on the regulated IP; pending as ci_run_time).
 
 | row | limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | run |
 |---|---|---|---|---|---|
