@@ -183,14 +183,9 @@ def pgood_time(time, value, level, start):
     """Time after start of pgood's first rise through level, or None where it stays below level to the run's end.
 
     A pgood that never rises is a start-up that the logic times out, a measured outcome rather than a garbled run;
-    one that is already high at start, or a waveform that does not reach start, still fails.
+    everything else, a garbled waveform included, is rise_time's to judge.
     """
     time, value = _trace(time, value)
-    later = time >= start
-    if later.any() and not np.any(value[later] > level):
-        if value[np.argmax(later)] > level:
-            raise MeasureError("the value is already above the level at start")
-        if not (time[0] <= start < time[-1]):
-            raise MeasureError(f"start {start:g} s lies outside the waveform")
+    if time[0] <= start < time[-1] and not np.any(value[time >= start] > level):
         return None
     return rise_time(time, value, level, start)
