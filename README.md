@@ -64,14 +64,14 @@ Every figure below comes from the ring's extraction (capacitance only, `make lay
 | band_overlap_wires2 (stretch) | at least 3% | 22.06 | 19.98 | 20.31 | ring bench, wire_scale = 2 for vcobuf and the regulator, extracted ring |
 | ring_floor (project) | at least 0.6 | 0.689 | 0.676 | 0.699 | ring bench, extracted ring |
 | band_high_resistance (project) | at least 1.2 GHz | 1.669 | 1.401 | 1.948 | ring bench, band 0 at 0.60 VDD, extracted ring with the resistance of the rails, the ring nodes' wiring and the ring gates estimated from the drawing (doc/notes/layout.md) |
-| ring_supply (project) | at most 0.333 | 0.177 | 0.209 | 0.162 | ring bench, a 50 mV step of the outer supply through the regulator |
-| ring_supply_ripple (project) | at most 0.333 | 0.239 | 0.260 | 0.250 | ring bench, the regulator's .ac times the ring's d f / d vreg, over Kvco, worst of 0.3 to 50 MHz |
+| ring_supply (project) | at most 0.333 | 0.177 | 0.209 | 0.162 | ring bench, a 50 mV step of the outer supply through the regulator, extracted ring, regulator schematic |
+| ring_supply_ripple (project) | at most 0.333 | 0.239 | 0.260 | 0.250 | ring bench, the regulator's .ac (schematic) times the extracted ring's d f / d vreg, over Kvco, worst of 0.3 to 50 MHz |
 | period_drift_pct (no row) | | 1.67 | 2.12 | 0.94 | ring bench, lock band, 20 to 40 ns against 110 to 130 ns after the start (the regulator's recovery from the ring's start; pending as ring_bench_vreg_start) |
 | ring_cell_overlap (vco configuration) | at least 3% | 21.92 | 19.45 | 20.13 | ring_cell bench, extracted ring on a source at 1.50 V |
 | vco.area_um2 (vco configuration, no row) | | 6231.8 | | | drc, lvs and pex of the ring |
-| vreg_level (project) | 1.455 to 1.545 V | 1.5019 | 1.4886 | 1.4946 | vreg bench, the farthest from 1.50 V of 0.7, 1.3 and 2.0 mA |
-| vreg_settle (project) | at least 0 us | 2.99 | 3.61 | 2.48 | vreg bench, pgood's rise less vreg's last entry into 1.5 mV |
-| vreg noise_nv, pgood_us, power_mw (no row) | | 4.18, 5.23, 0.72 | 5.38, 7.11, 0.71 | 3.28, 3.84, 0.81 | vreg bench (noise against the 5 nV/sqrt(Hz) aimed at: pending as vreg_noise) |
+| vreg_level (project) | 1.455 to 1.545 V | 1.5019 | 1.4886 | 1.4946 | vreg bench, schematic, the farthest from 1.50 V of 0.7, 1.3 and 2.0 mA |
+| vreg_settle (project) | at least 0 us | 2.99 | 3.61 | 2.48 | vreg bench, schematic, pgood's rise less vreg's last entry into 1.5 mV |
+| vreg noise_nv, pgood_us, power_mw (no row) | | 4.18, 5.23, 0.72 | 5.38, 7.11, 0.71 | 3.28, 3.84, 0.81 | vreg bench, schematic (noise against the 5 nV/sqrt(Hz) aimed at: pending as vreg_noise) |
 | phase_error_pump | at most 100 ps, 8 samples | 17.9 (18.9 to 59.7) | 32.7 (40.2 to 81.6) | 58.0 (23.6 to 82.3) | pump bench, nominal (range over the samples) |
 | ref_spur | at most -35 dBc, 8 samples | -70.2 (-74.3 to -67.4) | -69.6 (-72.7 to -67.4) | -68.2 (-72.5 to -64.5) | pump bench, with the extracted ring, nominal (range over the samples) |
 | bias_kick, bias_current (project) | at most 100 mV, 20% | 6.7 mV, 0.4% | 5.7 mV, 2.1% | 8.3 mV, 5.1% | pump bench, schematic |

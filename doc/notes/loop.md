@@ -366,14 +366,14 @@ In CI the loop bench shares the machine with the other loop benches, the model b
 
 ### CI on the regulated IP
 
-The clean-clone CI run at 9015c12 never ended its spec check: the ten cycles at ff_n40C_1v89 found no operating point (Problems met) and ran into their 3600 s limit, and the post-commit CI run at 7ceebad was stopped at its 7200 s. With the regulator's first guess, the clean-clone CI run at 7711fa3 (`.ci/run`, empty HOME, CI=true, eight AMD EPYC cores, nothing else on the machine) took 4280 s (71.3 minutes): make test and the ring's drawing about 4 minutes, the spec check 1987 s with all 37 items met, and the faults check 2219 s, which failed on vreg_delta_vbe alone (doc/notes/vreg.md, Bench; mended at 14ac912). Read from its run folders:
+The clean-clone CI run at 9015c12 never ended its spec check: the ten cycles at ff_n40C_1v89 found no operating point (Problems met) and ran into their 3600 s limit, and the post-commit CI run at 7ceebad was stopped at its 7200 s. With the regulator's first guess, the clean-clone CI run at 7711fa3 (`.ci/run`, empty HOME, CI=true, eight AMD EPYC cores, with a few single-thread scratch runs of the ring's tuning deck beside it for part of its spec check) took 4280 s (71.3 minutes): make test and the ring's drawing about 4 minutes, the spec check 1987 s with all 37 items met, and the faults check 2219 s, which failed on vreg_delta_vbe alone (doc/notes/vreg.md, Bench; mended at 14ac912). Read from its run folders:
 
 - In the spec check the loop bench took 1282.2, 1211.4 and 1363.1 s at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 (ten cycles 920.4, 865.3 and 890.0 s, settling run 342.5, 347.5 and 446.7 s) and the bypass bench 693.9 s. Alone, three at once on the machine, the same bench took 793.7, 724.7 and 958.7 s (Results, On the regulated IP).
 - In the faults check model_pump_half ran the loop bench at tt_027C_1v80 and ss_125C_1v71 side by side (720 and 1359 s) and then at ff_n40C_1v89 (1496 s), and pump_unit_leg the model bench at ss_125C_1v71 and tt_027C_1v80 (593 and 1217 s) and then at ff_n40C_1v89 (1348 s). Both faults were caught. The faults check lasted 2219 s, as long as two loop benches.
 
 The clean-clone CI run at 14ac912, with the vreg bench mended, was green in 5452 s (90.9 minutes): spec check 2866 s with all 37 items met and every figure equal to the run at 7711fa3 to the printed digit, faults check 2505 s with all five planted faults caught, and SIGNOFF PASS on signoff/lahfwd.toml and signoff/vco.toml. Its loop benches took 2079.9, 1907.5 and 2072.4 s in the spec check against 1211 to 1363 s at 7711fa3, with the same benches; a few single-thread scratch runs (doc/notes/vreg.md, Open) shared the machine for part of it, which does not account for all of the difference. So CI takes 71 to 91 minutes against the 45 aimed at, about twice the 29.0 to 37.8 minutes of the runs before the regulator. The loop bench alone went from 5.0 minutes at tt_027C_1v80 (at 89b46db) to 12 to 16 minutes a corner, and the model bench takes 12 to 13 minutes alone (at 3d2342c), for three reasons:
 
-- The benches start the ring from an operating point with one ring node held low, and the stage that drives it fights the hold, so the ring draws about 0.8 mA more at the operating point than running (2.19 against 1.35 mA at tt_027C_1v80). When the run starts vreg rises by about 11 mV in 3 ns and the regulator takes some 150 ns to bring it back, as after any load step of that size (doc/notes/vreg.md, Open). Every open-loop reading of the ring therefore starts 110 ns after the ring does (the fit's 31 tuning runs and the loop bench's own tuning, 140 ns each where they were 13 to 15 ns), and the ten cycles' first hold correction waits 145 ns.
+- The benches start the ring from an operating point with one ring node held low, and the stage that drives it fights the hold, so the ring draws about 0.8 mA more at the operating point than running (2.19 against 1.35 mA at tt_027C_1v80). When the run starts vreg rises by about 11 mV in 3 ns and the regulator takes some 150 ns to bring it back, as after any load step of that size (doc/notes/vreg.md, Open). Every open-loop reading of the ring therefore starts 110 ns after the ring does (the fit's 22 to 28 tuning runs and the loop bench's own nine, 140 ns each where they were 13 to 15 ns), and the ten cycles' first hold correction waits 145 ns.
 - The whole IP in the ten cycles holds the regulator's devices and its slow nodes.
 - The faults check reruns the loop bench and the model bench at all three corners, two at a time, since model_agreement and bandwidth_min are figures of those benches at every corner by the locked limits.
 
