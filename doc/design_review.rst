@@ -289,3 +289,8 @@ The strapped ring, the gate's reset through its synchroniser and the loss-of-ref
      - medium
      - The datasheet's Reference input gives the conditions of the benches (50.000 MHz, 0 V to VDD, 1 ns edges, 50 Ohm source, 50% duty) and the detector's offset at 0.1, 1 and 2 ns edges from the pump bench's charge run at each corner (``doc/notes/pump.md``). pfd_edge_offset keeps its reason and attempts on the pending list.
      - Datasheet, Reference input. The offsets there are from runs outside the sign-off; the rows themselves are held with the 1 ns edge in every bench. Open as pfd_edge_offset.
+   * - G5
+     - rst_n released during the supply ramp starts pgood's timer early: pgood can rise with vreg far off, and calibration fails.
+     - low
+     - README and datasheet: hold rst_n low until vdd settles; pgood is a timer.
+     - Documents only, not simulated.

@@ -25,7 +25,7 @@ These are the pins that the integrator connects. The logic pins swing from vss t
 | vss | ground | 0 V | analog macro and logic |
 | ref_in | in | 0 to VDD | 50 MHz reference, to the phase detector and the logic's clock (see Reference input) |
 | clk_out | out | 0 to VDD | forwarded clock, N x ref_in, low while gated, rated for 100 fF |
-| rst_n | in | 0 to VDD | low resets the logic and stops clk_out after the next ring fall, held low for at least 14 ns while the ring is stopped |
+| rst_n | in | 0 to VDD | low resets the logic and stops clk_out after the next ring fall, held low for at least 14 ns while the ring is stopped. Hold it low until vdd has settled within 1.71 to 1.89 V |
 | reg_we | in | 0 to VDD | register write enable, synchronous to ref_in |
 | reg_addr[2:0] | in | 0 to VDD | register address |
 | reg_wdata[7:0] | in | 0 to VDD | write data |
@@ -44,7 +44,8 @@ The logic drives the macro's control pins and takes fb back as its second clock.
 | bypass | bypass_o | fb from the counter without the retiming flop |
 | frz | freeze_o | loop frozen (the pump is held by pfd_rst, frz drives no device) |
 | pre, vsel1 vsel0 | preset_o, preset_select_o | vctrl to 0.40, 0.50 or 0.60 VDD for 00, 01 and 10 |
-| bias_en | bias_enable_o | starts the bias |
+| bias_en | bias_enable_o | starts the bias and the ring's regulator |
+| pgood | pgood_i | rises 3.8 to 7.1 us after bias_en (a timer that does not watch vreg; vreg bench on the schematic at 0d7f504, every corner and crossing), low while bias_en is low. vreg is then within 1.5 mV of its level if vdd had settled before rst_n was released. With rst_n released during the supply ramp, pgood can rise with vreg far from its level, and calibration fails |
 | pfd_rst | pfd_reset_o | holds the detector in reset, always with frz |
 | gate_en | gate_enable_o | lets clk_out run, synchronised to the ring inside the gate |
 | fb | clk_fb_i | retimed divider output, clock of the edge counter and the loss-of-reference detector |
@@ -61,11 +62,12 @@ The register port is synchronous to ref_in.
 | 3 | status | r | 0 lock, 1 lor, 2 cal_fail, 3 err, 7:4 state |
 | 4 | chosen codes | r | 3:0 band, 6:4 icp |
 | 5 | dcount | r | 7:0, the gain count difference |
+| 6 | supply | r | 0 pgood (synchronised), 1 timeout (the last FAIL came from BIAS without pgood; cleared by the next start) |
 
 | state | code | clk_out | what happens |
 |---|---|---|---|
 | IDLE | 0 | gated | bias on, vctrl preset to 0.50 VDD, registers 0 to 2 writable |
-| BIAS | 1 | gated | 32 reference cycles for the bias to start |
+| BIAS | 1 | gated | at least 32 reference cycles and until pgood; FAIL with the timeout bit of register 6 after 1024 cycles without pgood |
 | BAND | 2 | gated | binary band search, four steps of 128 cycles to settle and 128 to count fb |
 | KVCO | 3 | gated | fb counted at 0.40 and 0.60 VDD |
 | TRIM | 4 | gated | pump code from the count difference |
@@ -80,7 +82,7 @@ Note that during a loss of reference the state field still reads the state in wh
 
 ## Operation
 
-We start the IP with rst_n released, the reference running, N written to register 1 and start set in register 0. The sequencer calibrates the band and the pump code and closes the loop. In the model bench (the model fitted to each corner's block runs, clean-clone CI run at e166cde) every N from 16 to 24 reached LOCKED after 1829 to 1861 reference cycles (about 37 us) at each of the three corners, and the output gate opens there. A new N is written from IDLE (clear start, write N, set start).
+We start the IP with vdd settled, rst_n released, the reference running, N written to register 1 and start set in register 0. Released while vdd is still ramping, rst_n starts pgood's timer early, so pgood can rise with vreg far below its level, band search then counts a ring on a low supply and picks the wrong band, and calibration fails. The sequencer calibrates the band and the pump code and closes the loop. In the model bench (the model fitted to each corner's block runs, `signoff sim signoff/lahfwd.toml model --corner C -j 1` at fb44908, with the model's pgood 5 us after bias_en) every N from 16 to 24 reached LOCKED after 2044 to 2076 reference cycles (40.9 to 41.5 us) at each of the three corners, and the output gate opens there. A later pgood delays LOCKED by about as much: in the logic bench (the model on its typical plant, `signoff sim signoff/lahfwd.toml logic reset -j 1` at 04a19bf) the first start at N = 24 reached LOCKED 40.89 us after the start write with pgood 5 us after bias_en, and 55.51 us with pgood 19 us after it. A start with pgood already high took 36.59 us in the same run. A new N is written from IDLE (clear start, write N, set start).
 
 ### Retimed and bypass modes
 

@@ -27,7 +27,7 @@ bias_en is low only while rst_n is asserted and rises on the first ref_in edge a
 
 ### Regulator wait
 
-The ring runs from a regulator (cells/vreg.spice), enabled by bias_en, whose reference filter takes microseconds to settle even with its fast-start switch. Band search counts the ring from the end of BIAS, so a ring whose supply is still moving would be counted below its final frequency and the search would walk to the wrong band, ending in FAIL or in a band that CLOSE cannot lock. The regulator raises pgood once vreg is within 1.5 mV of its final value.
+The ring runs from a regulator (cells/vreg.spice), enabled by bias_en, whose reference filter takes microseconds to settle even with its fast-start switch. Band search counts the ring from the end of BIAS, so a ring whose supply is still moving would be counted below its final frequency and the search would walk to the wrong band, ending in FAIL or in a band that CLOSE cannot lock. The regulator raises pgood at the end of its start timer, by which vreg is within 1.5 mV of its final value if vdd had settled before rst_n was released (doc/notes/vreg.md).
 
 pgood_i goes through a two-flop synchroniser on ref_in (u_pgood_sync, cleared with the reference domain's reset). BIAS ends on the first edge on which it has lasted 32 cycles and the synchronised pgood is high, so the wait is the later of the two, and pgood reaches the sequencer two to three reference periods after it rises. pgood falls only with bias_en, so a second BIAS (after a CLOSE time-out, or after a loss of reference before CLOSE) lasts its 32 cycles alone.
 

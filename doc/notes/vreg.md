@@ -1,13 +1,13 @@
 # Ring regulator design notes
 
-The regulator (`cells/vreg.spice`) makes vreg = 1.50 V for the ring and vcobuf's first stage from a bandgap of its own. It takes nothing from the IP's bias block. The bandgap's output is filtered to about 170 Hz, an error amplifier compares vreg with the filtered reference, and a native-threshold nfet follower carries the ring's current from vdd. A start timer shorts the filter resistor while the reference charges and raises pgood once vreg has followed it.
+The regulator (`cells/vreg.spice`) makes vreg = 1.50 V for the ring and vcobuf's first stage from a bandgap of its own. It takes nothing from the IP's bias block. The bandgap's output is filtered to about 170 Hz, an error amplifier compares vreg with the filtered reference, and a native-threshold nfet follower carries the ring's current from vdd. A start timer shorts the filter resistor while the reference charges and raises pgood when a second ramp has run out, the time vreg takes to follow the reference with vdd settled.
 
 | port | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | en | in | bias_en; high from the logic's reset release on |
 | vreg | out | 1.50 V, 0.7 to 2.0 mA, holds the 30 pF load capacitor |
-| pgood | out | CMOS 0 to vdd, low while en is low, high once vreg has settled |
+| pgood | out | CMOS 0 to vdd, low while en is low, high at the end of the start timer (see pgood below) |
 
 ## Design
 
@@ -27,7 +27,7 @@ The regulator (`cells/vreg.spice`) makes vreg = 1.50 V for the ring and vcobuf's
 - **Capacitors.** Every large capacitor is cap_mim_m3_2 stacked over cap_mim_m3_1 on one footprint of 86 by 86 um (29.7 pF a footprint). The load capacitor is 29.7 pF on 7400 um2, the gate capacitor 118.8 pF on 29600 um2 and the filter 59.4 pF on 14800 um2. With the timer (5400 um2), the bias filter (1600 um2, one layer) and the bandgap's own (500 um2) the regulator holds about 59300 um2 of MIM.
 - **Filter corner.** 170 Hz (16 MOhm, 59 pF), so that the bandgap's noise (a few hundred nV/sqrt(Hz) at its output) reaches vreg at under 1 nV/sqrt(Hz) from 100 kHz on. The filter would take about 6 ms to settle alone.
 - **Fast start.** The switch holds the reference on bg_out until the first ramp ends, 2.6 to 4.8 us after en rises at the corners and crossings (scratch start-up runs with a 1.3 mA current load). vreg follows it through the error amplifier, and 22 us after en it is within 0.04 to 1.14 mV of its operating point (1.02 and 1.14 mV at ss_125C_1v71 and ff_125C_1v71, against 0.35 and 0.52 mV before the wider pair and the slower filters).
-- **pgood.** The second ramp raises pgood 1.8 to 4.0 us after vreg has settled, 3.8 to 7.1 us after en rises at every corner and crossing. The logic gives up after 20 us. pgood is a timer and does not watch vreg itself, so it relies on the bandgap having started, which the operating point and the start-up run check at every corner.
+- **pgood.** The second ramp raises pgood 1.8 to 4.0 us after vreg has settled, 3.8 to 7.1 us after en rises at every corner and crossing. The logic gives up after 20 us. pgood is a timer and does not watch vreg itself, so it relies on the bandgap having started, which the operating point and the start-up run check at every corner, and on vdd having settled before en rises: the start-up run's supply is at its value from the start, and in the IP rst_n is held low until vdd has settled (README, Ports).
 
 ## Bench
 
