@@ -31,7 +31,7 @@ bias ──► pump unit current, vpre                    codes and controls ─
 | pfd_rst | in | high resets the detector |
 | gate_en | in | high lets clk_out run, synchronised to the ring inside the gate |
 | rst_n | in | low stops clk_out from the next ck fall through the gate's synchroniser, at any phase of the ring; with the ring stopped it must be held low for at least 14 ns. Hold it low until vdd has settled within 1.71 to 1.89 V |
-| pgood | out | to the logic's pgood_i; rises 3.8 to 7.1 us after bias_en (a timer that does not watch vreg), low while bias_en is low. vreg is then within 1.5 mV of its level if vdd had settled before rst_n was released. With rst_n released during the supply ramp, pgood can rise with vreg far from its level, and calibration fails |
+| pgood | out | to the logic's pgood_i; rises 3.8 to 7.1 us after bias_en (a timer that does not watch vreg; vreg bench on the schematic at 0d7f504, corners and crossings), low while bias_en is low. vreg is then within 1.5 mV of its level if vdd had settled before rst_n was released. With rst_n released during the supply ramp, pgood can rise with vreg far from its level, and calibration fails |
 
 The IP's symbol for xschem is `xschem/lahfwd.sym`, with its pins in the port order of `cells/lahfwd.spice`. It netlists as a plain call of the subcircuit, so the netlist must include `cells/lahfwd.spice`, every cell it calls and `.param wire_scale=1`. `xschem/lahfwd_example.sch` places the IP with its 1.8 V supply, the 50 MHz reference through 50 Ohm and the 100 fF load on clk_out, and ties the codes for N = 24 with band 3 and pump code 2 where the logic would drive them. xschem finds the symbol when it is started in `xschem/` or when that folder is on `XSCHEM_LIBRARY_PATH`. `tests/test_xschem.py` netlists the example in batch and runs its operating point at tt.
 

@@ -82,7 +82,7 @@ Note that during a loss of reference the state field still reads the state in wh
 
 ## Operation
 
-We start the IP with vdd settled, rst_n released, the reference running, N written to register 1 and start set in register 0. Released while vdd is still ramping, rst_n starts pgood's timer early, so pgood can rise with vreg far below its level, band search then counts a ring on a low supply and picks the wrong band, and calibration fails. The sequencer calibrates the band and the pump code and closes the loop. In the model bench (the model fitted to each corner's block runs, `signoff sim signoff/lahfwd.toml model --corner C -j 1` at fb44908, with the model's pgood 5 us after bias_en) every N from 16 to 24 reached LOCKED after 2044 to 2076 reference cycles (40.9 to 41.5 us) at each of the three corners, and the output gate opens there. A later pgood delays LOCKED by about as much: in the logic bench (the model on its typical plant, `signoff sim signoff/lahfwd.toml logic reset -j 1` at 04a19bf) the first start at N = 24 reached LOCKED 40.89 us after the start write with pgood 5 us after bias_en, and 55.51 us with pgood 19 us after it. A start with pgood already high took 36.59 us in the same run. A new N is written from IDLE (clear start, write N, set start).
+We start the IP with vdd settled, rst_n released, the reference running, N written to register 1 and start set in register 0. Released while vdd is still ramping, rst_n starts pgood's timer early, so pgood can rise with vreg far below its level, band search then counts a ring on a low supply and picks the wrong band, and calibration fails. The sequencer calibrates the band and the pump code and closes the loop. In the model bench (the real-number model fitted to each corner's block runs, the ring extracted and every other block its schematic; clean-clone CI run at b7d5ddd), whose cold start takes pgood from the regulator's own start-up run at each corner (5.23, 7.11 and 3.84 us after bias_en at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89), every N from 16 to 24 reached LOCKED 2056 to 2088, 2150 to 2182 and 1987 to 2019 reference cycles after the start write (41.1 to 41.8, 43.0 to 43.6 and 39.7 to 40.4 us), and the output gate opens there. BIAS lasted 5.18, 7.06 and 3.80 us and the rest of the start 1797 to 1829 cycles at every corner, so a later pgood delays LOCKED by the same amount. A start with pgood already high spends the 32 cycles alone in BIAS: 36.59 us to LOCKED at N = 24 in the logic bench (the model on its typical plant, `signoff sim signoff/lahfwd.toml logic reset -j 1` at 04a19bf). A new N is written from IDLE (clear start, write N, set start).
 
 ### Retimed and bypass modes
 

@@ -371,7 +371,7 @@ The clean-clone CI run at 9015c12 never ended its spec check: the ten cycles at 
 - In the spec check the loop bench took 1282.2, 1211.4 and 1363.1 s at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 (ten cycles 920.4, 865.3 and 890.0 s, settling run 342.5, 347.5 and 446.7 s) and the bypass bench 693.9 s. Alone, three at once on the machine, the same bench took 793.7, 724.7 and 958.7 s (Results, On the regulated IP).
 - In the faults check model_pump_half ran the loop bench at tt_027C_1v80 and ss_125C_1v71 side by side (720 and 1359 s) and then at ff_n40C_1v89 (1496 s), and pump_unit_leg the model bench at ss_125C_1v71 and tt_027C_1v80 (593 and 1217 s) and then at ff_n40C_1v89 (1348 s). Both faults were caught. The faults check lasted 2219 s, as long as two loop benches.
 
-The clean-clone CI run at 14ac912, with the vreg bench mended, was green in 5452 s (90.9 minutes): spec check 2866 s with all 37 items met and every figure equal to the run at 7711fa3 to the printed digit, faults check 2505 s with all five planted faults caught, and SIGNOFF PASS on signoff/lahfwd.toml and signoff/vco.toml. Its loop benches took 2079.9, 1907.5 and 2072.4 s in the spec check against 1211 to 1363 s at 7711fa3, with the same benches; a few single-thread scratch runs (doc/notes/vreg.md, Open) shared the machine for part of it, which does not account for all of the difference. So CI takes 71 to 91 minutes against the 45 aimed at, about twice the 29.0 to 37.8 minutes of the runs before the regulator. The loop bench alone went from 5.0 minutes at tt_027C_1v80 (at 89b46db) to 12 to 16 minutes a corner, and the model bench takes 12 to 13 minutes alone (at 3d2342c), for three reasons:
+The clean-clone CI run at 14ac912, with the vreg bench mended, was green in 5452 s (90.9 minutes): spec check 2866 s with all 37 items met and every figure equal to the run at 7711fa3 to the printed digit, faults check 2505 s with all five planted faults caught, and SIGNOFF PASS on signoff/lahfwd.toml and signoff/vco.toml. Its loop benches took 2079.9, 1907.5 and 2072.4 s in the spec check against 1211 to 1363 s at 7711fa3, with the same benches; a few single-thread scratch runs (doc/notes/vreg.md, Open) shared the machine for part of it, which does not account for all of the difference. The clean-clone CI run at b7d5ddd (documents changed only since 1841033; empty HOME, CI=true, the machine to itself) was green in 5141 s (85.7 minutes): spec check 2571 s with all 37 items met, faults check 2467 s with all five caught, SIGNOFF PASS on both configurations. Its loop benches took 1715.5, 1577.7 and 1746.7 s at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89 (ten cycles 1322.5, 1169.9 and 1275.6 s), over the 20 minutes a corner aimed at. So CI takes 71 to 91 minutes against the 45 aimed at, about twice the 29.0 to 37.8 minutes of the runs before the regulator. The loop bench alone went from 5.0 minutes at tt_027C_1v80 (at 89b46db) to 12 to 16 minutes a corner, and the model bench takes 12 to 13 minutes alone (at 3d2342c), for three reasons:
 
 - The benches start the ring from an operating point with one ring node held low, and the stage that drives it fights the hold, so the ring draws about 0.8 mA more at the operating point than running (2.19 against 1.35 mA at tt_027C_1v80). When the run starts vreg rises by about 11 mV in 3 ns and the regulator takes some 150 ns to bring it back, as after any load step of that size (doc/notes/vreg.md, Open). Every open-loop reading of the ring therefore starts 110 ns after the ring does (the fit's 22 to 28 tuning runs and the loop bench's own nine, 140 ns each where they were 13 to 15 ns), and the ten cycles' first hold correction waits 145 ns.
 - The whole IP in the ten cycles holds the regulator's devices and its slow nodes.
